@@ -1,0 +1,95 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by working concrete cases through it by hand and with
+small noiseless models of its own loop equations. No circuit was simulated in that review. Each
+finding below names the case that failed, how serious it was, what was changed, and the test or run
+that now covers it. Where nothing covers a finding yet, the entry says so.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With a full cycle of latency every run of equal signs is at least two long, so a gear
+       trigger on a run of alternating signs never fires and a cold start never leaves ACQUIRE.
+     - Blocks cold lock and relock
+     - A gear shifts after two sign changes that each end a run of two or more equal signs. Four
+       runs of one in a row reset the count, a single run of one resets nothing.
+     - ``tests/test_logic.py`` case R1 (behavioural loop around the RTL with the real one-cycle
+       sampling and half-cycle update). The model's cold start at N = 12, 14 and 16 is not built yet.
+   * - R2
+     - Dividing the acquisition gains by four never lands on the tracking gains, and stopping
+       early leaves 78 to 87 ps of limit cycle.
+     - Blocks limit-cycle jitter after a cold start
+     - Both gains halve at each shift, seven shifts reach Kp = 1 and Ki = 1/16, and GAIN_TRK is
+       loaded on entry to TRACK.
+     - ``tests/test_logic.py`` case R2 reads the gains on entry to TRACK.
+   * - R3
+     - Integer codes one LSB either side of the integrator, with a full cycle of latency, give
+       about 50 ps of limit cycle, and more with DAC DNL.
+     - Blocks limit-cycle jitter
+     - The code is registered on the falling reference edge and TRACK brackets the integrator with
+       floor(I) and floor(I) + 1. The DAC has unary MSB segments with a DNL target of 0.25 LSB.
+     - ``tests/test_logic.py`` case R3 (bracketing and the half-cycle update, with a noiseless
+       sweep of sub-LSB positions). The transistor row limit_cycle_tie in the loop bench. The
+       model's sweep with the measured DNL is not built yet.
+   * - R4
+     - A lock rule of eight sign changes in 32 cycles misses some true-lock patterns and accepts
+       the detector's false point, where signs alternate every cycle.
+     - Risks the lock rows
+     - Lock needs at least three changes, no run of 12 and no four runs of one in a row in a
+       32-cycle window.
+     - ``tests/test_logic.py`` case R4 (recorded patterns: the false point must not lock, a
+       true-lock pattern with an isolated run of one must). The thresholds are first values until
+       the model's sign statistics set them.
+   * - R5
+     - Relock with a large integral gain winds the integrator up during the pull-in and takes
+       3.4 us at the median.
+     - Blocks relock
+     - The integrator is frozen until the first sign change, Ki stays 1/16 and Kp starts at 128,
+       halving at each sign change that ends a run of two or more.
+     - ``tests/test_logic.py`` case R5 checks the rule in the logic. The relock time over return
+       phases comes with the model, which is not built yet.
+   * - R6
+     - The first monitor window spans bias settling and the band search and flags a false fault
+       after every cold start.
+     - Risks the monitor rows and cold lock
+     - Windows start on entry to TRACK. The second review (case M1 below) changed the rule again.
+     - Nothing yet. The monitor is not built.
+   * - R7
+     - The MIM spread compresses the bank at the fast corner, an extracted ring runs slower than
+       its schematic, and the ring's own power was underestimated.
+     - Risks the range rows, band overlap and power
+     - The bank is sized per corner with the MIM spread and the switch's off-state junction in
+       series, the schematic carries wire loads for 0.6 of bare speed, and the DCO budget is
+       7.5 mW.
+     - The DCO bench (f_low_mhz, f_high_mhz, overlap_pct) at tt, ss and ff in ``signoff run``.
+       The extracted core is not drawn yet.
+   * - R8
+     - Settling after the phase step depends on where the target falls between two codes, so a
+       separately fitted model disagrees with the transistors by over 20 % in many draws.
+     - Risks model agreement
+     - The model's DCO is offset until its locked integrator matches the transistor run's.
+     - Nothing yet. The model is not built, so settle_error_pct stands in the pending list.
+   * - R9
+     - At -88 dBc/Hz and a 1 MHz loop corner the integrated jitter is 13.8 ps, which does not
+       leave the margin the budget wanted.
+     - Risks random jitter
+     - The DCO is budgeted at -92 dBc/Hz at 1 MHz at ss and the bandwidth at 1.5 to 3 MHz.
+     - Nothing yet. The phase-noise estimate comes with the model.
+   * - R10
+     - From preset codes lock comes at cycle 47 to 168, so the transistor run is long and the
+       whole sign-off nears two and a half CPU hours.
+     - Risks the CI time
+     - 50 time steps a DCO cycle while settling and 200 in the TIE window, with the loop runs
+       started first.
+     - The loop bench prints sim_time_us, cpu_minutes and wall_minutes at each corner.

@@ -1,0 +1,145 @@
+// Digital loop filter with gear shifting, run on the falling reference edge.
+// The integrator I is 8.8 fixed point. In ACQUIRE the fine code is floor(I) + Kp*s, in TRACK and LOCK
+// it brackets I, and both take the sign sampled at the same edge, half a cycle after the detector's
+// sample. Gear shifts halve Kp (and Ki in a cold start) on sign changes that end runs of two or more,
+// and the shift that reaches the tracking Kp loads GAIN_TRK and asks the sequencer for TRACK.
+module hasten_dlf (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  // sequencer
+  input  logic        load,
+  input  logic        load_preset_fine,
+  input  logic        start_cold,
+  input  logic        start_halving,
+  input  logic [3:0]  start_kp_log,
+  input  logic        acquiring,
+  input  logic        tracking,
+
+  // sign and its runs
+  input  logic        pd_sign,
+  input  logic        change,
+  input  logic        long_end,
+  input  logic        ones_limit,
+
+  // registers
+  input  logic [4:0]  codes_band,
+  input  logic [7:0]  codes_fine,
+  input  logic [7:0]  gain_cold,
+  input  logic [7:0]  gain_track,
+  input  logic [2:0]  shift_changes,
+
+  output logic [4:0]  band,
+  output logic [7:0]  fine,
+  output logic [15:0] integrator,
+  output logic [3:0]  kp_log,
+  output logic [3:0]  ki_log,
+  output logic        frozen,
+  output logic        shift,
+  output logic        track_entry,
+  output logic        at_rail
+);
+
+  localparam logic [7:0] FINE_MID = 8'd128;
+
+  logic        running;
+  logic        halving;
+  logic [2:0]  gear_count;
+  logic [7:0]  load_fine;
+  logic        hold_integrator;
+  logic [15:0] integrator_next;
+  logic [7:0]  fine_next;
+  logic [17:0] ki_step;
+  logic [17:0] kp_step;
+  logic [17:0] integrator_sum;
+  logic [17:0] fine_sum;
+  logic        qualified;
+
+  assign running   = acquiring || tracking;
+  assign load_fine = load_preset_fine ? codes_fine : FINE_MID;
+
+  // integrator, clamped to the 8.8 range
+  assign ki_step         = 18'd1 << ki_log;
+  assign hold_integrator = frozen && !change;
+  assign integrator_sum  = pd_sign ? {2'b00, integrator} + ki_step : {2'b00, integrator} - ki_step;
+
+  assign integrator_next = hold_integrator     ? integrator
+                         : integrator_sum[17] ? 16'h0000
+                         : integrator_sum[16] ? 16'hffff
+                         : integrator_sum[15:0];
+
+  assign at_rail = integrator_next == 16'h0000 || integrator_next == 16'hffff;
+
+  // fine code: proportional in ACQUIRE, bracketing in TRACK (Kp = 1 gives floor(I) and floor(I) + 1)
+  assign kp_step = 18'd1 << kp_log;
+
+  assign fine_sum  = pd_sign  ? {10'd0, integrator_next[15:8]} + kp_step
+                   : tracking ? {10'd0, integrator_next[15:8]} + 18'd1 - kp_step
+                   :            {10'd0, integrator_next[15:8]} - kp_step;
+  assign fine_next = fine_sum[17]           ? 8'd0
+                   : fine_sum[16:8] != 9'd0 ? 8'd255
+                   : fine_sum[7:0];
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      band       <= 5'd16;
+      fine       <= FINE_MID;
+      integrator <= {FINE_MID, 8'h00};
+    end else if (load) begin
+      band       <= codes_band;
+      fine       <= load_fine;
+      integrator <= {load_fine, 8'h00};
+    end else if (running) begin
+      fine       <= fine_next;
+      integrator <= integrator_next;
+    end
+  end
+
+  // gear: a cold start shifts after shift_changes long runs end, and four runs of one in a row clear
+  // the count; preset and relock starts shift at every long run's end and keep Ki
+  assign qualified   = long_end && (halving || {1'b0, gear_count} + 4'd1 >= {1'b0, shift_changes});
+  assign shift       = acquiring && qualified;
+  assign track_entry = shift && {1'b0, kp_log} <= {1'b0, gain_track[3:0]} + 5'd1;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      kp_log     <= 4'd0;
+      ki_log     <= 4'd0;
+      halving    <= 1'b0;
+      frozen     <= 1'b0;
+      gear_count <= 3'd0;
+    end else if (start_cold) begin
+      kp_log     <= gain_cold[3:0];
+      ki_log     <= gain_cold[7:4];
+      halving    <= 1'b0;
+      frozen     <= 1'b0;
+      gear_count <= 3'd0;
+    end else if (start_halving) begin
+      kp_log     <= start_kp_log;
+      ki_log     <= gain_track[7:4];
+      halving    <= 1'b1;
+      frozen     <= 1'b1;
+      gear_count <= 3'd0;
+    end else if (running) begin
+      if (change)
+        frozen <= 1'b0;
+
+      if (acquiring && !halving) begin
+        if (long_end)
+          gear_count <= qualified ? 3'd0 : gear_count + 3'd1;
+        else if (ones_limit)
+          gear_count <= 3'd0;
+      end
+
+      if (track_entry) begin
+        kp_log <= gain_track[3:0];
+        ki_log <= gain_track[7:4];
+      end else if (shift) begin
+        kp_log <= kp_log - 4'd1;
+        if (!halving && ki_log != 4'd0)
+          ki_log <= ki_log - 4'd1;
+      end
+    end
+  end
+
+endmodule

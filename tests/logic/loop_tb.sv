@@ -1,0 +1,1064 @@
+// Self-checking logic testbench, closed around the behavioural loop or fed recorded sign patterns
+`timescale 1ns / 1ps
+
+module loop_tb;
+
+  localparam logic [2:0] RESET       = 3'd0;
+  localparam logic [2:0] BIAS_SETTLE = 3'd1;
+  localparam logic [2:0] BAND_SEARCH = 3'd2;
+  localparam logic [2:0] ACQUIRE     = 3'd3;
+  localparam logic [2:0] TRACK       = 3'd4;
+  localparam logic [2:0] LOCK        = 3'd5;
+  localparam logic [2:0] FAIL        = 3'd6;
+
+  localparam logic [2:0] ADDR_CTRL     = 3'd0;
+  localparam logic [2:0] ADDR_GAIN_TRK = 3'd2;
+  localparam logic [2:0] ADDR_CODES    = 3'd4;
+  localparam logic [2:0] ADDR_STATUS   = 3'd7;
+
+  // CTRL values: enable, preset, nsel = 2'b10
+  localparam logic [15:0] CTRL_COLD   = 16'h0009;
+  localparam logic [15:0] CTRL_PRESET = 16'h000b;
+
+  // One period of the signs recorded from the behavioural loop in lock, noiseless, with the target at
+  // fine 120.354 (position 8 of the 24-point sweep), earliest first. It holds three isolated runs of
+  // one, which true lock must accept.
+  localparam int          LOCK_PATTERN_LENGTH = 48;
+  localparam logic [47:0] LOCK_PATTERN        = 48'b001110010011100011100100111000111000111001001110;
+
+  // dut and loop
+  logic        clk_ref      = 1'b0;
+  logic        rst_n        = 1'b0;
+  logic        clk_mon      = 1'b0;
+  logic [2:0]  reg_addr     = 3'd0;
+  logic [15:0] reg_wdata    = 16'd0;
+  logic        reg_we       = 1'b0;
+  logic        pattern_mode = 1'b1;
+  logic        pattern_sign = 1'b0;
+  logic        model_sign;
+  logic        pd_sign;
+  logic [15:0] reg_rdata;
+  logic [4:0]  band;
+  logic [7:0]  fine;
+  logic [1:0]  nsel;
+  logic        bias_en;
+  logic        lock;
+  logic        freq_fault;
+  logic        cal_fail;
+  logic        ref_lost;
+
+  assign pd_sign = pattern_mode ? pattern_sign : model_sign;
+
+  always #10 clk_ref = ~clk_ref;
+
+  hasten_ctrl dut (
+    .clk_ref    (clk_ref),
+    .rst_n      (rst_n),
+    .pd_sign    (pd_sign),
+    .clk_mon    (clk_mon),
+    .reg_addr   (reg_addr),
+    .reg_wdata  (reg_wdata),
+    .reg_we     (reg_we),
+    .reg_rdata  (reg_rdata),
+    .band       (band),
+    .fine       (fine),
+    .nsel       (nsel),
+    .bias_en    (bias_en),
+    .lock       (lock),
+    .freq_fault (freq_fault),
+    .cal_fail   (cal_fail),
+    .ref_lost   (ref_lost)
+  );
+
+  loop_model model (
+    .clk_ref (clk_ref),
+    .band    (band),
+    .fine    (fine),
+    .sign    (model_sign)
+  );
+
+  // bookkeeping on the falling edge, beside the loop filter
+  int   cycle = 0;
+  int   shifts = 0;
+  logic sign_at_edge = 1'b0;
+  logic [2:0] state_at_edge = RESET;
+  real  last_fall = 0.0;
+
+  always @(negedge clk_ref) begin
+    last_fall = $realtime;
+    cycle <= cycle + 1;
+    if (dut.shift)
+      shifts <= shifts + 1;
+    sign_at_edge  <= pd_sign;
+    state_at_edge <= dut.state;
+  end
+
+  // bracketing check: fine must follow floor(I) and the sign taken half a cycle after the sample
+  bit check_bracket = 1'b0;
+  int bracket_checks = 0;
+  int bracket_errors = 0;
+  int bracket_low = 0;
+  int bracket_high = 0;
+  int fine_timing_errors = 0;
+
+  always @(posedge clk_ref) begin
+    if (check_bracket && (state_at_edge == TRACK || state_at_edge == LOCK)) begin
+      int expected;
+      expected = int'(dut.integrator[15:8]) + int'(sign_at_edge);
+      if (expected > 255) expected = 255;
+      bracket_checks++;
+      if (int'(fine) != expected) bracket_errors++;
+      if (int'(fine) == int'(dut.integrator[15:8])) bracket_low++;
+      else bracket_high++;
+    end
+  end
+
+  always @(fine) begin
+    if (check_bracket && ($realtime - last_fall > 0.1 || clk_ref !== 1'b0))
+      fine_timing_errors++;
+  end
+
+  // results
+  int cases = 0;
+  int failures = 0;
+  int cal_fail_cases = 0;
+
+  task automatic report(input string name, input bit ok, input string why);
+    cases++;
+    if (ok) begin
+      $display("PASS %s", name);
+    end else begin
+      failures++;
+      $display("FAIL %s: %s", name, why);
+    end
+  endtask
+
+  // bench tasks
+  task automatic bench_reset(input real start_error_ps);
+    rst_n        = 1'b0;
+    reg_we       = 1'b0;
+    pattern_mode = 1'b1;
+    pattern_sign = 1'b0;
+    check_bracket = 1'b0;
+    repeat (3) @(posedge clk_ref);
+    #2 rst_n = 1'b1;
+    repeat (3) @(posedge clk_ref);
+    #1 model.error = start_error_ps / model.ref_period_ps;
+  endtask
+
+  task automatic reg_write(input logic [2:0] addr, input logic [15:0] data);
+    @(negedge clk_ref);
+    #2;
+    reg_addr  = addr;
+    reg_wdata = data;
+    reg_we    = 1'b1;
+    @(posedge clk_ref);
+    #1 reg_we = 1'b0;
+  endtask
+
+  task automatic reg_read(input logic [2:0] addr, output logic [15:0] data);
+    reg_addr = addr;
+    #0.5 data = reg_rdata;
+  endtask
+
+  // one sign for the next falling edge, valid 3 ns after the rising one
+  task automatic play(input logic value);
+    @(posedge clk_ref);
+    #3 pattern_sign = value;
+  endtask
+
+  // runs of two end in a sign change every second cycle, which shifts a gear at every change
+  task automatic play_to(input logic [2:0] target, input int max_cycles, output bit reached);
+    reached = 1'b0;
+    for (int i = 0; i < max_cycles; i++) begin
+      play(i % 4 < 2);
+      if (dut.state == target) begin
+        reached = 1'b1;
+        break;
+      end
+    end
+  endtask
+
+  task automatic start_cold(input logic [4:0] start_band);
+    reg_write(ADDR_CODES, {3'd0, 8'd128, start_band});
+    reg_write(ADDR_CTRL, CTRL_COLD);
+  endtask
+
+  task automatic start_preset(input logic [4:0] start_band, input logic [7:0] start_fine);
+    reg_write(ADDR_CODES, {3'd0, start_fine, start_band});
+    reg_write(ADDR_CTRL, CTRL_PRESET);
+  endtask
+
+  // closed loop with the model until LOCK or FAIL
+  task automatic loop_to_lock(input int max_cycles, output int track_at, output int lock_at);
+    int start;
+    start = cycle;
+    track_at = -1;
+    lock_at = -1;
+    pattern_mode = 1'b0;
+    for (int i = 0; i < max_cycles; i++) begin
+      @(posedge clk_ref);
+      if (track_at < 0 && dut.state == TRACK) track_at = cycle - start;
+      if (dut.state == LOCK) begin
+        lock_at = cycle - start;
+        break;
+      end
+      if (dut.state == FAIL) break;
+    end
+  endtask
+
+  // cycles in lock without a drop; returns the number of drops
+  task automatic hold_lock(input int length, output int drops);
+    drops = 0;
+    for (int i = 0; i < length; i++) begin
+      @(posedge clk_ref);
+      if (!lock) drops++;
+    end
+  endtask
+
+  // one sign, then wait until the falling edge has taken it
+  task automatic play_settled(input logic value);
+    play(value);
+    @(negedge clk_ref);
+    #1;
+  endtask
+
+  // isolated runs of one (a single sign between two runs of two or more) in a cyclic pattern
+  function automatic int isolated_ones(input logic [47:0] pattern, input int length);
+    int count = 0;
+    for (int i = 0; i < length; i++) begin
+      logic earlier2, earlier, here, later, later2;
+      earlier2 = pattern[(i + 2) % length];
+      earlier  = pattern[(i + 1) % length];
+      here     = pattern[i];
+      later    = pattern[(i + length - 1) % length];
+      later2   = pattern[(i + length - 2) % length];
+      if (here != earlier && here != later && earlier == earlier2 && later == later2) count++;
+    end
+    return count;
+  endfunction
+
+  function automatic bit at_rail();
+    return dut.integrator == 16'h0000 || dut.integrator == 16'hffff;
+  endfunction
+
+  function automatic real target_for_offset(input real fraction);
+    return 128.0 + fraction * model.ref_period_ps / model.lsb_ps;
+  endfunction
+
+  // R1: cold start through seven gear shifts to TRACK and LOCK
+  task automatic case_r1_cold_start();
+    real offsets [4] = '{0.005, -0.005, 0.005, -0.005};
+    real starts  [4] = '{0.0, 0.0, 6000.0, -4000.0};
+    bit  ok = 1'b1;
+    string why = "";
+    for (int run = 0; run < 4; run++) begin
+      int track_at, lock_at, shifts_at_track, drops, start;
+      bit visited_search;
+      bench_reset(starts[run]);
+      model.target_band = 16.0;
+      model.target_fine = target_for_offset(offsets[run]);
+      start_cold(5'd16);
+      start = shifts;
+      pattern_mode = 1'b0;
+      visited_search = 1'b0;
+      track_at = -1;
+      lock_at = -1;
+      shifts_at_track = -1;
+      for (int i = 0; i < 6000; i++) begin
+        @(posedge clk_ref);
+        if (dut.state == BAND_SEARCH) visited_search = 1'b1;
+        if (track_at < 0 && dut.state == TRACK) begin
+          track_at = i;
+          shifts_at_track = shifts - start;
+        end
+        if (dut.state == LOCK) begin
+          lock_at = i;
+          break;
+        end
+      end
+      hold_lock(1000, drops);
+      $display("r1 run %0d: offset %.2f %%, start error %.0f ps, TRACK at cycle %0d, LOCK at cycle %0d, shifts %0d, drops %0d",
+               run, offsets[run] * 100.0, starts[run], track_at, lock_at, shifts_at_track, drops);
+      if (!visited_search || track_at < 0 || lock_at < 0 || shifts_at_track != 7 || drops != 0) begin
+        ok = 1'b0;
+        why = $sformatf("run %0d: track %0d lock %0d shifts %0d drops %0d", run, track_at, lock_at,
+                        shifts_at_track, drops);
+      end
+    end
+    report("r1_cold_start", ok, why);
+  endtask
+
+  // R1 over the fine range: cold starts from fine 128 at offsets up to 5 % and four start phases
+  task automatic case_r1_capture_range();
+    real offsets [12] = '{0.005, -0.005, 0.01, -0.01, 0.02, -0.02, 0.03, -0.03, 0.04, -0.04, 0.05, -0.05};
+    bit  ok = 1'b1;
+    string why = "";
+    int worst_lock = 0;
+    real worst_error = 0.0;
+    for (int run = 0; run < 12; run++) begin
+      for (int phase = 0; phase < 4; phase++) begin
+        int track_at, lock_at, drops;
+        real error;
+        bench_reset(real'(phase) * 5000.0);
+        model.target_band = 16.0;
+        model.target_fine = target_for_offset(offsets[run]);
+        start_cold(5'd16);
+        loop_to_lock(6000, track_at, lock_at);
+        hold_lock(2000, drops);
+        error = real'(dut.integrator) / 256.0 - model.target_fine;
+        if (error < 0.0) error = -error;
+        if (lock_at > worst_lock) worst_lock = lock_at;
+        if (error > worst_error) worst_error = error;
+        if (lock_at < 0 || drops != 0 || error > 0.5) begin
+          ok = 1'b0;
+          why = {why, $sformatf(" %.1f %% phase %0d", offsets[run] * 100.0, phase)};
+        end
+      end
+    end
+    $display("r1 capture: offsets to 5 %% of either sign, 4 start phases, LOCK by cycle %0d, I within %.2f LSB of the target",
+             worst_lock, worst_error);
+    report("r1_capture_range", ok, why);
+  endtask
+
+  task automatic gains_at_track(input logic [15:0] gain_trk, output int kp_before, output int ki_before,
+                                output int kp_entry, output int ki_entry, output int entry);
+    bench_reset(0.0);
+    model.target_band = 16.0;
+    model.target_fine = target_for_offset(0.005);
+    if (gain_trk != 16'h0040) reg_write(ADDR_GAIN_TRK, gain_trk);
+    start_cold(5'd16);
+    pattern_mode = 1'b0;
+    entry = -1;
+    kp_before = -1;
+    ki_before = -1;
+    kp_entry = -1;
+    ki_entry = -1;
+    for (int i = 0; i < 6000; i++) begin
+      @(posedge clk_ref);
+      if (dut.state == TRACK) begin
+        entry = i;
+        kp_entry = int'(dut.kp_log);
+        ki_entry = int'(dut.ki_log);
+        break;
+      end
+      kp_before = int'(dut.kp_log);
+      ki_before = int'(dut.ki_log);
+    end
+  endtask
+
+  task automatic case_r2_track_gains();
+    int kp_before, ki_before, kp_entry, ki_entry, entry;
+    bit ok = 1'b1;
+    string why = "";
+
+    // default GAIN_TRK: Kp 2 and Ki 1/8 just before, Kp 1 and Ki 1/16 on entry
+    gains_at_track(16'h0040, kp_before, ki_before, kp_entry, ki_entry, entry);
+    $display("r2 default: before TRACK log2 Kp %0d, Ki 2^(%0d-8); on entry log2 Kp %0d, Ki 2^(%0d-8)",
+             kp_before, ki_before, kp_entry, ki_entry);
+    if (entry < 0 || kp_before != 1 || ki_before != 5 || kp_entry != 0 || ki_entry != 4) begin
+      ok = 1'b0;
+      why = "default gains";
+    end
+
+    // a different GAIN_TRK Ki shows the entry loads the register rather than halving once more
+    gains_at_track(16'h0030, kp_before, ki_before, kp_entry, ki_entry, entry);
+    $display("r2 GAIN_TRK Ki 1/32: before TRACK log2 Kp %0d, Ki 2^(%0d-8); on entry log2 Kp %0d, Ki 2^(%0d-8)",
+             kp_before, ki_before, kp_entry, ki_entry);
+    if (entry < 0 || kp_before != 1 || ki_before != 5 || kp_entry != 0 || ki_entry != 3) begin
+      ok = 1'b0;
+      why = {why, " loaded gains"};
+    end
+    report("r2_track_gains", ok, why);
+  endtask
+
+  // R3: bracketing codes on the falling edge, then the noiseless TIE sweep
+  task automatic case_r3_bracketing();
+    int track_at, lock_at;
+    bit ok;
+    bench_reset(300.0);
+    model.target_band = 16.0;
+    model.target_fine = 120.37;
+    start_preset(5'd16, 8'd120);
+    loop_to_lock(2000, track_at, lock_at);
+    bracket_checks = 0;
+    bracket_errors = 0;
+    bracket_low = 0;
+    bracket_high = 0;
+    fine_timing_errors = 0;
+    check_bracket = 1'b1;
+    repeat (2000) @(posedge clk_ref);
+    check_bracket = 1'b0;
+    $display("r3 bracketing: %0d checks, %0d errors, %0d at floor(I), %0d at floor(I) + 1, %0d off the falling edge",
+             bracket_checks, bracket_errors, bracket_low, bracket_high, fine_timing_errors);
+    ok = lock_at >= 0 && bracket_checks >= 1900 && bracket_errors == 0 && fine_timing_errors == 0
+         && bracket_low > 100 && bracket_high > 100;
+    report("r3_bracketing", ok, "codes do not bracket I on the falling edge");
+  endtask
+
+  // noiseless limit cycle at 24 sub-LSB positions of the target, at both ends of the DCO gain
+  task automatic case_r3_tie_sweep();
+    localparam int POSITIONS = 24;
+    real gains [2] = '{8.75, 10.0};
+    real worst = 0.0;
+    real worst_target = 0.0;
+    real worst_gain = 0.0;
+    bit  ok = 1'b1;
+    string why = "";
+    for (int g = 0; g < 2; g++) begin
+      for (int k = 0; k < POSITIONS; k++) begin
+        int track_at, lock_at, drops, more;
+        real tie;
+        bench_reset(300.0);
+        model.lsb_ps = gains[g];
+        model.target_band = 16.0;
+        model.target_fine = 120.0 + (real'(k) + 0.5) / real'(POSITIONS);
+        start_preset(5'd16, 8'd120);
+        loop_to_lock(4000, track_at, lock_at);
+        hold_lock(1500, drops);
+        model.clear_tie();
+        hold_lock(1024, more);
+        drops += more;
+        tie = model.tie_max_ps - model.tie_min_ps;
+        $display("r3 sweep: %.2f ps per LSB, target %.3f, LOCK at cycle %0d, drops %0d, I %.3f, TIE %.1f ps pp",
+                 gains[g], model.target_fine, lock_at, drops, real'(dut.integrator) / 256.0, tie);
+        if (lock_at < 0 || drops != 0) begin
+          ok = 1'b0;
+          why = $sformatf("no steady lock at %.3f", model.target_fine);
+        end
+        if (tie > worst) begin
+          worst = tie;
+          worst_target = model.target_fine;
+          worst_gain = gains[g];
+        end
+      end
+    end
+    model.lsb_ps = 9.0;
+    $display("r3 sweep: worst TIE %.1f ps pp at target %.3f and %.2f ps per LSB", worst, worst_target,
+             worst_gain);
+    $display("tie_pp_worst_ps = %.1f", worst);
+    if (worst > 50.0) begin
+      ok = 1'b0;
+      why = {why, " limit cycle above 50 ps"};
+    end
+    report("r3_tie_sweep", ok, why);
+  endtask
+
+  // runs of alternating signs, lengths taken cyclically from four-bit fields, first in the lowest
+  task automatic play_runs(input logic [19:0] lengths, input int count, input int max_cycles,
+                           input logic [2:0] target, output bit reached);
+    logic value;
+    int played;
+    value = 1'b1;
+    played = 0;
+    reached = 1'b0;
+    for (int i = 0; played < max_cycles && !reached; i++) begin
+      for (int j = 0; j < int'(lengths[4 * (i % count) +: 4]); j++) begin
+        play(value);
+        played++;
+      end
+      value = !value;
+      reached = dut.state == target;
+    end
+  endtask
+
+  // R1: a gear shifts after two long runs end, four runs of one in a row clear the count, fewer don't
+  task automatic case_r1_gear_rule();
+    int start;
+    bit reached, ok = 1'b1;
+    string why = "";
+
+    bench_reset(0.0);
+    start_cold(5'd16);
+    start = shifts;
+    play_runs(20'h11112, 5, 1200, TRACK, reached);
+    $display("r1 gear rule, a long run then four runs of one: %0d shifts in 1200 cycles, TRACK reached %0d",
+             shifts - start, reached);
+    if (reached || shifts != start) begin
+      ok = 1'b0;
+      why = "four runs of one did not clear the count";
+    end
+
+    bench_reset(0.0);
+    start_cold(5'd16);
+    start = shifts;
+    play_runs(20'h01112, 4, 1200, TRACK, reached);
+    $display("r1 gear rule, a long run then three runs of one: %0d shifts, TRACK reached %0d", shifts - start,
+             reached);
+    if (!reached || shifts - start != 7) begin
+      ok = 1'b0;
+      why = {why, " three runs of one cleared the count"};
+    end
+
+    bench_reset(0.0);
+    start_cold(5'd16);
+    start = shifts;
+    play_runs(20'h00012, 2, 1200, TRACK, reached);
+    $display("r1 gear rule, long runs with isolated runs of one: %0d shifts, TRACK reached %0d", shifts - start,
+             reached);
+    if (!reached || shifts - start != 7) begin
+      ok = 1'b0;
+      why = {why, " an isolated run of one cleared the count"};
+    end
+    report("r1_gear_rule", ok, why);
+  endtask
+
+  // R4: the detector's false point, with signs alternating every cycle, must not lock
+  task automatic case_r4_false_point();
+    bit ok = 1'b1;
+    string why = "";
+    int start, tracked, locked;
+    bit reached;
+
+    // cold start
+    bench_reset(0.0);
+    start_cold(5'd16);
+    start = shifts;
+    tracked = 0;
+    locked = 0;
+    for (int i = 0; i < 2000; i++) begin
+      play(i % 2 == 0);
+      if (dut.state == TRACK || dut.state == LOCK) tracked++;
+      if (lock) locked++;
+    end
+    $display("r4 false point, cold start: %0d gear shifts, %0d cycles in TRACK or LOCK, %0d locked",
+             shifts - start, tracked, locked);
+    if (shifts != start || tracked != 0 || locked != 0) begin
+      ok = 1'b0;
+      why = "cold start left ACQUIRE";
+    end
+
+    // preset start
+    bench_reset(0.0);
+    start_preset(5'd16, 8'd120);
+    start = shifts;
+    tracked = 0;
+    locked = 0;
+    for (int i = 0; i < 2000; i++) begin
+      play(i % 2 == 0);
+      if (dut.state == TRACK || dut.state == LOCK) tracked++;
+      if (lock) locked++;
+    end
+    $display("r4 false point, preset start: %0d gear shifts, %0d cycles in TRACK or LOCK, %0d locked",
+             shifts - start, tracked, locked);
+    if (shifts != start || tracked != 0 || locked != 0) begin
+      ok = 1'b0;
+      why = {why, " preset start left ACQUIRE"};
+    end
+
+    // already in TRACK: the lock detector alone must refuse it
+    bench_reset(0.0);
+    start_cold(5'd16);
+    play_to(TRACK, 300, reached);
+    tracked = 0;
+    locked = 0;
+    for (int i = 0; i < 2000; i++) begin
+      play(i % 2 == 0);
+      if (dut.state == TRACK) tracked++;
+      if (lock) locked++;
+    end
+    $display("r4 false point in TRACK: reached %0d, %0d cycles in TRACK, %0d locked", reached, tracked,
+             locked);
+    if (!reached || tracked != 2000 || locked != 0) begin
+      ok = 1'b0;
+      why = {why, " lock detector accepted alternating signs"};
+    end
+    report("r4_false_point", ok, why);
+  endtask
+
+  // R4: true lock with isolated runs of one locks, and a run of 12 in every window does not
+  task automatic case_r4_true_lock();
+    bit ok = 1'b1;
+    string why = "";
+    bit reached;
+    int lock_at, drops, isolated, locked;
+    logic [31:0] window;
+    logic value;
+
+    isolated = isolated_ones(LOCK_PATTERN, LOCK_PATTERN_LENGTH);
+    bench_reset(0.0);
+    start_cold(5'd16);
+    play_to(TRACK, 300, reached);
+    lock_at = -1;
+    window = '0;
+    for (int i = 0; i < 200; i++) begin
+      value = LOCK_PATTERN[LOCK_PATTERN_LENGTH - 1 - i % LOCK_PATTERN_LENGTH];
+      play_settled(value);
+      window = {window[30:0], value};
+      if (dut.state == LOCK) begin
+        lock_at = i + 1;
+        break;
+      end
+    end
+    drops = 0;
+    for (int i = lock_at; i < lock_at + 1000; i++) begin
+      play(LOCK_PATTERN[LOCK_PATTERN_LENGTH - 1 - i % LOCK_PATTERN_LENGTH]);
+      if (!lock) drops++;
+    end
+    $display("r4 true lock: pattern has %0d isolated runs of one in %0d signs, LOCK after %0d signs in TRACK, last 32 signs %b, drops %0d",
+             isolated, LOCK_PATTERN_LENGTH, lock_at, window, drops);
+    // the first window holds the last sign before TRACK and 31 of the pattern
+    if (!reached || isolated < 2 || lock_at != 31 || drops != 0) begin
+      ok = 1'b0;
+      why = "recorded lock pattern did not lock at the end of the first window";
+    end
+
+    // a run of 11 in every 32 signs still locks
+    bench_reset(0.0);
+    start_cold(5'd16);
+    play_to(TRACK, 300, reached);
+    window = 32'b11111111111001100110011001100000;
+    lock_at = -1;
+    for (int i = 0; i < 200 && lock_at < 0; i++) begin
+      play_settled(window[31 - i % 32]);
+      if (dut.state == LOCK) lock_at = i + 1;
+    end
+    $display("r4 run of 11 in every window: reached %0d, LOCK after %0d signs in TRACK", reached, lock_at);
+    if (!reached || lock_at < 0) begin
+      ok = 1'b0;
+      why = {why, " a run of 11 forbade lock"};
+    end
+
+    // a run of 12 in every 32 signs
+    bench_reset(0.0);
+    start_cold(5'd16);
+    play_to(TRACK, 300, reached);
+    locked = 0;
+    window = 32'b11111111111100110011001100110000;
+    for (int i = 0; i < 2000; i++) begin
+      play(window[31 - i % 32]);
+      if (lock || dut.state != TRACK) locked++;
+    end
+    $display("r4 run of 12 in every window: reached %0d, %0d cycles locked or out of TRACK", reached, locked);
+    if (!reached || locked != 0) begin
+      ok = 1'b0;
+      why = {why, " a run of 12 did not forbid lock"};
+    end
+    report("r4_true_lock", ok, why);
+  endtask
+
+  // lock by the recorded pattern; returns the last sign played
+  task automatic pattern_to_lock(output bit reached, output logic last);
+    last = 1'b0;
+    bench_reset(0.0);
+    start_cold(5'd16);
+    play_to(TRACK, 300, reached);
+    if (reached) begin
+      reached = 1'b0;
+      for (int i = 0; i < 200; i++) begin
+        last = LOCK_PATTERN[LOCK_PATTERN_LENGTH - 1 - i % LOCK_PATTERN_LENGTH];
+        play_settled(last);
+        if (dut.state == LOCK) begin
+          reached = 1'b1;
+          break;
+        end
+      end
+    end
+  endtask
+
+  // R4: a run of 16 equal signs in LOCK drops lock and sets sticky loss
+  task automatic case_r4_loss();
+    bit ok = 1'b1;
+    string why = "";
+    bit reached;
+    logic last;
+    logic [15:0] status;
+    int held;
+
+    pattern_to_lock(reached, last);
+    held = 0;
+    for (int i = 0; i < 15; i++) begin
+      play_settled(!last);
+      if (dut.state == LOCK && lock) held++;
+    end
+    reg_read(ADDR_STATUS, status);
+    if (!reached || held != 15 || status[4]) begin
+      ok = 1'b0;
+      why = $sformatf("15 equal signs: reached %0d held %0d sticky %0d", reached, held, status[4]);
+    end
+    play_settled(!last);
+    reg_read(ADDR_STATUS, status);
+    $display("r4 loss: lock held for 15 equal signs in %0d cases, after the 16th state %0d, lock %0d, STATUS 0x%04h",
+             held, dut.state, lock, status);
+    if (dut.state != ACQUIRE || lock || status[2:0] != ACQUIRE || !status[4] || status[3]) begin
+      ok = 1'b0;
+      why = {why, " 16th sign did not drop lock"};
+    end
+
+    // sticky loss survives the relock and clears only on a restart
+    repeat (40) play(1'b0);
+    reg_read(ADDR_STATUS, status);
+    if (!status[4]) begin
+      ok = 1'b0;
+      why = {why, " sticky loss cleared by itself"};
+    end
+    reg_write(ADDR_CTRL, CTRL_COLD | 16'h0010);
+    repeat (3) @(posedge clk_ref);
+    reg_read(ADDR_STATUS, status);
+    if (status[4]) begin
+      ok = 1'b0;
+      why = {why, " restart kept sticky loss"};
+    end
+    report("r4_loss", ok, why);
+  endtask
+
+  // R5: after a loss I is frozen until the first sign change, and Kp halves at long runs' ends
+  task automatic case_r5_relock_rule();
+    bit ok = 1'b1;
+    string why = "";
+    bit reached;
+    logic last, s;
+    logic [15:0] held;
+    int expected, moved, halvings, steps_wrong, kp_start, ki_wrong;
+    logic [3:0] kp_before;
+
+    pattern_to_lock(reached, last);
+    s = !last;
+    repeat (16) play_settled(s);
+    kp_start = int'(dut.kp_log);
+    $display("r5 relock: after the loss state %0d, log2 Kp %0d, Ki 2^(%0d-8), frozen %0d",
+             dut.state, dut.kp_log, dut.ki_log, dut.frozen);
+    if (!reached || dut.state != ACQUIRE || dut.kp_log != 4'd7 || dut.ki_log != 4'd4 || !dut.frozen) begin
+      ok = 1'b0;
+      why = "relock gains";
+    end
+
+    // frozen while the run goes on, and the code is floor(I) + Kp*s
+    held = dut.integrator;
+    moved = 0;
+    steps_wrong = 0;
+    for (int i = 0; i < 20; i++) begin
+      play_settled(s);
+      if (dut.integrator != held) moved++;
+      expected = int'(held[15:8]) + (s ? 128 : -128);
+      if (expected > 255) expected = 255;
+      if (expected < 0) expected = 0;
+      if (int'(fine) != expected) steps_wrong++;
+    end
+    $display("r5 relock: I moved in %0d of 20 cycles before the first change, %0d codes off floor(I) + Kp*s",
+             moved, steps_wrong);
+    if (moved != 0 || steps_wrong != 0) begin
+      ok = 1'b0;
+      why = {why, " integrator not frozen"};
+    end
+
+    // the first change ends a long run: I starts to move and Kp halves
+    play_settled(last);
+    expected = int'(held) + (last ? 16 : -16);
+    if (expected > 65535) expected = 65535;
+    if (expected < 0) expected = 0;
+    $display("r5 relock: at the first change I %0d (held %0d), log2 Kp %0d, frozen %0d", dut.integrator,
+             held, dut.kp_log, dut.frozen);
+    if (int'(dut.integrator) != expected || dut.kp_log != 4'd6 || dut.frozen) begin
+      ok = 1'b0;
+      why = {why, " first change"};
+    end
+
+    // runs of one leave Kp alone, runs of two halve it down to TRACK
+    halvings = 1;
+    ki_wrong = 0;
+    play_settled(s);
+    play_settled(last);
+    play_settled(s);
+    play_settled(last);
+    if (dut.kp_log != 4'd6) begin
+      ok = 1'b0;
+      why = {why, " runs of one halved Kp"};
+    end
+    for (int i = 0; i < 40 && dut.state == ACQUIRE; i++) begin
+      kp_before = dut.kp_log;
+      play_settled(i % 4 < 2 ? last : s);
+      if (dut.kp_log != kp_before) halvings++;
+      if (dut.ki_log != 4'd4) ki_wrong++;
+    end
+    $display("r5 relock: %0d halvings from log2 Kp %0d, state %0d, log2 Kp %0d, Ki 2^(%0d-8)", halvings,
+             kp_start, dut.state, dut.kp_log, dut.ki_log);
+    if (dut.state != TRACK || halvings != 7 || dut.kp_log != 4'd0 || dut.ki_log != 4'd4 || ki_wrong != 0) begin
+      ok = 1'b0;
+      why = {why, " halving to TRACK"};
+    end
+    report("r5_relock_rule", ok, why);
+  endtask
+
+  // R5 in the closed loop: a phase step anywhere in the period relocks with I held
+  task automatic case_r5_relock_loop();
+    localparam int STEPS = 8;
+    bit ok = 1'b1;
+    string why = "";
+    int worst = 0;
+    for (int k = 0; k < STEPS; k++) begin
+      int track_at, lock_at, drops, relock_at;
+      bit lost;
+      real held, relocked;
+      bench_reset(300.0);
+      model.target_band = 16.0;
+      model.target_fine = 120.354;
+      start_preset(5'd16, 8'd120);
+      loop_to_lock(4000, track_at, lock_at);
+      hold_lock(1000, drops);
+      held = real'(dut.integrator) / 256.0;
+      model.error = model.error + (real'(k) + 0.5) / real'(STEPS);
+      lost = 1'b0;
+      relock_at = -1;
+      for (int i = 0; i < 4000; i++) begin
+        @(posedge clk_ref);
+        if (dut.state == ACQUIRE) lost = 1'b1;
+        if (lost && dut.state == LOCK) begin
+          relock_at = i;
+          break;
+        end
+      end
+      relocked = real'(dut.integrator) / 256.0;
+      $display("r5 relock loop: step %.3f of a period, loss %0d, LOCK again after %0d cycles, I %.3f before and %.3f after",
+               (real'(k) + 0.5) / real'(STEPS), lost, relock_at, held, relocked);
+      if (lock_at < 0 || drops != 0 || !lost || relock_at < 0 || relocked - held > 1.0 || held - relocked > 1.0)
+        begin
+        ok = 1'b0;
+        why = $sformatf("step %0d", k);
+      end
+      if (relock_at > worst) worst = relock_at;
+    end
+    $display("r5 relock loop: worst %0d cycles from the step to LOCK", worst);
+    report("r5_relock_loop", ok, why);
+  endtask
+
+  // preset codes through the register port, bias settling, ACQUIRE at Kp = 8, TRACK and LOCK
+  task automatic case_preset_path();
+    bit ok = 1'b1;
+    string why = "";
+    int settle, settle_bias, searched, bias_drops, acquire_at, track_at, lock_at;
+    logic [15:0] codes, status;
+    bit first_acquire;
+
+    bench_reset(300.0);
+    model.target_band = 12.0;
+    model.target_fine = 100.4;
+    reg_write(ADDR_CODES, {3'd0, 8'd100, 5'd12});
+    reg_write(ADDR_CTRL, CTRL_PRESET);
+    pattern_mode = 1'b0;
+    settle = 0;
+    settle_bias = 0;
+    searched = 0;
+    bias_drops = 0;
+    acquire_at = -1;
+    track_at = -1;
+    lock_at = -1;
+    first_acquire = 1'b1;
+    codes = '0;
+    for (int i = 0; i < 1000 && lock_at < 0; i++) begin
+      @(negedge clk_ref);
+      #1;
+      if (dut.state == BIAS_SETTLE) begin
+        settle++;
+        if (bias_en) settle_bias++;
+        if (settle == 16) reg_read(ADDR_CODES, codes);
+      end
+      if (dut.state == BAND_SEARCH) searched++;
+      if (settle > 0 && !bias_en) bias_drops++;
+      if (dut.state == ACQUIRE && first_acquire) begin
+        first_acquire = 1'b0;
+        acquire_at = i;
+        $display("preset path: ACQUIRE entered with log2 Kp %0d, Ki 2^(%0d-8), frozen %0d, band %0d, I %0d",
+                 dut.kp_log, dut.ki_log, dut.frozen, band, dut.integrator);
+        if (dut.kp_log != 4'd3 || dut.ki_log != 4'd4 || !dut.frozen || band != 5'd12
+            || dut.integrator != {8'd100, 8'd0}) begin
+          ok = 1'b0;
+          why = "ACQUIRE entry";
+        end
+      end
+      if (track_at < 0 && dut.state == TRACK) track_at = i;
+      if (dut.state == LOCK) lock_at = i;
+    end
+    reg_read(ADDR_STATUS, status);
+    $display("preset path: CODES read 0x%04h in BIAS_SETTLE, %0d cycles of BIAS_SETTLE (%0d with bias_en), ACQUIRE at cycle %0d, TRACK at %0d, LOCK at %0d, STATUS 0x%04h, nsel %b",
+             codes, settle, settle_bias, acquire_at, track_at, lock_at, status, nsel);
+    if (codes != {3'd0, 8'd100, 5'd12} || settle != 32 || settle_bias != 32 || searched != 0
+        || bias_drops != 0 || track_at < 0 || lock_at < 0 || status[2:0] != LOCK || !status[3]
+        || status[15:8] != 8'd100 || nsel != 2'b10 || freq_fault || ref_lost) begin
+      ok = 1'b0;
+      why = {why, " sequence"};
+    end
+    report("preset_path", ok, why);
+  endtask
+
+  // an integrator held at a rail for 64 cycles ends in FAIL with cal_fail
+  task automatic case_fail_rail();
+    bit ok = 1'b1;
+    string why = "";
+    logic [15:0] status;
+    for (int run = 0; run < 2; run++) begin
+      int rail, fail_rail, held;
+      logic [7:0] fine_at_fail;
+      bit run_ok;
+      bench_reset(0.0);
+      pattern_sign = run == 0;
+      start_cold(5'd16);
+      rail = 0;
+      fail_rail = -1;
+      for (int i = 0; i < 400; i++) begin
+        @(negedge clk_ref);
+        #1;
+        if (dut.state >= ACQUIRE && at_rail()) rail++;
+        else rail = 0;
+        if (dut.state == FAIL) begin
+          fail_rail = rail;
+          break;
+        end
+      end
+      fine_at_fail = fine;
+      reg_read(ADDR_STATUS, status);
+      held = 0;
+      for (int i = 0; i < 50; i++) begin
+        play(i % 3 == 0);
+        if (dut.state == FAIL && cal_fail && fine == fine_at_fail && !lock) held++;
+      end
+      $display("rail fail, sign %0d: FAIL after %0d cycles at the rail, cal_fail %0d, STATUS 0x%04h, fine %0d, held for %0d of 50 cycles",
+               run == 0, fail_rail, cal_fail, status, fine_at_fail, held);
+      run_ok = fail_rail == 64 && cal_fail && status[2:0] == FAIL && status[6] && held == 50;
+
+      // a restart leaves FAIL and clears cal_fail
+      reg_write(ADDR_CTRL, CTRL_COLD | 16'h0010);
+      repeat (3) @(posedge clk_ref);
+      if (dut.state != BIAS_SETTLE || cal_fail) run_ok = 1'b0;
+      if (run_ok) cal_fail_cases++;
+      else begin
+        ok = 1'b0;
+        why = {why, $sformatf(" sign %0d", run == 0)};
+      end
+    end
+    report("fail_rail", ok, why);
+  endtask
+
+  // a target beyond the fine range in the closed loop must end in FAIL and never lock
+  task automatic case_fail_out_of_range();
+    localparam int RUNS = 6;
+    real targets [RUNS] = '{300.0, -50.0, 340.0, -90.0, 300.0, -50.0};
+    bit  presets [RUNS] = '{1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b1};
+    bit  ok = 1'b1;
+    string why = "";
+    string outcome;
+    for (int run = 0; run < RUNS; run++) begin
+      int fail_at, losses, locked, last_state;
+      bench_reset(0.0);
+      model.target_band = 16.0;
+      model.target_fine = targets[run];
+      if (presets[run]) start_preset(5'd16, 8'd128);
+      else start_cold(5'd16);
+      pattern_mode = 1'b0;
+      fail_at = -1;
+      losses = 0;
+      locked = 0;
+      last_state = 0;
+      for (int i = 0; i < 20000 && fail_at < 0; i++) begin
+        @(posedge clk_ref);
+        if (last_state >= TRACK && dut.state == ACQUIRE) losses++;
+        if (lock) locked++;
+        last_state = int'(dut.state);
+        if (dut.state == FAIL) fail_at = i;
+      end
+      if (fail_at < 0) outcome = "never in FAIL";
+      else outcome = $sformatf("in FAIL at cycle %0d", fail_at);
+      $display("out of range, target %.0f from %s: %s, %0d losses, %0d cycles locked, state %0d, I %.2f",
+               targets[run], presets[run] ? "preset codes" : "a cold start", outcome, losses, locked,
+               dut.state, real'(dut.integrator) / 256.0);
+      if (fail_at < 0 || !cal_fail || locked != 0) begin
+        ok = 1'b0;
+        why = {why, $sformatf(" target %.0f", targets[run])};
+      end else
+        cal_fail_cases++;
+    end
+    report("fail_out_of_range", ok, why);
+  endtask
+
+  // N is taken only in RESET, and restart and enable return there
+  task automatic case_restart_nsel();
+    bit ok = 1'b1;
+    string why = "";
+    int reset_cycles, settle;
+    logic [1:0] after_reset, after_enable, after_write;
+    bench_reset(0.0);
+    after_reset = nsel;
+    reg_write(ADDR_CTRL, 16'h0001);
+    repeat (3) @(posedge clk_ref);
+    after_enable = nsel;
+    reg_write(ADDR_CTRL, 16'h0005);
+    repeat (20) @(posedge clk_ref);
+    after_write = nsel;
+    reg_write(ADDR_CTRL, 16'h0015);
+    reset_cycles = 0;
+    settle = 0;
+    for (int i = 0; i < 40; i++) begin
+      @(negedge clk_ref);
+      #1;
+      if (dut.state == RESET) begin
+        reset_cycles++;
+        if (bias_en) ok = 1'b0;
+      end
+      if (dut.state == BIAS_SETTLE) settle++;
+    end
+    $display("restart: nsel %b after reset, %b after enable with 00, %b after writing 01, %b after restart, %0d cycle in RESET, %0d in BIAS_SETTLE",
+             after_reset, after_enable, after_write, nsel, reset_cycles, settle);
+    if (after_reset != 2'b10 || after_enable != 2'b00 || after_write != 2'b00 || nsel != 2'b01
+        || reset_cycles != 1 || settle != 32) begin
+      ok = 1'b0;
+      why = "nsel or restart";
+    end
+    reg_write(ADDR_CTRL, 16'h0004);
+    repeat (3) @(posedge clk_ref);
+    if (dut.state != RESET || bias_en) begin
+      ok = 1'b0;
+      why = {why, " disable"};
+    end
+    report("restart_nsel", ok, why);
+  endtask
+
+  // signs of the closed loop in lock, for recording patterns
+  task automatic case_record_pattern();
+    int track_at, lock_at;
+    string bits = "";
+    real target;
+    if (!$value$plusargs("target=%f", target)) target = 120.479;
+    bench_reset(300.0);
+    model.target_band = 16.0;
+    model.target_fine = target;
+    start_preset(5'd16, 8'd120);
+    loop_to_lock(4000, track_at, lock_at);
+    repeat (1500) @(posedge clk_ref);
+    for (int i = 0; i < 256; i++) begin
+      @(negedge clk_ref);
+      bits = {bits, pd_sign ? "1" : "0"};
+    end
+    $display("signs at %.3f: %s", target, bits);
+  endtask
+
+  initial begin
+    string name;
+    if (!$value$plusargs("case=%s", name)) name = "all";
+
+    // start clear of the clock's first edge, which simulators order differently at time 0
+    #1;
+
+    if (name == "r1_cold_start" || name == "all") case_r1_cold_start();
+    if (name == "r1_gear_rule" || name == "all") case_r1_gear_rule();
+    if (name == "r1_capture_range" || name == "all") case_r1_capture_range();
+    if (name == "r2_track_gains" || name == "all") case_r2_track_gains();
+    if (name == "r3_bracketing" || name == "all") case_r3_bracketing();
+    if (name == "r3_tie_sweep" || name == "all") case_r3_tie_sweep();
+    if (name == "r4_false_point" || name == "all") case_r4_false_point();
+    if (name == "r4_true_lock" || name == "all") case_r4_true_lock();
+    if (name == "r4_loss" || name == "all") case_r4_loss();
+    if (name == "r5_relock_rule" || name == "all") case_r5_relock_rule();
+    if (name == "r5_relock_loop" || name == "all") case_r5_relock_loop();
+    if (name == "preset_path" || name == "all") case_preset_path();
+    if (name == "fail_rail" || name == "all") case_fail_rail();
+    if (name == "fail_out_of_range" || name == "all") case_fail_out_of_range();
+    if (name == "restart_nsel" || name == "all") case_restart_nsel();
+    if (name == "record_pattern") case_record_pattern();
+
+    $display("cases = %0d", cases);
+    $display("failures = %0d", failures);
+    $display("cal_fail_cases = %0d", cal_fail_cases);
+    $finish;
+  end
+
+endmodule

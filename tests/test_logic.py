@@ -1,0 +1,226 @@
+"""Logic tests of hasten_ctrl; `python3 tests/test_logic.py bench|reset` prints the sign-off figures."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL_FILES = [
+    ROOT / "rtl" / name
+    for name in (
+        "hasten_reset_sync.sv",
+        "hasten_sign_runs.sv",
+        "hasten_dlf.sv",
+        "hasten_lock_detect.sv",
+        "hasten_seq.sv",
+        "hasten_regs.sv",
+        "hasten_ctrl.sv",
+    )
+]
+LOGIC = ROOT / "tests" / "logic"
+LOOP_FILES = [LOGIC / "loop_model.sv", LOGIC / "loop_tb.sv"]
+RESET_FILES = [LOGIC / "reset_tb.sv"]
+
+# every case of the loop testbench, named after the design-review finding it covers where there is one
+CASES = [
+    "r1_cold_start",
+    "r1_gear_rule",
+    "r1_capture_range",
+    "r2_track_gains",
+    "r3_bracketing",
+    "r3_tie_sweep",
+    "r4_false_point",
+    "r4_true_lock",
+    "r4_loss",
+    "r5_relock_rule",
+    "r5_relock_loop",
+    "preset_path",
+    "fail_rail",
+    "fail_out_of_range",
+    "restart_nsel",
+]
+EXPECTED_MISSES = {
+    "fail_out_of_range": (
+        "a target beyond the fine range makes the sampling detector beat, so the integrator is never "
+        "held at a rail and the beat's runs of 2 to 11 pass the lock rule; the band-search retry and "
+        "the frequency monitor are not built yet"
+    ),
+}
+SIM_TIMEOUT = 300
+
+
+class FigureError(Exception):
+    """A figure line is missing or garbled in a testbench's output."""
+
+
+def figure(text, name):
+    """Value of the `name = number` line in a testbench's output."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise FigureError(f"{name}: {len(found)} lines")
+    try:
+        return float(found[0])
+    except ValueError as error:
+        raise FigureError(f"{name}: {found[0]!r}") from error
+
+
+def simulator():
+    """Verilator unless HASTEN_LOGIC_SIM says otherwise or it is missing."""
+    wanted = os.environ.get("HASTEN_LOGIC_SIM", "verilator")
+    if wanted == "verilator" and shutil.which("verilator"):
+        return "verilator"
+    if shutil.which("iverilog") and shutil.which("vvp"):
+        return "icarus"
+    return None
+
+
+def run(command, cwd=None):
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=SIM_TIMEOUT)
+    return result.returncode, result.stdout + result.stderr
+
+
+def build_loop(folder):
+    """Build the loop testbench in folder; returns the command that runs it."""
+    folder = Path(folder)
+    sources = [str(path) for path in RTL_FILES + LOOP_FILES]
+    if simulator() == "verilator":
+        code, text = run(
+            ["verilator", "--binary", "--timing", "-j", "2", "--timescale", "1ns/1ps", "-Wno-fatal",
+             "--top-module", "loop_tb", "-Mdir", str(folder / "obj")] + sources
+        )
+        if code != 0:
+            raise RuntimeError(text)
+        return [str(folder / "obj" / "Vloop_tb")]
+    image = folder / "loop_tb.vvp"
+    code, text = run(["iverilog", "-g2012", "-s", "loop_tb", "-o", str(image)] + sources)
+    if code != 0:
+        raise RuntimeError(text)
+    return ["vvp", "-n", str(image)]
+
+
+def run_reset(folder):
+    """Build and run the reset testbench in Icarus; returns its output."""
+    image = Path(folder) / "reset_tb.vvp"
+    code, text = run(["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image)]
+                     + [str(path) for path in RTL_FILES + RESET_FILES])
+    if code != 0:
+        raise RuntimeError(text)
+    code, text = run(["vvp", "-n", str(image)])
+    if code != 0:
+        raise RuntimeError(text)
+    return text
+
+
+@pytest.fixture(scope="session")
+def loop_bench(tmp_path_factory):
+    if simulator() is None:
+        pytest.skip("neither Verilator nor Icarus is installed")
+    command = build_loop(tmp_path_factory.mktemp("loop_tb"))
+
+    def run_case(case):
+        code, text = run(command + [f"+case={case}"])
+        assert code == 0, text
+        return text
+
+    return run_case
+
+
+@pytest.mark.parametrize(
+    "case",
+    [
+        pytest.param(case, marks=pytest.mark.xfail(reason=EXPECTED_MISSES[case], strict=False))
+        if case in EXPECTED_MISSES else case
+        for case in CASES
+    ],
+)
+def test_loop_case(loop_bench, case):
+    text = loop_bench(case)
+    print(text)
+    assert re.search(rf"^PASS {case}$", text, re.MULTILINE), text
+    assert not re.search(r"^FAIL ", text, re.MULTILINE), text
+    assert figure(text, "cases") == 1 and figure(text, "failures") == 0
+
+
+def test_r3_tie_figure(loop_bench):
+    text = loop_bench("r3_tie_sweep")
+    positions = re.findall(r"^r3 sweep: .* target ", text, re.MULTILINE)
+    assert len(positions) >= 20
+    worst = figure(text, "tie_pp_worst_ps")
+    print(f"worst noiseless TIE {worst} ps")
+    assert 0.0 < worst <= 50.0
+
+
+def test_bench_counts_every_case(loop_bench):
+    text = loop_bench("all")
+    assert figure(text, "cases") == len(CASES)
+    assert figure(text, "failures") == len(re.findall(r"^FAIL ", text, re.MULTILINE))
+    assert figure(text, "cal_fail_cases") >= 1
+
+
+def test_figure_parser_rejects_bad_input():
+    assert figure("cases = 3\n", "cases") == 3
+    with pytest.raises(FigureError):
+        figure("", "cases")
+    with pytest.raises(FigureError):
+        figure("cases = three\n", "cases")
+    with pytest.raises(FigureError):
+        figure("cases = 3\ncases = 4\n", "cases")
+
+
+@pytest.mark.skipif(not shutil.which("iverilog"), reason="Icarus is not installed")
+def test_reset_outputs_known(tmp_path):
+    text = run_reset(tmp_path)
+    print(text)
+    assert "PASS reset" in text, text
+    assert figure(text, "unknown_outputs") == 0
+
+
+@pytest.mark.skipif(not shutil.which("verilator"), reason="Verilator is not installed")
+def test_lint():
+    code, text = run(["verilator", "--lint-only", "-Wall", "--top-module", "hasten_ctrl"]
+                     + [str(path) for path in RTL_FILES])
+    assert code == 0, text
+    assert "%Warning" not in text, text
+
+
+@pytest.mark.skipif(not shutil.which("yosys"), reason="Yosys is not installed")
+def test_synthesis(tmp_path):
+    script = tmp_path / "synth.ys"
+    script.write_text(
+        "read_slang " + " ".join(str(path) for path in RTL_FILES) + "\n"
+        "synth -top hasten_ctrl\n"
+        "stat\n"
+    )
+    environment = dict(os.environ, TMPDIR=str(tmp_path))
+    result = subprocess.run(["yosys", "-q", "-l", str(tmp_path / "synth.log"), str(script)],
+                            capture_output=True, text=True, timeout=SIM_TIMEOUT, env=environment,
+                            cwd=tmp_path)
+    log = (tmp_path / "synth.log").read_text()
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "ERROR" not in log
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("bench", "reset"):
+        print("usage: test_logic.py bench|reset", file=sys.stderr)
+        return 2
+    with tempfile.TemporaryDirectory(prefix="hasten_logic_") as folder:
+        if argv[1] == "bench":
+            if simulator() is None:
+                print("neither Verilator nor Icarus is installed", file=sys.stderr)
+                return 1
+            code, text = run(build_loop(folder) + ["+case=all"])
+        else:
+            code, text = 0, run_reset(folder)
+    sys.stdout.write(text)
+    return code
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
