@@ -1,8 +1,9 @@
-// Digital loop filter with gear shifting, run on the falling reference edge.
-// The integrator I is 8.8 fixed point. In ACQUIRE the fine code is floor(I) + Kp*s, in TRACK and LOCK
-// it brackets I, and both take the sign sampled at the same edge, half a cycle after the detector's
-// sample. Gear shifts halve Kp (and Ki in a cold start) on sign changes that end runs of two or more,
-// and the shift that reaches the tracking Kp loads GAIN_TRK and asks the sequencer for TRACK.
+// Digital loop filter with gear shifting and an 8.8 integrator I, run on the falling reference edge.
+// In ACQUIRE the fine code is floor(I) + Kp*s, in TRACK and LOCK it brackets I, and both take the sign
+// sampled at the same edge, half a cycle after the detector's sample. Gear shifts halve Kp (and Ki in a
+// cold start) on sign changes that end runs of two or more, and the shift that reaches the tracking Kp
+// loads GAIN_TRK and asks the sequencer for TRACK. A relock whose code clamps at an end of the fine
+// range makes its large steps on the adjacent band instead, and I stays a fine code of the held band.
 module hasten_dlf (
   input  logic        clk,
   input  logic        rst_n,
@@ -12,6 +13,8 @@ module hasten_dlf (
   input  logic        load_preset_fine,
   input  logic        start_cold,
   input  logic        start_halving,
+  input  logic        start_relock,
+  input  logic        restore_integrator,
   input  logic [3:0]  start_kp_log,
   input  logic        acquiring,
   input  logic        tracking,
@@ -42,6 +45,9 @@ module hasten_dlf (
 
   localparam logic [7:0] FINE_MID = 8'd128;
 
+  // A band step is worth about 120 fine LSB (5.5 % of f), so it stands in for Kp of 64 and more only.
+  localparam logic [3:0] BAND_KP_LOG = 4'd6;
+
   logic        running;
   logic        halving;
   logic [2:0]  gear_count;
@@ -54,13 +60,28 @@ module hasten_dlf (
   logic [17:0] integrator_sum;
   logic [17:0] fine_sum;
   logic        qualified;
+  logic        relock;
+  logic [4:0]  band_held;
+  logic [15:0] integrator_run;
+  logic [17:0] integer_part;
+  logic        one_sided;
+  logic        clamp_low;
+  logic        clamp_high;
+  logic        band_slower;
+  logic        band_faster;
 
   assign running   = acquiring || tracking;
   assign load_fine = load_preset_fine ? codes_fine : FINE_MID;
 
   // integrator, clamped to the 8.8 range
-  assign ki_step         = 18'd1 << ki_log;
-  assign hold_integrator = frozen && !change;
+  assign ki_step = 18'd1 << ki_log;
+  assign kp_step = 18'd1 << kp_log;
+
+  // After the first change of a relock I is held while one of floor(I) +- Kp is clamped, because the
+  // clamped side's step is short, its runs are long and would wind I up before TRACK.
+  assign integer_part    = {10'd0, integrator[15:8]};
+  assign one_sided       = integer_part + kp_step > 18'd255 || integer_part < kp_step;
+  assign hold_integrator = (frozen && !change) || (acquiring && relock && !frozen && one_sided);
   assign integrator_sum  = pd_sign ? {2'b00, integrator} + ki_step : {2'b00, integrator} - ki_step;
 
   assign integrator_next = hold_integrator     ? integrator
@@ -71,28 +92,48 @@ module hasten_dlf (
   assign at_rail = integrator_next == 16'h0000 || integrator_next == 16'hffff;
 
   // fine code: proportional in ACQUIRE, bracketing in TRACK (Kp = 1 gives floor(I) and floor(I) + 1)
-  assign kp_step = 18'd1 << kp_log;
-
   assign fine_sum  = pd_sign  ? {10'd0, integrator_next[15:8]} + kp_step
                    : tracking ? {10'd0, integrator_next[15:8]} + 18'd1 - kp_step
                    :            {10'd0, integrator_next[15:8]} - kp_step;
-  assign fine_next = fine_sum[17]           ? 8'd0
-                   : fine_sum[16:8] != 9'd0 ? 8'd255
+  assign clamp_low  = fine_sum[17];
+  assign clamp_high = !fine_sum[17] && fine_sum[16:8] != 9'd0;
+
+  // relock step on the adjacent band while the fine code would clamp
+  assign band_slower = acquiring && relock && kp_log >= BAND_KP_LOG && clamp_high && band_held != 5'd31;
+  assign band_faster = acquiring && relock && kp_log >= BAND_KP_LOG && clamp_low && band_held != 5'd0;
+
+  assign fine_next = band_slower || band_faster ? integrator_next[15:8]
+                   : clamp_low                  ? 8'd0
+                   : clamp_high                 ? 8'd255
                    : fine_sum[7:0];
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       band       <= 5'd16;
+      band_held  <= 5'd16;
       fine       <= FINE_MID;
       integrator <= {FINE_MID, 8'h00};
     end else if (load) begin
       band       <= codes_band;
+      band_held  <= codes_band;
       fine       <= load_fine;
       integrator <= {load_fine, 8'h00};
-    end else if (running) begin
-      fine       <= fine_next;
-      integrator <= integrator_next;
+    end else begin
+      band <= band_slower ? band_held + 5'd1 : band_faster ? band_held - 5'd1 : band_held;
+      if (running) begin
+        fine       <= fine_next;
+        integrator <= restore_integrator ? integrator_run : integrator_next;
+      end
     end
+  end
+
+  // I at the start of the current run. A loss from LOCK goes back to it, because the locked I was on
+  // frequency and the losing run only wound it up by a phase step.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      integrator_run <= {FINE_MID, 8'h00};
+    else if (change)
+      integrator_run <= integrator;
   end
 
   // gear: a cold start shifts after shift_changes long runs end, and four runs of one in a row clear
@@ -107,18 +148,21 @@ module hasten_dlf (
       ki_log     <= 4'd0;
       halving    <= 1'b0;
       frozen     <= 1'b0;
+      relock     <= 1'b0;
       gear_count <= 3'd0;
     end else if (start_cold) begin
       kp_log     <= gain_cold[3:0];
       ki_log     <= gain_cold[7:4];
       halving    <= 1'b0;
       frozen     <= 1'b0;
+      relock     <= 1'b0;
       gear_count <= 3'd0;
     end else if (start_halving) begin
       kp_log     <= start_kp_log;
       ki_log     <= gain_track[7:4];
       halving    <= 1'b1;
       frozen     <= 1'b1;
+      relock     <= start_relock;
       gear_count <= 3'd0;
     end else if (running) begin
       if (change)

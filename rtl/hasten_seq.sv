@@ -26,6 +26,8 @@ module hasten_seq (
   output logic       load_preset_fine,
   output logic       start_cold,
   output logic       start_halving,
+  output logic       start_relock,
+  output logic       restore_integrator,
   output logic [3:0] start_kp_log,
   output logic       acquiring,
   output logic       tracking,
@@ -87,6 +89,10 @@ module hasten_seq (
   assign start_cold       = state == BAND_SEARCH && state_next == ACQUIRE;
   assign start_halving    = state_next == ACQUIRE && (state == BIAS_SETTLE || tracking);
   assign start_kp_log     = tracking ? relock_kp_log : preset_kp_log;
+
+  // only a loss from LOCK restores I, since in TRACK it may still be settling after a cold start
+  assign start_relock       = start_halving && tracking;
+  assign restore_integrator = start_halving && state == LOCK;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin

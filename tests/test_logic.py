@@ -40,6 +40,7 @@ CASES = [
     "r4_loss",
     "r5_relock_rule",
     "r5_relock_loop",
+    "r5_relock_clamp",
     "preset_path",
     "fail_rail",
     "fail_out_of_range",

@@ -13,7 +13,7 @@ module loop_model (
   // phase is piecewise linear and its extremes fall on clock edges.
   real ref_period_ps = 20000.0;
   real lsb_ps        = 9.0;
-  real band_lsb      = 40.0;
+  real band_lsb      = 122.0;  // a band step of 5.5 % of f at 9 ps per LSB
   real target_fine   = 128.0;
   real target_band   = 16.0;
   real error         = 0.0;

@@ -708,34 +708,41 @@ module loop_tb;
     string why = "";
     bit reached;
     logic last, s;
-    logic [15:0] held;
+    logic [15:0] held, before_run;
     int expected, moved, halvings, steps_wrong, kp_start, ki_wrong;
     logic [3:0] kp_before;
 
     pattern_to_lock(reached, last);
     s = !last;
+    before_run = dut.integrator;
     repeat (16) play_settled(s);
     kp_start = int'(dut.kp_log);
-    $display("r5 relock: after the loss state %0d, log2 Kp %0d, Ki 2^(%0d-8), frozen %0d",
-             dut.state, dut.kp_log, dut.ki_log, dut.frozen);
-    if (!reached || dut.state != ACQUIRE || dut.kp_log != 4'd7 || dut.ki_log != 4'd4 || !dut.frozen) begin
+    $display("r5 relock: after the loss state %0d, log2 Kp %0d, Ki 2^(%0d-8), frozen %0d, I %0d (%0d before the run)",
+             dut.state, dut.kp_log, dut.ki_log, dut.frozen, dut.integrator, before_run);
+    if (!reached || dut.state != ACQUIRE || dut.kp_log != 4'd7 || dut.ki_log != 4'd4 || !dut.frozen
+        || dut.integrator != before_run) begin
       ok = 1'b0;
       why = "relock gains";
     end
 
-    // frozen while the run goes on, and the code is floor(I) + Kp*s
+    // frozen while the run goes on, and the code is floor(I) + Kp*s, or floor(I) on the adjacent band
+    // where that would clamp
     held = dut.integrator;
     moved = 0;
     steps_wrong = 0;
     for (int i = 0; i < 20; i++) begin
+      int expected_band;
       play_settled(s);
       if (dut.integrator != held) moved++;
       expected = int'(held[15:8]) + (s ? 128 : -128);
-      if (expected > 255) expected = 255;
-      if (expected < 0) expected = 0;
-      if (int'(fine) != expected) steps_wrong++;
+      expected_band = 16;
+      if (expected > 255 || expected < 0) begin
+        expected_band = expected > 255 ? 17 : 15;
+        expected = int'(held[15:8]);
+      end
+      if (int'(fine) != expected || int'(band) != expected_band) steps_wrong++;
     end
-    $display("r5 relock: I moved in %0d of 20 cycles before the first change, %0d codes off floor(I) + Kp*s",
+    $display("r5 relock: I moved in %0d of 20 cycles before the first change, %0d codes off floor(I) + Kp*s or its band step",
              moved, steps_wrong);
     if (moved != 0 || steps_wrong != 0) begin
       ok = 1'b0;
@@ -820,6 +827,176 @@ module loop_tb;
     end
     $display("r5 relock loop: worst %0d cycles from the step to LOCK", worst);
     report("r5_relock_loop", ok, why);
+  endtask
+
+  // both floor(I) + Kp and floor(I) - Kp inside the fine range
+  function automatic bit two_sided(input logic [15:0] integrator, input logic [3:0] kp_log);
+    int kp;
+    kp = 1 << kp_log;
+    return int'(integrator[15:8]) + kp <= 255 && int'(integrator[15:8]) >= kp;
+  endfunction
+
+  // R5 near either end of the fine range, where floor(I) + Kp*s clamps: a phase jump of 7 to 9.9 ns
+  // either way relocks through the loss path within 100 cycles, with the band and I restored. While
+  // the band is off it is one code towards the clamped end with fine = floor(I), and after the first
+  // change I only moves while floor(I) +- Kp both fit.
+  task automatic case_r5_relock_clamp();
+    localparam int LEVELS = 4;
+    localparam int PHASES = 4;
+    localparam int RELOCK_LIMIT = 100;
+    real targets [LEVELS] = '{240.354, 250.354, 15.354, 5.354};
+    real jumps_ns [PHASES] = '{7.0, 8.0, 9.0, 9.9};
+    bit  ok = 1'b1;
+    string why = "";
+    int worst = 0;
+    for (int level = 0; level < LEVELS; level++) begin
+      for (int direction = 0; direction < 2; direction++) begin
+        string figures = "";
+        for (int phase = 0; phase < PHASES; phase++) begin
+          int track_at, lock_at, drops, loss_at, relock_at, more, band_low, band_high, rule_errors;
+          bit entry_ok, lost, clamped_start, near_top, band_ok;
+          real held, relocked, jump;
+          logic [4:0] held_band;
+          logic [15:0] status, last_integrator;
+          logic [3:0] last_kp;
+          logic [2:0] last_state;
+          logic last_frozen;
+          bench_reset(300.0);
+          model.target_band = 16.0;
+          model.target_fine = targets[level];
+          start_preset(5'd16, 8'(int'($floor(targets[level]))));
+          loop_to_lock(4000, track_at, lock_at);
+          hold_lock(500, drops);
+          held = real'(dut.integrator) / 256.0;
+          held_band = band;
+
+          // the divided clock jumps early (advance) or late, just after a sample
+          #1;
+          jump = jumps_ns[phase] * 1000.0 / model.ref_period_ps;
+          model.error = model.error + (direction == 0 ? jump : -jump);
+          loss_at = -1;
+          relock_at = -1;
+          entry_ok = 1'b0;
+          lost = 1'b0;
+          band_low = int'(band);
+          band_high = int'(band);
+          rule_errors = 0;
+          near_top = targets[level] > 128.0;
+          clamped_start = near_top == (direction == 0);
+          for (int i = 1; i <= 2000 && relock_at < 0; i++) begin
+            last_integrator = dut.integrator;
+            last_kp = dut.kp_log;
+            last_state = dut.state;
+            last_frozen = dut.frozen;
+            @(posedge clk_ref);
+            if (int'(band) < band_low) band_low = int'(band);
+            if (int'(band) > band_high) band_high = int'(band);
+            if (band != held_band
+                && (dut.state != ACQUIRE || fine != dut.integrator[15:8]
+                    || band != (near_top ? held_band + 5'd1 : held_band - 5'd1)))
+              rule_errors++;
+            if (lost && last_state == ACQUIRE && !last_frozen && !two_sided(last_integrator, last_kp)
+                && dut.integrator != last_integrator)
+              rule_errors++;
+            if (!lost && dut.state == ACQUIRE) begin
+              lost = 1'b1;
+              loss_at = i;
+              reg_read(ADDR_STATUS, status);
+              entry_ok = dut.kp_log == 4'd7 && dut.ki_log == 4'd4 && dut.frozen && status[4];
+            end
+            if (lost && lock) relock_at = i;
+            if (dut.state == FAIL) break;
+          end
+          hold_lock(500, more);
+          relocked = real'(dut.integrator) / 256.0;
+
+          // a pull-in that starts clamped is made on the adjacent band
+          band_ok = near_top ? band_low == int'(held_band) && band_high <= int'(held_band) + 1
+                             : band_high == int'(held_band) && band_low >= int'(held_band) - 1;
+          if (clamped_start && band_high == band_low) band_ok = 1'b0;
+
+          figures = {figures, $sformatf(" %.1f ns: %0d", jumps_ns[phase], relock_at)};
+          $display("r5 relock clamp: target %.3f, %.1f ns %s, I %.3f held, loss at %0d, LOCK again at %0d, band %0d to %0d (held %0d, now %0d), %0d rule errors, I %.3f after, drops %0d",
+                   targets[level], jumps_ns[phase], direction == 0 ? "early" : "late", held, loss_at,
+                   relock_at, band_low, band_high, held_band, band, rule_errors, relocked, more);
+          if (lock_at < 0 || drops != 0 || !entry_ok || relock_at < 0 || relock_at > RELOCK_LIMIT
+              || more != 0 || band != held_band || !band_ok || rule_errors != 0
+              || relocked - held > 1.0 || held - relocked > 1.0) begin
+            ok = 1'b0;
+            why = {why, $sformatf(" %.0f %s %.1f ns (%0d)", targets[level], direction == 0 ? "early" : "late",
+                                  jumps_ns[phase], relock_at)};
+          end
+          if (relock_at < 0) worst = 2000;
+          else if (relock_at > worst) worst = relock_at;
+        end
+        $display("r5 relock clamp: I near %.0f, %s, cycles from the jump to LOCK:%s", targets[level],
+                 direction == 0 ? "early" : "late", figures);
+      end
+    end
+    $display("r5 relock clamp: worst %0d cycles from the jump to LOCK (limit %0d)", worst, RELOCK_LIMIT);
+    report("r5_relock_clamp", ok, why);
+  endtask
+
+  // relock times over held codes across the fine range, 4 sub-LSB positions and 16 steps across a
+  // period; +band_lsb, +lsb_ps and +band change the loop
+  task automatic case_relock_sweep();
+    localparam int LEVELS = 19;
+    int levels [LEVELS] = '{5, 15, 30, 60, 63, 64, 100, 120, 127, 128, 160, 191, 192, 200, 220, 240, 245, 250, 253};
+    real fractions [4] = '{0.1, 0.354, 0.6, 0.9};
+    real band_lsb, lsb_ps;
+    int  held_band;
+    int  worst = 0;
+    int  slow = 0;
+    int  misses = 0;
+    int  runs = 0;
+    if (!$value$plusargs("band_lsb=%f", band_lsb)) band_lsb = model.band_lsb;
+    if (!$value$plusargs("lsb_ps=%f", lsb_ps)) lsb_ps = model.lsb_ps;
+    if (!$value$plusargs("band=%d", held_band)) held_band = 16;
+    model.band_lsb = band_lsb;
+    model.lsb_ps = lsb_ps;
+    for (int level = 0; level < LEVELS; level++) begin
+      int level_worst = 0;
+      int level_slow = 0;
+      for (int position = 0; position < 4; position++) begin
+        for (int step = 0; step < 16; step++) begin
+          int track_at, lock_at, drops, relock_at, more;
+          bit lost;
+          real held, relocked;
+          bench_reset(300.0);
+          model.target_band = real'(held_band);
+          model.target_fine = real'(levels[level]) + fractions[position];
+          start_preset(5'(held_band), 8'(levels[level]));
+          loop_to_lock(4000, track_at, lock_at);
+          hold_lock(300, drops);
+          held = real'(dut.integrator) / 256.0;
+          #1;
+          model.error = model.error + (real'(step) + 0.5) / 16.0;
+          lost = 1'b0;
+          relock_at = -1;
+          for (int i = 1; i <= 3000 && relock_at < 0; i++) begin
+            @(posedge clk_ref);
+            if (dut.state == ACQUIRE) lost = 1'b1;
+            if (lost && lock) relock_at = i;
+            if (dut.state == FAIL) break;
+          end
+          hold_lock(300, more);
+          relocked = real'(dut.integrator) / 256.0;
+          runs++;
+          if (lock_at < 0 || drops != 0 || relock_at < 0 || more != 0 || int'(band) != held_band
+              || relocked - held > 1.0 || held - relocked > 1.0)
+            misses++;
+          if (relock_at < 0 || relock_at > 100) level_slow++;
+          if (relock_at < 0) level_worst = 3000;
+          else if (relock_at > level_worst) level_worst = relock_at;
+        end
+      end
+      $display("relock sweep: I near %0d, worst %0d cycles from the step to LOCK, %0d of 64 over 100",
+               levels[level], level_worst, level_slow);
+      if (level_worst > worst) worst = level_worst;
+      slow += level_slow;
+    end
+    $display("relock sweep: band %0d, band step %.0f LSB, %.2f ps per LSB: %0d runs, worst %0d cycles, %0d over 100 cycles, %0d without steady lock or with the band or I not restored",
+             held_band, band_lsb, lsb_ps, runs, worst, slow, misses);
   endtask
 
   // preset codes through the register port, bias settling, ACQUIRE at Kp = 8, TRACK and LOCK
@@ -1049,11 +1226,13 @@ module loop_tb;
     if (name == "r4_loss" || name == "all") case_r4_loss();
     if (name == "r5_relock_rule" || name == "all") case_r5_relock_rule();
     if (name == "r5_relock_loop" || name == "all") case_r5_relock_loop();
+    if (name == "r5_relock_clamp" || name == "all") case_r5_relock_clamp();
     if (name == "preset_path" || name == "all") case_preset_path();
     if (name == "fail_rail" || name == "all") case_fail_rail();
     if (name == "fail_out_of_range" || name == "all") case_fail_out_of_range();
     if (name == "restart_nsel" || name == "all") case_restart_nsel();
     if (name == "record_pattern") case_record_pattern();
+    if (name == "relock_sweep") case_relock_sweep();
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);

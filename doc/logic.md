@@ -66,7 +66,7 @@ A write of CTRL with bit 4 set gives a restart pulse of one cycle. The run of eq
 | 0 | RESET | band from CODES, fine from CODES in preset mode, else 128, I = fine.0 | BIAS_SETTLE when enabled |
 | 1 | BIAS_SETTLE | as in RESET, bias_en = 1 from here on | after 32 cycles, ACQUIRE with preset, else BAND_SEARCH |
 | 2 | BAND_SEARCH | band from CODES, fine = 128, I = 128.0 (one cycle, the search is not built yet) | ACQUIRE (cold) |
-| 3 | ACQUIRE | fine = floor(I) + Kp*s, clamped to 0 to 255 | TRACK at the gear shift that reaches the TRACK gains |
+| 3 | ACQUIRE | fine = floor(I) + Kp*s, clamped to 0 to 255 (a relock steps the band instead, see below) | TRACK at the gear shift that reaches the TRACK gains |
 | 4 | TRACK | fine = floor(I) + 1 when the sign is 1, else floor(I) | LOCK when a window passes, ACQUIRE (relock) on a loss |
 | 5 | LOCK | as in TRACK | ACQUIRE (relock) on a loss |
 | 6 | FAIL | codes held, cal_fail = 1 | RESET on a restart |
@@ -83,20 +83,28 @@ A preset start and a relock begin with Kp from GAIN_ACQ (8 and 128), Ki from GAI
 
 In TRACK the signs are cut into windows of 32 cycles from the TRACK entry. A window with at least 3 sign changes, no run of 12 equal signs and no fourth run of one in a row enters LOCK at its last cycle. In TRACK or LOCK a run of 16 equal signs (runs that started earlier count in full) sets sticky loss and starts a relock with the codes held. An integrator at either clamp value on 64 falling edges in a row in ACQUIRE, TRACK or LOCK ends in FAIL.
 
+A relock has three more rules, which matter when the held code is near an end of the fine range and floor(I) + Kp*s clamps there.
+
+- A loss from LOCK returns I to its value at the start of the losing run. The locked I was on frequency, and the run of 16 only wound it up by 1 LSB from a phase step. A loss from TRACK keeps I, because after a cold start it may still be settling.
+- While Kp is 64 or more and the fine code would clamp at 255 (or 0), the band is set one code slower (or faster) than the held band and the fine code to floor(I). A band step of about 5.5 % of f (about 120 LSB) then stands in for the proportional step. The band returns to the held band on the first cycle where the code does not clamp, normally at the first sign change. No step is made above band 31 or below band 0.
+- After the first sign change I is held on every cycle where floor(I) + Kp or floor(I) - Kp lies outside 0 to 255. The clamped side's step is short, so its runs are long and would wind I up before TRACK.
+
+The band step acts like the proportional term only. I is never adjusted for it and stays a fine code of the held band, so nothing needs to be undone when the band returns.
+
 ## Timing
 
-The path from pd_sign to the fine and integrator flops has 7 ns (the sign is valid 3 ns after the rising edge and taken on the falling one). The register fields reach the falling-edge logic, and the falling-edge state reaches STATUS, through half-cycle paths of 10 ns.
+The path from pd_sign to the fine, band and integrator flops has 7 ns (the sign is valid 3 ns after the rising edge and taken on the falling one). The register fields reach the falling-edge logic, and the falling-edge state reaches STATUS, through half-cycle paths of 10 ns.
 
 ## Tests
 
-The testbench tests/logic/loop_tb.sv closes hasten_ctrl around a behavioural loop (tests/logic/loop_model.sv), or feeds it recorded sign patterns. The loop has a phase-accumulator DCO, linear in both codes with 9 ps of phase per fine LSB per reference cycle (8.75 and 10 ps in the TIE sweep), and an ideal detector that samples the divided clock with the reference edge and presents the sign 3 ns later. The DCO's frequency changes only when the codes do, on the falling edge, so the one-cycle sampling and the half-cycle update are those of the circuit. tests/logic/reset_tb.sv counts unknown output bits, reg_rdata at every address included, with reset asserted before the first clock edge, with the clock running and after the release.
+The testbench tests/logic/loop_tb.sv closes hasten_ctrl around a behavioural loop (tests/logic/loop_model.sv), or feeds it recorded sign patterns. The loop has a phase-accumulator DCO, linear in both codes with 9 ps of phase per fine LSB per reference cycle (8.75 and 10 ps in the TIE sweep) and a band step worth 122 fine LSB (5.5 % of f), and an ideal detector that samples the divided clock with the reference edge and presents the sign 3 ns later. The DCO's frequency changes only when the codes do, on the falling edge, so the one-cycle sampling and the half-cycle update are those of the circuit. tests/logic/reset_tb.sv counts unknown output bits, reg_rdata at every address included, with reset asserted before the first clock edge, with the clock running and after the release.
 
 `python3 -m pytest -q tests/test_logic.py` builds the loop testbench with Verilator (`verilator --binary --timing`, or Icarus with HASTEN_LOGIC_SIM=icarus) and the reset test with Icarus in a temporary folder, and also runs `verilator --lint-only -Wall` and Yosys (`read_slang`, then `synth -top hasten_ctrl`). `python3 tests/test_logic.py bench` prints the figures cases, failures, cal_fail_cases and tie_pp_worst_ps, and `python3 tests/test_logic.py reset` prints unknown_outputs.
 
 | Case | Finding | What is checked | Result |
 |---|---|---|---|
-| r1_cold_start | R1 | cold start at +-0.5 % with four start phases passes BAND_SEARCH, shifts 7 times, reaches TRACK (cycle 84 to 110) and LOCK (cycle 121 to 174), and holds lock for 1000 cycles | pass |
-| r1_capture_range | R1 | cold starts from fine 128 at offsets of 0.5 % to 5 % of either sign and four start phases all lock (by cycle 352) with I within 0.44 LSB of the target | pass |
+| r1_cold_start | R1 | cold start at +-0.5 % with four start phases passes BAND_SEARCH, shifts 7 times, reaches TRACK (cycle 84 to 110) and LOCK (cycle 121 to 172), and holds lock for 1000 cycles | pass |
+| r1_capture_range | R1 | cold starts from fine 128 at offsets of 0.5 % to 5 % of either sign and four start phases all lock (by cycle 254) with I within 0.44 LSB of the target | pass |
 | r1_gear_rule | R1 | a long run followed by four runs of one never shifts, three runs of one or a single one still shift to TRACK in 7 shifts | pass |
 | r2_track_gains | R2 | Kp 2 and Ki 1/8 just before TRACK, Kp 1 and Ki 1/16 on entry, and Ki 1/32 on entry when GAIN_TRK says so | pass |
 | r3_bracketing | R3 | over 2000 cycles in lock the code is floor(I) + sign on every cycle, both codes occur, and fine changes only on the falling edge | pass |
@@ -104,8 +112,9 @@ The testbench tests/logic/loop_tb.sv closes hasten_ctrl around a behavioural loo
 | r4_false_point | R4 | alternating signs from a cold start, from a preset start and in TRACK give no shift, no TRACK and no lock in 2000 cycles | pass |
 | r4_true_lock | R4 | the recorded lock pattern with three isolated runs of one in 48 signs locks at the end of the first window and holds, a run of 11 in every window locks, a run of 12 in every window never does | pass |
 | r4_loss | R4 | lock holds through 15 equal signs and drops on the 16th, sticky loss sets, survives the relock and clears on a restart | pass |
-| r5_relock_rule | R5 | after a loss Kp 128, Ki 1/16, I frozen and fine = floor(I) +- 128 for 20 cycles, the first change moves I by 1/16 and halves Kp, runs of one leave Kp alone, the seventh halving enters TRACK | pass |
-| r5_relock_loop | R5 | phase steps at 8 points across a period in lock all lose lock and relock within 101 cycles, I within 0.4 LSB of its held value | pass |
+| r5_relock_rule | R5 | after a loss Kp 128, Ki 1/16, I back at its value before the losing run and frozen, fine = floor(I) +- 128 (or floor(I) on the adjacent band where that clamps) for 20 cycles, the first change moves I by 1/16 and halves Kp, runs of one leave Kp alone, the seventh halving enters TRACK | pass |
+| r5_relock_loop | R5 | phase steps at 8 points across a period in lock all lose lock and relock within 71 cycles, I within 0.4 LSB of its held value | pass |
+| r5_relock_clamp | R5 | held I near 240, 250, 15 and 5 (band step 122 LSB), phase jumps of 7, 8, 9 and 9.9 ns early and late: relock through the loss path within 100 cycles of the jump, the band off by at most one code towards the clamped end with fine = floor(I), I held while floor(I) +- Kp leaves the range, band and I restored | pass, worst 83 cycles (317 and 1041 before the rules above) |
 | preset_path | | preset codes written through the port, 32 cycles of BIAS_SETTLE with bias_en, no BAND_SEARCH, ACQUIRE at Kp 8 with I frozen, TRACK at cycle 69, LOCK at cycle 101, STATUS read back | pass |
 | fail_rail | | a stuck sign of either polarity holds the integrator at a rail, FAIL comes on the 64th cycle there with cal_fail, codes are held, and a restart clears it | pass |
 | fail_out_of_range | | a target beyond the fine range, from a cold start and from preset codes, must end in FAIL and never lock | fails, expected miss |
@@ -113,4 +122,4 @@ The testbench tests/logic/loop_tb.sv closes hasten_ctrl around a behavioural loo
 | reset | | no unknown output bit in Icarus (unknown_outputs = 0) | pass |
 | lint, synthesis | | no Verilator warning with -Wall, Yosys synthesis without error | pass |
 
-The expected miss is described in the design note Target beyond the fine range.
+The expected miss is described in the design note Target beyond the fine range, and the relock rules near the ends of the fine range in the design note Relock with the fine code clamped. `+case=relock_sweep` (run by name only, with +band_lsb, +lsb_ps and +band) prints the relock time over held codes from 5 to 253, four sub-LSB positions and 16 steps across a period.

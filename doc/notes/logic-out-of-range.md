@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the target outside the fine range at the band in use, the loop never reaches FAIL, and in four of six runs it asserts lock at a frequency error of about 8 %. The case fail_out_of_range of the loop testbench showed it (`python3 tests/test_logic.py bench`, behavioural loop at 9 ps per LSB, targets at fine 300, -50, 340 and -90 from a cold start and 300 and -50 from preset codes at fine 128). Two runs cycled between TRACK and a relock about 140 times in 20000 cycles, and four stayed in LOCK with the integrator between 128 and 144.
+With the target outside the fine range at the band in use, the loop never reaches FAIL, and in four of six runs it asserts lock at a frequency error of about 8 %. The case fail_out_of_range of the loop testbench showed it (`python3 tests/test_logic.py bench`, behavioural loop at 9 ps per LSB, targets at fine 300, -50, 340 and -90 from a cold start and 300 and -50 from preset codes at fine 128). Two runs cycled between TRACK and a relock about 160 times in 20000 cycles (157 and 163 in the last run), and four stayed in LOCK with the integrator between 128 and 144.
 
 ## Cause
 
