@@ -4,25 +4,15 @@ PYTHON ?= python3
 BUILD := build
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all cosim va test pytest signoff loop loop-behavioural plots clean
+.PHONY: all cosim test pytest signoff loop loop-behavioural plots clean
 
-all: cosim va
+all: cosim
 
-# co-simulated logic for ngspice's d_cosim
+# co-simulated logic for ngspice's d_cosim, and the behavioural oscillator
 cosim: $(BUILD)/cosim/hasten_ctrl_cosim.so
 
-$(BUILD)/cosim/hasten_ctrl_cosim.so: $(RTL)
-	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
-	cp $(RTL) $(BUILD)/cosim/
-	cd $(BUILD)/cosim && ngspice vlnggen -Wno-fatal --top-module hasten_ctrl_cosim $(notdir $(RTL)) > vlnggen.log 2>&1
-	test -f $@
-
-# behavioural oscillator for the loop model
-va: $(BUILD)/va/dco_behavioural.osdi
-
-$(BUILD)/va/dco_behavioural.osdi: model/dco_behavioural.va
-	mkdir -p $(BUILD)/va
-	openvaf -o $@ $<
+$(BUILD)/cosim/hasten_ctrl_cosim.so: $(RTL) model/dco_behavioural.va model/loopdeck.py
+	$(PYTHON) model/loopdeck.py build $(BUILD)/cosim
 
 pytest:
 	$(PYTHON) -m pytest -q

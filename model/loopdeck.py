@@ -1,0 +1,442 @@
+#!/usr/bin/env python3
+"""Closed-loop ngspice decks around the co-simulated control logic, and the build of what they load."""
+
+import math
+import numbers
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "cosim"
+COSIM_LIBRARY = BUILD / "hasten_ctrl_cosim.so"
+DCO_OSDI = BUILD / "dco_behavioural.osdi"
+BEHAVIOURAL = ROOT / "model" / "behavioural" / "hasten_analog_behavioural.sp"
+
+T_REF = 20e-9
+FIRST_EDGE = 10e-9
+SOURCE_EDGE = 100e-12
+LOGIC_DELAY = 100e-12
+DIVIDER_SELECT = {12: 0b00, 14: 0b01, 16: 0b10}
+ADDR_CTRL = 0
+ADDR_CODES = 4
+
+# register port timing, in reference edges
+RESET_RELEASE_EDGE = 1
+FIRST_WRITE_EDGE = 4
+
+# The sine marker's truncation error holds the step near a sixth of its period at ngspice's
+# default tolerances (reltol 1e-3, trtol 7), measured on a sky130 ring.
+MARKER_STEPS_PER_PERIOD = 6.0
+# Breakpoints cut the next step to a tenth of their spacing and it grows back by doubling, so a
+# spacing of twice the window step keeps the largest step near it.
+MARKER_BREAK_SPACING = 2.0
+WINDOW_STEP_LIMIT = 1.5
+WINDOW_TAKE_HOLD = 1e-9
+# The behavioural divider reads the oscillator through adc_bridge, which places an edge at the
+# first time point after the crossing. Breakpoints every 4 ps over the buffered reference edge
+# keep that error near a picosecond where the detector decides.
+DETECTOR_MARKER_SPAN = 160e-12
+DETECTOR_MARKER_SPACING = 4e-12
+
+ANALOG_PINS = ("vdd", "vss", "ref", "bias_en", "band0", "band1", "band2", "band3", "band4",
+               "fine0", "fine1", "fine2", "fine3", "fine4", "fine5", "fine6", "fine7",
+               "nsel0", "nsel1", "sign", "fmon", "clk_out")
+LOGIC_OUTPUTS = (["band0", "band1", "band2", "band3", "band4"]
+                 + [f"fine{bit}" for bit in range(8)] + ["nsel0", "nsel1", "bias_en"])
+DCO_DEFAULTS = {"f0": 1.35e9, "cstep": 0.0922, "kfine": 5.1e-4, "phase0": -0.25}
+
+
+class DeckError(ValueError):
+    """An option of the loop deck is out of range."""
+
+
+# input and output vectors of hasten_ctrl_cosim, LSB first
+def logic_inputs():
+    return (["clk_ref", "rst_n", "pd_sign", "clk_mon", "reg_we"]
+            + [f"reg_addr{bit}" for bit in range(3)] + [f"reg_wdata{bit}" for bit in range(16)])
+
+
+def logic_outputs():
+    return ([f"band{bit}" for bit in range(5)] + [f"fine{bit}" for bit in range(8)]
+            + ["nsel0", "nsel1", "bias_en", "lock", "freq_fault", "cal_fail", "ref_lost"]
+            + [f"state{bit}" for bit in range(3)] + [f"integrator{bit}" for bit in range(16)] + ["sign_q"])
+
+
+def ref_edges(count, step_at=None, step_ps=0.0):
+    """Rising edge times of the reference at its source, edge 0 first; edges from step_at on are shifted."""
+    shift = np.where(np.arange(count) >= (count if step_at is None else step_at), step_ps * 1e-12, 0.0)
+    return FIRST_EDGE + T_REF * np.arange(count) + shift
+
+
+def _ref_falls(count, step_at, step_ps):
+    return ref_edges(count, step_at, step_ps) + T_REF / 2
+
+
+def _pwl(name, node, changes, vdd_text):
+    """A PWL source that starts low and ramps to each (time, level) in turn."""
+    points = ["0 0"]
+    level = 0
+    for time, new in changes:
+        if new == level:
+            continue
+        old_text, new_text = ("0", vdd_text) if new else (vdd_text, "0")
+        points.append(f"{time - SOURCE_EDGE / 2:.6e} {old_text} {time + SOURCE_EDGE / 2:.6e} {new_text}")
+        level = new
+    body = "\n+ ".join(" ".join(points[index:index + 4]) for index in range(0, len(points), 4))
+    return f"{name} {node} 0 pwl(\n+ {body})"
+
+
+def _weighted(name, width, lowest):
+    """A .control expression for a recorded bus, bit k weighted 2^(k + lowest)."""
+    return " + ".join(f"v(rec_{name}{bit}) * {2.0 ** (bit + lowest):g}" for bit in range(width))
+
+
+def _check(options):
+    if options["analog"] not in ("behavioural", "transistor"):
+        raise DeckError(f"analog is 'behavioural' or 'transistor', not {options['analog']!r}")
+    if options["n"] not in DIVIDER_SELECT:
+        raise DeckError(f"n is one of 12, 14, 16, not {options['n']!r}")
+    for name, top in (("band", 31), ("fine", 255)):
+        value = options[name]
+        if not isinstance(value, numbers.Integral) or isinstance(value, bool) or not 0 <= value <= top:
+            raise DeckError(f"{name} is an integer code from 0 to {top}, not {value!r}")
+    for name in ("t_stop", "max_step_settle"):
+        if not options[name] > 0:
+            raise DeckError(f"{name} must be positive")
+    t_stop = options["t_stop"]
+    t_window = options["t_window"]
+    if t_window is not None and not 0 <= t_window <= t_stop:
+        raise DeckError("t_window lies outside the run")
+    window_step = options["max_step_window"]
+    if window_step is not None and not 0 < window_step <= options["max_step_settle"]:
+        raise DeckError("max_step_window must be positive and no larger than max_step_settle")
+    if options["step_marker"] not in ("sine", "breakpoints"):
+        raise DeckError(f"step_marker is 'sine' or 'breakpoints', not {options['step_marker']!r}")
+    writes = len(options["extra_writes"]) + 2
+    if FIRST_EDGE + (FIRST_WRITE_EDGE + writes) * T_REF > t_stop:
+        raise DeckError("t_stop ends before the registers are written")
+    step_at = options["ref_step_at"]
+    if step_at is not None:
+        if not isinstance(step_at, numbers.Integral) or isinstance(step_at, bool) or step_at < 0:
+            raise DeckError(f"ref_step_at is a reference edge index, not {step_at!r}")
+        if ref_edges(step_at + 1)[-1] >= t_stop:
+            raise DeckError(f"reference edge {step_at} falls after t_stop")
+    # the low phase before the stepped edge must stay a real pulse
+    if not -0.45 * T_REF < options["ref_step_ps"] * 1e-12 < T_REF:
+        raise DeckError("ref_step_ps must lie between -0.45 and 1 reference period")
+    if options["vdd"] is not None and not options["vdd"] > 0:
+        raise DeckError("vdd must be positive")
+    for address, value in options["extra_writes"]:
+        if not (0 <= address <= 7 and 0 <= value <= 0xFFFF):
+            raise DeckError(f"register write ({address}, {value}) is out of range")
+
+
+def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fine=128,
+              ref_step_at=None, ref_step_ps=0.0, t_stop=4e-6, max_step_settle=25e-12,
+              max_step_window=None, t_window=None, vdd=None, wrdata=None, root=ROOT,
+              cosim=COSIM_LIBRARY, dco_osdi=DCO_OSDI, dco=None, preset=True, extra_writes=(),
+              step_marker="sine", ic=None, save=(), levels=("dco_core", "hasten_analog")):
+    """The text of a closed-loop deck; write_loop_deck describes the options."""
+    options = dict(locals())
+    options["extra_writes"] = list(extra_writes)
+    _check(options)
+    band, fine, n = int(band), int(fine), int(n)
+    ref_step_at = None if ref_step_at is None else int(ref_step_at)
+    root = Path(root)
+    behavioural = analog == "behavioural"
+    if header is None and vdd is None:
+        vdd = 1.8
+    edges = int(math.ceil((t_stop - FIRST_EDGE) / T_REF)) + 2
+    rises = ref_edges(edges, ref_step_at, ref_step_ps)
+    falls = _ref_falls(edges, ref_step_at, ref_step_ps)
+
+    lines = [f"hasten-lock closed loop, {analog} analog top, N = {n}"]
+    if header:
+        lines.append(f".include {header}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd:g}")
+    if netlist:
+        lines.append(f".include {netlist}")
+    if behavioural:
+        lines.append(f".include {BEHAVIOURAL}")
+        parameters = dict(DCO_DEFAULTS, **(dco or {}))
+        card = " ".join(f"{name}={value:.10g}" for name, value in parameters.items())
+        lines.append(f".model hasten_dco dco_behavioural ({card})")
+    else:
+        lines += [f".include {root}/circuits/{level}.spice" for level in levels]
+    lines.append(".options method=trap")
+
+    lines += ["", "* supplies: the analog top alone on vdd, the drivers and loads on vdd_drv",
+              "vdd vdd 0 {vdd}", "vdrv vdd_drv 0 {vdd}"]
+
+    # reference
+    ref_changes = sorted([(time, 1) for time in rises] + [(time, 0) for time in falls])
+    step_note = ("a plain clock" if ref_step_at is None or ref_step_ps == 0
+                 else f"edges from {ref_step_at} on moved by {ref_step_ps:g} ps")
+    lines += ["", f"* reference, {step_note}", _pwl("vref", "ref_src", ref_changes, "{vdd}"),
+              "xref_buf ref_src 0 0 vdd_drv vdd_drv ref sky130_fd_sc_hd__buf_2"]
+
+    # register port: reset, then each write held from one falling edge to the next
+    ctrl = 1 | (int(preset) << 1) | (DIVIDER_SELECT[n] << 2)
+    writes = list(extra_writes) + [(ADDR_CODES, band | fine << 5), (ADDR_CTRL, ctrl)]
+    port = {name: [] for name in ["rst_n", "reg_we"] + [f"reg_addr{bit}" for bit in range(3)]
+            + [f"reg_wdata{bit}" for bit in range(16)]}
+    port["rst_n"].append((falls[RESET_RELEASE_EDGE], 1))
+    for index, (address, value) in enumerate(writes):
+        start = falls[FIRST_WRITE_EDGE + index - 1]
+        port["reg_we"].append((start, 1))
+        for bit in range(3):
+            port[f"reg_addr{bit}"].append((start, address >> bit & 1))
+        for bit in range(16):
+            port[f"reg_wdata{bit}"].append((start, value >> bit & 1))
+    end = falls[FIRST_WRITE_EDGE + len(writes) - 1]
+    for name in port:
+        if name != "rst_n":
+            port[name].append((end, 0))
+    lines += ["", "* register port"]
+    for name, changes in port.items():
+        if any(level for _, level in changes):
+            lines.append(_pwl(f"v{name}", name, changes, "{vdd}"))
+        else:
+            lines.append(f"v{name} {name} 0 0")
+
+    # logic
+    inputs = {"clk_ref": "ref", "pd_sign": "sign_in", "clk_mon": "fmon_in"}
+    analog_inputs = [inputs.get(name, name) for name in logic_inputs()]
+    digital_in = [f"{name}_d" for name in logic_inputs()]
+    digital_out = [f"{name}_q" for name in logic_outputs()]
+    lines += ["", "* control logic, co-simulated; XSPICE sees each vector MSB first",
+              f"alogic_in [{' '.join(analog_inputs)}] [{' '.join(digital_in)}] logic_in",
+              f"alogic [{' '.join(reversed(digital_in))}]",
+              f"+ [{' '.join(reversed(digital_out))}] hasten_logic",
+              f".model hasten_logic d_cosim (simulation=\"{cosim}\" delay={LOGIC_DELAY:g})",
+              ".model logic_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
+              ".model logic_out dac_bridge (out_low=0 out_high={vdd} t_rise=100e-12 t_fall=100e-12)",
+              f"alogic_out [{' '.join(f'{name}_q' for name in LOGIC_OUTPUTS)}]",
+              f"+ [{' '.join(f'{name}_src' for name in LOGIC_OUTPUTS)}] logic_out"]
+    lines += ["", "* the logic's outputs through kit buffers"]
+    for name in LOGIC_OUTPUTS:
+        lines.append(f"xdrv_{name} {name}_src 0 0 vdd_drv vdd_drv {name} sky130_fd_sc_hd__buf_2")
+
+    # analog top
+    top = "hasten_analog_behavioural" if behavioural else "hasten_analog"
+    pins = ["0" if pin == "vss" else pin for pin in ANALOG_PINS]
+    lines += ["", "* analog top", f"xana {' '.join(pins[:9])}", f"+ {' '.join(pins[9:])} {top}",
+              "* 200 fF clock spine", "xspine clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85",
+              "* sign and fmon into the logic's input buffers",
+              "xload_sign sign 0 0 vdd_drv vdd_drv sign_in sky130_fd_sc_hd__buf_2",
+              "xload_fmon fmon 0 0 vdd_drv vdd_drv fmon_in sky130_fd_sc_hd__buf_2"]
+
+    # recording only
+    recorded = (["lock"] + [f"state{bit}" for bit in range(3)] + [f"integrator{bit}" for bit in range(16)]
+                + [f"fine{bit}" for bit in range(8)])
+    lines += ["", "* loop state back to analog nodes, for recording only",
+              f"arecord [{' '.join(f'{name}_q' for name in recorded)}]",
+              f"+ [{' '.join(f'rec_{name}' for name in recorded)}] record",
+              ".model record dac_bridge (out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12)"]
+
+    if behavioural:
+        points = ["0 0"]
+        for edge in rises[rises < t_stop - DETECTOR_MARKER_SPAN]:
+            offsets = np.arange(0.0, DETECTOR_MARKER_SPAN + 1e-15, DETECTOR_MARKER_SPACING)
+            points += [f"{edge + offset:.6e} {index % 2}" for index, offset in enumerate(offsets)]
+        body = "\n+ ".join(" ".join(points[index:index + 8]) for index in range(0, len(points), 8))
+        lines += ["", "* detector marker: short steps while the reference edge is decided",
+                  f"vdetector_marker detector_marker 0 pwl(\n+ {body})"]
+
+    # finer steps from t_window on
+    window = max_step_window is not None and t_window is not None and t_window < t_stop
+    if window:
+        if step_marker == "sine":
+            frequency = 1 / (MARKER_STEPS_PER_PERIOD * max_step_window)
+            lines += ["", "* step marker: its truncation error holds the step near max_step_window",
+                      f"vstep_marker step_marker 0 sin(0 1 {frequency:.6g} {t_window:.6g})",
+                      "cstep_marker step_marker 0 1p"]
+        else:
+            spacing = MARKER_BREAK_SPACING * max_step_window
+            lines += ["", "* step marker: breakpoints that hold the step near max_step_window",
+                      f"vstep_marker step_marker 0 pulse(0 1 {t_window:.6g} {spacing:.6g} {spacing:.6g}"
+                      f" {spacing:.6g} {4 * spacing:.6g})"]
+    if ic:
+        lines += [""] + [f".ic v({node})={value:g}" for node, value in ic.items()]
+
+    # control
+    saved = ["v(ref)", "v(clk_out)", "v(sign)", "v(xana.div)", "i(vdd)"]
+    saved += [f"v(rec_{name})" for name in recorded] + list(save)
+    lines += ["", ".control"]
+    if behavioural:
+        lines.append(f"pre_osdi {dco_osdi}")
+    # ngspice cuts trtol to 1 when XSPICE devices are present; 7 keeps the blocks' own accuracy
+    lines += ["pre_set xtrtol=7", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              "let run_end = 0", f"save {' '.join(saved)}",
+              f"tran {max_step_settle:.6g} {t_stop:.6g} 0 {max_step_settle:.6g}",
+              "let run_end = time[length(time) - 1]",
+              f"if run_end < {t_stop * (1 - 1e-6):.9g}",
+              "  echo loopdeck: the transient stopped at $&run_end s",
+              "  quit 1",
+              "end"]
+    # d_cosim reports a library it can't load and runs on with every output low
+    if t_stop > falls[FIRST_WRITE_EDGE + len(writes)] + T_REF:
+        lines += ["let left_reset = vecmax(v(rec_state0) + v(rec_state1) + v(rec_state2))",
+                  "if left_reset < 0.5",
+                  "  echo loopdeck: the logic never left RESET",
+                  "  quit 1",
+                  "end"]
+    if window:
+        limit = WINDOW_STEP_LIMIT * max_step_window
+        lines += ["let points = length(time)",
+                  "let steps = time[1, points - 1] - time[0, points - 2]",
+                  f"let late = time[0, points - 2] ge {t_window + WINDOW_TAKE_HOLD:.9g}",
+                  "let widest = vecmax(steps * late)",
+                  "echo loopdeck: largest step after t_window $&widest s",
+                  f"if widest > {limit:.6g}",
+                  "  echo loopdeck: the step marker did not hold the step",
+                  "  quit 1",
+                  "end"]
+    lines += ["let lock = v(rec_lock)",
+              "let state = " + _weighted("state", 3, 0),
+              "let integrator = " + _weighted("integrator", 16, -8),
+              "let fine = " + _weighted("fine", 8, 0)]
+    if wrdata:
+        lines.append(f"wrdata {wrdata} v(ref) v(clk_out) v(sign) v(xana.div) i(vdd) state lock integrator fine"
+                     + "".join(f" {name}" for name in save))
+    lines += ["quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def write_loop_deck(path, **options):
+    """Write a closed-loop deck around the co-simulated logic and return its path.
+
+    analog            "behavioural" (dco_behavioural.va with XSPICE divider, detector and prescaler)
+                      or "transistor" (hasten_analog from root/circuits)
+    header, netlist   files included first, for example $SIGNOFF_HEADER and $SIGNOFF_NETLIST
+    n                 12, 14 or 16, written to CTRL.nsel
+    band, fine        preset codes, written to CODES before CTRL sets enable and preset
+    ref_step_at       index of the first rising reference edge moved by ref_step_ps (edge 0 at 10 ns)
+    t_stop            end of the transient
+    max_step_settle   max step of the transient
+    max_step_window   step held by a marker from t_window on (step_marker "sine" or "breakpoints")
+    vdd               supply, written after the header when given (1.8 V when there is no header)
+    wrdata            file for time, v(ref), v(clk_out), v(sign), v(xana.div), i(vdd), state, lock,
+                      integrator and fine, then the vectors named in save
+    levels            blocks above the leaf cells that a transistor deck includes from root/circuits
+                      (dco_core leaves the list once its layout is a listed cell)
+    root, cosim, dco_osdi, dco, preset, extra_writes, ic
+                      project root, d_cosim library, oscillator model and its parameters, CTRL.preset,
+                      (address, value) writes made before CODES, and .ic node voltages
+    """
+    path = Path(path)
+    path.write_text(loop_deck(**options))
+    return path
+
+
+def dco_frequency(band, fine, **parameters):
+    """Frequency of the behavioural oscillator at settled codes, as dco_behavioural.va computes it."""
+    values = {**DCO_DEFAULTS, "offset": 0.0, **parameters}
+    low, high = values.get(f"f_lo_{band}", 0.0), values.get(f"f_hi_{band}", 0.0)
+    if low > 0 and high > 0:
+        frequency = low + (high - low) * fine / 255
+    else:
+        frequency = values["f0"] / (1 + values["cstep"] * band) * (1 - values["kfine"] * fine)
+    return frequency * (1 + values["offset"])
+
+
+# read back what the deck recorded
+def read_state(data):
+    """The logic's state code at every time point (0 RESET ... 6 FAIL)."""
+    return np.rint(np.asarray(data["state"])).astype(int)
+
+
+def read_lock(data):
+    return np.asarray(data["lock"]) > 0.5
+
+
+def read_integrator(data):
+    """The integrator I in fine LSBs, 8.8 fixed point read as a real number."""
+    return np.asarray(data["integrator"], dtype=float)
+
+
+def read_fine(data):
+    return np.rint(np.asarray(data["fine"])).astype(int)
+
+
+# build of the co-simulated logic and the oscillator model
+def _ngspice_sources():
+    """The folder that holds vlnggen's C++ shim and its headers."""
+    ngspice = shutil.which("ngspice")
+    candidates = [Path(ngspice).resolve().parents[1] / "share/ngspice/scripts/src"] if ngspice else []
+    candidates += [Path("/usr/local/share/ngspice/scripts/src"), Path("/usr/share/ngspice/scripts/src")]
+    for folder in candidates:
+        if (folder / "verilator_shim.cpp").is_file():
+            return folder
+    raise FileNotFoundError("vlnggen's verilator_shim.cpp was not found beside ngspice")
+
+
+def build_cosim(top, sources, folder):
+    """Build TOP.so for d_cosim from SystemVerilog sources with `ngspice vlnggen`, in folder."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # The stock shim reads output bits with a 32-bit shift (1 << i), so bits 32 to 39 of a
+    # 40-bit vector come back as bits 0 to 7. vlnggen takes the first shim on its sourcepath,
+    # so a copy with a 64-bit shift is put ahead of the stock one, in a temporary folder
+    # outside the project.
+    shim = Path(tempfile.mkdtemp(prefix="hasten-shim-")) / "src"
+    shutil.copytree(_ngspice_sources(), shim)
+    source = shim / "verilator_shim.cpp"
+    text, count = re.subn(r"\(1 << ", "(1ULL << ", source.read_text())
+    if count == 0:
+        raise RuntimeError(f"{source}: no 32-bit shift to widen, vlnggen's shim has changed")
+    source.write_text(text)
+    (folder / ".spiceinit").write_text(f"setcs sourcepath = ( {shim} $sourcepath )\n")
+
+    # vlnggen names its output after the first .v file, so with .sv sources it writes ".so"
+    for stale in (folder / "_obj_dir", folder / ".so"):
+        if stale.is_dir():
+            shutil.rmtree(stale)
+        elif stale.exists():
+            stale.unlink()
+    command = ["ngspice", "vlnggen", "--", "-Wno-fatal", "--top-module", top, *map(str, sources)]
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    log = folder / f"{top}.vlnggen.log"
+    with open(log, "w") as handle:
+        try:
+            subprocess.run(command, cwd=folder, env=environment, stdout=handle, stderr=subprocess.STDOUT,
+                           stdin=subprocess.DEVNULL, check=False)
+        finally:
+            shutil.rmtree(shim.parent, ignore_errors=True)
+    if not (folder / ".so").is_file():
+        raise RuntimeError(f"vlnggen built no library, see {log}")
+    library = folder / f"{top}.so"
+    (folder / ".so").replace(library)
+    return library
+
+
+def build(folder=BUILD, rtl=ROOT / "rtl"):
+    """Build the co-simulated logic and the oscillator model that the decks load."""
+    folder = Path(folder).resolve()
+    wrapper = Path(rtl) / "hasten_ctrl_cosim.sv"
+    sources = [wrapper] + sorted(path for path in Path(rtl).glob("*.sv") if path != wrapper)
+    library = build_cosim("hasten_ctrl_cosim", sources, folder)
+    osdi = folder / DCO_OSDI.name
+    log = folder / "openvaf.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["openvaf", str(ROOT / "model" / "dco_behavioural.va"), "-o", str(osdi)],
+                              stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT, check=False)
+    if done.returncode != 0 or not osdi.is_file():
+        raise RuntimeError(f"OpenVAF did not compile the DCO model, see {log}")
+    return library, osdi
+
+
+if __name__ == "__main__":
+    if sys.argv[1:2] != ["build"] or len(sys.argv) > 3:
+        sys.exit("usage: loopdeck.py build [FOLDER]")
+    for built in build(*sys.argv[2:3]):
+        print(built)

@@ -1,0 +1,327 @@
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import loopdeck
+import measure
+from loopdeck import DeckError
+
+ROOT = Path(__file__).resolve().parents[1]
+BASE = dict(band=6, fine=156, t_stop=2e-6)
+
+
+def deck(**options):
+    return loopdeck.loop_deck(**dict(BASE, **options))
+
+
+def source_points(text, name):
+    """(time, high) pairs of a PWL source in a deck, with {vdd} read as high."""
+    match = re.search(rf"^{name} \S+ 0 pwl\((.*?)\)", text, re.S | re.M)
+    assert match, f"no PWL source {name}"
+    words = match[1].replace("+", " ").split()
+    return [(float(time), level != "0") for time, level in zip(words[::2], words[1::2])]
+
+
+def rising_edges(text, name):
+    points = source_points(text, name)
+    return np.array([(a[0] + b[0]) / 2 for a, b in zip(points, points[1:]) if not a[1] and b[1]])
+
+
+def level_at(text, name, time):
+    match = re.search(rf"^{name} \S+ 0 0$", text, re.M)
+    if match:
+        return 0
+    points = source_points(text, name)
+    times = [point[0] for point in points]
+    return int(np.interp(time, times, [point[1] for point in points]) > 0.5)
+
+
+def register_value(text, prefix, width, time):
+    return sum(level_at(text, f"v{prefix}{bit}", time) << bit for bit in range(width))
+
+
+# nets and structure
+def test_transistor_deck_instantiates_the_analog_top():
+    text = deck(analog="transistor", header="/h/header.spice", netlist="/h/cells.spice", root="/project")
+    assert ".include /h/header.spice" in text and ".include /h/cells.spice" in text
+    includes = re.findall(r"^\.include /project/circuits/(\w+)\.spice$", text, re.M)
+    assert includes == ["dco_core", "hasten_analog"]
+    drawn = deck(analog="transistor", root="/project", levels=("hasten_analog",))
+    assert ".include /project/circuits/dco_core.spice" not in drawn
+    top = re.search(r"^xana (.*)\n\+ (.*)$", text, re.M)
+    pins = (top[1] + " " + top[2]).split()
+    assert pins[-1] == "hasten_analog"
+    assert pins[:-1] == ["vdd", "0"] + list(loopdeck.ANALOG_PINS[2:])
+    assert "xspine clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85" in text
+    assert "pre_osdi" not in text and "hasten_dco" not in text
+
+
+def test_behavioural_deck_uses_the_model_and_the_same_drivers():
+    text = deck(analog="behavioural", dco={"offset": 1e-3})
+    assert re.search(r"^\+ .* clk_out hasten_analog_behavioural$", text, re.M)
+    assert "pre_osdi" in text and ".model hasten_dco dco_behavioural (" in text and "offset=0.001" in text
+    for name in loopdeck.LOGIC_OUTPUTS:
+        assert f"xdrv_{name} {name}_src 0 0 vdd_drv vdd_drv {name} sky130_fd_sc_hd__buf_2" in text
+    assert "xref_buf ref_src 0 0 vdd_drv vdd_drv ref sky130_fd_sc_hd__buf_2" in text
+
+
+def test_deck_runs_single_threaded_with_trap_and_fails_short_runs():
+    text = deck(wrdata="out.txt")
+    assert "set num_threads=1" in text and ".options method=trap" in text
+    assert re.search(r"^tran 2\.5e-11 2e-06 0 2\.5e-11$", text, re.M)
+    assert re.search(r"^if run_end < 1\.99999", text, re.M) and "quit 1" in text
+    assert text.splitlines()[0].startswith("hasten-lock closed loop")
+    assert "vdd vdd 0 {vdd}" in text
+
+
+def test_recorded_columns():
+    text = deck(wrdata="out.txt")
+    line = next(line for line in text.splitlines() if line.startswith("wrdata"))
+    assert line.split()[1:] == ["out.txt", "v(ref)", "v(clk_out)", "v(sign)", "v(xana.div)", "i(vdd)",
+                                "state", "lock", "integrator", "fine"]
+    assert "let state = v(rec_state0) * 1 + v(rec_state1) * 2 + v(rec_state2) * 4" in text
+    assert "v(rec_integrator8) * 1 + " in text and "v(rec_integrator0) * 0.00390625" in text
+
+
+def test_deck_fails_when_the_logic_never_runs():
+    text = deck()
+    assert "let left_reset = vecmax(v(rec_state0) + v(rec_state1) + v(rec_state2))" in text
+    assert re.search(r"^if left_reset < 0\.5\n  echo .*\n  quit 1$", text, re.M)
+
+
+def test_no_wrdata_without_a_file():
+    assert "wrdata" not in deck()
+
+
+# the logic's vectors
+def test_vectors_follow_the_wrapper():
+    """Each dout and din range of the wrapper sits where the deck's names put it."""
+    wrapper = (ROOT / "rtl" / "hasten_ctrl_cosim.sv").read_text()
+    outputs, inputs = loopdeck.logic_outputs(), loopdeck.logic_inputs()
+    assert len(outputs) == 40 and len(inputs) == 24
+    ports = re.findall(r"\.(\w+)\s*\((din|dout)\[(\d+)(?::(\d+))?\]\)", wrapper)
+    ports += [(name, "dout", high, low) for high, low, name in
+              re.findall(r"assign dout\[(\d+)(?::(\d+))?\]\s*=\s*u_ctrl\.(\w+);", wrapper)]
+    renamed = {"sign_sampled": "sign_q"}
+    assert len(ports) == 18
+    for name, vector, high, low in ports:
+        names = outputs if vector == "dout" else inputs
+        low = int(low or high)
+        for bit in range(low, int(high) + 1):
+            expected = renamed.get(name, name)
+            width = int(high) - low + 1
+            assert names[bit] == (expected if width == 1 else f"{expected}{bit - low}")
+
+
+def test_cosim_ports_are_msb_first():
+    text = deck()
+    line = re.search(r"^alogic \[(.*?)\]\n\+ \[(.*?)\] hasten_logic$", text, re.M)
+    assert line[1].split() == [f"{name}_d" for name in reversed(loopdeck.logic_inputs())]
+    assert line[2].split() == [f"{name}_q" for name in reversed(loopdeck.logic_outputs())]
+    assert line[1].split()[-1] == "clk_ref_d" and line[2].split()[0] == "sign_q_q"
+
+
+# reference and its step
+def test_reference_is_a_plain_50mhz_clock():
+    edges = rising_edges(deck(), "vref")
+    assert edges[0] == pytest.approx(10e-9)
+    assert np.allclose(np.diff(edges), 20e-9, rtol=0, atol=1e-15)
+
+
+@pytest.mark.parametrize("step_ps", [300.0, -300.0, 7000.0])
+def test_reference_step_lands_on_its_edge(step_ps):
+    edges = rising_edges(deck(ref_step_at=40, ref_step_ps=step_ps), "vref")
+    assert edges[39] == pytest.approx(10e-9 + 39 * 20e-9, abs=1e-15)
+    assert edges[40] == pytest.approx(10e-9 + 40 * 20e-9 + step_ps * 1e-12, abs=1e-15)
+    assert edges[41] - edges[40] == pytest.approx(20e-9, abs=1e-15)
+    assert np.allclose(edges, loopdeck.ref_edges(len(edges), 40, step_ps), rtol=0, atol=1e-15)
+
+
+def test_reference_edges_are_100ps_ramps():
+    points = source_points(deck(), "vref")
+    rise = next((b[0] - a[0]) for a, b in zip(points, points[1:]) if not a[1] and b[1])
+    assert rise == pytest.approx(100e-12)
+
+
+# register port
+@pytest.mark.parametrize("n, select", [(12, 0b00), (14, 0b01), (16, 0b10)])
+def test_codes_then_ctrl_are_written(n, select):
+    text = deck(n=n, band=6, fine=156)
+    writes = rising_edges(text, "vreg_we")
+    assert len(writes) == 1
+    rises = loopdeck.ref_edges(10)
+    codes_edge, ctrl_edge = rises[loopdeck.FIRST_WRITE_EDGE], rises[loopdeck.FIRST_WRITE_EDGE + 1]
+    assert level_at(text, "vreg_we", codes_edge) == 1 and level_at(text, "vreg_we", ctrl_edge) == 1
+    assert level_at(text, "vreg_we", ctrl_edge + 20e-9) == 0
+    assert register_value(text, "reg_addr", 3, codes_edge) == 4
+    assert register_value(text, "reg_wdata", 16, codes_edge) == 6 | 156 << 5
+    assert register_value(text, "reg_addr", 3, ctrl_edge) == 0
+    assert register_value(text, "reg_wdata", 16, ctrl_edge) == 0b11 | select << 2
+    assert level_at(text, "vrst_n", rises[1]) == 0 and level_at(text, "vrst_n", rises[2]) == 1
+
+
+def test_extra_writes_come_first():
+    text = deck(extra_writes=[(3, 0x1234)])
+    rises = loopdeck.ref_edges(10)
+    assert register_value(text, "reg_addr", 3, rises[4]) == 3
+    assert register_value(text, "reg_wdata", 16, rises[4]) == 0x1234
+    assert register_value(text, "reg_addr", 3, rises[5]) == 4
+
+
+# step markers
+def test_sine_marker_starts_at_the_window():
+    text = deck(t_window=1.5e-6, max_step_window=6.25e-12)
+    marker = re.search(r"^vstep_marker step_marker 0 sin\(0 1 (\S+) (\S+)\)$", text, re.M)
+    assert float(marker[1]) == pytest.approx(1 / (6 * 6.25e-12), rel=1e-5)
+    assert float(marker[2]) == pytest.approx(1.5e-6)
+    assert "if widest > 9.375e-12" in text
+
+
+def test_breakpoint_marker_spacing():
+    text = deck(t_window=1.5e-6, max_step_window=6.25e-12, step_marker="breakpoints")
+    marker = re.search(r"^vstep_marker step_marker 0 pulse\(0 1 (\S+) (\S+) (\S+) (\S+) (\S+)\)$", text, re.M)
+    assert [float(value) for value in marker.groups()] == pytest.approx([1.5e-6, 12.5e-12, 12.5e-12, 12.5e-12, 50e-12])
+
+
+def test_no_marker_without_a_window():
+    assert "step_marker" not in deck()
+    assert "step_marker" not in deck(t_window=2e-6, max_step_window=6.25e-12)
+
+
+def test_detector_marker_only_with_the_behavioural_top():
+    assert "vdetector_marker" in deck(analog="behavioural")
+    assert "vdetector_marker" not in deck(analog="transistor")
+
+
+# options
+@pytest.mark.parametrize("options", [
+    {"analog": "spice"}, {"n": 15}, {"band": 32}, {"band": -1}, {"fine": 256}, {"fine": 1.5}, {"fine": True},
+    {"t_stop": 0}, {"t_stop": 100e-9}, {"t_window": 3e-6}, {"t_window": 1e-6, "max_step_window": 50e-12},
+    {"ref_step_at": 100}, {"ref_step_at": -1}, {"ref_step_at": 4.0}, {"ref_step_at": 40, "ref_step_ps": 25000},
+    {"ref_step_at": 40, "ref_step_ps": -9500}, {"vdd": -1.8}, {"step_marker": "ramp"},
+    {"extra_writes": [(8, 1)]}, {"extra_writes": [(1, 0x10000)]},
+])
+def test_bad_options_are_rejected(options):
+    with pytest.raises(DeckError):
+        deck(**options)
+
+
+def test_unknown_option_is_rejected():
+    with pytest.raises(TypeError):
+        deck(phase_error=300)
+
+
+def test_write_loop_deck_writes_the_text(tmp_path):
+    path = loopdeck.write_loop_deck(tmp_path / "loop.sp", **BASE)
+    assert path.read_text() == deck()
+
+
+# models and readers
+def test_dco_defaults_match_the_verilog_a():
+    text = (ROOT / "model" / "dco_behavioural.va").read_text()
+    for name in ("f0", "cstep", "kfine"):
+        value = float(re.search(rf"parameter real {name} = (\S+)", text)[1])
+        assert value == pytest.approx(loopdeck.DCO_DEFAULTS[name])
+
+
+def test_dco_frequency_known_answers():
+    assert loopdeck.dco_frequency(0, 0) == pytest.approx(1.35e9)
+    assert loopdeck.dco_frequency(6, 156) == pytest.approx(1.35e9 / (1 + 6 * 0.0922) * (1 - 156 * 5.1e-4))
+    assert loopdeck.dco_frequency(6, 255) < loopdeck.dco_frequency(6, 0) < loopdeck.dco_frequency(5, 0)
+    table = {"f_lo_3": 900e6, "f_hi_3": 800e6}
+    assert loopdeck.dco_frequency(3, 51, **table) == pytest.approx(880e6)
+
+
+def test_readers():
+    data = {"state": np.array([0.0, 1.0, 2.9, 5.02]), "lock": np.array([0.0, 0.2, 0.7, 1.0]),
+            "integrator": np.array([128.0, 128.5, 127.25, 0.0]), "fine": np.array([127.9, 128.0, 3.0, 255.0])}
+    assert list(loopdeck.read_state(data)) == [0, 1, 3, 5]
+    assert list(loopdeck.read_lock(data)) == [False, False, True, True]
+    assert list(loopdeck.read_integrator(data)) == [128.0, 128.5, 127.25, 0.0]
+    assert list(loopdeck.read_fine(data)) == [128, 128, 3, 255]
+    with pytest.raises(KeyError):
+        loopdeck.read_state({"time": np.zeros(2)})
+
+
+# one-bit test of the co-simulation library's vector order, through vlnggen and ngspice
+def bit_order_deck(library, wave, slot=10e-9):
+    """XSPICE input j high alone in slot j, then the one-hot codes 0 to 39 with din[23] set."""
+    codes = list(range(40))
+    total = 24 + len(codes)
+    lines = ["cosim bit order", f".model probe d_cosim (simulation=\"{library}\" delay=1e-10)",
+             ".model to_digital adc_bridge (in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)",
+             ".model to_analog dac_bridge (out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12)"]
+    for index in range(24):
+        bit = 23 - index
+        levels = [int(slot_index == index) for slot_index in range(24)]
+        levels += [1 if bit == 23 else (code >> bit & 1 if bit < 6 else 0) for code in codes]
+        points = ["0 0"]
+        for slot_index in range(1, total):
+            if levels[slot_index] != levels[slot_index - 1]:
+                start = slot_index * slot
+                points.append(f"{start:.4e} {levels[slot_index - 1] * 1.8} {start + 1e-10:.4e} {levels[slot_index] * 1.8}")
+        if levels[0]:
+            points = ["0 1.8"] + points[1:]
+        lines.append(f"vin{index} in{index} 0 pwl({' '.join(points)})")
+    inputs = " ".join(f"in{index}" for index in range(24))
+    digital = " ".join(f"d{index}" for index in range(24))
+    lines += [f"abridge [{inputs}] [{digital}] to_digital",
+              f"aprobe [{digital}] [{' '.join(f'q{index}' for index in range(40))}] probe",
+              f"aback [{' '.join(f'q{index}' for index in range(40))}] [{' '.join(f'o{index}' for index in range(40))}] to_analog",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran 0.1n {total * slot:.4e}", "linearize",
+              f"wrdata {wave} " + " ".join(f"v(o{index})" for index in range(40)), ".endc", ".end"]
+    return "\n".join(lines) + "\n", slot
+
+
+def test_cosim_vector_order_bit_by_bit(tmp_path):
+    library = loopdeck.build_cosim("cosim_bit_order", [ROOT / "tests" / "cases" / "cosim_bit_order.sv"], tmp_path)
+    wave = tmp_path / "bits.txt"
+    text, slot = bit_order_deck(library, wave)
+    (tmp_path / "bits.sp").write_text(text)
+    subprocess.run(["ngspice", "-b", "bits.sp"], cwd=tmp_path, check=True, capture_output=True)
+    data = measure.read_wrdata(str(wave))
+
+    def high_bits(index):
+        row = np.searchsorted(data["time"], (index + 0.5) * slot)
+        return [39 - xspice for xspice in range(40) if data[f"v(o{xspice})"][row] > 0.5]
+
+    # XSPICE input j is din[23 - j]; output k is dout[39 - k]
+    assert high_bits(0) == [0]
+    for index in range(1, 24):
+        assert high_bits(index) == [23 - index]
+    for code in range(40):
+        assert high_bits(24 + code) == [code]
+
+
+# the Verilog-A oscillator through OpenVAF and ngspice
+def oscillator_deck(osdi, wave, band, fine, parameters=""):
+    lines = ["behavioural dco", "vdd vdd 0 1.8"]
+    lines += [f"vb{bit} b{bit} 0 {1.8 * (band >> bit & 1):g}" for bit in range(5)]
+    lines += [f"vd{bit} d{bit} 0 {1.8 * (fine >> bit & 1):g}" for bit in range(8)]
+    lines += ["ndco vdd 0 b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7 outp outn dco",
+              f".model dco dco_behavioural ({parameters})", ".control", f"pre_osdi {osdi}",
+              "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              "tran 10p 300n 0 25p", f"wrdata {wave} v(outp) v(outn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("band, fine, parameters", [
+    (6, 156, {}), (1, 254, {}), (3, 51, {"f_lo_3": 900e6, "f_hi_3": 800e6}), (6, 156, {"offset": 0.01}),
+])
+def test_oscillator_follows_its_tuning_law(tmp_path, band, fine, parameters):
+    osdi = tmp_path / "dco.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "dco_behavioural.va"), "-o", str(osdi)], check=True,
+                   capture_output=True)
+    wave = tmp_path / "dco.txt"
+    card = " ".join(f"{name}={value:g}" for name, value in parameters.items())
+    (tmp_path / "dco.sp").write_text(oscillator_deck(osdi, wave, band, fine, card))
+    subprocess.run(["ngspice", "-b", "dco.sp"], cwd=tmp_path, check=True, capture_output=True)
+    data = measure.read_wrdata(str(wave))
+    measured = measure.window_frequency(data["time"], data["v(outp)"], 0.9, 20e-9, 300e-9)
+    assert measured == pytest.approx(loopdeck.dco_frequency(band, fine, **parameters), rel=1e-5)
+    assert np.allclose(data["v(outp)"] + data["v(outn)"], 1.8, atol=1e-6)
+    assert data["v(outp)"].max() > 1.7 and data["v(outp)"].min() < 0.1

@@ -1,0 +1,62 @@
+# Co-simulation of the loop
+
+The closed-loop decks run hasten_ctrl inside ngspice through XSPICE's d_cosim. Verilator compiles the RTL into a shared library with ngspice's vlnggen script. Because vlnggen orders a module's ports its own way, rtl/hasten_ctrl_cosim.sv presents hasten_ctrl as one 24-bit input vector and one 40-bit output vector, and reads the state, the integrator and the registered sign through the hierarchy for recording. The logic sees the buffered reference, the detector's sign and fmon through adc_bridge at mid-supply. Its outputs leave through dac_bridge and one sky130_fd_sc_hd__buf_2 each, the way the logic's own output cells will drive the analog top.
+
+## Build
+
+```
+python3 model/loopdeck.py build build/cosim
+```
+
+This runs `ngspice vlnggen -- -Wno-fatal --top-module hasten_ctrl_cosim` on the wrapper and the other rtl/*.sv files in build/cosim and renames its output to build/cosim/hasten_ctrl_cosim.so, then compiles model/dco_behavioural.va with OpenVAF into build/cosim/dco_behavioural.osdi. It takes about 15 s. vlnggen runs with a copy of its C++ shim ahead on the sourcepath, because the stock shim reads output bits above 31 wrongly (see the note on output bits above 31 in d_cosim). The decks load both files by absolute path, the library as the d_cosim model's `simulation` and the model with `pre_osdi`.
+
+## Vectors
+
+XSPICE lists each vector MSB first, so d_cosim's input j is din[23 - j] and its output k is dout[39 - k]. A one-bit test of every position passes with the built shim (`tests/test_loopdeck.py::test_cosim_vector_order_bit_by_bit`).
+
+| din | Signal | dout | Signal |
+|---|---|---|---|
+| 0 | clk_ref | 4:0 | band |
+| 1 | rst_n | 12:5 | fine |
+| 2 | pd_sign | 14:13 | nsel |
+| 3 | clk_mon | 15 | bias_en |
+| 4 | reg_we | 16 | lock |
+| 7:5 | reg_addr | 17 | freq_fault |
+| 23:8 | reg_wdata | 18 | cal_fail |
+| | | 19 | ref_lost |
+| | | 22:20 | state |
+| | | 38:23 | integrator (8.8) |
+| | | 39 | sign registered on the falling edge |
+
+## Loop decks
+
+`write_loop_deck(path, **options)` in model/loopdeck.py writes a complete deck. The analog top is either hasten_analog on transistors or hasten_analog_behavioural (model/behavioural/hasten_analog_behavioural.sp), which has the same pins. The behavioural top holds the Verilog-A DCO and XSPICE logic for the rest: a divide-by-2 flop, a divide-by-6, 7 or 8 counter set by nsel, a sense flop on the rising reference edge with a retiming flop 2 ns later, and a divide-by-8 prescaler for fmon. Every XSPICE delay in it is set (flops 10 ps, bridges 1 ps), since the defaults are 1 ns.
+
+model/dco_behavioural.va reads the band and fine bits at mid-supply and turns them into a frequency, either f0 / (1 + cstep band) (1 - kfine fine) or, for a band with a table row, a line between its frequencies at fine 0 and fine 255. It integrates the frequency into a phase and drives outp and outn as vdd/2 (1 ± tanh(4 sin 2πφ)). An offset parameter moves the whole law, so that the model's locked integrator can be matched to a transistor run. The defaults follow the guide figures of the frequency plan (hasten-lock architecture, Frequency plan and Analog blocks): 1.35 GHz at band 0 and fine 0, 0.35 GHz at band 31 and a fine range of 13 %. They hold until the model is fitted to the DCO bench.
+
+The reference is a 50 MHz PWL source with 100 ps edges through a kit buffer. Rising edge k crosses mid-supply at the source at 10 ns + 20 ns k, and from edge ref_step_at on every edge is moved by ref_step_ps. rst_n is released at the falling edge after edge 1. CODES is written at edge 4 and CTRL (enable, preset, nsel for N) at edge 5, each held from one falling edge to the next. The analog top has its own supply `vdd`, so i(vdd) is its current with the 200 fF spine (a kit MIM capacitor on clk_out), and the drivers and loads sit on `vdd_drv`. The deck runs single-threaded with trap and writes these columns with wrdata. It stops with exit code 1 if the transient ends early, or if the logic never leaves RESET, which is what a library that d_cosim can't load looks like (d_cosim only prints a message and runs on with every output low).
+
+| Column | Contents |
+|---|---|
+| time | time |
+| v(ref) | buffered reference |
+| v(clk_out) | output clock (the DCO's output in the behavioural top) |
+| v(sign) | detector sign |
+| v(xana.div) | divided clock at the detector |
+| i(vdd) | current of the analog top's supply (negative when it sources) |
+| state, lock, integrator, fine | the logic's state code, lock, I in LSBs and fine code, read back through dac_bridge for recording only |
+
+Settling runs at max_step_settle. From t_window a sine marker holds the step near max_step_window (see the note on time steps in the loop decks for how and at what cost). The behavioural deck also places breakpoints across each reference edge so that adc_bridge resolves the detector's decision to about a picosecond.
+
+## Behavioural run
+
+`python3 benches/loop_behavioural.py` builds what is missing, picks the preset codes from the model's tuning law, and runs the deck twice at tt, 1.8 V and 27 C with N = 16. The first run finds where the divided clock sits at the first reference edge sampled in ACQUIRE, and the second steps the reference there so that the divided clock starts 300 ps late. It prints whether the loop locked, the lock time from the step and the cycles simulated, and exits non-zero if it did not reach TRACK and LOCK.
+
+| Quantity | Result |
+|---|---|
+| Preset codes | band 6, fine 156 (800.02 MHz in the model) |
+| Phase error at the step (edge 38) | divided clock 301 ps late |
+| TRACK | 0.19 us after the step |
+| LOCK | 0.83 us after the step, held to the end of the run |
+| Reference cycles simulated | 138 |
+| CPU, both runs | 3.6 min |
