@@ -57,8 +57,9 @@ Findings of the first review
      - Blocks relock
      - The integrator is frozen until the first sign change, Ki stays 1/16 and Kp starts at 128,
        halving at each sign change that ends a run of two or more.
-     - ``tests/test_logic.py`` case R5 checks the rule in the logic. The relock time over return
-       phases comes with the model, which is not built yet.
+     - ``tests/test_logic.py`` cases r5_relock_rule and r5_relock_loop check the rule in the
+       logic (relock within 71 cycles at eight return phases in the behavioural loop). The relock
+       time over return phases in the model comes with the model, which is not built yet.
    * - R6
      - The first monitor window spans bias settling and the band search and flags a false fault
        after every cold start.
@@ -93,3 +94,50 @@ Findings of the first review
      - 50 time steps a DCO cycle while settling and 200 in the TIE window, with the loop runs
        started first.
      - The loop bench prints sim_time_us, cpu_minutes and wall_minutes at each corner.
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan and the specification gave three more cases. All three held for the
+plan as written. Nothing was simulated in that reading. The labels below are the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - In LOCK at N = 16 the tune node sticks and the DCO stays 1.2 % off. The divided clock slips
+       240 ps a cycle, runs of about 41 equal signs drop lock, and every monitor window is then
+       discarded because it is not wholly in TRACK or LOCK, so freq_fault never rises.
+     - Blocks monitor_flag
+     - Windows run through ACQUIRE, TRACK and LOCK and are discarded only when they overlap a band
+       search or ref_lost. The flag is tested with the whole sequencer and a stuck tune node.
+     - Not built yet. The rule is written in ``doc/monitor.md`` and the case stands in
+       signoff/pending as review_case_monitor_windows.
+   * - S2
+     - The reference stops while in LOCK. The sequencer and lock detector run on the stopped
+       clk_ref, so lock keeps its 1 until the reference returns, or for ever. A relock bench timed
+       from the returning edge finds the stale 1 and reports almost no relock time.
+     - Blocks relock and the lock output
+     - Lock is cleared asynchronously by the registered ref_lost and released through the clk_ref
+       synchroniser. The relock bench requires lock low during the dropout and times its next
+       rising edge.
+     - Not built yet. The rule is written in ``doc/monitor.md`` and the case stands in
+       signoff/pending as review_case_lock_on_ref_loss.
+   * - S3
+     - The held fine code sits near an end of its range (I at 240 or 250) and the reference returns
+       with the divided clock 10 ns early. The proportional step clamps at 255, so the pull-in
+       takes 67 to 200 cycles and relock exceeds 2 us.
+     - Blocks relock
+     - While the proportional step would clamp in a relock (Kp of 64 or more), the band moves one
+       code towards the clamped end and fine = floor(I). The integrator is held while either side
+       clamps, and I is restored to its value at the start of a run that drops lock.
+     - ``tests/test_logic.py`` case r5_relock_clamp: I near 240, 250, 15 and 5, jumps of 7 to
+       9.9 ns of either sign. Before the fix the worst relock took 1041 cycles, after it 83. A held
+       code within two LSB of an end, or at band 0 or 31 with no adjacent band, still takes up to
+       1222 cycles (``doc/notes/logic-relock-clamp.md``). The model's relock row is not built yet.

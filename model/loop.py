@@ -27,10 +27,13 @@ SETTLE = 6e-9
 TABLE_STEP = 25e-12
 FINE_POINTS = (0, 64, 128, 192, 255)
 
+# levels above the leaf cells, included by the decks
+LEVELS = ("dco_core", "hasten_analog")
+
 # transistor loop, in reference cycles from the first sample of ACQUIRE
-PREROLL_CYCLES = 48
-SETTLE_CYCLES = 120
-WINDOW_CYCLES = 64
+PREROLL_CYCLES = 41
+SETTLE_CYCLES = 100
+WINDOW_CYCLES = 60
 
 
 class BenchError(Exception):
@@ -82,7 +85,7 @@ def table_deck(env, settings, wrdata):
         "hasten-lock band table",
         f".include {env['header']}",
         f".include {env['netlist']}",
-        f".include {env['root']}/circuits/hasten_analog.spice",
+        *(f".include {env['root']}/circuits/{level}.spice" for level in LEVELS),
         "vdd vdd 0 {vdd}",
         "vlogic vlogic 0 {vdd}",
         f"ven bias_en 0 {vdd:g}",

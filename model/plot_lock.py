@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""Lock transient of a loop bench run: phase error, fine code and lock against time."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import measure  # noqa: E402
+
+
+def phase_errors(data, vdd):
+    """Divided clock minus reference at every reference edge, nearest divided edge."""
+    refs = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+    divs = measure.crossings(data["time"], data["v(xana.div)"], vdd / 2, "rise")
+    if refs.size == 0 or divs.size == 0:
+        raise measure.MeasureError("no reference or divided-clock edge in the run")
+    nearest = divs[np.abs(divs[None, :] - refs[:, None]).argmin(axis=1)]
+    return refs, nearest - refs
+
+
+def main(folder, output, vdd=1.8):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    data = measure.read_wrdata(os.path.join(folder, "loop.txt"))
+    refs, errors = phase_errors(data, vdd)
+    time_us = data["time"] * 1e6
+
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 5.2))
+    axes[0].plot(refs * 1e6, errors * 1e12, ".", markersize=3)
+    axes[0].set_ylabel("div - ref (ps)")
+    axes[0].set_ylim(-400, 400)
+    axes[1].plot(time_us, data["fine"], linewidth=0.8, label="fine code")
+    axes[1].plot(time_us, data["integrator"], linewidth=0.8, label="integrator")
+    axes[1].set_ylabel("code (LSB)")
+    axes[1].legend(loc="best", fontsize=7)
+    axes[2].plot(time_us, data["lock"], linewidth=0.8, label="lock")
+    axes[2].plot(time_us, data["state"] / 6.0, linewidth=0.8, label="state / 6")
+    axes[2].set_ylabel("logic")
+    axes[2].set_xlabel("time (us)")
+    axes[2].legend(loc="best", fontsize=7)
+    axes[0].set_title("Closed loop on transistors, tt, N = 16, from preset codes (schematic)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_lock.py RUN_FOLDER OUTPUT.png")
+    try:
+        main(sys.argv[1], sys.argv[2])
+    except measure.MeasureError as error:
+        sys.exit(f"plot_lock: {error}")
