@@ -27,12 +27,20 @@ SETTLE = 6e-9
 TABLE_STEP = 25e-12
 FINE_POINTS = (0, 64, 128, 192, 255)
 
+# Every part of the run, the TIE window too, takes 50 steps a DCO cycle. At 200 steps a cycle
+# in the window the transistor run would need about two CPU hours a corner, scaled from the
+# measured swap runs, which does not fit the sign-off run.
+STEPS_PER_CYCLE = 50
+
+# a small differential offset starts the ring at once from its symmetric operating point
+RING_START = {"xana.xdco.ring0p": 1.0, "xana.xdco.ring0n": 0.8}
+
 # levels above the leaf cells, included by the decks
 LEVELS = ("dco_core", "hasten_analog")
 
 # transistor loop, in reference cycles from the first sample of ACQUIRE
 PREROLL_CYCLES = 41
-SETTLE_CYCLES = 100
+SETTLE_CYCLES = 80
 WINDOW_CYCLES = 60
 
 
@@ -96,6 +104,8 @@ def table_deck(env, settings, wrdata):
         f"vn1 nsel1 0 {vdd:g}",
         *code_sources("band", 5, bands, SLOT, vdd),
         *code_sources("fine", 8, fines, SLOT, vdd),
+        "* a small differential offset starts the ring at once from its symmetric operating point",
+        ".ic v(xana.xdco.ring0p)=1.0 v(xana.xdco.ring0n)=0.8",
         "xana vdd 0 ref bias_en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7"
         " nsel0 nsel1 sign fmon clk_out hasten_analog",
         "* 200 fF spine",
@@ -171,11 +181,12 @@ def loop_run(env, band, fine, step_at, step_ps, t_stop, t_window, tag):
         ref_step_at=step_at,
         ref_step_ps=step_ps,
         t_stop=t_stop,
-        max_step_settle=T_REF / N / 50,
-        max_step_window=T_REF / N / 200,
+        max_step_settle=T_REF / N / STEPS_PER_CYCLE,
+        max_step_window=None,
         t_window=t_window,
         vdd=env["vdd"],
         wrdata=wave,
+        ic=RING_START,
     )
     spicerun.run(deck, os.path.join(folder, f"{tag}.log"), timeout_s=3600)
     data = measure.read_wrdata(wave)

@@ -1,0 +1,50 @@
+# hasten-lock datasheet
+
+hasten-lock makes the 600, 700 or 800 MHz core clock of a many-core accelerator from a 50 MHz
+reference. It is a bang-bang digital PLL on SKY130 at 1.8 V: a ring DCO tuned coarsely by a switched
+MIM bank and finely by an 8-bit current DAC, a TSPC detector, a TSPC and counter divider, and
+SystemVerilog control logic at 50 MHz. This page gives the interface and the measured figures.
+Each block's own page explains its design (dco.md, dac_bias.md, clock_path.md, logic.md).
+
+## Operating conditions
+
+| Quantity | Value |
+|---|---|
+| Supply | 1.8 V +-5 % |
+| Temperature | -40 to 125 C |
+| Reference | 50 MHz |
+| Output | 600, 700 or 800 MHz (N = 12, 14, 16) into a 200 fF clock spine |
+
+## Analog top (hasten_analog)
+
+| Pin | Dir | Meaning |
+|---|---|---|
+| vdd, vss | supply | 1.8 V analog supply and ground |
+| ref | in | 50 MHz reference |
+| bias_en | in | bias enable from the logic |
+| band0 to band4 | in | coarse code, a higher code is slower |
+| fine0 to fine7 | in | fine code, a higher code is slower |
+| nsel0, nsel1 | in | divider select, 00/01/10 give N = 12/14/16 |
+| sign | out | detector sign, 1 when the divided clock is early |
+| fmon | out | DCO divided by 8, for the monitor |
+| clk_out | out | the core clock |
+
+Every logic input enters through a sky130_fd_sc_hd__buf_2 inside the top. The control logic, its
+ports and its registers are described in logic.md.
+
+## Block budgets and measured figures
+
+The figures are from the block benches, schematic with estimated wire loads, at tt unless a corner
+is named. Each block page names the command that made its figures.
+
+| Block | Budget | Measured |
+|---|---|---|
+| DCO core | 7.5 mW | BLOCK_DCO |
+| Fine DAC | 0.5 mW, DNL 0.25 LSB target | BLOCK_DAC |
+| Bias | 0.15 mW, settles within 0.5 us | BLOCK_BIAS |
+| Dividers (div2 and div678) | 0.8 mW | 0.117 mW at 800 MHz, no wrong period from 300 MHz to 1.6 GHz at tt, ss and ff |
+| Prescaler | 0.6 mW | 0.047 mW at 800 MHz, no miscount from 300 MHz to 1.6 GHz at tt, ss and ff |
+| Detector | 0.1 mW, window 10 ps | 0.022 mW, window 1 ps (3 ps at ff), sign valid 1.74 ns after ref (2.47 ns at ss) |
+| Output buffer | 1.5 mW, duty 45 to 55 %, edges 120 ps | 0.84 mW, duty 50.6 %, 68 ps edges (88 ps at ss) |
+
+The specification's rows, with the run that made each figure, are in the README's results table.

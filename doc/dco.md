@@ -1,0 +1,88 @@
+# DCO
+
+The DCO is a four-stage differential ring of dual-loop delay cells (Gao et al., A low-phase-noise ring oscillator with coarse and fine tuning in a standard CMOS process, Section 2.1). Each stage's NMOS primary inputs take the previous stage, and its PMOS secondary inputs take the stage before that, so they start pulling a node up about 45 degrees before its primary input lets go. Stage 0 takes stage 3's outputs crossed, which makes the loop inverting. A 5-bit binary bank of switched MIM units on each of the eight ring nodes sets the coarse band, and the gate voltage vtune of the latch's NMOS devices sets the frequency within a band. Both codes are delay codes: a higher band or a higher vtune gives a lower frequency.
+
+| Block | Ports |
+|---|---|
+| dco_stage | vdd vss inp inn auxp auxn outp outn vtune |
+| cap_bank | node vss b0 b1 b2 b3 b4 |
+| dco_core | vdd vss vtune b0 b1 b2 b3 b4 outp outn |
+
+## Delay cell
+
+| Device | Type | W/L (um) | Role |
+|---|---|---|---|
+| NM1, NM2 | nfet_01v8 | 4 / 0.15 | primary inputs |
+| PM1, PM2 | pfet_01v8 | 10 / 0.15 | secondary inputs, from the stage before last |
+| PM3, PM4 | pfet_01v8 | 2 / 0.3 | tuned latch |
+| NM3, NM4 | nfet_03v3_nvt | 16 / 0.9 | in series with PM3/PM4, gates on vtune |
+| PM5, PM6 | pfet_01v8 | 10 / 0.3 | fixed latch |
+
+Eq. 2 of Gao et al. puts the frequency at (I_in/sqrt 2 + I_aux)/(I_in/sqrt 2 + I_latch) over R0 C_L. The secondary inputs carry the rising edges and set the top band, which must clear 880 MHz at ss with the wire loads, so PM1/PM2 are 2.5 times as wide as NM1/NM2 and both are at minimum length. At 0.3 um the input pair cost a fifth of the top band's speed. The latch devices run at 0.3 um and the tail devices at 0.9 um, since flicker noise sets the ring's close-in phase noise.
+
+NM3/NM4 sit between each latch PMOS and its output, so they conduct only while that output is below vtune less a threshold (Eq. 3 of Gao et al.). Raising vtune widens that window and the latch holds each output longer against its input, which lowers the frequency (Eq. 6). With ordinary 1.8 V devices the turn-on fell inside the DAC's span and left a step in the tuning curve (see the note on a step in the DCO's tuning curve). The kit's native device has a threshold near zero, which moves turn-on below 0.6 V, so the curve is straight from 0.6 to 1.4 V. Its width of 16 um sets the fine range, and it is bounded by the capacitance that the DAC can drive.
+
+The fixed latch PM5/PM6 keeps the ring differential. Without it the secondary inputs form a latch between stages two apart in common mode, and the ring oscillated with outp and outn in phase whenever the tuned latch was weak (see the note on DCO common-mode oscillation). It must grow with the secondary inputs, and at 10 um it holds the differential mode at every corner, band and vtune tried.
+
+## Band bank
+
+Each bank is built from one unit, a 2.45 x 2.45 um cap_mim_m3_1 of 13.5 fF (16.2 fF at the high MIM corner, 11.2 fF at the low one), repeated 1, 2, 4, 8 and 16 times for bits 0 to 4. The top plate faces the ring node and the bottom plate the bit's NMOS switch, whose gate is the bit, so a set bit adds its units and slows the ring.
+
+Eq. 8 of Gao et al. gives the step between adjacent bands as ΔC = R0 C_L² (I_in/sqrt 2 + I_latch)/(I_in/sqrt 2 + I_aux) Δω. With Eq. 2 this is ΔC/C_L = Δω/ω, so one unit moves the frequency by its share of the node capacitance: 7.0 % at band 0 and 2.3 % at band 31 at tt. The unit was sized from the range that the corners need. The top band must clear 880 MHz at ss and the bottom band must reach 540 MHz at ff, 10 % beyond 800 and 600 MHz. The bank is smallest at ff, where the unit is 17 % smaller and each unit's switch adds its off-state junction in series, so the unit grew until ff's bottom band fell below 540 MHz. A larger unit widens the range and a smaller one narrows the steps, and 2.45 um leaves the least overlap at ss at 37 %.
+
+The switch of each bit is 0.84 um wide for each of its units (0.84 to 13.44 um, L 0.15). A unit's switch then has 1.0 kOhm at tt and 1.7 kOhm at ss, so Ron*C is under 30 ps, a fifth of the stage delay at 800 MHz. Its off-state drain junction is 0.5 to 0.8 fF, a twentieth of the unit. Minimum switches, at 0.42 um, have 2.4 kOhm from their narrow width and made the step at the 7 to 8 carry stand out (see the note on the coarse bank step at the major carry).
+
+## Core
+
+dco_core holds the four stages, the eight banks and the taps. outp comes from an inverter on ring3n and outn from one on ring3p (n 2 um, p 4 um, L 0.15). Each drives the divider or the prescaler, the output buffer and 60 um of wire with 20 to 80 % edges of 55 to 70 ps at tt. The same inverter sits on the six other ring nodes with its output open, so every node carries the same load. The band bits reach the eight banks unbuffered, since they change only during the band search.
+
+Every ring node carries an estimated wire load of 68 fF (450 um of met1 and met2). It slows the ring to 0.60 of its bare speed at band 0 (1210 MHz against 2016 MHz at tt, vtune 0.6 V, in a scratch run of the core alone), the middle of the 0.45 to 0.8 that an extracted ring shows. vtune carries 6 fF (40 um) inside the core and each band line 15 fF (100 um).
+
+## vtune load
+
+The fine DAC drives the eight NM3/NM4 gates. Their effective capacitance, the charge that a 20 mV step of vtune draws over whole cycles of the running ring, is 197 fF at 0.6 V, 219 fF at 1.0 V and 227 fF at 1.38 V at tt, and 231 fF at ss and 199 to 228 fF at ff (band 7, scratch runs of the core alone). The same gates with channel and junctions at ground hold 360 fF, an upper bound. With the DAC's 5.6 kOhm load and no smoothing capacitor, 230 fF and about 30 fF of wire make 1.46 ns.
+
+## Results
+
+Schematic with wire loads, DCO bench (`signoff sim signoff/hasten.toml dco --corner CORNER`), vtune from the DAC's Thevenin equivalent at 0.6 and 1.4 V.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| f_high_mhz, band 0 at code 0 | 1209 | 939.1 | 1611 |
+| f_low_mhz, band 31 at code 255 | 357.6 | 252.3 | 528.9 |
+| overlap_pct over 600 to 800 MHz | 44.1 | 37.1 | 52.8 |
+| dco_power_mw at the setting nearest 800 MHz | 6.50 | 4.82 | 9.08 |
+| that setting | band 7, code 0, 807 MHz | band 2, code 0, 809 MHz | band 14, code 255, 810 MHz |
+| supply current there (mA) | 3.61 | 2.82 | 4.81 |
+| a band holding 800 MHz | band 7, 807 to 743 MHz | band 2, 809 to 729 MHz | band 16, 812 to 762 MHz |
+| its fine range | 8.6 %, 0.25 MHz/LSB | 11.0 %, 0.31 MHz/LSB | 6.7 %, 0.20 MHz/LSB |
+
+The ratio of band 0 at code 0 to band 31 at code 255 is 3.38 at tt and 3.05 at ff. doc/dco_tuning_tt.png shows the 32 ranges at tt. `python3 model/plot_tuning.py RUN_FOLDER doc/dco_tuning_tt.png` draws it from a run's folder and prints the band table.
+
+At tt, 800 MHz lies in band 7 at vtune 0.67 V, near code 26 of a DAC spanning 0.6 to 1.4 V, and in band 6 near code 171.
+
+## Tuning curve
+
+Scratch runs of dco_core alone, with vtune from an ideal source in 0.1 V steps and 20 fF on each tap, gave these frequencies (MHz). Every curve falls monotonically, and from 0.6 to 1.4 V the steepest 0.1 V step is at most 1.14 times the mean slope, so the gain of one LSB varies little across the span.
+
+| Corner, band | 0.6 V | 0.8 V | 1.0 V | 1.2 V | 1.4 V | steepest / mean slope |
+|---|---|---|---|---|---|---|
+| tt, band 0 | 1210 | 1172 | 1137 | 1103 | 1073 | 1.13 |
+| tt, band 7 | 806 | 789 | 773 | 757 | 742 | 1.07 |
+| tt, band 31 | 372 | 368 | 365 | 361 | 358 | 1.06 |
+| ss, band 2 | 810 | 787 | 766 | 746 | 727 | 1.14 |
+| ss, band 31 | 261 | 259 | 257 | 254 | 252 | 1.05 |
+| ff, band 0 | 1614 | 1564 | 1516 | 1471 | 1429 | 1.10 |
+| ff, band 16 | 812 | 799 | 786 | 773 | 762 | 1.06 |
+
+## Bench
+
+benches/dco.sp steps through all 32 bands at fine codes 0 and 255 in three transients (bands 0 to 7, 8 to 17 and 18 to 31), each with a time step of a fiftieth of its fastest period at ff. Each band code reaches the core through a kit buffer from a PWL source, and outp and outn load the divider, prescaler and output buffer as in the analog top. The fine DAC is not in this bench, because its 1100 devices would make the sweep take over half an hour a corner (see the note on the DCO bench's run time). vtune comes from the DAC's end voltages behind its load resistor and smoothing MIM, 0.6 and 1.4 V at every corner. The ring is started by a small differential offset in .ic, because a noiseless simulation can hold its symmetric operating point for up to 250 ns.
+
+Each setting is held for 3.6 of its periods at ss, with 20 % to spare, and a marker source marks the last 2.6 as the measurement window. benches/dco_post.py reads the three waveform files, takes the rising and falling crossings of outp - outn in each window (at least 5, or it fails), and prints f_low_mhz, f_high_mhz, overlap_pct (model/measure.py's band_overlap_pct over 600 to 800 MHz) and dco_power_mw. A run takes 1.5 to 2.1 CPU minutes a corner.
+
+## Open points
+
+- The fine range at 800 MHz is 6.7 to 11 % depending on the corner, against the 13 % of the frequency plan, so one LSB is 0.20 to 0.31 MHz rather than 0.41 MHz. A wider NM3/NM4 would add vtune capacitance, which the DAC's time constant cannot take.
+- The least overlap at ss is 37 %, under the 40 % aimed for, and above the specification's 30 %.
+- These are schematic figures. The top band at ss (939 MHz) falls below 880 MHz if the extracted core runs at less than about 0.56 of its bare speed, and below 800 MHz at about 0.51.
