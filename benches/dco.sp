@@ -6,13 +6,21 @@ hasten-lock DCO: band table at both fine ends, with the next stages as load
 vdd vdd 0 {vdd}
 vdco vdco 0 {vdd}
 
-* fine tuning
-* The fine DAC's 1100 devices would make this sweep take over half an hour a corner, so vtune
-* comes from the DAC's Thevenin equivalent: its end voltages at codes 0 and 255 (0.6 and 1.4 V
-* at tt, used at every corner) behind its 5.6 kOhm load resistor and 5 x 5 um smoothing MIM.
-vfine vtune_set 0 pwl(0 0.6 1n 0.6)
-xdrive vtune_set vtune 0 sky130_fd_pr__res_high_po w=1.41 l=24.5
-xsmooth vtune 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* fine path: bias and fine DAC, all eight code bits switched together between codes 0 and 255
+vfine fine_in 0 pwl(0 0 1n 0)
+xbuf_d0 fine_in 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_2
+xbuf_d1 fine_in 0 0 vdd vdd d1 sky130_fd_sc_hd__buf_2
+xbuf_d2 fine_in 0 0 vdd vdd d2 sky130_fd_sc_hd__buf_2
+xbuf_d3 fine_in 0 0 vdd vdd d3 sky130_fd_sc_hd__buf_2
+xbuf_d4 fine_in 0 0 vdd vdd d4 sky130_fd_sc_hd__buf_2
+xbuf_d5 fine_in 0 0 vdd vdd d5 sky130_fd_sc_hd__buf_2
+xbuf_d6 fine_in 0 0 vdd vdd d6 sky130_fd_sc_hd__buf_2
+xbuf_d7 fine_in 0 0 vdd vdd d7 sky130_fd_sc_hd__buf_2
+* bias enabled from the start, so the operating point holds it settled
+ven en_in 0 {vdd}
+xbuf_en en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbias vdd 0 en ibias bias
+xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 ibias vtune fine_dac
 * 100 um of met2 from the DAC to the core
 cw_vtune vtune 0 15f
 
@@ -55,7 +63,7 @@ set wr_singlescale
 set wr_vecnames
 let supply = @vdd[dc]
 set vsup = $&supply
-save outp outn vtune band_in0 band_in1 band_in2 band_in3 band_in4 vtune_set window vdco#branch
+save outp outn vtune band_in0 band_in1 band_in2 band_in3 band_in4 fine_in window vdco#branch
 
 * Each group of bands is swept at fine code 0, then back at code 255, in a run of its own, so
 * that the slow bands can take longer steps.
@@ -69,7 +77,7 @@ alter @vband1[pwl] = [ 0 0 13.70n 0 13.80n $vsup 24.90n $vsup 25.00n 0 37.50n 0 
 alter @vband2[pwl] = [ 0 0 24.90n 0 25.00n $vsup 90.30n $vsup 90.40n 0 ]
 alter @vband3[pwl] = [ 0 0 ]
 alter @vband4[pwl] = [ 0 0 ]
-alter @vfine[pwl] = [ 0 0.6 51.90n 0.6 52.00n 1.4 ]
+alter @vfine[pwl] = [ 0 0 51.90n 0 52.00n $vsup ]
 alter @vwindow[pwl] = [ 0 0 5.30n 0 5.40n 1 8.60n 1 8.70n 0 10.10n 0 10.20n 1 13.60n 1
 + 13.70n 0 15.20n 0 15.30n 1 19.00n 1 19.10n 0 20.70n 0 20.80n 1 24.80n 1
 + 24.90n 0 26.60n 0 26.70n 1 30.90n 1 31.00n 0 32.80n 0 32.90n 1 37.40n 1
@@ -80,7 +88,7 @@ alter @vwindow[pwl] = [ 0 0 5.30n 0 5.40n 1 8.60n 1 8.70n 0 10.10n 0 10.20n 1 13
 + 102.70n 0 104.30n 0 104.40n 1 108.30n 1 108.40n 0 109.90n 0 110.00n 1 113.60n 1
 + 113.70n 0 ]
 tran 12p 113.70n 0 12p
-wrdata dco_wave1.txt v(outp) v(outn) v(vtune) v(band_in0) v(band_in1) v(band_in2) v(band_in3) v(band_in4) v(vtune_set) v(window) i(vdco)
+wrdata dco_wave1.txt v(outp) v(outn) v(vtune) v(band_in0) v(band_in1) v(band_in2) v(band_in3) v(band_in4) v(fine_in) v(window) i(vdco)
 
 * bands 8 to 17, 18 ps steps for 50 a cycle at the fast corner
 alter @vband0[pwl] = [ 0 0 11.80n 0 11.90n $vsup 19.90n $vsup 20.00n 0 28.40n 0 28.50n $vsup 37.30n $vsup
@@ -95,7 +103,7 @@ alter @vband2[pwl] = [ 0 0 37.30n 0 37.40n $vsup 76.60n $vsup 76.70n 0 130.80n 0
 + 172.80n 0 ]
 alter @vband3[pwl] = [ 0 $vsup 76.60n $vsup 76.70n 0 130.80n 0 130.90n $vsup ]
 alter @vband4[pwl] = [ 0 0 76.60n 0 76.70n $vsup 130.80n $vsup 130.90n 0 ]
-alter @vfine[pwl] = [ 0 0.6 98.60n 0.6 98.70n 1.4 ]
+alter @vfine[pwl] = [ 0 0 98.60n 0 98.70n $vsup ]
 alter @vwindow[pwl] = [ 0 0 6.20n 0 6.30n 1 11.70n 1 11.80n 0 14.10n 0 14.20n 1 19.80n 1
 + 19.90n 0 22.30n 0 22.40n 1 28.30n 1 28.40n 0 30.90n 0 31.00n 1 37.20n 1
 + 37.30n 0 39.90n 0 40.00n 1 46.50n 1 46.60n 0 49.30n 0 49.40n 1 56.10n 1
@@ -108,7 +116,7 @@ alter @vwindow[pwl] = [ 0 0 6.20n 0 6.30n 1 11.70n 1 11.80n 0 14.10n 0 14.20n 1 
 + 191.20n 0 193.60n 0 193.70n 1 199.80n 1 199.90n 0 202.20n 0 202.30n 1 208.10n 1
 + 208.20n 0 ]
 tran 18p 208.20n 0 18p
-wrdata dco_wave2.txt v(outp) v(outn) v(vtune) v(band_in0) v(band_in1) v(band_in2) v(band_in3) v(band_in4) v(vtune_set) v(window) i(vdco)
+wrdata dco_wave2.txt v(outp) v(outn) v(vtune) v(band_in0) v(band_in1) v(band_in2) v(band_in3) v(band_in4) v(fine_in) v(window) i(vdco)
 
 * bands 18 to 31, 26 ps steps for 50 a cycle at the fast corner
 alter @vband0[pwl] = [ 0 0 15.60n 0 15.70n $vsup 27.60n $vsup 27.70n 0 40.00n 0 40.10n $vsup 52.80n $vsup
@@ -126,7 +134,7 @@ alter @vband2[pwl] = [ 0 0 27.60n 0 27.70n $vsup 79.50n $vsup 79.60n 0 137.50n 0
 + 277.20n 0 337.60n 0 337.70n $vsup 391.60n $vsup 391.70n 0 ]
 alter @vband3[pwl] = [ 0 0 79.50n 0 79.60n $vsup 337.60n $vsup 337.70n 0 ]
 alter @vband4[pwl] = [ 0 $vsup ]
-alter @vfine[pwl] = [ 0 0.6 201.50n 0.6 201.60n 1.4 ]
+alter @vfine[pwl] = [ 0 0 201.50n 0 201.60n $vsup ]
 alter @vwindow[pwl] = [ 0 0 7.20n 0 7.30n 1 15.50n 1 15.60n 0 19.00n 0 19.10n 1 27.50n 1
 + 27.60n 0 31.10n 0 31.20n 1 39.90n 1 40.00n 0 43.60n 0 43.70n 1 52.70n 1
 + 52.80n 0 56.50n 0 56.60n 1 65.90n 1 66.00n 0 69.80n 0 69.90n 1 79.40n 1
@@ -143,6 +151,6 @@ alter @vwindow[pwl] = [ 0 0 7.20n 0 7.30n 1 15.50n 1 15.60n 0 19.00n 0 19.10n 1 
 + 391.60n 0 395.10n 0 395.20n 1 404.10n 1 404.20n 0 407.60n 0 407.70n 1 416.30n 1
 + 416.40n 0 ]
 tran 26p 416.40n 0 26p
-wrdata dco_wave3.txt v(outp) v(outn) v(vtune) v(band_in0) v(band_in1) v(band_in2) v(band_in3) v(band_in4) v(vtune_set) v(window) i(vdco)
+wrdata dco_wave3.txt v(outp) v(outn) v(vtune) v(band_in0) v(band_in1) v(band_in2) v(band_in3) v(band_in4) v(fine_in) v(window) i(vdco)
 .endc
 .end

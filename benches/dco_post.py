@@ -29,7 +29,7 @@ def windows(t, marker):
 def settings(path, vdd):
     """(band, fine code, frequency in Hz, DCO power in W) for every window of one waveform file."""
     wave = measure.read_wrdata(path)
-    names = ["time", "v(outp)", "v(outn)", "v(vtune_set)", "v(window)", "i(vdco)"]
+    names = ["time", "v(outp)", "v(outn)", "v(fine_in)", "v(window)", "i(vdco)"]
     names += [f"v(band_in{bit})" for bit in range(5)]
     missing = [name for name in names if name not in wave]
     if missing:
@@ -37,10 +37,10 @@ def settings(path, vdd):
     t = wave["time"]
     differential = wave["v(outp)"] - wave["v(outn)"]
 
-    # fine end from the level of the vtune drive, which takes exactly two values in a file
-    drive = wave["v(vtune_set)"]
+    # fine end from the level of the fine code drive, which takes exactly two values in a file
+    drive = wave["v(fine_in)"]
     if drive.max() - drive.min() < 0.2:
-        raise measure.MeasureError(f"{path}: the vtune drive does not step between the fine ends")
+        raise measure.MeasureError(f"{path}: the fine code drive does not step between the fine ends")
     middle = (drive.max() + drive.min()) / 2
 
     rises = measure.crossings(t, differential, 0.0, "rise")

@@ -44,7 +44,8 @@ def kit_section(path, name):
             yield line
 
 
-def write_header(folder, corner, vdd, temp):
+def write_header(folder, corner, vdd, temp, leaves=(), circuits=ROOT / "circuits"):
+    """The kit's models for a corner, and a netlist of sky130_fd_sc_hd__buf_2 and the named leaf cells."""
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
     header = folder / "header.spice"
     lines = list(kit_section(pdk / "libs.tech/combined/sky130.lib.spice", corner))
@@ -53,8 +54,12 @@ def write_header(folder, corner, vdd, temp):
     buffer = re.search(r"^\.subckt sky130_fd_sc_hd__buf_2 .*?^\.ends", cells, re.S | re.M)
     if not buffer:
         raise BenchError("sky130_fd_sc_hd__buf_2 is missing from the kit's cell SPICE")
+    missing = [leaf for leaf in leaves if not (Path(circuits) / f"{leaf}.spice").is_file()]
+    if missing:
+        raise BenchError(f"no schematic yet for {', '.join(missing)}")
     netlist = folder / "cells.spice"
-    netlist.write_text(buffer[0] + "\n")
+    netlist.write_text("\n".join([buffer[0]] + [f".include {Path(circuits) / leaf}.spice" for leaf in leaves])
+                       + "\n")
     return header, netlist
 
 
@@ -98,28 +103,10 @@ def phase_error(data, t_ref):
     return edges[np.argmin(np.abs(edges - t_ref))] - t_ref
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "loop_behavioural")
-    parser.add_argument("--build", type=Path, default=loopdeck.BUILD, help="folder of the logic library and DCO model")
-    parser.add_argument("--n", type=int, default=16, choices=(12, 14, 16))
-    parser.add_argument("--phase-error-ps", type=float, default=300.0,
-                        help="divided clock late by this much at the first sample of ACQUIRE")
-    parser.add_argument("--cycles", type=int, default=100, help="reference cycles after the phase step")
-    arguments = parser.parse_args()
-    folder = arguments.folder.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-
-    build = arguments.build.resolve()
-    library, osdi = build / loopdeck.COSIM_LIBRARY.name, build / loopdeck.DCO_OSDI.name
-    sources = list((ROOT / "rtl").glob("*.sv")) + [ROOT / "model" / "dco_behavioural.va"]
-    if stale(library, sources) or stale(osdi, sources):
-        loopdeck.build(build)
-    header, netlist = write_header(folder, "tt", VDD, 27)
-    band, fine = preset_codes(arguments.n)
-    common = dict(analog="behavioural", header=header, netlist=netlist, n=arguments.n, band=band, fine=fine,
-                  cosim=library, dco_osdi=osdi)
+def lock_from_phase_error(folder, common, phase_error_ps=300.0, cycles=100):
+    """Run the loop twice from preset codes: once to find the divided clock's phase at the first
+    sample of ACQUIRE, then with the reference stepped there so that the divided clock starts
+    phase_error_ps late. Returns the figures of the second run."""
 
     # pass 1: where the divided clock sits at the first sample of ACQUIRE
     probe_deck = folder / "probe.sp"
@@ -134,13 +121,13 @@ def main():
         raise BenchError(f"the logic never reached ACQUIRE in {PROBE_CYCLES} cycles")
     step_at = acquiring[0]
     t_first = rises[step_at]
-    step = phase_error(probe, t_first) - arguments.phase_error_ps * 1e-12
+    step = phase_error(probe, t_first) - phase_error_ps * 1e-12
     step = (step + 0.3 * T_REF) % T_REF - 0.3 * T_REF
 
     # pass 2: the same run with the reference stepped at that edge
     deck = folder / "loop.sp"
     wave = folder / "loop.txt"
-    t_stop = float(loopdeck.ref_edges(step_at + 1)[-1]) + arguments.cycles * T_REF
+    t_stop = float(loopdeck.ref_edges(step_at + 1)[-1]) + cycles * T_REF
     loopdeck.write_loop_deck(deck, t_stop=t_stop, ref_step_at=step_at, ref_step_ps=step * 1e12, wrdata=wave,
                              **common)
     cpu += run_deck(deck, folder)
@@ -149,7 +136,6 @@ def main():
         raise BenchError(f"{wave} ends at {data['time'][-1]:.4g} s, before {t_stop:.4g} s")
     times = data["time"]
     t_step = t_first + step
-    start_error = phase_error(data, t_step)
     state = loopdeck.read_state(data)
 
     def first(code):
@@ -157,20 +143,68 @@ def main():
         return times[reached[0]] if reached.size else None
 
     t_track, t_lock = first(TRACK), first(LOCK)
-    locked = t_lock is not None and bool(np.all(state[times >= t_lock] == LOCK))
-    fine_locked = loopdeck.read_fine(data)[-1]
-    print(f"run: {deck} (behavioural, tt, N = {arguments.n}, preset band {band} fine {fine})")
-    print(f"phase error at reference edge {step_at}: divided clock {abs(start_error) * 1e12:.1f} ps "
-          + ("late" if start_error > 0 else "early"))
-    for name, moment in (("TRACK", t_track), ("LOCK", t_lock)):
-        text = f"{(moment - t_step) * 1e6:.3f} us after the step" if moment is not None else "never"
-        print(f"{name}: {text}")
-    print(f"final state {STATES[state[-1]]}, fine code {fine_locked}, integrator {loopdeck.read_integrator(data)[-1]:.3f}")
-    print(f"locked = {int(locked)}")
-    print(f"lock_time_us = {(t_lock - t_step) * 1e6 if t_lock is not None else float('nan'):.4g}")
-    print(f"cycles = {int(round(t_stop / T_REF))}")
-    print(f"cpu_minutes = {cpu / 60:.3g}")
-    return 0 if locked and t_track is not None else 1
+    return {
+        "deck": deck,
+        "step_at": step_at,
+        "start_error": phase_error(data, t_step),
+        "track": None if t_track is None else t_track - t_step,
+        "lock": None if t_lock is None else t_lock - t_step,
+        "locked": t_lock is not None and bool(np.all(state[times >= t_lock] == LOCK)),
+        "state": int(state[-1]),
+        "fine": int(loopdeck.read_fine(data)[-1]),
+        "integrator": float(loopdeck.read_integrator(data)[-1]),
+        "cycles": int(round(t_stop / T_REF)),
+        "cpu": cpu,
+    }
+
+
+def report(result, description):
+    """Print a run's result, the figures last; True when the loop reached TRACK and held LOCK."""
+    print(f"run: {result['deck']} ({description})")
+    error = result["start_error"]
+    print(f"phase error at reference edge {result['step_at']}: divided clock {abs(error) * 1e12:.1f} ps "
+          + ("late" if error > 0 else "early"))
+    for name in ("track", "lock"):
+        moment = result[name]
+        text = f"{moment * 1e6:.3f} us after the step" if moment is not None else "never"
+        print(f"{name.upper()}: {text}")
+    print(f"final state {STATES[result['state']]}, fine code {result['fine']}, integrator {result['integrator']:.3f}")
+    print(f"locked = {int(result['locked'])}")
+    print(f"lock_time_us = {result['lock'] * 1e6 if result['lock'] is not None else float('nan'):.4g}")
+    print(f"cycles = {result['cycles']}")
+    print(f"cpu_minutes = {result['cpu'] / 60:.3g}")
+    return result["locked"] and result["track"] is not None
+
+
+def prepare(folder, build):
+    """The run folder with its .spiceinit, and the logic library and DCO model, built when stale."""
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    build = build.resolve()
+    library, osdi = build / loopdeck.COSIM_LIBRARY.name, build / loopdeck.DCO_OSDI.name
+    sources = list((ROOT / "rtl").glob("*.sv")) + [ROOT / "model" / "dco_behavioural.va"]
+    if stale(library, sources) or stale(osdi, sources):
+        loopdeck.build(build)
+    return folder, library, osdi
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "loop_behavioural")
+    parser.add_argument("--build", type=Path, default=loopdeck.BUILD, help="folder of the logic library and DCO model")
+    parser.add_argument("--n", type=int, default=16, choices=(12, 14, 16))
+    parser.add_argument("--phase-error-ps", type=float, default=300.0,
+                        help="divided clock late by this much at the first sample of ACQUIRE")
+    parser.add_argument("--cycles", type=int, default=100, help="reference cycles after the phase step")
+    arguments = parser.parse_args()
+    folder, library, osdi = prepare(arguments.folder, arguments.build)
+    header, netlist = write_header(folder, "tt", VDD, 27)
+    band, fine = preset_codes(arguments.n)
+    common = dict(analog="behavioural", header=header, netlist=netlist, n=arguments.n, band=band, fine=fine,
+                  cosim=library, dco_osdi=osdi)
+    result = lock_from_phase_error(folder, common, arguments.phase_error_ps, arguments.cycles)
+    return 0 if report(result, f"behavioural, tt, N = {arguments.n}, preset band {band} fine {fine}") else 1
 
 
 if __name__ == "__main__":

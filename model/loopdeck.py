@@ -18,6 +18,7 @@ BUILD = ROOT / "build" / "cosim"
 COSIM_LIBRARY = BUILD / "hasten_ctrl_cosim.so"
 DCO_OSDI = BUILD / "dco_behavioural.osdi"
 BEHAVIOURAL = ROOT / "model" / "behavioural" / "hasten_analog_behavioural.sp"
+STAND_INS = ROOT / "model" / "behavioural" / "hasten_blocks_behavioural.sp"
 
 T_REF = 20e-9
 FIRST_EDGE = 10e-9
@@ -51,6 +52,42 @@ ANALOG_PINS = ("vdd", "vss", "ref", "bias_en", "band0", "band1", "band2", "band3
 LOGIC_OUTPUTS = (["band0", "band1", "band2", "band3", "band4"]
                  + [f"fine{bit}" for bit in range(8)] + ["nsel0", "nsel1", "bias_en"])
 DCO_DEFAULTS = {"f0": 1.35e9, "cstep": 0.0922, "kfine": 5.1e-4, "phase0": -0.25}
+
+# block groups of the analog top that a mixed top can put on transistors, and their leaf cells
+GROUPS = {
+    "dividers": ("div2", "div678"),
+    "detector": ("bbpd",),
+    "prescaler": ("prescaler",),
+    "outbuf": ("outbuf",),
+    "oscillator": ("bias", "fine_dac", "dco_stage", "cap_bank"),
+}
+# the analog top's instances by block, with each block's ports
+BLOCK_GROUPS = {"bias": "oscillator", "fine_dac": "oscillator", "dco_core": "oscillator",
+                "div2": "dividers", "div678": "dividers", "bbpd": "detector", "prescaler": "prescaler",
+                "outbuf": "outbuf"}
+BLOCK_PORTS = {
+    "bias": ("vdd", "vss", "en", "ibias"),
+    "fine_dac": ("vdd", "vss") + tuple(f"d{bit}" for bit in range(8)) + ("ibias", "vtune"),
+    "dco_core": ("vdd", "vss", "vtune", "b0", "b1", "b2", "b3", "b4", "outp", "outn"),
+    "div2": ("vdd", "vss", "clk", "q", "qb"),
+    "div678": ("vdd", "vss", "clk", "s0", "s1", "out"),
+    "bbpd": ("vdd", "vss", "ref", "div", "sign"),
+    "prescaler": ("vdd", "vss", "clk", "fmon"),
+    "outbuf": ("vdd", "vss", "inp", "inn", "clk_out"),
+}
+# each stand-in's pins as (block, port) of the transistor instances it replaces
+STAND_IN_PINS = {
+    "oscillator": ("oscillator_behavioural",
+                   [("bias", "vdd"), ("bias", "vss"), ("bias", "en")]
+                   + [("dco_core", f"b{bit}") for bit in range(5)] + [("fine_dac", f"d{bit}") for bit in range(8)]
+                   + [("dco_core", "outp"), ("dco_core", "outn")]),
+    "dividers": ("dividers_behavioural",
+                 [("div2", "vdd"), ("div2", "vss"), ("div2", "clk"), ("div678", "s0"), ("div678", "s1"),
+                  ("div678", "out")]),
+    "detector": ("bbpd_behavioural", [("bbpd", port) for port in BLOCK_PORTS["bbpd"]]),
+    "prescaler": ("prescaler_behavioural", [("prescaler", port) for port in BLOCK_PORTS["prescaler"]]),
+    "outbuf": ("outbuf_behavioural", [("outbuf", port) for port in BLOCK_PORTS["outbuf"]]),
+}
 
 
 class DeckError(ValueError):
@@ -98,9 +135,139 @@ def _weighted(name, width, lowest):
     return " + ".join(f"v(rec_{name}{bit}) * {2.0 ** (bit + lowest):g}" for bit in range(width))
 
 
+def transistor_groups(analog):
+    """The block groups on transistors: every one for "transistor", none for "behavioural", else those named."""
+    if isinstance(analog, str):
+        if analog == "transistor":
+            return frozenset(GROUPS)
+        if analog == "behavioural":
+            return frozenset()
+        raise DeckError(f"analog is 'behavioural', 'transistor' or a set of block groups, not {analog!r}")
+    try:
+        groups = frozenset(analog)
+    except TypeError:
+        raise DeckError(f"analog is 'behavioural', 'transistor' or a set of block groups, not {analog!r}") from None
+    unknown = sorted(str(group) for group in groups if group not in GROUPS)
+    if unknown:
+        raise DeckError(f"no block group {', '.join(unknown)}; the groups are {', '.join(GROUPS)}")
+    return groups
+
+
+def top_kind(analog):
+    """The kind of top, "behavioural", "transistor" or "mixed"; a set of every group is the transistor top."""
+    groups = transistor_groups(analog)
+    if isinstance(analog, str):
+        return analog
+    return "transistor" if groups == frozenset(GROUPS) else "mixed"
+
+
+def leaf_cells(analog):
+    """The leaf cells that a deck's netlist must hold, beside sky130_fd_sc_hd__buf_2."""
+    groups = transistor_groups(analog)
+    return [cell for group, cells in GROUPS.items() if group in groups for cell in cells]
+
+
+def _logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def _element_nodes(words):
+    """Nodes of an instance or a two-terminal element, without its model and parameters."""
+    if words[0][0] in "xX":
+        return [word for word in words[1:] if "=" not in word][:-1]
+    return words[1:3]
+
+
+def mixed_top(text, groups):
+    """hasten_analog_mixed: the analog top's netlist with the groups not named on behavioural stand-ins.
+
+    The kit buffers, the wire loads and every node name stay those of the analog top. A wire load
+    left on a node that only the replaced blocks used is dropped with them.
+    """
+    groups = transistor_groups(groups)
+    lines = _logical_lines(text)
+    starts = [index for index, line in enumerate(lines) if re.match(r"\.subckt\s+hasten_analog\s", line, re.I)]
+    if len(starts) != 1:
+        raise DeckError("the analog top's netlist holds no single .subckt hasten_analog")
+    start = starts[0]
+    end = next((index for index in range(start, len(lines)) if re.match(r"\.ends\b", lines[index], re.I)), None)
+    if end is None:
+        raise DeckError("the analog top's netlist has no .ends")
+    if tuple(lines[start].split()[2:]) != ANALOG_PINS:
+        raise DeckError("the analog top's pins differ from the fixed interface")
+    body = lines[start + 1:end]
+
+    # the blocks' instances, by port
+    ports = {}
+    owner = {}
+    for index, line in enumerate(body):
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        block = [word for word in words[1:] if "=" not in word][-1]
+        if block not in BLOCK_GROUPS:
+            continue
+        nodes = _element_nodes(words)
+        if block in ports or len(nodes) != len(BLOCK_PORTS[block]):
+            raise DeckError(f"the analog top does not hold one {block} with the ports {' '.join(BLOCK_PORTS[block])}")
+        ports[block] = dict(zip(BLOCK_PORTS[block], nodes))
+        owner[index] = BLOCK_GROUPS[block]
+    missing = sorted(set(BLOCK_GROUPS) - set(ports))
+    if missing:
+        raise DeckError(f"the analog top has no {', '.join(missing)}")
+
+    stand_ins = {}
+    for group, (subckt, pins) in STAND_IN_PINS.items():
+        if group not in groups:
+            nodes = " ".join(ports[block][port] for block, port in pins)
+            stand_ins[group] = f"x{group}_model {nodes} {subckt}"
+
+    # nodes still in use once the replaced blocks are gone
+    kept = [line.split() for index, line in enumerate(body)
+            if line.split() and not line.startswith("*") and owner.get(index) in groups | {None}]
+    kept += [line.split() for line in stand_ins.values()]
+    use = {}
+    for words in kept:
+        for node in _element_nodes(words):
+            use[node] = use.get(node, 0) + 1
+
+    out = [f"* hasten_analog with {', '.join(sorted(set(GROUPS) - groups)) or 'no block'} on behavioural models",
+           ".subckt hasten_analog_mixed " + " ".join(ANALOG_PINS)]
+    comments = []
+    placed = set()
+    for index, line in enumerate(body):
+        words = line.split()
+        if not words:
+            out += comments + ([""] if out[-1] else [])
+            comments = []
+        elif line.startswith("*"):
+            comments.append(line)
+        elif owner.get(index) in stand_ins:
+            group = owner[index]
+            if group not in placed:
+                out += comments + [f"* {group}, behavioural", stand_ins[group]]
+                placed.add(group)
+            else:
+                out += comments[:-1]
+            comments = []
+        elif words[0][0] in "cC" and any(use.get(node, 0) < 2 for node in _element_nodes(words) if node not in ("vss", "0")):
+            out += comments[:-1]
+            comments = []
+        else:
+            out += comments + [line]
+            comments = []
+    out += comments + [".ends hasten_analog_mixed"]
+    return "\n".join(out) + "\n"
+
+
 def _check(options):
-    if options["analog"] not in ("behavioural", "transistor"):
-        raise DeckError(f"analog is 'behavioural' or 'transistor', not {options['analog']!r}")
+    transistor_groups(options["analog"])
     if options["n"] not in DIVIDER_SELECT:
         raise DeckError(f"n is one of 12, 14, 16, not {options['n']!r}")
     for name, top in (("band", 31), ("fine", 255)):
@@ -150,14 +317,25 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
     band, fine, n = int(band), int(fine), int(n)
     ref_step_at = None if ref_step_at is None else int(ref_step_at)
     root = Path(root)
-    behavioural = analog == "behavioural"
+    kind = top_kind(analog)
+    groups = transistor_groups(analog)
+    behavioural = kind == "behavioural"
+    # the oscillator model and the detector marker come with the blocks they stand for
+    oscillator_model = "oscillator" not in groups
+    detector_marker = not {"dividers", "detector"} <= groups
     if header is None and vdd is None:
         vdd = 1.8
     edges = int(math.ceil((t_stop - FIRST_EDGE) / T_REF)) + 2
     rises = ref_edges(edges, ref_step_at, ref_step_ps)
     falls = _ref_falls(edges, ref_step_at, ref_step_ps)
 
-    lines = [f"hasten-lock closed loop, {analog} analog top, N = {n}"]
+    if kind == "mixed":
+        named = " and ".join(group for group in GROUPS if group in groups) or "no block"
+        title = f"mixed analog top with {named} on transistors"
+        mixed = mixed_top(_read_top(root), groups)
+    else:
+        title = f"{kind} analog top"
+    lines = [f"hasten-lock closed loop, {title}, N = {n}"]
     if header:
         lines.append(f".include {header}")
     if vdd is not None:
@@ -166,11 +344,18 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
         lines.append(f".include {netlist}")
     if behavioural:
         lines.append(f".include {BEHAVIOURAL}")
+    elif kind == "mixed":
+        lines.append(f".include {STAND_INS}")
+    if oscillator_model:
         parameters = dict(DCO_DEFAULTS, **(dco or {}))
         card = " ".join(f"{name}={value:.10g}" for name, value in parameters.items())
         lines.append(f".model hasten_dco dco_behavioural ({card})")
-    else:
+    if kind == "transistor":
         lines += [f".include {root}/circuits/{level}.spice" for level in levels]
+    elif kind == "mixed":
+        lines += [f".include {root}/circuits/{level}.spice" for level in levels
+                  if level == "dco_core" and "oscillator" in groups]
+        lines += ["", mixed.rstrip("\n")]
     lines.append(".options method=trap")
 
     lines += ["", "* supplies: the analog top alone on vdd, the drivers and loads on vdd_drv",
@@ -226,7 +411,8 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
         lines.append(f"xdrv_{name} {name}_src 0 0 vdd_drv vdd_drv {name} sky130_fd_sc_hd__buf_2")
 
     # analog top
-    top = "hasten_analog_behavioural" if behavioural else "hasten_analog"
+    top = {"behavioural": "hasten_analog_behavioural", "transistor": "hasten_analog",
+           "mixed": "hasten_analog_mixed"}[kind]
     pins = ["0" if pin == "vss" else pin for pin in ANALOG_PINS]
     lines += ["", "* analog top", f"xana {' '.join(pins[:9])}", f"+ {' '.join(pins[9:])} {top}",
               "* 200 fF clock spine", "xspine clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85",
@@ -242,7 +428,7 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
               f"+ [{' '.join(f'rec_{name}' for name in recorded)}] record",
               ".model record dac_bridge (out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12)"]
 
-    if behavioural:
+    if detector_marker:
         points = ["0 0"]
         for edge in rises[rises < t_stop - DETECTOR_MARKER_SPAN]:
             offsets = np.arange(0.0, DETECTOR_MARKER_SPAN + 1e-15, DETECTOR_MARKER_SPACING)
@@ -271,7 +457,7 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
     saved = ["v(ref)", "v(clk_out)", "v(sign)", "v(xana.div)", "i(vdd)"]
     saved += [f"v(rec_{name})" for name in recorded] + list(save)
     lines += ["", ".control"]
-    if behavioural:
+    if oscillator_model:
         lines.append(f"pre_osdi {dco_osdi}")
     # ngspice cuts trtol to 1 when XSPICE devices are present; 7 keeps the blocks' own accuracy
     lines += ["pre_set xtrtol=7", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
@@ -311,12 +497,25 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
     return "\n".join(lines) + "\n"
 
 
+def _read_top(root):
+    path = Path(root) / "circuits" / "hasten_analog.spice"
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise DeckError(f"a mixed top is made from the analog top's netlist: {error}") from None
+
+
 def write_loop_deck(path, **options):
     """Write a closed-loop deck around the co-simulated logic and return its path.
 
-    analog            "behavioural" (dco_behavioural.va with XSPICE divider, detector and prescaler)
-                      or "transistor" (hasten_analog from root/circuits)
-    header, netlist   files included first, for example $SIGNOFF_HEADER and $SIGNOFF_NETLIST
+    analog            "behavioural" (dco_behavioural.va with XSPICE divider, detector and prescaler),
+                      "transistor" (hasten_analog from root/circuits), or a set of the block groups
+                      on transistors (GROUPS: dividers, detector, prescaler, outbuf, oscillator), which
+                      makes hasten_analog_mixed from root/circuits/hasten_analog.spice with the other
+                      groups on the stand-ins of hasten_blocks_behavioural.sp; a set of every group
+                      is the transistor top
+    header, netlist   files included first, for example $SIGNOFF_HEADER and $SIGNOFF_NETLIST; the
+                      netlist holds sky130_fd_sc_hd__buf_2 and the leaf cells of leaf_cells(analog)
     n                 12, 14 or 16, written to CTRL.nsel
     band, fine        preset codes, written to CODES before CTRL sets enable and preset
     ref_step_at       index of the first rising reference edge moved by ref_step_ps (edge 0 at 10 ns)
@@ -327,7 +526,8 @@ def write_loop_deck(path, **options):
     wrdata            file for time, v(ref), v(clk_out), v(sign), v(xana.div), i(vdd), state, lock,
                       integrator and fine, then the vectors named in save
     levels            blocks above the leaf cells that a transistor deck includes from root/circuits
-                      (dco_core leaves the list once its layout is a listed cell)
+                      (dco_core leaves the list once its layout is a listed cell); a mixed deck
+                      includes dco_core from it when the oscillator is on transistors
     root, cosim, dco_osdi, dco, preset, extra_writes, ic
                       project root, d_cosim library, oscillator model and its parameters, CTRL.preset,
                       (address, value) writes made before CODES, and .ic node voltages

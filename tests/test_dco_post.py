@@ -16,7 +16,7 @@ import dco_post  # noqa: E402
 VDD = 1.8
 EDGE = 20e-12
 COLUMNS = ["time", "v(outp)", "v(outn)", "v(vtune)", "v(band_in0)", "v(band_in1)", "v(band_in2)",
-           "v(band_in3)", "v(band_in4)", "v(vtune_set)", "v(window)", "i(vdco)"]
+           "v(band_in3)", "v(band_in4)", "v(fine_in)", "v(window)", "i(vdco)"]
 
 
 def known_table():
@@ -62,7 +62,7 @@ def write_wave(path, settings, periods=6.0, settle=0.3, duty=0.5, garble=False):
         columns["v(outn)"][1].extend(VDD - values)
         for bit in range(5):
             hold(f"v(band_in{bit})", t + 1e-15, stop - 1e-15, VDD if band >> bit & 1 else 0.0)
-        hold("v(vtune_set)", t + 1e-15, stop - 1e-15, 1.4 if fine else 0.6)
+        hold("v(fine_in)", t + 1e-15, stop - 1e-15, 1.8 if fine else 0.0)
         hold("v(vtune)", t + 1e-15, stop - 1e-15, 1.0)
         hold("i(vdco)", t + 1e-15, stop - 1e-15, -power / VDD)
         columns["v(window)"][0].extend([t + 1e-15, t + settle * length, t + settle * length + 1e-12,

@@ -96,6 +96,147 @@ def test_no_wrdata_without_a_file():
     assert "wrdata" not in deck()
 
 
+# mixed tops
+TOP = (ROOT / "circuits" / "hasten_analog.spice").read_text()
+
+
+def top_lines(text, name):
+    body = re.search(rf"^\.subckt {name} .*?^\.ends {name}$", text, re.S | re.M)
+    assert body, f"no subcircuit {name}"
+    return [line for line in body[0].splitlines()[1:-1] if line and not line.startswith("*")]
+
+
+def test_mixed_deck_puts_the_named_groups_on_transistors():
+    text = deck(analog={"dividers", "detector"})
+    assert text.splitlines()[0] == ("hasten-lock closed loop, mixed analog top with dividers and detector on"
+                                    " transistors, N = 16")
+    assert f".include {loopdeck.STAND_INS}" in text and f".include {loopdeck.BEHAVIOURAL}" not in text
+    assert "pre_osdi" in text and ".model hasten_dco dco_behavioural (" in text
+    assert re.search(r"^\+ .* clk_out hasten_analog_mixed$", text, re.M)
+    lines = top_lines(text, "hasten_analog_mixed")
+    assert "xdiv2 vdd vss outp q qb div2" in lines and "xdiv678 vdd vss q s0 s1 div div678" in lines
+    assert "xbbpd vdd vss ref div sign bbpd" in lines
+    assert "xoscillator_model vdd vss en_b b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7 outp outn oscillator_behavioural" in lines
+    assert "xprescaler_model vdd vss outn fmon prescaler_behavioural" in lines
+    assert "xoutbuf_model vdd vss outp outn clk_out outbuf_behavioural" in lines
+    assert not any(line.endswith((" bias", " fine_dac", " dco_core", " prescaler", " outbuf")) for line in lines)
+    assert not re.search(r"^\.include .*/circuits/", text, re.M)
+    assert "vdetector_marker" not in text
+
+
+@pytest.mark.parametrize("groups", [set(), {"dividers"}, {"detector", "prescaler"}, {"oscillator"},
+                                    set(loopdeck.GROUPS) - {"oscillator"}])
+def test_mixed_top_keeps_the_buffers_wire_loads_and_probe(groups):
+    text = deck(analog=groups, wrdata="out.txt")
+    lines = top_lines(text, "hasten_analog_mixed")
+    buffers = [line for line in top_lines(TOP, "hasten_analog") if line.startswith("xbuf_")]
+    assert len(buffers) == 16 and all(line in lines for line in buffers)
+    for load in ("cw_outp outp vss 9f", "cw_outn outn vss 9f", "cw_div div vss 12f"):
+        assert load in lines
+    assert ("cw_q q vss 6f" in lines) == ("dividers" in groups)
+    assert ("cw_vtune vtune vss 15f" in lines) == ("oscillator" in groups)
+    assert any(" div " in f" {line} " for line in lines if not line.startswith("cw_"))
+    assert "v(xana.div)" in next(line for line in text.splitlines() if line.startswith("wrdata"))
+    assert ("vdetector_marker" in text) == (not {"dividers", "detector"} <= groups)
+    assert ("pre_osdi" in text) == ("oscillator" not in groups)
+    assert (f".include {ROOT}/circuits/dco_core.spice" in text) == ("oscillator" in groups)
+    assert f".include {ROOT}/circuits/hasten_analog.spice" not in text
+
+
+def test_every_group_is_the_transistor_top():
+    assert deck(analog=set(loopdeck.GROUPS)) == deck(analog="transistor")
+    assert loopdeck.top_kind(["outbuf", "oscillator", "detector", "dividers", "prescaler"]) == "transistor"
+    assert loopdeck.top_kind(set()) == "mixed" and loopdeck.top_kind("behavioural") == "behavioural"
+
+
+def test_stand_ins_take_their_nodes_from_the_blocks_they_replace():
+    """Renamed nodes of a made-up top, so that a swapped port shows."""
+    top = TOP.replace("xdiv2 vdd vss outp q qb div2", "xdiv2 vdd vss tap_p half half_b div2")
+    top = top.replace("xdiv678 vdd vss q s0 s1 div div678", "xdiv678 vdd vss half sel0 sel1 div div678")
+    top = top.replace("xbias vdd vss en_b ibias bias", "xbias vdd vss enable ibias bias")
+    top = top.replace("xpre vdd vss outn fmon prescaler", "xpre vdd vss tap_n fmon prescaler")
+    lines = top_lines(loopdeck.mixed_top(top, {"detector"}), "hasten_analog_mixed")
+    assert "xdividers_model vdd vss tap_p sel0 sel1 div dividers_behavioural" in lines
+    assert "xprescaler_model vdd vss tap_n fmon prescaler_behavioural" in lines
+    assert next(line for line in lines if line.startswith("xoscillator_model")).split()[3] == "enable"
+    assert not any(line.startswith("cw_q ") for line in lines)
+
+
+def test_stand_in_pins_match_the_instances():
+    text = loopdeck.STAND_INS.read_text()
+    for group, (subckt, pins) in loopdeck.STAND_IN_PINS.items():
+        header = re.search(rf"^\.subckt {subckt} (.*)$", text, re.M)
+        assert header, subckt
+        assert header[1].split() == [port for _, port in pins]
+    for block in ("bbpd", "prescaler", "outbuf"):
+        subckt, pins = loopdeck.STAND_IN_PINS[loopdeck.BLOCK_GROUPS[block]]
+        assert [port for _, port in pins] == list(loopdeck.BLOCK_PORTS[block])
+
+
+@pytest.mark.parametrize("top, message", [
+    (TOP.replace("xbbpd vdd vss ref div sign bbpd", ""), "no bbpd"),
+    (TOP.replace("xbbpd vdd vss ref div sign bbpd", "xbbpd vdd vss ref div bbpd"), "one bbpd"),
+    (TOP.replace(" clk_out\n", " clk_out extra\n", 1), "pins"),
+    ("* nothing\n", "no single"),
+])
+def test_mixed_top_rejects_a_top_it_cannot_read(top, message):
+    with pytest.raises(DeckError, match=message):
+        loopdeck.mixed_top(top, {"dividers"})
+
+
+def test_leaf_cells_of_a_mix():
+    assert loopdeck.leaf_cells({"detector", "dividers"}) == ["div2", "div678", "bbpd"]
+    assert loopdeck.leaf_cells("behavioural") == [] and loopdeck.leaf_cells(set()) == []
+    assert loopdeck.leaf_cells("transistor") == ["div2", "div678", "bbpd", "prescaler", "outbuf", "bias",
+                                                 "fine_dac", "dco_stage", "cap_bank"]
+
+
+# the stand-ins in ngspice, with ideal sources
+def stand_in_run(tmp_path, sources, instance, probes, t_stop, step="5p"):
+    lines = ["stand-in", ".param vdd=1.8", f".include {loopdeck.STAND_INS}", "vdd vdd 0 1.8", *sources, instance,
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+             f"tran {step} {t_stop:g} 0 {step}", f"wrdata {tmp_path / 'out.txt'} {' '.join(probes)}", ".endc", ".end"]
+    (tmp_path / "stand_in.sp").write_text("\n".join(lines) + "\n")
+    subprocess.run(["ngspice", "-b", "stand_in.sp"], cwd=tmp_path, check=True, capture_output=True)
+    return measure.read_wrdata(str(tmp_path / "out.txt"))
+
+
+@pytest.mark.parametrize("s1, s0, ratio", [(0, 0, 12), (0, 1, 14), (1, 0, 16)])
+def test_divider_stand_in_divides_by_n(tmp_path, s1, s0, ratio):
+    data = stand_in_run(tmp_path, ["vclk clk 0 pulse(0 1.8 0.5n 50p 50p 0.45n 1n)", f"vs0 s0 0 {1.8 * s0:g}",
+                                   f"vs1 s1 0 {1.8 * s1:g}"],
+                        "xdiv vdd 0 clk s0 s1 out dividers_behavioural", ["v(out)"], 200e-9)
+    edges = measure.crossings(data["time"], data["v(out)"], 0.9, "rise")
+    assert len(edges) >= 5
+    assert np.allclose(np.diff(edges), ratio * 1e-9, atol=5e-12)
+
+
+@pytest.mark.parametrize("offset_ps, sign", [(-100, 1), (100, 0), (-1000, 1), (1000, 0)])
+def test_detector_stand_in_says_early_when_div_leads(tmp_path, offset_ps, sign):
+    """sign is 1 when div rises before ref, and settles 2 ns after the ref edge."""
+    ref = "vref ref 0 pulse(0 1.8 10n 50p 50p 9.95n 20n)"
+    div = f"vdiv div 0 pulse(0 1.8 {10 + offset_ps / 1000:g}n 50p 50p 9.95n 20n)"
+    data = stand_in_run(tmp_path, [ref, div], "xpd vdd 0 ref div sign bbpd_behavioural", ["v(sign)"], 60e-9, "2p")
+    time, level = data["time"], data["v(sign)"]
+    assert np.interp(31.9e-9, time, level) == pytest.approx(1.8 * sign, abs=0.01)
+    assert np.interp(50.5e-9, time, level) == pytest.approx(1.8 * sign, abs=0.01)
+    if sign:
+        assert measure.crossings(time, level, 0.9, "rise")[0] == pytest.approx(12.05e-9, abs=0.1e-9)
+
+
+def test_prescaler_and_output_stand_ins(tmp_path):
+    data = stand_in_run(tmp_path, ["vp p 0 pulse(0 1.8 0.5n 50p 50p 0.45n 1n)",
+                                   "vn n 0 pulse(1.8 0 0.5n 50p 50p 0.45n 1n)",
+                                   "xpre vdd 0 n fmon prescaler_behavioural",
+                                   "xout vdd 0 p n clk_out outbuf_behavioural"], "", ["v(fmon)", "v(p)", "v(clk_out)"],
+                        100e-9)
+    edges = measure.crossings(data["time"], data["v(fmon)"], 0.9, "rise")
+    assert np.allclose(np.diff(edges), 8e-9, atol=5e-12)
+    inputs = measure.crossings(data["time"], data["v(p)"], 0.9, "rise")
+    outputs = measure.crossings(data["time"], data["v(clk_out)"], 0.9, "rise")
+    assert len(outputs) == len(inputs) and np.allclose(outputs - inputs, 0, atol=50e-12)
+
+
 # the logic's vectors
 def test_vectors_follow_the_wrapper():
     """Each dout and din range of the wrapper sits where the deck's names put it."""
@@ -198,7 +339,7 @@ def test_detector_marker_only_with_the_behavioural_top():
 
 # options
 @pytest.mark.parametrize("options", [
-    {"analog": "spice"}, {"n": 15}, {"band": 32}, {"band": -1}, {"fine": 256}, {"fine": 1.5}, {"fine": True},
+    {"analog": "spice"}, {"analog": "dividers"}, {"analog": {"dividers", "pll"}}, {"analog": 5}, {"n": 15}, {"band": 32}, {"band": -1}, {"fine": 256}, {"fine": 1.5}, {"fine": True},
     {"t_stop": 0}, {"t_stop": 100e-9}, {"t_window": 3e-6}, {"t_window": 1e-6, "max_step_window": 50e-12},
     {"ref_step_at": 100}, {"ref_step_at": -1}, {"ref_step_at": 4.0}, {"ref_step_at": 40, "ref_step_ps": 25000},
     {"ref_step_at": 40, "ref_step_ps": -9500}, {"vdd": -1.8}, {"step_marker": "ramp"},

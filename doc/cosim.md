@@ -48,6 +48,22 @@ The reference is a 50 MHz PWL source with 100 ps edges through a kit buffer. Ris
 
 Settling runs at max_step_settle. From t_window a sine marker holds the step near max_step_window (see the note on time steps in the loop decks for how and at what cost). The behavioural deck also places breakpoints across each reference edge so that adc_bridge resolves the detector's decision to about a picosecond.
 
+## Mixed tops
+
+Between the two tops, `analog` can name the block groups to put on transistors, for example `analog={"dividers", "detector"}`, and the others run on behavioural stand-ins.
+
+| Group | On transistors | Stand-in |
+|---|---|---|
+| dividers | div2 and div678 | divide by 2 and the divide-by-6, 7 or 8 counter |
+| detector | bbpd | sense flop on the rising reference edge, retimed 2 ns later |
+| prescaler | prescaler | divide by 8 |
+| outbuf | outbuf | clk_out follows outp |
+| oscillator | bias, fine_dac and dco_core (dco_stage, cap_bank) | model/dco_behavioural.va |
+
+The deck builds hasten_analog_mixed from circuits/hasten_analog.spice when it is written, so the kit buffer on every logic input, the wire loads and the node names are those of the analog top, and `v(xana.div)` is recorded in every mix. Each group left out is replaced by its stand-in from model/behavioural/hasten_blocks_behavioural.sp, connected to the nodes of the ports it replaces. A wire load on a node that only the replaced blocks used (cw_vtune, cw_q) is dropped with them. The stand-ins read their inputs through adc_bridge at mid-supply and drive their outputs through dac_bridge with 50 ps edges, so a transistor block beside them sees a real edge. The oscillator model comes with the behavioural oscillator, and the detector marker whenever the dividers or the detector are behavioural. A set naming every group gives exactly the transistor deck.
+
+The netlist must hold sky130_fd_sc_hd__buf_2 and the leaf cells of the groups on transistors (`loopdeck.leaf_cells(analog)`), and the deck includes dco_core from root/circuits when the oscillator is on transistors.
+
 ## Behavioural run
 
 `python3 benches/loop_behavioural.py` builds what is missing, picks the preset codes from the model's tuning law, and runs the deck twice at tt, 1.8 V and 27 C with N = 16. The first run finds where the divided clock sits at the first reference edge sampled in ACQUIRE, and the second steps the reference there so that the divided clock starts 300 ps late. It prints whether the loop locked, the lock time from the step and the cycles simulated, and exits non-zero if it did not reach TRACK and LOCK.
@@ -60,3 +76,11 @@ Settling runs at max_step_settle. From t_window a sine marker holds the step nea
 | LOCK | 0.83 us after the step, held to the end of the run |
 | Reference cycles simulated | 138 |
 | CPU, both runs | 3.6 min |
+
+## Swap runs
+
+```
+python3 benches/loop_swap.py --transistors dividers,detector
+```
+
+This runs the two passes of the behavioural run on a mixed top, with the named groups on transistors (`none` and `all` are accepted too), and prints the same lines. The header is the kit's tt section at 1.8 V and 27 C, as signoff writes it, and the netlist holds the kit buffer and the leaf cells. The schematics the run reads (the leaf cells of the mix, hasten_analog and, with the oscillator, dco_core) are copied into the run folder first, so that every pass reads the same ones while the blocks are still being edited, and are printed with the start of their SHA-1. The preset codes come from the model's tuning law while the oscillator is behavioural. With the oscillator on transistors they come from the band table of model/loop.py, run on the transistor analog top (every band at fine 128, then five fine codes in the chosen band), and `--codes BAND FINE` skips the table. The ring then starts from the small differential offset that model/loop.py sets on ring0p and ring0n. The runs go to build/loop_swap/ unless `--folder` is given. The results, one group at a time, are in the note on the swap runs.

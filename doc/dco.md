@@ -44,7 +44,7 @@ The fine DAC drives the eight NM3/NM4 gates. Their effective capacitance, the ch
 
 ## Results
 
-Schematic with wire loads, DCO bench (`signoff sim signoff/hasten.toml dco --corner CORNER`), vtune from the DAC's Thevenin equivalent at 0.6 and 1.4 V.
+Schematic with wire loads, DCO bench (`signoff sim signoff/hasten.toml dco --corner CORNER`). The table below was made with vtune from the DAC's Thevenin equivalent at 0.6 and 1.4 V, before the bench drove vtune from the real bias block and fine DAC. With the real DAC the tt run gave f_high_mhz 1207, f_low_mhz 357.6 and overlap_pct 43.19. The sign-off run's figures at every corner are in the README.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

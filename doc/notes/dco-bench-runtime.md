@@ -10,4 +10,4 @@ The fine DAC holds about 1100 devices against about 350 in the ring, banks, taps
 
 ## Fix
 
-The bench drives vtune from the DAC's Thevenin equivalent (its end voltages behind its 5.6 kOhm load resistor and its smoothing MIM), and the DAC is judged on its own bench. The sweep runs as three transients (bands 0 to 7, 8 to 17 and 18 to 31), each with a step of a fiftieth of its fastest period at ff, and each setting is held for 3.6 of its periods at ss, with 20 % to spare, and measured over the last 2.6. A run takes 1.5 to 2.1 CPU minutes at each corner.
+For a while the bench drove vtune from the DAC's Thevenin equivalent (its end voltages behind its load resistor and smoothing MIM), which is an ideal source standing in for a block and was dropped once the DAC was rebuilt with about 230 devices (see the note on the DAC's device count). The bench now drives vtune from the real bias block and fine DAC, with all eight code bits switched together between codes 0 and 255. The sweep runs as three transients (bands 0 to 7, 8 to 17 and 18 to 31), each with a step of a fiftieth of its fastest period at ff, and each setting is held for 3.6 of its periods at ss, with 20 % to spare, and measured over the last 2.6. With the Thevenin drive a run took 1.5 to 2.1 CPU minutes at each corner. With the real DAC the tt run took 3.5 CPU minutes (`signoff sim signoff/hasten.toml dco --corner tt`).
