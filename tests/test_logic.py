@@ -121,7 +121,7 @@ def run_reset(folder):
 @pytest.fixture(scope="session")
 def loop_bench(tmp_path_factory):
     if simulator() is None:
-        pytest.skip("neither Verilator nor Icarus is installed")
+        pytest.fail("neither Verilator nor Icarus is installed")
     command = build_loop(tmp_path_factory.mktemp("loop_tb"))
 
     def run_case(case):
@@ -174,7 +174,6 @@ def test_figure_parser_rejects_bad_input():
         figure("cases = 3\ncases = 4\n", "cases")
 
 
-@pytest.mark.skipif(not shutil.which("iverilog"), reason="Icarus is not installed")
 def test_reset_outputs_known(tmp_path):
     text = run_reset(tmp_path)
     print(text)
@@ -182,7 +181,6 @@ def test_reset_outputs_known(tmp_path):
     assert figure(text, "unknown_outputs") == 0
 
 
-@pytest.mark.skipif(not shutil.which("verilator"), reason="Verilator is not installed")
 def test_lint():
     code, text = run(["verilator", "--lint-only", "-Wall", "--top-module", "hasten_ctrl"]
                      + [str(path) for path in RTL_FILES])
@@ -190,7 +188,6 @@ def test_lint():
     assert "%Warning" not in text, text
 
 
-@pytest.mark.skipif(not shutil.which("yosys"), reason="Yosys is not installed")
 def test_synthesis(tmp_path):
     script = tmp_path / "synth.ys"
     script.write_text(
@@ -198,7 +195,8 @@ def test_synthesis(tmp_path):
         "synth -top hasten_ctrl\n"
         "stat\n"
     )
-    environment = dict(os.environ, TMPDIR=str(tmp_path))
+    # Yosys's abc hangs with TERM unset and a long TMPDIR, as in CI, so it gets a short one
+    environment = dict(os.environ, TMPDIR="/tmp")
     result = subprocess.run(["yosys", "-q", "-l", str(tmp_path / "synth.log"), str(script)],
                             capture_output=True, text=True, timeout=SIM_TIMEOUT, env=environment,
                             cwd=tmp_path)
