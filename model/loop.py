@@ -22,7 +22,7 @@ F_TARGET = N / T_REF
 PHASE_ERROR = 300e-12
 
 # band table: every band at fine 128, then five fine codes in the chosen band
-SLOT = 16e-9
+SLOT = 22e-9
 SETTLE = 6e-9
 TABLE_STEP = 25e-12
 FINE_POINTS = (0, 64, 128, 192, 255)
