@@ -113,7 +113,7 @@ xcolumn3_driver_n column3 column3b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 xcolumn3_driver_p column3 column3b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * binary bits
-* The first two inverters are long, so each bit switches 50 to 70 ps after the unary cells. At a
+* The first two inverters are long, so each bit switches 45 to 75 ps after the unary cells. At a
 * major carry the new cell then comes on before the bits let go, and the output overshoots briefly
 * instead of dipping below both codes.
 * bit 0

@@ -32,7 +32,7 @@ mirror bus quickly.
 | core PMOS | 8/2, diode and copy | long, so the mirror ignores the supply |
 | level shift, follower (low Vt) | 8/2 and 2/2 | the follower's sevenfold density adds the PTAT step |
 | output mirrors | PMOS low Vt 32/2, NMOS 4/2 times four | close mirrors with 0.7 V left to the follower |
-| start-up sense (low Vt) | 2/0.5 | releases the injector once ngate passes about 0.45 V |
+| start-up sense (low Vt) | 4/0.5 | releases the injector once ngate passes about 0.4 V |
 | start-up pull-up | 0.42/16 | under 1 uA while the core runs |
 
 en low pulls every bias node to its off rail through minimum switches, which holds ibias at a few
@@ -68,10 +68,13 @@ time that ibias, or vtune, is more than 1 % from its final value.
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | ibias_ua | 42.1 | 32.4 | 54.0 |
-| bias_settle_us | 0.114 | 0.114 | 0.111 |
-| vtune_settle_us | 0.34 | 0.44 | 0.27 |
+| bias_settle_us | 0.16 | 0.17 | 0.23 |
+| vtune_settle_us | 0.35 | 0.45 | 0.28 |
 | ibias_off_before_ua, ibias_off_after_ua | 8e-6, 8e-4 | 3e-4, 1.3e-3 | 7e-6, 6e-4 |
 | bias_power_mw | 0.062 | 0.051 | 0.076 |
+
+Scratch runs of the same bench at the crossings gave settling times of 0.37 us at ss, -40 C and
+1.71 V, 0.16 us at ss, -40 C and 1.89 V, and 0.14 and 0.12 us at ff and 125 C with 1.71 and 1.89 V.
 
 DAC bench (`signoff sim signoff/hasten.toml dac --corner CORNER`, and `--samples 8` at tt), with
 the DCO core as the load and its ring running. The transfer comes from a DC sweep of the 256 codes.
