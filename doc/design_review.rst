@@ -93,7 +93,10 @@ Findings of the first review
      - Risks the CI time
      - 50 time steps a DCO cycle while settling and 200 in the TIE window, with the loop runs
        started first.
-     - The loop bench prints sim_time_us, cpu_minutes and wall_minutes at each corner.
+     - The loop bench prints sim_time_us, cpu_minutes and wall_minutes at each corner. The run at
+       tt took 33.6 CPU minutes for 3.57 us at 50 steps a cycle throughout. The 200 steps a cycle in
+       the TIE window are not taken, because they would bring the run to about two CPU hours a
+       corner (doc/notes/loop-run-time.md), and that stands in signoff/pending.
 
 Cases of the second review
 --------------------------

@@ -11,6 +11,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 
+TITLE = "Closed loop on transistors, tt, N = 16, from preset codes (schematic)"
+
+
 def phase_errors(data, vdd):
     """Divided clock minus reference at every reference edge, nearest divided edge."""
     refs = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
@@ -34,7 +37,8 @@ def main(folder, output, vdd=1.8):
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 5.2))
     axes[0].plot(refs * 1e6, errors * 1e12, ".", markersize=3)
     axes[0].set_ylabel("div - ref (ps)")
-    axes[0].set_ylim(-400, 400)
+    # before ACQUIRE the divided clock is free and its phase means nothing to the loop
+    axes[0].set_ylim(-2000, 2000)
     axes[1].plot(time_us, data["fine"], linewidth=0.8, label="fine code")
     axes[1].plot(time_us, data["integrator"], linewidth=0.8, label="integrator")
     axes[1].set_ylabel("code (LSB)")
@@ -44,7 +48,7 @@ def main(folder, output, vdd=1.8):
     axes[2].set_ylabel("logic")
     axes[2].set_xlabel("time (us)")
     axes[2].legend(loc="best", fontsize=7)
-    axes[0].set_title("Closed loop on transistors, tt, N = 16, from preset codes (schematic)", fontsize=9)
+    axes[0].set_title(TITLE, fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 

@@ -18,7 +18,41 @@ reference, and SystemVerilog logic at 50 MHz closes the loop.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads (nothing is drawn or extracted
+yet), made by `signoff run signoff/hasten.toml` inside `.ci/run` in a clean clone of commit 6f1ed59
+on 2026-12-21. The bias block and the band-table slot of the loop bench changed after that run
+(commits ec7c487 and 23fc619), and those changes were not run through the whole sign-off again. Rows
+whose bench is not built show "not built".
+
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| range_low (dco.f_low_mhz) | at most 600 MHz | 357.8 | 253.3 | 526.8 | schematic | met |
+| range_high (dco.f_high_mhz) | at least 800 MHz | 1206 | 940.7 | 1602 | schematic | met |
+| band_overlap (dco.overlap_pct) | at least 30 % | 42.6 | 32.3 | 54.0 | schematic | met |
+| tail_rc (dac.tau_ns) | at most 1.6 ns | 1.07 | 1.44 | 0.93 | schematic | met |
+| fine_dac_dnl (dac.dnl_lsb, worst of 8 samples at tt) | at most 0.5 LSB | 0.32 | | | schematic | met |
+| prescaler (prescaler.miscounts) | 0 edges | 0 | 0 | 0 | schematic | met |
+| lock_typical (loop.locked) | 1 | 0 | | | schematic, RTL co-simulated | not met, pending |
+| lock_all_corners (loop.locked) | 1 | 0 | not finished | not finished | schematic, RTL co-simulated | not met, pending |
+| limit_cycle_tie (loop.tie_pp_ps) | at most 50 ps | 403 (unlocked) | | | schematic, RTL co-simulated | not met, pending |
+| tie_window (loop.tie_cycles) | at least 60 | 60 | | | schematic | met at tt |
+| power (loop.power_mw) | at most 14 mW | 8.17 | | | schematic | met (measured while not locked) |
+| model_agreement, cold_lock, relock, tracking_bandwidth, random_jitter, monitor rows | | | | | model | not built |
+| logic_bench_failures (logic.failures) | 0 | 1 | | | RTL | not met, pending |
+| logic_bench_cases (logic.cases) | at least 8 | 16 | | | RTL | met |
+| calibration_failure_case (logic.cal_fail_cases) | at least 1 | 2 | | | RTL | met |
+| reset_unknowns (reset.unknown_outputs) | 0 | 0 | | | RTL | met |
+| flow_violations, setup_slack, hold_slack | | | | | flow | not built |
+
+The loop at tt started from band 6, fine 158 with the divided clock 299.5 ps late and did not lock
+within its 3.57 us (33.6 CPU minutes). Its preset code was about 7 LSB fast because the fine path
+was still settling when ACQUIRE began (doc/notes/loop-preset-drift.md). The loop's block-swap runs
+with a behavioural oscillator and every other block on transistors locked 0.85 us after the phase
+step (doc/notes/loop-swap.md). The project's own rows on the detector, divider, prescaler, output
+buffer and bias benches were met at tt, ss and ff in `signoff sim` runs of each bench
+(doc/clock_path.md, doc/dac_bias.md). doc/dco_tuning_tt.png shows the DCO's bands at tt, and doc/lock_tt.png the transient of the unlocked tt run (drawn by model/plot_lock.py from that run's folder).
+Random jitter and phase noise will be estimates from .noise and the impulse sensitivity function,
+and the model that makes them is not built yet.
 
 ## Sign-off
 

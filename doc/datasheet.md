@@ -35,13 +35,14 @@ ports and its registers are described in logic.md.
 ## Block budgets and measured figures
 
 The figures are from the block benches, schematic with estimated wire loads, at tt unless a corner
-is named. Each block page names the command that made its figures.
+is named. The DCO and DAC figures are from the clean-clone sign-off run named in the README, the
+others from `signoff sim` runs of each bench. Each block page names the command that made its figures.
 
 | Block | Budget | Measured |
 |---|---|---|
-| DCO core | 7.5 mW | BLOCK_DCO |
-| Fine DAC | 0.5 mW, DNL 0.25 LSB target | BLOCK_DAC |
-| Bias | 0.15 mW, settles within 0.5 us | BLOCK_BIAS |
+| DCO core | 7.5 mW | 6.5 mW near 800 MHz (4.8 at ss, 9.1 at ff), 358 MHz to 1.21 GHz at tt, least band overlap 42.6 % (32.3 % at ss) |
+| Fine DAC | 0.5 mW, DNL 0.25 LSB target | 0.70 mW, vtune 0.61 to 1.40 V, tau 1.07 ns (1.44 at ss), DNL 0.11 LSB nominal and 0.32 LSB worst of 8 mismatch samples |
+| Bias | 0.15 mW, settles within 0.5 us | 0.062 mW, ibias 42 uA, settles in 0.16 us (0.23 us at ff) |
 | Dividers (div2 and div678) | 0.8 mW | 0.117 mW at 800 MHz, no wrong period from 300 MHz to 1.6 GHz at tt, ss and ff |
 | Prescaler | 0.6 mW | 0.047 mW at 800 MHz, no miscount from 300 MHz to 1.6 GHz at tt, ss and ff |
 | Detector | 0.1 mW, window 10 ps | 0.022 mW, window 1 ps (3 ps at ff), sign valid 1.74 ns after ref (2.47 ns at ss) |
