@@ -33,9 +33,9 @@ whose bench is not built show "not built".
 | fine_dac_dnl (dac.dnl_lsb, worst of 8 samples at tt) | at most 0.5 LSB | 0.32 | | | schematic | met |
 | prescaler (prescaler.miscounts) | 0 edges | 0 | 0 | 0 | schematic | met |
 | lock_typical (loop.locked) | 1 | 0 | | | schematic, RTL co-simulated | not met, pending |
-| lock_all_corners (loop.locked) | 1 | 0 | band table failed | 0 | schematic, RTL co-simulated | not met, pending |
+| lock_all_corners (loop.locked) | 1 | 0 | 0 (rerun) | 0 | schematic, RTL co-simulated | not met, pending |
 | limit_cycle_tie (loop.tie_pp_ps) | at most 50 ps | 403 (unlocked) | | not measured | schematic, RTL co-simulated | not met, pending |
-| tie_window (loop.tie_cycles) | at least 60 | 60 | | not measured (cycle slip) | schematic | not met, pending |
+| tie_window (loop.tie_cycles) | at least 60 | 60 | not measured (rerun, cycle slip) | not measured (cycle slip) | schematic | not met, pending |
 | power (loop.power_mw) | at most 14 mW | 8.17 | | | schematic | met (measured while not locked) |
 | model_agreement, cold_lock, relock, tracking_bandwidth, random_jitter, monitor rows | | | | | model | not built |
 | logic_bench_failures (logic.failures) | 0 | 1 | | | RTL | not met, pending |
@@ -44,8 +44,10 @@ whose bench is not built show "not built".
 | reset_unknowns (reset.unknown_outputs) | 0 | 0 | | | RTL | met |
 | flow_violations, setup_slack, hold_slack | | | | | flow | not built |
 
-The loop at ss stopped in its band table (two edges in a 16 ns slot at the slowest bands, since
-lengthened to 22 ns). At ff it started from band 15, fine 156 and did not lock either. The loop at
+The loop at ss stopped in its band table (two edges in a 16 ns slot at the slowest bands). With
+the slots lengthened to 22 ns (commit ec7c487) it was rerun alone with `signoff sim signoff/hasten.toml
+loop --corner ss` in a clean clone: band 1, fine 209, a 300.4 ps start, not locked after 3.57 us
+(32.6 CPU minutes), power 6.28 mW. At ff it started from band 15, fine 156 and did not lock either. The loop at
 tt started from band 6, fine 158 with the divided clock 299.5 ps late and did not lock
 within its 3.57 us (33.6 CPU minutes). Its preset code was about 7 LSB fast because the fine path
 was still settling when ACQUIRE began (doc/notes/loop-preset-drift.md). The loop's block-swap runs
