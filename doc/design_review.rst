@@ -58,7 +58,7 @@ Findings of the first review
      - The integrator is frozen until the first sign change, Ki stays 1/16 and Kp starts at 128,
        halving at each sign change that ends a run of two or more.
      - ``tests/test_logic.py`` cases r5_relock_rule and r5_relock_loop check the rule in the
-       logic (relock within 71 cycles at eight return phases in the behavioural loop). The relock
+       logic (relock within 76 cycles at eight return phases in the behavioural loop). The relock
        time over return phases in the model comes with the model, which is not built yet.
    * - R6
      - The first monitor window spans bias settling and the band search and flags a false fault
@@ -140,7 +140,97 @@ plan as written. Nothing was simulated in that reading. The labels below are the
      - While the proportional step would clamp in a relock (Kp of 64 or more), the band moves one
        code towards the clamped end and fine = floor(I). The integrator is held while either side
        clamps, and I is restored to its value at the start of a run that drops lock.
-     - ``tests/test_logic.py`` case r5_relock_clamp: I near 240, 250, 15 and 5, jumps of 7 to
-       9.9 ns of either sign. Before the fix the worst relock took 1041 cycles, after it 83. A held
-       code within two LSB of an end, or at band 0 or 31 with no adjacent band, still takes up to
-       1222 cycles (``doc/notes/logic-relock-clamp.md``). The model's relock row is not built yet.
+     - ``tests/test_logic.py`` case r5_relock_clamp, jumps of 7 to 9.9 ns of either sign. With I
+       near 240, 250, 15 and 5 the worst relock took 1041 cycles before the fix and 83 after it.
+       Since R16 keeps I 16 LSB inside the range, the case holds I at 239.4, 230.4, 16.6 and 25.6,
+       with a worst of 86 cycles. A held code
+       near an end of band 0 or 31, where there is no adjacent band, still takes up to 1222 cycles
+       (``doc/notes/logic-relock-clamp.md``). The model's relock row is not built yet.
+
+Findings of the review of the first transistor loop
+---------------------------------------------------
+
+The first transistor loop did not lock at tt from its preset codes. Reading that run and the logic
+gave R11 to R13, and working the changed plan through a noiseless model of the loop gave R14 to
+R17. A later transistor run at ss with the preset gains changed gave R18. The rows below say what
+the logic now does and which case of ``tests/test_logic.py`` covers each, all from the behavioural
+loop around the RTL. None of these changes has been run on transistors yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - A preset start at Kp = 8 with Ki = 1/16 and I frozen until the first sign change never
+       leaves ACQUIRE when the code is about 8.4 LSB off: the sign never changes, I never
+       unfreezes, no rail is reached and nothing times out.
+     - Blocks every lock row from preset codes
+     - A preset start enters the cold ladder two gears down (Kp = 32, Ki = 2, I running). A loop
+       not in LOCK 2560 cycles after entering ACQUIRE restarts through the band search, and the
+       second time ends in FAIL. A rail held for 256 cycles does the same.
+     - Cases r11_preset_lock (2.3 to 24 LSB of either sign at 5.0 and 7.75 ps per LSB, worst
+       121 cycles against 200), r11_acquire_timeout (the frozen rule as a relock with Kp = 8 restarts
+       after 2560 cycles and locks, alternating signs restart and then FAIL), preset_path and
+       fail_rail. The old rule's hang is in ``doc/notes/logic-preset-hang.md``. The transistor loop
+       at every corner is not run yet.
+   * - R12
+     - BIAS_SETTLE (32 cycles) is shorter than the fine path's settling to one LSB, so ACQUIRE
+       began about 7 LSB off the table's code.
+     - Risks every lock row and cold lock
+     - BIAS_SETTLE takes its length from CTRL[13:8] in units of 8 cycles, 80 cycles from reset,
+       and a count under 32 cycles is refused with STATUS bit 8.
+     - Case r12_settle_count. No bench yet measures the fine path's settling from bias enable to
+       one LSB at each corner, so the count that each corner needs is not known, and the loop
+       bench still writes 32 cycles.
+   * - R13
+     - The transistor loop bench took 33.6 CPU minutes at tt in two passes with pre-roll.
+     - Risks the CI time and the TIE figure
+     - One transistor pass from preset codes and voltages, or the specification's two-run form.
+     - Nothing yet. It is the loop bench's, and the logic does not change it.
+   * - R14
+     - A 512-cycle ACQUIRE timeout restarts the band search before a 1024-cycle monitor window
+       ends, so a stuck tune node 1.2 % off is never flagged.
+     - Blocks the monitor flag
+     - The timeout runs from ACQUIRE entry to LOCK through ACQUIRE and TRACK and is 2560 cycles,
+       longer than two monitor windows.
+     - Case r11_acquire_timeout checks the 2560 cycles. The stuck-node case needs the monitor,
+       which is not built.
+   * - R15
+     - A preset code one band off locks with the DCO 5 to 40 % off, because cycle slips give runs
+       of 2 to 11 that pass every sign rule.
+     - Blocks the lock output's meaning
+     - Lock also needs the fmon count over the same 32-cycle window within one edge of 4N. The
+       count crosses from clk_mon through a synchronised window level and a qualified hold.
+     - Cases r15_lock_count (on frequency at N = 12, 14, 16, refused at 3.5 % either way, at the
+       wrong N and with fmon stopped), r15_band_off (never locks off frequency) and
+       fail_out_of_range. A reference lost during the band search needs the watchdog, which is not
+       built.
+   * - R16
+     - A relock from a held integrator near an end of the fine range takes 2.2 to 7.3 us, because
+       the slowing step clamps once Kp is below 64.
+     - Blocks relock
+     - On entry to TRACK and in LOCK an integrator within 16 LSB of an end steps the band towards
+       that end and starts ACQUIRE again at Kp = 128 from fine = 128. No step beyond band 0 or 31.
+     - Cases r16_recentre (preset codes 250, 241, 6 and 14 re-centre once and lock, band 0 and 31
+       stay) and r5_relock_clamp (held I at 16.6 and 239.4, worst relock 86 cycles). The model's
+       relock row is not built.
+   * - R17
+     - A reference that misses 11 to 14 edges and returns in phase adds 22 to 28 edges to a
+       monitor window and flags a loop that is on frequency.
+     - Risks the monitor's false flags
+     - A window in which the watchdog saw a gap longer than 4 fmon cycles is discarded.
+     - Nothing yet. The monitor and the watchdog are not built.
+   * - R18
+     - At ss TRACK was entered with I 1 to 2 LSB behind a drifting target, and each run of 16
+       restarted the relock at Kp = 128, which kicked the phase by about 800 ps.
+     - Risks every lock row
+     - In TRACK before lock a run of 16 steps back one gear (Kp = 2, Ki = 1/8, cold gear rule).
+       Only a loss from LOCK relocks from Kp = 128.
+     - Cases r18_track_drift (2 LSB behind a target drifting 1 LSB a microsecond, either sign,
+       locks with one step back and never above Kp = 2) and r4_loss. The transistor loop at ss is
+       not run again yet.

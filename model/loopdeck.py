@@ -27,6 +27,9 @@ LOGIC_DELAY = 100e-12
 DIVIDER_SELECT = {12: 0b00, 14: 0b01, 16: 0b10}
 ADDR_CTRL = 0
 ADDR_CODES = 4
+# CTRL[13:8] counts BIAS_SETTLE in units of 8 cycles, from 4 to 63
+SETTLE_UNIT = 8
+SETTLE_UNITS = range(4, 64)
 
 # register port timing, in reference edges
 RESET_RELEASE_EDGE = 1
@@ -300,6 +303,10 @@ def _check(options):
         raise DeckError("ref_step_ps must lie between -0.45 and 1 reference period")
     if options["vdd"] is not None and not options["vdd"] > 0:
         raise DeckError("vdd must be positive")
+    settle = options["settle_cycles"]
+    if (not isinstance(settle, numbers.Integral) or isinstance(settle, bool) or settle % SETTLE_UNIT
+            or settle // SETTLE_UNIT not in SETTLE_UNITS):
+        raise DeckError(f"settle_cycles is a multiple of {SETTLE_UNIT} from 32 to 504, not {settle!r}")
     for address, value in options["extra_writes"]:
         if not (0 <= address <= 7 and 0 <= value <= 0xFFFF):
             raise DeckError(f"register write ({address}, {value}) is out of range")
@@ -309,7 +316,7 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
               ref_step_at=None, ref_step_ps=0.0, t_stop=4e-6, max_step_settle=25e-12,
               max_step_window=None, t_window=None, vdd=None, wrdata=None, root=ROOT,
               cosim=COSIM_LIBRARY, dco_osdi=DCO_OSDI, dco=None, preset=True, extra_writes=(),
-              step_marker="sine", ic=None, save=(), levels=("dco_core", "hasten_analog")):
+              step_marker="sine", ic=None, save=(), levels=("dco_core", "hasten_analog"), settle_cycles=32):
     """The text of a closed-loop deck; write_loop_deck describes the options."""
     options = dict(locals())
     options["extra_writes"] = list(extra_writes)
@@ -369,7 +376,7 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
               "xref_buf ref_src 0 0 vdd_drv vdd_drv ref sky130_fd_sc_hd__buf_2"]
 
     # register port: reset, then each write held from one falling edge to the next
-    ctrl = 1 | (int(preset) << 1) | (DIVIDER_SELECT[n] << 2)
+    ctrl = 1 | (int(preset) << 1) | (DIVIDER_SELECT[n] << 2) | (settle_cycles // SETTLE_UNIT << 8)
     writes = list(extra_writes) + [(ADDR_CODES, band | fine << 5), (ADDR_CTRL, ctrl)]
     port = {name: [] for name in ["rst_n", "reg_we"] + [f"reg_addr{bit}" for bit in range(3)]
             + [f"reg_wdata{bit}" for bit in range(16)]}
@@ -517,6 +524,8 @@ def write_loop_deck(path, **options):
     header, netlist   files included first, for example $SIGNOFF_HEADER and $SIGNOFF_NETLIST; the
                       netlist holds sky130_fd_sc_hd__buf_2 and the leaf cells of leaf_cells(analog)
     n                 12, 14 or 16, written to CTRL.nsel
+    settle_cycles     cycles of BIAS_SETTLE, written to CTRL (32, which the loop benches' pre-roll
+                      assumes, or any multiple of 8 up to 504)
     band, fine        preset codes, written to CODES before CTRL sets enable and preset
     ref_step_at       index of the first rising reference edge moved by ref_step_ps (edge 0 at 10 ns)
     t_stop            end of the transient

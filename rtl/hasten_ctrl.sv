@@ -1,8 +1,8 @@
 // Control logic of hasten-lock: sequencer, digital loop filter, lock detector and registers.
 // The loop filter, gear, lock and sequencer logic run on the falling edge of clk_ref, half a cycle
 // after the detector samples, so pd_sign reaches the fine code without a further cycle of latency.
-// The register port runs on the rising edge, and every crossing between the two edges is a plain
-// half-cycle path on the same clock.
+// The register port runs on the rising edge, every crossing between the two edges is a plain
+// half-cycle path on the same clock, and only the lock check's fmon counter runs on clk_mon.
 module hasten_ctrl (
   input  logic        clk_ref,
   input  logic        rst_n,
@@ -32,6 +32,7 @@ module hasten_ctrl (
   logic        preset;
   logic [1:0]  ctrl_nsel;
   logic        restart;
+  logic [5:0]  settle_units;
   logic [15:0] gain_acq;
   logic [7:0]  gain_trk;
   logic [15:0] gear;
@@ -57,26 +58,27 @@ module hasten_ctrl (
   logic        load;
   logic        load_preset_fine;
   logic        start_cold;
-  logic        start_halving;
+  logic        start_preset;
   logic        start_relock;
+  logic        step_back;
+  logic        recentre;
   logic        restore_integrator;
-  logic [3:0]  start_kp_log;
   logic        acquiring;
   logic        tracking;
   logic        window_active;
   logic        track_entry;
   logic        at_rail;
+  logic        near_end;
   logic        lock_found;
   logic        loss;
   logic        loss_sticky;
+  logic        restarted;
+  logic        window_level;
+  logic [7:0]  count_held;
+  logic        done_toggle;
+  logic [7:0]  lock_count;
 
-  // The frequency monitor and the reference watchdog will run on clk_mon. Until they are built the
-  // input is left unused and their flags are held low.
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic        clk_mon_unused;
-  assign clk_mon_unused = clk_mon;
-  /* verilator lint_on UNUSEDSIGNAL */
-
+  // held low until the monitor and the watchdog are built
   assign freq_fault = 1'b0;
   assign ref_lost   = 1'b0;
 
@@ -97,20 +99,22 @@ module hasten_ctrl (
     .preset       (preset),
     .ctrl_nsel    (ctrl_nsel),
     .restart      (restart),
+    .settle_units (settle_units),
     .gain_acq     (gain_acq),
     .gain_trk     (gain_trk),
     .gear         (gear),
     .codes_band   (codes_band),
     .codes_fine   (codes_fine),
     .band         (band),
-    .fine         (fine),
     .state        (state),
     .lock         (lock),
     .loss_sticky  (loss_sticky),
     .freq_fault   (freq_fault),
     .cal_fail     (cal_fail),
     .ref_lost     (ref_lost),
-    .integer_part (integrator[15:8])
+    .restarted    (restarted),
+    .integer_part (integrator[15:8]),
+    .lock_count   (lock_count)
   );
 
   hasten_sign_runs #(
@@ -133,20 +137,21 @@ module hasten_ctrl (
     .preset             (preset),
     .restart            (restart),
     .ctrl_nsel          (ctrl_nsel),
-    .preset_kp_log      (gain_acq[15:12]),
-    .relock_kp_log      (gain_acq[11:8]),
+    .settle_units       (settle_units),
     .track_entry        (track_entry),
     .at_rail            (at_rail),
+    .near_end           (near_end),
     .lock_found         (lock_found),
     .loss               (loss),
     .state              (state),
     .load               (load),
     .load_preset_fine   (load_preset_fine),
     .start_cold         (start_cold),
-    .start_halving      (start_halving),
+    .start_preset       (start_preset),
     .start_relock       (start_relock),
+    .step_back          (step_back),
+    .recentre           (recentre),
     .restore_integrator (restore_integrator),
-    .start_kp_log       (start_kp_log),
     .acquiring          (acquiring),
     .tracking           (tracking),
     .window_active      (window_active),
@@ -154,7 +159,8 @@ module hasten_ctrl (
     .bias_en            (bias_en),
     .lock               (lock),
     .cal_fail           (cal_fail),
-    .loss_sticky        (loss_sticky)
+    .loss_sticky        (loss_sticky),
+    .restarted          (restarted)
   );
 
   hasten_dlf u_dlf (
@@ -163,10 +169,11 @@ module hasten_ctrl (
     .load               (load),
     .load_preset_fine   (load_preset_fine),
     .start_cold         (start_cold),
-    .start_halving      (start_halving),
+    .start_preset       (start_preset),
     .start_relock       (start_relock),
+    .step_back          (step_back),
+    .recentre           (recentre),
     .restore_integrator (restore_integrator),
-    .start_kp_log       (start_kp_log),
     .acquiring          (acquiring),
     .tracking           (tracking),
     .pd_sign            (pd_sign),
@@ -175,7 +182,7 @@ module hasten_ctrl (
     .ones_limit         (ones_limit),
     .codes_band         (codes_band),
     .codes_fine         (codes_fine),
-    .gain_cold          (gain_acq[7:0]),
+    .gain_acq           (gain_acq),
     .gain_track         (gain_trk),
     .shift_changes      (gear[2:0]),
     .band               (band),
@@ -186,7 +193,8 @@ module hasten_ctrl (
     .frozen             (frozen),
     .shift              (shift),
     .track_entry        (track_entry),
-    .at_rail            (at_rail)
+    .at_rail            (at_rail),
+    .near_end           (near_end)
   );
 
   hasten_lock_detect #(
@@ -202,8 +210,22 @@ module hasten_ctrl (
     .window_last   (gear[7:3]),
     .least_changes (gear[11:8]),
     .loss_half_run (gear[15:12]),
+    .nsel          (nsel),
+    .count_held    (count_held),
+    .done_toggle   (done_toggle),
+    .window_level  (window_level),
+    .lock_count    (lock_count),
     .lock_found    (lock_found),
     .loss          (loss)
+  );
+
+  // The counter's reset is released through its own synchroniser on clk_mon.
+  hasten_lock_count u_lock_count (
+    .clk_mon      (clk_mon),
+    .rst_n        (rst_n),
+    .window_level (window_level),
+    .count_held   (count_held),
+    .done_toggle  (done_toggle)
   );
 
 endmodule

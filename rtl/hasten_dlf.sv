@@ -1,9 +1,10 @@
 // Digital loop filter with gear shifting and an 8.8 integrator I, run on the falling reference edge.
 // In ACQUIRE the fine code is floor(I) + Kp*s, in TRACK and LOCK it brackets I, and both take the sign
-// sampled at the same edge, half a cycle after the detector's sample. Gear shifts halve Kp (and Ki in a
-// cold start) on sign changes that end runs of two or more, and the shift that reaches the tracking Kp
-// loads GAIN_TRK and asks the sequencer for TRACK. A relock whose code clamps at an end of the fine
-// range makes its large steps on the adjacent band instead, and I stays a fine code of the held band.
+// sampled at the same edge, half a cycle after the detector's sample. Cold, preset and re-centring
+// starts and the gear step back from TRACK halve Kp and Ki together after two long runs end; a relock
+// halves Kp alone at every long run's end with I frozen to the first change, and makes its large steps
+// on the adjacent band where the fine code would clamp. The shift that reaches the tracking Kp loads
+// GAIN_TRK and asks the sequencer for TRACK.
 module hasten_dlf (
   input  logic        clk,
   input  logic        rst_n,
@@ -12,10 +13,11 @@ module hasten_dlf (
   input  logic        load,
   input  logic        load_preset_fine,
   input  logic        start_cold,
-  input  logic        start_halving,
+  input  logic        start_preset,
   input  logic        start_relock,
+  input  logic        step_back,
+  input  logic        recentre,
   input  logic        restore_integrator,
-  input  logic [3:0]  start_kp_log,
   input  logic        acquiring,
   input  logic        tracking,
 
@@ -28,7 +30,7 @@ module hasten_dlf (
   // registers
   input  logic [4:0]  codes_band,
   input  logic [7:0]  codes_fine,
-  input  logic [7:0]  gain_cold,
+  input  logic [15:0] gain_acq,
   input  logic [7:0]  gain_track,
   input  logic [2:0]  shift_changes,
 
@@ -40,13 +42,17 @@ module hasten_dlf (
   output logic        frozen,
   output logic        shift,
   output logic        track_entry,
-  output logic        at_rail
+  output logic        at_rail,
+  output logic        near_end
 );
 
   localparam logic [7:0] FINE_MID = 8'd128;
 
   // A band step is worth about 120 fine LSB (5.5 % of f), so it stands in for Kp of 64 and more only.
   localparam logic [3:0] BAND_KP_LOG = 4'd6;
+
+  // the integrator is kept this far inside the fine range
+  localparam logic [7:0] END_MARGIN = 8'd16;
 
   logic        running;
   logic        halving;
@@ -69,6 +75,13 @@ module hasten_dlf (
   logic        clamp_high;
   logic        band_slower;
   logic        band_faster;
+  logic        near_low;
+  logic        near_high;
+  logic [4:0]  band_recentred;
+  logic [5:0]  preset_ki;
+  logic [3:0]  preset_ki_log;
+  logic [3:0]  back_kp_log;
+  logic [3:0]  back_ki_log;
 
   assign running   = acquiring || tracking;
   assign load_fine = load_preset_fine ? codes_fine : FINE_MID;
@@ -107,6 +120,12 @@ module hasten_dlf (
                    : clamp_high                 ? 8'd255
                    : fine_sum[7:0];
 
+  // re-centring: I near an end moves the band one code towards that end (a higher code is slower)
+  assign near_low       = integrator[15:8] < END_MARGIN && band_held != 5'd0;
+  assign near_high      = integrator[15:8] >= 8'd255 - END_MARGIN + 8'd1 && band_held != 5'd31;
+  assign near_end       = near_low || near_high;
+  assign band_recentred = near_high ? band_held + 5'd1 : band_held - 5'd1;
+
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       band       <= 5'd16;
@@ -118,6 +137,11 @@ module hasten_dlf (
       band_held  <= codes_band;
       fine       <= load_fine;
       integrator <= {load_fine, 8'h00};
+    end else if (recentre) begin
+      band       <= band_recentred;
+      band_held  <= band_recentred;
+      fine       <= FINE_MID;
+      integrator <= {FINE_MID, 8'h00};
     end else begin
       band <= band_slower ? band_held + 5'd1 : band_faster ? band_held - 5'd1 : band_held;
       if (running) begin
@@ -136,8 +160,17 @@ module hasten_dlf (
       integrator_run <= integrator;
   end
 
-  // gear: a cold start shifts after shift_changes long runs end, and four runs of one in a row clear
-  // the count; preset and relock starts shift at every long run's end and keep Ki
+  // A preset start enters the cold ladder at the gear of its own Kp, so its Ki is the cold Ki halved
+  // as often as the cold Kp is halved to reach it (32 and 2 LSB from 128 and 8).
+  assign preset_ki     = {2'b00, gain_acq[7:4]} + {2'b00, gain_acq[15:12]} - {2'b00, gain_acq[3:0]};
+  assign preset_ki_log = preset_ki[5] ? 4'd0 : preset_ki[4] ? 4'd15 : preset_ki[3:0];
+
+  // one gear below TRACK
+  assign back_kp_log = gain_track[3:0] == 4'd15 ? 4'd15 : gain_track[3:0] + 4'd1;
+  assign back_ki_log = gain_track[7:4] == 4'd15 ? 4'd15 : gain_track[7:4] + 4'd1;
+
+  // gear: a cold-rule start shifts after shift_changes long runs end, and four runs of one in a row
+  // clear the count; a relock shifts at every long run's end and keeps Ki
   assign qualified   = long_end && (halving || {1'b0, gear_count} + 4'd1 >= {1'b0, shift_changes});
   assign shift       = acquiring && qualified;
   assign track_entry = shift && {1'b0, kp_log} <= {1'b0, gain_track[3:0]} + 5'd1;
@@ -150,19 +183,19 @@ module hasten_dlf (
       frozen     <= 1'b0;
       relock     <= 1'b0;
       gear_count <= 3'd0;
-    end else if (start_cold) begin
-      kp_log     <= gain_cold[3:0];
-      ki_log     <= gain_cold[7:4];
+    end else if (start_cold || recentre || start_preset || step_back) begin
+      kp_log     <= start_preset ? gain_acq[15:12] : step_back ? back_kp_log : gain_acq[3:0];
+      ki_log     <= start_preset ? preset_ki_log : step_back ? back_ki_log : gain_acq[7:4];
       halving    <= 1'b0;
       frozen     <= 1'b0;
       relock     <= 1'b0;
       gear_count <= 3'd0;
-    end else if (start_halving) begin
-      kp_log     <= start_kp_log;
+    end else if (start_relock) begin
+      kp_log     <= gain_acq[11:8];
       ki_log     <= gain_track[7:4];
       halving    <= 1'b1;
       frozen     <= 1'b1;
-      relock     <= start_relock;
+      relock     <= 1'b1;
       gear_count <= 3'd0;
     end else if (running) begin
       if (change)

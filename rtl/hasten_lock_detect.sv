@@ -1,9 +1,11 @@
-// Lock and loss-of-lock detection from the sign statistics, on the falling reference edge.
-// In TRACK the samples are cut into windows of GEAR's length, and a window with enough sign changes,
-// no run of RUN_LIMIT equal signs and no four runs of one in a row reports lock. In TRACK and LOCK a
-// run of twice GEAR[15:12] equal signs reports loss, and 0 there turns the loss check off.
+// Lock and loss-of-lock detection, on the falling reference edge.
+// In TRACK the samples are cut into windows of GEAR's length, each followed by a wait for the fmon
+// count of the same window from the clk_mon domain. A window with enough sign changes, no run of
+// RUN_LIMIT equal signs, no four runs of one in a row and a count within one edge of 4N reports lock
+// when its count arrives. In TRACK and LOCK a run of twice GEAR[15:12] equal signs reports loss.
 module hasten_lock_detect #(
-  parameter int RUN_LIMIT = 12
+  parameter int RUN_LIMIT = 12,
+  parameter int WAIT_LAST = 15
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -15,6 +17,14 @@ module hasten_lock_detect #(
   input  logic [4:0] window_last,
   input  logic [3:0] least_changes,
   input  logic [3:0] loss_half_run,
+  input  logic [1:0] nsel,
+
+  // fmon count from the clk_mon domain
+  input  logic [7:0] count_held,
+  input  logic       done_toggle,
+  output logic       window_level,
+  output logic [7:0] lock_count,
+
   output logic       lock_found,
   output logic       loss
 );
@@ -25,30 +35,96 @@ module hasten_lock_detect #(
   logic [5:0] changes_next;
   logic       spoiled_next;
   logic [5:0] loss_run;
+  logic       waiting;
+  logic [3:0] wait_count;
+  logic       signs_passed;
+  logic [1:0] done_sync;
+  logic       done_seen;
+  logic       arrived;
+  logic [8:0] expected;
+  logic       count_ok;
 
   assign changes_next = changes + {5'd0, change};
   assign spoiled_next = spoiled || ones_limit || 32'(run_length) >= RUN_LIMIT;
-  assign lock_found   = window_active && count == window_last
-                        && changes_next >= {2'b00, least_changes} && !spoiled_next;
 
   assign loss_run = {1'b0, loss_half_run, 1'b0};
   assign loss     = tracking && loss_half_run != 4'd0 && run_length >= loss_run;
 
-  // window
+  // The done toggle crosses through two flops. The held count it qualifies has been still for at
+  // least a reference cycle when it is read, so the count itself needs no synchroniser.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      count   <= 5'd0;
-      changes <= 6'd0;
-      spoiled <= 1'b0;
-    end else if (!window_active || count == window_last) begin
-      count   <= 5'd0;
-      changes <= 6'd0;
-      spoiled <= 1'b0;
+      done_sync <= 2'b00;
+      done_seen <= 1'b0;
+    end else begin
+      done_sync <= {done_sync[0], done_toggle};
+      done_seen <= done_sync[1];
+    end
+  end
+
+  assign arrived = done_sync[1] != done_seen;
+
+  // 4N edges of fmon (the DCO divided by 8) in 32 reference cycles; nsel = 11 has no N and never locks
+  always_comb begin
+    case (nsel)
+      2'b00:   expected = 9'd48;
+      2'b01:   expected = 9'd56;
+      2'b10:   expected = 9'd64;
+      default: expected = 9'd0;
+    endcase
+  end
+
+  assign count_ok   = expected != 9'd0 && {1'b0, count_held} + 9'd1 >= expected
+                      && {1'b0, count_held} <= expected + 9'd1;
+  assign lock_found = window_active && waiting && arrived && signs_passed && count_ok;
+
+  // window, then the wait for its count; a count that never arrives gives up after WAIT_LAST cycles
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      window_level <= 1'b0;
+      count        <= 5'd0;
+      changes      <= 6'd0;
+      spoiled      <= 1'b0;
+      waiting      <= 1'b0;
+      wait_count   <= 4'd0;
+      signs_passed <= 1'b0;
+    end else if (!window_active) begin
+      window_level <= 1'b0;
+      count        <= 5'd0;
+      changes      <= 6'd0;
+      spoiled      <= 1'b0;
+      waiting      <= 1'b0;
+      wait_count   <= 4'd0;
+      signs_passed <= 1'b0;
+    end else if (waiting) begin
+      wait_count <= wait_count + 4'd1;
+      if (arrived || 32'(wait_count) >= WAIT_LAST) begin
+        waiting      <= 1'b0;
+        window_level <= !lock_found;
+      end
+    end else if (!window_level) begin
+      window_level <= 1'b1;
+    end else if (count == window_last) begin
+      window_level <= 1'b0;
+      waiting      <= 1'b1;
+      wait_count   <= 4'd0;
+      signs_passed <= changes_next >= {2'b00, least_changes} && !spoiled_next;
+      count        <= 5'd0;
+      changes      <= 6'd0;
+      spoiled      <= 1'b0;
     end else begin
       count   <= count + 5'd1;
       changes <= changes_next;
       spoiled <= spoiled_next;
     end
+  end
+
+  // last count of a whole window, for MON_COUNT
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      lock_count <= 8'd0;
+    else if (waiting && arrived)
+      lock_count <= count_held;
   end
 
 endmodule

@@ -1,8 +1,10 @@
-// Calibration sequencer, run on the falling reference edge with the loop filter it steers.
-// It settles the bias for 32 cycles, then starts ACQUIRE either from the preset codes or, through the
-// band search (a single pass-through cycle for now), from a cold start. The loop filter's last gear
-// shift moves it to TRACK, the lock detector to LOCK, and a long run of equal signs back to ACQUIRE
-// as a relock. An integrator held at a rail for 64 cycles ends in FAIL.
+// Calibration sequencer, run on the falling reference edge with the loop filter it steers. It settles
+// the bias for the count in CTRL, then starts ACQUIRE from the preset codes two gears down the cold
+// ladder or, through the band search (a single pass-through cycle for now), from a cold start. The
+// last gear shift leads to TRACK and the lock detector to LOCK, while an integrator near an end of the
+// fine range re-centres on the next band, a loss in TRACK steps back one gear and a loss in LOCK
+// relocks. A rail held for 256 cycles, or no LOCK within 2560 cycles of ACQUIRE, restarts through the
+// band search once and ends in FAIL the second time.
 module hasten_seq (
   input  logic       clk,
   input  logic       rst_n,
@@ -12,12 +14,12 @@ module hasten_seq (
   input  logic       preset,
   input  logic       restart,
   input  logic [1:0] ctrl_nsel,
-  input  logic [3:0] preset_kp_log,
-  input  logic [3:0] relock_kp_log,
+  input  logic [5:0] settle_units,
 
   // loop filter and lock detector
   input  logic       track_entry,
   input  logic       at_rail,
+  input  logic       near_end,
   input  logic       lock_found,
   input  logic       loss,
 
@@ -25,10 +27,11 @@ module hasten_seq (
   output logic       load,
   output logic       load_preset_fine,
   output logic       start_cold,
-  output logic       start_halving,
+  output logic       start_preset,
   output logic       start_relock,
+  output logic       step_back,
+  output logic       recentre,
   output logic       restore_integrator,
-  output logic [3:0] start_kp_log,
   output logic       acquiring,
   output logic       tracking,
   output logic       window_active,
@@ -37,7 +40,8 @@ module hasten_seq (
   output logic       bias_en,
   output logic       lock,
   output logic       cal_fail,
-  output logic       loss_sticky
+  output logic       loss_sticky,
+  output logic       restarted
 );
 
   localparam logic [2:0] RESET       = 3'd0;
@@ -48,33 +52,46 @@ module hasten_seq (
   localparam logic [2:0] LOCK        = 3'd5;
   localparam logic [2:0] FAIL        = 3'd6;
 
-  localparam logic [4:0] SETTLE_LAST = 5'd31;
-  localparam logic [5:0] RAIL_LAST   = 6'd63;
+  localparam logic [7:0]  RAIL_LAST    = 8'd255;
+  localparam logic [11:0] ACQUIRE_LAST = 12'd2559;
 
-  logic [2:0] state_next;
-  logic [4:0] settle_count;
-  logic [5:0] rail_count;
-  logic       rail_timeout;
+  logic [2:0]  state_next;
+  logic [8:0]  settle_count;
+  logic        settled;
+  logic [7:0]  rail_count;
+  logic [11:0] acquire_count;
+  logic        rail_timeout;
+  logic        acquire_timeout;
+  logic        give_up;
+  logic        retried;
+  logic        track_first;
 
-  assign acquiring     = state == ACQUIRE;
-  assign tracking      = state == TRACK || state == LOCK;
-  assign window_active = state == TRACK;
-  assign rail_timeout  = (acquiring || tracking) && at_rail && rail_count == RAIL_LAST;
+  assign acquiring       = state == ACQUIRE;
+  assign tracking        = state == TRACK || state == LOCK;
+  assign window_active   = state == TRACK;
+  assign settled         = settle_count >= {settle_units - 6'd1, 3'b111};
+  assign rail_timeout    = (acquiring || tracking) && at_rail && rail_count == RAIL_LAST;
+  assign acquire_timeout = (acquiring || state == TRACK) && acquire_count == ACQUIRE_LAST;
+  assign give_up         = rail_timeout || acquire_timeout;
+
+  // I is checked against the ends on the first cycle of TRACK and on every cycle of LOCK
+  assign recentre = near_end && ((state == TRACK && track_first) || state == LOCK) && !give_up
+                    && !restart && enable;
 
   // next state
   always_comb begin
     state_next = state;
     case (state)
       RESET:       if (enable) state_next = BIAS_SETTLE;
-      BIAS_SETTLE: if (settle_count == SETTLE_LAST) state_next = preset ? ACQUIRE : BAND_SEARCH;
+      BIAS_SETTLE: if (settled) state_next = preset ? ACQUIRE : BAND_SEARCH;
       BAND_SEARCH: state_next = ACQUIRE;
-      ACQUIRE:     if (rail_timeout) state_next = FAIL;
+      ACQUIRE:     if (give_up) state_next = retried ? FAIL : BAND_SEARCH;
                    else if (track_entry) state_next = TRACK;
-      TRACK:       if (rail_timeout) state_next = FAIL;
-                   else if (loss) state_next = ACQUIRE;
+      TRACK:       if (give_up) state_next = retried ? FAIL : BAND_SEARCH;
+                   else if (recentre || loss) state_next = ACQUIRE;
                    else if (lock_found) state_next = LOCK;
-      LOCK:        if (rail_timeout) state_next = FAIL;
-                   else if (loss) state_next = ACQUIRE;
+      LOCK:        if (give_up) state_next = retried ? FAIL : BAND_SEARCH;
+                   else if (recentre || loss) state_next = ACQUIRE;
       FAIL:        state_next = FAIL;
       default:     state_next = RESET;
     endcase
@@ -87,38 +104,61 @@ module hasten_seq (
   assign load             = state == RESET || state == BIAS_SETTLE || state == BAND_SEARCH;
   assign load_preset_fine = preset && state != BAND_SEARCH;
   assign start_cold       = state == BAND_SEARCH && state_next == ACQUIRE;
-  assign start_halving    = state_next == ACQUIRE && (state == BIAS_SETTLE || tracking);
-  assign start_kp_log     = tracking ? relock_kp_log : preset_kp_log;
+  assign start_preset     = state == BIAS_SETTLE && state_next == ACQUIRE;
 
-  // only a loss from LOCK restores I, since in TRACK it may still be settling after a cold start
-  assign start_relock       = start_halving && tracking;
-  assign restore_integrator = start_halving && state == LOCK;
+  // Only a loss from LOCK relocks from Kp = 128 and restores I. In TRACK I may still be settling, and
+  // a kick of 128 LSB would throw the phase hundreds of ps, so a loss there steps back one gear.
+  assign start_relock       = state == LOCK && state_next == ACQUIRE && !recentre;
+  assign restore_integrator = start_relock;
+  assign step_back          = state == TRACK && state_next == ACQUIRE && !recentre;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state        <= RESET;
-      settle_count <= 5'd0;
-      rail_count   <= 6'd0;
-      nsel         <= 2'b10;
-      bias_en      <= 1'b0;
-      lock         <= 1'b0;
-      cal_fail     <= 1'b0;
-      loss_sticky  <= 1'b0;
+      state         <= RESET;
+      settle_count  <= 9'd0;
+      rail_count    <= 8'd0;
+      acquire_count <= 12'd0;
+      retried       <= 1'b0;
+      restarted     <= 1'b0;
+      track_first   <= 1'b0;
+      nsel          <= 2'b10;
+      bias_en       <= 1'b0;
+      lock          <= 1'b0;
+      cal_fail      <= 1'b0;
+      loss_sticky   <= 1'b0;
     end else begin
-      state        <= state_next;
-      settle_count <= state == BIAS_SETTLE ? settle_count + 5'd1 : 5'd0;
-      rail_count   <= (acquiring || tracking) && at_rail ? rail_count + 6'd1 : 6'd0;
-      bias_en      <= state_next != RESET;
-      lock         <= state_next == LOCK;
-      cal_fail     <= state_next == FAIL;
+      state         <= state_next;
+      settle_count  <= state == BIAS_SETTLE && !settled ? settle_count + 9'd1 : 9'd0;
+      rail_count    <= (acquiring || tracking) && at_rail ? rail_count + 8'd1 : 8'd0;
+      track_first   <= state != TRACK && state_next == TRACK;
+      bias_en       <= state_next != RESET;
+      lock          <= state_next == LOCK;
+      cal_fail      <= state_next == FAIL;
+
+      // The acquisition time runs through ACQUIRE and TRACK and restarts only from LOCK or a new
+      // start, so a loop that bounces between them still times out.
+      acquire_count <= (acquiring || state == TRACK) && state_next != BAND_SEARCH ? acquire_count + 12'd1
+                                                                                  : 12'd0;
+
+      // one band-search restart between RESET or LOCK and FAIL
+      if (state == RESET || state_next == LOCK)
+        retried <= 1'b0;
+      else if (give_up)
+        retried <= 1'b1;
+
+      if (state == RESET)
+        restarted <= 1'b0;
+      else if (give_up && state_next == BAND_SEARCH)
+        restarted <= 1'b1;
 
       // N is taken only in RESET, including its last cycle
       if (state == RESET)
         nsel <= ctrl_nsel;
 
+      // lock dropped for any reason but a restart
       if (state == RESET)
         loss_sticky <= 1'b0;
-      else if (tracking && loss)
+      else if (state == LOCK && state_next != LOCK && state_next != RESET)
         loss_sticky <= 1'b1;
     end
   end

@@ -18,6 +18,7 @@ RTL_FILES = [
         "hasten_sign_runs.sv",
         "hasten_dlf.sv",
         "hasten_lock_detect.sv",
+        "hasten_lock_count.sv",
         "hasten_seq.sv",
         "hasten_regs.sv",
         "hasten_ctrl.sv",
@@ -45,14 +46,15 @@ CASES = [
     "fail_rail",
     "fail_out_of_range",
     "restart_nsel",
+    "r11_preset_lock",
+    "r11_acquire_timeout",
+    "r12_settle_count",
+    "r15_lock_count",
+    "r15_band_off",
+    "r16_recentre",
+    "r18_track_drift",
 ]
-EXPECTED_MISSES = {
-    "fail_out_of_range": (
-        "a target beyond the fine range makes the sampling detector beat, so the integrator is never "
-        "held at a rail and the beat's runs of 2 to 11 pass the lock rule; the band-search retry and "
-        "the frequency monitor are not built yet"
-    ),
-}
+EXPECTED_MISSES = {}
 SIM_TIMEOUT = 300
 
 
@@ -155,6 +157,17 @@ def test_r3_tie_figure(loop_bench):
     worst = figure(text, "tie_pp_worst_ps")
     print(f"worst noiseless TIE {worst} ps")
     assert 0.0 < worst <= 50.0
+
+
+def test_preset_lock_figure(loop_bench):
+    text = loop_bench("r11_preset_lock")
+    runs = re.findall(r"^r11 preset lock: .* ps per LSB, preset .*:((?: -?\d+)+)$", text, re.MULTILINE)
+    cycles = [int(value) for line in runs for value in line.split()]
+    assert len(cycles) >= 48
+    worst = figure(text, "preset_lock_worst_cycles")
+    print(f"worst lock from preset codes {worst} cycles")
+    assert worst == max(cycles)
+    assert 0 < worst <= 200
 
 
 def test_bench_counts_every_case(loop_bench):

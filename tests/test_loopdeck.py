@@ -300,8 +300,14 @@ def test_codes_then_ctrl_are_written(n, select):
     assert register_value(text, "reg_addr", 3, codes_edge) == 4
     assert register_value(text, "reg_wdata", 16, codes_edge) == 6 | 156 << 5
     assert register_value(text, "reg_addr", 3, ctrl_edge) == 0
-    assert register_value(text, "reg_wdata", 16, ctrl_edge) == 0b11 | select << 2
+    assert register_value(text, "reg_wdata", 16, ctrl_edge) == 0b11 | select << 2 | 4 << 8
     assert level_at(text, "vrst_n", rises[1]) == 0 and level_at(text, "vrst_n", rises[2]) == 1
+
+
+def test_settle_count_is_written_to_ctrl():
+    text = deck(settle_cycles=168)
+    ctrl_edge = loopdeck.ref_edges(10)[loopdeck.FIRST_WRITE_EDGE + 1]
+    assert register_value(text, "reg_wdata", 16, ctrl_edge) >> 8 == 21
 
 
 def test_extra_writes_come_first():
@@ -344,6 +350,7 @@ def test_detector_marker_only_with_the_behavioural_top():
     {"ref_step_at": 100}, {"ref_step_at": -1}, {"ref_step_at": 4.0}, {"ref_step_at": 40, "ref_step_ps": 25000},
     {"ref_step_at": 40, "ref_step_ps": -9500}, {"vdd": -1.8}, {"step_marker": "ramp"},
     {"extra_writes": [(8, 1)]}, {"extra_writes": [(1, 0x10000)]},
+    {"settle_cycles": 0}, {"settle_cycles": 24}, {"settle_cycles": 36}, {"settle_cycles": 512}, {"settle_cycles": 80.0},
 ])
 def test_bad_options_are_rejected(options):
     with pytest.raises(DeckError):

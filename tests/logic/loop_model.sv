@@ -1,11 +1,14 @@
-// Behavioural loop for the logic testbenches: phase-accumulator DCO, divider and ideal sampling detector
+// Behavioural loop for the logic testbenches: phase-accumulator DCO, divider, prescaler and ideal sampling detector
 `timescale 1ns / 1ps
 
 module loop_model (
   input  logic       clk_ref,
   input  logic [4:0] band,
   input  logic [7:0] fine,
-  output logic       sign
+  input  logic [1:0] nsel,
+  input  logic       fmon_ideal,
+  output logic       sign,
+  output logic       fmon
 );
 
   // The phase is kept as the divided clock's advance on the reference, in reference periods. The DCO's
@@ -16,10 +19,15 @@ module loop_model (
   real band_lsb      = 122.0;  // a band step of 5.5 % of f at 9 ps per LSB
   real target_fine   = 128.0;
   real target_band   = 16.0;
+  real target_drift  = 0.0;    // fine LSB a reference cycle
   real error         = 0.0;
   real tie_min_ps    = 0.0;
   real tie_max_ps    = 0.0;
   logic sample       = 1'b0;
+
+  // fmon offset from the codes' frequency, and a stop
+  real fmon_offset   = 0.0;
+  bit  fmon_stopped  = 1'b0;
 
   initial sign = 1'b0;
 
@@ -52,6 +60,33 @@ module loop_model (
     half_cycle();
     sample = error - $floor(error) < 0.5;
     #3 sign = sample;
+    target_fine = target_fine + target_drift;
+  end
+
+  // fmon is the DCO divided by 8, at N/8 of the reference times the DCO's own offset. Edge times are
+  // kept in real time, so the 1 ps delay resolution does not add up over a window. In pattern mode
+  // (fmon_ideal) it runs on frequency whatever the codes are.
+  function automatic real divide_ratio();
+    case (nsel)
+      2'b00:   return 12.0;
+      2'b01:   return 14.0;
+      default: return 16.0;
+    endcase
+  endfunction
+
+  initial begin
+    real next_edge;
+    fmon = 1'b0;
+    next_edge = 1.234;
+    forever begin
+      real rate;
+      rate = divide_ratio() / 8.0 * (1.0 + (fmon_ideal ? 0.0 : drift()) + fmon_offset);
+      next_edge = next_edge + ref_period_ps / 1000.0 / rate / 2.0;
+      /* verilator lint_off ZERODLY */
+      #(next_edge - $realtime);
+      /* verilator lint_on ZERODLY */
+      if (!fmon_stopped) fmon = !fmon;
+    end
   end
 
 endmodule

@@ -11,14 +11,17 @@ module loop_tb;
   localparam logic [2:0] LOCK        = 3'd5;
   localparam logic [2:0] FAIL        = 3'd6;
 
-  localparam logic [2:0] ADDR_CTRL     = 3'd0;
-  localparam logic [2:0] ADDR_GAIN_TRK = 3'd2;
-  localparam logic [2:0] ADDR_CODES    = 3'd4;
-  localparam logic [2:0] ADDR_STATUS   = 3'd7;
+  localparam logic [2:0] ADDR_CTRL      = 3'd0;
+  localparam logic [2:0] ADDR_GAIN_ACQ  = 3'd1;
+  localparam logic [2:0] ADDR_GAIN_TRK  = 3'd2;
+  localparam logic [2:0] ADDR_CODES     = 3'd4;
+  localparam logic [2:0] ADDR_MON_COUNT = 3'd5;
+  localparam logic [2:0] ADDR_STATUS    = 3'd7;
 
-  // CTRL values: enable, preset, nsel = 2'b10
-  localparam logic [15:0] CTRL_COLD   = 16'h0009;
-  localparam logic [15:0] CTRL_PRESET = 16'h000b;
+  // CTRL values: enable, preset, nsel = 2'b10, and 32 cycles of BIAS_SETTLE
+  localparam logic [15:0] CTRL_COLD   = 16'h0409;
+  localparam logic [15:0] CTRL_PRESET = 16'h040b;
+  localparam logic [15:0] CTRL_SETTLE = 16'h0400;
 
   // One period of the signs recorded from the behavioural loop in lock, noiseless, with the target at
   // fine 120.354 (position 8 of the 24-point sweep), earliest first. It holds three isolated runs of
@@ -26,10 +29,13 @@ module loop_tb;
   localparam int          LOCK_PATTERN_LENGTH = 48;
   localparam logic [47:0] LOCK_PATTERN        = 48'b001110010011100011100100111000111000111001001110;
 
+  // cycles from a window's end to its fmon count in the clk_ref domain, at 100 MHz
+  localparam int COUNT_RETURN_LIMIT = 6;
+
   // dut and loop
   logic        clk_ref      = 1'b0;
   logic        rst_n        = 1'b0;
-  logic        clk_mon      = 1'b0;
+  logic        clk_mon;
   logic [2:0]  reg_addr     = 3'd0;
   logic [15:0] reg_wdata    = 16'd0;
   logic        reg_we       = 1'b0;
@@ -71,10 +77,13 @@ module loop_tb;
   );
 
   loop_model model (
-    .clk_ref (clk_ref),
-    .band    (band),
-    .fine    (fine),
-    .sign    (model_sign)
+    .clk_ref    (clk_ref),
+    .band       (band),
+    .fine       (fine),
+    .nsel       (nsel),
+    .fmon_ideal (pattern_mode),
+    .sign       (model_sign),
+    .fmon       (clk_mon)
   );
 
   // bookkeeping on the falling edge, beside the loop filter
@@ -140,6 +149,9 @@ module loop_tb;
     pattern_mode = 1'b1;
     pattern_sign = 1'b0;
     check_bracket = 1'b0;
+    model.target_drift = 0.0;
+    model.fmon_offset  = 0.0;
+    model.fmon_stopped = 1'b0;
     repeat (3) @(posedge clk_ref);
     #2 rst_n = 1'b1;
     repeat (3) @(posedge clk_ref);
@@ -216,6 +228,18 @@ module loop_tb;
     end
   endtask
 
+  // as hold_lock, with the mean of I over the held cycles
+  task automatic hold_lock_mean(input int length, output int drops, output real mean);
+    real sum = 0.0;
+    drops = 0;
+    for (int i = 0; i < length; i++) begin
+      @(posedge clk_ref);
+      if (!lock) drops++;
+      sum += real'(dut.integrator) / 256.0;
+    end
+    mean = sum / real'(length);
+  endtask
+
   // one sign, then wait until the falling edge has taken it
   task automatic play_settled(input logic value);
     play(value);
@@ -244,6 +268,16 @@ module loop_tb;
 
   function automatic real target_for_offset(input real fraction);
     return 128.0 + fraction * model.ref_period_ps / model.lsb_ps;
+  endfunction
+
+  // the target as a fine code of the band in use (a higher band is slower)
+  function automatic real target_here();
+    return model.target_fine + (model.target_band - real'(band)) * model.band_lsb;
+  endfunction
+
+  // the DCO's offset from the target in fine LSB, positive when fast
+  function automatic real offset_lsb();
+    return target_here() - real'(fine);
   endfunction
 
   // R1: cold start through seven gear shifts to TRACK and LOCK
@@ -295,29 +329,33 @@ module loop_tb;
     bit  ok = 1'b1;
     string why = "";
     int worst_lock = 0;
+    int recentred = 0;
     real worst_error = 0.0;
     for (int run = 0; run < 12; run++) begin
       for (int phase = 0; phase < 4; phase++) begin
         int track_at, lock_at, drops;
-        real error;
+        real error, mean;
         bench_reset(real'(phase) * 5000.0);
         model.target_band = 16.0;
         model.target_fine = target_for_offset(offsets[run]);
         start_cold(5'd16);
         loop_to_lock(6000, track_at, lock_at);
-        hold_lock(2000, drops);
-        error = real'(dut.integrator) / 256.0 - model.target_fine;
+        hold_lock_mean(2000, drops, mean);
+        error = mean - target_here();
         if (error < 0.0) error = -error;
         if (lock_at > worst_lock) worst_lock = lock_at;
         if (error > worst_error) worst_error = error;
+        if (band != 5'd16) recentred++;
         if (lock_at < 0 || drops != 0 || error > 0.5) begin
           ok = 1'b0;
           why = {why, $sformatf(" %.1f %% phase %0d", offsets[run] * 100.0, phase)};
+          $display("r1 capture: %.1f %% phase %0d, LOCK at %0d, drops %0d, band %0d, mean I %.3f, target %.3f",
+                   offsets[run] * 100.0, phase, lock_at, drops, band, mean, target_here());
         end
       end
     end
-    $display("r1 capture: offsets to 5 %% of either sign, 4 start phases, LOCK by cycle %0d, I within %.2f LSB of the target",
-             worst_lock, worst_error);
+    $display("r1 capture: offsets to 5 %% of either sign, 4 start phases, LOCK by cycle %0d, mean I within %.2f LSB of the target, %0d of 48 on the next band",
+             worst_lock, worst_error, recentred);
     report("r1_capture_range", ok, why);
   endtask
 
@@ -597,8 +635,9 @@ module loop_tb;
     end
     $display("r4 true lock: pattern has %0d isolated runs of one in %0d signs, LOCK after %0d signs in TRACK, last 32 signs %b, drops %0d",
              isolated, LOCK_PATTERN_LENGTH, lock_at, window, drops);
-    // the first window holds the last sign before TRACK and 31 of the pattern
-    if (!reached || isolated < 2 || lock_at != 31 || drops != 0) begin
+    // the first window takes the 32 signs after the first cycle of TRACK, and its fmon count returns
+    // a few cycles later
+    if (!reached || isolated < 2 || lock_at < 33 || lock_at > 33 + COUNT_RETURN_LIMIT || drops != 0) begin
       ok = 1'b0;
       why = "recorded lock pattern did not lock at the end of the first window";
     end
@@ -698,6 +737,37 @@ module loop_tb;
     if (status[4]) begin
       ok = 1'b0;
       why = {why, " restart kept sticky loss"};
+    end
+
+    // R18: in TRACK before lock the run of 16 steps back one gear, with I kept and nothing sticky
+    begin
+      int start, tracked;
+      logic [15:0] track_integrator;
+      bit stepped;
+      bench_reset(0.0);
+      start_cold(5'd16);
+      play_to(TRACK, 300, reached);
+      last = pattern_sign;
+      tracked = 0;
+      for (int i = 0; i < 15; i++) begin
+        play_settled(!last);
+        if (dut.state == TRACK) tracked++;
+      end
+      track_integrator = dut.integrator;
+      play_settled(!last);
+      reg_read(ADDR_STATUS, status);
+      stepped = dut.state == ACQUIRE && dut.kp_log == 4'd1 && dut.ki_log == 4'd5 && !dut.frozen
+                && !status[4] && !lock
+                && int'(dut.integrator) == int'(track_integrator) + (last ? -16 : 16);
+      $display("r4 loss in TRACK: TRACK held for %0d of 15 equal signs, after the 16th state %0d, log2 Kp %0d, Ki 2^(%0d-8), frozen %0d, I %0d (%0d before), STATUS 0x%04h",
+               tracked, dut.state, dut.kp_log, dut.ki_log, dut.frozen, dut.integrator, track_integrator, status);
+      start = shifts;
+      play_runs(20'h00022, 2, 40, TRACK, reached);
+      $display("r4 loss in TRACK: back in TRACK %0d after %0d shift", reached, shifts - start);
+      if (tracked != 15 || !stepped || !reached || shifts - start != 1) begin
+        ok = 1'b0;
+        why = {why, " loss in TRACK did not step back one gear"};
+      end
     end
     report("r4_loss", ok, why);
   endtask
@@ -836,15 +906,17 @@ module loop_tb;
     return int'(integrator[15:8]) + kp <= 255 && int'(integrator[15:8]) >= kp;
   endfunction
 
-  // R5 near either end of the fine range, where floor(I) + Kp*s clamps: a phase jump of 7 to 9.9 ns
-  // either way relocks through the loss path within 100 cycles, with the band and I restored. While
-  // the band is off it is one code towards the clamped end with fine = floor(I), and after the first
-  // change I only moves while floor(I) +- Kp both fit.
+  // R5 with I held as near either end as re-centring allows (16 and 239), where floor(I) + Kp*s
+  // clamps: a phase jump of 7 to 9.9 ns either way relocks through the loss path within 100 cycles,
+  // with the band and I restored. While the band is off it is one code towards the clamped end with
+  // fine = floor(I), and after the first change I only moves while floor(I) +- Kp both fit. The loop
+  // locks 4 LSB further in and the target then drifts out to its level, because an integrator that
+  // enters TRACK within 16 LSB of an end re-centres.
   task automatic case_r5_relock_clamp();
     localparam int LEVELS = 4;
     localparam int PHASES = 4;
     localparam int RELOCK_LIMIT = 100;
-    real targets [LEVELS] = '{240.354, 250.354, 15.354, 5.354};
+    real targets [LEVELS] = '{239.354, 230.354, 16.646, 25.646};
     real jumps_ns [PHASES] = '{7.0, 8.0, 9.0, 9.9};
     bit  ok = 1'b1;
     string why = "";
@@ -861,12 +933,19 @@ module loop_tb;
           logic [3:0] last_kp;
           logic [2:0] last_state;
           logic last_frozen;
+          real inward;
           bench_reset(300.0);
+          inward = targets[level] > 128.0 ? -4.0 : 4.0;
           model.target_band = 16.0;
-          model.target_fine = targets[level];
-          start_preset(5'd16, 8'(int'($floor(targets[level]))));
+          model.target_fine = targets[level] + inward;
+          start_preset(5'd16, 8'(int'($floor(targets[level] + inward))));
           loop_to_lock(4000, track_at, lock_at);
-          hold_lock(500, drops);
+          model.target_drift = -inward / 400.0;
+          hold_lock(400, drops);
+          model.target_drift = 0.0;
+          model.target_fine = targets[level];
+          hold_lock(500, more);
+          drops += more;
           held = real'(dut.integrator) / 256.0;
           held_band = band;
 
@@ -929,7 +1008,7 @@ module loop_tb;
           if (relock_at < 0) worst = 2000;
           else if (relock_at > worst) worst = relock_at;
         end
-        $display("r5 relock clamp: I near %.0f, %s, cycles from the jump to LOCK:%s", targets[level],
+        $display("r5 relock clamp: I near %.1f, %s, cycles from the jump to LOCK:%s", targets[level],
                  direction == 0 ? "early" : "late", figures);
       end
     end
@@ -937,11 +1016,12 @@ module loop_tb;
     report("r5_relock_clamp", ok, why);
   endtask
 
-  // relock times over held codes across the fine range, 4 sub-LSB positions and 16 steps across a
-  // period; +band_lsb, +lsb_ps and +band change the loop
+  // relock times over held codes from 17 to 238 (re-centring keeps I off the last 16 codes at either
+  // end), 4 sub-LSB positions and 16 steps across a period; +band_lsb, +lsb_ps and +band change the
+  // loop
   task automatic case_relock_sweep();
     localparam int LEVELS = 19;
-    int levels [LEVELS] = '{5, 15, 30, 60, 63, 64, 100, 120, 127, 128, 160, 191, 192, 200, 220, 240, 245, 250, 253};
+    int levels [LEVELS] = '{17, 18, 20, 30, 60, 63, 64, 100, 120, 127, 128, 160, 191, 192, 200, 220, 230, 235, 238};
     real fractions [4] = '{0.1, 0.354, 0.6, 0.9};
     real band_lsb, lsb_ps;
     int  held_band;
@@ -957,6 +1037,7 @@ module loop_tb;
     for (int level = 0; level < LEVELS; level++) begin
       int level_worst = 0;
       int level_slow = 0;
+      int level_misses = 0;
       for (int position = 0; position < 4; position++) begin
         for (int step = 0; step < 16; step++) begin
           int track_at, lock_at, drops, relock_at, more;
@@ -984,34 +1065,37 @@ module loop_tb;
           runs++;
           if (lock_at < 0 || drops != 0 || relock_at < 0 || more != 0 || int'(band) != held_band
               || relocked - held > 1.0 || held - relocked > 1.0)
-            misses++;
+            level_misses++;
           if (relock_at < 0 || relock_at > 100) level_slow++;
           if (relock_at < 0) level_worst = 3000;
           else if (relock_at > level_worst) level_worst = relock_at;
         end
       end
-      $display("relock sweep: I near %0d, worst %0d cycles from the step to LOCK, %0d of 64 over 100",
-               levels[level], level_worst, level_slow);
+      $display("relock sweep: I near %0d, worst %0d cycles from the step to LOCK, %0d of 64 over 100, %0d without steady lock or with the band or I moved",
+               levels[level], level_worst, level_slow, level_misses);
       if (level_worst > worst) worst = level_worst;
       slow += level_slow;
+      misses += level_misses;
     end
     $display("relock sweep: band %0d, band step %.0f LSB, %.2f ps per LSB: %0d runs, worst %0d cycles, %0d over 100 cycles, %0d without steady lock or with the band or I not restored",
              held_band, band_lsb, lsb_ps, runs, worst, slow, misses);
   endtask
 
-  // preset codes through the register port, bias settling, ACQUIRE at Kp = 8, TRACK and LOCK
+  // preset codes through the register port, the reset settle count, ACQUIRE on the cold ladder at
+  // Kp = 32 and Ki = 2 with I running, TRACK and LOCK
   task automatic case_preset_path();
     bit ok = 1'b1;
     string why = "";
     int settle, settle_bias, searched, bias_drops, acquire_at, track_at, lock_at;
-    logic [15:0] codes, status;
+    logic [15:0] codes, locked_codes, status, control;
     bit first_acquire;
 
     bench_reset(300.0);
     model.target_band = 12.0;
     model.target_fine = 100.4;
     reg_write(ADDR_CODES, {3'd0, 8'd100, 5'd12});
-    reg_write(ADDR_CTRL, CTRL_PRESET);
+    reg_read(ADDR_CTRL, control);
+    reg_write(ADDR_CTRL, (control & 16'hff00) | 16'h000b);
     pattern_mode = 1'b0;
     settle = 0;
     settle_bias = 0;
@@ -1037,7 +1121,7 @@ module loop_tb;
         acquire_at = i;
         $display("preset path: ACQUIRE entered with log2 Kp %0d, Ki 2^(%0d-8), frozen %0d, band %0d, I %0d",
                  dut.kp_log, dut.ki_log, dut.frozen, band, dut.integrator);
-        if (dut.kp_log != 4'd3 || dut.ki_log != 4'd4 || !dut.frozen || band != 5'd12
+        if (dut.kp_log != 4'd5 || dut.ki_log != 4'd9 || dut.frozen || band != 5'd12
             || dut.integrator != {8'd100, 8'd0}) begin
           ok = 1'b0;
           why = "ACQUIRE entry";
@@ -1047,36 +1131,46 @@ module loop_tb;
       if (dut.state == LOCK) lock_at = i;
     end
     reg_read(ADDR_STATUS, status);
-    $display("preset path: CODES read 0x%04h in BIAS_SETTLE, %0d cycles of BIAS_SETTLE (%0d with bias_en), ACQUIRE at cycle %0d, TRACK at %0d, LOCK at %0d, STATUS 0x%04h, nsel %b",
-             codes, settle, settle_bias, acquire_at, track_at, lock_at, status, nsel);
-    if (codes != {3'd0, 8'd100, 5'd12} || settle != 32 || settle_bias != 32 || searched != 0
-        || bias_drops != 0 || track_at < 0 || lock_at < 0 || status[2:0] != LOCK || !status[3]
-        || status[15:8] != 8'd100 || nsel != 2'b10 || freq_fault || ref_lost) begin
+    reg_read(ADDR_CODES, locked_codes);
+    $display("preset path: CTRL read 0x%04h after reset, CODES read 0x%04h in BIAS_SETTLE, %0d cycles of BIAS_SETTLE (%0d with bias_en), ACQUIRE at cycle %0d, TRACK at %0d, LOCK at %0d, STATUS 0x%04h, CODES 0x%04h in LOCK, nsel %b",
+             control, codes, settle, settle_bias, acquire_at, track_at, lock_at, status, locked_codes, nsel);
+    if (control[13:8] != 6'd10 || codes != {3'd0, 8'd100, 5'd12} || settle != 80 || settle_bias != 80
+        || searched != 0 || bias_drops != 0 || track_at < 0 || lock_at < 0 || status[2:0] != LOCK
+        || !status[3] || status[9:8] != 2'b00 || locked_codes != {3'd0, 8'd100, 5'd12} || nsel != 2'b10
+        || freq_fault || ref_lost) begin
       ok = 1'b0;
       why = {why, " sequence"};
     end
     report("preset_path", ok, why);
   endtask
 
-  // an integrator held at a rail for 64 cycles ends in FAIL with cal_fail
+  // an integrator held at a rail for 256 cycles restarts through the band search once, and the
+  // second time ends in FAIL with cal_fail
   task automatic case_fail_rail();
     bit ok = 1'b1;
     string why = "";
     logic [15:0] status;
     for (int run = 0; run < 2; run++) begin
-      int rail, fail_rail, held;
+      int rail, restart_rail, fail_rail, held, searches;
       logic [7:0] fine_at_fail;
       bit run_ok;
       bench_reset(0.0);
       pattern_sign = run == 0;
       start_cold(5'd16);
       rail = 0;
+      restart_rail = -1;
       fail_rail = -1;
-      for (int i = 0; i < 400; i++) begin
+      searches = 0;
+      for (int i = 0; i < 1200; i++) begin
         @(negedge clk_ref);
         #1;
-        if (dut.state >= ACQUIRE && at_rail()) rail++;
+        // the cycle that leaves for the band search still holds I at the rail
+        if (dut.state >= BAND_SEARCH && at_rail()) rail++;
         else rail = 0;
+        if (dut.state == BAND_SEARCH) begin
+          searches++;
+          if (searches == 2) restart_rail = rail;
+        end
         if (dut.state == FAIL) begin
           fail_rail = rail;
           break;
@@ -1089,9 +1183,10 @@ module loop_tb;
         play(i % 3 == 0);
         if (dut.state == FAIL && cal_fail && fine == fine_at_fail && !lock) held++;
       end
-      $display("rail fail, sign %0d: FAIL after %0d cycles at the rail, cal_fail %0d, STATUS 0x%04h, fine %0d, held for %0d of 50 cycles",
-               run == 0, fail_rail, cal_fail, status, fine_at_fail, held);
-      run_ok = fail_rail == 64 && cal_fail && status[2:0] == FAIL && status[6] && held == 50;
+      $display("rail fail, sign %0d: band search restart after %0d cycles at the rail, FAIL after %0d more, cal_fail %0d, STATUS 0x%04h, fine %0d, held for %0d of 50 cycles",
+               run == 0, restart_rail, fail_rail, cal_fail, status, fine_at_fail, held);
+      run_ok = searches == 2 && restart_rail == 256 && fail_rail == 256 && cal_fail && status[2:0] == FAIL
+               && status[6] && status[9] && held == 50;
 
       // a restart leaves FAIL and clears cal_fail
       reg_write(ADDR_CTRL, CTRL_COLD | 16'h0010);
@@ -1106,45 +1201,445 @@ module loop_tb;
     report("fail_rail", ok, why);
   endtask
 
-  // a target beyond the fine range in the closed loop must end in FAIL and never lock
+  // A target beyond the fine range in the closed loop must never lock off frequency. On an end band
+  // (0 or 31) nothing can reach it and the loop must end in FAIL. On band 16 the re-centring step to
+  // the next band can bring it into range, so a lock on frequency there is the other good outcome.
   task automatic case_fail_out_of_range();
-    localparam int RUNS = 6;
-    real targets [RUNS] = '{300.0, -50.0, 340.0, -90.0, 300.0, -50.0};
-    bit  presets [RUNS] = '{1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b1};
+    localparam int RUNS = 10;
+    localparam real ON_FREQUENCY_LSB = 3.0;
+    real targets [RUNS] = '{300.0, -50.0, 340.0, -90.0, 300.0, -50.0, 300.0, 300.0, -50.0, -50.0};
+    bit  presets [RUNS] = '{1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 1'b1, 1'b0, 1'b1};
+    int  bands   [RUNS] = '{16, 16, 16, 16, 16, 16, 31, 31, 0, 0};
     bit  ok = 1'b1;
     string why = "";
     string outcome;
     for (int run = 0; run < RUNS; run++) begin
-      int fail_at, losses, locked, last_state;
+      int fail_at, returns, locked, false_locked, last_state, steady;
+      bit must_fail;
       bench_reset(0.0);
-      model.target_band = 16.0;
+      must_fail = bands[run] == 0 || bands[run] == 31;
+      model.target_band = real'(bands[run]);
       model.target_fine = targets[run];
-      if (presets[run]) start_preset(5'd16, 8'd128);
-      else start_cold(5'd16);
+      if (presets[run]) start_preset(5'(bands[run]), 8'd128);
+      else start_cold(5'(bands[run]));
       pattern_mode = 1'b0;
       fail_at = -1;
-      losses = 0;
+      returns = 0;
       locked = 0;
+      false_locked = 0;
       last_state = 0;
-      for (int i = 0; i < 20000 && fail_at < 0; i++) begin
+      steady = 0;
+      for (int i = 0; i < 20000 && fail_at < 0 && steady < 2000; i++) begin
         @(posedge clk_ref);
-        if (last_state >= TRACK && dut.state == ACQUIRE) losses++;
-        if (lock) locked++;
+        if (last_state >= TRACK && dut.state == ACQUIRE) returns++;
+        if (lock) begin
+          locked++;
+          steady++;
+          if (offset_lsb() > ON_FREQUENCY_LSB || offset_lsb() < -ON_FREQUENCY_LSB) false_locked++;
+        end else
+          steady = 0;
         last_state = int'(dut.state);
         if (dut.state == FAIL) fail_at = i;
       end
-      if (fail_at < 0) outcome = "never in FAIL";
-      else outcome = $sformatf("in FAIL at cycle %0d", fail_at);
-      $display("out of range, target %.0f from %s: %s, %0d losses, %0d cycles locked, state %0d, I %.2f",
-               targets[run], presets[run] ? "preset codes" : "a cold start", outcome, losses, locked,
-               dut.state, real'(dut.integrator) / 256.0);
-      if (fail_at < 0 || !cal_fail || locked != 0) begin
+      if (fail_at >= 0) outcome = $sformatf("in FAIL at cycle %0d", fail_at);
+      else if (steady >= 2000) outcome = $sformatf("locked on band %0d", band);
+      else outcome = "neither in FAIL nor locked";
+      $display("out of range, target %.0f on band %0d from %s: %s, %0d returns to ACQUIRE, %0d cycles locked, %0d of them off frequency, state %0d, I %.2f",
+               targets[run], bands[run], presets[run] ? "preset codes" : "a cold start", outcome, returns,
+               locked, false_locked, dut.state, real'(dut.integrator) / 256.0);
+      if (false_locked != 0 || (fail_at >= 0 && !cal_fail) || (fail_at < 0 && (must_fail || steady < 2000))) begin
         ok = 1'b0;
-        why = {why, $sformatf(" target %.0f", targets[run])};
-      end else
+        why = {why, $sformatf(" target %.0f on band %0d", targets[run], bands[run])};
+      end else if (fail_at >= 0)
         cal_fail_cases++;
     end
     report("fail_out_of_range", ok, why);
+  endtask
+
+  // wait for the falling edge that enters ACQUIRE, then a nanosecond
+  task automatic wait_acquire(input int max_cycles, output bit found);
+    found = 1'b0;
+    for (int i = 0; i < max_cycles && !found; i++) begin
+      @(negedge clk_ref);
+      #1;
+      found = dut.state == ACQUIRE;
+    end
+  endtask
+
+  // R11: preset codes up to 24 LSB off at the smallest and largest fine gain, each from a 300 ps
+  // phase error set at the first cycle of ACQUIRE, lock within 200 cycles on the cold ladder
+  task automatic case_r11_preset_lock();
+    localparam int GAINS = 2;
+    localparam int OFFSETS = 7;
+    localparam int LOCK_LIMIT = 200;
+    real gains [GAINS] = '{5.0, 7.75};
+    real offsets [OFFSETS] = '{2.3, 4.6, 8.4, 12.1, 16.8, 20.5, 24.0};
+    real phases [2] = '{300.0, -300.0};
+    bit  ok = 1'b1;
+    string why = "";
+    int  worst = 0;
+    string worst_run = "";
+    for (int g = 0; g < GAINS; g++) begin
+      for (int direction = 0; direction < 2; direction++) begin
+        string figures = "";
+        for (int k = 0; k < OFFSETS; k++) begin
+          for (int p = 0; p < 2; p++) begin
+            int lock_at, drops, detours;
+            bit found;
+            real offset, mean, error;
+            offset = direction == 0 ? offsets[k] : -offsets[k];
+            bench_reset(0.0);
+            model.lsb_ps = gains[g];
+            model.target_band = 16.0;
+            model.target_fine = 128.0 + offset;
+            start_preset(5'd16, 8'd128);
+            pattern_mode = 1'b0;
+            wait_acquire(200, found);
+            model.error = phases[p] / model.ref_period_ps;
+            lock_at = -1;
+            detours = 0;
+            for (int i = 1; i <= 2000 && found && lock_at < 0; i++) begin
+              @(posedge clk_ref);
+              if (dut.state == BAND_SEARCH || dut.recentre || dut.u_seq.start_relock) detours++;
+              if (dut.state == LOCK) lock_at = i;
+              if (dut.state == FAIL) break;
+            end
+            hold_lock_mean(300, drops, mean);
+            error = mean - target_here();
+            if (error < 0.0) error = -error;
+            figures = {figures, $sformatf(" %0d", lock_at)};
+            if (lock_at < 0 || lock_at > worst) begin
+              worst = lock_at < 0 ? 2000 : lock_at;
+              worst_run = $sformatf("%.2f ps per LSB, %.1f LSB, %.0f ps", gains[g], offset, phases[p]);
+            end
+            if (!found || lock_at < 0 || lock_at > LOCK_LIMIT || drops != 0 || detours != 0 || error > 0.5) begin
+              ok = 1'b0;
+              why = {why, $sformatf(" %.2f ps %.1f LSB %.0f ps (%0d)", gains[g], offset, phases[p], lock_at)};
+            end
+          end
+        end
+        $display("r11 preset lock: %.2f ps per LSB, preset %s the target by 2.3 to 24 LSB, cycles to LOCK from +300 and -300 ps:%s",
+                 gains[g], direction == 0 ? "below" : "above", figures);
+      end
+    end
+    model.lsb_ps = 9.0;
+    $display("r11 preset lock: worst %0d cycles from ACQUIRE to LOCK (%s, limit %0d)", worst, worst_run,
+             LOCK_LIMIT);
+    $display("preset_lock_worst_cycles = %0d", worst);
+    report("r11_preset_lock", ok, why);
+  endtask
+
+  // R11: two ACQUIRE states that would hang. The old preset rule (Kp = 8, I frozen to the first
+  // change) is still reachable as a relock with Kp = 8 set in GAIN_ACQ. With the held code 8.4 LSB
+  // off at 6.8 ps per LSB and the phase 300 ps early when the relock starts, the sign stays 1 until
+  // the phase has slipped half a period (about 3570 cycles), so it must restart through the band
+  // search after 2560 cycles and lock from the cold start. Signs that alternate every cycle never
+  // shift a gear, so they must restart once and then end in FAIL.
+  task automatic case_r11_acquire_timeout();
+    bit ok = 1'b1;
+    string why = "";
+    int track_at, lock_at, drops, loss_at, restart_at, relock_at, frozen_cycles, fails;
+    logic [15:0] status;
+    real mean;
+
+    // old rule through the relock
+    bench_reset(300.0);
+    model.lsb_ps = 6.8;
+    model.target_band = 16.0;
+    model.target_fine = 120.6;
+    reg_write(ADDR_GAIN_ACQ, 16'h53b7);
+    start_preset(5'd16, 8'd120);
+    loop_to_lock(2000, track_at, lock_at);
+    hold_lock(200, drops);
+    model.target_fine = real'(dut.integrator[15:8]) + 8.4;
+    loss_at = -1;
+    restart_at = -1;
+    relock_at = -1;
+    frozen_cycles = 0;
+    for (int i = 1; i <= 4000 && relock_at < 0; i++) begin
+      @(posedge clk_ref);
+      if (loss_at < 0 && dut.state == ACQUIRE) begin
+        loss_at = i;
+        #1 model.error = 300.0 / model.ref_period_ps;
+      end
+      if (loss_at >= 0 && restart_at < 0 && dut.state == ACQUIRE && dut.frozen) frozen_cycles++;
+      if (restart_at < 0 && dut.state == BAND_SEARCH) restart_at = i;
+      if (restart_at >= 0 && lock) relock_at = i;
+      if (dut.state == FAIL) break;
+    end
+    hold_lock_mean(300, drops, mean);
+    reg_read(ADDR_STATUS, status);
+    $display("r11 timeout, relock at Kp 8 with I frozen, 8.4 LSB at 6.8 ps per LSB: first LOCK at %0d, loss %0d cycles after the step, frozen for %0d cycles, band search at %0d (%0d after the loss), LOCK again at %0d, mean I %.3f for a target of %.3f, STATUS 0x%04h",
+             lock_at, loss_at, frozen_cycles, restart_at, restart_at - loss_at, relock_at, mean,
+             target_here(), status);
+    if (lock_at < 0 || loss_at < 0 || restart_at - loss_at != 2560 || frozen_cycles != 2560
+        || relock_at < 0 || drops != 0 || mean - target_here() > 0.5 || target_here() - mean > 0.5
+        || !status[9] || cal_fail) begin
+      ok = 1'b0;
+      why = "frozen relock";
+    end
+    model.lsb_ps = 9.0;
+
+    // the detector's false point from a preset start
+    bench_reset(0.0);
+    start_preset(5'd16, 8'd120);
+    restart_at = -1;
+    fails = -1;
+    for (int i = 0; i < 6000 && fails < 0; i++) begin
+      play(i % 2 == 0);
+      if (restart_at < 0 && dut.state == BAND_SEARCH) restart_at = i;
+      if (dut.state == FAIL) fails = i;
+    end
+    reg_read(ADDR_STATUS, status);
+    $display("r11 timeout, alternating signs from a preset start: band search at %0d signs, FAIL at %0d (%0d later), cal_fail %0d, STATUS 0x%04h",
+             restart_at, fails, fails - restart_at, cal_fail, status);
+    if (restart_at < 0 || fails - restart_at != 2561 || !cal_fail || status[2:0] != FAIL || !status[9]) begin
+      ok = 1'b0;
+      why = {why, " alternating signs"};
+    end else
+      cal_fail_cases++;
+    report("r11_acquire_timeout", ok, why);
+  endtask
+
+  // R12: BIAS_SETTLE from CTRL[13:8] in units of 8 cycles, 80 from reset; counts under 4 are refused
+  task automatic settle_cycles(input logic [15:0] control, output int cycles, output int with_bias,
+                               output logic [15:0] status, output logic [15:0] read_back);
+    reg_write(ADDR_CTRL, control | 16'h0010);
+    reg_read(ADDR_STATUS, status);
+    reg_read(ADDR_CTRL, read_back);
+    cycles = 0;
+    with_bias = 0;
+    for (int i = 0; i < 600; i++) begin
+      @(negedge clk_ref);
+      #1;
+      if (dut.state == BIAS_SETTLE) begin
+        cycles++;
+        if (bias_en) with_bias++;
+      end else if (cycles > 0)
+        break;
+    end
+  endtask
+
+  task automatic case_r12_settle_count();
+    localparam int WRITES = 6;
+    logic [5:0] units [WRITES] = '{6'd10, 6'd0, 6'd3, 6'd63, 6'd4, 6'd1};
+    int expected [WRITES] = '{80, 80, 80, 504, 32, 32};
+    bit refused [WRITES] = '{1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b1};
+    bit ok = 1'b1;
+    string why = "";
+    logic [15:0] status, read_back;
+    int cycles, with_bias;
+
+    bench_reset(0.0);
+    reg_read(ADDR_CTRL, read_back);
+    $display("r12 settle: CTRL reads 0x%04h after reset", read_back);
+    if (read_back[13:8] != 6'd10) begin
+      ok = 1'b0;
+      why = "reset value";
+    end
+    for (int k = 0; k < WRITES; k++) begin
+      settle_cycles({2'b00, units[k], 8'h09}, cycles, with_bias, status, read_back);
+      $display("r12 settle: CTRL written with %0d, reads %0d, STATUS bit 8 %0d, %0d cycles of BIAS_SETTLE (%0d with bias_en)",
+               units[k], read_back[13:8], status[8], cycles, with_bias);
+      if (cycles != expected[k] || with_bias != cycles || status[8] != refused[k]
+          || read_back[13:8] != 6'(expected[k] / 8)) begin
+        ok = 1'b0;
+        why = {why, $sformatf(" write %0d", units[k])};
+      end
+    end
+    report("r12_settle_count", ok, why);
+  endtask
+
+  // R15: the recorded lock pattern in TRACK with fmon on and off frequency, at each N, and stopped
+  task automatic count_case(input logic [1:0] select, input real fmon_offset, input bit stopped,
+                            output int lock_at, output int windows, output logic [15:0] count);
+    bit reached;
+    logic level;
+    bench_reset(0.0);
+    model.fmon_offset = fmon_offset;
+    model.fmon_stopped = stopped;
+    reg_write(ADDR_CODES, {3'd0, 8'd128, 5'd16});
+    reg_write(ADDR_CTRL, CTRL_SETTLE | {12'd0, select, 2'b01});
+    play_to(TRACK, 300, reached);
+    lock_at = reached ? -1 : -2;
+    windows = 0;
+    level = 1'b0;
+    for (int i = 0; i < 600 && reached && lock_at < 0; i++) begin
+      play_settled(LOCK_PATTERN[LOCK_PATTERN_LENGTH - 1 - i % LOCK_PATTERN_LENGTH]);
+      if (dut.window_level && !level) windows++;
+      level = dut.window_level;
+      if (dut.state == LOCK) lock_at = i + 1;
+      if (dut.state != TRACK && dut.state != LOCK) break;
+    end
+    reg_read(ADDR_MON_COUNT, count);
+  endtask
+
+  task automatic case_r15_lock_count();
+    localparam int RUNS = 9;
+    logic [1:0] selects [RUNS] = '{2'b10, 2'b10, 2'b10, 2'b10, 2'b10, 2'b00, 2'b01, 2'b00, 2'b10};
+    real offsets [RUNS] = '{0.0, 0.008, -0.008, 0.035, -0.035, 0.0, 0.0, 0.3333333, 0.0};
+    bit  stopped [RUNS] = '{1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1};
+    bit  locks [RUNS] = '{1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0};
+    int  expected [RUNS] = '{64, 64, 64, 66, 62, 48, 56, 64, 0};
+    bit  ok = 1'b1;
+    string why = "";
+    for (int run = 0; run < RUNS; run++) begin
+      int lock_at, windows, miss;
+      logic [15:0] count;
+      string fmon;
+      count_case(selects[run], offsets[run], stopped[run], lock_at, windows, count);
+      miss = int'(count[7:0]) - expected[run];
+      if (stopped[run]) fmon = "stopped";
+      else fmon = $sformatf("%.1f %% off", offsets[run] * 100.0);
+      $display("r15 lock count: nsel %b, fmon %s, LOCK after %0d signs in TRACK, %0d windows, last count %0d",
+               selects[run], fmon, lock_at, windows, count[7:0]);
+      if (locks[run] ? lock_at < 33 || lock_at > 33 + COUNT_RETURN_LIMIT
+                     : lock_at != -1 || windows < 10 || dut.state != TRACK)
+        ok = 1'b0;
+      if (miss > 1 || miss < -1) ok = 1'b0;
+      if (!ok && why == "") why = $sformatf("run %0d", run);
+    end
+    report("r15_lock_count", ok, why);
+  endtask
+
+  // R15: preset codes one band off must never assert lock off frequency; the loop either locks on
+  // frequency after its restart and re-centring or ends in FAIL
+  task automatic case_r15_band_off();
+    localparam int RUNS = 4;
+    localparam real ON_FREQUENCY_LSB = 3.0;
+    real gains [RUNS] = '{9.0, 9.0, 6.8, 6.8};
+    real steps [RUNS] = '{122.0, 122.0, 150.0, 150.0};
+    int  target_bands [RUNS] = '{17, 15, 17, 15};
+    bit  ok = 1'b1;
+    string why = "";
+    string outcome;
+    for (int run = 0; run < RUNS; run++) begin
+      int locked, false_locked, steady, fail_at, first_lock;
+      bit found;
+      bench_reset(0.0);
+      model.lsb_ps = gains[run];
+      model.band_lsb = steps[run];
+      model.target_band = real'(target_bands[run]);
+      model.target_fine = 128.4;
+      start_preset(5'd16, 8'd128);
+      pattern_mode = 1'b0;
+      wait_acquire(200, found);
+      model.error = 300.0 / model.ref_period_ps;
+      locked = 0;
+      false_locked = 0;
+      steady = 0;
+      fail_at = -1;
+      first_lock = -1;
+      for (int i = 1; i <= 12000 && fail_at < 0 && steady < 1000; i++) begin
+        @(posedge clk_ref);
+        if (lock) begin
+          if (first_lock < 0) first_lock = i;
+          locked++;
+          steady++;
+          if (offset_lsb() > ON_FREQUENCY_LSB || offset_lsb() < -ON_FREQUENCY_LSB) false_locked++;
+        end else
+          steady = 0;
+        if (dut.state == FAIL) fail_at = i;
+      end
+      if (fail_at >= 0) outcome = $sformatf("FAIL at %0d", fail_at);
+      else if (steady >= 1000) outcome = "locked";
+      else outcome = "neither locked nor in FAIL";
+      $display("r15 band off: %.1f ps per LSB, band step %.0f LSB, target on band %0d, preset band 16: %s, first LOCK at %0d, %0d cycles locked, %0d off frequency, band %0d, I %.2f",
+               gains[run], steps[run], target_bands[run], outcome, first_lock, locked, false_locked, band,
+               real'(dut.integrator) / 256.0);
+      if (false_locked != 0 || (fail_at < 0 && steady < 1000) || (fail_at >= 0 && !cal_fail)) begin
+        ok = 1'b0;
+        why = {why, $sformatf(" run %0d", run)};
+      end
+    end
+    model.lsb_ps = 9.0;
+    model.band_lsb = 122.0;
+    report("r15_band_off", ok, why);
+  endtask
+
+  // R16: a preset start within 16 LSB of an end re-centres once on the next band towards that end
+  // and locks there, except on band 0 or 31, which have no such band
+  task automatic case_r16_recentre();
+    localparam int RUNS = 6;
+    int  start_bands [RUNS] = '{16, 16, 16, 16, 31, 0};
+    int  codes [RUNS] = '{250, 6, 241, 14, 250, 6};
+    int  end_bands [RUNS] = '{17, 15, 17, 15, 31, 0};
+    bit  ok = 1'b1;
+    string why = "";
+    for (int run = 0; run < RUNS; run++) begin
+      int lock_at, recentred, drops;
+      bit found;
+      real mean, error;
+      bench_reset(0.0);
+      model.target_band = real'(start_bands[run]);
+      model.target_fine = real'(codes[run]) + 0.4;
+      start_preset(5'(start_bands[run]), 8'(codes[run]));
+      pattern_mode = 1'b0;
+      wait_acquire(200, found);
+      model.error = 300.0 / model.ref_period_ps;
+      lock_at = -1;
+      recentred = 0;
+      for (int i = 1; i <= 2000 && lock_at < 0; i++) begin
+        @(negedge clk_ref);
+        if (dut.recentre) recentred++;
+        #1;
+        if (dut.state == LOCK) lock_at = i;
+        if (dut.state == FAIL) break;
+      end
+      hold_lock_mean(500, drops, mean);
+      error = mean - target_here();
+      if (error < 0.0) error = -error;
+      $display("r16 re-centre: preset band %0d fine %0d, target %.1f: %0d re-centring, LOCK at %0d on band %0d with mean I %.3f (%.2f LSB off), drops %0d",
+               start_bands[run], codes[run], model.target_fine, recentred, lock_at, band, mean, error, drops);
+      if (!found || lock_at < 0 || int'(band) != end_bands[run]
+          || recentred != (end_bands[run] != start_bands[run] ? 1 : 0) || error > 0.5 || drops != 0) begin
+        ok = 1'b0;
+        why = {why, $sformatf(" run %0d", run)};
+      end
+    end
+    report("r16_recentre", ok, why);
+  endtask
+
+  // R18: TRACK entered 2 LSB off a target that drifts 1 LSB a microsecond locks by stepping back one
+  // gear at most, never through a relock at Kp = 128
+  task automatic case_r18_track_drift();
+    bit ok = 1'b1;
+    string why = "";
+    for (int direction = 0; direction < 2; direction++) begin
+      int lock_at, drops, step_backs, highest_kp, relocks;
+      bit reached;
+      real entry;
+      bench_reset(0.0);
+      start_cold(5'd16);
+      play_to(TRACK, 300, reached);
+      entry = real'(dut.integrator) / 256.0;
+      model.target_band = 16.0;
+      model.target_fine = entry + (direction == 0 ? 2.0 : -2.0);
+      model.target_drift = direction == 0 ? 0.02 : -0.02;
+      model.error = 0.0;
+      pattern_mode = 1'b0;
+      lock_at = -1;
+      step_backs = 0;
+      relocks = 0;
+      highest_kp = 0;
+      for (int i = 1; i <= 1000 && lock_at < 0; i++) begin
+        @(negedge clk_ref);
+        if (dut.u_seq.step_back) step_backs++;
+        if (dut.u_seq.start_relock || dut.recentre || dut.state == BAND_SEARCH) relocks++;
+        #1;
+        if (int'(dut.kp_log) > highest_kp) highest_kp = int'(dut.kp_log);
+        if (dut.state == LOCK) lock_at = i;
+      end
+      hold_lock(500, drops);
+      $display("r18 track drift: TRACK entered with I %.3f, target %.0f LSB off drifting %.2f LSB a cycle, LOCK at %0d, steps back a gear %0d, highest log2 Kp %0d, relocks or restarts %0d, drops %0d in the next 500 cycles",
+               entry, direction == 0 ? 2.0 : -2.0, model.target_drift, lock_at, step_backs, highest_kp, relocks,
+               drops);
+      if (!reached || lock_at < 0 || highest_kp > 1 || relocks != 0 || drops != 0) begin
+        ok = 1'b0;
+        why = {why, direction == 0 ? " rising" : " falling"};
+      end
+    end
+    report("r18_track_drift", ok, why);
   endtask
 
   // N is taken only in RESET, and restart and enable return there
@@ -1155,13 +1650,13 @@ module loop_tb;
     logic [1:0] after_reset, after_enable, after_write;
     bench_reset(0.0);
     after_reset = nsel;
-    reg_write(ADDR_CTRL, 16'h0001);
+    reg_write(ADDR_CTRL, CTRL_SETTLE | 16'h0001);
     repeat (3) @(posedge clk_ref);
     after_enable = nsel;
-    reg_write(ADDR_CTRL, 16'h0005);
+    reg_write(ADDR_CTRL, CTRL_SETTLE | 16'h0005);
     repeat (20) @(posedge clk_ref);
     after_write = nsel;
-    reg_write(ADDR_CTRL, 16'h0015);
+    reg_write(ADDR_CTRL, CTRL_SETTLE | 16'h0015);
     reset_cycles = 0;
     settle = 0;
     for (int i = 0; i < 40; i++) begin
@@ -1180,7 +1675,7 @@ module loop_tb;
       ok = 1'b0;
       why = "nsel or restart";
     end
-    reg_write(ADDR_CTRL, 16'h0004);
+    reg_write(ADDR_CTRL, CTRL_SETTLE | 16'h0004);
     repeat (3) @(posedge clk_ref);
     if (dut.state != RESET || bias_en) begin
       ok = 1'b0;
@@ -1231,6 +1726,13 @@ module loop_tb;
     if (name == "fail_rail" || name == "all") case_fail_rail();
     if (name == "fail_out_of_range" || name == "all") case_fail_out_of_range();
     if (name == "restart_nsel" || name == "all") case_restart_nsel();
+    if (name == "r11_preset_lock" || name == "all") case_r11_preset_lock();
+    if (name == "r11_acquire_timeout" || name == "all") case_r11_acquire_timeout();
+    if (name == "r12_settle_count" || name == "all") case_r12_settle_count();
+    if (name == "r15_lock_count" || name == "all") case_r15_lock_count();
+    if (name == "r15_band_off" || name == "all") case_r15_band_off();
+    if (name == "r16_recentre" || name == "all") case_r16_recentre();
+    if (name == "r18_track_drift" || name == "all") case_r18_track_drift();
     if (name == "record_pattern") case_record_pattern();
     if (name == "relock_sweep") case_relock_sweep();
 

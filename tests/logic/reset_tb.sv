@@ -23,6 +23,10 @@ module reset_tb;
   int unknown_outputs = 0;
   int checks = 0;
 
+  // fmon at 100 MHz once started, out of step with the reference
+  bit mon_running = 1'b0;
+  always #5.017 if (mon_running) clk_mon = !clk_mon;
+
   hasten_ctrl dut (
     .clk_ref    (clk_ref),
     .rst_n      (rst_n),
@@ -74,7 +78,14 @@ module reset_tb;
       #10 clk_ref = 1'b1;
       #10 clk_ref = 1'b0;
     end
-    count_unknowns("in reset with the clock running");
+    count_unknowns("in reset with the reference running");
+
+    mon_running = 1'b1;
+    repeat (4) begin
+      #10 clk_ref = 1'b1;
+      #10 clk_ref = 1'b0;
+    end
+    count_unknowns("in reset with both clocks running");
 
     rst_n = 1'b1;
     repeat (8) begin
@@ -82,6 +93,24 @@ module reset_tb;
       #10 clk_ref = 1'b0;
     end
     count_unknowns("after release");
+
+    // a cold start with signs in runs of two, through TRACK and its lock windows, 32 cycles of
+    // BIAS_SETTLE
+    reg_addr  = 3'd0;
+    reg_wdata = 16'h0409;
+    reg_we    = 1'b1;
+    #10 clk_ref = 1'b1;
+    #10 clk_ref = 1'b0;
+    reg_we = 1'b0;
+    for (int i = 0; i < 300; i++) begin
+      #10 clk_ref = 1'b1;
+      #3 pd_sign = i % 4 < 2;
+      #7 clk_ref = 1'b0;
+    end
+    count_unknowns("after 300 cycles of a cold start");
+    reg_addr = 3'd5;
+    #0.1 $display("after the cold start: state %0d, MON_COUNT %0d", dut.state, reg_rdata);
+    reg_addr = 3'd0;
 
     $display("%s reset: %0d checks", unknown_outputs == 0 ? "PASS" : "FAIL", checks);
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -34,7 +34,7 @@ XSPICE lists each vector MSB first, so d_cosim's input j is din[23 - j] and its 
 
 model/dco_behavioural.va reads the band and fine bits at mid-supply and turns them into a frequency, either f0 / (1 + cstep band) (1 - kfine fine) or, for a band with a table row, a line between its frequencies at fine 0 and fine 255. It integrates the frequency into a phase and drives outp and outn as vdd/2 (1 ± tanh(4 sin 2πφ)). An offset parameter moves the whole law, so that the model's locked integrator can be matched to a transistor run. The defaults follow the guide figures of the frequency plan (hasten-lock architecture, Frequency plan and Analog blocks): 1.35 GHz at band 0 and fine 0, 0.35 GHz at band 31 and a fine range of 13 %. They hold until the model is fitted to the DCO bench.
 
-The reference is a 50 MHz PWL source with 100 ps edges through a kit buffer. Rising edge k crosses mid-supply at the source at 10 ns + 20 ns k, and from edge ref_step_at on every edge is moved by ref_step_ps. rst_n is released at the falling edge after edge 1. CODES is written at edge 4 and CTRL (enable, preset, nsel for N) at edge 5, each held from one falling edge to the next. The analog top has its own supply `vdd`, so i(vdd) is its current with the 200 fF spine (a kit MIM capacitor on clk_out), and the drivers and loads sit on `vdd_drv`. The deck runs single-threaded with trap and writes these columns with wrdata. It stops with exit code 1 if the transient ends early, or if the logic never leaves RESET, which is what a library that d_cosim can't load looks like (d_cosim only prints a message and runs on with every output low).
+The reference is a 50 MHz PWL source with 100 ps edges through a kit buffer. Rising edge k crosses mid-supply at the source at 10 ns + 20 ns k, and from edge ref_step_at on every edge is moved by ref_step_ps. rst_n is released at the falling edge after edge 1. CODES is written at edge 4 and CTRL (enable, preset, nsel for N and the BIAS_SETTLE count, 32 cycles unless settle_cycles says otherwise) at edge 5, each held from one falling edge to the next. The analog top has its own supply `vdd`, so i(vdd) is its current with the 200 fF spine (a kit MIM capacitor on clk_out), and the drivers and loads sit on `vdd_drv`. The deck runs single-threaded with trap and writes these columns with wrdata. It stops with exit code 1 if the transient ends early, or if the logic never leaves RESET, which is what a library that d_cosim can't load looks like (d_cosim only prints a message and runs on with every output low).
 
 | Column | Contents |
 |---|---|

@@ -1,17 +1,17 @@
 # Control logic
 
-hasten_ctrl calibrates the DCO and closes the loop. A sequencer settles the bias, starts the loop filter from the preset codes or from a cold start, and steps it through gear shifts to TRACK and LOCK. The loop filter, the gear and lock logic and the sequencer run on the falling edge of clk_ref, so the sign that the detector samples on a rising edge reaches the fine code half a cycle later. The register port runs on the rising edge. Every crossing between the two edges is a plain half-cycle path on one clock, and the only asynchronous input is rst_n, which goes through a two-flop synchroniser (asserted at once, released on a rising edge).
+hasten_ctrl calibrates the DCO and closes the loop. A sequencer settles the bias, starts the loop filter from the preset codes or from a cold start, and steps it through gear shifts to TRACK and LOCK. The loop filter, the gear and lock logic and the sequencer run on the falling edge of clk_ref, so the sign that the detector samples on a rising edge reaches the fine code half a cycle later. The register port runs on the rising edge, and every crossing between the two edges is a plain half-cycle path on one clock. The lock check also counts fmon edges on clk_mon, which is asynchronous to clk_ref. That domain and rst_n are the only asynchronous inputs. rst_n goes through a two-flop synchroniser in each domain (asserted at once, released on a rising edge of that domain's clock).
 
-The RTL is in rtl/: hasten_ctrl (top), hasten_reset_sync, hasten_regs (rising edge), and on the falling edge hasten_sign_runs (sign history and run lengths), hasten_dlf (integrator, codes and gears), hasten_lock_detect (lock window and loss) and hasten_seq (states and status).
+The RTL is in rtl/: hasten_ctrl (top), hasten_reset_sync, hasten_regs (rising edge), on the falling edge hasten_sign_runs (sign history and run lengths), hasten_dlf (integrator, codes and gears), hasten_lock_detect (lock window, count check and loss) and hasten_seq (states, timeouts and status), and on clk_mon hasten_lock_count (fmon count over the lock window).
 
 ## Ports
 
 | Port | Dir | Width | Meaning |
 |---|---|---|---|
 | clk_ref | in | 1 | 50 MHz reference |
-| rst_n | in | 1 | asynchronous active-low reset, released on the second rising edge |
+| rst_n | in | 1 | asynchronous active-low reset, released on the second rising edge of each clock |
 | pd_sign | in | 1 | retimed detector sign, 1 when the divided clock is early (DCO fast), taken on the falling edge |
-| clk_mon | in | 1 | fmon from the prescaler, unused until the monitor and watchdog are built |
+| clk_mon | in | 1 | fmon from the prescaler (the DCO divided by 8, 75 to 100 MHz in lock), counted over each lock window |
 | reg_addr | in | 3 | register address |
 | reg_wdata | in | 16 | write data |
 | reg_we | in | 1 | write strobe, taken on the rising edge |
@@ -35,19 +35,20 @@ Every output except reg_rdata comes from a flop (freq_fault and ref_lost are con
 | | | 1 | preset | 0 |
 | | | 3:2 | nsel | 10 |
 | | | 4 | restart, reads 0 | 0 |
+| | | 13:8 | BIAS_SETTLE length in units of 8 cycles, 4 to 63 (32 to 504 cycles) | 10 (80 cycles, 1.6 us) |
 | 1 | GAIN_ACQ | 3:0 | log2 Kp at a cold start | 7 |
 | | | 7:4 | Ki at a cold start, 2^(x-8) LSB | 11 |
 | | | 11:8 | log2 Kp at a relock | 7 |
-| | | 15:12 | log2 Kp at a preset start | 3 |
+| | | 15:12 | log2 Kp at a preset start (Ki follows, see below) | 5 |
 | 2 | GAIN_TRK | 3:0 | log2 Kp in TRACK | 0 |
-| | | 7:4 | Ki in TRACK and in relock and preset starts, 2^(x-8) LSB | 4 |
-| 3 | GEAR | 2:0 | sign changes a cold gear shift | 2 |
+| | | 7:4 | Ki in TRACK and in a relock, 2^(x-8) LSB | 4 |
+| 3 | GEAR | 2:0 | sign changes a cold-rule gear shift | 2 |
 | | | 7:3 | lock window minus one | 31 |
 | | | 11:8 | least sign changes in the window | 3 |
 | | | 15:12 | loss run / 2, 0 turns the loss check off | 8 |
 | 4 | CODES | 4:0 | band (reads the live band) | 16 |
-| | | 12:5 | fine (reads the live fine code) | 128 |
-| 5 | MON_COUNT | 15:0 | reads 0 | 0 |
+| | | 12:5 | fine (reads floor(I)) | 128 |
+| 5 | MON_COUNT | 7:0 | fmon count of the last whole lock window | 0 |
 | 6 | MON_THR | 15:0 | read back, unused | 0 |
 | 7 | STATUS | 2:0 | state | 0 |
 | | | 3 | lock | 0 |
@@ -55,37 +56,62 @@ Every output except reg_rdata comes from a flop (freq_fault and ref_lost are con
 | | | 5 | freq_fault | 0 |
 | | | 6 | cal_fail | 0 |
 | | | 7 | ref_lost | 0 |
-| | | 15:8 | floor(I) | 128 |
+| | | 8 | the last CTRL write had an illegal settle count | 0 |
+| | | 9 | a band-search restart was taken since RESET | 0 |
 
-A write of CTRL with bit 4 set gives a restart pulse of one cycle. The run of equal signs that forbids lock (12) and the number of runs of one in a row that marks the detector's false point (4) are parameters of hasten_ctrl.
+A write of CTRL with bit 4 set gives a restart pulse of one cycle. A CTRL write whose settle count is below 4 (fewer than the 32 cycles that the bias block alone needs) takes its other fields but keeps the old count, and sets STATUS bit 8. The next CTRL write with a legal count clears it. So a CTRL write that leaves bits 13:8 at zero keeps the count in place and is flagged. The count is read at every cycle of BIAS_SETTLE, and the state ends once the count is reached or passed, so a write during BIAS_SETTLE can shorten it but never strand it.
+
+Reading CODES returns floor(I) rather than the live fine code, so a value read in LOCK can be written back as the preset codes of a later start. The run of equal signs that forbids lock (12) and the number of runs of one in a row that marks the detector's false point (4) are parameters of hasten_ctrl.
 
 ## States
 
 | Code | State | Codes and gains | Leaves for |
 |---|---|---|---|
 | 0 | RESET | band from CODES, fine from CODES in preset mode, else 128, I = fine.0 | BIAS_SETTLE when enabled |
-| 1 | BIAS_SETTLE | as in RESET, bias_en = 1 from here on | after 32 cycles, ACQUIRE with preset, else BAND_SEARCH |
-| 2 | BAND_SEARCH | band from CODES, fine = 128, I = 128.0 (one cycle, the search is not built yet) | ACQUIRE (cold) |
-| 3 | ACQUIRE | fine = floor(I) + Kp*s, clamped to 0 to 255 (a relock steps the band instead, see below) | TRACK at the gear shift that reaches the TRACK gains |
-| 4 | TRACK | fine = floor(I) + 1 when the sign is 1, else floor(I) | LOCK when a window passes, ACQUIRE (relock) on a loss |
-| 5 | LOCK | as in TRACK | ACQUIRE (relock) on a loss |
+| 1 | BIAS_SETTLE | as in RESET, bias_en = 1 from here on | after 8 x CTRL[13:8] cycles, ACQUIRE with preset, else BAND_SEARCH |
+| 2 | BAND_SEARCH | band from CODES, fine = 128, I = 128.0 (one cycle, the search is not built yet) | ACQUIRE (cold start) |
+| 3 | ACQUIRE | fine = floor(I) + Kp*s, clamped to 0 to 255 (a relock steps the band instead, see below) | TRACK at the gear shift that reaches the TRACK gains, BAND_SEARCH or FAIL on a timeout |
+| 4 | TRACK | fine = floor(I) + 1 when the sign is 1, else floor(I) | LOCK when a window and its count pass, ACQUIRE on a loss (one gear back) or a re-centring, BAND_SEARCH or FAIL on a timeout |
+| 5 | LOCK | as in TRACK | ACQUIRE on a loss (relock) or a re-centring, BAND_SEARCH or FAIL on a rail timeout |
 | 6 | FAIL | codes held, cal_fail = 1 | RESET on a restart |
 
-Clearing CTRL.enable or writing a restart returns the sequencer to RESET from any state, and it stays there for one cycle when enable is still set. N is taken from CTRL.nsel only in RESET. Sticky loss and cal_fail clear in RESET.
+Clearing CTRL.enable or writing a restart returns the sequencer to RESET from any state, and it stays there for one cycle when enable is still set. N is taken from CTRL.nsel only in RESET. Sticky loss, cal_fail, the retry and STATUS bit 9 clear in RESET. Sticky loss sets whenever LOCK is left for any state but RESET.
 
-## Loop filter, gears and lock as built
+No state waits for ever. BIAS_SETTLE and BAND_SEARCH have fixed lengths, ACQUIRE and TRACK end in the acquisition timeout, LOCK ends only on a loss, a re-centring or a rail, and FAIL waits for a restart by design.
+
+## Loop filter and gears
 
 The integrator I is 8.8 fixed point, clamped to 0 to 255 + 255/256, and moves by Ki*s on every falling edge in ACQUIRE, TRACK and LOCK, with s = +1 when the sign is 1 and -1 otherwise. The fine code is computed from the updated integrator, so both take the same sample. In TRACK with a Kp other than 1 the two codes are floor(I) + Kp and floor(I) + 1 - Kp, which is the bracketing pair at Kp = 1.
 
-A cold start begins at Kp = 128 and Ki = 8 LSB. Each sign change that ends a run of two or more equal signs counts toward a gear shift, and two of them shift the gear, halving both Kp and Ki. Four runs of one in a row clear the count, because signs that alternate every cycle mark the detector's false point, while a single run of one (which true lock shows) clears nothing. The seventh shift, which reaches Kp = 1, loads both gains from GAIN_TRK and enters TRACK.
+Three kinds of start follow the cold gear rule, in which both Kp and Ki halve at every gear shift and I runs from the first cycle.
 
-A preset start and a relock begin with Kp from GAIN_ACQ (8 and 128), Ki from GAIN_TRK, and the integrator frozen. The first sign change unfreezes it and is integrated. Every sign change that ends a run of two or more halves Kp, and the shift that reaches the TRACK Kp loads GAIN_TRK and enters TRACK.
+- A cold start (after BAND_SEARCH) begins at Kp = 128 and Ki = 8 LSB.
+- A preset start begins two gears down the same ladder, at Kp = 32 and Ki = 2 LSB. Its Kp comes from GAIN_ACQ[15:12], and its Ki is the cold Ki halved as many times as the cold Kp is halved to reach it, so it needs no field of its own.
+- A re-centring start begins at Kp = 128 and Ki = 8 LSB from fine = 128 on the adjacent band (see below).
 
-In TRACK the signs are cut into windows of 32 cycles from the TRACK entry. A window with at least 3 sign changes, no run of 12 equal signs and no fourth run of one in a row enters LOCK at its last cycle. In TRACK or LOCK a run of 16 equal signs (runs that started earlier count in full) sets sticky loss and starts a relock with the codes held. An integrator at either clamp value on 64 falling edges in a row in ACQUIRE, TRACK or LOCK ends in FAIL.
+Each sign change that ends a run of two or more equal signs counts toward a gear shift, and two of them shift the gear. Four runs of one in a row clear the count, because signs that alternate every cycle mark the detector's false point, while a single run of one (which true lock shows) clears nothing. The shift that reaches Kp = 1 loads both gains from GAIN_TRK and enters TRACK. That is the seventh shift of a cold start and the fifth of a preset start.
+
+A relock after a loss from LOCK keeps the rule it had. It begins at Kp = 128 (GAIN_ACQ[11:8]) and Ki = 1/16 (GAIN_TRK), with I returned to its value at the start of the losing run and frozen until the first sign change, which is integrated. Every sign change that ends a run of two or more then halves Kp alone, and the shift that reaches the TRACK Kp loads GAIN_TRK and enters TRACK. The locked I was on frequency, and the run of 16 only wound it up by a phase step, so the relock only has to pull the phase in.
+
+## Lock, loss and re-centring
+
+In TRACK the signs are cut into windows of 32 cycles, the first starting on the second cycle of TRACK. A window level, registered on the falling edge, is high for exactly those 32 cycles and then low while the fmon count of the window comes back. hasten_lock_count brings the level into the clk_mon domain through two flops, counts clk_mon edges while the synchronised level is high, holds the count when it falls and flips a done toggle. The toggle returns to the clk_ref domain through two flops, and the held count is read on the cycle that the toggle is seen, when it has been still for at least a reference cycle. Both ends of the window see the same synchroniser, so the count is within one edge of the true one. In the behavioural loop at 100 MHz the count arrives 3 cycles after the window ends.
+
+A window enters LOCK when its count arrives if it held at least 3 sign changes, no run of 12 equal signs and no fourth run of one in a row, and its count is within one edge of 4N (48, 56 or 64 for nsel 00, 01 and 10, none for 11). A loop that slips cycles a few percent off frequency gives runs of 2 to 11, which pass every sign rule, and the count is what refuses it. A count that has not arrived 16 cycles after the window ends is given up, and the next window starts, so a stopped fmon keeps the loop in TRACK until the timeout.
+
+A run of 16 equal signs (runs that started earlier count in full) is a loss. In LOCK it starts the relock above. In TRACK before lock it only steps the loop back one gear, to ACQUIRE at Kp = 2 and Ki = 1/8 under the cold gear rule with I kept, because a restart at Kp = 128 would kick the fine code by 128 LSB and the phase by hundreds of ps while I may still be catching up with a drifting target.
+
+The integrator is kept 16 LSB inside the fine range. On the first cycle of TRACK, and on every cycle of LOCK, floor(I) below 16 or above 239 steps the band one code towards that end (I near 255 goes to band + 1, since a higher code is slower) and starts ACQUIRE again at Kp = 128 from fine = 128, dropping lock if it was set. With the bands overlapping by 30 % or more the target then lies well inside the new band. No step is made below band 0 or above band 31, and there the rail and timeout rules decide.
+
+## Timeouts and FAIL
+
+The acquisition time runs through ACQUIRE and TRACK and starts again only from a new start or from LOCK, so a loop that moves between ACQUIRE and TRACK still times out. A loop that has not reached LOCK within 2560 cycles of entering ACQUIRE restarts through BAND_SEARCH. That is longer than two 1024-cycle monitor windows, so the window that a frequency fault needs is judged before a restart discards it. An integrator at either clamp value on 256 falling edges in a row in ACQUIRE, TRACK or LOCK restarts the same way (a normal cold start at the smallest fine gain holds a rail for up to 69 cycles). The first timeout of either kind restarts through BAND_SEARCH and sets STATUS bit 9, and the second one ends in FAIL with cal_fail. The retry is cleared in RESET and when LOCK is reached, so a loop that has locked gets one band-search restart again after a later loss. BAND_SEARCH is still a single cycle that passes to a cold start from the CODES band, and the restart path goes through it so that the search drops in later.
+
+## Relock near the ends of the fine range
 
 A relock has three more rules, which matter when the held code is near an end of the fine range and floor(I) + Kp*s clamps there.
 
-- A loss from LOCK returns I to its value at the start of the losing run. The locked I was on frequency, and the run of 16 only wound it up by 1 LSB from a phase step. A loss from TRACK keeps I, because after a cold start it may still be settling.
+- A loss from LOCK returns I to its value at the start of the losing run. A loss from TRACK keeps I, because it may still be settling there.
 - While Kp is 64 or more and the fine code would clamp at 255 (or 0), the band is set one code slower (or faster) than the held band and the fine code to floor(I). A band step of about 5.5 % of f (about 120 LSB) then stands in for the proportional step. The band returns to the held band on the first cycle where the code does not clamp, normally at the first sign change. No step is made above band 31 or below band 0.
 - After the first sign change I is held on every cycle where floor(I) + Kp or floor(I) - Kp lies outside 0 to 255. The clamped side's step is short, so its runs are long and would wind I up before TRACK.
 
@@ -93,33 +119,42 @@ The band step acts like the proportional term only. I is never adjusted for it a
 
 ## Timing
 
-The path from pd_sign to the fine, band and integrator flops has 7 ns (the sign is valid 3 ns after the rising edge and taken on the falling one). The register fields reach the falling-edge logic, and the falling-edge state reaches STATUS, through half-cycle paths of 10 ns.
+The path from pd_sign to the fine, band and integrator flops has 7 ns (the sign is valid 3 ns after the rising edge and taken on the falling one). The register fields reach the falling-edge logic, and the falling-edge state reaches STATUS, through half-cycle paths of 10 ns. hasten_lock_count is a synchroniser, an 8-bit saturating counter and a hold register on clk_mon, timed at 125 MHz. The paths from the window level to its first synchroniser flop, from the done toggle to its first flop and from the held count to the compare are asynchronous and must be declared so in the flow's constraints (the count is qualified by the synchronised toggle).
 
 ## Tests
 
-The testbench tests/logic/loop_tb.sv closes hasten_ctrl around a behavioural loop (tests/logic/loop_model.sv), or feeds it recorded sign patterns. The loop has a phase-accumulator DCO, linear in both codes with 9 ps of phase per fine LSB per reference cycle (8.75 and 10 ps in the TIE sweep) and a band step worth 122 fine LSB (5.5 % of f), and an ideal detector that samples the divided clock with the reference edge and presents the sign 3 ns later. The DCO's frequency changes only when the codes do, on the falling edge, so the one-cycle sampling and the half-cycle update are those of the circuit. tests/logic/reset_tb.sv counts unknown output bits, reg_rdata at every address included, with reset asserted before the first clock edge, with the clock running and after the release.
+The testbench tests/logic/loop_tb.sv closes hasten_ctrl around a behavioural loop (tests/logic/loop_model.sv), or feeds it recorded sign patterns. The loop has a phase-accumulator DCO, linear in both codes with 9 ps of phase per fine LSB per reference cycle unless a case says otherwise, a band step worth 122 fine LSB (5.5 % of f), and an ideal detector that samples the divided clock with the reference edge and presents the sign 3 ns later. The DCO's frequency changes only when the codes do, on the falling edge, so the one-cycle sampling and the half-cycle update are those of the circuit. The model also gives fmon, the DCO divided by 8, with edges kept in real time from the DCO's frequency and N. In pattern mode fmon runs exactly at N/8 of the reference, and a case can offset or stop it. The target can drift by a set number of LSB a cycle. tests/logic/reset_tb.sv counts unknown output bits, reg_rdata at every address included, with reset asserted before the first clock edge, with the reference running, with both clocks running, after the release and after 300 cycles of a cold start that reaches LOCK.
 
-`python3 -m pytest -q tests/test_logic.py` builds the loop testbench with Verilator (`verilator --binary --timing`, or Icarus with HASTEN_LOGIC_SIM=icarus) and the reset test with Icarus in a temporary folder, and also runs `verilator --lint-only -Wall` and Yosys (`read_slang`, then `synth -top hasten_ctrl`). `python3 tests/test_logic.py bench` prints the figures cases, failures, cal_fail_cases and tie_pp_worst_ps, and `python3 tests/test_logic.py reset` prints unknown_outputs.
+`python3 -m pytest -q tests/test_logic.py` builds the loop testbench with Verilator (`verilator --binary --timing`, or Icarus with HASTEN_LOGIC_SIM=icarus) and the reset test with Icarus in a temporary folder, and also runs `verilator --lint-only -Wall` and Yosys (`read_slang`, then `synth -top hasten_ctrl`). `python3 tests/test_logic.py bench` prints the figures cases, failures, cal_fail_cases, tie_pp_worst_ps and preset_lock_worst_cycles, and `python3 tests/test_logic.py reset` prints unknown_outputs.
+
+The results below are from the RTL in the behavioural loop, made by `python3 tests/test_logic.py bench` (Verilator 5.046) and checked by `signoff sim signoff/hasten.toml logic --corner tt`, which gave cases = 23, failures = 0, cal_fail_cases = 10, tie_pp_worst_ps = 31.3 and preset_lock_worst_cycles = 121. Cycle counts are reference cycles.
 
 | Case | Finding | What is checked | Result |
 |---|---|---|---|
-| r1_cold_start | R1 | cold start at +-0.5 % with four start phases passes BAND_SEARCH, shifts 7 times, reaches TRACK (cycle 84 to 110) and LOCK (cycle 121 to 172), and holds lock for 1000 cycles | pass |
-| r1_capture_range | R1 | cold starts from fine 128 at offsets of 0.5 % to 5 % of either sign and four start phases all lock (by cycle 254) with I within 0.44 LSB of the target | pass |
+| r1_cold_start | R1 | cold start at +-0.5 % with four start phases passes BAND_SEARCH, shifts 7 times, reaches TRACK and LOCK, and holds lock for 1000 cycles | pass, TRACK at cycle 84 to 110, LOCK at 126 to 171 |
+| r1_capture_range | R1 | cold starts from fine 128 at offsets of 0.5 % to 5 % of either sign and four start phases all lock, with the mean of I over 2000 locked cycles within 0.5 LSB of the target on the band in use | pass, LOCK by cycle 288, mean I within 0.38 LSB, the four starts at +5 % re-centred onto band 17 |
 | r1_gear_rule | R1 | a long run followed by four runs of one never shifts, three runs of one or a single one still shift to TRACK in 7 shifts | pass |
 | r2_track_gains | R2 | Kp 2 and Ki 1/8 just before TRACK, Kp 1 and Ki 1/16 on entry, and Ki 1/32 on entry when GAIN_TRK says so | pass |
 | r3_bracketing | R3 | over 2000 cycles in lock the code is floor(I) + sign on every cycle, both codes occur, and fine changes only on the falling edge | pass |
-| r3_tie_sweep | R3 | 24 sub-LSB positions at 8.75 and 10 ps per LSB, all locked without a drop, TIE at most 50 ps | pass, worst 31.3 ps (27.3 ps at 8.75 ps per LSB) |
+| r3_tie_sweep | R3 | 24 sub-LSB positions at 8.75 and 10 ps per LSB, all locked without a drop, TIE at most 50 ps | pass, worst 31.3 ps |
 | r4_false_point | R4 | alternating signs from a cold start, from a preset start and in TRACK give no shift, no TRACK and no lock in 2000 cycles | pass |
-| r4_true_lock | R4 | the recorded lock pattern with three isolated runs of one in 48 signs locks at the end of the first window and holds, a run of 11 in every window locks, a run of 12 in every window never does | pass |
-| r4_loss | R4 | lock holds through 15 equal signs and drops on the 16th, sticky loss sets, survives the relock and clears on a restart | pass |
+| r4_true_lock | R4 | the recorded lock pattern with three isolated runs of one in 48 signs locks at the end of the first window and its count, a run of 11 in every window locks, a run of 12 in every window never does | pass, LOCK 36 signs after TRACK entry |
+| r4_loss | R4, R18 | lock holds through 15 equal signs and drops on the 16th, sticky loss sets, survives the relock and clears on a restart; in TRACK before lock the 16th sign steps back to Kp 2 and Ki 1/8 with I kept and no sticky loss, and one shift returns to TRACK | pass |
 | r5_relock_rule | R5 | after a loss Kp 128, Ki 1/16, I back at its value before the losing run and frozen, fine = floor(I) +- 128 (or floor(I) on the adjacent band where that clamps) for 20 cycles, the first change moves I by 1/16 and halves Kp, runs of one leave Kp alone, the seventh halving enters TRACK | pass |
-| r5_relock_loop | R5 | phase steps at 8 points across a period in lock all lose lock and relock within 71 cycles, I within 0.4 LSB of its held value | pass |
-| r5_relock_clamp | R5 | held I near 240, 250, 15 and 5 (band step 122 LSB), phase jumps of 7, 8, 9 and 9.9 ns early and late: relock through the loss path within 100 cycles of the jump, the band off by at most one code towards the clamped end with fine = floor(I), I held while floor(I) +- Kp leaves the range, band and I restored | pass, worst 83 cycles (317 and 1041 before the rules above) |
-| preset_path | | preset codes written through the port, 32 cycles of BIAS_SETTLE with bias_en, no BAND_SEARCH, ACQUIRE at Kp 8 with I frozen, TRACK at cycle 69, LOCK at cycle 101, STATUS read back | pass |
-| fail_rail | | a stuck sign of either polarity holds the integrator at a rail, FAIL comes on the 64th cycle there with cal_fail, codes are held, and a restart clears it | pass |
-| fail_out_of_range | | a target beyond the fine range, from a cold start and from preset codes, must end in FAIL and never lock | fails, expected miss |
+| r5_relock_loop | R5 | phase steps at 8 points across a period in lock all lose lock and relock, I within 1 LSB of its held value | pass, worst 76 cycles |
+| r5_relock_clamp | R5, S3, R16 | held I near 239.4, 230.4, 16.6 and 25.6 (locked 4 LSB further in, then the target drifts out), phase jumps of 7, 8, 9 and 9.9 ns early and late: relock through the loss path within 100 cycles of the jump, the band off by at most one code towards the clamped end with fine = floor(I), I held while floor(I) +- Kp leaves the range, band and I restored | pass, worst 86 cycles |
+| preset_path | R11, R12 | preset codes written through the port, the reset settle count (80 cycles of BIAS_SETTLE with bias_en), no BAND_SEARCH, ACQUIRE at Kp 32 and Ki 2 with I running, TRACK and LOCK, STATUS and CODES read back | pass, TRACK 74 and LOCK 111 cycles after ACQUIRE |
+| fail_rail | R11 | a stuck sign of either polarity holds I at a rail, the 256th cycle there restarts through BAND_SEARCH, the next 256 end in FAIL with cal_fail and STATUS bit 9, codes are held, and a restart clears it | pass |
+| fail_out_of_range | R15, R16 | targets beyond the fine range from cold and preset starts never lock off frequency (more than 3 LSB); on band 0 and 31 they end in FAIL, on band 16 they end in FAIL or lock on frequency on the next band after re-centring | pass, 7 in FAIL at cycle 5153 or 5154, 3 locked on band 15 or 17 |
 | restart_nsel | | nsel is taken in RESET only, a restart spends one cycle in RESET with bias_en low, clearing enable returns to RESET | pass |
-| reset | | no unknown output bit in Icarus (unknown_outputs = 0) | pass |
+| r11_preset_lock | R11 | preset codes 2.3 to 24 LSB off of either sign at 5.0 and 7.75 ps per LSB, 300 ps early or late at the first cycle of ACQUIRE, each locks within 200 cycles with no restart, relock or re-centring and holds lock with mean I within 0.5 LSB | pass, 61 to 121 cycles (worst at 5.0 ps per LSB, preset 24 LSB above the target) |
+| r11_acquire_timeout | R11 | a relock with the old preset rule (Kp 8 through GAIN_ACQ, I frozen) 8.4 LSB off at 6.8 ps per LSB stays frozen, restarts through BAND_SEARCH 2560 cycles after the loss and locks from the cold start; alternating signs from a preset start restart once and end in FAIL 2560 cycles later | pass, LOCK 141 cycles after the restart |
+| r12_settle_count | R12 | CTRL[13:8] reads 10 after reset and gives 80 cycles of BIAS_SETTLE, 63 gives 504 and 4 gives 32, writes of 0, 1 and 3 are refused with STATUS bit 8 and leave the old count | pass |
+| r15_lock_count | R15 | the recorded lock pattern in TRACK locks with fmon on frequency at N = 12, 14 and 16 and 0.8 % off; it never locks with fmon 3.5 % off either way, at the rate of N = 16 while N = 12 is set, or stopped, and the windows go on; MON_COUNT reads the count | pass, counts 48, 56, 64 on frequency, 61 and 66 at -3.5 and +3.5 % |
+| r15_band_off | R15 | preset codes one band off (122 LSB at 9 ps per LSB, 150 LSB at 6.8 ps per LSB, both signs) never assert lock off frequency and end locked on frequency or in FAIL | pass, three locked on the right band after the timeout restart and a re-centring (cycle 2793 to 3345), one (150 LSB up) in FAIL at cycle 5122 |
+| r16_recentre | R16 | preset codes 250, 241, 6 and 14 on band 16 re-centre once onto band 17 or 15 and lock there; 250 on band 31 and 6 on band 0 do not move and lock in place | pass, LOCK 83 to 144 cycles after ACQUIRE |
+| r18_track_drift | R18 | TRACK entered 2 LSB behind a target drifting 1 LSB a microsecond, both signs, locks without a relock or restart and never above Kp 2, and holds lock for 500 cycles | pass, one gear step back, LOCK at cycle 71 and 74 |
+| reset | | no unknown output bit in Icarus | pass, unknown_outputs = 0 |
 | lint, synthesis | | no Verilator warning with -Wall, Yosys synthesis without error | pass |
 
-The expected miss is described in the design note Target beyond the fine range, and the relock rules near the ends of the fine range in the design note Relock with the fine code clamped. `+case=relock_sweep` (run by name only, with +band_lsb, +lsb_ps and +band) prints the relock time over held codes from 5 to 253, four sub-LSB positions and 16 steps across a period.
+The design notes Preset start that never left ACQUIRE, Target beyond the fine range and Relock with the fine code clamped describe the failures behind these rules. `+case=relock_sweep` (run by name only, with +band_lsb, +lsb_ps and +band) prints the relock time over held codes from 17 to 238, four sub-LSB positions and 16 steps across a period. Run once with the defaults (band 16, 122 LSB, 9 ps per LSB), its worst relock was 116 cycles in 1216 runs, with one run over 100 (held code 60). The 16 runs at code 238 with the target 0.9 LSB above it re-centred onto band 17 at their preset start and relocked there.

@@ -32,3 +32,5 @@ from a register), and the loop bench should measure its preset code under the lo
 (from the first pass, once the fine path has settled) rather than from a separate table deck. The
 rows lock_typical, lock_all_corners and limit_cycle_tie stand in signoff/pending with these
 figures until then.
+
+Since then the logic takes the length of BIAS_SETTLE from CTRL[13:8] (80 cycles from reset, up to 504), and a preset start pulls in codes up to 24 LSB off on the cold ladder from Kp = 32 (doc/notes/logic-preset-hang.md). The loop bench still writes 32 cycles of BIAS_SETTLE, which its pre-roll assumes, and neither change has been run on transistors.
