@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all cosim test pytest signoff loop loop-behavioural plots clean
+.PHONY: all cosim test pytest signoff loop loop-steps loop-behavioural plots clean
 
 all: cosim
 
@@ -27,6 +27,16 @@ test: all
 # closed loop on transistors at the typical corner
 loop: all
 	signoff sim signoff/hasten.toml loop --corner tt
+
+# The same transistor run at tt with 200 steps a DCO cycle from lock on. It takes the header and
+# cells of the last `make loop`, so it is the same run as that one until lock.
+LOOP_TT := $(abspath $(BUILD)/signoff/hasten.sim.loop/spec/loop/tt)
+loop-steps: all
+	test -f $(LOOP_TT)/header.spice -a -f $(LOOP_TT)/cells.spice || { echo "run make loop first"; exit 1; }
+	mkdir -p $(BUILD)/loop-steps
+	set -o pipefail; SIGNOFF_HEADER=$(LOOP_TT)/header.spice SIGNOFF_NETLIST=$(LOOP_TT)/cells.spice \
+	SIGNOFF_DIR=$(abspath $(BUILD)/loop-steps) SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt \
+	$(PYTHON) model/loop.py --window-steps 200 | tee $(BUILD)/loop-steps/figures.txt
 
 loop-behavioural: all
 	$(PYTHON) benches/loop_behavioural.py

@@ -3,6 +3,7 @@
 
 import math
 import os
+import resource
 import sys
 import time
 
@@ -12,6 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import loopdeck  # noqa: E402
 import measure  # noqa: E402
+import ngshared  # noqa: E402
 import spicerun  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from spicerun import SimulationError  # noqa: E402
@@ -28,9 +30,13 @@ TABLE_STEP = 25e-12
 FINE_POINTS = (0, 64, 128, 192, 255)
 
 # Every part of the run, the TIE window too, takes 50 steps a DCO cycle. At 200 steps a cycle
-# in the window the transistor run would need about two CPU hours a corner, scaled from the
-# measured swap runs, which does not fit the sign-off run.
+# in the window the transistor run would need about 30 CPU minutes more a corner, so 200 steps are
+# taken only in a separate run (--window-steps 200), which is the same run until lock.
 STEPS_PER_CYCLE = 50
+# the marker's truncation error holds the step near a sixth of its period, and the step may not
+# pass 1.5 times the wanted one in the window
+MARKER_STEPS_PER_PERIOD = 6.0
+WINDOW_STEP_LIMIT = 1.5
 
 # a small differential offset starts the ring at once from its symmetric operating point
 RING_START = {"xana.xdco.ring0p": 1.0, "xana.xdco.ring0n": 0.8}
@@ -38,10 +44,16 @@ RING_START = {"xana.xdco.ring0p": 1.0, "xana.xdco.ring0n": 0.8}
 # levels above the leaf cells, included by the decks
 LEVELS = ("dco_core", "hasten_analog")
 
-# transistor loop, in reference cycles from the first sample of ACQUIRE
-PREROLL_CYCLES = 41
-SETTLE_CYCLES = 80
+# transistor loop, in reference cycles
+SETTLE_CYCLES = 32
+LOCK_CYCLES_MAX = 250
 WINDOW_CYCLES = 60
+# the reference is moved in two halves, over the two cycles before the first sample of ACQUIRE
+SHIFT_PARTS = 2
+BIAS_SETTLE = 1
+ACQUIRE = 3
+# edges of the divided clock that set its period for the prediction
+PERIOD_EDGES = 4
 
 
 class BenchError(Exception):
@@ -165,44 +177,198 @@ def choose_fine(codes, frequencies):
 
 
 # the closed loop
-def loop_run(env, band, fine, step_at, step_ps, t_stop, t_window, tag):
+def expected_acquire_edge(settle_cycles=SETTLE_CYCLES):
+    """The first reference edge sampled in ACQUIRE, from the register timing of the deck."""
+    falls = loopdeck.ref_edges(loopdeck.FIRST_WRITE_EDGE + 3) + T_REF / 2
+    return falls[loopdeck.FIRST_WRITE_EDGE + 1] + settle_cycles * T_REF + T_REF / 2
+
+
+def acquire_edge(times, state, settle_cycles=SETTLE_CYCLES):
+    """The first reference edge sampled in ACQUIRE, from the time the logic entered BIAS_SETTLE.
+
+    The sequencer moves on the falling edge, so BIAS_SETTLE starts just after a falling edge and
+    ACQUIRE settle_cycles later; the detector's next rising edge is ACQUIRE's first sample.
+    """
+    entered = np.nonzero(np.asarray(state) == BIAS_SETTLE)[0]
+    if entered.size == 0:
+        raise BenchError("the logic never entered BIAS_SETTLE")
+    t_settle = times[entered[0]]
+    first_fall = loopdeck.FIRST_EDGE + T_REF / 2
+    index = math.floor((t_settle - first_fall) / T_REF + 1e-3)
+    if not 0 <= t_settle - (first_fall + index * T_REF) < 0.1 * T_REF:
+        raise BenchError(f"BIAS_SETTLE began at {t_settle * 1e9:.3f} ns, not just after a falling reference edge")
+    return first_fall + (index + settle_cycles) * T_REF + T_REF / 2
+
+
+def divided_edge_near(edges, t_ref):
+    """The divided clock's rising edge nearest t_ref, extrapolated over its last few periods."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < PERIOD_EDGES:
+        raise BenchError(f"the divided clock has {edges.size} rising edges before the step, too few to predict it")
+    period = float(np.mean(np.diff(edges[-PERIOD_EDGES:])))
+    if not 0.8 * T_REF < period < 1.25 * T_REF:
+        raise BenchError(f"the divided clock's period is {period * 1e9:.2f} ns, too far from the reference's")
+    count = round((t_ref - edges[-1]) / period)
+    return edges[-1] + count * period
+
+
+def reference_shift(t_first, divided, phase_error=PHASE_ERROR):
+    """The shift of the reference, within half a period either way, that leaves the divided clock
+    phase_error after the shifted edge at t_first (positive: the divided clock is late)."""
+    shift = divided - phase_error - t_first
+    return (shift + T_REF / 2) % T_REF - T_REF / 2
+
+
+def common_low(fall, before, after):
+    """Start and end of the low phase that follows a falling edge both before and after a shift."""
+    return fall + max(before, after), fall + T_REF / 2 + min(before, after)
+
+
+def shift_plan(t_first, shift, parts=SHIFT_PARTS):
+    """(pause time, total shift) for each part of the shift, one part a cycle before t_first.
+
+    Each pause lies in the middle of the low phase that the reference has both before and after
+    that part, so the source moves without an edge.
+    """
+    plan = []
+    for part in range(1, parts + 1):
+        before = shift * (part - 1) / parts
+        after = shift * part / parts
+        start, end = common_low(t_first - T_REF / 2 - (parts - part) * T_REF, before, after)
+        if end - start < 4 * loopdeck.SOURCE_EDGE:
+            raise BenchError(f"a shift of {shift * 1e9:.2f} ns leaves no common low phase in {parts} parts")
+        plan.append(((start + end) / 2, after))
+    return plan
+
+
+def last_part(t_first, pause, before, shift):
+    """The total shift of the last part, once the divided clock is predicted again at its pause.
+
+    The pause was planned for the first prediction, so it must still lie inside the low phase
+    that the reference has before and after the corrected shift.
+    """
+    start, end = common_low(t_first - T_REF / 2, before, shift)
+    if not start + loopdeck.SOURCE_EDGE < pause < end - loopdeck.SOURCE_EDGE:
+        raise BenchError(f"the corrected shift of {shift * 1e9:.3f} ns moves an edge onto the pause")
+    return shift
+
+
+def lock_window(times, lock, t_from, t_stop):
+    """Start and end of the TIE window and whether lock held through it.
+
+    The window starts where lock first rose after t_from and lasts WINDOW_CYCLES reference cycles.
+    With no lock it is the last WINDOW_CYCLES cycles of the run.
+    """
+    times = np.asarray(times, dtype=float)
+    lock = np.asarray(lock, dtype=bool)
+    rising = np.nonzero(lock[1:] & ~lock[:-1] & (times[1:] >= t_from))[0]
+    if rising.size == 0:
+        return t_stop - WINDOW_CYCLES * T_REF, t_stop, False, None
+    t_lock = times[rising[0] + 1]
+    start, end = t_lock, t_lock + WINDOW_CYCLES * T_REF
+    if end > times[-1] * (1 + 1e-9):
+        return start, end, False, t_lock
+    inside = (times >= start) & (times <= end)
+    return start, end, bool(np.all(lock[inside])), t_lock
+
+
+def marker_lines(window_steps):
+    """A sine source and capacitor that stay silent until a paused run alters the amplitude to 1."""
+    frequency = window_steps * N / (MARKER_STEPS_PER_PERIOD * T_REF)
+    return ["* step marker, off until the TIE window",
+            f"vstep_marker step_marker 0 sin(0 0 {frequency:.6g} 0)",
+            "cstep_marker step_marker 0 1p"]
+
+
+def widest_step(times, start, end):
+    """The largest time step between start and end."""
+    inside = np.asarray(times)[(times >= start) & (times <= end)]
+    if inside.size < 2:
+        raise BenchError("no time points in the TIE window")
+    return float(np.max(np.diff(inside)))
+
+
+def loop_run(env, band, fine, tag="loop", window_steps=STEPS_PER_CYCLE):
+    """One transistor pass from the preset codes: pause before ACQUIRE, move the reference so the
+    divided clock is PHASE_ERROR late, pause again at lock, and end WINDOW_CYCLES later. With more
+    than STEPS_PER_CYCLE window steps, the marker holds the finer step from lock on."""
     folder = env["folder"]
     deck = os.path.join(folder, f"{tag}.sp")
     wave = os.path.join(folder, f"{tag}.txt")
+    vdd = env["vdd"]
+    t_expected = expected_acquire_edge()
+    t_stop = t_expected + (LOCK_CYCLES_MAX + WINDOW_CYCLES + 2) * T_REF
+    step = T_REF / N / STEPS_PER_CYCLE
     loopdeck.write_loop_deck(
-        deck,
-        analog="transistor",
-        header=env["header"],
-        netlist=env["netlist"],
-        root=env["root"],
-        n=N,
-        band=band,
-        fine=fine,
-        ref_step_at=step_at,
-        ref_step_ps=step_ps,
-        t_stop=t_stop,
-        max_step_settle=T_REF / N / STEPS_PER_CYCLE,
-        max_step_window=None,
-        t_window=t_window,
-        vdd=env["vdd"],
-        wrdata=wave,
-        ic=RING_START,
-    )
-    spicerun.run(deck, os.path.join(folder, f"{tag}.log"), timeout_s=3600)
+        deck, analog="transistor", header=env["header"], netlist=env["netlist"], root=env["root"],
+        n=N, band=band, fine=fine, t_stop=t_stop, max_step_settle=step, vdd=vdd, ic=RING_START,
+        settle_cycles=SETTLE_CYCLES, reference="pulse", control=False, klu=True)
+    text = open(deck).read()
+    with open(deck, "w") as handle:
+        handle.write(text.replace("\n.end\n", "\n" + "\n".join(marker_lines(max(window_steps, 200))) + "\n.end\n"))
+
+    spice = ngshared.Ngspice(os.path.join(folder, f"{tag}.log"))
+    try:
+        # ngspice cuts trtol to 1 when XSPICE devices are present; 7 keeps the blocks' own accuracy
+        for command in ("set num_threads=1", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
+                        f"source {deck}", "option numdgt=12",
+                        "save " + " ".join(loopdeck.saved_vectors())):
+            spice.command(command)
+
+        # before ACQUIRE: find the divided clock and plan the shift
+        t_plan = t_expected - (SHIFT_PARTS + 0.5) * T_REF
+        spice.stop_when(f"time = {t_plan:.9e}")
+        spice.command(f"tran {step:.6g} {t_stop:.9e} 0 {step:.6g}")
+        times = reached(spice, t_plan)
+        state = sum(np.rint(spice.vector(f"v(rec_state{bit})")).astype(int) << bit for bit in range(3))
+        t_first = acquire_edge(times, state)
+        if abs(t_first - t_expected) > 1e-12:
+            raise BenchError(f"ACQUIRE starts at {t_first * 1e9:.2f} ns, not at {t_expected * 1e9:.2f} ns")
+        edges = measure.crossings(times, spice.vector("v(xana.div)"), vdd / 2, "rise")
+        shift = reference_shift(t_first, divided_edge_near(edges, t_first))
+
+        # Move the reference edges in parts, each in a low phase. The DCO may still drift a
+        # little, so the last part uses the divided clock predicted again at its own pause.
+        plan = shift_plan(t_first, shift)
+        applied = 0.0
+        for index, (pause, total) in enumerate(plan):
+            spice.stop_when(f"time = {pause:.9e}")
+            spice.command("resume")
+            times = reached(spice, pause)
+            if index == len(plan) - 1:
+                edges = measure.crossings(times, spice.vector("v(xana.div)"), vdd / 2, "rise")
+                shift = last_part(t_first, pause, applied, reference_shift(t_first, divided_edge_near(edges, t_first)))
+                total = shift
+            spice.command(f"alter @vref[pulse] = [ {loopdeck.reference_pulse(total, vdd)[6:-1]} ]")
+            applied = total
+
+        # run to lock, then to the end of the window after it
+        lock_stop = spice.stop_when("v(rec_lock) > 0.5")
+        spice.command("resume")
+        times = spice.vector("time")
+        if times[-1] < t_stop * (1 - 1e-9):
+            spice.delete(lock_stop)
+            if window_steps > STEPS_PER_CYCLE:
+                frequency = window_steps * N / (MARKER_STEPS_PER_PERIOD * T_REF)
+                spice.command(f"alter @vstep_marker[sin] = [ 0 1 {frequency:.6g} {times[-1]:.9e} ]")
+            t_end = times[-1] + WINDOW_CYCLES * T_REF
+            spice.stop_when(f"time = {t_end:.9e}")
+            spice.command("resume")
+            reached(spice, min(t_end, t_stop))
+        for command in loopdeck.recorded_lets() + [loopdeck.wrdata_command(wave)]:
+            spice.command(command)
+    finally:
+        spice.close()
     data = measure.read_wrdata(wave)
-    spicerun.check_span(data, t_stop, wave)
-    return data
+    return data, t_first, shift
 
 
-def first_acquire_edge(data, vdd):
-    """Index and time of the first rising reference edge sampled in ACQUIRE (state 3)."""
-    level = vdd / 2
-    edges = measure.crossings(data["time"], data["v(ref)"], level, "rise")
-    state = loopdeck.read_state(data)
-    for index, edge in enumerate(edges):
-        if np.interp(edge, data["time"], state) == 3:
-            return index, edge
-    raise BenchError("the logic never reached ACQUIRE")
+def reached(spice, t_pause):
+    """The time vector, after checking that the run got to t_pause."""
+    times = spice.vector("time")
+    if times[-1] < t_pause * (1 - 1e-9):
+        raise SimulationError(f"the transient stopped at {times[-1]:.6g} s, before {t_pause:.6g} s")
+    return times
 
 
 def phase_error(data, vdd, t_ref):
@@ -214,12 +380,18 @@ def phase_error(data, vdd, t_ref):
     return nearest - t_ref
 
 
-def wrap_step(step):
-    """A reference phase step within -0.3 and 0.7 of a period, so no reference cycle gets short."""
-    return (step + 0.3 * T_REF) % T_REF - 0.3 * T_REF
+def cpu_seconds():
+    """CPU time of this process, which runs the loop's ngspice, and of the table runs."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime + spicerun.children_cpu_seconds()
 
 
-def main():
+def main(arguments):
+    window_steps = STEPS_PER_CYCLE
+    if arguments[:1] == ["--window-steps"] and len(arguments) == 2 and arguments[1].isdigit():
+        window_steps = int(arguments[1])
+    elif arguments:
+        raise BenchError("usage: loop.py [--window-steps N]")
     started = time.monotonic()
     env = environment()
     vdd = env["vdd"]
@@ -230,45 +402,43 @@ def main():
     points = table_frequencies(env, [(band, code) for code in FINE_POINTS], "table_fine")
     fine = choose_fine(FINE_POINTS, points)
 
-    # pass 1 finds the phase of the divided clock at the first sample of ACQUIRE
-    probe_stop = PREROLL_CYCLES * T_REF
-    probe = loop_run(env, band, fine, None, 0.0, probe_stop, probe_stop, "loop_probe")
-    step_at, t_first = first_acquire_edge(probe, vdd)
-    step = wrap_step(phase_error(probe, vdd, t_first) - PHASE_ERROR)
-
-    # pass 2 is the same run with the reference stepped at that edge
-    t_window = t_first + SETTLE_CYCLES * T_REF
-    t_stop = t_window + WINDOW_CYCLES * T_REF
-    data = loop_run(env, band, fine, step_at, step * 1e12, t_stop, t_window, "loop")
-    t_first_stepped = t_first + step
-    start_error = phase_error(data, vdd, t_first_stepped)
+    data, t_first, shift = loop_run(env, band, fine, window_steps=window_steps)
+    times = data["time"]
+    t_stop = times[-1]
+    t_stepped = t_first + shift
+    if loopdeck.read_state(data)[np.searchsorted(times, t_stepped + T_REF / 4)] != ACQUIRE:
+        raise BenchError("the logic was not in ACQUIRE at the first stepped reference edge")
+    start_error = phase_error(data, vdd, t_stepped)
 
     lock = loopdeck.read_lock(data)
-    times = data["time"]
-    held = times >= t_window
-    locked = int(bool(np.all(lock[held])))
-    rises = times[1:][lock[1:] & ~lock[:-1]]
-    cpu = spicerun.children_cpu_seconds()
-
-    figures = {"locked": locked}
+    start, end, locked, t_lock = lock_window(times, lock, t_stepped, t_stop)
+    figures = {"locked": int(locked)}
     clock = measure.crossings(times, data["v(clk_out)"], vdd / 2, "rise")
-    clock = clock[(clock >= t_window) & (clock <= t_stop)]
+    clock = clock[(clock >= start) & (clock <= end)]
     try:
         figures["tie_pp_ps"] = measure.tie_pp(clock, T_REF / N) * 1e12
-        figures["tie_cycles"] = WINDOW_CYCLES
+        if end <= t_stop * (1 + 1e-9):
+            figures["tie_cycles"] = WINDOW_CYCLES
     except MeasureError as error:
         # an unlocked window can slip a whole cycle, and then there is no TIE to give
         print(f"loop: no TIE: {error}", file=sys.stderr)
-    figures["power_mw"] = measure.average_power(times, data["i(vdd)"], vdd, t_window, t_stop) * 1e3
-    if rises.size:
-        figures["lock_time_us"] = (rises[-1] - t_first_stepped) * 1e6
+    if window_steps > STEPS_PER_CYCLE and t_lock is not None:
+        limit = WINDOW_STEP_LIMIT * T_REF / N / window_steps
+        widest = widest_step(times, start + 1e-9, min(end, t_stop))
+        if widest > limit:
+            raise BenchError(f"the marker did not hold the window step: {widest * 1e12:.1f} ps")
+    figures["window_steps"] = window_steps
+    figures["power_mw"] = measure.average_power(times, data["i(vdd)"], vdd, start, min(end, t_stop)) * 1e3
+    if t_lock is not None:
+        figures["lock_cycles"] = (t_lock - t_stepped) / T_REF
+        figures["lock_time_us"] = (t_lock - t_stepped) * 1e6
     figures["final_integrator"] = float(loopdeck.read_integrator(data)[-1])
     figures.update({
         "preset_band": band,
         "preset_fine": fine,
         "start_phase_error_ps": start_error * 1e12,
         "sim_time_us": t_stop * 1e6,
-        "cpu_minutes": cpu / 60,
+        "cpu_minutes": cpu_seconds() / 60,
         "wall_minutes": (time.monotonic() - started) / 60,
     })
     for name, value in figures.items():
@@ -278,7 +448,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (BenchError, MeasureError, SimulationError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

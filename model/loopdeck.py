@@ -307,16 +307,53 @@ def _check(options):
     if (not isinstance(settle, numbers.Integral) or isinstance(settle, bool) or settle % SETTLE_UNIT
             or settle // SETTLE_UNIT not in SETTLE_UNITS):
         raise DeckError(f"settle_cycles is a multiple of {SETTLE_UNIT} from 32 to 504, not {settle!r}")
+    if options["reference"] not in ("pwl", "pulse"):
+        raise DeckError(f"reference is 'pwl' or 'pulse', not {options['reference']!r}")
+    if options["reference"] == "pulse" and step_at is not None:
+        raise DeckError("a pulse reference has no stepped edge; alter its delay while the run is paused")
+    if not options["control"] and (options["wrdata"] or options["max_step_window"] is not None):
+        raise DeckError("a deck without its control section writes no data and holds no window step")
     for address, value in options["extra_writes"]:
         if not (0 <= address <= 7 and 0 <= value <= 0xFFFF):
             raise DeckError(f"register write ({address}, {value}) is out of range")
+
+
+RECORDED = (["lock"] + [f"state{bit}" for bit in range(3)] + [f"integrator{bit}" for bit in range(16)]
+            + [f"fine{bit}" for bit in range(8)])
+
+
+def saved_vectors(save=()):
+    """The vectors a loop run keeps: the clocks, the supply current and the recorded loop state."""
+    return (["v(ref)", "v(clk_out)", "v(sign)", "v(xana.div)", "i(vdd)"]
+            + [f"v(rec_{name})" for name in RECORDED] + list(save))
+
+
+def recorded_lets():
+    """Control commands that rebuild lock, state, integrator and fine from the recorded bits."""
+    return ["let lock = v(rec_lock)",
+            "let state = " + _weighted("state", 3, 0),
+            "let integrator = " + _weighted("integrator", 16, -8),
+            "let fine = " + _weighted("fine", 8, 0)]
+
+
+def wrdata_command(path, save=()):
+    return (f"wrdata {path} v(ref) v(clk_out) v(sign) v(xana.div) i(vdd) state lock integrator fine"
+            + "".join(f" {name}" for name in save))
+
+
+def reference_pulse(shift, vdd_text):
+    """The reference as a PULSE card, every edge moved by shift seconds, rising edges at FIRST_EDGE + k T_REF."""
+    delay = FIRST_EDGE - SOURCE_EDGE / 2 + shift
+    width = T_REF / 2 - SOURCE_EDGE
+    return f"pulse(0 {vdd_text} {delay:.9e} {SOURCE_EDGE:g} {SOURCE_EDGE:g} {width:.9e} {T_REF:g})"
 
 
 def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fine=128,
               ref_step_at=None, ref_step_ps=0.0, t_stop=4e-6, max_step_settle=25e-12,
               max_step_window=None, t_window=None, vdd=None, wrdata=None, root=ROOT,
               cosim=COSIM_LIBRARY, dco_osdi=DCO_OSDI, dco=None, preset=True, extra_writes=(),
-              step_marker="sine", ic=None, save=(), levels=("dco_core", "hasten_analog"), settle_cycles=32):
+              step_marker="sine", ic=None, save=(), levels=("dco_core", "hasten_analog"), settle_cycles=32,
+              reference="pwl", control=True, klu=False):
     """The text of a closed-loop deck; write_loop_deck describes the options."""
     options = dict(locals())
     options["extra_writes"] = list(extra_writes)
@@ -364,6 +401,8 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
                   if level == "dco_core" and "oscillator" in groups]
         lines += ["", mixed.rstrip("\n")]
     lines.append(".options method=trap")
+    if klu:
+        lines.append(".options klu")
 
     lines += ["", "* supplies: the analog top alone on vdd, the drivers and loads on vdd_drv",
               "vdd vdd 0 {vdd}", "vdrv vdd_drv 0 {vdd}"]
@@ -372,8 +411,12 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
     ref_changes = sorted([(time, 1) for time in rises] + [(time, 0) for time in falls])
     step_note = ("a plain clock" if ref_step_at is None or ref_step_ps == 0
                  else f"edges from {ref_step_at} on moved by {ref_step_ps:g} ps")
-    lines += ["", f"* reference, {step_note}", _pwl("vref", "ref_src", ref_changes, "{vdd}"),
-              "xref_buf ref_src 0 0 vdd_drv vdd_drv ref sky130_fd_sc_hd__buf_2"]
+    if reference == "pulse":
+        lines += ["", "* reference, a pulse train whose delay a paused run can alter",
+                  f"vref ref_src 0 {reference_pulse(0.0, '{vdd}')}"]
+    else:
+        lines += ["", f"* reference, {step_note}", _pwl("vref", "ref_src", ref_changes, "{vdd}")]
+    lines += ["xref_buf ref_src 0 0 vdd_drv vdd_drv ref sky130_fd_sc_hd__buf_2"]
 
     # register port: reset, then each write held from one falling edge to the next
     ctrl = 1 | (int(preset) << 1) | (DIVIDER_SELECT[n] << 2) | (settle_cycles // SETTLE_UNIT << 8)
@@ -428,8 +471,7 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
               "xload_fmon fmon 0 0 vdd_drv vdd_drv fmon_in sky130_fd_sc_hd__buf_2"]
 
     # recording only
-    recorded = (["lock"] + [f"state{bit}" for bit in range(3)] + [f"integrator{bit}" for bit in range(16)]
-                + [f"fine{bit}" for bit in range(8)])
+    recorded = RECORDED
     lines += ["", "* loop state back to analog nodes, for recording only",
               f"arecord [{' '.join(f'{name}_q' for name in recorded)}]",
               f"+ [{' '.join(f'rec_{name}' for name in recorded)}] record",
@@ -461,8 +503,10 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
         lines += [""] + [f".ic v({node})={value:g}" for node, value in ic.items()]
 
     # control
-    saved = ["v(ref)", "v(clk_out)", "v(sign)", "v(xana.div)", "i(vdd)"]
-    saved += [f"v(rec_{name})" for name in recorded] + list(save)
+    if not control:
+        lines += ["", ".end"]
+        return "\n".join(lines) + "\n"
+    saved = saved_vectors(save)
     lines += ["", ".control"]
     if oscillator_model:
         lines.append(f"pre_osdi {dco_osdi}")
@@ -493,13 +537,9 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
                   "  echo loopdeck: the step marker did not hold the step",
                   "  quit 1",
                   "end"]
-    lines += ["let lock = v(rec_lock)",
-              "let state = " + _weighted("state", 3, 0),
-              "let integrator = " + _weighted("integrator", 16, -8),
-              "let fine = " + _weighted("fine", 8, 0)]
+    lines += recorded_lets()
     if wrdata:
-        lines.append(f"wrdata {wrdata} v(ref) v(clk_out) v(sign) v(xana.div) i(vdd) state lock integrator fine"
-                     + "".join(f" {name}" for name in save))
+        lines.append(wrdata_command(wrdata, save))
     lines += ["quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -537,6 +577,11 @@ def write_loop_deck(path, **options):
     levels            blocks above the leaf cells that a transistor deck includes from root/circuits
                       (dco_core leaves the list once its layout is a listed cell); a mixed deck
                       includes dco_core from it when the oscillator is on transistors
+    reference         "pwl" (edges from ref_step_at on moved by ref_step_ps) or "pulse" (a plain
+                      PULSE train, reference_pulse, whose delay a paused run alters)
+    control           False leaves the .control section out, for a run driven through libngspice
+                      (saved_vectors, recorded_lets and wrdata_command give its commands)
+    klu               use the KLU solver in the transient
     root, cosim, dco_osdi, dco, preset, extra_writes, ic
                       project root, d_cosim library, oscillator model and its parameters, CTRL.preset,
                       (address, value) writes made before CODES, and .ic node voltages
