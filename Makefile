@@ -28,15 +28,17 @@ test: all
 loop: all
 	signoff sim signoff/hasten.toml loop --corner tt
 
-# The same transistor run at tt with 200 steps a DCO cycle from lock on. It takes the header and
-# cells of the last `make loop`, so it is the same run as that one until lock.
-LOOP_TT := $(abspath $(BUILD)/signoff/hasten.sim.loop/spec/loop/tt)
+# The transistor loop at tt twice: the bench as signoff runs it (50 steps a DCO cycle), then the
+# same run with 200 steps a DCO cycle from lock on, which is the same run until lock. signoff sim
+# exits non-zero while a row it prints is unmeasured, so its figures line is checked instead.
+LOOP_STEPS := $(abspath $(BUILD)/loop-steps)
 loop-steps: all
-	test -f $(LOOP_TT)/header.spice -a -f $(LOOP_TT)/cells.spice || { echo "run make loop first"; exit 1; }
-	mkdir -p $(BUILD)/loop-steps
-	set -o pipefail; SIGNOFF_HEADER=$(LOOP_TT)/header.spice SIGNOFF_NETLIST=$(LOOP_TT)/cells.spice \
-	SIGNOFF_DIR=$(abspath $(BUILD)/loop-steps) SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt \
-	$(PYTHON) model/loop.py --window-steps 200 | tee $(BUILD)/loop-steps/figures.txt
+	rm -rf $(LOOP_STEPS) && mkdir -p $(LOOP_STEPS)/fine
+	signoff sim signoff/hasten.toml loop --corner tt --out $(LOOP_STEPS)/sim | tee $(LOOP_STEPS)/fifty.txt
+	grep -q '^loop tt: locked=' $(LOOP_STEPS)/fifty.txt
+	set -o pipefail; SIGNOFF_HEADER=$(LOOP_STEPS)/sim/spec/loop/tt/header.spice \
+	SIGNOFF_NETLIST=$(LOOP_STEPS)/sim/spec/loop/tt/cells.spice SIGNOFF_DIR=$(LOOP_STEPS)/fine \
+	SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt $(PYTHON) model/loop.py --window-steps 200 | tee $(LOOP_STEPS)/two_hundred.txt
 
 loop-behavioural: all
 	$(PYTHON) benches/loop_behavioural.py

@@ -84,3 +84,13 @@ python3 benches/loop_swap.py --transistors dividers,detector
 ```
 
 This runs the two passes of the behavioural run on a mixed top, with the named groups on transistors (`none` and `all` are accepted too), and prints the same lines. The header is the kit's tt section at 1.8 V and 27 C, as signoff writes it, and the netlist holds the kit buffer and the leaf cells. The schematics the run reads (the leaf cells of the mix, hasten_analog and, with the oscillator, dco_core) are copied into the run folder first, so that every pass reads the same ones while the blocks are still being edited, and are printed with the start of their SHA-1. The preset codes come from the model's tuning law while the oscillator is behavioural. With the oscillator on transistors they come from the band table of model/loop.py, run on the transistor analog top (every band at fine 128, then five fine codes in the chosen band), and `--codes BAND FINE` skips the table. The ring then starts from the small differential offset that model/loop.py sets on ring0p and ring0n. The runs go to build/loop_swap/ unless `--folder` is given. The results, one group at a time, are in the note on the swap runs.
+
+## Transistor loop bench
+
+The bench loop (`python3 model/loop.py`, run by `signoff sim signoff/hasten.toml loop --corner C` or `make loop` at tt) puts every leaf block on transistors around the co-simulated RTL. It first measures a band table on the analog top through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (every band at fine 128 in 22 ns slots, then five fine codes in the band nearest 800 MHz) and interpolates the preset fine code for 800 MHz. The loop itself is one transistor pass from those preset codes at N = 16.
+
+That pass runs ngspice as a shared library (model/ngshared.py) so that it can pause, alter a source and resume. The reference is a PULSE source, and the logic starts as in the other decks: reset, CODES, then CTRL with preset and a BIAS_SETTLE of 32 cycles. The run first pauses two and a half cycles before the first reference edge that ACQUIRE samples. There it checks from the recorded state when BIAS_SETTLE began, predicts the divided clock's edge nearest that reference edge from its last four periods, and works out the shift of the reference (within half a period) that leaves the divided clock 300 ps late. The shift is made in two halves, one in each of the two low phases before the edge, by altering the PULSE delay while the run is paused, so no reference edge is cut short. The second half is corrected with a fresh prediction at its own pause, because the DCO can still be drifting slightly.
+
+A breakpoint on the recorded lock then pauses the run where lock first rises. The TIE window starts there and lasts 60 reference cycles, and the run ends with it. locked is 1 only if lock stays high through the whole window. The bench prints the figures of the rows (locked, tie_pp_ps, tie_cycles, power_mw) and lock_cycles, the start phase error, the preset codes, the final integrator, the simulated time and the CPU minutes. A run that never locks ends 250 cycles after the step, and its TIE is taken over the last 60 cycles, where one can be found.
+
+The whole pass takes 50 steps a DCO cycle. `make loop-steps` runs the tt bench and then the same run with a marker that holds 200 steps a DCO cycle from lock on, so the two are the same run up to the TIE window.
