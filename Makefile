@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all cosim test pytest signoff loop loop-behavioural plots clean
+.PHONY: all cosim test pytest signoff loop loop-behavioural crossings-settle crossings-settle-ss-cold crossings-settle-ff-hot crossings-settle-ff-cold plots clean
 
 all: cosim
 
@@ -30,6 +30,20 @@ loop: all
 
 loop-behavioural: all
 	$(PYTHON) benches/loop_behavioural.py
+
+# settle bench at the corner crossings, outside CI, one run each with the codes nearest 800 MHz there
+CROSSINGS := $(BUILD)/crossings
+
+crossings-settle: crossings-settle-ss-cold crossings-settle-ff-hot crossings-settle-ff-cold
+
+crossings-settle-ss-cold:
+	signoff sim signoff/hasten.toml settle --corner ss --at temp=-40 --at vdd=1.71 --at band=1 --at fine=175 --out $(CROSSINGS)/settle_ss_cold
+
+crossings-settle-ff-hot:
+	signoff sim signoff/hasten.toml settle --corner ff --at temp=125 --at vdd=1.71 --at band=8 --at fine=133 --out $(CROSSINGS)/settle_ff_hot
+
+crossings-settle-ff-cold:
+	signoff sim signoff/hasten.toml settle --corner ff --at temp=-40 --at vdd=1.89 --at band=15 --at fine=153 --out $(CROSSINGS)/settle_ff_cold
 
 plots:
 	$(PYTHON) model/plot_tuning.py $(BUILD)/signoff/hasten.sim.dco/spec/dco/tt doc/dco_tuning_tt.png

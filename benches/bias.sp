@@ -32,8 +32,13 @@ meas tran supply avg i(vdd) from=3.5u to=3.9u > /dev/null
 
 * settling: the last time, after the enable edge, that the current or vtune is more than 1 %
 * from its final value
-let current_out = abs(isense - on_final) gt 0.01*abs(on_final)
-let settle = maximum(time_us*after*current_out) - 1
+* Trap integration leaves the ammeter's branch current ringing at half the step rate once an edge
+* has excited it, while the node voltages stay smooth, so the current is read as the mean of each
+* pair of adjacent steps.
+let last = length(isense) - 1
+let current_pair = (isense[1,last] + isense[0,last-1])/2
+let current_out = abs(current_pair - on_final) gt 0.01*abs(on_final)
+let settle = maximum(time_us[1,last]*after[1,last]*current_out) - 1
 let vtune_out = abs(v(vtune) - vtune_final) gt 0.01*abs(vtune_final)
 let vtune_settle = maximum(time_us*after*vtune_out) - 1
 

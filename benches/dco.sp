@@ -56,6 +56,17 @@ vwindow window 0 pwl(0 0 1n 0)
 * A small differential offset on one stage starts the ring at once. From its symmetric operating
 * point a noiseless simulation can take up to 250 ns to leave that equilibrium.
 .ic v(xdco.ring0p)=1.0 v(xdco.ring0n)=0.8
+* The bank's bottom plates start at mid-supply. Left to the operating point, a plate's tie could
+* settle far above the rails, where the kit's res_xhigh_po model has a negative resistance, and hold
+* a ring node below ground.
+.ic v(xdco.xbank_ring0p.bot0)=0.9 v(xdco.xbank_ring0p.bot1)=0.9 v(xdco.xbank_ring0p.bot2)=0.9 v(xdco.xbank_ring0p.bot3)=0.9 v(xdco.xbank_ring0p.bot4)=0.9
++ v(xdco.xbank_ring0n.bot0)=0.9 v(xdco.xbank_ring0n.bot1)=0.9 v(xdco.xbank_ring0n.bot2)=0.9 v(xdco.xbank_ring0n.bot3)=0.9 v(xdco.xbank_ring0n.bot4)=0.9
++ v(xdco.xbank_ring1p.bot0)=0.9 v(xdco.xbank_ring1p.bot1)=0.9 v(xdco.xbank_ring1p.bot2)=0.9 v(xdco.xbank_ring1p.bot3)=0.9 v(xdco.xbank_ring1p.bot4)=0.9
++ v(xdco.xbank_ring1n.bot0)=0.9 v(xdco.xbank_ring1n.bot1)=0.9 v(xdco.xbank_ring1n.bot2)=0.9 v(xdco.xbank_ring1n.bot3)=0.9 v(xdco.xbank_ring1n.bot4)=0.9
++ v(xdco.xbank_ring2p.bot0)=0.9 v(xdco.xbank_ring2p.bot1)=0.9 v(xdco.xbank_ring2p.bot2)=0.9 v(xdco.xbank_ring2p.bot3)=0.9 v(xdco.xbank_ring2p.bot4)=0.9
++ v(xdco.xbank_ring2n.bot0)=0.9 v(xdco.xbank_ring2n.bot1)=0.9 v(xdco.xbank_ring2n.bot2)=0.9 v(xdco.xbank_ring2n.bot3)=0.9 v(xdco.xbank_ring2n.bot4)=0.9
++ v(xdco.xbank_ring3p.bot0)=0.9 v(xdco.xbank_ring3p.bot1)=0.9 v(xdco.xbank_ring3p.bot2)=0.9 v(xdco.xbank_ring3p.bot3)=0.9 v(xdco.xbank_ring3p.bot4)=0.9
++ v(xdco.xbank_ring3n.bot0)=0.9 v(xdco.xbank_ring3n.bot1)=0.9 v(xdco.xbank_ring3n.bot2)=0.9 v(xdco.xbank_ring3n.bot3)=0.9 v(xdco.xbank_ring3n.bot4)=0.9
 
 .control
 set num_threads=1

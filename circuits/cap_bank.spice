@@ -13,35 +13,59 @@
 * 800 MHz, and its off-state drain junction is 0.5 to 0.8 fF, a twentieth of the unit. A minimum
 * 0.42 um switch has 2.3 times the resistance from its narrow width.
 
+* A res_xhigh_po tie from each bottom plate to the ring node holds an off plate's DC at the node's
+* mean, so the MIM carries no DC and the plate swings about 0.1 to 1.65 V at ss, clear of the
+* switch's junction and gate oxide. Left floating, the plate's level was set by junction leakage
+* against rectification at the drain and crept for microseconds, and the frequency with it.
+* Each tie is about 600 kOhm for each unit of its bit (607k/n at tt, 700k/n at ss, 516k/n at ff),
+* so every bit has the same time constant and the same loss per unit. The bounds, per unit:
+* - at least 200 kOhm, ten times the unit's 20 kOhm at 600 MHz, so that an on bit's tie draws under
+*   a tenth of the MIM's current and the off bank's plates follow their nodes through the MIM
+*   (at 600 kOhm the step of every unit is about 2.5 % smaller).
+* - at most about 800 kOhm at tt, a time constant of 16 ns at ss with resistance and MIM high, so
+*   that a plate that starts 0.9 V off when its bit turns off is within 2 mV (0.1 LSB of bit 4)
+*   100 ns later. At 600 kOhm (12 ns at ss) it takes 60 ns.
+* Half of a tie's substrate capacitance sits on its bottom plate, 1.3 fF on bit 0 and a few tenths
+* of a fF a unit on the others, which weakens the small bits in the off state, so bits 0, 1 and 2
+* take slightly larger MIMs.
+
 * bit 0
 * 1 x 0.84 um, one unit's width for each unit of the bit
 xsw0 bot0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* unit MIM
-xcap0_0 node bot0 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+* tie, W 0.35 L 82.4, 607 kOhm, one unit
+xtie0 bot0 node vss sky130_fd_pr__res_xhigh_po w=0.35 l=82.4
+* unit MIM, 2.575 um to make up for the tie's substrate capacitance
+xcap0_0 node bot0 sky130_fd_pr__cap_mim_m3_1 w=2.575 l=2.575
 
 * bit 1
 * 2 x 0.84 um, one unit's width for each unit of the bit
 xsw1 bot1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* unit MIM
-xcap1_0 node bot1 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
-* unit MIM
-xcap1_1 node bot1 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+* tie, W 0.35 L 41.2, 304 kOhm for two units
+xtie1 bot1 node vss sky130_fd_pr__res_xhigh_po w=0.35 l=41.2
+* unit MIM, 2.48 um to make up for the tie's substrate capacitance
+xcap1_0 node bot1 sky130_fd_pr__cap_mim_m3_1 w=2.48 l=2.48
+* unit MIM, 2.48 um to make up for the tie's substrate capacitance
+xcap1_1 node bot1 sky130_fd_pr__cap_mim_m3_1 w=2.48 l=2.48
 
 * bit 2
 * 4 x 0.84 um, one unit's width for each unit of the bit
 xsw2 bot2 b2 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-* unit MIM
-xcap2_0 node bot2 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
-* unit MIM
-xcap2_1 node bot2 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
-* unit MIM
-xcap2_2 node bot2 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
-* unit MIM
-xcap2_3 node bot2 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+* tie, W 0.35 L 20.6, 152 kOhm for four units
+xtie2 bot2 node vss sky130_fd_pr__res_xhigh_po w=0.35 l=20.6
+* unit MIM, 2.46 um to make up for the tie's substrate capacitance
+xcap2_0 node bot2 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
+* unit MIM, 2.46 um to make up for the tie's substrate capacitance
+xcap2_1 node bot2 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
+* unit MIM, 2.46 um to make up for the tie's substrate capacitance
+xcap2_2 node bot2 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
+* unit MIM, 2.46 um to make up for the tie's substrate capacitance
+xcap2_3 node bot2 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
 
 * bit 3
 * 8 x 0.84 um, one unit's width for each unit of the bit
 xsw3 bot3 b3 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+* tie, W 0.35 L 10.3, 76 kOhm for eight units
+xtie3 bot3 node vss sky130_fd_pr__res_xhigh_po w=0.35 l=10.3
 * unit MIM
 xcap3_0 node bot3 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 * unit MIM
@@ -62,6 +86,8 @@ xcap3_7 node bot3 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 * bit 4
 * 16 x 0.84 um, one unit's width for each unit of the bit
 xsw4 bot4 b4 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
+* tie, W 0.69 L 12, 38 kOhm for sixteen units, wider so that it is not shorter than the others
+xtie4 bot4 node vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.0
 * unit MIM
 xcap4_0 node bot4 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 * unit MIM

@@ -6,7 +6,8 @@
 * many independent units. No ratio is made by width, because this kit's threshold moves with it.
 
 * reference diode
-* 42 units share the bias block's 41 uA: 0.98 uA, one LSB into the load
+* 42 units share the bias block's 41 uA: 0.98 uA, one LSB into the load. While the bias is
+* disabled its hold device draws a few uA through them, which keeps the bus near threshold.
 xdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=3.66 m=42 mult=42 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
 
 * pedestal
@@ -22,19 +23,22 @@ xbleed sum ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=3.66 m=8 mult=8 ad=0.3
 
 * cascode bias
 * vcas sits one replica gate drop below a 0.5 V step from vdd, which holds the summing node about
-* 0.45 V below vdd at mid-scale and leaves the rest of the headroom to the cascode.
-* 4 units, 3.9 uA
-xtap tap ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=3.66 m=4 mult=4 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+* 0.45 V below vdd at mid-scale and leaves the rest of the headroom to the cascode. At enable vcas
+* must fall about 0.7 V once the mirror bus conducts, and it has to arrive before the bus settles,
+* or the summing node and the cell drains drag the bus down as they follow and vtune overshoots.
+* 8 units, 7.8 uA: twice the earlier tap, so that vcas settles before the bus does
+xtap tap ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=3.66 m=8 mult=8 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
 * W 2 L 4: long, so the copies follow it within 1 %
 xtap_diode tap tap vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* two copies of the tap diode: 7.8 uA down the replica
+* two copies of the tap diode: 15.6 uA down the replica
 xbias_mirror vcas tap vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* W 1.41 L 270 (65 kOhm): 0.5 V at 7.8 uA, a drop that tracks the load as the LSB does
-xbias_resistor vdd vcas_top vss sky130_fd_pr__res_high_po w=1.41 l=270
-* a twentieth of the cascode, near its current density at mid-scale
-xreplica vcas vcas vcas_top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* W 10 L 10, about 1 pF: holds vcas through code steps
-xbias_bypass vdd vcas vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* W 1.41 L 135 (32 kOhm): 0.5 V at 15.6 uA, a drop that tracks the load as the LSB does
+xbias_resistor vdd vcas_top vss sky130_fd_pr__res_high_po w=1.41 l=135
+* a tenth of the cascode, near its current density at mid-scale
+xreplica vcas vcas vcas_top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W 3 L 3, about 75 fF beside the cascode gates' 0.25 pF, enough to hold vcas through code steps.
+* At W 10 L 10 vcas came late at enable and vtune overshot by 24 mV at ss.
+xbias_bypass vdd vcas vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * cascodes
 * Every unit drains into sum (on) or dump (off), and the cascodes hold both near the same level,

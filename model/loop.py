@@ -32,8 +32,12 @@ FINE_POINTS = (0, 64, 128, 192, 255)
 # measured swap runs, which does not fit the sign-off run.
 STEPS_PER_CYCLE = 50
 
-# a small differential offset starts the ring at once from its symmetric operating point
+# A small differential offset starts the ring at once from its symmetric operating point. The
+# bank's bottom plates start at mid-supply, since from an unguided operating point a plate's tie can
+# settle far above the rails, where the kit's res_xhigh_po model has a negative resistance.
 RING_START = {"xana.xdco.ring0p": 1.0, "xana.xdco.ring0n": 0.8}
+RING_START.update({f"xana.xdco.xbank_ring{stage}{side}.bot{bit}": 0.9
+                   for stage in range(4) for side in "pn" for bit in range(5)})
 
 # levels above the leaf cells, included by the decks
 LEVELS = ("dco_core", "hasten_analog")
@@ -104,8 +108,8 @@ def table_deck(env, settings, wrdata):
         f"vn1 nsel1 0 {vdd:g}",
         *code_sources("band", 5, bands, SLOT, vdd),
         *code_sources("fine", 8, fines, SLOT, vdd),
-        "* a small differential offset starts the ring at once from its symmetric operating point",
-        ".ic v(xana.xdco.ring0p)=1.0 v(xana.xdco.ring0n)=0.8",
+        "* a small differential offset starts the ring at once, and the bank's plates start at mid-supply",
+        *(f".ic v({node})={value:g}" for node, value in RING_START.items()),
         "xana vdd 0 ref bias_en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7"
         " nsel0 nsel1 sign fmon clk_out hasten_analog",
         "* 200 fF spine",

@@ -54,7 +54,13 @@ was still settling when ACQUIRE began (doc/notes/loop-preset-drift.md). The loop
 with a behavioural oscillator and every other block on transistors locked 0.85 us after the phase
 step (doc/notes/loop-swap.md). The project's own rows on the detector, divider, prescaler, output
 buffer and bias benches were met at tt, ss and ff in `signoff sim` runs of each bench
-(doc/clock_path.md, doc/dac_bias.md). doc/dco_tuning_tt.png shows the DCO's bands at tt, and doc/lock_tt.png the transient of the unlocked tt run (drawn by model/plot_lock.py from that run's folder).
+(doc/clock_path.md, doc/dac_bias.md). Since then the bias block holds the DAC's mirror bus near its
+threshold while disabled, the DAC's cascode bias is faster and the bank's bottom plates are tied to
+their ring nodes, so that the fine path and the DCO settle within one LSB well inside BIAS_SETTLE.
+The settle bench's rows (fine_path_settle, dco_settle, dco_final_drift) were met at tt, ss and ff in
+`signoff sim` runs after that change, as were range_low, range_high, band_overlap, tail_rc,
+fine_dac_dnl and bias_settle. Their new figures are in doc/dco.md and doc/dac_bias.md, and the table
+above still holds the older sign-off run. doc/dco_tuning_tt.png shows the DCO's bands at tt, and doc/lock_tt.png the transient of the unlocked tt run (drawn by model/plot_lock.py from that run's folder).
 Random jitter and phase noise will be estimates from .noise and the impulse sensitivity function,
 and the model that makes them is not built yet.
 

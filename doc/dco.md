@@ -32,6 +32,20 @@ Eq. 8 of Gao et al. gives the step between adjacent bands as ΔC = R0 C_L² (I_i
 
 The switch of each bit is 0.84 um wide for each of its units (0.84 to 13.44 um, L 0.15). A unit's switch then has 1.0 kOhm at tt and 1.7 kOhm at ss, so Ron*C is under 30 ps, a fifth of the stage delay at 800 MHz. Its off-state drain junction is 0.5 to 0.8 fF, a twentieth of the unit. Minimum switches, at 0.42 um, have 2.4 kOhm from their narrow width and made the step at the 7 to 8 carry stand out (see the note on the coarse bank step at the major carry).
 
+An off bit's bottom plate carries the ring swing through its MIM, so it needs a DC level of its own. Each plate is tied to its ring node by a res_xhigh_po resistor, and the plate then sits at the node's mean, about 0.93 V, and swings from about 0.1 to 1.65 V at ss. No junction is forward-biased and no gate oxide sees more than the supply. Before the ties the plate floated. Its level was set by leakage against rectification at the switch's drain, which was forward-biased by 0.4 V at each low peak, and it crept for microseconds with the frequency following it (doc/notes/dco-bank-drift.md).
+
+Every tie has about 600 kOhm for each unit of its bit, so each bit has the same time constant and loses the same share of its step through its tie while on. The tie must be large against a unit's 20 kOhm at 600 MHz, or an on bit's tie loads the node, and small enough that a plate that a band change turns off, starting at ground, reaches the node's mean within 100 ns. The two bounds are about 200 and 800 kOhm a unit, and cap_bank.spice gives the reasoning. At 600 kOhm the time constant is 6 to 12 ns over the corners, and a scratch run of dco_core at ss (bit 4 turned off at 400 MHz) had the plate within 2 mV of its final mean 60 ns after the change. For the first few cycles after a turn-off the plate still dips below ground at the low peaks, until the tie has lifted it. Half of each tie's substrate capacitance sits on its bottom plate, 1.3 fF for bit 0's 82 um tie and a few tenths of a fF a unit for the others, which weakens the small bits in the off state. Their MIMs are slightly larger to make up for it.
+
+| Device | Type | Size (um) | Reason |
+|---|---|---|---|
+| unit MIM, bits 3 and 4 | cap_mim_m3_1 | 2.45 x 2.45 | sets the range at ss and ff |
+| unit MIM, bits 0, 1, 2 | cap_mim_m3_1 | 2.575, 2.48, 2.46 square | makes up for the tie's substrate capacitance on the plate |
+| switch, bit b | nfet_01v8 | 0.84 x 2^b / 0.15 | Ron*C under 30 ps, junction a twentieth of the unit |
+| tie, bits 0 to 3 | res_xhigh_po | W 0.35, L 82.4, 41.2, 20.6, 10.3 | 607, 304, 152, 76 kOhm at tt, about 600 kOhm a unit |
+| tie, bit 4 | res_xhigh_po | W 0.69, L 12 | 38 kOhm, wider so that it is no shorter than bit 3's, since a short tie reaches the model's negative region at a lower voltage |
+
+The kit's res_xhigh_po model has a voltage coefficient that turns the resistance negative far outside the rails, about 90 V across bit 4's tie. A transient's operating point found such a point in three of the first runs, with a plate at 150 V and a ring node held below ground, so every deck that runs the core starts the 40 plates at 0.9 V with .ic (doc/notes/xhigh-po-operating-point.md).
+
 ## Core
 
 dco_core holds the four stages, the eight banks and the taps. outp comes from an inverter on ring3n and outn from one on ring3p (n 2 um, p 4 um, L 0.15). Each drives the divider or the prescaler, the output buffer and 60 um of wire with 20 to 80 % edges of 55 to 70 ps at tt. The same inverter sits on the six other ring nodes with its output open, so every node carries the same load. The band bits reach the eight banks unbuffered, since they change only during the band search.
@@ -44,22 +58,38 @@ The fine DAC drives the eight NM3/NM4 gates. Their effective capacitance, the ch
 
 ## Results
 
-Schematic with wire loads, DCO bench (`signoff sim signoff/hasten.toml dco --corner CORNER`). The table below was made with vtune from the DAC's Thevenin equivalent at 0.6 and 1.4 V, before the bench drove vtune from the real bias block and fine DAC. With the real DAC the tt run gave f_high_mhz 1207, f_low_mhz 357.6 and overlap_pct 43.19. The sign-off run's figures at every corner are in the README.
+Schematic with wire loads, DCO bench, with vtune from the real bias block and fine DAC. The runs
+before the bank's ties are `signoff sim signoff/hasten.toml dco --corner tt` and `... dco --corner
+ss,ff -j 2 --out build/before/dco` on commit a463417. The runs after are `signoff sim
+signoff/hasten.toml dco --corner tt,ss,ff -j 3 --out build/final/dco` with the ties, the trimmed
+MIMs, the plates' .ic and the changed bias block and DAC of doc/dac_bias.md.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| f_high_mhz, band 0 at code 0 | 1209 | 939.1 | 1611 |
-| f_low_mhz, band 31 at code 255 | 357.6 | 252.3 | 528.9 |
-| overlap_pct over 600 to 800 MHz | 44.1 | 37.1 | 52.8 |
-| dco_power_mw at the setting nearest 800 MHz | 6.50 | 4.82 | 9.08 |
-| that setting | band 7, code 0, 807 MHz | band 2, code 0, 809 MHz | band 14, code 255, 810 MHz |
-| supply current there (mA) | 3.61 | 2.82 | 4.81 |
-| a band holding 800 MHz | band 7, 807 to 743 MHz | band 2, 809 to 729 MHz | band 16, 812 to 762 MHz |
-| its fine range | 8.6 %, 0.25 MHz/LSB | 11.0 %, 0.31 MHz/LSB | 6.7 %, 0.20 MHz/LSB |
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| f_high_mhz, band 0 at code 0 (range_high, at least 800) | 1206 | 1191 | 940.7 | 927.9 | 1601 | 1584 |
+| f_low_mhz, band 31 at code 255 (range_low, at most 600) | 357.6 | 360.6 | 253.3 | 256.2 | 526.2 | 530.3 |
+| overlap_pct over 600 to 800 MHz (band_overlap, at least 30) | 43.29 | 45.5 | 32.25 | 32.71 | 55.08 | 57.82 |
+| dco_power_mw at the setting nearest 800 MHz | 6.494 | 6.589 | 4.826 | 4.851 | 9.072 | 9.315 |
+| that setting, after | | band 7, code 0, 799 MHz | | band 2, code 0, 801 MHz | | band 14, code 255, 801 MHz |
+| a band holding 800 MHz mid-range, after | | band 6, 838 to 769 MHz | | band 1, 862 to 775 MHz | | band 15, 835 to 777 MHz |
+| its fine range, after | | 8.9 %, 0.27 MHz/LSB | | 11.2 %, 0.34 MHz/LSB | | 7.5 %, 0.23 MHz/LSB |
 
-The ratio of band 0 at code 0 to band 31 at code 255 is 3.38 at tt and 3.05 at ff. doc/dco_tuning_tt.png shows the 32 ranges at tt. `python3 model/plot_tuning.py RUN_FOLDER doc/dco_tuning_tt.png` draws it from a run's folder and prints the band table.
+Every row is met at every corner. The ties and the tie capacitance on the top plates lower the top
+band by about 1 %, which takes 13 MHz off range_high's margin at ss, and the bottom band rises by
+about 1 %, which takes 4 MHz off range_low's margin at ff. The least overlap at ss rose by half a
+point. An on bit's tie adds up to 3 % to the core's power at the setting nearest 800 MHz. The ratio
+of band 0 at code 0 to band 31 at code 255 is 3.30 at tt and 2.99 at ff. doc/dco_tuning_tt.png
+shows the 32 ranges at tt before the ties. `python3 model/plot_tuning.py RUN_FOLDER
+doc/dco_tuning_tt.png` draws it from a run's folder and prints the band table.
 
-At tt, 800 MHz lies in band 7 at vtune 0.67 V, near code 26 of a DAC spanning 0.6 to 1.4 V, and in band 6 near code 171.
+At tt, 800 MHz now lies in band 6 near code 140 and just above the top of band 7 (799 MHz at code
+0). Before the ties it lay in band 7 near code 26 and in band 6 near code 171.
+
+A run of the DCO bench took 3.2 CPU minutes at tt before the ties (run alone) and 3.6 a corner at ss
+and ff (two at once), and about 6.7 a corner after (three at once, 20.2 CPU minutes). A scratch run of dco_core alone (440 ns at ss) took 58 s with the ties
+and 22 s without, since each res_xhigh_po tie carries a voltage-dependent body resistance that
+ngspice evaluates at every iteration. The transistor loop has not been run with the ties, and it
+should slow by a similar share of the time it spends in the oscillator.
 
 ## Tuning curve
 
@@ -77,12 +107,13 @@ Scratch runs of dco_core alone, with vtune from an ideal source in 0.1 V steps a
 
 ## Bench
 
-benches/dco.sp steps through all 32 bands at fine codes 0 and 255 in three transients (bands 0 to 7, 8 to 17 and 18 to 31), each with a time step of a fiftieth of its fastest period at ff. Each band code reaches the core through a kit buffer from a PWL source, and outp and outn load the divider, prescaler and output buffer as in the analog top. The fine DAC is not in this bench, because its 1100 devices would make the sweep take over half an hour a corner (see the note on the DCO bench's run time). vtune comes from the DAC's end voltages behind its load resistor and smoothing MIM, 0.6 and 1.4 V at every corner. The ring is started by a small differential offset in .ic, because a noiseless simulation can hold its symmetric operating point for up to 250 ns.
+benches/dco.sp steps through all 32 bands at fine codes 0 and 255 in three transients (bands 0 to 7, 8 to 17 and 18 to 31), each with a time step of a fiftieth of its fastest period at ff. Each band code reaches the core through a kit buffer from a PWL source, and outp and outn load the divider, prescaler and output buffer as in the analog top. The bias block and the fine DAC drive vtune, with all eight code bits switched together between codes 0 and 255 through kit buffers. The ring is started by a small differential offset in .ic, because a noiseless simulation can hold its symmetric operating point for up to 250 ns, and the bank's 40 bottom plates start at 0.9 V, which keeps the operating point clear of the ties' model trouble.
 
-Each setting is held for 3.6 of its periods at ss, with 20 % to spare, and a marker source marks the last 2.6 as the measurement window. benches/dco_post.py reads the three waveform files, takes the rising and falling crossings of outp - outn in each window (at least 5, or it fails), and prints f_low_mhz, f_high_mhz, overlap_pct (model/measure.py's band_overlap_pct over 600 to 800 MHz) and dco_power_mw. A run takes 1.5 to 2.1 CPU minutes a corner.
+Each setting is held for 3.6 of its periods at ss, with 20 % to spare, and a marker source marks the last 2.6 as the measurement window. benches/dco_post.py reads the three waveform files, takes the rising and falling crossings of outp - outn in each window (at least 5, or it fails), and prints f_low_mhz, f_high_mhz, overlap_pct (model/measure.py's band_overlap_pct over 600 to 800 MHz) and dco_power_mw. A run takes about 6.7 CPU minutes a corner with the bank's ties.
 
 ## Open points
 
-- The fine range at 800 MHz is 6.7 to 11 % depending on the corner, against the 13 % of the frequency plan, so one LSB is 0.20 to 0.31 MHz rather than 0.41 MHz. A wider NM3/NM4 would add vtune capacitance, which the DAC's time constant cannot take.
-- The least overlap at ss is 37 %, under the 40 % aimed for, and above the specification's 30 %.
-- These are schematic figures. The top band at ss (939 MHz) falls below 880 MHz if the extracted core runs at less than about 0.56 of its bare speed, and below 800 MHz at about 0.51.
+- The fine range at 800 MHz is 7.5 to 11.2 % depending on the corner, against the 13 % of the frequency plan, so one LSB is 0.22 to 0.34 MHz rather than 0.41 MHz. A wider NM3/NM4 would add vtune capacitance, which the DAC's time constant cannot take.
+- The least overlap at ss is 32.7 %, under the 40 % aimed for, and above the specification's 30 %.
+- These are schematic figures. The top band at ss (928 MHz) falls below 880 MHz if the extracted core runs at less than about 0.57 of its bare speed, and below 800 MHz at about 0.52.
+- The ties doubled the DCO bench's run time (2.7 times for the core alone), which the transistor loop will feel (R13).

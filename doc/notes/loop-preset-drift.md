@@ -34,3 +34,9 @@ rows lock_typical, lock_all_corners and limit_cycle_tie stand in signoff/pending
 figures until then.
 
 Since then the logic takes the length of BIAS_SETTLE from CTRL[13:8] (80 cycles from reset, up to 504), and a preset start pulls in codes up to 24 LSB off on the cold ladder from Kp = 32 (doc/notes/logic-preset-hang.md). The loop bench still writes 32 cycles of BIAS_SETTLE, which its pre-roll assumes, and neither change has been run on transistors.
+
+Later the fine path was made to settle within one LSB well inside 32 cycles, and the bank's bottom
+plates were tied so that the frequency no longer creeps. On the settle bench the DCO is within one
+fine LSB of its final frequency 0.24, 0.30 and 0.20 us after bias enable at tt, ss and ff, against
+0.56 and 0.78 us (still creeping) at tt and ss before (doc/dac_bias.md, doc/notes/fine-path-startup.md,
+doc/notes/dco-bank-drift.md). The transistor loop has not been run again with these changes.
