@@ -29,7 +29,7 @@ loop: all
 	signoff sim signoff/hasten.toml loop --corner tt
 
 # The transistor loop at tt twice: the bench as signoff runs it (50 steps a DCO cycle), then the
-# same run with 200 steps a DCO cycle from lock on, which is the same run until lock. signoff sim
+# same run with 200 steps a DCO cycle from the first sample of ACQUIRE on, the same run until then. signoff sim
 # exits non-zero while a row it prints is unmeasured, so its figures line is checked instead.
 LOOP_STEPS := $(abspath $(BUILD)/loop-steps)
 loop-steps: all

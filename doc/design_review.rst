@@ -153,8 +153,8 @@ Findings of the review of the first transistor loop
 The first transistor loop did not lock at tt from its preset codes. Reading that run and the logic
 gave R11 to R13, and working the changed plan through a noiseless model of the loop gave R14 to
 R17. A later transistor run at ss with the preset gains changed gave R18. The rows below say what
-the logic now does and which case of ``tests/test_logic.py`` covers each, all from the behavioural
-loop around the RTL. None of these changes has been run on transistors yet.
+the logic now does and which case of ``tests/test_logic.py`` covers each, from the behavioural
+loop around the RTL, and where the transistor loop bench covers it too.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +177,8 @@ loop around the RTL. None of these changes has been run on transistors yet.
        121 cycles against 200), r11_acquire_timeout (the frozen rule as a relock with Kp = 8 restarts
        after 2560 cycles and locks, alternating signs restart and then FAIL), preset_path and
        fail_rail. The old rule's hang is in ``doc/notes/logic-preset-hang.md``. The transistor loop
-       at every corner is not run yet.
+       bench (rows lock_typical and lock_all_corners) locks from its preset codes in 63.5, 58.5
+       and 100.5 cycles at tt, ss and ff (``doc/notes/loop-bench-single-pass.md``).
    * - R12
      - BIAS_SETTLE (32 cycles) is shorter than the fine path's settling to one LSB, so ACQUIRE
        began about 7 LSB off the table's code.
@@ -188,12 +189,17 @@ loop around the RTL. None of these changes has been run on transistors yet.
        frequency within one LSB at tt, ss and ff (rows fine_path_settle, dco_settle and
        dco_final_drift, at most 0.64 us and 0.5 LSB). After the bias block's bus hold, the DAC's
        faster cascode bias and the bank's plate ties, the worst is 0.30 us at ss, and 32 cycles
-       suffice. The loop bench still writes 32 cycles and has not been run again.
+       suffice. The transistor loop bench writes 32 cycles and starts ACQUIRE within 2 ps of the
+       predicted phase at every corner.
    * - R13
      - The transistor loop bench took 33.6 CPU minutes at tt in two passes with pre-roll.
      - Risks the CI time and the TIE figure
-     - One transistor pass from preset codes and voltages, or the specification's two-run form.
-     - Nothing yet. It is the loop bench's, and the logic does not change it.
+     - One transistor pass from preset codes, run through libngspice: the reference is moved
+       while the run is paused before ACQUIRE, and the run ends 60 cycles after lock. The pre-roll
+       is the register writes and BIAS_SETTLE, with no probe pass.
+     - The loop bench prints its simulated time and CPU minutes (``doc/notes/loop-bench-single-pass.md``:
+       29.6 to 46.1 CPU minutes a corner, ff above the 30 aimed at). ``make loop-steps`` records the
+       TIE at 50 and at 200 steps a DCO cycle from the same state at ACQUIRE.
    * - R14
      - A 512-cycle ACQUIRE timeout restarts the band search before a 1024-cycle monitor window
        ends, so a stuck tune node 1.2 % off is never flagged.
@@ -234,5 +240,5 @@ loop around the RTL. None of these changes has been run on transistors yet.
      - In TRACK before lock a run of 16 steps back one gear (Kp = 2, Ki = 1/8, cold gear rule).
        Only a loss from LOCK relocks from Kp = 128.
      - Cases r18_track_drift (2 LSB behind a target drifting 1 LSB a microsecond, either sign,
-       locks with one step back and never above Kp = 2) and r4_loss. The transistor loop at ss is
-       not run again yet.
+       locks with one step back and never above Kp = 2) and r4_loss. The transistor loop at ss locks
+       in 58.5 cycles with no loss on the way.

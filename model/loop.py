@@ -31,7 +31,7 @@ FINE_POINTS = (0, 64, 128, 192, 255)
 
 # Every part of the run, the TIE window too, takes 50 steps a DCO cycle. At 200 steps a cycle
 # in the window the transistor run would need about 30 CPU minutes more a corner, so 200 steps are
-# taken only in a separate run (--window-steps 200), which is the same run until lock.
+# taken only in a separate run (--window-steps 200), which is the same run until ACQUIRE.
 STEPS_PER_CYCLE = 50
 # the marker's truncation error holds the step near a sixth of its period, and the step may not
 # pass 1.5 times the wanted one in the window
@@ -295,7 +295,8 @@ def widest_step(times, start, end):
 def loop_run(env, band, fine, tag="loop", window_steps=STEPS_PER_CYCLE):
     """One transistor pass from the preset codes: pause before ACQUIRE, move the reference so the
     divided clock is PHASE_ERROR late, pause again at lock, and end WINDOW_CYCLES later. With more
-    than STEPS_PER_CYCLE window steps, the marker holds the finer step from lock on."""
+    than STEPS_PER_CYCLE window steps, the marker holds the finer step from the first sample of
+    ACQUIRE on."""
     folder = env["folder"]
     deck = os.path.join(folder, f"{tag}.sp")
     wave = os.path.join(folder, f"{tag}.txt")
@@ -346,15 +347,19 @@ def loop_run(env, band, fine, tag="loop", window_steps=STEPS_PER_CYCLE):
             spice.command(f"alter @vref[pulse] = [ {loopdeck.reference_pulse(total, vdd)[6:-1]} ]")
             applied = total
 
+        # The time step moves the ring's frequency by about 0.1 % between 50 and 200 steps a cycle,
+        # which a locked loop sees as a step of a few LSB. A finer run therefore takes its finer step
+        # from here on and locks with it, rather than switching at lock.
+        if window_steps > STEPS_PER_CYCLE:
+            frequency = window_steps * N / (MARKER_STEPS_PER_PERIOD * T_REF)
+            spice.command(f"alter @vstep_marker[sin] = [ 0 1 {frequency:.6g} {times[-1]:.9e} ]")
+
         # run to lock, then to the end of the window after it
         lock_stop = spice.stop_when("v(rec_lock) > 0.5")
         spice.command("resume")
         times = spice.vector("time")
         if times[-1] < t_stop * (1 - 1e-9):
             spice.delete(lock_stop)
-            if window_steps > STEPS_PER_CYCLE:
-                frequency = window_steps * N / (MARKER_STEPS_PER_PERIOD * T_REF)
-                spice.command(f"alter @vstep_marker[sin] = [ 0 1 {frequency:.6g} {times[-1]:.9e} ]")
             t_end = times[-1] + WINDOW_CYCLES * T_REF
             spice.stop_when(f"time = {t_end:.9e}")
             spice.command("resume")
@@ -428,7 +433,7 @@ def main(arguments):
         print(f"loop: no TIE: {error}", file=sys.stderr)
     if window_steps > STEPS_PER_CYCLE and t_lock is not None:
         limit = WINDOW_STEP_LIMIT * T_REF / N / window_steps
-        widest = widest_step(times, start + 1e-9, min(end, t_stop))
+        widest = widest_step(times, t_stepped + T_REF / 2, min(end, t_stop))
         if widest > limit:
             raise BenchError(f"the marker did not hold the window step: {widest * 1e12:.1f} ps")
     figures["window_steps"] = window_steps

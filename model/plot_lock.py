@@ -11,7 +11,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 
-TITLE = "Closed loop on transistors, tt, N = 16, from preset codes (schematic)"
+TITLE = "Closed loop on transistors, {corner}, N = 16, from preset codes (schematic)"
+SUPPLY = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 
 
 def phase_errors(data, vdd):
@@ -24,7 +25,10 @@ def phase_errors(data, vdd):
     return refs, nearest - refs
 
 
-def main(folder, output, vdd=1.8):
+def main(folder, output, corner):
+    if corner not in SUPPLY:
+        raise measure.MeasureError(f"no supply known for corner {corner!r}")
+    vdd = SUPPLY[corner]
     import matplotlib
 
     matplotlib.use("Agg")
@@ -48,15 +52,17 @@ def main(folder, output, vdd=1.8):
     axes[2].set_ylabel("logic")
     axes[2].set_xlabel("time (us)")
     axes[2].legend(loc="best", fontsize=7)
-    axes[0].set_title(TITLE, fontsize=9)
+    axes[0].set_title(TITLE.format(corner=corner), fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_lock.py RUN_FOLDER OUTPUT.png")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plot_lock.py RUN_FOLDER OUTPUT.png [CORNER]")
+    # the corner defaults to the run folder's name, as signoff names it
+    corner = sys.argv[3] if len(sys.argv) == 4 else os.path.basename(os.path.normpath(sys.argv[1]))
     try:
-        main(sys.argv[1], sys.argv[2])
+        main(sys.argv[1], sys.argv[2], corner)
     except measure.MeasureError as error:
         sys.exit(f"plot_lock: {error}")

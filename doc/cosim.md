@@ -93,4 +93,4 @@ That pass runs ngspice as a shared library (model/ngshared.py) so that it can pa
 
 A breakpoint on the recorded lock then pauses the run where lock first rises. The TIE window starts there and lasts 60 reference cycles, and the run ends with it. locked is 1 only if lock stays high through the whole window. The bench prints the figures of the rows (locked, tie_pp_ps, tie_cycles, power_mw) and lock_cycles, the start phase error, the preset codes, the final integrator, the simulated time and the CPU minutes. A run that never locks ends 250 cycles after the step, and its TIE is taken over the last 60 cycles, where one can be found.
 
-The whole pass takes 50 steps a DCO cycle. `make loop-steps` runs the tt bench and then the same run with a marker that holds 200 steps a DCO cycle from lock on, so the two are the same run up to the TIE window.
+The whole pass takes 50 steps a DCO cycle. `make loop-steps` runs the tt bench and then the same run with a marker that holds 200 steps a DCO cycle from the first sample of ACQUIRE on, so the two are the same run up to that edge. The finer run takes its step from there rather than from lock, because the time step moves the ring's frequency by about 0.1 % (a few LSB), which a locked loop sees as a frequency step and loses lock over.
