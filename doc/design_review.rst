@@ -199,7 +199,8 @@ loop around the RTL, and where the transistor loop bench covers it too.
        is the register writes and BIAS_SETTLE, with no probe pass.
      - The loop bench prints its simulated time and CPU minutes (``doc/notes/loop-bench-single-pass.md``:
        29.6 to 46.1 CPU minutes a corner, ff above the 30 aimed at). ``make loop-steps`` records the
-       TIE at 50 and at 200 steps a DCO cycle from the same state at ACQUIRE.
+       TIE at 50 and at 200 steps a DCO cycle from the same state at ACQUIRE: 20.3 and 19.4 ps at
+       tt, within 3 ps, so 50 steps stand.
    * - R14
      - A 512-cycle ACQUIRE timeout restarts the band search before a 1024-cycle monitor window
        ends, so a stuck tune node 1.2 % off is never flagged.

@@ -19,50 +19,44 @@ reference, and SystemVerilog logic at 50 MHz closes the loop.
 ## Results
 
 Every figure below is from the schematic with estimated wire loads (nothing is drawn or extracted
-yet), made by `signoff run signoff/hasten.toml` inside `.ci/run` in a clean clone of commit 6f1ed59
-on 2026-12-21. The bias block and the band-table slot of the loop bench changed after that run
-(commits ec7c487 and 23fc619), and those changes were not run through the whole sign-off again. Rows
-whose bench is not built show "not built".
+yet), made by `signoff run signoff/hasten.toml` inside `.ci/run` in a clean clone of commit 6dc065c
+on 2026-12-22 (57 minutes wall, ending SIGNOFF OPEN). The loop rows come from the whole loop on
+transistors with the RTL co-simulated. Rows whose bench is not built show "not built".
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| range_low (dco.f_low_mhz) | at most 600 MHz | 357.8 | 253.3 | 526.8 | schematic | met |
-| range_high (dco.f_high_mhz) | at least 800 MHz | 1206 | 940.7 | 1602 | schematic | met |
-| band_overlap (dco.overlap_pct) | at least 30 % | 42.6 | 32.3 | 54.0 | schematic | met |
-| tail_rc (dac.tau_ns) | at most 1.6 ns | 1.07 | 1.44 | 0.93 | schematic | met |
-| fine_dac_dnl (dac.dnl_lsb, worst of 8 samples at tt) | at most 0.5 LSB | 0.32 | | | schematic | met |
+| range_low (dco.f_low_mhz) | at most 600 MHz | 360.6 | 256.2 | 530.3 | schematic | met |
+| range_high (dco.f_high_mhz) | at least 800 MHz | 1191 | 927.9 | 1584 | schematic | met |
+| band_overlap (dco.overlap_pct) | at least 30 % | 45.5 | 32.7 | 57.8 | schematic | met |
+| tail_rc (dac.tau_ns) | at most 1.6 ns | 1.07 | 1.28 | 0.94 | schematic | met |
+| fine_dac_dnl (dac.dnl_lsb, worst of 8 samples at tt) | at most 0.5 LSB | 0.23 | | | schematic | met |
 | prescaler (prescaler.miscounts) | 0 edges | 0 | 0 | 0 | schematic | met |
-| lock_typical (loop.locked) | 1 | 0 | | | schematic, RTL co-simulated | not met, pending |
-| lock_all_corners (loop.locked) | 1 | 0 | 0 (rerun) | 0 | schematic, RTL co-simulated | not met, pending |
-| limit_cycle_tie (loop.tie_pp_ps) | at most 50 ps | 403 (unlocked) | | not measured | schematic, RTL co-simulated | not met, pending |
-| tie_window (loop.tie_cycles) | at least 60 | 60 | not measured (rerun, cycle slip) | not measured (cycle slip) | schematic | not met, pending |
-| power (loop.power_mw) | at most 14 mW | 8.17 | | | schematic | met (measured while not locked) |
+| lock_typical (loop.locked) | 1 | 1 | | | schematic, RTL co-simulated | met |
+| lock_all_corners (loop.locked) | 1 | 1 | 1 | 1 | schematic, RTL co-simulated | met |
+| limit_cycle_tie (loop.tie_pp_ps) | at most 50 ps | 20.3 | 31.6 | 24.4 | schematic, RTL co-simulated | met |
+| tie_window (loop.tie_cycles) | at least 60 | 60 | 60 | 60 | schematic, RTL co-simulated | met |
+| power (loop.power_mw) | at most 14 mW | 8.33 | | | schematic, in lock | met |
 | model_agreement, cold_lock, relock, tracking_bandwidth, random_jitter, monitor rows | | | | | model | not built |
-| logic_bench_failures (logic.failures) | 0 | 1 | | | RTL | not met, pending |
-| logic_bench_cases (logic.cases) | at least 8 | 16 | | | RTL | met |
-| calibration_failure_case (logic.cal_fail_cases) | at least 1 | 2 | | | RTL | met |
+| logic_bench_failures (logic.failures) | 0 | 0 | | | RTL | met |
+| logic_bench_cases (logic.cases) | at least 8 | 23 | | | RTL | met |
+| calibration_failure_case (logic.cal_fail_cases) | at least 1 | 10 | | | RTL | met |
 | reset_unknowns (reset.unknown_outputs) | 0 | 0 | | | RTL | met |
 | flow_violations, setup_slack, hold_slack | | | | | flow | not built |
 
-The loop at ss stopped in its band table (two edges in a 16 ns slot at the slowest bands). With
-the slots lengthened to 22 ns (commit ec7c487) it was rerun alone with `signoff sim signoff/hasten.toml
-loop --corner ss` in a clean clone: band 1, fine 209, a 300.4 ps start, not locked after 3.57 us
-(32.6 CPU minutes), power 6.28 mW. At ff it started from band 15, fine 156 and did not lock either. The loop at
-tt started from band 6, fine 158 with the divided clock 299.5 ps late and did not lock
-within its 3.57 us (33.6 CPU minutes). Its preset code was about 7 LSB fast because the fine path
-was still settling when ACQUIRE began (doc/notes/loop-preset-drift.md). The loop's block-swap runs
-with a behavioural oscillator and every other block on transistors locked 0.85 us after the phase
-step (doc/notes/loop-swap.md). The project's own rows on the detector, divider, prescaler, output
-buffer and bias benches were met at tt, ss and ff in `signoff sim` runs of each bench
-(doc/clock_path.md, doc/dac_bias.md). Since then the bias block holds the DAC's mirror bus near its
-threshold while disabled, the DAC's cascode bias is faster and the bank's bottom plates are tied to
-their ring nodes, so that the fine path and the DCO settle within one LSB well inside BIAS_SETTLE.
-The settle bench's rows (fine_path_settle, dco_settle, dco_final_drift) were met at tt, ss and ff in
-`signoff sim` runs after that change, as were range_low, range_high, band_overlap, tail_rc,
-fine_dac_dnl and bias_settle. Their new figures are in doc/dco.md and doc/dac_bias.md, and the table
-above still holds the older sign-off run. doc/dco_tuning_tt.png shows the DCO's bands at tt, and doc/lock_tt.png the transient of the unlocked tt run (drawn by model/plot_lock.py from that run's folder).
-Random jitter and phase noise will be estimates from .noise and the impulse sensitivity function,
-and the model that makes them is not built yet.
+The loop starts from the preset codes that its own band table gives (band 6 and fine 129 at tt,
+band 1 and 172 at ss, band 15 and 144 at ff) with the divided clock 298.9, 300.3 and 298.2 ps late,
+and locks 63.5, 58.5 and 100.5 reference cycles after the step. The 60-cycle TIE window starts where
+lock rises. The bench took 39.5, 34.2 and 50.3 CPU minutes at tt, ss and ff in that run, with the
+other benches running beside it. It takes 50 steps a DCO cycle throughout. The same tt run at 200 steps a
+cycle from ACQUIRE on (`make loop-steps`, outside CI) gave 19.4 ps of TIE against 20.3 ps, so 50
+steps stand (doc/notes/loop-bench-single-pass.md). The project's own rows on the
+detector, divider, prescaler, output buffer, bias and settle benches were met at every corner in
+the same run (doc/clock_path.md, doc/dac_bias.md). On the settle bench the DCO is within one fine
+LSB of its final frequency 0.24, 0.30 and 0.20 us after bias enable at tt, ss and ff, well inside
+the 0.64 us of BIAS_SETTLE. doc/dco_tuning_tt.png shows the DCO's bands at tt, and doc/lock_tt.png
+the lock transient at tt, both drawn from that run's folders (model/plot_tuning.py and
+model/plot_lock.py). Random jitter and phase noise will be estimates from .noise and the impulse
+sensitivity function, and the model that makes them is not built yet.
 
 ## Sign-off
 
@@ -76,7 +70,7 @@ met yet, with its figure or reason, and every part of the specification not buil
 ## Use
 
 Two commands do the set-up and the work on a fresh machine that has the EDA tools of the image
-(ngspice 45, Verilator, Icarus Verilog, OpenVAF, Yosys and signoff):
+(ngspice 45 with its shared library libngspice, Verilator, Icarus Verilog, OpenVAF, Yosys and signoff):
 
 | Command | What it does |
 |---|---|
@@ -84,6 +78,7 @@ Two commands do the set-up and the work on a fresh machine that has the EDA tool
 | `make test` | what CI runs: pytest, then `signoff run signoff/hasten.toml` whole |
 
 Other targets: `make loop-behavioural` closes the same loop around behavioural analog blocks,
+`make loop-steps` repeats the tt loop with 200 steps a DCO cycle from ACQUIRE on,
 `make plots` redraws the PNGs in doc/ from the last runs, and `.ci/run` installs the Python
 packages and runs `make test`.
 

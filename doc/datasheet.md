@@ -35,17 +35,25 @@ ports and its registers are described in logic.md.
 ## Block budgets and measured figures
 
 The figures are from the block benches, schematic with estimated wire loads, at tt unless a corner
-is named. The DCO and DAC figures are from the clean-clone sign-off run named in the README, the
-others from `signoff sim` runs of each bench. Each block page names the command that made its figures.
+is named, all from the clean-clone sign-off run named in the README. Each block page names the
+command that made its figures.
 
 | Block | Budget | Measured |
 |---|---|---|
-| DCO core | 7.5 mW | 6.5 mW near 800 MHz (4.8 at ss, 9.1 at ff), 358 MHz to 1.21 GHz at tt, least band overlap 42.6 % (32.3 % at ss) |
-| Fine DAC | 0.5 mW, DNL 0.25 LSB target | 0.70 mW, vtune 0.61 to 1.40 V, tau 1.07 ns (1.44 at ss), DNL 0.11 LSB nominal and 0.32 LSB worst of 8 mismatch samples |
-| Bias | 0.15 mW, settles within 0.5 us | 0.062 mW, ibias 42 uA, settles in 0.16 us (0.23 us at ff) |
+| DCO core | 7.5 mW | 6.6 mW near 800 MHz (4.9 at ss, 9.3 at ff), 361 MHz to 1.19 GHz at tt, least band overlap 45.5 % (32.7 % at ss), within one fine LSB of its final frequency 0.24 us after bias enable (0.30 us at ss) |
+| Fine DAC | 0.5 mW, DNL 0.25 LSB target | 0.72 mW, vtune 0.61 to 1.40 V, tau 1.07 ns (1.28 at ss), DNL 0.10 LSB nominal and 0.23 LSB worst of 8 mismatch samples, within one LSB 0.21 us after bias enable (0.27 us at ss) |
+| Bias | 0.15 mW, settles within 0.5 us | 0.060 mW, ibias 41 uA, settles in 0.10 us (0.12 us at ss), 3.3 uA while disabled (the mirror bus hold) |
 | Dividers (div2 and div678) | 0.8 mW | 0.117 mW at 800 MHz, no wrong period from 300 MHz to 1.6 GHz at tt, ss and ff |
 | Prescaler | 0.6 mW | 0.047 mW at 800 MHz, no miscount from 300 MHz to 1.6 GHz at tt, ss and ff |
 | Detector | 0.1 mW, window 10 ps | 0.022 mW, window 1 ps (3 ps at ff), sign valid 1.74 ns after ref (2.47 ns at ss) |
 | Output buffer | 1.5 mW, duty 45 to 55 %, edges 120 ps | 0.84 mW, duty 50.6 %, 68 ps edges (88 ps at ss) |
+
+## Closed loop
+
+In the same run the whole loop on transistors, with the logic co-simulated, locked at N = 16 from
+preset codes with a 300 ps phase error at tt, ss and ff, 63.5, 58.5 and 100.5 reference cycles after
+the step. Over the 60 cycles after lock the peak-to-peak TIE was 20.3, 31.6 and 24.4 ps and the
+analog supply drew 8.33 mW at tt (6.35 and 11.49 mW at ss and ff), the 200 fF spine included. These
+are noiseless runs, so the TIE is the limit cycle alone and no random jitter.
 
 The specification's rows, with the run that made each figure, are in the README's results table.

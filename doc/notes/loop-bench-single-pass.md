@@ -49,3 +49,17 @@ moved the ring's frequency by about 0.1 % (800.0 to 800.8 MHz at the same codes)
 as a frequency step of about 3 LSB, and its run of equal signs dropped lock. The finer run therefore
 takes its step from the first sample of ACQUIRE on and locks with it, and the two runs are compared
 from the same state at that edge.
+
+The comparison was run with the bank ties in place: the tt bench in the clean-clone sign-off run
+named in the README (50 steps a cycle throughout) and `python3 model/loop.py --window-steps 200` on
+the same header and netlist, the second half of `make loop-steps`.
+
+| Steps a DCO cycle from ACQUIRE on | Start error | Lock after | Final integrator | TIE, 60 cycles | Power | CPU |
+|---|---|---|---|---|---|---|
+| 50 | 298.9 ps | 63.5 cycles | 129.9 | 20.3 ps | 8.33 mW | 39.5 min |
+| 200 | 282.7 ps | 71.5 cycles | 133.9 | 19.4 ps | 8.33 mW | 107.8 min |
+
+The TIE differs by 0.9 ps, within the 3 ps that lets 50 steps a cycle stand in the sign-off run. The
+finer run's locked integrator sits 4 LSB higher, which is the ring's 0.1 % faster frequency at the
+finer step, and its start error is 17 ps short of 300 ps because the shift was predicted from the
+divided clock at 50 steps a cycle.

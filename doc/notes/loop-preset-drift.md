@@ -40,3 +40,9 @@ plates were tied so that the frequency no longer creeps. On the settle bench the
 fine LSB of its final frequency 0.24, 0.30 and 0.20 us after bias enable at tt, ss and ff, against
 0.56 and 0.78 us (still creeping) at tt and ss before (doc/dac_bias.md, doc/notes/fine-path-startup.md,
 doc/notes/dco-bank-drift.md). The transistor loop has not been run again with these changes.
+
+With both changes and the single-pass loop bench (doc/notes/loop-bench-single-pass.md), the clean-clone
+sign-off run named in the README locked on transistors at tt, ss and ff, from preset codes 6/129,
+1/172 and 15/144, in 63.5, 58.5 and 100.5 cycles after the 300 ps step. The final integrator was
+129.9, 170.9 and 129.9, so the table's code was within 1.1 LSB of the locked one at tt and ss. At ff
+it was 14 LSB off, which the preset ladder pulled in, and that corner took the most cycles.
