@@ -11,8 +11,8 @@ all: cosim
 # co-simulated logic for ngspice's d_cosim, and the behavioural oscillator
 cosim: $(BUILD)/cosim/hasten_ctrl_cosim.so
 
-$(BUILD)/cosim/hasten_ctrl_cosim.so: $(RTL) model/dco_behavioural.va model/loopdeck.py
-	$(PYTHON) model/loopdeck.py build $(BUILD)/cosim
+$(BUILD)/cosim/hasten_ctrl_cosim.so: $(RTL) model/dco_behavioural.va benches/loopdeck.py
+	$(PYTHON) benches/loopdeck.py build $(BUILD)/cosim
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -38,10 +38,10 @@ loop-steps: all
 	grep -q '^loop tt: locked=' $(LOOP_STEPS)/fifty.txt
 	set -o pipefail; SIGNOFF_HEADER=$(LOOP_STEPS)/sim/spec/loop/tt/header.spice \
 	SIGNOFF_NETLIST=$(LOOP_STEPS)/sim/spec/loop/tt/cells.spice SIGNOFF_DIR=$(LOOP_STEPS)/fine \
-	SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt $(PYTHON) model/loop.py --window-steps 200 | tee $(LOOP_STEPS)/two_hundred.txt
+	SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --window-steps 200 | tee $(LOOP_STEPS)/two_hundred.txt
 
 loop-behavioural: all
-	$(PYTHON) benches/loop_behavioural.py
+	$(PYTHON) model/loop_behavioural.py
 
 # settle bench at the corner crossings, outside CI, one run each with the codes nearest 800 MHz there
 CROSSINGS := $(BUILD)/crossings
@@ -58,8 +58,8 @@ crossings-settle-ff-cold:
 	signoff sim signoff/hasten.toml settle --corner ff --at temp=-40 --at vdd=1.89 --at band=15 --at fine=153 --out $(CROSSINGS)/settle_ff_cold
 
 plots:
-	$(PYTHON) model/plot_tuning.py $(BUILD)/signoff/hasten.sim.dco/spec/dco/tt doc/dco_tuning_tt.png
-	$(PYTHON) model/plot_lock.py $(BUILD)/signoff/hasten.sim.loop/spec/loop/tt doc/lock_tt.png
+	$(PYTHON) doc/plots/plot_tuning.py $(BUILD)/signoff/hasten.sim.dco/spec/dco/tt doc/dco_tuning_tt.png
+	$(PYTHON) doc/plots/plot_lock.py $(BUILD)/signoff/hasten.sim.loop/spec/loop/tt doc/lock_tt.png
 
 clean:
 	rm -rf $(BUILD)

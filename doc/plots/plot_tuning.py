@@ -7,8 +7,7 @@ Usage: plot_tuning.py RUN_FOLDER [OUTPUT.png] [VDD]
 import os
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "model"))
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import matplotlib  # noqa: E402

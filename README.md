@@ -54,8 +54,8 @@ detector, divider, prescaler, output buffer, bias and settle benches were met at
 the same run (doc/clock_path.md, doc/dac_bias.md). On the settle bench the DCO is within one fine
 LSB of its final frequency 0.24, 0.30 and 0.20 us after bias enable at tt, ss and ff, well inside
 the 0.64 us of BIAS_SETTLE. doc/dco_tuning_tt.png shows the DCO's bands at tt, and doc/lock_tt.png
-the lock transient at tt, both drawn from that run's folders (model/plot_tuning.py and
-model/plot_lock.py). Random jitter and phase noise will be estimates from .noise and the impulse
+the lock transient at tt, both drawn from that run's folders (doc/plots/plot_tuning.py and
+doc/plots/plot_lock.py). Random jitter and phase noise will be estimates from .noise and the impulse
 sensitivity function, and the model that makes them is not built yet.
 
 ## Sign-off
@@ -87,9 +87,9 @@ packages and runs `make test`.
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the analog top hasten_analog |
-| benches/ | one plain ngspice deck a block, with their post scripts |
+| benches/ | one plain ngspice deck a block, their post scripts, the transistor loop bench, its deck generator and the measurement helpers |
 | rtl/ | the control logic in SystemVerilog and its d_cosim wrapper |
-| model/ | measurement helpers, the loop bench script and the deck generator |
+| model/ | the loop model: the Verilog-A oscillator, the behavioural blocks and the model's scripts |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, logic testbenches, test cases and planted faults |
-| doc/ | the datasheet sections, design notes, the design review table and plots |
+| doc/ | the datasheet sections, design notes, the design review table, plots and their scripts (doc/plots/) |

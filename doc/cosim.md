@@ -5,7 +5,7 @@ The closed-loop decks run hasten_ctrl inside ngspice through XSPICE's d_cosim. V
 ## Build
 
 ```
-python3 model/loopdeck.py build build/cosim
+python3 benches/loopdeck.py build build/cosim
 ```
 
 This runs `ngspice vlnggen -- -Wno-fatal --top-module hasten_ctrl_cosim` on the wrapper and the other rtl/*.sv files in build/cosim and renames its output to build/cosim/hasten_ctrl_cosim.so, then compiles model/dco_behavioural.va with OpenVAF into build/cosim/dco_behavioural.osdi. It takes about 15 s. vlnggen runs with a copy of its C++ shim ahead on the sourcepath, because the stock shim reads output bits above 31 wrongly (see the note on output bits above 31 in d_cosim). The decks load both files by absolute path, the library as the d_cosim model's `simulation` and the model with `pre_osdi`.
@@ -30,7 +30,7 @@ XSPICE lists each vector MSB first, so d_cosim's input j is din[23 - j] and its 
 
 ## Loop decks
 
-`write_loop_deck(path, **options)` in model/loopdeck.py writes a complete deck. The analog top is either hasten_analog on transistors or hasten_analog_behavioural (model/behavioural/hasten_analog_behavioural.sp), which has the same pins. The behavioural top holds the Verilog-A DCO and XSPICE logic for the rest: a divide-by-2 flop, a divide-by-6, 7 or 8 counter set by nsel, a sense flop on the rising reference edge with a retiming flop 2 ns later, and a divide-by-8 prescaler for fmon. Every XSPICE delay in it is set (flops 10 ps, bridges 1 ps), since the defaults are 1 ns.
+`write_loop_deck(path, **options)` in benches/loopdeck.py writes a complete deck. The analog top is either hasten_analog on transistors or hasten_analog_behavioural (model/behavioural/hasten_analog_behavioural.sp), which has the same pins. The behavioural top holds the Verilog-A DCO and XSPICE logic for the rest: a divide-by-2 flop, a divide-by-6, 7 or 8 counter set by nsel, a sense flop on the rising reference edge with a retiming flop 2 ns later, and a divide-by-8 prescaler for fmon. Every XSPICE delay in it is set (flops 10 ps, bridges 1 ps), since the defaults are 1 ns.
 
 model/dco_behavioural.va reads the band and fine bits at mid-supply and turns them into a frequency, either f0 / (1 + cstep band) (1 - kfine fine) or, for a band with a table row, a line between its frequencies at fine 0 and fine 255. It integrates the frequency into a phase and drives outp and outn as vdd/2 (1 ± tanh(4 sin 2πφ)). An offset parameter moves the whole law, so that the model's locked integrator can be matched to a transistor run. The defaults follow the guide figures of the frequency plan (hasten-lock architecture, Frequency plan and Analog blocks): 1.35 GHz at band 0 and fine 0, 0.35 GHz at band 31 and a fine range of 13 %. They hold until the model is fitted to the DCO bench.
 
@@ -66,7 +66,7 @@ The netlist must hold sky130_fd_sc_hd__buf_2 and the leaf cells of the groups on
 
 ## Behavioural run
 
-`python3 benches/loop_behavioural.py` builds what is missing, picks the preset codes from the model's tuning law, and runs the deck twice at tt, 1.8 V and 27 C with N = 16. The first run finds where the divided clock sits at the first reference edge sampled in ACQUIRE, and the second steps the reference there so that the divided clock starts 300 ps late. It prints whether the loop locked, the lock time from the step and the cycles simulated, and exits non-zero if it did not reach TRACK and LOCK.
+`python3 model/loop_behavioural.py` builds what is missing, picks the preset codes from the model's tuning law, and runs the deck twice at tt, 1.8 V and 27 C with N = 16. The first run finds where the divided clock sits at the first reference edge sampled in ACQUIRE, and the second steps the reference there so that the divided clock starts 300 ps late. It prints whether the loop locked, the lock time from the step and the cycles simulated, and exits non-zero if it did not reach TRACK and LOCK.
 
 | Quantity | Result |
 |---|---|
@@ -83,13 +83,13 @@ The netlist must hold sky130_fd_sc_hd__buf_2 and the leaf cells of the groups on
 python3 benches/loop_swap.py --transistors dividers,detector
 ```
 
-This runs the two passes of the behavioural run on a mixed top, with the named groups on transistors (`none` and `all` are accepted too), and prints the same lines. The header is the kit's tt section at 1.8 V and 27 C, as signoff writes it, and the netlist holds the kit buffer and the leaf cells. The schematics the run reads (the leaf cells of the mix, hasten_analog and, with the oscillator, dco_core) are copied into the run folder first, so that every pass reads the same ones while the blocks are still being edited, and are printed with the start of their SHA-1. The preset codes come from the model's tuning law while the oscillator is behavioural. With the oscillator on transistors they come from the band table of model/loop.py, run on the transistor analog top (every band at fine 128, then five fine codes in the chosen band), and `--codes BAND FINE` skips the table. The ring then starts from the small differential offset that model/loop.py sets on ring0p and ring0n. The runs go to build/loop_swap/ unless `--folder` is given. The results, one group at a time, are in the note on the swap runs.
+This runs the two passes of the behavioural run on a mixed top, with the named groups on transistors (`none` and `all` are accepted too), and prints the same lines. The header is the kit's tt section at 1.8 V and 27 C, as signoff writes it, and the netlist holds the kit buffer and the leaf cells. The schematics the run reads (the leaf cells of the mix, hasten_analog and, with the oscillator, dco_core) are copied into the run folder first, so that every pass reads the same ones while the blocks are still being edited, and are printed with the start of their SHA-1. The preset codes come from the model's tuning law while the oscillator is behavioural. With the oscillator on transistors they come from the band table of benches/loop.py, run on the transistor analog top (every band at fine 128, then five fine codes in the chosen band), and `--codes BAND FINE` skips the table. The ring then starts from the small differential offset that benches/loop.py sets on ring0p and ring0n. The runs go to build/loop_swap/ unless `--folder` is given. The results, one group at a time, are in the note on the swap runs.
 
 ## Transistor loop bench
 
-The bench loop (`python3 model/loop.py`, run by `signoff sim signoff/hasten.toml loop --corner C` or `make loop` at tt) puts every leaf block on transistors around the co-simulated RTL. It first measures a band table on the analog top through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (every band at fine 128 in 22 ns slots, then five fine codes in the band nearest 800 MHz) and interpolates the preset fine code for 800 MHz. The loop itself is one transistor pass from those preset codes at N = 16.
+The bench loop (`python3 benches/loop.py`, run by `signoff sim signoff/hasten.toml loop --corner C` or `make loop` at tt) puts every leaf block on transistors around the co-simulated RTL. It first measures a band table on the analog top through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (every band at fine 128 in 22 ns slots, then five fine codes in the band nearest 800 MHz) and interpolates the preset fine code for 800 MHz. The loop itself is one transistor pass from those preset codes at N = 16.
 
-That pass runs ngspice as a shared library (model/ngshared.py) so that it can pause, alter a source and resume. The reference is a PULSE source, and the logic starts as in the other decks: reset, CODES, then CTRL with preset and a BIAS_SETTLE of 32 cycles. The run first pauses two and a half cycles before the first reference edge that ACQUIRE samples. There it checks from the recorded state when BIAS_SETTLE began, predicts the divided clock's edge nearest that reference edge from its last four periods, and works out the shift of the reference (within half a period) that leaves the divided clock 300 ps late. The shift is made in two halves, one in each of the two low phases before the edge, by altering the PULSE delay while the run is paused, so no reference edge is cut short. The second half is corrected with a fresh prediction at its own pause, because the DCO can still be drifting slightly.
+That pass runs ngspice as a shared library (benches/ngshared.py) so that it can pause, alter a source and resume. The reference is a PULSE source, and the logic starts as in the other decks: reset, CODES, then CTRL with preset and a BIAS_SETTLE of 32 cycles. The run first pauses two and a half cycles before the first reference edge that ACQUIRE samples. There it checks from the recorded state when BIAS_SETTLE began, predicts the divided clock's edge nearest that reference edge from its last four periods, and works out the shift of the reference (within half a period) that leaves the divided clock 300 ps late. The shift is made in two halves, one in each of the two low phases before the edge, by altering the PULSE delay while the run is paused, so no reference edge is cut short. The second half is corrected with a fresh prediction at its own pause, because the DCO can still be drifting slightly.
 
 A breakpoint on the recorded lock then pauses the run where lock first rises. The TIE window starts there and lasts 60 reference cycles, and the run ends with it. locked is 1 only if lock stays high through the whole window. The bench prints the figures of the rows (locked, tie_pp_ps, tie_cycles, power_mw) and lock_cycles, the start phase error, the preset codes, the final integrator, the simulated time and the CPU minutes. A run that never locks ends 250 cycles after the step, and its TIE is taken over the last 60 cycles, where one can be found.
 

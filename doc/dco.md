@@ -79,7 +79,7 @@ band by about 1 %, which takes 13 MHz off range_high's margin at ss, and the bot
 about 1 %, which takes 4 MHz off range_low's margin at ff. The least overlap at ss rose by half a
 point. An on bit's tie adds up to 3 % to the core's power at the setting nearest 800 MHz. The ratio
 of band 0 at code 0 to band 31 at code 255 is 3.30 at tt and 2.99 at ff. doc/dco_tuning_tt.png
-shows the 32 ranges at tt before the ties. `python3 model/plot_tuning.py RUN_FOLDER
+shows the 32 ranges at tt before the ties. `python3 doc/plots/plot_tuning.py RUN_FOLDER
 doc/dco_tuning_tt.png` draws it from a run's folder and prints the band table.
 
 At tt, 800 MHz now lies in band 6 near code 140 and just above the top of band 7 (799 MHz at code
