@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all cosim test pytest signoff loop loop-steps loop-behavioural crossings-settle crossings-settle-ss-cold crossings-settle-ff-hot crossings-settle-ff-cold plots clean
+.PHONY: all cosim test pytest signoff loop loop-steps loop-behavioural crossings-settle crossings-settle-ss-cold crossings-settle-ff-hot crossings-settle-ff-cold crossings crossings-dco-ss-cold crossings-dco-ff-hot crossings-dco-ff-rc-high crossings-dco-ss-rc-low crossings-dac-ss-cold crossings-dac-ff-hot crossings-dac-ff-rc-high crossings-dac-ss-rc-low crossings-bias-ss-cold crossings-bias-ff-hot crossings-bias-ff-rc-high crossings-bias-ss-rc-low crossings-bbpd-ss-cold crossings-bbpd-ff-hot crossings-bbpd-ff-rc-high crossings-bbpd-ss-rc-low crossings-div-ss-cold crossings-div-ff-hot crossings-div-ff-rc-high crossings-div-ss-rc-low crossings-prescaler-ss-cold crossings-prescaler-ff-hot crossings-prescaler-ff-rc-high crossings-prescaler-ss-rc-low crossings-outbuf-ss-cold crossings-outbuf-ff-hot crossings-outbuf-ff-rc-high crossings-outbuf-ss-rc-low plots clean
 
 all: cosim
 
@@ -56,6 +56,94 @@ crossings-settle-ff-hot:
 
 crossings-settle-ff-cold:
 	signoff sim signoff/hasten.toml settle --corner ff --at temp=-40 --at vdd=1.89 --at band=15 --at fine=153 --out $(CROSSINGS)/settle_ff_cold
+
+# Block benches at the four corner crossings, outside CI. The two with the kit's res and cap against
+# the process rerun the deck that signoff assembled for the same bench, with the header rewritten.
+crossings: crossings-settle crossings-dco-ss-cold crossings-dco-ff-hot crossings-dco-ff-rc-high crossings-dco-ss-rc-low crossings-dac-ss-cold crossings-dac-ff-hot crossings-dac-ff-rc-high crossings-dac-ss-rc-low crossings-bias-ss-cold crossings-bias-ff-hot crossings-bias-ff-rc-high crossings-bias-ss-rc-low crossings-bbpd-ss-cold crossings-bbpd-ff-hot crossings-bbpd-ff-rc-high crossings-bbpd-ss-rc-low crossings-div-ss-cold crossings-div-ff-hot crossings-div-ff-rc-high crossings-div-ss-rc-low crossings-prescaler-ss-cold crossings-prescaler-ff-hot crossings-prescaler-ff-rc-high crossings-prescaler-ss-rc-low crossings-outbuf-ss-cold crossings-outbuf-ff-hot crossings-outbuf-ff-rc-high crossings-outbuf-ss-rc-low
+
+crossings-dco-ss-cold:
+	signoff sim signoff/hasten.toml dco --corner ss --at temp=-40 --at vdd=1.71 --out $(CROSSINGS)/dco_ss_cold
+
+crossings-dco-ff-hot:
+	signoff sim signoff/hasten.toml dco --corner ff --at temp=125 --at vdd=1.71 --out $(CROSSINGS)/dco_ff_hot
+
+crossings-dco-ff-rc-high: crossings-dco-ff-hot
+	$(PYTHON) benches/rescap_crossing.py $(CROSSINGS)/dco_ff_hot/spec/dco/ff_temp_125.0_vdd_1.71 $(CROSSINGS)/dco_ff_rc_high --process ff --rescap high --temp -40 --vdd 1.89 --post benches/dco_post.py
+
+crossings-dco-ss-rc-low: crossings-dco-ss-cold
+	$(PYTHON) benches/rescap_crossing.py $(CROSSINGS)/dco_ss_cold/spec/dco/ss_temp_-40.0_vdd_1.71 $(CROSSINGS)/dco_ss_rc_low --process ss --rescap low --temp 125 --vdd 1.71 --post benches/dco_post.py
+
+crossings-dac-ss-cold:
+	signoff sim signoff/hasten.toml dac --corner ss --at temp=-40 --at vdd=1.71 --samples 0 --out $(CROSSINGS)/dac_ss_cold
+
+crossings-dac-ff-hot:
+	signoff sim signoff/hasten.toml dac --corner ff --at temp=125 --at vdd=1.71 --samples 0 --out $(CROSSINGS)/dac_ff_hot
+
+crossings-dac-ff-rc-high: crossings-dac-ff-hot
+	$(PYTHON) benches/rescap_crossing.py $(CROSSINGS)/dac_ff_hot/spec/dac/ff_temp_125.0_vdd_1.71 $(CROSSINGS)/dac_ff_rc_high --process ff --rescap high --temp -40 --vdd 1.89
+
+crossings-dac-ss-rc-low: crossings-dac-ss-cold
+	$(PYTHON) benches/rescap_crossing.py $(CROSSINGS)/dac_ss_cold/spec/dac/ss_temp_-40.0_vdd_1.71 $(CROSSINGS)/dac_ss_rc_low --process ss --rescap low --temp 125 --vdd 1.71
+
+crossings-bias-ss-cold:
+	signoff sim signoff/hasten.toml bias --corner ss --at temp=-40 --at vdd=1.71 --out $(CROSSINGS)/bias_ss_cold
+
+crossings-bias-ff-hot:
+	signoff sim signoff/hasten.toml bias --corner ff --at temp=125 --at vdd=1.71 --out $(CROSSINGS)/bias_ff_hot
+
+crossings-bias-ff-rc-high: crossings-bias-ff-hot
+	$(PYTHON) benches/rescap_crossing.py $(CROSSINGS)/bias_ff_hot/spec/bias/ff_temp_125.0_vdd_1.71 $(CROSSINGS)/bias_ff_rc_high --process ff --rescap high --temp -40 --vdd 1.89
+
+crossings-bias-ss-rc-low: crossings-bias-ss-cold
+	$(PYTHON) benches/rescap_crossing.py $(CROSSINGS)/bias_ss_cold/spec/bias/ss_temp_-40.0_vdd_1.71 $(CROSSINGS)/bias_ss_rc_low --process ss --rescap low --temp 125 --vdd 1.71
+
+crossings-bbpd-ss-cold:
+	signoff sim signoff/hasten.toml bbpd --corner ss --at temp=-40 --at vdd=1.71 --out $(CROSSINGS)/bbpd_ss_cold
+
+crossings-bbpd-ff-hot:
+	signoff sim signoff/hasten.toml bbpd --corner ff --at temp=125 --at vdd=1.71 --out $(CROSSINGS)/bbpd_ff_hot
+
+crossings-bbpd-ff-rc-high: crossings-bbpd-ff-hot
+	$(PYTHON) benches/rescap_crossing.py $(CROSSINGS)/bbpd_ff_hot/spec/bbpd/ff_temp_125.0_vdd_1.71 $(CROSSINGS)/bbpd_ff_rc_high --process ff --rescap high --temp -40 --vdd 1.89
+
+crossings-bbpd-ss-rc-low: crossings-bbpd-ss-cold
+	$(PYTHON) benches/rescap_crossing.py $(CROSSINGS)/bbpd_ss_cold/spec/bbpd/ss_temp_-40.0_vdd_1.71 $(CROSSINGS)/bbpd_ss_rc_low --process ss --rescap low --temp 125 --vdd 1.71
+
+crossings-div-ss-cold:
+	signoff sim signoff/hasten.toml div --corner ss --at temp=-40 --at vdd=1.71 --out $(CROSSINGS)/div_ss_cold
+
+crossings-div-ff-hot:
+	signoff sim signoff/hasten.toml div --corner ff --at temp=125 --at vdd=1.71 --out $(CROSSINGS)/div_ff_hot
+
+crossings-div-ff-rc-high: crossings-div-ff-hot
+	$(PYTHON) benches/rescap_crossing.py $(CROSSINGS)/div_ff_hot/spec/div/ff_temp_125.0_vdd_1.71 $(CROSSINGS)/div_ff_rc_high --process ff --rescap high --temp -40 --vdd 1.89
+
+crossings-div-ss-rc-low: crossings-div-ss-cold
+	$(PYTHON) benches/rescap_crossing.py $(CROSSINGS)/div_ss_cold/spec/div/ss_temp_-40.0_vdd_1.71 $(CROSSINGS)/div_ss_rc_low --process ss --rescap low --temp 125 --vdd 1.71
+
+crossings-prescaler-ss-cold:
+	signoff sim signoff/hasten.toml prescaler --corner ss --at temp=-40 --at vdd=1.71 --out $(CROSSINGS)/prescaler_ss_cold
+
+crossings-prescaler-ff-hot:
+	signoff sim signoff/hasten.toml prescaler --corner ff --at temp=125 --at vdd=1.71 --out $(CROSSINGS)/prescaler_ff_hot
+
+crossings-prescaler-ff-rc-high: crossings-prescaler-ff-hot
+	$(PYTHON) benches/rescap_crossing.py $(CROSSINGS)/prescaler_ff_hot/spec/prescaler/ff_temp_125.0_vdd_1.71 $(CROSSINGS)/prescaler_ff_rc_high --process ff --rescap high --temp -40 --vdd 1.89
+
+crossings-prescaler-ss-rc-low: crossings-prescaler-ss-cold
+	$(PYTHON) benches/rescap_crossing.py $(CROSSINGS)/prescaler_ss_cold/spec/prescaler/ss_temp_-40.0_vdd_1.71 $(CROSSINGS)/prescaler_ss_rc_low --process ss --rescap low --temp 125 --vdd 1.71
+
+crossings-outbuf-ss-cold:
+	signoff sim signoff/hasten.toml outbuf --corner ss --at temp=-40 --at vdd=1.71 --out $(CROSSINGS)/outbuf_ss_cold
+
+crossings-outbuf-ff-hot:
+	signoff sim signoff/hasten.toml outbuf --corner ff --at temp=125 --at vdd=1.71 --out $(CROSSINGS)/outbuf_ff_hot
+
+crossings-outbuf-ff-rc-high: crossings-outbuf-ff-hot
+	$(PYTHON) benches/rescap_crossing.py $(CROSSINGS)/outbuf_ff_hot/spec/outbuf/ff_temp_125.0_vdd_1.71 $(CROSSINGS)/outbuf_ff_rc_high --process ff --rescap high --temp -40 --vdd 1.89
+
+crossings-outbuf-ss-rc-low: crossings-outbuf-ss-cold
+	$(PYTHON) benches/rescap_crossing.py $(CROSSINGS)/outbuf_ss_cold/spec/outbuf/ss_temp_-40.0_vdd_1.71 $(CROSSINGS)/outbuf_ss_rc_low --process ss --rescap low --temp 125 --vdd 1.71
 
 plots:
 	$(PYTHON) doc/plots/plot_tuning.py $(BUILD)/signoff/hasten.sim.dco/spec/dco/tt doc/dco_tuning_tt.png
