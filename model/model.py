@@ -26,7 +26,7 @@ LOCK = 5
 TRACKING = (4, 5)
 
 # jitter transfer: sinusoidal phase modulation of the reference once the loop holds lock
-MODULATION_START_EDGE = 120
+MODULATION_START_EDGE = 160
 MODULATION_PS = 20.0
 # (tone in Hz, reference cycles), each a whole number of tone periods so the phase stays continuous
 TONES = ((1.0e6, 100), (2.5e6, 60), (5.0e6, 60), (10.0e6, 40))
@@ -58,13 +58,24 @@ def fine_parameters(codes, frequencies):
     return float(gain), nonlinearity
 
 
+def local_line(codes, frequencies):
+    """Frequencies at fine 0 and 255 of the least-squares line through the inner points.
+
+    The fine curve bows by several LSB, and the loop runs near mid-code, so the model takes the
+    slope there rather than the one between the end points."""
+    fine_parameters(codes, frequencies)
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    inner = slice(1, -1) if codes.size > 3 else slice(None)
+    slope, intercept = np.polyfit(codes[inner], frequencies[inner], 1)
+    return float(intercept), float(intercept + slope * FINE_CODES)
+
+
 def dco_card(band_frequencies, band, fine_codes, fine_frequencies):
     """Table rows of dco_behavioural.va: the chosen band from its own fine curve, the others from
     their mid-code frequency with the chosen band's relative fine range."""
-    gain, _ = fine_parameters(fine_codes, fine_frequencies)
-    fast = float(np.interp(0, fine_codes, fine_frequencies))
-    slow = float(np.interp(FINE_CODES, fine_codes, fine_frequencies))
-    middle = float(np.interp(128, fine_codes, fine_frequencies))
+    fast, slow = local_line(fine_codes, fine_frequencies)
+    middle = fast + (slow - fast) * 128 / FINE_CODES
     card = {}
     for row, frequency in enumerate(band_frequencies):
         scale = frequency / middle
@@ -211,6 +222,9 @@ def main():
 
     # fitted model and its preset codes
     card = dco_card(band_frequencies, band, loop.FINE_POINTS, fine_frequencies)
+    local = (card[f"f_lo_{band}"] - card[f"f_hi_{band}"]) / FINE_CODES
+    print(f"kfine_model_mhz_per_lsb = {local / 1e6:.6g}  (schematic, fine table at band {band}, "
+          "line through the inner codes)")
     fine = preset_fine(card, band, N / T_REF)
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine}")

@@ -51,6 +51,16 @@ def test_card_and_preset():
         model.preset_fine(card, 3, 950e6)
 
 
+def test_local_line_ignores_the_end_points():
+    codes = [0, 64, 128, 192, 255]
+    frequencies = [850e6 - 0.4e6 * code for code in codes]
+    frequencies[0] += 5e6
+    frequencies[-1] -= 5e6
+    fast, slow = model.local_line(codes, frequencies)
+    assert fast == pytest.approx(850e6)
+    assert slow == pytest.approx(850e6 - 0.4e6 * 255)
+
+
 # tone fit
 def test_tone_response_amplitude_and_sign():
     times = np.arange(0, 2e-6, PERIOD)
@@ -94,12 +104,12 @@ def test_bandwidth_refuses():
 
 
 def test_modulated_edges_windows():
-    edges, windows = model.modulated_edges(400)
-    plain = model.loopdeck.ref_edges(400)
+    edges, windows = model.modulated_edges(450)
+    plain = model.loopdeck.ref_edges(450)
     assert windows[0][1] == model.MODULATION_START_EDGE
     assert np.all(edges[:model.MODULATION_START_EDGE] == plain[:model.MODULATION_START_EDGE])
     tone, first, last = windows[0]
     quarter = first + int(round(1 / tone / model.T_REF / 4))
     assert edges[quarter] - plain[quarter] == pytest.approx(model.MODULATION_PS * 1e-12, rel=1e-6)
     with pytest.raises(model.ModelError):
-        model.modulated_edges(200)
+        model.modulated_edges(300)
