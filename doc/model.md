@@ -28,17 +28,19 @@ Every figure below comes from the model fitted to the schematic at that corner, 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band chosen for 800 MHz | 6 | 1 | FF_BAND |
-| Fine gain, end points (MHz/LSB) | 0.267 | 0.330 | FF_GAIN |
-| Fine gain, inner codes (MHz/LSB) | 0.273 | 0.331 | FF_LOCAL |
-| Fine nonlinearity (LSB) | 9.8 | 12.6 | FF_NONLIN |
-| Preset fine code in the model | 131 | 172 | FF_PRESET |
-| Transfer at 1 MHz | 1.13 | 1.16 | FF_H1 |
-| Transfer at 2.5 MHz | 0.76 | 1.16 | FF_H2 |
-| Transfer at 5 MHz | 0.34 | 0.55 | FF_H5 |
-| Transfer at 10 MHz | 0.21 | 0.24 | FF_H10 |
-| bandwidth_mhz (20 ps peak) | 2.67 | 3.95 | FF_BW |
-| CPU minutes, ngspice | 12.9 | 11.9 | FF_CPU |
+| Band chosen for 800 MHz | 6 | 1 | 15 |
+| Fine gain, end points (MHz/LSB) | 0.267 | 0.330 | 0.221 |
+| Fine gain, inner codes (MHz/LSB) | 0.273 | 0.331 | 0.229 |
+| Fine nonlinearity (LSB) | 9.8 | 12.6 | 10.4 |
+| Preset fine code in the model | 131 | 172 | 144 |
+| Transfer at 1 MHz | 1.13 | 1.16 | none |
+| Transfer at 2.5 MHz | 0.76 | 1.16 | none |
+| Transfer at 5 MHz | 0.34 | 0.55 | none |
+| Transfer at 10 MHz | 0.21 | 0.24 | none0 |
+| bandwidth_mhz (20 ps peak) | 2.67 | 3.95 | none |
+| CPU minutes, ngspice | 12.9 | 11.9 | none |
+
+At ff the model's loop did not hold lock from the start of the modulation on, so the bench exited with an error and gave no transfer. We have not yet looked at whether lock came late or dropped under the modulation.
 
 The bench takes about 12 to 13 CPU minutes a corner, a little above the 10 we aimed at, and the band table is half of it.
 
