@@ -1,8 +1,9 @@
 // Control logic of hasten-lock: sequencer, digital loop filter, lock detector and registers.
 // The loop filter, gear, lock and sequencer logic run on the falling edge of clk_ref, half a cycle
 // after the detector samples, so pd_sign reaches the fine code without a further cycle of latency.
-// The register port runs on the rising edge, every crossing between the two edges is a plain
-// half-cycle path on the same clock, and only the lock check's fmon counter runs on clk_mon.
+// The register port runs on the rising edge, and every crossing between the two edges is a plain
+// half-cycle path on the same clock. The fmon counters of the lock check, the band search and the
+// monitor, and the reference watchdog, run on clk_mon.
 module hasten_ctrl (
   input  logic        clk_ref,
   input  logic        rst_n,
@@ -49,6 +50,8 @@ module hasten_ctrl (
   logic [3:0]  ki_log;
   logic        frozen;
   logic        shift;
+  logic [7:0]  lock_count;
+  logic        window_toggle;
   /* verilator lint_on UNUSEDSIGNAL */
 
   logic        change;
@@ -76,11 +79,48 @@ module hasten_ctrl (
   logic        window_level;
   logic [7:0]  count_held;
   logic        done_toggle;
-  logic [7:0]  lock_count;
 
-  // held low until the monitor and the watchdog are built
-  assign freq_fault = 1'b0;
-  assign ref_lost   = 1'b0;
+  logic [7:0]  mon_thr;
+  logic        lock_release_n;
+  logic        ref_toggle;
+  logic [1:0]  ref_lost_sync;
+  logic        searching;
+  logic        monitor_run;
+  logic [4:0]  search_band;
+  logic        search_done;
+  logic        search_missing;
+  logic        search_level;
+  logic [7:0]  search_count;
+  logic        search_toggle;
+  logic        monitor_level;
+  logic [11:0] monitor_count;
+  logic        monitor_gap;
+  logic        monitor_toggle;
+  logic        fault_event;
+  logic [11:0] mon_count;
+  logic        mon_valid;
+
+  // reference edges for the watchdog
+  always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+    if (!rst_sync_n)
+      ref_toggle <= 1'b0;
+    else
+      ref_toggle <= !ref_toggle;
+  end
+
+  // ref_lost seen on clk_ref only after the reference has returned
+  always_ff @(negedge clk_ref or negedge rst_sync_n) begin
+    if (!rst_sync_n)
+      ref_lost_sync <= 2'b00;
+    else
+      ref_lost_sync <= {ref_lost_sync[0], ref_lost};
+  end
+
+  hasten_reset_sync u_lock_release (
+    .clk        (clk_ref),
+    .rst_n      (rst_n && !ref_lost),
+    .rst_sync_n (lock_release_n)
+  );
 
   hasten_reset_sync u_reset_sync (
     .clk        (clk_ref),
@@ -105,6 +145,7 @@ module hasten_ctrl (
     .gear         (gear),
     .codes_band   (codes_band),
     .codes_fine   (codes_fine),
+    .mon_thr      (mon_thr),
     .band         (band),
     .state        (state),
     .lock         (lock),
@@ -114,7 +155,8 @@ module hasten_ctrl (
     .ref_lost     (ref_lost),
     .restarted    (restarted),
     .integer_part (integrator[15:8]),
-    .lock_count   (lock_count)
+    .mon_count    (mon_count),
+    .mon_valid    (mon_valid)
   );
 
   hasten_sign_runs #(
@@ -133,6 +175,7 @@ module hasten_ctrl (
   hasten_seq u_seq (
     .clk                (clk_ref),
     .rst_n              (rst_sync_n),
+    .lock_release_n     (lock_release_n),
     .enable             (enable),
     .preset             (preset),
     .restart            (restart),
@@ -143,6 +186,11 @@ module hasten_ctrl (
     .near_end           (near_end),
     .lock_found         (lock_found),
     .loss               (loss),
+    .search_done        (search_done),
+    .search_missing     (search_missing),
+    .fault_event        (fault_event),
+    .freq_fault         (freq_fault),
+    .ref_back           (ref_lost_sync[1]),
     .state              (state),
     .load               (load),
     .load_preset_fine   (load_preset_fine),
@@ -155,6 +203,8 @@ module hasten_ctrl (
     .acquiring          (acquiring),
     .tracking           (tracking),
     .window_active      (window_active),
+    .searching          (searching),
+    .monitor_run        (monitor_run),
     .nsel               (nsel),
     .bias_en            (bias_en),
     .lock               (lock),
@@ -180,7 +230,7 @@ module hasten_ctrl (
     .change             (change),
     .long_end           (long_end),
     .ones_limit         (ones_limit),
-    .codes_band         (codes_band),
+    .codes_band         (searching ? search_band : codes_band),
     .codes_fine         (codes_fine),
     .gain_acq           (gain_acq),
     .gain_track         (gain_trk),
@@ -226,6 +276,56 @@ module hasten_ctrl (
     .window_level (window_level),
     .count_held   (count_held),
     .done_toggle  (done_toggle)
+  );
+
+  hasten_band_search u_band_search (
+    .clk          (clk_ref),
+    .rst_n        (rst_sync_n),
+    .active       (searching),
+    .nsel         (nsel),
+    .count_held   (search_count),
+    .done_toggle  (search_toggle),
+    .window_level (search_level),
+    .band         (search_band),
+    .done         (search_done),
+    .missing      (search_missing)
+  );
+
+  hasten_lock_count u_search_count (
+    .clk_mon      (clk_mon),
+    .rst_n        (rst_n),
+    .window_level (search_level),
+    .count_held   (search_count),
+    .done_toggle  (search_toggle)
+  );
+
+  hasten_monitor u_monitor (
+    .clk           (clk_ref),
+    .rst_n         (rst_sync_n),
+    .run           (monitor_run),
+    .clear         (state == 3'd0),
+    .nsel          (nsel),
+    .threshold     (mon_thr),
+    .count_held    (monitor_count),
+    .gap_held      (monitor_gap),
+    .done_toggle   (monitor_toggle),
+    .window_level  (monitor_level),
+    .freq_fault    (freq_fault),
+    .fault_event   (fault_event),
+    .last_count    (mon_count),
+    .last_valid    (mon_valid),
+    .window_toggle (window_toggle)
+  );
+
+  hasten_mon_count u_mon_count (
+    .clk_mon      (clk_mon),
+    .rst_n        (rst_n),
+    .ref_toggle   (ref_toggle),
+    .window_level (monitor_level),
+    .ref_lost     (ref_lost),
+    .count_held   (monitor_count),
+    .gap_held     (monitor_gap),
+    .done_toggle  (monitor_toggle)
   );
 
 endmodule

@@ -1,4 +1,7 @@
-// Register block on the rising reference edge; reads are combinational from the address
+// Register block on the rising reference edge, with reads combinational from the address. A write
+// with an illegal field changes nothing and sets that register's refused bit in STATUS, which the
+// next legal write to the same register clears. The settle count alone is refused on its own, as
+// before, so the rest of a CTRL write with a short count still takes effect.
 module hasten_regs (
   input  logic        clk,
   input  logic        rst_n,
@@ -18,6 +21,7 @@ module hasten_regs (
   output logic [15:0] gear,
   output logic [4:0]  codes_band,
   output logic [7:0]  codes_fine,
+  output logic [7:0]  mon_thr,
 
   // live values
   input  logic [4:0]  band,
@@ -29,7 +33,8 @@ module hasten_regs (
   input  logic        ref_lost,
   input  logic        restarted,
   input  logic [7:0]  integer_part,
-  input  logic [7:0]  lock_count
+  input  logic [11:0] mon_count,
+  input  logic        mon_valid
 );
 
   localparam logic [2:0] ADDR_CTRL      = 3'd0;
@@ -46,8 +51,29 @@ module hasten_regs (
   localparam logic [5:0] SETTLE_RESET = 6'd10;
   localparam logic [5:0] SETTLE_LEAST = 6'd4;
 
-  logic [15:0] mon_thr;
   logic        settle_refused;
+  logic        nsel_refused;
+  logic        gain_refused;
+  logic        gear_refused;
+  logic        thr_refused;
+  logic        ctrl_legal;
+  logic        gain_acq_legal;
+  logic        gain_trk_legal;
+  logic        gear_legal;
+  logic        thr_legal;
+
+  // Legal fields. Every log2 Kp is at most 7 (Kp 128, half the fine range) and every Ki exponent at
+  // most 11 (8 LSB a cycle). The preset Kp may not exceed the cold one, and the preset Ki it implies
+  // may not fall below 2^-8. The lock window must stay 32 cycles, because its count is checked
+  // against 4N, and a loss run must be longer than the 12 that forbids lock.
+  assign ctrl_legal     = reg_wdata[3:2] != 2'b11;
+  assign gain_acq_legal = reg_wdata[3:0] <= 4'd7 && reg_wdata[7:4] <= 4'd11 && reg_wdata[11:8] <= 4'd7
+                          && reg_wdata[15:12] <= reg_wdata[3:0]
+                          && {1'b0, reg_wdata[7:4]} + {1'b0, reg_wdata[15:12]} >= {1'b0, reg_wdata[3:0]};
+  assign gain_trk_legal = reg_wdata[15:8] == 8'd0 && reg_wdata[3:0] <= 4'd7 && reg_wdata[7:4] <= 4'd11;
+  assign gear_legal     = reg_wdata[2:0] != 3'd0 && reg_wdata[7:3] == 5'd31 && reg_wdata[11:8] != 4'd0
+                          && (reg_wdata[15:12] == 4'd0 || reg_wdata[15:12] >= 4'd7);
+  assign thr_legal      = reg_wdata[15:8] == 8'd0;
 
   // writes
   always_ff @(posedge clk or negedge rst_n) begin
@@ -63,14 +89,21 @@ module hasten_regs (
       gear           <= {4'd8, 4'd3, 5'd31, 3'd2};
       codes_band     <= 5'd16;
       codes_fine     <= 8'd128;
-      mon_thr        <= 16'h0000;
+      mon_thr        <= 8'd0;
+      nsel_refused   <= 1'b0;
+      gain_refused   <= 1'b0;
+      gear_refused   <= 1'b0;
+      thr_refused    <= 1'b0;
     end else begin
       // restart lasts one cycle, so the falling-edge sequencer sees it exactly once
-      restart <= reg_we && reg_addr == ADDR_CTRL && reg_wdata[4];
+      restart <= reg_we && reg_addr == ADDR_CTRL && reg_wdata[4] && ctrl_legal;
 
       if (reg_we) begin
         case (reg_addr)
-          ADDR_CTRL: begin
+          ADDR_CTRL: if (!ctrl_legal) begin
+            nsel_refused <= 1'b1;
+          end else begin
+            nsel_refused <= 1'b0;
             enable    <= reg_wdata[0];
             preset    <= reg_wdata[1];
             ctrl_nsel <= reg_wdata[3:2];
@@ -82,14 +115,30 @@ module hasten_regs (
             end else
               settle_refused <= 1'b1;
           end
-          ADDR_GAIN_ACQ: gain_acq <= reg_wdata;
-          ADDR_GAIN_TRK: gain_trk <= reg_wdata[7:0];
-          ADDR_GEAR:     gear <= reg_wdata;
+          ADDR_GAIN_ACQ: begin
+            gain_refused <= !gain_acq_legal;
+            if (gain_acq_legal)
+              gain_acq <= reg_wdata;
+          end
+          ADDR_GAIN_TRK: begin
+            gain_refused <= !gain_trk_legal;
+            if (gain_trk_legal)
+              gain_trk <= reg_wdata[7:0];
+          end
+          ADDR_GEAR: begin
+            gear_refused <= !gear_legal;
+            if (gear_legal)
+              gear <= reg_wdata;
+          end
           ADDR_CODES: begin
             codes_band <= reg_wdata[4:0];
             codes_fine <= reg_wdata[12:5];
           end
-          ADDR_MON_THR:  mon_thr <= reg_wdata;
+          ADDR_MON_THR: begin
+            thr_refused <= !thr_legal;
+            if (thr_legal)
+              mon_thr <= reg_wdata[7:0];
+          end
           default: ;
         endcase
       end
@@ -104,10 +153,11 @@ module hasten_regs (
       ADDR_GAIN_TRK:  reg_rdata = {8'd0, gain_trk};
       ADDR_GEAR:      reg_rdata = gear;
       ADDR_CODES:     reg_rdata = {3'd0, integer_part, band};
-      ADDR_MON_COUNT: reg_rdata = {8'd0, lock_count};
-      ADDR_MON_THR:   reg_rdata = mon_thr;
-      ADDR_STATUS:    reg_rdata = {6'd0, restarted, settle_refused, ref_lost, cal_fail, freq_fault,
-                                   loss_sticky, lock, state};
+      ADDR_MON_COUNT: reg_rdata = {3'd0, mon_valid, mon_count};
+      ADDR_MON_THR:   reg_rdata = {8'd0, mon_thr};
+      ADDR_STATUS:    reg_rdata = {2'd0, thr_refused, gear_refused, gain_refused, nsel_refused, restarted,
+                                   settle_refused, ref_lost, cal_fail, freq_fault, loss_sticky, lock,
+                                   state};
       default:        reg_rdata = 16'd0;
     endcase
   end

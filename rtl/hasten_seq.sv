@@ -1,13 +1,14 @@
 // Calibration sequencer, run on the falling reference edge with the loop filter it steers. It settles
 // the bias for the count in CTRL, then starts ACQUIRE from the preset codes two gears down the cold
-// ladder or, through the band search (a single pass-through cycle for now), from a cold start. The
-// last gear shift leads to TRACK and the lock detector to LOCK, while an integrator near an end of the
-// fine range re-centres on the next band, a loss in TRACK steps back one gear and a loss in LOCK
-// relocks. A rail held for 256 cycles, or no LOCK within 2560 cycles of ACQUIRE, restarts through the
-// band search once and ends in FAIL the second time.
+// ladder or, after the band search, from a cold start. The last gear shift leads to TRACK and the lock
+// detector to LOCK, while an integrator near an end of the fine range re-centres on the next band, a
+// loss in TRACK steps back one gear and a loss, a frequency fault or a returning reference in LOCK
+// relocks. A rail held for 256 cycles, no LOCK within 2560 cycles of ACQUIRE or a band search whose
+// count never comes back restarts through the band search once and ends in FAIL the second time.
 module hasten_seq (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       lock_release_n,
 
   // registers
   input  logic       enable,
@@ -23,6 +24,13 @@ module hasten_seq (
   input  logic       lock_found,
   input  logic       loss,
 
+  // band search, monitor and watchdog
+  input  logic       search_done,
+  input  logic       search_missing,
+  input  logic       fault_event,
+  input  logic       freq_fault,
+  input  logic       ref_back,
+
   output logic [2:0] state,
   output logic       load,
   output logic       load_preset_fine,
@@ -35,6 +43,8 @@ module hasten_seq (
   output logic       acquiring,
   output logic       tracking,
   output logic       window_active,
+  output logic       searching,
+  output logic       monitor_run,
 
   output logic [1:0] nsel,
   output logic       bias_en,
@@ -72,7 +82,9 @@ module hasten_seq (
   assign settled         = settle_count >= {settle_units - 6'd1, 3'b111};
   assign rail_timeout    = (acquiring || tracking) && at_rail && rail_count == RAIL_LAST;
   assign acquire_timeout = (acquiring || state == TRACK) && acquire_count == ACQUIRE_LAST;
-  assign give_up         = rail_timeout || acquire_timeout;
+  assign give_up         = rail_timeout || acquire_timeout || state == BAND_SEARCH && search_missing;
+  assign searching       = state == BAND_SEARCH && !give_up && !ref_back;
+  assign monitor_run     = acquiring || tracking;
 
   // I is checked against the ends on the first cycle of TRACK and on every cycle of LOCK
   assign recentre = near_end && ((state == TRACK && track_first) || state == LOCK) && !give_up
@@ -83,15 +95,17 @@ module hasten_seq (
     state_next = state;
     case (state)
       RESET:       if (enable) state_next = BIAS_SETTLE;
-      BIAS_SETTLE: if (settled) state_next = preset ? ACQUIRE : BAND_SEARCH;
-      BAND_SEARCH: state_next = ACQUIRE;
+      BIAS_SETTLE: if (ref_back) state_next = BAND_SEARCH;
+                   else if (settled) state_next = preset ? ACQUIRE : BAND_SEARCH;
+      BAND_SEARCH: if (give_up) state_next = retried ? FAIL : BAND_SEARCH;
+                   else if (search_done && !ref_back) state_next = ACQUIRE;
       ACQUIRE:     if (give_up) state_next = retried ? FAIL : BAND_SEARCH;
                    else if (track_entry) state_next = TRACK;
       TRACK:       if (give_up) state_next = retried ? FAIL : BAND_SEARCH;
-                   else if (recentre || loss) state_next = ACQUIRE;
-                   else if (lock_found) state_next = LOCK;
+                   else if (recentre || loss || ref_back) state_next = ACQUIRE;
+                   else if (lock_found && !freq_fault) state_next = LOCK;
       LOCK:        if (give_up) state_next = retried ? FAIL : BAND_SEARCH;
-                   else if (recentre || loss) state_next = ACQUIRE;
+                   else if (recentre || loss || ref_back || fault_event) state_next = ACQUIRE;
       FAIL:        state_next = FAIL;
       default:     state_next = RESET;
     endcase
@@ -112,6 +126,15 @@ module hasten_seq (
   assign restore_integrator = start_relock;
   assign step_back          = state == TRACK && state_next == ACQUIRE && !recentre;
 
+  // Lock clears at once when the registered ref_lost rises, because clk_ref has stopped, and its
+  // reset is released through a clk_ref synchroniser after the reference returns.
+  always_ff @(negedge clk or negedge lock_release_n) begin
+    if (!lock_release_n)
+      lock <= 1'b0;
+    else
+      lock <= state_next == LOCK;
+  end
+
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state         <= RESET;
@@ -123,7 +146,6 @@ module hasten_seq (
       track_first   <= 1'b0;
       nsel          <= 2'b10;
       bias_en       <= 1'b0;
-      lock          <= 1'b0;
       cal_fail      <= 1'b0;
       loss_sticky   <= 1'b0;
     end else begin
@@ -132,7 +154,6 @@ module hasten_seq (
       rail_count    <= (acquiring || tracking) && at_rail ? rail_count + 8'd1 : 8'd0;
       track_first   <= state != TRACK && state_next == TRACK;
       bias_en       <= state_next != RESET;
-      lock          <= state_next == LOCK;
       cal_fail      <= state_next == FAIL;
 
       // The acquisition time runs through ACQUIRE and TRACK and restarts only from LOCK or a new

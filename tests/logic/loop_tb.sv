@@ -587,7 +587,7 @@ module loop_tb;
     // already in TRACK: the lock detector alone must refuse it
     bench_reset(0.0);
     start_cold(5'd16);
-    play_to(TRACK, 300, reached);
+    play_to(TRACK, 800, reached);
     tracked = 0;
     locked = 0;
     for (int i = 0; i < 2000; i++) begin
@@ -616,7 +616,7 @@ module loop_tb;
     isolated = isolated_ones(LOCK_PATTERN, LOCK_PATTERN_LENGTH);
     bench_reset(0.0);
     start_cold(5'd16);
-    play_to(TRACK, 300, reached);
+    play_to(TRACK, 800, reached);
     lock_at = -1;
     window = '0;
     for (int i = 0; i < 200; i++) begin
@@ -645,7 +645,7 @@ module loop_tb;
     // a run of 11 in every 32 signs still locks
     bench_reset(0.0);
     start_cold(5'd16);
-    play_to(TRACK, 300, reached);
+    play_to(TRACK, 800, reached);
     window = 32'b11111111111001100110011001100000;
     lock_at = -1;
     for (int i = 0; i < 200 && lock_at < 0; i++) begin
@@ -661,7 +661,7 @@ module loop_tb;
     // a run of 12 in every 32 signs
     bench_reset(0.0);
     start_cold(5'd16);
-    play_to(TRACK, 300, reached);
+    play_to(TRACK, 800, reached);
     locked = 0;
     window = 32'b11111111111100110011001100110000;
     for (int i = 0; i < 2000; i++) begin
@@ -681,7 +681,7 @@ module loop_tb;
     last = 1'b0;
     bench_reset(0.0);
     start_cold(5'd16);
-    play_to(TRACK, 300, reached);
+    play_to(TRACK, 800, reached);
     if (reached) begin
       reached = 1'b0;
       for (int i = 0; i < 200; i++) begin
@@ -746,7 +746,7 @@ module loop_tb;
       bit stepped;
       bench_reset(0.0);
       start_cold(5'd16);
-      play_to(TRACK, 300, reached);
+      play_to(TRACK, 800, reached);
       last = pattern_sign;
       tracked = 0;
       for (int i = 0; i < 15; i++) begin
@@ -779,11 +779,13 @@ module loop_tb;
     bit reached;
     logic last, s;
     logic [15:0] held, before_run;
-    int expected, moved, halvings, steps_wrong, kp_start, ki_wrong;
+    int expected, moved, halvings, steps_wrong, kp_start, ki_wrong, home_band;
     logic [3:0] kp_before;
 
+    // the band comes from a search on an ideal fmon, so any band will do
     pattern_to_lock(reached, last);
     s = !last;
+    home_band = int'(band);
     before_run = dut.integrator;
     repeat (16) play_settled(s);
     kp_start = int'(dut.kp_log);
@@ -805,9 +807,9 @@ module loop_tb;
       play_settled(s);
       if (dut.integrator != held) moved++;
       expected = int'(held[15:8]) + (s ? 128 : -128);
-      expected_band = 16;
+      expected_band = home_band;
       if (expected > 255 || expected < 0) begin
-        expected_band = expected > 255 ? 17 : 15;
+        expected_band = expected > 255 ? home_band + 1 : home_band - 1;
         expected = int'(held[15:8]);
       end
       if (int'(fine) != expected || int'(band) != expected_band) steps_wrong++;
@@ -1161,13 +1163,15 @@ module loop_tb;
       restart_rail = -1;
       fail_rail = -1;
       searches = 0;
-      for (int i = 0; i < 1200; i++) begin
+      for (int i = 0; i < 2400; i++) begin
+        logic [2:0] state_before;
+        state_before = dut.state;
         @(negedge clk_ref);
         #1;
         // the cycle that leaves for the band search still holds I at the rail
         if (dut.state >= BAND_SEARCH && at_rail()) rail++;
         else rail = 0;
-        if (dut.state == BAND_SEARCH) begin
+        if (dut.state == BAND_SEARCH && state_before != BAND_SEARCH) begin
           searches++;
           if (searches == 2) restart_rail = rail;
         end
@@ -1384,16 +1388,19 @@ module loop_tb;
     bench_reset(0.0);
     start_preset(5'd16, 8'd120);
     restart_at = -1;
+    relock_at = -1;
     fails = -1;
-    for (int i = 0; i < 6000 && fails < 0; i++) begin
+    for (int i = 0; i < 7000 && fails < 0; i++) begin
       play(i % 2 == 0);
       if (restart_at < 0 && dut.state == BAND_SEARCH) restart_at = i;
+      if (restart_at >= 0 && relock_at < 0 && dut.state == ACQUIRE) relock_at = i;
       if (dut.state == FAIL) fails = i;
     end
     reg_read(ADDR_STATUS, status);
-    $display("r11 timeout, alternating signs from a preset start: band search at %0d signs, FAIL at %0d (%0d later), cal_fail %0d, STATUS 0x%04h",
-             restart_at, fails, fails - restart_at, cal_fail, status);
-    if (restart_at < 0 || fails - restart_at != 2561 || !cal_fail || status[2:0] != FAIL || !status[9]) begin
+    $display("r11 timeout, alternating signs from a preset start: band search at %0d signs, ACQUIRE again at %0d, FAIL at %0d (%0d after ACQUIRE), cal_fail %0d, STATUS 0x%04h",
+             restart_at, relock_at, fails, fails - relock_at, cal_fail, status);
+    if (restart_at < 0 || relock_at < 0 || fails - relock_at != 2560 || !cal_fail || status[2:0] != FAIL
+        || !status[9]) begin
       ok = 1'b0;
       why = {why, " alternating signs"};
     end else
@@ -1459,8 +1466,8 @@ module loop_tb;
     model.fmon_offset = fmon_offset;
     model.fmon_stopped = stopped;
     reg_write(ADDR_CODES, {3'd0, 8'd128, 5'd16});
-    reg_write(ADDR_CTRL, CTRL_SETTLE | {12'd0, select, 2'b01});
-    play_to(TRACK, 300, reached);
+    reg_write(ADDR_CTRL, CTRL_SETTLE | {12'd0, select, 2'b11});
+    play_to(TRACK, 800, reached);
     lock_at = reached ? -1 : -2;
     windows = 0;
     level = 1'b0;
@@ -1471,7 +1478,7 @@ module loop_tb;
       if (dut.state == LOCK) lock_at = i + 1;
       if (dut.state != TRACK && dut.state != LOCK) break;
     end
-    reg_read(ADDR_MON_COUNT, count);
+    count = {8'd0, dut.lock_count};
   endtask
 
   task automatic case_r15_lock_count();
@@ -1611,9 +1618,9 @@ module loop_tb;
       real entry;
       bench_reset(0.0);
       start_cold(5'd16);
-      play_to(TRACK, 300, reached);
+      play_to(TRACK, 800, reached);
       entry = real'(dut.integrator) / 256.0;
-      model.target_band = 16.0;
+      model.target_band = real'(band);
       model.target_fine = entry + (direction == 0 ? 2.0 : -2.0);
       model.target_drift = direction == 0 ? 0.02 : -0.02;
       model.error = 0.0;
