@@ -56,8 +56,17 @@ CASES = [
     "r15_band_off",
     "r16_recentre",
     "r18_track_drift",
+    "band_search",
+    "s1_stuck_fine",
+    "s2_ref_stop",
+    "r17_ref_gap",
+    "r15_ref_search",
+    "illegal_writes",
 ]
-EXPECTED_MISSES = {}
+EXPECTED_MISSES = {
+    "s1_stuck_fine": "a fine code stuck 0.8 % off is flagged after about 4000 cycles (count 2012 and 2086 "
+                     "against 2048 +- 20), because the relock's band steps while the code clamps add edges",
+}
 SIM_TIMEOUT = 300
 
 

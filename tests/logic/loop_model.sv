@@ -25,6 +25,10 @@ module loop_model (
   real tie_max_ps    = 0.0;
   logic sample       = 1'b0;
 
+  // a fine code stuck in the DCO whatever the logic drives
+  bit  fine_stuck    = 1'b0;
+  real stuck_fine    = 128.0;
+
   // fmon offset from the codes' frequency, and a stop
   real fmon_offset   = 0.0;
   bit  fmon_stopped  = 1'b0;
@@ -32,7 +36,7 @@ module loop_model (
   initial sign = 1'b0;
 
   function automatic real drift();
-    return -((real'(fine) - target_fine) + (real'(band) - target_band) * band_lsb)
+    return -(((fine_stuck ? stuck_fine : real'(fine)) - target_fine) + (real'(band) - target_band) * band_lsb)
            * lsb_ps / ref_period_ps;
   endfunction
 

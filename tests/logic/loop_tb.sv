@@ -55,7 +55,9 @@ module loop_tb;
 
   assign pd_sign = pattern_mode ? pattern_sign : model_sign;
 
-  always #10 clk_ref = ~clk_ref;
+  // the reference can stop low and resume on its own grid
+  bit ref_stopped = 1'b0;
+  always #10 clk_ref = ref_stopped ? 1'b0 : ~clk_ref;
 
   hasten_ctrl dut (
     .clk_ref    (clk_ref),
@@ -152,6 +154,8 @@ module loop_tb;
     model.target_drift = 0.0;
     model.fmon_offset  = 0.0;
     model.fmon_stopped = 1'b0;
+    model.fine_stuck   = 1'b0;
+    ref_stopped        = 1'b0;
     repeat (3) @(posedge clk_ref);
     #2 rst_n = 1'b1;
     repeat (3) @(posedge clk_ref);
@@ -1691,6 +1695,215 @@ module loop_tb;
     report("restart_nsel", ok, why);
   endtask
 
+  // cold start through the band search at every N, target on band 9
+  task automatic case_band_search();
+    bit ok = 1'b1;
+    string why = "";
+    for (int select = 0; select < 3; select++) begin
+      int track_at, lock_at, searched;
+      bench_reset(0.0);
+      model.target_band = 9.0;
+      model.target_fine = 131.4;
+      reg_write(ADDR_CODES, {3'd0, 8'd128, 5'd16});
+      reg_write(ADDR_CTRL, CTRL_SETTLE | {12'd0, 2'(select), 2'b01});
+      pattern_mode = 1'b0;
+      searched = 0;
+      while (dut.state != ACQUIRE && searched < 2000) begin
+        @(negedge clk_ref);
+        #1;
+        if (dut.state == BAND_SEARCH) searched++;
+      end
+      loop_to_lock(3000, track_at, lock_at);
+      $display("band search, nsel %02b: %0d cycles, band %0d, LOCK %0d cycles after ACQUIRE, I %.2f",
+               2'(select), searched, band, lock_at, real'(dut.integrator) / 256.0);
+      if (searched > 450 || lock_at < 0 || band != 5'd9) begin
+        ok = 1'b0;
+        why = {why, $sformatf(" nsel %02b", 2'(select))};
+      end
+    end
+    report("band_search", ok, why);
+  endtask
+
+  task automatic lock_on_band_16(output bit locked);
+    int track_at, lock_at;
+    bench_reset(0.0);
+    model.target_band = 16.0;
+    model.target_fine = 128.3;
+    start_cold(5'd16);
+    loop_to_lock(3000, track_at, lock_at);
+    locked = lock_at >= 0;
+  endtask
+
+  // S1, R14: fine code stuck 1.2 % off is flagged within two windows, 0.8 % never in eight
+  task automatic case_s1_stuck_fine();
+    real offsets [4] = '{26.7, -26.7, 17.8, -17.8};
+    bit ok = 1'b1;
+    string why = "";
+    for (int run = 0; run < 4; run++) begin
+      bit locked;
+      int flagged_at, limit;
+      lock_on_band_16(locked);
+      model.stuck_fine = real'(fine);
+      model.fine_stuck = 1'b1;
+      model.target_fine = model.stuck_fine - offsets[run];
+      limit = run < 2 ? 2 * 1040 : 8 * 1040;
+      flagged_at = -1;
+      for (int i = 1; i <= limit && flagged_at < 0; i++) begin
+        @(negedge clk_ref);
+        if (freq_fault) flagged_at = i;
+      end
+      $display("stuck fine %.1f LSB (%.2f %%): locked %0d, freq_fault at %0d of %0d cycles, state %0d, MON_COUNT %0d",
+               offsets[run], offsets[run] * 0.045, locked, flagged_at, limit, dut.state, dut.mon_count);
+      if (!locked || (run < 2) != (flagged_at >= 0)) begin
+        ok = 1'b0;
+        why = {why, $sformatf(" %.1f", offsets[run])};
+      end
+    end
+    report("s1_stuck_fine", ok, why);
+  endtask
+
+  // S2: reference stopped for good and for 2 us
+  task automatic case_s2_ref_stop();
+    bit ok = 1'b1;
+    string why = "";
+    bit locked;
+    real stop_at, low_at;
+    int relock_at;
+    lock_on_band_16(locked);
+    @(negedge clk_ref);
+    ref_stopped = 1'b1;
+    stop_at = $realtime;
+    low_at = -1.0;
+    for (int i = 0; i < 100; i++) begin
+      #10;
+      if (low_at < 0.0 && !lock) low_at = $realtime - stop_at;
+    end
+    $display("reference stopped for good: locked %0d, lock low %.0f ns after the stop, ref_lost %0d", locked,
+             low_at, ref_lost);
+    if (!locked || low_at < 0.0 || low_at > 400.0 || !ref_lost) begin
+      ok = 1'b0;
+      why = "stopped for good";
+    end
+
+    lock_on_band_16(locked);
+    @(negedge clk_ref);
+    ref_stopped = 1'b1;
+    for (int i = 0; i < 200; i++) begin
+      #10;
+      if (i > 40 && lock) begin
+        ok = 1'b0;
+        why = {why, " lock during the dropout"};
+        break;
+      end
+    end
+    ref_stopped = 1'b0;
+    relock_at = -1;
+    for (int i = 1; i <= 2000 && relock_at < 0; i++) begin
+      @(posedge clk_ref);
+      if (i > 4 && lock) relock_at = i;
+    end
+    $display("reference stopped for 2 us: relock %0d cycles after it returned, ref_lost %0d, freq_fault %0d",
+             relock_at, ref_lost, freq_fault);
+    if (relock_at < 0 || relock_at > 100 || ref_lost || freq_fault) begin
+      ok = 1'b0;
+      why = {why, " 2 us dropout"};
+    end
+    report("s2_ref_stop", ok, why);
+  endtask
+
+  // R17: a short reference gap discards its window and never flags
+  task automatic case_r17_ref_gap();
+    bit ok = 1'b1;
+    string why = "";
+    for (int gap = 11; gap <= 20; gap += 3) begin
+      bit locked;
+      int flags, discarded;
+      logic toggle;
+      lock_on_band_16(locked);
+      repeat (300) @(negedge clk_ref);
+      ref_stopped = 1'b1;
+      #(20 * gap);
+      ref_stopped = 1'b0;
+      flags = 0;
+      discarded = 0;
+      toggle = dut.window_toggle;
+      for (int i = 0; i < 3000; i++) begin
+        @(negedge clk_ref);
+        #1;
+        if (freq_fault) flags++;
+        if (dut.window_toggle != toggle && !dut.mon_valid) discarded++;
+        toggle = dut.window_toggle;
+      end
+      $display("reference gap of %0d edges: %0d cycles flagged, %0d windows discarded", gap, flags, discarded);
+      if (!locked || flags != 0 || discarded != 1) begin
+        ok = 1'b0;
+        why = {why, $sformatf(" %0d", gap)};
+      end
+    end
+    report("r17_ref_gap", ok, why);
+  endtask
+
+  // R15: a reference lost during the band search restarts the search and locks on frequency
+  task automatic case_r15_ref_search();
+    bit ok = 1'b1;
+    int track_at, lock_at, restarts;
+    bench_reset(0.0);
+    model.target_band = 12.0;
+    model.target_fine = 125.2;
+    start_cold(5'd16);
+    pattern_mode = 1'b0;
+    while (dut.state != BAND_SEARCH) @(negedge clk_ref);
+    repeat (150) @(negedge clk_ref);
+    ref_stopped = 1'b1;
+    #2000;
+    ref_stopped = 1'b0;
+    restarts = 0;
+    for (int i = 0; i < 20; i++) begin
+      @(negedge clk_ref);
+      #1;
+      if (dut.state == BAND_SEARCH && dut.u_band_search.bit_index == 3'd4) restarts++;
+    end
+    loop_to_lock(3000, track_at, lock_at);
+    repeat (1500) @(negedge clk_ref);
+    $display("reference lost in the band search: search restarted %0d, LOCK %0d cycles later, band %0d, I %.2f, lock %0d, freq_fault %0d",
+             restarts > 0, lock_at, band, real'(dut.integrator) / 256.0, lock, freq_fault);
+    if (restarts == 0 || lock_at < 0 || band != 5'd12 || !lock || freq_fault) ok = 1'b0;
+    report("r15_ref_search", ok, "");
+  endtask
+
+  // illegal register values are refused, each with its STATUS bit
+  task automatic case_illegal_writes();
+    bit ok = 1'b1;
+    string why = "";
+    logic [15:0] status, value;
+    logic [15:0] writes [4] = '{16'h040d, 16'h57b8, 16'h80fa, 16'h0100};
+    logic [2:0]  addresses [4] = '{ADDR_CTRL, ADDR_GAIN_ACQ, 3'd3, 3'd6};
+    logic [15:0] legal [4] = '{16'h0409, 16'h57b7, 16'h83fa, 16'h0019};
+    bench_reset(0.0);
+    for (int k = 0; k < 4; k++) begin
+      logic [15:0] old;
+      reg_read(addresses[k], old);
+      reg_write(addresses[k], writes[k]);
+      reg_read(addresses[k], value);
+      reg_read(ADDR_STATUS, status);
+      $display("illegal write 0x%04h to %0d: read 0x%04h before and 0x%04h after, STATUS 0x%04h", writes[k],
+               addresses[k], old, value, status);
+      if (value != old || !status[10 + k] || dut.state != RESET) begin
+        ok = 1'b0;
+        why = {why, $sformatf(" %0d", addresses[k])};
+      end
+      if (k > 0) begin
+        reg_write(addresses[k], legal[k]);
+        reg_read(ADDR_STATUS, status);
+        if (status[10 + k]) begin
+          ok = 1'b0;
+          why = {why, $sformatf(" %0d not cleared", addresses[k])};
+        end
+      end
+    end
+    report("illegal_writes", ok, why);
+  endtask
+
   // signs of the closed loop in lock, for recording patterns
   task automatic case_record_pattern();
     int track_at, lock_at;
@@ -1740,6 +1953,12 @@ module loop_tb;
     if (name == "r15_band_off" || name == "all") case_r15_band_off();
     if (name == "r16_recentre" || name == "all") case_r16_recentre();
     if (name == "r18_track_drift" || name == "all") case_r18_track_drift();
+    if (name == "band_search" || name == "all") case_band_search();
+    if (name == "s1_stuck_fine" || name == "all") case_s1_stuck_fine();
+    if (name == "s2_ref_stop" || name == "all") case_s2_ref_stop();
+    if (name == "r17_ref_gap" || name == "all") case_r17_ref_gap();
+    if (name == "r15_ref_search" || name == "all") case_r15_ref_search();
+    if (name == "illegal_writes" || name == "all") case_illegal_writes();
     if (name == "record_pattern") case_record_pattern();
     if (name == "relock_sweep") case_relock_sweep();
 
