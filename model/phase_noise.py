@@ -1,0 +1,373 @@
+#!/usr/bin/env python3
+"""DCO phase noise and random jitter, estimated from the impulse sensitivity function and .noise."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+OFFSETS = np.array([1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 2.5e7, 1e8])
+LABEL = "estimate from .noise and the ISF (schematic)"
+
+# ISF run
+KICKS = 24
+KICK_SPACING = 7
+SETTLE_CYCLES = 3
+KICK_WIDTH = 4e-12
+KICK_CHARGE = 4e-15
+BIAS_POINTS = 12
+START_S = 40e-9
+VTUNE_STEP_A = 10e-6
+VTUNE_SETTLE_S = 25e-9
+VTUNE_WINDOW_S = 25e-9
+STEPS_PER_CYCLE = 200
+SIM_TIMEOUT_S = 900
+
+
+class SimulationError(Exception):
+    """An ngspice run failed or wrote no usable result."""
+
+
+# integration
+
+def integrate_rj_ps(freqs, l_total_dbc, transfer_freqs, transfer_mag, f0=800e6, f_low=1e4, f_high=25e6):
+    """rms jitter in ps of the DCO's noise shaped by |1 - H|^2, over both sidebands.
+
+    transfer_mag may be complex H(f), used as it is. A real |H| is taken to come from a loop
+    without peaking, for which |1 - H|^2 = 1 - |H|^2 (exact for a first-order loop).
+    """
+    freqs = _finite_vector(freqs, "freqs")
+    l_total = _finite_vector(l_total_dbc, "l_total_dbc")
+    transfer_freqs = _finite_vector(transfer_freqs, "transfer_freqs")
+    transfer = np.asarray(transfer_mag)
+    if transfer.shape != transfer_freqs.shape or not np.all(np.isfinite(transfer)):
+        raise MeasureError("transfer_mag must be finite and as long as transfer_freqs")
+    if freqs.shape != l_total.shape:
+        raise MeasureError("freqs and l_total_dbc differ in length")
+    for name, f in (("freqs", freqs), ("transfer_freqs", transfer_freqs)):
+        if f.size < 2 or np.any(f <= 0) or np.any(np.diff(f) <= 0):
+            raise MeasureError(f"{name} must rise strictly and be positive")
+    if not 0 < f_low < f_high:
+        raise MeasureError("f_low must be positive and below f_high")
+    for name, f in (("freqs", freqs), ("transfer_freqs", transfer_freqs)):
+        if f[0] > f_low * 1.0001 or f[-1] < f_high * 0.9999:
+            raise MeasureError(f"{name} do not span {f_low:g} to {f_high:g} Hz")
+
+    if np.iscomplexobj(transfer):
+        error_power = np.abs(1 - transfer) ** 2
+    else:
+        magnitude = np.abs(transfer)
+        if np.any(magnitude > 1.0 + 1e-6):
+            raise MeasureError("|H| peaks above 1, so |1 - H| needs its phase: pass H as complex")
+        error_power = np.clip(1 - magnitude ** 2, 0, None)
+
+    # log-spaced grid, L interpolated in dB against log f
+    grid = np.logspace(math.log10(f_low), math.log10(f_high), 4000)
+    l_grid = np.interp(np.log10(grid), np.log10(freqs), l_total)
+    error_grid = np.interp(np.log10(grid), np.log10(transfer_freqs), error_power)
+    density = 10 ** (l_grid / 10) * error_grid
+    phase_rad2 = 2 * np.trapezoid(density, grid)
+    return math.sqrt(phase_rad2) / (2 * math.pi * f0) * 1e12
+
+
+def _finite_vector(values, name):
+    try:
+        vector = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not numeric") from None
+    if vector.ndim != 1 or vector.size == 0 or not np.all(np.isfinite(vector)):
+        raise MeasureError(f"{name} must be a finite one-dimensional array")
+    return vector
+
+
+# ISF from kicked crossings
+
+def isf_from_crossings(crossing_times, kick_times, charge, settle_cycles=SETTLE_CYCLES):
+    """Phase of each kick in the cycle (0 to 1 from a rising crossing) and the phase shift per
+    coulomb that it caused, from the rising crossings of a kicked oscillator.
+
+    Around each kick, the crossings before it and those after settle_cycles are fitted with one
+    period, one drift of the period and two offsets, so a slow drift of the frequency cancels.
+    """
+    crossing_times = _finite_vector(crossing_times, "crossing_times")
+    kick_times = _finite_vector(kick_times, "kick_times")
+    if charge == 0 or not math.isfinite(charge):
+        raise MeasureError("the kick charge must be finite and non-zero")
+    if np.any(np.diff(crossing_times) <= 0):
+        raise MeasureError("crossing times must rise")
+    bounds = np.concatenate([[-np.inf], kick_times, [np.inf]])
+    phases, gains = [], []
+    for k, kick in enumerate(kick_times):
+        period_guess = np.median(np.diff(crossing_times))
+        before = np.nonzero((crossing_times > bounds[k] + settle_cycles * period_guess) & (crossing_times < kick))[0]
+        after = np.nonzero((crossing_times > kick + settle_cycles * period_guess) & (crossing_times < bounds[k + 2]))[0]
+        if before.size < 3 or after.size < 3:
+            raise MeasureError(f"kick {k} at {kick:.4g} s has fewer than three clean crossings on a side")
+        index = np.concatenate([before, after]).astype(float) - before[-1]
+        step = np.concatenate([np.zeros(before.size), np.ones(after.size)])
+        design = np.column_stack([np.ones_like(index), index, index ** 2, step])
+        solution, *_ = np.linalg.lstsq(design, crossing_times[np.concatenate([before, after])], rcond=None)
+        period, shift = solution[1], solution[3]
+        last = crossing_times[before[-1]]
+        phases.append(((kick - last) / period) % 1.0)
+        gains.append(-2 * math.pi * shift / period / charge)
+    order = np.argsort(phases)
+    return np.asarray(phases)[order], np.asarray(gains)[order]
+
+
+def isf_on_grid(phases, gains, points):
+    """The measured ISF resampled on an even grid over one cycle, periodic."""
+    grid = (np.arange(points) + 0.5) / points
+    x = np.concatenate([phases - 1, phases, phases + 1])
+    y = np.concatenate([gains, gains, gains])
+    return grid, np.interp(grid, x, y)
+
+
+# combination
+
+def source_dbc(gain_grid, thermal_a2, flicker_a2, offsets):
+    """L(f) of one noise current into one node, from the ISF in rad/C and the current's spectra
+    at the same points of the cycle (A^2/Hz, thermal white and flicker at each offset).
+
+    Thermal noise upconverts through the rms of the ISF weighted by the cyclostationary spectrum,
+    flicker through its DC value weighted by the spectrum's root.
+    """
+    gain_grid = np.asarray(gain_grid, dtype=float)
+    thermal_a2 = np.asarray(thermal_a2, dtype=float)
+    flicker_a2 = np.asarray(flicker_a2, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if thermal_a2.shape != gain_grid.shape or flicker_a2.shape != gain_grid.shape + offsets.shape:
+        raise MeasureError("noise spectra and ISF points do not match")
+    if np.any(thermal_a2 < 0) or np.any(flicker_a2 < 0):
+        raise MeasureError("a noise spectrum is negative")
+    omega2 = (2 * math.pi * offsets) ** 2
+    thermal = np.mean(gain_grid ** 2 * thermal_a2) / (2 * omega2)
+    flicker = np.mean(gain_grid[:, None] * np.sqrt(flicker_a2), axis=0) ** 2 / (2 * omega2)
+    return thermal, flicker
+
+
+def to_dbc(power):
+    power = np.asarray(power, dtype=float)
+    if np.any(power <= 0):
+        raise MeasureError("a phase-noise power is not positive")
+    return 10 * np.log10(power)
+
+
+def total_dbc(sources):
+    if not sources:
+        raise MeasureError("no noise sources")
+    powers = [10 ** (np.asarray(value, dtype=float) / 10) for value in sources.values()]
+    if len({p.shape for p in powers}) != 1:
+        raise MeasureError("sources differ in length")
+    return 10 * np.log10(np.sum(powers, axis=0))
+
+
+def tuning_dbc(kvco_hz_per_v, vtune_v2, offsets):
+    """L(f) of a noise voltage on vtune through the oscillator's gain."""
+    offsets = np.asarray(offsets, dtype=float)
+    return to_dbc(kvco_hz_per_v ** 2 * np.asarray(vtune_v2, dtype=float) / (2 * offsets ** 2))
+
+
+# decks
+
+def flatten_core(path):
+    """dco_core's body at the top level, so that a kick reaches a ring node."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    body, inside = [], False
+    for line in lines:
+        low = line.strip().lower()
+        if low.startswith(".subckt dco_core"):
+            inside = True
+            continue
+        if low.startswith(".ends"):
+            inside = False
+            continue
+        if inside:
+            body.append(re.sub(r"(?<=\s)vss(?=\s|$)", "0", line))
+    if not body:
+        raise MeasureError(f"{path}: no dco_core subcircuit")
+    return "\n".join(body)
+
+
+def code_sources(band, fine, vdd):
+    lines = []
+    for bit in range(8):
+        level = vdd * ((fine >> bit) & 1)
+        lines.append(f"vfine{bit} fine_in{bit} 0 {level}")
+        lines.append(f"xbuf_d{bit} fine_in{bit} 0 0 vdd vdd d{bit} sky130_fd_sc_hd__buf_2")
+    for bit in range(5):
+        level = vdd * ((band >> bit) & 1)
+        lines.append(f"vband{bit} band_in{bit} 0 {level}")
+        lines.append(f"xbuf_b{bit} band_in{bit} 0 0 vdd vdd b{bit} sky130_fd_sc_hd__buf_2")
+    return "\n".join(lines)
+
+
+def plate_ics():
+    nodes = [f"ring{s}{p}" for s in range(4) for p in "pn"]
+    return "\n".join(
+        ".ic " + " ".join(f"v(xbank_{node}.bot{b})=0.9" for b in range(5)) for node in nodes
+    )
+
+
+def oscillator_deck(header, netlist, band, fine, vdd, period, kicks, charge, stop):
+    """Core with its bias and DAC, loaded as in the analog top, with charge kicks on ring0n
+    and a small current step into vtune at the end."""
+    points = ["0 0"]
+    for t in kicks:
+        peak = 2 * charge / KICK_WIDTH
+        points += [f"{t:.6e} 0", f"{t + KICK_WIDTH / 2:.6e} {peak:.6e}", f"{t + KICK_WIDTH:.6e} 0"]
+    vtune_step_at = stop - VTUNE_SETTLE_S - VTUNE_WINDOW_S
+    step = tmax = period / STEPS_PER_CYCLE
+    return f"""phase-noise ISF run of the DCO core
+.include {header}
+.include {netlist}
+vdd vdd 0 {vdd}
+{code_sources(band, fine, vdd)}
+ven en_in 0 {vdd}
+xbuf_en en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbias vdd 0 en ibias bias
+xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 ibias vtune fine_dac
+* 100 um of met2 from the DAC to the core
+cw_vtune_top vtune 0 15f
+
+* core, flattened
+{flatten_core(os.path.join(ROOT, "circuits", "dco_core.spice"))}
+
+* next stages as their input capacitance, as in the settle bench
+cw_outp outp 0 9f
+cw_outn outn 0 9f
+xload_p outp 0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
+xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
+
+* charge kicks into ring0n, and a step into vtune for the oscillator gain
+ikick 0 ring0n pwl({' '.join(points)})
+itune 0 vtune pwl(0 0 {vtune_step_at:.6e} 0 {vtune_step_at + 0.1e-9:.6e} {VTUNE_STEP_A})
+
+.ic v(ring0p)=1.0 v(ring0n)=0.8
+{plate_ics()}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option klu
+save ring0p ring0n ring2n ring3n vtune xstage0.latn
+tran {step:.4e} {stop:.4e} 0 {tmax:.4e}
+wrdata isf_wave.txt v(ring0p) v(ring0n) v(ring2n) v(ring3n) v(vtune) v(xstage0.latn)
+.endc
+.end
+"""
+
+
+# Each group is what drives ring0n, held at one bias point of the cycle with its drain current
+# sensed by a 0 V source. The tuned latch's stack keeps its middle node free.
+GROUPS = {
+    "input_nm1": "xm1 sense_n g_in 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+    "secondary_pm1": "xm1 sense_n g_aux vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58",
+    "fixed_latch_pm5": "xm1 sense_n g_out vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58",
+    "tuned_latch_pm3_nm3": "xm1 latn g_out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+    "xm2 latn g_tune sense_n 0 sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58",
+}
+
+
+def device_noise_deck(header, group, node, inp, aux, out, tune, vdd):
+    return f"""phase-noise source {group}
+.include {header}
+vdd vdd 0 {vdd}
+vnode node 0 {node:.5f}
+vsense node sense_n 0
+vin g_in 0 dc {inp:.5f} ac 1
+vaux g_aux 0 {aux:.5f}
+vout g_out 0 {out:.5f}
+vtune g_tune 0 {tune:.5f}
+{GROUPS[group]}
+hprobe probe 0 vsense 1
+"""
+
+
+def run_ngspice(deck_text, folder, name, timeout_s=SIM_TIMEOUT_S):
+    deck = os.path.join(folder, name + ".sp")
+    log = os.path.join(folder, name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(deck_text)
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{deck}: ngspice ran past {timeout_s} s") from None
+    text = open(log, errors="replace").read()
+    if result.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited with {result.returncode}, see {log}")
+    bad = re.search(r"(^|\s)error\b.*|timestep too small.*|singular matrix.*|aborted.*|unknown subckt.*",
+                    text, re.IGNORECASE | re.MULTILINE)
+    if bad:
+        raise SimulationError(f"{deck}: {bad.group(0).strip()[:120]} (see {log})")
+    return text
+
+
+# device noise
+
+def device_spectra(header, folder, group, samples, vdd):
+    """Thermal (A^2/Hz) and flicker (A^2/Hz at each offset) drain noise of one group at each bias
+    sample (node, inp, aux, out, tune). Runs with the default solver, since KLU breaks .noise."""
+    blocks = []
+    for index, (node, inp, aux, out, tune) in enumerate(samples):
+        blocks.append(f"""alter vnode dc = {node:.5f}
+alter vin dc = {inp:.5f}
+alter vaux dc = {aux:.5f}
+alter vout dc = {out:.5f}
+alter vtune dc = {tune:.5f}
+noise v(probe) vin dec 2 {OFFSETS[0]:.4e} {OFFSETS[-1]:.4e} 1
+setplot noise1
+wrdata {group}_{index}.txt all
+setplot const
+destroy all""")
+    first = samples[0]
+    deck = device_noise_deck(header, group, *first, vdd) + "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" + "\n".join(blocks) + "\n.endc\n.end\n"
+    run_ngspice(deck, folder, f"noise_{group}")
+    thermal, flicker = [], []
+    for index in range(len(samples)):
+        data = read_noise(os.path.join(folder, f"{group}_{index}.txt"))
+        frequency = data["frequency"]
+        total = np.zeros_like(frequency)
+        one_over_f = np.zeros_like(frequency)
+        for name, values in data.items():
+            if not name.startswith("onoise."):
+                continue
+            if name.endswith(".1overf"):
+                one_over_f += values ** 2
+            elif name.count(".") > 2:
+                total += values ** 2
+        # white part at the top offset, flicker at each offset
+        thermal.append(float(np.interp(math.log10(OFFSETS[-1]), np.log10(frequency), total)))
+        flicker.append(np.interp(np.log10(OFFSETS), np.log10(frequency), one_over_f))
+    return np.array(thermal), np.array(flicker)
+
+
+def read_noise(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if not header or not rows:
+        raise MeasureError(f"{path}: empty")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: unparsed values") from None
+    if table.shape[1] != len(header) or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: garbled table")
+    names = [name.lower() for name in header]
+    return {name: table[:, column] for column, name in enumerate(names)}
