@@ -91,42 +91,52 @@ def _finite_vector(values, name):
 
 # ISF from kicked crossings
 
-def isf_from_crossings(crossing_times, kick_times, charge, settle_cycles=SETTLE_CYCLES):
+def isf_from_crossings(crossing_times, kick_times, charge, settle_cycles=SETTLE_CYCLES,
+                       window_cycles=KICK_SPACING):
     """Phase of each kick in the cycle (0 to 1 from a rising crossing) and the phase shift per
     coulomb that it caused, from the rising crossings of a kicked oscillator.
 
-    Around each kick, the crossings before it and those after settle_cycles are fitted with one
-    period, one drift of the period and two offsets, so a slow drift of the frequency cancels.
+    Around each kick, the crossings up to window_cycles before it and those from settle_cycles
+    to window_cycles after it are fitted with one period and two offsets, so a slow drift of the
+    frequency cancels.
     """
     crossing_times = _finite_vector(crossing_times, "crossing_times")
     kick_times = _finite_vector(kick_times, "kick_times")
-    if charge == 0 or not math.isfinite(charge):
-        raise MeasureError("the kick charge must be finite and non-zero")
-    if np.any(np.diff(crossing_times) <= 0):
+    charges = np.broadcast_to(np.asarray(charge, dtype=float), kick_times.shape)
+    if np.any(charges == 0) or not np.all(np.isfinite(charges)):
+        raise MeasureError("every kick charge must be finite and non-zero")
+    if crossing_times.size < 4 or np.any(np.diff(crossing_times) <= 0):
         raise MeasureError("crossing times must rise")
-    bounds = np.concatenate([[-np.inf], kick_times, [np.inf]])
+    period_guess = float(np.median(np.diff(crossing_times)))
+    ordered = np.sort(kick_times)
     phases, gains = [], []
     for k, kick in enumerate(kick_times):
-        period_guess = np.median(np.diff(crossing_times))
-        before = np.nonzero((crossing_times > bounds[k] + settle_cycles * period_guess) & (crossing_times < kick))[0]
-        after = np.nonzero((crossing_times > kick + settle_cycles * period_guess) & (crossing_times < bounds[k + 2]))[0]
+        position = np.searchsorted(ordered, kick)
+        previous = ordered[position - 1] if position > 0 else -np.inf
+        following = ordered[position + 1] if position + 1 < ordered.size else np.inf
+        start = max(kick - window_cycles * period_guess, previous + settle_cycles * period_guess)
+        end = min(kick + window_cycles * period_guess, following)
+        before = np.nonzero((crossing_times > start) & (crossing_times < kick))[0]
+        after = np.nonzero((crossing_times > kick + settle_cycles * period_guess) & (crossing_times < end))[0]
         if before.size < 3 or after.size < 3:
             raise MeasureError(f"kick {k} at {kick:.4g} s has fewer than three clean crossings on a side")
-        index = np.concatenate([before, after]).astype(float) - before[-1]
+        chosen = np.concatenate([before, after])
+        index = chosen.astype(float) - before[-1]
         step = np.concatenate([np.zeros(before.size), np.ones(after.size)])
-        design = np.column_stack([np.ones_like(index), index, index ** 2, step])
-        solution, *_ = np.linalg.lstsq(design, crossing_times[np.concatenate([before, after])], rcond=None)
-        period, shift = solution[1], solution[3]
+        design = np.column_stack([np.ones_like(index), index, step])
+        solution, *_ = np.linalg.lstsq(design, crossing_times[chosen], rcond=None)
+        period, shift = solution[1], solution[2]
         last = crossing_times[before[-1]]
         phases.append(((kick - last) / period) % 1.0)
-        gains.append(-2 * math.pi * shift / period / charge)
-    order = np.argsort(phases)
-    return np.asarray(phases)[order], np.asarray(gains)[order]
+        gains.append(-2 * math.pi * shift / period / charges[k])
+    return np.asarray(phases), np.asarray(gains)
 
 
 def isf_on_grid(phases, gains, points):
     """The measured ISF resampled on an even grid over one cycle, periodic."""
     grid = (np.arange(points) + 0.5) / points
+    order = np.argsort(phases)
+    phases, gains = np.asarray(phases)[order], np.asarray(gains)[order]
     x = np.concatenate([phases - 1, phases, phases + 1])
     y = np.concatenate([gains, gains, gains])
     return grid, np.interp(grid, x, y)
@@ -219,15 +229,15 @@ def plate_ics():
     )
 
 
-def oscillator_deck(header, netlist, band, fine, vdd, period, kicks, charge, stop):
+def oscillator_deck(header, netlist, band, fine, vdd, period, kicks, charges, stop, steps=STEPS_PER_CYCLE):
     """Core with its bias and DAC, loaded as in the analog top, with charge kicks on ring0n
     and a small current step into vtune at the end."""
-    points = ["0 0"]
-    for t in kicks:
+    points = ["0 0"] if kicks else ["0 0", f"{stop:.6e} 0"]
+    for t, charge in zip(kicks, charges):
         peak = 2 * charge / KICK_WIDTH
         points += [f"{t:.6e} 0", f"{t + KICK_WIDTH / 2:.6e} {peak:.6e}", f"{t + KICK_WIDTH:.6e} 0"]
     vtune_step_at = stop - VTUNE_SETTLE_S - VTUNE_WINDOW_S
-    step = tmax = period / STEPS_PER_CYCLE
+    step = tmax = period / steps
     return f"""phase-noise ISF run of the DCO core
 .include {header}
 .include {netlist}
@@ -269,6 +279,34 @@ wrdata isf_wave.txt v(ring0p) v(ring0n) v(ring2n) v(ring3n) v(vtune) v(xstage0.l
 """
 
 
+def vtune_noise_deck(header, netlist, fine, vdd):
+    """Bias and DAC at their operating point, loaded by the core's tail gates as a MIM of their
+    effective capacitance (about 230 fF)."""
+    return f"""phase-noise source, vtune from the bias and fine DAC
+.include {header}
+.include {netlist}
+vdd vdd 0 dc {vdd} ac 1
+{code_sources(0, fine, vdd)}
+ven en_in 0 {vdd}
+xbuf_en en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbias vdd 0 en ibias bias
+xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 ibias vtune fine_dac
+* 100 um of met2 and 40 um inside the core
+cw_vtune vtune 0 21f
+* 10.7 um square, about 230 fF
+xtail_gates vtune 0 sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(vtune) vdd dec 2 {OFFSETS[0]:.4e} {OFFSETS[-1]:.4e} 1
+setplot noise1
+wrdata vtune_noise.txt onoise_spectrum
+.endc
+.end
+"""
+
+
 # Each group is what drives ring0n, held at one bias point of the cycle with its drain current
 # sensed by a 0 V source. The tuned latch's stack keeps its middle node free.
 GROUPS = {
@@ -302,7 +340,7 @@ def run_ngspice(deck_text, folder, name, timeout_s=SIM_TIMEOUT_S):
         handle.write(deck_text)
     with open(log, "w") as handle:
         try:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+            result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, stdout=handle,
                                     stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=timeout_s)
         except subprocess.TimeoutExpired:
             raise SimulationError(f"{deck}: ngspice ran past {timeout_s} s") from None
@@ -347,7 +385,7 @@ destroy all""")
                 continue
             if name.endswith(".1overf"):
                 one_over_f += values ** 2
-            elif name.count(".") > 2:
+            elif name.count(".") > 3:
                 total += values ** 2
         # white part at the top offset, flicker at each offset
         thermal.append(float(np.interp(math.log10(OFFSETS[-1]), np.log10(frequency), total)))
@@ -371,3 +409,214 @@ def read_noise(path):
         raise MeasureError(f"{path}: garbled table")
     names = [name.lower() for name in header]
     return {name: table[:, column] for column, name in enumerate(names)}
+
+
+# estimate
+
+def waveform_crossings(t, v, level):
+    return measure.crossings(t, v, level, "rise")
+
+
+def estimate(header, netlist, folder, band, fine, vdd, corner):
+    """L(f) of the free-running DCO by source, from the ISF of its transistor core and the
+    noise of the devices that drive each ring node."""
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise MeasureError(f"{path}: no such file")
+    os.makedirs(folder, exist_ok=True)
+    header, netlist = os.path.abspath(header), os.path.abspath(netlist)
+
+    # A short run finds the period first, so that the kicks land on even phases of the cycle.
+    nominal = 1 / free_frequency(header, netlist, folder, band, fine, vdd)
+
+    # kicks walk through one nominal cycle, with one at half charge to check linearity
+    kicks, charges = [], []
+    for k in range(KICKS):
+        kicks.append(START_S + (k * KICK_SPACING + (k + 0.5) / KICKS) * nominal)
+        charges.append(KICK_CHARGE)
+    half_of = KICKS // 2
+    kicks.append(START_S + (KICKS * KICK_SPACING + (half_of + 0.5) / KICKS) * nominal)
+    charges.append(KICK_CHARGE / 2)
+    kick_end = START_S + (KICKS + 1) * KICK_SPACING * nominal + SETTLE_CYCLES * nominal
+    stop = kick_end + 10 * nominal + VTUNE_SETTLE_S + VTUNE_WINDOW_S
+
+    run_ngspice(oscillator_deck(header, netlist, band, fine, vdd, nominal, kicks, charges, stop),
+                folder, "isf")
+    wave = measure.read_wrdata(os.path.join(folder, "isf_wave.txt"))
+    t = wave["time"]
+    if t[-1] < 0.999 * stop:
+        raise SimulationError(f"the ISF run stopped at {t[-1]:.4g} s")
+    node = wave["v(ring0n)"]
+    level = float(np.mean(node[t > START_S / 2]))
+    if node[t > START_S / 2].max() - node[t > START_S / 2].min() < 0.5:
+        raise MeasureError("ring0n does not oscillate")
+    rising = waveform_crossings(t, node, level)
+
+    # frequency before the kicks and oscillator gain from the vtune step
+    quiet = rising[(rising > START_S / 2) & (rising < kicks[0])]
+    if quiet.size < 5:
+        raise MeasureError("fewer than five cycles before the first kick")
+    period = float(np.mean(np.diff(quiet)))
+    f0 = 1 / period
+    step_at = stop - VTUNE_SETTLE_S - VTUNE_WINDOW_S
+    before = rising[(rising > kick_end + 2 * nominal) & (rising < step_at)]
+    after = rising[rising > stop - VTUNE_WINDOW_S]
+    if before.size < 5 or after.size < 5:
+        raise MeasureError("too few cycles around the vtune step")
+    f_before = (before.size - 1) / (before[-1] - before[0])
+    f_after = (after.size - 1) / (after[-1] - after[0])
+    vtune = wave["v(vtune)"]
+    v_before = float(np.mean(vtune[(t > before[0]) & (t < before[-1])]))
+    v_after = float(np.mean(vtune[(t > after[0]) & (t < after[-1])]))
+    if abs(v_after - v_before) < 2e-3:
+        raise MeasureError("the vtune step moved vtune by less than 2 mV")
+    kvco = (f_after - f_before) / (v_after - v_before)
+
+    # ISF of ring0n and its linearity
+    phases, gains = isf_from_crossings(rising, np.array(kicks), np.array(charges))
+    linearity = gains[-1] / gains[half_of] - 1 if gains[half_of] != 0 else float("nan")
+    grid, gain_grid = isf_on_grid(phases[:-1], gains[:-1], BIAS_POINTS)
+
+    # bias points over one clean cycle before the kicks
+    first = quiet[-2]
+    sample_times = first + grid * period
+    columns = {name: np.interp(sample_times, t, wave[name]) for name in
+               ("v(ring0n)", "v(ring3n)", "v(ring2n)", "v(ring0p)", "v(vtune)")}
+    samples = list(zip(columns["v(ring0n)"], columns["v(ring3n)"], columns["v(ring2n)"],
+                       columns["v(ring0p)"], columns["v(vtune)"]))
+
+    # device noise into one node, times the eight nodes
+    sources = {}
+    thermal_total = np.zeros(OFFSETS.size)
+    for group in GROUPS:
+        thermal_a2, flicker_a2 = device_spectra(header, folder, group, samples, vdd)
+        thermal, flicker = source_dbc(gain_grid, thermal_a2, flicker_a2, OFFSETS)
+        sources[f"{group} flicker"] = to_dbc(8 * flicker)
+        thermal_total += 8 * thermal
+    sources["ring thermal"] = to_dbc(thermal_total)
+
+    # bias and DAC through the oscillator gain
+    run_ngspice(vtune_noise_deck(header, netlist, fine, vdd), folder, "vtune_noise")
+    vtune_noise = read_noise(os.path.join(folder, "vtune_noise.txt"))
+    vtune_v2 = np.interp(np.log10(OFFSETS), np.log10(vtune_noise["frequency"]),
+                         vtune_noise["onoise_spectrum"] ** 2)
+    sources["bias and DAC on vtune"] = tuning_dbc(kvco, vtune_v2, OFFSETS)
+
+    return {
+        "freqs": OFFSETS.copy(),
+        "sources": sources,
+        "total": total_dbc(sources),
+        "f0": f0,
+        "kvco_hz_per_v": kvco,
+        "isf_rms": float(np.sqrt(np.mean(gain_grid ** 2))),
+        "isf_dc": float(np.mean(gain_grid)),
+        "linearity": float(linearity),
+        "corner": corner,
+        "band": band,
+        "fine": fine,
+    }
+
+
+# setting near 800 MHz
+
+SEARCH_STOP_S = 30e-9
+SEARCH_BANDS = (0, 16)
+TARGET_HZ = 800e6
+
+
+def free_frequency(header, netlist, folder, band, fine, vdd):
+    """Frequency of the core at one setting, from a short run at 50 steps a cycle."""
+    name = f"search_band{band}"
+    run_ngspice(oscillator_deck(header, netlist, band, fine, vdd, 1 / TARGET_HZ, [], [],
+                                SEARCH_STOP_S, steps=50), folder, name)
+    os.replace(os.path.join(folder, "isf_wave.txt"), os.path.join(folder, name + ".txt"))
+    wave = measure.read_wrdata(os.path.join(folder, name + ".txt"))
+    t, node = wave["time"], wave["v(ring0n)"]
+    late = t > SEARCH_STOP_S / 2
+    if node[late].max() - node[late].min() < 0.5:
+        raise MeasureError(f"band {band}: ring0n does not oscillate")
+    rising = measure.crossings(t, node, float(np.mean(node[late])), "rise")
+    rising = rising[rising > SEARCH_STOP_S / 2]
+    if rising.size < 5:
+        raise MeasureError(f"band {band}: fewer than five cycles in the window")
+    return (rising.size - 1) / (rising[-1] - rising[0])
+
+
+def setting_near(header, netlist, folder, vdd):
+    """Band nearest 800 MHz at mid-code. Each band adds the same capacitance, so 1/f rises
+    linearly with the band, and two bands fix the line."""
+    fine = 128
+    f_low_band, f_high_band = (free_frequency(header, netlist, folder, b, fine, vdd) for b in SEARCH_BANDS)
+    slope = (1 / f_high_band - 1 / f_low_band) / (SEARCH_BANDS[1] - SEARCH_BANDS[0])
+    if slope <= 0:
+        raise MeasureError("the ring does not slow down with the band")
+    band = int(round((1 / TARGET_HZ - 1 / f_low_band) / slope))
+    return min(max(band, 0), 31), fine
+
+
+def read_transfer(path):
+    """Columns f and |H|, or f, |H| and its phase in degrees."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields or fields[0].startswith("#"):
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                if not rows and number == 1:
+                    continue
+                raise MeasureError(f"{path}:{number}: unparsed line") from None
+    if len(rows) < 2 or len({len(row) for row in rows}) != 1 or len(rows[0]) not in (2, 3):
+        raise MeasureError(f"{path}: expected rows of f and |H| (and phase)")
+    table = np.array(rows)
+    if table.shape[1] == 3:
+        return table[:, 0], table[:, 1] * np.exp(1j * np.radians(table[:, 2]))
+    return table[:, 0], table[:, 1]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="DCO phase noise, " + LABEL)
+    parser.add_argument("--transfer", help="jitter transfer file with columns f and |H|")
+    arguments = parser.parse_args(argv)
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"error: {', '.join(missing)} not set", file=sys.stderr)
+        return 2
+    header, netlist, folder = (os.environ[n] for n in names[:3])
+    corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
+    folder = os.path.join(os.path.abspath(folder), "phase_noise")
+    os.makedirs(folder, exist_ok=True)
+    try:
+        transfer = read_transfer(arguments.transfer) if arguments.transfer else None
+        band, fine = setting_near(header, netlist, folder, vdd)
+        result = estimate(header, netlist, folder, band, fine, vdd, corner)
+    except (MeasureError, SimulationError) as failure:
+        print(f"error: {failure}", file=sys.stderr)
+        return 1
+
+    print(f"phase noise at {corner}, band {band}, fine {fine}, {result['f0'] / 1e6:.1f} MHz, {LABEL}")
+    freqs, total = result["freqs"], result["total"]
+    print(f"pn_1mhz_dbc = {float(np.interp(6, np.log10(freqs), total)):.2f}")
+    for offset, value in zip(freqs, total):
+        print(f"L({offset:.3g} Hz) = {value:.2f} dBc/Hz")
+    for name, values in result["sources"].items():
+        print(f"  {name} at 1 MHz: {float(np.interp(6, np.log10(freqs), values)):.2f} dBc/Hz")
+    print(f"kvco_mhz_per_v = {result['kvco_hz_per_v'] / 1e6:.2f}")
+    print(f"isf_linearity_pct = {100 * result['linearity']:.2f}")
+    if transfer is not None:
+        try:
+            rj = integrate_rj_ps(freqs, total, transfer[0], transfer[1], f0=TARGET_HZ)
+        except MeasureError as failure:
+            print(f"error: {failure}", file=sys.stderr)
+            return 1
+        print(f"rj_ps = {rj:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

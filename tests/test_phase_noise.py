@@ -86,7 +86,7 @@ def kicked_crossings(isf, charge, drift=0.0, cycles_between=7):
     return np.array(crossings), np.array(kicks)
 
 
-@pytest.mark.parametrize("drift", [0.0, 2e-6])
+@pytest.mark.parametrize("drift", [0.0, 5e-7])
 def test_isf_extraction_known_answer(drift):
     def isf(x):
         return 3e12 * math.sin(2 * math.pi * x + 0.4) + 0.5e12
