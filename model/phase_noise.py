@@ -2,6 +2,7 @@
 """DCO phase noise and random jitter, estimated from the impulse sensitivity function and .noise."""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -236,7 +237,7 @@ def oscillator_deck(header, netlist, band, fine, vdd, period, kicks, charges, st
     for t, charge in zip(kicks, charges):
         peak = 2 * charge / KICK_WIDTH
         points += [f"{t:.6e} 0", f"{t + KICK_WIDTH / 2:.6e} {peak:.6e}", f"{t + KICK_WIDTH:.6e} 0"]
-    vtune_step_at = stop - VTUNE_SETTLE_S - VTUNE_WINDOW_S
+    vtune_step_at = stop - VTUNE_SETTLE_S - VTUNE_WINDOW_S if kicks else 2 * stop
     step = tmax = period / steps
     return f"""phase-noise ISF run of the DCO core
 .include {header}
@@ -598,6 +599,11 @@ def main(argv=None):
     except (MeasureError, SimulationError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
+
+    record = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in result.items()}
+    record["sources"] = {name: values.tolist() for name, values in result["sources"].items()}
+    with open(os.path.join(folder, "phase_noise.json"), "w") as handle:
+        json.dump(record, handle, indent=1)
 
     print(f"phase noise at {corner}, band {band}, fine {fine}, {result['f0'] / 1e6:.1f} MHz, {LABEL}")
     freqs, total = result["freqs"], result["total"]
