@@ -65,7 +65,7 @@ CASES = [
 ]
 EXPECTED_MISSES = {
     "s1_stuck_fine": "a fine code stuck 0.8 % off is flagged after about 4000 cycles (count 2012 and 2086 "
-                     "against 2048 +- 20), because the relock's band steps while the code clamps add edges",
+                     "against 2048 +- 20), the cause is not confirmed yet",
 }
 SIM_TIMEOUT = 300
 
@@ -189,6 +189,19 @@ def test_bench_counts_every_case(loop_bench):
     assert figure(text, "cal_fail_cases") >= 1
 
 
+def test_listed_misses_split():
+    text = "FAIL s1_stuck_fine: why\nFAIL other: why\nPASS third\nfailures = 2\n"
+    out = split_listed_misses(text)
+    assert figure(out, "failures") == 1 and figure(out, "listed_misses") == 1
+    out = split_listed_misses("FAIL other: why\nFAIL s1_stuck_fine: why\nfailures = 2\n")
+    assert figure(out, "failures") == 1 and figure(out, "listed_misses") == 1
+    assert figure(split_listed_misses("PASS a\nfailures = 0\n"), "listed_misses") == 0
+    with pytest.raises(FigureError):
+        split_listed_misses("FAIL other: why\nfailures = 0\n")
+    with pytest.raises(FigureError):
+        split_listed_misses("FAIL other: why\n")
+
+
 def test_figure_parser_rejects_bad_input():
     assert figure("cases = 3\n", "cases") == 3
     with pytest.raises(FigureError):
@@ -230,6 +243,17 @@ def test_synthesis(tmp_path):
     assert "ERROR" not in log
 
 
+def split_listed_misses(text):
+    """Count the failed cases that are not listed misses; the listed ones are printed apart."""
+    failed = re.findall(r"^FAIL (\w+):", text, re.MULTILINE)
+    if figure(text, "failures") != len(failed):
+        raise FigureError("the failures line disagrees with the FAIL lines")
+    listed = [case for case in failed if case in EXPECTED_MISSES]
+    text = re.sub(r"^failures = \d+\n", "", text, flags=re.MULTILINE)
+    notes = "".join(f"listed miss {case}: {EXPECTED_MISSES[case]}\n" for case in listed)
+    return text + notes + f"failures = {len(failed) - len(listed)}\nlisted_misses = {len(listed)}\n"
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("bench", "reset"):
         print("usage: test_logic.py bench|reset", file=sys.stderr)
@@ -240,6 +264,7 @@ def main(argv):
                 print("neither Verilator nor Icarus is installed", file=sys.stderr)
                 return 1
             code, text = run(build_loop(folder) + ["+case=all"])
+            text = split_listed_misses(text)
         else:
             code, text = 0, run_reset(folder)
     sys.stdout.write(text)

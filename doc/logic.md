@@ -21,11 +21,11 @@ The RTL is in rtl/: hasten_ctrl (top), hasten_reset_sync, hasten_regs (rising ed
 | nsel | out | 2 | divider select, 00, 01 and 10 for N = 12, 14 and 16 |
 | bias_en | out | 1 | bias enable |
 | lock | out | 1 | the sequencer is in LOCK |
-| freq_fault | out | 1 | held at 0 until the monitor is built |
+| freq_fault | out | 1 | a kept 1024-cycle monitor window off 128N by more than the threshold; cleared by a good kept window or RESET |
 | cal_fail | out | 1 | the sequencer is in FAIL |
-| ref_lost | out | 1 | held at 0 until the watchdog is built |
+| ref_lost | out | 1 | 32 fmon cycles without a reference edge |
 
-Every output except reg_rdata comes from a flop (freq_fault and ref_lost are constants for now). The co-simulation wrapper reads three more signals through the hierarchy of hasten_ctrl: `state` (3 bits), `integrator` (16 bits, 8.8) and `sign_sampled` (the sign registered on the falling edge).
+Every output except reg_rdata comes from a flop. Lock has its own flop, cleared at once by the registered ref_lost and released through a clk_ref reset synchroniser, because the sequencer's clock is the reference that has stopped. The co-simulation wrapper reads three more signals through the hierarchy of hasten_ctrl: `state` (3 bits), `integrator` (16 bits, 8.8) and `sign_sampled` (the sign registered on the falling edge).
 
 ## Registers
 
@@ -69,7 +69,7 @@ Reading CODES returns floor(I) rather than the live fine code, so a value read i
 |---|---|---|---|
 | 0 | RESET | band from CODES, fine from CODES in preset mode, else 128, I = fine.0 | BIAS_SETTLE when enabled |
 | 1 | BIAS_SETTLE | as in RESET, bias_en = 1 from here on | after 8 x CTRL[13:8] cycles, ACQUIRE with preset, else BAND_SEARCH |
-| 2 | BAND_SEARCH | band from CODES, fine = 128, I = 128.0 (one cycle, the search is not built yet) | ACQUIRE (cold start) |
+| 2 | BAND_SEARCH | fine = 128, band bits MSB first, each after a 4-cycle wait and a 64-cycle fmon count against 8N, then the nearer bracketing band (rtl/hasten_band_search.sv); a count that does not return in 16 cycles fails the search | ACQUIRE (cold start), or the retry and FAIL |
 | 3 | ACQUIRE | fine = floor(I) + Kp*s, clamped to 0 to 255 (a relock steps the band instead, see below) | TRACK at the gear shift that reaches the TRACK gains, BAND_SEARCH or FAIL on a timeout |
 | 4 | TRACK | fine = floor(I) + 1 when the sign is 1, else floor(I) | LOCK when a window and its count pass, ACQUIRE on a loss (one gear back) or a re-centring, BAND_SEARCH or FAIL on a timeout |
 | 5 | LOCK | as in TRACK | ACQUIRE on a loss (relock) or a re-centring, BAND_SEARCH or FAIL on a rail timeout |
@@ -158,3 +158,19 @@ The results below are from the RTL in the behavioural loop, made by `python3 tes
 | lint, synthesis | | no Verilator warning with -Wall, Yosys synthesis without error | pass |
 
 The design notes Preset start that never left ACQUIRE, Target beyond the fine range and Relock with the fine code clamped describe the failures behind these rules. `+case=relock_sweep` (run by name only, with +band_lsb, +lsb_ps and +band) prints the relock time over held codes from 17 to 238, four sub-LSB positions and 16 steps across a period. Run once with the defaults (band 16, 122 LSB, 9 ps per LSB), its worst relock was 116 cycles in 1216 runs, with one run over 100 (held code 60). The 16 runs at code 238 with the target 0.9 LSB above it re-centred onto band 17 at their preset start and relocked there.
+
+## Band search, watchdog and monitor
+
+The band search counts fmon in the clk_mon domain with a second copy of the lock-window counter, and a search that can't finish counts as a failed start, so it restarts once and then ends in FAIL. The watchdog (rtl/hasten_mon_count.sv) sees a clk_ref toggle through two flops and sets ref_lost after 32 fmon cycles without a change. A reference that returns in LOCK relocks, in TRACK steps back one gear, and in BIAS_SETTLE or the band search restarts the search. The monitor (rtl/hasten_monitor.sv) runs 1024-cycle windows back to back through ACQUIRE, TRACK and LOCK and drops a window cut short by leaving them or holding a reference gap of more than 4 fmon cycles. The threshold is MON_THR, or 1.25N edges when it is 0. A fault in LOCK relocks, and LOCK can't be entered while freq_fault is set. MON_COUNT reads the last window's count (bits 11:0) and its valid flag (bit 12).
+
+Illegal writes change nothing and set a STATUS bit, which the next legal write to the same register clears.
+
+| STATUS bit | Refused write |
+|---|---|
+| 8 | CTRL with a settle count under 4 |
+| 10 | CTRL with nsel = 11 (the whole write is dropped) |
+| 11 | GAIN_ACQ or GAIN_TRK with a log2 Kp over 7, a Ki exponent over 11, a preset Kp above the cold Kp, or a preset Ki below 2^-8 |
+| 12 | GEAR with a shift count of 0, a lock window other than 31, least changes of 0, or a loss run field of 1 to 6 (runs of 2 to 12, which the lock rule's run of 12 would cut short) |
+| 13 | MON_THR above 255 |
+
+The logic bench (`python3 tests/test_logic.py bench`, run on the merged logic at 17:35 on 2026-12-22) ran 29 cases with no failure outside the one listed miss. A fine code stuck 1.2 % off is flagged inside two windows (cycles 922 and 944), but one stuck 0.8 % off is flagged as well after about 4000 cycles (counts 2012 and 2086 against 2048 and a threshold of 20), so case s1_stuck_fine is a listed miss and stays in signoff/pending. Its cause is not confirmed. The reference stopped for good drops lock 340 ns later, a 2 us stop relocks 57 cycles after the return, gaps of 11 to 20 edges raise no flag, and a reference lost in the band search restarts the search and locks on the right band. The relock case with the held integrator at 16 and 239 through the watchdog is not written yet.
