@@ -120,8 +120,10 @@ plan as written. Nothing was simulated in that reading. The labels below are the
      - Blocks monitor_flag
      - Windows run through ACQUIRE, TRACK and LOCK and are discarded only when they overlap a band
        search or ref_lost. The flag is tested with the whole sequencer and a stuck tune node.
-     - Not built yet. The rule is written in ``doc/monitor.md`` and the case stands in
-       signoff/pending as review_case_monitor_windows.
+     - Logic-bench case s1_stuck_fine (fine code stuck 1.2 % off, both signs, flagged at cycles 922
+       and 944). The same case at 0.8 % is flagged too after about 4000 cycles, so it is a listed
+       miss and review_case_monitor_windows stays in signoff/pending. The model's monitor rows are
+       not measured yet.
    * - S2
      - The reference stops while in LOCK. The sequencer and lock detector run on the stopped
        clk_ref, so lock keeps its 1 until the reference returns, or for ever. A relock bench timed
@@ -130,8 +132,8 @@ plan as written. Nothing was simulated in that reading. The labels below are the
      - Lock is cleared asynchronously by the registered ref_lost and released through the clk_ref
        synchroniser. The relock bench requires lock low during the dropout and times its next
        rising edge.
-     - Not built yet. The rule is written in ``doc/monitor.md`` and the case stands in
-       signoff/pending as review_case_lock_on_ref_loss.
+     - Logic-bench case s2_ref_stop: lock low 340 ns after the reference stops for good, and a
+       2 us stop relocks 57 cycles after the return. The model's relock row is not measured yet.
    * - S3
      - The held fine code sits near an end of its range (I at 240 or 250) and the reference returns
        with the divided clock 10 ns early. The proportional step clamps at 255, so the pull-in
@@ -207,8 +209,8 @@ loop around the RTL, and where the transistor loop bench covers it too.
      - Blocks the monitor flag
      - The timeout runs from ACQUIRE entry to LOCK through ACQUIRE and TRACK and is 2560 cycles,
        longer than two monitor windows.
-     - Case r11_acquire_timeout checks the 2560 cycles. The stuck-node case needs the monitor,
-       which is not built.
+     - Case r11_acquire_timeout checks the 2560 cycles, and s1_stuck_fine flags a 1.2 % stuck code
+       with the whole sequencer.
    * - R15
      - A preset code one band off locks with the DCO 5 to 40 % off, because cycle slips give runs
        of 2 to 11 that pass every sign rule.
@@ -217,8 +219,8 @@ loop around the RTL, and where the transistor loop bench covers it too.
        count crosses from clk_mon through a synchronised window level and a qualified hold.
      - Cases r15_lock_count (on frequency at N = 12, 14, 16, refused at 3.5 % either way, at the
        wrong N and with fmon stopped), r15_band_off (never locks off frequency) and
-       fail_out_of_range. A reference lost during the band search needs the watchdog, which is not
-       built.
+       fail_out_of_range, and r15_ref_search (a reference lost in the band search restarts the
+       search and locks on the right band).
    * - R16
      - A relock from a held integrator near an end of the fine range takes 2.2 to 7.3 us, because
        the slowing step clamps once Kp is below 64.
@@ -233,7 +235,8 @@ loop around the RTL, and where the transistor loop bench covers it too.
        monitor window and flags a loop that is on frequency.
      - Risks the monitor's false flags
      - A window in which the watchdog saw a gap longer than 4 fmon cycles is discarded.
-     - Nothing yet. The monitor and the watchdog are not built.
+     - Logic-bench case r17_ref_gap: gaps of 11, 14, 17 and 20 edges raise no flag, each
+       discarding one window.
    * - R18
      - At ss TRACK was entered with I 1 to 2 LSB behind a drifting target, and each run of 16
        restarted the relock at Kp = 128, which kicked the phase by about 800 ps.

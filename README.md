@@ -36,7 +36,8 @@ transistors with the RTL co-simulated. Rows whose bench is not built show "not b
 | limit_cycle_tie (loop.tie_pp_ps) | at most 50 ps | 20.3 | 31.6 | 24.4 | schematic, RTL co-simulated | met |
 | tie_window (loop.tie_cycles) | at least 60 | 60 | 60 | 60 | schematic, RTL co-simulated | met |
 | power (loop.power_mw) | at most 14 mW | 8.33 | | | schematic, in lock | met |
-| model_agreement, cold_lock, relock, tracking_bandwidth, random_jitter, monitor rows | | | | | model | not built |
+| tracking_bandwidth (model.bandwidth_mhz, 20 ps peak) | at most 5 MHz | 2.668 | 3.952 | no figure | model, see below | met at tt and ss, pending |
+| model_agreement, cold_lock, relock, random_jitter, monitor rows | | | | | model | not measured yet |
 | logic_bench_failures (logic.failures) | 0 | 0 | | | RTL | met |
 | logic_bench_cases (logic.cases) | at least 8 | 23 | | | RTL | met |
 | calibration_failure_case (logic.cal_fail_cases) | at least 1 | 10 | | | RTL | met |
@@ -56,7 +57,17 @@ LSB of its final frequency 0.24, 0.30 and 0.20 us after bias enable at tt, ss an
 the 0.64 us of BIAS_SETTLE. doc/dco_tuning_tt.png shows the DCO's bands at tt, and doc/lock_tt.png
 the lock transient at tt, both drawn from that run's folders (doc/plots/plot_tuning.py and
 doc/plots/plot_lock.py). Random jitter and phase noise will be estimates from .noise and the impulse
-sensitivity function, and the model that makes them is not built yet.
+sensitivity function (model/phase_noise.py, doc/phase_noise.md). It was run by hand at tt and ss
+(`python3 model/phase_noise.py` with the settle bench's header and netlist), but its half-kick
+linearity check was off by 32 and 68 %, so no phase-noise figure stands yet.
+
+The loop model (model/model.py, doc/model.md) is the command bench model. It was not in the
+CI run above. Its figures in the table come from `signoff sim signoff/hasten.toml model --corner C`
+runs on 2026-12-22 (tt on the merged logic, ss before it), with the oscillator fitted to the
+corner's schematic band and fine tables. At ff the model's loop did not hold lock through the
+phase modulation, so it gives no bandwidth there. The block benches were also run once at four
+corner crossings outside CI (`make crossings`), and every block met its rows there
+(doc/crossings.md).
 
 ## Sign-off
 

@@ -6,7 +6,7 @@ The noise currents come from .noise on the devices that drive ring0n, each held 
 
 ## Results
 
-No figure from the fixed method is available yet. A first run at tt (band 6, fine 140, 798 MHz) placed its kicks from the nominal period and its fits reached across the start-up and the vtune step, which spoiled the ISF, so its phase-noise values are not used. Its oscillator gain of -87 MHz/V agrees with the DCO bench's 0.27 MHz per LSB. The command `SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_DIR=... SIGNOFF_CORNER=ss SIGNOFF_VDD=1.71 python3 model/phase_noise.py` has not been run at tt or ss with the corrected kick placement, and the plot of phase noise by source at ss (doc/plots/plot_phase_noise.py) has not been drawn.
+No figure stands yet. After the kick placement was fixed, the command form was run once at tt and once at ss (`SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_DIR=... SIGNOFF_CORNER=C SIGNOFF_VDD=V python3 model/phase_noise.py`, with the header and netlist of a `signoff sim signoff/hasten.toml settle --corner C` run, on 2026-12-22). It printed -98.6 dBc/Hz at 1 MHz at tt (band 6, fine 128, 801.5 MHz) and -95.8 dBc/Hz at ss (band 1, fine 128, 815.3 MHz), with the vtune noise of the bias block and DAC (-100.2 and -96.9 dBc/Hz) and the flicker noise of the input device NM1 (-104.1 and -102.8 dBc/Hz) as the largest sources. The half-charge kick, which should move the phase by half as much, was off by 32 % at tt and 68 % at ss, so the ISF is not linear at these kicks or is not read cleanly, and these figures are not used. The plot of phase noise by source at ss has not been drawn.
 
 ## What the estimate leaves out
 
