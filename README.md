@@ -20,7 +20,7 @@ reference, and SystemVerilog logic at 50 MHz closes the loop.
 
 Every figure below is from the schematic with estimated wire loads (nothing is drawn or extracted
 yet), made by `signoff run signoff/hasten.toml` inside `.ci/run` in a clean clone of commit 6dc065c
-on 2026-12-22 (57 minutes wall, ending SIGNOFF OPEN). The loop rows come from the whole loop on
+on 2026-12-22 (57 minutes wall, ending SIGNOFF OPEN). A later clean-clone run of commit c809c12 (49 minutes wall, SIGNOFF OPEN) gave the same loop figures at every corner and the model's bandwidth in the table. The loop rows come from the whole loop on
 transistors with the RTL co-simulated. Rows whose bench is not built show "not built".
 
 | Row | Limit | tt | ss | ff | Source | Status |
@@ -61,10 +61,9 @@ sensitivity function (model/phase_noise.py, doc/phase_noise.md). It was run by h
 (`python3 model/phase_noise.py` with the settle bench's header and netlist), but its half-kick
 linearity check was off by 32 and 68 %, so no phase-noise figure stands yet.
 
-The loop model (model/model.py, doc/model.md) is the command bench model. It was not in the
-CI run above. Its figures in the table come from `signoff sim signoff/hasten.toml model --corner C`
-runs on 2026-12-22 (tt on the merged logic, ss before it), with the oscillator fitted to the
-corner's schematic band and fine tables. At ff the model's loop did not hold lock through the
+The loop model (model/model.py, doc/model.md) is the command bench model, with the oscillator
+fitted to the corner's schematic band and fine tables. Its figures in the table come from the
+run of c809c12. At ff the model's loop did not hold lock through the
 phase modulation, so it gives no bandwidth there. The block benches were also run once at four
 corner crossings outside CI (`make crossings`), and every block met its rows there
 (doc/crossings.md).
