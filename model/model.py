@@ -195,10 +195,15 @@ def transfer(data, edges, windows, vdd):
         t_to = loopdeck.ref_edges(last + 1)[last]
         inside = clock[(clock >= t_from) & (clock < t_to)]
         response = tone_response(inside, output_deviation(inside, T_REF / N), tone, t_start)
-        stimulus = MODULATION_PS * 1e-12 * 1j
-        ratio = response / stimulus
-        rows.append((tone, abs(ratio), math.degrees(math.atan2(ratio.imag, ratio.real))))
+        rows.append((tone, *transfer_ratio(response)))
     return rows
+
+
+def transfer_ratio(response, amplitude=MODULATION_PS * 1e-12):
+    """Magnitude and phase in degrees of the output's tone against the reference's sine modulation,
+    which tone_response gives as a real amplitude."""
+    ratio = response / amplitude
+    return abs(ratio), math.degrees(math.atan2(ratio.imag, ratio.real))
 
 
 def main():

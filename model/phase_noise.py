@@ -308,15 +308,35 @@ wrdata vtune_noise.txt onoise_spectrum
 """
 
 
+def stage_devices(path=os.path.join(ROOT, "circuits", "dco_stage.spice")):
+    """Model and size of each device of the delay stage, read from its schematic so that the noise
+    decks follow any change of size there."""
+    devices = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) > 6 and words[0].lower().startswith("x") and words[5].startswith("sky130_fd_pr__"):
+                devices[words[0].lower()] = " ".join(words[5:])
+    missing = [name for name in ("xnm1", "xpm1", "xpm3", "xnm3", "xpm5") if name not in devices]
+    if missing:
+        raise MeasureError(f"{path} has no {', '.join(missing)}")
+    return devices
+
+
 # Each group is what drives ring0n, held at one bias point of the cycle with its drain current
 # sensed by a 0 V source. The tuned latch's stack keeps its middle node free.
-GROUPS = {
-    "input_nm1": "xm1 sense_n g_in 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-    "secondary_pm1": "xm1 sense_n g_aux vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58",
-    "fixed_latch_pm5": "xm1 sense_n g_out vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58",
-    "tuned_latch_pm3_nm3": "xm1 latn g_out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
-    "xm2 latn g_tune sense_n 0 sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58",
-}
+def noise_groups():
+    device = stage_devices()
+    return {
+        "input_nm1": f"xm1 sense_n g_in 0 0 {device['xnm1']}",
+        "secondary_pm1": f"xm1 sense_n g_aux vdd vdd {device['xpm1']}",
+        "fixed_latch_pm5": f"xm1 sense_n g_out vdd vdd {device['xpm5']}",
+        "tuned_latch_pm3_nm3": f"xm1 latn g_out vdd vdd {device['xpm3']}\n"
+        f"xm2 latn g_tune sense_n 0 {device['xnm3']}",
+    }
+
+
+GROUPS = noise_groups()
 
 
 def device_noise_deck(header, group, node, inp, aux, out, tune, vdd):

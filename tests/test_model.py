@@ -73,6 +73,19 @@ def test_tone_response_amplitude_and_sign():
     assert inverted.real == pytest.approx(-20e-12, rel=1e-6)
 
 
+def test_transfer_ratio_follows_and_lags():
+    times = np.arange(0, 2e-6, PERIOD)
+    tone = 1e6
+    follows = model.tone_response(times, 20e-12 * np.sin(2 * math.pi * tone * times), tone, 0.0)
+    magnitude, phase = model.transfer_ratio(follows, 20e-12)
+    assert magnitude == pytest.approx(1.0, rel=1e-6)
+    assert abs(phase) < 1e-3
+    lagging = 10e-12 * np.sin(2 * math.pi * tone * times - math.pi / 4)
+    magnitude, phase = model.transfer_ratio(model.tone_response(times, lagging, tone, 0.0), 20e-12)
+    assert magnitude == pytest.approx(0.5, rel=1e-6)
+    assert phase == pytest.approx(-45.0, abs=1e-3)
+
+
 def test_tone_response_refuses_short_input():
     with pytest.raises(model.ModelError):
         model.tone_response([0.0, 1e-9], [0.0, 0.0], 1e6, 0.0)

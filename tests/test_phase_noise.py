@@ -169,3 +169,14 @@ def test_combination_bad_input_fails():
         phase_noise.total_dbc({"a": np.zeros(2), "b": np.zeros(3)})
     with pytest.raises(MeasureError):
         phase_noise.to_dbc(np.array([0.0]))
+
+
+def test_stage_devices_follow_the_schematic(tmp_path):
+    devices = phase_noise.stage_devices()
+    assert devices["xnm1"].startswith("sky130_fd_pr__nfet_01v8 w=4 l=0.15")
+    assert devices["xnm3"].startswith("sky130_fd_pr__nfet_03v3_nvt w=16 l=0.9")
+    assert devices["xnm1"] in phase_noise.GROUPS["input_nm1"]
+    garbled = tmp_path / "stage.spice"
+    garbled.write_text("* no devices\nxnm1 outn inp\n")
+    with pytest.raises(phase_noise.MeasureError):
+        phase_noise.stage_devices(str(garbled))
