@@ -44,6 +44,11 @@ def rewrite(deck, process, rescap, temp, vdd):
     return "\n".join(header(process, rescap, temp, vdd) + body) + "\n"
 
 
+def figure_lines(log):
+    """The 'name = value' lines that a deck printed, in order."""
+    return [line.strip() for line in log.splitlines() if re.match(r"^\s*[A-Za-z_]\w*\s*=\s*\S+\s*$", line)]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("source", type=Path, help="a run folder of signoff sim (run.sp, cells.spice)")
@@ -67,7 +72,7 @@ def main():
     (args.out / "run.log").write_text(log)
     if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted", log, re.M):
         sys.exit(f"ngspice failed in {args.out}, see run.log")
-    figures = [line.strip() for line in log.splitlines() if re.match(r"^\s*[A-Za-z_]\w*\s*=\s*\S+\s*$", line)]
+    figures = figure_lines(log)
 
     if args.post:
         env = dict(os.environ, SIGNOFF_DIR=str(args.out.resolve()), SIGNOFF_VDD=f"{args.vdd:g}",

@@ -1,0 +1,56 @@
+import pytest
+
+import rescap_crossing
+
+DECK = """* bench title
+.lib /somewhere/sky130.lib.spice tt
+.param vdd=1.8
+.include cells.spice
+vsup vdd 0 {vdd}
+.tran 1p 1n
+.param vdd=1.8
+"""
+
+
+def test_rewrite_sets_the_process_rescap_and_last_supply():
+    text = rescap_crossing.rewrite(DECK, "ss", "low", -40, 1.62)
+    lines = text.splitlines()
+    assert lines[0].startswith("* run at ss, 1.62 V, -40 C, res low, cap low")
+    assert any(line.endswith("continuous/parameters_fet_ss.spice") for line in lines)
+    assert any(line.endswith("rescap/res_low__cap_low.spice") for line in lines)
+    assert not any("res_high" in line for line in lines)
+    assert ".temp -40" in lines
+    # the deck's own .lib before the cells is dropped, and its trailing supply is the new one
+    assert not any(line.startswith(".lib") for line in lines)
+    assert lines[-1] == ".param vdd=1.62"
+    assert lines.index(".include cells.spice") > lines.index(".temp -40")
+
+
+def test_rewrite_high_rescap_at_ff():
+    text = rescap_crossing.rewrite(DECK, "ff", "high", 100, 1.98)
+    assert "parameters_fet_ff.spice" in text
+    assert "res_high__cap_high.spice" in text
+    assert "res_low" not in text
+
+
+def test_rewrite_needs_the_cells_include():
+    with pytest.raises(ValueError):
+        rescap_crossing.rewrite(DECK.replace(".include cells.spice", "* no cells"), "ss", "low", 27, 1.8)
+
+
+def test_rewrite_needs_a_trailing_supply():
+    deck = "\n".join(line for line in DECK.splitlines() if not line.startswith(".param vdd"))
+    with pytest.raises(SystemExit):
+        rescap_crossing.rewrite(deck, "ss", "low", 27, 1.8)
+
+
+def test_missing_kit_folder_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(rescap_crossing, "COMBINED", tmp_path / "nokit")
+    with pytest.raises(SystemExit):
+        rescap_crossing.header("ss", "low", 27, 1.8)
+
+
+def test_figure_lines_keep_only_name_value_lines():
+    log = "Circuit: bench\nf_high_mhz = 927.9\n  tau_ns =  1.28 \nwarning: x = y z\nnot a figure\n"
+    assert rescap_crossing.figure_lines(log) == ["f_high_mhz = 927.9", "tau_ns =  1.28"]
+    assert rescap_crossing.figure_lines("") == []
