@@ -59,6 +59,7 @@ CASES = [
     "band_search",
     "s1_stuck_fine",
     "s2_ref_stop",
+    "s3_relock_held_ends",
     "r17_ref_gap",
     "r15_ref_search",
     "illegal_writes",

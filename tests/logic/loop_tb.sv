@@ -1811,6 +1811,105 @@ module loop_tb;
     report("s2_ref_stop", ok, why);
   endtask
 
+  // S3, R16: a 2 us dropout with I held at 239 or 16, as near an end as re-centring allows. Lock
+  // falls within the watchdog's time, and after the return, at 16 phases across a period, the loop
+  // relocks from its held codes within 100 cycles, with no band search or re-centring.
+  task automatic case_s3_relock_held_ends();
+    localparam int LEVELS = 4;
+    localparam int PHASES = 16;
+    localparam int RELOCK_LIMIT = 100;
+    localparam real LOW_LIMIT_NS = 400.0;
+    real targets [LEVELS] = '{239.354, 239.15, 16.646, 16.85};
+    bit  ok = 1'b1;
+    string why = "";
+    int  worst = 0;
+    real low_worst = 0.0;
+    for (int level = 0; level < LEVELS; level++) begin
+      string figures = "";
+      int level_worst = 0;
+      for (int phase = 0; phase < PHASES; phase++) begin
+        int track_at, lock_at, drops, more, relock_at, band_low, band_high, moved;
+        bit lock_in_dropout, lost_seen, flagged;
+        real held, relocked, inward, stop_at, low_at;
+        logic [4:0] held_band;
+
+        // lock 4 LSB further in, then let the target drift out to its level
+        bench_reset(300.0);
+        inward = targets[level] > 128.0 ? -4.0 : 4.0;
+        model.target_band = 16.0;
+        model.target_fine = targets[level] + inward;
+        start_preset(5'd16, 8'(int'($floor(targets[level] + inward))));
+        loop_to_lock(4000, track_at, lock_at);
+        model.target_drift = -inward / 400.0;
+        hold_lock(400, drops);
+        model.target_drift = 0.0;
+        model.target_fine = targets[level];
+        hold_lock(500, more);
+        drops += more;
+        held = real'(dut.integrator) / 256.0;
+        held_band = band;
+
+        // 2 us dropout
+        @(negedge clk_ref);
+        ref_stopped = 1'b1;
+        stop_at = $realtime;
+        low_at = -1.0;
+        lock_in_dropout = 1'b0;
+        lost_seen = 1'b0;
+        for (int i = 0; i < 200; i++) begin
+          #10;
+          if (low_at < 0.0 && !lock) low_at = $realtime - stop_at;
+          if (low_at >= 0.0 && lock) lock_in_dropout = 1'b1;
+          if (ref_lost) lost_seen = 1'b1;
+        end
+
+        // The model's phase stands still while the reference is stopped, so the return phase is
+        // set here.
+        model.error = model.error + (real'(phase) + 0.5) / real'(PHASES);
+        ref_stopped = 1'b0;
+        relock_at = -1;
+        band_low = int'(band);
+        band_high = int'(band);
+        moved = 0;
+        flagged = 1'b0;
+        for (int i = 1; i <= 2000 && relock_at < 0; i++) begin
+          @(posedge clk_ref);
+          if (int'(band) < band_low) band_low = int'(band);
+          if (int'(band) > band_high) band_high = int'(band);
+          if (dut.state == BAND_SEARCH || dut.u_dlf.band_held != held_band) moved++;
+          if (freq_fault) flagged = 1'b1;
+          if (lock) relock_at = i;
+          if (dut.state == FAIL) break;
+        end
+        hold_lock(500, more);
+        if (freq_fault) flagged = 1'b1;
+        relocked = real'(dut.integrator) / 256.0;
+
+        figures = {figures, $sformatf(" %0d", relock_at)};
+        $display("s3 relock held ends: target %.3f, return %.4f of a period, I %.3f held on band %0d, lock low %.0f ns after the stop, ref_lost %0d, LOCK again %0d cycles after the return, band %0d to %0d, band search or re-centring on %0d cycles, I %.3f after, drops %0d, freq_fault %0d",
+                 targets[level], (real'(phase) + 0.5) / real'(PHASES), held, held_band, low_at, lost_seen,
+                 relock_at, band_low, band_high, moved, relocked, more, flagged);
+        if (lock_at < 0 || drops != 0
+            || int'($floor(held)) != int'($floor(targets[level])) || low_at < 0.0 || low_at > LOW_LIMIT_NS
+            || lock_in_dropout || !lost_seen || relock_at < 0 || relock_at > RELOCK_LIMIT || moved != 0
+            || band_high - band_low > 1 || band != held_band || more != 0 || flagged
+            || relocked - held > 1.0 || held - relocked > 1.0) begin
+          ok = 1'b0;
+          why = {why, $sformatf(" %.3f at %0d (%0d)", targets[level], phase, relock_at)};
+        end
+        if (relock_at < 0) level_worst = 2000;
+        else if (relock_at > level_worst) level_worst = relock_at;
+        if (low_at > low_worst) low_worst = low_at;
+      end
+      $display("s3 relock held ends: target %.3f, cycles from the return to LOCK at 16 phases:%s", targets[level],
+               figures);
+      if (level_worst > worst) worst = level_worst;
+    end
+    $display("s3 relock held ends: worst %0d cycles from the return to LOCK (limit %0d), lock low at most %.0f ns after the stop (limit %.0f)",
+             worst, RELOCK_LIMIT, low_worst, LOW_LIMIT_NS);
+    report("s3_relock_held_ends", ok, why);
+  endtask
+
   // R17: a short reference gap discards its window and never flags
   task automatic case_r17_ref_gap();
     bit ok = 1'b1;
@@ -1956,6 +2055,7 @@ module loop_tb;
     if (name == "band_search" || name == "all") case_band_search();
     if (name == "s1_stuck_fine" || name == "all") case_s1_stuck_fine();
     if (name == "s2_ref_stop" || name == "all") case_s2_ref_stop();
+    if (name == "s3_relock_held_ends" || name == "all") case_s3_relock_held_ends();
     if (name == "r17_ref_gap" || name == "all") case_r17_ref_gap();
     if (name == "r15_ref_search" || name == "all") case_r15_ref_search();
     if (name == "illegal_writes" || name == "all") case_illegal_writes();
