@@ -74,7 +74,6 @@ module hasten_seq (
   logic        acquire_timeout;
   logic        give_up;
   logic        retried;
-  logic        track_first;
 
   assign acquiring       = state == ACQUIRE;
   assign tracking        = state == TRACK || state == LOCK;
@@ -86,8 +85,10 @@ module hasten_seq (
   assign searching       = state == BAND_SEARCH && !give_up && !ref_back;
   assign monitor_run     = acquiring || tracking;
 
-  // I is checked against the ends on the first cycle of TRACK and on every cycle of LOCK
-  assign recentre = near_end && ((state == TRACK && track_first) || state == LOCK) && !give_up
+  // I is checked against the ends when a lock window passes in TRACK and on every cycle of LOCK. We
+  // wait for the window, because I can sit near an end at the entry to TRACK without the loop
+  // tracking anything (a stuck tune node), and a band step then moves the DCO 5.5 % off.
+  assign recentre = near_end && ((state == TRACK && lock_found) || state == LOCK) && !give_up
                     && !restart && enable;
 
   // next state
@@ -143,7 +144,6 @@ module hasten_seq (
       acquire_count <= 12'd0;
       retried       <= 1'b0;
       restarted     <= 1'b0;
-      track_first   <= 1'b0;
       nsel          <= 2'b10;
       bias_en       <= 1'b0;
       cal_fail      <= 1'b0;
@@ -152,7 +152,6 @@ module hasten_seq (
       state         <= state_next;
       settle_count  <= state == BIAS_SETTLE && !settled ? settle_count + 9'd1 : 9'd0;
       rail_count    <= (acquiring || tracking) && at_rail ? rail_count + 8'd1 : 8'd0;
-      track_first   <= state != TRACK && state_next == TRACK;
       bias_en       <= state_next != RESET;
       cal_fail      <= state_next == FAIL;
 

@@ -64,10 +64,8 @@ CASES = [
     "r15_ref_search",
     "illegal_writes",
 ]
-EXPECTED_MISSES = {
-    "s1_stuck_fine": "a fine code stuck 0.8 % off is flagged after about 4000 cycles (count 2012 and 2086 "
-                     "against 2048 +- 20), the cause is not confirmed yet",
-}
+# failing cases kept in the bench, by name, with the reason they fail
+EXPECTED_MISSES = {}
 SIM_TIMEOUT = 300
 
 
@@ -190,11 +188,12 @@ def test_bench_counts_every_case(loop_bench):
     assert figure(text, "cal_fail_cases") >= 1
 
 
-def test_listed_misses_split():
-    text = "FAIL s1_stuck_fine: why\nFAIL other: why\nPASS third\nfailures = 2\n"
+def test_listed_misses_split(monkeypatch):
+    monkeypatch.setitem(EXPECTED_MISSES, "listed_case", "why")
+    text = "FAIL listed_case: why\nFAIL other: why\nPASS third\nfailures = 2\n"
     out = split_listed_misses(text)
     assert figure(out, "failures") == 1 and figure(out, "listed_misses") == 1
-    out = split_listed_misses("FAIL other: why\nFAIL s1_stuck_fine: why\nfailures = 2\n")
+    out = split_listed_misses("FAIL other: why\nFAIL listed_case: why\nfailures = 2\n")
     assert figure(out, "failures") == 1 and figure(out, "listed_misses") == 1
     assert figure(split_listed_misses("PASS a\nfailures = 0\n"), "listed_misses") == 0
     with pytest.raises(FigureError):

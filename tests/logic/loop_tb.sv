@@ -1024,7 +1024,7 @@ module loop_tb;
 
   // relock times over held codes from 17 to 238 (re-centring keeps I off the last 16 codes at either
   // end), 4 sub-LSB positions and 16 steps across a period; +band_lsb, +lsb_ps and +band change the
-  // loop
+  // loop, and +level runs one held code alone
   task automatic case_relock_sweep();
     localparam int LEVELS = 19;
     int levels [LEVELS] = '{17, 18, 20, 30, 60, 63, 64, 100, 120, 127, 128, 160, 191, 192, 200, 220, 230, 235, 238};
@@ -1035,12 +1035,18 @@ module loop_tb;
     int  slow = 0;
     int  misses = 0;
     int  runs = 0;
+    int  only_level;
+    int  level_count = LEVELS;
     if (!$value$plusargs("band_lsb=%f", band_lsb)) band_lsb = model.band_lsb;
     if (!$value$plusargs("lsb_ps=%f", lsb_ps)) lsb_ps = model.lsb_ps;
     if (!$value$plusargs("band=%d", held_band)) held_band = 16;
+    if ($value$plusargs("level=%d", only_level)) begin
+      levels[0] = only_level;
+      level_count = 1;
+    end
     model.band_lsb = band_lsb;
     model.lsb_ps = lsb_ps;
-    for (int level = 0; level < LEVELS; level++) begin
+    for (int level = 0; level < level_count; level++) begin
       int level_worst = 0;
       int level_slow = 0;
       int level_misses = 0;
