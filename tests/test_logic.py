@@ -55,6 +55,7 @@ CASES = [
     "r15_lock_count",
     "r15_band_off",
     "r16_recentre",
+    "r16_relock_outer_band",
     "r18_track_drift",
     "band_search",
     "s1_stuck_fine",
@@ -65,7 +66,11 @@ CASES = [
     "illegal_writes",
 ]
 # failing cases kept in the bench, by name, with the reason they fail
-EXPECTED_MISSES = {}
+EXPECTED_MISSES = {
+    "r16_relock_outer_band": "on band 31 and 0 the relock's step towards the outer end clamps with no band "
+                             "beyond to take it, so a held code 15 LSB from that end relocks in up to 154 "
+                             "cycles against 100",
+}
 SIM_TIMEOUT = 300
 
 

@@ -1093,6 +1093,62 @@ module loop_tb;
              held_band, band_lsb, lsb_ps, runs, worst, slow, misses);
   endtask
 
+  // R16 on band 31 and 0, which have no band beyond them: I held at 240 or 15, inside the 16 LSB that
+  // re-centring clears on the other bands, relocks after a phase step at 16 points across a period
+  // within 100 cycles with the band and I kept. It fails, and is a listed miss: the step towards the
+  // end clamps with no band to take it.
+  task automatic case_r16_relock_outer_band();
+    localparam int LEVELS = 2;
+    localparam int STEPS = 16;
+    localparam int RELOCK_LIMIT = 100;
+    int  bands [LEVELS] = '{31, 0};
+    real targets [LEVELS] = '{240.354, 15.646};
+    bit  ok = 1'b1;
+    string why = "";
+    int  worst = 0;
+    for (int level = 0; level < LEVELS; level++) begin
+      string figures = "";
+      int slow = 0;
+      for (int step = 0; step < STEPS; step++) begin
+        int track_at, lock_at, drops, more, relock_at;
+        bit lost;
+        real held, relocked;
+        bench_reset(300.0);
+        model.target_band = real'(bands[level]);
+        model.target_fine = targets[level];
+        start_preset(5'(bands[level]), 8'(int'($floor(targets[level]))));
+        loop_to_lock(4000, track_at, lock_at);
+        hold_lock(300, drops);
+        held = real'(dut.integrator) / 256.0;
+        #1;
+        model.error = model.error + (real'(step) + 0.5) / real'(STEPS);
+        lost = 1'b0;
+        relock_at = -1;
+        for (int i = 1; i <= 3000 && relock_at < 0; i++) begin
+          @(posedge clk_ref);
+          if (dut.state == ACQUIRE) lost = 1'b1;
+          if (lost && lock) relock_at = i;
+          if (dut.state == FAIL) break;
+        end
+        hold_lock(300, more);
+        relocked = real'(dut.integrator) / 256.0;
+        figures = {figures, $sformatf(" %0d", relock_at)};
+        if (lock_at < 0 || drops != 0 || !lost || relock_at < 0 || relock_at > RELOCK_LIMIT || more != 0
+            || int'(band) != bands[level] || relocked - held > 1.0 || held - relocked > 1.0) begin
+          ok = 1'b0;
+          slow++;
+        end
+        if (relock_at < 0) worst = 3000;
+        else if (relock_at > worst) worst = relock_at;
+      end
+      $display("r16 relock outer band: band %0d, target %.3f, cycles from the step to LOCK at 16 steps:%s",
+               bands[level], targets[level], figures);
+      if (slow != 0) why = {why, $sformatf(" band %0d: %0d of %0d", bands[level], slow, STEPS)};
+    end
+    $display("r16 relock outer band: worst %0d cycles from the step to LOCK (limit %0d)", worst, RELOCK_LIMIT);
+    report("r16_relock_outer_band", ok, why);
+  endtask
+
   // preset codes through the register port, the reset settle count, ACQUIRE on the cold ladder at
   // Kp = 32 and Ki = 2 with I running, TRACK and LOCK
   task automatic case_preset_path();
@@ -2057,6 +2113,7 @@ module loop_tb;
     if (name == "r15_lock_count" || name == "all") case_r15_lock_count();
     if (name == "r15_band_off" || name == "all") case_r15_band_off();
     if (name == "r16_recentre" || name == "all") case_r16_recentre();
+    if (name == "r16_relock_outer_band" || name == "all") case_r16_relock_outer_band();
     if (name == "r18_track_drift" || name == "all") case_r18_track_drift();
     if (name == "band_search" || name == "all") case_band_search();
     if (name == "s1_stuck_fine" || name == "all") case_s1_stuck_fine();

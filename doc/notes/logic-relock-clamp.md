@@ -58,3 +58,13 @@ At Kp = 32 the band step is about four times the proportional step, and its over
 - The count includes the run of 16 that detects the loss. A relock after a dropout starts from ref_lost instead, once the watchdog is built.
 
 The logic now keeps I at least 16 LSB inside the fine range: on entry to TRACK and in LOCK an integrator nearer an end steps the band towards that end and starts again from fine = 128 (doc/logic.md). A relock therefore no longer starts from a held code within 16 LSB of an end, except on band 0 and 31, and r5_relock_clamp now holds I at 239.4, 230.4, 16.6 and 25.6, reached by locking 4 LSB further in and letting the target drift out. Its worst relock is 86 cycles, and the relock sweep over held codes 17 to 238 gave a worst of 116 cycles with one run of 1216 over 100 (`+case=relock_sweep`, 9 ps per LSB, band step 122 LSB). The cases at band 0 and 31 stay open.
+
+## Band 0 and 31
+
+The cases at band 0 and 31 are still open, and the logic bench keeps them as the listed miss r16_relock_outer_band. It holds I at 240.35 on band 31 and at 15.65 on band 0 and steps the phase at 16 points across a period. The relock took 79 to 154 cycles on band 31 and 73 to 146 on band 0, with 6 of the 16 steps over 100 at each (`python3 tests/test_logic.py bench`). `+case=relock_sweep +band=31 +level=N` (and +band=0) gave a worst of 154 cycles at 240, 376 at 250 and 1227 at 253, and 149 at 15 and 313 at 5. At 253, 10 of the 64 preset starts never locked in the first place, and at 2 on band 0 none did.
+
+The cause is the one above without its cure. The relock's proportional step towards the outer end clamps at 255 (or 0), and there is no slower band beyond 31 (or faster band below 0) to take it. The phase is then pulled in by the 255 - floor(I) LSB that are left, 15 LSB (135 ps a cycle) at 240 and 2 LSB at 253, and the same short step slows every halving that follows, since each overshoot from the other side is recovered at that rate. Re-centring can't help, because it has no band to go to either.
+
+We tried one variant of the logic on a copy. Until the first sign change, a relock on band 31 or 0 whose step would clamp took the other side's step instead, so the divided clock slipped a cycle through the detector's false point rather than creeping back. The worst cases fell to 101 cycles at 240 and 172 at 250 on band 31 and to 130 at 15 and 150 at 5 on band 0, with 5, 60, 1 and 52 of 64 runs still over 100. The halvings after the first change stay slow, so the variant does not meet the limit and was not kept.
+
+A target held this close to the outer end of band 0 or 31 lies outside 600 to 800 MHz when the DCO has the range margin that the architecture budgets (10 % beyond both ends at every corner, while the last 16 LSB of the fine range are about 0.8 % of f). That margin belongs to the DCO's own benches and was not checked here.
