@@ -220,7 +220,9 @@ def test_figure_parser_rejects_bad_input():
 def test_reset_outputs_known(tmp_path):
     text = run_reset(tmp_path)
     print(text)
-    assert "PASS reset" in text, text
+    found = re.search(r"^PASS reset: (\d+) checks of (\d+) output bits$", text, re.MULTILINE)
+    assert found, text
+    assert int(found.group(1)) >= 11 and int(found.group(2)) == 148
     assert figure(text, "unknown_outputs") == 0
 
 
