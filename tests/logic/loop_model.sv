@@ -85,6 +85,10 @@ module loop_model (
     forever begin
       real rate;
       rate = divide_ratio() / 8.0 * (1.0 + (fmon_ideal ? 0.0 : drift()) + fmon_offset);
+
+      // The linear DCO reaches zero frequency about 16 bands slower than the target, so a band far
+      // out gets a floor of a tenth of the rate instead of a negative delay.
+      if (rate < divide_ratio() / 80.0) rate = divide_ratio() / 80.0;
       next_edge = next_edge + ref_period_ps / 1000.0 / rate / 2.0;
       /* verilator lint_off ZERODLY */
       #(next_edge - $realtime);

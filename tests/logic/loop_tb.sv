@@ -1770,7 +1770,7 @@ module loop_tb;
       reg_write(ADDR_CTRL, CTRL_SETTLE | {12'd0, 2'(select), 2'b01});
       pattern_mode = 1'b0;
       searched = 0;
-      while (dut.state != ACQUIRE && searched < 2000) begin
+      for (int i = 0; i < 4000 && dut.state != ACQUIRE; i++) begin
         @(negedge clk_ref);
         #1;
         if (dut.state == BAND_SEARCH) searched++;
@@ -2013,7 +2013,7 @@ module loop_tb;
     model.target_fine = 125.2;
     start_cold(5'd16);
     pattern_mode = 1'b0;
-    while (dut.state != BAND_SEARCH) @(negedge clk_ref);
+    for (int i = 0; i < 200 && dut.state != BAND_SEARCH; i++) @(negedge clk_ref);
     repeat (150) @(negedge clk_ref);
     ref_stopped = 1'b1;
     #2000;
