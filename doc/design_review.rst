@@ -121,9 +121,10 @@ plan as written. Nothing was simulated in that reading. The labels below are the
      - Windows run through ACQUIRE, TRACK and LOCK and are discarded only when they overlap a band
        search or ref_lost. The flag is tested with the whole sequencer and a stuck tune node.
      - Logic-bench case s1_stuck_fine (fine code stuck 1.2 % off, both signs, flagged at cycles 922
-       and 944). The same case at 0.8 % is flagged too after about 4000 cycles, so it is a listed
-       miss and review_case_monitor_windows stays in signoff/pending. The model's monitor rows are
-       not measured yet.
+       and 944, and 0.8 % off never flagged in eight windows). The 0.8 % runs were once flagged,
+       because re-centring moved the band of a loop that tracked nothing. Re-centring in TRACK now
+       waits for a passing lock window (``doc/notes/monitor-false-flag-0p8.md``). The model's
+       monitor rows are not measured yet.
    * - S2
      - The reference stops while in LOCK. The sequencer and lock detector run on the stopped
        clk_ref, so lock keeps its 1 until the reference returns, or for ever. A relock bench timed
@@ -133,7 +134,7 @@ plan as written. Nothing was simulated in that reading. The labels below are the
        synchroniser. The relock bench requires lock low during the dropout and times its next
        rising edge.
      - Logic-bench case s2_ref_stop: lock low 340 ns after the reference stops for good, and a
-       2 us stop relocks 57 cycles after the return. The model's relock row is not measured yet.
+       2 us stop relocks 60 cycles after the return. The model's relock row is not measured yet.
    * - S3
      - The held fine code sits near an end of its range (I at 240 or 250) and the reference returns
        with the divided clock 10 ns early. The proportional step clamps at 255, so the pull-in
@@ -145,9 +146,12 @@ plan as written. Nothing was simulated in that reading. The labels below are the
      - ``tests/test_logic.py`` case r5_relock_clamp, jumps of 7 to 9.9 ns of either sign. With I
        near 240, 250, 15 and 5 the worst relock took 1041 cycles before the fix and 83 after it.
        Since R16 keeps I 16 LSB inside the range, the case holds I at 239.4, 230.4, 16.6 and 25.6,
-       with a worst of 86 cycles. A held code
-       near an end of band 0 or 31, where there is no adjacent band, still takes up to 1222 cycles
-       (``doc/notes/logic-relock-clamp.md``). The model's relock row is not built yet.
+       with a worst of 86 cycles. Case s3_relock_held_ends holds I at 239 and 16 through a 2 us
+       dropout, times the relock from the returning reference at 16 return phases and found 58 to
+       70 cycles, with lock low 340 ns after the stop. A held code near the outer end of band 0 or
+       31, where there is no adjacent band, still relocks too slowly (listed miss
+       r16_relock_outer_band, up to 154 cycles at 240 on band 31, and up to 1227 at 253,
+       ``doc/notes/logic-relock-clamp.md``). The model's relock row is not built yet.
 
 Findings of the review of the first transistor loop
 ---------------------------------------------------
@@ -225,11 +229,15 @@ loop around the RTL, and where the transistor loop bench covers it too.
      - A relock from a held integrator near an end of the fine range takes 2.2 to 7.3 us, because
        the slowing step clamps once Kp is below 64.
      - Blocks relock
-     - On entry to TRACK and in LOCK an integrator within 16 LSB of an end steps the band towards
-       that end and starts ACQUIRE again at Kp = 128 from fine = 128. No step beyond band 0 or 31.
+     - When a lock window passes in TRACK, and in LOCK, an integrator within 16 LSB of an end
+       steps the band towards that end and starts ACQUIRE again at Kp = 128 from fine = 128. No
+       step beyond band 0 or 31.
      - Cases r16_recentre (preset codes 250, 241, 6 and 14 re-centre once and lock, band 0 and 31
-       stay) and r5_relock_clamp (held I at 16.6 and 239.4, worst relock 86 cycles). The model's
-       relock row is not built.
+       stay), r5_relock_clamp (held I at 16.6 and 239.4, worst relock 86 cycles) and
+       s3_relock_held_ends (I held at 239 and 16 through a 2 us dropout, 16 return phases, 58 to
+       70 cycles from the return). Case r16_relock_outer_band, a listed miss, holds I at 240 on
+       band 31 and 15 on band 0, where no band is left, and relocks in up to 154 cycles. The
+       model's relock row is not built.
    * - R17
      - A reference that misses 11 to 14 edges and returns in phase adds 22 to 28 edges to a
        monitor window and flags a loop that is on frequency.

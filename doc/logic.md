@@ -101,11 +101,11 @@ A window enters LOCK when its count arrives if it held at least 3 sign changes, 
 
 A run of 16 equal signs (runs that started earlier count in full) is a loss. In LOCK it starts the relock above. In TRACK before lock it only steps the loop back one gear, to ACQUIRE at Kp = 2 and Ki = 1/8 under the cold gear rule with I kept, because a restart at Kp = 128 would kick the fine code by 128 LSB and the phase by hundreds of ps while I may still be catching up with a drifting target.
 
-The integrator is kept 16 LSB inside the fine range. On the first cycle of TRACK, and on every cycle of LOCK, floor(I) below 16 or above 239 steps the band one code towards that end (I near 255 goes to band + 1, since a higher code is slower) and starts ACQUIRE again at Kp = 128 from fine = 128, dropping lock if it was set. With the bands overlapping by 30 % or more the target then lies well inside the new band. No step is made below band 0 or above band 31, and there the rail and timeout rules decide.
+The integrator is kept 16 LSB inside the fine range. When a lock window passes in TRACK, and on every cycle of LOCK, floor(I) below 16 or above 239 steps the band one code towards that end (I near 255 goes to band + 1, since a higher code is slower) and starts ACQUIRE again at Kp = 128 from fine = 128, dropping lock if it was set. With the bands overlapping by 30 % or more the target then lies well inside the new band. No step is made below band 0 or above band 31, and there the rail and timeout rules decide. The check waits for a passing window rather than acting on entry to TRACK, because with a stuck tune node I can reach an end while the loop tracks nothing, and the band step would then move the DCO 5.5 % further off (design note Monitor: a fine code stuck 0.8 % off was flagged). It costs one lock window, about 35 cycles, on a start that re-centres.
 
 ## Timeouts and FAIL
 
-The acquisition time runs through ACQUIRE and TRACK and starts again only from a new start or from LOCK, so a loop that moves between ACQUIRE and TRACK still times out. A loop that has not reached LOCK within 2560 cycles of entering ACQUIRE restarts through BAND_SEARCH. That is longer than two 1024-cycle monitor windows, so the window that a frequency fault needs is judged before a restart discards it. An integrator at either clamp value on 256 falling edges in a row in ACQUIRE, TRACK or LOCK restarts the same way (a normal cold start at the smallest fine gain holds a rail for up to 69 cycles). The first timeout of either kind restarts through BAND_SEARCH and sets STATUS bit 9, and the second one ends in FAIL with cal_fail. The retry is cleared in RESET and when LOCK is reached, so a loop that has locked gets one band-search restart again after a later loss. BAND_SEARCH is still a single cycle that passes to a cold start from the CODES band, and the restart path goes through it so that the search drops in later.
+The acquisition time runs through ACQUIRE and TRACK and starts again only from a new start or from LOCK, so a loop that moves between ACQUIRE and TRACK still times out. A loop that has not reached LOCK within 2560 cycles of entering ACQUIRE restarts through BAND_SEARCH. That is longer than two 1024-cycle monitor windows, so the window that a frequency fault needs is judged before a restart discards it. An integrator at either clamp value on 256 falling edges in a row in ACQUIRE, TRACK or LOCK restarts the same way (a normal cold start at the smallest fine gain holds a rail for up to 69 cycles). The first timeout of either kind restarts through BAND_SEARCH and sets STATUS bit 9, and the second one ends in FAIL with cal_fail. The retry is cleared in RESET and when LOCK is reached, so a loop that has locked gets one band-search restart again after a later loss.
 
 ## Relock near the ends of the fine range
 
@@ -123,16 +123,16 @@ The path from pd_sign to the fine, band and integrator flops has 7 ns (the sign 
 
 ## Tests
 
-The testbench tests/logic/loop_tb.sv closes hasten_ctrl around a behavioural loop (tests/logic/loop_model.sv), or feeds it recorded sign patterns. The loop has a phase-accumulator DCO, linear in both codes with 9 ps of phase per fine LSB per reference cycle unless a case says otherwise, a band step worth 122 fine LSB (5.5 % of f), and an ideal detector that samples the divided clock with the reference edge and presents the sign 3 ns later. The DCO's frequency changes only when the codes do, on the falling edge, so the one-cycle sampling and the half-cycle update are those of the circuit. The model also gives fmon, the DCO divided by 8, with edges kept in real time from the DCO's frequency and N. In pattern mode fmon runs exactly at N/8 of the reference, and a case can offset or stop it. The target can drift by a set number of LSB a cycle. tests/logic/reset_tb.sv counts unknown output bits, reg_rdata at every address included, with reset asserted before the first clock edge, with the reference running, with both clocks running, after the release and after 300 cycles of a cold start that reaches LOCK.
+The testbench tests/logic/loop_tb.sv closes hasten_ctrl around a behavioural loop (tests/logic/loop_model.sv), or feeds it recorded sign patterns. The loop has a phase-accumulator DCO, linear in both codes with 9 ps of phase per fine LSB per reference cycle unless a case says otherwise, a band step worth 122 fine LSB (5.5 % of f), and an ideal detector that samples the divided clock with the reference edge and presents the sign 3 ns later. The DCO's frequency changes only when the codes do, on the falling edge, so the one-cycle sampling and the half-cycle update are those of the circuit. The model also gives fmon, the DCO divided by 8, with edges kept in real time from the DCO's frequency and N. In pattern mode fmon runs exactly at N/8 of the reference, and a case can offset or stop it. The target can drift by a set number of LSB a cycle. tests/logic/reset_tb.sv counts unknown bits among the 148 output bits (every output port and reg_rdata at all eight addresses) at 11 points: with reset asserted before the first clock edge, with the reference running, with both clocks running, after the release, in LOCK after a cold start through the band search, after a judged monitor window, with freq_fault set by a threshold of one edge, after refused writes to CTRL, GAIN_ACQ, GEAR and MON_THR, with the reference stopped until ref_lost, after it returns and after a restart. A sequence that misses one of those states prints FAIL and no unknown_outputs figure.
 
-`python3 -m pytest -q tests/test_logic.py` builds the loop testbench with Verilator (`verilator --binary --timing`, or Icarus with HASTEN_LOGIC_SIM=icarus) and the reset test with Icarus in a temporary folder, and also runs `verilator --lint-only -Wall` and Yosys (`read_slang`, then `synth -top hasten_ctrl`). `python3 tests/test_logic.py bench` prints the figures cases, failures, cal_fail_cases, tie_pp_worst_ps and preset_lock_worst_cycles, and `python3 tests/test_logic.py reset` prints unknown_outputs.
+`python3 -m pytest -q tests/test_logic.py` builds the loop testbench with Verilator (`verilator --binary --timing`, or Icarus with HASTEN_LOGIC_SIM=icarus) and the reset test with Icarus in a temporary folder, and also runs `verilator --lint-only -Wall` and Yosys (`read_slang`, then `synth -top hasten_ctrl`). `python3 tests/test_logic.py bench` prints the figures cases, failures, listed_misses, cal_fail_cases, tie_pp_worst_ps and preset_lock_worst_cycles (a listed miss is a failing case kept in the bench and counted apart from failures), and `python3 tests/test_logic.py reset` prints unknown_outputs.
 
-The results below are from the RTL in the behavioural loop, made by `python3 tests/test_logic.py bench` (Verilator 5.046) and checked by `signoff sim signoff/hasten.toml logic --corner tt`, which gave cases = 23, failures = 0, cal_fail_cases = 10, tie_pp_worst_ps = 31.3 and preset_lock_worst_cycles = 121. Cycle counts are reference cycles.
+The results below are from the RTL in the behavioural loop, made by `python3 tests/test_logic.py bench` (Verilator 5.046) and checked by `signoff sim signoff/hasten.toml logic --corner tt`, which gave cases = 31, failures = 0, listed_misses = 1, cal_fail_cases = 7, tie_pp_worst_ps = 31.3 and preset_lock_worst_cycles = 121. Cycle counts are reference cycles.
 
 | Case | Finding | What is checked | Result |
 |---|---|---|---|
-| r1_cold_start | R1 | cold start at +-0.5 % with four start phases passes BAND_SEARCH, shifts 7 times, reaches TRACK and LOCK, and holds lock for 1000 cycles | pass, TRACK at cycle 84 to 110, LOCK at 126 to 171 |
-| r1_capture_range | R1 | cold starts from fine 128 at offsets of 0.5 % to 5 % of either sign and four start phases all lock, with the mean of I over 2000 locked cycles within 0.5 LSB of the target on the band in use | pass, LOCK by cycle 288, mean I within 0.38 LSB, the four starts at +5 % re-centred onto band 17 |
+| r1_cold_start | R1 | cold start at +-0.5 % with four start phases passes BAND_SEARCH, shifts 7 times, reaches TRACK and LOCK, and holds lock for 1000 cycles | pass, TRACK at cycle 509 to 545, LOCK at 565 to 586 (the band search included) |
+| r1_capture_range | R1 | cold starts from fine 128 at offsets of 0.5 % to 5 % of either sign and four start phases all lock, with the mean of I over 2000 locked cycles within 0.5 LSB of the target on the band in use | pass, LOCK by cycle 608, mean I within 0.38 LSB, 18 of 48 starts locked on the next band |
 | r1_gear_rule | R1 | a long run followed by four runs of one never shifts, three runs of one or a single one still shift to TRACK in 7 shifts | pass |
 | r2_track_gains | R2 | Kp 2 and Ki 1/8 just before TRACK, Kp 1 and Ki 1/16 on entry, and Ki 1/32 on entry when GAIN_TRK says so | pass |
 | r3_bracketing | R3 | over 2000 cycles in lock the code is floor(I) + sign on every cycle, both codes occur, and fine changes only on the falling edge | pass |
@@ -145,19 +145,27 @@ The results below are from the RTL in the behavioural loop, made by `python3 tes
 | r5_relock_clamp | R5, S3, R16 | held I near 239.4, 230.4, 16.6 and 25.6 (locked 4 LSB further in, then the target drifts out), phase jumps of 7, 8, 9 and 9.9 ns early and late: relock through the loss path within 100 cycles of the jump, the band off by at most one code towards the clamped end with fine = floor(I), I held while floor(I) +- Kp leaves the range, band and I restored | pass, worst 86 cycles |
 | preset_path | R11, R12 | preset codes written through the port, the reset settle count (80 cycles of BIAS_SETTLE with bias_en), no BAND_SEARCH, ACQUIRE at Kp 32 and Ki 2 with I running, TRACK and LOCK, STATUS and CODES read back | pass, TRACK 74 and LOCK 111 cycles after ACQUIRE |
 | fail_rail | R11 | a stuck sign of either polarity holds I at a rail, the 256th cycle there restarts through BAND_SEARCH, the next 256 end in FAIL with cal_fail and STATUS bit 9, codes are held, and a restart clears it | pass |
-| fail_out_of_range | R15, R16 | targets beyond the fine range from cold and preset starts never lock off frequency (more than 3 LSB); on band 0 and 31 they end in FAIL, on band 16 they end in FAIL or lock on frequency on the next band after re-centring | pass, 7 in FAIL at cycle 5153 or 5154, 3 locked on band 15 or 17 |
+| fail_out_of_range | R15, R16 | targets beyond the fine range from cold and preset starts never lock off frequency (more than 3 LSB); on band 0 and 31 they end in FAIL, on band 16 they end in FAIL or lock on frequency on the next band after re-centring | pass, 4 in FAIL at cycle 5511 to 6042, 6 locked on frequency on band 14, 15, 17 or 18 |
 | restart_nsel | | nsel is taken in RESET only, a restart spends one cycle in RESET with bias_en low, clearing enable returns to RESET | pass |
 | r11_preset_lock | R11 | preset codes 2.3 to 24 LSB off of either sign at 5.0 and 7.75 ps per LSB, 300 ps early or late at the first cycle of ACQUIRE, each locks within 200 cycles with no restart, relock or re-centring and holds lock with mean I within 0.5 LSB | pass, 61 to 121 cycles (worst at 5.0 ps per LSB, preset 24 LSB above the target) |
-| r11_acquire_timeout | R11 | a relock with the old preset rule (Kp 8 through GAIN_ACQ, I frozen) 8.4 LSB off at 6.8 ps per LSB stays frozen, restarts through BAND_SEARCH 2560 cycles after the loss and locks from the cold start; alternating signs from a preset start restart once and end in FAIL 2560 cycles later | pass, LOCK 141 cycles after the restart |
+| r11_acquire_timeout | R11 | a relock with the old preset rule (Kp 8 through GAIN_ACQ, I frozen) 8.4 LSB off at 6.8 ps per LSB stays frozen, restarts through BAND_SEARCH 2560 cycles after the loss and locks from the cold start; alternating signs from a preset start restart once and end in FAIL 2560 cycles later | pass, LOCK 527 cycles after the restart (the band search included) |
 | r12_settle_count | R12 | CTRL[13:8] reads 10 after reset and gives 80 cycles of BIAS_SETTLE, 63 gives 504 and 4 gives 32, writes of 0, 1 and 3 are refused with STATUS bit 8 and leave the old count | pass |
-| r15_lock_count | R15 | the recorded lock pattern in TRACK locks with fmon on frequency at N = 12, 14 and 16 and 0.8 % off; it never locks with fmon 3.5 % off either way, at the rate of N = 16 while N = 12 is set, or stopped, and the windows go on; MON_COUNT reads the count | pass, counts 48, 56, 64 on frequency, 61 and 66 at -3.5 and +3.5 % |
-| r15_band_off | R15 | preset codes one band off (122 LSB at 9 ps per LSB, 150 LSB at 6.8 ps per LSB, both signs) never assert lock off frequency and end locked on frequency or in FAIL | pass, three locked on the right band after the timeout restart and a re-centring (cycle 2793 to 3345), one (150 LSB up) in FAIL at cycle 5122 |
-| r16_recentre | R16 | preset codes 250, 241, 6 and 14 on band 16 re-centre once onto band 17 or 15 and lock there; 250 on band 31 and 6 on band 0 do not move and lock in place | pass, LOCK 83 to 144 cycles after ACQUIRE |
-| r18_track_drift | R18 | TRACK entered 2 LSB behind a target drifting 1 LSB a microsecond, both signs, locks without a relock or restart and never above Kp 2, and holds lock for 500 cycles | pass, one gear step back, LOCK at cycle 71 and 74 |
-| reset | | no unknown output bit in Icarus | pass, unknown_outputs = 0 |
+| r15_lock_count | R15 | the recorded lock pattern in TRACK locks with fmon on frequency at N = 12, 14 and 16 and 0.8 % off; it never locks with fmon 3.5 % off either way, at the rate of N = 16 while N = 12 is set, or stopped, and the windows go on; MON_COUNT reads the count | pass, counts 48, 56, 64 on frequency, 62 and 66 at -3.5 and +3.5 % |
+| r15_band_off | R15 | preset codes one band off (122 LSB at 9 ps per LSB, 150 LSB at 6.8 ps per LSB, both signs) never assert lock off frequency and end locked on frequency or in FAIL | pass, all four locked on the right band after the timeout restart (cycle 3952 to 3985) |
+| r16_recentre | R16 | preset codes 250, 241, 6 and 14 on band 16 re-centre once onto band 17 or 15 and lock there; 250 on band 31 and 6 on band 0 do not move and lock in place | pass, LOCK 137 to 199 cycles after ACQUIRE after re-centring, 83 and 124 in place |
+| r16_relock_outer_band | R16 | on band 31 with I held at 240.35 and on band 0 at 15.65, where no band is left for re-centring, phase steps at 16 points across a period relock within 100 cycles with the band and I kept | listed miss, 79 to 154 cycles on band 31 and 73 to 146 on band 0, 6 of 16 over 100 at each |
+| r18_track_drift | R18 | TRACK entered 2 LSB behind a target drifting 1 LSB a microsecond, both signs, locks without a relock or restart and never above Kp 2, and holds lock for 500 cycles | pass, one gear step back, LOCK at cycle 68 and 74 |
+| band_search | | cold start through the band search at N = 12, 14 and 16 with the target on band 9 ends on band 9 within 450 cycles and locks | pass, 362 to 364 cycles, LOCK 94 to 98 cycles after ACQUIRE |
+| s1_stuck_fine | S1, R14 | the fine code stuck 1.2 % off, both signs, with the whole sequencer, is flagged within two windows, and 0.8 % off is never flagged in eight | pass, flagged at cycle 922 and 944, 0.8 % not flagged (counts 2031 and 2064, both runs end in FAIL) |
+| s2_ref_stop | S2 | the reference stopped for good drops lock within 400 ns with ref_lost; after a 2 us stop lock stays low through the dropout and returns within 100 cycles | pass, lock low 340 ns after the stop, relock 60 cycles after the return |
+| s3_relock_held_ends | S3, R16 | I held at 239 (targets 239.354 and 239.15) and 16 (16.646 and 16.85) on band 16, a 2 us dropout: lock low within 400 ns with ref_lost, no lock in the dropout, and after the return at 16 phases across a period LOCK within 100 cycles with no band search or re-centring, the band moved by at most one code, band and I restored, no freq_fault, and lock held for 500 cycles | pass, 58 to 70 cycles from the return, lock low 340 ns after the stop |
+| r17_ref_gap | R17 | reference gaps of 11, 14, 17 and 20 edges in lock discard one window each and raise no flag | pass |
+| r15_ref_search | R15 | a reference lost for 2 us in the band search restarts the search, which locks on the right band with no flag | pass, LOCK 486 cycles after the return on band 12 |
+| illegal_writes | | refused writes to CTRL, GAIN_ACQ, GEAR and MON_THR change nothing and set STATUS bits 10 to 13, and a legal write clears them | pass |
+| reset | | no unknown output bit in Icarus from reset through LOCK, a monitor window, a fault, refused writes, a reference stop and a restart | pass, unknown_outputs = 0 in 11 checks of 148 bits |
 | lint, synthesis | | no Verilator warning with -Wall, Yosys synthesis without error | pass |
 
-The design notes Preset start that never left ACQUIRE, Target beyond the fine range and Relock with the fine code clamped describe the failures behind these rules. `+case=relock_sweep` (run by name only, with +band_lsb, +lsb_ps and +band) prints the relock time over held codes from 17 to 238, four sub-LSB positions and 16 steps across a period. Run once with the defaults (band 16, 122 LSB, 9 ps per LSB), its worst relock was 116 cycles in 1216 runs, with one run over 100 (held code 60). The 16 runs at code 238 with the target 0.9 LSB above it re-centred onto band 17 at their preset start and relocked there.
+The design notes Preset start that never left ACQUIRE, Target beyond the fine range and Relock with the fine code clamped describe the failures behind these rules. `+case=relock_sweep` (run by name only, with +band_lsb, +lsb_ps and +band, and +level for one held code) prints the relock time over held codes from 17 to 238, four sub-LSB positions and 16 steps across a period. Run once with the defaults (band 16, 122 LSB, 9 ps per LSB), its worst relock was 116 cycles in 1216 runs, with one run over 100 (held code 60). The 16 runs at code 238 with the target 0.9 LSB above it re-centred onto band 17 at their preset start and relocked there. On band 31 and 0, which re-centring can't leave, held codes nearer the outer end relock more slowly still (154 cycles at 240 on band 31 with `+band=31 +level=240`, and up to 1227 at 253), for the cause given in the design note Relock with the fine code clamped.
 
 ## Band search, watchdog and monitor
 
@@ -173,4 +181,4 @@ Illegal writes change nothing and set a STATUS bit, which the next legal write t
 | 12 | GEAR with a shift count of 0, a lock window other than 31, least changes of 0, or a loss run field of 1 to 6 (runs of 2 to 12, which the lock rule's run of 12 would cut short) |
 | 13 | MON_THR above 255 |
 
-The logic bench (`python3 tests/test_logic.py bench`, run on the merged logic at 17:35 on 2026-12-22) ran 29 cases with no failure outside the one listed miss. A fine code stuck 1.2 % off is flagged inside two windows (cycles 922 and 944), but one stuck 0.8 % off is flagged as well after about 4000 cycles (counts 2012 and 2086 against 2048 and a threshold of 20), so case s1_stuck_fine is a listed miss and stays in signoff/pending. Its cause is not confirmed. The reference stopped for good drops lock 340 ns later, a 2 us stop relocks 57 cycles after the return, gaps of 11 to 20 edges raise no flag, and a reference lost in the band search restarts the search and locks on the right band. The relock case with the held integrator at 16 and 239 through the watchdog is not written yet.
+The cases band_search, s1_stuck_fine, s2_ref_stop, s3_relock_held_ends, r17_ref_gap, r15_ref_search and illegal_writes in the table above cover this part. A 0.8 % stuck code was once flagged because re-centring moved the band of a loop that tracked nothing, which the design note Monitor: a fine code stuck 0.8 % off was flagged describes.

@@ -55,13 +55,13 @@ At Kp = 32 the band step is about four times the proportional step, and its over
 
 - At a held code within 2 LSB of an end (253) the clamped side's step of 1 or 2 LSB still makes the halving slow, with a worst case of 130 to 164 cycles and 28 to 51 of the 64 runs over 100.
 - At band 31 with I near 255, or band 0 with I near 0, there is no adjacent band. At band 31 the worst case is 152 cycles at I = 240, 371 at 250 and 1222 at 253, and at band 0 it is 144 at I = 15 and 306 at 5. The band search, when it is built, should not end on an end band with the code near that end.
-- The count includes the run of 16 that detects the loss. A relock after a dropout starts from ref_lost instead, once the watchdog is built.
+- The count includes the run of 16 that detects the loss. A relock after a dropout starts from ref_lost instead, and the case s3_relock_held_ends times it from the returning reference with I held at 239 and 16 (58 to 70 cycles).
 
 The logic now keeps I at least 16 LSB inside the fine range: on entry to TRACK and in LOCK an integrator nearer an end steps the band towards that end and starts again from fine = 128 (doc/logic.md). A relock therefore no longer starts from a held code within 16 LSB of an end, except on band 0 and 31, and r5_relock_clamp now holds I at 239.4, 230.4, 16.6 and 25.6, reached by locking 4 LSB further in and letting the target drift out. Its worst relock is 86 cycles, and the relock sweep over held codes 17 to 238 gave a worst of 116 cycles with one run of 1216 over 100 (`+case=relock_sweep`, 9 ps per LSB, band step 122 LSB). The cases at band 0 and 31 stay open.
 
 ## Band 0 and 31
 
-The cases at band 0 and 31 are still open, and the logic bench keeps them as the listed miss r16_relock_outer_band. It holds I at 240.35 on band 31 and at 15.65 on band 0 and steps the phase at 16 points across a period. The relock took 79 to 154 cycles on band 31 and 73 to 146 on band 0, with 6 of the 16 steps over 100 at each (`python3 tests/test_logic.py bench`). `+case=relock_sweep +band=31 +level=N` (and +band=0) gave a worst of 154 cycles at 240, 376 at 250 and 1227 at 253, and 149 at 15 and 313 at 5. At 253, 10 of the 64 preset starts never locked in the first place, and at 2 on band 0 none did.
+The cases at band 0 and 31 are still open, and the logic bench keeps them as the listed miss r16_relock_outer_band. It holds I at 240.35 on band 31 and at 15.65 on band 0 and steps the phase at 16 points across a period. The relock took 79 to 154 cycles on band 31 and 73 to 146 on band 0, with 6 of the 16 steps over 100 at each (`python3 tests/test_logic.py bench`). `+case=relock_sweep +band=31 +level=N` (and +band=0) gave a worst of 154 cycles at 240 and 376 at 250, and 149 at 15 and 313 at 5. At 253, 10 of the 64 preset starts never locked in the first place, and the other 54 relocked in up to 1227 cycles (read from a copy of the testbench that prints every run). At 2 on band 0 no preset start locked.
 
 The cause is the one above without its cure. The relock's proportional step towards the outer end clamps at 255 (or 0), and there is no slower band beyond 31 (or faster band below 0) to take it. The phase is then pulled in by the 255 - floor(I) LSB that are left, 15 LSB (135 ps a cycle) at 240 and 2 LSB at 253, and the same short step slows every halving that follows, since each overshoot from the other side is recovered at that rate. Re-centring can't help, because it has no band to go to either.
 
