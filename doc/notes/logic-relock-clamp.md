@@ -57,7 +57,7 @@ At Kp = 32 the band step is about four times the proportional step, and its over
 - At band 31 with I near 255, or band 0 with I near 0, there is no adjacent band. At band 31 the worst case is 152 cycles at I = 240, 371 at 250 and 1222 at 253, and at band 0 it is 144 at I = 15 and 306 at 5. The band search, when it is built, should not end on an end band with the code near that end.
 - The count includes the run of 16 that detects the loss. A relock after a dropout starts from ref_lost instead, and the case s3_relock_held_ends times it from the returning reference with I held at 239 and 16 (58 to 70 cycles).
 
-The logic now keeps I at least 16 LSB inside the fine range: on entry to TRACK and in LOCK an integrator nearer an end steps the band towards that end and starts again from fine = 128 (doc/logic.md). A relock therefore no longer starts from a held code within 16 LSB of an end, except on band 0 and 31, and r5_relock_clamp now holds I at 239.4, 230.4, 16.6 and 25.6, reached by locking 4 LSB further in and letting the target drift out. Its worst relock is 86 cycles, and the relock sweep over held codes 17 to 238 gave a worst of 116 cycles with one run of 1216 over 100 (`+case=relock_sweep`, 9 ps per LSB, band step 122 LSB). The cases at band 0 and 31 stay open.
+The logic now keeps I at least 16 LSB inside the fine range: when a lock window passes in TRACK, and in LOCK, an integrator nearer an end steps the band towards that end and starts again from fine = 128 (doc/logic.md). A relock therefore no longer starts from a held code within 16 LSB of an end, except on band 0 and 31, and r5_relock_clamp now holds I at 239.4, 230.4, 16.6 and 25.6, reached by locking 4 LSB further in and letting the target drift out. Its worst relock is 86 cycles, and the relock sweep over held codes 17 to 238 gave a worst of 116 cycles with one run of 1216 over 100 (`+case=relock_sweep`, 9 ps per LSB, band step 122 LSB). The cases at band 0 and 31 stay open.
 
 ## Band 0 and 31
 

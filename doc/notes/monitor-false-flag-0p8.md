@@ -14,4 +14,4 @@ With the tune node stuck, the loop keeps losing lock and relocking until the acq
 
 Re-centring in TRACK now waits for a lock window that passes (its sign rules and its fmon count) instead of acting on the first cycle of TRACK. In LOCK it still acts on every cycle. A loop that has passed a lock window is tracking, so an integrator near an end then really marks a target near the end of the fine range. A loop with a stuck tune node never passes a window (its runs of about 60 equal signs break the run rule), so the sequencer no longer moves its band, and the window counts stay at 2031 and 2065. The monitor itself is unchanged.
 
-With the change the logic bench passes all of its 30 cases, s1_stuck_fine among them. The 0.8 % runs end in FAIL after the second acquisition timeout, with no flag in eight windows. A copy of the case run with the loop first locked at six other targets on band 16 (60.2 to 150.9) gave the same result, 1.2 % flagged at cycles 893 to 959 and 0.8 % never. The cost is one lock window: the r16_recentre starts now lock 137 to 199 cycles after ACQUIRE instead of 102 to 144.
+With the change every case of the logic bench passes, s1_stuck_fine among them, apart from the listed miss r16_relock_outer_band (design note Relock with the fine code clamped). The 0.8 % runs end in FAIL after the second acquisition timeout, with no flag in eight windows. A copy of the case run with the loop first locked at six other targets on band 16 (60.2 to 150.9) gave the same result, 1.2 % flagged at cycles 893 to 959 and 0.8 % never. The cost is one lock window: the r16_recentre starts now lock 137 to 199 cycles after ACQUIRE instead of 102 to 144.
