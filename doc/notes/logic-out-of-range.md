@@ -12,6 +12,6 @@ Inside the fine range the cold start captures. The case r1_capture_range of the 
 
 ## Fix
 
-Two rules in the logic now end these runs (doc/logic.md). Lock also needs the fmon count over the lock window within one edge of 4N, which a beat 4.5 to 25 % off frequency can't meet, and a loop that has not reached LOCK 2560 cycles after entering ACQUIRE restarts through the band search once and then ends in FAIL. A third rule changed what the case can expect. An integrator within 16 LSB of an end when a lock window passes in TRACK, or in LOCK, moves the band one code towards that end, so a target just beyond the fine range of band 16 can be reached on band 15 or 17.
+Two rules in the logic now end these runs (doc/logic.md). Lock also needs the fmon count over the lock window within one edge of 4N, which a beat 4.5 to 25 % off frequency can't meet, and a loop that has not reached LOCK 2560 cycles after entering ACQUIRE restarts through the band search once and then ends in FAIL. A third rule changed what the case can expect. An integrator within 16 LSB of an end when a lock window passes in TRACK, or in LOCK, moves the band one code towards that end, and a timeout restarts the band search, so a target just beyond the fine range of band 16 can be reached on band 15 or 17.
 
 The case was therefore extended to ten runs and judged again. No run may lock more than 3 LSB off frequency. Runs on band 0 and 31, where no band step can help, must end in FAIL, and runs on band 16 must end in FAIL or locked on frequency. In `python3 tests/test_logic.py bench` (behavioural loop, 9 ps per LSB, band step 122 LSB) the targets 340 and -90 from a cold start and -50 from preset codes on band 16, and every run on band 0 and 31, ended in FAIL at cycle 5153 or 5154. The targets 300 and -50 from a cold start and 300 from preset codes on band 16 re-centred and locked on band 17 or 15 with I at 178 or 72, which is where the target lies there. None locked off frequency, and the case passes.
