@@ -55,17 +55,21 @@ CASES = [
     "r15_lock_count",
     "r15_band_off",
     "r16_recentre",
+    "r16_relock_outer_band",
     "r18_track_drift",
     "band_search",
     "s1_stuck_fine",
     "s2_ref_stop",
+    "s3_relock_held_ends",
     "r17_ref_gap",
     "r15_ref_search",
     "illegal_writes",
 ]
+# failing cases kept in the bench, by name, with the reason they fail
 EXPECTED_MISSES = {
-    "s1_stuck_fine": "a fine code stuck 0.8 % off is flagged after about 4000 cycles (count 2012 and 2086 "
-                     "against 2048 +- 20), the cause is not confirmed yet",
+    "r16_relock_outer_band": "on band 31 and 0 the relock's step towards the outer end clamps with no band "
+                             "beyond to take it, so a held code 15 LSB from that end relocks in up to 154 "
+                             "cycles against 100",
 }
 SIM_TIMEOUT = 300
 
@@ -189,11 +193,12 @@ def test_bench_counts_every_case(loop_bench):
     assert figure(text, "cal_fail_cases") >= 1
 
 
-def test_listed_misses_split():
-    text = "FAIL s1_stuck_fine: why\nFAIL other: why\nPASS third\nfailures = 2\n"
+def test_listed_misses_split(monkeypatch):
+    monkeypatch.setitem(EXPECTED_MISSES, "listed_case", "why")
+    text = "FAIL listed_case: why\nFAIL other: why\nPASS third\nfailures = 2\n"
     out = split_listed_misses(text)
     assert figure(out, "failures") == 1 and figure(out, "listed_misses") == 1
-    out = split_listed_misses("FAIL other: why\nFAIL s1_stuck_fine: why\nfailures = 2\n")
+    out = split_listed_misses("FAIL other: why\nFAIL listed_case: why\nfailures = 2\n")
     assert figure(out, "failures") == 1 and figure(out, "listed_misses") == 1
     assert figure(split_listed_misses("PASS a\nfailures = 0\n"), "listed_misses") == 0
     with pytest.raises(FigureError):
@@ -215,7 +220,9 @@ def test_figure_parser_rejects_bad_input():
 def test_reset_outputs_known(tmp_path):
     text = run_reset(tmp_path)
     print(text)
-    assert "PASS reset" in text, text
+    found = re.search(r"^PASS reset: (\d+) checks of (\d+) output bits$", text, re.MULTILINE)
+    assert found, text
+    assert int(found.group(1)) >= 11 and int(found.group(2)) == 148
     assert figure(text, "unknown_outputs") == 0
 
 

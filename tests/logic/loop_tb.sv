@@ -1024,7 +1024,7 @@ module loop_tb;
 
   // relock times over held codes from 17 to 238 (re-centring keeps I off the last 16 codes at either
   // end), 4 sub-LSB positions and 16 steps across a period; +band_lsb, +lsb_ps and +band change the
-  // loop
+  // loop, and +level runs one held code alone
   task automatic case_relock_sweep();
     localparam int LEVELS = 19;
     int levels [LEVELS] = '{17, 18, 20, 30, 60, 63, 64, 100, 120, 127, 128, 160, 191, 192, 200, 220, 230, 235, 238};
@@ -1035,12 +1035,18 @@ module loop_tb;
     int  slow = 0;
     int  misses = 0;
     int  runs = 0;
+    int  only_level;
+    int  level_count = LEVELS;
     if (!$value$plusargs("band_lsb=%f", band_lsb)) band_lsb = model.band_lsb;
     if (!$value$plusargs("lsb_ps=%f", lsb_ps)) lsb_ps = model.lsb_ps;
     if (!$value$plusargs("band=%d", held_band)) held_band = 16;
+    if ($value$plusargs("level=%d", only_level)) begin
+      levels[0] = only_level;
+      level_count = 1;
+    end
     model.band_lsb = band_lsb;
     model.lsb_ps = lsb_ps;
-    for (int level = 0; level < LEVELS; level++) begin
+    for (int level = 0; level < level_count; level++) begin
       int level_worst = 0;
       int level_slow = 0;
       int level_misses = 0;
@@ -1085,6 +1091,62 @@ module loop_tb;
     end
     $display("relock sweep: band %0d, band step %.0f LSB, %.2f ps per LSB: %0d runs, worst %0d cycles, %0d over 100 cycles, %0d without steady lock or with the band or I not restored",
              held_band, band_lsb, lsb_ps, runs, worst, slow, misses);
+  endtask
+
+  // R16 on band 31 and 0, which have no band beyond them: I held at 240 or 15, inside the 16 LSB that
+  // re-centring clears on the other bands, relocks after a phase step at 16 points across a period
+  // within 100 cycles with the band and I kept. It fails, and is a listed miss: the step towards the
+  // end clamps with no band to take it.
+  task automatic case_r16_relock_outer_band();
+    localparam int LEVELS = 2;
+    localparam int STEPS = 16;
+    localparam int RELOCK_LIMIT = 100;
+    int  bands [LEVELS] = '{31, 0};
+    real targets [LEVELS] = '{240.354, 15.646};
+    bit  ok = 1'b1;
+    string why = "";
+    int  worst = 0;
+    for (int level = 0; level < LEVELS; level++) begin
+      string figures = "";
+      int slow = 0;
+      for (int step = 0; step < STEPS; step++) begin
+        int track_at, lock_at, drops, more, relock_at;
+        bit lost;
+        real held, relocked;
+        bench_reset(300.0);
+        model.target_band = real'(bands[level]);
+        model.target_fine = targets[level];
+        start_preset(5'(bands[level]), 8'(int'($floor(targets[level]))));
+        loop_to_lock(4000, track_at, lock_at);
+        hold_lock(300, drops);
+        held = real'(dut.integrator) / 256.0;
+        #1;
+        model.error = model.error + (real'(step) + 0.5) / real'(STEPS);
+        lost = 1'b0;
+        relock_at = -1;
+        for (int i = 1; i <= 3000 && relock_at < 0; i++) begin
+          @(posedge clk_ref);
+          if (dut.state == ACQUIRE) lost = 1'b1;
+          if (lost && lock) relock_at = i;
+          if (dut.state == FAIL) break;
+        end
+        hold_lock(300, more);
+        relocked = real'(dut.integrator) / 256.0;
+        figures = {figures, $sformatf(" %0d", relock_at)};
+        if (lock_at < 0 || drops != 0 || !lost || relock_at < 0 || relock_at > RELOCK_LIMIT || more != 0
+            || int'(band) != bands[level] || relocked - held > 1.0 || held - relocked > 1.0) begin
+          ok = 1'b0;
+          slow++;
+        end
+        if (relock_at < 0) worst = 3000;
+        else if (relock_at > worst) worst = relock_at;
+      end
+      $display("r16 relock outer band: band %0d, target %.3f, cycles from the step to LOCK at 16 steps:%s",
+               bands[level], targets[level], figures);
+      if (slow != 0) why = {why, $sformatf(" band %0d: %0d of %0d", bands[level], slow, STEPS)};
+    end
+    $display("r16 relock outer band: worst %0d cycles from the step to LOCK (limit %0d)", worst, RELOCK_LIMIT);
+    report("r16_relock_outer_band", ok, why);
   endtask
 
   // preset codes through the register port, the reset settle count, ACQUIRE on the cold ladder at
@@ -1708,7 +1770,7 @@ module loop_tb;
       reg_write(ADDR_CTRL, CTRL_SETTLE | {12'd0, 2'(select), 2'b01});
       pattern_mode = 1'b0;
       searched = 0;
-      while (dut.state != ACQUIRE && searched < 2000) begin
+      for (int i = 0; i < 4000 && dut.state != ACQUIRE; i++) begin
         @(negedge clk_ref);
         #1;
         if (dut.state == BAND_SEARCH) searched++;
@@ -1811,6 +1873,105 @@ module loop_tb;
     report("s2_ref_stop", ok, why);
   endtask
 
+  // S3, R16: a 2 us dropout with I held at 239 or 16, as near an end as re-centring allows. Lock
+  // falls within the watchdog's time, and after the return, at 16 phases across a period, the loop
+  // relocks from its held codes within 100 cycles, with no band search or re-centring.
+  task automatic case_s3_relock_held_ends();
+    localparam int LEVELS = 4;
+    localparam int PHASES = 16;
+    localparam int RELOCK_LIMIT = 100;
+    localparam real LOW_LIMIT_NS = 400.0;
+    real targets [LEVELS] = '{239.354, 239.15, 16.646, 16.85};
+    bit  ok = 1'b1;
+    string why = "";
+    int  worst = 0;
+    real low_worst = 0.0;
+    for (int level = 0; level < LEVELS; level++) begin
+      string figures = "";
+      int level_worst = 0;
+      for (int phase = 0; phase < PHASES; phase++) begin
+        int track_at, lock_at, drops, more, relock_at, band_low, band_high, moved;
+        bit lock_in_dropout, lost_seen, flagged;
+        real held, relocked, inward, stop_at, low_at;
+        logic [4:0] held_band;
+
+        // lock 4 LSB further in, then let the target drift out to its level
+        bench_reset(300.0);
+        inward = targets[level] > 128.0 ? -4.0 : 4.0;
+        model.target_band = 16.0;
+        model.target_fine = targets[level] + inward;
+        start_preset(5'd16, 8'(int'($floor(targets[level] + inward))));
+        loop_to_lock(4000, track_at, lock_at);
+        model.target_drift = -inward / 400.0;
+        hold_lock(400, drops);
+        model.target_drift = 0.0;
+        model.target_fine = targets[level];
+        hold_lock(500, more);
+        drops += more;
+        held = real'(dut.integrator) / 256.0;
+        held_band = band;
+
+        // 2 us dropout
+        @(negedge clk_ref);
+        ref_stopped = 1'b1;
+        stop_at = $realtime;
+        low_at = -1.0;
+        lock_in_dropout = 1'b0;
+        lost_seen = 1'b0;
+        for (int i = 0; i < 200; i++) begin
+          #10;
+          if (low_at < 0.0 && !lock) low_at = $realtime - stop_at;
+          if (low_at >= 0.0 && lock) lock_in_dropout = 1'b1;
+          if (ref_lost) lost_seen = 1'b1;
+        end
+
+        // The model's phase stands still while the reference is stopped, so the return phase is
+        // set here.
+        model.error = model.error + (real'(phase) + 0.5) / real'(PHASES);
+        ref_stopped = 1'b0;
+        relock_at = -1;
+        band_low = int'(band);
+        band_high = int'(band);
+        moved = 0;
+        flagged = 1'b0;
+        for (int i = 1; i <= 2000 && relock_at < 0; i++) begin
+          @(posedge clk_ref);
+          if (int'(band) < band_low) band_low = int'(band);
+          if (int'(band) > band_high) band_high = int'(band);
+          if (dut.state == BAND_SEARCH || dut.u_dlf.band_held != held_band) moved++;
+          if (freq_fault) flagged = 1'b1;
+          if (lock) relock_at = i;
+          if (dut.state == FAIL) break;
+        end
+        hold_lock(500, more);
+        if (freq_fault) flagged = 1'b1;
+        relocked = real'(dut.integrator) / 256.0;
+
+        figures = {figures, $sformatf(" %0d", relock_at)};
+        $display("s3 relock held ends: target %.3f, return %.4f of a period, I %.3f held on band %0d, lock low %.0f ns after the stop, ref_lost %0d, LOCK again %0d cycles after the return, band %0d to %0d, band search or re-centring on %0d cycles, I %.3f after, drops %0d, freq_fault %0d",
+                 targets[level], (real'(phase) + 0.5) / real'(PHASES), held, held_band, low_at, lost_seen,
+                 relock_at, band_low, band_high, moved, relocked, more, flagged);
+        if (lock_at < 0 || drops != 0
+            || int'($floor(held)) != int'($floor(targets[level])) || low_at < 0.0 || low_at > LOW_LIMIT_NS
+            || lock_in_dropout || !lost_seen || relock_at < 0 || relock_at > RELOCK_LIMIT || moved != 0
+            || band_high - band_low > 1 || band != held_band || more != 0 || flagged
+            || relocked - held > 1.0 || held - relocked > 1.0) begin
+          ok = 1'b0;
+          why = {why, $sformatf(" %.3f at %0d (%0d)", targets[level], phase, relock_at)};
+        end
+        if (relock_at < 0) level_worst = 2000;
+        else if (relock_at > level_worst) level_worst = relock_at;
+        if (low_at > low_worst) low_worst = low_at;
+      end
+      $display("s3 relock held ends: target %.3f, cycles from the return to LOCK at 16 phases:%s", targets[level],
+               figures);
+      if (level_worst > worst) worst = level_worst;
+    end
+    $display("s3 relock held ends: worst %0d cycles from the return to LOCK (limit %0d), lock low at most %.0f ns after the stop (limit %.0f)",
+             worst, RELOCK_LIMIT, low_worst, LOW_LIMIT_NS);
+    report("s3_relock_held_ends", ok, why);
+  endtask
+
   // R17: a short reference gap discards its window and never flags
   task automatic case_r17_ref_gap();
     bit ok = 1'b1;
@@ -1852,7 +2013,7 @@ module loop_tb;
     model.target_fine = 125.2;
     start_cold(5'd16);
     pattern_mode = 1'b0;
-    while (dut.state != BAND_SEARCH) @(negedge clk_ref);
+    for (int i = 0; i < 200 && dut.state != BAND_SEARCH; i++) @(negedge clk_ref);
     repeat (150) @(negedge clk_ref);
     ref_stopped = 1'b1;
     #2000;
@@ -1952,10 +2113,12 @@ module loop_tb;
     if (name == "r15_lock_count" || name == "all") case_r15_lock_count();
     if (name == "r15_band_off" || name == "all") case_r15_band_off();
     if (name == "r16_recentre" || name == "all") case_r16_recentre();
+    if (name == "r16_relock_outer_band" || name == "all") case_r16_relock_outer_band();
     if (name == "r18_track_drift" || name == "all") case_r18_track_drift();
     if (name == "band_search" || name == "all") case_band_search();
     if (name == "s1_stuck_fine" || name == "all") case_s1_stuck_fine();
     if (name == "s2_ref_stop" || name == "all") case_s2_ref_stop();
+    if (name == "s3_relock_held_ends" || name == "all") case_s3_relock_held_ends();
     if (name == "r17_ref_gap" || name == "all") case_r17_ref_gap();
     if (name == "r15_ref_search" || name == "all") case_r15_ref_search();
     if (name == "illegal_writes" || name == "all") case_illegal_writes();
