@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 import loopdeck  # noqa: E402
 import measure  # noqa: E402
+import phase_noise  # noqa: E402
 import spicerun  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from spicerun import SimulationError  # noqa: E402
@@ -253,6 +254,7 @@ def main():
         print(f"model: no bandwidth: {error}", file=sys.stderr)
     print(f"cpu_minutes = {spicerun.children_cpu_seconds() / 60:.3g}")
     print(f"wall_minutes = {(time.monotonic() - started) / 60:.3g}")
+    phase_noise.model_figures(env, folder, band, fine)
     return 0
 
 

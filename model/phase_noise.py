@@ -6,6 +6,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -15,27 +16,30 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from spicerun import SimulationError  # noqa: E402
 
 OFFSETS = np.array([1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 2.5e7, 1e8])
 LABEL = "estimate from .noise and the ISF (schematic)"
 
 # ISF run
 KICKS = 24
-KICK_SPACING = 7
+KICK_SPACING = 6
 SETTLE_CYCLES = 3
 KICK_WIDTH = 4e-12
 KICK_CHARGE = 4e-15
+# a half-charge kick follows every fourth full kick at the same phase
+HALF_EVERY = 4
+# A half kick must give half the shift within 10 %. L(f) goes with the square of the ISF, so this
+# is 0.8 dB of phase noise and 10 % of random jitter.
+LINEARITY_TOLERANCE = 0.10
 BIAS_POINTS = 12
-START_S = 40e-9
+START_S = 20e-9
+QUIET_CYCLES = 8
 VTUNE_STEP_A = 10e-6
-VTUNE_SETTLE_S = 25e-9
-VTUNE_WINDOW_S = 25e-9
+VTUNE_SETTLE_S = 8e-9
+VTUNE_WINDOW_S = 15e-9
 STEPS_PER_CYCLE = 200
 SIM_TIMEOUT_S = 900
-
-
-class SimulationError(Exception):
-    """An ngspice run failed or wrote no usable result."""
 
 
 # integration
@@ -143,6 +147,61 @@ def isf_on_grid(phases, gains, points):
     return grid, np.interp(grid, x, y)
 
 
+def kick_schedule(start, period, kicks=KICKS, spacing=KICK_SPACING, half_every=HALF_EVERY,
+                  charge=KICK_CHARGE):
+    """Kick times and charges, and the (full, half) index pairs of the linearity check.
+
+    Full kicks walk through one cycle, one every spacing cycles. After every half_every-th full
+    kick comes a kick of half the charge exactly spacing cycles later, so at the same phase.
+    """
+    if period <= 0 or kicks < 2 or spacing < 1 or half_every < 1:
+        raise MeasureError("the kick schedule needs a positive period, two kicks and a spacing")
+    times, charges, pairs = [], [], []
+    slot = 0
+    for k in range(kicks):
+        phase = (k + 0.5) / kicks
+        times.append(start + (slot * spacing + phase) * period)
+        charges.append(charge)
+        slot += 1
+        if (k + 1) % half_every == 0:
+            times.append(start + (slot * spacing + phase) * period)
+            charges.append(charge / 2)
+            pairs.append((len(times) - 2, len(times) - 1))
+            slot += 1
+    return np.array(times), np.array(charges), pairs
+
+
+def linearity_error(phases, gains, pairs):
+    """Worst departure of a half kick's gain (rad/C) from the full kicks' ISF at the half kick's
+    own measured phase, as a share of that ISF (positive when the half kick moves the phase by
+    more than half as much). Where the ISF is below half its peak the share is
+    taken of half the peak instead, so that a zero of the ISF can't blow the ratio up."""
+    phases = _finite_vector(phases, "phases")
+    gains = _finite_vector(gains, "gains")
+    if phases.shape != gains.shape or not pairs:
+        raise MeasureError("the linearity check needs a phase and gain for every kick and one pair")
+    halves = {half for _, half in pairs}
+    if any(not 0 <= index < gains.size for pair in pairs for index in pair):
+        raise MeasureError("a linearity pair points past the kicks")
+    full = np.array([index for index in range(gains.size) if index not in halves])
+    if full.size < 3:
+        raise MeasureError("fewer than three full kicks")
+    order = np.argsort(phases[full])
+    x, y = phases[full][order], gains[full][order]
+    x = np.concatenate([x - 1, x, x + 1])
+    y = np.concatenate([y, y, y])
+    floor = 0.5 * np.max(np.abs(gains[full]))
+    if floor == 0:
+        raise MeasureError("the full kicks moved no phase")
+    worst = 0.0
+    for _, half in pairs:
+        reference = float(np.interp(phases[half], x, y))
+        error = (gains[half] - reference) * math.copysign(1, reference) / max(abs(reference), floor)
+        if abs(error) > abs(worst):
+            worst = float(error)
+    return worst
+
+
 # combination
 
 def source_dbc(gain_grid, thermal_a2, flicker_a2, offsets):
@@ -233,11 +292,11 @@ def plate_ics():
 def oscillator_deck(header, netlist, band, fine, vdd, period, kicks, charges, stop, steps=STEPS_PER_CYCLE):
     """Core with its bias and DAC, loaded as in the analog top, with charge kicks on ring0n
     and a small current step into vtune at the end."""
-    points = ["0 0"] if kicks else ["0 0", f"{stop:.6e} 0"]
+    points = ["0 0"] if len(kicks) else ["0 0", f"{stop:.6e} 0"]
     for t, charge in zip(kicks, charges):
         peak = 2 * charge / KICK_WIDTH
         points += [f"{t:.6e} 0", f"{t + KICK_WIDTH / 2:.6e} {peak:.6e}", f"{t + KICK_WIDTH:.6e} 0"]
-    vtune_step_at = stop - VTUNE_SETTLE_S - VTUNE_WINDOW_S if kicks else 2 * stop
+    vtune_step_at = stop - VTUNE_SETTLE_S - VTUNE_WINDOW_S if len(kicks) else 2 * stop
     step = tmax = period / steps
     return f"""phase-noise ISF run of the DCO core
 .include {header}
@@ -450,16 +509,9 @@ def estimate(header, netlist, folder, band, fine, vdd, corner):
     # A short run finds the period first, so that the kicks land on even phases of the cycle.
     nominal = 1 / free_frequency(header, netlist, folder, band, fine, vdd)
 
-    # kicks walk through one nominal cycle, with one at half charge to check linearity
-    kicks, charges = [], []
-    for k in range(KICKS):
-        kicks.append(START_S + (k * KICK_SPACING + (k + 0.5) / KICKS) * nominal)
-        charges.append(KICK_CHARGE)
-    half_of = KICKS // 2
-    kicks.append(START_S + (KICKS * KICK_SPACING + (half_of + 0.5) / KICKS) * nominal)
-    charges.append(KICK_CHARGE / 2)
-    kick_end = START_S + (KICKS + 1) * KICK_SPACING * nominal + SETTLE_CYCLES * nominal
-    stop = kick_end + 10 * nominal + VTUNE_SETTLE_S + VTUNE_WINDOW_S
+    kicks, charges, pairs = kick_schedule(START_S, nominal)
+    kick_end = kicks[-1] + (KICK_SPACING + SETTLE_CYCLES) * nominal
+    stop = kick_end + QUIET_CYCLES * nominal + VTUNE_SETTLE_S + VTUNE_WINDOW_S
 
     run_ngspice(oscillator_deck(header, netlist, band, fine, vdd, nominal, kicks, charges, stop),
                 folder, "isf")
@@ -474,13 +526,14 @@ def estimate(header, netlist, folder, band, fine, vdd, corner):
     rising = waveform_crossings(t, node, level)
 
     # frequency before the kicks and oscillator gain from the vtune step
+    # vtune still creeps after the step, so f and vtune are averaged over the same window
     quiet = rising[(rising > START_S / 2) & (rising < kicks[0])]
     if quiet.size < 5:
         raise MeasureError("fewer than five cycles before the first kick")
     period = float(np.mean(np.diff(quiet)))
     f0 = 1 / period
     step_at = stop - VTUNE_SETTLE_S - VTUNE_WINDOW_S
-    before = rising[(rising > kick_end + 2 * nominal) & (rising < step_at)]
+    before = rising[(rising > kick_end) & (rising < step_at)]
     after = rising[rising > stop - VTUNE_WINDOW_S]
     if before.size < 5 or after.size < 5:
         raise MeasureError("too few cycles around the vtune step")
@@ -494,9 +547,10 @@ def estimate(header, netlist, folder, band, fine, vdd, corner):
     kvco = (f_after - f_before) / (v_after - v_before)
 
     # ISF of ring0n and its linearity
-    phases, gains = isf_from_crossings(rising, np.array(kicks), np.array(charges))
-    linearity = gains[-1] / gains[half_of] - 1 if gains[half_of] != 0 else float("nan")
-    grid, gain_grid = isf_on_grid(phases[:-1], gains[:-1], BIAS_POINTS)
+    phases, gains = isf_from_crossings(rising, kicks, charges)
+    linearity = linearity_error(phases, gains, pairs)
+    full = np.setdiff1d(np.arange(kicks.size), [half for _, half in pairs])
+    grid, gain_grid = isf_on_grid(phases[full], gains[full], BIAS_POINTS)
 
     # bias points over one clean cycle before the kicks
     first = quiet[-2]
@@ -576,14 +630,14 @@ def setting_near(header, netlist, folder, vdd):
 
 
 def read_transfer(path):
-    """Columns f and |H|, or f, |H| and its phase in degrees."""
+    """Tones and complex H from the model bench's transfer.csv (tone_hz, magnitude, phase_deg)."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, start=1):
-            fields = line.split()
-            if not fields or fields[0].startswith("#"):
+            fields = re.split(r"[,\s]+", line.strip())
+            if not line.strip() or fields[0].startswith("#"):
                 continue
             try:
                 rows.append([float(field) for field in fields])
@@ -591,17 +645,106 @@ def read_transfer(path):
                 if not rows and number == 1:
                     continue
                 raise MeasureError(f"{path}:{number}: unparsed line") from None
-    if len(rows) < 2 or len({len(row) for row in rows}) != 1 or len(rows[0]) not in (2, 3):
-        raise MeasureError(f"{path}: expected rows of f and |H| (and phase)")
+    if len(rows) < 2 or len({len(row) for row in rows}) != 1 or len(rows[0]) != 3:
+        raise MeasureError(f"{path}: expected two or more rows of tone, magnitude and phase")
     table = np.array(rows)
-    if table.shape[1] == 3:
-        return table[:, 0], table[:, 1] * np.exp(1j * np.radians(table[:, 2]))
-    return table[:, 0], table[:, 1]
+    if not np.all(np.isfinite(table)) or np.any(table[:, 0] <= 0) or np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path}: the tones must be finite, positive and rising")
+    return table[:, 0], table[:, 1] * np.exp(1j * np.radians(table[:, 2]))
+
+
+def error_transfer(tones, transfer, f_low=1e4, f_high=25e6, points=400):
+    """H on a log grid from f_low to f_high, from H measured at a few tones.
+
+    Between the tones |1 - H| is interpolated on log axes. Below the lowest tone it follows the
+    first-order loop that passes through the lowest tone. The oscillator integrates frequency
+    into phase, so every loop's |1 - H| falls at least as fast as that, and the error power
+    there is not underestimated. Above the highest tone it stays at its last value or at 1,
+    whichever is larger, since H falls off beyond the loop's bandwidth. The result is
+    1 - |1 - H| as a complex array, which integrate_rj_ps takes as it is.
+    """
+    tones = _finite_vector(tones, "tones")
+    transfer = np.asarray(transfer, dtype=complex)
+    if transfer.shape != tones.shape or not np.all(np.isfinite(transfer)):
+        raise MeasureError("the transfer must be finite and one value a tone")
+    if tones.size < 2 or np.any(tones <= 0) or np.any(np.diff(tones) <= 0):
+        raise MeasureError("the tones must be positive and rise")
+    error = np.abs(1 - transfer)
+    if np.any(error <= 0):
+        raise MeasureError("|1 - H| is zero at a tone, so it can't be taken on log axes")
+    grid = np.logspace(math.log10(f_low), math.log10(f_high), points)
+    log_error = np.interp(np.log10(grid), np.log10(tones), np.log10(error))
+    below = grid < tones[0]
+    if error[0] < 1:
+        corner = tones[0] * math.sqrt(1 - error[0] ** 2) / error[0]
+        ratio = grid[below] / corner
+        log_error[below] = np.log10(ratio / np.sqrt(1 + ratio ** 2))
+    else:
+        log_error[below] = math.log10(error[0]) + np.log10(grid[below] / tones[0])
+    above = grid > tones[-1]
+    log_error[above] = math.log10(max(error[-1], 1.0))
+    return grid, (1 - 10 ** log_error).astype(complex)
+
+
+def children_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def at_1mhz(freqs, values):
+    return float(np.interp(6, np.log10(freqs), values))
+
+
+def write_record(result, folder):
+    record = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in result.items()}
+    record["sources"] = {name: values.tolist() for name, values in result["sources"].items()}
+    path = os.path.join(folder, "phase_noise.json")
+    with open(path, "w") as handle:
+        json.dump(record, handle, indent=1)
+    return path
+
+
+def print_figures(result, transfer=None):
+    """Print the estimate, and rj_ps when a transfer (tones, H) is given. A linearity check
+    beyond its tolerance voids the ISF, so it is printed and then raised."""
+    source = (f"{LABEL}, {result['corner']}, band {result['band']}, fine {result['fine']}, "
+              f"core at {result['f0'] / 1e6:.1f} MHz")
+    print(f"isf_linearity_pct = {100 * result['linearity']:.2f}  (half-charge kicks against the ISF, "
+          f"tolerance {100 * LINEARITY_TOLERANCE:.0f} %)")
+    if not abs(result["linearity"]) <= LINEARITY_TOLERANCE:
+        raise MeasureError(f"the half-charge kicks depart from the ISF by {100 * result['linearity']:.1f} %, "
+                           "so no phase noise or jitter figure stands")
+    freqs, total = result["freqs"], result["total"]
+    print(f"pn_1mhz_dbc = {at_1mhz(freqs, total):.2f}  ({source})")
+    for offset, value in zip(freqs, total):
+        print(f"  L({offset:.3g} Hz) = {value:.2f} dBc/Hz")
+    for name, values in result["sources"].items():
+        print(f"  {name} at 1 MHz: {at_1mhz(freqs, values):.2f} dBc/Hz")
+    print(f"kvco_mhz_per_v = {result['kvco_hz_per_v'] / 1e6:.2f}  ({source})")
+    if transfer is not None:
+        grid, shaped = error_transfer(*transfer)
+        rj = integrate_rj_ps(freqs, total, grid, shaped, f0=result["f0"])
+        print(f"rj_ps = {rj:.3f}  ({source}, 10 kHz to 25 MHz under the model's jitter transfer)")
+
+
+def model_figures(env, folder, band, fine):
+    """Phase noise and random jitter at the model bench's corner and setting, shaped by the jitter
+    transfer that the same run wrote to transfer.csv."""
+    started = children_cpu_seconds()
+    folder = str(folder)
+    transfer = read_transfer(os.path.join(folder, "transfer.csv"))
+    result = estimate(env["header"], env["netlist"], os.path.join(folder, "phase_noise"), band, fine,
+                      env["vdd"], env["corner"])
+    write_record(result, os.path.join(folder, "phase_noise"))
+    try:
+        print_figures(result, transfer)
+    finally:
+        print(f"phase_noise_cpu_minutes = {(children_cpu_seconds() - started) / 60:.3g}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="DCO phase noise, " + LABEL)
-    parser.add_argument("--transfer", help="jitter transfer file with columns f and |H|")
+    parser.add_argument("--transfer", help="transfer.csv of a model bench run at the same corner")
     arguments = parser.parse_args(argv)
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
@@ -616,31 +759,11 @@ def main(argv=None):
         transfer = read_transfer(arguments.transfer) if arguments.transfer else None
         band, fine = setting_near(header, netlist, folder, vdd)
         result = estimate(header, netlist, folder, band, fine, vdd, corner)
+        write_record(result, folder)
+        print_figures(result, transfer)
     except (MeasureError, SimulationError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
-
-    record = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in result.items()}
-    record["sources"] = {name: values.tolist() for name, values in result["sources"].items()}
-    with open(os.path.join(folder, "phase_noise.json"), "w") as handle:
-        json.dump(record, handle, indent=1)
-
-    print(f"phase noise at {corner}, band {band}, fine {fine}, {result['f0'] / 1e6:.1f} MHz, {LABEL}")
-    freqs, total = result["freqs"], result["total"]
-    print(f"pn_1mhz_dbc = {float(np.interp(6, np.log10(freqs), total)):.2f}")
-    for offset, value in zip(freqs, total):
-        print(f"L({offset:.3g} Hz) = {value:.2f} dBc/Hz")
-    for name, values in result["sources"].items():
-        print(f"  {name} at 1 MHz: {float(np.interp(6, np.log10(freqs), values)):.2f} dBc/Hz")
-    print(f"kvco_mhz_per_v = {result['kvco_hz_per_v'] / 1e6:.2f}")
-    print(f"isf_linearity_pct = {100 * result['linearity']:.2f}")
-    if transfer is not None:
-        try:
-            rj = integrate_rj_ps(freqs, total, transfer[0], transfer[1], f0=TARGET_HZ)
-        except MeasureError as failure:
-            print(f"error: {failure}", file=sys.stderr)
-            return 1
-        print(f"rj_ps = {rj:.3f}")
     return 0
 
 

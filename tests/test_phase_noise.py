@@ -180,3 +180,180 @@ def test_stage_devices_follow_the_schematic(tmp_path):
     garbled.write_text("* no devices\nxnm1 outn inp\n")
     with pytest.raises(phase_noise.MeasureError):
         phase_noise.stage_devices(str(garbled))
+
+
+# kick schedule and the half-kick check
+
+def test_kick_schedule_pairs_half_kicks_at_the_same_phase():
+    period = 1.25e-9
+    times, charges, pairs = phase_noise.kick_schedule(20e-9, period, kicks=24, spacing=6, half_every=4,
+                                                      charge=4e-15)
+    assert times.size == 30 and len(pairs) == 6
+    assert np.all(np.diff(times) > 5 * period)
+    for full, half in pairs:
+        assert charges[full] == pytest.approx(4e-15)
+        assert charges[half] == pytest.approx(2e-15)
+        assert times[half] - times[full] == pytest.approx(6 * period, rel=1e-9)
+    full_times = np.delete(times, [half for _, half in pairs])
+    offsets = ((full_times - 20e-9) / period) % 1
+    assert offsets == pytest.approx((np.arange(24) + 0.5) / 24, abs=1e-6)
+
+
+def kicked_at(kick_times, charges, response, period=1.25e-9, cycles=None):
+    """Rising crossings of a 1.25 ns oscillator kicked at the given times, where
+    response(x, charge) is the phase advance in rad of a kick at phase x of the cycle."""
+    order = np.argsort(kick_times)
+    kick_times, charges = np.asarray(kick_times)[order], np.asarray(charges)[order]
+    cycles = cycles or int(kick_times[-1] / period) + 12
+    crossings, t, next_kick = [], 0.0, 0
+    for _ in range(cycles):
+        t += period
+        while next_kick < kick_times.size and kick_times[next_kick] < t:
+            x = 1 - (t - kick_times[next_kick]) / period
+            t -= response(x, charges[next_kick]) / (2 * math.pi) * period
+            next_kick += 1
+        crossings.append(t)
+    inverse = np.argsort(order)
+    return np.array(crossings), kick_times, charges, inverse
+
+
+def isf_shape(x):
+    return 3e12 * math.sin(2 * math.pi * x + 0.4) + 0.5e12
+
+
+def half_kick_error(response):
+    times, charges, pairs = phase_noise.kick_schedule(20e-9, 1.25e-9 * 1.003, kicks=24, spacing=6)
+    crossings, sorted_times, sorted_charges, inverse = kicked_at(times, charges, response)
+    phases, gains = phase_noise.isf_from_crossings(crossings, sorted_times, sorted_charges)
+    return phase_noise.linearity_error(phases[inverse], gains[inverse], pairs)
+
+
+def test_half_kicks_of_a_linear_oscillator_pass():
+    # the schedule's period is 0.3 % off the oscillator's, as the short search run's is
+    # and the half kick's phase is read off the full kicks' ISF between their points
+    assert abs(half_kick_error(lambda x, q: isf_shape(x) * q)) < 0.03
+
+
+def test_half_kicks_of_a_saturating_oscillator_fail():
+    # the shift per coulomb falls as 1 - q / 8 fC: 0.5 of the ISF at 4 fC, 0.75 at 2 fC, so the
+    # half kick's gain is 1.5 times the full kicks'
+    error = half_kick_error(lambda x, q: isf_shape(x) * q * (1 - q / 8e-15))
+    assert error == pytest.approx(0.5, abs=0.05)
+
+
+def test_linearity_error_worst_in_both_orders():
+    phases = np.array([0.1, 0.3, 0.5, 0.7, 0.9, 0.3, 0.7])
+    gains = np.array([1.0, 1.0, 1.0, 1.0, 1.0, 1.05, 0.85]) * 1e12
+    first = phase_noise.linearity_error(phases, gains, [(1, 5), (3, 6)])
+    second = phase_noise.linearity_error(phases, gains, [(3, 6), (1, 5)])
+    assert first == pytest.approx(-0.15) and second == pytest.approx(-0.15)
+    swapped = np.array([1.0, 1.0, 1.0, 1.0, 1.0, 0.85, 1.05]) * 1e12
+    assert phase_noise.linearity_error(phases, swapped, [(1, 5), (3, 6)]) == pytest.approx(-0.15)
+
+
+def test_linearity_error_near_a_zero_of_the_isf_uses_half_the_peak():
+    phases = np.array([0.0, 0.25, 0.5, 0.75, 0.5])
+    gains = np.array([2.0, 0.0, -2.0, 0.0, -2.1]) * 1e12
+    assert phase_noise.linearity_error(phases, gains, [(2, 4)]) == pytest.approx(0.05)
+    gains[4] = 0.2e12
+    assert phase_noise.linearity_error(np.array([0.0, 0.25, 0.5, 0.75, 0.25]), gains,
+                                       [(1, 4)]) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize(
+    "phases, gains, pairs",
+    [
+        ([0.1, 0.5, 0.9, 0.5], [1.0, 1.0, 1.0, 1.0], []),
+        ([0.1, 0.5, 0.9, 0.5], [1.0, 1.0, 1.0, 1.0], [(1, 7)]),
+        ([0.1, 0.5, float("nan"), 0.5], [1.0, 1.0, 1.0, 1.0], [(1, 3)]),
+        ([0.1, 0.5, 0.9], [1.0, 1.0, 1.0, 1.0], [(1, 2)]),
+        ([0.1, 0.5, 0.9, 0.5], [0.0, 0.0, 0.0, 1.0], [(1, 3)]),
+        ("garbled", [1.0, 1.0, 1.0, 1.0], [(1, 3)]),
+    ],
+)
+def test_linearity_error_bad_input_fails(phases, gains, pairs):
+    with pytest.raises(MeasureError):
+        phase_noise.linearity_error(phases, gains, pairs)
+
+
+# jitter transfer from the model's tones
+
+TONES = np.array([1.0e6, 2.5e6, 5.0e6, 10.0e6])
+
+
+def test_error_transfer_reproduces_a_first_order_loop():
+    # R9's case again, but with H known only at the model's four tones
+    h = 1 / (1 + 1j * TONES / 1e6)
+    grid, shaped = phase_noise.error_transfer(TONES, h)
+    exact = np.abs(1 - 1 / (1 + 1j * grid / 1e6))
+    below = grid < 1e6
+    assert np.abs(1 - shaped[below]) == pytest.approx(exact[below], rel=1e-6)
+    assert np.max(np.abs(np.abs(1 - shaped) / exact - 1)) < 0.08
+    freqs = np.logspace(3, 9, 200)
+    rj = phase_noise.integrate_rj_ps(freqs, free_running(freqs), grid, shaped)
+    assert rj == pytest.approx(13.8, rel=0.03)
+
+
+def test_error_transfer_second_order_loop_is_not_underestimated():
+    # a type-II loop's |1 - H| falls as f^2 below its corner, the first-order extension as f
+    fn, zeta = 3e6, 0.7
+    s = 1j * TONES / fn
+    h = (2 * zeta * s + 1) / (s ** 2 + 2 * zeta * s + 1)
+    grid, shaped = phase_noise.error_transfer(TONES, h)
+    s = 1j * grid / fn
+    exact = np.abs(1 - (2 * zeta * s + 1) / (s ** 2 + 2 * zeta * s + 1))
+    below = grid < TONES[0]
+    assert np.all(np.abs(1 - shaped[below]) >= exact[below])
+    assert np.abs(1 - shaped[-1]) == pytest.approx(max(exact[-1], 1.0), rel=0.05)
+
+
+def test_error_transfer_follows_a_wider_loop_down():
+    narrow = phase_noise.error_transfer(TONES, 1 / (1 + 1j * TONES / 1e6))
+    wide = phase_noise.error_transfer(TONES, 1 / (1 + 1j * TONES / 3e6))
+    freqs = np.logspace(3, 9, 200)
+    assert (phase_noise.integrate_rj_ps(freqs, free_running(freqs), *wide)
+            < phase_noise.integrate_rj_ps(freqs, free_running(freqs), *narrow))
+
+
+@pytest.mark.parametrize(
+    "tones, transfer",
+    [
+        ([1e6], [0.5]),
+        ([2e6, 1e6], [0.5, 0.3]),
+        ([1e6, 2e6], [0.5]),
+        ([1e6, 2e6], [1.0, 0.5]),
+        ([1e6, float("nan")], [0.5, 0.3]),
+        ("garbled", [0.5, 0.3]),
+    ],
+)
+def test_error_transfer_bad_input_fails(tones, transfer):
+    with pytest.raises(MeasureError):
+        phase_noise.error_transfer(tones, transfer)
+
+
+def test_read_transfer_of_the_model_bench(tmp_path):
+    path = tmp_path / "transfer.csv"
+    path.write_text("tone_hz,magnitude,phase_deg\n1e+06,1.1,-20\n2.5e+06,0.9,-60\n")
+    tones, h = phase_noise.read_transfer(str(path))
+    assert tones == pytest.approx([1e6, 2.5e6])
+    assert h[0] == pytest.approx(1.1 * complex(math.cos(math.radians(-20)), math.sin(math.radians(-20))))
+    assert np.angle(h[1], deg=True) == pytest.approx(-60)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "tone_hz,magnitude,phase_deg\n1e+06,1.1,-20\n",
+        "tone_hz,magnitude,phase_deg\n1e+06,1.1,-20\n2.5e+06,0.9\n",
+        "tone_hz,magnitude,phase_deg\n1e+06,1.1,-20\n2.5e+06,0.9,garbled\n",
+        "tone_hz,magnitude,phase_deg\n2.5e+06,1.1,-20\n1e+06,0.9,-60\n",
+        "",
+    ],
+)
+def test_read_transfer_garbled_fails(tmp_path, text):
+    path = tmp_path / "transfer.csv"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        phase_noise.read_transfer(str(path))
+    with pytest.raises(MeasureError):
+        phase_noise.read_transfer(str(tmp_path / "missing.csv"))
