@@ -22,7 +22,7 @@ OFFSETS = np.array([1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 2.5e7, 1e8])
 LABEL = "estimate from .noise and the ISF (schematic)"
 
 # ISF run
-KICKS = 24
+KICKS = 20
 KICK_SPACING = 6
 SETTLE_CYCLES = 3
 KICK_WIDTH = 4e-12
@@ -172,30 +172,42 @@ def kick_schedule(start, period, kicks=KICKS, spacing=KICK_SPACING, half_every=H
 
 
 def linearity_error(phases, gains, pairs):
-    """Worst departure of a half kick's gain (rad/C) from the full kicks' ISF at the half kick's
-    own measured phase, as a share of that ISF (positive when the half kick moves the phase by
-    more than half as much). Where the ISF is below half its peak the share is
-    taken of half the peak instead, so that a zero of the ISF can't blow the ratio up."""
+    """Worst departure of a half kick's gain (rad/C) from its own full kick's, as a share of the
+    full kick's (positive when the half kick moves the phase by more than half as much).
+
+    The half kick comes a little later in the cycle than its full kick, so the full kick's gain
+    is moved along the slope between the full kicks just before and after it in time. We take
+    no neighbours from the other pass through the cycle, because the two passes disagree by
+    about 0.02 of a cycle where the ISF is steep. Where the ISF is below half its peak the share
+    is taken of half the peak instead, so that a zero of the ISF can't blow the ratio up.
+    """
     phases = _finite_vector(phases, "phases")
     gains = _finite_vector(gains, "gains")
     if phases.shape != gains.shape or not pairs:
         raise MeasureError("the linearity check needs a phase and gain for every kick and one pair")
-    halves = {half for _, half in pairs}
     if any(not 0 <= index < gains.size for pair in pairs for index in pair):
         raise MeasureError("a linearity pair points past the kicks")
-    full = np.array([index for index in range(gains.size) if index not in halves])
-    if full.size < 3:
-        raise MeasureError("fewer than three full kicks")
-    order = np.argsort(phases[full])
-    x, y = phases[full][order], gains[full][order]
-    x = np.concatenate([x - 1, x, x + 1])
-    y = np.concatenate([y, y, y])
+    halves = {half for _, half in pairs}
+    full = [index for index in range(gains.size) if index not in halves]
+    if len(full) < 3 or any(index not in full for index, _ in pairs):
+        raise MeasureError("fewer than three full kicks, or a pair without a full kick")
     floor = 0.5 * np.max(np.abs(gains[full]))
     if floor == 0:
         raise MeasureError("the full kicks moved no phase")
+
+    def apart(a, b):
+        return (phases[b] - phases[a] + 0.5) % 1.0 - 0.5
+
     worst = 0.0
-    for _, half in pairs:
-        reference = float(np.interp(phases[half], x, y))
+    for own, half in pairs:
+        position = full.index(own)
+        before = full[max(position - 1, 0)]
+        after = full[min(position + 1, len(full) - 1)]
+        span = apart(before, after)
+        if span == 0:
+            raise MeasureError("the full kicks around a half kick sit at one phase")
+        slope = (gains[after] - gains[before]) / span
+        reference = gains[own] + slope * apart(own, half)
         error = (gains[half] - reference) * math.copysign(1, reference) / max(abs(reference), floor)
         if abs(error) > abs(worst):
             worst = float(error)

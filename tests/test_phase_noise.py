@@ -260,6 +260,15 @@ def test_linearity_error_near_a_zero_of_the_isf_uses_half_the_peak():
                                        [(1, 4)]) == pytest.approx(0.2)
 
 
+def test_linearity_error_follows_the_slope_to_the_half_kicks_phase():
+    # full kicks on a ramp of 10e12 rad/C a cycle, the half kick 0.02 of a cycle after its own
+    phases = np.array([0.2, 0.3, 0.4, 0.5, 0.32])
+    gains = (1 + 10 * (phases - 0.2)) * 1e12
+    assert phase_noise.linearity_error(phases, gains, [(1, 4)]) == pytest.approx(0.0, abs=1e-9)
+    gains[4] = gains[1]
+    assert phase_noise.linearity_error(phases, gains, [(1, 4)]) == pytest.approx(-0.2 / 2.2, rel=1e-6)
+
+
 @pytest.mark.parametrize(
     "phases, gains, pairs",
     [
@@ -268,6 +277,7 @@ def test_linearity_error_near_a_zero_of_the_isf_uses_half_the_peak():
         ([0.1, 0.5, float("nan"), 0.5], [1.0, 1.0, 1.0, 1.0], [(1, 3)]),
         ([0.1, 0.5, 0.9], [1.0, 1.0, 1.0, 1.0], [(1, 2)]),
         ([0.1, 0.5, 0.9, 0.5], [0.0, 0.0, 0.0, 1.0], [(1, 3)]),
+        ([0.1, 0.5, 0.9, 0.5, 0.6], [1.0, 1.0, 1.0, 1.0, 1.0], [(1, 3), (3, 4)]),
         ("garbled", [1.0, 1.0, 1.0, 1.0], [(1, 3)]),
     ],
 )

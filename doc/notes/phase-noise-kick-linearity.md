@@ -1,7 +1,17 @@
-# Phase-noise estimate: the half-charge kick does not give half the phase
+# Phase-noise estimate: the half-charge kick did not give half the phase
 
 The ISF estimate at tt and ss gave -98.6 and -95.8 dBc/Hz at 1 MHz, but the check kick of half charge moved the phase by 32 % (tt) and 68 % (ss) more or less than half of the full kick's shift. A first run before that had placed its kicks from the nominal 800 MHz period instead of the measured one and fitted across the start-up, which gave outliers of 10^13 rad/C.
 
-Cause: not found yet. Candidates are kicks of 4 fC that are too large for the ring node, a phase fit window that still sees the previous kick, or the vtune step at the end of the run.
+## Attempts
 
-Fix: none yet. The estimate's figures are not used, and phase_noise_estimate stays in signoff/pending.
+1. The tt run was repeated unchanged (`python3 model/phase_noise.py` in its command form, with the header and cells of a tt settle run). It gave -32.5 % again, so the miss is not a stray result.
+2. We read that run's crossings against each candidate cause. Between kicks the period of ring0n scatters by 0.009 ps rms, while a 4 fC kick moves the edges by 0.1 to 0.9 ps, so neither the time step (6.2 ps, 200 a cycle) nor the edge detection is the cause. Two cycles after a kick the edges sit within 0.03 ps of their final shift, so the fit, which starts three cycles after the kick, does not read the phase too soon. This left the kick itself and where it landed.
+3. The half kick landed at phase 0.052 of the cycle, and the full kick it was compared with (the 13th) at 0.939. The kicks are placed from the period of the short 50-step search run, which is 0.13 % longer than that of the 200-step ISF run, and after 168 cycles the half kick had slipped by 0.2 of a cycle. There the ISF is 0.78e12 rad/C instead of 1.14e12. Read at its own phase from the full kicks' ISF, the half kick was within about 1 % of half the full kicks' shift. The check compared two different points of the ISF, and the kick size was never at fault.
+
+## Fix
+
+Six half kicks now follow every fourth full kick by exactly six cycles, so they slip by less than 0.01 of a cycle from their full kick. Each is compared with the full kicks' ISF interpolated at its own measured phase. The figure is the worst share by which a half kick departs from that value, taken of half the ISF's peak where the ISF is smaller than that, so that a zero of the ISF can't blow the ratio up. A miss beyond 10 % stops the estimate before it prints pn_1mhz_dbc or rj_ps. L(f) goes with the square of the ISF, so 10 % is 0.8 dB of phase noise and 10 % of random jitter.
+
+At tt (same command form, band 6, fine 128) the worst departure is -7.6 %, at phase 0.283 where the ISF falls steeply and the interpolation between full kicks is coarse. The five other half kicks are within 5 % of the ISF. The results at each corner from the model bench are in the phase-noise page.
+
+The same change cut the run. The kicks are six cycles apart instead of seven (the edges settle within two cycles), the first kick comes at 20 ns instead of 40 ns (the period is steady within 0.1 ps from 5 ns on), and the oscillator gain is read from 8 cycles before and 15 ns after a step into vtune, 8 ns after it. vtune still creeps after the step, but the frequency and vtune are averaged over the same window, so the gain does not depend on it.
