@@ -518,7 +518,8 @@ def estimate(header, netlist, folder, band, fine, vdd, corner):
     os.makedirs(folder, exist_ok=True)
     header, netlist = os.path.abspath(header), os.path.abspath(netlist)
 
-    # A short run finds the period first, so that the kicks land on even phases of the cycle.
+    # The short run's period is about 0.1 % off the ISF run's, so the kicks spread over a little
+    # more than one cycle. Each kick's phase is measured, so this only thins the spread.
     nominal = 1 / free_frequency(header, netlist, folder, band, fine, vdd)
 
     kicks, charges, pairs = kick_schedule(START_S, nominal)
