@@ -106,7 +106,8 @@ def logic_inputs():
 def logic_outputs():
     return ([f"band{bit}" for bit in range(5)] + [f"fine{bit}" for bit in range(8)]
             + ["nsel0", "nsel1", "bias_en", "lock", "freq_fault", "cal_fail", "ref_lost"]
-            + [f"state{bit}" for bit in range(3)] + [f"integrator{bit}" for bit in range(16)] + ["sign_q"])
+            + [f"state{bit}" for bit in range(3)] + [f"integrator{bit}" for bit in range(16)] + ["sign_q"]
+            + [f"mon_count{bit}" for bit in range(12)] + ["mon_valid", "window_toggle"])
 
 
 def ref_edges(count, step_at=None, step_ps=0.0):
@@ -127,7 +128,7 @@ def _pwl(name, node, changes, vdd_text):
         if new == level:
             continue
         old_text, new_text = ("0", vdd_text) if new else (vdd_text, "0")
-        points.append(f"{time - SOURCE_EDGE / 2:.6e} {old_text} {time + SOURCE_EDGE / 2:.6e} {new_text}")
+        points.append(f"{time - SOURCE_EDGE / 2:.9e} {old_text} {time + SOURCE_EDGE / 2:.9e} {new_text}")
         level = new
     body = "\n+ ".join(" ".join(points[index:index + 4]) for index in range(0, len(points), 4))
     return f"{name} {node} 0 pwl(\n+ {body})"
@@ -313,6 +314,16 @@ def _check(options):
         raise DeckError("a pulse reference has no stepped edge; alter its delay while the run is paused")
     if not options["control"] and (options["wrdata"] or options["max_step_window"] is not None):
         raise DeckError("a deck without its control section writes no data and holds no window step")
+    edges = options["reference_edges"]
+    if edges is not None:
+        edges = np.asarray(edges, dtype=float)
+        if options["reference"] != "pwl" or step_at is not None:
+            raise DeckError("listed reference edges need the pwl reference and no stepped edge")
+        if edges.ndim != 1 or edges.size < FIRST_WRITE_EDGE + writes + 1 or not np.all(np.isfinite(edges)):
+            raise DeckError("the listed reference edges must reach past the register writes")
+        # each pulse keeps its high half and a low phase of at least a tenth of a period
+        if edges[0] < SOURCE_EDGE or np.any(np.diff(edges) < 0.6 * T_REF):
+            raise DeckError("listed reference edges must rise by 0.6 periods or more")
     for address, value in options["extra_writes"]:
         if not (0 <= address <= 7 and 0 <= value <= 0xFFFF):
             raise DeckError(f"register write ({address}, {value}) is out of range")
@@ -320,6 +331,10 @@ def _check(options):
 
 RECORDED = (["lock"] + [f"state{bit}" for bit in range(3)] + [f"integrator{bit}" for bit in range(16)]
             + [f"fine{bit}" for bit in range(8)])
+# the frequency monitor's outputs, recorded on request
+MONITOR_RECORDED = (["freq_fault", "mon_valid", "window_toggle"] + [f"mon_count{bit}" for bit in range(12)]
+                    + [f"band{bit}" for bit in range(5)])
+MONITOR_COLUMNS = ("freq_fault", "mon_valid", "window_toggle", "mon_count", "band")
 
 
 def saved_vectors(save=()):
@@ -334,6 +349,15 @@ def recorded_lets():
             "let state = " + _weighted("state", 3, 0),
             "let integrator = " + _weighted("integrator", 16, -8),
             "let fine = " + _weighted("fine", 8, 0)]
+
+
+def monitor_lets():
+    """Control commands that rebuild the monitor's flag, valid bit, window toggle and count."""
+    return ["let freq_fault = v(rec_freq_fault)",
+            "let mon_valid = v(rec_mon_valid)",
+            "let window_toggle = v(rec_window_toggle)",
+            "let mon_count = " + _weighted("mon_count", 12, 0),
+            "let band = " + _weighted("band", 5, 0)]
 
 
 def wrdata_command(path, save=()):
@@ -353,7 +377,8 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
               max_step_window=None, t_window=None, vdd=None, wrdata=None, root=ROOT,
               cosim=COSIM_LIBRARY, dco_osdi=DCO_OSDI, dco=None, preset=True, extra_writes=(),
               step_marker="sine", ic=None, save=(), levels=("dco_core", "hasten_analog"), settle_cycles=32,
-              reference="pwl", control=True, klu=False):
+              reference="pwl", control=True, klu=False, drivers=True, reference_edges=None,
+              detector_offsets=None, record_monitor=False):
     """The text of a closed-loop deck; write_loop_deck describes the options."""
     options = dict(locals())
     options["extra_writes"] = list(extra_writes)
@@ -372,6 +397,9 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
     edges = int(math.ceil((t_stop - FIRST_EDGE) / T_REF)) + 2
     rises = ref_edges(edges, ref_step_at, ref_step_ps)
     falls = _ref_falls(edges, ref_step_at, ref_step_ps)
+    if reference_edges is not None:
+        rises = np.asarray(reference_edges, dtype=float)
+        falls = rises + T_REF / 2
 
     if kind == "mixed":
         named = " and ".join(group for group in GROUPS if group in groups) or "no block"
@@ -411,12 +439,16 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
     ref_changes = sorted([(time, 1) for time in rises] + [(time, 0) for time in falls])
     step_note = ("a plain clock" if ref_step_at is None or ref_step_ps == 0
                  else f"edges from {ref_step_at} on moved by {ref_step_ps:g} ps")
+    if reference_edges is not None:
+        step_note = "edges as listed"
+    source = "ref_src" if drivers else "ref"
     if reference == "pulse":
         lines += ["", "* reference, a pulse train whose delay a paused run can alter",
-                  f"vref ref_src 0 {reference_pulse(0.0, '{vdd}')}"]
+                  f"vref {source} 0 {reference_pulse(0.0, '{vdd}')}"]
     else:
-        lines += ["", f"* reference, {step_note}", _pwl("vref", "ref_src", ref_changes, "{vdd}")]
-    lines += ["xref_buf ref_src 0 0 vdd_drv vdd_drv ref sky130_fd_sc_hd__buf_2"]
+        lines += ["", f"* reference, {step_note}", _pwl("vref", source, ref_changes, "{vdd}")]
+    if drivers:
+        lines += ["xref_buf ref_src 0 0 vdd_drv vdd_drv ref sky130_fd_sc_hd__buf_2"]
 
     # register port: reset, then each write held from one falling edge to the next
     ctrl = 1 | (int(preset) << 1) | (DIVIDER_SELECT[n] << 2) | (settle_cycles // SETTLE_UNIT << 8)
@@ -444,6 +476,8 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
 
     # logic
     inputs = {"clk_ref": "ref", "pd_sign": "sign_in", "clk_mon": "fmon_in"}
+    if not drivers:
+        inputs.update(pd_sign="sign", clk_mon="fmon")
     analog_inputs = [inputs.get(name, name) for name in logic_inputs()]
     digital_in = [f"{name}_d" for name in logic_inputs()]
     digital_out = [f"{name}_q" for name in logic_outputs()]
@@ -455,23 +489,25 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
               ".model logic_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
               ".model logic_out dac_bridge (out_low=0 out_high={vdd} t_rise=100e-12 t_fall=100e-12)",
               f"alogic_out [{' '.join(f'{name}_q' for name in LOGIC_OUTPUTS)}]",
-              f"+ [{' '.join(f'{name}_src' for name in LOGIC_OUTPUTS)}] logic_out"]
-    lines += ["", "* the logic's outputs through kit buffers"]
-    for name in LOGIC_OUTPUTS:
-        lines.append(f"xdrv_{name} {name}_src 0 0 vdd_drv vdd_drv {name} sky130_fd_sc_hd__buf_2")
+              f"+ [{' '.join(f'{name}_src' if drivers else name for name in LOGIC_OUTPUTS)}] logic_out"]
+    if drivers:
+        lines += ["", "* the logic's outputs through kit buffers"]
+        for name in LOGIC_OUTPUTS:
+            lines.append(f"xdrv_{name} {name}_src 0 0 vdd_drv vdd_drv {name} sky130_fd_sc_hd__buf_2")
 
     # analog top
     top = {"behavioural": "hasten_analog_behavioural", "transistor": "hasten_analog",
            "mixed": "hasten_analog_mixed"}[kind]
     pins = ["0" if pin == "vss" else pin for pin in ANALOG_PINS]
     lines += ["", "* analog top", f"xana {' '.join(pins[:9])}", f"+ {' '.join(pins[9:])} {top}",
-              "* 200 fF clock spine", "xspine clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85",
-              "* sign and fmon into the logic's input buffers",
-              "xload_sign sign 0 0 vdd_drv vdd_drv sign_in sky130_fd_sc_hd__buf_2",
-              "xload_fmon fmon 0 0 vdd_drv vdd_drv fmon_in sky130_fd_sc_hd__buf_2"]
+              "* 200 fF clock spine", "xspine clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85"]
+    if drivers:
+        lines += ["* sign and fmon into the logic's input buffers",
+                  "xload_sign sign 0 0 vdd_drv vdd_drv sign_in sky130_fd_sc_hd__buf_2",
+                  "xload_fmon fmon 0 0 vdd_drv vdd_drv fmon_in sky130_fd_sc_hd__buf_2"]
 
     # recording only
-    recorded = RECORDED
+    recorded = RECORDED + (MONITOR_RECORDED if record_monitor else [])
     lines += ["", "* loop state back to analog nodes, for recording only",
               f"arecord [{' '.join(f'{name}_q' for name in recorded)}]",
               f"+ [{' '.join(f'rec_{name}' for name in recorded)}] record",
@@ -479,9 +515,11 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
 
     if detector_marker:
         points = ["0 0"]
-        for edge in rises[rises < t_stop - DETECTOR_MARKER_SPAN]:
-            offsets = np.arange(0.0, DETECTOR_MARKER_SPAN + 1e-15, DETECTOR_MARKER_SPACING)
-            points += [f"{edge + offset:.6e} {index % 2}" for index, offset in enumerate(offsets)]
+        offsets = np.arange(0.0, DETECTOR_MARKER_SPAN + 1e-15, DETECTOR_MARKER_SPACING)
+        if detector_offsets is not None:
+            offsets = np.asarray(detector_offsets, dtype=float)
+        for edge in rises[(rises + offsets[0] > 0) & (rises < t_stop - DETECTOR_MARKER_SPAN)]:
+            points += [f"{edge + offset:.9e} {index % 2}" for index, offset in enumerate(offsets)]
         body = "\n+ ".join(" ".join(points[index:index + 8]) for index in range(0, len(points), 8))
         lines += ["", "* detector marker: short steps while the reference edge is decided",
                   f"vdetector_marker detector_marker 0 pwl(\n+ {body})"]
@@ -507,6 +545,8 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
         lines += ["", ".end"]
         return "\n".join(lines) + "\n"
     saved = saved_vectors(save)
+    if record_monitor:
+        saved += [f"v(rec_{name})" for name in MONITOR_RECORDED]
     lines += ["", ".control"]
     if oscillator_model:
         lines.append(f"pre_osdi {dco_osdi}")
@@ -538,8 +578,10 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
                   "  quit 1",
                   "end"]
     lines += recorded_lets()
+    if record_monitor:
+        lines += monitor_lets()
     if wrdata:
-        lines.append(wrdata_command(wrdata, save))
+        lines.append(wrdata_command(wrdata, tuple(save) + (MONITOR_COLUMNS if record_monitor else ())))
     lines += ["quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

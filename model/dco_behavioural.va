@@ -2,11 +2,15 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module dco_behavioural(vdd, vss, b0, b1, b2, b3, b4, d0, d1, d2, d3, d4, d5, d6, d7, outp, outn);
+// The last four terminals are optional. s0 and s1 select N (00, 01 and 10 for 12, 14 and 16), div is
+// the divided clock and fmon the prescaled one, both taken from the oscillator's own phase.
+module dco_behavioural(vdd, vss, b0, b1, b2, b3, b4, d0, d1, d2, d3, d4, d5, d6, d7, outp, outn,
+                       s0, s1, div, fmon);
     inout vdd, vss;
-    input b0, b1, b2, b3, b4, d0, d1, d2, d3, d4, d5, d6, d7;
-    output outp, outn;
+    input b0, b1, b2, b3, b4, d0, d1, d2, d3, d4, d5, d6, d7, s0, s1;
+    output outp, outn, div, fmon;
     electrical vdd, vss, b0, b1, b2, b3, b4, d0, d1, d2, d3, d4, d5, d6, d7, outp, outn;
+    electrical s0, s1, div, fmon;
     electrical phase, code;
 
     // f = f0 / (1 + cstep*band) * (1 - kfine*fine) unless the band has a table row
@@ -88,7 +92,13 @@ module dco_behavioural(vdd, vss, b0, b1, b2, b3, b4, d0, d1, d2, d3, d4, d5, d6,
     parameter real phase0 = 0.0;
     parameter real idd = 0.0 from [0:inf);
 
+    // full_rate = 0 holds outp and outn still, so that a run follows only div and fmon
+    parameter integer full_rate = 1 from [0:1];
+    // a tune node stuck at this fine code whatever the DAC's input, when not negative
+    parameter real fine_stuck = -1.0 from [-1:255];
+
     real vmid, band, fine, f_lo, f_hi, freq, wave;
+    real ratio, duty, divided, prescaled;
     integer row;
 
     analog function real level;
@@ -110,6 +120,8 @@ module dco_behavioural(vdd, vss, b0, b1, b2, b3, b4, d0, d1, d2, d3, d4, d5, d6,
             + 64.0 * level(V(d6, vss), vmid, vsoft) + 128.0 * level(V(d7, vss), vmid, vsoft);
 
         // fine path settling, a first-order lag when tau is set
+        if (fine_stuck >= 0.0)
+            fine = fine_stuck;
         I(code) <+ V(code) - fine;
         I(code) <+ tau * ddt(V(code));
 
@@ -161,8 +173,25 @@ module dco_behavioural(vdd, vss, b0, b1, b2, b3, b4, d0, d1, d2, d3, d4, d5, d6,
         // carries no error from the time step.
         V(phase) <+ idt(freq, phase0);
         wave = tanh(sharpness * sin(2.0 * `M_PI * V(phase)));
+        if (full_rate == 0)
+            wave = -1.0;
         V(outp, vss) <+ vmid * (1.0 + wave);
         V(outn, vss) <+ vmid * (1.0 - wave);
+
+        // Divide by 2 and then by 6, 7 or 8, whose top counter bit is high for the last M - 4 of
+        // its M counts, so the divided clock is high for a share (M - 4) / M of its period from
+        // its rising edge on. A sine above cos(pi duty) holds exactly that share.
+        ratio = 12.0 + 2.0 * level(V(s0, vss), vmid, vsoft) + 4.0 * level(V(s1, vss), vmid, vsoft);
+        duty = (ratio / 2.0 - 4.0) / (ratio / 2.0);
+        divided = tanh(sharpness * (sin(2.0 * `M_PI * V(phase) / ratio + `M_PI * (0.5 - duty))
+            - cos(`M_PI * duty)));
+        V(div, vss) <+ vmid * (1.0 + divided);
+        prescaled = tanh(sharpness * sin(2.0 * `M_PI * V(phase) / 8.0));
+        V(fmon, vss) <+ vmid * (1.0 + prescaled);
+
+        // left open, the select inputs read low
+        I(s0, vss) <+ 1e-9 * V(s0, vss);
+        I(s1, vss) <+ 1e-9 * V(s1, vss);
 
         I(vdd, vss) <+ idd;
     end

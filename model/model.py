@@ -5,6 +5,7 @@ import math
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -26,7 +27,8 @@ LOCK = 5
 TRACKING = (4, 5)
 
 # jitter transfer: sinusoidal phase modulation of the reference once the loop holds lock
-MODULATION_START_EDGE = 160
+# after the preset start's lock, which takes up to 200 cycles from ACQUIRE
+MODULATION_START_EDGE = 260
 MODULATION_PS = 20.0
 # (tone in Hz, reference cycles), each a whole number of tone periods so the phase stays continuous
 TONES = ((1.0e6, 100), (2.5e6, 60), (5.0e6, 60), (10.0e6, 40))
@@ -151,33 +153,6 @@ def bandwidth(tones, magnitudes):
     raise ModelError(f"the transfer stays above -3 dB up to {tones[-1] / 1e6:g} MHz")
 
 
-def transfer_run(env, folder, card, band, fine, library, osdi):
-    """One transient: lock from the preset codes, then the reference modulated by each tone."""
-    count = MODULATION_START_EDGE + sum(cycles for _, cycles in TONES) + 2
-    t_stop = float(loopdeck.ref_edges(count)[-2]) + T_REF / 2
-    deck = folder / "transfer.sp"
-    wave = folder / "transfer.txt"
-    text = loopdeck.loop_deck(analog="behavioural", header=env["header"], netlist=env["netlist"], n=N,
-                              band=band, fine=fine, t_stop=t_stop, vdd=env["vdd"], dco=card, wrdata=str(wave),
-                              cosim=library, dco_osdi=osdi)
-
-    # replace the plain reference with the modulated one
-    edges, windows = modulated_edges(count + 2)
-    changes = sorted([(edge, 1) for edge in edges] + [(edge + T_REF / 2, 0) for edge in edges])
-    lines = text.split("\n")
-    start = next(index for index, line in enumerate(lines) if line.startswith("vref ref_src"))
-    end = start + 1
-    while lines[end].startswith("+"):
-        end += 1
-    lines[start:end] = loopdeck._pwl("vref", "ref_src", changes, "{vdd}").split("\n")
-    deck.write_text("\n".join(lines))
-
-    spicerun.run(str(deck), str(folder / "transfer.log"), timeout_s=3600)
-    data = measure.read_wrdata(str(wave))
-    spicerun.check_span(data, t_stop, str(wave))
-    return data, edges, windows
-
-
 def transfer(data, edges, windows, vdd):
     """Magnitude and phase of the jitter transfer at each tone, from the DCO's output edges."""
     times = data["time"]
@@ -206,11 +181,266 @@ def transfer_ratio(response, amplitude=MODULATION_PS * 1e-12):
     return abs(ratio), math.degrees(math.atan2(ratio.imag, ratio.real))
 
 
+
+# cases of the model and where their runs start
+RESET, BIAS_SETTLE, BAND_SEARCH, ACQUIRE = 0, 1, 2, 3
+DIVIDERS = (12, 14, 16)
+SETTLE_CYCLES = 32
+WINDOW_CYCLES = 1024
+# The runs that follow only the divided clock and fmon take steps of up to 1 ns, and breakpoints
+# graded from 2 to 24 ps either side of every reference edge resolve the detector's decision to a
+# few ps near the edge. The transfer keeps the full-rate output and breakpoints every 4 ps.
+PRESCALED_STEP = 1e-9
+GRADED_MARKER = tuple(offset * 1e-12 for offset in (-24, -6, -2, 0, 2, 6, 24))
+TRANSFER_MARKER = tuple(np.arange(-80.0, 80.1, 4.0) * 1e-12)
+JOBS = int(os.environ.get("MODEL_JOBS", "3"))
+
+# cold start: the band search, lock, and two whole monitor windows after it
+COLD_STOP = 54e-6
+
+# Relock: the held integrator, 16 return phases a period, and the slot a relock gets. The loop
+# dithers between floor(I) and floor(I) + 1, so a target of 239.5 lets floor(I) reach 240 and
+# re-centre, while 239.0 holds it at 238 and 239.
+HELD_CODES = (16.5, 128.5, 239.0)
+RETURN_PHASES = 16
+DROPOUT = 2e-6
+FIRST_DROPOUT_EDGE = 300
+RELOCK_SLOT_CYCLES = 125
+
+# monitor: a stuck tune node at N = 16 with the whole sequencer running
+FLAG_DEVIATION = 0.012
+QUIET_DEVIATION = 0.008
+FLAG_WINDOWS_RUN = 3
+QUIET_WINDOWS = 8
+
+
+def band_for(band_frequencies, target):
+    """The band whose mid-code frequency lies nearest the target, as the preset codes would pick it."""
+    errors = [abs(math.log(frequency / target)) for frequency in band_frequencies]
+    return int(np.argmin(errors))
+
+
+def model_frequency(card, band, code):
+    low, high = card[f"f_lo_{band}"], card[f"f_hi_{band}"]
+    return low + (high - low) * code / FINE_CODES
+
+
+def code_for(card, band, target):
+    """The fine code, as a real number, at which the fitted band gives the target."""
+    low, high = card[f"f_lo_{band}"], card[f"f_hi_{band}"]
+    code = (low - target) / (low - high) * FINE_CODES
+    if not 0 <= code <= FINE_CODES:
+        raise ModelError(f"{target / 1e6:.1f} MHz lies outside band {band} of the fitted model")
+    return float(code)
+
+
+def offset_for(card, band, code, target):
+    """The model's offset that puts the target at the given fine code of the band."""
+    return target / model_frequency(card, band, code) - 1
+
+
+# reference with dropouts
+def dropout_edges(phases=RETURN_PHASES, first=FIRST_DROPOUT_EDGE, dropout=DROPOUT, slot=RELOCK_SLOT_CYCLES):
+    """Reference edges with one dropout for each return phase in turn.
+
+    Each dropout leaves out the edges of `dropout` seconds after the last edge that came, and the
+    reference returns later by k/phases of a period at the k-th one. Returns the edges and, for
+    each dropout, the last edge before it and the returning edge."""
+    edges = list(loopdeck.ref_edges(first + 1))
+    cases = []
+    missing = int(round(dropout / T_REF))
+    for phase in range(phases):
+        last = edges[-1]
+        back = last + T_REF * (missing + 1) + T_REF * phase / phases
+        cases.append((last, back))
+        edges += list(back + T_REF * np.arange(slot + 1))
+    return np.array(edges), cases
+
+
+def lock_rises(times, lock):
+    """Times at which lock rises, taken at the first recorded point that is high."""
+    times = np.asarray(times, dtype=float)
+    lock = np.asarray(lock, dtype=bool)
+    if times.shape != lock.shape or times.size < 2:
+        raise ModelError("lock and time differ in length or are too short")
+    rising = np.nonzero(~lock[:-1] & lock[1:])[0] + 1
+    return times[rising]
+
+
+def cold_lock_time(times, state, lock):
+    """From the first sample out of RESET (enable taken) to the first rise of lock."""
+    times = np.asarray(times, dtype=float)
+    state = np.asarray(state)
+    started = np.nonzero(state != RESET)[0]
+    if started.size == 0:
+        raise ModelError("the logic never left RESET")
+    t_enable = times[started[0]]
+    rises = lock_rises(times, lock)
+    rises = rises[rises > t_enable]
+    if rises.size == 0:
+        raise ModelError("lock never rose after the cold start")
+    return float(rises[0] - t_enable)
+
+
+def relock_times(times, lock, cases, slot=RELOCK_SLOT_CYCLES * T_REF):
+    """Time from each returning edge to the next rise of lock, None where none came within the slot.
+
+    Lock must be high at the last edge before each dropout and low when the reference returns."""
+    times = np.asarray(times, dtype=float)
+    lock = np.asarray(lock, dtype=bool)
+    rises = lock_rises(times, lock)
+    results = []
+    for last, back in cases:
+        if not lock[min(np.searchsorted(times, last), times.size - 1)]:
+            raise ModelError(f"lock was low before the dropout after {last * 1e6:.3f} us")
+        if lock[max(np.searchsorted(times, back) - 1, 0)]:
+            raise ModelError(f"lock stayed high through the dropout that ended at {back * 1e6:.3f} us")
+        later = rises[(rises > back) & (rises <= back + slot)]
+        results.append(float(later[0] - back) if later.size else None)
+    return results
+
+
+def judged_windows(times, toggle, valid, fault, count, settle=1e-9):
+    """Every judged monitor window as (time, count, kept, flag after it), read where the toggle moves."""
+    times = np.asarray(times, dtype=float)
+    columns = [np.asarray(column, dtype=float) for column in (toggle, valid, fault, count)]
+    if any(column.shape != times.shape for column in columns) or times.size < 2:
+        raise ModelError("the monitor's columns differ in length from time")
+    toggle = columns[0] > 0.5
+    moves = np.nonzero(toggle[1:] != toggle[:-1])[0] + 1
+    windows = []
+    for index in moves:
+        at = min(np.searchsorted(times, times[index] + settle), times.size - 1)
+        windows.append((float(times[index]), int(round(columns[3][at])), bool(columns[1][at] > 0.5),
+                        bool(columns[2][at] > 0.5)))
+    return windows
+
+
+def monitor_error(windows, n, times, lock, window=WINDOW_CYCLES * T_REF):
+    """Largest count error in percent of 128N over kept windows that ran wholly in lock."""
+    times = np.asarray(times, dtype=float)
+    lock = np.asarray(lock, dtype=bool)
+    expected = WINDOW_CYCLES * n / 8
+    errors = []
+    for t_judged, count, kept, _ in windows:
+        inside = (times >= t_judged - window - 4 * T_REF) & (times <= t_judged)
+        if kept and inside.any() and times[inside][0] <= t_judged - window and np.all(lock[inside]):
+            errors.append(abs(count - expected) / expected * 100)
+    if not errors:
+        raise ModelError(f"no kept monitor window ran wholly in lock at N = {n}")
+    return max(errors)
+
+
+def windows_until_flag(windows):
+    """The number of judged windows up to and including the first that left the flag set, None if none did."""
+    for index, (_, _, kept, flag) in enumerate(windows, start=1):
+        if kept and flag:
+            return index
+    return None
+
+
+def flags_raised(windows):
+    return sum(1 for _, _, kept, flag in windows if kept and flag)
+
+
+def worst(values):
+    """The largest value, with None (no answer within the run) above every number."""
+    values = list(values)
+    if not values:
+        raise ModelError("no values to pick the worst from")
+    if any(value is None for value in values):
+        return None
+    return max(values)
+
+
+# runs
+def run_case(env, folder, built, tag, card, n, band, fine, t_stop, dco=None, preset=True, reference_edges=None,
+             full_rate=False, marker=GRADED_MARKER, max_step=PRESCALED_STEP):
+    """One transient of the behavioural loop; returns its recorded columns."""
+    library, osdi = built
+    wave = folder / f"{tag}.txt"
+    deck = folder / f"{tag}.sp"
+    parameters = dict(card, full_rate=int(full_rate), **(dco or {}))
+    deck.write_text(loopdeck.loop_deck(
+        analog="behavioural", header=env["header"], netlist=env["netlist"], n=n, band=band, fine=fine,
+        t_stop=t_stop, vdd=env["vdd"], dco=parameters, wrdata=str(wave), cosim=library, dco_osdi=osdi,
+        preset=preset, settle_cycles=SETTLE_CYCLES, drivers=False, reference_edges=reference_edges,
+        detector_offsets=marker, record_monitor=True, max_step_settle=max_step))
+    spicerun.run(str(deck), str(folder / f"{tag}.log"), timeout_s=3600)
+    data = measure.read_wrdata(str(wave))
+    spicerun.check_span(data, t_stop, str(wave))
+    return data
+
+
+def plan(card, band_frequencies, band, fine):
+    """Every run of the bench as (tag, keyword arguments of run_case, what its result gives)."""
+    runs = []
+
+    # jitter transfer at N = 16 from the preset codes
+    count = MODULATION_START_EDGE + sum(cycles for _, cycles in TONES) + 2
+    edges, windows = modulated_edges(count + 2)
+    t_stop = float(loopdeck.ref_edges(count)[-2]) + T_REF / 2
+    runs.append(("transfer", dict(n=N, band=band, fine=fine, t_stop=t_stop, reference_edges=edges, full_rate=True,
+                                  marker=TRANSFER_MARKER, max_step=25e-12), ("transfer", edges, windows)))
+
+    # cold starts
+    for n in DIVIDERS:
+        runs.append((f"cold_{n}", dict(n=n, band=16, fine=128, t_stop=COLD_STOP, preset=False), ("cold", n)))
+
+    # relocks, the model moved so that the loop holds each integrator
+    edges, cases = dropout_edges()
+    t_stop = float(edges[-1]) + T_REF / 2
+    for n in DIVIDERS:
+        target = n / T_REF
+        held_band = band_for(band_frequencies, target)
+        for code in HELD_CODES:
+            offset = offset_for(card, held_band, code, target)
+            runs.append((f"relock_{n}_{int(code)}",
+                         dict(n=n, band=held_band, fine=int(code), t_stop=t_stop, reference_edges=edges,
+                              dco={"offset": offset}),
+                         ("relock", n, code, cases)))
+
+    # monitor with the tune node stuck off frequency
+    target = N / T_REF
+    for name, deviation, windows_run in (("flag", FLAG_DEVIATION, FLAG_WINDOWS_RUN),
+                                         ("quiet", QUIET_DEVIATION, QUIET_WINDOWS)):
+        for sign in (1, -1):
+            stuck = code_for(card, band, target * (1 + sign * deviation))
+            t_stop = (loopdeck.FIRST_WRITE_EDGE + 3 + SETTLE_CYCLES + windows_run * (WINDOW_CYCLES + 20)) * T_REF
+            runs.append((f"{name}_{'up' if sign > 0 else 'down'}",
+                         dict(n=N, band=band, fine=fine, t_stop=t_stop, dco={"fine_stuck": stuck}),
+                         (name, sign * deviation)))
+    return runs
+
+
+def run_all(env, folder, built, card, runs, jobs=JOBS):
+    """Run the plan on up to `jobs` ngspice processes; returns the data or the error of each run."""
+    results = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(run_case, env, folder, built, tag, card, **options): tag
+                   for tag, options, _ in runs}
+        for future in as_completed(futures):
+            tag = futures[future]
+            try:
+                results[tag] = future.result()
+            except (ModelError, loopdeck.DeckError, MeasureError, SimulationError, OSError) as error:
+                results[tag] = error
+    return results
+
+
+def figure(errors, name, value, unit_format, note):
+    if value is None:
+        errors.append(f"no {name}")
+        return
+    print(f"{name} = {value:{unit_format}}  ({note})")
+
+
 def main():
     started = time.monotonic()
     env = loop.environment()
     folder = Path(env["folder"]).resolve()
     corner = env["corner"]
+    errors = []
 
     # band and fine tables of the transistor analog top
     band_frequencies = loop.table_frequencies(env, [(band, 128) for band in range(32)], "table_bands")
@@ -233,27 +463,154 @@ def main():
     fine = preset_fine(card, band, N / T_REF)
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine}")
-    library, osdi = loopdeck.build(folder / "cosim")
+    built = loopdeck.build(folder / "cosim")
 
-    # jitter transfer in the tracking gear at 800 MHz
-    data, edges, windows = transfer_run(env, folder, card, band, fine, library, osdi)
-    rows = transfer(data, edges, windows, env["vdd"])
-    table = folder / "transfer.csv"
-    with open(table, "w") as handle:
-        handle.write("tone_hz,magnitude,phase_deg\n")
-        for tone, magnitude, phase in rows:
-            handle.write(f"{tone:.6g},{magnitude:.6g},{phase:.4g}\n")
-    print(f"jitter transfer (model, N = {N}, reference phase modulation of {MODULATION_PS:g} ps peak): {table}")
-    for tone, magnitude, phase in rows:
-        print(f"  {tone / 1e6:6.3g} MHz  |H| = {magnitude:.3f}  phase {phase:7.1f} deg")
-    print(f"modulation_ps = {MODULATION_PS:g}")
-    try:
-        print(f"bandwidth_mhz = {bandwidth([row[0] for row in rows], [row[1] for row in rows]) / 1e6:.4g}")
-    except ModelError as error:
-        print(f"model: no bandwidth: {error}", file=sys.stderr)
+    runs = plan(card, band_frequencies, band, fine)
+    results = run_all(env, folder, built, card, runs)
+    for tag, _, _ in runs:
+        if isinstance(results[tag], Exception):
+            errors.append(f"run {tag}: {results[tag]}")
+
+    def data_of(tag):
+        data = results.get(tag)
+        return None if isinstance(data, Exception) else data
+
+    # jitter transfer
+    source = f"model, N = {N}, reference phase modulation of {MODULATION_PS:g} ps peak"
+    data = data_of("transfer")
+    if data is not None:
+        _, edges, windows = next(use for tag, _, use in runs if tag == "transfer")
+        rises = lock_rises(data["time"], loopdeck.read_lock(data))
+        first = f"{rises[0] * 1e6:.3f} us" if rises.size else "never"
+        print(f"transfer run: lock first rose at {first}, modulation from {edges[MODULATION_START_EDGE] * 1e6:.3f} us")
+        try:
+            rows = transfer(data, edges, windows, env["vdd"])
+            table = folder / "transfer.csv"
+            with open(table, "w") as handle:
+                handle.write("tone_hz,magnitude,phase_deg\n")
+                for tone, magnitude, phase in rows:
+                    handle.write(f"{tone:.6g},{magnitude:.6g},{phase:.4g}\n")
+            print(f"jitter transfer ({source}): {table}")
+            for tone, magnitude, phase in rows:
+                print(f"  {tone / 1e6:6.3g} MHz  |H| = {magnitude:.3f}  phase {phase:7.1f} deg")
+            print(f"modulation_ps = {MODULATION_PS:g}")
+            value = bandwidth([row[0] for row in rows], [row[1] for row in rows]) / 1e6
+            print(f"bandwidth_mhz = {value:.4g}  ({source})")
+        except ModelError as error:
+            errors.append(f"no bandwidth_mhz: {error}")
+
+    # cold start and the monitor in lock
+    cold, monitor = [], []
+    for n in DIVIDERS:
+        data = data_of(f"cold_{n}")
+        if data is None:
+            cold.append(None)
+            continue
+        lock = loopdeck.read_lock(data)
+        try:
+            cold.append(cold_lock_time(data["time"], loopdeck.read_state(data), lock))
+            print(f"  cold start at N = {n}: lock {cold[-1] * 1e6:.3f} us after enable")
+        except ModelError as error:
+            errors.append(f"cold start at N = {n}: {error}")
+            cold.append(None)
+        windows = judged_windows(data["time"], data["window_toggle"], data["mon_valid"], data["freq_fault"],
+                                 data["mon_count"])
+        for t_judged, count, kept, flag in windows:
+            print(f"  monitor at N = {n}: window judged at {t_judged * 1e6:.3f} us, count {count} "
+                  f"against {WINDOW_CYCLES * n // 8}, {'kept' if kept else 'dropped'}, flag {int(flag)}")
+        try:
+            monitor.append(monitor_error(windows, n, data["time"], lock))
+        except ModelError as error:
+            errors.append(str(error))
+            monitor.append(None)
+    if cold and None not in cold:
+        figure(errors, "cold_lock_us", max(cold) * 1e6, ".4g",
+               "model, cold start through the band search, worst of N = 12, 14 and 16")
+    else:
+        errors.append("no cold_lock_us")
+    if monitor and None not in monitor:
+        figure(errors, "monitor_error_pct", max(monitor), ".4g",
+               "model, kept windows wholly in lock, no trim, worst of N = 12, 14 and 16")
+    else:
+        errors.append("no monitor_error_pct")
+
+    # relock
+    relocks, complete = [], True
+    for tag, _, use in runs:
+        if use[0] != "relock":
+            continue
+        _, n, code, cases = use
+        data = data_of(tag)
+        if data is None:
+            complete = False
+            continue
+        try:
+            values = relock_times(data["time"], loopdeck.read_lock(data), cases)
+        except ModelError as error:
+            errors.append(f"relock at N = {n}, held code {code:g}: {error}")
+            complete = False
+            continue
+        held = loopdeck.read_integrator(data)[np.searchsorted(data["time"], [last for last, _ in cases])]
+        shown = ", ".join("none" if value is None else f"{value * 1e6:.3f}" for value in values)
+        print(f"  relock at N = {n}, held integrator {held.min():.2f} to {held.max():.2f}: {shown} us")
+        relocks += values
+    if complete and relocks:
+        value = worst(relocks)
+        note = (f"model, {RETURN_PHASES} return phases at each of N = 12, 14 and 16 with the integrator held "
+                "near 16, 128 and 239, worst")
+        if value is None:
+            missed = sum(1 for value in relocks if value is None)
+            print(f"relock_us = {RELOCK_SLOT_CYCLES * T_REF * 1e6:.4g}  (at least: {missed} of {len(relocks)} "
+                  f"cases did not relock within the {RELOCK_SLOT_CYCLES}-cycle slot; {note})")
+        else:
+            print(f"relock_us = {value * 1e6:.4g}  ({note})")
+    else:
+        errors.append("no relock_us")
+
+    # monitor with the tune node stuck
+    counts, flags = [], []
+    for tag, _, use in runs:
+        if use[0] not in ("flag", "quiet"):
+            continue
+        data = data_of(tag)
+        if data is None:
+            continue
+        windows = judged_windows(data["time"], data["window_toggle"], data["mon_valid"], data["freq_fault"],
+                                 data["mon_count"])
+        judged = ", ".join(f"{count}{'' if kept else ' dropped'}{' flagged' if flag else ''}"
+                           for _, count, kept, flag in windows)
+        states = loopdeck.read_state(data)
+        visited = [int(states[0])] + [int(state) for state in states[1:][np.diff(states) != 0]]
+        bands = np.rint(data["band"]).astype(int)
+        bands = [int(bands[0])] + [int(band) for band in bands[1:][np.diff(bands) != 0]]
+        print(f"  tune node stuck {use[1] * 100:+.1f} % at N = {N}: windows {judged or 'none judged'}; "
+              f"states {' '.join(map(str, visited))}; bands {' '.join(map(str, bands))}")
+        if use[0] == "flag":
+            counts.append(windows_until_flag(windows))
+        else:
+            flags.append(flags_raised(windows))
+    if len(counts) == 2:
+        value = worst(counts)
+        note = f"model, tune node stuck {FLAG_DEVIATION * 100:g} % either way at N = {N}, whole sequencer, worst"
+        if value is None:
+            print(f"flag_windows = {FLAG_WINDOWS_RUN + 1}  (at least: no flag in the {FLAG_WINDOWS_RUN} windows "
+                  f"run; {note})")
+        else:
+            print(f"flag_windows = {value}  ({note})")
+    else:
+        errors.append("no flag_windows")
+    if len(flags) == 2:
+        print(f"false_flags = {sum(flags)}  (model, tune node stuck {QUIET_DEVIATION * 100:g} % either way at "
+              f"N = {N} for {QUIET_WINDOWS} windows' time, whole sequencer, both signs together)")
+    else:
+        errors.append("no false_flags")
+
+    # phase-noise figures are added here
     print(f"cpu_minutes = {spicerun.children_cpu_seconds() / 60:.3g}")
     print(f"wall_minutes = {(time.monotonic() - started) / 60:.3g}")
-    return 0
+    for error in errors:
+        print(f"model: {error}", file=sys.stderr)
+    return 1 if errors else 0
 
 
 if __name__ == "__main__":

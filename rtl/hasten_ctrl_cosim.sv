@@ -1,7 +1,7 @@
 // hasten_ctrl for d_cosim: vlnggen reorders ports, so the logic is seen through one input and one output vector.
 module hasten_ctrl_cosim (
   input  logic [23:0] din,
-  output logic [39:0] dout
+  output logic [53:0] dout
 );
 
   /* verilator lint_off UNUSEDSIGNAL */
@@ -31,5 +31,10 @@ module hasten_ctrl_cosim (
   assign dout[22:20] = u_ctrl.state;
   assign dout[38:23] = u_ctrl.integrator;
   assign dout[39]    = u_ctrl.sign_sampled;
+
+  // frequency monitor, for the model's monitor rows
+  assign dout[51:40] = u_ctrl.mon_count;
+  assign dout[52]    = u_ctrl.mon_valid;
+  assign dout[53]    = u_ctrl.window_toggle;
 
 endmodule

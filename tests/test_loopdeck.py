@@ -242,12 +242,12 @@ def test_vectors_follow_the_wrapper():
     """Each dout and din range of the wrapper sits where the deck's names put it."""
     wrapper = (ROOT / "rtl" / "hasten_ctrl_cosim.sv").read_text()
     outputs, inputs = loopdeck.logic_outputs(), loopdeck.logic_inputs()
-    assert len(outputs) == 40 and len(inputs) == 24
+    assert len(outputs) == 54 and len(inputs) == 24
     ports = re.findall(r"\.(\w+)\s*\((din|dout)\[(\d+)(?::(\d+))?\]\)", wrapper)
     ports += [(name, "dout", high, low) for high, low, name in
               re.findall(r"assign dout\[(\d+)(?::(\d+))?\]\s*=\s*u_ctrl\.(\w+);", wrapper)]
     renamed = {"sign_sampled": "sign_q"}
-    assert len(ports) == 18
+    assert len(ports) == 21
     for name, vector, high, low in ports:
         names = outputs if vector == "dout" else inputs
         low = int(low or high)
@@ -262,7 +262,7 @@ def test_cosim_ports_are_msb_first():
     line = re.search(r"^alogic \[(.*?)\]\n\+ \[(.*?)\] hasten_logic$", text, re.M)
     assert line[1].split() == [f"{name}_d" for name in reversed(loopdeck.logic_inputs())]
     assert line[2].split() == [f"{name}_q" for name in reversed(loopdeck.logic_outputs())]
-    assert line[1].split()[-1] == "clk_ref_d" and line[2].split()[0] == "sign_q_q"
+    assert line[1].split()[-1] == "clk_ref_d" and line[2].split()[0] == "window_toggle_q"
 
 
 # reference and its step
@@ -396,8 +396,8 @@ def test_readers():
 
 # one-bit test of the co-simulation library's vector order, through vlnggen and ngspice
 def bit_order_deck(library, wave, slot=10e-9):
-    """XSPICE input j high alone in slot j, then the one-hot codes 0 to 39 with din[23] set."""
-    codes = list(range(40))
+    """XSPICE input j high alone in slot j, then the one-hot codes 0 to 53 with din[23] set."""
+    codes = list(range(54))
     total = 24 + len(codes)
     lines = ["cosim bit order", f".model probe d_cosim (simulation=\"{library}\" delay=1e-10)",
              ".model to_digital adc_bridge (in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)",
@@ -417,11 +417,11 @@ def bit_order_deck(library, wave, slot=10e-9):
     inputs = " ".join(f"in{index}" for index in range(24))
     digital = " ".join(f"d{index}" for index in range(24))
     lines += [f"abridge [{inputs}] [{digital}] to_digital",
-              f"aprobe [{digital}] [{' '.join(f'q{index}' for index in range(40))}] probe",
-              f"aback [{' '.join(f'q{index}' for index in range(40))}] [{' '.join(f'o{index}' for index in range(40))}] to_analog",
+              f"aprobe [{digital}] [{' '.join(f'q{index}' for index in range(54))}] probe",
+              f"aback [{' '.join(f'q{index}' for index in range(54))}] [{' '.join(f'o{index}' for index in range(54))}] to_analog",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 0.1n {total * slot:.4e}", "linearize",
-              f"wrdata {wave} " + " ".join(f"v(o{index})" for index in range(40)), ".endc", ".end"]
+              f"wrdata {wave} " + " ".join(f"v(o{index})" for index in range(54)), ".endc", ".end"]
     return "\n".join(lines) + "\n", slot
 
 
@@ -435,13 +435,13 @@ def test_cosim_vector_order_bit_by_bit(tmp_path):
 
     def high_bits(index):
         row = np.searchsorted(data["time"], (index + 0.5) * slot)
-        return [39 - xspice for xspice in range(40) if data[f"v(o{xspice})"][row] > 0.5]
+        return [53 - xspice for xspice in range(54) if data[f"v(o{xspice})"][row] > 0.5]
 
-    # XSPICE input j is din[23 - j]; output k is dout[39 - k]
+    # XSPICE input j is din[23 - j]; output k is dout[53 - k]
     assert high_bits(0) == [0]
     for index in range(1, 24):
         assert high_bits(index) == [23 - index]
-    for code in range(40):
+    for code in range(54):
         assert high_bits(24 + code) == [code]
 
 
