@@ -117,12 +117,202 @@ def test_bandwidth_refuses():
 
 
 def test_modulated_edges_windows():
-    edges, windows = model.modulated_edges(450)
-    plain = model.loopdeck.ref_edges(450)
+    count = model.MODULATION_START_EDGE + sum(cycles for _, cycles in model.TONES) + 2
+    edges, windows = model.modulated_edges(count)
+    plain = model.loopdeck.ref_edges(count)
     assert windows[0][1] == model.MODULATION_START_EDGE
     assert np.all(edges[:model.MODULATION_START_EDGE] == plain[:model.MODULATION_START_EDGE])
     tone, first, last = windows[0]
     quarter = first + int(round(1 / tone / model.T_REF / 4))
     assert edges[quarter] - plain[quarter] == pytest.approx(model.MODULATION_PS * 1e-12, rel=1e-6)
     with pytest.raises(model.ModelError):
-        model.modulated_edges(300)
+        model.modulated_edges(count - 3)
+
+
+# fitted codes and offsets
+def fitted_card():
+    codes = [0, 64, 128, 192, 255]
+    fine = [900e6 - 0.4e6 * code for code in codes]
+    bands = [1000e6 / (1 + 0.1 * band) for band in range(32)]
+    bands[3] = fine[2]
+    return model.dco_card(bands, 3, codes, fine), bands
+
+
+def test_band_code_and_offset_known_answers():
+    card, bands = fitted_card()
+    assert model.band_for(bands, bands[7] * 1.01) == 7
+    assert model.band_for(bands, bands[7] * 0.99) == 7
+    assert model.code_for(card, 3, 900e6 - 0.4e6 * 100.5) == pytest.approx(100.5)
+    with pytest.raises(model.ModelError):
+        model.code_for(card, 3, 1000e6)
+    # the offset moves the target onto the wanted code, in the right direction
+    offset = model.offset_for(card, 3, 20.0, 800e6)
+    assert model.model_frequency(card, 3, 20.0) * (1 + offset) == pytest.approx(800e6)
+    assert model.offset_for(card, 3, 200.0, 800e6) > model.offset_for(card, 3, 20.0, 800e6)
+
+
+# reference with dropouts
+def test_dropout_edges():
+    edges, cases = model.dropout_edges(phases=4, first=10, dropout=2e-6, slot=5)
+    assert len(cases) == 4
+    assert np.all(np.diff(edges) > 0.99 * model.T_REF)
+    for phase, (last, back) in enumerate(cases):
+        assert back - last == pytest.approx(2e-6 + model.T_REF * (1 + phase / 4), abs=1e-15)
+        assert last in edges and back in edges
+        assert not np.any((edges > last) & (edges < back))
+    # the reference runs on a plain grid between dropouts
+    after = edges[edges >= cases[1][1]][:6]
+    assert np.allclose(np.diff(after), model.T_REF, rtol=0, atol=1e-15)
+
+
+# lock times
+def lock_trace(edges_high):
+    times = np.arange(0, 20e-6, 10e-9)
+    lock = np.zeros_like(times, dtype=bool)
+    for start, end in edges_high:
+        lock[(times >= start) & (times < end)] = True
+    return times, lock
+
+
+def test_cold_lock_time_from_enable():
+    times, lock = lock_trace([(12e-6, 20e-6)])
+    state = np.where(times >= 0.5e-6, 1, 0)
+    assert model.cold_lock_time(times, state, lock) == pytest.approx(11.5e-6, abs=1e-12)
+    with pytest.raises(model.ModelError):
+        model.cold_lock_time(times, np.zeros_like(times), lock)
+    with pytest.raises(model.ModelError):
+        model.cold_lock_time(times, state, np.zeros_like(lock))
+
+
+def test_relock_times_known_answers():
+    times, lock = lock_trace([(1e-6, 3e-6), (4.5e-6, 8e-6), (9.7e-6, 20e-6)])
+    cases = [(2.9e-6, 4e-6), (7.9e-6, 9e-6)]
+    assert model.relock_times(times, lock, cases, slot=2e-6) == pytest.approx([0.5e-6, 0.7e-6], abs=1e-12)
+    # a relock later than the slot has no time
+    assert model.relock_times(times, lock, cases, slot=0.6e-6)[1] is None
+
+
+def test_relock_times_refuse_a_dropout_that_keeps_lock():
+    times, lock = lock_trace([(1e-6, 20e-6)])
+    with pytest.raises(model.ModelError):
+        model.relock_times(times, lock, [(2e-6, 4e-6)])
+    times, lock = lock_trace([(5e-6, 20e-6)])
+    with pytest.raises(model.ModelError):
+        model.relock_times(times, lock, [(2e-6, 4e-6)])
+
+
+def test_worst_picks_the_largest_in_either_order():
+    assert model.worst([1.2e-6, 0.7e-6]) == 1.2e-6
+    assert model.worst([0.7e-6, 1.2e-6]) == 1.2e-6
+    assert model.worst([0.7e-6, None]) is None
+    assert model.worst([None, 0.7e-6]) is None
+    with pytest.raises(model.ModelError):
+        model.worst([])
+
+
+# monitor windows
+def monitor_trace(judged):
+    """Toggle, valid, flag and count columns that change at each (time, count, kept, flag)."""
+    times = np.arange(0, 80e-6, 5e-9)
+    toggle, valid, fault, count = (np.zeros_like(times) for _ in range(4))
+    level = 0
+    for at, value, kept, flag in judged:
+        level ^= 1
+        later = times >= at
+        toggle[later], valid[later], fault[later], count[later] = level, kept, flag, value
+    return times, toggle, valid, fault, count
+
+
+def test_judged_windows_read_each_toggle():
+    judged = [(20.5e-6, 2048, True, False), (41.0e-6, 2075, True, True), (61.5e-6, 0, False, False)]
+    windows = model.judged_windows(*monitor_trace(judged))
+    assert [(count, kept, flag) for _, count, kept, flag in windows] == [(2048, True, False), (2075, True, True),
+                                                                       (0, False, False)]
+    assert [at for at, *_ in windows] == pytest.approx([20.5e-6, 41.0e-6, 61.5e-6], abs=6e-9)
+    with pytest.raises(model.ModelError):
+        model.judged_windows(np.zeros(3), np.zeros(2), np.zeros(3), np.zeros(3), np.zeros(3))
+
+
+def test_windows_until_flag_and_flags_raised():
+    windows = [(1.0, 2048, True, False), (2.0, 2075, False, True), (3.0, 2075, True, True), (4.0, 2075, True, True)]
+    assert model.windows_until_flag(windows) == 3
+    assert model.flags_raised(windows) == 2
+    assert model.windows_until_flag(windows[:2]) is None
+    assert model.flags_raised(windows[:2]) == 0
+
+
+def test_monitor_error_known_answer_and_lock_rule():
+    window = model.WINDOW_CYCLES * model.T_REF
+    times = np.arange(0, 3.2 * window, 5e-9)
+    lock = times >= 0.5 * window
+    windows = [(1.0 * window + 1e-7, 2000, True, True), (2.0 * window + 2e-7, 2050, True, False),
+               (3.0 * window + 3e-7, 2044, True, False)]
+    # the first window began before lock, so only the two others count: 4 of 2048 is 0.195 %
+    assert model.monitor_error(windows, 16, times, lock) == pytest.approx(4 / 2048 * 100)
+    assert model.monitor_error(windows[::-1], 16, times, lock) == pytest.approx(4 / 2048 * 100)
+    dropped = [(at, count, False, flag) for at, count, _, flag in windows]
+    with pytest.raises(model.ModelError):
+        model.monitor_error(dropped, 16, times, lock)
+
+
+def test_lock_rises_and_garbled_lock():
+    times, lock = lock_trace([(1e-6, 3e-6), (4.5e-6, 8e-6)])
+    assert model.lock_rises(times, lock) == pytest.approx([1e-6, 4.5e-6], abs=1e-12)
+    with pytest.raises(model.ModelError):
+        model.lock_rises(times[:-1], lock)
+
+
+# the oscillator's divided and prescaled clocks, through OpenVAF and ngspice
+def prescaled_deck(osdi, wave, nsel, parameters):
+    lines = ["behavioural dco, divided and prescaled", "vdd vdd 0 1.8"]
+    lines += [f"vb{bit} b{bit} 0 {1.8 * (6 >> bit & 1):g}" for bit in range(5)]
+    lines += [f"vd{bit} d{bit} 0 {1.8 * (100 >> bit & 1):g}" for bit in range(8)]
+    lines += [f"vs{bit} s{bit} 0 {1.8 * (nsel >> bit & 1):g}" for bit in range(2)]
+    lines += ["ndco vdd 0 b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7 outp outn s0 s1 div fmon dco",
+              f".model dco dco_behavioural ({parameters})", ".control", f"pre_osdi {osdi}",
+              "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              "tran 10p 400n 0 25p", f"wrdata {wave} v(outp) v(div) v(fmon)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("nsel, n, duty", [(0b00, 12, 2 / 6), (0b01, 14, 3 / 7), (0b10, 16, 4 / 8)])
+@pytest.mark.parametrize("full_rate", [0, 1])
+def test_oscillator_divided_and_prescaled_clocks(tmp_path, nsel, n, duty, full_rate):
+    import subprocess
+    osdi = tmp_path / "dco.osdi"
+    subprocess.run(["openvaf", str(model.ROOT / "model" / "dco_behavioural.va"), "-o", str(osdi)], check=True,
+                   capture_output=True)
+    wave = tmp_path / "dco.txt"
+    card = {"f_lo_6": 900e6, "f_hi_6": 700e6, "full_rate": full_rate}
+    text = " ".join(f"{name}={value:g}" for name, value in card.items())
+    (tmp_path / "dco.sp").write_text(prescaled_deck(osdi, wave, nsel, text))
+    subprocess.run(["ngspice", "-b", "dco.sp"], cwd=tmp_path, check=True, capture_output=True)
+    data = model.measure.read_wrdata(str(wave))
+    frequency = 900e6 - 200e6 * 100 / 255
+    divided = model.measure.window_frequency(data["time"], data["v(div)"], 0.9, 20e-9, 400e-9)
+    prescaled = model.measure.window_frequency(data["time"], data["v(fmon)"], 0.9, 20e-9, 400e-9)
+    assert divided == pytest.approx(frequency / n, rel=1e-4)
+    assert prescaled == pytest.approx(frequency / 8, rel=1e-4)
+    rises = model.measure.crossings(data["time"], data["v(div)"], 0.9, "rise")
+    falls = model.measure.crossings(data["time"], data["v(div)"], 0.9, "fall")
+    high = falls[falls > rises[1]][0] - rises[1]
+    assert high * frequency / n == pytest.approx(duty, abs=0.01)
+    if full_rate:
+        assert model.measure.window_frequency(data["time"], data["v(outp)"], 0.9, 20e-9, 400e-9) == pytest.approx(
+            frequency, rel=1e-4)
+    else:
+        assert np.all(data["v(outp)"] < 0.1)
+
+
+def test_oscillator_with_the_tune_node_stuck(tmp_path):
+    import subprocess
+    osdi = tmp_path / "dco.osdi"
+    subprocess.run(["openvaf", str(model.ROOT / "model" / "dco_behavioural.va"), "-o", str(osdi)], check=True,
+                   capture_output=True)
+    wave = tmp_path / "dco.txt"
+    text = "f_lo_6=900e6 f_hi_6=700e6 full_rate=0 fine_stuck=50.5"
+    (tmp_path / "dco.sp").write_text(prescaled_deck(osdi, wave, 0b10, text))
+    subprocess.run(["ngspice", "-b", "dco.sp"], cwd=tmp_path, check=True, capture_output=True)
+    data = model.measure.read_wrdata(str(wave))
+    prescaled = model.measure.window_frequency(data["time"], data["v(fmon)"], 0.9, 20e-9, 400e-9)
+    assert prescaled == pytest.approx((900e6 - 200e6 * 50.5 / 255) / 8, rel=1e-4)
