@@ -195,8 +195,10 @@ GRADED_MARKER = tuple(offset * 1e-12 for offset in (-24, -6, -2, 0, 2, 6, 24))
 TRANSFER_MARKER = tuple(np.arange(-80.0, 80.1, 4.0) * 1e-12)
 JOBS = int(os.environ.get("MODEL_JOBS", "3"))
 
-# cold start: the band search, lock, and two whole monitor windows after it
-COLD_STOP = 54e-6
+# cold start through the band search, run a little past the specification's 20 us
+COLD_STOP = 24e-6
+# monitor in lock: two windows from the start of ACQUIRE, the second wholly in lock
+MONITOR_WINDOWS_RUN = 2
 
 # Relock: the held integrator, 16 return phases a period, and the slot a relock gets. The loop
 # dithers between floor(I) and floor(I) + 1, so a target of 239.5 lets floor(I) reach 240 and
@@ -211,7 +213,8 @@ RELOCK_SLOT_CYCLES = 125
 FLAG_DEVIATION = 0.012
 QUIET_DEVIATION = 0.008
 FLAG_WINDOWS_RUN = 3
-QUIET_WINDOWS = 8
+# Two acquisition timeouts and the band search between them end in FAIL, where the monitor stops.
+QUIET_CYCLES = 2 * 2560 + 600
 
 
 def band_for(band_frequencies, target):
@@ -268,7 +271,7 @@ def lock_rises(times, lock):
 
 
 def cold_lock_time(times, state, lock):
-    """From the first sample out of RESET (enable taken) to the first rise of lock."""
+    """From the first sample out of RESET (enable taken) to the first rise of lock, None if lock never rose."""
     times = np.asarray(times, dtype=float)
     state = np.asarray(state)
     started = np.nonzero(state != RESET)[0]
@@ -278,21 +281,29 @@ def cold_lock_time(times, state, lock):
     rises = lock_rises(times, lock)
     rises = rises[rises > t_enable]
     if rises.size == 0:
-        raise ModelError("lock never rose after the cold start")
+        return None
     return float(rises[0] - t_enable)
 
 
-def relock_times(times, lock, cases, slot=RELOCK_SLOT_CYCLES * T_REF):
-    """Time from each returning edge to the next rise of lock, None where none came within the slot.
+def enable_time(times, state):
+    started = np.nonzero(np.asarray(state) != RESET)[0]
+    if started.size == 0:
+        raise ModelError("the logic never left RESET")
+    return float(np.asarray(times, dtype=float)[started[0]])
 
-    Lock must be high at the last edge before each dropout and low when the reference returns."""
+
+def relock_times(times, lock, cases, slot=RELOCK_SLOT_CYCLES * T_REF):
+    """Time from each returning edge to the next rise of lock, None where none came within the slot
+    or where lock was not high at the last edge before the dropout. Lock must be low when the
+    reference returns."""
     times = np.asarray(times, dtype=float)
     lock = np.asarray(lock, dtype=bool)
     rises = lock_rises(times, lock)
     results = []
     for last, back in cases:
         if not lock[min(np.searchsorted(times, last), times.size - 1)]:
-            raise ModelError(f"lock was low before the dropout after {last * 1e6:.3f} us")
+            results.append(None)
+            continue
         if lock[max(np.searchsorted(times, back) - 1, 0)]:
             raise ModelError(f"lock stayed high through the dropout that ended at {back * 1e6:.3f} us")
         later = rises[(rises > back) & (rises <= back + slot)]
@@ -329,6 +340,21 @@ def monitor_error(windows, n, times, lock, window=WINDOW_CYCLES * T_REF):
     if not errors:
         raise ModelError(f"no kept monitor window ran wholly in lock at N = {n}")
     return max(errors)
+
+
+def windows_on_band(windows, times, band, held, window=WINDOW_CYCLES * T_REF):
+    """The judged windows during which the band stayed at the held band, so that a stuck tune node
+    kept the DCO at its deviation for the whole window."""
+    times = np.asarray(times, dtype=float)
+    band = np.rint(np.asarray(band, dtype=float)).astype(int)
+    if band.shape != times.shape:
+        raise ModelError("the band column differs in length from time")
+    kept = []
+    for entry in windows:
+        inside = (times >= entry[0] - window - 4 * T_REF) & (times <= entry[0])
+        if inside.any() and np.all(band[inside] == held):
+            kept.append(entry)
+    return kept
 
 
 def windows_until_flag(windows):
@@ -387,6 +413,15 @@ def plan(card, band_frequencies, band, fine):
     for n in DIVIDERS:
         runs.append((f"cold_{n}", dict(n=n, band=16, fine=128, t_stop=COLD_STOP, preset=False), ("cold", n)))
 
+    # the monitor in lock from a preset start at each N
+    t_stop = (loopdeck.FIRST_WRITE_EDGE + 3 + SETTLE_CYCLES + MONITOR_WINDOWS_RUN * (WINDOW_CYCLES + 20)) * T_REF
+    for n in DIVIDERS:
+        target = n / T_REF
+        held_band = band_for(band_frequencies, target)
+        offset = offset_for(card, held_band, HELD_CODES[1], target)
+        runs.append((f"monitor_{n}", dict(n=n, band=held_band, fine=int(HELD_CODES[1]), t_stop=t_stop,
+                                          dco={"offset": offset}), ("monitor", n)))
+
     # relocks, the model moved so that the loop holds each integrator
     edges, cases = dropout_edges()
     t_stop = float(edges[-1]) + T_REF / 2
@@ -402,11 +437,11 @@ def plan(card, band_frequencies, band, fine):
 
     # monitor with the tune node stuck off frequency
     target = N / T_REF
-    for name, deviation, windows_run in (("flag", FLAG_DEVIATION, FLAG_WINDOWS_RUN),
-                                         ("quiet", QUIET_DEVIATION, QUIET_WINDOWS)):
+    for name, deviation, cycles in (("flag", FLAG_DEVIATION, FLAG_WINDOWS_RUN * (WINDOW_CYCLES + 20)),
+                                    ("quiet", QUIET_DEVIATION, QUIET_CYCLES)):
         for sign in (1, -1):
             stuck = code_for(card, band, target * (1 + sign * deviation))
-            t_stop = (loopdeck.FIRST_WRITE_EDGE + 3 + SETTLE_CYCLES + windows_run * (WINDOW_CYCLES + 20)) * T_REF
+            t_stop = (loopdeck.FIRST_WRITE_EDGE + 3 + SETTLE_CYCLES + cycles) * T_REF
             runs.append((f"{name}_{'up' if sign > 0 else 'down'}",
                          dict(n=N, band=band, fine=fine, t_stop=t_stop, dco={"fine_stuck": stuck}),
                          (name, sign * deviation)))
@@ -426,13 +461,6 @@ def run_all(env, folder, built, card, runs, jobs=JOBS):
             except (ModelError, loopdeck.DeckError, MeasureError, SimulationError, OSError) as error:
                 results[tag] = error
     return results
-
-
-def figure(errors, name, value, unit_format, note):
-    if value is None:
-        errors.append(f"no {name}")
-        return
-    print(f"{name} = {value:{unit_format}}  ({note})")
 
 
 def main():
@@ -499,44 +527,57 @@ def main():
         except ModelError as error:
             errors.append(f"no bandwidth_mhz: {error}")
 
-    # cold start and the monitor in lock
-    cold, monitor = [], []
+    # cold start
+    cold, bounds = [], []
     for n in DIVIDERS:
         data = data_of(f"cold_{n}")
         if data is None:
-            cold.append(None)
             continue
-        lock = loopdeck.read_lock(data)
+        state = loopdeck.read_state(data)
         try:
-            cold.append(cold_lock_time(data["time"], loopdeck.read_state(data), lock))
-            print(f"  cold start at N = {n}: lock {cold[-1] * 1e6:.3f} us after enable")
+            value = cold_lock_time(data["time"], state, loopdeck.read_lock(data))
+            bounds.append(float(data["time"][-1]) - enable_time(data["time"], state))
         except ModelError as error:
             errors.append(f"cold start at N = {n}: {error}")
-            cold.append(None)
+            continue
+        shown = "no lock within the run" if value is None else f"lock {value * 1e6:.3f} us after enable"
+        print(f"  cold start at N = {n}: {shown}")
+        cold.append((n, value))
+    note = "model, cold start through the band search, worst of N = 12, 14 and 16"
+    if len(cold) == len(DIVIDERS):
+        missed = [n for n, value in cold if value is None]
+        if missed:
+            print(f"cold_lock_us = {min(bounds) * 1e6:.4g}  (at least: no lock at N = "
+                  f"{', '.join(map(str, missed))} within the run; {note})")
+        else:
+            print(f"cold_lock_us = {max(value for _, value in cold) * 1e6:.4g}  ({note})")
+    else:
+        errors.append("no cold_lock_us")
+
+    # monitor in lock
+    monitor = []
+    for n in DIVIDERS:
+        data = data_of(f"monitor_{n}")
+        if data is None:
+            continue
         windows = judged_windows(data["time"], data["window_toggle"], data["mon_valid"], data["freq_fault"],
                                  data["mon_count"])
         for t_judged, count, kept, flag in windows:
             print(f"  monitor at N = {n}: window judged at {t_judged * 1e6:.3f} us, count {count} "
                   f"against {WINDOW_CYCLES * n // 8}, {'kept' if kept else 'dropped'}, flag {int(flag)}")
         try:
-            monitor.append(monitor_error(windows, n, data["time"], lock))
+            monitor.append(monitor_error(windows, n, data["time"], loopdeck.read_lock(data)))
         except ModelError as error:
             errors.append(str(error))
-            monitor.append(None)
-    if cold and None not in cold:
-        figure(errors, "cold_lock_us", max(cold) * 1e6, ".4g",
-               "model, cold start through the band search, worst of N = 12, 14 and 16")
-    else:
-        errors.append("no cold_lock_us")
-    if monitor and None not in monitor:
-        figure(errors, "monitor_error_pct", max(monitor), ".4g",
-               "model, kept windows wholly in lock, no trim, worst of N = 12, 14 and 16")
+    if len(monitor) == len(DIVIDERS):
+        print(f"monitor_error_pct = {max(monitor):.4g}  (model, kept windows wholly in lock from a preset start, "
+              "no trim, worst of N = 12, 14 and 16)")
     else:
         errors.append("no monitor_error_pct")
 
     # relock
     relocks, complete = [], True
-    for tag, _, use in runs:
+    for tag, options, use in runs:
         if use[0] != "relock":
             continue
         _, n, code, cases = use
@@ -552,7 +593,8 @@ def main():
             continue
         held = loopdeck.read_integrator(data)[np.searchsorted(data["time"], [last for last, _ in cases])]
         shown = ", ".join("none" if value is None else f"{value * 1e6:.3f}" for value in values)
-        print(f"  relock at N = {n}, held integrator {held.min():.2f} to {held.max():.2f}: {shown} us")
+        print(f"  relock at N = {n}, model offset {options['dco']['offset'] * 100:+.2f} %, held integrator "
+              f"{held.min():.2f} to {held.max():.2f}: {shown} us")
         relocks += values
     if complete and relocks:
         value = worst(relocks)
@@ -561,14 +603,14 @@ def main():
         if value is None:
             missed = sum(1 for value in relocks if value is None)
             print(f"relock_us = {RELOCK_SLOT_CYCLES * T_REF * 1e6:.4g}  (at least: {missed} of {len(relocks)} "
-                  f"cases did not relock within the {RELOCK_SLOT_CYCLES}-cycle slot; {note})")
+                  f"cases gave no relock within the {RELOCK_SLOT_CYCLES}-cycle slot or began out of lock; {note})")
         else:
             print(f"relock_us = {value * 1e6:.4g}  ({note})")
     else:
         errors.append("no relock_us")
 
     # monitor with the tune node stuck
-    counts, flags = [], []
+    counts, flags, steady_windows, moved_flags = [], [], [], []
     for tag, _, use in runs:
         if use[0] not in ("flag", "quiet"):
             continue
@@ -588,7 +630,10 @@ def main():
         if use[0] == "flag":
             counts.append(windows_until_flag(windows))
         else:
-            flags.append(flags_raised(windows))
+            steady = windows_on_band(windows, data["time"], data["band"], band)
+            flags.append(flags_raised(steady))
+            steady_windows.append(len(steady))
+            moved_flags.append(flags_raised(windows) - flags[-1])
     if len(counts) == 2:
         value = worst(counts)
         note = f"model, tune node stuck {FLAG_DEVIATION * 100:g} % either way at N = {N}, whole sequencer, worst"
@@ -599,9 +644,11 @@ def main():
             print(f"flag_windows = {value}  ({note})")
     else:
         errors.append("no flag_windows")
-    if len(flags) == 2:
+    if len(flags) == 2 and min(steady_windows) > 0:
         print(f"false_flags = {sum(flags)}  (model, tune node stuck {QUIET_DEVIATION * 100:g} % either way at "
-              f"N = {N} for {QUIET_WINDOWS} windows' time, whole sequencer, both signs together)")
+              f"N = {N}, whole sequencer until FAIL, {sum(steady_windows)} windows judged on the preset band, "
+              "both signs together)")
+        print(f"  flags from windows after the sequencer had moved the band: {sum(moved_flags)}")
     else:
         errors.append("no false_flags")
 

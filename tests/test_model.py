@@ -180,8 +180,8 @@ def test_cold_lock_time_from_enable():
     assert model.cold_lock_time(times, state, lock) == pytest.approx(11.5e-6, abs=1e-12)
     with pytest.raises(model.ModelError):
         model.cold_lock_time(times, np.zeros_like(times), lock)
-    with pytest.raises(model.ModelError):
-        model.cold_lock_time(times, state, np.zeros_like(lock))
+    assert model.cold_lock_time(times, state, np.zeros_like(lock)) is None
+    assert model.enable_time(times, state) == pytest.approx(0.5e-6, abs=1e-12)
 
 
 def test_relock_times_known_answers():
@@ -192,13 +192,13 @@ def test_relock_times_known_answers():
     assert model.relock_times(times, lock, cases, slot=0.6e-6)[1] is None
 
 
-def test_relock_times_refuse_a_dropout_that_keeps_lock():
+def test_relock_times_refuse_a_dropout_that_keeps_lock_and_skip_one_out_of_lock():
     times, lock = lock_trace([(1e-6, 20e-6)])
     with pytest.raises(model.ModelError):
         model.relock_times(times, lock, [(2e-6, 4e-6)])
+    # a dropout that began out of lock gives no relock time
     times, lock = lock_trace([(5e-6, 20e-6)])
-    with pytest.raises(model.ModelError):
-        model.relock_times(times, lock, [(2e-6, 4e-6)])
+    assert model.relock_times(times, lock, [(2e-6, 4e-6)]) == [None]
 
 
 def test_worst_picks_the_largest_in_either_order():
@@ -316,3 +316,15 @@ def test_oscillator_with_the_tune_node_stuck(tmp_path):
     data = model.measure.read_wrdata(str(wave))
     prescaled = model.measure.window_frequency(data["time"], data["v(fmon)"], 0.9, 20e-9, 400e-9)
     assert prescaled == pytest.approx((900e6 - 200e6 * 50.5 / 255) / 8, rel=1e-4)
+
+
+def test_windows_on_band_drop_windows_with_a_band_step():
+    window = model.WINDOW_CYCLES * model.T_REF
+    times = np.arange(0, 3.2 * window, 5e-9)
+    band = np.where(times < 1.5 * window, 6, 7)
+    windows = [(1.0 * window + 1e-7, 2064, True, False), (2.0 * window + 1e-7, 2083, True, True),
+               (3.0 * window + 1e-7, 2166, True, True)]
+    assert model.windows_on_band(windows, times, band, 6) == windows[:1]
+    assert model.windows_on_band(windows, times, band, 7) == windows[2:]
+    with pytest.raises(model.ModelError):
+        model.windows_on_band(windows, times, band[:-1], 6)

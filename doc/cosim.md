@@ -1,6 +1,6 @@
 # Co-simulation of the loop
 
-The closed-loop decks run hasten_ctrl inside ngspice through XSPICE's d_cosim. Verilator compiles the RTL into a shared library with ngspice's vlnggen script. Because vlnggen orders a module's ports its own way, rtl/hasten_ctrl_cosim.sv presents hasten_ctrl as one 24-bit input vector and one 40-bit output vector, and reads the state, the integrator and the registered sign through the hierarchy for recording. The logic sees the buffered reference, the detector's sign and fmon through adc_bridge at mid-supply. Its outputs leave through dac_bridge and one sky130_fd_sc_hd__buf_2 each, the way the logic's own output cells will drive the analog top.
+The closed-loop decks run hasten_ctrl inside ngspice through XSPICE's d_cosim. Verilator compiles the RTL into a shared library with ngspice's vlnggen script. Because vlnggen orders a module's ports its own way, rtl/hasten_ctrl_cosim.sv presents hasten_ctrl as one 24-bit input vector and one 54-bit output vector, and reads the state, the integrator, the registered sign and the frequency monitor's last count, valid bit and window toggle through the hierarchy for recording. The logic sees the buffered reference, the detector's sign and fmon through adc_bridge at mid-supply. Its outputs leave through dac_bridge and one sky130_fd_sc_hd__buf_2 each, the way the logic's own output cells will drive the analog top.
 
 ## Build
 
@@ -12,7 +12,7 @@ This runs `ngspice vlnggen -- -Wno-fatal --top-module hasten_ctrl_cosim` on the 
 
 ## Vectors
 
-XSPICE lists each vector MSB first, so d_cosim's input j is din[23 - j] and its output k is dout[39 - k]. A one-bit test of every position passes with the built shim (`tests/test_loopdeck.py::test_cosim_vector_order_bit_by_bit`).
+XSPICE lists each vector MSB first, so d_cosim's input j is din[23 - j] and its output k is dout[53 - k]. A one-bit test of every position of both vectors passes with the built shim (`tests/test_loopdeck.py::test_cosim_vector_order_bit_by_bit`, which sets each of the 54 output bits alone), and `test_vectors_follow_the_wrapper` checks that every range of the wrapper sits where the deck's names put it.
 
 | din | Signal | dout | Signal |
 |---|---|---|---|
@@ -27,12 +27,15 @@ XSPICE lists each vector MSB first, so d_cosim's input j is din[23 - j] and its 
 | | | 22:20 | state |
 | | | 38:23 | integrator (8.8) |
 | | | 39 | sign registered on the falling edge |
+| | | 51:40 | monitor count of the last judged window |
+| | | 52 | that window was kept (no reference gap) |
+| | | 53 | toggles at every judged window |
 
 ## Loop decks
 
-`write_loop_deck(path, **options)` in benches/loopdeck.py writes a complete deck. The analog top is either hasten_analog on transistors or hasten_analog_behavioural (model/behavioural/hasten_analog_behavioural.sp), which has the same pins. The behavioural top holds the Verilog-A DCO and XSPICE logic for the rest: a divide-by-2 flop, a divide-by-6, 7 or 8 counter set by nsel, a sense flop on the rising reference edge with a retiming flop 2 ns later, and a divide-by-8 prescaler for fmon. Every XSPICE delay in it is set (flops 10 ps, bridges 1 ps), since the defaults are 1 ns.
+`write_loop_deck(path, **options)` in benches/loopdeck.py writes a complete deck. The analog top is either hasten_analog on transistors or hasten_analog_behavioural (model/behavioural/hasten_analog_behavioural.sp), which has the same pins. The behavioural top holds the Verilog-A DCO, which also gives the divided clock and fmon from its own phase, and a sense flop in XSPICE on the rising reference edge with a retiming flop 2 ns later. Every XSPICE delay in it is set (flops 10 ps, bridges 1 ps), since the defaults are 1 ns.
 
-model/dco_behavioural.va reads the band and fine bits at mid-supply and turns them into a frequency, either f0 / (1 + cstep band) (1 - kfine fine) or, for a band with a table row, a line between its frequencies at fine 0 and fine 255. It integrates the frequency into a phase and drives outp and outn as vdd/2 (1 ± tanh(4 sin 2πφ)). An offset parameter moves the whole law, so that the model's locked integrator can be matched to a transistor run. The defaults follow the guide figures of the frequency plan (hasten-lock architecture, Frequency plan and Analog blocks): 1.35 GHz at band 0 and fine 0, 0.35 GHz at band 31 and a fine range of 13 %. They hold until the model is fitted to the DCO bench.
+model/dco_behavioural.va reads the band and fine bits at mid-supply and turns them into a frequency, either f0 / (1 + cstep band) (1 - kfine fine) or, for a band with a table row, a line between its frequencies at fine 0 and fine 255. It integrates the frequency into a phase φ in DCO cycles and drives outp and outn as vdd/2 (1 ± tanh(4 sin 2πφ)). Four optional terminals follow outn. s0 and s1 select N as nsel does, div is the divided clock, high for the share (M - 4)/M of each period after its rising edge as the divide-by-2 and the counter's top bit give it (M = N/2), and fmon is the prescaled clock at φ/8. With `full_rate=0` outp and outn stay still, so a run takes its time steps from the 50 and 100 MHz clocks alone. `fine_stuck`, when not negative, replaces the fine code and stands for a tune node stuck at that code. An offset parameter moves the whole law, so that the model's locked integrator can be matched to a transistor run. The defaults follow the guide figures of the frequency plan (hasten-lock architecture, Frequency plan and Analog blocks): 1.35 GHz at band 0 and fine 0, 0.35 GHz at band 31 and a fine range of 13 %. They hold until the model is fitted to the DCO bench.
 
 The reference is a 50 MHz PWL source with 100 ps edges through a kit buffer. Rising edge k crosses mid-supply at the source at 10 ns + 20 ns k, and from edge ref_step_at on every edge is moved by ref_step_ps. rst_n is released at the falling edge after edge 1. CODES is written at edge 4 and CTRL (enable, preset, nsel for N and the BIAS_SETTLE count, 32 cycles unless settle_cycles says otherwise) at edge 5, each held from one falling edge to the next. The analog top has its own supply `vdd`, so i(vdd) is its current with the 200 fF spine (a kit MIM capacitor on clk_out), and the drivers and loads sit on `vdd_drv`. The deck runs single-threaded with trap and writes these columns with wrdata. It stops with exit code 1 if the transient ends early, or if the logic never leaves RESET, which is what a library that d_cosim can't load looks like (d_cosim only prints a message and runs on with every output low).
 
@@ -46,7 +49,11 @@ The reference is a 50 MHz PWL source with 100 ps edges through a kit buffer. Ris
 | i(vdd) | current of the analog top's supply (negative when it sources) |
 | state, lock, integrator, fine | the logic's state code, lock, I in LSBs and fine code, read back through dac_bridge for recording only |
 
-Settling runs at max_step_settle. From t_window a sine marker holds the step near max_step_window (see the note on time steps in the loop decks for how and at what cost). The behavioural deck also places breakpoints across each reference edge so that adc_bridge resolves the detector's decision to about a picosecond.
+With `record_monitor` the deck also records the monitor's flag, count, valid bit and window toggle and the band, as the columns freq_fault, mon_count, mon_valid, window_toggle and band.
+
+Three options serve the loop model's long runs. `drivers=False` leaves out the kit buffers on the reference, on the logic's outputs and on sign and fmon, so the sources and dac_bridge drive the behavioural top directly. The buffers' transistors cost about 20 times the rest of a behavioural deck at every time step. `reference_edges` lists the rising reference edges, each falling half a period later, for dropouts and modulation. `detector_offsets` sets the detector marker's breakpoints around each edge (below).
+
+Settling runs at max_step_settle. From t_window a sine marker holds the step near max_step_window (see the note on time steps in the loop decks for how and at what cost). The behavioural deck also places breakpoints every 4 ps over the 160 ps after each reference edge at the source (where the buffered edge crosses), or at the listed `detector_offsets` from it, so that adc_bridge resolves the detector's decision to a few picoseconds. Breakpoint times are written with ten significant digits, because six put neighbouring breakpoints on the same time after 10 us.
 
 ## Mixed tops
 
