@@ -96,6 +96,8 @@ module dco_behavioural(vdd, vss, b0, b1, b2, b3, b4, d0, d1, d2, d3, d4, d5, d6,
     parameter integer full_rate = 1 from [0:1];
     // a tune node stuck at this fine code whatever the DAC's input, when not negative
     parameter real fine_stuck = -1.0 from [-1:255];
+    // and the bank held at this band whatever its input, when not negative
+    parameter integer band_stuck = -1 from [-1:31];
 
     real vmid, band, fine, f_lo, f_hi, freq, wave;
     real ratio, duty, divided, prescaled;
@@ -122,6 +124,8 @@ module dco_behavioural(vdd, vss, b0, b1, b2, b3, b4, d0, d1, d2, d3, d4, d5, d6,
         // fine path settling, a first-order lag when tau is set
         if (fine_stuck >= 0.0)
             fine = fine_stuck;
+        if (band_stuck >= 0)
+            band = band_stuck;
         I(code) <+ V(code) - fine;
         I(code) <+ tau * ddt(V(code));
 

@@ -209,7 +209,9 @@ DROPOUT = 2e-6
 FIRST_DROPOUT_EDGE = 300
 RELOCK_SLOT_CYCLES = 125
 
-# monitor: a stuck tune node at N = 16 with the whole sequencer running
+# Monitor: a stuck tune node at N = 16 with the whole sequencer running. The 0.8 % case holds the
+# bank too, because the sequencer's re-centring and band search would otherwise step the DCO by
+# about 5 % within the first windows, which the monitor rightly flags.
 FLAG_DEVIATION = 0.012
 QUIET_DEVIATION = 0.008
 FLAG_WINDOWS_RUN = 3
@@ -342,21 +344,6 @@ def monitor_error(windows, n, times, lock, window=WINDOW_CYCLES * T_REF):
     return max(errors)
 
 
-def windows_on_band(windows, times, band, held, window=WINDOW_CYCLES * T_REF):
-    """The judged windows during which the band stayed at the held band, so that a stuck tune node
-    kept the DCO at its deviation for the whole window."""
-    times = np.asarray(times, dtype=float)
-    band = np.rint(np.asarray(band, dtype=float)).astype(int)
-    if band.shape != times.shape:
-        raise ModelError("the band column differs in length from time")
-    kept = []
-    for entry in windows:
-        inside = (times >= entry[0] - window - 4 * T_REF) & (times <= entry[0])
-        if inside.any() and np.all(band[inside] == held):
-            kept.append(entry)
-    return kept
-
-
 def windows_until_flag(windows):
     """The number of judged windows up to and including the first that left the flag set, None if none did."""
     for index, (_, _, kept, flag) in enumerate(windows, start=1):
@@ -442,8 +429,11 @@ def plan(card, band_frequencies, band, fine):
         for sign in (1, -1):
             stuck = code_for(card, band, target * (1 + sign * deviation))
             t_stop = (loopdeck.FIRST_WRITE_EDGE + 3 + SETTLE_CYCLES + cycles) * T_REF
+            stuck_codes = {"fine_stuck": stuck}
+            if name == "quiet":
+                stuck_codes["band_stuck"] = band
             runs.append((f"{name}_{'up' if sign > 0 else 'down'}",
-                         dict(n=N, band=band, fine=fine, t_stop=t_stop, dco={"fine_stuck": stuck}),
+                         dict(n=N, band=band, fine=fine, t_stop=t_stop, dco=stuck_codes),
                          (name, sign * deviation)))
     return runs
 
@@ -610,7 +600,7 @@ def main():
         errors.append("no relock_us")
 
     # monitor with the tune node stuck
-    counts, flags, steady_windows, moved_flags = [], [], [], []
+    counts, flags, kept_windows = [], [], []
     for tag, _, use in runs:
         if use[0] not in ("flag", "quiet"):
             continue
@@ -630,10 +620,8 @@ def main():
         if use[0] == "flag":
             counts.append(windows_until_flag(windows))
         else:
-            steady = windows_on_band(windows, data["time"], data["band"], band)
-            flags.append(flags_raised(steady))
-            steady_windows.append(len(steady))
-            moved_flags.append(flags_raised(windows) - flags[-1])
+            flags.append(flags_raised(windows))
+            kept_windows.append(sum(1 for window in windows if window[2]))
     if len(counts) == 2:
         value = worst(counts)
         note = f"model, tune node stuck {FLAG_DEVIATION * 100:g} % either way at N = {N}, whole sequencer, worst"
@@ -644,11 +632,9 @@ def main():
             print(f"flag_windows = {value}  ({note})")
     else:
         errors.append("no flag_windows")
-    if len(flags) == 2 and min(steady_windows) > 0:
-        print(f"false_flags = {sum(flags)}  (model, tune node stuck {QUIET_DEVIATION * 100:g} % either way at "
-              f"N = {N}, whole sequencer until FAIL, {sum(steady_windows)} windows judged on the preset band, "
-              "both signs together)")
-        print(f"  flags from windows after the sequencer had moved the band: {sum(moved_flags)}")
+    if len(flags) == 2 and min(kept_windows) > 0:
+        print(f"false_flags = {sum(flags)}  (model, tune node and bank stuck {QUIET_DEVIATION * 100:g} % either "
+              f"way at N = {N}, whole sequencer until FAIL, {sum(kept_windows)} kept windows, both signs together)")
     else:
         errors.append("no false_flags")
 

@@ -318,13 +318,17 @@ def test_oscillator_with_the_tune_node_stuck(tmp_path):
     assert prescaled == pytest.approx((900e6 - 200e6 * 50.5 / 255) / 8, rel=1e-4)
 
 
-def test_windows_on_band_drop_windows_with_a_band_step():
-    window = model.WINDOW_CYCLES * model.T_REF
-    times = np.arange(0, 3.2 * window, 5e-9)
-    band = np.where(times < 1.5 * window, 6, 7)
-    windows = [(1.0 * window + 1e-7, 2064, True, False), (2.0 * window + 1e-7, 2083, True, True),
-               (3.0 * window + 1e-7, 2166, True, True)]
-    assert model.windows_on_band(windows, times, band, 6) == windows[:1]
-    assert model.windows_on_band(windows, times, band, 7) == windows[2:]
-    with pytest.raises(model.ModelError):
-        model.windows_on_band(windows, times, band[:-1], 6)
+
+def test_oscillator_with_the_bank_stuck(tmp_path):
+    import subprocess
+    osdi = tmp_path / "dco.osdi"
+    subprocess.run(["openvaf", str(model.ROOT / "model" / "dco_behavioural.va"), "-o", str(osdi)], check=True,
+                   capture_output=True)
+    wave = tmp_path / "dco.txt"
+    # the deck sets band 6; the bank stuck at band 7 takes band 7's row
+    text = "f_lo_6=900e6 f_hi_6=700e6 f_lo_7=800e6 f_hi_7=600e6 full_rate=0 fine_stuck=50.5 band_stuck=7"
+    (tmp_path / "dco.sp").write_text(prescaled_deck(osdi, wave, 0b10, text))
+    subprocess.run(["ngspice", "-b", "dco.sp"], cwd=tmp_path, check=True, capture_output=True)
+    data = model.measure.read_wrdata(str(wave))
+    prescaled = model.measure.window_frequency(data["time"], data["v(fmon)"], 0.9, 20e-9, 400e-9)
+    assert prescaled == pytest.approx((800e6 - 200e6 * 50.5 / 255) / 8, rel=1e-4)

@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model is the closed loop of doc/cosim.md with the behavioural analog top: the Verilog-A oscillator (model/dco_behavioural.va), the XSPICE dividers, detector and prescaler of model/behavioural/, and the RTL co-simulated through d_cosim. `model/model.py` runs it as the bench model (`signoff sim signoff/hasten.toml model --corner C`). At each corner it first measures the oscillator on the transistor analog top through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the Verilog-A oscillator to those figures, and then runs the model. Nothing is read from another bench's folder and nothing is cached, so the logic library and the oscillator model are built again in the run folder.
+The loop model is the closed loop of doc/cosim.md with the behavioural analog top: the Verilog-A oscillator (model/dco_behavioural.va), which also gives the divided clock and fmon from its own phase, an XSPICE sense flop for the detector (model/behavioural/), and the RTL co-simulated through d_cosim. `model/model.py` runs it as the bench model (`signoff sim signoff/hasten.toml model --corner C`). At each corner it first measures the oscillator on the transistor analog top through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the Verilog-A oscillator to those figures, and then runs the model. Nothing is read from another bench's folder and nothing is cached, so the logic library and the oscillator model are built again in the run folder.
 
 ## Parameters
 
@@ -10,40 +10,56 @@ The loop model is the closed loop of doc/cosim.md with the behavioural analog to
 | Fine curve of the band nearest 800 MHz | the same code at fine 0, 64, 128, 192 and 255 in that band |
 | Fine gain | line through the inner three fine codes, printed as kfine_model_mhz_per_lsb, beside the end-point gain kfine_mhz_per_lsb |
 | Fine nonlinearity | largest departure of the five fine codes from their end-point line, in LSB (fine_nonlinearity_lsb) |
-| Detector, dividers, prescaler | the behavioural stand-ins as they are (sense flop retimed 2 ns later, exact counters) |
+| Dividers, prescaler | exact, from the oscillator's phase (the div and prescaler benches count no wrong period or edge) |
+| Detector | ideal sense flop on the rising reference edge, retimed 2 ns later |
 
-We reuse the loop bench's slot length, because shorter slots leave too few edges in the slowest bands at ss. The band and fine tables take about 7 CPU minutes and the model run about 5.
+We reuse the loop bench's slot length, because shorter slots leave too few edges in the slowest bands at ss.
 
-The fine curve bows by about 10 LSB against its end-point line at tt, while the Verilog-A model is linear within a band. The model therefore takes its slope from the inner codes, which is where the loop works near 800 MHz. Every other band gets its measured mid-code frequency and the chosen band's relative fine range. The fine DAC's per-code DNL and the detector's window and latency are not measured by this bench yet, so the model's detector is ideal apart from the adc_bridge resolution set by the detector marker.
+The fine curve bows by about 10 LSB against its end-point line at tt, while the Verilog-A model is linear within a band. The model therefore takes its slope from the inner codes, which is where the loop works near 800 MHz. Every other band gets its measured mid-code frequency and the chosen band's relative fine range. The fine DAC's per-code DNL and the detector's window and latency are not measured by this bench yet, so the model's detector is ideal apart from the time resolution set by the detector marker.
 
-## Jitter transfer
+## Runs
 
-After the loop locks from the preset codes at N = 16 (800 MHz), the reference edges are moved by a sinusoidal phase modulation of 20 ps peak, one tone after the other in one transient. The tones are 1, 2.5, 5 and 10 MHz, each held for a whole number of its periods (100, 60, 60 and 40 reference cycles) so that the reference phase stays continuous between tones. The first 10 cycles of each tone are dropped while the loop settles onto it. The time deviation of every rising edge of the oscillator output from an 800 MHz grid is fitted with the tone, an offset and a drift, and the transfer is the ratio of that tone to the reference's. The loop must hold LOCK (the tracking gear) through the whole modulation, or the bench fails. The -3 dB bandwidth is interpolated on log axes between the two tones that straddle 0.707. The transfer table is written to transfer.csv in the run folder, whose path the bench prints, for the random-jitter estimate.
+The oscillator integrates its frequency into a phase φ in DCO cycles. The divided clock is a smooth square wave of φ/N with the duty cycle of the counter's top bit, and fmon one of φ/8 (doc/cosim.md gives the equations). Every run except the jitter transfer holds the 800 MHz output still (`full_rate=0`), so the simulator follows only the 50 MHz reference, the divided clock and the 100 MHz fmon, with steps of up to 1 ns. These runs also leave out the kit buffers around the behavioural top (`drivers=False`), whose transistors cost about 20 times the rest of the deck, and they resolve the detector's decision with breakpoints 0, 2, 6 and 24 ps either side of each reference edge. The jitter transfer keeps the 800 MHz output and breakpoints every 4 ps over ±80 ps.
+
+The bench runs these transients, three at a time (MODEL_JOBS sets the number).
+
+| Run | N | Start | Length | Gives |
+|---|---|---|---|---|
+| transfer | 16 | preset codes | 260 cycles, then the tones | bandwidth_mhz |
+| cold_N | 12, 14, 16 | cold start, band search | 24 us | cold_lock_us |
+| monitor_N | 12, 14, 16 | preset codes | two monitor windows | monitor_error_pct |
+| relock_N_C | 12, 14, 16 | preset codes, model moved so that I holds C = 16.5, 128.5 or 239.0 | 16 dropouts | relock_us |
+| flag_up, flag_down | 16 | preset codes, tune node stuck 1.2 % off | three windows | flag_windows |
+| quiet_up, quiet_down | 16 | preset codes, tune node stuck 0.8 % off | until FAIL (5720 cycles) | false_flags |
+
+Every run writes CODES and then CTRL with a BIAS_SETTLE of 32 cycles, as the other loop decks do.
+
+### Cold start
+
+CTRL is written without preset, so the sequencer settles the bias and runs the band search from band 16 at fine 128. cold_lock_us is the time from the first recorded sample out of RESET (where enable is taken) to the first rise of lock, worst of the three N. A start that has not locked by the end of the run prints the run's length from enable as a lower bound, marked "at least", which misses the 20 us limit.
+
+### Relock
+
+The reference stops for 2 us after a rising edge, with the codes held by the logic, and comes back k/16 of a period later than its old grid for the k-th dropout, k = 0 to 15, so the returning edge meets the free-running divided clock at 16 phases across a period. Each dropout starts 125 cycles after the previous return. relock_us is the time from the returning edge to the next rise of lock, worst of all 144 cases (16 phases, three N, three held integrators). Lock must be high at the last edge before each dropout and low when the reference returns. A case without a rise of lock within its 125 cycles, or one whose dropout began out of lock, has no time, and the bench then prints 2.5 us as a lower bound.
+
+The held integrator is set by moving the whole fitted law with the model's `offset` until N·50 MHz falls at code C of the band nearest it. The loop's fine code dithers between floor(I) and floor(I) + 1, so a target of 239.5 lets floor(I) reach 240 and re-centre, while 239.0 keeps it at 238 and 239. The bench prints the offset and the integrator range read at the start of each dropout.
+
+### Monitor
+
+monitor_error_pct is the largest count error against 128N over the kept windows that ran wholly in lock, in % of 128N, worst of the three N. The count is read from the co-simulation vector (MON_COUNT's count and valid bit, and a toggle at every judged window) and the prescaler is exact, so the error is that of the window timing and the count's synchroniser, with no trim.
+
+For flag_windows and false_flags the oscillator's tune node is stuck (`fine_stuck`) at the code that puts the preset band 1.2 % or 0.8 % above or below 800 MHz, and the whole sequencer runs from a preset start. flag_windows counts the judged windows up to the first that leaves freq_fault set, worst of both signs. The loop can't correct a stuck tune node, so it runs its integrator to an end of the fine range, re-centres onto the next band, and after 2560 cycles restarts through the band search. Those band steps move the DCO by about 5 % and the monitor rightly flags them. false_flags therefore counts the flags of the windows that ran wholly on the preset band, where the deviation was the stuck 0.8 %, over both signs. The flags of the other windows are printed beside it. The sequencer ends in FAIL after its second timeout, where the monitor stops, so each sign gives two windows at 0.8 % rather than the eight that the specification names.
+
+### Jitter transfer
+
+After the loop locks from the preset codes at N = 16, the reference edges are moved by a sinusoidal phase modulation of 20 ps peak from edge 260 on, one tone after the other in one transient. The tones are 1, 2.5, 5 and 10 MHz, each held for a whole number of its periods (100, 60, 60 and 40 reference cycles) so that the reference phase stays continuous between tones. The first 10 cycles of each tone are dropped while the loop settles onto it. The time deviation of every rising edge of the oscillator output from an 800 MHz grid is fitted with the tone, an offset and a drift, and the transfer is the ratio of that tone to the reference's. The loop must hold LOCK through the whole modulation, or the bench gives no bandwidth. The -3 dB bandwidth is interpolated on log axes between the two tones that straddle 0.707. The transfer table is written to transfer.csv in the run folder for the random-jitter estimate.
 
 A bang-bang loop is nonlinear, so its transfer depends on the amplitude. At 20 ps the modulation is a few times the loop's own limit cycle, which is the regime of the specification's jitter.
 
 ## Results
 
-Every figure below comes from the model fitted to the schematic at that corner, from `signoff sim signoff/hasten.toml model --corner C --out /tmp/model_C` with C the corner, the three corners running at once.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Band chosen for 800 MHz | 6 | 1 | 15 |
-| Fine gain, end points (MHz/LSB) | 0.267 | 0.330 | 0.221 |
-| Fine gain, inner codes (MHz/LSB) | 0.273 | 0.331 | 0.229 |
-| Fine nonlinearity (LSB) | 9.8 | 12.6 | 10.4 |
-| Preset fine code in the model | 131 | 172 | 144 |
-| Transfer at 1 MHz | 1.13 | 1.16 | none |
-| Transfer at 2.5 MHz | 0.76 | 1.16 | none |
-| Transfer at 5 MHz | 0.34 | 0.55 | none |
-| Transfer at 10 MHz | 0.21 | 0.24 | none0 |
-| bandwidth_mhz (20 ps peak) | 2.67 | 3.95 | none |
-| CPU minutes, ngspice | 12.9 | 11.9 | none |
-
-At ff the model's loop did not hold lock from the start of the modulation on, so the bench exited with an error and gave no transfer. We have not yet looked at whether lock came late or dropped under the modulation.
-
-The bench takes about 12 to 13 CPU minutes a corner, a little above the 10 we aimed at, and the band table is half of it.
+RESULTS_TABLE
 
 ## Not built yet
 
-cold_lock_us, relock_us, monitor_error_pct, flag_windows and false_flags need the band search, the reference watchdog and the frequency monitor in the logic, which are not in this branch yet, so the bench prints none of them. rj_ps and pn_1mhz_dbc wait for the phase-noise estimate. settle_error_pct in the loop bench and the planted circuit fault on a model row are not built.
+rj_ps and pn_1mhz_dbc wait for the phase-noise estimate. settle_error_pct in the loop bench is not built.
