@@ -75,6 +75,8 @@ The netlist must hold sky130_fd_sc_hd__buf_2 and the leaf cells of the groups on
 
 `python3 model/loop_behavioural.py` builds what is missing, picks the preset codes from the model's tuning law, and runs the deck twice at tt, 1.8 V and 27 C with N = 16. The first run finds where the divided clock sits at the first reference edge sampled in ACQUIRE, and the second steps the reference there so that the divided clock starts 300 ps late. It prints whether the loop locked, the lock time from the step and the cycles simulated, and exits non-zero if it did not reach TRACK and LOCK.
 
+The table below was made with the earlier behavioural top, whose divide-by-2 flop and counter ran in XSPICE from the 800 MHz output. It has not been run again since the oscillator gives the divided clock itself.
+
 | Quantity | Result |
 |---|---|
 | Preset codes | band 6, fine 156 (800.02 MHz in the model) |
