@@ -58,7 +58,40 @@ A bang-bang loop is nonlinear, so its transfer depends on the amplitude. At 20 p
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the model fitted to the schematic at that corner, from `MODEL_JOBS=1 signoff sim signoff/hasten.toml model --corner C --out /tmp/model2_C` with C the corner, run on a shared machine with other simulations beside it. A bound marked ≥ is a run's length where a case gave no time within it.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band chosen for 800 MHz | 6 | 1 | 15 |
+| Fine gain, end points (MHz/LSB) | 0.266707 | 0.330189 | 0.221043 |
+| Fine gain, inner codes (MHz/LSB) | 0.272588 | 0.330894 | 0.229072 |
+| Fine nonlinearity (LSB) | 9.838 | 12.59 | 10.38 |
+| Preset fine code in the model | 131 | 172 | 144 |
+| cold_lock_us | 11.68 | 11.62 | 12.08 |
+| relock_us | 2.07 | ≥ 2.5 | ≥ 2.5 |
+| monitor_error_pct | 0 | 0 | 0 |
+| flag_windows | 1 | 1 | 1 |
+| false_flags | 0 | 0 | 0 |
+| bandwidth_mhz (20 ps peak) | 2.822 | 3.948 | 1.916 |
+| CPU minutes, ngspice | 25.1 | 23.1 | 27.9 |
+| Wall minutes | 25.7 | 23.7 | 28.5 |
+
+| Transfer (20 ps peak) | tt | ss | ff |
+|---|---|---|---|
+| 1 MHz | 1.087 | 1.063 | 1.060 |
+| 2.5 MHz | 0.826 | 1.154 | 0.599 |
+| 5 MHz | 0.340 | 0.549 | 0.286 |
+| 10 MHz | 0.139 | 0.317 | 0.133 |
+
+The cold start spends about 8.7 us in the band search (six counts of 4 + 64 cycles and the count's return), so tt and ss meet the 12 us stretch goal by a few hundred ns and ff misses it by 80 ns. Most relocks take 1.1 to 1.7 us. The slow ones, up to 2.07 us at tt and four cases at ss and five at ff with no lock within 2.5 us, include one that we looked at in detail (N = 12 at ss), which waited for lock windows that the lock detector refused for their runs of one (see the note on relocks past 2 us). The others have not been looked at yet. With the held code at 239.0 the preset start can still overshoot past 239 on the first cycle of TRACK and re-centre onto the next band. That happened at N = 12 at tt, N = 14 at ss and N = 12 and 14 at ff, so those cases relocked from codes near 138, 87, 162 and 149 of the next band, and the relock row has not yet seen a held code of 239 at those settings. The monitor counted exactly 128N in the second window of every preset run, and one edge over or under in some first windows, which start in ACQUIRE. A count error of one edge would be 0.065 % at N = 12.
+
+At ff the model used to lose lock under the modulation because lock came after it had started (see the note on the ff modulation). With the modulation from edge 260, the loop holds lock through all four tones at every corner.
+
+The tables take more than half of the bench's CPU time (the two tables took 15 minutes of wall time at tt on the loaded machine and 8.5 minutes on a quieter one), and the model runs 8 to 10 CPU minutes. The bench is over the 10 minutes it aims at and, on a loaded machine, over 20. The relocks (9 runs of 78 us) and the two runs to FAIL with the stuck oscillator (114 us each) are the longest model runs.
+
+## Planted fault
+
+tests/faults/cap_bank_bit4_gate_tied.patch ties the gate of cap-bank bit 4's switch to vss, so bands 16 to 31 repeat bands 0 to 15. The model bench on a patched copy (`MODEL_JOBS=2 signoff sim signoff/hasten.toml model --corner ff --out /tmp/model2_fault_ff`) measured the faulty band table (1476 to 803 MHz, twice over), found no lock at N = 12 and 14 within the 24 us cold-start runs and printed cold_lock_us = 23.88 as a lower bound, so the cold_lock row fails at ff. The 600 and 700 MHz targets lie below band 15's fine range there. At tt and ss those targets sit in bands below 16, so the fault does not show in cold_lock at those corners, and it was not run there. The fault's entry in signoff/hasten.toml names spec:cold_lock.
 
 ## Not built yet
 
