@@ -91,7 +91,7 @@ The tables take more than half of the bench's CPU time (the two tables took 15 m
 
 ## Planted fault
 
-tests/faults/cap_bank_bit4_gate_tied.patch ties the gate of cap-bank bit 4's switch to vss, so bands 16 to 31 repeat bands 0 to 15. The model bench on a patched copy (`MODEL_JOBS=2 signoff sim signoff/hasten.toml model --corner ff --out /tmp/model2_fault_ff`) measured the faulty band table (1476 to 803 MHz, twice over), found no lock at N = 12 and 14 within the 24 us cold-start runs and printed cold_lock_us = 23.88 as a lower bound, so the cold_lock row fails at ff. The 600 and 700 MHz targets lie below band 15's fine range there. At tt and ss those targets sit in bands below 16, so the fault does not show in cold_lock at those corners, and it was not run there. The fault's entry in signoff/hasten.toml names spec:cold_lock.
+tests/faults/cap_bank_bit4_gate_tied.patch ties the gate of cap-bank bit 4's switch to vss, so bands 16 to 31 repeat bands 0 to 15. The model bench on a patched copy of commit e0a8e3a, whose model.py differs from the one above only in the wording of one message (`MODEL_JOBS=2 signoff sim signoff/hasten.toml model --corner ff --out /tmp/model2_fault_ff`), measured the faulty band table (1476 to 803 MHz, twice over), found no lock at N = 12 and 14 within the 24 us cold-start runs and printed cold_lock_us = 23.88 as a lower bound, so the cold_lock row fails at ff. The 600 and 700 MHz targets lie below band 15's fine range there. At tt and ss those targets sit in bands below 16, so the fault does not show in cold_lock at those corners, and it was not run there. The fault's entry in signoff/hasten.toml names spec:cold_lock.
 
 ## Not built yet
 
