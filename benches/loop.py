@@ -1,16 +1,20 @@
 #!/usr/bin/env python3
 """Closed loop on transistors at one corner: band table, preset codes, lock from a phase error."""
 
+import json
 import math
 import os
 import resource
+import subprocess
 import sys
 import time
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(1, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 
+import fit  # noqa: E402
 import loopdeck  # noqa: E402
 import measure  # noqa: E402
 import ngshared  # noqa: E402
@@ -292,11 +296,24 @@ def widest_step(times, start, end):
     return float(np.max(np.diff(inside)))
 
 
-def loop_run(env, band, fine, tag="loop", window_steps=STEPS_PER_CYCLE):
-    """One transistor pass from the preset codes: pause before ACQUIRE, move the reference so the
-    divided clock is PHASE_ERROR late, pause again at lock, and end WINDOW_CYCLES later. With more
-    than STEPS_PER_CYCLE window steps, the marker holds the finer step from the first sample of
-    ACQUIRE on."""
+def behavioural_top(text, detector):
+    """A behavioural loop deck with the detector stand-in's parameters on the analog top's instance."""
+    lines = text.split("\n")
+    ends = [index for index, line in enumerate(lines) if line.rstrip().endswith(" hasten_analog_behavioural")]
+    if len(ends) != 1 or not lines[ends[0]].startswith("+"):
+        raise BenchError("the deck has no single instance of hasten_analog_behavioural")
+    values = " ".join(f"{name}={value:.6g}" for name, value in sorted(detector.items()))
+    lines[ends[0]] += f" {values}"
+    return "\n".join(lines)
+
+
+def loop_run(env, band, fine, tag="loop", window_steps=STEPS_PER_CYCLE, model=None):
+    """One pass from the preset codes: pause before ACQUIRE, move the reference so the divided clock
+    is PHASE_ERROR late, pause again at lock, and end WINDOW_CYCLES later. With more than
+    STEPS_PER_CYCLE window steps, the marker holds the finer step from the first sample of ACQUIRE on.
+
+    The pass is on transistors unless model gives the behavioural top's oscillator card (dco),
+    detector parameters (detector), d_cosim library (cosim) and compiled oscillator (osdi)."""
     folder = env["folder"]
     deck = os.path.join(folder, f"{tag}.sp")
     wave = os.path.join(folder, f"{tag}.txt")
@@ -304,20 +321,29 @@ def loop_run(env, band, fine, tag="loop", window_steps=STEPS_PER_CYCLE):
     t_expected = expected_acquire_edge()
     t_stop = t_expected + (LOCK_CYCLES_MAX + WINDOW_CYCLES + 2) * T_REF
     step = T_REF / N / STEPS_PER_CYCLE
+    if model is None:
+        options = {"analog": "transistor", "ic": RING_START}
+    else:
+        options = {"analog": "behavioural", "dco": model["dco"], "cosim": model["cosim"],
+                   "dco_osdi": model["osdi"]}
     loopdeck.write_loop_deck(
-        deck, analog="transistor", header=env["header"], netlist=env["netlist"], root=env["root"],
-        n=N, band=band, fine=fine, t_stop=t_stop, max_step_settle=step, vdd=vdd, ic=RING_START,
-        settle_cycles=SETTLE_CYCLES, reference="pulse", control=False, klu=True)
+        deck, header=env["header"], netlist=env["netlist"], root=env["root"],
+        n=N, band=band, fine=fine, t_stop=t_stop, max_step_settle=step, vdd=vdd,
+        settle_cycles=SETTLE_CYCLES, reference="pulse", control=False, klu=True, **options)
     text = open(deck).read()
+    if model is not None:
+        text = behavioural_top(text, model["detector"])
     with open(deck, "w") as handle:
         handle.write(text.replace("\n.end\n", "\n" + "\n".join(marker_lines(max(window_steps, 200))) + "\n.end\n"))
 
     spice = ngshared.Ngspice(os.path.join(folder, f"{tag}.log"))
     try:
         # ngspice cuts trtol to 1 when XSPICE devices are present; 7 keeps the blocks' own accuracy
-        for command in ("set num_threads=1", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
-                        f"source {deck}", "option numdgt=12",
-                        "save " + " ".join(loopdeck.saved_vectors())):
+        setup = ["set num_threads=1", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames"]
+        if model is not None:
+            setup.append(f"osdi {model['osdi']}")
+        for command in setup + [f"source {deck}", "option numdgt=12",
+                                "save " + " ".join(loopdeck.saved_vectors())]:
             spice.command(command)
 
         # before ACQUIRE: find the divided clock and plan the shift
@@ -389,6 +415,42 @@ def phase_error(data, vdd, t_ref):
     return nearest - t_ref
 
 
+def settling(data, vdd, t_first, shift):
+    """Start phase error, lock window, settling in cycles from the stepped edge to lock, and the
+    integrator averaged over the lock window (None where lock did not hold through it)."""
+    times = data["time"]
+    t_stepped = t_first + shift
+    if loopdeck.read_state(data)[np.searchsorted(times, t_stepped + T_REF / 4)] != ACQUIRE:
+        raise BenchError("the logic was not in ACQUIRE at the first stepped reference edge")
+    start, end, locked, t_lock = lock_window(times, loopdeck.read_lock(data), t_stepped, times[-1])
+    result = {"start_error": phase_error(data, vdd, t_stepped), "start": start, "end": end, "locked": locked,
+              "t_lock": t_lock, "t_stepped": t_stepped, "lock_cycles": None, "integrator": None}
+    if t_lock is not None:
+        result["lock_cycles"] = (t_lock - t_stepped) / T_REF
+    if locked:
+        import agreement
+        result["integrator"] = agreement.locked_integrator(times, loopdeck.read_integrator(data), start, end)
+    return result
+
+
+def model_comparison(env, band, fine, points, coarse, weights, detector, run):
+    """The loop model from the same preset codes and phase step, in its own process so that it gets
+    a fresh ngspice. Its figures go straight to the bench's output."""
+    import model as loop_model
+    card = loop_model.dco_card(coarse, band, FINE_POINTS, points)
+    oscillator, stand_in = fit.card_parameters(weights, detector)
+    inputs = {"env": env, "band": band, "fine": fine, "card": card, "weights": list(weights),
+              "detector": stand_in, "integrator": run["integrator"], "lock_cycles": run["lock_cycles"]}
+    path = os.path.join(env["folder"], "agreement.json")
+    with open(path, "w") as handle:
+        json.dump(inputs, handle, indent=1)
+    sys.stdout.flush()
+    script = os.path.join(env["root"], "model", "agreement.py")
+    result = subprocess.run([sys.executable, script, path], stdin=subprocess.DEVNULL)
+    if result.returncode != 0:
+        raise BenchError(f"the model comparison exited with {result.returncode}")
+
+
 def cpu_seconds():
     """CPU time of this process, which runs the loop's ngspice, and of the table runs."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -411,16 +473,16 @@ def main(arguments):
     points = table_frequencies(env, [(band, code) for code in FINE_POINTS], "table_fine")
     fine = choose_fine(FINE_POINTS, points)
 
+    weights = fit.dac_weights(env)
+    detector = fit.detector_parameters(env)
+    fit.print_parameters(weights, detector, env["corner"])
+
     data, t_first, shift = loop_run(env, band, fine, window_steps=window_steps)
     times = data["time"]
     t_stop = times[-1]
-    t_stepped = t_first + shift
-    if loopdeck.read_state(data)[np.searchsorted(times, t_stepped + T_REF / 4)] != ACQUIRE:
-        raise BenchError("the logic was not in ACQUIRE at the first stepped reference edge")
-    start_error = phase_error(data, vdd, t_stepped)
-
-    lock = loopdeck.read_lock(data)
-    start, end, locked, t_lock = lock_window(times, lock, t_stepped, t_stop)
+    run = settling(data, vdd, t_first, shift)
+    start, end, locked, t_lock = run["start"], run["end"], run["locked"], run["t_lock"]
+    t_stepped = run["t_stepped"]
     figures = {"locked": int(locked)}
     clock = measure.crossings(times, data["v(clk_out)"], vdd / 2, "rise")
     clock = clock[(clock >= start) & (clock <= end)]
@@ -439,25 +501,33 @@ def main(arguments):
     figures["window_steps"] = window_steps
     figures["power_mw"] = measure.average_power(times, data["i(vdd)"], vdd, start, min(end, t_stop)) * 1e3
     if t_lock is not None:
-        figures["lock_cycles"] = (t_lock - t_stepped) / T_REF
+        figures["lock_cycles"] = run["lock_cycles"]
         figures["lock_time_us"] = (t_lock - t_stepped) * 1e6
     figures["final_integrator"] = float(loopdeck.read_integrator(data)[-1])
+    if run["integrator"] is not None:
+        figures["locked_integrator"] = run["integrator"]
     figures.update({
         "preset_band": band,
         "preset_fine": fine,
-        "start_phase_error_ps": start_error * 1e12,
+        "start_phase_error_ps": run["start_error"] * 1e12,
         "sim_time_us": t_stop * 1e6,
-        "cpu_minutes": cpu_seconds() / 60,
-        "wall_minutes": (time.monotonic() - started) / 60,
+        "transistor_cpu_minutes": cpu_seconds() / 60,
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    # the model from the same codes and step, once the transistor figures are out
+    if not locked:
+        raise BenchError("the transistor run did not hold lock, so the model has nothing to match")
+    model_comparison(env, band, fine, points, coarse, weights, detector, run)
+    print(f"cpu_minutes = {cpu_seconds() / 60:.6g}")
+    print(f"wall_minutes = {(time.monotonic() - started) / 60:.6g}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (BenchError, MeasureError, SimulationError, OSError) as error:
+    except (BenchError, fit.FitError, MeasureError, SimulationError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -81,6 +81,16 @@ module dco_behavioural(vdd, vss, b0, b1, b2, b3, b4, d0, d1, d2, d3, d4, d5, d6,
     parameter real f_lo_31 = 0.0 from [0:inf);
     parameter real f_hi_31 = 0.0 from [0:inf);
 
+    // weight of each fine bit in LSB, measured on the fine DAC at each corner
+    parameter real fine_weight_0 = 1.0 from [0:inf);
+    parameter real fine_weight_1 = 2.0 from [0:inf);
+    parameter real fine_weight_2 = 4.0 from [0:inf);
+    parameter real fine_weight_3 = 8.0 from [0:inf);
+    parameter real fine_weight_4 = 16.0 from [0:inf);
+    parameter real fine_weight_5 = 32.0 from [0:inf);
+    parameter real fine_weight_6 = 64.0 from [0:inf);
+    parameter real fine_weight_7 = 128.0 from [0:inf);
+
     parameter real offset = 0.0 from (-1:1);
     parameter real tau = 0.0 from [0:inf);
     parameter real vsoft = 0.02 from (0:inf);
@@ -104,10 +114,10 @@ module dco_behavioural(vdd, vss, b0, b1, b2, b3, b4, d0, d1, d2, d3, d4, d5, d6,
         band = level(V(b0, vss), vmid, vsoft) + 2.0 * level(V(b1, vss), vmid, vsoft)
             + 4.0 * level(V(b2, vss), vmid, vsoft) + 8.0 * level(V(b3, vss), vmid, vsoft)
             + 16.0 * level(V(b4, vss), vmid, vsoft);
-        fine = level(V(d0, vss), vmid, vsoft) + 2.0 * level(V(d1, vss), vmid, vsoft)
-            + 4.0 * level(V(d2, vss), vmid, vsoft) + 8.0 * level(V(d3, vss), vmid, vsoft)
-            + 16.0 * level(V(d4, vss), vmid, vsoft) + 32.0 * level(V(d5, vss), vmid, vsoft)
-            + 64.0 * level(V(d6, vss), vmid, vsoft) + 128.0 * level(V(d7, vss), vmid, vsoft);
+        fine = fine_weight_0 * level(V(d0, vss), vmid, vsoft) + fine_weight_1 * level(V(d1, vss), vmid, vsoft)
+            + fine_weight_2 * level(V(d2, vss), vmid, vsoft) + fine_weight_3 * level(V(d3, vss), vmid, vsoft)
+            + fine_weight_4 * level(V(d4, vss), vmid, vsoft) + fine_weight_5 * level(V(d5, vss), vmid, vsoft)
+            + fine_weight_6 * level(V(d6, vss), vmid, vsoft) + fine_weight_7 * level(V(d7, vss), vmid, vsoft);
 
         // fine path settling, a first-order lag when tau is set
         I(code) <+ V(code) - fine;

@@ -3,6 +3,7 @@
 
 .subckt hasten_analog_behavioural vdd vss ref bias_en band0 band1 band2 band3 band4
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 nsel0 nsel1 sign fmon clk_out
++ params: detector_offset=0 detector_latency=2e-9
 
 * oscillator
 ndco vdd vss band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
@@ -22,8 +23,12 @@ acount0 next0 half null null count0 count0_b flop
 acount1 next1 half null null count1 count1_b flop
 acount2 next2 half null null count2 count2_b flop
 
-* detector: sense flop on the ref edge, retimed 2 ns later
-asense count2 ref_d null null early early_b flop
+* detector: sense flop on the ref edge, retimed detector_latency later
+* A positive detector_offset delays the sampling edge, a negative one the divided clock, so the
+* flop decides where the divided clock is detector_offset late.
+asample ref_d ref_sample sample_delay
+adivided count2 div_sample divided_delay
+asense div_sample ref_sample null null early early_b flop
 alate ref_d ref_late retime_delay
 aretime early ref_late null null sign_d sign_b flop
 
@@ -42,7 +47,9 @@ aprobe [count2] [div] probe
 .model probe dac_bridge (out_low=0 out_high={vdd} t_rise=1e-12 t_fall=1e-12)
 .model flop d_dff (clk_delay=10e-12 set_delay=10e-12 reset_delay=10e-12 ic=0
 + rise_delay=1e-12 fall_delay=1e-12)
-.model retime_delay d_buffer (rise_delay=2e-9 fall_delay=2e-9)
+.model retime_delay d_buffer (rise_delay={detector_latency} fall_delay={detector_latency})
+.model sample_delay d_buffer (rise_delay={1e-12 + max(detector_offset, 0)} fall_delay={1e-12 + max(detector_offset, 0)})
+.model divided_delay d_buffer (rise_delay={1e-12 + max(-detector_offset, 0)} fall_delay={1e-12 + max(-detector_offset, 0)})
 
 * next-state tables, indexed by count0 + 2 count1 + 4 count2 + 8 s0 + 16 s1 (M = 8 for s1 s0 = 11)
 .model next_bit0 d_lut (rise_delay=1e-12 fall_delay=1e-12 table_values="10101000101010001010101010101010")
