@@ -21,7 +21,7 @@ from spicerun import SimulationError  # noqa: E402
 
 FINE_CODES = 255
 INTEGRATOR_TOLERANCE = 0.1
-OFFSET_RUNS = 4
+OFFSET_RUNS = 5
 
 
 class AgreementError(Exception):
@@ -74,10 +74,34 @@ def first_offset(card, band, weights, target_integrator, target_frequency):
 
 
 def next_offset(offset, card, band, weights, model_integrator, target_integrator):
-    """Offset that moves the model's lock from model_integrator to target_integrator."""
+    """Offset that moves the model's lock from model_integrator to target_integrator along the
+    model's tuning law."""
     ratio = (model_frequency(card, band, weights, model_integrator)
              / model_frequency(card, band, weights, target_integrator))
     return (1 + offset) * ratio - 1
+
+
+def search_offset(history, target, card, band, weights):
+    """The next offset to try, from the (offset, locked integrator) pairs run so far.
+
+    In LOCK the integrator dithers by a few sixteenths of an LSB around a centre that moves with the
+    offset in steps of about one LSB, not smoothly. Once two passes bracket the target, we therefore
+    halve the nearest bracket. Before that, the tuning law gives the step from the last pass."""
+    if not history:
+        raise AgreementError("no model pass to start the search from")
+    below = [pair for pair in history if pair[1] < target]
+    above = [pair for pair in history if pair[1] > target]
+    if below and above:
+        low = max(below, key=lambda pair: pair[1])
+        high = min(above, key=lambda pair: pair[1])
+        return (low[0] + high[0]) / 2
+    offset, integrator = history[-1]
+    step = next_offset(offset, card, band, weights, integrator, target) - offset
+    # a pass that did not move the lock at all gets a step of at least one LSB
+    least = next_offset(offset, card, band, weights, target + math.copysign(1.0, integrator - target), target) - offset
+    if any(abs(pair[1] - integrator) < 0.5 for pair in history[:-1]) and abs(step) < abs(least):
+        step = least
+    return offset + step
 
 
 def model_pass(inputs, card, offset, tag):
@@ -123,6 +147,7 @@ def compare(inputs):
 
     offset = first_offset(card, band, weights, target, loop.F_TARGET)
     result = None
+    history = []
     for run in range(OFFSET_RUNS):
         result = model_pass(inputs, card, offset, f"model_{run}")
         print(f"model pass {run}: offset {offset:.6g}, locked integrator "
@@ -131,7 +156,8 @@ def compare(inputs):
             raise AgreementError("the model did not hold lock through its window")
         if abs(result["integrator"] - target) <= INTEGRATOR_TOLERANCE:
             break
-        offset = next_offset(offset, card, band, weights, result["integrator"], target)
+        history.append((offset, result["integrator"]))
+        offset = search_offset(history, target, card, band, weights)
     return offset, result
 
 

@@ -1,0 +1,105 @@
+import math
+
+import numpy as np
+import pytest
+
+import agreement
+
+BINARY = [1, 2, 4, 8, 16, 32, 64, 128]
+# 900 MHz at fine 0 and 700 MHz at fine 255, so 800 MHz lies at 127.5
+CARD = {"f_lo_3": 900e6, "f_hi_3": 700e6}
+
+
+# locked integrator
+def test_locked_integrator_known_answer():
+    times = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    integrator = np.array([10.0, 10.0, 12.0, 12.0, 12.0])
+    # 10 over [0, 2), 12 over [2, 4]
+    assert agreement.locked_integrator(times, integrator, 0.0, 4.0) == pytest.approx(11.0)
+    assert agreement.locked_integrator(times, integrator, 1.0, 3.0) == pytest.approx(11.0)
+    assert agreement.locked_integrator(times, integrator, 2.0, 4.0) == pytest.approx(12.0)
+
+
+def test_locked_integrator_weights_time_not_points():
+    # many points while it sits at 10, few at 14: the time average is 12
+    times = np.concatenate([np.linspace(0, 1, 101), [1.5, 2.0]])
+    integrator = np.concatenate([np.full(100, 10.0), [14.0, 14.0, 14.0]])
+    assert agreement.locked_integrator(times, integrator, 0.0, 2.0) == pytest.approx(12.0, abs=1e-9)
+
+
+def test_locked_integrator_rejects_bad_input():
+    times = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(agreement.AgreementError):
+        agreement.locked_integrator(times, np.array([1.0, 2.0]), 0.0, 2.0)
+    with pytest.raises(agreement.AgreementError):
+        agreement.locked_integrator(times, np.array([1.0, np.nan, 2.0]), 0.0, 2.0)
+    with pytest.raises(agreement.AgreementError):
+        agreement.locked_integrator(times, np.array([1.0, 1.0, 2.0]), 0.5, 3.0)
+    with pytest.raises(agreement.AgreementError):
+        agreement.locked_integrator(times, np.array([1.0, 1.0, 2.0]), 1.5, 1.0)
+
+
+# settling error
+def test_settle_error_is_a_share_of_the_transistor_figure():
+    assert agreement.settle_error_pct(120, 100) == pytest.approx(20.0)
+    assert agreement.settle_error_pct(80, 100) == pytest.approx(20.0)
+    # swapped, the transistor figure is the divisor
+    assert agreement.settle_error_pct(100, 120) == pytest.approx(100 * 20 / 120)
+    assert agreement.settle_error_pct(100, 50) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("model, transistor", [(None, 100), (100, None), (100, 0), (math.nan, 100), (-5, 100)])
+def test_settle_error_needs_both_figures(model, transistor):
+    with pytest.raises(agreement.AgreementError):
+        agreement.settle_error_pct(model, transistor)
+
+
+# offset of the model's oscillator
+def test_weighted_code():
+    assert agreement.weighted_code(100.25, BINARY) == pytest.approx(100.25)
+    heavy = [1, 2, 4, 8, 16, 32, 64, 130]
+    assert agreement.weighted_code(128.0, heavy) == pytest.approx(130.0)
+    # between 127 and 128 the weighted code runs from 127 to 130
+    assert agreement.weighted_code(127.5, heavy) == pytest.approx(128.5)
+    with pytest.raises(agreement.AgreementError):
+        agreement.weighted_code(256.0, BINARY)
+    with pytest.raises(agreement.AgreementError):
+        agreement.weighted_code(-0.5, BINARY)
+
+
+def test_first_offset_known_answer():
+    assert agreement.first_offset(CARD, 3, BINARY, 127.5, 800e6) == pytest.approx(0.0, abs=1e-12)
+    # at fine 0 the model runs at 900 MHz, so it must run 800/900 as fast
+    assert agreement.first_offset(CARD, 3, BINARY, 0.0, 800e6) == pytest.approx(800 / 900 - 1)
+
+
+def test_next_offset_sign():
+    # the model locked at a higher code than the transistors, so it runs fast and must slow down
+    slower = agreement.next_offset(0.0, CARD, 3, BINARY, 130.0, 127.5)
+    assert slower == pytest.approx(agreement.model_frequency(CARD, 3, BINARY, 130.0) / 800e6 - 1)
+    assert slower < 0
+    assert agreement.next_offset(0.0, CARD, 3, BINARY, 125.0, 127.5) > 0
+
+
+def test_search_offset_halves_the_nearest_bracket_in_any_order():
+    history = [(0.0, 126.0), (-0.004, 129.0), (-0.002, 127.9), (0.001, 125.0)]
+    target = 127.4
+    assert agreement.search_offset(history, target, CARD, 3, BINARY) == pytest.approx(-0.001)
+    assert agreement.search_offset(history[::-1], target, CARD, 3, BINARY) == pytest.approx(-0.001)
+
+
+def test_search_offset_from_one_pass_follows_the_tuning_law():
+    offset = agreement.search_offset([(0.0, 130.0)], 127.5, CARD, 3, BINARY)
+    assert offset == pytest.approx(agreement.next_offset(0.0, CARD, 3, BINARY, 130.0, 127.5))
+
+
+def test_search_offset_steps_a_whole_lsb_after_a_pass_that_did_not_move():
+    history = [(0.0, 127.0), (0.0001, 127.02)]
+    offset = agreement.search_offset(history, 127.9, CARD, 3, BINARY)
+    one_lsb = agreement.next_offset(0.0001, CARD, 3, BINARY, 126.9, 127.9) - 0.0001
+    assert offset - 0.0001 == pytest.approx(one_lsb)
+
+
+def test_search_offset_needs_a_pass():
+    with pytest.raises(agreement.AgreementError):
+        agreement.search_offset([], 127.5, CARD, 3, BINARY)
