@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import fit  # noqa: E402
 import loop  # noqa: E402
 import loopdeck  # noqa: E402
 import measure  # noqa: E402
@@ -151,7 +152,7 @@ def bandwidth(tones, magnitudes):
     raise ModelError(f"the transfer stays above -3 dB up to {tones[-1] / 1e6:g} MHz")
 
 
-def transfer_run(env, folder, card, band, fine, library, osdi):
+def transfer_run(env, folder, card, band, fine, library, osdi, detector=None):
     """One transient: lock from the preset codes, then the reference modulated by each tone."""
     count = MODULATION_START_EDGE + sum(cycles for _, cycles in TONES) + 2
     t_stop = float(loopdeck.ref_edges(count)[-2]) + T_REF / 2
@@ -170,7 +171,8 @@ def transfer_run(env, folder, card, band, fine, library, osdi):
     while lines[end].startswith("+"):
         end += 1
     lines[start:end] = loopdeck._pwl("vref", "ref_src", changes, "{vdd}").split("\n")
-    deck.write_text("\n".join(lines))
+    text = "\n".join(lines)
+    deck.write_text(loop.behavioural_top(text, detector) if detector else text)
 
     spicerun.run(str(deck), str(folder / "transfer.log"), timeout_s=3600)
     data = measure.read_wrdata(str(wave))
@@ -227,6 +229,10 @@ def main():
 
     # fitted model and its preset codes
     card = dco_card(band_frequencies, band, loop.FINE_POINTS, fine_frequencies)
+    weights, detector = fit.dac_weights(env), fit.detector_parameters(env)
+    fit.print_parameters(weights, detector, corner)
+    oscillator, stand_in = fit.card_parameters(weights, detector)
+    card.update(oscillator)
     local = (card[f"f_lo_{band}"] - card[f"f_hi_{band}"]) / FINE_CODES
     print(f"kfine_model_mhz_per_lsb = {local / 1e6:.6g}  (schematic, fine table at band {band}, "
           "line through the inner codes)")
@@ -236,7 +242,7 @@ def main():
     library, osdi = loopdeck.build(folder / "cosim")
 
     # jitter transfer in the tracking gear at 800 MHz
-    data, edges, windows = transfer_run(env, folder, card, band, fine, library, osdi)
+    data, edges, windows = transfer_run(env, folder, card, band, fine, library, osdi, stand_in)
     rows = transfer(data, edges, windows, env["vdd"])
     table = folder / "transfer.csv"
     with open(table, "w") as handle:
@@ -259,6 +265,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ModelError, loop.BenchError, MeasureError, SimulationError, OSError, RuntimeError) as error:
+    except (ModelError, fit.FitError, loop.BenchError, MeasureError, SimulationError, OSError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -166,3 +166,19 @@ def test_last_part_keeps_the_pause_in_a_low_phase():
         loop.last_part(t_first, pause, 2e-9, -7e-9)
     with pytest.raises(loop.BenchError):
         loop.last_part(t_first, pause, 2e-9, 9.5e-9)
+
+
+# detector parameters on the behavioural top
+DECK = "title\nxana vdd 0 ref\n+ fine0 fine1 clk_out hasten_analog_behavioural\n.end\n"
+
+
+def test_behavioural_top_sets_the_detector():
+    text = loop.behavioural_top(DECK, {"detector_offset": -0.8e-12, "detector_latency": 1.66e-9})
+    assert "+ fine0 fine1 clk_out hasten_analog_behavioural detector_latency=1.66e-09 detector_offset=-8e-13\n" in text
+
+
+def test_behavioural_top_needs_one_instance():
+    with pytest.raises(loop.BenchError):
+        loop.behavioural_top("title\nxana vdd 0 ref hasten_analog\n.end\n", {"detector_offset": 0.0})
+    with pytest.raises(loop.BenchError):
+        loop.behavioural_top(DECK + DECK, {"detector_offset": 0.0})
