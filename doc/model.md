@@ -10,11 +10,42 @@ The loop model is the closed loop of doc/cosim.md with the behavioural analog to
 | Fine curve of the band nearest 800 MHz | the same code at fine 0, 64, 128, 192 and 255 in that band |
 | Fine gain | line through the inner three fine codes, printed as kfine_model_mhz_per_lsb, beside the end-point gain kfine_mhz_per_lsb |
 | Fine nonlinearity | largest departure of the five fine codes from their end-point line, in LSB (fine_nonlinearity_lsb) |
-| Detector, dividers, prescaler | the behavioural stand-ins as they are (sense flop retimed 2 ns later, exact counters) |
+| Fine bit weights (fine_weight_0 to fine_weight_7) | DC sweep of fine_dac over all 256 codes, with its bias and the DCO core as load (`fit.dac_weights`) |
+| Detector decision point and latency | transient of bbpd with 40 skews of the divided clock (`fit.detector_parameters`) |
+| Dividers, prescaler | the behavioural stand-ins as they are (exact counters) |
 
 We reuse the loop bench's slot length, because shorter slots leave too few edges in the slowest bands at ss. The band and fine tables take about 7 CPU minutes and the model run about 5.
 
-The fine curve bows by about 10 LSB against its end-point line at tt, while the Verilog-A model is linear within a band. The model therefore takes its slope from the inner codes, which is where the loop works near 800 MHz. Every other band gets its measured mid-code frequency and the chosen band's relative fine range. The fine DAC's per-code DNL and the detector's window and latency are not measured by this bench yet, so the model's detector is ideal apart from the adc_bridge resolution set by the detector marker.
+The fine curve bows by about 10 LSB against its end-point line at tt, while the Verilog-A model is linear within a band. The model therefore takes its slope from the inner codes, which is where the loop works near 800 MHz. Every other band gets its measured mid-code frequency and the chosen band's relative fine range.
+
+### Fine DAC and detector
+
+model/fit.py measures both at the bench's own corner, and the bench prints each figure with its source. Both runs together take well under a CPU minute.
+
+The DAC deck drives the eight code bits through kit buffers from one behavioural source that a DC sweep steps through every code, and loads vtune with the DCO core and its 15 fF wire. The bit weights are the least-squares fit of vtune over the 256 codes to an offset plus one weight a bit, in end-point LSB and scaled to add up to 255, so the model keeps its end points. The DAC has 15 unary cells of 16 LSB and four binary bits, so the upper four weights stand for the unary array only on average. dco_behavioural.va adds up the bits with these weights (binary by default), and `fit.carry_steps` gives the step at each major carry. The largest departure is printed as fine_carry_dnl_lsb.
+
+The detector deck drives ref and div through kit buffers, as the bbpd block bench does, with one skew of the divided clock a 10 ns cycle. The skews run ±0.5, ±1 and so on up to ±10 ps, alternating in sign, so that every decision follows one of the other sign as it does in lock. The sign is read just before the next edge (it is high when the divided clock is early). The decision point is the middle of the span from the latest skew read as early to the earliest one read as late, and that span is printed as the window. With a clean detector it is the 0.5 ps between two tested skews, an upper bound. The latency is the longest delay from the reference edge to the sign's crossing among skews of 5 ps or more, and every such skew must be read right.
+
+The behavioural detector takes both through parameters of hasten_analog_behavioural. A positive detector_offset delays the sense flop's clock and a negative one the divided clock, so the flop decides where the divided clock is detector_offset late. The retiming delay is the latency less the stand-in's own 36 ps (flop and output edge). The stand-in is a noiseless flop, so it has no window of its own, and the measured window is printed only. The defaults (no offset, 2 ns) are the earlier stand-in.
+
+| Figure at tt | Value |
+|---|---|
+| fine_weight_0 to fine_weight_3 | 0.996, 1.991, 3.983, 7.967 |
+| fine_weight_4 to fine_weight_7 | 15.94, 31.91, 63.98, 128.23 |
+| fine_carry_dnl_lsb (carry into bit 7) | 0.47 |
+| detector_offset_ps | -0.78 |
+| detector_window_ps | 0.50 |
+| detector_latency_ns | 1.695 |
+
+These come from the schematic at tt, printed by `signoff sim signoff/hasten.toml loop --corner tt --out /tmp/agree_loop_tt`. The decision point differs from the +1.6 ps of the single-edge bisections in the note on the detector's sampling offset, because here every decision follows one of the other sign and the sampler remembers the previous cycle by a picosecond or two. ss and ff have not been run with these decks.
+
+## Agreement with the transistor loop
+
+The bench loop compares the model with its own transistor run (`model/agreement.py`, called by benches/loop.py once the transistor figures are printed). The model runs the same single pass as the transistors, through the same `loop.loop_run`, from the same preset codes, with the same pause before ACQUIRE and the same shift of the reference that leaves the divided clock 300 ps late. Only the analog top is behavioural, with the card of the bench's own band and fine tables, the fine bit weights and the detector parameters above. Each model pass runs in a process of its own, because libngspice can't load a second circuit into a process that has run one.
+
+Where the target frequency falls between two fine codes sets how long the loop takes to settle, and a separately fitted model can't place it within 0.1 LSB. The model's oscillator offset is therefore searched until its locked integrator matches the transistor run's. The locked integrator of either run is the time average of the integrator, read through the co-simulated RTL, over the 60 cycles from the first rise of lock. The first pass takes its offset from the tuning law so that 800 MHz falls at the transistor run's locked integrator. In LOCK the integrator dithers by a few sixteenths of an LSB around a centre that moves with the offset in steps of about one LSB, so further passes halve the nearest bracket once two passes straddle the target, and before that step by the tuning law (at least one LSB where a pass did not move). The search stops within 0.1 LSB or after five passes, and the bench fails if the integrators still differ by more.
+
+The settling figure of both runs is the bench's lock_cycles, the reference cycles from the first stepped edge to the first rise of lock. settle_error_pct is the difference as a share of the transistor figure. The bench prints both locked integrators, both lock_cycles, the offset and each pass's integrator.
 
 ## Jitter transfer
 
@@ -46,4 +77,4 @@ The bench takes about 12 to 13 CPU minutes a corner, a little above the 10 we ai
 
 ## Not built yet
 
-cold_lock_us, relock_us, monitor_error_pct, flag_windows and false_flags need the band search, the reference watchdog and the frequency monitor in the logic, which are not in this branch yet, so the bench prints none of them. rj_ps and pn_1mhz_dbc wait for the phase-noise estimate. settle_error_pct in the loop bench and the planted circuit fault on a model row are not built.
+cold_lock_us, relock_us, monitor_error_pct, flag_windows and false_flags need the band search, the reference watchdog and the frequency monitor in the logic, which are not in this branch yet, so the bench prints none of them. rj_ps and pn_1mhz_dbc wait for the phase-noise estimate. The planted circuit fault on a model row is not built.
