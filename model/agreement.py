@@ -3,6 +3,7 @@
 
 import json
 import math
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -179,7 +180,13 @@ def main(arguments):
     if difference > INTEGRATOR_TOLERANCE:
         raise AgreementError(f"the locked integrators differ by {difference:.3f} LSB after {OFFSET_RUNS} passes")
     print(f"settle_error_pct = {settle_error_pct(result['lock_cycles'], inputs['lock_cycles']):.4g}")
+    print(f"model_cpu_minutes = {cpu_seconds() / 60:.3g}  (build and every model pass)")
     return 0
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime + spicerun.children_cpu_seconds()
 
 
 if __name__ == "__main__":
