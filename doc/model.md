@@ -71,6 +71,8 @@ Every figure below comes from the model fitted to the schematic at that corner, 
 | bandwidth_mhz (20 ps peak) | 2.67 | 3.95 | none |
 | CPU minutes, ngspice | 12.9 | 11.9 | none |
 
+The table above was made before the model took the fine bit weights and the detector parameters. With them, `signoff sim signoff/hasten.toml model --corner tt --out /tmp/agree_model_tt` (model fitted to the schematic at tt, beside the transistor loop bench) kept band 6 and preset fine 131 and gave a transfer of 1.18, 0.69, 0.39 and 0.16 at 1, 2.5, 5 and 10 MHz and a bandwidth_mhz of 2.39, against 2.67 without them. It took 15.6 CPU minutes, with the band table slowed by the runs beside it. ss and ff have not been run with the new parameters.
+
 At ff the model's loop did not hold lock from the start of the modulation on, so the bench exited with an error and gave no transfer. We have not yet looked at whether lock came late or dropped under the modulation.
 
 The bench takes about 12 to 13 CPU minutes a corner, a little above the 10 we aimed at, and the band table is half of it.
