@@ -80,7 +80,11 @@ Findings of the first review
        separately fitted model disagrees with the transistors by over 20 % in many draws.
      - Risks model agreement
      - The model's DCO is offset until its locked integrator matches the transistor run's.
-     - Nothing yet. The model is not built, so settle_error_pct stands in the pending list.
+     - The loop bench runs the model from the transistor run's codes and step, searches the
+       offset, prints both locked integrators and fails if they differ by over 0.1 LSB. At tt they
+       matched on the first pass (129.906 and 129.952), but the model locked one lock window later
+       (102.5 against 63.5 cycles, settle_error_pct 61.4, doc/notes/model-agreement-tt.md), so the
+       row stays in the pending list. ss and ff have not been run.
    * - R9
      - At -88 dBc/Hz and a 1 MHz loop corner the integrated jitter is 13.8 ps, which does not
        leave the margin the budget wanted.

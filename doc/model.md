@@ -47,6 +47,19 @@ Where the target frequency falls between two fine codes sets how long the loop t
 
 The settling figure of both runs is the bench's lock_cycles, the reference cycles from the first stepped edge to the first rise of lock. settle_error_pct is the difference as a share of the transistor figure. The bench prints both locked integrators, both lock_cycles, the offset and each pass's integrator.
 
+| Figure at tt | Transistors | Model |
+|---|---|---|
+| Preset codes | band 6, fine 129 | the same |
+| Start phase error (ps) | 298.9 | 286.8 |
+| Locked integrator (LSB) | 129.906 | 129.952 |
+| Model offset | | -1.71e-4, on the first pass |
+| TRACK, cycles after the step | 26.5 | 29.5 |
+| lock_cycles | 63.5 | 102.5 |
+| settle_error_pct | | 61.4 |
+| CPU minutes | 39.9 | 3.85 (build and one pass) |
+
+These come from `signoff sim signoff/hasten.toml loop --corner tt --out /tmp/agree_loop_tt`, schematic at tt for the transistor column and the model fitted to it for the other, and the run took 43.7 CPU minutes in all. The TRACK row was read afterwards from the recorded states and is not printed by the bench. model_agreement is missed at tt, and the note on the model's agreement at tt explains why. ss and ff have not been run.
+
 ## Jitter transfer
 
 After the loop locks from the preset codes at N = 16 (800 MHz), the reference edges are moved by a sinusoidal phase modulation of 20 ps peak, one tone after the other in one transient. The tones are 1, 2.5, 5 and 10 MHz, each held for a whole number of its periods (100, 60, 60 and 40 reference cycles) so that the reference phase stays continuous between tones. The first 10 cycles of each tone are dropped while the loop settles onto it. The time deviation of every rising edge of the oscillator output from an 800 MHz grid is fitted with the tone, an offset and a drift, and the transfer is the ratio of that tone to the reference's. The loop must hold LOCK (the tracking gear) through the whole modulation, or the bench fails. The -3 dB bandwidth is interpolated on log axes between the two tones that straddle 0.707. The transfer table is written to transfer.csv in the run folder, whose path the bench prints, for the random-jitter estimate.
