@@ -18,11 +18,17 @@ FINE_CODES = 2 ** FINE_BITS - 1
 # detector run: one skew of the divided clock a reference cycle, alternating in sign
 DETECTOR_PERIOD = 10e-9
 DETECTOR_FIRST_EDGE = 10e-9
-DETECTOR_SKEWS_PS = tuple(sign * 0.5 * step for step in range(1, 21) for sign in (-1, 1))
+# The wire load delays div at the pins by about 48 ps at tt, so the skews at the sources are
+# centred 40 ps early and reach 80 ps either way, in 2 ps steps.
+DETECTOR_SKEWS_PS = tuple(-40.0 + sign * 2.0 * step for step in range(1, 41) for sign in (-1, 1))
 DETECTOR_SOURCE_EDGE = 100e-12
 DETECTOR_STEP = 5e-12
-# skews this large must resolve cleanly, and they set the latency
+# skews this far from the decision point set the latency, and the readings must reach them
 DETECTOR_LARGE_PS = 5.0
+# a window wider than this means the readings do not split at one point
+DETECTOR_WINDOW_MAX_PS = 10.0
+# wire load of the analog top on div
+DIVIDED_WIRE = "12f"
 
 # The behavioural detector's flop and output bridge add 11 ps and half of a 50 ps edge,
 # so its retiming delay is the measured latency less these.
@@ -159,7 +165,8 @@ def clock_pwl(name, node, rises, period, vdd, high_fraction=0.5):
 
 
 def detector_deck(env, wrdata, skews_ps=DETECTOR_SKEWS_PS):
-    """bbpd with the reference and the divided clock through kit buffers, as its block bench drives it."""
+    """bbpd with the reference and the divided clock through kit buffers, and the analog top's wire
+    load on div, which moves the decision point by tens of ps."""
     vdd = env["vdd"]
     reference, divided = skewed_edges(skews_ps)
     t_stop = reference[-1] + DETECTOR_PERIOD
@@ -172,6 +179,7 @@ def detector_deck(env, wrdata, skews_ps=DETECTOR_SKEWS_PS):
         clock_pwl("vdivsrc", "divsrc", divided, DETECTOR_PERIOD, vdd, high_fraction=0.4),
         "xbref refsrc 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
         "xbdiv divsrc 0 0 vdd vdd div sky130_fd_sc_hd__buf_2",
+        f"cw_div div 0 {DIVIDED_WIRE}",
         "xdut vdd 0 ref div sign bbpd",
         "* the logic's input buffer",
         "xload sign 0 0 vdd vdd sign_b sky130_fd_sc_hd__buf_2",
@@ -222,30 +230,26 @@ def detector_window(rows, large_ps=DETECTOR_LARGE_PS):
     The window spans the skews from the latest one read as early to the earliest one read as late.
     With a clean detector that is the gap between two tested skews, so the width is an upper bound,
     and the decision point is its middle. The latency is the longest delay to the sign among skews
-    of large_ps or more."""
+    at least large_ps from the decision point."""
     if len(rows) < 4:
         raise FitError("too few detector readings")
     skews = np.array([row[0] for row in rows], dtype=float)
     late = np.array([row[1] for row in rows], dtype=bool)
     if not np.any(late) or np.all(late):
         raise FitError("the detector read every skew the same way")
-    large = np.abs(skews) >= large_ps * 1e-12
-    if not np.any(large & late) or not np.any(large & ~late):
-        raise FitError(f"no skew of {large_ps:g} ps or more on both sides")
-    wrong = large & (late != (skews > 0))
-    if np.any(wrong):
-        raise FitError(f"a skew of {skews[wrong][0] * 1e12:.1f} ps was read with the wrong sign")
     low = float(np.max(skews[~late]))
     high = float(np.min(skews[late]))
-    if high > low:
-        # a clean reading: the decision point lies between the two skews
-        left, right = low, high
-    else:
-        left, right = high, low
-    delays = [row[2] for row in rows if abs(row[0]) >= large_ps * 1e-12 and row[2] is not None]
+    left, right = min(low, high), max(low, high)
+    if right - left > DETECTOR_WINDOW_MAX_PS * 1e-12:
+        raise FitError(f"the readings do not split at one skew (from {left * 1e12:.1f} to {right * 1e12:.1f} ps)")
+    offset = (left + right) / 2
+    far = np.abs(skews - offset) >= large_ps * 1e-12
+    if not np.any(far & late) or not np.any(far & ~late):
+        raise FitError(f"the skews reach less than {large_ps:g} ps past the decision point on one side")
+    delays = [row[2] for row, keep in zip(rows, far) if keep and row[2] is not None]
     if not delays:
         raise FitError("the sign never changed at a large skew, so there is no latency")
-    return {"offset": (left + right) / 2, "window": right - left, "latency": max(delays)}
+    return {"offset": offset, "window": right - left, "latency": max(delays)}
 
 
 def detector_parameters(env):

@@ -136,13 +136,20 @@ def rows_for(decision_ps, latency=1.6e-9, skews=fit.DETECTOR_SKEWS_PS):
 
 def test_detector_window_known_answer():
     result = fit.detector_window(rows_for(1.2))
-    assert result["offset"] == pytest.approx(1.25e-12)
-    assert result["window"] == pytest.approx(0.5e-12)
-    assert result["latency"] == pytest.approx(1.6e-9 + 1e-13 * 39)
+    assert result["offset"] == pytest.approx(1.5e-12)
+    assert result["window"] == pytest.approx(1e-12)
+    assert result["latency"] == pytest.approx(1.6e-9 + 1e-13 * 79)
 
 
 def test_detector_window_negative_decision_point():
-    assert fit.detector_window(rows_for(-2.2))["offset"] == pytest.approx(-2.25e-12)
+    assert fit.detector_window(rows_for(-2.2))["offset"] == pytest.approx(-2.5e-12)
+    # tens of ps early, as with the analog top's wire load on div
+    assert fit.detector_window(rows_for(-26.6))["offset"] == pytest.approx(-26.5e-12)
+
+
+def test_detector_window_needs_skews_past_the_decision_point():
+    with pytest.raises(fit.FitError):
+        fit.detector_window(rows_for(-37.5))
 
 
 def test_detector_window_latency_is_the_longest_in_either_order():
