@@ -130,21 +130,25 @@ def test_detector_readings_reject_a_sign_between_the_rails():
         fit.detector_readings(times, ref, div, 0.5 * sign + 0.45, 1.8, len(skews))
 
 
-def rows_for(decision_ps, latency=1.6e-9, skews=fit.DETECTOR_SKEWS_PS):
+# 1 ps steps to 40 ps either way, alternating in sign
+SKEWS = tuple(sign * step for step in range(1, 41) for sign in (-1, 1))
+
+
+def rows_for(decision_ps, latency=1.6e-9, skews=SKEWS):
     return [(skew * 1e-12, skew > decision_ps, latency + 1e-13 * index) for index, skew in enumerate(skews)]
 
 
 def test_detector_window_known_answer():
     result = fit.detector_window(rows_for(1.2))
-    assert result["offset"] == pytest.approx(1.5e-12)
-    assert result["window"] == pytest.approx(1e-12)
-    assert result["latency"] == pytest.approx(1.6e-9 + 1e-13 * 79)
+    assert result["offset"] == pytest.approx(1.5e-12, abs=1e-16)
+    assert result["window"] == pytest.approx(1e-12, abs=1e-16)
+    assert result["latency"] == pytest.approx(1.6e-9 + 1e-13 * 79, abs=1e-16)
 
 
 def test_detector_window_negative_decision_point():
-    assert fit.detector_window(rows_for(-2.2))["offset"] == pytest.approx(-2.5e-12)
+    assert fit.detector_window(rows_for(-2.2))["offset"] == pytest.approx(-2.5e-12, abs=1e-16)
     # tens of ps early, as with the analog top's wire load on div
-    assert fit.detector_window(rows_for(-26.6))["offset"] == pytest.approx(-26.5e-12)
+    assert fit.detector_window(rows_for(-26.6))["offset"] == pytest.approx(-26.5e-12, abs=1e-16)
 
 
 def test_detector_window_needs_skews_past_the_decision_point():
@@ -164,8 +168,8 @@ def test_detector_window_spans_wrong_readings():
     # 1 ps read as early and 0.5 ps as late: the window runs from 0.5 to 1 ps
     rows = [(-6e-12, False, 1.6e-9), (6e-12, True, 1.6e-9), (0.5e-12, True, 1.6e-9), (1e-12, False, 1.6e-9)]
     result = fit.detector_window(rows)
-    assert result["offset"] == pytest.approx(0.75e-12)
-    assert result["window"] == pytest.approx(0.5e-12)
+    assert result["offset"] == pytest.approx(0.75e-12, abs=1e-16)
+    assert result["window"] == pytest.approx(0.5e-12, abs=1e-16)
 
 
 def test_detector_window_rejects_a_swapped_sign():
@@ -175,16 +179,22 @@ def test_detector_window_rejects_a_swapped_sign():
 
 
 def test_detector_window_rejects_one_sided_readings():
-    rows = [(skew * 1e-12, True, 1.6e-9) for skew in fit.DETECTOR_SKEWS_PS]
+    rows = [(skew * 1e-12, True, 1.6e-9) for skew in SKEWS]
     with pytest.raises(fit.FitError):
         fit.detector_window(rows)
     with pytest.raises(fit.FitError):
         fit.detector_window(rows_for(0.0)[:3])
 
 
+def test_product_skews_straddle_the_wire_loaded_decision_point():
+    # the sources are centred 40 ps early, and div arrives about 48 ps late at the pins
+    pins = np.array(fit.DETECTOR_SKEWS_PS) + 48
+    assert pins.min() < -23 - 2 * fit.DETECTOR_LARGE_PS and pins.max() > -23 + 2 * fit.DETECTOR_LARGE_PS
+
+
 def test_card_parameters():
     oscillator, stand_in = fit.card_parameters([1, 2, 4, 8, 16, 32, 64, 128],
                                                {"offset": -0.8e-12, "window": 0.5e-12, "latency": 1.7e-9})
     assert oscillator["fine_weight_7"] == 128
-    assert stand_in["detector_offset"] == pytest.approx(-0.8e-12)
+    assert stand_in["detector_offset"] == pytest.approx(-0.8e-12, abs=1e-16)
     assert stand_in["detector_latency"] == pytest.approx(1.7e-9 - fit.STAND_IN_PATH)
