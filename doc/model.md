@@ -24,7 +24,7 @@ model/fit.py measures both at the bench's own corner, and the bench prints each 
 
 The DAC deck drives the eight code bits through kit buffers from one behavioural source that a DC sweep steps through every code, and loads vtune with the DCO core and its 15 fF wire. The bit weights are the least-squares fit of vtune over the 256 codes to an offset plus one weight a bit, in end-point LSB and scaled to add up to 255, so the model keeps its end points. The DAC has 15 unary cells of 16 LSB and four binary bits, so the upper four weights stand for the unary array only on average. dco_behavioural.va adds up the bits with these weights (binary by default), and `fit.carry_steps` gives the step at each major carry. The largest departure is printed as fine_carry_dnl_lsb.
 
-The detector deck drives ref and div through kit buffers, as the bbpd block bench does, with one skew of the divided clock a 10 ns cycle. The skews run ±0.5, ±1 and so on up to ±10 ps, alternating in sign, so that every decision follows one of the other sign as it does in lock. The sign is read just before the next edge (it is high when the divided clock is early). The decision point is the middle of the span from the latest skew read as early to the earliest one read as late, and that span is printed as the window. With a clean detector it is the 0.5 ps between two tested skews, an upper bound. The latency is the longest delay from the reference edge to the sign's crossing among skews of 5 ps or more, and every such skew must be read right.
+The detector deck drives ref and div through kit buffers, as the bbpd block bench does, and adds the analog top's 12 fF wire load on div, with one skew of the divided clock a 10 ns cycle. The load delays div at the pins by about 48 ps at tt, so the skews at the sources are centred 40 ps early and run 2, 4 and so on up to 80 ps either way, alternating in sign. The skew that counts is the one measured between the pins. The sign is read just before the next edge (it is high when the divided clock is early). The decision point is the middle of the span from the latest skew read as early to the earliest one read as late, and that span is printed as the window. With a clean detector it is the 2 ps between two tested skews, an upper bound. The latency is the longest delay from the reference edge to the sign's crossing among skews at least 5 ps from the decision point, and the skews must reach that far on both sides.
 
 The behavioural detector takes both through parameters of hasten_analog_behavioural. A positive detector_offset delays the sense flop's clock and a negative one the divided clock, so the flop decides where the divided clock is detector_offset late. The retiming delay is the latency less the stand-in's own 36 ps (flop and output edge). The stand-in is a noiseless flop, so it has no window of its own, and the measured window is printed only. The defaults (no offset, 2 ns) are the earlier stand-in.
 
