@@ -33,11 +33,11 @@ The behavioural detector takes both through parameters of hasten_analog_behaviou
 | fine_weight_0 to fine_weight_3 | 0.996, 1.991, 3.983, 7.967 |
 | fine_weight_4 to fine_weight_7 | 15.94, 31.91, 63.98, 128.23 |
 | fine_carry_dnl_lsb (carry into bit 7) | 0.47 |
-| detector_offset_ps | -0.78 |
-| detector_window_ps | 0.50 |
-| detector_latency_ns | 1.695 |
+| detector_offset_ps | -22.8 |
+| detector_window_ps | 2.0 |
+| detector_latency_ns | 1.696 |
 
-These come from the schematic at tt, printed by `signoff sim signoff/hasten.toml loop --corner tt --out /tmp/agree_loop_tt`. The decision point differs from the +1.6 ps of the single-edge bisections in the note on the detector's sampling offset, because here every decision follows one of the other sign and the sampler remembers the previous cycle by a picosecond or two. ss and ff have not been run with these decks.
+These come from the schematic at tt, printed by `signoff sim signoff/hasten.toml loop --corner tt --out /tmp/agree_loop_tt` (commit 58e066c). Without the wire load on div the decision point was -0.78 ps, near the block bench's figures in the note on the detector's sampling offset. The 12 fF moves it by 22 ps, and the transistor loop at tt held the divided clock 21.2 ps early on average in lock, which is where the loaded figure puts it. ss and ff have not been run with these decks.
 
 ## Agreement with the transistor loop
 
@@ -58,7 +58,9 @@ The settling figure of both runs is the bench's lock_cycles, the reference cycle
 | settle_error_pct | | 61.4 |
 | CPU minutes | 39.9 | 3.85 (build and one pass) |
 
-These come from `signoff sim signoff/hasten.toml loop --corner tt --out /tmp/agree_loop_tt`, schematic at tt for the transistor column and the model fitted to it for the other, and the run took 43.7 CPU minutes in all. The TRACK row was read afterwards from the recorded states and is not printed by the bench. model_agreement is missed at tt, and the note on the model's agreement at tt explains why. ss and ff have not been run.
+These come from `signoff sim signoff/hasten.toml loop --corner tt --out /tmp/agree_loop_tt` at commit 79d66dc, schematic at tt for the transistor column and the model fitted to it for the other, and the run took 43.7 CPU minutes in all. That commit measured the detector without the wire load on div (decision point -0.78 ps, window 0.50 ps, latency 1.695 ns). The TRACK row was read afterwards from the recorded states and is not printed by the bench. model_agreement was missed, and the note on the model's agreement at tt explains why and what changed.
+
+The same command at commit 58e066c, with the detector measured under the wire load, had not finished when this page was written, so model_agreement has no figure with the loaded detector yet.
 
 ## Jitter transfer
 
@@ -84,7 +86,7 @@ Every figure below comes from the model fitted to the schematic at that corner, 
 | bandwidth_mhz (20 ps peak) | 2.67 | 3.95 | none |
 | CPU minutes, ngspice | 12.9 | 11.9 | none |
 
-The table above was made before the model took the fine bit weights and the detector parameters. With them, `signoff sim signoff/hasten.toml model --corner tt --out /tmp/agree_model_tt` (model fitted to the schematic at tt, beside the transistor loop bench) kept band 6 and preset fine 131 and gave a transfer of 1.18, 0.69, 0.39 and 0.16 at 1, 2.5, 5 and 10 MHz and a bandwidth_mhz of 2.39, against 2.67 without them. It took 15.6 CPU minutes, with the band table slowed by the runs beside it. ss and ff have not been run with the new parameters.
+The table above was made before the model took the fine bit weights and the detector parameters. With them, `signoff sim signoff/hasten.toml model --corner tt --out /tmp/agree_model_tt` (model fitted to the schematic at tt, beside the transistor loop bench, at a commit whose detector deck had no wire load on div, so a decision point of -0.78 ps) kept band 6 and preset fine 131 and gave a transfer of 1.18, 0.69, 0.39 and 0.16 at 1, 2.5, 5 and 10 MHz and a bandwidth_mhz of 2.39, against 2.67 without them. It took 15.6 CPU minutes, with the band table slowed by the runs beside it. ss and ff have not been run with the new parameters.
 
 At ff the model's loop did not hold lock from the start of the modulation on, so the bench exited with an error and gave no transfer. We have not yet looked at whether lock came late or dropped under the modulation.
 

@@ -35,7 +35,7 @@ divided clock 17.0 ps early on average. That run was a check and is not a figure
 ## Fix
 
 The detector deck now carries the analog top's 12 fF on div, with the skews centred where the
-loaded div arrives, and puts the decision point at -22.9 ps at tt (window 2 ps, latency 1.70 ns),
+loaded div arrives, and puts the decision point at -22.8 ps at tt (window 2 ps, latency 1.70 ns),
 near the transistor loop's own -21.2 ps. The divided clock in the analog top is still driven by
 div678 rather than a kit buffer. The start phase error also differs (286.8 ps in the model against
 298.9 ps on transistors, with the same shift plan), and that is not explained yet.
