@@ -84,8 +84,8 @@ Findings of the first review
        offset, prints both locked integrators and fails if they differ by over 0.1 LSB. At tt they
        matched on the first pass (129.906 and 129.952), but with the detector measured without the
        wire load on div the model locked one lock window later (102.5 against 63.5 cycles,
-       settle_error_pct 61.4, doc/notes/model-agreement-tt.md). The detector deck now carries the
-       load. The row stays in the pending list until a whole run meets it. ss and ff have not
+       settle_error_pct 61.4, doc/notes/model-agreement-tt.md). With the load in the detector deck
+       the whole tt run gave 65.5 against 63.5 cycles, settle_error_pct 3.1. ss and ff have not
        been run.
    * - R9
      - At -88 dBc/Hz and a 1 MHz loop corner the integrated jitter is 13.8 ps, which does not

@@ -60,7 +60,7 @@ The settling figure of both runs is the bench's lock_cycles, the reference cycle
 
 These come from `signoff sim signoff/hasten.toml loop --corner tt --out /tmp/agree_loop_tt` at commit 79d66dc, schematic at tt for the transistor column and the model fitted to it for the other, and the run took 43.7 CPU minutes in all. That commit measured the detector without the wire load on div (decision point -0.78 ps, window 0.50 ps, latency 1.695 ns). The TRACK row was read afterwards from the recorded states and is not printed by the bench. model_agreement was missed, and the note on the model's agreement at tt explains why and what changed.
 
-The same command at commit 58e066c, with the detector measured under the wire load, had not finished when this page was written, so model_agreement has no figure with the loaded detector yet.
+The same command at commit 58e066c, with the detector measured under the wire load (decision point -22.8 ps), gave the same transistor figures and a model that matched the locked integrator on its first pass (129.946, offset -1.71e-4), started 286.8 ps late and locked 65.5 cycles after the step. settle_error_pct was 3.1, so model_agreement is met at tt. The model half took 2.2 CPU minutes and the whole bench 52.3, of which 50.1 were the tables, the fits and the transistor pass with other runs beside them. ss and ff have not been run.
 
 ## Jitter transfer
 

@@ -38,4 +38,6 @@ The detector deck now carries the analog top's 12 fF on div, with the skews cent
 loaded div arrives, and puts the decision point at -22.8 ps at tt (window 2 ps, latency 1.70 ns),
 near the transistor loop's own -21.2 ps. The divided clock in the analog top is still driven by
 div678 rather than a kit buffer. The start phase error also differs (286.8 ps in the model against
-298.9 ps on transistors, with the same shift plan), and that is not explained yet.
+298.9 ps on transistors, with the same shift plan), and that is not explained yet. With the loaded detector, the same bench
+command at commit 58e066c met the row at tt: the model locked 65.5 cycles after the step against
+63.5 on transistors, settle_error_pct 3.1.
