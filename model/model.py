@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import fit  # noqa: E402
 import loop  # noqa: E402
 import loopdeck  # noqa: E402
 import measure  # noqa: E402
@@ -372,17 +373,21 @@ def worst(values):
 
 # runs
 def run_case(env, folder, built, tag, card, n, band, fine, t_stop, dco=None, preset=True, reference_edges=None,
-             full_rate=False, marker=GRADED_MARKER, max_step=PRESCALED_STEP):
+             full_rate=False, marker=GRADED_MARKER, max_step=PRESCALED_STEP, detector=None):
     """One transient of the behavioural loop; returns its recorded columns."""
     library, osdi = built
     wave = folder / f"{tag}.txt"
     deck = folder / f"{tag}.sp"
     parameters = dict(card, full_rate=int(full_rate), **(dco or {}))
-    deck.write_text(loopdeck.loop_deck(
+
+    # The short steps follow the detector's decision point, where the divided clock is decided.
+    centre = detector["detector_offset"] if detector else 0.0
+    text = loopdeck.loop_deck(
         analog="behavioural", header=env["header"], netlist=env["netlist"], n=n, band=band, fine=fine,
         t_stop=t_stop, vdd=env["vdd"], dco=parameters, wrdata=str(wave), cosim=library, dco_osdi=osdi,
         preset=preset, settle_cycles=SETTLE_CYCLES, drivers=False, reference_edges=reference_edges,
-        detector_offsets=marker, record_monitor=True, max_step_settle=max_step))
+        detector_offsets=tuple(offset + centre for offset in marker), record_monitor=True, max_step_settle=max_step)
+    deck.write_text(loop.behavioural_top(text, detector) if detector else text)
     spicerun.run(str(deck), str(folder / f"{tag}.log"), timeout_s=3600)
     data = measure.read_wrdata(str(wave))
     spicerun.check_span(data, t_stop, str(wave))
@@ -442,11 +447,11 @@ def plan(card, band_frequencies, band, fine):
     return runs
 
 
-def run_all(env, folder, built, card, runs, jobs=JOBS):
+def run_all(env, folder, built, card, runs, detector=None, jobs=JOBS):
     """Run the plan on up to `jobs` ngspice processes; returns the data or the error of each run."""
     results = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(run_case, env, folder, built, tag, card, **options): tag
+        futures = {pool.submit(run_case, env, folder, built, tag, card, detector=detector, **options): tag
                    for tag, options, _ in runs}
         for future in as_completed(futures):
             tag = futures[future]
@@ -479,6 +484,10 @@ def main():
 
     # fitted model and its preset codes
     card = dco_card(band_frequencies, band, loop.FINE_POINTS, fine_frequencies)
+    weights, detector = fit.dac_weights(env), fit.detector_parameters(env)
+    fit.print_parameters(weights, detector, corner)
+    oscillator, stand_in = fit.card_parameters(weights, detector)
+    card.update(oscillator)
     local = (card[f"f_lo_{band}"] - card[f"f_hi_{band}"]) / FINE_CODES
     print(f"kfine_model_mhz_per_lsb = {local / 1e6:.6g}  (schematic, fine table at band {band}, "
           "line through the inner codes)")
@@ -488,7 +497,7 @@ def main():
     built = loopdeck.build(folder / "cosim")
 
     runs = plan(card, band_frequencies, band, fine)
-    results = run_all(env, folder, built, card, runs)
+    results = run_all(env, folder, built, card, runs, stand_in)
     for tag, _, _ in runs:
         if isinstance(results[tag], Exception):
             errors.append(f"run {tag}: {results[tag]}")
@@ -660,6 +669,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ModelError, loop.BenchError, MeasureError, SimulationError, OSError, RuntimeError) as error:
+    except (ModelError, fit.FitError, loop.BenchError, MeasureError, SimulationError, OSError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
