@@ -23,8 +23,11 @@ module hasten_ctrl (
   output logic        ref_lost
 );
 
-  localparam int RUN_LIMIT  = 12;
-  localparam int ONES_LIMIT = 4;
+  localparam int RUN_LIMIT       = 12;
+  localparam int GEAR_ONES_LIMIT = 4;
+
+  // True lock with sample noise shows chains of up to 11 runs of one, the false point 30 a window.
+  localparam int LOCK_ONES_LIMIT = 16;
 
   logic        rst_sync_n;
 
@@ -56,7 +59,8 @@ module hasten_ctrl (
 
   logic        change;
   logic        long_end;
-  logic        ones_limit;
+  logic        ones_gear;
+  logic        ones_lock;
   logic [5:0]  run_length;
   logic        load;
   logic        load_preset_fine;
@@ -160,7 +164,8 @@ module hasten_ctrl (
   );
 
   hasten_sign_runs #(
-    .ONES_LIMIT (ONES_LIMIT)
+    .GEAR_ONES_LIMIT (GEAR_ONES_LIMIT),
+    .LOCK_ONES_LIMIT (LOCK_ONES_LIMIT)
   ) u_sign_runs (
     .clk        (clk_ref),
     .rst_n      (rst_sync_n),
@@ -168,7 +173,8 @@ module hasten_ctrl (
     .sign_q     (sign_sampled),
     .change     (change),
     .long_end   (long_end),
-    .ones_limit (ones_limit),
+    .ones_gear  (ones_gear),
+    .ones_lock  (ones_lock),
     .run_length (run_length)
   );
 
@@ -229,7 +235,7 @@ module hasten_ctrl (
     .pd_sign            (pd_sign),
     .change             (change),
     .long_end           (long_end),
-    .ones_limit         (ones_limit),
+    .ones_limit         (ones_gear),
     .codes_band         (searching ? search_band : codes_band),
     .codes_fine         (codes_fine),
     .gain_acq           (gain_acq),
@@ -255,7 +261,7 @@ module hasten_ctrl (
     .window_active (window_active),
     .tracking      (tracking),
     .change        (change),
-    .ones_limit    (ones_limit),
+    .ones_limit    (ones_lock),
     .run_length    (run_length),
     .window_last   (gear[7:3]),
     .least_changes (gear[11:8]),

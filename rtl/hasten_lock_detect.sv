@@ -1,7 +1,7 @@
 // Lock and loss-of-lock detection, on the falling reference edge.
 // In TRACK the samples are cut into windows of GEAR's length, each followed by a wait for the fmon
 // count of the same window from the clk_mon domain. A window with enough sign changes, no run of
-// RUN_LIMIT equal signs, no four runs of one in a row and a count within one edge of 4N reports lock
+// RUN_LIMIT equal signs, no long chain of runs of one and a count within one edge of 4N reports lock
 // when its count arrives. In TRACK and LOCK a run of twice GEAR[15:12] equal signs reports loss.
 module hasten_lock_detect #(
   parameter int RUN_LIMIT = 12,

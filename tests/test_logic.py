@@ -41,6 +41,7 @@ CASES = [
     "r3_tie_sweep",
     "r4_false_point",
     "r4_true_lock",
+    "r4_half_lsb",
     "r4_loss",
     "r5_relock_rule",
     "r5_relock_loop",
@@ -64,6 +65,7 @@ CASES = [
     "r17_ref_gap",
     "r15_ref_search",
     "illegal_writes",
+    "ones_stats",
 ]
 # failing cases kept in the bench, by name, with the reason they fail
 EXPECTED_MISSES = {
@@ -184,6 +186,18 @@ def test_preset_lock_figure(loop_bench):
     print(f"worst lock from preset codes {worst} cycles")
     assert worst == max(cycles)
     assert 0 < worst <= 200
+
+
+def test_ones_limit_between_lock_and_false_point(loop_bench):
+    text = loop_bench("ones_stats")
+    positions = re.findall(r"^ones stats: noise .* target ", text, re.MULTILINE)
+    assert len(positions) >= 3 * 2 * 16
+    true_lock = figure(text, "ones_chain_worst")
+    false_point = figure(text, "ones_chain_false_point_window")
+    limit = figure(text, "lock_ones_limit")
+    print(f"runs of one in a row: true lock {true_lock}, limit {limit}, false point {false_point} a window")
+    assert true_lock >= 1 and false_point == 30
+    assert true_lock + 3 <= limit <= false_point - 3
 
 
 def test_bench_counts_every_case(loop_bench):

@@ -33,7 +33,22 @@ module loop_model (
   real fmon_offset   = 0.0;
   bit  fmon_stopped  = 1'b0;
 
+  // Gaussian timing noise on the sample alone, from a fixed seed. The phase itself stays noiseless.
+  localparam int unsigned SEED_SQRT2_FRACTION = 32'h6a09e667;
+  real sample_noise_ps = 0.0;
+  int unsigned noise_state = SEED_SQRT2_FRACTION;
+
   initial sign = 1'b0;
+
+  function automatic real uniform();
+    noise_state = noise_state * 32'd1664525 + 32'd1013904223;
+    return real'(noise_state) / 4294967296.0;
+  endfunction
+
+  // sum of four uniforms, scaled to unit variance
+  function automatic real gaussian();
+    return (uniform() + uniform() + uniform() + uniform() - 2.0) * 1.7320508;
+  endfunction
 
   function automatic real drift();
     return -(((fine_stuck ? stuck_fine : real'(fine)) - target_fine) + (real'(band) - target_band) * band_lsb)
@@ -62,7 +77,12 @@ module loop_model (
   // reads 1 when its edge came early. The retimed sign is valid 3 ns after the edge.
   always @(posedge clk_ref) begin
     half_cycle();
-    sample = error - $floor(error) < 0.5;
+    if (sample_noise_ps > 0.0) begin
+      real noisy;
+      noisy = error + sample_noise_ps * gaussian() / ref_period_ps;
+      sample = noisy - $floor(noisy) < 0.5;
+    end else
+      sample = error - $floor(error) < 0.5;
     #3 sign = sample;
     target_fine = target_fine + target_drift;
   end

@@ -155,6 +155,7 @@ module loop_tb;
     model.fmon_offset  = 0.0;
     model.fmon_stopped = 1'b0;
     model.fine_stuck   = 1'b0;
+    model.sample_noise_ps = 0.0;
     ref_stopped        = 1'b0;
     repeat (3) @(posedge clk_ref);
     #2 rst_n = 1'b1;
@@ -678,6 +679,67 @@ module loop_tb;
       why = {why, " a run of 12 did not forbid lock"};
     end
     report("r4_true_lock", ok, why);
+  endtask
+
+  // R4: the target half an LSB between codes must reach and keep LOCK from TRACK
+  task automatic case_r4_half_lsb();
+    // runs of the slow relock in the model bench at ss, repeated: chains of 2, 5 and 3 runs of one
+    localparam int RUNS = 16;
+    int runs [RUNS] = '{3, 3, 1, 1, 2, 2, 1, 1, 1, 1, 1, 2, 2, 1, 1, 1};
+    real gains [2] = '{5.0, 10.0};
+    real noises [2] = '{0.0, 4.2};
+    bit ok = 1'b1;
+    string why = "";
+    bit reached;
+    int lock_at, drops, played;
+    logic value;
+
+    bench_reset(0.0);
+    start_cold(5'd16);
+    play_to(TRACK, 800, reached);
+    lock_at = -1;
+    drops = 0;
+    played = 0;
+    value = 1'b1;
+    for (int r = 0; played < 1400; r++) begin
+      for (int j = 0; j < runs[r % RUNS]; j++) begin
+        play(value);
+        played++;
+        if (lock_at < 0 && dut.state == LOCK) lock_at = played;
+        if (lock_at >= 0 && played > lock_at && !lock) drops++;
+      end
+      value = !value;
+    end
+    $display("r4 half LSB, model's run pattern in TRACK: reached %0d, LOCK after %0d signs, %0d drops in %0d signs",
+             reached, lock_at, drops, played - lock_at);
+    if (!reached || lock_at < 0 || lock_at > 200 || drops != 0) begin
+      ok = 1'b0;
+      why = "model's pattern at half an LSB did not lock";
+    end
+
+    // closed loop with the target at 120.5, noiseless and with sample noise
+    for (int g = 0; g < 2; g++) begin
+      for (int n = 0; n < 2; n++) begin
+        int track_at;
+        bench_reset(300.0);
+        model.lsb_ps = gains[g];
+        model.sample_noise_ps = noises[n];
+        model.target_band = 16.0;
+        model.target_fine = 120.5;
+        start_preset(5'd16, 8'd120);
+        loop_to_lock(4000, track_at, lock_at);
+        hold_lock(2000, drops);
+        $display("r4 half LSB, closed loop at %.2f ps per LSB, noise %.1f ps: TRACK at %0d, LOCK at %0d, drops %0d in 2000 cycles",
+                 gains[g], noises[n], track_at, lock_at, drops);
+        if (lock_at < 0 || drops != 0) begin
+          ok = 1'b0;
+          why = {why, $sformatf(" closed loop at %.2f ps, %.1f ps noise", gains[g], noises[n])};
+        end
+      end
+    end
+    model.lsb_ps = 9.0;
+    model.sample_noise_ps = 0.0;
+    report("r4_half_lsb", ok, why);
   endtask
 
   // lock by the recorded pattern; returns the last sign played
@@ -2065,6 +2127,139 @@ module loop_tb;
     report("illegal_writes", ok, why);
   endtask
 
+  // Longest chain of consecutive runs of one in a sign record, earliest first. The first and last runs
+  // are cut by the ends of the record, so they never count as runs of one.
+  function automatic int longest_chain(input bit signs[$]);
+    int lengths[$];
+    int length, chain, longest;
+    if (signs.size() == 0) return 0;
+    length = 1;
+    for (int i = 1; i < signs.size(); i++) begin
+      if (signs[i] != signs[i - 1]) begin
+        lengths.push_back(length);
+        length = 1;
+      end else
+        length++;
+    end
+    chain = 0;
+    longest = 0;
+    for (int i = 1; i < lengths.size(); i++) begin
+      chain = lengths[i] == 1 ? chain + 1 : 0;
+      if (chain > longest) longest = chain;
+    end
+    return longest;
+  endfunction
+
+  function automatic bit chain_of(input string text, input int expected);
+    bit signs[$];
+    for (int i = 0; i < text.len(); i++) signs.push_back(text[i] == "1");
+    return longest_chain(signs) == expected;
+  endfunction
+
+  // Sign statistics of the closed loop in TRACK and LOCK over 32 sub-LSB positions of the target, at
+  // the smallest and largest fine gain of the bench, noiseless and with timing noise on the sample.
+  task automatic case_ones_stats();
+    localparam int POSITIONS = 32;
+    localparam int RECORD = 6000;
+    real gains [2] = '{5.0, 10.0};
+    real noises [3] = '{0.0, 2.0, 4.2};
+    int worst_all = 0;
+    int worst_half_all = 0;
+    bit signs[$];
+    bit ok;
+
+    // counter on known records
+    ok = chain_of("", 0) && chain_of("0000", 0) && chain_of("00100", 1) && chain_of("0011010011", 2)
+         && chain_of("1100101100", 2) && chain_of("01010101", 6) && chain_of("0010100110101011", 5)
+         && chain_of("1101010110010100", 5) && chain_of("0101100", 2);
+    if (!ok) $display("ones stats: chain counter wrong on a known record");
+
+    for (int n = 0; n < 3; n++) begin
+      int worst = 0;
+      int worst_half = 0;
+      int cycles = 0;
+      int chains [13];
+      real worst_target = 0.0;
+      real worst_gain = 0.0;
+      string counts = "";
+      foreach (chains[l]) chains[l] = 0;
+      for (int g = 0; g < 2; g++) begin
+        for (int k = 0; k < POSITIONS; k++) begin
+          int track_at, lock_at, chain, tracked, locked;
+          bench_reset(300.0);
+          model.lsb_ps = gains[g];
+          model.sample_noise_ps = noises[n];
+          model.target_band = 16.0;
+          model.target_fine = 120.0 + real'(k) / real'(POSITIONS);
+          start_preset(5'd16, 8'd120);
+          pattern_mode = 1'b0;
+          signs.delete();
+          track_at = -1;
+          lock_at = -1;
+          tracked = 0;
+          locked = 0;
+          for (int i = 0; i < 8000 && tracked < RECORD; i++) begin
+            @(negedge clk_ref);
+            #1;
+            if (track_at < 0 && dut.state == TRACK) track_at = i;
+            if (lock_at < 0 && dut.state == LOCK) lock_at = i;
+            if (dut.state == TRACK || dut.state == LOCK) begin
+              signs.push_back(dut.sign_sampled);
+              tracked++;
+              if (lock) locked++;
+            end
+          end
+          chain = longest_chain(signs);
+          cycles += tracked;
+
+          // chains in the record, each counted at its full length
+          begin
+            int run, length;
+            run = 0;
+            length = 1;
+            for (int i = 1; i < signs.size(); i++) begin
+              if (signs[i] != signs[i - 1]) begin
+                if (length == 1 && i > length) run++;
+                else begin
+                  if (run > 0) chains[run > 12 ? 12 : run]++;
+                  run = 0;
+                end
+                length = 1;
+              end else
+                length++;
+            end
+          end
+
+          $display("ones stats: noise %.1f ps, %.2f ps per LSB, target %.4f, TRACK at %0d, LOCK at %0d, %0d of %0d signs in LOCK, longest chain %0d",
+                   noises[n], gains[g], model.target_fine, track_at, lock_at, locked, tracked, chain);
+          if (tracked < RECORD) ok = 1'b0;
+          if (chain > worst) begin
+            worst = chain;
+            worst_target = model.target_fine;
+            worst_gain = gains[g];
+          end
+          if (k == POSITIONS / 2 && chain > worst_half) worst_half = chain;
+        end
+      end
+      for (int l = 1; l <= 12; l++) counts = {counts, $sformatf(" %0d", chains[l])};
+      $display("ones stats: noise %.1f ps, longest chain %0d (target %.4f, %.2f ps per LSB), %0d at x.5, chains of 1 to 12 or more in %0d signs:%s",
+               noises[n], worst, worst_target, worst_gain, worst_half, cycles, counts);
+      if (worst > worst_all) worst_all = worst;
+      if (worst_half > worst_half_all) worst_half_all = worst_half;
+    end
+    model.lsb_ps = 9.0;
+    model.sample_noise_ps = 0.0;
+
+    // false point: alternating signs over one lock window
+    signs.delete();
+    for (int i = 0; i < 32; i++) signs.push_back(i % 2 == 0);
+    $display("ones_chain_worst = %0d", worst_all);
+    $display("ones_chain_half_lsb = %0d", worst_half_all);
+    $display("ones_chain_false_point_window = %0d", longest_chain(signs));
+    $display("lock_ones_limit = %0d", dut.LOCK_ONES_LIMIT);
+    report("ones_stats", ok, "chain counter or record length");
+  endtask
+
   // signs of the closed loop in lock, for recording patterns
   task automatic case_record_pattern();
     int track_at, lock_at;
@@ -2099,6 +2294,7 @@ module loop_tb;
     if (name == "r3_tie_sweep" || name == "all") case_r3_tie_sweep();
     if (name == "r4_false_point" || name == "all") case_r4_false_point();
     if (name == "r4_true_lock" || name == "all") case_r4_true_lock();
+    if (name == "r4_half_lsb" || name == "all") case_r4_half_lsb();
     if (name == "r4_loss" || name == "all") case_r4_loss();
     if (name == "r5_relock_rule" || name == "all") case_r5_relock_rule();
     if (name == "r5_relock_loop" || name == "all") case_r5_relock_loop();
@@ -2122,6 +2318,7 @@ module loop_tb;
     if (name == "r17_ref_gap" || name == "all") case_r17_ref_gap();
     if (name == "r15_ref_search" || name == "all") case_r15_ref_search();
     if (name == "illegal_writes" || name == "all") case_illegal_writes();
+    if (name == "ones_stats" || name == "all") case_ones_stats();
     if (name == "record_pattern") case_record_pattern();
     if (name == "relock_sweep") case_relock_sweep();
 
