@@ -40,6 +40,10 @@ module loop_model (
 
   initial sign = 1'b0;
 
+  task automatic reseed();
+    noise_state = SEED_SQRT2_FRACTION;
+  endtask
+
   function automatic real uniform();
     noise_state = noise_state * 32'd1664525 + 32'd1013904223;
     return real'(noise_state) / 4294967296.0;

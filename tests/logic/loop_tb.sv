@@ -718,6 +718,7 @@ module loop_tb;
     end
 
     // closed loop with the target at 120.5, noiseless and with sample noise
+    model.reseed();
     for (int g = 0; g < 2; g++) begin
       for (int n = 0; n < 2; n++) begin
         int track_at;
@@ -2174,6 +2175,8 @@ module loop_tb;
          && chain_of("1101010110010100", 5) && chain_of("0101100", 2);
     if (!ok) $display("ones stats: chain counter wrong on a known record");
 
+    // the same noise whatever ran before
+    model.reseed();
     for (int n = 0; n < 3; n++) begin
       int worst = 0;
       int worst_half = 0;
