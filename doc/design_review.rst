@@ -23,9 +23,12 @@ Findings of the first review
        trigger on a run of alternating signs never fires and a cold start never leaves ACQUIRE.
      - Blocks cold lock and relock
      - A gear shifts after two sign changes that each end a run of two or more equal signs. Four
-       runs of one in a row reset the count, a single run of one resets nothing.
+       runs of one in a row reset the count (GEAR_ONES_LIMIT), a single run of one resets nothing.
+       The lock window has its own, longer limit (R4).
      - ``tests/test_logic.py`` case R1 (behavioural loop around the RTL with the real one-cycle
-       sampling and half-cycle update). The model's cold start at N = 12, 14 and 16 is not built yet.
+       sampling and half-cycle update). The case ones_stats found chains of runs of one only in
+       TRACK and LOCK, where the gear rule does not act, so its limit stays at 4. The model's cold
+       start at N = 12, 14 and 16 is not built yet.
    * - R2
      - Dividing the acquisition gains by four never lands on the tracking gains, and stopping
        early leaves 78 to 87 ps of limit cycle.
@@ -46,11 +49,17 @@ Findings of the first review
      - A lock rule of eight sign changes in 32 cycles misses some true-lock patterns and accepts
        the detector's false point, where signs alternate every cycle.
      - Risks the lock rows
-     - Lock needs at least three changes, no run of 12 and no four runs of one in a row in a
-       32-cycle window.
-     - ``tests/test_logic.py`` case R4 (recorded patterns: the false point must not lock, a
-       true-lock pattern with an isolated run of one must). The thresholds are first values until
-       the model's sign statistics set them.
+     - Lock needs at least three changes, no run of 12 and no chain of 16 runs of one in a row
+       in a 32-cycle window. The first limit of four runs of one refused nearly every window in
+       the model with the target half an LSB between codes, so it was set again from the sign
+       statistics of the logic bench's behavioural loop: chains of at most 11 in true lock over
+       32 target positions, at 5 and 10 ps per LSB, with up to 4.2 ps of sample noise, against
+       30 in every window at the false point.
+     - ``tests/test_logic.py`` cases R4 (recorded patterns: the false point must not lock, a
+       true-lock pattern with an isolated run of one must), r4_half_lsb (the model's runs at half
+       an LSB, which fail the old limit, and the closed loop at 120.5) and ones_stats (the
+       statistics). The model's relock at ss with the new limit is in the design note Loop model:
+       relock past 2 us with the target half an LSB between codes.
    * - R5
      - Relock with a large integral gain winds the integrator up during the pull-in and takes
        3.4 us at the median.

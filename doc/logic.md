@@ -61,7 +61,7 @@ Every output except reg_rdata comes from a flop. Lock has its own flop, cleared 
 
 A write of CTRL with bit 4 set gives a restart pulse of one cycle. A CTRL write whose settle count is below 4 (fewer than the 32 cycles that the bias block alone needs) takes its other fields but keeps the old count, and sets STATUS bit 8. The next CTRL write with a legal count clears it. So a CTRL write that leaves bits 13:8 at zero keeps the count in place and is flagged. The count is read at every cycle of BIAS_SETTLE, and the state ends once the count is reached or passed, so a write during BIAS_SETTLE can shorten it but never strand it.
 
-Reading CODES returns floor(I) rather than the live fine code, so a value read in LOCK can be written back as the preset codes of a later start. The run of equal signs that forbids lock (12) and the number of runs of one in a row that marks the detector's false point (4) are parameters of hasten_ctrl.
+Reading CODES returns floor(I) rather than the live fine code, so a value read in LOCK can be written back as the preset codes of a later start. The run of equal signs that forbids lock (RUN_LIMIT, 12) and the runs of one in a row that mark the detector's false point, for the gear rule (GEAR_ONES_LIMIT, 4) and for the lock window (LOCK_ONES_LIMIT, 16), are parameters of hasten_ctrl.
 
 ## States
 
@@ -89,7 +89,7 @@ Three kinds of start follow the cold gear rule, in which both Kp and Ki halve at
 - A preset start begins two gears down the same ladder, at Kp = 32 and Ki = 2 LSB. Its Kp comes from GAIN_ACQ[15:12], and its Ki is the cold Ki halved as many times as the cold Kp is halved to reach it, so it needs no field of its own.
 - A re-centring start begins at Kp = 128 and Ki = 8 LSB from fine = 128 on the adjacent band (see below).
 
-Each sign change that ends a run of two or more equal signs counts toward a gear shift, and two of them shift the gear. Four runs of one in a row clear the count, because signs that alternate every cycle mark the detector's false point, while a single run of one (which true lock shows) clears nothing. The shift that reaches Kp = 1 loads both gains from GAIN_TRK and enters TRACK. That is the seventh shift of a cold start and the fifth of a preset start.
+Each sign change that ends a run of two or more equal signs counts toward a gear shift, and two of them shift the gear. Four runs of one in a row clear the count, because signs that alternate every cycle mark the detector's false point, while a single run of one (which true lock shows) clears nothing. The lock window has its own, longer limit (see below), since the gear rule only acts while the gains are still large. The shift that reaches Kp = 1 loads both gains from GAIN_TRK and enters TRACK. That is the seventh shift of a cold start and the fifth of a preset start.
 
 A relock after a loss from LOCK keeps the rule it had. It begins at Kp = 128 (GAIN_ACQ[11:8]) and Ki = 1/16 (GAIN_TRK), with I returned to its value at the start of the losing run and frozen until the first sign change, which is integrated. Every sign change that ends a run of two or more then halves Kp alone, and the shift that reaches the TRACK Kp loads GAIN_TRK and enters TRACK. The locked I was on frequency, and the run of 16 only wound it up by a phase step, so the relock only has to pull the phase in.
 
@@ -97,7 +97,21 @@ A relock after a loss from LOCK keeps the rule it had. It begins at Kp = 128 (GA
 
 In TRACK the signs are cut into windows of 32 cycles, the first starting on the second cycle of TRACK. A window level, registered on the falling edge, is high for exactly those 32 cycles and then low while the fmon count of the window comes back. hasten_lock_count brings the level into the clk_mon domain through two flops, counts clk_mon edges while the synchronised level is high, holds the count when it falls and flips a done toggle. The toggle returns to the clk_ref domain through two flops, and the held count is read on the cycle that the toggle is seen, when it has been still for at least a reference cycle. Both ends of the window see the same synchroniser, so the count is within one edge of the true one. In the behavioural loop at 100 MHz the count arrives 3 cycles after the window ends.
 
-A window enters LOCK when its count arrives if it held at least 3 sign changes, no run of 12 equal signs and no fourth run of one in a row, and its count is within one edge of 4N (48, 56 or 64 for nsel 00, 01 and 10, none for 11). A loop that slips cycles a few percent off frequency gives runs of 2 to 11, which pass every sign rule, and the count is what refuses it. A count that has not arrived 16 cycles after the window ends is given up, and the next window starts, so a stopped fmon keeps the loop in TRACK until the timeout.
+A window enters LOCK when its count arrives if it held at least 3 sign changes, no run of 12 equal signs and no sixteenth run of one in a row, and its count is within one edge of 4N (48, 56 or 64 for nsel 00, 01 and 10, none for 11). A loop that slips cycles a few percent off frequency gives runs of 2 to 11, which pass every sign rule, and the count is what refuses it. A count that has not arrived 16 cycles after the window ends is given up, and the next window starts, so a stopped fmon keeps the loop in TRACK until the timeout.
+
+The chain of runs of one is counted across window boundaries, so a run that started in the previous window counts in full. At the false point the signs alternate on every cycle, which gives 30 runs of one in a row inside every window, and the limit of 16 refuses that in the first half of each window. True lock gives chains too, because the target can sit close to half an LSB between two codes, where the limit cycle alternates the codes nearly every cycle and any timing noise at the detector breaks the pattern up at random. The first limit of 4 was taken from noiseless reasoning. In the model bench, with the target half an LSB between codes, chains of 4 and 5 came about every 20 cycles in TRACK, so nearly every window was refused and the relock at ss missed 2 us (design note Relock past 2 us with the target half an LSB between codes).
+
+We set the limit from the sign statistics of the behavioural loop, with `+case=ones_stats` in the logic bench. It locks from a preset start at 32 target positions from 120 to 120.969 in steps of 1/32 LSB (120.5 among them), at 5 and 10 ps per LSB (the smallest and largest fine gains of the bench), and records the next 6000 signs in TRACK and LOCK. It does so without noise and with Gaussian timing noise of 2 and 4.2 ps rms on the sample alone, from the named seed SEED_SQRT2_FRACTION in tests/logic/loop_model.sv. 4.2 ps is the random-jitter estimate at ss on the phase-noise page. The results below come from `python3 tests/test_logic.py bench` (Verilator 5.046, behavioural loop, not the schematic).
+
+| Sample noise (ps rms) | Longest chain, any position | Longest chain at 120.5 | Chains of 4 or more | Chains of 8 or more | Signs recorded |
+|---|---|---|---|---|---|
+| 0 | 1 | 0 | 0 | 0 | 384000 |
+| 2.0 | 11 | 11 | 786 | 16 | 384000 |
+| 4.2 | 11 | 10 | 1538 | 36 | 384000 |
+
+Without noise the limit cycle never holds two runs of one in a row, at 120.5 included. With noise the count of chains roughly halves for every run of one added, and no chain of 12 or more was seen. When the generator carried on from the cases before it instead of restarting from its seed, the same sweep gave a longest chain of 13, so the figure moves by a couple of runs with the noise sequence. A limit of 16 leaves 3 to 5 runs of margin above true lock and sits 14 runs below the 30 that every window holds at the false point. The gear rule keeps 4, because these chains occur in TRACK and LOCK, where it does not act, and the relock ladder halves Kp on long runs without it.
+
+The chains in the model bench are far denser than in the behavioural loop with noise, and their cause in the model was not traced here. The case r4_half_lsb plays the runs that the model's slow relock showed (3 3 1 1 2 2 1 1 1 1 1 2 2 1 1 1, repeated) in TRACK. Every window of that pattern holds a chain of 5, so it never locks under a limit of 4 (checked on a copy of the RTL with the old value) and locks after 37 signs under 16.
 
 A run of 16 equal signs (runs that started earlier count in full) is a loss. In LOCK it starts the relock above. In TRACK before lock it only steps the loop back one gear, to ACQUIRE at Kp = 2 and Ki = 1/8 under the cold gear rule with I kept, because a restart at Kp = 128 would kick the fine code by 128 LSB and the phase by hundreds of ps while I may still be catching up with a drifting target.
 
@@ -123,11 +137,11 @@ The path from pd_sign to the fine, band and integrator flops has 7 ns (the sign 
 
 ## Tests
 
-The testbench tests/logic/loop_tb.sv closes hasten_ctrl around a behavioural loop (tests/logic/loop_model.sv), or feeds it recorded sign patterns. The loop has a phase-accumulator DCO, linear in both codes with 9 ps of phase per fine LSB per reference cycle unless a case says otherwise, a band step worth 122 fine LSB (5.5 % of f), and an ideal detector that samples the divided clock with the reference edge and presents the sign 3 ns later. The DCO's frequency changes only when the codes do, on the falling edge, so the one-cycle sampling and the half-cycle update are those of the circuit. The model also gives fmon, the DCO divided by 8, with edges kept in real time from the DCO's frequency and N. In pattern mode fmon runs exactly at N/8 of the reference, and a case can offset or stop it. The target can drift by a set number of LSB a cycle. tests/logic/reset_tb.sv counts unknown bits among the 148 output bits (every output port and reg_rdata at all eight addresses) at 11 points: with reset asserted before the first clock edge, with the reference running, with both clocks running, after the release, in LOCK after a cold start through the band search, after a judged monitor window, with freq_fault set by a threshold of one edge, after refused writes to CTRL, GAIN_ACQ, GEAR and MON_THR, with the reference stopped until ref_lost, after it returns and after a restart. A sequence that misses one of those states prints FAIL and no unknown_outputs figure.
+The testbench tests/logic/loop_tb.sv closes hasten_ctrl around a behavioural loop (tests/logic/loop_model.sv), or feeds it recorded sign patterns. The loop has a phase-accumulator DCO, linear in both codes with 9 ps of phase per fine LSB per reference cycle unless a case says otherwise, a band step worth 122 fine LSB (5.5 % of f), and an ideal detector that samples the divided clock with the reference edge and presents the sign 3 ns later. The DCO's frequency changes only when the codes do, on the falling edge, so the one-cycle sampling and the half-cycle update are those of the circuit. The model also gives fmon, the DCO divided by 8, with edges kept in real time from the DCO's frequency and N. In pattern mode fmon runs exactly at N/8 of the reference, and a case can offset or stop it. The target can drift by a set number of LSB a cycle, and the sample can carry Gaussian timing noise from a named seed (off unless a case sets it). tests/logic/reset_tb.sv counts unknown bits among the 148 output bits (every output port and reg_rdata at all eight addresses) at 11 points: with reset asserted before the first clock edge, with the reference running, with both clocks running, after the release, in LOCK after a cold start through the band search, after a judged monitor window, with freq_fault set by a threshold of one edge, after refused writes to CTRL, GAIN_ACQ, GEAR and MON_THR, with the reference stopped until ref_lost, after it returns and after a restart. A sequence that misses one of those states prints FAIL and no unknown_outputs figure.
 
-`python3 -m pytest -q tests/test_logic.py` builds the loop testbench with Verilator (`verilator --binary --timing`, or Icarus with HASTEN_LOGIC_SIM=icarus) and the reset test with Icarus in a temporary folder, and also runs `verilator --lint-only -Wall` and Yosys (`read_slang`, then `synth -top hasten_ctrl`). `python3 tests/test_logic.py bench` prints the figures cases, failures, listed_misses, cal_fail_cases, tie_pp_worst_ps and preset_lock_worst_cycles (a listed miss is a failing case kept in the bench and counted apart from failures), and `python3 tests/test_logic.py reset` prints unknown_outputs.
+`python3 -m pytest -q tests/test_logic.py` builds the loop testbench with Verilator (`verilator --binary --timing`, or Icarus with HASTEN_LOGIC_SIM=icarus) and the reset test with Icarus in a temporary folder, and also runs `verilator --lint-only -Wall` and Yosys (`read_slang`, then `synth -top hasten_ctrl`). `python3 tests/test_logic.py bench` prints the figures cases, failures, listed_misses, cal_fail_cases, tie_pp_worst_ps, preset_lock_worst_cycles, ones_chain_worst, ones_chain_half_lsb, ones_chain_false_point_window and lock_ones_limit (a listed miss is a failing case kept in the bench and counted apart from failures), and `python3 tests/test_logic.py reset` prints unknown_outputs.
 
-The results below are from the RTL in the behavioural loop, made by `python3 tests/test_logic.py bench` (Verilator 5.046) and checked by `signoff sim signoff/hasten.toml logic --corner tt`, which gave cases = 31, failures = 0, listed_misses = 1, cal_fail_cases = 7, tie_pp_worst_ps = 31.3 and preset_lock_worst_cycles = 121. Cycle counts are reference cycles.
+The results below are from the RTL in the behavioural loop, made by `python3 tests/test_logic.py bench` (Verilator 5.046) and checked by `signoff sim signoff/hasten.toml logic --corner tt`, which gave cases = 33, failures = 0, listed_misses = 1, cal_fail_cases = 7, tie_pp_worst_ps = 31.3, preset_lock_worst_cycles = 121, ones_chain_worst = 11, ones_chain_half_lsb = 11, ones_chain_false_point_window = 30 and lock_ones_limit = 16. Cycle counts are reference cycles.
 
 | Case | Finding | What is checked | Result |
 |---|---|---|---|
@@ -139,6 +153,7 @@ The results below are from the RTL in the behavioural loop, made by `python3 tes
 | r3_tie_sweep | R3 | 24 sub-LSB positions at 8.75 and 10 ps per LSB, all locked without a drop, TIE at most 50 ps | pass, worst 31.3 ps |
 | r4_false_point | R4 | alternating signs from a cold start, from a preset start and in TRACK give no shift, no TRACK and no lock in 2000 cycles | pass |
 | r4_true_lock | R4 | the recorded lock pattern with three isolated runs of one in 48 signs locks at the end of the first window and its count, a run of 11 in every window locks, a run of 12 in every window never does | pass, LOCK 36 signs after TRACK entry |
+| r4_half_lsb | R4 | the runs of the model's slow relock at half an LSB, repeated in TRACK, lock within 200 signs and hold for the rest of 1400; the closed loop with the target at 120.5, at 5 and 10 ps per LSB, with no noise and with 4.2 ps of sample noise, locks and holds 2000 cycles | pass, LOCK after 37 signs, closed loop LOCK at cycle 93 to 117 |
 | r4_loss | R4, R18 | lock holds through 15 equal signs and drops on the 16th, sticky loss sets, survives the relock and clears on a restart; in TRACK before lock the 16th sign steps back to Kp 2 and Ki 1/8 with I kept and no sticky loss, and one shift returns to TRACK | pass |
 | r5_relock_rule | R5 | after a loss Kp 128, Ki 1/16, I back at its value before the losing run and frozen, fine = floor(I) +- 128 (or floor(I) on the adjacent band where that clamps) for 20 cycles, the first change moves I by 1/16 and halves Kp, runs of one leave Kp alone, the seventh halving enters TRACK | pass |
 | r5_relock_loop | R5 | phase steps at 8 points across a period in lock all lose lock and relock, I within 1 LSB of its held value | pass, worst 76 cycles |
@@ -162,6 +177,7 @@ The results below are from the RTL in the behavioural loop, made by `python3 tes
 | r17_ref_gap | R17 | reference gaps of 11, 14, 17 and 20 edges in lock discard one window each and raise no flag | pass |
 | r15_ref_search | R15 | a reference lost for 2 us in the band search restarts the search, which locks on the right band with no flag | pass, LOCK 486 cycles after the return on band 12 |
 | illegal_writes | | refused writes to CTRL, GAIN_ACQ, GEAR and MON_THR change nothing and set STATUS bits 10 to 13, and a legal write clears them | pass |
+| ones_stats | R1, R4 | the sign statistics above; the chain counter is checked on known records first, and every position must record 6000 signs in TRACK and LOCK | pass, longest chain 11 in true lock, 30 a window at the false point |
 | reset | | no unknown output bit in Icarus from reset through LOCK, a monitor window, a fault, refused writes, a reference stop and a restart | pass, unknown_outputs = 0 in 11 checks of 148 bits |
 | lint, synthesis | | no Verilator warning with -Wall, Yosys synthesis without error | pass |
 
