@@ -49,7 +49,7 @@ module loop_model (
     return real'(noise_state) / 4294967296.0;
   endfunction
 
-  // sum of four uniforms, scaled to unit variance
+  // Sum of four uniforms, scaled to unit variance. Its tails end at 3.5 sigma.
   function automatic real gaussian();
     return (uniform() + uniform() + uniform() + uniform() - 2.0) * 1.7320508;
   endfunction

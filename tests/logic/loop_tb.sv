@@ -2175,6 +2175,23 @@ module loop_tb;
          && chain_of("1101010110010100", 5) && chain_of("0101100", 2);
     if (!ok) $display("ones stats: chain counter wrong on a known record");
 
+    // noise generator: zero mean and unit variance
+    begin
+      real sum = 0.0;
+      real squares = 0.0;
+      real mean, sigma;
+      for (int i = 0; i < 20000; i++) begin
+        real draw;
+        draw = model.gaussian();
+        sum += draw;
+        squares += draw * draw;
+      end
+      mean = sum / 20000.0;
+      sigma = $sqrt(squares / 20000.0 - mean * mean);
+      $display("ones stats: noise generator mean %.3f, sigma %.3f over 20000 draws", mean, sigma);
+      if (mean > 0.05 || mean < -0.05 || sigma < 0.95 || sigma > 1.05) ok = 1'b0;
+    end
+
     // the same noise whatever ran before
     model.reseed();
     for (int n = 0; n < 3; n++) begin
@@ -2260,7 +2277,7 @@ module loop_tb;
     $display("ones_chain_half_lsb = %0d", worst_half_all);
     $display("ones_chain_false_point_window = %0d", longest_chain(signs));
     $display("lock_ones_limit = %0d", dut.LOCK_ONES_LIMIT);
-    report("ones_stats", ok, "chain counter or record length");
+    report("ones_stats", ok, "chain counter, noise generator or record length");
   endtask
 
   // signs of the closed loop in lock, for recording patterns
