@@ -99,7 +99,7 @@ In TRACK the signs are cut into windows of 32 cycles, the first starting on the 
 
 A window enters LOCK when its count arrives if it held at least 3 sign changes, no run of 12 equal signs and no sixteenth run of one in a row, and its count is within one edge of 4N (48, 56 or 64 for nsel 00, 01 and 10, none for 11). A loop that slips cycles a few percent off frequency gives runs of 2 to 11, which pass every sign rule, and the count is what refuses it. A count that has not arrived 16 cycles after the window ends is given up, and the next window starts, so a stopped fmon keeps the loop in TRACK until the timeout.
 
-The chain of runs of one is counted across window boundaries, so a run that started in the previous window counts in full. At the false point the signs alternate on every cycle, which gives 30 runs of one in a row inside every window, and the limit of 16 refuses that in the first half of each window. True lock gives chains too, because the target can sit close to half an LSB between two codes, where the limit cycle alternates the codes nearly every cycle and any timing noise at the detector breaks the pattern up at random. The first limit of 4 was taken from noiseless reasoning. In the model bench, with the target half an LSB between codes, chains of 4 and 5 came about every 20 cycles in TRACK, so nearly every window was refused and the relock at ss missed 2 us (design note Relock past 2 us with the target half an LSB between codes).
+The chain of runs of one is counted across window boundaries, so a run that started in the previous window counts in full. At the false point the signs alternate on every cycle, which gives 30 runs of one in a row inside every window, and the limit of 16 refuses that in the first half of each window. True lock gives chains too, because the target can sit close to half an LSB between two codes, where the limit cycle alternates the codes nearly every cycle and any timing noise at the detector breaks the pattern up at random. The first limit of 4 came from the design review, which worked with a full cycle of latency and no noise. In the model bench, with the target half an LSB between codes, chains of 4 and 5 came about every 20 cycles in TRACK, so nearly every window was refused and the relock at ss missed 2 us (design note Relock past 2 us with the target half an LSB between codes).
 
 We set the limit from the sign statistics of the behavioural loop, with `+case=ones_stats` in the logic bench. It locks from a preset start at 32 target positions from 120 to 120.969 in steps of 1/32 LSB (120.5 among them), at 5 and 10 ps per LSB (the smallest and largest fine gains of the bench), and records the next 6000 signs in TRACK and LOCK. It does so without noise and with Gaussian timing noise of 2 and 4.2 ps rms on the sample alone, from the named seed SEED_SQRT2_FRACTION in tests/logic/loop_model.sv. 4.2 ps is the random-jitter estimate at ss on the phase-noise page. The results below come from `python3 tests/test_logic.py bench` (Verilator 5.046, behavioural loop, not the schematic).
 
