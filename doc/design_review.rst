@@ -58,8 +58,8 @@ Findings of the first review
      - ``tests/test_logic.py`` cases R4 (recorded patterns: the false point must not lock, a
        true-lock pattern with an isolated run of one must), r4_half_lsb (the model's runs at half
        an LSB, which fail the old limit, and the closed loop at 120.5) and ones_stats (the
-       statistics). The model's relock at ss with the new limit is in the design note Loop model:
-       relock past 2 us with the target half an LSB between codes.
+       statistics). With the new limit the model bench at ss gave relock_us = 1.93 us against
+       2 us. It was not rerun at tt or ff.
    * - R5
      - Relock with a large integral gain winds the integrator up during the pull-in and takes
        3.4 us at the median.

@@ -111,7 +111,7 @@ We set the limit from the sign statistics of the behavioural loop, with `+case=o
 
 Without noise the limit cycle never holds two runs of one in a row, at 120.5 included. With noise the count of chains roughly halves for every run of one added, and no chain of 12 or more was seen. When the generator carried on from the cases before it instead of restarting from its seed, the same sweep gave a longest chain of 13, so the figure moves by a couple of runs with the noise sequence. A limit of 16 leaves 3 to 5 runs of margin above true lock and sits 14 runs below the 30 that every window holds at the false point. The gear rule keeps 4, because these chains occur in TRACK and LOCK, where it does not act, and the relock ladder halves Kp on long runs without it.
 
-The chains in the model bench are far denser than in the behavioural loop with noise, and their cause in the model was not traced here. The case r4_half_lsb plays the runs that the model's slow relock showed (3 3 1 1 2 2 1 1 1 1 1 2 2 1 1 1, repeated) in TRACK. Every window of that pattern holds a chain of 5, so it never locks under a limit of 4 (checked on a copy of the RTL with the old value) and locks after 37 signs under 16.
+The chains in the model bench are far denser than in the behavioural loop with noise, and their cause in the model was not traced here. The case r4_half_lsb plays the runs that the model's slow relock showed (3 3 1 1 2 2 1 1 1 1 1 2 2 1 1 1, repeated) in TRACK. Every window of that pattern holds a chain of 5, so it never locks under a limit of 4 (checked on a copy of the RTL with the old value) and locks after 37 signs under 16. With the new limit the model bench at ss (`signoff sim signoff/hasten.toml model --corner ss`, schematic blocks) gave relock_us = 1.93, with 143 of its 144 relocks within 1.51 us.
 
 A run of 16 equal signs (runs that started earlier count in full) is a loss. In LOCK it starts the relock above. In TRACK before lock it only steps the loop back one gear, to ACQUIRE at Kp = 2 and Ki = 1/8 under the cold gear rule with I kept, because a restart at Kp = 128 would kick the fine code by 128 LSB and the phase by hundreds of ps while I may still be catching up with a drifting target.
 
