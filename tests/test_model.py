@@ -304,31 +304,26 @@ def test_oscillator_divided_and_prescaled_clocks(tmp_path, nsel, n, duty, full_r
         assert np.all(data["v(outp)"] < 0.1)
 
 
-def test_oscillator_with_the_tune_node_stuck(tmp_path):
+def stuck_fmon(tmp_path, card):
+    """fmon of the oscillator alone with the given card, from 20 to 400 ns."""
     import subprocess
     osdi = tmp_path / "dco.osdi"
     subprocess.run(["openvaf", str(model.ROOT / "model" / "dco_behavioural.va"), "-o", str(osdi)], check=True,
                    capture_output=True)
     wave = tmp_path / "dco.txt"
-    text = "f_lo_6=900e6 f_hi_6=700e6 full_rate=0 fine_stuck=50.5"
-    (tmp_path / "dco.sp").write_text(prescaled_deck(osdi, wave, 0b10, text))
+    (tmp_path / "dco.sp").write_text(prescaled_deck(osdi, wave, 0b10, card))
     subprocess.run(["ngspice", "-b", "dco.sp"], cwd=tmp_path, check=True, capture_output=True)
     data = model.measure.read_wrdata(str(wave))
-    prescaled = model.measure.window_frequency(data["time"], data["v(fmon)"], 0.9, 20e-9, 400e-9)
+    return model.measure.window_frequency(data["time"], data["v(fmon)"], 0.9, 20e-9, 400e-9)
+
+
+def test_oscillator_with_the_tune_node_stuck(tmp_path):
+    prescaled = stuck_fmon(tmp_path, "f_lo_6=900e6 f_hi_6=700e6 full_rate=0 fine_stuck=50.5")
     assert prescaled == pytest.approx((900e6 - 200e6 * 50.5 / 255) / 8, rel=1e-4)
 
 
-
 def test_oscillator_with_the_bank_stuck(tmp_path):
-    import subprocess
-    osdi = tmp_path / "dco.osdi"
-    subprocess.run(["openvaf", str(model.ROOT / "model" / "dco_behavioural.va"), "-o", str(osdi)], check=True,
-                   capture_output=True)
-    wave = tmp_path / "dco.txt"
     # the deck sets band 6; the bank stuck at band 7 takes band 7's row
-    text = "f_lo_6=900e6 f_hi_6=700e6 f_lo_7=800e6 f_hi_7=600e6 full_rate=0 fine_stuck=50.5 band_stuck=7"
-    (tmp_path / "dco.sp").write_text(prescaled_deck(osdi, wave, 0b10, text))
-    subprocess.run(["ngspice", "-b", "dco.sp"], cwd=tmp_path, check=True, capture_output=True)
-    data = model.measure.read_wrdata(str(wave))
-    prescaled = model.measure.window_frequency(data["time"], data["v(fmon)"], 0.9, 20e-9, 400e-9)
+    prescaled = stuck_fmon(tmp_path, "f_lo_6=900e6 f_hi_6=700e6 f_lo_7=800e6 f_hi_7=600e6 full_rate=0 "
+                                     "fine_stuck=50.5 band_stuck=7")
     assert prescaled == pytest.approx((800e6 - 200e6 * 50.5 / 255) / 8, rel=1e-4)

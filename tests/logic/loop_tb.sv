@@ -233,6 +233,27 @@ module loop_tb;
     end
   endtask
 
+  // lock 4 LSB further in, then let the target drift out to its level and hold it there
+  task automatic lock_at_level(input real level, output int track_at, output int lock_at, output int drops,
+                               output real held, output logic [4:0] held_band);
+    int more;
+    real inward;
+    bench_reset(300.0);
+    inward = level > 128.0 ? -4.0 : 4.0;
+    model.target_band = 16.0;
+    model.target_fine = level + inward;
+    start_preset(5'd16, 8'(int'($floor(level + inward))));
+    loop_to_lock(4000, track_at, lock_at);
+    model.target_drift = -inward / 400.0;
+    hold_lock(400, drops);
+    model.target_drift = 0.0;
+    model.target_fine = level;
+    hold_lock(500, more);
+    drops += more;
+    held = real'(dut.integrator) / 256.0;
+    held_band = band;
+  endtask
+
   // as hold_lock, with the mean of I over the held cycles
   task automatic hold_lock_mean(input int length, output int drops, output real mean);
     real sum = 0.0;
@@ -1002,21 +1023,7 @@ module loop_tb;
           logic [3:0] last_kp;
           logic [2:0] last_state;
           logic last_frozen;
-          real inward;
-          bench_reset(300.0);
-          inward = targets[level] > 128.0 ? -4.0 : 4.0;
-          model.target_band = 16.0;
-          model.target_fine = targets[level] + inward;
-          start_preset(5'd16, 8'(int'($floor(targets[level] + inward))));
-          loop_to_lock(4000, track_at, lock_at);
-          model.target_drift = -inward / 400.0;
-          hold_lock(400, drops);
-          model.target_drift = 0.0;
-          model.target_fine = targets[level];
-          hold_lock(500, more);
-          drops += more;
-          held = real'(dut.integrator) / 256.0;
-          held_band = band;
+          lock_at_level(targets[level], track_at, lock_at, drops, held, held_band);
 
           // the divided clock jumps early (advance) or late, just after a sample
           #1;
@@ -1955,24 +1962,10 @@ module loop_tb;
       for (int phase = 0; phase < PHASES; phase++) begin
         int track_at, lock_at, drops, more, relock_at, band_low, band_high, moved;
         bit lock_in_dropout, lost_seen, flagged;
-        real held, relocked, inward, stop_at, low_at;
+        real held, relocked, stop_at, low_at;
         logic [4:0] held_band;
 
-        // lock 4 LSB further in, then let the target drift out to its level
-        bench_reset(300.0);
-        inward = targets[level] > 128.0 ? -4.0 : 4.0;
-        model.target_band = 16.0;
-        model.target_fine = targets[level] + inward;
-        start_preset(5'd16, 8'(int'($floor(targets[level] + inward))));
-        loop_to_lock(4000, track_at, lock_at);
-        model.target_drift = -inward / 400.0;
-        hold_lock(400, drops);
-        model.target_drift = 0.0;
-        model.target_fine = targets[level];
-        hold_lock(500, more);
-        drops += more;
-        held = real'(dut.integrator) / 256.0;
-        held_band = band;
+        lock_at_level(targets[level], track_at, lock_at, drops, held, held_band);
 
         // 2 us dropout
         @(negedge clk_ref);
