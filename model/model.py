@@ -37,9 +37,6 @@ TONES = ((1.0e6, 100), (2.5e6, 60), (5.0e6, 60), (10.0e6, 40))
 # cycles dropped at the start of each tone while the loop settles onto it
 TONE_SETTLE_CYCLES = 10
 
-# corners whose rows state phase noise (tt) and random jitter (ss)
-PHASE_NOISE_CORNERS = ("tt", "ss")
-
 
 class ModelError(Exception):
     """The model can't give a figure."""
@@ -651,14 +648,11 @@ def main():
     else:
         errors.append("no false_flags")
 
-    # phase noise and random jitter, at the two corners whose rows state them
-    if corner in PHASE_NOISE_CORNERS:
-        try:
-            phase_noise.model_figures(env, folder, band, fine)
-        except Exception as error:  # every failure of the estimate fails the bench, with its message
-            errors.append(f"no phase-noise estimate: {error}")
-    else:
-        print(f"phase noise: not estimated at {corner}; random_jitter is stated at ss and phase_noise_stretch at tt")
+    # phase noise and random jitter (rows at ss and tt, printed at every corner)
+    try:
+        phase_noise.model_figures(env, folder, band, fine)
+    except Exception as error:  # every failure of the estimate fails the bench, with its message
+        errors.append(f"no phase-noise estimate: {error}")
     print(f"cpu_minutes = {spicerun.children_cpu_seconds() / 60:.3g}")
     print(f"wall_minutes = {(time.monotonic() - started) / 60:.3g}")
     for error in errors:

@@ -142,4 +142,4 @@ tests/faults/cap_bank_bit4_gate_tied.patch ties the gate of cap-bank bit 4's swi
 
 ## Not built yet
 
-Every model row is printed at every corner, apart from the phase-noise figures, which are estimated at tt and ss only (doc/phase_noise.md), since their rows are stated there.
+Every model row is printed at every corner, the phase-noise figures among them (doc/phase_noise.md), although their rows are stated at tt and ss only.
