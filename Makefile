@@ -148,6 +148,8 @@ crossings-outbuf-ss-rc-low: crossings-outbuf-ss-cold
 plots:
 	$(PYTHON) doc/plots/plot_tuning.py $(BUILD)/signoff/hasten.sim.dco/spec/dco/tt doc/dco_tuning_tt.png
 	$(PYTHON) doc/plots/plot_lock.py $(BUILD)/signoff/hasten.sim.loop/spec/loop/tt doc/lock_tt.png
+	$(PYTHON) doc/plots/plot_phase_noise.py $(BUILD)/signoff/hasten.sim.model/spec/model/ss/phase_noise/phase_noise.json \
+	  doc/plots/phase_noise_ss.png "signoff sim signoff/hasten.toml model --corner ss"
 
 clean:
 	rm -rf $(BUILD)

@@ -101,7 +101,11 @@ Findings of the first review
        leave the margin the budget wanted.
      - Risks random jitter
      - The DCO is budgeted at -92 dBc/Hz at 1 MHz at ss and the bandwidth at 1.5 to 3 MHz.
-     - Nothing yet. The phase-noise estimate comes with the model.
+     - tests/test_phase_noise.py reproduces the 13.8 ps known answer. The model bench estimates the
+       DCO at -94.1 dBc/Hz at 1 MHz at ss (-98.5 at tt) and rj_ps at 3.4 ps at ss under the model's
+       measured transfer (`signoff sim signoff/hasten.toml model --corner ss`, schematic, estimate from
+       .noise and the ISF). Its bandwidth is 2.5 to 3.9 MHz over the corners, above the 1.5 to 3 MHz
+       of the budget at ss (doc/phase_noise.md).
    * - R10
      - From preset codes lock comes at cycle 47 to 168, so the transistor run is long and the
        whole sign-off nears two and a half CPU hours.

@@ -93,7 +93,7 @@ The held integrator is set by moving the whole fitted law with the model's `offs
 
 monitor_error_pct is the largest count error against 128N over the kept windows that ran wholly in lock, in % of 128N, worst of the three N. The count is read from the co-simulation vector (MON_COUNT's count and valid bit, and a toggle at every judged window) and the prescaler is exact, so the error is that of the window timing and the count's synchroniser, with no trim.
 
-For flag_windows and false_flags the oscillator's tune node is stuck (`fine_stuck`) at the code that puts the preset band 1.2 % or 0.8 % above or below 800 MHz, and the whole sequencer runs from a preset start. flag_windows counts the judged windows up to the first that leaves freq_fault set, worst of both signs. The loop can't correct a stuck tune node, so it runs its integrator to an end of the fine range, re-centres onto the next band, and after 2560 cycles restarts through the band search. Those band steps move the DCO by about 5 % and the monitor rightly flags them. false_flags therefore counts the flags of the windows that ran wholly on the preset band, where the deviation was the stuck 0.8 %, over both signs. The flags of the other windows are printed beside it. The sequencer ends in FAIL after its second timeout, where the monitor stops, so each sign gives two windows at 0.8 % rather than the eight that the specification names.
+For flag_windows the oscillator's tune node is stuck (`fine_stuck`) at the code that puts the preset band 1.2 % above or below 800 MHz, and the whole sequencer runs from a preset start. flag_windows counts the judged windows up to the first that leaves freq_fault set, worst of both signs. For false_flags the tune node is stuck 0.8 % either way and the bank is held as well (`band_stuck`), so that every window sees the stuck deviation. This was chosen while re-centring in TRACK still stepped the band of a loop whose tune node was stuck, which moved the DCO by about 5 % and was rightly flagged. The logic now re-centres only after a passing lock window, and the logic bench's s1_stuck_fine case, with the tune node alone stuck, flags no 0.8 % window, but the model has not been rerun with the bank free. false_flags counts the flags of every kept window over both signs. The loop can't lock with a stuck oscillator, so the sequencer ends in FAIL after its second timeout, where the monitor stops, and each sign judges two windows rather than the eight that the specification names.
 
 ### Jitter transfer
 
@@ -103,38 +103,39 @@ A bang-bang loop is nonlinear, so its transfer depends on the amplitude. At 20 p
 
 ## Results
 
-Every figure below comes from the model fitted to the schematic at that corner, from `MODEL_JOBS=1 signoff sim signoff/hasten.toml model --corner C --out /tmp/model2_C` with C the corner, run on a shared machine with other simulations beside it. A bound marked ≥ is a run's length where a case gave no time within it.
+The tt and ss figures below come from the clean-clone CI run of commit 657d992 (`signoff run signoff/hasten.toml` inside `.ci/run`, 2026-12-22), the model fitted to the schematic at each corner. The ff column comes from `MODEL_JOBS=2 signoff sim signoff/hasten.toml model --corner ff --out /tmp/pre_model_ff` on the same model code an hour earlier, before the phase-noise estimate ran at ff, and its phase-noise figures from `phase_noise.model_figures` run by hand on that run's folder. Both runs of tt and ss gave the same figures to the last digit.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Band chosen for 800 MHz | 6 | 1 | 15 |
-| Fine gain, end points (MHz/LSB) | 0.266707 | 0.330189 | 0.221043 |
-| Fine gain, inner codes (MHz/LSB) | 0.272588 | 0.330894 | 0.229072 |
-| Fine nonlinearity (LSB) | 9.838 | 12.59 | 10.38 |
 | Preset fine code in the model | 131 | 172 | 144 |
-| cold_lock_us | 11.68 | 11.62 | 12.08 |
-| relock_us | 2.07 | ≥ 2.5 | ≥ 2.5 |
-| monitor_error_pct | 0 | 0 | 0 |
-| flag_windows | 1 | 1 | 1 |
-| false_flags | 0 | 0 | 0 |
-| bandwidth_mhz (20 ps peak) | 2.822 | 3.948 | 1.916 |
-| CPU minutes, ngspice | 25.1 | 23.1 | 27.9 |
-| Wall minutes | 25.7 | 23.7 | 28.5 |
+| Fine gain, inner codes (MHz/LSB) | 0.273 | 0.331 | 0.229 |
+| fine_carry_dnl_lsb (carry into bit 7) | 0.47 | 0.51 | 0.45 |
+| detector_offset_ps | -22.8 | -30.3 | -15.2 |
+| detector_window_ps | 2.0 | 2.0 | 2.0 |
+| detector_latency_ns | 1.70 | 2.41 | 1.22 |
+| cold_lock_us (limit 20, stretch 12) | 11.7 | 11.6 | 12.26 |
+| relock_us (limit 2) | 1.47 | 1.99 | 1.65 |
+| monitor_error_pct (limit 0.1) | 0 | 0 | 0 |
+| flag_windows (limit 2) | 1 | 1 | 1 |
+| false_flags (limit 0) | 0 | 0 | 0 |
+| bandwidth_mhz, 20 ps peak (limit 5) | 2.505 | 3.87 | 2.679 |
+| pn_1mhz_dbc (estimate) | -98.46 | -94.09 | -100.18 |
+| rj_ps (estimate, limit 15 at ss) | 2.00 | 3.39 | 1.68 |
+| CPU minutes | 27.7 | 26.5 | 21.4 without the estimate |
 
 | Transfer (20 ps peak) | tt | ss | ff |
 |---|---|---|---|
-| 1 MHz | 1.087 | 1.063 | 1.060 |
-| 2.5 MHz | 0.826 | 1.154 | 0.599 |
-| 5 MHz | 0.340 | 0.549 | 0.286 |
-| 10 MHz | 0.139 | 0.317 | 0.133 |
+| 1 MHz | 1.090 | 1.085 | 1.043 |
+| 2.5 MHz | 0.708 | 1.027 | 0.767 |
+| 5 MHz | 0.400 | 0.568 | 0.339 |
+| 10 MHz | 0.165 | 0.257 | 0.112 |
 
-The table above was made before the model took the fine bit weights and the detector parameters. With them, `signoff sim signoff/hasten.toml model --corner tt --out /tmp/agree_model_tt` (model fitted to the schematic at tt, beside the transistor loop bench, at a commit whose detector deck had no wire load on div, so a decision point of -0.78 ps) kept band 6 and preset fine 131 and gave a transfer of 1.18, 0.69, 0.39 and 0.16 at 1, 2.5, 5 and 10 MHz and a bandwidth_mhz of 2.39, against 2.67 without them. It took 15.6 CPU minutes, with the band table slowed by the runs beside it. ss and ff have not been run with the new parameters.
-
-The cold start spends about 8.7 us in the band search (six counts of 4 + 64 cycles and the count's return), so tt and ss meet the 12 us stretch goal by a few hundred ns and ff misses it by 80 ns. Most relocks take 1.1 to 1.7 us. The slow ones, up to 2.07 us at tt and four cases at ss and five at ff with no lock within 2.5 us, include one that we looked at in detail (N = 12 at ss), which waited for lock windows that the lock detector refused for their runs of one (see the note on relocks past 2 us). The others have not been looked at yet. With the held code at 239.0 the preset start can still overshoot past 239 on the first cycle of TRACK and re-centre onto the next band. That happened at N = 12 at tt, N = 14 at ss and N = 12 and 14 at ff, so those cases relocked from codes near 138, 87, 162 and 149 of the next band, and the relock row has not yet seen a held code of 239 at those settings. The monitor counted exactly 128N in the second window of every preset run, and one edge over or under in some first windows, which start in ACQUIRE. A count error of one edge would be 0.065 % at N = 12.
+The cold start spends about 8.7 us in the band search (six counts of 4 + 64 cycles and the count's return), so tt and ss meet the 12 us stretch goal by a few hundred ns and ff misses it by 0.26 us. Every relock now takes 1.1 to 2.0 us. Before the lock window accepted chains of up to 15 runs of one, the relocks with the target half an LSB between codes waited for windows that the detector refused, up to 2.07 us at tt and past 2.5 us at ss and ff (see the note on relocks past 2 us). The held integrators read at the dropouts lie between 16.75 and 17.0, 127.9 and 128.2, and 238.8 and 239.1 at every N and corner. The monitor counted exactly 128N in the second window of every preset run, and one edge over or under in some first windows, which start in ACQUIRE. A count error of one edge would be 0.065 % at N = 12.
 
 At ff the model used to lose lock under the modulation because lock came after it had started (see the note on the ff modulation). With the modulation from edge 260, the loop holds lock through all four tones at every corner.
 
-The tables take more than half of the bench's CPU time (the two tables took 15 minutes of wall time at tt on the loaded machine and 8.5 minutes on a quieter one), and the model runs 8 to 10 CPU minutes. The bench is over the 10 minutes it aims at and, on a loaded machine, over 20. The relocks (9 runs of 78 us) and the two runs to FAIL with the stuck oscillator (114 us each) are the longest model runs.
+The band and fine tables take more than half of the bench's CPU time, and the model runs and the phase-noise estimate (about 5 CPU minutes) the rest. The bench is well over the 10 CPU minutes it aims at. The relocks (9 runs of 78 us) and the two runs to FAIL with the stuck oscillator (114 us each) are the longest model runs.
 
 ## Planted fault
 

@@ -22,24 +22,24 @@ Random jitter is L(f) integrated under |1 - H|^2 over both sidebands from 10 kHz
 
 ## Results
 
-The figures below come from two runs of the model bench on the schematic, `signoff sim signoff/hasten.toml model --corner ss` and `--corner tt` (each with its own --out folder, code of commit 8420dda), run at the same time on 2026-12-22. All of them are estimates from .noise and the ISF.
+The ss and tt figures below come from the model bench inside the clean-clone CI run of commit 657d992 (`signoff run signoff/hasten.toml` in `.ci/run`, 2026-12-22), and the ff figures from `phase_noise.model_figures` run by hand on the folder of `signoff sim signoff/hasten.toml model --corner ff --out /tmp/pre_model_ff` with the same code, whose transfer.csv it read. All of them are estimates from .noise and the ISF on the schematic.
 
-| | ss | tt |
-|---|---|---|
-| setting (band, fine) and core frequency | 1, 172, 800.9 MHz | 6, 131, 800.7 MHz |
-| isf_linearity_pct | +6.4 | +1.6 |
-| pn_1mhz_dbc | -94.1 | -98.5 |
-| bias and DAC on vtune at 1 MHz | -94.8 dBc/Hz | -100.1 dBc/Hz |
-| NM1 flicker at 1 MHz | -102.8 dBc/Hz | -104.1 dBc/Hz |
-| ring thermal at 1 MHz | -111.9 dBc/Hz | -113.8 dBc/Hz |
-| kvco_mhz_per_v | -111.7 | -87.8 |
-| model bandwidth | 3.95 MHz | 2.67 MHz |
-| rj_ps | 4.24 | 2.19 |
-| phase_noise_cpu_minutes | 6.0 | 5.7 |
+| | ss | tt | ff |
+|---|---|---|---|
+| setting (band, fine) and core frequency | 1, 172, 800.9 MHz | 6, 131, 800.7 MHz | 15, 144, 797.8 MHz |
+| isf_linearity_pct | +6.4 | +1.6 | -1.5 |
+| pn_1mhz_dbc | -94.1 | -98.5 | -100.2 |
+| bias and DAC on vtune at 1 MHz | -94.8 dBc/Hz | -100.1 dBc/Hz | -102.4 dBc/Hz |
+| NM1 flicker at 1 MHz | -102.8 dBc/Hz | -104.1 dBc/Hz | -104.9 dBc/Hz |
+| ring thermal at 1 MHz | -111.9 dBc/Hz | -113.8 dBc/Hz | -113.6 dBc/Hz |
+| kvco_mhz_per_v | -111.7 | -87.8 | -66.0 |
+| model bandwidth | 3.87 MHz | 2.51 MHz | 2.68 MHz |
+| rj_ps | 3.39 | 2.00 | 1.68 |
+| phase_noise_cpu_minutes | 4.7 | 4.9 | 3.2 |
 
-At ss the DCO is at -94.1 dBc/Hz at 1 MHz, 2 dB inside the -92 dBc/Hz budget of the design review, and the random jitter of 4.2 ps is well inside 15 ps. At tt the -98.5 dBc/Hz meets the -88 dBc/Hz stretch goal. The noise of the bias block and fine DAC on vtune is the largest source at both corners, followed by the flicker noise of the input device NM1. Of the 4.24 ps at ss, 1.2 ps comes from 10 kHz to 1 MHz and 4.1 ps from 1 to 25 MHz, where the loop's peaking of |1 - H| (up to 1.7 near 2.5 MHz) lifts the noise above the free-running DCO's.
+At ss the DCO is at -94.1 dBc/Hz at 1 MHz, 2 dB inside the -92 dBc/Hz budget of the design review, and the random jitter of 3.4 ps is well inside 15 ps. At tt the -98.5 dBc/Hz meets the -88 dBc/Hz stretch goal. The noise of the bias block and fine DAC on vtune is the largest source at every corner, followed by the flicker noise of the input device NM1. In the run of commit 8420dda, whose model had no fitted detector yet and gave 4.24 ps at ss, 1.2 ps came from 10 kHz to 1 MHz and 4.1 ps from 1 to 25 MHz, where the loop's peaking of |1 - H| (up to 1.7 near 2.5 MHz) lifts the noise above the free-running DCO's.
 
-The plot below shows L(f) by source at ss, drawn from that run's phase_noise.json by `python3 doc/plots/plot_phase_noise.py RUN/phase_noise/phase_noise.json doc/plots/phase_noise_ss.png "signoff sim signoff/hasten.toml model --corner ss (commit 8420dda)"`, where RUN is the model bench's run folder at ss.
+The plot below shows L(f) by source at ss, drawn from the phase_noise.json of the commit-8420dda run at ss (the L(f) of the setting does not depend on the model's transfer, and band 1 and fine 172 are the same in the CI run) by `python3 doc/plots/plot_phase_noise.py RUN/phase_noise/phase_noise.json doc/plots/phase_noise_ss.png "signoff sim signoff/hasten.toml model --corner ss (commit 8420dda)"`, where RUN is the model bench's run folder at ss.
 
 ![DCO phase noise by source at ss](plots/phase_noise_ss.png)
 
@@ -47,4 +47,4 @@ The two runs shared the machine with other work at a load of five to seven, and 
 
 ## What the estimate leaves out
 
-The bank switches, the taps, the supply and the substrate are not counted as sources. The stack of PM3 and NM3 is held with its middle node free, while the other devices are held at all terminals. Correlation between the noise of different devices is ignored. The jitter transfer is measured with tones of 20 ps peak, and a bang-bang detector's gain depends on the size of the jitter, so the loop's response to the smaller random jitter can differ from the measured one. Between 10 kHz and 1 MHz the jitter rests on the first-order extension of the transfer: at ss, holding |1 - H| flat at its 1 MHz value instead would give 26.7 ps (20.1 ps at tt) from the same runs.
+The bank switches, the taps, the supply and the substrate are not counted as sources. The stack of PM3 and NM3 is held with its middle node free, while the other devices are held at all terminals. Correlation between the noise of different devices is ignored. The jitter transfer is measured with tones of 20 ps peak, and a bang-bang detector's gain depends on the size of the jitter, so the loop's response to the smaller random jitter can differ from the measured one. Between 10 kHz and 1 MHz the jitter rests on the first-order extension of the transfer: at ss, holding |1 - H| flat at its 1 MHz value instead would give 26.7 ps (20.1 ps at tt) in the commit-8420dda runs.
