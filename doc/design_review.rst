@@ -94,8 +94,9 @@ Findings of the first review
        matched on the first pass (129.906 and 129.952), but with the detector measured without the
        wire load on div the model locked one lock window later (102.5 against 63.5 cycles,
        settle_error_pct 61.4, doc/notes/model-agreement-tt.md). With the load in the detector deck
-       the whole tt run gave 65.5 against 63.5 cycles, settle_error_pct 3.1. ss and ff have not
-       been run.
+       the whole tt run gave 65.5 against 63.5 cycles, settle_error_pct 3.1. In the clean-clone CI
+       run of commit 657d992 the bench gave 3.1, 6.8 and 0.0 % at tt, ss and ff, each on the
+       first offset pass.
    * - R9
      - At -88 dBc/Hz and a 1 MHz loop corner the integrated jitter is 13.8 ps, which does not
        leave the margin the budget wanted.

@@ -19,9 +19,12 @@ reference, and SystemVerilog logic at 50 MHz closes the loop.
 ## Results
 
 Every figure below is from the schematic with estimated wire loads (nothing is drawn or extracted
-yet), made by `signoff run signoff/hasten.toml` inside `.ci/run` in a clean clone of commit 6dc065c
-on 2026-12-22 (57 minutes wall, ending SIGNOFF OPEN). A later clean-clone run of commit c809c12 (49 minutes wall, SIGNOFF OPEN) gave the same loop figures at every corner and the model's bandwidth in the table. The loop rows come from the whole loop on
-transistors with the RTL co-simulated. Rows whose bench is not built show "not built".
+yet), made by `signoff run signoff/hasten.toml` inside `.ci/run` in a clean clone of commit 657d992
+on 2026-12-22 (CI_WALL minutes wall, ending CI_VERDICT). The loop rows come from the whole loop on
+transistors with the RTL co-simulated, the model rows from the loop model fitted at each corner to
+that corner's own block simulations (doc/model.md). Random jitter and phase noise are estimates from
+.noise and the impulse sensitivity function (doc/phase_noise.md). Rows whose part is not built show
+"not built".
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -33,39 +36,47 @@ transistors with the RTL co-simulated. Rows whose bench is not built show "not b
 | prescaler (prescaler.miscounts) | 0 edges | 0 | 0 | 0 | schematic | met |
 | lock_typical (loop.locked) | 1 | 1 | | | schematic, RTL co-simulated | met |
 | lock_all_corners (loop.locked) | 1 | 1 | 1 | 1 | schematic, RTL co-simulated | met |
-| limit_cycle_tie (loop.tie_pp_ps) | at most 50 ps | 20.3 | 31.6 | 24.4 | schematic, RTL co-simulated | met |
+| limit_cycle_tie (loop.tie_pp_ps) | at most 50 ps | 20.3 | 31.6 | 24.2 | schematic, RTL co-simulated | met |
 | tie_window (loop.tie_cycles) | at least 60 | 60 | 60 | 60 | schematic, RTL co-simulated | met |
 | power (loop.power_mw) | at most 14 mW | 8.33 | | | schematic, in lock | met |
-| tracking_bandwidth (model.bandwidth_mhz, 20 ps peak) | at most 5 MHz | 2.668 | 3.952 | no figure | model, see below | met at tt and ss, pending |
-| model_agreement, cold_lock, relock, random_jitter, monitor rows | | | | | model | not measured yet |
+| model_agreement (loop.settle_error_pct) | at most 20 % | 3.1 | 6.8 | 0.0 | model against schematic | met |
+| cold_lock (model.cold_lock_us) | at most 20 us | 11.7 | 11.6 | 12.26 | model | met |
+| cold_lock_stretch (model.cold_lock_us) | at most 12 us | 11.7 | 11.6 | 12.26 | model | stretch, missed at ff |
+| relock (model.relock_us) | at most 2 us | 1.47 | 1.99 | 1.65 | model | met |
+| tracking_bandwidth (model.bandwidth_mhz, 20 ps peak) | at most 5 MHz | 2.51 | 3.87 | 2.68 | model | met |
+| random_jitter (model.rj_ps, at ss) | at most 15 ps | | 3.39 | | model, estimate | met |
+| phase_noise_stretch (model.pn_1mhz_dbc, at tt) | at most -88 dBc/Hz | -98.5 | | | model, estimate | stretch, met |
+| monitor_error (model.monitor_error_pct) | at most 0.1 % | 0 | 0 | 0 | model | met |
+| monitor_flag (model.flag_windows) | at most 2 | 1 | 1 | 1 | model | met |
+| monitor_false_flags (model.false_flags) | 0 | 0 | 0 | 0 | model | met |
 | logic_bench_failures (logic.failures) | 0 | 0 | | | RTL | met |
-| logic_bench_cases (logic.cases) | at least 8 | 23 | | | RTL | met |
-| calibration_failure_case (logic.cal_fail_cases) | at least 1 | 10 | | | RTL | met |
+| logic_bench_cases (logic.cases) | at least 8 | 33 | | | RTL | met |
+| calibration_failure_case (logic.cal_fail_cases) | at least 1 | 7 | | | RTL | met |
 | reset_unknowns (reset.unknown_outputs) | 0 | 0 | | | RTL | met |
 | flow_violations, setup_slack, hold_slack | | | | | flow | not built |
 
 The loop starts from the preset codes that its own band table gives (band 6 and fine 129 at tt,
-band 1 and 172 at ss, band 15 and 144 at ff) with the divided clock 298.9, 300.3 and 298.2 ps late,
+band 1 and 172 at ss, band 15 and 144 at ff) with the divided clock 298.9, 300.3 and 297.6 ps late,
 and locks 63.5, 58.5 and 100.5 reference cycles after the step. The 60-cycle TIE window starts where
-lock rises. The bench took 39.5, 34.2 and 50.3 CPU minutes at tt, ss and ff in that run, with the
-other benches running beside it. It takes 50 steps a DCO cycle throughout. The same tt run at 200 steps a
-cycle from ACQUIRE on (`make loop-steps`, outside CI) gave 19.4 ps of TIE against 20.3 ps, so 50
-steps stand (doc/notes/loop-bench-single-pass.md). The project's own rows on the
-detector, divider, prescaler, output buffer, bias and settle benches were met at every corner in
-the same run (doc/clock_path.md, doc/dac_bias.md). On the settle bench the DCO is within one fine
-LSB of its final frequency 0.24, 0.30 and 0.20 us after bias enable at tt, ss and ff, well inside
-the 0.64 us of BIAS_SETTLE. doc/dco_tuning_tt.png shows the DCO's bands at tt, and doc/lock_tt.png
-the lock transient at tt, both drawn from that run's folders (doc/plots/plot_tuning.py and
-doc/plots/plot_lock.py). Random jitter and phase noise will be estimates from .noise and the impulse
-sensitivity function (model/phase_noise.py, doc/phase_noise.md). It was run by hand at tt and ss
-(`python3 model/phase_noise.py` with the settle bench's header and netlist), but its half-kick
-linearity check was off by 32 and 68 %, so no phase-noise figure stands yet.
+lock rises. The bench then runs the loop model from the same codes and step, with the model's
+oscillator offset until its locked integrator matches the transistor run's (129.95 against 129.91 at
+tt, 170.97 against 171.00 at ss, 129.96 against 129.90 at ff), and the model locks 65.5, 62.5
+and 100.5 cycles after the step. The bench
+took 49.6 and 45.5 CPU minutes at tt and ss (66.6 at ff), of which the model half is about 2.
+It takes 50 steps a DCO cycle throughout. An earlier tt run at 200 steps a cycle from ACQUIRE on
+(`make loop-steps`, outside CI) gave 19.4 ps of TIE against 20.3 ps, so 50 steps stand
+(doc/notes/loop-bench-single-pass.md). The project's own rows on the detector, divider, prescaler,
+output buffer, bias and settle benches were met at every corner in the same run (doc/clock_path.md,
+doc/dac_bias.md). On the settle bench the DCO is within one fine LSB of its final frequency 0.24, 0.30
+and 0.20 us after bias enable at tt, ss and ff, well inside the 0.64 us of BIAS_SETTLE.
+doc/dco_tuning_tt.png shows the DCO's bands at tt, doc/lock_tt.png the lock transient at tt and
+doc/plots/phase_noise_ss.png the DCO's phase noise by source at ss (doc/plots/).
 
-The loop model (model/model.py, doc/model.md) is the command bench model, with the oscillator
-fitted to the corner's schematic band and fine tables. Its figures in the table come from the
-run of c809c12. At ff the model's loop did not hold lock through the
-phase modulation, so it gives no bandwidth there. The block benches were also run once at four
-corner crossings outside CI (`make crossings`), and every block met its rows there
+The model bench (model/model.py) takes 27.7, 26.5 and 32.7 CPU minutes at tt, ss and ff, over the 10
+it aims at. Three planted faults are run by the sign-off: a prescaler stage clocked from the wrong
+phase (prescaler bench), cap-bank bit 4's switch gate tied off (the model's cold_lock at ff) and a band
+search that keeps a trial bit on a low count (logic bench). The block benches were also run once at
+four corner crossings outside CI (`make crossings`), and every block met its rows there
 (doc/crossings.md).
 
 ## Sign-off

@@ -52,8 +52,28 @@ command that made its figures.
 
 In the same run the whole loop on transistors, with the logic co-simulated, locked at N = 16 from
 preset codes with a 300 ps phase error at tt, ss and ff, 63.5, 58.5 and 100.5 reference cycles after
-the step. Over the 60 cycles after lock the peak-to-peak TIE was 20.3, 31.6 and 24.4 ps and the
+the step. Over the 60 cycles after lock the peak-to-peak TIE was 20.3, 31.6 and 24.2 ps and the
 analog supply drew 8.33 mW at tt (6.35 and 11.49 mW at ss and ff), the 200 fF spine included. These
 are noiseless runs, so the TIE is the limit cycle alone and no random jitter.
+
+## Loop model
+
+The loop model (model.md) co-simulates the same RTL with a Verilog-A oscillator fitted at each corner
+to that corner's band and fine tables, fine DAC bit weights and detector decision point. In the same
+run it gave these figures at tt, ss and ff.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Cold start to lock, worst of N = 12, 14, 16 | 11.7 us | 11.6 us | 12.3 us |
+| Relock after a 2 us dropout, worst of 144 cases | 1.47 us | 1.99 us | 1.65 us |
+| Jitter-transfer bandwidth at 20 ps peak | 2.5 MHz | 3.9 MHz | 2.7 MHz |
+| Monitor count error, no trim | 0 % | 0 % | 0 % |
+| Windows to flag a 1.2 % deviation | 1 | 1 | 1 |
+| DCO phase noise at 1 MHz (estimate) | -98.5 dBc/Hz | -94.1 dBc/Hz | -100.1 dBc/Hz |
+| Random jitter, 10 kHz to 25 MHz (estimate) | 2.0 ps | 3.4 ps | 1.7 ps |
+
+The phase noise and random jitter are estimates from .noise at the cycle's bias points and the
+impulse sensitivity function, shaped by the model's measured jitter transfer (phase_noise.md). The
+largest source is the noise of the bias block and fine DAC on vtune.
 
 The specification's rows, with the run that made each figure, are in the README's results table.

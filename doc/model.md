@@ -60,7 +60,20 @@ The settling figure of both runs is the bench's lock_cycles, the reference cycle
 
 These come from `signoff sim signoff/hasten.toml loop --corner tt --out /tmp/agree_loop_tt` at commit 79d66dc, schematic at tt for the transistor column and the model fitted to it for the other, and the run took 43.7 CPU minutes in all. That commit measured the detector without the wire load on div (decision point -0.78 ps, window 0.50 ps, latency 1.695 ns). The TRACK row was read afterwards from the recorded states and is not printed by the bench. model_agreement was missed, and the note on the model's agreement at tt explains why and what changed.
 
-The same command at commit 58e066c, with the detector measured under the wire load (decision point -22.8 ps), gave the same transistor figures and a model that matched the locked integrator on its first pass (129.946, offset -1.71e-4), started 286.8 ps late and locked 65.5 cycles after the step. settle_error_pct was 3.1, so model_agreement is met at tt. The model half took 2.2 CPU minutes and the whole bench 52.3, of which 50.1 were the tables, the fits and the transistor pass with other runs beside them. ss and ff have not been run.
+The same command at commit 58e066c, with the detector measured under the wire load (decision point -22.8 ps), gave the same transistor figures and a model that matched the locked integrator on its first pass (129.946, offset -1.71e-4), started 286.8 ps late and locked 65.5 cycles after the step. settle_error_pct was 3.1, so model_agreement is met at tt. The model half took 2.2 CPU minutes and the whole bench 52.3, of which 50.1 were the tables, the fits and the transistor pass with other runs beside them.
+
+In the clean-clone CI run of commit 657d992 the three corners gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Transistor lock_cycles | 63.5 | 58.5 | 100.5 |
+| Model lock_cycles | 65.5 | 62.5 | 100.5 |
+| Locked integrator, transistors (LSB) | 129.906 | 171.002 | 129.902 |
+| Locked integrator, model (LSB) | 129.952 | 170.969 | 129.956 |
+| Offset passes | 1 | 1 | 1 |
+| settle_error_pct | 3.1 | 6.8 | 0.0 |
+| Model half, CPU minutes | 2.2 | 2.3 | 2.3 |
+
 
 ## Runs
 
@@ -103,7 +116,7 @@ A bang-bang loop is nonlinear, so its transfer depends on the amplitude. At 20 p
 
 ## Results
 
-The tt and ss figures below come from the clean-clone CI run of commit 657d992 (`signoff run signoff/hasten.toml` inside `.ci/run`, 2026-12-22), the model fitted to the schematic at each corner. The ff column comes from `MODEL_JOBS=2 signoff sim signoff/hasten.toml model --corner ff --out /tmp/pre_model_ff` on the same model code an hour earlier, before the phase-noise estimate ran at ff, and its phase-noise figures from `phase_noise.model_figures` run by hand on that run's folder. Both runs of tt and ss gave the same figures to the last digit.
+The tt and ss figures below come from the clean-clone CI run of commit 657d992 (`signoff run signoff/hasten.toml` inside `.ci/run`, 2026-12-22), the model fitted to the schematic at each corner. The ff column comes from the same run. An earlier `MODEL_JOBS=2 signoff sim signoff/hasten.toml model --corner C` of the same model code at each corner gave the same figures to the last digit.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -120,9 +133,9 @@ The tt and ss figures below come from the clean-clone CI run of commit 657d992 (
 | flag_windows (limit 2) | 1 | 1 | 1 |
 | false_flags (limit 0) | 0 | 0 | 0 |
 | bandwidth_mhz, 20 ps peak (limit 5) | 2.505 | 3.87 | 2.679 |
-| pn_1mhz_dbc (estimate) | -98.46 | -94.09 | -100.18 |
-| rj_ps (estimate, limit 15 at ss) | 2.00 | 3.39 | 1.68 |
-| CPU minutes | 27.7 | 26.5 | 21.4 without the estimate |
+| pn_1mhz_dbc (estimate) | -98.46 | -94.09 | -100.09 |
+| rj_ps (estimate, limit 15 at ss) | 2.00 | 3.39 | 1.69 |
+| CPU minutes | 27.7 | 26.5 | 32.7 |
 
 | Transfer (20 ps peak) | tt | ss | ff |
 |---|---|---|---|

@@ -22,20 +22,20 @@ Random jitter is L(f) integrated under |1 - H|^2 over both sidebands from 10 kHz
 
 ## Results
 
-The ss and tt figures below come from the model bench inside the clean-clone CI run of commit 657d992 (`signoff run signoff/hasten.toml` in `.ci/run`, 2026-12-22), and the ff figures from `phase_noise.model_figures` run by hand on the folder of `signoff sim signoff/hasten.toml model --corner ff --out /tmp/pre_model_ff` with the same code, whose transfer.csv it read. All of them are estimates from .noise and the ISF on the schematic.
+The figures below come from the model bench inside the clean-clone CI run of commit 657d992 (`signoff run signoff/hasten.toml` in `.ci/run`, 2026-12-22). All of them are estimates from .noise and the ISF on the schematic.
 
 | | ss | tt | ff |
 |---|---|---|---|
 | setting (band, fine) and core frequency | 1, 172, 800.9 MHz | 6, 131, 800.7 MHz | 15, 144, 797.8 MHz |
-| isf_linearity_pct | +6.4 | +1.6 | -1.5 |
-| pn_1mhz_dbc | -94.1 | -98.5 | -100.2 |
-| bias and DAC on vtune at 1 MHz | -94.8 dBc/Hz | -100.1 dBc/Hz | -102.4 dBc/Hz |
-| NM1 flicker at 1 MHz | -102.8 dBc/Hz | -104.1 dBc/Hz | -104.9 dBc/Hz |
+| isf_linearity_pct | +6.4 | +1.6 | +3.0 |
+| pn_1mhz_dbc | -94.1 | -98.5 | -100.1 |
+| bias and DAC on vtune at 1 MHz | -94.8 dBc/Hz | -100.1 dBc/Hz | -102.3 dBc/Hz |
+| NM1 flicker at 1 MHz | -102.8 dBc/Hz | -104.1 dBc/Hz | -104.7 dBc/Hz |
 | ring thermal at 1 MHz | -111.9 dBc/Hz | -113.8 dBc/Hz | -113.6 dBc/Hz |
-| kvco_mhz_per_v | -111.7 | -87.8 | -66.0 |
+| kvco_mhz_per_v | -111.7 | -87.8 | -66.2 |
 | model bandwidth | 3.87 MHz | 2.51 MHz | 2.68 MHz |
-| rj_ps | 3.39 | 2.00 | 1.68 |
-| phase_noise_cpu_minutes | 4.7 | 4.9 | 3.2 |
+| rj_ps | 3.39 | 2.00 | 1.69 |
+| phase_noise_cpu_minutes | 4.7 | 4.9 | 4.4 |
 
 At ss the DCO is at -94.1 dBc/Hz at 1 MHz, 2 dB inside the -92 dBc/Hz budget of the design review, and the random jitter of 3.4 ps is well inside 15 ps. At tt the -98.5 dBc/Hz meets the -88 dBc/Hz stretch goal. The noise of the bias block and fine DAC on vtune is the largest source at every corner, followed by the flicker noise of the input device NM1. In the run of commit 8420dda, whose model had no fitted detector yet and gave 4.24 ps at ss, 1.2 ps came from 10 kHz to 1 MHz and 4.1 ps from 1 to 25 MHz, where the loop's peaking of |1 - H| (up to 1.7 near 2.5 MHz) lifts the noise above the free-running DCO's.
 
