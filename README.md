@@ -20,7 +20,9 @@ reference, and SystemVerilog logic at 50 MHz closes the loop.
 
 Every figure below is from the schematic with estimated wire loads (nothing is drawn or extracted
 yet), made by `signoff run signoff/hasten.toml` inside `.ci/run` in a clean clone of commit 657d992
-on 2026-12-22 (CI_WALL minutes wall, ending CI_VERDICT). The loop rows come from the whole loop on
+on 2026-12-22. Its spec check failed only on the pending row of model_agreement, which that run
+met at every corner, and on the three flow rows that stand in signoff/pending; the row has since
+left the list. The loop rows come from the whole loop on
 transistors with the RTL co-simulated, the model rows from the loop model fitted at each corner to
 that corner's own block simulations (doc/model.md). Random jitter and phase noise are estimates from
 .noise and the impulse sensitivity function (doc/phase_noise.md). Rows whose part is not built show
