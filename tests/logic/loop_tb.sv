@@ -254,6 +254,27 @@ module loop_tb;
     held_band = band;
   endtask
 
+  // lock, move the divided clock by a share of a period, and time the relock after the loss
+  task automatic step_and_relock(input real share, output int track_at, output int lock_at, output int drops,
+                                 output real held, output bit lost, output int relock_at, output int more,
+                                 output real relocked);
+    loop_to_lock(4000, track_at, lock_at);
+    hold_lock(300, drops);
+    held = real'(dut.integrator) / 256.0;
+    #1;
+    model.error = model.error + share;
+    lost = 1'b0;
+    relock_at = -1;
+    for (int i = 1; i <= 3000 && relock_at < 0; i++) begin
+      @(posedge clk_ref);
+      if (dut.state == ACQUIRE) lost = 1'b1;
+      if (lost && lock) relock_at = i;
+      if (dut.state == FAIL) break;
+    end
+    hold_lock(300, more);
+    relocked = real'(dut.integrator) / 256.0;
+  endtask
+
   // as hold_lock, with the mean of I over the held cycles
   task automatic hold_lock_mean(input int length, output int drops, output real mean);
     real sum = 0.0;
@@ -1129,21 +1150,7 @@ module loop_tb;
           model.target_band = real'(held_band);
           model.target_fine = real'(levels[level]) + fractions[position];
           start_preset(5'(held_band), 8'(levels[level]));
-          loop_to_lock(4000, track_at, lock_at);
-          hold_lock(300, drops);
-          held = real'(dut.integrator) / 256.0;
-          #1;
-          model.error = model.error + (real'(step) + 0.5) / 16.0;
-          lost = 1'b0;
-          relock_at = -1;
-          for (int i = 1; i <= 3000 && relock_at < 0; i++) begin
-            @(posedge clk_ref);
-            if (dut.state == ACQUIRE) lost = 1'b1;
-            if (lost && lock) relock_at = i;
-            if (dut.state == FAIL) break;
-          end
-          hold_lock(300, more);
-          relocked = real'(dut.integrator) / 256.0;
+          step_and_relock((real'(step) + 0.5) / 16.0, track_at, lock_at, drops, held, lost, relock_at, more, relocked);
           runs++;
           if (lock_at < 0 || drops != 0 || relock_at < 0 || more != 0 || int'(band) != held_band
               || relocked - held > 1.0 || held - relocked > 1.0)
@@ -1187,21 +1194,8 @@ module loop_tb;
         model.target_band = real'(bands[level]);
         model.target_fine = targets[level];
         start_preset(5'(bands[level]), 8'(int'($floor(targets[level]))));
-        loop_to_lock(4000, track_at, lock_at);
-        hold_lock(300, drops);
-        held = real'(dut.integrator) / 256.0;
-        #1;
-        model.error = model.error + (real'(step) + 0.5) / real'(STEPS);
-        lost = 1'b0;
-        relock_at = -1;
-        for (int i = 1; i <= 3000 && relock_at < 0; i++) begin
-          @(posedge clk_ref);
-          if (dut.state == ACQUIRE) lost = 1'b1;
-          if (lost && lock) relock_at = i;
-          if (dut.state == FAIL) break;
-        end
-        hold_lock(300, more);
-        relocked = real'(dut.integrator) / 256.0;
+        step_and_relock((real'(step) + 0.5) / real'(STEPS), track_at, lock_at, drops, held, lost, relock_at, more,
+                        relocked);
         figures = {figures, $sformatf(" %0d", relock_at)};
         if (lock_at < 0 || drops != 0 || !lost || relock_at < 0 || relock_at > RELOCK_LIMIT || more != 0
             || int'(band) != bands[level] || relocked - held > 1.0 || held - relocked > 1.0) begin
