@@ -3,8 +3,8 @@
 // sampled at the same edge, half a cycle after the detector's sample. Cold, preset and re-centring
 // starts and the gear step back from TRACK halve Kp and Ki together after two long runs end; a relock
 // halves Kp alone at every long run's end with I frozen to the first change, and makes its large steps
-// on the adjacent band where the fine code would clamp. The shift that reaches the tracking Kp loads
-// GAIN_TRK and asks the sequencer for TRACK.
+// on the adjacent band where the fine code would clamp, or on band 0 and 31 slips a cycle the other way.
+// The shift that reaches the tracking Kp loads GAIN_TRK and asks the sequencer for TRACK.
 module hasten_dlf (
   input  logic        clk,
   input  logic        rst_n,
@@ -75,6 +75,10 @@ module hasten_dlf (
   logic        clamp_high;
   logic        band_slower;
   logic        band_faster;
+  logic        slip;
+  logic        slipped;
+  logic        wrap;
+  logic        half_clamps;
   logic        near_low;
   logic        near_high;
   logic [4:0]  band_recentred;
@@ -94,7 +98,7 @@ module hasten_dlf (
   // clamped side's step is short, its runs are long and would wind I up before TRACK.
   assign integer_part    = {10'd0, integrator[15:8]};
   assign one_sided       = integer_part + kp_step > 18'd255 || integer_part < kp_step;
-  assign hold_integrator = (frozen && !change) || (acquiring && relock && !frozen && one_sided);
+  assign hold_integrator = (frozen && (!change || wrap)) || (acquiring && relock && !frozen && one_sided);
   assign integrator_sum  = pd_sign ? {2'b00, integrator} + ki_step : {2'b00, integrator} - ki_step;
 
   assign integrator_next = hold_integrator     ? integrator
@@ -115,7 +119,18 @@ module hasten_dlf (
   assign band_slower = acquiring && relock && kp_log >= BAND_KP_LOG && clamp_high && band_held != 5'd31;
   assign band_faster = acquiring && relock && kp_log >= BAND_KP_LOG && clamp_low && band_held != 5'd0;
 
-  assign fine_next = band_slower || band_faster ? integrator_next[15:8]
+  // On band 31 and 0 no band is left to take the step that clamps. Where less than half of it is left,
+  // the relock sends the fine code to the other end until the first change, and the divided clock
+  // slips through the detector's false point. The sign change there is no crossing of the target and
+  // leaves Kp and the frozen I alone.
+  assign half_clamps = pd_sign ? {10'd0, integrator_next[15:8]} + (kp_step >> 1) > 18'd255
+                               : {10'd0, integrator_next[15:8]} < (kp_step >> 1);
+  assign slip        = acquiring && relock && frozen && !change && kp_log >= BAND_KP_LOG && half_clamps
+                       && (pd_sign ? band_held == 5'd31 : band_held == 5'd0);
+  assign wrap        = slipped && change;
+
+  assign fine_next = slip                       ? (pd_sign ? 8'd0 : 8'd255)
+                   : band_slower || band_faster ? integrator_next[15:8]
                    : clamp_low                  ? 8'd0
                    : clamp_high                 ? 8'd255
                    : fine_sum[7:0];
@@ -172,7 +187,7 @@ module hasten_dlf (
   // gear: a cold-rule start shifts after shift_changes long runs end, and four runs of one in a row
   // clear the count; a relock shifts at every long run's end and keeps Ki
   assign qualified   = long_end && (halving || {1'b0, gear_count} + 4'd1 >= {1'b0, shift_changes});
-  assign shift       = acquiring && qualified;
+  assign shift       = acquiring && qualified && !wrap;
   assign track_entry = shift && {1'b0, kp_log} <= {1'b0, gain_track[3:0]} + 5'd1;
 
   always_ff @(negedge clk or negedge rst_n) begin
@@ -182,6 +197,7 @@ module hasten_dlf (
       halving    <= 1'b0;
       frozen     <= 1'b0;
       relock     <= 1'b0;
+      slipped    <= 1'b0;
       gear_count <= 3'd0;
     end else if (start_cold || recentre || start_preset || step_back) begin
       kp_log     <= start_preset ? gain_acq[15:12] : step_back ? back_kp_log : gain_acq[3:0];
@@ -189,6 +205,7 @@ module hasten_dlf (
       halving    <= 1'b0;
       frozen     <= 1'b0;
       relock     <= 1'b0;
+      slipped    <= 1'b0;
       gear_count <= 3'd0;
     end else if (start_relock) begin
       kp_log     <= gain_acq[11:8];
@@ -196,9 +213,11 @@ module hasten_dlf (
       halving    <= 1'b1;
       frozen     <= 1'b1;
       relock     <= 1'b1;
+      slipped    <= 1'b0;
       gear_count <= 3'd0;
     end else if (running) begin
-      if (change)
+      slipped <= slip;
+      if (change && !wrap)
         frozen <= 1'b0;
 
       if (acquiring && !halving) begin

@@ -68,11 +68,7 @@ CASES = [
     "ones_stats",
 ]
 # failing cases kept in the bench, by name, with the reason they fail
-EXPECTED_MISSES = {
-    "r16_relock_outer_band": "on band 31 and 0 the relock's step towards the outer end clamps with no band "
-                             "beyond to take it, so a held code 15 LSB from that end relocks in up to 154 "
-                             "cycles against 100",
-}
+EXPECTED_MISSES = {}
 SIM_TIMEOUT = 300
 
 

@@ -1172,8 +1172,7 @@ module loop_tb;
 
   // R16 on band 31 and 0, which have no band beyond them: I held at 240 or 15, inside the 16 LSB that
   // re-centring clears on the other bands, relocks after a phase step at 16 points across a period
-  // within 100 cycles with the band and I kept. It fails, and is a listed miss: the step towards the
-  // end clamps with no band to take it.
+  // within 100 cycles with the band and I kept
   task automatic case_r16_relock_outer_band();
     localparam int LEVELS = 2;
     localparam int STEPS = 16;
