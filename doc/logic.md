@@ -123,10 +123,11 @@ The acquisition time runs through ACQUIRE and TRACK and starts again only from a
 
 ## Relock near the ends of the fine range
 
-A relock has three more rules, which matter when the held code is near an end of the fine range and floor(I) + Kp*s clamps there.
+A relock has four more rules, which matter when the held code is near an end of the fine range and floor(I) + Kp*s clamps there.
 
 - A loss from LOCK returns I to its value at the start of the losing run. A loss from TRACK keeps I, because it may still be settling there.
 - While Kp is 64 or more and the fine code would clamp at 255 (or 0), the band is set one code slower (or faster) than the held band and the fine code to floor(I). A band step of about 5.5 % of f (about 120 LSB) then stands in for the proportional step. The band returns to the held band on the first cycle where the code does not clamp, normally at the first sign change. No step is made above band 31 or below band 0.
+- On band 31 (or 0), where no band is left, while I is frozen and less than half of Kp lies between floor(I) and 255 (or 0) in the direction of the step, the fine code goes to the other end of its range, 0 (or 255). The divided clock then slips a cycle through the detector's false point instead of creeping back at the few LSB that are left. The sign change at the false point is no crossing of the target, so it leaves Kp and the frozen I as they are, and the ladder goes on from the next change. With half of Kp or more left, the clamped step is as fast as the slip with the overshoot that follows it, and the code clamps as before.
 - After the first sign change I is held on every cycle where floor(I) + Kp or floor(I) - Kp lies outside 0 to 255. The clamped side's step is short, so its runs are long and would wind I up before TRACK.
 
 The band step acts like the proportional term only. I is never adjusted for it and stays a fine code of the held band, so nothing needs to be undone when the band returns.
@@ -141,7 +142,7 @@ The testbench tests/logic/loop_tb.sv closes hasten_ctrl around a behavioural loo
 
 `python3 -m pytest -q tests/test_logic.py` builds the loop testbench with Verilator (`verilator --binary --timing`, or Icarus with HASTEN_LOGIC_SIM=icarus) and the reset test with Icarus in a temporary folder, and also runs `verilator --lint-only -Wall` and Yosys (`read_slang`, then `synth -top hasten_ctrl`). `python3 tests/test_logic.py bench` prints the figures cases, failures, listed_misses, cal_fail_cases, tie_pp_worst_ps, preset_lock_worst_cycles, ones_chain_worst, ones_chain_half_lsb, ones_chain_false_point_window and lock_ones_limit (a listed miss is a failing case kept in the bench and counted apart from failures), and `python3 tests/test_logic.py reset` prints unknown_outputs.
 
-The results below are from the RTL in the behavioural loop, made by `python3 tests/test_logic.py bench` (Verilator 5.046) and checked by `signoff sim signoff/hasten.toml logic --corner tt`, which gave cases = 33, failures = 0, listed_misses = 1, cal_fail_cases = 7, tie_pp_worst_ps = 31.3, preset_lock_worst_cycles = 121, ones_chain_worst = 11, ones_chain_half_lsb = 11, ones_chain_false_point_window = 30 and lock_ones_limit = 16. Cycle counts are reference cycles.
+The results below are from the RTL in the behavioural loop, made by `python3 tests/test_logic.py bench` (Verilator 5.046) and checked by `signoff sim signoff/hasten.toml logic --corner tt`, which gave cases = 33, failures = 0, listed_misses = 0, cal_fail_cases = 7, tie_pp_worst_ps = 31.3, preset_lock_worst_cycles = 121, ones_chain_worst = 11, ones_chain_half_lsb = 11, ones_chain_false_point_window = 30 and lock_ones_limit = 16. Cycle counts are reference cycles.
 
 | Case | Finding | What is checked | Result |
 |---|---|---|---|
@@ -168,7 +169,7 @@ The results below are from the RTL in the behavioural loop, made by `python3 tes
 | r15_lock_count | R15 | the recorded lock pattern in TRACK locks with fmon on frequency at N = 12, 14 and 16 and 0.8 % off; it never locks with fmon 3.5 % off either way, at the rate of N = 16 while N = 12 is set, or stopped, and the windows go on; MON_COUNT reads the count | pass, counts 48, 56, 64 on frequency, 62 and 66 at -3.5 and +3.5 % |
 | r15_band_off | R15 | preset codes one band off (122 LSB at 9 ps per LSB, 150 LSB at 6.8 ps per LSB, both signs) never assert lock off frequency and end locked on frequency or in FAIL | pass, all four locked on the right band after the timeout restart (cycle 3952 to 3985) |
 | r16_recentre | R16 | preset codes 250, 241, 6 and 14 on band 16 re-centre once onto band 17 or 15 and lock there; 250 on band 31 and 6 on band 0 do not move and lock in place | pass, LOCK 137 to 199 cycles after ACQUIRE after re-centring, 83 and 124 in place |
-| r16_relock_outer_band | R16 | on band 31 with I held at 240.35 and on band 0 at 15.65, where no band is left for re-centring, phase steps at 16 points across a period relock within 100 cycles with the band and I kept | listed miss, 79 to 154 cycles on band 31 and 73 to 146 on band 0, 6 of 16 over 100 at each |
+| r16_relock_outer_band | R16 | on band 31 with I held at 240.35 and on band 0 at 15.65, where no band is left for re-centring, phase steps at 16 points across a period relock within 100 cycles with the band and I kept | pass, 79 to 94 cycles on band 31 and 73 to 99 on band 0 |
 | r18_track_drift | R18 | TRACK entered 2 LSB behind a target drifting 1 LSB a microsecond, both signs, locks without a relock or restart and never above Kp 2, and holds lock for 500 cycles | pass, one gear step back, LOCK at cycle 68 and 74 |
 | band_search | | cold start through the band search at N = 12, 14 and 16 with the target on band 9 ends on band 9 within 450 cycles and locks | pass, 362 to 364 cycles, LOCK 94 to 98 cycles after ACQUIRE |
 | s1_stuck_fine | S1, R14 | the fine code stuck 1.2 % off, both signs, with the whole sequencer, is flagged within two windows, and 0.8 % off is never flagged in eight | pass, flagged at cycle 922 and 944, 0.8 % not flagged (counts 2031 and 2064, both runs end in FAIL) |
@@ -181,7 +182,7 @@ The results below are from the RTL in the behavioural loop, made by `python3 tes
 | reset | | no unknown output bit in Icarus from reset through LOCK, a monitor window, a fault, refused writes, a reference stop and a restart | pass, unknown_outputs = 0 in 11 checks of 148 bits |
 | lint, synthesis | | no Verilator warning with -Wall, Yosys synthesis without error | pass |
 
-The design notes Preset start that never left ACQUIRE, Target beyond the fine range and Relock with the fine code clamped describe the failures behind these rules. `+case=relock_sweep` (run by name only, with +band_lsb, +lsb_ps and +band, and +level for one held code) prints the relock time over held codes from 17 to 238, four sub-LSB positions and 16 steps across a period. Run once with the defaults (band 16, 122 LSB, 9 ps per LSB), its worst relock was 116 cycles in 1216 runs, with one run over 100 (held code 60). The 16 runs at code 238 with the target 0.9 LSB above it re-centred onto band 17 at their preset start and relocked there. On band 31 and 0, which re-centring can't leave, held codes nearer the outer end relock more slowly still (154 cycles at 240 on band 31 with `+band=31 +level=240`, and up to 1227 at 253), for the cause given in the design note Relock with the fine code clamped.
+The design notes Preset start that never left ACQUIRE, Target beyond the fine range and Relock with the fine code clamped describe the failures behind these rules. `+case=relock_sweep` (run by name only, with +band_lsb, +lsb_ps and +band, and +level for one held code) prints the relock time over held codes from 17 to 238, four sub-LSB positions and 16 steps across a period. Run once with the defaults (band 16, 122 LSB, 9 ps per LSB), its worst relock was 116 cycles in 1216 runs, with one run over 100 (held code 60). The 16 runs at code 238 with the target 0.9 LSB above it re-centred onto band 17 at their preset start and relocked there. On band 31 and 0, which re-centring can't leave, the slip through the false point gave a worst of 115 and 114 cycles over the same 1216 runs (`+band=31`, `+band=0`), with 1 and 2 runs over 100. Held codes within 10 LSB of the outer end still relock slowly (149 cycles at 250 on band 31 with `+band=31 +level=250`, and 131 at 5 on band 0), for the cause given in the design note Relock with the fine code clamped.
 
 ## Band search, watchdog and monitor
 
