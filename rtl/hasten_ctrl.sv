@@ -69,6 +69,7 @@ module hasten_ctrl (
   logic        start_relock;
   logic        step_back;
   logic        recentre;
+  logic        inner_bound;
   logic        restore_integrator;
   logic        acquiring;
   logic        tracking;
@@ -87,7 +88,10 @@ module hasten_ctrl (
   logic [7:0]  mon_thr;
   logic        lock_release_n;
   logic        ref_toggle;
-  logic [1:0]  ref_lost_sync;
+  logic        lost_toggle;
+  logic [1:0]  lost_sync;
+  logic        lost_seen;
+  logic        ref_back;
   logic        searching;
   logic        monitor_run;
   logic [4:0]  search_band;
@@ -101,6 +105,7 @@ module hasten_ctrl (
   logic        monitor_gap;
   logic        monitor_toggle;
   logic        fault_event;
+  logic        monitor_hold;
   logic [11:0] mon_count;
   logic        mon_valid;
 
@@ -112,13 +117,19 @@ module hasten_ctrl (
       ref_toggle <= !ref_toggle;
   end
 
-  // ref_lost seen on clk_ref only after the reference has returned
+  // Each loss reaches clk_ref as a toggle once the reference has returned, and its change is the one
+  // cycle of ref_back. A level would stay high while a stopped fmon can't clear it.
   always_ff @(negedge clk_ref or negedge rst_sync_n) begin
-    if (!rst_sync_n)
-      ref_lost_sync <= 2'b00;
-    else
-      ref_lost_sync <= {ref_lost_sync[0], ref_lost};
+    if (!rst_sync_n) begin
+      lost_sync <= 2'b00;
+      lost_seen <= 1'b0;
+    end else begin
+      lost_sync <= {lost_sync[0], lost_toggle};
+      lost_seen <= lost_sync[1];
+    end
   end
+
+  assign ref_back = lost_sync[1] != lost_seen;
 
   hasten_reset_sync u_lock_release (
     .clk        (clk_ref),
@@ -196,7 +207,7 @@ module hasten_ctrl (
     .search_missing     (search_missing),
     .fault_event        (fault_event),
     .freq_fault         (freq_fault),
-    .ref_back           (ref_lost_sync[1]),
+    .ref_back           (ref_back),
     .state              (state),
     .load               (load),
     .load_preset_fine   (load_preset_fine),
@@ -205,6 +216,7 @@ module hasten_ctrl (
     .start_relock       (start_relock),
     .step_back          (step_back),
     .recentre           (recentre),
+    .inner_bound        (inner_bound),
     .restore_integrator (restore_integrator),
     .acquiring          (acquiring),
     .tracking           (tracking),
@@ -229,6 +241,7 @@ module hasten_ctrl (
     .start_relock       (start_relock),
     .step_back          (step_back),
     .recentre           (recentre),
+    .inner_bound        (inner_bound),
     .restore_integrator (restore_integrator),
     .acquiring          (acquiring),
     .tracking           (tracking),
@@ -267,6 +280,7 @@ module hasten_ctrl (
     .least_changes (gear[11:8]),
     .loss_half_run (gear[15:12]),
     .nsel          (nsel),
+    .monitor_hold  (monitor_hold),
     .count_held    (count_held),
     .done_toggle   (done_toggle),
     .window_level  (window_level),
@@ -317,6 +331,7 @@ module hasten_ctrl (
     .done_toggle   (monitor_toggle),
     .window_level  (monitor_level),
     .freq_fault    (freq_fault),
+    .lock_hold     (monitor_hold),
     .fault_event   (fault_event),
     .last_count    (mon_count),
     .last_valid    (mon_valid),
@@ -329,6 +344,7 @@ module hasten_ctrl (
     .ref_toggle   (ref_toggle),
     .window_level (monitor_level),
     .ref_lost     (ref_lost),
+    .lost_toggle  (lost_toggle),
     .count_held   (monitor_count),
     .gap_held     (monitor_gap),
     .done_toggle  (monitor_toggle)

@@ -17,6 +17,7 @@ module hasten_dlf (
   input  logic        start_relock,
   input  logic        step_back,
   input  logic        recentre,
+  input  logic        inner_bound,
   input  logic        restore_integrator,
   input  logic        acquiring,
   input  logic        tracking,
@@ -51,8 +52,9 @@ module hasten_dlf (
   // A band step is worth about 120 fine LSB (5.5 % of f), so it stands in for Kp of 64 and more only.
   localparam logic [3:0] BAND_KP_LOG = 4'd6;
 
-  // the integrator is kept this far inside the fine range
-  localparam logic [7:0] END_MARGIN = 8'd16;
+  // the integrator is kept this far inside the fine range, and half as far in LOCK and a relock
+  localparam logic [7:0] END_MARGIN   = 8'd16;
+  localparam logic [7:0] INNER_MARGIN = 8'd8;
 
   logic        running;
   logic        halving;
@@ -77,6 +79,7 @@ module hasten_dlf (
   logic        band_faster;
   logic        near_low;
   logic        near_high;
+  logic [7:0]  margin;
   logic [4:0]  band_recentred;
   logic [5:0]  preset_ki;
   logic [3:0]  preset_ki_log;
@@ -121,8 +124,9 @@ module hasten_dlf (
                    : fine_sum[7:0];
 
   // re-centring: I near an end moves the band one code towards that end (a higher code is slower)
-  assign near_low       = integrator[15:8] < END_MARGIN && band_held != 5'd0;
-  assign near_high      = integrator[15:8] >= 8'd255 - END_MARGIN + 8'd1 && band_held != 5'd31;
+  assign margin         = inner_bound ? INNER_MARGIN : END_MARGIN;
+  assign near_low       = integrator[15:8] < margin && band_held != 5'd0;
+  assign near_high      = integrator[15:8] >= 8'd255 - margin + 8'd1 && band_held != 5'd31;
   assign near_end       = near_low || near_high;
   assign band_recentred = near_high ? band_held + 5'd1 : band_held - 5'd1;
 

@@ -2,7 +2,10 @@
 // In TRACK the samples are cut into windows of GEAR's length, each followed by a wait for the fmon
 // count of the same window from the clk_mon domain. A window with enough sign changes, no run of
 // RUN_LIMIT equal signs, no long chain of runs of one and a count within one edge of 4N reports lock
-// when its count arrives. In TRACK and LOCK a run of twice GEAR[15:12] equal signs reports loss.
+// when its count arrives. The sign rules keep running through the wait, so a run that goes on past the
+// window's end still refuses it. A passing count waits for a monitor verdict that is in flight, and
+// lock is reported on the verdict's edge unless the verdict is outside. In TRACK and LOCK a run of
+// twice GEAR[15:12] equal signs reports loss.
 module hasten_lock_detect #(
   parameter int RUN_LIMIT = 12,
   parameter int WAIT_LAST = 15
@@ -18,6 +21,9 @@ module hasten_lock_detect #(
   input  logic [3:0] least_changes,
   input  logic [3:0] loss_half_run,
   input  logic [1:0] nsel,
+
+  // monitor verdict in flight or outside on this edge
+  input  logic       monitor_hold,
 
   // fmon count from the clk_mon domain
   input  logic [7:0] count_held,
@@ -43,6 +49,10 @@ module hasten_lock_detect #(
   logic       arrived;
   logic [8:0] expected;
   logic       count_ok;
+  logic       count_passed;
+  logic       live_clean;
+  logic       counted;
+  logic       lock_ready;
 
   assign changes_next = changes + {5'd0, change};
   assign spoiled_next = spoiled || ones_limit || 32'(run_length) >= RUN_LIMIT;
@@ -76,7 +86,11 @@ module hasten_lock_detect #(
 
   assign count_ok   = expected != 9'd0 && {1'b0, count_held} + 9'd1 >= expected
                       && {1'b0, count_held} <= expected + 9'd1;
-  assign lock_found = window_active && waiting && arrived && signs_passed && count_ok;
+  assign live_clean = !ones_limit && 32'(run_length) < RUN_LIMIT;
+  assign counted    = arrived ? count_ok : count_passed;
+  assign lock_ready = window_active && waiting && (arrived || count_passed) && counted && signs_passed
+                      && live_clean;
+  assign lock_found = lock_ready && !monitor_hold;
 
   // window, then the wait for its count; a count that never arrives gives up after WAIT_LAST cycles
   always_ff @(negedge clk or negedge rst_n) begin
@@ -88,6 +102,7 @@ module hasten_lock_detect #(
       waiting      <= 1'b0;
       wait_count   <= 4'd0;
       signs_passed <= 1'b0;
+      count_passed <= 1'b0;
     end else if (!window_active) begin
       window_level <= 1'b0;
       count        <= 5'd0;
@@ -96,10 +111,18 @@ module hasten_lock_detect #(
       waiting      <= 1'b0;
       wait_count   <= 4'd0;
       signs_passed <= 1'b0;
+      count_passed <= 1'b0;
     end else if (waiting) begin
       wait_count <= wait_count + 4'd1;
-      if (arrived || 32'(wait_count) >= WAIT_LAST) begin
+      if (!live_clean)
+        signs_passed <= 1'b0;
+      if (arrived)
+        count_passed <= count_ok;
+
+      // held only while a passing window waits for the monitor
+      if (lock_found || ((arrived || count_passed) && !lock_ready) || 32'(wait_count) >= WAIT_LAST) begin
         waiting      <= 1'b0;
+        count_passed <= 1'b0;
         window_level <= !lock_found;
       end
     end else if (!window_level) begin

@@ -2,7 +2,8 @@
 // ACQUIRE, TRACK and LOCK, and the fmon count of each comes back from hasten_mon_count. A window cut
 // short by leaving those states, or one during which the watchdog saw a reference gap, is discarded.
 // A kept window sets freq_fault when its count differs from 128N by more than the threshold, and
-// clears it otherwise.
+// clears it otherwise. lock_hold is high from a window's last cycle until its verdict, and on the edge
+// of a verdict outside, so that the lock detector never enters LOCK a few cycles before a fault.
 module hasten_monitor (
   input  logic        clk,
   input  logic        rst_n,
@@ -18,6 +19,7 @@ module hasten_monitor (
   output logic        window_level,
 
   output logic        freq_fault,
+  output logic        lock_hold,
   output logic        fault_event,
   output logic [11:0] last_count,
   output logic        last_valid,
@@ -71,6 +73,8 @@ module hasten_monitor (
   assign difference   = {1'b0, judged_count} > expected ? {1'b0, judged_count} - expected
                                                         : expected - {1'b0, judged_count};
   assign outside      = difference > limit;
+  assign lock_hold    = run && (window_level && window_count == WINDOW_LAST || waiting && !judged
+                                || judged && judged_valid && outside);
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -54,6 +54,7 @@ module hasten_regs (
   logic        settle_refused;
   logic        nsel_refused;
   logic        gain_refused;
+  logic        track_refused;
   logic        gear_refused;
   logic        thr_refused;
   logic        ctrl_legal;
@@ -64,13 +65,14 @@ module hasten_regs (
 
   // Legal fields. Every log2 Kp is at most 7 (Kp 128, half the fine range) and every Ki exponent at
   // most 11 (8 LSB a cycle). The preset Kp may not exceed the cold one, and the preset Ki it implies
-  // may not fall below 2^-8. The lock window must stay 32 cycles, because its count is checked
+  // may not fall below 2^-8. GAIN_TRK's gains must leave room for the gear below them, which a loss in
+  // TRACK steps back to. The lock window must stay 32 cycles, because its count is checked
   // against 4N, and a loss run must be longer than the 12 that forbids lock.
   assign ctrl_legal     = reg_wdata[3:2] != 2'b11;
   assign gain_acq_legal = reg_wdata[3:0] <= 4'd7 && reg_wdata[7:4] <= 4'd11 && reg_wdata[11:8] <= 4'd7
                           && reg_wdata[15:12] <= reg_wdata[3:0]
                           && {1'b0, reg_wdata[7:4]} + {1'b0, reg_wdata[15:12]} >= {1'b0, reg_wdata[3:0]};
-  assign gain_trk_legal = reg_wdata[15:8] == 8'd0 && reg_wdata[3:0] <= 4'd7 && reg_wdata[7:4] <= 4'd11;
+  assign gain_trk_legal = reg_wdata[15:8] == 8'd0 && reg_wdata[3:0] <= 4'd6 && reg_wdata[7:4] <= 4'd10;
   assign gear_legal     = reg_wdata[2:0] != 3'd0 && reg_wdata[7:3] == 5'd31 && reg_wdata[11:8] != 4'd0
                           && (reg_wdata[15:12] == 4'd0 || reg_wdata[15:12] >= 4'd7);
   assign thr_legal      = reg_wdata[15:8] == 8'd0;
@@ -92,6 +94,7 @@ module hasten_regs (
       mon_thr        <= 8'd0;
       nsel_refused   <= 1'b0;
       gain_refused   <= 1'b0;
+      track_refused  <= 1'b0;
       gear_refused   <= 1'b0;
       thr_refused    <= 1'b0;
     end else begin
@@ -121,7 +124,7 @@ module hasten_regs (
               gain_acq <= reg_wdata;
           end
           ADDR_GAIN_TRK: begin
-            gain_refused <= !gain_trk_legal;
+            track_refused <= !gain_trk_legal;
             if (gain_trk_legal)
               gain_trk <= reg_wdata[7:0];
           end
@@ -155,9 +158,9 @@ module hasten_regs (
       ADDR_CODES:     reg_rdata = {3'd0, integer_part, band};
       ADDR_MON_COUNT: reg_rdata = {3'd0, mon_valid, mon_count};
       ADDR_MON_THR:   reg_rdata = {8'd0, mon_thr};
-      ADDR_STATUS:    reg_rdata = {2'd0, thr_refused, gear_refused, gain_refused, nsel_refused, restarted,
-                                   settle_refused, ref_lost, cal_fail, freq_fault, loss_sticky, lock,
-                                   state};
+      ADDR_STATUS:    reg_rdata = {1'b0, track_refused, thr_refused, gear_refused, gain_refused, nsel_refused,
+                                   restarted, settle_refused, ref_lost, cal_fail, freq_fault, loss_sticky,
+                                   lock, state};
       default:        reg_rdata = 16'd0;
     endcase
   end

@@ -3,8 +3,10 @@
 // ladder or, after the band search, from a cold start. The last gear shift leads to TRACK and the lock
 // detector to LOCK, while an integrator near an end of the fine range re-centres on the next band, a
 // loss in TRACK steps back one gear and a loss, a frequency fault or a returning reference in LOCK
-// relocks. A rail held for 256 cycles, no LOCK within 2560 cycles of ACQUIRE or a band search whose
-// count never comes back restarts through the band search once and ends in FAIL the second time.
+// relocks. A returning reference also relocks from TRACK, and in ACQUIRE it starts the ladder that
+// ACQUIRE began with again from the codes it has. A rail held for 256 cycles, no LOCK within 2560
+// cycles of ACQUIRE or a band search whose count never comes back restarts through the band search
+// once and ends in FAIL the second time.
 module hasten_seq (
   input  logic       clk,
   input  logic       rst_n,
@@ -39,6 +41,7 @@ module hasten_seq (
   output logic       start_relock,
   output logic       step_back,
   output logic       recentre,
+  output logic       inner_bound,
   output logic       restore_integrator,
   output logic       acquiring,
   output logic       tracking,
@@ -62,6 +65,10 @@ module hasten_seq (
   localparam logic [2:0] LOCK        = 3'd5;
   localparam logic [2:0] FAIL        = 3'd6;
 
+  localparam logic [1:0] LADDER_COLD   = 2'd0;
+  localparam logic [1:0] LADDER_PRESET = 2'd1;
+  localparam logic [1:0] LADDER_RELOCK = 2'd2;
+
   localparam logic [7:0]  RAIL_LAST    = 8'd255;
   localparam logic [11:0] ACQUIRE_LAST = 12'd2559;
 
@@ -74,6 +81,11 @@ module hasten_seq (
   logic        acquire_timeout;
   logic        give_up;
   logic        retried;
+  logic [1:0]  ladder;
+  logic        relocking;
+  logic        leaving_lock;
+  logic        track_return;
+  logic        ladder_again;
 
   assign acquiring       = state == ACQUIRE;
   assign tracking        = state == TRACK || state == LOCK;
@@ -85,11 +97,14 @@ module hasten_seq (
   assign searching       = state == BAND_SEARCH && !give_up && !ref_back;
   assign monitor_run     = acquiring || tracking;
 
-  // I is checked against the ends when a lock window passes in TRACK and on every cycle of LOCK. We
-  // wait for the window, because I can sit near an end at the entry to TRACK without the loop
-  // tracking anything (a stuck tune node), and a band step then moves the DCO 5.5 % off.
-  assign recentre = near_end && ((state == TRACK && lock_found) || state == LOCK) && !give_up
-                    && !restart && enable;
+  // I is checked against the ends on the edge where a lock window passes in TRACK and on every cycle
+  // of LOCK. We wait for the window, because I can sit near an end at the entry to TRACK without the
+  // loop tracking anything (a stuck tune node), and a band step then moves the DCO 5.5 % off. The
+  // bound is 16 LSB on that edge and 8 in LOCK and through a relock, so I that parks near 16 neither
+  // toggles lock nor re-centres a loop that was locked there.
+  assign inner_bound = state == LOCK || relocking;
+  assign recentre    = near_end && ((state == TRACK && lock_found) || state == LOCK) && !give_up
+                       && !restart && enable;
 
   // next state
   always_comb begin
@@ -101,7 +116,7 @@ module hasten_seq (
       BAND_SEARCH: if (give_up) state_next = retried ? FAIL : BAND_SEARCH;
                    else if (search_done && !ref_back) state_next = ACQUIRE;
       ACQUIRE:     if (give_up) state_next = retried ? FAIL : BAND_SEARCH;
-                   else if (track_entry) state_next = TRACK;
+                   else if (track_entry && !ref_back) state_next = TRACK;
       TRACK:       if (give_up) state_next = retried ? FAIL : BAND_SEARCH;
                    else if (recentre || loss || ref_back) state_next = ACQUIRE;
                    else if (lock_found && !freq_fault) state_next = LOCK;
@@ -118,14 +133,23 @@ module hasten_seq (
   // loop filter steering
   assign load             = state == RESET || state == BIAS_SETTLE || state == BAND_SEARCH;
   assign load_preset_fine = preset && state != BAND_SEARCH;
-  assign start_cold       = state == BAND_SEARCH && state_next == ACQUIRE;
-  assign start_preset     = state == BIAS_SETTLE && state_next == ACQUIRE;
 
-  // Only a loss from LOCK relocks from Kp = 128 and restores I. In TRACK I may still be settling, and
-  // a kick of 128 LSB would throw the phase hundreds of ps, so a loss there steps back one gear.
-  assign start_relock       = state == LOCK && state_next == ACQUIRE && !recentre;
-  assign restore_integrator = start_relock;
-  assign step_back          = state == TRACK && state_next == ACQUIRE && !recentre;
+  // A reference that returns in ACQUIRE starts its ladder again from the held band and I. The relock
+  // ladder would freeze I with codes that early in a cold or preset start can be 40 LSB off.
+  assign ladder_again = state == ACQUIRE && state_next == ACQUIRE && ref_back;
+  assign start_cold   = state == BAND_SEARCH && state_next == ACQUIRE
+                        || ladder_again && ladder == LADDER_COLD;
+  assign start_preset = state == BIAS_SETTLE && state_next == ACQUIRE
+                        || ladder_again && ladder == LADDER_PRESET;
+
+  // Only a loss from LOCK restores I, and a loss in TRACK steps back one gear, because I may still be
+  // settling there and a kick of 128 LSB would throw the phase hundreds of ps. A returning reference
+  // relocks from TRACK as from LOCK, since the phase after a dropout is anywhere.
+  assign leaving_lock       = state == LOCK && state_next == ACQUIRE && !recentre;
+  assign track_return       = state == TRACK && state_next == ACQUIRE && !recentre && ref_back;
+  assign start_relock       = leaving_lock || track_return || ladder_again && ladder == LADDER_RELOCK;
+  assign restore_integrator = leaving_lock;
+  assign step_back          = state == TRACK && state_next == ACQUIRE && !recentre && !ref_back;
 
   // Lock clears at once when the registered ref_lost rises, because clk_ref has stopped, and its
   // reset is released through a clk_ref synchroniser after the reference returns.
@@ -144,6 +168,8 @@ module hasten_seq (
       acquire_count <= 12'd0;
       retried       <= 1'b0;
       restarted     <= 1'b0;
+      ladder        <= LADDER_COLD;
+      relocking     <= 1'b0;
       nsel          <= 2'b10;
       bias_en       <= 1'b0;
       cal_fail      <= 1'b0;
@@ -159,6 +185,21 @@ module hasten_seq (
       // start, so a loop that bounces between them still times out.
       acquire_count <= (acquiring || state == TRACK) && state_next != BAND_SEARCH ? acquire_count + 12'd1
                                                                                   : 12'd0;
+
+      // The ladder that ACQUIRE began with, for a reference that returns there. A step back from
+      // TRACK counts as a relock, since its codes are those of TRACK.
+      if (start_cold || recentre)
+        ladder <= LADDER_COLD;
+      else if (start_preset)
+        ladder <= LADDER_PRESET;
+      else if (start_relock || step_back)
+        ladder <= LADDER_RELOCK;
+
+      // a relock keeps the bound of LOCK until lock rises again
+      if (load || start_cold || start_preset || recentre || state_next == LOCK)
+        relocking <= 1'b0;
+      else if (start_relock)
+        relocking <= 1'b1;
 
       // one band-search restart between RESET or LOCK and FAIL
       if (state == RESET || state_next == LOCK)

@@ -66,12 +66,27 @@ CASES = [
     "r15_ref_search",
     "illegal_writes",
     "ones_stats",
+    "r19_recentre_bound",
+    "r20_ref_gap_lock",
+    "r21_window_run",
+    "r22_dropout_track",
+    "r22_dropout_track_entry",
+    "r33_dropout_acquire",
+    "r32_relock_held_near_ends",
+    "r23_fmon_stop",
+    "r24_monitor_verdict",
+    "gain_trk_refused",
+    "nsel_at_restart",
 ]
 # failing cases kept in the bench, by name, with the reason they fail
 EXPECTED_MISSES = {
     "r16_relock_outer_band": "on band 31 and 0 the relock's step towards the outer end clamps with no band "
                              "beyond to take it, so a held code 15 LSB from that end relocks in up to 154 "
                              "cycles against 100",
+    "r22_dropout_track_entry": "a dropout in the first cycles of TRACK, with I still about 1 LSB off the "
+                               "target, relocks in up to 102 cycles against 100: the relock ladder holds I "
+                               "to the first sign change and then moves it 1/16 LSB a cycle, so the first "
+                               "lock window after the ladder holds a run of 12 or more",
 }
 SIM_TIMEOUT = 300
 
@@ -166,6 +181,7 @@ def test_loop_case(loop_bench, case):
     assert re.search(rf"^PASS {case}$", text, re.MULTILINE), text
     assert not re.search(r"^FAIL ", text, re.MULTILINE), text
     assert figure(text, "cases") == 1 and figure(text, "failures") == 0
+    assert lock_glitches(text) == 0
 
 
 def test_r3_tie_figure(loop_bench):
@@ -205,6 +221,25 @@ def test_bench_counts_every_case(loop_bench):
     assert figure(text, "cases") == len(CASES)
     assert figure(text, "failures") == len(re.findall(r"^FAIL ", text, re.MULTILINE))
     assert figure(text, "cal_fail_cases") >= 1
+    assert lock_glitches(text) == figure(text, "lock_glitches")
+
+
+def test_lock_glitches_counted():
+    short = "lock glitch: lock fell 3 cycles after it rose, cycle 100\n"
+    unseen = "lock glitch: lock fell with the sequencer staying in LOCK, cycle 900\n"
+    assert lock_glitches("PASS a\nlock_glitches = 0\n") == 0
+    assert lock_glitches(short + "PASS a\n" + unseen + "lock_glitches = 2\n") == 2
+    assert lock_glitches(unseen + short + short + "lock_glitches = 3\n") == 3
+    with pytest.raises(FigureError):
+        lock_glitches(short + "lock_glitches = 0\n")
+    with pytest.raises(FigureError):
+        lock_glitches("lock_glitches = 1\n")
+    with pytest.raises(FigureError):
+        lock_glitches(short)
+    with pytest.raises(FigureError):
+        lock_glitches("lock_glitches = none\n")
+    with pytest.raises(FigureError):
+        lock_glitches("lock glitch: garbled\nlock_glitches = 1\n")
 
 
 def test_listed_misses_split(monkeypatch):
@@ -264,6 +299,17 @@ def test_synthesis(tmp_path):
     assert "ERROR" not in log
 
 
+def lock_glitches(text):
+    """The lock checker's count, which must agree with its lines, one a glitch."""
+    lines = re.findall(r"^lock glitch: (.*)$", text, re.MULTILINE)
+    if any(not re.fullmatch(r"lock .+, cycle \d+", line) for line in lines):
+        raise FigureError("a lock glitch line is garbled")
+    count = figure(text, "lock_glitches")
+    if count != len(lines):
+        raise FigureError(f"lock_glitches = {count} against {len(lines)} lines")
+    return int(count)
+
+
 def split_listed_misses(text):
     """Count the failed cases that are not listed misses; the listed ones are printed apart."""
     failed = re.findall(r"^FAIL (\w+):", text, re.MULTILINE)
@@ -286,6 +332,13 @@ def main(argv):
                 return 1
             code, text = run(build_loop(folder) + ["+case=all"])
             text = split_listed_misses(text)
+            try:
+                lock_glitches(text)
+            except FigureError as error:
+                # a count that disagrees with its lines is no figure
+                text = re.sub(r"^lock_glitches = .*\n", "", text, flags=re.MULTILINE)
+                text += f"lock_glitches unparsed: {error}\n"
+                code = code or 1
         else:
             code, text = 0, run_reset(folder)
     sys.stdout.write(text)

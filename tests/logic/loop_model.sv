@@ -33,6 +33,9 @@ module loop_model (
   real fmon_offset   = 0.0;
   bit  fmon_stopped  = 1'b0;
 
+  // a one-off delay of fmon's next edge, which moves its phase on the reference
+  real fmon_delay_ns = 0.0;
+
   // Gaussian timing noise on the sample alone, from a fixed seed. The phase itself stays noiseless.
   localparam int unsigned SEED_SQRT2_FRACTION = 32'h6a09e667;
   real sample_noise_ps = 0.0;
@@ -113,7 +116,8 @@ module loop_model (
       // The linear DCO reaches zero frequency about 16 bands slower than the target, so a band far
       // out gets a floor of a tenth of the rate instead of a negative delay.
       if (rate < divide_ratio() / 80.0) rate = divide_ratio() / 80.0;
-      next_edge = next_edge + ref_period_ps / 1000.0 / rate / 2.0;
+      next_edge = next_edge + ref_period_ps / 1000.0 / rate / 2.0 + fmon_delay_ns;
+      fmon_delay_ns = 0.0;
       /* verilator lint_off ZERODLY */
       #(next_edge - $realtime);
       /* verilator lint_on ZERODLY */

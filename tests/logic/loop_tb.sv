@@ -134,8 +134,64 @@ module loop_tb;
   int failures = 0;
   int cal_fail_cases = 0;
 
+  // Lock checker, in every case. A rise of lock followed by a fall within 64 cycles is a glitch, and so
+  // is a fall of lock that the sequencer does not act on with sticky loss: on the same falling edge, or
+  // for a fall by ref_lost while the reference is stopped, before lock rises again. A fall in reset or
+  // into RESET (a restart or enable cleared) is neither.
+  localparam int GLITCH_CYCLES = 64;
+  int lock_glitches = 0;
+  int case_glitches_from = 0;
+  int lock_rise_cycle = -1000000;
+  int lock_fall_cycle = 0;
+  bit lock_fall_pending = 1'b0;
+  bit lock_fall_by_loss = 1'b0;
+
+  task automatic lock_glitch(input string why);
+    lock_glitches++;
+    $display("lock glitch: %s, cycle %0d", why, cycle);
+  endtask
+
+  always @(lock) begin
+    if (lock === 1'b1) begin
+      if (lock_fall_pending)
+        lock_glitch($sformatf("lock rose again %0d cycles after a fall with the sequencer still in LOCK",
+                              cycle - lock_fall_cycle));
+      lock_fall_pending = 1'b0;
+      lock_rise_cycle = cycle;
+    end else if (lock === 1'b0 && rst_n === 1'b1) begin
+      lock_fall_pending = 1'b1;
+      lock_fall_by_loss = ref_lost === 1'b1;
+      lock_fall_cycle = cycle;
+    end
+  end
+
+  always @(negedge clk_ref) begin
+    #0.5;
+    if (lock_fall_pending && rst_n === 1'b1 && (dut.state != LOCK || !lock_fall_by_loss)) begin
+      lock_fall_pending = 1'b0;
+      if (dut.state == LOCK)
+        lock_glitch("lock fell with the sequencer staying in LOCK");
+      else if (dut.state != RESET) begin
+        if (!dut.loss_sticky)
+          lock_glitch("lock fell without sticky loss");
+        if (lock_fall_cycle - lock_rise_cycle < GLITCH_CYCLES)
+          lock_glitch($sformatf("lock fell %0d cycles after it rose", lock_fall_cycle - lock_rise_cycle));
+      end
+    end
+  end
+
+  always @(negedge rst_n) begin
+    lock_fall_pending = 1'b0;
+    lock_rise_cycle = -1000000;
+  end
+
   task automatic report(input string name, input bit ok, input string why);
     cases++;
+    if (lock_glitches != case_glitches_from) begin
+      ok = 1'b0;
+      why = {why, $sformatf(" %0d lock glitches", lock_glitches - case_glitches_from)};
+      case_glitches_from = lock_glitches;
+    end
     if (ok) begin
       $display("PASS %s", name);
     end else begin
@@ -154,6 +210,7 @@ module loop_tb;
     model.target_drift = 0.0;
     model.fmon_offset  = 0.0;
     model.fmon_stopped = 1'b0;
+    model.fmon_delay_ns = 0.0;
     model.fine_stuck   = 1'b0;
     model.sample_noise_ps = 0.0;
     ref_stopped        = 1'b0;
@@ -236,16 +293,22 @@ module loop_tb;
   // lock 4 LSB further in, then let the target drift out to its level and hold it there
   task automatic lock_at_level(input real level, output int track_at, output int lock_at, output int drops,
                                output real held, output logic [4:0] held_band);
+    lock_at_level_from(level, 4.0, track_at, lock_at, drops, held, held_band);
+  endtask
+
+  // as lock_at_level, from a lock further in, with the target drifting a hundredth of an LSB a cycle
+  task automatic lock_at_level_from(input real level, input real distance, output int track_at, output int lock_at,
+                                    output int drops, output real held, output logic [4:0] held_band);
     int more;
     real inward;
     bench_reset(300.0);
-    inward = level > 128.0 ? -4.0 : 4.0;
+    inward = level > 128.0 ? -distance : distance;
     model.target_band = 16.0;
     model.target_fine = level + inward;
     start_preset(5'd16, 8'(int'($floor(level + inward))));
     loop_to_lock(4000, track_at, lock_at);
-    model.target_drift = -inward / 400.0;
-    hold_lock(400, drops);
+    model.target_drift = -inward / (100.0 * distance);
+    hold_lock(int'(100.0 * distance), drops);
     model.target_drift = 0.0;
     model.target_fine = level;
     hold_lock(500, more);
@@ -798,6 +861,13 @@ module loop_tb;
         play_settled(last);
         if (dut.state == LOCK) begin
           reached = 1'b1;
+
+          // the pattern goes on past the lock checker's time before a case changes it
+          for (int j = i + 1; j <= i + GLITCH_CYCLES; j++) begin
+            last = LOCK_PATTERN[LOCK_PATTERN_LENGTH - 1 - j % LOCK_PATTERN_LENGTH];
+            play_settled(last);
+            if (dut.state != LOCK) reached = 1'b0;
+          end
           break;
         end
       end
@@ -1851,13 +1921,14 @@ module loop_tb;
   endtask
 
   task automatic lock_on_band_16(output bit locked);
-    int track_at, lock_at;
+    int track_at, lock_at, drops;
     bench_reset(0.0);
     model.target_band = 16.0;
     model.target_fine = 128.3;
     start_cold(5'd16);
     loop_to_lock(3000, track_at, lock_at);
-    locked = lock_at >= 0;
+    hold_lock(GLITCH_CYCLES, drops);
+    locked = lock_at >= 0 && drops == 0;
   endtask
 
   // S1, R14: fine code stuck 1.2 % off is flagged within two windows, 0.8 % never in eight
@@ -2115,6 +2186,614 @@ module loop_tb;
     report("illegal_writes", ok, why);
   endtask
 
+  // The reference stops low at a falling edge and misses the given number of rising edges, then
+  // resumes on its own grid with the divided clock moved by a share of a period. The model's phase
+  // stands still while the reference is stopped, so the return phase is set here.
+  task automatic ref_dropout(input int edges, input real share);
+    @(negedge clk_ref);
+    ref_stopped = 1'b1;
+    #(20.0 * real'(edges) + 5.0);
+    model.error = model.error + share;
+    ref_stopped = 1'b0;
+  endtask
+
+  // R19, R34: preset fine 10 (or 245) on band 16 with the target 15.5 to 16.5 LSB from that end of
+  // the fine range, at 8.2 and 5.0 ps per LSB and 300 ps of phase error. Each start locks or re-centres
+  // within 200 cycles of ACQUIRE, a lock that rises holds, and a re-centred start locks on frequency on
+  // the next band.
+  task automatic case_r19_recentre_bound();
+    localparam int POSITIONS = 6;
+    localparam int LIMIT = 200;
+    real distances [POSITIONS] = '{15.5, 15.75, 15.98, 16.1, 16.3, 16.5};
+    real gains [2] = '{8.2, 5.0};
+    bit  ok = 1'b1;
+    string why = "";
+    int  worst = 0;
+    for (int g = 0; g < 2; g++) begin
+      for (int side = 0; side < 2; side++) begin
+        string figures = "";
+        for (int k = 0; k < POSITIONS; k++) begin
+          int first_at, lock_at, recentred, drops;
+          bit found;
+          real mean, error, target;
+          target = side == 0 ? distances[k] : 256.0 - distances[k];
+          bench_reset(0.0);
+          model.lsb_ps = gains[g];
+          model.target_band = 16.0;
+          model.target_fine = target;
+          start_preset(5'd16, side == 0 ? 8'd10 : 8'd245);
+          pattern_mode = 1'b0;
+          wait_acquire(200, found);
+          model.error = 300.0 / model.ref_period_ps;
+          first_at = -1;
+          lock_at = -1;
+          recentred = 0;
+          for (int i = 1; i <= 2000 && lock_at < 0; i++) begin
+            @(negedge clk_ref);
+            if (dut.recentre) begin
+              recentred++;
+              if (first_at < 0) first_at = i;
+            end
+            #1;
+            if (dut.state == LOCK) begin
+              lock_at = i;
+              if (first_at < 0) first_at = i;
+            end
+            if (dut.state == FAIL) break;
+          end
+          hold_lock_mean(500, drops, mean);
+          error = mean - target_here();
+          if (error < 0.0) error = -error;
+          figures = {figures, $sformatf(" %0d%s", first_at, recentred != 0 ? "r" : "")};
+          if (first_at < 0 || first_at > worst) worst = first_at < 0 ? 2000 : first_at;
+          if (!found || first_at < 0 || first_at > LIMIT || lock_at < 0 || drops != 0 || error > 0.5
+              || recentred > 1 || int'(band) != (recentred == 0 ? 16 : side == 0 ? 15 : 17)) begin
+            ok = 1'b0;
+            why = {why, $sformatf(" %.2f ps %.2f (%0d)", gains[g], target, first_at)};
+          end
+        end
+        $display("r19 re-centre bound: %.1f ps per LSB, preset %0d, target 15.5, 15.75, 15.98, 16.1, 16.3 and 16.5 LSB from that end, cycles from ACQUIRE to LOCK or re-centring (r):%s",
+                 gains[g], side == 0 ? 10 : 245, figures);
+      end
+    end
+    model.lsb_ps = 9.0;
+    $display("r19 re-centre bound: worst %0d cycles to LOCK or re-centring (limit %0d)", worst, LIMIT);
+    report("r19_recentre_bound", ok, why);
+  endtask
+
+  // R20: reference gaps of 11 to 20 edges in LOCK at N = 16, each at four fmon phases. A gap that
+  // sets ref_lost clears lock once, the sequencer leaves LOCK with sticky loss and LOCK returns within
+  // 100 cycles of the return; a gap that does not leaves lock, the state and sticky loss alone.
+  task automatic case_r20_ref_gap_lock();
+    localparam int PHASES = 4;
+    localparam int RELOCK_LIMIT = 100;
+    bit ok = 1'b1;
+    string why = "";
+    int worst = 0;
+    int losses = 0;
+    for (int gap = 11; gap <= 20; gap++) begin
+      string figures = "";
+      for (int phase = 0; phase < PHASES; phase++) begin
+        bit locked, lost, left_lock, fell;
+        int relock_at;
+        logic [15:0] status;
+        lock_on_band_16(locked);
+        model.fmon_delay_ns = 2.5 * real'(phase);
+        repeat (4) @(negedge clk_ref);
+        fork
+          ref_dropout(gap, 0.0);
+          begin
+            lost = 1'b0;
+            fell = 1'b0;
+            while (!ref_stopped) #1;
+            while (ref_stopped) begin
+              #1;
+              if (ref_lost) lost = 1'b1;
+              if (!lock) fell = 1'b1;
+            end
+          end
+        join
+        left_lock = 1'b0;
+        relock_at = -1;
+        for (int i = 1; i <= 400 && relock_at < 0; i++) begin
+          @(posedge clk_ref);
+          if (ref_lost) lost = 1'b1;
+          if (!lock) fell = 1'b1;
+          if (dut.state != LOCK) left_lock = 1'b1;
+          if (left_lock && lock) relock_at = i;
+          if (!left_lock && i >= 200) break;
+        end
+        reg_read(ADDR_STATUS, status);
+        figures = {figures, lost ? $sformatf(" %0d", relock_at) : " -"};
+        if (lost) losses++;
+        if (relock_at > worst) worst = relock_at;
+        if (!locked || lost != fell || lost != left_lock || lost != status[4]
+            || lost && (relock_at < 0 || relock_at > RELOCK_LIMIT) || !lock) begin
+          ok = 1'b0;
+          why = {why, $sformatf(" %0d at %0d", gap, phase)};
+        end
+      end
+      $display("r20 gap in LOCK: %0d edges, at fmon delays 0, 2.5, 5 and 7.5 ns, cycles from the return to LOCK after a loss (- for none):%s",
+               gap, figures);
+    end
+    $display("r20 gap in LOCK: %0d of 40 gaps set ref_lost, worst relock %0d cycles (limit %0d)", losses, worst,
+             RELOCK_LIMIT);
+    if (losses == 0 || losses == 40) begin
+      ok = 1'b0;
+      why = {why, " no gap on each side of the watchdog's time"};
+    end
+    report("r20_ref_gap_lock", ok, why);
+  endtask
+
+  // R21: a TRACK window whose last signs are a run of 9, 10 or 11. The run going on through the count
+  // wait refuses the window, and the same run ending at the window's end locks at its count.
+  task automatic case_r21_window_run();
+    bit ok = 1'b1;
+    string why = "";
+    for (int run = 9; run <= 11; run++) begin
+      for (int goes_on = 1; goes_on >= 0; goes_on--) begin
+        bit reached, placed, locked_early;
+        int index, lock_after;
+        bench_reset(0.0);
+        start_cold(5'd16);
+        play_to(TRACK, 800, reached);
+
+        // lock pattern until the next sign is the one before the run's first
+        placed = 1'b0;
+        index = 0;
+        for (int i = 0; i < 200 && reached && !placed; i++) begin
+          if (dut.u_lock_detect.window_level && !dut.u_lock_detect.waiting
+              && int'(dut.u_lock_detect.count) == 31 - run && i > 8)
+            placed = 1'b1;
+          else begin
+            play_settled(LOCK_PATTERN[LOCK_PATTERN_LENGTH - 1 - index % LOCK_PATTERN_LENGTH]);
+            index++;
+          end
+        end
+        locked_early = dut.state != TRACK;
+        play_settled(1'b0);
+        repeat (run) play_settled(1'b1);
+        lock_after = -1;
+        if (goes_on == 1) begin
+          for (int i = 1; i <= 16 - run && dut.state == TRACK; i++) begin
+            play_settled(1'b1);
+            if (lock) lock_after = i;
+          end
+        end else begin
+          for (int i = 1; i <= 12 && lock_after < 0; i++) begin
+            play_settled(i == 1 ? 1'b0 : LOCK_PATTERN[LOCK_PATTERN_LENGTH - 1 - (index + i) % LOCK_PATTERN_LENGTH]);
+            if (lock) lock_after = i;
+          end
+          for (int i = 0; i < GLITCH_CYCLES; i++)
+            play_settled(LOCK_PATTERN[LOCK_PATTERN_LENGTH - 1 - (index + 13 + i) % LOCK_PATTERN_LENGTH]);
+        end
+        $display("r21 window run: run of %0d at the window's end %s: state %0d, LOCK %0d signs after the window",
+                 run, goes_on == 1 ? "going on to 16" : "ending there", dut.state, lock_after);
+        if (!reached || !placed || locked_early || (goes_on == 1) != (lock_after < 0)
+            || goes_on == 1 && dut.state != ACQUIRE || goes_on == 0 && (lock_after > 6 || !lock)) begin
+          ok = 1'b0;
+          why = {why, $sformatf(" %0d%s", run, goes_on == 1 ? " on" : "")};
+        end
+      end
+    end
+    report("r21_window_run", ok, why);
+  endtask
+
+  // R22: a 2 us dropout in TRACK at four points after its entry and four return phases, from a preset
+  // start 1.3 LSB below the target (TRACK entered near the target) or 4.3 LSB below it (TRACK entered
+  // with I still 1 LSB off, and stepped back a gear about 15 cycles later, so its points come earlier).
+  // The relock ladder starts at the return, with no band search, and LOCK comes within 100 cycles.
+  task automatic dropout_track_sweep(input logic [7:0] preset_fine, input int points [4], input string name,
+                                     output bit ok, output string why, output int worst);
+    localparam int RELOCK_LIMIT = 100;
+    ok = 1'b1;
+    why = "";
+    worst = 0;
+    for (int k = 0; k < 4; k++) begin
+      string figures = "";
+      for (int phase = 0; phase < 4; phase++) begin
+        bit found, tracking, relock_ladder;
+        int relock_at, searched;
+        bench_reset(0.0);
+        model.target_band = 16.0;
+        model.target_fine = 128.3;
+        start_preset(5'd16, preset_fine);
+        pattern_mode = 1'b0;
+        wait_acquire(200, found);
+        for (int i = 0; i < 400 && dut.state != TRACK; i++) @(negedge clk_ref);
+        repeat (points[k]) @(negedge clk_ref);
+        #1 tracking = dut.state == TRACK;
+        ref_dropout(100, (real'(phase) + 0.5) / 4.0);
+        relock_at = -1;
+        relock_ladder = 1'b0;
+        searched = 0;
+        for (int i = 1; i <= 2000 && relock_at < 0; i++) begin
+          @(posedge clk_ref);
+          if (dut.u_seq.start_relock && dut.state == TRACK) relock_ladder = 1'b1;
+          if (dut.state == BAND_SEARCH) searched++;
+          if (lock) relock_at = i;
+        end
+        figures = {figures, $sformatf(" %0d", relock_at)};
+        if (relock_at < 0 || relock_at > worst) worst = relock_at < 0 ? 2000 : relock_at;
+        if (!found || !tracking || !relock_ladder || searched != 0 || relock_at < 0 || relock_at > RELOCK_LIMIT) begin
+          ok = 1'b0;
+          why = {why, $sformatf(" %0d at %0d (%0d)", points[k], phase, relock_at)};
+        end
+      end
+      $display("%s: preset %0d, target 128.3, %0d cycles after TRACK entry, cycles from the return to LOCK at four return phases:%s",
+               name, preset_fine, points[k], figures);
+    end
+    $display("%s: worst %0d cycles (limit %0d)", name, worst, RELOCK_LIMIT);
+  endtask
+
+  task automatic case_r22_dropout_track();
+    bit ok;
+    string why;
+    int worst;
+    dropout_track_sweep(8'd127, '{1, 8, 16, 28}, "r22 dropout in TRACK", ok, why, worst);
+    report("r22_dropout_track", ok, why);
+  endtask
+
+  task automatic case_r22_dropout_track_entry();
+    bit ok;
+    string why;
+    int worst;
+    dropout_track_sweep(8'd124, '{1, 4, 7, 10}, "r22 dropout at TRACK entry", ok, why, worst);
+    report("r22_dropout_track_entry", ok, why);
+  endtask
+
+  // A cold (0.5 % off) or preset (20 LSB off) start of either sign, to ACQUIRE, with fmon at N = 16
+  task automatic acquire_start(input int kind, input int sign, output bit found, output real started_at);
+    real edge_at;
+    bench_reset(0.0);
+
+    // fmon's phase on the reference set alike in every run, so that a run repeats the one before it
+    @(negedge clk_ref);
+    edge_at = $realtime;
+    @(posedge clk_mon);
+    model.fmon_delay_ns = 10.0 - ($realtime - edge_at);
+    model.target_band = 16.0;
+    started_at = $realtime;
+    if (kind == 0) begin
+      model.target_fine = target_for_offset(sign == 0 ? 0.005 : -0.005);
+      start_cold(5'd16);
+    end else begin
+      model.target_fine = sign == 0 ? 148.3 : 108.3;
+      start_preset(5'd16, 8'd128);
+    end
+    pattern_mode = 1'b0;
+    wait_acquire(1000, found);
+  endtask
+
+  // R33: a 2 us dropout at five points of a cold ACQUIRE (0.5 % off either way) and of a preset one
+  // (20 LSB off either way), two return phases each. The points are set from a first run of the same
+  // start without a dropout, from the second cycle of ACQUIRE to its third last. The ladder that
+  // ACQUIRE began with starts again from the held codes (or the relock ladder, where the last shift to
+  // TRACK comes before the return is seen), and LOCK comes within the cold-lock limit of 20 us from the
+  // start, with no timeout or band-search restart.
+  task automatic case_r33_dropout_acquire();
+    localparam real COLD_LOCK_LIMIT_US = 20.0;
+    bit ok = 1'b1;
+    string why = "";
+    real worst = 0.0;
+    for (int kind = 0; kind < 2; kind++) begin
+      for (int sign = 0; sign < 2; sign++) begin
+        string figures = "";
+        int length;
+        int points [5];
+        bit found;
+        real start_at;
+        acquire_start(kind, sign, found, start_at);
+        length = 0;
+        for (int i = 0; i < 2000 && dut.state == ACQUIRE; i++) begin
+          @(negedge clk_ref);
+          #1 length++;
+        end
+        points = '{1, length / 4, length / 2, 3 * length / 4, length - 3};
+        for (int k = 0; k < 5; k++) begin
+          for (int phase = 0; phase < 2; phase++) begin
+            bit acquiring, again, relocked, restarted;
+            int searched;
+            logic [3:0] kp_after;
+            real lock_us;
+            acquire_start(kind, sign, found, start_at);
+            repeat (points[k]) @(negedge clk_ref);
+            #1 acquiring = dut.state == ACQUIRE;
+            ref_dropout(100, (real'(phase) + 0.25) / 2.0);
+            again = 1'b0;
+            relocked = 1'b0;
+            kp_after = 4'd0;
+            searched = 0;
+            lock_us = -1.0;
+            for (int i = 1; i <= 3000 && lock_us < 0.0; i++) begin
+              @(negedge clk_ref);
+              if (dut.u_seq.ladder_again) again = 1'b1;
+              if (i <= 6 && dut.state == TRACK && dut.u_seq.start_relock) relocked = 1'b1;
+              #1;
+              if (i <= 6 && again && kp_after == 4'd0) kp_after = dut.kp_log;
+              if (dut.state == BAND_SEARCH) searched++;
+              if (lock) lock_us = ($realtime - start_at) / 1000.0;
+              if (dut.state == FAIL) break;
+            end
+            restarted = dut.restarted;
+            figures = {figures, $sformatf(" %.2f", lock_us)};
+            if (lock_us < 0.0 || lock_us > worst) worst = lock_us < 0.0 ? 100.0 : lock_us;
+            if (!found || !acquiring || !(again && kp_after == (kind == 0 ? 4'd7 : 4'd5) || relocked) || searched != 0
+                || restarted || lock_us < 0.0 || lock_us > COLD_LOCK_LIMIT_US) begin
+              ok = 1'b0;
+              why = {why, $sformatf(" %s %0d %0d at %0d (%.2f)", kind == 0 ? "cold" : "preset", sign, points[k],
+                                    phase, lock_us)};
+              $display("r33 dropout in ACQUIRE: missed with ACQUIRE at the dropout %0d, ladder again %0d at log2 Kp %0d, relock from TRACK %0d, band search on %0d cycles, restarted %0d",
+                       acquiring, again, kp_after, relocked, searched, restarted);
+            end
+          end
+        end
+        $display("r33 dropout in ACQUIRE: %s start, target %s, ACQUIRE %0d cycles without a dropout, dropout %0d, %0d, %0d, %0d and %0d cycles into it, us from the start to LOCK at two return phases each:%s",
+                 kind == 0 ? "cold" : "preset", kind == 0 ? (sign == 0 ? "0.5 % slower" : "0.5 % faster")
+                 : (sign == 0 ? "20 LSB slower" : "20 LSB faster"), length, points[0], points[1], points[2],
+                 points[3], points[4], figures);
+      end
+    end
+    $display("r33 dropout in ACQUIRE: worst %.2f us from the start to LOCK (limit %.0f)", worst, COLD_LOCK_LIMIT_US);
+    report("r33_dropout_acquire", ok, why);
+  endtask
+
+  // R32: locked 14 LSB further in, then held 8.5 to 16 LSB from either end as the target drifts out,
+  // which the bound of 8 in LOCK allows. After a 2 us dropout at eight return phases the relock keeps
+  // that bound, and LOCK returns within 100 cycles with no re-centring or band search, the band and I
+  // restored.
+  task automatic case_r32_relock_held_near_ends();
+    localparam int LEVELS = 10;
+    localparam int PHASES = 8;
+    localparam int RELOCK_LIMIT = 100;
+    real targets [LEVELS] = '{8.5, 10.3, 12.1, 14.6, 16.0, 247.5, 245.7, 243.9, 241.4, 240.0};
+    bit  ok = 1'b1;
+    string why = "";
+    int  worst = 0;
+    for (int level = 0; level < LEVELS; level++) begin
+      string figures = "";
+      for (int phase = 0; phase < PHASES; phase++) begin
+        int track_at, lock_at, drops, more, relock_at, moved;
+        real held, relocked;
+        logic [4:0] held_band;
+        lock_at_level_from(targets[level], 14.0, track_at, lock_at, drops, held, held_band);
+        ref_dropout(100, (real'(phase) + 0.5) / real'(PHASES));
+        relock_at = -1;
+        moved = 0;
+        for (int i = 1; i <= 2000 && relock_at < 0; i++) begin
+          @(posedge clk_ref);
+          if (dut.state == BAND_SEARCH || dut.u_dlf.band_held != held_band || dut.recentre) moved++;
+          if (lock) relock_at = i;
+          if (dut.state == FAIL) break;
+        end
+        hold_lock(300, more);
+        relocked = real'(dut.integrator) / 256.0;
+        figures = {figures, $sformatf(" %0d", relock_at)};
+        if (relock_at < 0 || relock_at > worst) worst = relock_at < 0 ? 2000 : relock_at;
+        if (lock_at < 0 || drops != 0 || held_band != 5'd16 || held - targets[level] > 1.0
+            || targets[level] - held > 1.0 || relock_at < 0 || relock_at > RELOCK_LIMIT || moved != 0
+            || band != held_band || more != 0
+            || relocked - held > 1.0 || held - relocked > 1.0) begin
+          ok = 1'b0;
+          why = {why, $sformatf(" %.1f at %0d (%0d)", targets[level], phase, relock_at)};
+          $display("r32 relock held near ends: target %.1f at phase %0d missed: LOCK at %0d, drops %0d, I %.3f held on band %0d, band or re-centring moved on %0d cycles, band %0d after, drops after %0d, I %.3f after",
+                   targets[level], phase, lock_at, drops, held, held_band, moved, band, more, relocked);
+        end
+      end
+      $display("r32 relock held near ends: target %.1f, cycles from the return to LOCK at %0d phases:%s",
+               targets[level], PHASES, figures);
+    end
+    $display("r32 relock held near ends: worst %0d cycles (limit %0d)", worst, RELOCK_LIMIT);
+    report("r32_relock_held_near_ends", ok, why);
+  endtask
+
+  // R23: the reference lost, then fmon stopped before it returns, in LOCK and in the band search. The
+  // return is one event, no lock rises, and the sequencer ends in FAIL with cal_fail through the
+  // acquisition timeout or the band search's missing count.
+  task automatic case_r23_fmon_stop();
+    localparam int FAIL_LIMIT = 3000;
+    bit ok = 1'b1;
+    string why = "";
+    for (int point = 0; point < 2; point++) begin
+      bit locked, lock_seen;
+      int fail_at;
+      if (point == 0)
+        lock_on_band_16(locked);
+      else begin
+        bench_reset(0.0);
+        model.target_band = 12.0;
+        model.target_fine = 125.2;
+        start_cold(5'd16);
+        pattern_mode = 1'b0;
+        for (int i = 0; i < 200 && dut.state != BAND_SEARCH; i++) @(negedge clk_ref);
+        repeat (150) @(negedge clk_ref);
+        locked = dut.state == BAND_SEARCH;
+      end
+      fork
+        ref_dropout(100, 0.25);
+        begin
+          #1000;
+          model.fmon_stopped = 1'b1;
+        end
+      join
+      fail_at = -1;
+      lock_seen = 1'b0;
+      for (int i = 1; i <= FAIL_LIMIT && fail_at < 0; i++) begin
+        @(negedge clk_ref);
+        #1;
+        if (lock) lock_seen = 1'b1;
+        if (dut.state == FAIL && cal_fail) fail_at = i;
+      end
+      $display("r23 fmon stop: reference lost %s, then fmon stopped: FAIL with cal_fail %0d cycles after the return, lock seen %0d, ref_lost %0d",
+               point == 0 ? "in LOCK" : "in the band search", fail_at, lock_seen, ref_lost);
+      if (!locked || fail_at < 0 || lock_seen) begin
+        ok = 1'b0;
+        why = {why, point == 0 ? " in LOCK" : " in the band search"};
+      end
+      cal_fail_cases++;
+    end
+    report("r23_fmon_stop", ok, why);
+  endtask
+
+  // Where the first lock window's count arrives after TRACK entry, in cycles from the monitor window's
+  // last cycle (0 there, negative before it, 1 on from the first cycle of the monitor's wait), and
+  // where the monitor's verdict falls on the same scale. Both are taken as the falling edge sees them.
+  bit arrival_armed = 1'b0;
+  int arrival_position = 0;
+  int verdict_position = 0;
+  int since_window_last = 1000;
+
+  function automatic int monitor_position();
+    if (since_window_last <= 64) return since_window_last;
+    if (dut.u_monitor.window_level) return int'(dut.u_monitor.window_count) - 1023;
+    return -2000;
+  endfunction
+
+  always @(negedge clk_ref) begin
+    if (dut.u_monitor.window_level && dut.u_monitor.window_count == 10'd1023 && !dut.u_monitor.waiting)
+      since_window_last = 0;
+    else if (since_window_last < 1000)
+      since_window_last++;
+    if (arrival_armed && dut.state == TRACK && dut.u_lock_detect.waiting && dut.u_lock_detect.arrived) begin
+      arrival_position = monitor_position();
+      arrival_armed = 1'b0;
+    end
+    if (dut.u_monitor.judged)
+      verdict_position = monitor_position();
+  end
+
+  // Preset start in pattern mode, D cycles of alternating signs in ACQUIRE (which never shift a gear),
+  // runs of two to TRACK, then the lock pattern for 160 signs, with fmon off by a share
+  task automatic monitor_phase_run(input int delay, input real fmon_offset, output bit locked);
+    bit reached;
+    bench_reset(0.0);
+    model.fmon_offset = fmon_offset;
+    start_preset(5'd16, 8'd128);
+    for (int i = 0; i < 200 && dut.state != ACQUIRE; i++) play(i % 2 == 0);
+    for (int i = 0; i < delay; i++) play(i % 2 == 0);
+    play_to(TRACK, 200, reached);
+    arrival_armed = 1'b1;
+    arrival_position = -2000;
+    verdict_position = -2000;
+    locked = 1'b0;
+    for (int i = 0; i < 160; i++) begin
+      play_settled(LOCK_PATTERN[LOCK_PATTERN_LENGTH - 1 - i % LOCK_PATTERN_LENGTH]);
+      if (lock) locked = 1'b1;
+    end
+    arrival_armed = 1'b0;
+    if (!reached) arrival_position = -2000;
+  endtask
+
+  // R24: fmon 1.2 % high with lock-like signs in TRACK. The first passing window's count is placed at
+  // each cycle from the monitor window's last cycle to two cycles after its verdict; lock never rises,
+  // and freq_fault holds it off after the verdict.
+  task automatic case_r24_monitor_verdict();
+    bit ok = 1'b1;
+    string why = "";
+    string figures = "";
+    int base, first, last, placed;
+    bit locked;
+
+    // placement, with fmon on frequency
+    monitor_phase_run(900, 0.0, locked);
+    base = 900 - arrival_position;
+    $display("r24 monitor verdict: placement run, count at %0d from the monitor window's last cycle, lock %0d",
+             arrival_position, locked);
+    if (arrival_position < -200 || arrival_position > -40 || !locked) begin
+      ok = 1'b0;
+      why = " placement";
+    end
+    first = 1000;
+    last = -1000;
+    placed = 0;
+    for (int shift = 0; shift < 9 && ok; shift++) begin
+      monitor_phase_run(base + shift, 0.012, locked);
+      figures = {figures, $sformatf(" %0d:%0d", arrival_position, locked)};
+      if (arrival_position < first) first = arrival_position;
+      if (arrival_position > last) last = arrival_position;
+      if (arrival_position >= 0 && arrival_position <= verdict_position) placed++;
+      if (locked || !freq_fault || arrival_position < 0 || verdict_position < 1) begin
+        ok = 1'b0;
+        why = {why, $sformatf(" %0d", shift)};
+      end
+    end
+    $display("r24 monitor verdict: fmon 1.2 %% high, verdict at %0d, first count at (position:lock)%s",
+             verdict_position, figures);
+    if (placed < 4 || first != 0 || last <= verdict_position) begin
+      ok = 1'b0;
+      why = {why, $sformatf(" counts at %0d to %0d, %0d up to the verdict", first, last, placed)};
+    end
+    report("r24_monitor_verdict", ok, why);
+  endtask
+
+  // GAIN_TRK values whose gear below TRACK would leave the legal range are refused with STATUS bit 14,
+  // and a legal write clears it
+  task automatic case_gain_trk_refused();
+    bit ok = 1'b1;
+    string why = "";
+    logic [15:0] status, value;
+    logic [15:0] writes [3] = '{16'h0047, 16'h00b0, 16'h0140};
+    bench_reset(0.0);
+    for (int k = 0; k < 3; k++) begin
+      reg_write(ADDR_GAIN_TRK, writes[k]);
+      reg_read(ADDR_GAIN_TRK, value);
+      reg_read(ADDR_STATUS, status);
+      $display("gain_trk refused: write 0x%04h, read 0x%04h, STATUS 0x%04h", writes[k], value, status);
+      if (value != 16'h0040 || !status[14] || status[11]) begin
+        ok = 1'b0;
+        why = {why, $sformatf(" 0x%04h", writes[k])};
+      end
+    end
+    reg_write(ADDR_GAIN_TRK, 16'h00a6);
+    reg_read(ADDR_GAIN_TRK, value);
+    reg_read(ADDR_STATUS, status);
+    $display("gain_trk refused: write 0x00a6, read 0x%04h, STATUS 0x%04h", value, status);
+    if (value != 16'h00a6 || status[14]) begin
+      ok = 1'b0;
+      why = {why, " legal 0x00a6"};
+    end
+    report("gain_trk_refused", ok, why);
+  endtask
+
+  // A new nsel written in LOCK changes nothing until a restart, where the divider select and the
+  // targets of the monitor, the lock window and the band search change on one edge
+  task automatic case_nsel_at_restart();
+    bit ok = 1'b1;
+    string why = "";
+    bit locked;
+    int drops, divider_at, monitor_at, window_at, search_at;
+    logic [15:0] control;
+    lock_on_band_16(locked);
+    reg_write(ADDR_CTRL, 16'h0401);
+    reg_read(ADDR_CTRL, control);
+    hold_lock(200, drops);
+    if (!locked || drops != 0 || nsel != 2'b10 || dut.u_monitor.expected != 13'd2048
+        || dut.u_lock_detect.expected != 9'd64 || dut.u_band_search.expected != 9'd128 || control[3:2] != 2'b00) begin
+      ok = 1'b0;
+      why = " nsel changed before the restart";
+    end
+    reg_write(ADDR_CTRL, 16'h0411);
+    divider_at = -1;
+    monitor_at = -1;
+    window_at = -1;
+    search_at = -1;
+    for (int i = 0; i < 20; i++) begin
+      @(negedge clk_ref);
+      #1;
+      if (divider_at < 0 && nsel == 2'b00) divider_at = i;
+      if (monitor_at < 0 && dut.u_monitor.expected == 13'd1536) monitor_at = i;
+      if (window_at < 0 && dut.u_lock_detect.expected == 9'd48) window_at = i;
+      if (search_at < 0 && dut.u_band_search.expected == 9'd96) search_at = i;
+    end
+    $display("nsel at restart: written in LOCK, held for 200 cycles with %0d drops; after the restart divider, monitor, lock window and band search at edge %0d, %0d, %0d and %0d",
+             drops, divider_at, monitor_at, window_at, search_at);
+    if (divider_at < 0 || monitor_at != divider_at || window_at != divider_at || search_at != divider_at) begin
+      ok = 1'b0;
+      why = {why, " targets apart"};
+    end
+    report("nsel_at_restart", ok, why);
+  endtask
+
   // Longest chain of consecutive runs of one in a sign record, earliest first. The first and last runs
   // are cut by the ends of the record, so they never count as runs of one.
   function automatic int longest_chain(input bit signs[$]);
@@ -2326,10 +3005,22 @@ module loop_tb;
     if (name == "r15_ref_search" || name == "all") case_r15_ref_search();
     if (name == "illegal_writes" || name == "all") case_illegal_writes();
     if (name == "ones_stats" || name == "all") case_ones_stats();
+    if (name == "r19_recentre_bound" || name == "all") case_r19_recentre_bound();
+    if (name == "r20_ref_gap_lock" || name == "all") case_r20_ref_gap_lock();
+    if (name == "r21_window_run" || name == "all") case_r21_window_run();
+    if (name == "r22_dropout_track" || name == "all") case_r22_dropout_track();
+    if (name == "r22_dropout_track_entry" || name == "all") case_r22_dropout_track_entry();
+    if (name == "r33_dropout_acquire" || name == "all") case_r33_dropout_acquire();
+    if (name == "r32_relock_held_near_ends" || name == "all") case_r32_relock_held_near_ends();
+    if (name == "r23_fmon_stop" || name == "all") case_r23_fmon_stop();
+    if (name == "r24_monitor_verdict" || name == "all") case_r24_monitor_verdict();
+    if (name == "gain_trk_refused" || name == "all") case_gain_trk_refused();
+    if (name == "nsel_at_restart" || name == "all") case_nsel_at_restart();
     if (name == "record_pattern") case_record_pattern();
     if (name == "relock_sweep") case_relock_sweep();
 
     $display("cases = %0d", cases);
+    $display("lock_glitches = %0d", lock_glitches);
     $display("failures = %0d", failures);
     $display("cal_fail_cases = %0d", cal_fail_cases);
     $finish;

@@ -115,7 +115,7 @@ module reset_tb;
   endtask
 
   bit         locked, judged, judged_again, mon_valid, flagged, lost;
-  logic [5:0] refused;
+  logic [6:0] refused;
 
   initial begin
     // reset asserted before the first clock edge
@@ -159,14 +159,15 @@ module reset_tb;
     flagged = freq_fault;
     count_unknowns("with freq_fault set");
 
-    // refused writes set STATUS bits 8 and 10 to 13
+    // refused writes set STATUS bits 8 and 10 to 14
     reg_write(3'd0, 16'h0009);
     reg_write(3'd0, 16'h040d);
     reg_write(3'd1, 16'h57b8);
     reg_write(3'd3, 16'h80fa);
     reg_write(3'd6, 16'h0100);
+    reg_write(3'd2, 16'h0047);
     reg_addr = 3'd7;
-    #0.1 refused = reg_rdata[13:8];
+    #0.1 refused = reg_rdata[14:8];
     count_unknowns("after refused writes");
 
     // reference stopped until ref_lost, then back
@@ -183,7 +184,7 @@ module reset_tb;
 
     $display("reached LOCK %0d, monitor window %0d with valid count %0d, freq_fault %0d, refused bits 0x%02h, ref_lost %0d",
              locked, judged, mon_valid, flagged, refused, lost);
-    if (!locked || !judged || !mon_valid || !judged_again || !flagged || refused != 6'b111101 || !lost) begin
+    if (!locked || !judged || !mon_valid || !judged_again || !flagged || refused != 7'b1111101 || !lost) begin
       // a sequence that did not reach every state has not checked every output, so no figure
       $display("FAIL reset: the sequence did not reach every state, %0d checks of %0d output bits", checks,
                OUTPUT_BITS);
