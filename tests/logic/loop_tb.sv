@@ -2261,64 +2261,93 @@ module loop_tb;
     report("r19_recentre_bound", ok, why);
   endtask
 
-  // R20: reference gaps of 11 to 20 edges in LOCK at N = 16, each at four fmon phases. A gap that
-  // sets ref_lost clears lock once, the sequencer leaves LOCK with sticky loss and LOCK returns within
-  // 100 cycles of the return; a gap that does not leaves lock, the state and sticky loss alone.
+  // R20: reference gaps in LOCK at N = 16, of 11 to 20 missed edges at fmon delays of 0, 2.5, 5 and
+  // 7.5 ns. Where the watchdog's 32 fmon cycles end, 15 missed edges (320 ns without a rising edge) are
+  // also run with fmon 0 to 1.5 % fast during the gap, in steps of 0.1 %, at the same four delays, so
+  // that ref_lost rises for as little as one fmon cycle. A gap that sets ref_lost drops lock once, the
+  // sequencer leaves LOCK with sticky loss and LOCK returns within 100 cycles; a gap that does not
+  // leaves lock, the state and sticky loss alone.
+  task automatic ref_gap_in_lock(input int gap, input real delay_ns, input real fmon_fast, output bit ok,
+                                 output bit lost, output int relock_at);
+    bit locked, left_lock, fell;
+    logic [15:0] status;
+    lock_on_band_16(locked);
+    model.fmon_delay_ns = delay_ns;
+    repeat (4) @(negedge clk_ref);
+    model.fmon_offset = fmon_fast;
+    fork
+      ref_dropout(gap, 0.0);
+      begin
+        lost = 1'b0;
+        fell = 1'b0;
+        while (!ref_stopped) #0.1;
+        while (ref_stopped) begin
+          #0.1;
+          if (ref_lost) lost = 1'b1;
+          if (!lock) fell = 1'b1;
+        end
+      end
+    join
+    model.fmon_offset = 0.0;
+    left_lock = 1'b0;
+    relock_at = -1;
+    for (int i = 1; i <= 400 && relock_at < 0; i++) begin
+      @(posedge clk_ref);
+      if (ref_lost) lost = 1'b1;
+      if (!lock) fell = 1'b1;
+      if (dut.state != LOCK) left_lock = 1'b1;
+      if (left_lock && lock) relock_at = i;
+      if (!left_lock && i >= 200) break;
+    end
+    reg_read(ADDR_STATUS, status);
+    ok = locked && lost == fell && lost == left_lock && lost == status[4] && lock
+         && !(lost && (relock_at < 0 || relock_at > 100));
+  endtask
+
   task automatic case_r20_ref_gap_lock();
-    localparam int PHASES = 4;
-    localparam int RELOCK_LIMIT = 100;
     bit ok = 1'b1;
     string why = "";
     int worst = 0;
     int losses = 0;
+    int runs = 0;
     for (int gap = 11; gap <= 20; gap++) begin
       string figures = "";
-      for (int phase = 0; phase < PHASES; phase++) begin
-        bit locked, lost, left_lock, fell;
+      for (int phase = 0; phase < 4; phase++) begin
+        bit run_ok, lost;
         int relock_at;
-        logic [15:0] status;
-        lock_on_band_16(locked);
-        model.fmon_delay_ns = 2.5 * real'(phase);
-        repeat (4) @(negedge clk_ref);
-        fork
-          ref_dropout(gap, 0.0);
-          begin
-            lost = 1'b0;
-            fell = 1'b0;
-            while (!ref_stopped) #1;
-            while (ref_stopped) begin
-              #1;
-              if (ref_lost) lost = 1'b1;
-              if (!lock) fell = 1'b1;
-            end
-          end
-        join
-        left_lock = 1'b0;
-        relock_at = -1;
-        for (int i = 1; i <= 400 && relock_at < 0; i++) begin
-          @(posedge clk_ref);
-          if (ref_lost) lost = 1'b1;
-          if (!lock) fell = 1'b1;
-          if (dut.state != LOCK) left_lock = 1'b1;
-          if (left_lock && lock) relock_at = i;
-          if (!left_lock && i >= 200) break;
-        end
-        reg_read(ADDR_STATUS, status);
+        ref_gap_in_lock(gap, 2.5 * real'(phase), 0.0, run_ok, lost, relock_at);
+        runs++;
         figures = {figures, lost ? $sformatf(" %0d", relock_at) : " -"};
         if (lost) losses++;
         if (relock_at > worst) worst = relock_at;
-        if (!locked || lost != fell || lost != left_lock || lost != status[4]
-            || lost && (relock_at < 0 || relock_at > RELOCK_LIMIT) || !lock) begin
+        if (!run_ok) begin
           ok = 1'b0;
-          why = {why, $sformatf(" %0d at %0d", gap, phase)};
+          why = {why, $sformatf(" %0d at %.1f ns", gap, 2.5 * real'(phase))};
         end
       end
       $display("r20 gap in LOCK: %0d edges, at fmon delays 0, 2.5, 5 and 7.5 ns, cycles from the return to LOCK after a loss (- for none):%s",
                gap, figures);
     end
-    $display("r20 gap in LOCK: %0d of 40 gaps set ref_lost, worst relock %0d cycles (limit %0d)", losses, worst,
-             RELOCK_LIMIT);
-    if (losses == 0 || losses == 40) begin
+    for (int phase = 0; phase < 4; phase++) begin
+      string figures = "";
+      for (int fast = 0; fast <= 15; fast++) begin
+        bit run_ok, lost;
+        int relock_at;
+        ref_gap_in_lock(15, 2.5 * real'(phase), 0.001 * real'(fast), run_ok, lost, relock_at);
+        runs++;
+        figures = {figures, lost ? $sformatf(" %0d", relock_at) : " -"};
+        if (lost) losses++;
+        if (relock_at > worst) worst = relock_at;
+        if (!run_ok) begin
+          ok = 1'b0;
+          why = {why, $sformatf(" 15 at %.1f ns, %.1f %%", 2.5 * real'(phase), 0.1 * real'(fast))};
+        end
+      end
+      $display("r20 gap in LOCK: 15 edges, fmon delay %.1f ns, fmon 0 to 1.5 %% fast in steps of 0.1 %%, cycles from the return to LOCK after a loss (- for none):%s",
+               2.5 * real'(phase), figures);
+    end
+    $display("r20 gap in LOCK: %0d of %0d gaps set ref_lost, worst relock %0d cycles (limit 100)", losses, runs, worst);
+    if (losses == 0 || losses == runs) begin
       ok = 1'b0;
       why = {why, " no gap on each side of the watchdog's time"};
     end
