@@ -201,7 +201,9 @@ The results below are from the RTL in the behavioural loop, made by `python3 tes
 | reset | | no unknown output bit in Icarus from reset through LOCK, a monitor window, a fault, refused writes, a reference stop and a restart | pass, unknown_outputs = 0 in 11 checks of 148 bits |
 | lint, synthesis | | no Verilator warning with -Wall, Yosys synthesis without error | pass |
 
-The design notes Preset start that never left ACQUIRE, Target beyond the fine range and Relock with the fine code clamped describe the failures behind these rules. `+case=relock_sweep` (run by name only, with +band_lsb, +lsb_ps and +band, and +level for one held code) prints the relock time over held codes from 17 to 238, four sub-LSB positions and 16 steps across a period. Run once with the defaults (band 16, 122 LSB, 9 ps per LSB), its worst relock was 116 cycles in 1216 runs, with one run over 100 (held code 60). The 16 runs at code 238 with the target 0.9 LSB above it re-centred onto band 17 at their preset start and relocked there. On band 31 and 0, which re-centring can't leave, held codes nearer the outer end relock more slowly still (154 cycles at 240 on band 31 with `+band=31 +level=240`, and up to 1227 at 253), for the cause given in the design note Relock with the fine code clamped.
+The RTL of commit 932a33d was also run in the transistor loop at tt with the RTL co-simulated (`signoff sim signoff/hasten.toml loop --corner tt`, schematic with estimated wire loads, 38.0 CPU minutes) and in the loop model at tt (`MODEL_JOBS=2 signoff sim signoff/hasten.toml model --corner tt`, 23.1 CPU minutes). The loop gave locked = 1, tie_pp_ps = 20.28, lock 63.5 cycles after the step and settle_error_pct = 3.149, and the model cold_lock_us = 11.7, relock_us = 1.47, bandwidth_mhz = 2.505, flag_windows = 1 and false_flags = 0, the same figures as the RTL before the change.
+
+The design notes Preset start that never left ACQUIRE, Target beyond the fine range and Relock with the fine code clamped describe the failures behind these rules, and Lock output that pulsed at mode changes and Relock from the first cycles of TRACK those behind the lock rules. `+case=relock_sweep` (run by name only, with +band_lsb, +lsb_ps and +band, and +level for one held code) prints the relock time over held codes from 17 to 238, four sub-LSB positions and 16 steps across a period. Run once with the defaults (band 16, 122 LSB, 9 ps per LSB), its worst relock was 116 cycles in 1216 runs, with one run over 100 (held code 60). The 16 runs at code 238 with the target 0.9 LSB above it re-centred onto band 17 at their preset start and relocked there. On band 31 and 0, which re-centring can't leave, held codes nearer the outer end relock more slowly still (154 cycles at 240 on band 31 with `+band=31 +level=240`, and up to 1227 at 253), for the cause given in the design note Relock with the fine code clamped.
 
 ## Band search, watchdog and monitor
 
