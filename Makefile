@@ -24,9 +24,15 @@ test: all
 	$(PYTHON) -m pytest -q
 	signoff run signoff/hasten.toml
 
-# closed loop on transistors at the typical corner
+# Closed loop on transistors at the typical corner. signoff prints the bench's output only when it
+# ends, so the bench's progress file is followed meanwhile.
+LOOP_RUN := $(BUILD)/signoff/hasten.sim.loop
+LOOP_PROGRESS := $(LOOP_RUN)/spec/loop/tt/progress.txt
 loop: all
-	signoff sim signoff/hasten.toml loop --corner tt
+	rm -f $(LOOP_PROGRESS)
+	tail -F -s 5 $(LOOP_PROGRESS) 2>/dev/null & follower=$$!; \
+	signoff sim signoff/hasten.toml loop --corner tt --out $(LOOP_RUN); status=$$?; \
+	sleep 1; kill $$follower; exit $$status
 
 # The transistor loop at tt twice: the bench as signoff runs it (50 steps a DCO cycle), then the
 # same run with 200 steps a DCO cycle from the first sample of ACQUIRE on, the same run until then. signoff sim
@@ -58,7 +64,8 @@ crossings-settle-ff-cold:
 	signoff sim signoff/hasten.toml settle --corner ff --at temp=-40 --at vdd=1.89 --at band=15 --at fine=153 --out $(CROSSINGS)/settle_ff_cold
 
 # Block benches at the four corner crossings, outside CI. The two with the kit's res and cap against
-# the process rerun the deck that signoff assembled for the same bench, with the header rewritten.
+# the process rerun the deck that signoff assembled for the same bench (or the command bench on the
+# netlist it was given), with the header rewritten.
 crossings: crossings-settle crossings-dco-ss-cold crossings-dco-ff-hot crossings-dco-ff-rc-high crossings-dco-ss-rc-low crossings-dac-ss-cold crossings-dac-ff-hot crossings-dac-ff-rc-high crossings-dac-ss-rc-low crossings-bias-ss-cold crossings-bias-ff-hot crossings-bias-ff-rc-high crossings-bias-ss-rc-low crossings-bbpd-ss-cold crossings-bbpd-ff-hot crossings-bbpd-ff-rc-high crossings-bbpd-ss-rc-low crossings-div-ss-cold crossings-div-ff-hot crossings-div-ff-rc-high crossings-div-ss-rc-low crossings-prescaler-ss-cold crossings-prescaler-ff-hot crossings-prescaler-ff-rc-high crossings-prescaler-ss-rc-low crossings-outbuf-ss-cold crossings-outbuf-ff-hot crossings-outbuf-ff-rc-high crossings-outbuf-ss-rc-low
 
 crossings-dco-ss-cold:
@@ -68,10 +75,10 @@ crossings-dco-ff-hot:
 	signoff sim signoff/hasten.toml dco --corner ff --at temp=125 --at vdd=1.71 --out $(CROSSINGS)/dco_ff_hot
 
 crossings-dco-ff-rc-high: crossings-dco-ff-hot
-	$(PYTHON) benches/rescap_crossing.py $(CROSSINGS)/dco_ff_hot/spec/dco/ff_temp_125.0_vdd_1.71 $(CROSSINGS)/dco_ff_rc_high --process ff --rescap high --temp -40 --vdd 1.89 --post benches/dco_post.py
+	$(PYTHON) benches/rescap_crossing.py $(CROSSINGS)/dco_ff_hot/spec/dco/ff_temp_125.0_vdd_1.71 $(CROSSINGS)/dco_ff_rc_high --process ff --rescap high --temp -40 --vdd 1.89 --command benches/dco_bench.py
 
 crossings-dco-ss-rc-low: crossings-dco-ss-cold
-	$(PYTHON) benches/rescap_crossing.py $(CROSSINGS)/dco_ss_cold/spec/dco/ss_temp_-40.0_vdd_1.71 $(CROSSINGS)/dco_ss_rc_low --process ss --rescap low --temp 125 --vdd 1.71 --post benches/dco_post.py
+	$(PYTHON) benches/rescap_crossing.py $(CROSSINGS)/dco_ss_cold/spec/dco/ss_temp_-40.0_vdd_1.71 $(CROSSINGS)/dco_ss_rc_low --process ss --rescap low --temp 125 --vdd 1.71 --command benches/dco_bench.py
 
 crossings-dac-ss-cold:
 	signoff sim signoff/hasten.toml dac --corner ss --at temp=-40 --at vdd=1.71 --samples 0 --out $(CROSSINGS)/dac_ss_cold

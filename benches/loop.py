@@ -26,12 +26,32 @@ T_REF = 20e-9
 N = 16
 F_TARGET = N / T_REF
 PHASE_ERROR = 300e-12
+# The step is set and checked at the detector's inputs, after the reference's kit buffer. The
+# buffer takes about 130 ps at tt and 200 ps at ss, so a step set at the source would be short.
+STEP_TOLERANCE = 10e-12
+BUFFER_DELAY_MAX = 1e-9
 
-# band table: every band at fine 128, then five fine codes in the chosen band
-SLOT = 22e-9
-SETTLE = 6e-9
-TABLE_STEP = 25e-12
+# Band table: every band at fine 128, then five fine codes in the chosen band. A bottom plate that a
+# band change turns off needs about 60 ns at ss to settle within 0.1 LSB, so no band follows another
+# in one transient. A first run holds band 0, with every plate off, for TABLE_SETTLE, and its last
+# time point starts each band's own transient (uic) with the band's code from t = 0. The plates that
+# the band turns on settle through their switches in tens of ps, and the others start settled.
+# Windows are counted in periods of a slow estimate that lies under every corner's bands at fine
+# 128 (ss band 0 runs at about 870 MHz). The divider loads the ring differently from one period to
+# the next, in a pattern of four, so a band is read over an even number of periods and a fine code,
+# which sets the fine gain, over a multiple of four. Each further fine code in a band waits
+# TABLE_FINE_SETTLE, six of the fine DAC's time constants at ss (tail_rc).
 FINE_POINTS = (0, 64, 128, 192, 255)
+TABLE_STEP = 25e-12
+TABLE_SETTLE = 60e-9
+TABLE_SNAPSHOT_FINE = 128
+TABLE_SLOW_HZ = 850e6
+TABLE_BAND_STEP = 0.095
+TABLE_START_PERIODS = 1.0
+TABLE_WINDOW_PERIODS = 3.0
+TABLE_FINE_WINDOW_PERIODS = 6.0
+TABLE_FINE_SETTLE = 8e-9
+CODE_EDGE = 100e-12
 
 # Every part of the run, the TIE window too, takes 50 steps a DCO cycle. At 200 steps a cycle
 # in the window the transistor run would need about 30 CPU minutes more a corner, so 200 steps are
@@ -64,8 +84,46 @@ ACQUIRE = 3
 PERIOD_EDGES = 4
 
 
+# progress lines, in the run folder, while the transistor run goes on
+PROGRESS_FILE = "progress.txt"
+PROGRESS_INTERVAL = 0.2e-6
+STATES = ("RESET", "BIAS_SETTLE", "BAND_SEARCH", "ACQUIRE", "TRACK", "LOCK", "FAIL")
+
+
 class BenchError(Exception):
     """The bench can't give a figure."""
+
+
+def report(env, text):
+    """One line of the progress file, which `make loop` follows while signoff holds the output."""
+    with open(os.path.join(env["folder"], PROGRESS_FILE), "a") as handle:
+        handle.write(f"{time.strftime('%H:%M:%S')} {text}\n")
+
+
+class Progress:
+    """Simulated time, sequencer state, lock and fine code of a paused-and-resumed run, read from
+    ngspice's status callback every PROGRESS_INTERVAL of simulated time."""
+
+    def __init__(self, env, tag, t_stop, interval=PROGRESS_INTERVAL):
+        self.env, self.tag, self.t_stop, self.interval = env, tag, t_stop, interval
+        self.next = 0.0
+        self.spice = None
+
+    def line(self, now, state, lock, fine):
+        name = STATES[state] if 0 <= state < len(STATES) else f"state {state}"
+        report(self.env, f"{self.tag}: {now * 1e6:.3f} of {self.t_stop * 1e6:.3f} us simulated, {name}, "
+                         f"lock {lock}, fine {fine}, {cpu_seconds() / 60:.1f} CPU min")
+
+    def __call__(self, text):
+        if self.spice is None or not text.startswith("tran"):
+            return
+        now = self.spice.last("time")
+        if now < self.next:
+            return
+        self.next = now + self.interval
+        state = sum(int(round(self.spice.last(f"v(rec_state{bit})"))) << bit for bit in range(3))
+        fine = sum(int(round(self.spice.last(f"v(rec_fine{bit})"))) << bit for bit in range(8))
+        self.line(now, state, int(self.spice.last("v(rec_lock)") > 0.5), fine)
 
 
 def environment():
@@ -84,32 +142,60 @@ def environment():
     }
 
 
-# band table deck
-def code_sources(name, width, values, slot, vdd, edge=100e-12):
-    """PWL sources for a code bus that takes values[i] during slot i."""
+# band table decks
+def slow_period(band):
+    """A DCO period at band that no corner reaches at fine 128 or above."""
+    return (1 + TABLE_BAND_STEP * band) / TABLE_SLOW_HZ
+
+
+def table_runs(settings):
+    """The settings in runs of one band: (band, [(fine, window start, window end, periods counted in)], t_stop).
+
+    A run of one code is read over TABLE_WINDOW_PERIODS in whole pairs of periods, and a run of
+    several fine codes over TABLE_FINE_WINDOW_PERIODS in whole fours. The first window follows
+    TABLE_START_PERIODS, or TABLE_FINE_SETTLE where the fine code differs from the starting state's,
+    and each further fine code TABLE_FINE_SETTLE.
+    """
+    runs = []
+    for band, fine in settings:
+        if not runs or runs[-1][0] != band:
+            runs.append((band, []))
+        runs[-1][1].append(fine)
+    timed = []
+    for band, fines in runs:
+        periods, group = (TABLE_WINDOW_PERIODS, 2) if len(fines) == 1 else (TABLE_FINE_WINDOW_PERIODS, 4)
+        window = periods * slow_period(band)
+        t = TABLE_START_PERIODS * slow_period(band) if fines[0] == TABLE_SNAPSHOT_FINE else TABLE_FINE_SETTLE
+        slots = []
+        for index, fine in enumerate(fines):
+            if index:
+                t += TABLE_FINE_SETTLE
+            slots.append((fine, t, t + window, group))
+            t += window
+        timed.append((band, slots, t))
+    return timed
+
+
+def code_pwl(name, width, changes, vdd):
+    """alter commands for PWL sources of a code bus that takes each (time, value) in turn."""
     lines = []
     for bit in range(width):
         points = []
-        level = None
-        for index, value in enumerate(values):
-            new = vdd if (value >> bit) & 1 else 0.0
-            start = index * slot
-            if level is None:
-                points.append(f"0 {new:g}")
-            elif new != level:
-                points.append(f"{start:.6g} {level:g} {start + edge:.6g} {new:g}")
-            level = new
-        lines.append(f"v{name}{bit} {name}{bit} 0 pwl({' '.join(points)})")
+        for index, (start, value) in enumerate(changes):
+            level = vdd if (value >> bit) & 1 else 0.0
+            if index == 0:
+                points.append(f"0 {level:g}")
+            elif level != previous:
+                points.append(f"{start - CODE_EDGE / 2:.6g} {previous:g} {start + CODE_EDGE / 2:.6g} {level:g}")
+            previous = level
+        lines.append(f"alter @v{name}{bit}[pwl] = [ {' '.join(points)} ]")
     return lines
 
 
-def table_deck(env, settings, wrdata):
-    """hasten_analog with its codes stepped through (band, fine) settings, one slot each."""
-    bands = [band for band, _ in settings]
-    fines = [fine for _, fine in settings]
-    t_stop = len(settings) * SLOT
+def table_top(env, initial):
+    """The analog top with its loads and code sources, started from initial (.ic lines)."""
     vdd = env["vdd"]
-    lines = [
+    return [
         "hasten-lock band table",
         f".include {env['header']}",
         f".include {env['netlist']}",
@@ -122,10 +208,9 @@ def table_deck(env, settings, wrdata):
         "xref refin 0 0 vlogic vlogic ref sky130_fd_sc_hd__buf_2",
         "vn0 nsel0 0 0",
         f"vn1 nsel1 0 {vdd:g}",
-        *code_sources("band", 5, bands, SLOT, vdd),
-        *code_sources("fine", 8, fines, SLOT, vdd),
-        "* a small differential offset starts the ring at once, and the bank's plates start at mid-supply",
-        *(f".ic v({node})={value:g}" for node, value in RING_START.items()),
+        *(f"vband{bit} band{bit} 0 pwl(0 0)" for bit in range(5)),
+        *(f"vfine{bit} fine{bit} 0 pwl(0 0)" for bit in range(8)),
+        *initial,
         "xana vdd 0 ref bias_en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7"
         " nsel0 nsel1 sign fmon clk_out hasten_analog",
         "* 200 fF spine",
@@ -138,29 +223,94 @@ def table_deck(env, settings, wrdata):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        f"tran 5p {t_stop:.6g} 0 {TABLE_STEP:.4g}",
-        f"wrdata {wrdata} v(clk_out)",
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines) + "\n", t_stop
+
+
+def snapshot_deck(env, raw):
+    """Band 0 at TABLE_SNAPSHOT_FINE for TABLE_SETTLE, keeping only its last time points in raw."""
+    vdd = env["vdd"]
+    lines = table_top(env, ["* a small differential offset starts the ring at once, and the bank's plates start at mid-supply",
+                            *(f".ic v({node})={value:g}" for node, value in RING_START.items())])
+    lines += [*code_pwl("band", 5, [(0.0, 0)], vdd), *code_pwl("fine", 8, [(0.0, TABLE_SNAPSHOT_FINE)], vdd),
+              f"tran {TABLE_STEP:.4g} {TABLE_SETTLE:.6g} {TABLE_SETTLE - 4 * TABLE_STEP:.6g} {TABLE_STEP:.4g}",
+              f"write {raw}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def table_deck(env, settings, waves, snapshot):
+    """One transient for each run of table_runs(settings) from the snapshot, writing waves[i]."""
+    vdd = env["vdd"]
+    runs = table_runs(settings)
+    if len(runs) != len(waves):
+        raise BenchError(f"{len(runs)} runs of one band need as many waveform files, not {len(waves)}")
+    lines = table_top(env, ["* every node from the end of the band 0 run"]
+                      + [f".ic v({node})={value:.9g}" for node, value in sorted(snapshot.items())])
+    for (band, slots, t_stop), wave in zip(runs, waves):
+        changes = [(0.0, slots[0][0])] + [(start - TABLE_FINE_SETTLE, fine) for fine, start, _, _ in slots[1:]]
+        lines += [f"* band {band}, fine {' '.join(str(slot[0]) for slot in slots)}",
+                  *code_pwl("band", 5, [(0.0, band)], vdd), *code_pwl("fine", 8, changes, vdd),
+                  f"tran {TABLE_STEP:.4g} {t_stop:.6g} 0 {TABLE_STEP:.4g} uic",
+                  f"wrdata {wave} v(clk_out)",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", runs
+
+
+def paired_frequency(t, v, level, t0, t1, group=2):
+    """Mean frequency in Hz from the rising crossings inside [t0, t1], over a multiple of group periods."""
+    edges = measure.crossings(t, v, level, "rise")
+    edges = edges[(edges >= t0) & (edges <= t1)]
+    if edges.size <= group:
+        raise MeasureError(f"no {group} whole periods between {t0:.4g} s and {t1:.4g} s")
+    edges = edges[:(edges.size - 1) // group * group + 1]
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# the settled band 0 state of each header, netlist and supply, kept while the process runs
+_SNAPSHOTS = {}
+
+
+def table_snapshot(env, tag):
+    """Every node's voltage at the end of the band 0 run."""
+    key = (env["header"], env["netlist"], env["vdd"], env["root"])
+    if key not in _SNAPSHOTS:
+        folder = env["folder"]
+        raw = os.path.join(folder, f"{tag}_snapshot.raw")
+        deck = os.path.join(folder, f"{tag}_snapshot.sp")
+        with open(deck, "w") as handle:
+            handle.write(snapshot_deck(env, raw))
+        spicerun.run(deck, os.path.join(folder, f"{tag}_snapshot.log"), timeout_s=1200)
+        snapshot = spicerun.read_last_point(raw)
+        os.remove(raw)
+        if any(node.lower() not in snapshot for node in RING_START):
+            raise BenchError(f"{tag}: the band 0 run left no voltage of the ring or the bank's plates")
+        _SNAPSHOTS[key] = snapshot
+    return _SNAPSHOTS[key]
 
 
 def table_frequencies(env, settings, tag):
+    """Frequency in Hz of each (band, fine) setting, with the bank's plates settled."""
     folder = env["folder"]
+    snapshot = table_snapshot(env, tag)
+
+    runs = table_runs(settings)
+    waves = [os.path.join(folder, f"{tag}_{index}.txt") for index in range(len(runs))]
+    for wave in waves:
+        if os.path.exists(wave):
+            os.remove(wave)
     deck = os.path.join(folder, f"{tag}.sp")
-    wave = os.path.join(folder, f"{tag}.txt")
-    text, t_stop = table_deck(env, settings, wave)
+    text, runs = table_deck(env, settings, waves, snapshot)
     with open(deck, "w") as handle:
         handle.write(text)
     spicerun.run(deck, os.path.join(folder, f"{tag}.log"), timeout_s=1200)
-    data = measure.read_wrdata(wave)
-    spicerun.check_span(data, t_stop, wave)
     level = env["vdd"] / 2
-    return [
-        measure.window_frequency(data["time"], data["v(clk_out)"], level, index * SLOT + SETTLE, (index + 1) * SLOT)
-        for index in range(len(settings))
-    ]
+    frequencies = []
+    for wave, (band, slots, t_stop) in zip(waves, runs):
+        data = measure.read_wrdata(wave)
+        spicerun.check_span(data, t_stop, wave)
+        for fine, start, end, group in slots:
+            frequencies.append(paired_frequency(data["time"], data["v(clk_out)"], level, start, end, group))
+    return frequencies
 
 
 def choose_band(frequencies):
@@ -218,6 +368,33 @@ def divided_edge_near(edges, t_ref):
         raise BenchError(f"the divided clock's period is {period * 1e9:.2f} ns, too far from the reference's")
     count = round((t_ref - edges[-1]) / period)
     return edges[-1] + count * period
+
+
+def detector_reference_edge(edges, t_source):
+    """The buffered reference's rising edge at the detector that follows the source's edge at t_source."""
+    edges = np.asarray(edges, dtype=float)
+    after = edges[(edges > t_source) & (edges < t_source + BUFFER_DELAY_MAX)]
+    if after.size != 1:
+        raise BenchError(f"{after.size} rising edges of the detector's reference within "
+                         f"{BUFFER_DELAY_MAX * 1e12:.0f} ps of the source's edge at {t_source * 1e9:.3f} ns")
+    return float(after[0])
+
+
+def buffer_delay(edges, t_before):
+    """The reference buffer's delay, source to detector, at the last source edge before t_before."""
+    count = math.floor((t_before - BUFFER_DELAY_MAX - loopdeck.FIRST_EDGE) / T_REF)
+    if count < 0:
+        raise BenchError("no reference edge before the pause")
+    t_source = loopdeck.FIRST_EDGE + count * T_REF
+    return detector_reference_edge(edges, t_source) - t_source
+
+
+def placed_step(error, wanted=PHASE_ERROR):
+    """The start phase error at the detector, once it is within STEP_TOLERANCE of the wanted one."""
+    if not abs(error - wanted) <= STEP_TOLERANCE:
+        raise BenchError(f"the step at the detector is {error * 1e12:.1f} ps, not within "
+                         f"{STEP_TOLERANCE * 1e12:.0f} ps of {wanted * 1e12:.0f} ps")
+    return error
 
 
 def reference_shift(t_first, divided, phase_error=PHASE_ERROR):
@@ -336,7 +513,8 @@ def loop_run(env, band, fine, tag="loop", window_steps=STEPS_PER_CYCLE, model=No
     with open(deck, "w") as handle:
         handle.write(text.replace("\n.end\n", "\n" + "\n".join(marker_lines(max(window_steps, 200))) + "\n.end\n"))
 
-    spice = ngshared.Ngspice(os.path.join(folder, f"{tag}.log"))
+    progress = Progress(env, tag, t_stop)
+    spice = ngshared.Ngspice(os.path.join(folder, f"{tag}.log"), status=progress)
     try:
         # ngspice cuts trtol to 1 when XSPICE devices are present; 7 keeps the blocks' own accuracy
         setup = ["set num_threads=1", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames"]
@@ -345,6 +523,7 @@ def loop_run(env, band, fine, tag="loop", window_steps=STEPS_PER_CYCLE, model=No
         for command in setup + [f"source {deck}", "option numdgt=12",
                                 "save " + " ".join(loopdeck.saved_vectors())]:
             spice.command(command)
+        progress.spice = spice
 
         # before ACQUIRE: find the divided clock and plan the shift
         t_plan = t_expected - (SHIFT_PARTS + 0.5) * T_REF
@@ -355,8 +534,10 @@ def loop_run(env, band, fine, tag="loop", window_steps=STEPS_PER_CYCLE, model=No
         t_first = acquire_edge(times, state)
         if abs(t_first - t_expected) > 1e-12:
             raise BenchError(f"ACQUIRE starts at {t_first * 1e9:.2f} ns, not at {t_expected * 1e9:.2f} ns")
+        delay = buffer_delay(measure.crossings(times, spice.vector("v(ref)"), vdd / 2, "rise"), times[-1])
+        t_detector = t_first + delay
         edges = measure.crossings(times, spice.vector("v(xana.div)"), vdd / 2, "rise")
-        shift = reference_shift(t_first, divided_edge_near(edges, t_first))
+        shift = reference_shift(t_detector, divided_edge_near(edges, t_detector))
 
         # Move the reference edges in parts, each in a low phase. The DCO may still drift a
         # little, so the last part uses the divided clock predicted again at its own pause.
@@ -368,7 +549,8 @@ def loop_run(env, band, fine, tag="loop", window_steps=STEPS_PER_CYCLE, model=No
             times = reached(spice, pause)
             if index == len(plan) - 1:
                 edges = measure.crossings(times, spice.vector("v(xana.div)"), vdd / 2, "rise")
-                shift = last_part(t_first, pause, applied, reference_shift(t_first, divided_edge_near(edges, t_first)))
+                shift = last_part(t_first, pause, applied,
+                                  reference_shift(t_detector, divided_edge_near(edges, t_detector)))
                 total = shift
             spice.command(f"alter @vref[pulse] = [ {loopdeck.reference_pulse(total, vdd)[6:-1]} ]")
             applied = total
@@ -407,7 +589,7 @@ def reached(spice, t_pause):
 
 
 def phase_error(data, vdd, t_ref):
-    """Divided clock minus reference at one reference edge, nearest divided edge."""
+    """Divided clock minus reference at the detector's reference edge t_ref, nearest divided edge."""
     edges = measure.crossings(data["time"], data["v(xana.div)"], vdd / 2, "rise")
     if edges.size == 0:
         raise BenchError("the divided clock has no rising edge")
@@ -416,14 +598,16 @@ def phase_error(data, vdd, t_ref):
 
 
 def settling(data, vdd, t_first, shift):
-    """Start phase error, lock window, settling in cycles from the stepped edge to lock, and the
-    integrator averaged over the lock window (None where lock did not hold through it)."""
+    """Start phase error at the detector, lock window, settling in cycles from the stepped edge to
+    lock, and the integrator averaged over the lock window (None where lock did not hold through it).
+    A start error that misses PHASE_ERROR by more than STEP_TOLERANCE fails the bench."""
     times = data["time"]
-    t_stepped = t_first + shift
+    t_stepped = detector_reference_edge(measure.crossings(times, data["v(ref)"], vdd / 2, "rise"), t_first + shift)
+    start_error = placed_step(phase_error(data, vdd, t_stepped))
     if loopdeck.read_state(data)[np.searchsorted(times, t_stepped + T_REF / 4)] != ACQUIRE:
         raise BenchError("the logic was not in ACQUIRE at the first stepped reference edge")
     start, end, locked, t_lock = lock_window(times, loopdeck.read_lock(data), t_stepped, times[-1])
-    result = {"start_error": phase_error(data, vdd, t_stepped), "start": start, "end": end, "locked": locked,
+    result = {"start_error": start_error, "start": start, "end": end, "locked": locked,
               "t_lock": t_lock, "t_stepped": t_stepped, "lock_cycles": None, "integrator": None}
     if t_lock is not None:
         result["lock_cycles"] = (t_lock - t_stepped) / T_REF
@@ -466,17 +650,26 @@ def main(arguments):
     started = time.monotonic()
     env = environment()
     vdd = env["vdd"]
+    progress = os.path.join(env["folder"], PROGRESS_FILE)
+    if os.path.exists(progress):
+        os.remove(progress)
 
+    report(env, f"loop {env['corner']}: band table, 32 bands at fine 128")
+    before = cpu_seconds()
     bands = list(range(32))
     coarse = table_frequencies(env, [(band, 128) for band in bands], "table_bands")
     band = choose_band(coarse)
+    report(env, f"loop {env['corner']}: fine table in band {band}")
     points = table_frequencies(env, [(band, code) for code in FINE_POINTS], "table_fine")
     fine = choose_fine(FINE_POINTS, points)
+    table_minutes = (cpu_seconds() - before) / 60
+    report(env, f"loop {env['corner']}: preset band {band}, fine {fine}, tables took {table_minutes:.2f} CPU min")
 
     weights = fit.dac_weights(env)
     detector = fit.detector_parameters(env)
     fit.print_parameters(weights, detector, env["corner"])
 
+    report(env, f"loop {env['corner']}: transistor loop from the preset codes")
     data, t_first, shift = loop_run(env, band, fine, window_steps=window_steps)
     times = data["time"]
     t_stop = times[-1]
@@ -509,6 +702,7 @@ def main(arguments):
     figures.update({
         "preset_band": band,
         "preset_fine": fine,
+        "table_cpu_minutes": table_minutes,
         "start_phase_error_ps": run["start_error"] * 1e12,
         "sim_time_us": t_stop * 1e6,
         "transistor_cpu_minutes": cpu_seconds() / 60,
@@ -519,7 +713,9 @@ def main(arguments):
     # the model from the same codes and step, once the transistor figures are out
     if not locked:
         raise BenchError("the transistor run did not hold lock, so the model has nothing to match")
+    report(env, f"loop {env['corner']}: transistor run done, locked {int(locked)}; the model from the same codes")
     model_comparison(env, band, fine, points, coarse, weights, detector, run)
+    report(env, f"loop {env['corner']}: done")
     print(f"cpu_minutes = {cpu_seconds() / 60:.6g}")
     print(f"wall_minutes = {(time.monotonic() - started) / 60:.6g}")
     return 0

@@ -37,7 +37,7 @@ def fatal_line(line):
 class Ngspice:
     """One ngspice instance in this process. Every line it prints goes to the log."""
 
-    def __init__(self, log_path, library=None):
+    def __init__(self, log_path, library=None, status=None):
         name = library or ctypes.util.find_library("ngspice") or "libngspice.so.0"
         try:
             self._lib = ctypes.CDLL(name)
@@ -46,6 +46,9 @@ class Ngspice:
         self._log = open(log_path, "w")
         self._new = []
         self._exited = None
+        # status(text) is called with ngspice's progress lines ("tran: 12.3%") while a run goes on
+        self.status = status
+        self._status_error = None
         # the callbacks must outlive the library's use of them
         self._callbacks = (_SEND_CHAR(self._on_char), _SEND_STAT(self._on_stat), _EXIT(self._on_exit))
         self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
@@ -59,6 +62,12 @@ class Ngspice:
         return 0
 
     def _on_stat(self, text, ident, user):
+        # an exception can't cross the library, so it is kept and raised once the command returns
+        if self.status is not None and self._status_error is None:
+            try:
+                self.status(text.decode(errors="replace"))
+            except Exception as error:  # noqa: BLE001
+                self._status_error = error
         return 0
 
     def _on_exit(self, status, unload, quit_, ident, user):
@@ -74,6 +83,8 @@ class Ngspice:
         self._log.flush()
         if self._exited is not None:
             raise SimulationError(f"ngspice exited with {self._exited} during: {text[:80]}")
+        if self._status_error is not None:
+            raise SimulationError(f"the progress report failed during {text[:60]}: {self._status_error}")
         for line in self._new:
             if fatal_line(line):
                 raise SimulationError(f"{text[:60]}: {line.strip()[:120]}")
@@ -98,6 +109,14 @@ class Ngspice:
             raise SimulationError(f"ngspice has no real vector {name}")
         info = pointer.contents
         return np.ctypeslib.as_array(info.realdata, shape=(info.length,)).copy()
+
+    def last(self, name):
+        """The last value of a real vector of the current plot, without copying the vector."""
+        pointer = self._lib.ngGet_Vec_Info(name.encode())
+        if not pointer or not pointer.contents.realdata or pointer.contents.length < 1:
+            raise SimulationError(f"ngspice has no real vector {name}")
+        info = pointer.contents
+        return float(info.realdata[info.length - 1])
 
     def close(self):
         self._log.close()

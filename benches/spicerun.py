@@ -5,6 +5,8 @@ import re
 import resource
 import subprocess
 
+import numpy as np
+
 from measure import MeasureError
 
 # lines of an ngspice log that void a run
@@ -53,3 +55,30 @@ def check_span(data, t_stop, path):
         raise MeasureError(f"{path}: no time column")
     if data["time"][-1] < 0.999 * t_stop:
         raise SimulationError(f"{path}: the run stopped at {data['time'][-1]:.4g} s, before {t_stop:.4g} s")
+
+
+def read_last_point(path):
+    """{node: voltage} at the last time point of a binary ngspice raw file, without devices' internal nodes."""
+    with open(path, "rb") as handle:
+        blob = handle.read()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path}: not a binary raw file")
+    header = blob[:marker].decode(errors="replace").split("\n")
+    try:
+        count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
+        first = header.index("Variables:") + 1
+    except (StopIteration, ValueError) as error:
+        raise SimulationError(f"{path}: unreadable header ({error})") from None
+    names = [line.split()[1] for line in header[first:first + count]]
+    kinds = [line.split()[2] for line in header[first:first + count]]
+    payload = blob[marker + len("Binary:\n"):]
+    if len(payload) % 8:
+        raise SimulationError(f"{path}: the data ends inside a value")
+    data = np.frombuffer(payload, dtype="<f8")
+    if points < 1 or data.size != points * count or len(names) != count:
+        raise SimulationError(f"{path}: {data.size} values for {points} points of {count} variables")
+    last = data[-count:]
+    return {name[2:-1] if name.startswith("v(") else name: float(value)
+            for name, kind, value in zip(names, kinds, last) if kind == "voltage" and "#" not in name}

@@ -182,3 +182,197 @@ def test_behavioural_top_needs_one_instance():
         loop.behavioural_top("title\nxana vdd 0 ref hasten_analog\n.end\n", {"detector_offset": 0.0})
     with pytest.raises(loop.BenchError):
         loop.behavioural_top(DECK + DECK, {"detector_offset": 0.0})
+
+
+# the step at the detector's reference input
+def test_detector_reference_edge_follows_the_source_edge():
+    edges = 10e-9 + 0.13e-9 + T * np.arange(40)
+    assert loop.detector_reference_edge(edges, 10e-9 + 5 * T) == pytest.approx(10.13e-9 + 5 * T)
+    # an edge before the source's one is not its buffered edge
+    with pytest.raises(loop.BenchError):
+        loop.detector_reference_edge(edges, 10.2e-9 + 5 * T)
+
+
+def test_detector_reference_edge_missing_fails():
+    with pytest.raises(loop.BenchError):
+        loop.detector_reference_edge(np.array([]), 100e-9)
+    with pytest.raises(loop.BenchError):
+        loop.detector_reference_edge(np.array([50e-9]), 10e-9)
+
+
+@pytest.mark.parametrize("delay", [0.13e-9, 0.21e-9])
+def test_buffer_delay_known_answer(delay):
+    edges = loop.loopdeck.FIRST_EDGE + delay + T * np.arange(40)
+    assert loop.buffer_delay(edges, 700.5e-9) == pytest.approx(delay)
+
+
+def test_buffer_delay_needs_the_buffered_edge():
+    edges = loop.loopdeck.FIRST_EDGE + 0.13e-9 + T * np.arange(20)
+    with pytest.raises(loop.BenchError):
+        loop.buffer_delay(edges, 700.5e-9)
+
+
+@pytest.mark.parametrize("delay", [0.13e-9, 0.21e-9])
+def test_shift_against_the_detector_edge_gives_300_ps_there(delay):
+    t_first = 770e-9
+    divided = 775.4e-9
+    shift = loop.reference_shift(t_first + delay, divided)
+    error = divided - (t_first + shift + delay)
+    assert error == pytest.approx(300e-12, abs=1e-15)
+    # set against the source edge, the detector would see the buffer's delay less
+    short = divided - (t_first + loop.reference_shift(t_first, divided) + delay)
+    assert short == pytest.approx(300e-12 - delay, abs=1e-15)
+
+
+def test_placed_step_within_10_ps_either_way():
+    assert loop.placed_step(309e-12) == pytest.approx(309e-12)
+    assert loop.placed_step(291e-12) == pytest.approx(291e-12)
+    for error in (311e-12, 289e-12, 170e-12, -300e-12, 600e-12, float("nan")):
+        with pytest.raises(loop.BenchError):
+            loop.placed_step(error)
+
+
+def test_start_error_read_at_the_detector():
+    # source edge at 770 ns, buffered edge 130 ps later, divided clock 300 ps after that
+    t, ref = square([750.13e-9, 770.13e-9, 790.13e-9], 800e-9, step=1e-12)
+    _, div = square([750.43e-9, 770.43e-9, 790.43e-9], 800e-9, step=1e-12)
+    data = {"time": t, "v(ref)": ref, "v(xana.div)": div}
+    edges = loop.measure.crossings(t, ref, 0.9, "rise")
+    t_detector = loop.detector_reference_edge(edges, 770e-9)
+    assert loop.placed_step(loop.phase_error(data, 1.8, t_detector)) == pytest.approx(300e-12, abs=2e-12)
+    # the divided clock early by as much is refused, not read as its size
+    _, early = square([749.83e-9, 769.83e-9, 789.83e-9], 800e-9, step=1e-12)
+    with pytest.raises(loop.BenchError):
+        loop.placed_step(loop.phase_error({**data, "v(xana.div)": early}, 1.8, t_detector))
+
+
+# band table runs from the settled band 0 state
+def test_table_runs_group_one_band_and_time_its_windows():
+    runs = loop.table_runs([(0, 128), (6, 0), (6, 64), (6, 255)])
+    assert [band for band, _, _ in runs] == [0, 6]
+    (fine, start, end, group), = runs[0][1]
+    assert (fine, start, group) == (128, pytest.approx(loop.TABLE_START_PERIODS * loop.slow_period(0)), 2)
+    assert end - start == pytest.approx(loop.TABLE_WINDOW_PERIODS * loop.slow_period(0))
+    slots = runs[1][1]
+    assert [(fine, group) for fine, _, _, group in slots] == [(0, 4), (64, 4), (255, 4)]
+    # a fine code other than the starting state's waits for the DAC, as does each further code
+    assert slots[0][1] == pytest.approx(loop.TABLE_FINE_SETTLE)
+    assert slots[1][1] - slots[0][2] == pytest.approx(loop.TABLE_FINE_SETTLE)
+    assert runs[1][2] == pytest.approx(slots[-1][2])
+    assert slots[0][2] - slots[0][1] == pytest.approx(loop.TABLE_FINE_WINDOW_PERIODS * loop.slow_period(6))
+
+
+def test_table_runs_keep_a_band_that_returns_apart():
+    assert [band for band, _, _ in loop.table_runs([(3, 128), (4, 128), (3, 128)])] == [3, 4, 3]
+
+
+def test_slow_period_lies_above_the_bands():
+    # band 0 at ss runs at about 900 MHz and band 31 at about 270 MHz (doc/dco.md)
+    assert 1 / loop.slow_period(0) < 900e6
+    assert 1 / loop.slow_period(31) < 270e6
+    assert loop.slow_period(31) > loop.slow_period(30) > loop.slow_period(0)
+
+
+def test_code_pwl_steps_each_bit():
+    lines = loop.code_pwl("fine", 2, [(0.0, 1), (10e-9, 2), (20e-9, 2)], 1.8)
+    assert lines[0] == "alter @vfine0[pwl] = [ 0 1.8 9.95e-09 1.8 1.005e-08 0 ]"
+    assert lines[1] == "alter @vfine1[pwl] = [ 0 0 9.95e-09 0 1.005e-08 1.8 ]"
+
+
+def write_raw(path, names, rows, points=None):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(names)]
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(header) + "\nBinary:\n").encode())
+        handle.write(np.asarray([value for row in rows for value in row], dtype="<f8").tobytes())
+
+
+def test_read_last_point_keeps_node_voltages(tmp_path):
+    names = [("time", "time"), ("v(xana.xdco.ring0p)", "voltage"), ("xana.vtune", "voltage"),
+             ("v(m.xana.xm1.msky130_fd_pr__nfet_01v8#body)", "voltage"), ("i(vdd)", "current")]
+    path = tmp_path / "snap.raw"
+    write_raw(path, names, [[1e-9, 0.2, 0.7, 0.0, -1e-3], [2e-9, 1.3, 0.9, 0.1, -2e-3]])
+    assert loop.spicerun.read_last_point(path) == {"xana.xdco.ring0p": 1.3, "xana.vtune": 0.9}
+
+
+def test_read_last_point_fails_on_a_short_or_foreign_file(tmp_path):
+    names = [("time", "time"), ("v(a)", "voltage")]
+    path = tmp_path / "short.raw"
+    write_raw(path, names, [[1e-9, 0.2], [2e-9]], points=2)
+    with pytest.raises(loop.SimulationError):
+        loop.spicerun.read_last_point(path)
+    text = tmp_path / "text.raw"
+    text.write_text("Title: x\nValues:\n0 1\n")
+    with pytest.raises(loop.SimulationError):
+        loop.spicerun.read_last_point(text)
+
+
+# progress lines
+class FakeSpice:
+    def __init__(self, now, state, lock, fine):
+        self.values = {"time": now, "v(rec_lock)": lock}
+        self.values.update({f"v(rec_state{bit})": state >> bit & 1 for bit in range(3)})
+        self.values.update({f"v(rec_fine{bit})": fine >> bit & 1 for bit in range(8)})
+
+    def last(self, name):
+        return float(self.values[name])
+
+
+def test_progress_reports_time_state_and_fine_every_interval(tmp_path):
+    env = {"folder": str(tmp_path)}
+    progress = loop.Progress(env, "loop", 6e-6, interval=0.2e-6)
+    progress.spice = FakeSpice(0.05e-6, 1, 0, 131)
+    progress("tran: 1.0%")
+    progress.spice = FakeSpice(0.15e-6, 3, 0, 131)
+    progress("tran: 2.5%")
+    progress.spice = FakeSpice(1.25e-6, 5, 1, 130)
+    progress("tran: 20.8%")
+    progress("--ready--")
+    lines = (tmp_path / loop.PROGRESS_FILE).read_text().splitlines()
+    assert len(lines) == 2
+    assert "loop: 0.050 of 6.000 us simulated, BIAS_SETTLE, lock 0, fine 131" in lines[0]
+    assert "loop: 1.250 of 6.000 us simulated, LOCK, lock 1, fine 130" in lines[1]
+
+
+def test_progress_fails_on_a_missing_vector(tmp_path):
+    progress = loop.Progress({"folder": str(tmp_path)}, "loop", 6e-6)
+
+    class Empty:
+        def last(self, name):
+            raise loop.SimulationError(f"ngspice has no real vector {name}")
+
+    progress.spice = Empty()
+    with pytest.raises(loop.SimulationError):
+        progress("tran: 1.0%")
+
+
+def alternating_clock(periods, start=0.0, step=1e-12):
+    """A clock whose periods follow the given list, over and over."""
+    edges = [start]
+    while edges[-1] < 60e-9:
+        edges.append(edges[-1] + periods[(len(edges) - 1) % len(periods)])
+    return square(edges, 60e-9, step=step, width=min(periods) / 2)
+
+
+def test_paired_frequency_known_answer_and_whole_pairs():
+    # periods alternate 1.20 and 1.30 ns: a pair is 2.5 ns, 800 MHz
+    t, v = alternating_clock([1.2e-9, 1.3e-9])
+    assert loop.paired_frequency(t, v, 0.9, 0.0, 9e-9) == pytest.approx(800e6, rel=1e-3)
+    # a window of three periods would read 1/1.233 ns; it is cut to the first pair
+    assert loop.paired_frequency(t, v, 0.9, 0.0, 3.75e-9) == pytest.approx(800e6, rel=1e-3)
+
+
+def test_paired_frequency_in_fours():
+    # four periods of 1.2, 1.3, 1.2, 1.5 ns: 5.2 ns for four
+    t, v = alternating_clock([1.2e-9, 1.3e-9, 1.2e-9, 1.5e-9])
+    assert loop.paired_frequency(t, v, 0.9, 0.0, 11e-9, group=4) == pytest.approx(4 / 5.2e-9, rel=1e-3)
+    assert loop.paired_frequency(t, v, 0.9, 0.0, 11e-9, group=2) != pytest.approx(4 / 5.2e-9, rel=1e-3)
+
+
+def test_paired_frequency_needs_whole_groups():
+    t, v = alternating_clock([1.2e-9, 1.3e-9])
+    with pytest.raises(MeasureError):
+        loop.paired_frequency(t, v, 0.9, 0.0, 2.4e-9)
+    with pytest.raises(MeasureError):
+        loop.paired_frequency(t, v, 0.9, 0.0, 4.9e-9, group=4)
