@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""DCO bench: band table from the waveforms, then range, band overlap and power."""
+"""DCO bench's measurement: band table from the waveforms, then range, band overlap and power."""
 
 import glob
 import os
@@ -37,11 +37,8 @@ def settings(path, vdd):
     t = wave["time"]
     differential = wave["v(outp)"] - wave["v(outn)"]
 
-    # fine end from the level of the fine code drive, which takes exactly two values in a file
+    # fine end from the level of the fine code drive, at one rail or the other
     drive = wave["v(fine_in)"]
-    if drive.max() - drive.min() < 0.2:
-        raise measure.MeasureError(f"{path}: the fine code drive does not step between the fine ends")
-    middle = (drive.max() + drive.min()) / 2
 
     rises = measure.crossings(t, differential, 0.0, "rise")
     falls = measure.crossings(t, differential, 0.0, "fall")
@@ -52,9 +49,11 @@ def settings(path, vdd):
         if any(bit.min() != bit.max() for bit in bits):
             raise measure.MeasureError(f"{path}: the band code changes inside the window at {start:.4g} s")
         band = sum(int(bit[0]) << index for index, bit in enumerate(bits))
-        levels = drive[inside] > middle
+        levels = drive[inside] > vdd / 2
         if levels.min() != levels.max():
             raise measure.MeasureError(f"{path}: the fine code changes inside the window at {start:.4g} s")
+        if abs(drive[inside] - (vdd if levels[0] else 0.0)).max() > 0.1 * vdd:
+            raise measure.MeasureError(f"{path}: the fine code drive is off its rail in the window at {start:.4g} s")
         fine = FINE_CODES[int(levels[0])]
 
         # Both edges of the differential output count, and the span runs from one edge to the

@@ -49,6 +49,25 @@ def figure_lines(log):
     return [line.strip() for line in log.splitlines() if re.match(r"^\s*[A-Za-z_]\w*\s*=\s*\S+\s*$", line)]
 
 
+def rerun_command(args):
+    """A command bench's figures with the header rewritten, in the bench's own environment."""
+    header_path = args.out / "header.spice"
+    header_path.write_text("\n".join(header(args.process, args.rescap, args.temp, args.vdd)) + "\n")
+    env = dict(os.environ, SIGNOFF_HEADER=str(header_path.resolve()),
+               SIGNOFF_NETLIST=str((args.out / "cells.spice").resolve()), SIGNOFF_DIR=str(args.out.resolve()),
+               SIGNOFF_VDD=f"{args.vdd:g}", SIGNOFF_TEMP=f"{args.temp:g}", SIGNOFF_CORNER=args.process,
+               SIGNOFF_PROCESS=args.process)
+    result = subprocess.run([sys.executable, args.command], env=env, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    (args.out / "command.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.exit(f"the bench failed in {args.out}, see command.log")
+    figures = figure_lines(result.stdout)
+    if not figures:
+        sys.exit(f"the bench printed no figure in {args.out}, see command.log")
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("source", type=Path, help="a run folder of signoff sim (run.sp, cells.spice)")
@@ -58,12 +77,16 @@ def main():
     parser.add_argument("--temp", type=float, required=True)
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--post", help="post script of the bench")
+    parser.add_argument("--command", help="script of a command bench, rerun with the rewritten header")
     args = parser.parse_args()
 
     if args.out.exists():
         shutil.rmtree(args.out)
     args.out.mkdir(parents=True)
     shutil.copy(args.source / "cells.spice", args.out / "cells.spice")
+    if args.command:
+        print(f"{args.out.name}: " + ", ".join(rerun_command(args)))
+        return
     deck = rewrite((args.source / "run.sp").read_text(), args.process, args.rescap, args.temp, args.vdd)
     (args.out / "run.sp").write_text(deck)
 

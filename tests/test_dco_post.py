@@ -161,3 +161,18 @@ def test_script_prints_figures_or_nothing(tmp_path):
     assert done.returncode == 0
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
     assert names == ["f_low_mhz", "f_high_mhz", "overlap_pct", "dco_power_mw"]
+
+
+def test_fine_drive_off_its_rail_fails(tmp_path):
+    paths = bench_files(tmp_path, known_table())
+    text = Path(paths[0]).read_text().splitlines()
+    header = text[0].split()
+    column = header.index("v(fine_in)")
+    rows = []
+    for line in text[1:]:
+        values = line.split()
+        values[column] = f"{0.9:.12e}"
+        rows.append(" ".join(values))
+    Path(paths[0]).write_text("\n".join([text[0]] + rows) + "\n")
+    with pytest.raises(MeasureError):
+        dco_post.band_table(paths, VDD)

@@ -54,3 +54,37 @@ def test_figure_lines_keep_only_name_value_lines():
     log = "Circuit: bench\nf_high_mhz = 927.9\n  tau_ns =  1.28 \nwarning: x = y z\nnot a figure\n"
     assert rescap_crossing.figure_lines(log) == ["f_high_mhz = 927.9", "tau_ns =  1.28"]
     assert rescap_crossing.figure_lines("") == []
+
+
+def command_args(tmp_path, script):
+    import argparse
+
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "cells.spice").write_text("* cells\n")
+    bench = tmp_path / "bench.py"
+    bench.write_text(script)
+    return argparse.Namespace(out=out, command=str(bench), process="ff", rescap="high", temp=-40.0, vdd=1.89)
+
+
+def test_rerun_command_gives_the_bench_its_rewritten_header(tmp_path):
+    script = ("import os\n"
+              "header = open(os.environ['SIGNOFF_HEADER']).read()\n"
+              "assert 'res_high__cap_high.spice' in header and '.temp -40' in header\n"
+              "assert os.path.isfile(os.environ['SIGNOFF_NETLIST'])\n"
+              "print('note: not a figure')\n"
+              "print('vdd_seen = ' + os.environ['SIGNOFF_VDD'])\n"
+              "print('corner_is_ff = ' + str(int(os.environ['SIGNOFF_CORNER'] == 'ff')))\n")
+    args = command_args(tmp_path, script)
+    assert rescap_crossing.rerun_command(args) == ["vdd_seen = 1.89", "corner_is_ff = 1"]
+
+
+def test_rerun_command_fails_on_a_failed_or_silent_bench(tmp_path):
+    args = command_args(tmp_path, "import sys\nprint('x = 1')\nsys.exit(1)\n")
+    with pytest.raises(SystemExit):
+        rescap_crossing.rerun_command(args)
+    silent = tmp_path / "silent"
+    silent.mkdir()
+    args = command_args(silent, "print('nothing here')\n")
+    with pytest.raises(SystemExit):
+        rescap_crossing.rerun_command(args)
