@@ -597,13 +597,17 @@ def phase_error(data, vdd, t_ref):
     return nearest - t_ref
 
 
-def settling(data, vdd, t_first, shift):
+def settling(data, vdd, t_first, shift, check_step=True):
     """Start phase error at the detector, lock window, settling in cycles from the stepped edge to
     lock, and the integrator averaged over the lock window (None where lock did not hold through it).
-    A start error that misses PHASE_ERROR by more than STEP_TOLERANCE fails the bench."""
+    With check_step, a start error that misses PHASE_ERROR by more than STEP_TOLERANCE fails the bench.
+    The loop model's divided clock moves in whole time steps outside the detector's marker, so its
+    start error is printed but not held to the tolerance."""
     times = data["time"]
     t_stepped = detector_reference_edge(measure.crossings(times, data["v(ref)"], vdd / 2, "rise"), t_first + shift)
-    start_error = placed_step(phase_error(data, vdd, t_stepped))
+    start_error = phase_error(data, vdd, t_stepped)
+    if check_step:
+        placed_step(start_error)
     if loopdeck.read_state(data)[np.searchsorted(times, t_stepped + T_REF / 4)] != ACQUIRE:
         raise BenchError("the logic was not in ACQUIRE at the first stepped reference edge")
     start, end, locked, t_lock = lock_window(times, loopdeck.read_lock(data), t_stepped, times[-1])

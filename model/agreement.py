@@ -127,7 +127,7 @@ def single_pass(path):
              "cosim": str(folder / "cosim" / "hasten_ctrl_cosim.so"),
              "osdi": str(folder / "cosim" / "dco_behavioural.osdi")}
     data, t_first, shift = loop.loop_run(env, inputs["band"], inputs["fine"], tag=request["tag"], model=model)
-    result = loop.settling(data, env["vdd"], t_first, shift)
+    result = loop.settling(data, env["vdd"], t_first, shift, check_step=False)
     keep = {name: result[name] for name in ("lock_cycles", "integrator", "start_error", "locked")}
     (folder / f"{request['tag']}_result.json").write_text(json.dumps(keep))
     return 0

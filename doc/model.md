@@ -6,7 +6,7 @@ The loop model is the closed loop of doc/cosim.md with the behavioural analog to
 
 | Parameter | Source |
 |---|---|
-| Frequency of every band at fine 128 | band table of benches/loop.py (`table_frequencies`), 32 slots of 22 ns on the schematic analog top |
+| Frequency of every band at fine 128 | band table of benches/loop.py (`table_frequencies`) on the schematic analog top, each band from the settled state of a band 0 run (doc/notes/band-table-settling.md) |
 | Fine curve of the band nearest 800 MHz | the same code at fine 0, 64, 128, 192 and 255 in that band |
 | Fine gain | line through the inner three fine codes, printed as kfine_model_mhz_per_lsb, beside the end-point gain kfine_mhz_per_lsb |
 | Fine nonlinearity | largest departure of the five fine codes from their end-point line, in LSB (fine_nonlinearity_lsb) |
