@@ -30,7 +30,7 @@ LOOP_RUN := $(BUILD)/signoff/hasten.sim.loop
 LOOP_PROGRESS := $(LOOP_RUN)/spec/loop/tt/progress.txt
 loop: all
 	rm -f $(LOOP_PROGRESS)
-	tail -F -s 5 $(LOOP_PROGRESS) 2>/dev/null & follower=$$!; \
+	@tail -F -s 5 $(LOOP_PROGRESS) 2>/dev/null & follower=$$!; \
 	signoff sim signoff/hasten.toml loop --corner tt --out $(LOOP_RUN); status=$$?; \
 	sleep 1; kill $$follower; exit $$status
 

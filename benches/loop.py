@@ -37,9 +37,9 @@ BUFFER_DELAY_MAX = 1e-9
 # time point starts each band's own transient (uic) with the band's code from t = 0. The plates that
 # the band turns on settle through their switches in tens of ps, and the others start settled.
 # Windows are counted in periods of a slow estimate that lies under every corner's bands at fine
-# 128 (ss band 0 runs at about 870 MHz). The divider loads the ring differently from one period to
-# the next, in a pattern of four, so a band is read over an even number of periods and a fine code,
-# which sets the fine gain, over a multiple of four. Each further fine code in a band waits
+# 128 (ss band 0 runs at about 870 MHz). The divider and the prescaler load the ring differently from
+# one period to the next, in a pattern of up to eight, and a window of two periods can read 0.1 %
+# off at tt, so every window counts a multiple of four periods. Each further fine code in a band waits
 # TABLE_FINE_SETTLE, six of the fine DAC's time constants at ss (tail_rc).
 FINE_POINTS = (0, 64, 128, 192, 255)
 TABLE_STEP = 25e-12
@@ -48,7 +48,7 @@ TABLE_SNAPSHOT_FINE = 128
 TABLE_SLOW_HZ = 850e6
 TABLE_BAND_STEP = 0.095
 TABLE_START_PERIODS = 1.0
-TABLE_WINDOW_PERIODS = 3.0
+TABLE_WINDOW_PERIODS = 5.0
 TABLE_FINE_WINDOW_PERIODS = 6.0
 TABLE_FINE_SETTLE = 8e-9
 CODE_EDGE = 100e-12
@@ -151,8 +151,8 @@ def slow_period(band):
 def table_runs(settings):
     """The settings in runs of one band: (band, [(fine, window start, window end, periods counted in)], t_stop).
 
-    A run of one code is read over TABLE_WINDOW_PERIODS in whole pairs of periods, and a run of
-    several fine codes over TABLE_FINE_WINDOW_PERIODS in whole fours. The first window follows
+    A run of one code is read over TABLE_WINDOW_PERIODS and a run of several fine codes over
+    TABLE_FINE_WINDOW_PERIODS, each in whole fours of periods. The first window follows
     TABLE_START_PERIODS, or TABLE_FINE_SETTLE where the fine code differs from the starting state's,
     and each further fine code TABLE_FINE_SETTLE.
     """
@@ -163,7 +163,7 @@ def table_runs(settings):
         runs[-1][1].append(fine)
     timed = []
     for band, fines in runs:
-        periods, group = (TABLE_WINDOW_PERIODS, 2) if len(fines) == 1 else (TABLE_FINE_WINDOW_PERIODS, 4)
+        periods, group = (TABLE_WINDOW_PERIODS, 4) if len(fines) == 1 else (TABLE_FINE_WINDOW_PERIODS, 4)
         window = periods * slow_period(band)
         t = TABLE_START_PERIODS * slow_period(band) if fines[0] == TABLE_SNAPSHOT_FINE else TABLE_FINE_SETTLE
         slots = []

@@ -52,3 +52,14 @@ def test_bands_deck_runs_every_band_from_the_snapshot():
     # the starting .ic of the band 0 run is not repeated
     assert ".ic v(xdco.ring0n)=0.8" not in text
     assert text.count("wrdata /run/w31.txt") == 1
+
+
+def test_bench_outside_signoff_prints_no_figure(tmp_path):
+    import os
+    import subprocess
+
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "dco_bench.py")], cwd=tmp_path,
+                          env=environment, capture_output=True, text=True)
+    assert done.returncode != 0 and " = " not in done.stdout
+    assert "not run by signoff" in done.stderr

@@ -251,7 +251,7 @@ def test_table_runs_group_one_band_and_time_its_windows():
     runs = loop.table_runs([(0, 128), (6, 0), (6, 64), (6, 255)])
     assert [band for band, _, _ in runs] == [0, 6]
     (fine, start, end, group), = runs[0][1]
-    assert (fine, start, group) == (128, pytest.approx(loop.TABLE_START_PERIODS * loop.slow_period(0)), 2)
+    assert (fine, start, group) == (128, pytest.approx(loop.TABLE_START_PERIODS * loop.slow_period(0)), 4)
     assert end - start == pytest.approx(loop.TABLE_WINDOW_PERIODS * loop.slow_period(0))
     slots = runs[1][1]
     assert [(fine, group) for fine, _, _, group in slots] == [(0, 4), (64, 4), (255, 4)]

@@ -91,6 +91,20 @@ and 22 s without, since each res_xhigh_po tie carries a voltage-dependent body r
 ngspice evaluates at every iteration. The transistor loop has not been run with the ties, and it
 should slow by a similar share of the time it spends in the oscillator.
 
+Since then the bench reads every band from the settled state of the bank (see Bench below and
+doc/notes/band-table-settling.md). `signoff sim signoff/hasten.toml dco --corner C --out
+build/sim_dco_C` on commit f624a02 gave, against the same command on a74204b:
+
+| Figure | tt before | tt settled | ss before | ss settled | ff before | ff settled |
+|---|---|---|---|---|---|---|
+| f_high_mhz (range_high, at least 800) | 1191 | 1189 | 927.9 | 927.5 | 1584 | 1582 |
+| f_low_mhz (range_low, at most 600) | 360.6 | 360.5 | 256.2 | 256.0 | 530.3 | 530.0 |
+| overlap_pct (band_overlap, at least 30) | 45.5 | 46.01 | 32.71 | 31.76 | 57.82 | 58.33 |
+| dco_power_mw | 6.589 | 6.59 | 4.851 | 4.852 | 9.315 | 9.314 |
+
+Every row is still met. The least overlap at ss fell by about a point, which is the optimism of
+reading bands while a plate turned off by the band change still settled.
+
 ## Tuning curve
 
 Scratch runs of dco_core alone, with vtune from an ideal source in 0.1 V steps and 20 fF on each tap, gave these frequencies (MHz). Every curve falls monotonically, and from 0.6 to 1.4 V the steepest 0.1 V step is at most 1.14 times the mean slope, so the gain of one LSB varies little across the span.
@@ -109,11 +123,11 @@ Scratch runs of dco_core alone, with vtune from an ideal source in 0.1 V steps a
 
 benches/dco.sp holds the bench's circuit. Each band code reaches the core through a kit buffer from a PWL source, and outp and outn load the divider, prescaler and output buffer as in the analog top. The bias block and the fine DAC drive vtune, with all eight code bits switched together between codes 0 and 255 through kit buffers. benches/dco_bench.py, a command bench, adds the header and runs it.
 
-A bottom plate that a band change turns off starts at ground and needs about 60 ns at ss to reach the node's mean within 0.1 LSB, so the bench reads no band after another in one transient (doc/notes/band-table-settling.md). At each fine end it first holds band 0, with every plate off, for 60 ns. The ring is started there by a small differential offset in .ic, because a noiseless simulation can hold its symmetric operating point for up to 250 ns, and the 40 bottom plates start at 0.9 V, which keeps the operating point clear of the ties' model trouble. Every band then runs in a transient of its own from that run's last time point (uic), with its code from t = 0. The plates that it turns on reach ground through their switches within tens of ps, and the others start settled. A band runs for one period of a slow estimate (780 MHz at band 0, 9.5 % slower a band, below every corner at both fine ends) and is measured over the next 2.6, with the time step of a fiftieth of its group's fastest period at ff (12, 18 and 26 ps for bands 0 to 7, 8 to 17 and 18 to 31). benches/dco_post.py reads the 64 waveform files, takes the rising and falling crossings of outp - outn in each window (at least 5, or it fails), and the bench prints f_low_mhz, f_high_mhz, overlap_pct (benches/measure.py's band_overlap_pct over 600 to 800 MHz) and dco_power_mw. `make crossings` reruns it with the kit's res and cap set against the process through benches/rescap_crossing.py --command.
+A bottom plate that a band change turns off starts at ground and needs about 60 ns at ss to reach the node's mean within 0.1 LSB, so the bench reads no band after another in one transient (doc/notes/band-table-settling.md). At each fine end it first holds band 0, with every plate off, for 60 ns. The ring is started there by a small differential offset in .ic, because a noiseless simulation can hold its symmetric operating point for up to 250 ns, and the 40 bottom plates start at 0.9 V, which keeps the operating point clear of the ties' model trouble. Every band then runs in a transient of its own from that run's last time point (uic), with its code from t = 0. The plates that it turns on reach ground through their switches within tens of ps, and the others start settled. A band runs for one period of a slow estimate (780 MHz at band 0, 9.5 % slower a band, below every corner at both fine ends) and is measured over the next 2.6, with the time step of a fiftieth of its group's fastest period at ff (12, 18 and 26 ps for bands 0 to 7, 8 to 17 and 18 to 31). benches/dco_post.py reads the 64 waveform files, takes the rising and falling crossings of outp - outn in each window (at least 5, or it fails), and the bench prints f_low_mhz, f_high_mhz, overlap_pct (benches/measure.py's band_overlap_pct over 600 to 800 MHz) and dco_power_mw. `make crossings` reruns it with the kit's res and cap set against the process through benches/rescap_crossing.py --command. A run took 7.13, 6.82 and 8.18 CPU minutes at tt, ss and ff on a shared machine, against about 7.5 at ff for the deck before.
 
 ## Open points
 
 - The fine range at 800 MHz is 7.5 to 11.2 % depending on the corner, against the 13 % of the frequency plan, so one LSB is 0.22 to 0.34 MHz rather than 0.41 MHz. A wider NM3/NM4 would add vtune capacitance, which the DAC's time constant cannot take.
-- The least overlap at ss is 32.7 %, under the 40 % aimed for, and above the specification's 30 %.
+- The least overlap at ss is 31.8 % with the plates settled, under the 40 % aimed for, and above the specification's 30 %.
 - These are schematic figures. The top band at ss (928 MHz) falls below 880 MHz if the extracted core runs at less than about 0.57 of its bare speed, and below 800 MHz at about 0.52.
 - The ties doubled the DCO bench's run time (2.7 times for the core alone), which the transistor loop will feel (R13).
