@@ -171,7 +171,8 @@ module hasten_dlf (
   end
 
   // I at the start of the current run. A loss from LOCK goes back to it, because the locked I was on
-  // frequency and the losing run only wound it up by a phase step.
+  // frequency and the losing run only wound it up by a phase step. A reference that returns in TRACK
+  // goes back to it too, undoing the cycles that integrated the phase the dropout left.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n)
       integrator_run <= {FINE_MID, 8'h00};

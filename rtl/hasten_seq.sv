@@ -142,13 +142,14 @@ module hasten_seq (
   assign start_preset = state == BIAS_SETTLE && state_next == ACQUIRE
                         || ladder_again && ladder == LADDER_PRESET;
 
-  // Only a loss from LOCK restores I, and a loss in TRACK steps back one gear, because I may still be
-  // settling there and a kick of 128 LSB would throw the phase hundreds of ps. A returning reference
-  // relocks from TRACK as from LOCK, since the phase after a dropout is anywhere.
+  // A loss in TRACK steps back one gear with I kept, because I may still be settling there and a kick
+  // of 128 LSB would throw the phase hundreds of ps. A returning reference relocks from TRACK as from
+  // LOCK, since the phase after a dropout is anywhere, and restores I as a loss from LOCK does, since
+  // the signs between the return and ref_back measure that phase and not the frequency.
   assign leaving_lock       = state == LOCK && state_next == ACQUIRE && !recentre;
   assign track_return       = state == TRACK && state_next == ACQUIRE && !recentre && ref_back;
   assign start_relock       = leaving_lock || track_return || ladder_again && ladder == LADDER_RELOCK;
-  assign restore_integrator = leaving_lock;
+  assign restore_integrator = leaving_lock || track_return;
   assign step_back          = state == TRACK && state_next == ACQUIRE && !recentre && !ref_back;
 
   // Lock clears at once when the registered ref_lost rises, because clk_ref has stopped, and its

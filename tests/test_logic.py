@@ -79,12 +79,7 @@ CASES = [
     "nsel_at_restart",
 ]
 # failing cases kept in the bench, by name, with the reason they fail
-EXPECTED_MISSES = {
-    "r22_dropout_track_entry": "a dropout in the first cycles of TRACK, with I still about 1 LSB off the "
-                               "target, relocks in up to 102 cycles against 100: the relock ladder holds I "
-                               "to the first sign change and then moves it 1/16 LSB a cycle, so the first "
-                               "lock window after the ladder holds a run of 12 or more",
-}
+EXPECTED_MISSES = {}
 SIM_TIMEOUT = 300
 
 

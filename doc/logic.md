@@ -92,7 +92,7 @@ Three kinds of start follow the cold gear rule, in which both Kp and Ki halve at
 
 Each sign change that ends a run of two or more equal signs counts toward a gear shift, and two of them shift the gear. Four runs of one in a row clear the count, because signs that alternate every cycle mark the detector's false point, while a single run of one (which true lock shows) clears nothing. The lock window has its own, longer limit (see below), since the gear rule only acts while the gains are still large. The shift that reaches Kp = 1 loads both gains from GAIN_TRK and enters TRACK. That is the seventh shift of a cold start and the fifth of a preset start.
 
-A relock after a loss from LOCK keeps the rule it had. It begins at Kp = 128 (GAIN_ACQ[11:8]) and Ki = 1/16 (GAIN_TRK), with I returned to its value at the start of the losing run and frozen until the first sign change, which is integrated. Every sign change that ends a run of two or more then halves Kp alone, and the shift that reaches the TRACK Kp loads GAIN_TRK and enters TRACK. The locked I was on frequency, and the run of 16 only wound it up by a phase step, so the relock only has to pull the phase in. A reference that returns in TRACK or LOCK starts the same relock, with I kept as it is, since after a dropout the phase can be anywhere (R22).
+A relock after a loss from LOCK keeps the rule it had. It begins at Kp = 128 (GAIN_ACQ[11:8]) and Ki = 1/16 (GAIN_TRK), with I returned to its value at the start of the losing run and frozen until the first sign change, which is integrated. Every sign change that ends a run of two or more then halves Kp alone, and the shift that reaches the TRACK Kp loads GAIN_TRK and enters TRACK. The locked I was on frequency, and the run of 16 only wound it up by a phase step, so the relock only has to pull the phase in. A reference that returns in TRACK or LOCK starts the same relock, since after a dropout the phase can be anywhere (R22). It also returns I to its value at the start of the run in progress, as a loss from LOCK does, because the cycles between the return and ref_back integrate the phase that the dropout left and not a frequency error. With I kept as it was, a dropout in the first cycles of TRACK relocked in up to 102 cycles (design note Relock from the first cycles of TRACK).
 
 A reference that returns in ACQUIRE starts the ladder that ACQUIRE began with again, from the held band and I and with its own gains: the cold gains after a cold start or a re-centring, the preset gains after a preset start, and the relock ladder after a relock or a step back from TRACK, whose codes are those of TRACK. Early in a cold or preset start the codes can be 40 LSB or more off frequency, where the relock's frozen integrator would take hundreds of cycles or time out (R33). The return takes precedence over the gear shift to TRACK on the same edge, so it is never lost.
 
@@ -122,7 +122,7 @@ A run of 16 equal signs (runs that started earlier count in full) is a loss. In 
 
 The integrator is kept inside the fine range by a re-centre bound, 16 LSB on the edge where a lock window passes in TRACK and 8 LSB on every cycle of LOCK. floor(I) past the bound steps the band one code towards that end (I near 255 goes to band + 1, since a higher code is slower) and starts ACQUIRE again at Kp = 128 from fine = 128, in place of LOCK in TRACK and dropping lock in LOCK. The bound is judged on that one edge, because bracketing parks I on the nearest integer, and at a target 16.3 LSB from an end I dips below 16 on about one cycle in five, so a bound held through the whole window would neither lock nor re-centre (R34). In LOCK the bound of 8 keeps a loop that settled just inside 16 from re-centring the cycle after lock rose (R19). A relock keeps the bound of 8 until lock rises again, so a loop locked 12 LSB from an end relocks in place instead of re-centring at the end of the relock and starting again from fine 128 (R32). With the bands overlapping by 30 % or more the target then lies well inside the new band. No step is made below band 0 or above band 31, and there the rail and timeout rules decide. The check waits for a passing window rather than acting on entry to TRACK, because with a stuck tune node I can reach an end while the loop tracks nothing, and the band step would then move the DCO 5.5 % further off (design note Monitor: a fine code stuck 0.8 % off was flagged). It costs one lock window, about 35 cycles, on a start that re-centres.
 
-Two points are open. A lock window that passes before a monitor window ends, with fmon 1.2 % off, still enters LOCK, and the verdict drops it up to 64 cycles later, which the lock checker would count. The lock window's count can't see 1.2 % and the monitor's verdict comes only at its window's end, so no rule of the plan refuses it, and r24_monitor_verdict places the count only from the monitor window's last cycle on. A dropout in the first cycles of TRACK, with I still about 1 LSB off, relocks in up to 102 cycles against 100 (r22_dropout_track_entry, a listed miss, design note Relock from the first cycles of TRACK).
+One point is open. A lock window that passes before a monitor window ends, with fmon 1.2 % off, still enters LOCK, and the verdict drops it up to 64 cycles later, which the lock checker would count. The lock window's count can't see 1.2 % and the monitor's verdict comes only at its window's end, so no rule of the plan refuses it, and r24_monitor_verdict places the count only from the monitor window's last cycle on.
 
 ## Timeouts and FAIL
 
@@ -132,7 +132,7 @@ The acquisition time runs through ACQUIRE and TRACK and starts again only from a
 
 A relock has four more rules, which matter when the held code is near an end of the fine range and floor(I) + Kp*s clamps there.
 
-- A loss from LOCK returns I to its value at the start of the losing run. A loss from TRACK keeps I, because it may still be settling there.
+- A loss from LOCK returns I to its value at the start of the losing run, and a reference that returns in TRACK or LOCK returns it to the start of the run in progress. A loss from TRACK keeps I, because it may still be settling there.
 - While Kp is 64 or more and the fine code would clamp at 255 (or 0), the band is set one code slower (or faster) than the held band and the fine code to floor(I). A band step of about 5.5 % of f (about 120 LSB) then stands in for the proportional step. The band returns to the held band on the first cycle where the code does not clamp, normally at the first sign change. No step is made above band 31 or below band 0.
 - On band 31 (or 0), where no band is left, while I is frozen and less than half of Kp lies between floor(I) and 255 (or 0) in the direction of the step, the fine code goes to the other end of its range, 0 (or 255). The divided clock then slips a cycle through the detector's false point instead of creeping back at the few LSB that are left. The sign change at the false point is no crossing of the target, so it leaves Kp and the frozen I as they are, and the ladder goes on from the next change. With half of Kp or more left, the clamped step is as fast as the slip with the overshoot that follows it, and the code clamps as before.
 - After the first sign change I is held on every cycle where floor(I) + Kp or floor(I) - Kp lies outside 0 to 255. The clamped side's step is short, so its runs are long and would wind I up before TRACK.
@@ -190,8 +190,8 @@ The results below are from the RTL in the behavioural loop, made by `python3 tes
 | r19_recentre_bound | R19, R34 | preset fine 10 or 245 on band 16 with the target 15.5, 15.75, 15.98, 16.1, 16.3 and 16.5 LSB from that end, at 8.2 and 5.0 ps per LSB with 300 ps of phase error: LOCK or a re-centring within 200 cycles of ACQUIRE, at most one re-centring, then lock held for 500 cycles with mean I within 0.5 LSB on band 16, or on band 15 or 17 after a re-centring | pass, 66 to 113 cycles; the review's case (preset 10, target 16.3, 8.2 ps) locks after 74 cycles in place and holds; 11 of 24 re-centre |
 | r20_ref_gap_lock | R20 | reference gaps of 11 to 20 missed edges in LOCK at N = 16, each at fmon delays of 0, 2.5, 5 and 7.5 ns, and 15 missed edges (320 ns without a rising edge, where the watchdog's 32 fmon cycles end) with fmon 0 to 1.5 % fast during the gap in steps of 0.1 % at the same delays: a gap that sets ref_lost drops lock once, the sequencer leaves LOCK with sticky loss and lock returns within 100 cycles; a gap that does not leaves lock, the state and sticky loss alone | pass, gaps of 11 to 15 edges hold lock, 16 to 20 relock in 56 to 60 cycles, 11 of the 64 gaps at the watchdog's time set ref_lost and relock in 57 to 60 |
 | r21_window_run | R21 | in TRACK, windows whose last signs are a run of 9, 10 or 11: going on to 16 through the count wait never locks and steps back a gear, ending at the window's end locks at the count | pass, no lock for the runs that go on, LOCK 4 signs after the window for those that end |
-| r22_dropout_track | R22 | preset 127 with the target at 128.3, a 2 us dropout 1, 8, 16 and 28 cycles after TRACK entry at four return phases: the relock ladder starts at the return, no band search, LOCK within 100 cycles of the return | pass, 59 to 96 cycles |
-| r22_dropout_track_entry | R22 | as r22_dropout_track from preset 124, where TRACK is entered with I about 1 LSB off, dropouts 1, 4, 7 and 10 cycles after TRACK entry | listed miss, 59 to 102 cycles, 2 of 16 over 100 (101 and 102) |
+| r22_dropout_track | R22 | preset 127 with the target at 128.3, a 2 us dropout 1, 8, 16 and 28 cycles after TRACK entry at four return phases: the relock ladder starts at the return, no band search, LOCK within 100 cycles of the return | pass, 59 to 97 cycles |
+| r22_dropout_track_entry | R22 | as r22_dropout_track from preset 124, where TRACK is entered with I about 1 LSB off, dropouts 1, 4, 7 and 10 cycles after TRACK entry | pass, 60 to 89 cycles |
 | r33_dropout_acquire | R22, R33 | cold starts 0.5 % off and preset starts 20 LSB off, both signs, a 2 us dropout at five points from the second cycle of ACQUIRE to its third last (set from a run without the dropout) at two return phases: the ladder that ACQUIRE began with starts again (or the relock from TRACK where the last shift comes first), no band search or restart, LOCK within 20 us of the start | pass, cold 13.3 to 15.3 us, preset 4.5 to 6.4 us |
 | r32_relock_held_near_ends | R32 | locked 14 LSB further in, then held at 8.5, 10.3, 12.1, 14.6 and 16.0 LSB from either end as the target drifts out, a 2 us dropout at eight return phases: LOCK within 100 cycles with no re-centring or band search, band and I restored | pass, 58 to 73 cycles |
 | r23_fmon_stop | R23 | the reference lost in LOCK and in the band search, fmon stopped 1 us later, the reference back after 2 us: FAIL with cal_fail, no lock | pass, FAIL 2648 cycles after the return from LOCK (acquisition timeout, then the band search's missing count) and 173 from the band search |
