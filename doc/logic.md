@@ -151,7 +151,7 @@ The testbench tests/logic/loop_tb.sv closes hasten_ctrl around a behavioural loo
 
 A lock checker watches lock through every case. It counts a rise of lock followed by a fall within 64 reference cycles, a fall of lock after which the sequencer is still in LOCK on that falling edge, a fall without sticky loss set, and a fall by ref_lost while the reference is stopped that lock rises from again before the sequencer has left LOCK. Falls in reset or into RESET (a restart or enable cleared) are not counted. Each count prints a `lock glitch:` line, a case with one fails, and the bench prints the total as lock_glitches, which test_logic.py checks against the lines. A case that changes the loop once it has locked (a phase step, a dropout, a stuck code) first holds lock for the checker's 64 cycles, so the checker judges the logic and not the timing of the stimulus.
 
-The results below are from the RTL in the behavioural loop, made by `python3 tests/test_logic.py bench` (Verilator 5.046), which gave cases = 44, failures = 0, listed_misses = 1, cal_fail_cases = 9, lock_glitches = 0, tie_pp_worst_ps = 31.3, preset_lock_worst_cycles = 121, ones_chain_worst = 11, ones_chain_half_lsb = 11, ones_chain_false_point_window = 30 and lock_ones_limit = 16. Cycle counts are reference cycles.
+The results below are from the RTL in the behavioural loop, made by `python3 tests/test_logic.py bench` (Verilator 5.046), which gave cases = 44, failures = 0, listed_misses = 0, cal_fail_cases = 9, lock_glitches = 0, tie_pp_worst_ps = 31.3, preset_lock_worst_cycles = 121, ones_chain_worst = 11, ones_chain_half_lsb = 11, ones_chain_false_point_window = 30 and lock_ones_limit = 16. Cycle counts are reference cycles.
 
 | Case | Finding | What is checked | Result |
 |---|---|---|---|
@@ -202,7 +202,7 @@ The results below are from the RTL in the behavioural loop, made by `python3 tes
 | reset | | no unknown output bit in Icarus from reset through LOCK, a monitor window, a fault, refused writes, a reference stop and a restart | pass, unknown_outputs = 0 in 11 checks of 148 bits |
 | lint, synthesis | | no Verilator warning with -Wall, Yosys synthesis without error | pass |
 
-The RTL of commit 932a33d was also run in the transistor loop at tt with the RTL co-simulated (`signoff sim signoff/hasten.toml loop --corner tt`, schematic with estimated wire loads, 38.0 CPU minutes) and in the loop model at tt (`MODEL_JOBS=2 signoff sim signoff/hasten.toml model --corner tt`, 23.1 CPU minutes). The loop gave locked = 1, tie_pp_ps = 20.28, lock 63.5 cycles after the step and settle_error_pct = 3.149, and the model cold_lock_us = 11.7, relock_us = 1.47, bandwidth_mhz = 2.505, flag_windows = 1 and false_flags = 0, the same figures as the RTL before the change.
+The RTL of commit 932a33d was also run in the transistor loop at tt with the RTL co-simulated (`signoff sim signoff/hasten.toml loop --corner tt`, schematic with estimated wire loads, 38.0 CPU minutes) and in the loop model at tt (`MODEL_JOBS=2 signoff sim signoff/hasten.toml model --corner tt`, 23.1 CPU minutes). The loop gave locked = 1, tie_pp_ps = 20.28, lock 63.5 cycles after the step and settle_error_pct = 3.149, and the model cold_lock_us = 11.7, relock_us = 1.47, bandwidth_mhz = 2.505, flag_windows = 1 and false_flags = 0, the same figures as the RTL before the change. With a return in TRACK restoring I, the loop model at tt (`MODEL_JOBS=1 signoff sim signoff/hasten.toml model --corner tt`, schematic blocks, 19.5 CPU minutes) gave cold_lock_us = 11.7, relock_us = 1.47, bandwidth_mhz = 2.505, flag_windows = 1 and false_flags = 0 again. The transistor loop was not run on that change.
 
 The design notes Preset start that never left ACQUIRE, Target beyond the fine range and Relock with the fine code clamped describe the failures behind these rules, and Lock output that pulsed at mode changes and Relock from the first cycles of TRACK those behind the lock rules. `+case=relock_sweep` (run by name only, with +band_lsb, +lsb_ps and +band, and +level for one held code) prints the relock time over held codes from 17 to 238, four sub-LSB positions and 16 steps across a period. Run once with the defaults (band 16, 122 LSB, 9 ps per LSB), its worst relock was 116 cycles in 1216 runs, with one run over 100 (held code 60). The 16 runs at code 238 with the target 0.9 LSB above it re-centred onto band 17 at their preset start and relocked there. On band 31 and 0, which re-centring can't leave, the slip through the false point gave a worst of 115 and 114 cycles over the same 1216 runs (`+band=31`, `+band=0`), with 1 and 2 runs over 100. Held codes within 10 LSB of the outer end still relock slowly (149 cycles at 250 on band 31 with `+band=31 +level=250`, and 131 at 5 on band 0), for the cause given in the design note Relock with the fine code clamped.
 

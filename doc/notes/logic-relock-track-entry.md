@@ -45,6 +45,8 @@ The relock sweep gave worst cases of 116, 115 and 114 cycles with 1, 1 and 2 of 
 
 Attempt 1 is kept. A reference that returns in TRACK now returns I to its value at the start of the run in progress, which is what a loss or a return in LOCK already did, so the relock from TRACK and from LOCK follow one rule. The change is one term of restore_integrator in rtl/hasten_seq.sv. In the traced run it starts the ladder from 129.000 instead of 129.188, and this case's worst falls to 89 cycles. It does not make I catch up faster. At the third and fourth return phases LOCK now waits for the second lock window at every dropout point (80 to 89 cycles, against 59 to 65 before), so this case is slower on average and 11 cycles inside the limit at worst. Those runs were not traced, so why a restored I misses the first window there is not known.
 
+The loop model at tt (`MODEL_JOBS=1 signoff sim signoff/hasten.toml model --corner tt`, schematic blocks, 19.5 CPU minutes) gave relock_us = 1.47 and cold_lock_us = 11.7 on the kept change, as before it. Its relocks are 2 us dropouts of a locked loop, whose return in LOCK already restored I, so they do not exercise the changed rule. The transistor loop was not run on it.
+
 Attempt 3 brings r22_dropout_track down to 66 cycles, but its worst on r22_dropout_track_entry is 97, it adds a second rule to the relock, and an integrator that runs at Kp = 128 from the return is what R5 froze to stop the wind-up. Attempt 2 alone does not pass.
 
 ## Status
