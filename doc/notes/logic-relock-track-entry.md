@@ -23,7 +23,7 @@ A trace of the run that took 102 cycles (dropout 4 cycles after entry, second re
 
 Each attempt was run with the whole logic bench (`+case=all`) and with `+case=relock_sweep` at band 16, 31 and 0, on the loop testbench built by Verilator 5.046 from the changed RTL (behavioural loop, not the schematic). The cycles count from the return to LOCK. The other relock cases (r5_relock_loop, r5_relock_clamp, r16_relock_outer_band, s2_ref_stop, s3_relock_held_ends, r20_ref_gap_lock, r32_relock_held_near_ends, r19_recentre_bound, r4_loss, r18_track_drift) gave the same figures as before in all three attempts, and so did the three sweeps.
 
-| Attempt | Change | r22_dropout_track_entry | r22_dropout_track | Rest of the bench | Kept |
+| Attempt | Change | r22_dropout_track_entry | r22_dropout_track | Whole bench | Kept |
 |---|---|---|---|---|---|
 | before | | 59 to 102, 2 of 16 over 100 | 59 to 96 | 43 of 44 pass, lock_glitches 0 | |
 | 1 | a return in TRACK restores I to its value at the start of the run in progress, as a loss from LOCK does | 60 to 89, none over | 59 to 97 | 44 of 44 pass, lock_glitches 0 | yes |
