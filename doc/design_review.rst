@@ -168,10 +168,9 @@ plan as written. Nothing was simulated in that reading. The labels below are the
        Since R16 keeps I 16 LSB inside the range, the case holds I at 239.4, 230.4, 16.6 and 25.6,
        with a worst of 86 cycles. Case s3_relock_held_ends holds I at 239 and 16 through a 2 us
        dropout, times the relock from the returning reference at 16 return phases and found 58 to
-       70 cycles, with lock low 340 ns after the stop. A held code near the outer end of band 0 or
-       31, where there is no adjacent band, still relocks too slowly (listed miss
-       r16_relock_outer_band, up to 154 cycles at 240 on band 31, and up to 1227 at 253,
-       ``doc/notes/logic-relock-clamp.md``). The model's relock row is not built yet.
+       70 cycles, with lock low 340 ns after the stop. On band 0 and 31, where there is no adjacent
+       band, the relock slips a cycle through the detector's false point instead (R16 below).
+       The model's relock row sweeps held codes on the bands nearest the target.
 
 Findings of the review of the first transistor loop
 ---------------------------------------------------
@@ -255,9 +254,13 @@ loop around the RTL, and where the transistor loop bench covers it too.
      - Cases r16_recentre (preset codes 250, 241, 6 and 14 re-centre once and lock, band 0 and 31
        stay), r5_relock_clamp (held I at 16.6 and 239.4, worst relock 86 cycles) and
        s3_relock_held_ends (I held at 239 and 16 through a 2 us dropout, 16 return phases, 58 to
-       70 cycles from the return). Case r16_relock_outer_band, a listed miss, holds I at 240 on
-       band 31 and 15 on band 0, where no band is left, and relocks in up to 154 cycles. The
-       model's relock row is not built.
+       70 cycles from the return). Case r16_relock_outer_band holds I at 240.35 on band 31 and
+       15.65 on band 0, where no band is left. There a relock with less than half of Kp left
+       towards the outer end sends the fine code to the other end until the first sign change, so
+       the divided clock slips a cycle through the detector's false point. It relocks in 79 to 94
+       and 73 to 99 cycles against 100 (154 before). Held codes within 10 LSB of the outer end of
+       band 0 or 31 still take longer (149 cycles at 250 on band 31, 131 at 5 on band 0, listed
+       in ``signoff/pending``; ``doc/notes/logic-relock-clamp.md`` has the three attempts).
    * - R17
      - A reference that misses 11 to 14 edges and returns in phase adds 22 to 28 edges to a
        monitor window and flags a loop that is on frequency.
@@ -274,3 +277,119 @@ loop around the RTL, and where the transistor loop bench covers it too.
      - Cases r18_track_drift (2 LSB behind a target drifting 1 LSB a microsecond, either sign,
        locks with one step back and never above Kp = 2) and r4_loss. The transistor loop at ss locks
        in 58.5 cycles with no loss on the way.
+
+Findings of the review of the three-corner loop
+-----------------------------------------------
+
+With the loop locking on transistors at tt, ss and ff, a review read the loop bench, the netlists,
+the model and the logic, ran cases on the logic bench and worked the tracking loop through a small
+noiseless bang-bang model. It found the lock output unclean at several mode changes (R19 to R24) and
+the loop bench's step, band tables and time step judged under easier conditions than stated (R29 to
+R31). A second reading of the fixes, through a noiseless cycle model of the new rules, gave R32 to
+R34. The bandwidth and the model's rows of the same reviews (R25 to R28, R35 and R36) are not
+covered here yet. The logic-bench figures below are from ``python3 tests/test_logic.py bench``
+(Verilator, behavioural loop around the RTL), which prints lock_glitches over every case: lock rises
+followed by a fall within 64 cycles, and falls without sticky loss or with the sequencer still in
+LOCK. The project row lock_glitches holds it at 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - Preset fine 10 with the target 16.3 LSB from the end at 8.2 ps a step: lock rises and the
+       re-centre rule drops it on the same edge, swinging the fine code over its range.
+     - Lock output pulses
+     - The re-centre bound is judged on the edge that would assert lock, where I past it
+       re-centres instead. In LOCK the bound is 8 LSB.
+     - Case r19_recentre_bound: 24 starts with the target 15.5 to 16.5 LSB from either end at 8.2
+       and 5.0 ps a step lock or re-centre in 66 to 113 cycles (limit 200). The review's case locks
+       in 74 cycles and holds. The RTL before the change gave 9 glitches.
+   * - R20
+     - A 16-edge reference gap in LOCK: ref_lost pulses for one fmon cycle, lock clears for 52 to
+       60 ns, and the sequencer never sees it.
+     - Lock output pulses unrecorded
+     - ref_lost is held until four reference edges have returned, and each loss crosses into
+       clk_ref as a toggle, so ref_back is one event that drops lock and sets sticky loss.
+     - Case r20_ref_gap_lock: 104 gaps of 11 to 20 edges over fmon phase. Gaps of 11 to 15 edges
+       hold lock, 16 to 20 relock in 56 to 60 cycles with sticky loss. Before the change, 11
+       glitches.
+   * - R21
+     - A lock window ending in a run of 9 to 11 passes and the run goes on through the count wait,
+       so LOCK is entered and dropped 1 to 3 cycles later.
+     - Lock output pulses
+     - The sign rules keep running through the count wait.
+     - Case r21_window_run: runs of 9, 10 and 11 that go on never lock, the same runs ending at
+       the window's end lock 4 signs later.
+   * - R22
+     - A 2 us dropout in ACQUIRE or TRACK: LOCK came 123 to 741 cycles after the return.
+     - Risks relock and cold lock
+     - A returning reference in TRACK and LOCK starts the relock ladder, with I restored to its
+       value at the start of the run in progress.
+     - Cases r22_dropout_track (59 to 97 cycles, limit 100; 207 to 581 before) and
+       r22_dropout_track_entry (dropouts in the first cycles of TRACK, I about 1 LSB off, 60 to 89
+       cycles; 102 before the restore, ``doc/notes/logic-relock-track-entry.md``).
+   * - R23
+     - The reference is lost, then fmon stops: the band search waits for ever.
+     - A state waits for ever
+     - ref_back is a one-cycle event, and a stopped fmon reaches the missing-count timeout and FAIL.
+     - Case r23_fmon_stop: FAIL 2648 cycles after the return from LOCK and 173 from the band search.
+   * - R24
+     - fmon 1.2 % high with lock-like signs: the monitor's verdict arrives one cycle after lock
+       and drops it.
+     - Lock output pulses
+     - A passing lock window waits for a monitor verdict already in flight.
+     - Case r24_monitor_verdict: no lock at any of 9 placements from the monitor window's last
+       cycle to 4 cycles past its verdict (lock high for 5 cycles before). A window that passes
+       earlier in the monitor window still locks and is dropped by the verdict up to 64 cycles
+       later. That case is open and listed in ``signoff/pending``.
+   * - R29
+     - The 300 ps step was set at the reference source, before the kit buffer, so the detector saw
+       about 170 ps at tt and 100 ps at ss.
+     - Lock rows judged from a smaller step
+     - The loop bench measures the buffer's delay in the pause before the shift and sets the step
+       at the detector's inputs. It fails unless start_phase_error_ps is within 10 ps of 300.
+     - Loop bench at every corner, start_phase_error_ps 299.39 ps at tt
+       (``signoff sim signoff/hasten.toml loop --corner tt``, schematic), and
+       ``tests/test_loop_bench.py``.
+   * - R30
+     - Band tables were read 1.4 to 6 ns after a band change, before the plates switched off had
+       settled, so they read slow by about 2 LSB a unit and the overlap read high.
+     - Overlap and preset codes read optimistic
+     - Each band is read in its own transient started from a 60 ns run with every plate off, in the
+       DCO bench and in the loop's and the model's tables.
+     - DCO bench at tt, ss and ff: band_overlap 46.0, 31.8 and 58.3 % (45.5, 32.7 and 57.8 %
+       before), f_low and f_high within 0.3 MHz and 2 MHz of before. The loop's table at ss is
+       within 0.01 % of 40 ns reference reads (``doc/notes/band-table-settling.md``).
+   * - R31
+     - TIE at 50 steps a DCO cycle was checked against 200 only at tt.
+     - TIE figure's accuracy
+     - The same runs at 200 steps from ACQUIRE on at ss and ff.
+     - R31_FIGURES
+   * - R32
+     - Locked with I at 12.1, a relock reaches TRACK with I still inside 16 LSB of the end, and
+       the 16-LSB rule steps the band and runs the cold ladder, 2.1 to 3.0 us.
+     - Relock row missed in a state that LOCK allows
+     - A relock keeps the 8-LSB bound until lock rises again.
+     - Case r32_relock_held_near_ends: held codes 8.5 to 16 LSB from either end, 80 runs, 58 to 73
+       cycles.
+   * - R33
+     - A dropout in ACQUIRE started the relock ladder from codes still 4 to 76 LSB off, taking
+       124 to 392 cycles or timing out.
+     - A hang-like wait
+     - A return in ACQUIRE restarts the ladder that ACQUIRE began with, cold or preset, from the
+       held band and I with I running.
+     - Case r33_dropout_acquire: cold starts 13.3 to 15.3 us and preset starts 4.5 to 6.4 us
+       against 20 us, no timeout (worst 28.8 us before).
+   * - R34
+     - Target 16.3 LSB from the end: I moves between 15.98 and 16.16, no window stays inside the
+       bound, and the loop neither locks nor re-centres until the 2560-cycle timeout.
+     - Relock about 60 us
+     - The bound is judged on the edge that would assert lock (R19).
+     - Case r19_recentre_bound: of the 24 starts, 11 re-centre once and the rest lock in place,
+       all within 113 cycles.
