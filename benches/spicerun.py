@@ -4,6 +4,8 @@ import os
 import re
 import resource
 import subprocess
+import threading
+import time
 
 from measure import MeasureError
 
@@ -19,32 +21,59 @@ class SimulationError(Exception):
     """An ngspice run failed or left an incomplete result."""
 
 
+# CPU seconds of each finished run, by the deck's name without .sp
+RUN_CPU_SECONDS = {}
+_RUN_CPU_LOCK = threading.Lock()
+POLL_S = 0.2
+
+
 def children_cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
+def wait_with_usage(process, timeout_s):
+    """Exit code and CPU seconds of one child. Runs on parallel threads can't be told apart by
+    RUSAGE_CHILDREN, so each child is reaped with wait4, which gives its own usage."""
+    deadline = time.monotonic() + timeout_s
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > deadline:
+            process.kill()
+            os.wait4(process.pid, 0)
+            process.returncode = -9
+            return None, None
+        time.sleep(POLL_S)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run(deck, log, timeout_s):
-    """Run ngspice in batch mode on a deck and fail on any error line of its log."""
+    """Run ngspice in batch mode on a deck and fail on any error line of its log. Returns the
+    run's CPU seconds, which RUN_CPU_SECONDS also keeps under the deck's name."""
     folder = os.path.dirname(os.path.abspath(deck))
     with open(log, "w") as handle:
-        try:
-            result = subprocess.run(
-                ["ngspice", "-b", os.path.basename(deck)],
-                cwd=folder,
-                stdout=handle,
-                stderr=subprocess.STDOUT,
-                stdin=subprocess.DEVNULL,
-                timeout=timeout_s,
-            )
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{deck}: ngspice ran past {timeout_s} s") from None
-    if result.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exited with {result.returncode}, see {log}")
+        process = subprocess.Popen(
+            ["ngspice", "-b", os.path.basename(deck)],
+            cwd=folder,
+            stdout=handle,
+            stderr=subprocess.STDOUT,
+            stdin=subprocess.DEVNULL,
+        )
+        code, seconds = wait_with_usage(process, timeout_s)
+    if code is None:
+        raise SimulationError(f"{deck}: ngspice ran past {timeout_s} s")
+    with _RUN_CPU_LOCK:
+        RUN_CPU_SECONDS[os.path.splitext(os.path.basename(deck))[0]] = seconds
+    if code != 0:
+        raise SimulationError(f"{deck}: ngspice exited with {code}, see {log}")
     with open(log, errors="replace") as handle:
         for line in handle:
             if FATAL.search(line):
                 raise SimulationError(f"{deck}: {line.strip()[:120]} (see {log})")
+    return seconds
 
 
 def check_span(data, t_stop, path):

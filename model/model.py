@@ -197,6 +197,9 @@ GRADED_MARKER = tuple(offset * 1e-12 for offset in (-24, -6, -2, 0, 2, 6, 24))
 TRANSFER_MARKER = tuple(np.arange(-80.0, 80.1, 4.0) * 1e-12)
 JOBS = int(os.environ.get("MODEL_JOBS", "3"))
 
+# the model's runs by the first word of their tags, for their CPU time
+RUN_GROUPS = ("transfer", "cold", "monitor", "relock", "flag", "quiet")
+
 # cold start through the band search, run a little past the specification's 20 us
 COLD_STOP = 24e-6
 # monitor in lock: two windows from the start of ACQUIRE, the second wholly in lock
@@ -391,6 +394,72 @@ def run_case(env, folder, built, tag, card, n, band, fine, t_stop, dco=None, pre
     return data
 
 
+def band_tables(env):
+    """Band table at fine 128 and the fine table of the band nearest 800 MHz on the transistor
+    analog top, printed with their source. Returns the band frequencies, that band and its fine curve."""
+    corner = env["corner"]
+    band_frequencies = loop.table_frequencies(env, [(band, 128) for band in range(32)], "table_bands")
+    band = loop.choose_band(band_frequencies)
+    fine_frequencies = loop.table_frequencies(env, [(band, code) for code in loop.FINE_POINTS], "table_fine")
+    gain, nonlinearity = fine_parameters(loop.FINE_POINTS, fine_frequencies)
+    for row, frequency in enumerate(band_frequencies):
+        print(f"band_{row}_mhz = {frequency / 1e6:.6g}  (schematic, band table at fine 128, {corner})")
+    for code, frequency in zip(loop.FINE_POINTS, fine_frequencies):
+        print(f"fine_{code}_mhz = {frequency / 1e6:.6g}  (schematic, fine table at band {band}, {corner})")
+    print(f"kfine_mhz_per_lsb = {gain / 1e6:.6g}  (schematic, fine table at band {band}, end points)")
+    print(f"fine_nonlinearity_lsb = {nonlinearity:.4g}  (schematic, fine table at band {band}, "
+          f"{len(loop.FINE_POINTS)} codes against their end-point line)")
+    return band_frequencies, band, fine_frequencies
+
+
+def cold_plan():
+    """The cold starts through the band search, one at each N."""
+    return [(f"cold_{n}", dict(n=n, band=16, fine=128, t_stop=COLD_STOP, preset=False), ("cold", n))
+            for n in DIVIDERS]
+
+
+def cold_lock_worst(cold, bounds):
+    """The worst cold start from (N, time or None) pairs, and the N that gave no lock. Where one
+    gave none, the shortest run from enable is the lower bound that stands for the worst."""
+    if not cold:
+        raise ModelError("no cold starts to pick the worst from")
+    missed = [n for n, value in cold if value is None]
+    if missed:
+        if len(bounds) != len(cold):
+            raise ModelError("a cold start has no run length from enable")
+        return min(bounds), missed
+    return max(value for _, value in cold), missed
+
+
+def cold_start_figure(results):
+    """Print each cold start and cold_lock_us from the runs of cold_plan; returns the errors."""
+    errors, cold, bounds = [], [], []
+    for n in DIVIDERS:
+        data = results.get(f"cold_{n}")
+        if data is None or isinstance(data, Exception):
+            continue
+        state = loopdeck.read_state(data)
+        try:
+            value = cold_lock_time(data["time"], state, loopdeck.read_lock(data))
+            bounds.append(float(data["time"][-1]) - enable_time(data["time"], state))
+        except ModelError as error:
+            errors.append(f"cold start at N = {n}: {error}")
+            continue
+        shown = "no lock within the run" if value is None else f"lock {value * 1e6:.3f} us after enable"
+        print(f"  cold start at N = {n}: {shown}")
+        cold.append((n, value))
+    note = "model, cold start through the band search, worst of N = 12, 14 and 16"
+    if len(cold) != len(DIVIDERS):
+        return errors + ["no cold_lock_us"]
+    value, missed = cold_lock_worst(cold, bounds)
+    if missed:
+        print(f"cold_lock_us = {value * 1e6:.4g}  (at least: no lock at N = "
+              f"{', '.join(map(str, missed))} within the run; {note})")
+    else:
+        print(f"cold_lock_us = {value * 1e6:.4g}  ({note})")
+    return errors
+
+
 def plan(card, band_frequencies, band, fine):
     """Every run of the bench as (tag, keyword arguments of run_case, what its result gives)."""
     runs = []
@@ -402,9 +471,7 @@ def plan(card, band_frequencies, band, fine):
     runs.append(("transfer", dict(n=N, band=band, fine=fine, t_stop=t_stop, reference_edges=edges, full_rate=True,
                                   marker=TRANSFER_MARKER, max_step=25e-12), ("transfer", edges, windows)))
 
-    # cold starts
-    for n in DIVIDERS:
-        runs.append((f"cold_{n}", dict(n=n, band=16, fine=128, t_stop=COLD_STOP, preset=False), ("cold", n)))
+    runs += cold_plan()
 
     # the monitor in lock from a preset start at each N
     t_stop = (loopdeck.FIRST_WRITE_EDGE + 3 + SETTLE_CYCLES + MONITOR_WINDOWS_RUN * (WINDOW_CYCLES + 20)) * T_REF
@@ -444,6 +511,19 @@ def plan(card, band_frequencies, band, fine):
     return runs
 
 
+def group_cpu_seconds(tags, seconds_by_run, groups=RUN_GROUPS):
+    """CPU seconds of each group of runs, named by the first word of the tag, as runs_GROUP."""
+    totals = {f"runs_{group}": 0.0 for group in groups}
+    for tag in tags:
+        group = tag.split("_")[0]
+        if group not in groups:
+            raise ModelError(f"run {tag} belongs to no group of {', '.join(groups)}")
+        if tag not in seconds_by_run:
+            raise ModelError(f"run {tag} has no CPU time")
+        totals[f"runs_{group}"] += seconds_by_run[tag]
+    return totals
+
+
 def run_all(env, folder, built, card, runs, detector=None, jobs=JOBS):
     """Run the plan on up to `jobs` ngspice processes; returns the data or the error of each run."""
     results = {}
@@ -467,21 +547,17 @@ def main():
     errors = []
 
     # band and fine tables of the transistor analog top
-    band_frequencies = loop.table_frequencies(env, [(band, 128) for band in range(32)], "table_bands")
-    band = loop.choose_band(band_frequencies)
-    fine_frequencies = loop.table_frequencies(env, [(band, code) for code in loop.FINE_POINTS], "table_fine")
-    gain, nonlinearity = fine_parameters(loop.FINE_POINTS, fine_frequencies)
-    for row, frequency in enumerate(band_frequencies):
-        print(f"band_{row}_mhz = {frequency / 1e6:.6g}  (schematic, band table at fine 128, {corner})")
-    for code, frequency in zip(loop.FINE_POINTS, fine_frequencies):
-        print(f"fine_{code}_mhz = {frequency / 1e6:.6g}  (schematic, fine table at band {band}, {corner})")
-    print(f"kfine_mhz_per_lsb = {gain / 1e6:.6g}  (schematic, fine table at band {band}, end points)")
-    print(f"fine_nonlinearity_lsb = {nonlinearity:.4g}  (schematic, fine table at band {band}, "
-          f"{len(loop.FINE_POINTS)} codes against their end-point line)")
+    cpu = {}
+    mark = spicerun.children_cpu_seconds()
+    band_frequencies, band, fine_frequencies = band_tables(env)
 
     # fitted model and its preset codes
     card = dco_card(band_frequencies, band, loop.FINE_POINTS, fine_frequencies)
-    weights, detector = fit.dac_weights(env), fit.detector_parameters(env)
+    cpu["tables"], mark = spicerun.children_cpu_seconds() - mark, spicerun.children_cpu_seconds()
+    weights = fit.dac_weights(env)
+    cpu["dac_weights"], mark = spicerun.children_cpu_seconds() - mark, spicerun.children_cpu_seconds()
+    detector = fit.detector_parameters(env)
+    cpu["detector_fit"], mark = spicerun.children_cpu_seconds() - mark, spicerun.children_cpu_seconds()
     fit.print_parameters(weights, detector, corner)
     oscillator, stand_in = fit.card_parameters(weights, detector)
     card.update(oscillator)
@@ -492,9 +568,15 @@ def main():
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine}")
     built = loopdeck.build(folder / "cosim")
+    cpu["build"], mark = spicerun.children_cpu_seconds() - mark, spicerun.children_cpu_seconds()
 
     runs = plan(card, band_frequencies, band, fine)
     results = run_all(env, folder, built, card, runs, stand_in)
+    try:
+        cpu.update(group_cpu_seconds([tag for tag, _, _ in runs], spicerun.RUN_CPU_SECONDS))
+    except ModelError as error:
+        errors.append(str(error))
+    mark = spicerun.children_cpu_seconds()
     for tag, _, _ in runs:
         if isinstance(results[tag], Exception):
             errors.append(f"run {tag}: {results[tag]}")
@@ -528,31 +610,7 @@ def main():
             errors.append(f"no bandwidth_mhz: {error}")
 
     # cold start
-    cold, bounds = [], []
-    for n in DIVIDERS:
-        data = data_of(f"cold_{n}")
-        if data is None:
-            continue
-        state = loopdeck.read_state(data)
-        try:
-            value = cold_lock_time(data["time"], state, loopdeck.read_lock(data))
-            bounds.append(float(data["time"][-1]) - enable_time(data["time"], state))
-        except ModelError as error:
-            errors.append(f"cold start at N = {n}: {error}")
-            continue
-        shown = "no lock within the run" if value is None else f"lock {value * 1e6:.3f} us after enable"
-        print(f"  cold start at N = {n}: {shown}")
-        cold.append((n, value))
-    note = "model, cold start through the band search, worst of N = 12, 14 and 16"
-    if len(cold) == len(DIVIDERS):
-        missed = [n for n, value in cold if value is None]
-        if missed:
-            print(f"cold_lock_us = {min(bounds) * 1e6:.4g}  (at least: no lock at N = "
-                  f"{', '.join(map(str, missed))} within the run; {note})")
-        else:
-            print(f"cold_lock_us = {max(value for _, value in cold) * 1e6:.4g}  ({note})")
-    else:
-        errors.append("no cold_lock_us")
+    errors += cold_start_figure(results)
 
     # monitor in lock
     monitor = []
@@ -653,6 +711,9 @@ def main():
         phase_noise.model_figures(env, folder, band, fine)
     except Exception as error:  # every failure of the estimate fails the bench, with its message
         errors.append(f"no phase-noise estimate: {error}")
+    cpu["phase_noise"] = spicerun.children_cpu_seconds() - mark
+    for part, seconds in cpu.items():
+        print(f"cpu_minutes_{part} = {seconds / 60:.3g}")
     print(f"cpu_minutes = {spicerun.children_cpu_seconds() / 60:.3g}")
     print(f"wall_minutes = {(time.monotonic() - started) / 60:.3g}")
     for error in errors:

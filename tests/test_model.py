@@ -184,6 +184,42 @@ def test_cold_lock_time_from_enable():
     assert model.enable_time(times, state) == pytest.approx(0.5e-6, abs=1e-12)
 
 
+def test_cold_lock_worst_in_either_order_and_missed_starts():
+    assert model.cold_lock_worst([(12, 11.5e-6), (16, 12.3e-6)], [23e-6, 23e-6]) == (12.3e-6, [])
+    assert model.cold_lock_worst([(16, 12.3e-6), (12, 11.5e-6)], [23e-6, 23e-6]) == (12.3e-6, [])
+    # a start without lock stands as the shortest run from enable, a lower bound
+    assert model.cold_lock_worst([(12, None), (14, 11.5e-6)], [23.9e-6, 23.5e-6]) == (23.5e-6, [12])
+    assert model.cold_lock_worst([(12, 11.5e-6), (14, None)], [23.5e-6, 23.9e-6]) == (23.5e-6, [14])
+    with pytest.raises(model.ModelError):
+        model.cold_lock_worst([], [])
+    with pytest.raises(model.ModelError):
+        model.cold_lock_worst([(12, None), (14, 11.5e-6)], [23.9e-6])
+
+
+def test_cold_plan_runs_every_divider_from_band_16():
+    runs = model.cold_plan()
+    assert [tag for tag, _, _ in runs] == ["cold_12", "cold_14", "cold_16"]
+    for tag, options, use in runs:
+        assert options["preset"] is False and (options["band"], options["fine"]) == (16, 128)
+        assert options["t_stop"] == model.COLD_STOP and use == ("cold", options["n"])
+
+
+def test_cold_start_figure_fails_on_a_missing_or_failed_run(capsys):
+    assert model.cold_start_figure({"cold_12": RuntimeError("no run")}) == ["no cold_lock_us"]
+    assert "cold_lock_us" not in capsys.readouterr().out
+
+
+def test_group_cpu_seconds_adds_each_group():
+    seconds = {"cold_12": 30.0, "cold_14": 45.0, "relock_12_16": 100.0, "transfer": 7.5}
+    totals = model.group_cpu_seconds(["cold_12", "cold_14", "relock_12_16", "transfer"], seconds)
+    assert totals["runs_cold"] == 75.0 and totals["runs_relock"] == 100.0 and totals["runs_transfer"] == 7.5
+    assert totals["runs_quiet"] == 0.0
+    with pytest.raises(model.ModelError):
+        model.group_cpu_seconds(["cold_16"], seconds)
+    with pytest.raises(model.ModelError):
+        model.group_cpu_seconds(["table_bands"], {"table_bands": 1.0})
+
+
 def test_relock_times_known_answers():
     times, lock = lock_trace([(1e-6, 3e-6), (4.5e-6, 8e-6), (9.7e-6, 20e-6)])
     cases = [(2.9e-6, 4e-6), (7.9e-6, 9e-6)]

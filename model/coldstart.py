@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""Cold start of the loop model alone, at N = 12, 14 and 16, fitted to the corner's own blocks.
+
+The runs and the figure are those of the model bench (model/model.py), on the same card. The fine
+DAC's bit weights and the detector's fit stay, although they cost a tenth of the tables, because
+without them a cold start at tt locked up to 0.68 us earlier."""
+
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import fit  # noqa: E402
+import loop  # noqa: E402
+import loopdeck  # noqa: E402
+import model  # noqa: E402
+import spicerun  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from spicerun import SimulationError  # noqa: E402
+
+
+def main():
+    started = time.monotonic()
+    env = loop.environment()
+    folder = Path(env["folder"]).resolve()
+
+    band_frequencies, band, fine_frequencies = model.band_tables(env)
+    card = model.dco_card(band_frequencies, band, loop.FINE_POINTS, fine_frequencies)
+    tables = spicerun.children_cpu_seconds()
+    weights, detector = fit.dac_weights(env), fit.detector_parameters(env)
+    fit.print_parameters(weights, detector, env["corner"])
+    oscillator, stand_in = fit.card_parameters(weights, detector)
+    card.update(oscillator)
+    built = loopdeck.build(folder / "cosim")
+
+    runs = model.cold_plan()
+    results = model.run_all(env, folder, built, card, runs, stand_in)
+    errors = [f"run {tag}: {results[tag]}" for tag, _, _ in runs if isinstance(results[tag], Exception)]
+    errors += model.cold_start_figure(results)
+
+    print(f"cpu_minutes_tables = {tables / 60:.3g}")
+    print(f"cpu_minutes = {spicerun.children_cpu_seconds() / 60:.3g}")
+    print(f"wall_minutes = {(time.monotonic() - started) / 60:.3g}")
+    for error in errors:
+        print(f"coldstart: {error}", file=sys.stderr)
+    return 1 if errors else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (model.ModelError, fit.FitError, loop.BenchError, MeasureError, SimulationError, OSError,
+            RuntimeError) as error:
+        print(f"coldstart: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,36 @@
+import subprocess
+import sys
+
+import pytest
+
+import spicerun
+
+
+def test_wait_with_usage_gives_the_child_its_own_cpu():
+    busy = subprocess.Popen([sys.executable, "-c", "import time\nend = time.process_time() + 0.4\n"
+                             "while time.process_time() < end: pass"])
+    idle = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(0.4)"])
+    idle_code, idle_seconds = spicerun.wait_with_usage(idle, 30)
+    busy_code, busy_seconds = spicerun.wait_with_usage(busy, 30)
+    assert busy_code == 0 and idle_code == 0
+    assert 0.35 < busy_seconds < 0.8
+    assert idle_seconds < 0.2
+
+
+def test_wait_with_usage_times_out_and_gives_the_exit_code():
+    slow = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(30)"])
+    assert spicerun.wait_with_usage(slow, 0.3) == (None, None)
+    failing = subprocess.Popen([sys.executable, "-c", "raise SystemExit(3)"])
+    assert spicerun.wait_with_usage(failing, 30)[0] == 3
+
+
+def test_run_keeps_the_cpu_of_each_deck_and_fails_a_bad_one(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("divider\nr1 a b 1k\nr2 b 0 1k\nv1 a 0 1\n.control\nset num_threads=1\nop\n"
+                    "print v(b)\n.endc\n.end\n")
+    seconds = spicerun.run(str(deck), str(tmp_path / "divider.log"), 60)
+    assert spicerun.RUN_CPU_SECONDS["divider"] == seconds and seconds >= 0
+    bad = tmp_path / "broken.sp"
+    bad.write_text("broken\nx1 a 0 nothing_here\n.control\nset num_threads=1\nop\n.endc\n.end\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.run(str(bad), str(tmp_path / "broken.log"), 60)
