@@ -77,7 +77,7 @@ In the clean-clone CI run of commit 657d992 the three corners gave:
 
 ## Runs
 
-The oscillator integrates its frequency into a phase φ in DCO cycles. The divided clock is a smooth square wave of φ/N with the duty cycle of the counter's top bit, and fmon one of φ/8 (doc/cosim.md gives the equations). Every run except the jitter transfer holds the 800 MHz output still (`full_rate=0`), so the simulator follows only the 50 MHz reference, the divided clock and the 100 MHz fmon, with steps of up to 1 ns. These runs also leave out the kit buffers around the behavioural top (`drivers=False`), whose transistors cost about 20 times the rest of the deck, and they resolve the detector's decision with breakpoints 0, 2, 6 and 24 ps either side of each reference edge. The jitter transfer keeps the 800 MHz output and breakpoints every 4 ps over ±80 ps.
+The oscillator integrates its frequency into a phase φ in DCO cycles. The divided clock is a smooth square wave of φ/N with the duty cycle of the counter's top bit, and fmon one of φ/8 (doc/cosim.md gives the equations). Every run except the jitter transfer holds the 800 MHz output still (`full_rate=0`), so the simulator follows only the 50 MHz reference, the divided clock and the 100 MHz fmon, with steps of up to 2 ns. These runs also leave out the kit buffers around the behavioural top (`drivers=False`), whose transistors cost about 20 times the rest of the deck, and they resolve the detector's decision with breakpoints 0, 2, 6 and 24 ps either side of each reference edge. The jitter transfer keeps the 800 MHz output and breakpoints every 4 ps over ±80 ps.
 
 The bench runs these transients, three at a time (MODEL_JOBS sets the number).
 
