@@ -96,6 +96,16 @@ Every run writes CODES and then CTRL with a BIAS_SETTLE of 32 cycles, as the oth
 
 CTRL is written without preset, so the sequencer settles the bias and runs the band search from band 16 at fine 128. cold_lock_us is the time from the first recorded sample out of RESET (where enable is taken) to the first rise of lock, worst of the three N. A start that has not locked by the end of the run prints the run's length from enable as a lower bound, marked "at least", which misses the 20 us limit.
 
+The same three runs also make a bench of their own, coldstart (`model/coldstart.py`), so that a fault on the band table can be caught without the rest of the model. It measures the band and fine tables, the fine DAC's bit weights and the detector as the model bench does, builds the same card and runs `model.cold_plan` through `model.run_all`, and `model.cold_start_figure` prints cold_lock_us from them. Its decks are the model bench's cold_12, cold_14 and cold_16 to the character. We kept the two fits, which cost about 1.3 CPU minutes against 11 for the tables, because the three runs on the tables of the model run at tt, with the stand-in's default detector and binary bit weights, gave a cold start at N = 12 of 10.52 us against 11.20 us, although the worst of the three moved only from 11.70 to 11.68 us. The project's row cold_lock_short holds coldstart.cold_lock_us to the specification's 20 us at every corner.
+
+| coldstart at commit 48c75cf | tt | ff | ff, bank fault |
+|---|---|---|---|
+| Cold start at N = 12, 14, 16 (us) | 11.20, 10.28, 11.70 | 12.26, 12.04, 9.94 | none, none, 10.46 |
+| cold_lock_us | 11.7 | 12.26 | 23.88, at least |
+| CPU minutes (tables) | 12.6 (10.8) | 14.1 (11.2) | 17.5 (14.5) |
+
+These come from `MODEL_JOBS=1 signoff sim signoff/hasten.toml coldstart --corner C --out build/runs/coldstart_C`, on the schematic, and the fault column from the same command in a copy of the worktree with tests/faults/cap_bank_bit4_gate_tied.patch applied by `git apply`. Each matches the model bench's cold_lock_us at its corner. Those runs took steps of up to 1 ns. With 2 ns the cold starts of the same decks at tt, ff and ff with the fault gave the same times.
+
 ### Relock
 
 The reference stops for 2 us after a rising edge, with the codes held by the logic, and comes back k/16 of a period later than its old grid for the k-th dropout, k = 0 to 15, so the returning edge meets the free-running divided clock at 16 phases across a period. Each dropout starts 125 cycles after the previous return. relock_us is the time from the returning edge to the next rise of lock, worst of all 144 cases (16 phases, three N, three held integrators). Lock must be high at the last edge before each dropout and low when the reference returns. A case without a rise of lock within its 125 cycles, or one whose dropout began out of lock, has no time, and the bench then prints 2.5 us as a lower bound.
@@ -148,11 +158,11 @@ The cold start spends about 8.7 us in the band search (six counts of 4 + 64 cycl
 
 At ff the model used to lose lock under the modulation because lock came after it had started (see the note on the ff modulation). With the modulation from edge 260, the loop holds lock through all four tones at every corner.
 
-The band and fine tables take more than half of the bench's CPU time, and the model runs and the phase-noise estimate (about 5 CPU minutes) the rest. The bench is well over the 10 CPU minutes it aims at. The relocks (9 runs of 78 us) and the two runs to FAIL with the stuck oscillator (114 us each) are the longest model runs.
+The bench prints the CPU minutes of each part beside cpu_minutes. At tt (`MODEL_JOBS=1 signoff sim signoff/hasten.toml model --corner tt`, commit c2c36e3) it took 21.1 CPU minutes: 8.2 for the band and fine tables, 1.1 for the fine DAC and detector fits, 7.2 for the model runs, of which the relocks (9 runs of 78 us) took 2.7 and the two runs to FAIL with the stuck oscillator (114 us each) 1.7, and 4.5 for the phase-noise estimate. The runs that hold the output still take steps of up to 2 ns since that commit, which cut their time points by 12 % and left every figure at tt unchanged. The bench is still about twice the 10 CPU minutes it aims at. The note on the model bench's CPU time gives both runs part by part and the changes that were tried and not taken.
 
 ## Planted fault
 
-tests/faults/cap_bank_bit4_gate_tied.patch ties the gate of cap-bank bit 4's switch to vss, so bands 16 to 31 repeat bands 0 to 15. The model bench on a patched copy of commit e0a8e3a, whose model.py differs from the one above only in the wording of one message (`MODEL_JOBS=2 signoff sim signoff/hasten.toml model --corner ff --out /tmp/model2_fault_ff`), measured the faulty band table (1476 to 803 MHz, twice over), found no lock at N = 12 and 14 within the 24 us cold-start runs and printed cold_lock_us = 23.88 as a lower bound, so the cold_lock row fails at ff. The 600 and 700 MHz targets lie below band 15's fine range there. At tt and ss those targets sit in bands below 16, so the fault does not show in cold_lock at those corners, and it was not run there. The fault's entry in signoff/hasten.toml names spec:cold_lock.
+tests/faults/cap_bank_bit4_gate_tied.patch ties the gate of cap-bank bit 4's switch to vss, so bands 16 to 31 repeat bands 0 to 15. At ff the 600 and 700 MHz targets then lie below band 15's fine range, and the cold starts at N = 12 and 14 never lock. The fault's entry in signoff/hasten.toml names spec:cold_lock_short, the row of the coldstart bench, so the sign-off reruns that bench alone at every corner rather than the whole model bench, which took 68.6 CPU minutes over the three corners in the clean-clone run. On a patched copy at ff the coldstart bench measured the faulty band table (1476 to 803 MHz, twice over) and printed cold_lock_us = 23.88 as a lower bound, so cold_lock_short fails at ff. Without the patch it gave 12.26 us (table under Cold start). At tt and ss those targets sit in bands below 16, so the fault does not show at those corners, and it was not run there.
 
 ## Not built yet
 
