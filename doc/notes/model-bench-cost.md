@@ -36,7 +36,7 @@ Every figure that the bench printed at tt is the same to the last digit after th
 | Change | Result at tt | Why not taken |
 |---|---|---|
 | Detector fit with steps of up to 20 ps, not 5 ps | 17.6 CPU s against 53.8, decision point -27.76 ps against -22.80 | moves the fitted detector by 5 ps |
-| Detector fit with a 5 ns cycle, not 10 ns | 35.2 CPU s against 53.8, the same decision point, window and latency | not run at ss, where the latency of 2.41 ns is half the cycle |
+| Detector fit with a 5 ns cycle, not 10 ns | 35.2 CPU s against 53.8, the same decision point, window and latency; at ff, on the kit and netlist of the coldstart run there, -18.88 ps and 1.356 ns against -15.21 ps and 1.224 ns | moves the fitted detector at ff |
 | ISF at 100 steps a DCO cycle, not 200 | 1.79 CPU minutes against 4.19, pn_1mhz_dbc -98.48 against -98.46, rj_ps 1.998 against 2.002, isf_linearity_pct -5.19 against 1.65 | the half-charge kicks depart three times further from the ISF, halfway to the 10 % that voids the estimate |
 
 Each of these reran a deck of the before run with the one change and read it with the bench's own functions (`fit.detector_readings` and `fit.detector_window`, `phase_noise.estimate` and `phase_noise.print_figures`).
