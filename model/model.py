@@ -192,7 +192,7 @@ WINDOW_CYCLES = 1024
 # The runs that follow only the divided clock and fmon take steps of up to 2 ns, which leaves two
 # or more points in each 5 ns half period of fmon at 800 MHz, and breakpoints graded from 2 to 24 ps
 # either side of every reference edge resolve the detector's decision to a few ps near the edge.
-# Steps of 1 ns gave the same figures at tt for 15 % more time points. The transfer keeps the
+# Steps of 1 ns gave the same figures at tt for 13 % more time points. The transfer keeps the
 # full-rate output and breakpoints every 4 ps.
 PRESCALED_STEP = 2e-9
 GRADED_MARKER = tuple(offset * 1e-12 for offset in (-24, -6, -2, 0, 2, 6, 24))
@@ -513,6 +513,13 @@ def plan(card, band_frequencies, band, fine):
     return runs
 
 
+def lap(cpu, part, mark):
+    """Book the children's CPU seconds since mark to the part; returns the new mark."""
+    now = spicerun.children_cpu_seconds()
+    cpu[part] = now - mark
+    return now
+
+
 def group_cpu_seconds(tags, seconds_by_run, groups=RUN_GROUPS):
     """CPU seconds of each group of runs, named by the first word of the tag, as runs_GROUP."""
     totals = {f"runs_{group}": 0.0 for group in groups}
@@ -555,11 +562,11 @@ def main():
 
     # fitted model and its preset codes
     card = dco_card(band_frequencies, band, loop.FINE_POINTS, fine_frequencies)
-    cpu["tables"], mark = spicerun.children_cpu_seconds() - mark, spicerun.children_cpu_seconds()
+    mark = lap(cpu, "tables", mark)
     weights = fit.dac_weights(env)
-    cpu["dac_weights"], mark = spicerun.children_cpu_seconds() - mark, spicerun.children_cpu_seconds()
+    mark = lap(cpu, "dac_weights", mark)
     detector = fit.detector_parameters(env)
-    cpu["detector_fit"], mark = spicerun.children_cpu_seconds() - mark, spicerun.children_cpu_seconds()
+    mark = lap(cpu, "detector_fit", mark)
     fit.print_parameters(weights, detector, corner)
     oscillator, stand_in = fit.card_parameters(weights, detector)
     card.update(oscillator)
@@ -570,7 +577,7 @@ def main():
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine}")
     built = loopdeck.build(folder / "cosim")
-    cpu["build"], mark = spicerun.children_cpu_seconds() - mark, spicerun.children_cpu_seconds()
+    mark = lap(cpu, "build", mark)
 
     runs = plan(card, band_frequencies, band, fine)
     results = run_all(env, folder, built, card, runs, stand_in)
@@ -713,7 +720,7 @@ def main():
         phase_noise.model_figures(env, folder, band, fine)
     except Exception as error:  # every failure of the estimate fails the bench, with its message
         errors.append(f"no phase-noise estimate: {error}")
-    cpu["phase_noise"] = spicerun.children_cpu_seconds() - mark
+    lap(cpu, "phase_noise", mark)
     for part, seconds in cpu.items():
         print(f"cpu_minutes_{part} = {seconds / 60:.3g}")
     print(f"cpu_minutes = {spicerun.children_cpu_seconds() / 60:.3g}")

@@ -220,6 +220,15 @@ def test_group_cpu_seconds_adds_each_group():
         model.group_cpu_seconds(["table_bands"], {"table_bands": 1.0})
 
 
+def test_lap_books_the_time_since_the_mark(monkeypatch):
+    readings = iter([130.0, 175.5])
+    monkeypatch.setattr(model.spicerun, "children_cpu_seconds", lambda: next(readings))
+    cpu = {}
+    mark = model.lap(cpu, "tables", 10.0)
+    model.lap(cpu, "dac_weights", mark)
+    assert cpu == {"tables": 120.0, "dac_weights": 45.5} and mark == 130.0
+
+
 def test_relock_times_known_answers():
     times, lock = lock_trace([(1e-6, 3e-6), (4.5e-6, 8e-6), (9.7e-6, 20e-6)])
     cases = [(2.9e-6, 4e-6), (7.9e-6, 9e-6)]
