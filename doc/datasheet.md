@@ -56,6 +56,10 @@ the step. Over the 60 cycles after lock the peak-to-peak TIE was 20.3, 31.6 and 
 analog supply drew 8.33 mW at tt (6.35 and 11.49 mW at ss and ff), the 200 fF spine included. These
 are noiseless runs, so the TIE is the limit cycle alone and no random jitter.
 
+The power row covers the analog top alone: every analog block, the output buffer and its 200 fF
+spine. The control logic's supply is not in it. Its share will come from the stock OpenROAD flow of
+the logic, which is not built yet, so this page gives no figure for it.
+
 ## Loop model
 
 The loop model (model.md) co-simulates the same RTL with a Verilog-A oscillator fitted at each corner
