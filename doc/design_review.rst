@@ -65,10 +65,13 @@ Findings of the first review
        3.4 us at the median.
      - Blocks relock
      - The integrator is frozen until the first sign change, Ki stays 1/16 and Kp starts at 128,
-       halving at each sign change that ends a run of two or more.
+       halving at each sign change that ends a run of two or more. A relock from LOCK now holds
+       I through the whole ladder, since integrating the pull-in still left I up to half an LSB
+       off at TRACK (``doc/notes/logic-relock-held-ladder.md``).
      - ``tests/test_logic.py`` cases r5_relock_rule and r5_relock_loop check the rule in the
-       logic (relock within 76 cycles at eight return phases in the behavioural loop). The relock
-       time over return phases in the model comes with the model, which is not built yet.
+       logic (relock within 76 cycles at eight return phases in the behavioural loop), and the
+       relock sweep of the loop testbench gives 90 cycles at worst over 1216 runs. The model's
+       relock row covers 16 return phases at three held codes and every N at each corner.
    * - R6
      - The first monitor window spans bias settling and the band search and flags a false fault
        after every cold start.

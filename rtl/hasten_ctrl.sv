@@ -67,6 +67,7 @@ module hasten_ctrl (
   logic        start_cold;
   logic        start_preset;
   logic        start_relock;
+  logic        relock_from_lock;
   logic        step_back;
   logic        recentre;
   logic        inner_bound;
@@ -214,6 +215,7 @@ module hasten_ctrl (
     .start_cold         (start_cold),
     .start_preset       (start_preset),
     .start_relock       (start_relock),
+    .relock_from_lock   (relock_from_lock),
     .step_back          (step_back),
     .recentre           (recentre),
     .inner_bound        (inner_bound),
@@ -239,6 +241,7 @@ module hasten_ctrl (
     .start_cold         (start_cold),
     .start_preset       (start_preset),
     .start_relock       (start_relock),
+    .relock_from_lock   (relock_from_lock),
     .step_back          (step_back),
     .recentre           (recentre),
     .inner_bound        (inner_bound),

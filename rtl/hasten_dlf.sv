@@ -2,7 +2,8 @@
 // In ACQUIRE the fine code is floor(I) + Kp*s, in TRACK and LOCK it brackets I, and both take the sign
 // sampled at the same edge, half a cycle after the detector's sample. Cold, preset and re-centring
 // starts and the gear step back from TRACK halve Kp and Ki together after two long runs end; a relock
-// halves Kp alone at every long run's end with I frozen to the first change, and makes its large steps
+// halves Kp alone at every long run's end with I frozen to the first change (to TRACK after a loss
+// from LOCK), and makes its large steps
 // on the adjacent band where the fine code would clamp, or on band 0 and 31 slips a cycle the other way.
 // The shift that reaches the tracking Kp loads GAIN_TRK and asks the sequencer for TRACK.
 module hasten_dlf (
@@ -15,6 +16,7 @@ module hasten_dlf (
   input  logic        start_cold,
   input  logic        start_preset,
   input  logic        start_relock,
+  input  logic        relock_from_lock,
   input  logic        step_back,
   input  logic        recentre,
   input  logic        inner_bound,
@@ -69,10 +71,11 @@ module hasten_dlf (
   logic [17:0] fine_sum;
   logic        qualified;
   logic        relock;
-  logic [4:0]  band_held;
-  logic [15:0] integrator_run;
+  logic        ladder_held;
   logic [17:0] integer_part;
   logic        one_sided;
+  logic [4:0]  band_held;
+  logic [15:0] integrator_run;
   logic        clamp_low;
   logic        clamp_high;
   logic        band_slower;
@@ -97,11 +100,15 @@ module hasten_dlf (
   assign ki_step = 18'd1 << ki_log;
   assign kp_step = 18'd1 << kp_log;
 
-  // After the first change of a relock I is held while one of floor(I) +- Kp is clamped, because the
-  // clamped side's step is short, its runs are long and would wind I up before TRACK.
+  // A relock from LOCK holds I through its whole ladder. Its held code is already on frequency, and the
+  // signs of the pull-in follow the phase error, so integrating them left I up to half an LSB off at
+  // TRACK and the first lock window failed on a long run. A relock from TRACK, whose I may still be
+  // settling, holds I only until the first change and while one of floor(I) +- Kp is clamped, because
+  // the clamped side's step is short, its runs are long and would wind I up before TRACK.
   assign integer_part    = {10'd0, integrator[15:8]};
   assign one_sided       = integer_part + kp_step > 18'd255 || integer_part < kp_step;
-  assign hold_integrator = (frozen && (!change || wrap)) || (acquiring && relock && !frozen && one_sided);
+  assign hold_integrator = (frozen && (!change || wrap))
+                           || (acquiring && relock && (ladder_held || (!frozen && one_sided)));
   assign integrator_sum  = pd_sign ? {2'b00, integrator} + ki_step : {2'b00, integrator} - ki_step;
 
   assign integrator_next = hold_integrator     ? integrator
@@ -202,6 +209,7 @@ module hasten_dlf (
       halving    <= 1'b0;
       frozen     <= 1'b0;
       relock     <= 1'b0;
+      ladder_held <= 1'b0;
       slipped    <= 1'b0;
       gear_count <= 3'd0;
     end else if (start_cold || recentre || start_preset || step_back) begin
@@ -210,6 +218,7 @@ module hasten_dlf (
       halving    <= 1'b0;
       frozen     <= 1'b0;
       relock     <= 1'b0;
+      ladder_held <= 1'b0;
       slipped    <= 1'b0;
       gear_count <= 3'd0;
     end else if (start_relock) begin
@@ -218,6 +227,8 @@ module hasten_dlf (
       halving    <= 1'b1;
       frozen     <= 1'b1;
       relock     <= 1'b1;
+      // a reference that returns during a held ladder starts it again, still held
+      ladder_held <= relock_from_lock || (ladder_held && acquiring);
       slipped    <= 1'b0;
       gear_count <= 3'd0;
     end else if (running) begin

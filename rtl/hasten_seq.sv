@@ -39,6 +39,7 @@ module hasten_seq (
   output logic       start_cold,
   output logic       start_preset,
   output logic       start_relock,
+  output logic       relock_from_lock,
   output logic       step_back,
   output logic       recentre,
   output logic       inner_bound,
@@ -150,6 +151,7 @@ module hasten_seq (
   assign track_return       = state == TRACK && state_next == ACQUIRE && !recentre && ref_back;
   assign start_relock       = leaving_lock || track_return || ladder_again && ladder == LADDER_RELOCK;
   assign restore_integrator = leaving_lock || track_return;
+  assign relock_from_lock   = leaving_lock;
   assign step_back          = state == TRACK && state_next == ACQUIRE && !recentre && !ref_back;
 
   // Lock clears at once when the registered ref_lost rises, because clk_ref has stopped, and its

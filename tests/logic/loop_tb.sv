@@ -1000,11 +1000,9 @@ module loop_tb;
       why = {why, " integrator not frozen"};
     end
 
-    // the first change ends a long run: I starts to move and Kp halves
+    // the first change ends a long run: Kp halves and I stays held through the ladder
     play_settled(last);
-    expected = int'(held) + (last ? 16 : -16);
-    if (expected > 65535) expected = 65535;
-    if (expected < 0) expected = 0;
+    expected = int'(held);
     $display("r5 relock: at the first change I %0d (held %0d), log2 Kp %0d, frozen %0d", dut.integrator,
              held, dut.kp_log, dut.frozen);
     if (int'(dut.integrator) != expected || dut.kp_log != 4'd6 || dut.frozen) begin

@@ -92,7 +92,7 @@ Three kinds of start follow the cold gear rule, in which both Kp and Ki halve at
 
 Each sign change that ends a run of two or more equal signs counts toward a gear shift, and two of them shift the gear. Four runs of one in a row clear the count, because signs that alternate every cycle mark the detector's false point, while a single run of one (which true lock shows) clears nothing. The lock window has its own, longer limit (see below), since the gear rule only acts while the gains are still large. The shift that reaches Kp = 1 loads both gains from GAIN_TRK and enters TRACK. That is the seventh shift of a cold start and the fifth of a preset start.
 
-A relock after a loss from LOCK keeps the rule it had. It begins at Kp = 128 (GAIN_ACQ[11:8]) and Ki = 1/16 (GAIN_TRK), with I returned to its value at the start of the losing run and frozen until the first sign change, which is integrated. Every sign change that ends a run of two or more then halves Kp alone, and the shift that reaches the TRACK Kp loads GAIN_TRK and enters TRACK. The locked I was on frequency, and the run of 16 only wound it up by a phase step, so the relock only has to pull the phase in. A reference that returns in TRACK or LOCK starts the same relock, since after a dropout the phase can be anywhere (R22). It also returns I to its value at the start of the run in progress, as a loss from LOCK does, because the cycles between the return and ref_back integrate the phase that the dropout left and not a frequency error. With I kept as it was, a dropout in the first cycles of TRACK relocked in up to 102 cycles (design note Relock from the first cycles of TRACK).
+A relock after a loss from LOCK keeps the rule it had. It begins at Kp = 128 (GAIN_ACQ[11:8]) and Ki = 1/16 (GAIN_TRK), with I returned to its value at the start of the losing run and held through the whole ladder. Every sign change that ends a run of two or more then halves Kp alone, and the shift that reaches the TRACK Kp loads GAIN_TRK and enters TRACK. The locked I was on frequency, and the run of 16 only wound it up by a phase step, so the relock only has to pull the phase in. The signs of that pull-in follow the phase error, and when the ladder integrated them after the first change, I reached TRACK up to half an LSB off and the first lock window could fail on a run of 12 (design note Relock that integrated its pull-in). A reference that returns in TRACK or LOCK starts the same relock, since after a dropout the phase can be anywhere (R22). It also returns I to its value at the start of the run in progress, as a loss from LOCK does, because the cycles between the return and ref_back integrate the phase that the dropout left and not a frequency error. A relock from TRACK holds I only until the first sign change and while floor(I) + Kp or floor(I) - Kp is out of range, because I may still be settling there, and a return in ACQUIRE during a held relock ladder starts it again still held. With I kept as it was, a dropout in the first cycles of TRACK relocked in up to 102 cycles (design note Relock from the first cycles of TRACK).
 
 A reference that returns in ACQUIRE starts the ladder that ACQUIRE began with again, from the held band and I and with its own gains: the cold gains after a cold start or a re-centring, the preset gains after a preset start, and the relock ladder after a relock or a step back from TRACK, whose codes are those of TRACK. Early in a cold or preset start the codes can be 40 LSB or more off frequency, where the relock's frozen integrator would take hundreds of cycles or time out (R33). The return takes precedence over the gear shift to TRACK on the same edge, so it is never lost.
 
@@ -165,9 +165,9 @@ The results below are from the RTL in the behavioural loop, made by `python3 tes
 | r4_true_lock | R4 | the recorded lock pattern with three isolated runs of one in 48 signs locks at the end of the first window and its count, a run of 11 in every window locks, a run of 12 in every window never does | pass, LOCK 36 signs after TRACK entry |
 | r4_half_lsb | R4 | the runs of the model's slow relock at half an LSB, repeated in TRACK, lock within 200 signs and hold for the rest of 1400; the closed loop with the target at 120.5, at 5 and 10 ps per LSB, with no noise and with 4.2 ps of sample noise, locks and holds 2000 cycles | pass, LOCK after 37 signs, closed loop LOCK at cycle 93 to 117 |
 | r4_loss | R4, R18 | lock holds through 15 equal signs and drops on the 16th, sticky loss sets, survives the relock and clears on a restart; in TRACK before lock the 16th sign steps back to Kp 2 and Ki 1/8 with I kept and no sticky loss, and one shift returns to TRACK | pass |
-| r5_relock_rule | R5 | after a loss Kp 128, Ki 1/16, I back at its value before the losing run and frozen, fine = floor(I) +- 128 (or floor(I) on the adjacent band where that clamps) for 20 cycles, the first change moves I by 1/16 and halves Kp, runs of one leave Kp alone, the seventh halving enters TRACK | pass |
+| r5_relock_rule | R5 | after a loss Kp 128, Ki 1/16, I back at its value before the losing run and frozen, fine = floor(I) +- 128 (or floor(I) on the adjacent band where that clamps) for 20 cycles, the first change halves Kp and leaves I held, runs of one leave Kp alone, the seventh halving enters TRACK | pass |
 | r5_relock_loop | R5 | phase steps at 8 points across a period in lock all lose lock and relock, I within 1 LSB of its held value | pass, worst 76 cycles |
-| r5_relock_clamp | R5, S3, R16 | held I near 239.4, 230.4, 16.6 and 25.6 (locked 4 LSB further in, then the target drifts out), phase jumps of 7, 8, 9 and 9.9 ns early and late: relock through the loss path within 100 cycles of the jump, the band off by at most one code towards the clamped end with fine = floor(I), I held while floor(I) +- Kp leaves the range, band and I restored | pass, worst 86 cycles |
+| r5_relock_clamp | R5, S3, R16 | held I near 239.4, 230.4, 16.6 and 25.6 (locked 4 LSB further in, then the target drifts out), phase jumps of 7, 8, 9 and 9.9 ns early and late: relock through the loss path within 100 cycles of the jump, the band off by at most one code towards the clamped end with fine = floor(I), I held while floor(I) +- Kp leaves the range, band and I restored | pass, worst 87 cycles |
 | preset_path | R11, R12 | preset codes written through the port, the reset settle count (80 cycles of BIAS_SETTLE with bias_en), no BAND_SEARCH, ACQUIRE at Kp 32 and Ki 2 with I running, TRACK and LOCK, STATUS and CODES read back | pass, TRACK 74 and LOCK 111 cycles after ACQUIRE |
 | fail_rail | R11 | a stuck sign of either polarity holds I at a rail, the 256th cycle there restarts through BAND_SEARCH, the next 256 end in FAIL with cal_fail and STATUS bit 9, codes are held, and a restart clears it | pass |
 | fail_out_of_range | R15, R16 | targets beyond the fine range from cold and preset starts never lock off frequency (more than 3 LSB); on band 0 and 31 they end in FAIL, on band 16 they end in FAIL or lock on frequency on the next band after re-centring | pass, 4 in FAIL at cycle 5511 to 6042, 6 locked on frequency on band 14, 15, 17 or 18 |
@@ -178,22 +178,22 @@ The results below are from the RTL in the behavioural loop, made by `python3 tes
 | r15_lock_count | R15 | the recorded lock pattern in TRACK locks with fmon on frequency at N = 12, 14 and 16 and 0.8 % off; it never locks with fmon 3.5 % off either way, at the rate of N = 16 while N = 12 is set, or stopped, and the windows go on; MON_COUNT reads the count | pass, counts 48, 56, 64 on frequency, 62 and 66 at -3.5 and +3.5 % |
 | r15_band_off | R15 | preset codes one band off (122 LSB at 9 ps per LSB, 150 LSB at 6.8 ps per LSB, both signs) never assert lock off frequency and end locked on frequency or in FAIL | pass, all four locked on the right band after the timeout restart (cycle 3952 to 3988) |
 | r16_recentre | R16 | preset codes 250, 241, 6 and 14 on band 16 re-centre once onto band 17 or 15 and lock there; 250 on band 31 and 6 on band 0 do not move and lock in place | pass, LOCK 137 to 199 cycles after ACQUIRE after re-centring, 83 and 124 in place |
-| r16_relock_outer_band | R16 | on band 31 with I held at 240.35 and on band 0 at 15.65, where no band is left for re-centring, phase steps at 16 points across a period relock within 100 cycles with the band and I kept | pass, 79 to 94 cycles on band 31 and 73 to 99 on band 0 |
+| r16_relock_outer_band | R16 | on band 31 with I held at 240.35 and on band 0 at 15.65, where no band is left for re-centring, phase steps at 16 points across a period relock within 100 cycles with the band and I kept | pass, 79 to 99 cycles on band 31 and 73 to 98 on band 0 |
 | r18_track_drift | R18 | TRACK entered 2 LSB behind a target drifting 1 LSB a microsecond, both signs, locks without a relock or restart and never above Kp 2, and holds lock for 500 cycles | pass, one gear step back, LOCK at cycle 68 and 74 |
 | band_search | | cold start through the band search at N = 12, 14 and 16 with the target on band 9 ends on band 9 within 450 cycles and locks | pass, 362 to 364 cycles, LOCK 94 to 98 cycles after ACQUIRE |
 | s1_stuck_fine | S1, R14 | the fine code stuck 1.2 % off, both signs, with the whole sequencer, is flagged within two windows, and 0.8 % off is never flagged in eight | pass, flagged at cycle 880 and 880, 0.8 % not flagged (counts 2032 and 2065, both runs end in FAIL) |
 | s2_ref_stop | S2 | the reference stopped for good drops lock within 400 ns with ref_lost; after a 2 us stop lock stays low through the dropout and returns within 100 cycles | pass, lock low 340 ns after the stop, relock 59 cycles after the return |
-| s3_relock_held_ends | S3, R16 | I held at 239 (targets 239.354 and 239.15) and 16 (16.646 and 16.85) on band 16, a 2 us dropout: lock low within 400 ns with ref_lost, no lock in the dropout, and after the return at 16 phases across a period LOCK within 100 cycles with no band search or re-centring, the band moved by at most one code, band and I restored, no freq_fault, and lock held for 500 cycles | pass, 58 to 70 cycles from the return, lock low 340 ns after the stop |
+| s3_relock_held_ends | S3, R16 | I held at 239 (targets 239.354 and 239.15) and 16 (16.646 and 16.85) on band 16, a 2 us dropout: lock low within 400 ns with ref_lost, no lock in the dropout, and after the return at 16 phases across a period LOCK within 100 cycles with no band search or re-centring, the band moved by at most one code, band and I restored, no freq_fault, and lock held for 500 cycles | pass, 58 to 74 cycles from the return, lock low 340 ns after the stop |
 | r17_ref_gap | R17 | reference gaps of 11, 14, 17 and 20 edges in lock discard one window each and raise no flag | pass |
 | r15_ref_search | R15 | a reference lost for 2 us in the band search restarts the search, which locks on the right band with no flag | pass, LOCK 491 cycles after the return on band 12 |
 | illegal_writes | | refused writes to CTRL, GAIN_ACQ, GEAR and MON_THR change nothing and set STATUS bits 10 to 13, and a legal write clears them | pass |
 | r19_recentre_bound | R19, R34 | preset fine 10 or 245 on band 16 with the target 15.5, 15.75, 15.98, 16.1, 16.3 and 16.5 LSB from that end, at 8.2 and 5.0 ps per LSB with 300 ps of phase error: LOCK or a re-centring within 200 cycles of ACQUIRE, at most one re-centring, then lock held for 500 cycles with mean I within 0.5 LSB on band 16, or on band 15 or 17 after a re-centring | pass, 66 to 113 cycles; the review's case (preset 10, target 16.3, 8.2 ps) locks after 74 cycles in place and holds; 11 of 24 re-centre |
-| r20_ref_gap_lock | R20 | reference gaps of 11 to 20 missed edges in LOCK at N = 16, each at fmon delays of 0, 2.5, 5 and 7.5 ns, and 15 missed edges (320 ns without a rising edge, where the watchdog's 32 fmon cycles end) with fmon 0 to 1.5 % fast during the gap in steps of 0.1 % at the same delays: a gap that sets ref_lost drops lock once, the sequencer leaves LOCK with sticky loss and lock returns within 100 cycles; a gap that does not leaves lock, the state and sticky loss alone | pass, gaps of 11 to 15 edges hold lock, 16 to 20 relock in 56 to 60 cycles, 11 of the 64 gaps at the watchdog's time set ref_lost and relock in 57 to 60 |
+| r20_ref_gap_lock | R20 | reference gaps of 11 to 20 missed edges in LOCK at N = 16, each at fmon delays of 0, 2.5, 5 and 7.5 ns, and 15 missed edges (320 ns without a rising edge, where the watchdog's 32 fmon cycles end) with fmon 0 to 1.5 % fast during the gap in steps of 0.1 % at the same delays: a gap that sets ref_lost drops lock once, the sequencer leaves LOCK with sticky loss and lock returns within 100 cycles; a gap that does not leaves lock, the state and sticky loss alone | pass, gaps of 11 to 15 edges hold lock, 16 to 20 relock in 57 to 60 cycles, 18 of the 64 gaps at the watchdog's time set ref_lost and relock in 58 to 63 |
 | r21_window_run | R21 | in TRACK, windows whose last signs are a run of 9, 10 or 11: going on to 16 through the count wait never locks and steps back a gear, ending at the window's end locks at the count | pass, no lock for the runs that go on, LOCK 4 signs after the window for those that end |
 | r22_dropout_track | R22 | preset 127 with the target at 128.3, a 2 us dropout 1, 8, 16 and 28 cycles after TRACK entry at four return phases: the relock ladder starts at the return, no band search, LOCK within 100 cycles of the return | pass, 59 to 97 cycles |
 | r22_dropout_track_entry | R22 | as r22_dropout_track from preset 124, where TRACK is entered with I about 1 LSB off, dropouts 1, 4, 7 and 10 cycles after TRACK entry | pass, 60 to 89 cycles |
 | r33_dropout_acquire | R22, R33 | cold starts 0.5 % off and preset starts 20 LSB off, both signs, a 2 us dropout at five points from the second cycle of ACQUIRE to its third last (set from a run without the dropout) at two return phases: the ladder that ACQUIRE began with starts again (or the relock from TRACK where the last shift comes first), no band search or restart, LOCK within 20 us of the start | pass, cold 13.3 to 15.3 us, preset 4.5 to 6.4 us |
-| r32_relock_held_near_ends | R32 | locked 14 LSB further in, then held at 8.5, 10.3, 12.1, 14.6 and 16.0 LSB from either end as the target drifts out, a 2 us dropout at eight return phases: LOCK within 100 cycles with no re-centring or band search, band and I restored | pass, 58 to 73 cycles |
+| r32_relock_held_near_ends | R32 | locked 14 LSB further in, then held at 8.5, 10.3, 12.1, 14.6 and 16.0 LSB from either end as the target drifts out, a 2 us dropout at eight return phases: LOCK within 100 cycles with no re-centring or band search, band and I restored | pass, 58 to 74 cycles |
 | r23_fmon_stop | R23 | the reference lost in LOCK and in the band search, fmon stopped 1 us later, the reference back after 2 us: FAIL with cal_fail, no lock | pass, FAIL 2648 cycles after the return from LOCK (acquisition timeout, then the band search's missing count) and 173 from the band search |
 | r24_monitor_verdict | R24 | pattern mode, fmon 1.2 % high with the lock pattern, the first passing lock window's count placed at each cycle from the monitor window's last cycle to 4 cycles after its verdict: no lock, freq_fault set after the verdict | pass, no lock at any of the 9 placements (verdict 4 cycles after the window's last cycle) |
 | gain_trk_refused | | GAIN_TRK writes with log2 Kp 7, Ki exponent 11 or bit 8 set are refused with STATUS bit 14 and leave the old value, a legal write (Kp 6, Ki 10) is taken and clears the bit | pass |
@@ -204,7 +204,7 @@ The results below are from the RTL in the behavioural loop, made by `python3 tes
 
 The RTL of commit 932a33d was also run in the transistor loop at tt with the RTL co-simulated (`signoff sim signoff/hasten.toml loop --corner tt`, schematic with estimated wire loads, 38.0 CPU minutes) and in the loop model at tt (`MODEL_JOBS=2 signoff sim signoff/hasten.toml model --corner tt`, 23.1 CPU minutes). The loop gave locked = 1, tie_pp_ps = 20.28, lock 63.5 cycles after the step and settle_error_pct = 3.149, and the model cold_lock_us = 11.7, relock_us = 1.47, bandwidth_mhz = 2.505, flag_windows = 1 and false_flags = 0, the same figures as the RTL before the change. With a return in TRACK restoring I, the loop model at tt (`MODEL_JOBS=1 signoff sim signoff/hasten.toml model --corner tt`, schematic blocks, 19.5 CPU minutes) gave cold_lock_us = 11.7, relock_us = 1.47, bandwidth_mhz = 2.505, flag_windows = 1 and false_flags = 0 again. The transistor loop was not run on that change.
 
-The design notes Preset start that never left ACQUIRE, Target beyond the fine range and Relock with the fine code clamped describe the failures behind these rules, and Lock output that pulsed at mode changes and Relock from the first cycles of TRACK those behind the lock rules. `+case=relock_sweep` (run by name only, with +band_lsb, +lsb_ps and +band, and +level for one held code) prints the relock time over held codes from 17 to 238, four sub-LSB positions and 16 steps across a period. Run once with the defaults (band 16, 122 LSB, 9 ps per LSB), its worst relock was 116 cycles in 1216 runs, with one run over 100 (held code 60). The 16 runs at code 238 with the target 0.9 LSB above it re-centred onto band 17 at their preset start and relocked there. On band 31 and 0, which re-centring can't leave, the slip through the false point gave a worst of 115 and 114 cycles over the same 1216 runs (`+band=31`, `+band=0`), with 1 and 2 runs over 100. Held codes within 10 LSB of the outer end still relock slowly (149 cycles at 250 on band 31 with `+band=31 +level=250`, and 131 at 5 on band 0), for the cause given in the design note Relock with the fine code clamped.
+The design notes Preset start that never left ACQUIRE, Target beyond the fine range and Relock with the fine code clamped describe the failures behind these rules, and Lock output that pulsed at mode changes and Relock from the first cycles of TRACK those behind the lock rules. `+case=relock_sweep` (run by name only, with +band_lsb, +lsb_ps and +band, and +level for one held code) prints the relock time over held codes from 17 to 238, four sub-LSB positions and 16 steps across a period. Run with the defaults (band 16, 122 LSB, 9 ps per LSB), its worst relock was 90 cycles in 1216 runs, none over 100, and 89 to 96 cycles at 8.75, 10 and 4.5 ps per LSB and at band steps of 78 and 173 LSB. While the relock ladder still integrated its pull-in, the same sweep gave 116 cycles with one run over 100. The 16 runs at code 238 with the target 0.9 LSB above it re-centred onto band 17 at their preset start and relocked there. On band 31 and 0, which re-centring can't leave, the slip through the false point gives a worst of 103 and 95 cycles over the same 1216 runs (`+band=31`, `+band=0`), with one run over 100 on band 31. Held codes within 10 LSB of the outer end still relock slowly (107 cycles at 245 and 149 at 250 on band 31 with `+band=31 +level=250`, and 103 at 10 and 132 at 5 on band 0), for the cause given in the design note Relock with the fine code clamped.
 
 ## Band search, watchdog and monitor
 
