@@ -373,7 +373,11 @@ LOCK. The project row lock_glitches holds it at 0.
      - TIE at 50 steps a DCO cycle was checked against 200 only at tt.
      - TIE figure's accuracy
      - The same runs at 200 steps from ACQUIRE on at ss and ff.
-     - R31_FIGURES
+     - Runs at 200 steps a DCO cycle from ACQUIRE on against 50, from the same preset codes
+       (``doc/notes/loop-bench-single-pass.md``): 19.4 against 20.3 ps at tt, 30.6 against 31.6
+       ps at ss and 21.4 against 24.5 ps at ff. At ff the gap of 3.2 ps is over the 3 ps that
+       lets 50 steps stand, and 200 steps there would take 128 CPU minutes, more than CI's 120
+       minutes in all, so it stands in ``signoff/pending``.
    * - R32
      - Locked with I at 12.1, a relock reaches TRACK with I still inside 16 LSB of the end, and
        the 16-LSB rule steps the band and runs the cold ladder, 2.1 to 3.0 us.

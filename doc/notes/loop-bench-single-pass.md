@@ -63,3 +63,24 @@ The TIE differs by 0.9 ps, within the 3 ps that lets 50 steps a cycle stand in t
 finer run's locked integrator sits 4 LSB higher, which is the ring's 0.1 % faster frequency at the
 finer step, and its start error is 17 ps short of 300 ps because the shift was predicted from the
 divided clock at 50 steps a cycle.
+
+The comparison was repeated at ss and ff on the bench of commit a74204b, before the step moved to
+the detector's input (R31). The 200-step runs were `python3 benches/loop.py --window-steps 200` with
+the header and netlist that `signoff sim signoff/hasten.toml loop --corner C` writes for the corner.
+The 50-step run at ff is the same command without the option, on the same header and netlist. The
+50-step run at ss is the clean-clone sign-off run of 657d992, whose bench is the same and which chose
+the same preset codes.
+
+| Corner | Steps a DCO cycle from ACQUIRE on | Preset band, fine | Start error | Lock after | TIE, 60 cycles | CPU |
+|---|---|---|---|---|---|---|
+| ss | 50 | 1, 172 | 300.3 ps | 58.5 cycles | 31.6 ps | 45.5 min |
+| ss | 200 | 1, 172 | 287.6 ps | 65.5 cycles | 30.6 ps | 114.3 min |
+| ff | 50 | 15, 130 | 299.1 ps | 62.5 cycles | 24.5 ps | 35.3 min |
+| ff | 200 | 15, 130 | 283.9 ps | 72.5 cycles | 21.4 ps | 128.2 min |
+
+At ss the two differ by 1.0 ps. At ff they differ by 3.2 ps, just over the 3 ps within which 50
+steps a cycle may stand, and the 50-step figure is the higher one. Taking 200 steps in the window at
+ff would need the 128 CPU minutes of that run in every sign-off, more than the 120 minutes that CI
+may take in all, so the sign-off keeps 50 steps and the gap stands in signoff/pending. Note that the
+two runs lock 10 cycles apart, so their windows see different stretches of the limit cycle as well
+as different steps.
