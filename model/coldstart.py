@@ -40,12 +40,7 @@ def main():
     errors = [f"run {tag}: {results[tag]}" for tag, _, _ in runs if isinstance(results[tag], Exception)]
     errors += model.cold_start_figure(results)
 
-    print(f"cpu_minutes_tables = {tables / 60:.3g}")
-    print(f"cpu_minutes = {spicerun.children_cpu_seconds() / 60:.3g}")
-    print(f"wall_minutes = {(time.monotonic() - started) / 60:.3g}")
-    for error in errors:
-        print(f"coldstart: {error}", file=sys.stderr)
-    return 1 if errors else 0
+    return model.finish("coldstart", started, errors, {"tables": tables})
 
 
 if __name__ == "__main__":

@@ -721,12 +721,17 @@ def main():
     except Exception as error:  # every failure of the estimate fails the bench, with its message
         errors.append(f"no phase-noise estimate: {error}")
     lap(cpu, "phase_noise", mark)
-    for part, seconds in cpu.items():
+    return finish("model", started, errors, cpu)
+
+
+def finish(bench, started, errors, parts):
+    """Print the bench's CPU time by part and in all, its wall time and its errors; the exit code."""
+    for part, seconds in parts.items():
         print(f"cpu_minutes_{part} = {seconds / 60:.3g}")
     print(f"cpu_minutes = {spicerun.children_cpu_seconds() / 60:.3g}")
     print(f"wall_minutes = {(time.monotonic() - started) / 60:.3g}")
     for error in errors:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"{bench}: {error}", file=sys.stderr)
     return 1 if errors else 0
 
 
