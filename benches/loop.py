@@ -313,6 +313,108 @@ def table_frequencies(env, settings, tag):
     return frequencies
 
 
+# Fine path lag for the loop model. The model's DCO takes a new fine code at the analog top's pins
+# and follows it with a first-order lag, while the transistor path adds the input buffer, the DAC's
+# settling into vtune and the ring's response. A run from the settled band 0 state at fine 128 steps
+# the code down by 64 and back, as the ACQUIRE ladder does, and reads each step from the straight
+# lines that the DCO's phase follows before the step and once it has settled: where the two lines
+# cross, less the step time, is the lag that leaves the same phase behind.
+# A window starts LAG_SETTLE after its step, five times the longest lag that the bench accepts, so
+# that a first-order lag has left less than 1 % of the step.
+LAG_CODES = (128, 64, 128)
+LAG_STEPS = (10e-9, 38e-9)
+LAG_SETTLE = 15e-9
+LAG_STOP = 65e-9
+LAG_GUARD = 0.5e-9
+# the fit of a window may leave no edge further than this from its line, in cycles
+LAG_RESIDUAL = 0.01
+# the held code's frequency may move by no more than this share of the step between its two windows
+LAG_DRIFT = 0.05
+LAG_MIN_EDGES = 6
+
+
+def lag_windows(steps=LAG_STEPS, settle=LAG_SETTLE, stop=LAG_STOP, guard=LAG_GUARD):
+    """The settled window before the first step, and one after each step."""
+    starts = [guard] + [step + settle for step in steps]
+    ends = [step - guard for step in steps] + [stop]
+    if any(end <= start for start, end in zip(starts, ends)):
+        raise BenchError("a lag window has no room between its step and the next")
+    return list(zip(starts, ends))
+
+
+def phase_line(edges, start, end):
+    """Frequency in Hz and phase at t = 0 in cycles of the line through the rising edges inside
+    [start, end], counting each edge one cycle on."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= end)]
+    if inside.size < LAG_MIN_EDGES:
+        raise BenchError(f"{inside.size} edges between {start * 1e9:.3g} and {end * 1e9:.3g} ns, "
+                         f"not the {LAG_MIN_EDGES} that a phase line needs")
+    count = np.flatnonzero(edges >= start)[0] + np.arange(inside.size)
+    frequency, phase = np.polyfit(inside, count, 1)
+    residual = np.max(np.abs(count - (frequency * inside + phase)))
+    if residual > LAG_RESIDUAL:
+        raise BenchError(f"the phase leaves its line by {residual:.3g} cycles between "
+                         f"{start * 1e9:.3g} and {end * 1e9:.3g} ns")
+    return float(frequency), float(phase)
+
+
+def step_lags(edges, steps=LAG_STEPS, settle=LAG_SETTLE, stop=LAG_STOP):
+    """Lag of the DCO's phase behind each code step, from the rising edges of its output."""
+    lines = [phase_line(edges, start, end) for start, end in lag_windows(steps, settle, stop)]
+    first, last = lines[0][0], lines[-1][0]
+    lags = []
+    for step, before, after in zip(steps, lines, lines[1:]):
+        change = after[0] - before[0]
+        if abs(change) < 1e-3 * before[0]:
+            raise BenchError(f"the code step at {step * 1e9:.3g} ns moved the frequency by {change:.4g} Hz")
+        if abs(last - first) > LAG_DRIFT * abs(change):
+            raise BenchError(f"the held code's frequency moved {last - first:.4g} Hz between its windows")
+        # the lines cross where the phase that the old frequency would have reached meets the new one
+        crossing = (before[1] - after[1]) / change
+        lag = crossing - step
+        if not 0 < lag <= settle / 5:
+            raise BenchError(f"a lag of {lag * 1e9:.3g} ns at the step at {step * 1e9:.3g} ns lies outside "
+                             f"0 to {settle / 5 * 1e9:.3g} ns, the longest that the windows leave settled")
+        lags.append(lag)
+    return lags
+
+
+def lag_deck(env, snapshot, wave):
+    vdd = env["vdd"]
+    changes = list(zip((0.0,) + LAG_STEPS, LAG_CODES))
+    lines = table_top(env, ["* every node from the end of the band 0 run"]
+                      + [f".ic v({node})={value:.9g}" for node, value in sorted(snapshot.items())])
+    lines += [*code_pwl("band", 5, [(0.0, 0)], vdd), *code_pwl("fine", 8, changes, vdd),
+              f"tran {TABLE_STEP:.4g} {LAG_STOP:.6g} 0 {TABLE_STEP:.4g} uic",
+              f"wrdata {wave} v(clk_out)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fine_path_lag(env, tag="fine_lag"):
+    """Lags of the steps to the faster and back to the slower code, in s, with the bank settled."""
+    folder = env["folder"]
+    wave = os.path.join(folder, f"{tag}.txt")
+    if os.path.exists(wave):
+        os.remove(wave)
+    deck = os.path.join(folder, f"{tag}.sp")
+    with open(deck, "w") as handle:
+        handle.write(lag_deck(env, table_snapshot(env, "table_bands"), wave))
+    spicerun.run(deck, os.path.join(folder, f"{tag}.log"), timeout_s=1200)
+    data = measure.read_wrdata(wave)
+    spicerun.check_span(data, LAG_STOP, wave)
+    return step_lags(measure.crossings(data["time"], data["v(clk_out)"], env["vdd"] / 2, "rise"))
+
+
+def print_lag(lags, corner):
+    source = (f"(schematic, analog top from its pins, fine {LAG_CODES[0]} to {LAG_CODES[1]} and back "
+              f"in band 0, {corner})")
+    print(f"fine_lag_fast_ns = {lags[0] * 1e9:.4g}  {source}")
+    print(f"fine_lag_slow_ns = {lags[1] * 1e9:.4g}  {source}")
+    print(f"fine_lag_ns = {np.mean(lags) * 1e9:.4g}  (the model's first-order lag, mean of the two)")
+    return float(np.mean(lags))
+
+
 def choose_band(frequencies):
     """The band whose mid-code frequency lies nearest the target."""
     errors = [abs(math.log(f / F_TARGET)) for f in frequencies]
@@ -553,6 +655,10 @@ def loop_run(env, band, fine, tag="loop", window_steps=STEPS_PER_CYCLE, model=No
                                   reference_shift(t_detector, divided_edge_near(edges, t_detector)))
                 total = shift
             spice.command(f"alter @vref[pulse] = [ {loopdeck.reference_pulse(total, vdd)[6:-1]} ]")
+            if model is not None:
+                # the behavioural detector's marker moves with the reference
+                for name, card in loopdeck.marker_pulses(total):
+                    spice.command(f"alter @{name}[pulse] = [ {card[6:-1]} ]")
             applied = total
 
         # The time step moves the ring's frequency by about 0.1 % between 50 and 200 steps a cycle,
@@ -611,8 +717,14 @@ def settling(data, vdd, t_first, shift, check_step=True):
     if loopdeck.read_state(data)[np.searchsorted(times, t_stepped + T_REF / 4)] != ACQUIRE:
         raise BenchError("the logic was not in ACQUIRE at the first stepped reference edge")
     start, end, locked, t_lock = lock_window(times, loopdeck.read_lock(data), t_stepped, times[-1])
+    refs, errors = measure.phase_errors(data, vdd)
+    early = measure.edge_signs(data, vdd, refs)
+    after = refs[:-1] >= t_stepped - T_REF / 4
+    errors = errors[:-1]
     result = {"start_error": start_error, "start": start, "end": end, "locked": locked,
-              "t_lock": t_lock, "t_stepped": t_stepped, "lock_cycles": None, "integrator": None}
+              "t_lock": t_lock, "t_stepped": t_stepped, "lock_cycles": None, "integrator": None,
+              "errors": [float(error) for error in errors[after]],
+              "early": [bool(value) for value in early[after]]}
     if t_lock is not None:
         result["lock_cycles"] = (t_lock - t_stepped) / T_REF
     if locked:
@@ -621,14 +733,16 @@ def settling(data, vdd, t_first, shift, check_step=True):
     return result
 
 
-def model_comparison(env, band, fine, points, coarse, weights, detector, run):
+def model_comparison(env, band, fine, points, coarse, weights, detector, lag, run):
     """The loop model from the same preset codes and phase step, in its own process so that it gets
     a fresh ngspice. Its figures go straight to the bench's output."""
     import model as loop_model
     card = loop_model.dco_card(coarse, band, FINE_POINTS, points)
-    oscillator, stand_in = fit.card_parameters(weights, detector)
+    oscillator, stand_in = fit.card_parameters(weights, detector, lag)
+    card.update(oscillator)
     inputs = {"env": env, "band": band, "fine": fine, "card": card, "weights": list(weights),
-              "detector": stand_in, "integrator": run["integrator"], "lock_cycles": run["lock_cycles"]}
+              "detector": stand_in, "integrator": run["integrator"], "lock_cycles": run["lock_cycles"],
+              "errors": run["errors"], "early": run["early"], "tie_pp": run["tie_pp"]}
     path = os.path.join(env["folder"], "agreement.json")
     with open(path, "w") as handle:
         json.dump(inputs, handle, indent=1)
@@ -672,6 +786,7 @@ def main(arguments):
     weights = fit.dac_weights(env)
     detector = fit.detector_parameters(env)
     fit.print_parameters(weights, detector, env["corner"])
+    lag = print_lag(fine_path_lag(env), env["corner"])
 
     report(env, f"loop {env['corner']}: transistor loop from the preset codes")
     data, t_first, shift = loop_run(env, band, fine, window_steps=window_steps)
@@ -715,10 +830,11 @@ def main(arguments):
         print(f"{name} = {value:.6g}")
 
     # the model from the same codes and step, once the transistor figures are out
-    if not locked:
+    if not locked or "tie_pp_ps" not in figures:
         raise BenchError("the transistor run did not hold lock, so the model has nothing to match")
+    run["tie_pp"] = figures["tie_pp_ps"] * 1e-12
     report(env, f"loop {env['corner']}: transistor run done, locked {int(locked)}; the model from the same codes")
-    model_comparison(env, band, fine, points, coarse, weights, detector, run)
+    model_comparison(env, band, fine, points, coarse, weights, detector, lag, run)
     report(env, f"loop {env['corner']}: done")
     print(f"cpu_minutes = {cpu_seconds() / 60:.6g}")
     print(f"wall_minutes = {(time.monotonic() - started) / 60:.6g}")

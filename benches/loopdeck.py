@@ -48,6 +48,10 @@ WINDOW_TAKE_HOLD = 1e-9
 # keep that error near a picosecond where the detector decides.
 DETECTOR_MARKER_SPAN = 160e-12
 DETECTOR_MARKER_SPACING = 4e-12
+# A pulse reference moves when a paused run alters its delay, and a fixed list of breakpoints would
+# then miss its edges. Its marker is therefore a set of pulse trains of the reference's period, each
+# with its four corners DETECTOR_MARKER_SPACING apart, which the run moves with the reference.
+MARKER_PULSE_CORNERS = 4
 
 ANALOG_PINS = ("vdd", "vss", "ref", "bias_en", "band0", "band1", "band2", "band3", "band4",
                "fine0", "fine1", "fine2", "fine3", "fine4", "fine5", "fine6", "fine7",
@@ -365,6 +369,16 @@ def wrdata_command(path, save=()):
             + "".join(f" {name}" for name in save))
 
 
+def marker_pulses(shift):
+    """(source name, PULSE card) of each pulse train of the detector marker of a pulse reference
+    whose edges are moved by shift seconds: breakpoints over DETECTOR_MARKER_SPAN from each edge."""
+    group = MARKER_PULSE_CORNERS * DETECTOR_MARKER_SPACING
+    corner = f"{DETECTOR_MARKER_SPACING:g}"
+    return [(f"vdetector_marker{index}",
+             f"pulse(0 1 {FIRST_EDGE + shift + index * group:.9e} {corner} {corner} {corner} {T_REF:g})")
+            for index in range(int(round(DETECTOR_MARKER_SPAN / group)))]
+
+
 def reference_pulse(shift, vdd_text):
     """The reference as a PULSE card, every edge moved by shift seconds, rising edges at FIRST_EDGE + k T_REF."""
     delay = FIRST_EDGE - SOURCE_EDGE / 2 + shift
@@ -513,7 +527,10 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
               f"+ [{' '.join(f'rec_{name}' for name in recorded)}] record",
               ".model record dac_bridge (out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12)"]
 
-    if detector_marker:
+    if detector_marker and reference == "pulse":
+        lines += ["", "* detector marker: short steps while the reference edge is decided, moved with it"]
+        lines += [f"{name} {name[1:]} 0 {card}" for name, card in marker_pulses(0.0)]
+    elif detector_marker:
         points = ["0 0"]
         offsets = np.arange(0.0, DETECTOR_MARKER_SPAN + 1e-15, DETECTOR_MARKER_SPACING)
         if detector_offsets is not None:

@@ -125,3 +125,29 @@ def average_power(t, current, vdd, t0, t1):
     if not math.isfinite(power):
         raise MeasureError("power is not finite")
     return float(power)
+
+
+def phase_errors(data, vdd):
+    """Divided clock minus reference at every reference edge, nearest divided edge."""
+    refs = crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+    divs = crossings(data["time"], data["v(xana.div)"], vdd / 2, "rise")
+    if refs.size == 0 or divs.size == 0:
+        raise MeasureError("no reference or divided-clock edge in the run")
+    nearest = divs[np.abs(divs[None, :] - refs[:, None]).argmin(axis=1)]
+    return refs, nearest - refs
+
+
+def edge_signs(data, vdd, refs, before=0.5e-9):
+    """The detector's sign after each reference edge but the last, read `before` the next edge:
+    True where the divided clock was early (sign high)."""
+    refs = np.asarray(refs, dtype=float)
+    if refs.size < 2:
+        raise MeasureError("the signs need two or more reference edges")
+    times = data["time"]
+    reads = refs[1:] - before
+    if reads[0] < times[0] or reads[-1] > times[-1]:
+        raise MeasureError("a sign would be read outside the run")
+    values = np.interp(reads, times, data["v(sign)"])
+    if np.any((values > 0.1 * vdd) & (values < 0.9 * vdd)):
+        raise MeasureError("the sign sits between the rails where it is read")
+    return values > vdd / 2

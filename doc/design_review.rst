@@ -289,8 +289,8 @@ the model and the logic, ran cases on the logic bench and worked the tracking lo
 noiseless bang-bang model. It found the lock output unclean at several mode changes (R19 to R24) and
 the loop bench's step, band tables and time step judged under easier conditions than stated (R29 to
 R31). A second reading of the fixes, through a noiseless cycle model of the new rules, gave R32 to
-R34. The bandwidth and the model's rows of the same reviews (R25 to R28, R35 and R36) are not
-covered here yet. The logic-bench figures below are from ``python3 tests/test_logic.py bench``
+R34. Of the bandwidth and the model's rows of the same reviews, R25 is taken below and is not met;
+R26 to R28, R35 and R36 are not covered here yet. The logic-bench figures below are from ``python3 tests/test_logic.py bench``
 (Verilator, behavioural loop around the RTL), which prints lock_glitches over every case: lock rises
 followed by a fall within 64 cycles, and falls without sticky loss or with the sequencer still in
 LOCK. The project row lock_glitches holds it at 0.
@@ -351,6 +351,19 @@ LOCK. The project row lock_glitches holds it at 0.
        cycle to 4 cycles past its verdict (lock high for 5 cycles before). A window that passes
        earlier in the monitor window still locks and is dropped by the verdict up to 64 cycles
        later. That case is open and listed in ``signoff/pending``.
+   * - R25
+     - model_agreement compared the first rise of lock, which moves in steps of a lock window; the
+       clean-clone CI run of cc11d3f missed it at tt (101.5 model against 65.5 transistor cycles).
+     - The binding agreement row says nothing about settling
+     - Settling from the phase error at every reference edge against a band of the transistor
+       run's TIE about each run's locked median, the rms difference over 100 cycles and the first
+       pass printed. Three differences of the model passes were mended: the fine path's lag, the
+       behavioural detector's marker left behind when the reference moved, and the detector
+       bench's decision point in place of the loop's.
+     - Not met. Model passes rerun on the transistor waveforms of that CI run: 38 against 24 cycles
+       at tt (58.3 %), 22 against 18 at ss (22.2 %), 57 against 57 at ff (0 %); rms difference 20.7,
+       23.9 and 17.8 ps, from 25.3, 25.4 and 36.0 (``doc/notes/model-fine-lag.md``). The row stands
+       in ``signoff/pending``.
    * - R29
      - The 300 ps step was set at the reference source, before the kit buffer, so the detector saw
        about 170 ps at tt and 100 ps at ss.

@@ -23,6 +23,10 @@ from spicerun import SimulationError  # noqa: E402
 FINE_CODES = 255
 INTEGRATOR_TOLERANCE = 0.1
 OFFSET_RUNS = 5
+# Settling is judged on the phase error at every reference edge, in a band of twice the locked run's
+# TIE half-width about its locked median; the runs end in a 60-cycle locked window.
+LOCKED_CYCLES = 60
+COMPARED_CYCLES = 100
 
 
 class AgreementError(Exception):
@@ -44,6 +48,59 @@ def locked_integrator(times, integrator, start, end):
     values = np.interp(grid, times, integrator)
     # the recorded integrator holds its value between logic updates, so take the left value of each step
     return float(np.sum(values[:-1] * np.diff(grid)) / (grid[-1] - grid[0]))
+
+
+def settle_cycles(errors, half_width, window=LOCKED_CYCLES):
+    """Reference cycles from the stepped edge (errors[0]) until the phase error stays for good inside
+    half_width of its median over the last `window` edges, where the run is locked."""
+    errors = np.asarray(errors, dtype=float)
+    if not (math.isfinite(half_width) and half_width > 0):
+        raise AgreementError("the settling band needs a positive width")
+    if errors.size < window + 1 or not np.all(np.isfinite(errors)):
+        raise AgreementError(f"{errors.size} phase errors, not the {window + 1} or more that settling needs")
+    centre = float(np.median(errors[-window:]))
+    outside = np.flatnonzero(np.abs(errors - centre) > half_width)
+    if outside.size and outside[-1] >= errors.size - window:
+        raise AgreementError("the phase error leaves the band inside the locked window")
+    return int(outside[-1]) + 1 if outside.size else 0
+
+
+def rms_difference(model_errors, transistor_errors, cycles=COMPARED_CYCLES):
+    """rms of the model's phase error minus the transistor run's over the first `cycles` edges."""
+    model_errors = np.asarray(model_errors, dtype=float)
+    transistor_errors = np.asarray(transistor_errors, dtype=float)
+    if min(model_errors.size, transistor_errors.size) < cycles:
+        raise AgreementError(f"the runs hold fewer than {cycles} phase errors")
+    difference = model_errors[:cycles] - transistor_errors[:cycles]
+    return float(np.sqrt(np.mean(difference ** 2)))
+
+
+def decision_point(errors, early):
+    """Phase error at which the detector's sign changes, from the errors and signs (True where the
+    divided clock was read early) of a locked run: the middle of the split that misreads the fewest
+    edges, and of all such splits where several tie."""
+    errors = np.asarray(errors, dtype=float)
+    early = np.asarray(early, dtype=bool)
+    if errors.shape != early.shape or errors.ndim != 1:
+        raise AgreementError("the decision point needs one sign an error")
+    if not np.all(np.isfinite(errors)):
+        raise AgreementError("a phase error is not a number")
+    if early.all() or not early.any():
+        raise AgreementError("every sign in the locked window is the same, so there is no decision point")
+    order = np.argsort(errors)
+    values, signs = errors[order], early[order]
+    # a split after position k calls the k + 1 lowest errors early and the rest late
+    misread = np.array([np.sum(~signs[:k + 1]) + np.sum(signs[k + 1:]) for k in range(values.size - 1)])
+    best = np.flatnonzero(misread == misread.min())
+    return float(np.mean((values[best] + values[best + 1]) / 2))
+
+
+def locked_decision(run):
+    """Decision point of a run over its locked window, the last LOCKED_CYCLES edges."""
+    errors, early = run.get("errors"), run.get("early")
+    if not errors or not early or len(errors) != len(early) or len(errors) < LOCKED_CYCLES:
+        raise AgreementError(f"the run holds no {LOCKED_CYCLES} locked edges with their signs")
+    return decision_point(errors[-LOCKED_CYCLES:], early[-LOCKED_CYCLES:])
 
 
 def settle_error_pct(model_cycles, transistor_cycles):
@@ -105,12 +162,13 @@ def search_offset(history, target, card, band, weights):
     return offset + step
 
 
-def model_pass(inputs, card, offset, tag):
+def model_pass(inputs, card, offset, detector, tag):
     """One behavioural pass of the loop bench from the transistor run's preset codes, in a process of
     its own, because libngspice can't load a second circuit into a process that ran one."""
     folder = Path(inputs["env"]["folder"])
     request = folder / f"{tag}.json"
-    request.write_text(json.dumps({"inputs": inputs, "card": dict(card, offset=offset), "tag": tag}))
+    request.write_text(json.dumps({"inputs": inputs, "card": dict(card, offset=offset), "detector": detector,
+                                   "tag": tag}))
     run = subprocess.run([sys.executable, __file__, "--pass", str(request)], stdin=subprocess.DEVNULL)
     answer = folder / f"{tag}_result.json"
     if run.returncode != 0 or not answer.is_file():
@@ -123,12 +181,12 @@ def single_pass(path):
     inputs = request["inputs"]
     env = inputs["env"]
     folder = Path(env["folder"])
-    model = {"dco": request["card"], "detector": inputs["detector"],
+    model = {"dco": request["card"], "detector": request["detector"],
              "cosim": str(folder / "cosim" / "hasten_ctrl_cosim.so"),
              "osdi": str(folder / "cosim" / "dco_behavioural.osdi")}
     data, t_first, shift = loop.loop_run(env, inputs["band"], inputs["fine"], tag=request["tag"], model=model)
     result = loop.settling(data, env["vdd"], t_first, shift, check_step=False)
-    keep = {name: result[name] for name in ("lock_cycles", "integrator", "start_error", "locked")}
+    keep = {name: result[name] for name in ("lock_cycles", "integrator", "start_error", "locked", "errors", "early")}
     (folder / f"{request['tag']}_result.json").write_text(json.dumps(keep))
     return 0
 
@@ -146,11 +204,18 @@ def compare(inputs):
         raise AgreementError(f"the model was built as {library} and {osdi}, not where the passes look")
     target = inputs["integrator"]
 
+    # The detector bench drives div from a kit buffer, while in the loop div678 drives it, and the
+    # edge moves the decision point by up to 18 ps. The model's detector therefore decides where the
+    # transistor run's does, read from its signs over the locked window.
+    detector = dict(inputs["detector"], detector_offset=locked_decision(inputs))
     offset = first_offset(card, band, weights, target, loop.F_TARGET)
     result = None
     history = []
     for run in range(OFFSET_RUNS):
-        result = model_pass(inputs, card, offset, f"model_{run}")
+        result = model_pass(inputs, card, offset, detector, f"model_{run}")
+        if run == 0:
+            print(f"first_pass_settle_cycles = {settle_cycles(result['errors'], inputs['tie_pp'])}  "
+                  "(model, first pass, before the offset search)", flush=True)
         print(f"model pass {run}: offset {offset:.6g}, locked integrator "
               + ("none" if result["integrator"] is None else f"{result['integrator']:.3f}"), flush=True)
         if result["integrator"] is None:
@@ -159,7 +224,7 @@ def compare(inputs):
             break
         history.append((offset, result["integrator"]))
         offset = search_offset(history, target, card, band, weights)
-    return offset, result
+    return offset, detector, result
 
 
 def main(arguments):
@@ -168,9 +233,13 @@ def main(arguments):
     if len(arguments) != 1:
         raise AgreementError("usage: agreement.py INPUTS.json")
     inputs = json.loads(Path(arguments[0]).read_text())
-    offset, result = compare(inputs)
+    offset, detector, result = compare(inputs)
     target = inputs["integrator"]
     print(f"model_offset = {offset:.6g}  (model, set so its locked integrator matches the transistor run's)")
+    print(f"model_detector_offset_ps = {detector['detector_offset'] * 1e12:.4g}  (transistors, phase error where "
+          f"the sign changes over the locked window; {inputs['detector']['detector_offset'] * 1e12:.4g} from "
+          "the detector bench)")
+    print(f"model_decision_ps = {locked_decision(result) * 1e12:.4g}  (model, the same reading of its own run)")
     print(f"model_locked_integrator = {result['integrator']:.4f}  (model, mean over the lock window)")
     print(f"transistor_locked_integrator = {target:.4f}  (transistors, mean over the lock window)")
     print(f"model_lock_cycles = {result['lock_cycles']:.4g}  (model, cycles from the stepped edge to lock)")
@@ -179,7 +248,16 @@ def main(arguments):
     difference = abs(result["integrator"] - target)
     if difference > INTEGRATOR_TOLERANCE:
         raise AgreementError(f"the locked integrators differ by {difference:.3f} LSB after {OFFSET_RUNS} passes")
-    print(f"settle_error_pct = {settle_error_pct(result['lock_cycles'], inputs['lock_cycles']):.4g}")
+    half_width = inputs["tie_pp"]
+    model_settle = settle_cycles(result["errors"], half_width)
+    transistor_settle = settle_cycles(inputs["errors"], half_width)
+    note = f"phase error at the detector within {half_width * 1e12:.3g} ps of its locked median for good"
+    print(f"model_settle_cycles = {model_settle}  (model, cycles from the stepped edge, {note})")
+    print(f"transistor_settle_cycles = {transistor_settle}  (transistors, cycles from the stepped edge, {note})")
+    print(f"settle_rms_ps = {rms_difference(result['errors'], inputs['errors']) * 1e12:.4g}  "
+          f"(model minus transistors, first {COMPARED_CYCLES} cycles from the stepped edge)")
+    print(f"settle_error_pct = {settle_error_pct(model_settle, transistor_settle):.4g}  "
+          "(settling cycles, model against transistors)")
     print(f"model_cpu_minutes = {cpu_seconds() / 60:.3g}  (build and every model pass)")
     return 0
 

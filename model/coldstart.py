@@ -31,7 +31,8 @@ def main():
     tables = spicerun.children_cpu_seconds()
     weights, detector = fit.dac_weights(env), fit.detector_parameters(env)
     fit.print_parameters(weights, detector, env["corner"])
-    oscillator, stand_in = fit.card_parameters(weights, detector)
+    lag = loop.print_lag(loop.fine_path_lag(env), env["corner"])
+    oscillator, stand_in = fit.card_parameters(weights, detector, lag)
     card.update(oscillator)
     built = loopdeck.build(folder / "cosim")
 

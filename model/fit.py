@@ -268,9 +268,13 @@ def detector_parameters(env):
     return detector_window(rows)
 
 
-def card_parameters(weights, detector):
-    """Oscillator parameters and detector parameters of the behavioural top."""
+def card_parameters(weights, detector, lag):
+    """Oscillator parameters and detector parameters of the behavioural top. lag is the fine path's
+    first-order lag in s, from the analog top's pins to the DCO's phase."""
+    if not lag > 0:
+        raise FitError(f"a fine path lag of {lag} s is not a time constant")
     oscillator = {f"fine_weight_{bit}": float(weight) for bit, weight in enumerate(weights)}
+    oscillator["tau"] = float(lag)
     stand_in = {"detector_offset": detector["offset"],
                 "detector_latency": max(detector["latency"] - STAND_IN_PATH, 1e-12)}
     return oscillator, stand_in

@@ -568,7 +568,9 @@ def main():
     detector = fit.detector_parameters(env)
     mark = lap(cpu, "detector_fit", mark)
     fit.print_parameters(weights, detector, corner)
-    oscillator, stand_in = fit.card_parameters(weights, detector)
+    lag = loop.print_lag(loop.fine_path_lag(env), corner)
+    mark = lap(cpu, "fine_lag", mark)
+    oscillator, stand_in = fit.card_parameters(weights, detector, lag)
     card.update(oscillator)
     local = (card[f"f_lo_{band}"] - card[f"f_hi_{band}"]) / FINE_CODES
     print(f"kfine_model_mhz_per_lsb = {local / 1e6:.6g}  (schematic, fine table at band {band}, "

@@ -103,3 +103,95 @@ def test_search_offset_steps_a_whole_lsb_after_a_pass_that_did_not_move():
 def test_search_offset_needs_a_pass():
     with pytest.raises(agreement.AgreementError):
         agreement.search_offset([], 127.5, CARD, 3, BINARY)
+
+
+def settling_errors(exits, locked=-22e-12, cycles=200, swing=3e-12):
+    """A locked limit cycle about `locked`, with a 60 ps excursion at each cycle in exits, alternating
+    in sign."""
+    errors = locked + swing * np.sin(np.arange(cycles) * 2 * np.pi / 6)
+    for index, cycle in enumerate(exits):
+        errors[cycle] = locked + (60e-12 if index % 2 else -60e-12)
+    return errors
+
+
+def test_settle_cycles_counts_to_the_last_exit_about_the_locked_median():
+    # excursions at 3, 17 and 41: the error stays in the band from cycle 42 on
+    assert agreement.settle_cycles(settling_errors([3, 17, 41]), 20e-12) == 42
+    # the same run with the excursions in the other order of sign
+    errors = settling_errors([3, 17, 41])
+    assert agreement.settle_cycles(2 * errors.mean() - errors, 20e-12) == 42
+    # a run that starts inside the band settles at once
+    assert agreement.settle_cycles(settling_errors([]), 20e-12) == 0
+
+
+def test_settle_cycles_band_is_taken_about_the_run_s_own_locked_value():
+    # 25 ps off the 0 point, but within 20 ps of its locked -40 ps: settled after cycle 9
+    errors = settling_errors([9], locked=-40e-12)
+    errors[20:30] = -15e-12
+    assert agreement.settle_cycles(errors, 20e-12) == 30
+    assert agreement.settle_cycles(errors, 30e-12) == 10
+
+
+def test_settle_cycles_rejects_bad_input():
+    with pytest.raises(agreement.AgreementError, match="inside the locked window"):
+        agreement.settle_cycles(settling_errors([190]), 20e-12)
+    with pytest.raises(agreement.AgreementError, match="phase errors"):
+        agreement.settle_cycles(settling_errors([], cycles=60), 20e-12)
+    errors = settling_errors([5])
+    errors[7] = np.nan
+    with pytest.raises(agreement.AgreementError):
+        agreement.settle_cycles(errors, 20e-12)
+    for width in (0.0, -1e-12, math.nan):
+        with pytest.raises(agreement.AgreementError):
+            agreement.settle_cycles(settling_errors([5]), width)
+
+
+def test_rms_difference_known_answer_over_the_first_cycles():
+    model = np.zeros(150)
+    transistor = np.zeros(150)
+    transistor[:100] = 3e-12
+    transistor[100:] = 100e-12
+    assert agreement.rms_difference(model, transistor) == pytest.approx(3e-12)
+    assert agreement.rms_difference(transistor, model) == pytest.approx(3e-12)
+    with pytest.raises(agreement.AgreementError):
+        agreement.rms_difference(model[:99], transistor)
+
+
+
+def test_decision_point_known_answer_in_any_order():
+    errors = np.array([-30.0, -26.0, -24.0, -23.0, -21.0, -20.0, -17.0]) * 1e-12
+    early = errors < -22e-12
+    assert agreement.decision_point(errors, early) == pytest.approx(-22e-12)
+    order = np.random.default_rng(5).permutation(errors.size)
+    assert agreement.decision_point(errors[order], early[order]) == pytest.approx(-22e-12)
+
+
+def test_decision_point_takes_the_fewest_misread_edges():
+    # one edge at -25 ps read late among early ones: the split still falls between -23 and -21 ps
+    errors = np.array([-30.0, -27.0, -25.0, -23.0, -21.0, -19.0, -18.0]) * 1e-12
+    early = np.array([True, True, False, True, False, False, False])
+    assert agreement.decision_point(errors, early) == pytest.approx(-24e-12)
+
+
+def test_decision_point_rejects_one_sided_or_swapped_input():
+    errors = np.linspace(-30e-12, -10e-12, 9)
+    with pytest.raises(agreement.AgreementError):
+        agreement.decision_point(errors, np.ones(9, dtype=bool))
+    with pytest.raises(agreement.AgreementError):
+        agreement.decision_point(errors, np.ones(8, dtype=bool))
+    bad = errors.copy()
+    bad[3] = np.nan
+    with pytest.raises(agreement.AgreementError):
+        agreement.decision_point(bad, errors < -20e-12)
+    # signs that read late below the point and early above it put the split at an end, not the middle
+    assert agreement.decision_point(errors, errors > -20e-12) != pytest.approx(-20e-12, abs=3e-12)
+
+
+def test_locked_decision_needs_the_locked_window():
+    with pytest.raises(agreement.AgreementError):
+        agreement.locked_decision({"errors": [0.0] * 59, "early": [True] * 59})
+    with pytest.raises(agreement.AgreementError):
+        agreement.locked_decision({"errors": [0.0] * 60})
+    errors = list(np.linspace(-40e-12, 0.0, 60))
+    run = {"errors": [300e-12] * 20 + errors, "early": [False] * 20 + [e < -20e-12 for e in errors]}
+    assert agreement.locked_decision(run) == pytest.approx(-20e-12, abs=0.7e-12)

@@ -194,7 +194,11 @@ def test_product_skews_straddle_the_wire_loaded_decision_point():
 
 def test_card_parameters():
     oscillator, stand_in = fit.card_parameters([1, 2, 4, 8, 16, 32, 64, 128],
-                                               {"offset": -0.8e-12, "window": 0.5e-12, "latency": 1.7e-9})
+                                               {"offset": -0.8e-12, "window": 0.5e-12, "latency": 1.7e-9}, 1.7e-9)
     assert oscillator["fine_weight_7"] == 128
+    assert oscillator["tau"] == pytest.approx(1.7e-9)
+    for lag in (0.0, -1e-9, float("nan")):
+        with pytest.raises(fit.FitError):
+            fit.card_parameters([1] * 8, {"offset": 0.0, "window": 0.5e-12, "latency": 1.7e-9}, lag)
     assert stand_in["detector_offset"] == pytest.approx(-0.8e-12, abs=1e-16)
     assert stand_in["detector_latency"] == pytest.approx(1.7e-9 - fit.STAND_IN_PATH)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import loop
-import plot_lock
+import measure
 from measure import MeasureError
 
 
@@ -128,7 +128,7 @@ def test_phase_errors_sign_and_size():
     t, ref = square([10e-9, 30e-9], 50e-9)
     _, div = square([10.3e-9, 29.8e-9], 50e-9)
     data = {"time": t, "v(ref)": ref, "v(xana.div)": div}
-    _, errors = plot_lock.phase_errors(data, 1.8)
+    _, errors = measure.phase_errors(data, 1.8)
     assert errors == pytest.approx([300e-12, -200e-12], abs=3e-12)
 
 
@@ -136,7 +136,7 @@ def test_phase_errors_need_edges():
     t, ref = square([10e-9], 50e-9)
     data = {"time": t, "v(ref)": ref, "v(xana.div)": np.zeros_like(t)}
     with pytest.raises(MeasureError):
-        plot_lock.phase_errors(data, 1.8)
+        measure.phase_errors(data, 1.8)
 
 
 def test_widest_step_inside_the_window():
@@ -376,3 +376,68 @@ def test_paired_frequency_needs_whole_groups():
         loop.paired_frequency(t, v, 0.9, 0.0, 2.4e-9)
     with pytest.raises(MeasureError):
         loop.paired_frequency(t, v, 0.9, 0.0, 4.9e-9, group=4)
+
+
+def lagged_edges(codes_hz, steps, lags, stop=loop.LAG_STOP, dt=1e-12, drift=0.0):
+    """Rising edges of an oscillator whose frequency follows each step with its own first-order lag,
+    and moves by drift (Hz a second) between the two steps."""
+    t = np.arange(0.0, stop, dt)
+    frequency = np.full(t.size, codes_hz[0])
+    for step, lag, before, after in zip(steps, lags, codes_hz, codes_hz[1:]):
+        later = t >= step
+        frequency[later] += (after - before) * (1 - np.exp(-(t[later] - step) / lag))
+    between = (t >= steps[0]) & (t < steps[1])
+    frequency[between] += drift * (t[between] - steps[0])
+    phase = np.concatenate([[0.3], 0.3 + np.cumsum(frequency[1:] * dt)])
+    whole = np.floor(phase)
+    cross = np.flatnonzero(np.diff(whole) > 0)
+    return t[cross] + (whole[cross + 1] - phase[cross]) / (phase[cross + 1] - phase[cross]) * dt
+
+
+@pytest.mark.parametrize("codes_hz", [(1.30e9, 1.33e9, 1.30e9), (1.33e9, 1.30e9, 1.33e9)])
+def test_step_lags_known_answer_in_either_direction(codes_hz):
+    # unequal lags, so a swapped pair or a lag read from the wrong window shows
+    edges = lagged_edges(codes_hz, loop.LAG_STEPS, (1.0e-9, 2.0e-9))
+    lags = loop.step_lags(edges)
+    assert lags[0] == pytest.approx(1.0e-9, abs=0.03e-9)
+    assert lags[1] == pytest.approx(2.0e-9, abs=0.03e-9)
+
+
+def test_step_lags_of_a_pure_delay():
+    # a frequency step 0.7 ns late and with no lag leaves 0.7 ns of phase behind
+    edges = lagged_edges((1.30e9, 1.33e9, 1.30e9), [step + 0.7e-9 for step in loop.LAG_STEPS], (1e-13, 1e-13))
+    assert loop.step_lags(edges) == pytest.approx([0.7e-9, 0.7e-9], abs=0.02e-9)
+
+
+def test_step_lags_reject_an_unsettled_window_and_drift():
+    # a lag of 8 ns has not settled 15 ns after the step, and its estimate lies past the bound
+    with pytest.raises(loop.BenchError, match="lies outside"):
+        loop.step_lags(lagged_edges((1.30e9, 1.33e9, 1.30e9), loop.LAG_STEPS, (8e-9, 1e-9)))
+    # a slow tail: the frequency still climbs 0.6 MHz a ns after the first step
+    with pytest.raises(loop.BenchError, match="lies outside|leaves its line"):
+        loop.step_lags(lagged_edges((1.30e9, 1.33e9, 1.30e9), loop.LAG_STEPS, (1e-9, 1e-9), drift=0.6e15))
+    # a missing edge puts a whole cycle into one window's line
+    edges = lagged_edges((1.30e9, 1.33e9, 1.30e9), loop.LAG_STEPS, (1e-9, 1e-9))
+    with pytest.raises(loop.BenchError, match="leaves its line"):
+        loop.step_lags(np.delete(edges, np.flatnonzero(edges > 30e-9)[0]))
+    # the held code back at a different frequency
+    with pytest.raises(loop.BenchError, match="moved"):
+        loop.step_lags(lagged_edges((1.30e9, 1.33e9, 1.31e9), loop.LAG_STEPS, (1e-9, 1e-9)))
+
+
+def test_step_lags_reject_a_step_that_does_not_move_or_a_short_run():
+    with pytest.raises(loop.BenchError, match="moved the frequency"):
+        loop.step_lags(lagged_edges((1.30e9, 1.30e9, 1.30e9), loop.LAG_STEPS, (1e-9, 1e-9)))
+    edges = lagged_edges((1.30e9, 1.33e9, 1.30e9), loop.LAG_STEPS, (1e-9, 1e-9))
+    with pytest.raises(loop.BenchError, match="edges between"):
+        loop.step_lags(edges[edges < 40e-9])
+    with pytest.raises(loop.BenchError):
+        loop.step_lags([])
+
+
+def test_lag_windows_leave_the_settling_out():
+    windows = loop.lag_windows()
+    assert windows[0][1] < loop.LAG_STEPS[0] < loop.LAG_STEPS[0] + loop.LAG_SETTLE == windows[1][0]
+    assert windows[-1][1] == loop.LAG_STOP
+    with pytest.raises(loop.BenchError):
+        loop.lag_windows(steps=(10e-9, 20e-9))

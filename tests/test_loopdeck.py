@@ -473,3 +473,22 @@ def test_oscillator_follows_its_tuning_law(tmp_path, band, fine, parameters):
     assert measured == pytest.approx(loopdeck.dco_frequency(band, fine, **parameters), rel=1e-5)
     assert np.allclose(data["v(outp)"] + data["v(outn)"], 1.8, atol=1e-6)
     assert data["v(outp)"].max() > 1.7 and data["v(outp)"].min() < 0.1
+
+
+def test_pulse_reference_marker_covers_the_moved_edges():
+    text = deck(reference="pulse")
+    cards = dict(loopdeck.marker_pulses(0.0))
+    for name, card in cards.items():
+        assert f"{name} {name[1:]} 0 {card}" in text
+    # each train's four corners are 4 ps apart, and the trains follow each other over 160 ps
+    corners = []
+    for card in loopdeck.marker_pulses(300e-12):
+        delay, rise, fall, width, period = (float(value) for value in card[1][6:-1].split()[2:])
+        assert period == pytest.approx(loopdeck.T_REF)
+        corners += [delay, delay + rise, delay + rise + width, delay + rise + width + fall]
+    steps = np.diff(sorted(corners))
+    assert steps == pytest.approx(np.full(steps.size, 4e-12), abs=1e-18)
+    # from the moved reference edge to 156 ps after it
+    assert min(corners) == pytest.approx(loopdeck.FIRST_EDGE + 300e-12)
+    assert max(corners) == pytest.approx(loopdeck.FIRST_EDGE + 300e-12 + 156e-12)
+    assert "vdetector_marker detector_marker 0 pwl" not in text

@@ -157,3 +157,28 @@ def test_read_wrdata_without_time(tmp_path):
     path = write(tmp_path / "d.txt", ["v(outp)", "v(outn)"], [[0.0, 0.1], [1e-9, 1.7]])
     with pytest.raises(MeasureError):
         measure.read_wrdata(path)
+
+
+def sign_run(levels, period=20e-9, step=0.1e-9, vdd=1.8):
+    """A sign that takes levels[k] from 2 ns after reference edge k on."""
+    t = np.arange(0.0, period * len(levels), step)
+    v = np.zeros_like(t)
+    for k, level in enumerate(levels):
+        v[t >= k * period + 2e-9] = level * vdd
+    return {"time": t, "v(sign)": v}, period * np.arange(len(levels))
+
+
+def test_edge_signs_read_each_edge_before_the_next():
+    data, refs = sign_run([1, 0, 0, 1, 1])
+    assert list(measure.edge_signs(data, 1.8, refs)) == [True, False, False, True]
+
+
+def test_edge_signs_reject_a_sign_between_the_rails_or_too_few_edges():
+    data, refs = sign_run([1, 0.5, 0, 1])
+    with pytest.raises(MeasureError):
+        measure.edge_signs(data, 1.8, refs)
+    data, refs = sign_run([1, 0])
+    with pytest.raises(MeasureError):
+        measure.edge_signs(data, 1.8, refs[:1])
+    with pytest.raises(MeasureError):
+        measure.edge_signs(data, 1.8, np.append(refs, 1e-6))

@@ -9,20 +9,11 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "benches"))
 
 import measure  # noqa: E402
+from measure import phase_errors  # noqa: E402
 
 
 TITLE = "Closed loop on transistors, {corner}, N = 16, from preset codes (schematic)"
 SUPPLY = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
-
-
-def phase_errors(data, vdd):
-    """Divided clock minus reference at every reference edge, nearest divided edge."""
-    refs = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
-    divs = measure.crossings(data["time"], data["v(xana.div)"], vdd / 2, "rise")
-    if refs.size == 0 or divs.size == 0:
-        raise measure.MeasureError("no reference or divided-clock edge in the run")
-    nearest = divs[np.abs(divs[None, :] - refs[:, None]).argmin(axis=1)]
-    return refs, nearest - refs
 
 
 def main(folder, output, corner):

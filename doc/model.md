@@ -45,7 +45,13 @@ The bench loop compares the model with its own transistor run (`model/agreement.
 
 Where the target frequency falls between two fine codes sets how long the loop takes to settle, and a separately fitted model can't place it within 0.1 LSB. The model's oscillator offset is therefore searched until its locked integrator matches the transistor run's. The locked integrator of either run is the time average of the integrator, read through the co-simulated RTL, over the 60 cycles from the first rise of lock. The first pass takes its offset from the tuning law so that 800 MHz falls at the transistor run's locked integrator. In LOCK the integrator dithers by a few sixteenths of an LSB around a centre that moves with the offset in steps of about one LSB, so further passes halve the nearest bracket once two passes straddle the target, and before that step by the tuning law (at least one LSB where a pass did not move). The search stops within 0.1 LSB or after five passes, and the bench fails if the integrators still differ by more.
 
-The settling figure of both runs is the bench's lock_cycles, the reference cycles from the first stepped edge to the first rise of lock. settle_error_pct is the difference as a share of the transistor figure. The bench prints both locked integrators, both lock_cycles, the offset and each pass's integrator.
+The model's oscillator follows a new fine code with a first-order lag (`tau` of dco_behavioural.va), which each bench that fits the model measures on the schematic analog top at its corner: from the settled band 0 state at fine 128 the code steps to 64 and back, and each step's lag is where the lines of the output's phase before the step and after it has settled cross, less the step time (`loop.fine_path_lag`, printed as fine_lag_fast_ns, fine_lag_slow_ns and their mean fine_lag_ns). Without it the model took a code step up to 2 ns early, and its phase after each large step was 20 to 45 ps off the transistors' (doc/notes/model-fine-lag.md).
+
+The model's detector decides at the phase error where the transistor run's sign changes over its locked window (`agreement.locked_decision`, printed as model_detector_offset_ps beside the detector bench's figure, and model_decision_ps for the model's own run). The detector bench drives div from a kit buffer and the loop from div678, which puts the loop's decision point 1 to 18 ps later (-21.6, -17.2 and +2.3 ps at tt, ss and ff in the cc11d3f run, against -22.8, -30.3 and -15.2). The loop bench moves its pulse reference by altering it in the paused run, and the behavioural detector's marker, ten pulse trains of the reference's period with corners 4 ps apart over 160 ps, is altered with it, so the model's decision is resolved to a few ps after the step as before it.
+
+Settling is read from the phase error at every reference edge, at the detector's inputs (the divided clock's nearest rising edge less the reference's, both at half the supply), from the stepped edge on (R25). A run's settle cycles are the cycles from that edge until the error stays for good within the transistor run's TIE (peak to peak, twice its half-width) of the run's own median over the last 60 edges, which are its lock window. settle_error_pct is the difference of the model's and the transistors' settle cycles as a share of the transistor figure. The bench also prints settle_rms_ps, the rms difference of the two error trajectories over the first 100 cycles, the first pass's settle cycles before the offset search (first_pass_settle_cycles), both locked integrators, both lock_cycles, the offset and each pass's integrator. The first rise of lock moves in steps of a 32-cycle window, so it is printed but is not the settling figure.
+
+Applied to the waveforms of the clean-clone CI run of commit cc11d3f (schematic), with model passes rerun with the lag, the moving marker and the transistor run's decision point, this gives 24 transistor against 38 model cycles at tt (58.3 %), 18 against 22 at ss (22.2 %) and 57 against 57 at ff (0 %); settle_rms_ps 20.7, 23.9 and 17.8 (25.3, 25.4 and 36.0 before). The runs agree within 5 ps for nine cycles after the step at tt and then read one sign differently, which moves the settle cycles by a dozen. model_agreement is missed at tt and ss and stands in signoff/pending (doc/notes/model-fine-lag.md).
 
 | Figure at tt | Transistors | Model |
 |---|---|---|
