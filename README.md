@@ -19,65 +19,73 @@ reference, and SystemVerilog logic at 50 MHz closes the loop.
 ## Results
 
 Every figure below is from the schematic with estimated wire loads (nothing is drawn or extracted
-yet), made by `signoff run signoff/hasten.toml` inside `.ci/run` in a clean clone of commit 657d992
-on 2026-12-22. Its spec check failed only on the pending row of model_agreement, which that run
-met at every corner, and on the three flow rows that stand in signoff/pending; the row has since
-left the list. The loop rows come from the whole loop on
-transistors with the RTL co-simulated, the model rows from the loop model fitted at each corner to
-that corner's own block simulations (doc/model.md). Random jitter and phase noise are estimates from
-.noise and the impulse sensitivity function (doc/phase_noise.md). Rows whose part is not built show
-"not built".
+yet), made by `signoff run signoff/hasten.toml` inside `.ci/run` in a clean clone of commit 72e87e3
+on 2026-12-23. That run ended SIGNOFF OPEN, with model_agreement missed at tt and ss while it was
+listed in signoff/pending, and the three flow rows, which are not built. model_agreement was met in
+earlier runs, so it has left the pending list again and the spec check fails on it until the model
+agrees.
+The loop rows come from the whole loop on transistors with the RTL co-simulated, the model rows
+from the loop model fitted at each corner to that corner's own block simulations (doc/model.md).
+Random jitter and phase noise are estimates from .noise and the impulse sensitivity function
+(doc/phase_noise.md). Rows whose part is not built show "not built".
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| range_low (dco.f_low_mhz) | at most 600 MHz | 360.6 | 256.2 | 530.3 | schematic | met |
-| range_high (dco.f_high_mhz) | at least 800 MHz | 1191 | 927.9 | 1584 | schematic | met |
-| band_overlap (dco.overlap_pct) | at least 30 % | 45.5 | 32.7 | 57.8 | schematic | met |
+| range_low (dco.f_low_mhz) | at most 600 MHz | 360.5 | 256.0 | 530.0 | schematic | met |
+| range_high (dco.f_high_mhz) | at least 800 MHz | 1189 | 927.5 | 1582 | schematic | met |
+| band_overlap (dco.overlap_pct) | at least 30 % | 46.0 | 31.8 | 58.3 | schematic | met |
 | tail_rc (dac.tau_ns) | at most 1.6 ns | 1.07 | 1.28 | 0.94 | schematic | met |
 | fine_dac_dnl (dac.dnl_lsb, worst of 8 samples at tt) | at most 0.5 LSB | 0.23 | | | schematic | met |
 | prescaler (prescaler.miscounts) | 0 edges | 0 | 0 | 0 | schematic | met |
 | lock_typical (loop.locked) | 1 | 1 | | | schematic, RTL co-simulated | met |
 | lock_all_corners (loop.locked) | 1 | 1 | 1 | 1 | schematic, RTL co-simulated | met |
-| limit_cycle_tie (loop.tie_pp_ps) | at most 50 ps | 20.3 | 31.6 | 24.2 | schematic, RTL co-simulated | met |
+| limit_cycle_tie (loop.tie_pp_ps) | at most 50 ps | 19.6 | 31.6 | 25.5 | schematic, RTL co-simulated | met |
 | tie_window (loop.tie_cycles) | at least 60 | 60 | 60 | 60 | schematic, RTL co-simulated | met |
 | power (loop.power_mw) | at most 14 mW | 8.33 | | | schematic, in lock | met |
-| model_agreement (loop.settle_error_pct) | at most 20 % | 3.1 | 6.8 | 0.0 | model against schematic | met |
-| cold_lock (model.cold_lock_us) | at most 20 us | 11.7 | 11.6 | 12.26 | model | met |
-| cold_lock_stretch (model.cold_lock_us) | at most 12 us | 11.7 | 11.6 | 12.26 | model | stretch, missed at ff |
-| relock (model.relock_us) | at most 2 us | 1.47 | 1.99 | 1.65 | model | met |
-| tracking_bandwidth (model.bandwidth_mhz, 20 ps peak) | at most 5 MHz | 2.51 | 3.87 | 2.68 | model | met |
-| random_jitter (model.rj_ps, at ss) | at most 15 ps | | 3.39 | | model, estimate | met |
+| model_agreement (loop.settle_error_pct) | at most 20 % | 58.3 | 22.2 | 0.0 | model against schematic | missed at tt and ss |
+| cold_lock (model.cold_lock_us) | at most 20 us | 11.5 | 11.48 | 12.06 | model | met |
+| cold_lock_stretch (model.cold_lock_us) | at most 12 us | 11.5 | 11.48 | 12.06 | model | stretch, missed at ff |
+| cold_lock_short (coldstart.cold_lock_us) | at most 20 us | 11.5 | 11.48 | 12.06 | model | met |
+| relock (model.relock_us) | at most 2 us | 1.51 | 1.51 | 1.75 | model | met |
+| tracking_bandwidth (model.bandwidth_mhz, 20 ps peak) | at most 5 MHz | 2.73 | 3.06 | 2.11 | model | met |
+| random_jitter (model.rj_ps, at ss) | at most 15 ps | | 3.51 | | model, estimate | met |
 | phase_noise_stretch (model.pn_1mhz_dbc, at tt) | at most -88 dBc/Hz | -98.5 | | | model, estimate | stretch, met |
 | monitor_error (model.monitor_error_pct) | at most 0.1 % | 0 | 0 | 0 | model | met |
 | monitor_flag (model.flag_windows) | at most 2 | 1 | 1 | 1 | model | met |
 | monitor_false_flags (model.false_flags) | 0 | 0 | 0 | 0 | model | met |
 | logic_bench_failures (logic.failures) | 0 | 0 | | | RTL | met |
-| logic_bench_cases (logic.cases) | at least 8 | 33 | | | RTL | met |
-| calibration_failure_case (logic.cal_fail_cases) | at least 1 | 7 | | | RTL | met |
+| logic_bench_cases (logic.cases) | at least 8 | 44 | | | RTL | met |
+| calibration_failure_case (logic.cal_fail_cases) | at least 1 | 9 | | | RTL | met |
+| preset_lock_cycles (logic bench, behavioural loop) | at most 200 | 121 | | | RTL | met |
+| lock_glitches (logic bench, behavioural loop) | 0 | 0 | | | RTL | met |
 | reset_unknowns (reset.unknown_outputs) | 0 | 0 | | | RTL | met |
 | flow_violations, setup_slack, hold_slack | | | | | flow | not built |
 
 The loop starts from the preset codes that its own band table gives (band 6 and fine 129 at tt,
-band 1 and 172 at ss, band 15 and 144 at ff) with the divided clock 298.9, 300.3 and 297.6 ps late,
-and locks 63.5, 58.5 and 100.5 reference cycles after the step. The 60-cycle TIE window starts where
-lock rises. The bench then runs the loop model from the same codes and step, with the model's
-oscillator offset until its locked integrator matches the transistor run's (129.95 against 129.91 at
-tt, 170.97 against 171.00 at ss, 129.96 against 129.90 at ff), and the model locks 65.5, 62.5
-and 100.5 cycles after the step. The bench
-took 49.6 and 45.5 CPU minutes at tt and ss (66.6 at ff), of which the model half is about 2.
-It takes 50 steps a DCO cycle throughout. An earlier tt run at 200 steps a cycle from ACQUIRE on
-(`make loop-steps`, outside CI) gave 19.4 ps of TIE against 20.3 ps, so 50 steps stand
-(doc/notes/loop-bench-single-pass.md). The project's own rows on the detector, divider, prescaler,
-output buffer, bias and settle benches were met at every corner in the same run (doc/clock_path.md,
-doc/dac_bias.md). On the settle bench the DCO is within one fine LSB of its final frequency 0.24, 0.30
-and 0.20 us after bias enable at tt, ss and ff, well inside the 0.64 us of BIAS_SETTLE.
-doc/dco_tuning_tt.png shows the DCO's bands at tt, doc/lock_tt.png the lock transient at tt and
-doc/plots/phase_noise_ss.png the DCO's phase noise by source at ss (doc/plots/).
+band 1 and 172 at ss, band 15 and 144 at ff) with the divided clock 299.4, 301.3 and 298.9 ps late
+at the detector's inputs, and locks 65.5, 59.5 and 99.5 reference cycles after the step. The
+60-cycle TIE window starts where lock rises. The bench then runs the loop model from the same codes
+and step, with the fine path's lag that it measures at the corner (1.67, 2.24 and 1.42 ns), the
+transistor run's decision point and the oscillator offset until its locked integrator matches the
+transistor run's (129.94 against 129.91 at tt, 170.97 against 171.01 at ss, 129.94 against 129.89
+at ff). Settled to within the transistor run's TIE of its locked phase, the model takes 38, 22 and
+57 cycles against 24, 18 and 57 on transistors, with an rms difference of 20.7, 23.9 and 17.7 ps
+over the first 100 cycles; the two runs part at tt after nine cycles on one reading of the sign
+(doc/notes/model-fine-lag.md). The bench took 43.1, 39.0 and 54.1 CPU minutes at tt, ss and ff, of
+which the model half is about 2. It takes 50 steps a DCO cycle throughout; runs at 200 steps a cycle
+from ACQUIRE on (`make loop-steps` and its ss and ff runs, outside CI, commit cc11d3f) gave 19.4,
+30.6 and 21.4 ps of TIE against 20.3, 31.6 and 24.5 at 50 steps; the ff gap stands in signoff/pending (doc/notes/loop-bench-single-pass.md). The project's own
+rows on the detector, divider, prescaler, output buffer, bias and settle benches were met at every
+corner in the same run (doc/clock_path.md, doc/dac_bias.md). On the settle bench the DCO is within
+one fine LSB of its final frequency 0.24, 0.30 and 0.20 us after bias enable at tt, ss and ff, well
+inside the 0.64 us of BIAS_SETTLE. doc/dco_tuning_tt.png shows the DCO's bands at tt,
+doc/lock_tt.png the lock transient at tt and doc/plots/phase_noise_ss.png the DCO's phase noise by
+source at ss (doc/plots/).
 
-The model bench (model/model.py) takes 27.7, 26.5 and 32.7 CPU minutes at tt, ss and ff, over the 10
-it aims at. Three planted faults are run by the sign-off: a prescaler stage clocked from the wrong
-phase (prescaler bench), cap-bank bit 4's switch gate tied off (the model's cold_lock at ff) and a band
-search that keeps a trial bit on a low count (logic bench). The block benches were also run once at
+The model bench (model/model.py) took 26.8, 23.9 and 28.1 CPU minutes at tt, ss and ff in that
+run, over the 10 it aims at, and the cold-start bench 10.5, 9.2 and 13.9. Three planted faults are run by the sign-off: a prescaler stage clocked from the
+wrong phase (prescaler bench), cap-bank bit 4's switch gate tied off (cold_lock_short on the
+cold-start bench) and a band search that keeps a trial bit on a low count (logic bench). The block benches were also run once at
 four corner crossings outside CI (`make crossings`), and every block met its rows there
 (doc/crossings.md).
 

@@ -69,7 +69,9 @@ to 14 ps, the two loops read opposite signs at edge 11 (-18.1 ps on transistors,
 model, around a decision point of -21.6), and from there they enter TRACK with different errors. At
 tt the model then settles in 38 cycles, or in 26 or 27 with lags of 1.9 or 2.2 ns instead of the
 measured 1.67 (scratch runs, not kept): one reading of the sign decides a 12-cycle difference, so
-model_agreement is missed at tt and ss and stands in signoff/pending.
+model_agreement is missed at tt and ss. The clean-clone CI run of commit 72e87e3 gave the same
+figures (58.33, 22.22 and 0 % at tt, ss and ff; settle_rms_ps 20.71, 23.85 and 17.69). The row was
+met in earlier runs, so it is not in signoff/pending and CI fails on it.
 
 ## Left open
 
