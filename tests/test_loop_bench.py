@@ -441,3 +441,16 @@ def test_lag_windows_leave_the_settling_out():
     assert windows[-1][1] == loop.LAG_STOP
     with pytest.raises(loop.BenchError):
         loop.lag_windows(steps=(10e-9, 20e-9))
+
+
+def test_lag_deck_steps_the_fine_code_from_the_settled_band_0_state():
+    env = {"vdd": 1.8, "header": "h.spice", "netlist": "n.spice", "root": "/r"}
+    text = loop.lag_deck(env, {"xana.xdco.ring0p": 1.0, "xana.vtune": 0.61}, "lag.txt")
+    assert ".ic v(xana.vtune)=0.61" in text and ".ic v(xana.xdco.ring0p)=1" in text
+    # fine 128 -> 64 at 10 ns -> 128 at 38 ns: bits 6 and 7 move, each at both steps
+    assert "alter @vfine7[pwl] = [ 0 1.8 9.95e-09 1.8 1.005e-08 0 3.795e-08 0 3.805e-08 1.8 ]" in text
+    assert "alter @vfine6[pwl] = [ 0 0 9.95e-09 0 1.005e-08 1.8 3.795e-08 1.8 3.805e-08 0 ]" in text
+    assert "alter @vfine0[pwl] = [ 0 0 ]" in text
+    assert all(f"alter @vband{bit}[pwl] = [ 0 0 ]" in text for bit in range(5))
+    assert f"tran {loop.TABLE_STEP:.4g} {loop.LAG_STOP:.6g} 0 {loop.TABLE_STEP:.4g} uic" in text
+    assert "wrdata lag.txt v(clk_out)" in text

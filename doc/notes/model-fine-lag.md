@@ -23,8 +23,9 @@ Three differences between the model passes and the transistor run were found.
    schematic analog top at their corner (`loop.fine_path_lag`): from the settled band 0 state at
    fine 128 the code steps to 64 and back, and each step's lag is where the straight lines of the
    output's phase before the step and after it has settled cross, less the step time. The model's
-   oscillator follows the code with a first-order lag of the mean of the two. Scratch runs on the
-   schematic of cc11d3f: 1.64 and 1.73 ns at tt, 2.28 and 2.20 ns at ss, 1.34 and 1.38 ns at ff;
+   oscillator follows the code with a first-order lag of the mean of the two. `loop.fine_path_lag`
+   called from scratch scripts outside the repository (not committed) on the corner decks of the
+   cc11d3f run, schematic: 1.64 and 1.73 ns at tt, 2.28 and 2.20 ns at ss, 1.34 and 1.38 ns at ff;
    at tt in band 6 with steps of 32 LSB, 1.64 and 1.61 ns. The model bench at tt with this code
    printed fine_lag_ns 1.671.
 
@@ -48,7 +49,8 @@ Three differences between the model passes and the transistor run were found.
 
 ## What it gave
 
-Model passes rerun on the cc11d3f transistor waveforms, with the transistor run's signs taken from
+Model passes (model/agreement.py on copies of the cc11d3f loop folders; model against schematic)
+rerun on the cc11d3f transistor waveforms, with the transistor run's signs taken from
 its decision point (the loop.txt files, which hold the signs, were gone by then; the bench reads
 them from the run):
 
@@ -68,7 +70,7 @@ settle cycles do not follow: after edge 9 the runs part by 9
 to 14 ps, the two loops read opposite signs at edge 11 (-18.1 ps on transistors, -32.5 in the
 model, around a decision point of -21.6), and from there they enter TRACK with different errors. At
 tt the model then settles in 38 cycles, or in 26 or 27 with lags of 1.9 or 2.2 ns instead of the
-measured 1.67 (scratch runs, not kept): one reading of the sign decides a 12-cycle difference, so
+measured 1.67 (the same passes with the lag edited in their inputs, not kept): one reading of the sign decides a 12-cycle difference, so
 model_agreement is missed at tt and ss. The clean-clone CI run of commit 72e87e3 gave the same
 figures (58.33, 22.22 and 0 % at tt, ss and ff; settle_rms_ps 20.71, 23.85 and 17.69). The row was
 met in earlier runs, so it is not in signoff/pending and CI fails on it.
@@ -76,9 +78,11 @@ met in earlier runs, so it is not in signoff/pending and CI fails on it.
 ## Left open
 
 In LOCK at tt the transistor loop's phase moves 5.5 ps a reference cycle for each LSB of fine code
-(a fit of the phase step of every locked cycle against the mean code over it), and the model's
-6.8 ps. Scratch runs of the schematic analog top in band 6 at tt do not show the smaller figure:
-fine 126 to 134 held 40 ns each gives 6.6 to 7.2 ps, a step to 96 and back over 300 ns shows no
+(a fit of the phase step of every locked cycle against the mean code over it, on loop.txt of the
+cc11d3f CI run at tt, schematic), and the model's 6.8 ps (the same fit on its model_0.txt, model).
+Transients of the schematic analog top in band 6 at tt, built with loop.table_top and loop.code_pwl
+by scratch scripts outside the repository (not committed), do not show the smaller figure: fine 126
+to 134 held 40 ns each gives 6.6 to 7.2 ps, a step to 96 and back over 300 ns shows no
 slow tail (809.35 MHz from 20 ns after the step on), and fine codes 129, 130 and 131 changed at
 random every 20 ns read about 799.85, 799.6 and 799.3 MHz, 0.27 MHz (6.8 ps) an LSB. Whether the
 loop's figure is a real difference or comes from the fit is not settled.
