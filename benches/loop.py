@@ -8,6 +8,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -52,6 +53,10 @@ TABLE_WINDOW_PERIODS = 5.0
 TABLE_FINE_WINDOW_PERIODS = 6.0
 TABLE_FINE_SETTLE = 8e-9
 CODE_EDGE = 100e-12
+# The runs of a table are shared among up to TABLE_JOBS decks that run at once, each an ngspice of
+# one thread: on free cores the 32-band table takes about a quarter of its serial wall time, for the
+# same decks and CPU time. A fine table is one run and stays one deck.
+TABLE_JOBS = 4
 
 # Every part of the run, the TIE window too, takes 50 steps a DCO cycle. At 200 steps a cycle
 # in the window the transistor run would need about 30 CPU minutes more a corner, so 200 steps are
@@ -288,29 +293,70 @@ def table_snapshot(env, tag):
     return _SNAPSHOTS[key]
 
 
-def table_frequencies(env, settings, tag):
-    """Frequency in Hz of each (band, fine) setting, with the bank's plates settled."""
+def table_parts(settings, jobs=TABLE_JOBS):
+    """The settings split at run boundaries (see table_runs) into up to `jobs` parts of nearly equal
+    simulated time, in their order: a list of setting lists."""
+    if jobs < 1:
+        raise BenchError("a table needs at least one job")
+    runs = table_runs(settings)
+    if not runs:
+        raise BenchError("a table needs at least one setting")
+    total = sum(t_stop for _, _, t_stop in runs)
+    parts, elapsed = [[]], 0.0
+    for band, slots, t_stop in runs:
+        # a new part starts once the parts so far hold their share of the time
+        if parts[-1] and len(parts) < jobs and elapsed >= total * len(parts) / jobs:
+            parts.append([])
+        parts[-1].extend((band, fine) for fine, _, _, _ in slots)
+        elapsed += t_stop
+    return parts
+
+
+def table_frequencies(env, settings, tag, jobs=TABLE_JOBS):
+    """Frequency in Hz of each (band, fine) setting, with the bank's plates settled. The runs go to
+    up to `jobs` decks, {tag}_part0.sp and on, that run at once."""
     folder = env["folder"]
     snapshot = table_snapshot(env, tag)
+    parts = table_parts(settings, jobs)
 
-    runs = table_runs(settings)
-    waves = [os.path.join(folder, f"{tag}_{index}.txt") for index in range(len(runs))]
-    for wave in waves:
-        if os.path.exists(wave):
-            os.remove(wave)
-    deck = os.path.join(folder, f"{tag}.sp")
-    text, runs = table_deck(env, settings, waves, snapshot)
-    with open(deck, "w") as handle:
-        handle.write(text)
-    spicerun.run(deck, os.path.join(folder, f"{tag}.log"), timeout_s=1200)
-    level = env["vdd"] / 2
-    frequencies = []
-    for wave, (band, slots, t_stop) in zip(waves, runs):
-        data = measure.read_wrdata(wave)
-        spicerun.check_span(data, t_stop, wave)
-        for fine, start, end, group in slots:
-            frequencies.append(paired_frequency(data["time"], data["v(clk_out)"], level, start, end, group))
+    def one_part(index):
+        part = parts[index]
+        runs = table_runs(part)
+        first = sum(len(table_runs(earlier)) for earlier in parts[:index])
+        waves = [os.path.join(folder, f"{tag}_{first + number}.txt") for number in range(len(runs))]
+        for wave in waves:
+            if os.path.exists(wave):
+                os.remove(wave)
+        deck = os.path.join(folder, f"{tag}_part{index}.sp")
+        text, runs = table_deck(env, part, waves, snapshot)
+        with open(deck, "w") as handle:
+            handle.write(text)
+        spicerun.run(deck, os.path.join(folder, f"{tag}_part{index}.log"), timeout_s=1200)
+        level = env["vdd"] / 2
+        frequencies = []
+        for wave, (band, slots, t_stop) in zip(waves, runs):
+            data = measure.read_wrdata(wave)
+            spicerun.check_span(data, t_stop, wave)
+            for fine, start, end, group in slots:
+                frequencies.append(paired_frequency(data["time"], data["v(clk_out)"], level, start, end, group))
+        return frequencies
+
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        results = list(pool.map(one_part, range(len(parts))))
+    frequencies = [frequency for part in results for frequency in part]
+    if len(frequencies) != len(settings):
+        raise BenchError(f"{tag}: {len(frequencies)} frequencies for {len(settings)} settings")
     return frequencies
+
+
+def start_block_fits(env, pool):
+    """Start the fine DAC sweep, the detector run and the fine path lag on pool, once the band 0
+    snapshot that the lag starts from is there. Returns a function that waits for the three and
+    gives the DAC's bit weights, the detector's parameters and the lags."""
+    table_snapshot(env, "table_bands")
+    futures = (pool.submit(fit.dac_weights, env), pool.submit(fit.detector_parameters, env),
+               pool.submit(fine_path_lag, env))
+    return lambda: tuple(future.result() for future in futures)
 
 
 # Fine path lag for the loop model. The model's DCO takes a new fine code at the analog top's pins
@@ -783,13 +829,14 @@ def main(arguments):
     table_minutes = (cpu_seconds() - before) / 60
     report(env, f"loop {env['corner']}: preset band {band}, fine {fine}, tables took {table_minutes:.2f} CPU min")
 
-    weights = fit.dac_weights(env)
-    detector = fit.detector_parameters(env)
+    # The model's block fits are needed only once the transistor run is done, so they run beside it.
+    report(env, f"loop {env['corner']}: transistor loop from the preset codes, the model's block fits beside it")
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        fits = start_block_fits(env, pool)
+        data, t_first, shift = loop_run(env, band, fine, window_steps=window_steps)
+        weights, detector, lags = fits()
     fit.print_parameters(weights, detector, env["corner"])
-    lag = print_lag(fine_path_lag(env), env["corner"])
-
-    report(env, f"loop {env['corner']}: transistor loop from the preset codes")
-    data, t_first, shift = loop_run(env, band, fine, window_steps=window_steps)
+    lag = print_lag(lags, env["corner"])
     times = data["time"]
     t_stop = times[-1]
     run = settling(data, vdd, t_first, shift)

@@ -22,16 +22,16 @@ from spicerun import SimulationError  # noqa: E402
 
 
 def main():
+    model.yield_to_loop()
     started = time.monotonic()
     env = loop.environment()
     folder = Path(env["folder"]).resolve()
 
-    band_frequencies, band, fine_frequencies = model.band_tables(env)
+    band_frequencies, band, fine_frequencies, weights, detector, lags = model.measured_blocks(env)
+    cpu = model.measurement_cpu_seconds(spicerun.RUN_CPU_SECONDS)
     card = model.dco_card(band_frequencies, band, loop.FINE_POINTS, fine_frequencies)
-    tables = spicerun.children_cpu_seconds()
-    weights, detector = fit.dac_weights(env), fit.detector_parameters(env)
     fit.print_parameters(weights, detector, env["corner"])
-    lag = loop.print_lag(loop.fine_path_lag(env), env["corner"])
+    lag = loop.print_lag(lags, env["corner"])
     oscillator, stand_in = fit.card_parameters(weights, detector, lag)
     card.update(oscillator)
     built = loopdeck.build(folder / "cosim")
@@ -41,7 +41,7 @@ def main():
     errors = [f"run {tag}: {results[tag]}" for tag, _, _ in runs if isinstance(results[tag], Exception)]
     errors += model.cold_start_figure(results)
 
-    return model.finish("coldstart", started, errors, {"tables": tables})
+    return model.finish("coldstart", started, errors, cpu)
 
 
 if __name__ == "__main__":

@@ -198,6 +198,14 @@ PRESCALED_STEP = 2e-9
 GRADED_MARKER = tuple(offset * 1e-12 for offset in (-24, -6, -2, 0, 2, 6, 24))
 TRANSFER_MARKER = tuple(np.arange(-80.0, 80.1, 4.0) * 1e-12)
 JOBS = int(os.environ.get("MODEL_JOBS", "3"))
+# The transistor loop is the longest bench, and the sign-off runs other benches beside it, so the
+# model's benches and their ngspice runs take the cores that the loop leaves: their niceness is
+# raised by this much, which gives the loop's runs about nine times their share of a busy core.
+NICENESS = 10
+
+
+def yield_to_loop(niceness=NICENESS):
+    os.nice(niceness)
 
 # the model's runs by the first word of their tags, for their CPU time
 RUN_GROUPS = ("transfer", "cold", "monitor", "relock", "flag", "quiet")
@@ -414,6 +422,35 @@ def band_tables(env):
     return band_frequencies, band, fine_frequencies
 
 
+def measured_blocks(env):
+    """Band and fine tables (band_tables), with the fine DAC's bit weights, the detector's
+    parameters and the fine path's lags measured beside them."""
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        fits = loop.start_block_fits(env, pool)
+        band_frequencies, band, fine_frequencies = band_tables(env)
+        weights, detector, lags = fits()
+    return band_frequencies, band, fine_frequencies, weights, detector, lags
+
+
+# the measurement runs of measured_blocks, by the first part of their deck's name
+MEASUREMENT_PARTS = {"tables": "table_", "dac_weights": "fit_dac", "detector_fit": "fit_detector",
+                     "fine_lag": "fine_lag"}
+
+
+def measurement_cpu_seconds(seconds_by_run, parts=MEASUREMENT_PARTS):
+    """CPU seconds of each part of the measurement, from the runs' own CPU times, since the parts
+    run at once and the children's total can't tell them apart."""
+    totals = {part: 0.0 for part in parts}
+    for run, seconds in seconds_by_run.items():
+        owners = [part for part, prefix in parts.items() if run.startswith(prefix)]
+        if len(owners) == 1:
+            totals[owners[0]] += seconds
+    missing = [part for part in parts if not any(run.startswith(parts[part]) for run in seconds_by_run)]
+    if missing:
+        raise ModelError(f"no run of {', '.join(missing)} has a CPU time")
+    return totals
+
+
 def cold_plan():
     """The cold starts through the band search, one at each N."""
     return [(f"cold_{n}", dict(n=n, band=16, fine=128, t_stop=COLD_STOP, preset=False), ("cold", n))
@@ -549,6 +586,7 @@ def run_all(env, folder, built, card, runs, detector=None, jobs=JOBS):
 
 
 def main():
+    yield_to_loop()
     started = time.monotonic()
     env = loop.environment()
     folder = Path(env["folder"]).resolve()
@@ -556,20 +594,14 @@ def main():
     errors = []
 
     # band and fine tables of the transistor analog top
-    cpu = {}
+    band_frequencies, band, fine_frequencies, weights, detector, lags = measured_blocks(env)
+    cpu = measurement_cpu_seconds(spicerun.RUN_CPU_SECONDS)
     mark = spicerun.children_cpu_seconds()
-    band_frequencies, band, fine_frequencies = band_tables(env)
 
     # fitted model and its preset codes
     card = dco_card(band_frequencies, band, loop.FINE_POINTS, fine_frequencies)
-    mark = lap(cpu, "tables", mark)
-    weights = fit.dac_weights(env)
-    mark = lap(cpu, "dac_weights", mark)
-    detector = fit.detector_parameters(env)
-    mark = lap(cpu, "detector_fit", mark)
     fit.print_parameters(weights, detector, corner)
-    lag = loop.print_lag(loop.fine_path_lag(env), corner)
-    mark = lap(cpu, "fine_lag", mark)
+    lag = loop.print_lag(lags, corner)
     oscillator, stand_in = fit.card_parameters(weights, detector, lag)
     card.update(oscillator)
     local = (card[f"f_lo_{band}"] - card[f"f_hi_{band}"]) / FINE_CODES

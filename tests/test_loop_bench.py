@@ -266,6 +266,33 @@ def test_table_runs_keep_a_band_that_returns_apart():
     assert [band for band, _, _ in loop.table_runs([(3, 128), (4, 128), (3, 128)])] == [3, 4, 3]
 
 
+def test_table_parts_split_at_run_boundaries_in_order():
+    settings = [(band, 128) for band in range(32)] + [(6, code) for code in loop.FINE_POINTS]
+    parts = loop.table_parts(settings, 4)
+    assert len(parts) == 4
+    assert [setting for part in parts for setting in part] == settings
+    # the fine codes of band 6 form one run, so they stay in one part
+    assert sum((6, 0) in part for part in parts) == 1
+    assert parts[-1][-len(loop.FINE_POINTS):] == [(6, code) for code in loop.FINE_POINTS]
+    # parts of nearly equal simulated time: none more than twice another
+    times = [sum(t_stop for _, _, t_stop in loop.table_runs(part)) for part in parts]
+    assert max(times) < 2 * min(times)
+
+
+def test_table_parts_never_split_a_run_and_take_no_more_parts_than_runs():
+    fine_run = [(6, code) for code in loop.FINE_POINTS]
+    assert loop.table_parts(fine_run, 4) == [fine_run]
+    assert loop.table_parts([(3, 128), (4, 128)], 8) == [[(3, 128)], [(4, 128)]]
+    assert loop.table_parts([(3, 128), (4, 128)], 1) == [[(3, 128), (4, 128)]]
+
+
+def test_table_parts_refuse_no_job_or_no_setting():
+    with pytest.raises(loop.BenchError):
+        loop.table_parts([(3, 128)], 0)
+    with pytest.raises(loop.BenchError):
+        loop.table_parts([], 4)
+
+
 def test_slow_period_lies_above_the_bands():
     # band 0 at ss runs at about 900 MHz and band 31 at about 270 MHz (doc/dco.md)
     assert 1 / loop.slow_period(0) < 900e6

@@ -220,6 +220,21 @@ def test_group_cpu_seconds_adds_each_group():
         model.group_cpu_seconds(["table_bands"], {"table_bands": 1.0})
 
 
+def test_measurement_cpu_books_each_run_to_its_part():
+    seconds = {"table_bands_snapshot": 60.0, "table_bands_part0": 100.0, "table_bands_part1": 80.0,
+               "table_fine_part0": 30.0, "fit_dac": 40.0, "fit_detector": 55.0, "fine_lag": 35.0}
+    assert model.measurement_cpu_seconds(seconds) == {"tables": 270.0, "dac_weights": 40.0,
+                                                      "detector_fit": 55.0, "fine_lag": 35.0}
+    # runs of other parts of the bench are left out
+    assert model.measurement_cpu_seconds({**seconds, "cold_16": 500.0})["tables"] == 270.0
+
+
+def test_measurement_cpu_fails_on_a_part_with_no_run():
+    seconds = {"table_bands_part0": 100.0, "fit_dac": 40.0, "fine_lag": 35.0}
+    with pytest.raises(model.ModelError):
+        model.measurement_cpu_seconds(seconds)
+
+
 def test_lap_books_the_time_since_the_mark(monkeypatch):
     readings = iter([130.0, 175.5])
     monkeypatch.setattr(model.spicerun, "children_cpu_seconds", lambda: next(readings))

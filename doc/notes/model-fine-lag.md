@@ -86,3 +86,29 @@ to 134 held 40 ns each gives 6.6 to 7.2 ps, a step to 96 and back over 300 ns sh
 slow tail (809.35 MHz from 20 ns after the step on), and fine codes 129, 130 and 131 changed at
 random every 20 ns read about 799.85, 799.6 and 799.3 MHz, 0.27 MHz (6.8 ps) an LSB. Whether the
 loop's figure is a real difference or comes from the fit is not settled.
+
+## A fourth look, and why the row stays open
+
+`signoff sim signoff/hasten.toml loop --corner tt` and `--corner ss` on commit f68ab7d (schematic
+against the model fitted to it) gave the same figures as the CI run of 72e87e3: 58.33 % at tt
+(38 against 24 cycles) and 22.22 % at ss. Its loop.txt and model_0.txt at tt were read edge by
+edge by scratch scripts outside the repository (not committed):
+
+- In the ten cycles after the step, the cycles in which the half-cycle update makes a large code
+  step differ most: -5.3, +5.7, -6.7 and -4.5 ps (model less transistors) for steps of -34, +66,
+  -66 and -33 LSB, as if the transistors took each step 0.25 to 0.46 ns later than the model,
+  beyond the measured 1.67 ns lag, while the cycles with a held code agree within 2 ps. These add
+  to the 14 ps by which the runs differ at the edge where they read opposite signs.
+- Over the 96 cycles of TRACK and LOCK, a least-squares fit of each cycle's phase change to the
+  mean fine code of that cycle and the four before it leaves 1.22 ps rms unexplained on
+  transistors and 0.19 ps in the model. The transistor residual's correlation from one cycle to
+  the next is -0.66, as from an error of about 0.9 ps rms on each divided edge that the model
+  does not have.
+
+With the runs that close to the decision point, one sign read differently moves the settle count
+by 12 cycles, more than the 20 % of 24 that the row allows, and a model without that edge-to-edge
+residual can't follow one transistor run's signs past it. The row was met under the first rise of
+lock, the measure that R25 replaced; under the settling measure it has been missed at tt in every
+run since. After the three attempts above (the fine path's lag, the marker that moves with the
+reference, the transistor run's decision point), it stands in signoff/pending with its figures.
+
