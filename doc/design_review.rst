@@ -363,7 +363,10 @@ LOCK. The project row lock_glitches holds it at 0.
      - Not met. Model passes rerun on the transistor waveforms of that CI run: 38 against 24 cycles
        at tt (58.3 %), 22 against 18 at ss (22.2 %), 57 against 57 at ff (0 %); rms difference 20.7,
        23.9 and 17.8 ps, from 25.3, 25.4 and 36.0 (``doc/notes/model-fine-lag.md``); the CI run of
-       72e87e3 gave the same settle_error_pct. CI fails on the row.
+       72e87e3 gave the same settle_error_pct. After those three attempts the runs still part on
+       one sign read differently near the decision point, where the transistor run carries an
+       edge-to-edge residual of about 1.2 ps rms that the model lacks, so the row stands in
+       ``signoff/pending`` with its figures.
    * - R29
      - The 300 ps step was set at the reference source, before the kit buffer, so the detector saw
        about 170 ps at tt and 100 ps at ss.
