@@ -53,14 +53,14 @@ TABLE_WINDOW_PERIODS = 5.0
 TABLE_FINE_WINDOW_PERIODS = 6.0
 TABLE_FINE_SETTLE = 8e-9
 CODE_EDGE = 100e-12
-# The runs of a table may be shared among decks that run at once, each an ngspice of one thread:
-# on free cores four decks take the 32-band table in about a quarter of its serial wall time, with
-# the same decks. On a machine that other benches already fill, the extra decks only slow every run
-# (a clean-clone CI run with four decks in every bench took about a third more CPU time for the
-# same runs), so the loop and model benches keep one deck, and the cold-start bench, which the bank
-# fault reruns after the other benches are done, takes TABLE_JOBS. A fine table is one run and
-# stays one deck.
+# The runs of a table are shared among up to TABLE_JOBS decks that run at once, each an ngspice of
+# one thread: on free cores the 32-band table takes about a quarter of its serial wall time, for the
+# same decks and CPU time. A fine table is one run and stays one deck.
 TABLE_JOBS = 4
+# A table deck runs a fixed set of transients and ends; this wall-clock bound only stops a hung
+# ngspice. One deck of the whole band table, run at niceness 10 beside the loop benches, once took
+# more than 1200 s at ff, so the bound leaves room for a busy machine.
+TABLE_HANG_S = 3600
 
 # Every part of the run, the TIE window too, takes 50 steps a DCO cycle. At 200 steps a cycle
 # in the window the transistor run would need about 30 CPU minutes more a corner, so 200 steps are
@@ -297,7 +297,7 @@ def table_snapshot(env, tag):
     return _SNAPSHOTS[key]
 
 
-def table_parts(settings, jobs=1):
+def table_parts(settings, jobs=TABLE_JOBS):
     """The settings split at run boundaries (see table_runs) into up to `jobs` parts of nearly equal
     simulated time, in their order: a list of setting lists."""
     if jobs < 1:
@@ -316,7 +316,7 @@ def table_parts(settings, jobs=1):
     return parts
 
 
-def table_frequencies(env, settings, tag, jobs=1):
+def table_frequencies(env, settings, tag, jobs=TABLE_JOBS):
     """Frequency in Hz of each (band, fine) setting, with the bank's plates settled. The runs go to
     up to `jobs` decks, {tag}_part0.sp and on, that run at once."""
     folder = env["folder"]
@@ -335,7 +335,7 @@ def table_frequencies(env, settings, tag, jobs=1):
         text, runs = table_deck(env, part, waves, snapshot)
         with open(deck, "w") as handle:
             handle.write(text)
-        spicerun.run(deck, os.path.join(folder, f"{tag}_part{index}.log"), timeout_s=1200)
+        spicerun.run(deck, os.path.join(folder, f"{tag}_part{index}.log"), timeout_s=TABLE_HANG_S)
         level = env["vdd"] / 2
         frequencies = []
         for wave, (band, slots, t_stop) in zip(waves, runs):

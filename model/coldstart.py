@@ -27,7 +27,7 @@ def main():
     env = loop.environment()
     folder = Path(env["folder"]).resolve()
 
-    band_frequencies, band, fine_frequencies, weights, detector, lags = model.measured_blocks(env, loop.TABLE_JOBS)
+    band_frequencies, band, fine_frequencies, weights, detector, lags = model.measured_blocks(env)
     cpu = model.measurement_cpu_seconds(spicerun.RUN_CPU_SECONDS)
     card = model.dco_card(band_frequencies, band, loop.FINE_POINTS, fine_frequencies)
     fit.print_parameters(weights, detector, env["corner"])

@@ -404,11 +404,11 @@ def run_case(env, folder, built, tag, card, n, band, fine, t_stop, dco=None, pre
     return data
 
 
-def band_tables(env, jobs=1):
+def band_tables(env):
     """Band table at fine 128 and the fine table of the band nearest 800 MHz on the transistor
     analog top, printed with their source. Returns the band frequencies, that band and its fine curve."""
     corner = env["corner"]
-    band_frequencies = loop.table_frequencies(env, [(band, 128) for band in range(32)], "table_bands", jobs)
+    band_frequencies = loop.table_frequencies(env, [(band, 128) for band in range(32)], "table_bands")
     band = loop.choose_band(band_frequencies)
     fine_frequencies = loop.table_frequencies(env, [(band, code) for code in loop.FINE_POINTS], "table_fine")
     gain, nonlinearity = fine_parameters(loop.FINE_POINTS, fine_frequencies)
@@ -422,12 +422,12 @@ def band_tables(env, jobs=1):
     return band_frequencies, band, fine_frequencies
 
 
-def measured_blocks(env, jobs=1):
-    """Band and fine tables (band_tables, the band table on `jobs` decks at once), with the fine
-    DAC's bit weights, the detector's parameters and the fine path's lags measured beside them."""
+def measured_blocks(env):
+    """Band and fine tables (band_tables), with the fine DAC's bit weights, the detector's
+    parameters and the fine path's lags measured beside them."""
     with ThreadPoolExecutor(max_workers=3) as pool:
         fits = loop.start_block_fits(env, pool)
-        band_frequencies, band, fine_frequencies = band_tables(env, jobs)
+        band_frequencies, band, fine_frequencies = band_tables(env)
         weights, detector, lags = fits()
     return band_frequencies, band, fine_frequencies, weights, detector, lags
 

@@ -19,11 +19,15 @@ reference, and SystemVerilog logic at 50 MHz closes the loop.
 ## Results
 
 Every figure below is from the schematic with estimated wire loads (nothing is drawn or extracted
-yet), made by `signoff run signoff/hasten.toml` inside `.ci/run` in a clean clone of commit 72e87e3
-on 2026-12-23. That run ended SIGNOFF OPEN, with model_agreement missed at tt and ss while it was
-listed in signoff/pending, and the three flow rows, which are not built. model_agreement was met in
-earlier runs, so it has left the pending list again and the spec check fails on it until the model
-agrees.
+yet). `signoff run signoff/hasten.toml` made them inside `.ci/run`, in a clean clone of commit 2271b8c,
+on 2026-12-23. That run ended SIGNOFF OPEN with exit 0, with two kinds of row left open. One is
+model_agreement, missed at tt and ss: it stands in signoff/pending after three recorded attempts
+(doc/notes/model-fine-lag.md). The others are the three flow rows, which are not built. The loop and model figures
+below match those of the clean-clone run of 72e87e3 to the printed digit (the block benches' figures
+were not compared). The next commit's run
+ended in ERROR, on a bound that a table deck ran past (doc/notes/ci-table-decks.md). The code of
+2271b8c was restored, with a longer bound for a hung deck, and that code has had no whole CI run
+of its own.
 The loop rows come from the whole loop on transistors with the RTL co-simulated, the model rows
 from the loop model fitted at each corner to that corner's own block simulations (doc/model.md).
 Random jitter and phase noise are estimates from .noise and the impulse sensitivity function
@@ -42,7 +46,7 @@ Random jitter and phase noise are estimates from .noise and the impulse sensitiv
 | limit_cycle_tie (loop.tie_pp_ps) | at most 50 ps | 19.6 | 31.6 | 25.5 | schematic, RTL co-simulated | met |
 | tie_window (loop.tie_cycles) | at least 60 | 60 | 60 | 60 | schematic, RTL co-simulated | met |
 | power (loop.power_mw) | at most 14 mW | 8.33 | | | schematic, in lock | met |
-| model_agreement (loop.settle_error_pct) | at most 20 % | 58.3 | 22.2 | 0.0 | model against schematic | missed at tt and ss |
+| model_agreement (loop.settle_error_pct) | at most 20 % | 58.3 | 22.2 | 0.0 | model against schematic | missed at tt and ss, pending after three attempts |
 | cold_lock (model.cold_lock_us) | at most 20 us | 11.5 | 11.48 | 12.06 | model | met |
 | cold_lock_stretch (model.cold_lock_us) | at most 12 us | 11.5 | 11.48 | 12.06 | model | stretch, missed at ff |
 | cold_lock_short (coldstart.cold_lock_us) | at most 20 us | 11.5 | 11.48 | 12.06 | model | met |
@@ -71,8 +75,9 @@ transistor run's (129.94 against 129.91 at tt, 170.97 against 171.01 at ss, 129.
 at ff). Settled to within the transistor run's TIE of its locked phase, the model takes 38, 22 and
 57 cycles against 24, 18 and 57 on transistors, with an rms difference of 20.7, 23.9 and 17.7 ps
 over the first 100 cycles; the two runs part at tt after nine cycles on one reading of the sign
-(doc/notes/model-fine-lag.md). The bench took 43.1, 39.0 and 54.1 CPU minutes at tt, ss and ff, of
-which the model half is about 2. It takes 50 steps a DCO cycle throughout; runs at 200 steps a cycle
+(doc/notes/model-fine-lag.md). The bench took 58.2, 53.0 and 72.0 CPU minutes at tt, ss and ff, of
+which the model half is about 2 (43.1, 39.0 and 54.1 in the run of 72e87e3, whose runs were the
+same; the rest is the load of more runs at once). It takes 50 steps a DCO cycle throughout; runs at 200 steps a cycle
 from ACQUIRE on (`make loop-steps` and its ss and ff runs, outside CI, commit cc11d3f) gave 19.4,
 30.6 and 21.4 ps of TIE against 20.3, 31.6 and 24.5 at 50 steps; the ff gap stands in signoff/pending (doc/notes/loop-bench-single-pass.md). The project's own
 rows on the detector, divider, prescaler, output buffer, bias and settle benches were met at every
@@ -82,8 +87,11 @@ inside the 0.64 us of BIAS_SETTLE. doc/dco_tuning_tt.png shows the DCO's bands a
 doc/lock_tt.png the lock transient at tt and doc/plots/phase_noise_ss.png the DCO's phase noise by
 source at ss (doc/plots/).
 
-The model bench (model/model.py) took 26.8, 23.9 and 28.1 CPU minutes at tt, ss and ff in that
-run, over the 10 it aims at, and the cold-start bench 10.5, 9.2 and 13.9. Three planted faults are run by the sign-off: a prescaler stage clocked from the
+The model bench (model/model.py) took 33.6, 31.4 and 38.0 CPU minutes at tt, ss and ff in that
+run, over the 10 it aims at, and the cold-start bench 16.9, 12.6 and 18.2. The whole `.ci/run`
+took 81 minutes wall on eight cores, and the script reported 489.1 CPU minutes: the spec stage
+3894 s, the three faults 800 s. That misses the 80 minutes wall aimed at and the 200 CPU minutes
+that a two-core machine would need (signoff/pending, ci_cpu_budget). Three planted faults are run by the sign-off: a prescaler stage clocked from the
 wrong phase (prescaler bench), cap-bank bit 4's switch gate tied off (cold_lock_short on the
 cold-start bench) and a band search that keeps a trial bit on a low count (logic bench). The block benches were also run once at
 four corner crossings outside CI (`make crossings`), and every block met its rows there
