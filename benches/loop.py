@@ -58,8 +58,8 @@ CODE_EDGE = 100e-12
 # same decks and CPU time. A fine table is one run and stays one deck.
 TABLE_JOBS = 4
 # A table deck runs a fixed set of transients and ends; this wall-clock bound only stops a hung
-# ngspice. One deck of the whole band table, run at niceness 10 beside the loop benches, once took
-# more than 1200 s at ff, so the bound leaves room for a busy machine.
+# ngspice. One deck of the whole band table, run at a lowered priority beside the loop benches, once
+# took more than 1200 s at ff, so the bound leaves room for a busy machine.
 TABLE_HANG_S = 3600
 
 # Every part of the run, the TIE window too, takes 50 steps a DCO cycle. At 200 steps a cycle

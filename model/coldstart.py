@@ -22,7 +22,6 @@ from spicerun import SimulationError  # noqa: E402
 
 
 def main():
-    model.yield_to_loop()
     started = time.monotonic()
     env = loop.environment()
     folder = Path(env["folder"]).resolve()

@@ -198,14 +198,6 @@ PRESCALED_STEP = 2e-9
 GRADED_MARKER = tuple(offset * 1e-12 for offset in (-24, -6, -2, 0, 2, 6, 24))
 TRANSFER_MARKER = tuple(np.arange(-80.0, 80.1, 4.0) * 1e-12)
 JOBS = int(os.environ.get("MODEL_JOBS", "3"))
-# The transistor loop is the longest bench, and the sign-off runs other benches beside it, so the
-# model's benches and their ngspice runs take the cores that the loop leaves: their niceness is
-# raised by this much, which gives the loop's runs about nine times their share of a busy core.
-NICENESS = 10
-
-
-def yield_to_loop(niceness=NICENESS):
-    os.nice(niceness)
 
 # the model's runs by the first word of their tags, for their CPU time
 RUN_GROUPS = ("transfer", "cold", "monitor", "relock", "flag", "quiet")
@@ -586,7 +578,6 @@ def run_all(env, folder, built, card, runs, detector=None, jobs=JOBS):
 
 
 def main():
-    yield_to_loop()
     started = time.monotonic()
     env = loop.environment()
     folder = Path(env["folder"]).resolve()

@@ -26,8 +26,8 @@ model_agreement, missed at tt and ss: it stands in signoff/pending after three r
 below match those of the clean-clone run of 72e87e3 to the printed digit (the block benches' figures
 were not compared). The next commit's run
 ended in ERROR, on a bound that a table deck ran past (doc/notes/ci-table-decks.md). The code of
-2271b8c was restored, with a longer bound for a hung deck, and that code has had no whole CI run
-of its own.
+2271b8c was restored, with a longer bound for a hung deck and the model benches at the normal
+priority again, and that code has had no whole CI run of its own.
 The loop rows come from the whole loop on transistors with the RTL co-simulated, the model rows
 from the loop model fitted at each corner to that corner's own block simulations (doc/model.md).
 Random jitter and phase noise are estimates from .noise and the impulse sensitivity function

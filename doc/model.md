@@ -164,7 +164,7 @@ The cold start spends about 8.7 us in the band search (six counts of 4 + 64 cycl
 
 At ff the model used to lose lock under the modulation because lock came after it had started (see the note on the ff modulation). With the modulation from edge 260, the loop holds lock through all four tones at every corner.
 
-The bench prints the CPU minutes of each part beside cpu_minutes. At tt (`MODEL_JOBS=1 signoff sim signoff/hasten.toml model --corner tt`, commit c2c36e3) it took 21.1 CPU minutes: 8.2 for the band and fine tables, 1.1 for the fine DAC and detector fits, 7.2 for the model runs, of which the relocks (9 runs of 78 us) took 2.7 and the two runs to FAIL with the stuck oscillator (114 us each) 1.7, and 4.5 for the phase-noise estimate. The runs that hold the output still take steps of up to 2 ns since that commit, which cut their time points by 12 % and left every figure at tt unchanged. The model, coldstart and loop benches now run their measurements side by side. The band table's runs go to four decks at once (`loop.table_parts` splits them at run boundaries into parts of nearly equal simulated time), and the fine DAC sweep, the detector run and the fine path lag run beside the tables (`model.measured_blocks`), or in the loop bench beside the transistor loop, since only the model passes need them. Each deck is the one it was, so the figures do not move: `signoff sim signoff/hasten.toml coldstart --corner ff` gave the same band table, fits and cold_lock_us = 12.06 before and after, in 12.8 and 8.2 minutes wall (commit f68ab7d beside two loop benches and a coldstart of a patched copy; the change beside a loop and a model bench, with more runs at once on the same eight cores, where its CPU time rose from 13.0 to 18.4 minutes). The CPU time of each part is now taken from its runs' own times. The model and coldstart benches also raise their niceness by 10 (`model.yield_to_loop`), so that on a busy machine the transistor loop, the longest bench, keeps its cores. In the clean-clone CI run of commit 2271b8c the fault stage took 800 s against about 1500 s in the run before, while the spec stage took as long as before (3894 s) and the benches' CPU time rose by about a third, since the extra decks slow every run on cores that the other benches already fill (doc/notes/ci-table-decks.md). The bench is still about twice the 10 CPU minutes it aims at. The note on the model bench's CPU time gives both runs part by part and the changes that were tried and not taken.
+The bench prints the CPU minutes of each part beside cpu_minutes. At tt (`MODEL_JOBS=1 signoff sim signoff/hasten.toml model --corner tt`, commit c2c36e3) it took 21.1 CPU minutes: 8.2 for the band and fine tables, 1.1 for the fine DAC and detector fits, 7.2 for the model runs, of which the relocks (9 runs of 78 us) took 2.7 and the two runs to FAIL with the stuck oscillator (114 us each) 1.7, and 4.5 for the phase-noise estimate. The runs that hold the output still take steps of up to 2 ns since that commit, which cut their time points by 12 % and left every figure at tt unchanged. The model, coldstart and loop benches now run their measurements side by side. The band table's runs go to four decks at once (`loop.table_parts` splits them at run boundaries into parts of nearly equal simulated time), and the fine DAC sweep, the detector run and the fine path lag run beside the tables (`model.measured_blocks`), or in the loop bench beside the transistor loop, since only the model passes need them. Each deck is the one it was, so the figures do not move: `signoff sim signoff/hasten.toml coldstart --corner ff` gave the same band table, fits and cold_lock_us = 12.06 before and after, in 12.8 and 8.2 minutes wall (commit f68ab7d beside two loop benches and a coldstart of a patched copy; the change beside a loop and a model bench, with more runs at once on the same eight cores, where its CPU time rose from 13.0 to 18.4 minutes). The CPU time of each part is now taken from its runs' own times. The model and coldstart benches ran at niceness 10 in commits 2271b8c and bc54367, so that the transistor loop would keep its cores; the spec stage took as long as without it, and at that priority a deck's wall time is no longer bounded by its work, so the benches run at the normal priority again (doc/notes/ci-table-decks.md). In the clean-clone CI run of commit 2271b8c the fault stage took 800 s against about 1500 s in the run before, while the spec stage took as long as before (3894 s) and the benches' CPU time rose by about a third, since the extra decks slow every run on cores that the other benches already fill (doc/notes/ci-table-decks.md). The bench is still about twice the 10 CPU minutes it aims at. The note on the model bench's CPU time gives both runs part by part and the changes that were tried and not taken.
 
 ## Planted fault
 

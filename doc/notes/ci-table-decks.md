@@ -29,5 +29,9 @@ ended within about 12 minutes at ff.
 
 The code of 2271b8c was restored: four decks for the band table in every bench. The table decks now
 take a bound of TABLE_HANG_S = 3600 s. Each deck runs a fixed set of transients and ends, so the
-bound only stops a hung ngspice. The restored code with that bound has not had a whole CI run of
-its own. The one green clean-clone run of this code is that of 2271b8c.
+bound only stops a hung ngspice. The niceness of the model and cold-start benches was removed. The
+spec stage of 2271b8c took as long as the run before without it (3894 s against 3884 s), so it gave
+the loop nothing that could be measured. At that priority every other wall-clock bound of those
+benches is open to the same failure: in the 2271b8c run, fit_dac at ff took 7.8 minutes against
+its 600 s bound. This code, with the bound and without the niceness, has not had a whole CI run of
+its own. The green clean-clone run closest to it is that of 2271b8c.
