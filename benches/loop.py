@@ -54,12 +54,15 @@ TABLE_FINE_WINDOW_PERIODS = 6.0
 TABLE_FINE_SETTLE = 8e-9
 CODE_EDGE = 100e-12
 # The runs of a table are shared among up to TABLE_JOBS decks that run at once, each an ngspice of
-# one thread: on free cores the 32-band table takes about a quarter of its serial wall time, for the
-# same decks and CPU time. A fine table is one run and stays one deck.
+# one thread, with the same transients as one deck would run. It shortens the wall time where cores
+# are free (the cold-start bench at ff, 12.8 against 8.2 minutes), and on a machine that other benches
+# already fill it raises the CPU time of every run (doc/notes/ci-table-decks.md). A fine table is
+# one run and stays one deck.
 TABLE_JOBS = 4
 # A table deck runs a fixed set of transients and ends; this wall-clock bound only stops a hung
-# ngspice. One deck of the whole band table, run at a lowered priority beside the loop benches, once
-# took more than 1200 s at ff, so the bound leaves room for a busy machine.
+# ngspice. One deck of the whole band table, run at a lowered priority beside the loop benches, took
+# more than 1200 s at ff in the clean-clone CI run of bc54367, so the bound leaves room for a busy
+# machine.
 TABLE_HANG_S = 3600
 
 # Every part of the run, the TIE window too, takes 50 steps a DCO cycle. At 200 steps a cycle

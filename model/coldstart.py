@@ -16,7 +16,6 @@ import fit  # noqa: E402
 import loop  # noqa: E402
 import loopdeck  # noqa: E402
 import model  # noqa: E402
-import spicerun  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from spicerun import SimulationError  # noqa: E402
 
@@ -26,13 +25,7 @@ def main():
     env = loop.environment()
     folder = Path(env["folder"]).resolve()
 
-    band_frequencies, band, fine_frequencies, weights, detector, lags = model.measured_blocks(env)
-    cpu = model.measurement_cpu_seconds(spicerun.RUN_CPU_SECONDS)
-    card = model.dco_card(band_frequencies, band, loop.FINE_POINTS, fine_frequencies)
-    fit.print_parameters(weights, detector, env["corner"])
-    lag = loop.print_lag(lags, env["corner"])
-    oscillator, stand_in = fit.card_parameters(weights, detector, lag)
-    card.update(oscillator)
+    card, stand_in, _, _, _, cpu = model.fitted_card(env)
     built = loopdeck.build(folder / "cosim")
 
     runs = model.cold_plan()

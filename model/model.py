@@ -424,6 +424,20 @@ def measured_blocks(env):
     return band_frequencies, band, fine_frequencies, weights, detector, lags
 
 
+def fitted_card(env):
+    """The corner's measurements (measured_blocks), printed, and the model built from them: the
+    oscillator card, the detector stand-in, the band table, the chosen band, its fine curve and the
+    CPU seconds of each part of the measurement."""
+    band_frequencies, band, fine_frequencies, weights, detector, lags = measured_blocks(env)
+    cpu = measurement_cpu_seconds(spicerun.RUN_CPU_SECONDS)
+    card = dco_card(band_frequencies, band, loop.FINE_POINTS, fine_frequencies)
+    fit.print_parameters(weights, detector, env["corner"])
+    lag = loop.print_lag(lags, env["corner"])
+    oscillator, stand_in = fit.card_parameters(weights, detector, lag)
+    card.update(oscillator)
+    return card, stand_in, band_frequencies, band, fine_frequencies, cpu
+
+
 # the measurement runs of measured_blocks, by the first part of their deck's name
 MEASUREMENT_PARTS = {"tables": "table_", "dac_weights": "fit_dac", "detector_fit": "fit_detector",
                      "fine_lag": "fine_lag"}
@@ -581,20 +595,14 @@ def main():
     started = time.monotonic()
     env = loop.environment()
     folder = Path(env["folder"]).resolve()
-    corner = env["corner"]
     errors = []
 
     # band and fine tables of the transistor analog top
-    band_frequencies, band, fine_frequencies, weights, detector, lags = measured_blocks(env)
-    cpu = measurement_cpu_seconds(spicerun.RUN_CPU_SECONDS)
+    # and the fitted model
+    card, stand_in, band_frequencies, band, fine_frequencies, cpu = fitted_card(env)
     mark = spicerun.children_cpu_seconds()
 
-    # fitted model and its preset codes
-    card = dco_card(band_frequencies, band, loop.FINE_POINTS, fine_frequencies)
-    fit.print_parameters(weights, detector, corner)
-    lag = loop.print_lag(lags, corner)
-    oscillator, stand_in = fit.card_parameters(weights, detector, lag)
-    card.update(oscillator)
+    # its preset codes
     local = (card[f"f_lo_{band}"] - card[f"f_hi_{band}"]) / FINE_CODES
     print(f"kfine_model_mhz_per_lsb = {local / 1e6:.6g}  (schematic, fine table at band {band}, "
           "line through the inner codes)")

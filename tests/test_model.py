@@ -235,6 +235,23 @@ def test_measurement_cpu_fails_on_a_part_with_no_run():
         model.measurement_cpu_seconds(seconds)
 
 
+def test_fitted_card_takes_the_measured_lag_weights_and_detector(monkeypatch):
+    bands = [900e6 * 0.95 ** row for row in range(32)]
+    fine = [840e6, 820e6, 800e6, 781e6, 765e6]
+    weights = [1.0, 2.0, 4.1, 8.0, 16.0, 32.0, 64.0, 128.0]
+    detector = {"offset": -22e-12, "window": 2e-12, "latency": 1.7e-9}
+    monkeypatch.setattr(model, "measured_blocks",
+                        lambda env: (bands, 4, fine, weights, detector, (1.6e-9, 1.8e-9)))
+    monkeypatch.setattr(model.spicerun, "RUN_CPU_SECONDS",
+                        {"table_bands_part0": 60.0, "fit_dac": 6.0, "fit_detector": 30.0, "fine_lag": 12.0})
+    card, stand_in, _, band, _, cpu = model.fitted_card({"corner": "tt"})
+    assert band == 4 and card["tau"] == pytest.approx(1.7e-9) and card["fine_weight_2"] == 4.1
+    assert stand_in["detector_offset"] == -22e-12
+    # the chosen band keeps its own fine line, faster at fine 0 than at fine 255
+    assert card["f_lo_4"] > card["f_hi_4"]
+    assert cpu == {"tables": 60.0, "dac_weights": 6.0, "detector_fit": 30.0, "fine_lag": 12.0}
+
+
 def test_lap_books_the_time_since_the_mark(monkeypatch):
     readings = iter([130.0, 175.5])
     monkeypatch.setattr(model.spicerun, "children_cpu_seconds", lambda: next(readings))

@@ -76,8 +76,8 @@ at ff). Settled to within the transistor run's TIE of its locked phase, the mode
 57 cycles against 24, 18 and 57 on transistors, with an rms difference of 20.7, 23.9 and 17.7 ps
 over the first 100 cycles; the two runs part at tt after nine cycles on one reading of the sign
 (doc/notes/model-fine-lag.md). The bench took 58.2, 53.0 and 72.0 CPU minutes at tt, ss and ff, of
-which the model half is about 2 (43.1, 39.0 and 54.1 in the run of 72e87e3, whose runs were the
-same; the rest is the load of more runs at once). It takes 50 steps a DCO cycle throughout; runs at 200 steps a cycle
+which the model half is about 2 (43.1, 39.0 and 54.1 in the run of 72e87e3, with the same decks; the difference came with more
+runs at once on the machine, doc/notes/ci-table-decks.md). It takes 50 steps a DCO cycle throughout; runs at 200 steps a cycle
 from ACQUIRE on (`make loop-steps` and its ss and ff runs, outside CI, commit cc11d3f) gave 19.4,
 30.6 and 21.4 ps of TIE against 20.3, 31.6 and 24.5 at 50 steps; the ff gap stands in signoff/pending (doc/notes/loop-bench-single-pass.md). The project's own
 rows on the detector, divider, prescaler, output buffer, bias and settle benches were met at every
