@@ -481,3 +481,48 @@ def test_lag_deck_steps_the_fine_code_from_the_settled_band_0_state():
     assert all(f"alter @vband{bit}[pwl] = [ 0 0 ]" in text for bit in range(5))
     assert f"tran {loop.TABLE_STEP:.4g} {loop.LAG_STOP:.6g} 0 {loop.TABLE_STEP:.4g} uic" in text
     assert "wrdata lag.txt v(clk_out)" in text
+
+
+def stub_table_run(frequency_of):
+    """A stand-in for spicerun.run on table decks: each wrdata file gets a sine at the frequency
+    that frequency_of(band) gives for the band named in the comment above its transient, over the
+    transient's whole span."""
+    def run(deck, log, timeout_s):
+        band, t_stop = None, None
+        for line in open(deck):
+            words = line.split()
+            if line.startswith("* band "):
+                band = int(words[2].rstrip(","))
+            elif words[:1] == ["tran"]:
+                t_stop = float(words[2])
+            elif words[:1] == ["wrdata"]:
+                t = np.arange(0.0, t_stop + 1e-12, 2e-12)
+                v = 0.9 + 0.9 * np.sin(2 * np.pi * frequency_of(band) * t)
+                np.savetxt(words[1], np.column_stack([t, v]), header="time v(clk_out)", comments="")
+        open(log, "w").close()
+        return 1.0
+    return run
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_table_frequencies_keep_the_settings_order_across_parts(tmp_path, monkeypatch, descending):
+    # every band its own frequency, so a part or run read back in the wrong place shows
+    frequency_of = lambda band: 1.2e9 - 20e6 * band  # noqa: E731
+    monkeypatch.setattr(loop, "table_snapshot", lambda env, tag: {})
+    monkeypatch.setattr(loop.spicerun, "run", stub_table_run(frequency_of))
+    env = {"folder": str(tmp_path), "vdd": 1.8, "header": "h.spice", "netlist": "n.spice", "root": str(tmp_path)}
+    bands = list(range(12))[::-1] if descending else list(range(12))
+    frequencies = loop.table_frequencies(env, [(band, 128) for band in bands], "order", jobs=4)
+    assert len(list(tmp_path.glob("order_part*.sp"))) == 4
+    assert frequencies == pytest.approx([frequency_of(band) for band in bands], rel=1e-4)
+
+
+def test_table_frequencies_fail_on_a_missing_waveform(tmp_path, monkeypatch):
+    def run(deck, log, timeout_s):
+        open(log, "w").close()
+        return 1.0
+    monkeypatch.setattr(loop, "table_snapshot", lambda env, tag: {})
+    monkeypatch.setattr(loop.spicerun, "run", run)
+    env = {"folder": str(tmp_path), "vdd": 1.8, "header": "h.spice", "netlist": "n.spice", "root": str(tmp_path)}
+    with pytest.raises(MeasureError):
+        loop.table_frequencies(env, [(band, 128) for band in range(4)], "missing", jobs=2)
