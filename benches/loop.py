@@ -806,10 +806,15 @@ def model_comparison(env, band, fine, points, coarse, weights, detector, lag, ru
         raise BenchError(f"the model comparison exited with {result.returncode}")
 
 
-def cpu_seconds():
-    """CPU time of this process, which runs the loop's ngspice, and of the table runs."""
+def own_cpu_seconds():
+    """CPU time of this process alone, which runs the transistor loop's ngspice as a library."""
     own = resource.getrusage(resource.RUSAGE_SELF)
-    return own.ru_utime + own.ru_stime + spicerun.children_cpu_seconds()
+    return own.ru_utime + own.ru_stime
+
+
+def cpu_seconds():
+    """CPU time of this process and of every finished ngspice run that it started (tables, fits)."""
+    return own_cpu_seconds() + spicerun.children_cpu_seconds()
 
 
 def main(arguments):
@@ -838,10 +843,14 @@ def main(arguments):
 
     # The model's block fits are needed only once the transistor run is done, so they run beside it.
     report(env, f"loop {env['corner']}: transistor loop from the preset codes, the model's block fits beside it")
+    own_before, children_before = own_cpu_seconds(), spicerun.children_cpu_seconds()
     with ThreadPoolExecutor(max_workers=3) as pool:
         fits = start_block_fits(env, pool)
         data, t_first, shift = loop_run(env, band, fine, window_steps=window_steps)
         weights, detector, lags = fits()
+    # the transistor run is this process's own time; the fits beside it are child runs
+    transistor_minutes = (own_cpu_seconds() - own_before) / 60
+    fits_minutes = (spicerun.children_cpu_seconds() - children_before) / 60
     fit.print_parameters(weights, detector, env["corner"])
     lag = print_lag(lags, env["corner"])
     times = data["time"]
@@ -878,7 +887,8 @@ def main(arguments):
         "table_cpu_minutes": table_minutes,
         "start_phase_error_ps": run["start_error"] * 1e12,
         "sim_time_us": t_stop * 1e6,
-        "transistor_cpu_minutes": cpu_seconds() / 60,
+        "transistor_cpu_minutes": transistor_minutes,
+        "fits_cpu_minutes": fits_minutes,
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

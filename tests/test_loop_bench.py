@@ -526,3 +526,24 @@ def test_table_frequencies_fail_on_a_missing_waveform(tmp_path, monkeypatch):
     env = {"folder": str(tmp_path), "vdd": 1.8, "header": "h.spice", "netlist": "n.spice", "root": str(tmp_path)}
     with pytest.raises(MeasureError):
         loop.table_frequencies(env, [(band, 128) for band in range(4)], "missing", jobs=2)
+
+
+def test_cpu_time_splits_this_process_from_its_children():
+    import subprocess
+    import sys
+    import time
+
+    own, children = loop.own_cpu_seconds(), loop.spicerun.children_cpu_seconds()
+    # a child that spins for 0.4 s counts as a child only
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.4\n"
+                    "while time.process_time() < end: pass"], check=True)
+    assert loop.spicerun.children_cpu_seconds() - children > 0.3
+    assert loop.own_cpu_seconds() - own < 0.2
+    # spinning here for 0.4 s counts as this process's own
+    own, children = loop.own_cpu_seconds(), loop.spicerun.children_cpu_seconds()
+    end = time.process_time() + 0.4
+    while time.process_time() < end:
+        pass
+    assert loop.own_cpu_seconds() - own > 0.3
+    assert loop.spicerun.children_cpu_seconds() - children == pytest.approx(0.0, abs=1e-3)
+    assert loop.cpu_seconds() == pytest.approx(loop.own_cpu_seconds() + loop.spicerun.children_cpu_seconds(), abs=0.05)
