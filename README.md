@@ -19,15 +19,13 @@ reference, and SystemVerilog logic at 50 MHz closes the loop.
 ## Results
 
 Every figure below is from the schematic with estimated wire loads (nothing is drawn or extracted
-yet). `signoff run signoff/hasten.toml` made them inside `.ci/run`, in a clean clone of commit 2271b8c,
-on 2026-12-23. That run ended SIGNOFF OPEN with exit 0, with two kinds of row left open. One is
+yet). `signoff run signoff/hasten.toml` made them inside `.ci/run`, in a clean clone of commit 3ee2760,
+on 2026-12-24. That run ended SIGNOFF OPEN with exit 0, with two kinds of row left open. One is
 model_agreement, missed at tt and ss: it stands in signoff/pending after three recorded attempts
-(doc/notes/model-fine-lag.md). The others are the three flow rows, which are not built. The loop and model figures
-below match those of the clean-clone run of 72e87e3 to the printed digit (the block benches' figures
-were not compared). The next commit's run
-ended in ERROR, on a bound that a table deck ran past (doc/notes/ci-table-decks.md). The code of
-2271b8c was restored, with a longer bound for a hung deck and the model benches at the normal
-priority again, and that code has had no whole CI run of its own.
+(doc/notes/model-fine-lag.md). The others are the three flow rows, which are not built. The clean-clone
+run of e889cfa on the same day, whose benches differ only in how the loop bench splits its printed
+CPU time, gave every row the same value (spec/values.csv of the two runs compared line by line), and
+so did the run of 2271b8c on 2026-12-23 for every row in the table below.
 The loop rows come from the whole loop on transistors with the RTL co-simulated, the model rows
 from the loop model fitted at each corner to that corner's own block simulations (doc/model.md).
 Random jitter and phase noise are estimates from .noise and the impulse sensitivity function
@@ -75,9 +73,10 @@ transistor run's (129.94 against 129.91 at tt, 170.97 against 171.01 at ss, 129.
 at ff). Settled to within the transistor run's TIE of its locked phase, the model takes 38, 22 and
 57 cycles against 24, 18 and 57 on transistors, with an rms difference of 20.7, 23.9 and 17.7 ps
 over the first 100 cycles; the two runs part at tt after nine cycles on one reading of the sign
-(doc/notes/model-fine-lag.md). The bench took 58.2, 53.0 and 72.0 CPU minutes at tt, ss and ff, of
-which the model half is about 2 (43.1, 39.0 and 54.1 in the run of 72e87e3, with the same decks; the difference came with more
-runs at once on the machine, doc/notes/ci-table-decks.md). It takes 50 steps a DCO cycle throughout; runs at 200 steps a cycle
+(doc/notes/model-fine-lag.md). The bench took 52.2, 47.3 and 79.3 CPU minutes at tt, ss and ff: the transistor run alone 35.3,
+32.2 and 57.0, the band and fine tables 11.1, 9.5 and 14.4, the block fits beside the transistor
+run 2.5, 2.5 and 4.4, and the model passes 3.3, 3.1 and 3.5. Before 3ee2760 the bench printed its
+total so far under the transistor run's name (doc/notes/loop-cpu-figure.md). It takes 50 steps a DCO cycle throughout; runs at 200 steps a cycle
 from ACQUIRE on (`make loop-steps` and its ss and ff runs, outside CI, commit cc11d3f) gave 19.4,
 30.6 and 21.4 ps of TIE against 20.3, 31.6 and 24.5 at 50 steps; the ff gap stands in signoff/pending (doc/notes/loop-bench-single-pass.md). The project's own
 rows on the detector, divider, prescaler, output buffer, bias and settle benches were met at every
@@ -87,11 +86,17 @@ inside the 0.64 us of BIAS_SETTLE. doc/dco_tuning_tt.png shows the DCO's bands a
 doc/lock_tt.png the lock transient at tt and doc/plots/phase_noise_ss.png the DCO's phase noise by
 source at ss (doc/plots/).
 
-The model bench (model/model.py) took 33.6, 31.4 and 38.0 CPU minutes at tt, ss and ff in that
-run, over the 10 it aims at, and the cold-start bench 16.9, 12.6 and 18.2. The whole `.ci/run`
-took 81 minutes wall on eight cores, and the script reported 489.1 CPU minutes: the spec stage
-3894 s, the three faults 800 s. That misses the 80 minutes wall aimed at and the 200 CPU minutes
-that a two-core machine would need (signoff/pending, ci_cpu_budget). Three planted faults are run by the sign-off: a prescaler stage clocked from the
+The model bench (model/model.py) took 28.2, 26.3 and 30.3 CPU minutes at tt, ss and ff in that
+run, over the 10 it aims at (its band and fine tables 11.9, 10.2 and 12.6), the cold-start bench
+12.9, 10.3 and 17.2, and the DCO bench 10.0, 8.6 and 12.1. The whole `.ci/run` of 3ee2760 took
+101 minutes wall on eight cores, and the script reported 445.5 CPU minutes: the spec stage 4905 s,
+the three faults 996 s, pytest 193 s (406 tests). The run of e889cfa earlier the same day on the same machine,
+whose benches differ only in that CPU split, took 73 minutes wall and 369.1 CPU minutes (spec 3580 s, faults
+629 s), and its loop bench at tt 41.7 CPU minutes against 52.2. The landing CI of bc7d81f, whose
+benches are those of e889cfa, passed in 4478 s (75 minutes); its output is not kept, so neither its
+figures nor its CPU time were read. The 80 minutes wall aimed at on eight cores was met in two of
+those three runs, and the 200 CPU minutes that a two-core machine would need in neither run whose
+CPU time is known (signoff/pending, ci_cpu_budget). Three planted faults are run by the sign-off: a prescaler stage clocked from the
 wrong phase (prescaler bench), cap-bank bit 4's switch gate tied off (cold_lock_short on the
 cold-start bench) and a band search that keeps a trial bit on a low count (logic bench). The block benches were also run once at
 four corner crossings outside CI (`make crossings`), and every block met its rows there

@@ -33,5 +33,8 @@ bound only stops a hung ngspice. The niceness of the model and cold-start benche
 spec stage of 2271b8c took as long as the run before without it (3894 s against 3884 s), so it gave
 the loop nothing that could be measured. At that priority every other wall-clock bound of those
 benches is open to the same failure: in the 2271b8c run, fit_dac at ff took 7.8 minutes against
-its 600 s bound. This code, with the bound and without the niceness, has not had a whole CI run of
-its own. The green clean-clone run closest to it is that of 2271b8c.
+its 600 s bound. This code, with the bound and without the niceness, had green clean-clone runs
+on 2026-12-24 at e889cfa (73 minutes wall, 369.1 CPU minutes, spec stage 3580 s) and at 3ee2760
+(101 minutes wall, 445.5 CPU minutes, spec stage 4905 s), with the same figures (their benches
+differ only in how the loop bench splits its printed CPU time). The second run's benches took about a fifth more CPU time for the same work, so on this
+machine the wall time of one code varies by more than the niceness could have shown.
