@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -484,48 +486,66 @@ def test_lag_deck_steps_the_fine_code_from_the_settled_band_0_state():
 
 
 def stub_table_run(frequency_of):
-    """A stand-in for spicerun.run on table decks: each wrdata file gets a sine at the frequency
-    that frequency_of(band) gives for the band named in the comment above its transient, over the
-    transient's whole span."""
+    """A stand-in for spicerun.run on table decks: each wrdata file gets a sine whose frequency is
+    frequency_of(band, fine) for the band and fine codes named in the comment above its transient,
+    each code from its window's start (table_runs) to the next's, over the transient's whole span."""
     def run(deck, log, timeout_s):
-        band, t_stop = None, None
+        settings, t_stop = None, None
         for line in open(deck):
             words = line.split()
             if line.startswith("* band "):
                 band = int(words[2].rstrip(","))
+                settings = [(band, int(code)) for code in words[4:]]
             elif words[:1] == ["tran"]:
                 t_stop = float(words[2])
             elif words[:1] == ["wrdata"]:
                 t = np.arange(0.0, t_stop + 1e-12, 2e-12)
-                v = 0.9 + 0.9 * np.sin(2 * np.pi * frequency_of(band) * t)
+                (_, slots, _), = loop.table_runs(settings)
+                starts = [start for _, start, _, _ in slots]
+                frequency = np.array([frequency_of(*settings[max(0, np.searchsorted(starts, time, "right") - 1)])
+                                      for time in t])
+                phase = np.concatenate([[0.0], np.cumsum(frequency[:-1] * np.diff(t))])
+                v = 0.9 + 0.9 * np.sin(2 * np.pi * phase)
                 np.savetxt(words[1], np.column_stack([t, v]), header="time v(clk_out)", comments="")
         open(log, "w").close()
         return 1.0
     return run
 
 
-@pytest.mark.parametrize("descending", [False, True])
-def test_table_frequencies_keep_the_settings_order_across_parts(tmp_path, monkeypatch, descending):
-    # every band its own frequency, so a part or run read back in the wrong place shows
-    frequency_of = lambda band: 1.2e9 - 20e6 * band  # noqa: E731
+@pytest.fixture
+def table_env(tmp_path, monkeypatch):
+    """A run folder whose table decks the stub runs, from an empty band 0 snapshot."""
     monkeypatch.setattr(loop, "table_snapshot", lambda env, tag: {})
+    return {"folder": str(tmp_path), "vdd": 1.8, "header": "h.spice", "netlist": "n.spice", "root": str(tmp_path)}
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_table_frequencies_keep_the_settings_order_across_parts(table_env, monkeypatch, descending):
+    # every band its own frequency, so a part or run read back in the wrong place shows
+    frequency_of = lambda band, fine: 1.2e9 - 20e6 * band  # noqa: E731
     monkeypatch.setattr(loop.spicerun, "run", stub_table_run(frequency_of))
-    env = {"folder": str(tmp_path), "vdd": 1.8, "header": "h.spice", "netlist": "n.spice", "root": str(tmp_path)}
     bands = list(range(12))[::-1] if descending else list(range(12))
-    frequencies = loop.table_frequencies(env, [(band, 128) for band in bands], "order", jobs=4)
-    assert len(list(tmp_path.glob("order_part*.sp"))) == 4
-    assert frequencies == pytest.approx([frequency_of(band) for band in bands], rel=1e-4)
+    frequencies = loop.table_frequencies(table_env, [(band, 128) for band in bands], "order", jobs=4)
+    assert len(list(Path(table_env["folder"]).glob("order_part*.sp"))) == 4
+    assert frequencies == pytest.approx([frequency_of(band, 128) for band in bands], rel=1e-4)
 
 
-def test_table_frequencies_fail_on_a_missing_waveform(tmp_path, monkeypatch):
+@pytest.mark.parametrize("codes", [loop.FINE_POINTS, loop.FINE_POINTS[::-1]])
+def test_table_frequencies_keep_the_fine_codes_order_in_one_run(table_env, monkeypatch, codes):
+    # the fine codes of one band share a transient, each read in its own window
+    frequency_of = lambda band, fine: 900e6 - 1e6 * fine  # noqa: E731
+    monkeypatch.setattr(loop.spicerun, "run", stub_table_run(frequency_of))
+    frequencies = loop.table_frequencies(table_env, [(6, code) for code in codes], "fine", jobs=4)
+    assert frequencies == pytest.approx([frequency_of(6, code) for code in codes], rel=1e-3)
+
+
+def test_table_frequencies_fail_on_a_missing_waveform(table_env, monkeypatch):
     def run(deck, log, timeout_s):
         open(log, "w").close()
         return 1.0
-    monkeypatch.setattr(loop, "table_snapshot", lambda env, tag: {})
     monkeypatch.setattr(loop.spicerun, "run", run)
-    env = {"folder": str(tmp_path), "vdd": 1.8, "header": "h.spice", "netlist": "n.spice", "root": str(tmp_path)}
     with pytest.raises(MeasureError):
-        loop.table_frequencies(env, [(band, 128) for band in range(4)], "missing", jobs=2)
+        loop.table_frequencies(table_env, [(band, 128) for band in range(4)], "missing", jobs=2)
 
 
 def test_cpu_time_splits_this_process_from_its_children():
