@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(1, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 
+import band_table  # noqa: E402
 import fit  # noqa: E402
 import loopdeck  # noqa: E402
 import measure  # noqa: E402
@@ -32,22 +33,23 @@ PHASE_ERROR = 300e-12
 STEP_TOLERANCE = 10e-12
 BUFFER_DELAY_MAX = 1e-9
 
-# Band table: every band at fine 128, then five fine codes in the chosen band. A bottom plate that a
-# band change turns off needs about 60 ns at ss to settle within 0.1 LSB, so no band follows another
-# in one transient. A first run holds band 0, with every plate off, for TABLE_SETTLE, and its last
-# time point starts each band's own transient (uic) with the band's code from t = 0. The plates that
-# the band turns on settle through their switches in tens of ps, and the others start settled.
-# Windows are counted in periods of a slow estimate that lies under every corner's bands at fine
-# 128 (ss band 0 runs at about 870 MHz). The divider and the prescaler load the ring differently from
-# one period to the next, in a pattern of up to eight, and a window of two periods can read 0.1 %
-# off at tt, so every window counts a multiple of four periods. Each further fine code in a band waits
-# TABLE_FINE_SETTLE, six of the fine DAC's time constants at ss (tail_rc).
+# Band table: the bands at fine 128 that a bench needs (band_table.BandTable), then five fine codes
+# in the chosen band. A bottom plate that a band change turns off needs about 60 ns at ss to settle
+# within 0.1 LSB, so no band follows another in one transient. A first run holds band 0, with every
+# plate off, for TABLE_SETTLE, and its last time point starts each band's own transient (uic) with
+# the band's code from t = 0. The plates that the band turns on settle through their switches in
+# tens of ps, and the others start settled. Windows are counted in periods of a slow estimate that
+# lies under every corner's bands at fine 128 (ss band 0 runs at about 870 MHz). The divider and the
+# prescaler load the ring differently from one period to the next, in a pattern of up to eight, and
+# a window of two periods can read 0.1 % off at tt, so every window counts a multiple of four
+# periods. Each further fine code in a band waits TABLE_FINE_SETTLE, six of the fine DAC's time
+# constants at ss (tail_rc).
 FINE_POINTS = (0, 64, 128, 192, 255)
 TABLE_STEP = 25e-12
 TABLE_SETTLE = 60e-9
-TABLE_SNAPSHOT_FINE = 128
+TABLE_SNAPSHOT_FINE = band_table.SNAPSHOT_FINE
 TABLE_SLOW_HZ = 850e6
-TABLE_BAND_STEP = 0.095
+TABLE_BAND_STEP = band_table.BAND_STEP
 TABLE_START_PERIODS = 1.0
 TABLE_WINDOW_PERIODS = 5.0
 TABLE_FINE_WINDOW_PERIODS = 6.0
@@ -668,6 +670,8 @@ def loop_run(env, band, fine, tag="loop", window_steps=STEPS_PER_CYCLE, model=No
     with open(deck, "w") as handle:
         handle.write(text.replace("\n.end\n", "\n" + "\n".join(marker_lines(max(window_steps, 200))) + "\n.end\n"))
 
+    # a model pass keeps the band bus, to show which bands of the card it read
+    band_bits = tuple(f"v(band{bit})" for bit in range(5)) if model is not None else ()
     progress = Progress(env, tag, t_stop)
     spice = ngshared.Ngspice(os.path.join(folder, f"{tag}.log"), status=progress)
     try:
@@ -676,7 +680,7 @@ def loop_run(env, band, fine, tag="loop", window_steps=STEPS_PER_CYCLE, model=No
         if model is not None:
             setup.append(f"osdi {model['osdi']}")
         for command in setup + [f"source {deck}", "option numdgt=12",
-                                "save " + " ".join(loopdeck.saved_vectors())]:
+                                "save " + " ".join(loopdeck.saved_vectors(band_bits))]:
             spice.command(command)
         progress.spice = spice
 
@@ -731,12 +735,20 @@ def loop_run(env, band, fine, tag="loop", window_steps=STEPS_PER_CYCLE, model=No
             spice.stop_when(f"time = {t_end:.9e}")
             spice.command("resume")
             reached(spice, min(t_end, t_stop))
-        for command in loopdeck.recorded_lets() + [loopdeck.wrdata_command(wave)]:
+        for command in loopdeck.recorded_lets() + [loopdeck.wrdata_command(wave, band_bits)]:
             spice.command(command)
     finally:
         spice.close()
     data = measure.read_wrdata(wave)
     return data, t_first, shift
+
+
+def visited_bands(data, vdd):
+    """Band codes on the band bus at the time points where every bit sits clear of mid-supply."""
+    bits = np.array([data[f"v(band{bit})"] for bit in range(5)])
+    clear = np.all(np.abs(bits - vdd / 2) > 0.4 * vdd, axis=0)
+    codes = ((bits > vdd / 2).astype(int) << np.arange(5)[:, None]).sum(axis=0)
+    return sorted(set(codes[clear].tolist()))
 
 
 def reached(spice, t_pause):
@@ -786,16 +798,17 @@ def settling(data, vdd, t_first, shift, check_step=True):
     return result
 
 
-def model_comparison(env, band, fine, points, coarse, weights, detector, lag, run):
+def model_comparison(env, band, fine, points, bands, weights, detector, lag, run):
     """The loop model from the same preset codes and phase step, in its own process so that it gets
     a fresh ngspice. Its figures go straight to the bench's output."""
     import model as loop_model
-    card = loop_model.dco_card(coarse, band, FINE_POINTS, points)
+    card = loop_model.dco_card(bands.full(), band, FINE_POINTS, points)
     oscillator, stand_in = fit.card_parameters(weights, detector, lag)
     card.update(oscillator)
     inputs = {"env": env, "band": band, "fine": fine, "card": card, "weights": list(weights),
               "detector": stand_in, "integrator": run["integrator"], "lock_cycles": run["lock_cycles"],
-              "errors": run["errors"], "early": run["early"], "tie_pp": run["tie_pp"]}
+              "errors": run["errors"], "early": run["early"], "tie_pp": run["tie_pp"],
+              "measured_bands": sorted(bands.measured)}
     path = os.path.join(env["folder"], "agreement.json")
     with open(path, "w") as handle:
         json.dump(inputs, handle, indent=1)
@@ -830,11 +843,14 @@ def main(arguments):
     if os.path.exists(progress):
         os.remove(progress)
 
-    report(env, f"loop {env['corner']}: band table, 32 bands at fine 128")
+    report(env, f"loop {env['corner']}: band table at fine 128, by bisection to the band nearest {F_TARGET / 1e6:g} MHz")
     before = cpu_seconds()
-    bands = list(range(32))
-    coarse = table_frequencies(env, [(band, 128) for band in bands], "table_bands")
-    band = choose_band(coarse)
+    bands = band_table.BandTable(env)
+    band, = bands.nearest([F_TARGET])
+
+    # the model's pass reads band 0 in reset and may re-centre into a neighbour
+    bands.measure([0] + [neighbour for neighbour in (band - 1, band + 1) if 0 <= neighbour < band_table.BANDS])
+    bands.print_rows(env["corner"])
     report(env, f"loop {env['corner']}: fine table in band {band}")
     points = table_frequencies(env, [(band, code) for code in FINE_POINTS], "table_fine")
     fine = choose_fine(FINE_POINTS, points)
@@ -898,7 +914,7 @@ def main(arguments):
         raise BenchError("the transistor run did not hold lock, so the model has nothing to match")
     run["tie_pp"] = figures["tie_pp_ps"] * 1e-12
     report(env, f"loop {env['corner']}: transistor run done, locked {int(locked)}; the model from the same codes")
-    model_comparison(env, band, fine, points, coarse, weights, detector, lag, run)
+    model_comparison(env, band, fine, points, bands, weights, detector, lag, run)
     report(env, f"loop {env['corner']}: done")
     print(f"cpu_minutes = {cpu_seconds() / 60:.6g}")
     print(f"wall_minutes = {(time.monotonic() - started) / 60:.6g}")

@@ -23,7 +23,7 @@ class SimulationError(Exception):
     """An ngspice run failed or left an incomplete result."""
 
 
-# CPU seconds of each finished run, by the deck's name without .sp
+# CPU seconds of the finished runs of each deck, by its name without .sp, summed where a deck runs again
 RUN_CPU_SECONDS = {}
 _RUN_CPU_LOCK = threading.Lock()
 POLL_S = 0.2
@@ -54,7 +54,7 @@ def wait_with_usage(process, timeout_s):
 
 def run(deck, log, timeout_s):
     """Run ngspice in batch mode on a deck and fail on any error line of its log. Returns the
-    run's CPU seconds, which RUN_CPU_SECONDS also keeps under the deck's name."""
+    run's CPU seconds, which RUN_CPU_SECONDS also adds up under the deck's name."""
     folder = os.path.dirname(os.path.abspath(deck))
     with open(log, "w") as handle:
         process = subprocess.Popen(
@@ -68,7 +68,8 @@ def run(deck, log, timeout_s):
     if code is None:
         raise SimulationError(f"{deck}: ngspice ran past {timeout_s} s")
     with _RUN_CPU_LOCK:
-        RUN_CPU_SECONDS[os.path.splitext(os.path.basename(deck))[0]] = seconds
+        name = os.path.splitext(os.path.basename(deck))[0]
+        RUN_CPU_SECONDS[name] = RUN_CPU_SECONDS.get(name, 0.0) + seconds
     if code != 0:
         raise SimulationError(f"{deck}: ngspice exited with {code}, see {log}")
     with open(log, errors="replace") as handle:

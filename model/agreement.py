@@ -187,6 +187,7 @@ def single_pass(path):
     data, t_first, shift = loop.loop_run(env, inputs["band"], inputs["fine"], tag=request["tag"], model=model)
     result = loop.settling(data, env["vdd"], t_first, shift, check_step=False)
     keep = {name: result[name] for name in ("lock_cycles", "integrator", "start_error", "locked", "errors", "early")}
+    keep["bands"] = loop.visited_bands(data, env["vdd"])
     (folder / f"{request['tag']}_result.json").write_text(json.dumps(keep))
     return 0
 
@@ -218,6 +219,9 @@ def compare(inputs):
                   "(model, first pass, before the offset search)", flush=True)
         print(f"model pass {run}: offset {offset:.6g}, locked integrator "
               + ("none" if result["integrator"] is None else f"{result['integrator']:.3f}"), flush=True)
+        unmeasured = sorted(set(result["bands"]) - set(inputs["measured_bands"]))
+        if unmeasured:
+            raise AgreementError(f"model pass {run} read band {unmeasured[0]}, which the bench did not measure")
         if result["integrator"] is None:
             raise AgreementError("the model did not hold lock through its window")
         if abs(result["integrator"] - target) <= INTEGRATOR_TOLERANCE:

@@ -6,6 +6,7 @@ import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import band_table  # noqa: E402
 import fit  # noqa: E402
 import loop  # noqa: E402
 import loopdeck  # noqa: E402
@@ -198,6 +200,9 @@ PRESCALED_STEP = 2e-9
 GRADED_MARKER = tuple(offset * 1e-12 for offset in (-24, -6, -2, 0, 2, 6, 24))
 TRANSFER_MARKER = tuple(np.arange(-80.0, 80.1, 4.0) * 1e-12)
 JOBS = int(os.environ.get("MODEL_JOBS", "3"))
+# Bands that a run reads are measured and the run taken again, at most this many times. A search
+# that the first table misses needs one more, and the bank's walk to its ends a second.
+TABLE_ROUNDS = 4
 
 # the model's runs by the first word of their tags, for their CPU time
 RUN_GROUPS = ("transfer", "cold", "monitor", "relock", "flag", "quiet")
@@ -224,12 +229,6 @@ QUIET_DEVIATION = 0.008
 FLAG_WINDOWS_RUN = 3
 # Two acquisition timeouts and the band search between them end in FAIL, where the monitor stops.
 QUIET_CYCLES = 2 * 2560 + 600
-
-
-def band_for(band_frequencies, target):
-    """The band whose mid-code frequency lies nearest the target, as the preset codes would pick it."""
-    errors = [abs(math.log(frequency / target)) for frequency in band_frequencies]
-    return int(np.argmin(errors))
 
 
 def model_frequency(card, band, code):
@@ -396,46 +395,61 @@ def run_case(env, folder, built, tag, card, n, band, fine, t_stop, dco=None, pre
     return data
 
 
-def band_tables(env):
-    """Band table at fine 128 and the fine table of the band nearest 800 MHz on the transistor
-    analog top, printed with their source. Returns the band frequencies, that band and its fine curve."""
+def band_tables(env, targets=()):
+    """The band nearest 800 MHz and those nearest the targets, found by bisection on the band table of
+    the transistor analog top, and the fine table of the first, printed with their source. Returns
+    the table, that band, its fine curve and the band of each target."""
     corner = env["corner"]
-    band_frequencies = loop.table_frequencies(env, [(band, 128) for band in range(32)], "table_bands")
-    band = loop.choose_band(band_frequencies)
+    table = band_table.BandTable(env)
+    band, *held = table.nearest([loop.F_TARGET, *targets])
     fine_frequencies = loop.table_frequencies(env, [(band, code) for code in loop.FINE_POINTS], "table_fine")
     gain, nonlinearity = fine_parameters(loop.FINE_POINTS, fine_frequencies)
-    for row, frequency in enumerate(band_frequencies):
-        print(f"band_{row}_mhz = {frequency / 1e6:.6g}  (schematic, band table at fine 128, {corner})")
     for code, frequency in zip(loop.FINE_POINTS, fine_frequencies):
         print(f"fine_{code}_mhz = {frequency / 1e6:.6g}  (schematic, fine table at band {band}, {corner})")
     print(f"kfine_mhz_per_lsb = {gain / 1e6:.6g}  (schematic, fine table at band {band}, end points)")
     print(f"fine_nonlinearity_lsb = {nonlinearity:.4g}  (schematic, fine table at band {band}, "
           f"{len(loop.FINE_POINTS)} codes against their end-point line)")
-    return band_frequencies, band, fine_frequencies
+    return table, band, fine_frequencies, held
 
 
-def measured_blocks(env):
+def measured_blocks(env, targets=()):
     """Band and fine tables (band_tables), with the fine DAC's bit weights, the detector's
     parameters and the fine path's lags measured beside them."""
     with ThreadPoolExecutor(max_workers=3) as pool:
         fits = loop.start_block_fits(env, pool)
-        band_frequencies, band, fine_frequencies = band_tables(env)
+        table, band, fine_frequencies, held = band_tables(env, targets)
         weights, detector, lags = fits()
-    return band_frequencies, band, fine_frequencies, weights, detector, lags
+    return table, band, fine_frequencies, held, weights, detector, lags
 
 
-def fitted_card(env):
-    """The corner's measurements (measured_blocks), printed, and the model built from them: the
-    oscillator card, the detector stand-in, the band table, the chosen band, its fine curve and the
-    CPU seconds of each part of the measurement."""
-    band_frequencies, band, fine_frequencies, weights, detector, lags = measured_blocks(env)
+@dataclass
+class Fitted:
+    """The model fitted to one corner: its oscillator card and detector stand-in, the band table
+    behind the card, the band nearest 800 MHz with its fine curve, the band nearest each target and
+    the CPU seconds of each part of the measurement."""
+    card: dict
+    stand_in: dict
+    table: band_table.BandTable
+    band: int
+    fine_frequencies: list
+    held: list
+    cpu: dict
+
+    def refresh(self):
+        """Write the table's bands into the card, once more of them are measured."""
+        self.card.update(dco_card(self.table.full(), self.band, loop.FINE_POINTS, self.fine_frequencies))
+
+
+def fitted_card(env, targets=()):
+    """The corner's measurements (measured_blocks), printed, and the model built from them (Fitted)."""
+    table, band, fine_frequencies, held, weights, detector, lags = measured_blocks(env, targets)
     cpu = measurement_cpu_seconds(spicerun.RUN_CPU_SECONDS)
-    card = dco_card(band_frequencies, band, loop.FINE_POINTS, fine_frequencies)
+    card = dco_card(table.full(), band, loop.FINE_POINTS, fine_frequencies)
     fit.print_parameters(weights, detector, env["corner"])
     lag = loop.print_lag(lags, env["corner"])
     oscillator, stand_in = fit.card_parameters(weights, detector, lag)
     card.update(oscillator)
-    return card, stand_in, band_frequencies, band, fine_frequencies, cpu
+    return Fitted(card, stand_in, table, band, fine_frequencies, held, cpu)
 
 
 # the measurement runs of measured_blocks, by the first part of their deck's name
@@ -505,8 +519,9 @@ def cold_start_figure(results):
     return errors
 
 
-def plan(card, band_frequencies, band, fine):
-    """Every run of the bench as (tag, keyword arguments of run_case, what its result gives)."""
+def plan(card, held, band, fine):
+    """Every run of the bench as (tag, keyword arguments of run_case, what its result gives), from
+    the band nearest N x 50 MHz at each N (held) and the preset codes at N = 16."""
     runs = []
 
     # jitter transfer at N = 16 from the preset codes
@@ -522,7 +537,7 @@ def plan(card, band_frequencies, band, fine):
     t_stop = (loopdeck.FIRST_WRITE_EDGE + 3 + SETTLE_CYCLES + MONITOR_WINDOWS_RUN * (WINDOW_CYCLES + 20)) * T_REF
     for n in DIVIDERS:
         target = n / T_REF
-        held_band = band_for(band_frequencies, target)
+        held_band = held[n]
         offset = offset_for(card, held_band, HELD_CODES[1], target)
         runs.append((f"monitor_{n}", dict(n=n, band=held_band, fine=int(HELD_CODES[1]), t_stop=t_stop,
                                           dco={"offset": offset}), ("monitor", n)))
@@ -532,7 +547,7 @@ def plan(card, band_frequencies, band, fine):
     t_stop = float(edges[-1]) + T_REF / 2
     for n in DIVIDERS:
         target = n / T_REF
-        held_band = band_for(band_frequencies, target)
+        held_band = held[n]
         for code in HELD_CODES:
             offset = offset_for(card, held_band, code, target)
             runs.append((f"relock_{n}_{int(code)}",
@@ -591,6 +606,39 @@ def run_all(env, folder, built, card, runs, detector=None, jobs=JOBS):
     return results
 
 
+def visited_bands(data, options):
+    """The bands whose card rows a run read: the recorded band bus, or the band that the bank was
+    held at."""
+    stuck = (options.get("dco") or {}).get("band_stuck")
+    if stuck is not None:
+        return {int(stuck)}
+    return set(np.rint(data["band"]).astype(int).tolist())
+
+
+def run_measured(env, folder, built, fitted, runs, rounds=TABLE_ROUNDS, jobs=JOBS):
+    """run_all on the fitted card, then measure each band that a run read but the table lacked and
+    run those runs again, until every run read measured bands only."""
+    results = run_all(env, folder, built, fitted.card, runs, fitted.stand_in, jobs)
+    for _ in range(rounds):
+        visits = {tag: visited_bands(results[tag], options) for tag, options, _ in runs
+                  if not isinstance(results[tag], Exception)}
+        missing = fitted.table.missing(set().union(*visits.values()))
+        if not missing:
+            return results
+        again = [run for run in runs if visits.get(run[0], set()) & set(missing)]
+        print(f"  {len(again)} runs read unmeasured bands {' '.join(map(str, missing))}: measured and run again")
+        fitted.table.measure(missing)
+        fitted.refresh()
+        results.update(run_all(env, folder, built, fitted.card, again, fitted.stand_in, jobs))
+    raise ModelError(f"runs still read unmeasured bands after {rounds} further tables")
+
+
+def neighbours(bands):
+    """Band 0, which the bank holds in reset, and each band with the ones beside it."""
+    return sorted({0} | {near for band in bands for near in (band - 1, band, band + 1)
+                         if 0 <= near < band_table.BANDS})
+
+
 def main():
     started = time.monotonic()
     env = loop.environment()
@@ -599,7 +647,11 @@ def main():
 
     # band and fine tables of the transistor analog top
     # and the fitted model
-    card, stand_in, band_frequencies, band, fine_frequencies, cpu = fitted_card(env)
+    fitted = fitted_card(env, [n / T_REF for n in DIVIDERS])
+    card, band, cpu = fitted.card, fitted.band, fitted.cpu
+    held = dict(zip(DIVIDERS, fitted.held))
+    fitted.table.measure(neighbours([band, *fitted.held]))
+    fitted.refresh()
     mark = spicerun.children_cpu_seconds()
 
     # its preset codes
@@ -612,9 +664,11 @@ def main():
     built = loopdeck.build(folder / "cosim")
     mark = lap(cpu, "build", mark)
 
-    runs = plan(card, band_frequencies, band, fine)
-    results = run_all(env, folder, built, card, runs, stand_in)
+    runs = plan(card, held, band, fine)
+    results = run_measured(env, folder, built, fitted, runs)
+    fitted.table.print_rows(env["corner"])
     try:
+        cpu.update(measurement_cpu_seconds(spicerun.RUN_CPU_SECONDS))
         cpu.update(group_cpu_seconds([tag for tag, _, _ in runs], spicerun.RUN_CPU_SECONDS))
     except ModelError as error:
         errors.append(str(error))

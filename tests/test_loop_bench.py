@@ -24,6 +24,23 @@ def test_choose_fine_rejects_a_band_that_misses_the_target():
         loop.choose_fine([0, 128, 255], [790e6, 780e6, 770e6])
 
 
+def test_visited_bands_read_the_bus_where_every_bit_is_clear():
+    vdd = 1.8
+    codes = [0, 16, 16, 8, 12, 13]
+    data = {f"v(band{bit})": np.array([vdd * ((code >> bit) & 1) for code in codes]) for bit in range(5)}
+    assert loop.visited_bands(data, vdd) == [0, 8, 12, 13, 16]
+    # a point caught mid-edge reads no band
+    data["v(band2)"] = np.append(data["v(band2)"], 0.9)
+    for bit in (0, 1, 3, 4):
+        data[f"v(band{bit})"] = np.append(data[f"v(band{bit})"], vdd * ((13 >> bit) & 1))
+    assert loop.visited_bands(data, vdd) == [0, 8, 12, 13, 16]
+
+
+def test_visited_bands_fail_without_the_bus():
+    with pytest.raises(KeyError):
+        loop.visited_bands({"v(band0)": np.zeros(3)}, 1.8)
+
+
 def test_choose_band_either_order():
     assert loop.choose_band([900e6, 810e6, 780e6]) == 1
     assert loop.choose_band([790e6, 815e6, 900e6]) == 0

@@ -140,8 +140,6 @@ def fitted_card():
 
 def test_band_code_and_offset_known_answers():
     card, bands = fitted_card()
-    assert model.band_for(bands, bands[7] * 1.01) == 7
-    assert model.band_for(bands, bands[7] * 0.99) == 7
     assert model.code_for(card, 3, 900e6 - 0.4e6 * 100.5) == pytest.approx(100.5)
     with pytest.raises(model.ModelError):
         model.code_for(card, 3, 1000e6)
@@ -240,16 +238,88 @@ def test_fitted_card_takes_the_measured_lag_weights_and_detector(monkeypatch):
     fine = [840e6, 820e6, 800e6, 781e6, 765e6]
     weights = [1.0, 2.0, 4.1, 8.0, 16.0, 32.0, 64.0, 128.0]
     detector = {"offset": -22e-12, "window": 2e-12, "latency": 1.7e-9}
+    table = model.band_table.BandTable({}, frequencies=lambda env, settings, tag: [bands[row] for row, _ in settings])
+    table.measure([3, 4, 5])
     monkeypatch.setattr(model, "measured_blocks",
-                        lambda env: (bands, 4, fine, weights, detector, (1.6e-9, 1.8e-9)))
+                        lambda env, targets: (table, 4, fine, [3], weights, detector, (1.6e-9, 1.8e-9)))
     monkeypatch.setattr(model.spicerun, "RUN_CPU_SECONDS",
-                        {"table_bands_part0": 60.0, "fit_dac": 6.0, "fit_detector": 30.0, "fine_lag": 12.0})
-    card, stand_in, _, band, _, cpu = model.fitted_card({"corner": "tt"})
-    assert band == 4 and card["tau"] == pytest.approx(1.7e-9) and card["fine_weight_2"] == 4.1
+                        {"table_bands0_part0": 60.0, "fit_dac": 6.0, "fit_detector": 30.0, "fine_lag": 12.0})
+    fitted = model.fitted_card({"corner": "tt"}, [700e6])
+    card, stand_in, band, cpu = fitted.card, fitted.stand_in, fitted.band, fitted.cpu
+    assert band == 4 and fitted.held == [3] and card["tau"] == pytest.approx(1.7e-9) and card["fine_weight_2"] == 4.1
     assert stand_in["detector_offset"] == -22e-12
     # the chosen band keeps its own fine line, faster at fine 0 than at fine 255
     assert card["f_lo_4"] > card["f_hi_4"]
     assert cpu == {"tables": 60.0, "dac_weights": 6.0, "detector_fit": 30.0, "fine_lag": 12.0}
+    # a band measured later reaches the card's row on refresh
+    before = card["f_lo_10"]
+    table.measure([10])
+    fitted.refresh()
+    assert card["f_lo_10"] != before and card["f_lo_10"] / card["f_hi_10"] == pytest.approx(card["f_lo_4"] / card["f_hi_4"])
+
+
+# bands that the runs read
+def test_visited_bands_are_the_recorded_bus_or_the_held_band():
+    data = {"band": np.array([0.0, 0.0, 16.0, 8.0, 12.0, 13.0, 12.0])}
+    assert model.visited_bands(data, {"n": 12}) == {0, 8, 12, 13, 16}
+    assert model.visited_bands(data, {"dco": {"offset": 0.01}}) == {0, 8, 12, 13, 16}
+    assert model.visited_bands(data, {"dco": {"band_stuck": 6, "fine_stuck": 100.0}}) == {6}
+
+
+class Runs:
+    """Stands in for run_all: each run reads the bands that visits gives for its tag and round."""
+
+    def __init__(self, visits):
+        self.visits = visits
+        self.calls = []
+
+    def __call__(self, env, folder, built, card, runs, detector=None, jobs=1):
+        self.calls.append([tag for tag, _, _ in runs])
+        round_ = len(self.calls) - 1
+        return {tag: {"band": np.array(self.visits[tag][min(round_, len(self.visits[tag]) - 1)], dtype=float)}
+                for tag, _, _ in runs}
+
+
+def fitted_with(measured):
+    frequency_of = lambda env, settings, tag: [1e9 / (1 + 0.1 * band) for band, _ in settings]  # noqa: E731
+    table = model.band_table.BandTable({}, frequencies=frequency_of)
+    table.measure(measured)
+    fine = [900e6, 890e6, 880e6, 870e6, 860e6]
+    card = model.dco_card(table.full(), 2, (0, 64, 128, 192, 255), fine)
+    return model.Fitted(card, {}, table, 2, fine, [], {})
+
+
+def test_run_measured_measures_the_bands_read_and_runs_only_those_runs_again(monkeypatch):
+    runs = [("cold_12", {}, None), ("cold_14", {}, None), ("quiet_up", {"dco": {"band_stuck": 2}}, None)]
+    stub = Runs({"cold_12": [[0, 16, 8, 12]], "cold_14": [[0, 16, 8]], "quiet_up": [[0, 16, 24, 31]]})
+    monkeypatch.setattr(model, "run_all", stub)
+    fitted = fitted_with([0, 2, 8, 16])
+    before = fitted.card["f_lo_12"]
+    results = model.run_measured({}, None, None, fitted, runs)
+    assert stub.calls == [["cold_12", "cold_14", "quiet_up"], ["cold_12"]]
+    assert sorted(fitted.table.measured) == [0, 2, 8, 12, 16]
+    assert fitted.card["f_lo_12"] != before and set(results) == {"cold_12", "cold_14", "quiet_up"}
+
+
+def test_run_measured_fails_when_the_runs_keep_reading_new_bands(monkeypatch):
+    walk = [[0, 16, 20 + round_] for round_ in range(8)]
+    monkeypatch.setattr(model, "run_all", Runs({"cold_12": walk}))
+    with pytest.raises(model.ModelError):
+        model.run_measured({}, None, None, fitted_with([0, 16]), [("cold_12", {}, None)], rounds=3)
+
+
+def test_run_measured_leaves_a_failed_run_to_its_error(monkeypatch):
+    def failing(env, folder, built, card, runs, detector=None, jobs=1):
+        return {tag: model.ModelError("no run") for tag, _, _ in runs}
+
+    monkeypatch.setattr(model, "run_all", failing)
+    results = model.run_measured({}, None, None, fitted_with([0]), [("cold_12", {}, None)])
+    assert isinstance(results["cold_12"], model.ModelError)
+
+
+def test_neighbours_add_band_0_and_stay_in_the_bank():
+    assert model.neighbours([5, 31]) == [0, 4, 5, 6, 30, 31]
+    assert model.neighbours([0]) == [0, 1]
 
 
 def test_lap_books_the_time_since_the_mark(monkeypatch):

@@ -24,12 +24,16 @@ def test_wait_with_usage_times_out_and_gives_the_exit_code():
     assert spicerun.wait_with_usage(failing, 30)[0] == 3
 
 
-def test_run_keeps_the_cpu_of_each_deck_and_fails_a_bad_one(tmp_path):
+def test_run_keeps_the_cpu_of_each_deck_and_fails_a_bad_one(tmp_path, monkeypatch):
+    monkeypatch.setattr(spicerun, "RUN_CPU_SECONDS", {})
     deck = tmp_path / "divider.sp"
     deck.write_text("divider\nr1 a b 1k\nr2 b 0 1k\nv1 a 0 1\n.control\nset num_threads=1\nop\n"
                     "print v(b)\n.endc\n.end\n")
     seconds = spicerun.run(str(deck), str(tmp_path / "divider.log"), 60)
     assert spicerun.RUN_CPU_SECONDS["divider"] == seconds and seconds >= 0
+    # a deck run again adds its time to the first run's
+    again = spicerun.run(str(deck), str(tmp_path / "divider.log"), 60)
+    assert spicerun.RUN_CPU_SECONDS["divider"] == pytest.approx(seconds + again)
     bad = tmp_path / "broken.sp"
     bad.write_text("broken\nx1 a 0 nothing_here\n.control\nset num_threads=1\nop\n.endc\n.end\n")
     with pytest.raises(spicerun.SimulationError):

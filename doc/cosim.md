@@ -96,7 +96,7 @@ This runs the two passes of the behavioural run on a mixed top, with the named g
 
 ## Transistor loop bench
 
-The bench loop (`python3 benches/loop.py`, run by `signoff sim signoff/hasten.toml loop --corner C` or `make loop` at tt) puts every leaf block on transistors around the co-simulated RTL. It first measures a band table on the analog top through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (every band at fine 128, then five fine codes in the band nearest 800 MHz) and interpolates the preset fine code for 800 MHz. Each band runs in a transient of its own from the last time point of a 60 ns run of band 0, so that no bottom plate of the bank is read while it settles from a band change (doc/notes/band-table-settling.md), and the bench prints the table's CPU minutes as table_cpu_minutes. The loop itself is one transistor pass from those preset codes at N = 16.
+The bench loop (`python3 benches/loop.py`, run by `signoff sim signoff/hasten.toml loop --corner C` or `make loop` at tt) puts every leaf block on transistors around the co-simulated RTL. It first measures a band table on the analog top through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the bands at fine 128 that a bisection needs to find the band nearest 800 MHz, band 0 and that band's neighbours, then five fine codes in that band) and interpolates the preset fine code for 800 MHz. The model's passes record the band bus, and a pass that reads a band that was not measured fails the comparison. Each band runs in a transient of its own from the last time point of a 60 ns run of band 0, so that no bottom plate of the bank is read while it settles from a band change (doc/notes/band-table-settling.md), and the bench prints the table's CPU minutes as table_cpu_minutes. The loop itself is one transistor pass from those preset codes at N = 16.
 
 That pass runs ngspice as a shared library (benches/ngshared.py) so that it can pause, alter a source and resume. The reference is a PULSE source, and the logic starts as in the other decks: reset, CODES, then CTRL with preset and a BIAS_SETTLE of 32 cycles. The run first pauses two and a half cycles before the first reference edge that ACQUIRE samples. There it checks from the recorded state when BIAS_SETTLE began, measures the delay of the kit buffer that drives the detector's reference input from the last reference edge, predicts the divided clock's edge nearest the buffered reference edge from its last four periods, and works out the shift of the reference (within half a period) that leaves the divided clock 300 ps late at the detector's inputs. The buffer takes about 130 ps at tt and 200 ps at ss, which a step set at the source would lose. The shift is made in two halves, one in each of the two low phases before the edge, by altering the PULSE delay while the run is paused, so no reference edge is cut short. The second half is corrected with a fresh prediction at its own pause, because the DCO can still be drifting slightly.
 

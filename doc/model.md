@@ -6,7 +6,7 @@ The loop model is the closed loop of doc/cosim.md with the behavioural analog to
 
 | Parameter | Source |
 |---|---|
-| Frequency of every band at fine 128 | band table of benches/loop.py (`table_frequencies`) on the schematic analog top, each band from the settled state of a band 0 run (doc/notes/band-table-settling.md) |
+| Frequency of each band at fine 128 that a run reads | band table of benches/loop.py (`table_frequencies`) on the schematic analog top, each band from the settled state of a band 0 run (doc/notes/band-table-settling.md), measured on demand (below) |
 | Fine curve of the band nearest 800 MHz | the same code at fine 0, 64, 128, 192 and 255 in that band |
 | Fine gain | line through the inner three fine codes, printed as kfine_model_mhz_per_lsb, beside the end-point gain kfine_mhz_per_lsb |
 | Fine nonlinearity | largest departure of the five fine codes from their end-point line, in LSB (fine_nonlinearity_lsb) |
@@ -17,6 +17,12 @@ The loop model is the closed loop of doc/cosim.md with the behavioural analog to
 We reuse the loop bench's slot length, because shorter slots leave too few edges in the slowest bands at ss.
 
 The fine curve bows by about 10 LSB against its end-point line at tt, while the Verilog-A model is linear within a band. The model therefore takes its slope from the inner codes, which is where the loop works near 800 MHz. Every other band gets its measured mid-code frequency and the chosen band's relative fine range.
+
+### Bands measured on demand
+
+The bench doesn't measure all 32 bands. `band_table.BandTable` finds the band nearest 800 MHz, and the bands nearest 600 and 700 MHz, by bisection on the band code, since the bank's bands fall in frequency as the code rises. The three searches run side by side, about five rounds of one to three bands each. The bench then measures band 0, which the bank holds in reset, and the bands beside each of those it found. Every run records the band bus, and `model.run_measured` checks afterwards which bands each run read. A band that no table held yet is measured, its row written into the card, and the runs that read it are run again, for up to four rounds. A run with the bank held (quiet_up and quiet_down) reads only the held band, whatever the logic's band search does. Rows of bands that no run reads get a period interpolated in band code between measured bands. The Verilog-A model reads such a row only while a band change sweeps its soft code past it, within a bridge edge. Where the bisection's bands do not fall with the code, as with a bank bit that never switches, the whole table is measured and the nearest band is taken from it. The bench prints the measured bands only, and bands_measured with the number of tables.
+
+At tt (`signoff sim signoff/hasten.toml model --corner tt`, on the change that brought this in, alone on the machine but for one loop bench) the bench measured 12 bands in six tables, ran no run again, and printed every figure and every run line as the clean-clone run of commit 7db540b did. The tables took 4.07 CPU minutes and the bench 18.0, against 14.9 and 33.3 in that clean-clone run, where eight cores were shared by every bench.
 
 ### Fine DAC and detector
 
@@ -102,7 +108,7 @@ Every run writes CODES and then CTRL with a BIAS_SETTLE of 32 cycles, as the oth
 
 CTRL is written without preset, so the sequencer settles the bias and runs the band search from band 16 at fine 128. cold_lock_us is the time from the first recorded sample out of RESET (where enable is taken) to the first rise of lock, worst of the three N. A start that has not locked by the end of the run prints the run's length from enable as a lower bound, marked "at least", which misses the 20 us limit.
 
-The same three runs also make a bench of their own, coldstart (`model/coldstart.py`), so that a fault on the band table can be caught without the rest of the model. It measures the band and fine tables, the fine DAC's bit weights and the detector as the model bench does, builds the same card and runs `model.cold_plan` through `model.run_all`, and `model.cold_start_figure` prints cold_lock_us from them. Its decks are the model bench's cold_12, cold_14 and cold_16 to the character. We kept the two fits, which cost about 1.3 CPU minutes against 11 for the tables, because the three runs on the tables of the model run at tt, with the stand-in's default detector and binary bit weights, gave a cold start at N = 12 of 10.52 us against 11.20 us, although the worst of the three moved only from 11.70 to 11.68 us. The project's row cold_lock_short holds coldstart.cold_lock_us to the specification's 20 us at every corner.
+The same three runs also make a bench of their own, coldstart (`model/coldstart.py`), so that a fault on the band table can be caught without the rest of the model. It measures the band and fine tables, the fine DAC's bit weights and the detector as the model bench does, builds the same card and runs `model.cold_plan` through `model.run_measured`, which measures the bands that the band search reads and no others, and `model.cold_start_figure` prints cold_lock_us from them. Its decks are the model bench's cold_12, cold_14 and cold_16 to the character. We kept the two fits, which cost about 1.3 CPU minutes against 11 for the tables, because the three runs on the tables of the model run at tt, with the stand-in's default detector and binary bit weights, gave a cold start at N = 12 of 10.52 us against 11.20 us, although the worst of the three moved only from 11.70 to 11.68 us. The project's row cold_lock_short holds coldstart.cold_lock_us to the specification's 20 us at every corner.
 
 | coldstart at commit 48c75cf | tt | ff | ff, bank fault |
 |---|---|---|---|
