@@ -97,20 +97,14 @@ class BandTable:
             below = [other for other in known if other < band]
             above = [other for other in known if other > band]
             if below and above:
-                pair = (below[-1], above[0])
-            elif len(known) > 1:
-                pair = tuple(known[:2]) if not below else tuple(known[-2:])
+                first, second = below[-1], above[0]
+                slope = (periods[second] - periods[first]) / (second - first)
+                table.append(1.0 / (periods[first] + slope * (band - first)))
             else:
-                # one band known: the slow estimate's step between bands
-                only = known[0]
-                table.append(self.measured[only] * (1 + BAND_STEP * only) / (1 + BAND_STEP * band))
-                continue
-            first, second = pair
-            slope = (periods[second] - periods[first]) / (second - first)
-            period = periods[first] + slope * (band - first)
-            if period <= 0:
-                raise BandTableError(f"band {band} extrapolates to no positive period")
-            table.append(1.0 / period)
+                # beyond the measured bands: the slow estimate's step from the nearest one, which
+                # stays positive where the measured bands don't fall
+                nearest = below[-1] if below else above[0]
+                table.append(self.measured[nearest] * (1 + BAND_STEP * nearest) / (1 + BAND_STEP * band))
         return table
 
     def print_rows(self, corner):

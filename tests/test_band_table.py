@@ -76,9 +76,19 @@ def test_full_keeps_measured_bands_and_interpolates_the_period_between():
     full = table.full()
     assert len(full) == 32
     assert full[4] == falling(4) and full[8] == falling(8) and full[20] == falling(20)
-    # falling() has a period linear in band, so interpolation and extrapolation give it back
-    for band in (0, 6, 13, 31):
+    # falling() has a period linear in band, so interpolation gives it back
+    for band in (6, 13):
         assert full[band] == pytest.approx(falling(band), rel=1e-12)
+    # beyond the measured bands, the slow estimate's step
+    assert full[0] == pytest.approx(falling(4) * (1 + band_table.BAND_STEP * 4))
+    assert full[31] == pytest.approx(falling(20) * (1 + band_table.BAND_STEP * 20) / (1 + band_table.BAND_STEP * 31))
+
+
+def test_full_stays_positive_beyond_bands_that_do_not_fall():
+    # bands 16 to 31 repeat 0 to 15, so a line through 16 and 24 would run to a negative period at 0
+    table = BandTable({}, frequencies=Stub(lambda band: falling(band % 16) * 3 if band >= 16 else falling(band)))
+    table.measure([16, 24])
+    assert all(value > 0 for value in table.full())
 
 
 def test_full_from_one_band_uses_the_slow_estimate_step():

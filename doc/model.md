@@ -174,7 +174,7 @@ The bench prints the CPU minutes of each part beside cpu_minutes. At tt (`MODEL_
 
 ## Planted fault
 
-tests/faults/cap_bank_bit4_gate_tied.patch ties the gate of cap-bank bit 4's switch to vss, so bands 16 to 31 repeat bands 0 to 15. At ff the 600 and 700 MHz targets then lie below band 15's fine range, and the cold starts at N = 12 and 14 never lock. The fault's entry in signoff/hasten.toml names spec:cold_lock_short, the row of the coldstart bench, so the sign-off reruns that bench alone at every corner rather than the whole model bench, which took 68.6 CPU minutes over the three corners in the clean-clone run. On a patched copy at ff the coldstart bench measured the faulty band table (1476 to 803 MHz, twice over) and printed cold_lock_us = 23.88 as a lower bound, so cold_lock_short fails at ff. Without the patch it gave 12.26 us (table under Cold start). At tt and ss those targets sit in bands below 16, so the fault does not show at those corners, and it was not run there.
+tests/faults/cap_bank_bit4_gate_tied.patch ties the gate of cap-bank bit 4's switch to vss, so bands 16 to 31 repeat bands 0 to 15. At ff the 600 and 700 MHz targets then lie below band 15's fine range, and the cold starts at N = 12 and 14 never lock. The fault's entry in signoff/hasten.toml names spec:cold_lock_short, the row of the coldstart bench, so the sign-off reruns that bench alone at every corner rather than the whole model bench, which took 68.6 CPU minutes over the three corners in the clean-clone run. On a patched copy at ff the coldstart bench measured the faulty band table (1476 to 803 MHz, twice over) and printed cold_lock_us = 23.88 as a lower bound, so cold_lock_short fails at ff. Without the patch it gave 12.26 us (table under Cold start). Since the bench measures only the bands that its runs read, a patched copy at ff (commit 05de700, `signoff sim signoff/hasten.toml coldstart --corner ff`) measured 6 bands in 9.86 CPU minutes and printed the same lower bound, with no lock at N = 12 and 14. At tt and ss those targets sit in bands below 16, so the fault does not show at those corners, and it was not run there.
 
 ## Not built yet
 
