@@ -113,6 +113,11 @@ class BandTable:
         print(f"bands_measured = {len(self.measured)}  (of {BANDS}, in {self.rounds} tables)")
 
 
+def neighbours(bands):
+    """Band 0, which the bank holds in reset, and each band with the ones beside it."""
+    return sorted({0} | {near for band in bands for near in (band - 1, band, band + 1) if 0 <= near < BANDS})
+
+
 def closest(measured, bands, target):
     """The band among bands whose measured frequency lies nearest the target in log frequency."""
     bands = list(bands)

@@ -747,6 +747,8 @@ def visited_bands(data, vdd):
     """Band codes on the band bus at the time points where every bit sits clear of mid-supply."""
     bits = np.array([data[f"v(band{bit})"] for bit in range(5)])
     clear = np.all(np.abs(bits - vdd / 2) > 0.4 * vdd, axis=0)
+    if not clear.any():
+        raise BenchError("the band bus sits clear of mid-supply at no time point")
     codes = ((bits > vdd / 2).astype(int) << np.arange(5)[:, None]).sum(axis=0)
     return sorted(set(codes[clear].tolist()))
 
@@ -849,7 +851,7 @@ def main(arguments):
     band, = bands.nearest([F_TARGET])
 
     # the model's pass reads band 0 in reset and may re-centre into a neighbour
-    bands.measure([0] + [neighbour for neighbour in (band - 1, band + 1) if 0 <= neighbour < band_table.BANDS])
+    bands.measure(band_table.neighbours([band]))
     bands.print_rows(env["corner"])
     report(env, f"loop {env['corner']}: fine table in band {band}")
     points = table_frequencies(env, [(band, code) for code in FINE_POINTS], "table_fine")

@@ -612,7 +612,10 @@ def visited_bands(data, options):
     stuck = (options.get("dco") or {}).get("band_stuck")
     if stuck is not None:
         return {int(stuck)}
-    return set(np.rint(data["band"]).astype(int).tolist())
+    bands = np.asarray(data["band"])
+    if bands.size == 0:
+        raise ModelError("the run recorded no band")
+    return set(np.rint(bands).astype(int).tolist())
 
 
 def run_measured(env, folder, built, fitted, runs, rounds=TABLE_ROUNDS, jobs=JOBS):
@@ -633,12 +636,6 @@ def run_measured(env, folder, built, fitted, runs, rounds=TABLE_ROUNDS, jobs=JOB
     raise ModelError(f"runs still read unmeasured bands after {rounds} further tables")
 
 
-def neighbours(bands):
-    """Band 0, which the bank holds in reset, and each band with the ones beside it."""
-    return sorted({0} | {near for band in bands for near in (band - 1, band, band + 1)
-                         if 0 <= near < band_table.BANDS})
-
-
 def main():
     started = time.monotonic()
     env = loop.environment()
@@ -650,7 +647,7 @@ def main():
     fitted = fitted_card(env, [n / T_REF for n in DIVIDERS])
     card, band, cpu = fitted.card, fitted.band, fitted.cpu
     held = dict(zip(DIVIDERS, fitted.held))
-    fitted.table.measure(neighbours([band, *fitted.held]))
+    fitted.table.measure(band_table.neighbours([band, *fitted.held]))
     fitted.refresh()
     mark = spicerun.children_cpu_seconds()
 

@@ -128,3 +128,19 @@ def test_a_table_short_of_frequencies_fails():
 def test_a_target_that_is_not_positive_fails():
     with pytest.raises(BandTableError):
         BandTable({}, frequencies=Stub(falling)).nearest([0.0])
+
+
+def test_neighbours_add_band_0_and_stay_in_the_bank():
+    assert band_table.neighbours([5, 31]) == [0, 4, 5, 6, 30, 31]
+    assert band_table.neighbours([0]) == [0, 1]
+
+
+@pytest.mark.parametrize("order", [(3, 7), (7, 3)])
+def test_falling_needs_every_later_band_slower(order):
+    values = {3: 900e6, 7: 800e6}
+    table = BandTable({}, frequencies=Stub(lambda band: values[band]))
+    table.measure(list(order))
+    assert table.falling()
+    swapped = BandTable({}, frequencies=Stub(lambda band: values[10 - band]))
+    swapped.measure(list(order))
+    assert not swapped.falling()

@@ -36,6 +36,12 @@ def test_visited_bands_read_the_bus_where_every_bit_is_clear():
     assert loop.visited_bands(data, vdd) == [0, 8, 12, 13, 16]
 
 
+def test_visited_bands_fail_where_no_point_is_clear_of_mid_supply():
+    data = {f"v(band{bit})": np.full(4, 0.9) for bit in range(5)}
+    with pytest.raises(loop.BenchError):
+        loop.visited_bands(data, 1.8)
+
+
 def test_visited_bands_fail_without_the_bus():
     with pytest.raises(KeyError):
         loop.visited_bands({"v(band0)": np.zeros(3)}, 1.8)

@@ -317,9 +317,9 @@ def test_run_measured_leaves_a_failed_run_to_its_error(monkeypatch):
     assert isinstance(results["cold_12"], model.ModelError)
 
 
-def test_neighbours_add_band_0_and_stay_in_the_bank():
-    assert model.neighbours([5, 31]) == [0, 4, 5, 6, 30, 31]
-    assert model.neighbours([0]) == [0, 1]
+def test_visited_bands_fail_on_a_run_with_no_band_recorded():
+    with pytest.raises(model.ModelError):
+        model.visited_bands({"band": np.array([])}, {})
 
 
 def test_lap_books_the_time_since_the_mark(monkeypatch):

@@ -22,7 +22,7 @@ The fine curve bows by about 10 LSB against its end-point line at tt, while the 
 
 The bench doesn't measure all 32 bands. `band_table.BandTable` finds the band nearest 800 MHz, and the bands nearest 600 and 700 MHz, by bisection on the band code, since the bank's bands fall in frequency as the code rises. The three searches run side by side, about five rounds of one to three bands each. The bench then measures band 0, which the bank holds in reset, and the bands beside each of those it found. Every run records the band bus, and `model.run_measured` checks afterwards which bands each run read. A band that no table held yet is measured, its row written into the card, and the runs that read it are run again, for up to four rounds. A run with the bank held (quiet_up and quiet_down) reads only the held band, whatever the logic's band search does. Rows of bands that no run reads get a period interpolated in band code between measured bands. The Verilog-A model reads such a row only while a band change sweeps its soft code past it, within a bridge edge. Where the bisection's bands do not fall with the code, as with a bank bit that never switches, the whole table is measured and the nearest band is taken from it. The bench prints the measured bands only, and bands_measured with the number of tables.
 
-At tt (`signoff sim signoff/hasten.toml model --corner tt`, on the change that brought this in, alone on the machine but for one loop bench) the bench measured 12 bands in six tables, ran no run again, and printed every figure and every run line as the clean-clone run of commit 7db540b did. The tables took 4.07 CPU minutes and the bench 18.0, against 14.9 and 33.3 in that clean-clone run, where eight cores were shared by every bench.
+At tt (`signoff sim signoff/hasten.toml model --corner tt` on the code of commit 05de700, alone on the machine but for one loop bench) the bench measured 12 bands in six tables, ran no run again, and printed every figure and every run line as the clean-clone run of commit 7db540b did. The tables took 4.07 CPU minutes and the bench 18.0, against 14.9 and 33.3 in that clean-clone run, where eight cores were shared by every bench.
 
 ### Fine DAC and detector
 
@@ -174,7 +174,7 @@ The bench prints the CPU minutes of each part beside cpu_minutes. At tt (`MODEL_
 
 ## Planted fault
 
-tests/faults/cap_bank_bit4_gate_tied.patch ties the gate of cap-bank bit 4's switch to vss, so bands 16 to 31 repeat bands 0 to 15. At ff the 600 and 700 MHz targets then lie below band 15's fine range, and the cold starts at N = 12 and 14 never lock. The fault's entry in signoff/hasten.toml names spec:cold_lock_short, the row of the coldstart bench, so the sign-off reruns that bench alone at every corner rather than the whole model bench, which took 68.6 CPU minutes over the three corners in the clean-clone run. On a patched copy at ff the coldstart bench measured the faulty band table (1476 to 803 MHz, twice over) and printed cold_lock_us = 23.88 as a lower bound, so cold_lock_short fails at ff. Without the patch it gave 12.26 us (table under Cold start). Since the bench measures only the bands that its runs read, a patched copy at ff (commit 05de700, `signoff sim signoff/hasten.toml coldstart --corner ff`) measured 6 bands in 9.86 CPU minutes and printed the same lower bound, with no lock at N = 12 and 14. At tt and ss those targets sit in bands below 16, so the fault does not show at those corners, and it was not run there.
+tests/faults/cap_bank_bit4_gate_tied.patch ties the gate of cap-bank bit 4's switch to vss, so bands 16 to 31 repeat bands 0 to 15. At ff the 600 and 700 MHz targets then lie below band 15's fine range, and the cold starts at N = 12 and 14 never lock. The fault's entry in signoff/hasten.toml names spec:cold_lock_short, the row of the coldstart bench, so the sign-off reruns that bench alone at every corner rather than the whole model bench, which took 68.6 CPU minutes over the three corners in the clean-clone run. On a patched copy at ff the coldstart bench measured the faulty band table (1476 to 803 MHz, twice over) and printed cold_lock_us = 23.88 as a lower bound, so cold_lock_short fails at ff. Without the patch it gave 12.26 us (table under Cold start). Since the bench measures only the bands that its runs read, a patched copy at ff of the code of commit 05de700 (`signoff sim signoff/hasten.toml coldstart --corner ff`) measured 6 bands in 9.86 CPU minutes and printed the same lower bound, with no lock at N = 12 and 14. At tt and ss those targets sit in bands below 16, so the fault does not show at those corners, and it was not run there.
 
 ## Not built yet
 

@@ -28,8 +28,8 @@ bands, band 0 and the neighbours of its band, and its model passes fail when the
 Rows of unmeasured bands get a period interpolated between measured bands, and the Verilog-A model
 reads them only while a band change sweeps its soft code across them.
 
-Runs of `signoff sim signoff/hasten.toml BENCH --corner tt` on this change, with one loop bench
-beside them:
+Runs of `signoff sim signoff/hasten.toml BENCH --corner tt` on the code of commit 05de700, each
+alone on the machine or beside one loop bench (schematic, and the model fitted to it):
 
 | bench at tt | bands measured | tables (CPU min) | bench (CPU min) | figures against 7db540b |
 |---|---|---|---|---|
@@ -40,3 +40,12 @@ beside them:
 The cold-start bench on a copy with tests/faults/cap_bank_bit4_gate_tied.patch at ff measured 6
 bands and printed cold_lock_us = 23.88 as a lower bound (no lock at N = 12 and 14), as the whole
 table had given, so the fault is still caught. It took 9.86 CPU minutes.
+
+The clean-clone CI run of 05de700 failed in its fault stage. Under the bank fault, the bisection
+at tt and ss measured only bands 16 to 31, which then repeat bands 0 to 15. A line through their
+periods, extended down to band 0, gave a negative period, and the cold-start bench stopped with
+"band 0 extrapolates to no positive period" before its runs. A bench that stops gives no value, so
+the fault was not counted as caught, although ff printed cold_lock_us = 23.88 as a lower bound. The
+rows beyond the measured bands now take the slow estimate's step (about 9.5 % of period a band)
+from the nearest measured band, which stays positive. The figures of the next clean-clone run are
+in the README.
