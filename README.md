@@ -19,13 +19,14 @@ reference, and SystemVerilog logic at 50 MHz closes the loop.
 ## Results
 
 Every figure below is from the schematic with estimated wire loads (nothing is drawn or extracted
-yet). `signoff run signoff/hasten.toml` made them inside `.ci/run`, in a clean clone of commit 3ee2760,
+yet). `signoff run signoff/hasten.toml` made them inside `.ci/run`, in a clean clone of commit 5887270,
 on 2026-12-24. That run ended SIGNOFF OPEN with exit 0, with two kinds of row left open. One is
 model_agreement, missed at tt and ss: it stands in signoff/pending after three recorded attempts
-(doc/notes/model-fine-lag.md). The others are the three flow rows, which are not built. The clean-clone
-run of e889cfa on the same day, whose benches differ only in how the loop bench splits its printed
-CPU time, gave every row the same value (spec/values.csv of the two runs compared line by line), and
-so did the run of 2271b8c on 2026-12-23 for every row in the table below.
+(doc/notes/model-fine-lag.md). The others are the three flow rows, which are not built. Its
+spec/values.csv equals that of the clean-clone run of 7db540b line by line, as that one equalled
+the runs of 3ee2760 and e889cfa, although since 05de700 the benches measure only the bands their
+runs read (doc/notes/band-tables-on-demand.md). The run of 2271b8c on 2026-12-23 gave the same value
+for every row in the table below.
 The loop rows come from the whole loop on transistors with the RTL co-simulated, the model rows
 from the loop model fitted at each corner to that corner's own block simulations (doc/model.md).
 Random jitter and phase noise are estimates from .noise and the impulse sensitivity function
@@ -73,10 +74,10 @@ transistor run's (129.94 against 129.91 at tt, 170.97 against 171.01 at ss, 129.
 at ff). Settled to within the transistor run's TIE of its locked phase, the model takes 38, 22 and
 57 cycles against 24, 18 and 57 on transistors, with an rms difference of 20.7, 23.9 and 17.7 ps
 over the first 100 cycles; the two runs part at tt after nine cycles on one reading of the sign
-(doc/notes/model-fine-lag.md). The bench took 52.2, 47.3 and 79.3 CPU minutes at tt, ss and ff: the transistor run alone 35.3,
-32.2 and 57.0, the band and fine tables 11.1, 9.5 and 14.4, the block fits beside the transistor
-run 2.5, 2.5 and 4.4, and the model passes 3.3, 3.1 and 3.5. Before 3ee2760 the bench printed its
-total so far under the transistor run's name (doc/notes/loop-cpu-figure.md). It takes 50 steps a DCO cycle throughout; runs at 200 steps a cycle
+(doc/notes/model-fine-lag.md). In the run of 5887270 the bench took 53.3, 45.7 and 65.5 CPU minutes
+at tt, ss and ff: the transistor run alone 39.3, 33.4 and 47.1, the band and fine tables 7.9, 6.0
+and 10.9 (7, 6 and 6 bands), the block fits beside the transistor run 3.6, 3.5 and 5.0, and the
+model passes 2.6, 2.8 and 2.5. It takes 50 steps a DCO cycle throughout; runs at 200 steps a cycle
 from ACQUIRE on (`make loop-steps` and its ss and ff runs, outside CI, commit cc11d3f) gave 19.4,
 30.6 and 21.4 ps of TIE against 20.3, 31.6 and 24.5 at 50 steps; the ff gap stands in signoff/pending (doc/notes/loop-bench-single-pass.md). The project's own
 rows on the detector, divider, prescaler, output buffer, bias and settle benches were met at every
@@ -86,17 +87,19 @@ inside the 0.64 us of BIAS_SETTLE. doc/dco_tuning_tt.png shows the DCO's bands a
 doc/lock_tt.png the lock transient at tt and doc/plots/phase_noise_ss.png the DCO's phase noise by
 source at ss (doc/plots/).
 
-The model bench (model/model.py) took 28.2, 26.3 and 30.3 CPU minutes at tt, ss and ff in that
-run, over the 10 it aims at (its band and fine tables 11.9, 10.2 and 12.6), the cold-start bench
-12.9, 10.3 and 17.2, and the DCO bench 10.0, 8.6 and 12.1. The whole `.ci/run` of 3ee2760 took
-101 minutes wall on eight cores, and the script reported 445.5 CPU minutes: the spec stage 4905 s,
-the three faults 996 s, pytest 193 s (406 tests). The run of e889cfa earlier the same day on the same machine,
-whose benches differ only in that CPU split, took 73 minutes wall and 369.1 CPU minutes (spec 3580 s, faults
-629 s), and its loop bench at tt 41.7 CPU minutes against 52.2. The landing CI of bc7d81f, whose
-benches are those of e889cfa, passed in 4478 s (75 minutes); its output is not kept, so neither its
-figures nor its CPU time were read. The 80 minutes wall aimed at on eight cores was met in two of
-those three runs, and the 200 CPU minutes that a two-core machine would need in neither run whose
-CPU time is known (signoff/pending, ci_cpu_budget). Three planted faults are run by the sign-off: a prescaler stage clocked from the
+The model bench (model/model.py) took 27.5, 24.6 and 30.5 CPU minutes at tt, ss and ff in that
+run, over the 10 it aims at (its tables 7.9, 5.5 and 11.1, on 12, 10 and 16 bands), the cold-start
+bench 9.9, 7.4 and 14.2, and the DCO bench, which still measures every band, 15.0, 14.2 and 17.9.
+The whole `.ci/run` of 5887270 took 87 minutes wall on eight cores, and the script reported 416.6
+CPU minutes: the spec stage 4278 s, the three faults 711 s, pytest 216 s (438 tests). The tables
+of the loop, model and cold-start benches took 68.8 CPU minutes against 121.5 in the run of
+7db540b (76 minutes wall, 429.0 CPU minutes), and the bank fault's three reruns of the cold-start
+bench 31.2 against 62.5 in that of 3ee2760. The same three transistor runs took a quarter longer than in
+the 7db540b run (119.8 against 96.5 CPU minutes), so host load sets much of the total. Neither the 80 minutes wall aimed at on eight
+cores nor the 200 CPU minutes that a two-core machine would need was met (signoff/pending,
+ci_cpu_budget). An earlier clean-clone run of 05de700 failed in its fault stage (81 minutes wall,
+368.7 CPU minutes), where the cold-start bench under the bank fault stopped at tt and ss; the fix is
+in doc/notes/band-tables-on-demand.md. Three planted faults are run by the sign-off: a prescaler stage clocked from the
 wrong phase (prescaler bench), cap-bank bit 4's switch gate tied off (cold_lock_short on the
 cold-start bench) and a band search that keeps a trial bit on a low count (logic bench). The block benches were also run once at
 four corner crossings outside CI (`make crossings`), and every block met its rows there

@@ -7,7 +7,7 @@ analog top before their first run. In the clean-clone CI run of 7db540b these ta
 12.5 and 19.4 CPU minutes in the loop bench at tt, ss and ff, 14.9, 13.4 and 17.3 in the model bench
 and 10.2, 8.3 and 10.6 in the cold-start bench, and the bank fault ran the cold-start bench again
 at every corner. The runs read far fewer bands. In that run's waveforms the cold starts at tt read
-bands 0, 4 to 6, 8 to 10, 12 to 14 and 16, and the model bench's runs 18 bands in all, four of them
+bands 0, 4 to 6, 8 to 10, 12 to 14 and 16, and the model bench's runs 18 bands in all, six of them
 only through the logic's band search while the bank was held at the preset band. A loop from
 preset codes reads band 0 in reset and its own band.
 
