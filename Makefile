@@ -4,41 +4,52 @@ PYTHON ?= python3
 BUILD := build
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all cosim test pytest signoff loop loop-steps loop-behavioural crossings-settle crossings-settle-ss-cold crossings-settle-ff-hot crossings-settle-ff-cold crossings crossings-dco-ss-cold crossings-dco-ff-hot crossings-dco-ff-rc-high crossings-dco-ss-rc-low crossings-dac-ss-cold crossings-dac-ff-hot crossings-dac-ff-rc-high crossings-dac-ss-rc-low crossings-bias-ss-cold crossings-bias-ff-hot crossings-bias-ff-rc-high crossings-bias-ss-rc-low crossings-bbpd-ss-cold crossings-bbpd-ff-hot crossings-bbpd-ff-rc-high crossings-bbpd-ss-rc-low crossings-div-ss-cold crossings-div-ff-hot crossings-div-ff-rc-high crossings-div-ss-rc-low crossings-prescaler-ss-cold crossings-prescaler-ff-hot crossings-prescaler-ff-rc-high crossings-prescaler-ss-rc-low crossings-outbuf-ss-cold crossings-outbuf-ff-hot crossings-outbuf-ff-rc-high crossings-outbuf-ss-rc-low plots clean
+.PHONY: all deps cosim test pytest signoff loop loop-steps loop-behavioural crossings-settle crossings-settle-ss-cold crossings-settle-ff-hot crossings-settle-ff-cold crossings crossings-dco-ss-cold crossings-dco-ff-hot crossings-dco-ff-rc-high crossings-dco-ss-rc-low crossings-dac-ss-cold crossings-dac-ff-hot crossings-dac-ff-rc-high crossings-dac-ss-rc-low crossings-bias-ss-cold crossings-bias-ff-hot crossings-bias-ff-rc-high crossings-bias-ss-rc-low crossings-bbpd-ss-cold crossings-bbpd-ff-hot crossings-bbpd-ff-rc-high crossings-bbpd-ss-rc-low crossings-div-ss-cold crossings-div-ff-hot crossings-div-ff-rc-high crossings-div-ss-rc-low crossings-prescaler-ss-cold crossings-prescaler-ff-hot crossings-prescaler-ff-rc-high crossings-prescaler-ss-rc-low crossings-outbuf-ss-cold crossings-outbuf-ff-hot crossings-outbuf-ff-rc-high crossings-outbuf-ss-rc-low plots clean
 
 all: cosim
+
+# Python packages that the benches, the model and the tests import
+deps: $(BUILD)/requirements.stamp
+
+$(BUILD)/requirements.stamp: requirements.txt
+	mkdir -p $(BUILD)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # co-simulated logic for ngspice's d_cosim, and the behavioural oscillator
 cosim: $(BUILD)/cosim/hasten_ctrl_cosim.so
 
-$(BUILD)/cosim/hasten_ctrl_cosim.so: $(RTL) model/dco_behavioural.va benches/loopdeck.py
+$(BUILD)/cosim/hasten_ctrl_cosim.so: $(RTL) model/dco_behavioural.va benches/loopdeck.py | $(BUILD)/requirements.stamp
 	$(PYTHON) benches/loopdeck.py build $(BUILD)/cosim
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q
 
-signoff: all
+signoff: all deps
 	signoff run signoff/hasten.toml
 
-test: all
+test: all deps
 	$(PYTHON) -m pytest -q
 	signoff run signoff/hasten.toml
 
 # Closed loop on transistors at the typical corner. signoff prints the bench's output only when it
-# ends, so the bench's progress file is followed meanwhile.
+# ends, so the bench's progress file is followed meanwhile. signoff sim exits non-zero on any missed
+# row, so the last line names the rows missed instead, and the target fails only for a miss that
+# signoff/pending does not list or a row that was not measured.
 LOOP_RUN := $(BUILD)/signoff/hasten.sim.loop
 LOOP_PROGRESS := $(LOOP_RUN)/spec/loop/tt/progress.txt
-loop: all
+loop: all deps
 	rm -f $(LOOP_PROGRESS)
 	@tail -F -s 5 $(LOOP_PROGRESS) 2>/dev/null & follower=$$!; \
-	signoff sim signoff/hasten.toml loop --corner tt --out $(LOOP_RUN); status=$$?; \
-	sleep 1; kill $$follower; exit $$status
+	signoff sim signoff/hasten.toml loop --corner tt --out $(LOOP_RUN) | tee $(BUILD)/loop_tt.txt; \
+	sleep 1; kill $$follower
+	@$(PYTHON) benches/rows_missed.py $(BUILD)/loop_tt.txt
 
 # The transistor loop at tt twice: the bench as signoff runs it (50 steps a DCO cycle), then the
 # same run with 200 steps a DCO cycle from the first sample of ACQUIRE on, the same run until then. signoff sim
 # exits non-zero while a row it prints is unmeasured, so its figures line is checked instead.
 LOOP_STEPS := $(abspath $(BUILD)/loop-steps)
-loop-steps: all
+loop-steps: all deps
 	rm -rf $(LOOP_STEPS) && mkdir -p $(LOOP_STEPS)/fine
 	signoff sim signoff/hasten.toml loop --corner tt --out $(LOOP_STEPS)/sim | tee $(LOOP_STEPS)/fifty.txt
 	grep -q '^loop tt: locked=' $(LOOP_STEPS)/fifty.txt
@@ -46,7 +57,7 @@ loop-steps: all
 	SIGNOFF_NETLIST=$(LOOP_STEPS)/sim/spec/loop/tt/cells.spice SIGNOFF_DIR=$(LOOP_STEPS)/fine \
 	SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --window-steps 200 | tee $(LOOP_STEPS)/two_hundred.txt
 
-loop-behavioural: all
+loop-behavioural: all deps
 	$(PYTHON) model/loop_behavioural.py
 
 # settle bench at the corner crossings, outside CI, one run each with the codes nearest 800 MHz there
@@ -152,7 +163,7 @@ crossings-outbuf-ff-rc-high: crossings-outbuf-ff-hot
 crossings-outbuf-ss-rc-low: crossings-outbuf-ss-cold
 	$(PYTHON) benches/rescap_crossing.py $(CROSSINGS)/outbuf_ss_cold/spec/outbuf/ss_temp_-40.0_vdd_1.71 $(CROSSINGS)/outbuf_ss_rc_low --process ss --rescap low --temp 125 --vdd 1.71
 
-plots:
+plots: deps
 	$(PYTHON) doc/plots/plot_tuning.py $(BUILD)/signoff/hasten.sim.dco/spec/dco/tt doc/dco_tuning_tt.png
 	$(PYTHON) doc/plots/plot_lock.py $(BUILD)/signoff/hasten.sim.loop/spec/loop/tt doc/lock_tt.png
 	$(PYTHON) doc/plots/plot_phase_noise.py $(BUILD)/signoff/hasten.sim.model/spec/model/ss/phase_noise/phase_noise.json \

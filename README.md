@@ -50,7 +50,7 @@ Random jitter and phase noise are estimates from .noise and the impulse sensitiv
 | cold_lock_stretch (model.cold_lock_us) | at most 12 us | 11.5 | 11.48 | 12.06 | model | stretch, missed at ff |
 | cold_lock_short (coldstart.cold_lock_us) | at most 20 us | 11.5 | 11.48 | 12.06 | model | met |
 | relock (model.relock_us) | at most 2 us | 1.51 | 1.51 | 1.75 | model | met |
-| tracking_bandwidth (model.bandwidth_mhz, 20 ps peak) | at most 5 MHz | 2.73 | 3.06 | 2.11 | model | met |
+| tracking_bandwidth (model.bandwidth_mhz, 20 ps peak) | at most 5 MHz | 2.73 | 3.06 | 2.11 | model | judged at 20 ps only |
 | random_jitter (model.rj_ps, at ss) | at most 15 ps | | 3.51 | | model, estimate | met |
 | phase_noise_stretch (model.pn_1mhz_dbc, at tt) | at most -88 dBc/Hz | -98.5 | | | model, estimate | stretch, met |
 | monitor_error (model.monitor_error_pct) | at most 0.1 % | 0 | 0 | 0 | model | met |
