@@ -121,13 +121,14 @@ Two commands do the set-up and the work on a fresh machine that has the EDA tool
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the co-simulated logic and runs the closed loop on transistors at the typical corner, printing lock, TIE and power |
-| `make test` | what CI runs: pytest, then `signoff run signoff/hasten.toml` whole |
+| `make loop` | installs the Python packages of requirements.txt, builds the co-simulated logic and runs the closed loop on transistors at the typical corner, printing lock, TIE and power, then a last line naming every row not met and whether signoff/pending lists it; it fails only for a row that is not measured or a miss that is not listed |
+| `make test` | what CI runs: the same set-up, pytest, then `signoff run signoff/hasten.toml` whole |
 
 Other targets: `make loop-behavioural` closes the same loop around behavioural analog blocks,
 `make loop-steps` repeats the tt loop with 200 steps a DCO cycle from ACQUIRE on,
-`make plots` redraws the PNGs in doc/ from the last runs, and `.ci/run` installs the Python
-packages and runs `make test`.
+`make plots` redraws the PNGs in doc/ from the last runs, and `.ci/run` checks the machine's tools
+and runs `make test`. Every Python target installs requirements.txt (numpy, pytest and matplotlib)
+with pip first.
 
 ## Layout of the repository
 
