@@ -51,12 +51,13 @@ module hasten_ctrl (
   logic        sign_sampled;
   logic [3:0]  kp_log;
   logic [3:0]  ki_log;
-  logic        frozen;
   logic        shift;
   logic [7:0]  lock_count;
   logic        window_toggle;
   /* verilator lint_on UNUSEDSIGNAL */
 
+  logic        frozen;
+  logic        one_sided;
   logic        change;
   logic        long_end;
   logic        ones_gear;
@@ -67,7 +68,7 @@ module hasten_ctrl (
   logic        start_cold;
   logic        start_preset;
   logic        start_relock;
-  logic        relock_from_lock;
+  logic        relock_held;
   logic        step_back;
   logic        recentre;
   logic        inner_bound;
@@ -80,6 +81,7 @@ module hasten_ctrl (
   logic        near_end;
   logic        lock_found;
   logic        loss;
+  logic        long_run;
   logic        loss_sticky;
   logic        restarted;
   logic        window_level;
@@ -204,6 +206,9 @@ module hasten_ctrl (
     .near_end           (near_end),
     .lock_found         (lock_found),
     .loss               (loss),
+    .long_run           (long_run),
+    .frozen             (frozen),
+    .one_sided          (one_sided),
     .search_done        (search_done),
     .search_missing     (search_missing),
     .fault_event        (fault_event),
@@ -215,7 +220,7 @@ module hasten_ctrl (
     .start_cold         (start_cold),
     .start_preset       (start_preset),
     .start_relock       (start_relock),
-    .relock_from_lock   (relock_from_lock),
+    .relock_held        (relock_held),
     .step_back          (step_back),
     .recentre           (recentre),
     .inner_bound        (inner_bound),
@@ -241,7 +246,7 @@ module hasten_ctrl (
     .start_cold         (start_cold),
     .start_preset       (start_preset),
     .start_relock       (start_relock),
-    .relock_from_lock   (relock_from_lock),
+    .relock_held        (relock_held),
     .step_back          (step_back),
     .recentre           (recentre),
     .inner_bound        (inner_bound),
@@ -266,7 +271,8 @@ module hasten_ctrl (
     .shift              (shift),
     .track_entry        (track_entry),
     .at_rail            (at_rail),
-    .near_end           (near_end)
+    .near_end           (near_end),
+    .one_sided          (one_sided)
   );
 
   hasten_lock_detect #(
@@ -289,7 +295,8 @@ module hasten_ctrl (
     .window_level  (window_level),
     .lock_count    (lock_count),
     .lock_found    (lock_found),
-    .loss          (loss)
+    .loss          (loss),
+    .long_run      (long_run)
   );
 
   // The counter's reset is released through its own synchroniser on clk_mon.

@@ -2,9 +2,9 @@
 // In ACQUIRE the fine code is floor(I) + Kp*s, in TRACK and LOCK it brackets I, and both take the sign
 // sampled at the same edge, half a cycle after the detector's sample. Cold, preset and re-centring
 // starts and the gear step back from TRACK halve Kp and Ki together after two long runs end; a relock
-// halves Kp alone at every long run's end with I frozen to the first change (to TRACK after a loss
-// from LOCK), and makes its large steps
-// on the adjacent band where the fine code would clamp, or on band 0 and 31 slips a cycle the other way.
+// halves Kp alone at every long run's end with I frozen to the first change (to TRACK after a reference
+// that returns in LOCK), and makes its large steps on the adjacent band where the fine code would clamp,
+// or on band 0 and 31 slips a cycle the other way.
 // The shift that reaches the tracking Kp loads GAIN_TRK and asks the sequencer for TRACK.
 module hasten_dlf (
   input  logic        clk,
@@ -16,7 +16,7 @@ module hasten_dlf (
   input  logic        start_cold,
   input  logic        start_preset,
   input  logic        start_relock,
-  input  logic        relock_from_lock,
+  input  logic        relock_held,
   input  logic        step_back,
   input  logic        recentre,
   input  logic        inner_bound,
@@ -46,7 +46,8 @@ module hasten_dlf (
   output logic        shift,
   output logic        track_entry,
   output logic        at_rail,
-  output logic        near_end
+  output logic        near_end,
+  output logic        one_sided
 );
 
   localparam logic [7:0] FINE_MID = 8'd128;
@@ -73,7 +74,6 @@ module hasten_dlf (
   logic        relock;
   logic        ladder_held;
   logic [17:0] integer_part;
-  logic        one_sided;
   logic [4:0]  band_held;
   logic [15:0] integrator_run;
   logic        clamp_low;
@@ -100,11 +100,11 @@ module hasten_dlf (
   assign ki_step = 18'd1 << ki_log;
   assign kp_step = 18'd1 << kp_log;
 
-  // A relock from LOCK holds I through its whole ladder. Its held code is already on frequency, and the
-  // signs of the pull-in follow the phase error, so integrating them left I up to half an LSB off at
-  // TRACK and the first lock window failed on a long run. A relock from TRACK, whose I may still be
-  // settling, holds I only until the first change and while one of floor(I) +- Kp is clamped, because
-  // the clamped side's step is short, its runs are long and would wind I up before TRACK.
+  // A relock on a reference that returns in LOCK holds I through its whole ladder. Its held code is
+  // already on frequency, and the signs of the pull-in follow the phase error, so integrating them left
+  // I up to half an LSB off at TRACK and the first lock window failed on a long run. Every other relock
+  // holds I only until the first change and while one of floor(I) +- Kp is clamped, because the
+  // clamped side's step is short, its runs are long and would wind I up before TRACK.
   assign integer_part    = {10'd0, integrator[15:8]};
   assign one_sided       = integer_part + kp_step > 18'd255 || integer_part < kp_step;
   assign hold_integrator = (frozen && (!change || wrap))
@@ -228,7 +228,7 @@ module hasten_dlf (
       frozen     <= 1'b1;
       relock     <= 1'b1;
       // a reference that returns during a held ladder starts it again, still held
-      ladder_held <= relock_from_lock || (ladder_held && acquiring);
+      ladder_held <= relock_held || (ladder_held && acquiring);
       slipped    <= 1'b0;
       gear_count <= 3'd0;
     end else if (running) begin

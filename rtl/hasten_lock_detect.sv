@@ -32,7 +32,8 @@ module hasten_lock_detect #(
   output logic [7:0] lock_count,
 
   output logic       lock_found,
-  output logic       loss
+  output logic       loss,
+  output logic       long_run
 );
 
   logic [4:0] count;
@@ -58,7 +59,8 @@ module hasten_lock_detect #(
   assign spoiled_next = spoiled || ones_limit || 32'(run_length) >= RUN_LIMIT;
 
   assign loss_run = {1'b0, loss_half_run, 1'b0};
-  assign loss     = tracking && loss_half_run != 4'd0 && run_length >= loss_run;
+  assign long_run = loss_half_run != 4'd0 && run_length >= loss_run;
+  assign loss     = tracking && long_run;
 
   // The done toggle crosses through two flops. The held count it qualifies has been still for at
   // least a reference cycle when it is read, so the count itself needs no synchroniser.

@@ -3,8 +3,9 @@
 // ladder or, after the band search, from a cold start. The last gear shift leads to TRACK and the lock
 // detector to LOCK, while an integrator near an end of the fine range re-centres on the next band, a
 // loss in TRACK steps back one gear and a loss, a frequency fault or a returning reference in LOCK
-// relocks. A returning reference also relocks from TRACK, and in ACQUIRE it starts the ladder that
-// ACQUIRE began with again from the codes it has. A rail held for 256 cycles, no LOCK within 2560
+// relocks, and a relock after a loss or a fault that still sees a run of 16 takes the preset ladder.
+// A returning reference also relocks from TRACK, and in ACQUIRE it starts the ladder that ACQUIRE
+// began with again from the codes it has. A rail held for 256 cycles, no LOCK within 2560
 // cycles of ACQUIRE or a band search whose count never comes back restarts through the band search
 // once and ends in FAIL the second time.
 module hasten_seq (
@@ -25,6 +26,9 @@ module hasten_seq (
   input  logic       near_end,
   input  logic       lock_found,
   input  logic       loss,
+  input  logic       long_run,
+  input  logic       frozen,
+  input  logic       one_sided,
 
   // band search, monitor and watchdog
   input  logic       search_done,
@@ -39,7 +43,7 @@ module hasten_seq (
   output logic       start_cold,
   output logic       start_preset,
   output logic       start_relock,
-  output logic       relock_from_lock,
+  output logic       relock_held,
   output logic       step_back,
   output logic       recentre,
   output logic       inner_bound,
@@ -85,6 +89,9 @@ module hasten_seq (
   logic [1:0]  ladder;
   logic        relocking;
   logic        leaving_lock;
+  logic        lock_loss;
+  logic        moved;
+  logic        escalate;
   logic        track_return;
   logic        ladder_again;
 
@@ -141,18 +148,29 @@ module hasten_seq (
   assign start_cold   = state == BAND_SEARCH && state_next == ACQUIRE
                         || ladder_again && ladder == LADDER_COLD;
   assign start_preset = state == BIAS_SETTLE && state_next == ACQUIRE
-                        || ladder_again && ladder == LADDER_PRESET;
+                        || ladder_again && ladder == LADDER_PRESET || escalate;
 
   // A loss in TRACK steps back one gear with I kept, because I may still be settling there and a kick
   // of 128 LSB would throw the phase hundreds of ps. A returning reference relocks from TRACK as from
   // LOCK, since the phase after a dropout is anywhere, and restores I as a loss from LOCK does, since
   // the signs between the return and ref_back measure that phase and not the frequency.
+  // Only a reference returning in LOCK holds I through the relock ladder, because only there is the
+  // held code known to be on frequency. After a run of 16 or a frequency fault the frequency has moved,
+  // so I runs from the first change.
   assign leaving_lock       = state == LOCK && state_next == ACQUIRE && !recentre;
+  assign lock_loss          = leaving_lock && !ref_back;
   assign track_return       = state == TRACK && state_next == ACQUIRE && !recentre && ref_back;
   assign start_relock       = leaving_lock || track_return || ladder_again && ladder == LADDER_RELOCK;
   assign restore_integrator = leaving_lock || track_return;
-  assign relock_from_lock   = leaving_lock;
+  assign relock_held        = leaving_lock && ref_back;
   assign step_back          = state == TRACK && state_next == ACQUIRE && !recentre && !ref_back;
+
+  // A run of 16 after the first change of that relock, with both floor(I) +- Kp in range, means the
+  // frequency is off by more than Kp, and the ladder's Ki of 1/16 would need 16 cycles an LSB (a 1.2 %
+  // step, 48 LSB at 5 ps per LSB, ran into the acquisition timeout). It enters the preset ladder from
+  // the codes it has, with I running. A clamped side's runs are long for want of step alone.
+  assign escalate = moved && acquiring && !frozen && !one_sided && long_run && state_next == ACQUIRE
+                    && !ref_back;
 
   // Lock clears at once when the registered ref_lost rises, because clk_ref has stopped, and its
   // reset is released through a clk_ref synchroniser after the reference returns.
@@ -173,6 +191,7 @@ module hasten_seq (
       restarted     <= 1'b0;
       ladder        <= LADDER_COLD;
       relocking     <= 1'b0;
+      moved         <= 1'b0;
       nsel          <= 2'b10;
       bias_en       <= 1'b0;
       cal_fail      <= 1'b0;
@@ -198,11 +217,17 @@ module hasten_seq (
       else if (start_relock || step_back)
         ladder <= LADDER_RELOCK;
 
-      // a relock keeps the bound of LOCK until lock rises again
-      if (load || start_cold || start_preset || recentre || state_next == LOCK)
+      // a relock, and the preset ladder it may lead to, keep the bound of LOCK until lock rises again
+      if (load || start_cold || recentre || state_next == LOCK)
         relocking <= 1'b0;
       else if (start_relock)
         relocking <= 1'b1;
+
+      // a relock after a loss by a run or a frequency fault, until it leaves ACQUIRE or starts afresh
+      if (lock_loss)
+        moved <= 1'b1;
+      else if (state_next != ACQUIRE || start_cold || start_preset || recentre)
+        moved <= 1'b0;
 
       // one band-search restart between RESET or LOCK and FAIL
       if (state == RESET || state_next == LOCK)

@@ -73,6 +73,9 @@ CASES = [
     "r22_dropout_track_entry",
     "r33_dropout_acquire",
     "r32_relock_held_near_ends",
+    "r37_relock_rule",
+    "r37_step_relock",
+    "r37_step_large",
     "r23_fmon_stop",
     "r24_monitor_verdict",
     "gain_trk_refused",
@@ -196,6 +199,46 @@ def test_preset_lock_figure(loop_bench):
     assert 0 < worst <= 200
 
 
+def test_step_relock_figures(loop_bench):
+    counts = []
+    for case, runs in (("r37_step_relock", 3 * 2 * 24), ("r37_step_large", 3 * 2)):
+        text = loop_bench(case)
+        worst, searches, count = step_figures(text)
+        print(f"{case}: {count} steps, worst relock {worst} cycles, {searches} band searches")
+        assert count == runs
+        assert 0 < worst <= 1000 and searches == 0
+        counts.append(count)
+    assert counts == [144, 6]
+
+
+def test_step_figures_checked():
+    line = "r37 step relock: 6.80 ps per LSB, target up by 1 to 24 LSB, cycles from the loss to LOCK (s after a band search):"
+    large = "r37 step large: 5.00 ps per LSB, target up and down by 48.0 LSB (1.2 %), cycles from the loss to LOCK (s after a band search):"
+    figures = "step_relock_worst_cycles = {}\nstep_band_searches = {}\n"
+    summary = "r37 step relock: 6.80 ps per LSB, worst 127 cycles, 0 band searches\n"
+    assert step_figures(f"{line} 0 82 127\n{summary}{large} 162 129\n" + figures.format(162, 0)) == (162, 0, 5)
+    assert step_figures(f"{large} 129 162\n{line} 127 82 0\n" + figures.format(162, 0)) == (162, 0, 5)
+    assert step_figures(f"{line} 90 3101s 80\n" + figures.format(3101, 1)) == (3101, 1, 3)
+    assert step_figures(f"{line} 90 3101s 80s\n" + figures.format(3101, 3)) == (3101, 3, 3)
+    assert step_figures(f"{line} 90 -1s\n" + figures.format(4000, 1)) == (4000, 1, 2)
+    with pytest.raises(FigureError):
+        step_figures(f"{line} 0 82 127\n" + figures.format(82, 0))
+    with pytest.raises(FigureError):
+        step_figures(f"{line} 90 3101s\n" + figures.format(3101, 0))
+    with pytest.raises(FigureError):
+        step_figures(f"{line} 90 3101\n" + figures.format(3101, 1))
+    with pytest.raises(FigureError):
+        step_figures(f"{line} 90 -1\n" + figures.format(90, 0))
+    with pytest.raises(FigureError):
+        step_figures(f"{line} 90 x12\n" + figures.format(90, 0))
+    with pytest.raises(FigureError):
+        step_figures(f"{line}\n" + figures.format(0, 0))
+    with pytest.raises(FigureError):
+        step_figures(figures.format(0, 0))
+    with pytest.raises(FigureError):
+        step_figures(f"{line} 90 80\nstep_relock_worst_cycles = 90\n")
+
+
 def test_ones_limit_between_lock_and_false_point(loop_bench):
     text = loop_bench("ones_stats")
     positions = re.findall(r"^ones stats: noise .* target ", text, re.MULTILINE)
@@ -302,6 +345,37 @@ def lock_glitches(text):
     return int(count)
 
 
+def step_figures(text):
+    """Worst relock and band searches of the frequency-step lines, which must agree with the bench's figures.
+
+    Each value is the cycles from the loss to LOCK of one step, with s after a band search and -1
+    where LOCK never came back. Returns the two figures and the number of steps."""
+    lines = re.findall(r"^r37 step (?:relock|large): [^:\n]*:(.*)$", text, re.MULTILINE)
+    values = []
+    for line in lines:
+        items = line.split()
+        if not items:
+            raise FigureError("a frequency-step line holds no values")
+        for item in items:
+            found = re.fullmatch(r"(-?\d+)(s?)", item)
+            if not found:
+                raise FigureError(f"frequency-step value {item!r}")
+            values.append((int(found.group(1)), found.group(2) == "s"))
+    if not values:
+        raise FigureError("no frequency-step lines")
+    worst = figure(text, "step_relock_worst_cycles")
+    searches = figure(text, "step_band_searches")
+    cycles = [value for value, _ in values]
+    searched = sum(marked for _, marked in values)
+    if min(cycles) < 0 and worst <= max(cycles):
+        raise FigureError(f"step_relock_worst_cycles = {worst} with a step that never relocked")
+    if min(cycles) >= 0 and worst != max(cycles):
+        raise FigureError(f"step_relock_worst_cycles = {worst} against {max(cycles)} in the lines")
+    if searches < searched or (searches > 0) != (searched > 0):
+        raise FigureError(f"step_band_searches = {searches} against {searched} steps marked")
+    return int(worst), int(searches), len(values)
+
+
 def split_listed_misses(text):
     """Count the failed cases that are not listed misses; the listed ones are printed apart."""
     failed = re.findall(r"^FAIL (\w+):", text, re.MULTILINE)
@@ -330,6 +404,12 @@ def main(argv):
                 # a count that disagrees with its lines is no figure
                 text = re.sub(r"^lock_glitches = .*\n", "", text, flags=re.MULTILINE)
                 text += f"lock_glitches unparsed: {error}\n"
+                code = code or 1
+            try:
+                step_figures(text)
+            except FigureError as error:
+                text = re.sub(r"^step_(relock_worst_cycles|band_searches) = .*\n", "", text, flags=re.MULTILINE)
+                text += f"step figures unparsed: {error}\n"
                 code = code or 1
         else:
             code, text = 0, run_reset(folder)

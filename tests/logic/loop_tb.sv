@@ -971,7 +971,7 @@ module loop_tb;
     $display("r5 relock: after the loss state %0d, log2 Kp %0d, Ki 2^(%0d-8), frozen %0d, I %0d (%0d before the run)",
              dut.state, dut.kp_log, dut.ki_log, dut.frozen, dut.integrator, before_run);
     if (!reached || dut.state != ACQUIRE || dut.kp_log != 4'd7 || dut.ki_log != 4'd4 || !dut.frozen
-        || dut.integrator != before_run) begin
+        || dut.u_dlf.ladder_held || dut.integrator != before_run) begin
       ok = 1'b0;
       why = "relock gains";
     end
@@ -1000,11 +1000,12 @@ module loop_tb;
       why = {why, " integrator not frozen"};
     end
 
-    // the first change ends a long run: Kp halves and I stays held through the ladder
+    // the first change ends a long run: Kp halves and I takes its first step, since after a loss by a
+    // run I is held only to the first change
     play_settled(last);
-    expected = int'(held);
-    $display("r5 relock: at the first change I %0d (held %0d), log2 Kp %0d, frozen %0d", dut.integrator,
-             held, dut.kp_log, dut.frozen);
+    expected = int'(held) + (last ? 16 : -16);
+    $display("r5 relock: at the first change I %0d (held %0d, expected %0d), log2 Kp %0d, frozen %0d",
+             dut.integrator, held, expected, dut.kp_log, dut.frozen);
     if (int'(dut.integrator) != expected || dut.kp_log != 4'd6 || dut.frozen) begin
       ok = 1'b0;
       why = {why, " first change"};
@@ -2613,6 +2614,217 @@ module loop_tb;
     report("r32_relock_held_near_ends", ok, why);
   endtask
 
+  // R37 relock rules, on recorded lock signs with an ideal fmon. A loss by a run of 16 starts the relock
+  // ladder with I frozen to the first change and then running, and a run of 16 after that change
+  // enters the preset ladder (Kp = 32, Ki = 2) from the codes it has. A loss by a frequency fault starts
+  // the same ladder, and only a returning reference holds I through it.
+  task automatic case_r37_relock_rule();
+    bit ok = 1'b1;
+    string why = "";
+    bit reached;
+    logic last, s;
+    logic [15:0] held, shifted;
+    logic [4:0] held_band;
+    int count, moved_by;
+
+    // loss by a run, first change, then a run of 16
+    pattern_to_lock(reached, last);
+    s = !last;
+    held_band = band;
+    repeat (16) play_settled(s);
+    play_settled(last);
+    held = dut.integrator;
+    count = 1;
+    while (count < 20 && dut.kp_log != 4'd5) begin
+      play_settled(last);
+      count++;
+    end
+    shifted = dut.integrator;
+    play_settled(last);
+    moved_by = int'(dut.integrator) - int'(shifted);
+    $display("r37 relock rule: run of %0d after the first change, then log2 Kp %0d, Ki 2^(%0d-8), frozen %0d, relock %0d, ladder %0d, band %0d (held %0d), I %0d then moved by %0d, state %0d",
+             count, dut.kp_log, dut.ki_log, dut.frozen, dut.u_dlf.relock, dut.u_seq.ladder, band, held_band,
+             shifted, moved_by, dut.state);
+    if (!reached || count != 16 || dut.kp_log != 4'd5 || dut.ki_log != 4'd9 || dut.frozen || dut.u_dlf.relock
+        || dut.u_seq.ladder != 2'd1 || band != held_band || int'(shifted) == int'(held)
+        || moved_by != (last ? 512 : -512) || dut.state != ACQUIRE) begin
+      ok = 1'b0;
+      why = "run after the first change";
+    end
+
+    // loss by a frequency fault, fmon 1.5 % fast with lock signs
+    pattern_to_lock(reached, last);
+    model.fmon_offset = 0.015;
+    count = 0;
+    while (count < 3000 && dut.state == LOCK) begin
+      play_settled(LOCK_PATTERN[LOCK_PATTERN_LENGTH - 1 - count % LOCK_PATTERN_LENGTH]);
+      count++;
+    end
+    $display("r37 relock rule: fmon 1.5 %% fast, LOCK left after %0d signs with freq_fault %0d, state %0d, log2 Kp %0d, Ki 2^(%0d-8), frozen %0d, held ladder %0d",
+             count, freq_fault, dut.state, dut.kp_log, dut.ki_log, dut.frozen, dut.u_dlf.ladder_held);
+    if (!reached || !freq_fault || dut.state != ACQUIRE || dut.kp_log != 4'd7 || dut.ki_log != 4'd4 || !dut.frozen
+        || dut.u_dlf.ladder_held || !dut.u_seq.moved) begin
+      ok = 1'b0;
+      why = {why, " frequency fault"};
+    end
+    model.fmon_offset = 0.0;
+
+    // returning reference: I held through the ladder
+    pattern_to_lock(reached, last);
+    ref_dropout(100, 0.0);
+    count = 0;
+    while (count < 20 && dut.state == LOCK) begin
+      play_settled(LOCK_PATTERN[LOCK_PATTERN_LENGTH - 1 - count % LOCK_PATTERN_LENGTH]);
+      count++;
+    end
+    s = pattern_sign;
+    held = dut.integrator;
+    play_settled(!s);
+    play_settled(!s);
+    play_settled(s);
+    play_settled(s);
+    $display("r37 relock rule: reference back, LOCK left after %0d signs, log2 Kp %0d, frozen %0d, held ladder %0d, I %0d then %0d after two changes",
+             count, dut.kp_log, dut.frozen, dut.u_dlf.ladder_held, held, dut.integrator);
+    if (!reached || dut.state != ACQUIRE || !dut.u_dlf.ladder_held || dut.u_seq.moved || dut.integrator != held) begin
+      ok = 1'b0;
+      why = {why, " returning reference"};
+    end
+    report("r37_relock_rule", ok, why);
+  endtask
+
+  // R37: frequency steps in LOCK. The loop locks at 128.354 on band 16 and the target code then moves
+  // by a number of LSB (up makes the DCO fast at the held code), as a supply or load step would. Every
+  // step relocks with no band search, within the cold-lock limit of 20 us, and holds lock on the new
+  // target for 1500 cycles, which takes in the monitor window that saw the step. A step that never
+  // drops lock counts 0 cycles.
+  localparam int STEP_RELOCK_LIMIT = 1000;
+  localparam int STEP_WATCH = 4000;
+  localparam int STEP_HOLD = 1500;
+  int step_runs = 0;
+  int step_relock_worst = 0;
+  int step_band_searches = 0;
+
+  task automatic frequency_step(input real gain, input real size, output int relock_at, output int searches,
+                                output bit ok);
+    int track_at, lock_at, drops, loss_at, more;
+    bit lost, searching;
+    real mean, error;
+    bench_reset(300.0);
+    model.lsb_ps = gain;
+    model.target_band = 16.0;
+    model.target_fine = 128.354;
+    start_preset(5'd16, 8'd128);
+    loop_to_lock(4000, track_at, lock_at);
+    hold_lock(300, drops);
+
+    #1 model.target_fine = model.target_fine + size;
+    lost = 1'b0;
+    searching = 1'b0;
+    searches = 0;
+    loss_at = -1;
+    relock_at = -1;
+    for (int i = 1; i <= STEP_WATCH && relock_at < 0; i++) begin
+      @(posedge clk_ref);
+      if (dut.state == BAND_SEARCH && !searching) searches++;
+      searching = dut.state == BAND_SEARCH;
+      if (!lost && !lock) begin
+        lost = 1'b1;
+        loss_at = i;
+      end
+      if (lost && lock) relock_at = i - loss_at;
+      if (!lost && i >= STEP_HOLD) relock_at = 0;
+      if (dut.state == FAIL) break;
+    end
+
+    more = 0;
+    mean = 0.0;
+    if (relock_at >= 0) begin
+      for (int i = 0; i < STEP_HOLD; i++) begin
+        @(posedge clk_ref);
+        if (dut.state == BAND_SEARCH && !searching) searches++;
+        searching = dut.state == BAND_SEARCH;
+        if (!lock) more++;
+        mean += real'(dut.integrator) / 256.0;
+      end
+      mean = mean / real'(STEP_HOLD);
+    end
+    error = mean - target_here();
+    if (error < 0.0) error = -error;
+
+    ok = lock_at >= 0 && drops == 0 && relock_at >= 0 && relock_at <= STEP_RELOCK_LIMIT && searches == 0
+         && more == 0 && band == 5'd16 && error <= 0.5;
+    if (!ok)
+      $display("r37 step missed: %.2f ps per LSB, %.2f LSB, first LOCK at %0d, drops %0d, loss at %0d, LOCK again %0d cycles after the loss, %0d band searches, %0d cycles out of lock after it, band %0d, mean I %.3f for a target of %.3f, state %0d",
+               gain, size, lock_at, drops, loss_at, relock_at, searches, more, band, mean, target_here(),
+               dut.state);
+
+    step_runs++;
+    step_band_searches += searches;
+    if (relock_at < 0) step_relock_worst = STEP_WATCH;
+    else if (relock_at > step_relock_worst) step_relock_worst = relock_at;
+  endtask
+
+  // Steps of 1 to 24 LSB of either sign at the three fine gains
+  task automatic case_r37_step_relock();
+    real gains [3] = '{5.0, 6.8, 9.0};
+    bit  ok = 1'b1;
+    string why = "";
+    for (int g = 0; g < 3; g++) begin
+      int gain_worst = 0;
+      int gain_searches = 0;
+      for (int direction = 0; direction < 2; direction++) begin
+        string figures = "";
+        string way;
+        for (int size = 1; size <= 24; size++) begin
+          int relock_at, searches;
+          bit run_ok;
+          frequency_step(gains[g], direction == 0 ? real'(size) : -real'(size), relock_at, searches, run_ok);
+          figures = {figures, $sformatf(" %0d%s", relock_at, searches != 0 ? "s" : "")};
+          if (relock_at < 0 || relock_at > gain_worst) gain_worst = relock_at < 0 ? STEP_WATCH : relock_at;
+          gain_searches += searches;
+          if (!run_ok) begin
+            ok = 1'b0;
+            why = {why, $sformatf(" %.1f ps %0d (%0d)", gains[g], direction == 0 ? size : -size, relock_at)};
+          end
+        end
+        way = direction == 0 ? "up" : "down";
+        $display("r37 step relock: %.2f ps per LSB, target %s by 1 to 24 LSB, cycles from the loss to LOCK (s after a band search):%s",
+                 gains[g], way, figures);
+      end
+      $display("r37 step relock: %.2f ps per LSB, worst %0d cycles, %0d band searches", gains[g], gain_worst,
+               gain_searches);
+    end
+    model.lsb_ps = 9.0;
+    report("r37_step_relock", ok, why);
+  endtask
+
+  // Steps of 1.2 % of f of either sign at the three fine gains (48, 35.3 and 26.7 LSB)
+  task automatic case_r37_step_large();
+    localparam real SHARE = 0.012;
+    real gains [3] = '{5.0, 6.8, 9.0};
+    bit  ok = 1'b1;
+    string why = "";
+    for (int g = 0; g < 3; g++) begin
+      string figures = "";
+      real size;
+      size = SHARE * model.ref_period_ps / gains[g];
+      for (int direction = 0; direction < 2; direction++) begin
+        int relock_at, searches;
+        bit run_ok;
+        frequency_step(gains[g], direction == 0 ? size : -size, relock_at, searches, run_ok);
+        figures = {figures, $sformatf(" %0d%s", relock_at, searches != 0 ? "s" : "")};
+        if (!run_ok) begin
+          ok = 1'b0;
+          why = {why, $sformatf(" %.1f ps %.1f (%0d)", gains[g], direction == 0 ? size : -size, relock_at)};
+        end
+      end
+      $display("r37 step large: %.2f ps per LSB, target up and down by %.1f LSB (1.2 %%), cycles from the loss to LOCK (s after a band search):%s",
+               gains[g], size, figures);
+    end
+    model.lsb_ps = 9.0;
+    report("r37_step_large", ok, why);
+  endtask
+
   // R23: the reference lost, then fmon stopped before it returns, in LOCK and in the band search. The
   // return is one event, no lock rises, and the sequencer ends in FAIL with cal_fail through the
   // acquisition timeout or the band search's missing count.
@@ -3038,6 +3250,9 @@ module loop_tb;
     if (name == "r22_dropout_track_entry" || name == "all") case_r22_dropout_track_entry();
     if (name == "r33_dropout_acquire" || name == "all") case_r33_dropout_acquire();
     if (name == "r32_relock_held_near_ends" || name == "all") case_r32_relock_held_near_ends();
+    if (name == "r37_relock_rule" || name == "all") case_r37_relock_rule();
+    if (name == "r37_step_relock" || name == "all") case_r37_step_relock();
+    if (name == "r37_step_large" || name == "all") case_r37_step_large();
     if (name == "r23_fmon_stop" || name == "all") case_r23_fmon_stop();
     if (name == "r24_monitor_verdict" || name == "all") case_r24_monitor_verdict();
     if (name == "gain_trk_refused" || name == "all") case_gain_trk_refused();
@@ -3045,6 +3260,10 @@ module loop_tb;
     if (name == "record_pattern") case_record_pattern();
     if (name == "relock_sweep") case_relock_sweep();
 
+    if (step_runs > 0) begin
+      $display("step_relock_worst_cycles = %0d", step_relock_worst);
+      $display("step_band_searches = %0d", step_band_searches);
+    end
     $display("cases = %0d", cases);
     $display("lock_glitches = %0d", lock_glitches);
     $display("failures = %0d", failures);
