@@ -71,7 +71,7 @@ Reading CODES returns floor(I) rather than the live fine code, so a value read i
 | 0 | RESET | band from CODES, fine from CODES in preset mode, else 128, I = fine.0 | BIAS_SETTLE when enabled |
 | 1 | BIAS_SETTLE | as in RESET, bias_en = 1 from here on | after 8 x CTRL[13:8] cycles, ACQUIRE with preset, else BAND_SEARCH |
 | 2 | BAND_SEARCH | fine = 128, band bits MSB first, each after a 4-cycle wait and a 64-cycle fmon count against 8N, then the nearer bracketing band (rtl/hasten_band_search.sv); a count that does not return in 16 cycles fails the search | ACQUIRE (cold start), or the retry and FAIL |
-| 3 | ACQUIRE | fine = floor(I) + Kp*s, clamped to 0 to 255 (a relock steps the band instead, see below) | TRACK at the gear shift that reaches the TRACK gains, ACQUIRE again on a returning reference (the ladder it began with), BAND_SEARCH or FAIL on a timeout |
+| 3 | ACQUIRE | fine = floor(I) + Kp*s, clamped to 0 to 255 (a relock steps the band instead, see below) | TRACK at the gear shift that reaches the TRACK gains, ACQUIRE again on a returning reference (the ladder it began with) or, in a relock after a loss, on a run of 16 (the preset ladder), BAND_SEARCH or FAIL on a timeout |
 | 4 | TRACK | fine = floor(I) + 1 when the sign is 1, else floor(I) | LOCK when a window and its count pass, ACQUIRE on a loss (one gear back), a returning reference (relock) or a re-centring, BAND_SEARCH or FAIL on a timeout |
 | 5 | LOCK | as in TRACK | ACQUIRE on a loss, a frequency fault or a returning reference (relock) or on a re-centring, BAND_SEARCH or FAIL on a rail timeout |
 | 6 | FAIL | codes held, cal_fail = 1 | RESET on a restart |
@@ -92,9 +92,16 @@ Three kinds of start follow the cold gear rule, in which both Kp and Ki halve at
 
 Each sign change that ends a run of two or more equal signs counts toward a gear shift, and two of them shift the gear. Four runs of one in a row clear the count, because signs that alternate every cycle mark the detector's false point, while a single run of one (which true lock shows) clears nothing. The lock window has its own, longer limit (see below), since the gear rule only acts while the gains are still large. The shift that reaches Kp = 1 loads both gains from GAIN_TRK and enters TRACK. That is the seventh shift of a cold start and the fifth of a preset start.
 
-A relock after a loss from LOCK keeps the rule it had. It begins at Kp = 128 (GAIN_ACQ[11:8]) and Ki = 1/16 (GAIN_TRK), with I returned to its value at the start of the losing run and held through the whole ladder. Every sign change that ends a run of two or more then halves Kp alone, and the shift that reaches the TRACK Kp loads GAIN_TRK and enters TRACK. The locked I was on frequency, and the run of 16 only wound it up by a phase step, so the relock only has to pull the phase in. The signs of that pull-in follow the phase error, and when the ladder integrated them after the first change, I reached TRACK up to half an LSB off and the first lock window could fail on a run of 12 (design note Relock that integrated its pull-in). A reference that returns in TRACK or LOCK starts the same relock, since after a dropout the phase can be anywhere (R22). It also returns I to its value at the start of the run in progress, as a loss from LOCK does, because the cycles between the return and ref_back integrate the phase that the dropout left and not a frequency error. A relock from TRACK holds I only until the first sign change and while floor(I) + Kp or floor(I) - Kp is out of range, because I may still be settling there, and a return in ACQUIRE during a held relock ladder starts it again still held. With I kept as it was, a dropout in the first cycles of TRACK relocked in up to 102 cycles (design note Relock from the first cycles of TRACK).
+A relock begins at Kp = 128 (GAIN_ACQ[11:8]) and Ki = 1/16 (GAIN_TRK). Every sign change that ends a run of two or more then halves Kp alone, and the shift that reaches the TRACK Kp loads GAIN_TRK and enters TRACK. How I moves on that ladder depends on what started it.
 
-A reference that returns in ACQUIRE starts the ladder that ACQUIRE began with again, from the held band and I and with its own gains: the cold gains after a cold start or a re-centring, the preset gains after a preset start, and the relock ladder after a relock or a step back from TRACK, whose codes are those of TRACK. Early in a cold or preset start the codes can be 40 LSB or more off frequency, where the relock's frozen integrator would take hundreds of cycles or time out (R33). The return takes precedence over the gear shift to TRACK on the same edge, so it is never lost.
+- A reference that returns in LOCK returns I to its value at the start of the run in progress and holds it through the whole ladder. The held code was on frequency, and the relock only has to pull in the phase that the dropout left. The signs of that pull-in follow the phase error, and when the ladder integrated them after the first change, I reached TRACK up to half an LSB off and the first lock window could fail on a run of 12 (design note Relock that integrated its pull-in).
+- A loss by a run of 16 or by freq_fault means that the frequency has moved, so I is returned to its value at the start of the losing run and frozen only until the first sign change, then runs at Ki = 1/16. When the held ladder also followed these losses, a step of the target by 1 LSB at 6.8 ps per LSB took 3110 cycles and the band search to relock (R37).
+- If that relock sees a run of 16 after its first change, while floor(I) + Kp and floor(I) - Kp both lie in the fine range, the frequency error exceeds Kp, and at 16 cycles an LSB the ladder's Ki would not catch up before the timeout. The relock then enters the preset ladder (Kp = 32, Ki = 2, the cold gear rule, I running) from the band and I it has. A clamped side's runs are long for want of step alone, so they do not count (design note Relock after a frequency step).
+- A reference that returns in TRACK starts the relock too, since after a dropout the phase can be anywhere (R22), and returns I to the start of the run in progress, because the cycles between the return and ref_back integrate the phase that the dropout left and not a frequency error. I is held only until the first sign change there, because it may still be settling. With I kept as it was, a dropout in the first cycles of TRACK relocked in up to 102 cycles (design note Relock from the first cycles of TRACK).
+
+Every relock except the held one also holds I while floor(I) + Kp or floor(I) - Kp is out of range (see Relock near the ends of the fine range). A return in ACQUIRE during a held relock ladder starts it again still held.
+
+A reference that returns in ACQUIRE starts the ladder that ACQUIRE began with again, from the held band and I and with its own gains: the cold gains after a cold start or a re-centring, the preset gains after a preset start or after a relock that has entered the preset ladder, and the relock ladder after a relock or a step back from TRACK, whose codes are those of TRACK. Early in a cold or preset start the codes can be 40 LSB or more off frequency, where the relock's frozen integrator would take hundreds of cycles or time out (R33). The return takes precedence over the gear shift to TRACK on the same edge, so it is never lost.
 
 ## Lock, loss and re-centring
 
@@ -135,7 +142,7 @@ A relock has four more rules, which matter when the held code is near an end of 
 - A loss from LOCK returns I to its value at the start of the losing run, and a reference that returns in TRACK or LOCK returns it to the start of the run in progress. A loss from TRACK keeps I, because it may still be settling there.
 - While Kp is 64 or more and the fine code would clamp at 255 (or 0), the band is set one code slower (or faster) than the held band and the fine code to floor(I). A band step of about 5.5 % of f (about 120 LSB) then stands in for the proportional step. The band returns to the held band on the first cycle where the code does not clamp, normally at the first sign change. No step is made above band 31 or below band 0.
 - On band 31 (or 0), where no band is left, while I is frozen and less than half of Kp lies between floor(I) and 255 (or 0) in the direction of the step, the fine code goes to the other end of its range, 0 (or 255). The divided clock then slips a cycle through the detector's false point instead of creeping back at the few LSB that are left. The sign change at the false point is no crossing of the target, so it leaves Kp and the frozen I as they are, and the ladder goes on from the next change. With half of Kp or more left, the clamped step is as fast as the slip with the overshoot that follows it, and the code clamps as before.
-- After the first sign change I is held on every cycle where floor(I) + Kp or floor(I) - Kp lies outside 0 to 255. The clamped side's step is short, so its runs are long and would wind I up before TRACK.
+- After the first sign change I is held on every cycle where floor(I) + Kp or floor(I) - Kp lies outside 0 to 255 (in every relock but the held one). The clamped side's step is short, so its runs are long and would wind I up before TRACK, and for the same reason they never send the relock to the preset ladder.
 
 The band step acts like the proportional term only. I is never adjusted for it and stays a fine code of the held band, so nothing needs to be undone when the band returns.
 
@@ -147,11 +154,11 @@ The path from pd_sign to the fine, band and integrator flops has 7 ns (the sign 
 
 The testbench tests/logic/loop_tb.sv closes hasten_ctrl around a behavioural loop (tests/logic/loop_model.sv), or feeds it recorded sign patterns. The loop has a phase-accumulator DCO, linear in both codes with 9 ps of phase per fine LSB per reference cycle unless a case says otherwise, a band step worth 122 fine LSB (5.5 % of f), and an ideal detector that samples the divided clock with the reference edge and presents the sign 3 ns later. The DCO's frequency changes only when the codes do, on the falling edge, so the one-cycle sampling and the half-cycle update are those of the circuit. The model also gives fmon, the DCO divided by 8, with edges kept in real time from the DCO's frequency and N. In pattern mode fmon runs exactly at N/8 of the reference, and a case can offset or stop it, or delay its next edge once to move its phase on the reference. The target can drift by a set number of LSB a cycle, and the sample can carry Gaussian timing noise from a named seed (off unless a case sets it). tests/logic/reset_tb.sv counts unknown bits among the 148 output bits (every output port and reg_rdata at all eight addresses) at 11 points: with reset asserted before the first clock edge, with the reference running, with both clocks running, after the release, in LOCK after a cold start through the band search, after a judged monitor window, with freq_fault set by a threshold of one edge, after refused writes to CTRL, GAIN_ACQ, GEAR, MON_THR and GAIN_TRK, with the reference stopped until ref_lost, after it returns and after a restart. A sequence that misses one of those states prints FAIL and no unknown_outputs figure.
 
-`python3 -m pytest -q tests/test_logic.py` builds the loop testbench with Verilator (`verilator --binary --timing`, or Icarus with HASTEN_LOGIC_SIM=icarus) and the reset test with Icarus in a temporary folder, and also runs `verilator --lint-only -Wall` and Yosys (`read_slang`, then `synth -top hasten_ctrl`). `python3 tests/test_logic.py bench` prints the figures cases, failures, listed_misses, cal_fail_cases, lock_glitches, tie_pp_worst_ps, preset_lock_worst_cycles, ones_chain_worst, ones_chain_half_lsb, ones_chain_false_point_window and lock_ones_limit (a listed miss is a failing case kept in the bench and counted apart from failures), and `python3 tests/test_logic.py reset` prints unknown_outputs.
+`python3 -m pytest -q tests/test_logic.py` builds the loop testbench with Verilator (`verilator --binary --timing`, or Icarus with HASTEN_LOGIC_SIM=icarus) and the reset test with Icarus in a temporary folder, and also runs `verilator --lint-only -Wall` and Yosys (`read_slang`, then `synth -top hasten_ctrl`). `python3 tests/test_logic.py bench` prints the figures cases, failures, listed_misses, cal_fail_cases, lock_glitches, tie_pp_worst_ps, preset_lock_worst_cycles, step_relock_worst_cycles, step_band_searches, ones_chain_worst, ones_chain_half_lsb, ones_chain_false_point_window and lock_ones_limit (a listed miss is a failing case kept in the bench and counted apart from failures), and `python3 tests/test_logic.py reset` prints unknown_outputs.
 
 A lock checker watches lock through every case. It counts a rise of lock followed by a fall within 64 reference cycles, a fall of lock after which the sequencer is still in LOCK on that falling edge, a fall without sticky loss set, and a fall by ref_lost while the reference is stopped that lock rises from again before the sequencer has left LOCK. Falls in reset or into RESET (a restart or enable cleared) are not counted. Each count prints a `lock glitch:` line, a case with one fails, and the bench prints the total as lock_glitches, which test_logic.py checks against the lines. A case that changes the loop once it has locked (a phase step, a dropout, a stuck code) first holds lock for the checker's 64 cycles, so the checker judges the logic and not the timing of the stimulus.
 
-The results below are from the RTL in the behavioural loop, made by `python3 tests/test_logic.py bench` (Verilator 5.046), which gave cases = 44, failures = 0, listed_misses = 0, cal_fail_cases = 9, lock_glitches = 0, tie_pp_worst_ps = 31.3, preset_lock_worst_cycles = 121, ones_chain_worst = 11, ones_chain_half_lsb = 11, ones_chain_false_point_window = 30 and lock_ones_limit = 16. Cycle counts are reference cycles.
+The results below are from the RTL of 31607e5 in the behavioural loop, made by `python3 tests/test_logic.py bench` (Verilator 5.046, 58 CPU seconds), which gave cases = 47, failures = 0, listed_misses = 0, cal_fail_cases = 9, lock_glitches = 0, tie_pp_worst_ps = 31.3, preset_lock_worst_cycles = 121, step_relock_worst_cycles = 162, step_band_searches = 0, ones_chain_worst = 11, ones_chain_half_lsb = 11, ones_chain_false_point_window = 30 and lock_ones_limit = 16. Cycle counts are reference cycles.
 
 | Case | Finding | What is checked | Result |
 |---|---|---|---|
@@ -165,9 +172,9 @@ The results below are from the RTL in the behavioural loop, made by `python3 tes
 | r4_true_lock | R4 | the recorded lock pattern with three isolated runs of one in 48 signs locks at the end of the first window and its count, a run of 11 in every window locks, a run of 12 in every window never does | pass, LOCK 36 signs after TRACK entry |
 | r4_half_lsb | R4 | the runs of the model's slow relock at half an LSB, repeated in TRACK, lock within 200 signs and hold for the rest of 1400; the closed loop with the target at 120.5, at 5 and 10 ps per LSB, with no noise and with 4.2 ps of sample noise, locks and holds 2000 cycles | pass, LOCK after 37 signs, closed loop LOCK at cycle 93 to 117 |
 | r4_loss | R4, R18 | lock holds through 15 equal signs and drops on the 16th, sticky loss sets, survives the relock and clears on a restart; in TRACK before lock the 16th sign steps back to Kp 2 and Ki 1/8 with I kept and no sticky loss, and one shift returns to TRACK | pass |
-| r5_relock_rule | R5 | after a loss Kp 128, Ki 1/16, I back at its value before the losing run and frozen, fine = floor(I) +- 128 (or floor(I) on the adjacent band where that clamps) for 20 cycles, the first change halves Kp and leaves I held, runs of one leave Kp alone, the seventh halving enters TRACK | pass |
+| r5_relock_rule | R5, R37 | after a loss by a run Kp 128, Ki 1/16, I back at its value before the losing run and frozen, the ladder not held, fine = floor(I) +- 128 (or floor(I) on the adjacent band where that clamps) for 20 cycles, the first change halves Kp and moves I by one Ki step, runs of one leave Kp alone, the seventh halving enters TRACK | pass |
 | r5_relock_loop | R5 | phase steps at 8 points across a period in lock all lose lock and relock, I within 1 LSB of its held value | pass, worst 76 cycles |
-| r5_relock_clamp | R5, S3, R16 | held I near 239.4, 230.4, 16.6 and 25.6 (locked 4 LSB further in, then the target drifts out), phase jumps of 7, 8, 9 and 9.9 ns early and late: relock through the loss path within 100 cycles of the jump, the band off by at most one code towards the clamped end with fine = floor(I), I held while floor(I) +- Kp leaves the range, band and I restored | pass, worst 87 cycles |
+| r5_relock_clamp | R5, S3, R16 | held I near 239.4, 230.4, 16.6 and 25.6 (locked 4 LSB further in, then the target drifts out), phase jumps of 7, 8, 9 and 9.9 ns early and late: relock through the loss path within 100 cycles of the jump, the band off by at most one code towards the clamped end with fine = floor(I), I held while floor(I) +- Kp leaves the range, band and I restored | pass, worst 86 cycles |
 | preset_path | R11, R12 | preset codes written through the port, the reset settle count (80 cycles of BIAS_SETTLE with bias_en), no BAND_SEARCH, ACQUIRE at Kp 32 and Ki 2 with I running, TRACK and LOCK, STATUS and CODES read back | pass, TRACK 74 and LOCK 111 cycles after ACQUIRE |
 | fail_rail | R11 | a stuck sign of either polarity holds I at a rail, the 256th cycle there restarts through BAND_SEARCH, the next 256 end in FAIL with cal_fail and STATUS bit 9, codes are held, and a restart clears it | pass |
 | fail_out_of_range | R15, R16 | targets beyond the fine range from cold and preset starts never lock off frequency (more than 3 LSB); on band 0 and 31 they end in FAIL, on band 16 they end in FAIL or lock on frequency on the next band after re-centring | pass, 4 in FAIL at cycle 5511 to 6042, 6 locked on frequency on band 14, 15, 17 or 18 |
@@ -178,7 +185,7 @@ The results below are from the RTL in the behavioural loop, made by `python3 tes
 | r15_lock_count | R15 | the recorded lock pattern in TRACK locks with fmon on frequency at N = 12, 14 and 16 and 0.8 % off; it never locks with fmon 3.5 % off either way, at the rate of N = 16 while N = 12 is set, or stopped, and the windows go on; MON_COUNT reads the count | pass, counts 48, 56, 64 on frequency, 62 and 66 at -3.5 and +3.5 % |
 | r15_band_off | R15 | preset codes one band off (122 LSB at 9 ps per LSB, 150 LSB at 6.8 ps per LSB, both signs) never assert lock off frequency and end locked on frequency or in FAIL | pass, all four locked on the right band after the timeout restart (cycle 3952 to 3988) |
 | r16_recentre | R16 | preset codes 250, 241, 6 and 14 on band 16 re-centre once onto band 17 or 15 and lock there; 250 on band 31 and 6 on band 0 do not move and lock in place | pass, LOCK 137 to 199 cycles after ACQUIRE after re-centring, 83 and 124 in place |
-| r16_relock_outer_band | R16 | on band 31 with I held at 240.35 and on band 0 at 15.65, where no band is left for re-centring, phase steps at 16 points across a period relock within 100 cycles with the band and I kept | pass, 79 to 99 cycles on band 31 and 73 to 98 on band 0 |
+| r16_relock_outer_band | R16 | on band 31 with I held at 240.35 and on band 0 at 15.65, where no band is left for re-centring, phase steps at 16 points across a period relock within 100 cycles with the band and I kept | pass, 79 to 94 cycles on band 31 and 73 to 99 on band 0 |
 | r18_track_drift | R18 | TRACK entered 2 LSB behind a target drifting 1 LSB a microsecond, both signs, locks without a relock or restart and never above Kp 2, and holds lock for 500 cycles | pass, one gear step back, LOCK at cycle 68 and 74 |
 | band_search | | cold start through the band search at N = 12, 14 and 16 with the target on band 9 ends on band 9 within 450 cycles and locks | pass, 362 to 364 cycles, LOCK 94 to 98 cycles after ACQUIRE |
 | s1_stuck_fine | S1, R14 | the fine code stuck 1.2 % off, both signs, with the whole sequencer, is flagged within two windows, and 0.8 % off is never flagged in eight | pass, flagged at cycle 880 and 880, 0.8 % not flagged (counts 2032 and 2065, both runs end in FAIL) |
@@ -194,6 +201,9 @@ The results below are from the RTL in the behavioural loop, made by `python3 tes
 | r22_dropout_track_entry | R22 | as r22_dropout_track from preset 124, where TRACK is entered with I about 1 LSB off, dropouts 1, 4, 7 and 10 cycles after TRACK entry | pass, 60 to 89 cycles |
 | r33_dropout_acquire | R22, R33 | cold starts 0.5 % off and preset starts 20 LSB off, both signs, a 2 us dropout at five points from the second cycle of ACQUIRE to its third last (set from a run without the dropout) at two return phases: the ladder that ACQUIRE began with starts again (or the relock from TRACK where the last shift comes first), no band search or restart, LOCK within 20 us of the start | pass, cold 13.3 to 15.3 us, preset 4.5 to 6.4 us |
 | r32_relock_held_near_ends | R32 | locked 14 LSB further in, then held at 8.5, 10.3, 12.1, 14.6 and 16.0 LSB from either end as the target drifts out, a 2 us dropout at eight return phases: LOCK within 100 cycles with no re-centring or band search, band and I restored | pass, 58 to 74 cycles |
+| r37_relock_rule | R37 | pattern mode: after a loss by a run and the first change, a run of 16 enters the preset ladder (Kp 32, Ki 2) on its 16th sign with the band kept and I moving 2 LSB a cycle; fmon 1.5 % fast in LOCK drops lock by freq_fault into the relock ladder with I frozen and not held; a 2 us dropout in LOCK starts the held ladder, where I stays put through two sign changes | pass, the fault after 900 signs |
+| r37_step_relock | R37 | locked at 128.354 on band 16, the target code steps by 1 to 24 LSB of either sign at 5.0, 6.8 and 9.0 ps per LSB: LOCK again within 1000 cycles of the loss (the cold-lock limit's 20 us), no band search, lock held for the next 1500 cycles on band 16 with mean I within 0.5 LSB of the new target | pass, 79 to 141 cycles (worst 137, 137 and 141 at the three gains), no band search, a step of 1 LSB down never drops lock |
+| r37_step_large | R37 | as r37_step_relock, steps of 1.2 % of f of either sign (48, 35.3 and 26.7 LSB at the three gains) | pass, 162 and 129 cycles at 5.0, 110 and 146 at 6.8, 113 and 137 at 9.0 ps per LSB, no band search |
 | r23_fmon_stop | R23 | the reference lost in LOCK and in the band search, fmon stopped 1 us later, the reference back after 2 us: FAIL with cal_fail, no lock | pass, FAIL 2648 cycles after the return from LOCK (acquisition timeout, then the band search's missing count) and 173 from the band search |
 | r24_monitor_verdict | R24 | pattern mode, fmon 1.2 % high with the lock pattern, the first passing lock window's count placed at each cycle from the monitor window's last cycle to 4 cycles after its verdict: no lock, freq_fault set after the verdict | pass, no lock at any of the 9 placements (verdict 4 cycles after the window's last cycle) |
 | gain_trk_refused | | GAIN_TRK writes with log2 Kp 7, Ki exponent 11 or bit 8 set are refused with STATUS bit 14 and leave the old value, a legal write (Kp 6, Ki 10) is taken and clears the bit | pass |
@@ -202,9 +212,9 @@ The results below are from the RTL in the behavioural loop, made by `python3 tes
 | reset | | no unknown output bit in Icarus from reset through LOCK, a monitor window, a fault, refused writes, a reference stop and a restart | pass, unknown_outputs = 0 in 11 checks of 148 bits |
 | lint, synthesis | | no Verilator warning with -Wall, Yosys synthesis without error | pass |
 
-The RTL of commit 932a33d was also run in the transistor loop at tt with the RTL co-simulated (`signoff sim signoff/hasten.toml loop --corner tt`, schematic with estimated wire loads, 38.0 CPU minutes) and in the loop model at tt (`MODEL_JOBS=2 signoff sim signoff/hasten.toml model --corner tt`, 23.1 CPU minutes). The loop gave locked = 1, tie_pp_ps = 20.28, lock 63.5 cycles after the step and settle_error_pct = 3.149, and the model cold_lock_us = 11.7, relock_us = 1.47, bandwidth_mhz = 2.505, flag_windows = 1 and false_flags = 0, the same figures as the RTL before the change. With a return in TRACK restoring I, the loop model at tt (`MODEL_JOBS=1 signoff sim signoff/hasten.toml model --corner tt`, schematic blocks, 19.5 CPU minutes) gave cold_lock_us = 11.7, relock_us = 1.47, bandwidth_mhz = 2.505, flag_windows = 1 and false_flags = 0 again. The transistor loop was not run on that change.
+The RTL of commit 932a33d was also run in the transistor loop at tt with the RTL co-simulated (`signoff sim signoff/hasten.toml loop --corner tt`, schematic with estimated wire loads, 38.0 CPU minutes) and in the loop model at tt (`MODEL_JOBS=2 signoff sim signoff/hasten.toml model --corner tt`, 23.1 CPU minutes). The loop gave locked = 1, tie_pp_ps = 20.28, lock 63.5 cycles after the step and settle_error_pct = 3.149, and the model cold_lock_us = 11.7, relock_us = 1.47, bandwidth_mhz = 2.505, flag_windows = 1 and false_flags = 0, the same figures as the RTL before the change. With a return in TRACK restoring I, the loop model at tt (`MODEL_JOBS=1 signoff sim signoff/hasten.toml model --corner tt`, schematic blocks, 19.5 CPU minutes) gave cold_lock_us = 11.7, relock_us = 1.47, bandwidth_mhz = 2.505, flag_windows = 1 and false_flags = 0 again. The transistor loop was not run on that change. Neither the loop model nor the transistor loop was run on 31607e5.
 
-The design notes Preset start that never left ACQUIRE, Target beyond the fine range and Relock with the fine code clamped describe the failures behind these rules, and Lock output that pulsed at mode changes and Relock from the first cycles of TRACK those behind the lock rules. `+case=relock_sweep` (run by name only, with +band_lsb, +lsb_ps and +band, and +level for one held code) prints the relock time over held codes from 17 to 238, four sub-LSB positions and 16 steps across a period. Run with the defaults (band 16, 122 LSB, 9 ps per LSB), its worst relock was 90 cycles in 1216 runs, none over 100, and 89 to 96 cycles at 8.75, 10 and 4.5 ps per LSB and at band steps of 78 and 173 LSB. While the relock ladder still integrated its pull-in, the same sweep gave 116 cycles with one run over 100. The 16 runs at code 238 with the target 0.9 LSB above it re-centred onto band 17 at their preset start and relocked there. On band 31 and 0, which re-centring can't leave, the slip through the false point gives a worst of 103 and 95 cycles over the same 1216 runs (`+band=31`, `+band=0`), with one run over 100 on band 31. Held codes within 10 LSB of the outer end still relock slowly (107 cycles at 245 and 149 at 250 on band 31 with `+band=31 +level=250`, and 103 at 10 and 132 at 5 on band 0), for the cause given in the design note Relock with the fine code clamped.
+The design notes Preset start that never left ACQUIRE, Target beyond the fine range and Relock with the fine code clamped describe the failures behind these rules, and Lock output that pulsed at mode changes and Relock from the first cycles of TRACK those behind the lock rules. `+case=relock_sweep` (run by name only, with +band_lsb, +lsb_ps and +band, and +level for one held code) prints the relock time over held codes from 17 to 238, four sub-LSB positions and 16 steps across a period. Its relock starts from a loss by a run, so it follows the ladder with I running after the first change. On 31607e5 with the defaults (band 16, 122 LSB, 9 ps per LSB) its worst relock was 116 cycles in 1216 runs, one of them over 100. While every loss held I through the ladder (e90ac65) the same sweep gave 90 cycles with none over 100. The 16 runs at code 238 with the target 0.9 LSB above it re-centred onto band 17 at their preset start and relocked there. On band 31 and 0, which re-centring can't leave, the slip through the false point gives a worst of 115 and 114 cycles over the same 1216 runs (`+band=31`, `+band=0`), with one run over 100 on band 31 and two on band 0 (103 and 95 on e90ac65). Held codes within 10 LSB of the outer end still relock slowly (107 cycles at 245 and 149 at 250 on band 31 with `+band=31 +level=250`, and 103 at 10 and 131 at 5 on band 0), for the cause given in the design note Relock with the fine code clamped.
 
 ## Band search, watchdog and monitor
 
