@@ -95,10 +95,10 @@ def logic_cells(metrics):
         if logic <= 0:
             raise ReportError(f"the final metrics give no logic cell {kind}")
 
-        # fillers are not among the placed standard cells
+        # Fillers are not among the placed standard cells. Each area is rounded to 0.1 um2.
         placed = sum(value for name, value in classes.items() if name != "fill_cell")
         stdcell = metrics.get(f"finish__design__instance__{kind}__stdcell")
-        if not isinstance(stdcell, (int, float)) or abs(placed - stdcell) > 1e-6 * max(1.0, stdcell):
+        if not isinstance(stdcell, (int, float)) or abs(placed - stdcell) > 0.1 * len(classes):
             raise ReportError(f"the cell classes' {kind} {placed} disagrees with the standard cells' {stdcell}")
         totals[kind] = logic
     return int(totals["count"]), totals["area"]
