@@ -191,7 +191,7 @@ def main():
         print(f"flow report: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{name} = {round(value, 4)}")
     return 0
 
 
