@@ -56,9 +56,30 @@ the step. Over the 60 cycles after lock the peak-to-peak TIE was 20.3, 31.6 and 
 analog supply drew 8.33 mW at tt (6.35 and 11.49 mW at ss and ff), the 200 fF spine included. These
 are noiseless runs, so the TIE is the limit cycle alone and no random jitter.
 
-The power row covers the analog top alone: every analog block, the output buffer and its 200 fF
-spine. The control logic's supply is not in it. Its share will come from the stock OpenROAD flow of
-the logic, which is not built yet, so this page gives no figure for it.
+The power row (loop.power_mw) covers the analog top alone: every analog block, the output buffer
+and its 200 fF spine. The control logic's supply is not in it. The logic's own figure comes from its
+OpenROAD flow, in the next section.
+
+## Control logic
+
+The control logic (hasten_ctrl) goes through the kit's stock OpenROAD flow on sky130hd by
+`python3 flow/run.py`, with clk_ref at 20 ns, clk_mon at 8 ns and a 5 % derate, timed at ss (100 C,
+1.60 V) and ff (-40 C, 1.95 V) with the extracted parasitics of the routed block. The figures below
+are from `signoff sim signoff/hasten.toml flow --out build/sim-flow` on ce9a9f8 (RTL through the
+flow).
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Worst setup slack | -1.136 ns | 2.515 ns |
+| Worst hold slack | 0.254 ns | 0.103 ns |
+| Power | 3.10 mW | 4.46 mW |
+
+The routed block has no DRC, antenna or unrouted-net violation. It holds 3262 cells (taps and
+fillers left out) in 30,080 um2. Setup misses at the slow corner on the loop filter's half-cycle paths
+from the detector's sign, so the setup_slack row is not met (doc/notes/flow-slow-corner-setup.md).
+The power is OpenSTA's vectorless estimate with its default switching activities, not a simulated
+workload, and about 30 % of it is the clock network. It lies well above the 0.5 mW that the plan
+budgeted for the logic.
 
 ## Loop model
 

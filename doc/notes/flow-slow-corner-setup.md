@@ -1,0 +1,50 @@
+# Logic flow: negative setup slack at the slow corner
+
+## What failed
+
+The stock OpenROAD flow of hasten_ctrl (flow/run.py, sky130hd, CORNERS = slow fast) routes the
+block with no DRC, antenna or unrouted-net violation and meets hold at both corners, but setup at
+the slow corner (sky130_fd_sc_hd__ss_100C_1v60, 5 % derate) stays negative. Every failing endpoint
+is a falling-edge register of the loop filter (u_dlf.fine, u_dlf.integrator, u_dlf.kp_log and
+u_dlf.ki_log). The fast corner meets setup with more than 2.5 ns to spare.
+
+## Cause
+
+The loop filter, gear, lock detector and sequencer all register on the falling edge of clk_ref,
+and the detector's sign reaches them in the same half cycle. pd_sign is valid 3 ns after the rising
+edge, so its cone has 7 ns, less setup time, uncertainty and the 5 % derate. That cone is about 20
+cells deep at the slow corner: the sign-switched integrator sum, the fine sum and its clamps, and
+the gear logic through change, long_end, shift and track_entry into kp_log and ki_log. It takes
+about 9 ns there. The falling-edge logic is deep even without the sign. A path from the monitor's
+threshold register (rising edge) through the monitor verdict, the lock detector and the sequencer
+into u_dlf.integrator missed its half cycle by 0.35 ns in the run of attempt 2 below, and a falling-edge path of
+12.7 ns runs from the monitor into the integrator within the full cycle.
+
+The slow Liberty is at 1.60 V and 100 C. The specification's slow corner (1.71 V, 125 C) is
+estimated within a few percent of it in delay, because the higher supply and the higher
+temperature roughly cancel, so the miss is not an artefact of the library choice.
+
+## Attempts
+
+| Attempt | Change | Run | Worst setup slack at slow |
+|---|---|---|---|
+| 1 | stock synthesis: the kit's half and full adder cells for every adder, SYNTH_ARGS = -noabc | synthesis netlist only, `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk synth` and OpenSTA at slow without placement | -7.95 ns (pd_sign to u_dlf.fine[3]) |
+| 2 | ADDER_MAP_FILE empty, so abc maps the adders | whole flow, `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=build/try1 finish` on e90ac65 with the flow files of ff74d73, except SYNTH_ARGS = -noabc | -1.393 ns (pd_sign to u_dlf.ki_log[3]) |
+| 3 | Yosys's own abc pass kept as well (SYNTH_ARGS empty) | `signoff sim signoff/hasten.toml flow --out build/sim-flow` on ff74d73 | -1.136 ns (u_dlf.integrator[8]) |
+
+Other synthesis settings were tried on the netlist alone, without placement, and changed nothing
+or made it worse: an abc delay target of 1, 3 or 8 ns (ABC_CLOCK_PERIOD_IN_PS), -noshare, and the
+flow's arithmetic swapping (SWAP_ARITH_OPERATORS with OPENROAD_HIERARCHICAL), which started at
+-10.4 ns against -3.3 ns. The timing repair of the flow resizes and buffers the cone but can't
+change its depth.
+
+## What remains
+
+The fix lies in the RTL, which the flow can't reach. The sign can select between results computed
+from registered state for both of its values, so that pd_sign drives only the last multiplexer of
+fine, integrator, kp_log and ki_log. The rising-edge register fields and the monitor verdict that
+reach the loop filter in the same half cycle need a register stage or a full cycle. Until then the row
+setup_slack stays unmet with the best figure, -1.136 ns at the slow corner from attempt 3, while
+flow_violations (0) and hold_slack (0.103 ns, at the fast corner) are met in the same run. The run
+of ce9a9f8, whose flow files differ only in the script's printing and its check of cell areas, gave
+the same figures.
