@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all deps cosim test pytest signoff loop loop-steps loop-behavioural crossings-settle crossings-settle-ss-cold crossings-settle-ff-hot crossings-settle-ff-cold crossings crossings-dco-ss-cold crossings-dco-ff-hot crossings-dco-ff-rc-high crossings-dco-ss-rc-low crossings-dac-ss-cold crossings-dac-ff-hot crossings-dac-ff-rc-high crossings-dac-ss-rc-low crossings-bias-ss-cold crossings-bias-ff-hot crossings-bias-ff-rc-high crossings-bias-ss-rc-low crossings-bbpd-ss-cold crossings-bbpd-ff-hot crossings-bbpd-ff-rc-high crossings-bbpd-ss-rc-low crossings-div-ss-cold crossings-div-ff-hot crossings-div-ff-rc-high crossings-div-ss-rc-low crossings-prescaler-ss-cold crossings-prescaler-ff-hot crossings-prescaler-ff-rc-high crossings-prescaler-ss-rc-low crossings-outbuf-ss-cold crossings-outbuf-ff-hot crossings-outbuf-ff-rc-high crossings-outbuf-ss-rc-low plots clean
+.PHONY: all deps cosim test pytest signoff flow loop loop-steps loop-behavioural crossings-settle crossings-settle-ss-cold crossings-settle-ff-hot crossings-settle-ff-cold crossings crossings-dco-ss-cold crossings-dco-ff-hot crossings-dco-ff-rc-high crossings-dco-ss-rc-low crossings-dac-ss-cold crossings-dac-ff-hot crossings-dac-ff-rc-high crossings-dac-ss-rc-low crossings-bias-ss-cold crossings-bias-ff-hot crossings-bias-ff-rc-high crossings-bias-ss-rc-low crossings-bbpd-ss-cold crossings-bbpd-ff-hot crossings-bbpd-ff-rc-high crossings-bbpd-ss-rc-low crossings-div-ss-cold crossings-div-ff-hot crossings-div-ff-rc-high crossings-div-ss-rc-low crossings-prescaler-ss-cold crossings-prescaler-ff-hot crossings-prescaler-ff-rc-high crossings-prescaler-ss-rc-low crossings-outbuf-ss-cold crossings-outbuf-ff-hot crossings-outbuf-ff-rc-high crossings-outbuf-ss-rc-low plots clean
 
 all: cosim
 
@@ -31,6 +31,10 @@ signoff: all deps
 test: all deps
 	$(PYTHON) -m pytest -q
 	signoff run signoff/hasten.toml
+
+# the logic through the kit's stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # Closed loop on transistors at the typical corner. signoff prints the bench's output only when it
 # ends, so the bench's progress file is followed meanwhile. signoff sim exits non-zero on any missed

@@ -124,7 +124,8 @@ Two commands do the set-up and the work on a fresh machine that has the EDA tool
 | `make loop` | installs the Python packages of requirements.txt, builds the co-simulated logic and runs the closed loop on transistors at the typical corner, printing lock, TIE and power, then a last line naming every row not met and whether signoff/pending lists it; it fails only for a row that is not measured or a miss that is not listed |
 | `make test` | what CI runs: the same set-up, pytest, then `signoff run signoff/hasten.toml` whole |
 
-Other targets: `make loop-behavioural` closes the same loop around behavioural analog blocks,
+Other targets: `make flow` runs the logic through the kit's stock OpenROAD flow into build/flow and
+prints violations, both slacks, cells, area and power, `make loop-behavioural` closes the same loop around behavioural analog blocks,
 `make loop-steps` repeats the tt loop with 200 steps a DCO cycle from ACQUIRE on,
 `make plots` redraws the PNGs in doc/ from the last runs, and `.ci/run` checks the machine's tools
 and runs `make test`. Every Python target installs requirements.txt (numpy, pytest and matplotlib)
@@ -138,6 +139,7 @@ with pip first.
 | benches/ | one plain ngspice deck a block, their post scripts, the transistor loop bench, its deck generator and the measurement helpers |
 | rtl/ | the control logic in SystemVerilog and its d_cosim wrapper |
 | model/ | the loop model: the Verilog-A oscillator, the behavioural blocks and the model's scripts |
+| flow/ | the logic's stock OpenROAD flow: its configuration, SDC, final checks and the script that runs it and reads its reports |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, logic testbenches, test cases and planted faults |
 | doc/ | the datasheet sections, design notes, the design review table, plots and their scripts (doc/plots/) |
