@@ -52,36 +52,40 @@ module hasten_ctrl (
   logic [3:0]  kp_log;
   logic [3:0]  ki_log;
   logic        shift;
+  logic        recentre;
   logic [7:0]  lock_count;
   logic        window_toggle;
   /* verilator lint_on UNUSEDSIGNAL */
 
   logic        frozen;
   logic        one_sided;
-  logic        change;
-  logic        long_end;
-  logic        ones_gear;
-  logic        ones_lock;
-  logic [5:0]  run_length;
   logic        load;
   logic        load_preset_fine;
-  logic        start_cold;
-  logic        start_preset;
-  logic        start_relock;
-  logic        relock_held;
-  logic        step_back;
-  logic        recentre;
   logic        inner_bound;
-  logic        restore_integrator;
   logic        acquiring;
   logic        tracking;
   logic        window_active;
-  logic        track_entry;
-  logic        at_rail;
   logic        near_end;
-  logic        lock_found;
-  logic        loss;
-  logic        long_run;
+
+  // The falling-edge logic gets each sign-dependent event for both values of the sign, and pd_sign
+  // selects at its registers.
+  logic [1:0]       change;
+  logic [1:0]       long_end;
+  logic [1:0]       ones_gear;
+  logic [1:0]       ones_lock;
+  logic [1:0][5:0]  run_length;
+  logic [1:0]       start_cold;
+  logic [1:0]       start_preset;
+  logic [1:0]       start_relock;
+  logic [1:0]       relock_held;
+  logic [1:0]       step_back;
+  logic [1:0]       recentre_by_sign;
+  logic [1:0]       restore_integrator;
+  logic [1:0]       track_entry;
+  logic [1:0]       at_rail;
+  logic [1:0]       lock_found;
+  logic [1:0]       loss;
+  logic [1:0]       long_run;
   logic        loss_sticky;
   logic        restarted;
   logic        window_level;
@@ -201,12 +205,13 @@ module hasten_ctrl (
     .restart            (restart),
     .ctrl_nsel          (ctrl_nsel),
     .settle_units       (settle_units),
-    .track_entry        (track_entry),
-    .at_rail            (at_rail),
+    .pd_sign            (pd_sign),
+    .track_entry_by_sign (track_entry),
+    .at_rail_by_sign    (at_rail),
     .near_end           (near_end),
-    .lock_found         (lock_found),
-    .loss               (loss),
-    .long_run           (long_run),
+    .lock_found_by_sign (lock_found),
+    .loss_by_sign       (loss),
+    .long_run_by_sign   (long_run),
     .frozen             (frozen),
     .one_sided          (one_sided),
     .search_done        (search_done),
@@ -217,14 +222,15 @@ module hasten_ctrl (
     .state              (state),
     .load               (load),
     .load_preset_fine   (load_preset_fine),
-    .start_cold         (start_cold),
-    .start_preset       (start_preset),
-    .start_relock       (start_relock),
-    .relock_held        (relock_held),
-    .step_back          (step_back),
+    .start_cold_by_sign   (start_cold),
+    .start_preset_by_sign (start_preset),
+    .start_relock_by_sign (start_relock),
+    .relock_held_by_sign  (relock_held),
+    .step_back_by_sign    (step_back),
+    .recentre_by_sign     (recentre_by_sign),
     .recentre           (recentre),
     .inner_bound        (inner_bound),
-    .restore_integrator (restore_integrator),
+    .restore_integrator_by_sign (restore_integrator),
     .acquiring          (acquiring),
     .tracking           (tracking),
     .window_active      (window_active),
@@ -248,7 +254,7 @@ module hasten_ctrl (
     .start_relock       (start_relock),
     .relock_held        (relock_held),
     .step_back          (step_back),
-    .recentre           (recentre),
+    .recentre           (recentre_by_sign),
     .inner_bound        (inner_bound),
     .restore_integrator (restore_integrator),
     .acquiring          (acquiring),
@@ -282,9 +288,10 @@ module hasten_ctrl (
     .rst_n         (rst_sync_n),
     .window_active (window_active),
     .tracking      (tracking),
-    .change        (change),
-    .ones_limit    (ones_lock),
-    .run_length    (run_length),
+    .pd_sign       (pd_sign),
+    .change_by_sign     (change),
+    .ones_limit_by_sign (ones_lock),
+    .run_length_by_sign (run_length),
     .window_last   (gear[7:3]),
     .least_changes (gear[11:8]),
     .loss_half_run (gear[15:12]),

@@ -14,9 +14,13 @@ module hasten_lock_detect #(
   input  logic       rst_n,
   input  logic       window_active,
   input  logic       tracking,
-  input  logic       change,
-  input  logic       ones_limit,
-  input  logic [5:0] run_length,
+
+  // sign runs for both values of the sign, and the sign that selects between them
+  input  logic            pd_sign,
+  input  logic [1:0]      change_by_sign,
+  input  logic [1:0]      ones_limit_by_sign,
+  input  logic [1:0][5:0] run_length_by_sign,
+
   input  logic [4:0] window_last,
   input  logic [3:0] least_changes,
   input  logic [3:0] loss_half_run,
@@ -31,9 +35,10 @@ module hasten_lock_detect #(
   output logic       window_level,
   output logic [7:0] lock_count,
 
-  output logic       lock_found,
-  output logic       loss,
-  output logic       long_run
+  // for both values of the sign
+  output logic [1:0] lock_found,
+  output logic [1:0] loss,
+  output logic [1:0] long_run
 );
 
   logic [4:0] count;
@@ -51,16 +56,21 @@ module hasten_lock_detect #(
   logic [8:0] expected;
   logic       count_ok;
   logic       count_passed;
-  logic       live_clean;
+  logic [1:0] live_clean;
   logic       counted;
-  logic       lock_ready;
+  logic [1:0] lock_ready;
+  logic       change;
+  logic       ones_limit;
+  logic [5:0] run_length;
+
+  assign change     = change_by_sign[pd_sign];
+  assign ones_limit = ones_limit_by_sign[pd_sign];
+  assign run_length = run_length_by_sign[pd_sign];
 
   assign changes_next = changes + {5'd0, change};
   assign spoiled_next = spoiled || ones_limit || 32'(run_length) >= RUN_LIMIT;
 
   assign loss_run = {1'b0, loss_half_run, 1'b0};
-  assign long_run = loss_half_run != 4'd0 && run_length >= loss_run;
-  assign loss     = tracking && long_run;
 
   // The done toggle crosses through two flops. The held count it qualifies has been still for at
   // least a reference cycle when it is read, so the count itself needs no synchroniser.
@@ -88,11 +98,18 @@ module hasten_lock_detect #(
 
   assign count_ok   = expected != 9'd0 && {1'b0, count_held} + 9'd1 >= expected
                       && {1'b0, count_held} <= expected + 9'd1;
-  assign live_clean = !ones_limit && 32'(run_length) < RUN_LIMIT;
-  assign counted    = arrived ? count_ok : count_passed;
-  assign lock_ready = window_active && waiting && (arrived || count_passed) && counted && signs_passed
-                      && live_clean;
-  assign lock_found = lock_ready && !monitor_hold;
+  assign counted = arrived ? count_ok : count_passed;
+
+  always_comb begin
+    for (int s = 0; s < 2; s++) begin
+      long_run[s]   = loss_half_run != 4'd0 && run_length_by_sign[s] >= loss_run;
+      loss[s]       = tracking && long_run[s];
+      live_clean[s] = !ones_limit_by_sign[s] && 32'(run_length_by_sign[s]) < RUN_LIMIT;
+      lock_ready[s] = window_active && waiting && (arrived || count_passed) && counted && signs_passed
+                      && live_clean[s];
+      lock_found[s] = lock_ready[s] && !monitor_hold;
+    end
+  end
 
   // window, then the wait for its count; a count that never arrives gives up after WAIT_LAST cycles
   always_ff @(negedge clk or negedge rst_n) begin
@@ -116,16 +133,17 @@ module hasten_lock_detect #(
       count_passed <= 1'b0;
     end else if (waiting) begin
       wait_count <= wait_count + 4'd1;
-      if (!live_clean)
+      if (!live_clean[pd_sign])
         signs_passed <= 1'b0;
       if (arrived)
         count_passed <= count_ok;
 
       // held only while a passing window waits for the monitor
-      if (lock_found || ((arrived || count_passed) && !lock_ready) || 32'(wait_count) >= WAIT_LAST) begin
+      if (lock_found[pd_sign] || ((arrived || count_passed) && !lock_ready[pd_sign])
+          || 32'(wait_count) >= WAIT_LAST) begin
         waiting      <= 1'b0;
         count_passed <= 1'b0;
-        window_level <= !lock_found;
+        window_level <= !lock_found[pd_sign];
       end
     end else if (!window_level) begin
       window_level <= 1'b1;

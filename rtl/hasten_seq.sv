@@ -20,13 +20,14 @@ module hasten_seq (
   input  logic [1:0] ctrl_nsel,
   input  logic [5:0] settle_units,
 
-  // loop filter and lock detector
-  input  logic       track_entry,
-  input  logic       at_rail,
+  // loop filter and lock detector, with each sign-dependent event for both values of the sign
+  input  logic       pd_sign,
+  input  logic [1:0] track_entry_by_sign,
+  input  logic [1:0] at_rail_by_sign,
   input  logic       near_end,
-  input  logic       lock_found,
-  input  logic       loss,
-  input  logic       long_run,
+  input  logic [1:0] lock_found_by_sign,
+  input  logic [1:0] loss_by_sign,
+  input  logic [1:0] long_run_by_sign,
   input  logic       frozen,
   input  logic       one_sided,
 
@@ -40,14 +41,15 @@ module hasten_seq (
   output logic [2:0] state,
   output logic       load,
   output logic       load_preset_fine,
-  output logic       start_cold,
-  output logic       start_preset,
-  output logic       start_relock,
-  output logic       relock_held,
-  output logic       step_back,
+  output logic [1:0] start_cold_by_sign,
+  output logic [1:0] start_preset_by_sign,
+  output logic [1:0] start_relock_by_sign,
+  output logic [1:0] relock_held_by_sign,
+  output logic [1:0] step_back_by_sign,
+  output logic [1:0] recentre_by_sign,
   output logic       recentre,
   output logic       inner_bound,
-  output logic       restore_integrator,
+  output logic [1:0] restore_integrator_by_sign,
   output logic       acquiring,
   output logic       tracking,
   output logic       window_active,
@@ -78,32 +80,42 @@ module hasten_seq (
   localparam logic [11:0] ACQUIRE_LAST = 12'd2559;
 
   logic [2:0]  state_next;
+  logic [2:0]  state_next_by_sign [2];
+  logic [1:0]  give_up_by_sign;
+  logic [1:0]  ladder_again_by_sign;
+  logic [1:0]  lock_loss_by_sign;
+  logic        start_cold;
+  logic        start_preset;
+  logic        start_relock;
+  logic        step_back;
+  logic        at_rail;
   logic [8:0]  settle_count;
   logic        settled;
   logic [7:0]  rail_count;
   logic [11:0] acquire_count;
-  logic        rail_timeout;
   logic        acquire_timeout;
   logic        give_up;
   logic        retried;
   logic [1:0]  ladder;
   logic        relocking;
-  logic        leaving_lock;
   logic        lock_loss;
   logic        moved;
-  logic        escalate;
-  logic        track_return;
+
+  // read through the hierarchy by the testbench
+  /* verilator lint_off UNUSEDSIGNAL */
   logic        ladder_again;
+  /* verilator lint_on UNUSEDSIGNAL */
 
   assign acquiring       = state == ACQUIRE;
   assign tracking        = state == TRACK || state == LOCK;
   assign window_active   = state == TRACK;
   assign settled         = settle_count >= {settle_units - 6'd1, 3'b111};
-  assign rail_timeout    = (acquiring || tracking) && at_rail && rail_count == RAIL_LAST;
   assign acquire_timeout = (acquiring || state == TRACK) && acquire_count == ACQUIRE_LAST;
-  assign give_up         = rail_timeout || acquire_timeout || state == BAND_SEARCH && search_missing;
-  assign searching       = state == BAND_SEARCH && !give_up && !ref_back;
   assign monitor_run     = acquiring || tracking;
+
+  // The rail and acquisition timeouts can't fire in BAND_SEARCH, so the search's own give-up is
+  // written out here, which keeps the sign out of the band mux.
+  assign searching = state == BAND_SEARCH && !search_missing && !ref_back;
 
   // I is checked against the ends on the edge where a lock window passes in TRACK and on every cycle
   // of LOCK. We wait for the window, because I can sit near an end at the entry to TRACK without the
@@ -111,66 +123,97 @@ module hasten_seq (
   // bound is 16 LSB on that edge and 8 in LOCK and through a relock, so I that parks near 16 neither
   // toggles lock nor re-centres a loop that was locked there.
   assign inner_bound = state == LOCK || relocking;
-  assign recentre    = near_end && ((state == TRACK && lock_found) || state == LOCK) && !give_up
-                       && !restart && enable;
-
-  // next state
-  always_comb begin
-    state_next = state;
-    case (state)
-      RESET:       if (enable) state_next = BIAS_SETTLE;
-      BIAS_SETTLE: if (ref_back) state_next = BAND_SEARCH;
-                   else if (settled) state_next = preset ? ACQUIRE : BAND_SEARCH;
-      BAND_SEARCH: if (give_up) state_next = retried ? FAIL : BAND_SEARCH;
-                   else if (search_done && !ref_back) state_next = ACQUIRE;
-      ACQUIRE:     if (give_up) state_next = retried ? FAIL : BAND_SEARCH;
-                   else if (track_entry && !ref_back) state_next = TRACK;
-      TRACK:       if (give_up) state_next = retried ? FAIL : BAND_SEARCH;
-                   else if (recentre || loss || ref_back) state_next = ACQUIRE;
-                   else if (lock_found && !freq_fault) state_next = LOCK;
-      LOCK:        if (give_up) state_next = retried ? FAIL : BAND_SEARCH;
-                   else if (recentre || loss || ref_back || fault_event) state_next = ACQUIRE;
-      FAIL:        state_next = FAIL;
-      default:     state_next = RESET;
-    endcase
-
-    if (restart || !enable)
-      state_next = RESET;
-  end
 
   // loop filter steering
   assign load             = state == RESET || state == BIAS_SETTLE || state == BAND_SEARCH;
   assign load_preset_fine = preset && state != BAND_SEARCH;
 
-  // A reference that returns in ACQUIRE starts its ladder again from the held band and I. The relock
-  // ladder would freeze I with codes that early in a cold or preset start can be 40 LSB off.
-  assign ladder_again = state == ACQUIRE && state_next == ACQUIRE && ref_back;
-  assign start_cold   = state == BAND_SEARCH && state_next == ACQUIRE
-                        || ladder_again && ladder == LADDER_COLD;
-  assign start_preset = state == BIAS_SETTLE && state_next == ACQUIRE
-                        || ladder_again && ladder == LADDER_PRESET || escalate;
+  // next state and the loop filter's commands for each sign
+  always_comb begin
+    logic rail_timeout;
+    logic next_give_up;
+    logic next_recentre;
+    logic [2:0] next;
+    logic leaving_lock;
+    logic track_return;
+    logic escalate;
 
-  // A loss in TRACK steps back one gear with I kept, because I may still be settling there and a kick
-  // of 128 LSB would throw the phase hundreds of ps. A returning reference relocks from TRACK as from
-  // LOCK, since the phase after a dropout is anywhere, and restores I as a loss from LOCK does, since
-  // the signs between the return and ref_back measure that phase and not the frequency.
-  // Only a reference returning in LOCK holds I through the relock ladder, because only there is the
-  // held code known to be on frequency. After a run of 16 or a frequency fault the frequency has moved,
-  // so I runs from the first change.
-  assign leaving_lock       = state == LOCK && state_next == ACQUIRE && !recentre;
-  assign lock_loss          = leaving_lock && !ref_back;
-  assign track_return       = state == TRACK && state_next == ACQUIRE && !recentre && ref_back;
-  assign start_relock       = leaving_lock || track_return || ladder_again && ladder == LADDER_RELOCK;
-  assign restore_integrator = leaving_lock || track_return;
-  assign relock_held        = leaving_lock && ref_back;
-  assign step_back          = state == TRACK && state_next == ACQUIRE && !recentre && !ref_back;
+    for (int s = 0; s < 2; s++) begin
+      rail_timeout       = (acquiring || tracking) && at_rail_by_sign[s] && rail_count == RAIL_LAST;
+      next_give_up       = rail_timeout || acquire_timeout || state == BAND_SEARCH && search_missing;
+      give_up_by_sign[s] = next_give_up;
+      next_recentre      = near_end && ((state == TRACK && lock_found_by_sign[s]) || state == LOCK) && !next_give_up
+                           && !restart && enable;
+      recentre_by_sign[s] = next_recentre;
 
-  // A run of 16 after the first change of that relock, with both floor(I) +- Kp in range, means the
-  // frequency is off by more than Kp, and the ladder's Ki of 1/16 would need 16 cycles an LSB (a 1.2 %
-  // step, 48 LSB at 5 ps per LSB, ran into the acquisition timeout). It enters the preset ladder from
-  // the codes it has, with I running. A clamped side's runs are long for want of step alone.
-  assign escalate = moved && acquiring && !frozen && !one_sided && long_run && state_next == ACQUIRE
-                    && !ref_back;
+      next = state;
+      case (state)
+        RESET:       if (enable) next = BIAS_SETTLE;
+        BIAS_SETTLE: if (ref_back) next = BAND_SEARCH;
+                     else if (settled) next = preset ? ACQUIRE : BAND_SEARCH;
+        BAND_SEARCH: if (next_give_up) next = retried ? FAIL : BAND_SEARCH;
+                     else if (search_done && !ref_back) next = ACQUIRE;
+        ACQUIRE:     if (next_give_up) next = retried ? FAIL : BAND_SEARCH;
+                     else if (track_entry_by_sign[s] && !ref_back) next = TRACK;
+        TRACK:       if (next_give_up) next = retried ? FAIL : BAND_SEARCH;
+                     else if (next_recentre || loss_by_sign[s] || ref_back) next = ACQUIRE;
+                     else if (lock_found_by_sign[s] && !freq_fault) next = LOCK;
+        LOCK:        if (next_give_up) next = retried ? FAIL : BAND_SEARCH;
+                     else if (next_recentre || loss_by_sign[s] || ref_back || fault_event) next = ACQUIRE;
+        FAIL:        next = FAIL;
+        default:     next = RESET;
+      endcase
+
+      if (restart || !enable)
+        next = RESET;
+      state_next_by_sign[s] = next;
+
+      // A reference that returns in ACQUIRE starts its ladder again from the held band and I. The
+      // relock ladder would freeze I with codes that early in a cold or preset start can be 40 LSB off.
+      ladder_again_by_sign[s] = state == ACQUIRE && next == ACQUIRE && ref_back;
+
+      // A run of 16 after the first change of that relock, with both floor(I) +- Kp in range, means
+      // the frequency is off by more than Kp, and the ladder's Ki of 1/16 would need 16 cycles an LSB
+      // (a 1.2 % step, 48 LSB at 5 ps per LSB, ran into the acquisition timeout). It enters the preset
+      // ladder from the codes it has, with I running. A clamped side's runs are long for want of step
+      // alone.
+      escalate = moved && acquiring && !frozen && !one_sided && long_run_by_sign[s] && next == ACQUIRE
+                 && !ref_back;
+
+      start_cold_by_sign[s]   = state == BAND_SEARCH && next == ACQUIRE
+                                || ladder_again_by_sign[s] && ladder == LADDER_COLD;
+      start_preset_by_sign[s] = state == BIAS_SETTLE && next == ACQUIRE
+                                || ladder_again_by_sign[s] && ladder == LADDER_PRESET || escalate;
+
+      // A loss in TRACK steps back one gear with I kept, because I may still be settling there and a
+      // kick of 128 LSB would throw the phase hundreds of ps. A returning reference relocks from TRACK
+      // as from LOCK, since the phase after a dropout is anywhere, and restores I as a loss from LOCK
+      // does, since the signs between the return and ref_back measure that phase and not the
+      // frequency. Only a reference returning in LOCK holds I through the relock ladder, because only
+      // there is the held code known to be on frequency. After a run of 16 or a frequency fault the
+      // frequency has moved, so I runs from the first change.
+      leaving_lock                  = state == LOCK && next == ACQUIRE && !next_recentre;
+      lock_loss_by_sign[s]          = leaving_lock && !ref_back;
+      track_return                  = state == TRACK && next == ACQUIRE && !next_recentre && ref_back;
+      start_relock_by_sign[s]       = leaving_lock || track_return
+                                      || ladder_again_by_sign[s] && ladder == LADDER_RELOCK;
+      restore_integrator_by_sign[s] = leaving_lock || track_return;
+      relock_held_by_sign[s]        = leaving_lock && ref_back;
+      step_back_by_sign[s]          = state == TRACK && next == ACQUIRE && !next_recentre && !ref_back;
+    end
+  end
+
+  // the sign selects for the sequencer's own registers
+  assign state_next   = state_next_by_sign[pd_sign];
+  assign give_up      = give_up_by_sign[pd_sign];
+  assign recentre     = recentre_by_sign[pd_sign];
+  assign ladder_again = ladder_again_by_sign[pd_sign];
+  assign lock_loss    = lock_loss_by_sign[pd_sign];
+  assign start_cold   = start_cold_by_sign[pd_sign];
+  assign start_preset = start_preset_by_sign[pd_sign];
+  assign start_relock = start_relock_by_sign[pd_sign];
+  assign step_back    = step_back_by_sign[pd_sign];
+  assign at_rail      = at_rail_by_sign[pd_sign];
 
   // Lock clears at once when the registered ref_lost rises, because clk_ref has stopped, and its
   // reset is released through a clk_ref synchroniser after the reference returns.
