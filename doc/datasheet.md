@@ -65,18 +65,19 @@ OpenROAD flow, in the next section.
 The control logic (hasten_ctrl) goes through the kit's stock OpenROAD flow on sky130hd by
 `python3 flow/run.py`, with clk_ref at 20 ns, clk_mon at 8 ns and a 5 % derate, timed at ss (100 C,
 1.60 V) and ff (-40 C, 1.95 V) with the extracted parasitics of the routed block. The figures below
-are from `signoff sim signoff/hasten.toml flow --out build/sim-flow` on ce9a9f8 (RTL through the
-flow).
+are from `signoff sim signoff/hasten.toml flow --out build/sim-flow` on ee156c6 (RTL through the
+flow), which took 10.3 minutes wall and 46 CPU minutes.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack | -1.136 ns | 2.515 ns |
-| Worst hold slack | 0.254 ns | 0.103 ns |
-| Power | 3.10 mW | 4.46 mW |
+| Worst setup slack | -0.141 ns | 2.589 ns |
+| Worst hold slack | 0.313 ns | 0.111 ns |
+| Power | 3.49 mW | 5.04 mW |
 
-The routed block has no DRC, antenna or unrouted-net violation. It holds 3262 cells (taps and
-fillers left out) in 30,080 um2. Setup misses at the slow corner on the loop filter's half-cycle paths
-from the detector's sign, so the setup_slack row is not met (doc/notes/flow-slow-corner-setup.md).
+The routed block has no DRC, antenna or unrouted-net violation. It holds 3400 cells (taps and
+fillers left out) in 29,975 um2. The loop filter meets setup at both corners. Setup misses at the
+slow corner on the half-cycle path from the falling-edge integrator through the read multiplexer to
+reg_rdata, so the setup_slack row is not met (doc/notes/flow-slow-corner-setup.md).
 The power is OpenSTA's vectorless estimate with its default switching activities, not a simulated
 workload, and about 30 % of it is the clock network. It lies well above the 0.5 mW that the plan
 budgeted for the logic.

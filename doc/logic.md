@@ -148,7 +148,7 @@ The band step acts like the proportional term only. I is never adjusted for it a
 
 ## Timing
 
-The path from pd_sign to the fine, band and integrator flops has 7 ns (the sign is valid 3 ns after the rising edge and taken on the falling one). The register fields reach the falling-edge logic, and the falling-edge state reaches STATUS, through half-cycle paths of 10 ns. hasten_lock_count is a synchroniser, an 8-bit saturating counter and a hold register on clk_mon, timed at 125 MHz. The paths from the window level to its first synchroniser flop, from the done toggle to its first flop, from the loss toggle of the watchdog to its first clk_ref flop and from the held count to the compare are asynchronous and must be declared so in the flow's constraints (the count is qualified by the synchronised toggle).
+The path from pd_sign to the fine, band and integrator flops has 7 ns (the sign is valid 3 ns after the rising edge and taken on the falling one). That is too short for the integrator sum, the fine sum and its clamps, the gear logic and the sequencer's next state in series at ss, so hasten_sign_runs, hasten_dlf, hasten_lock_detect and hasten_seq compute every sign-dependent event and next state for both values of the sign from registered state, and pd_sign only selects between the two at the registers. The cycle behaviour is unchanged, and the logic bench gives the same figures as before (doc/notes/flow-slow-corner-setup.md). The register fields reach the falling-edge logic, and the falling-edge state reaches STATUS, through half-cycle paths of 10 ns. hasten_lock_count is a synchroniser, an 8-bit saturating counter and a hold register on clk_mon, timed at 125 MHz. The paths from the window level to its first synchroniser flop, from the done toggle to its first flop, from the loss toggle of the watchdog to its first clk_ref flop and from the held count to the compare are asynchronous and must be declared so in the flow's constraints (the count is qualified by the synchronised toggle).
 
 ## Tests
 

@@ -31,6 +31,7 @@ temperature roughly cancel, so the miss is not an artefact of the library choice
 | 1 | stock synthesis: the kit's half and full adder cells for every adder, SYNTH_ARGS = -noabc | synthesis netlist only, `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk synth` and OpenSTA at slow without placement | -7.95 ns (pd_sign to u_dlf.fine[3]) |
 | 2 | ADDER_MAP_FILE empty, so abc maps the adders | whole flow, `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=build/try1 finish` on e90ac65 with the flow files of ff74d73, except SYNTH_ARGS = -noabc | -1.393 ns (pd_sign to u_dlf.ki_log[3]) |
 | 3 | Yosys's own abc pass kept as well (SYNTH_ARGS empty) | `signoff sim signoff/hasten.toml flow --out build/sim-flow` on ff74d73 | -1.136 ns (u_dlf.integrator[8]) |
+| 4 | RTL: every sign-dependent next state computed for both values of the sign, which selects only at the registers | `signoff sim signoff/hasten.toml flow --out build/sim-flow` on ee156c6 | -0.141 ns (u_dlf.integrator[10] to reg_rdata[7]) |
 
 Other synthesis settings were tried on the netlist alone, without placement, and changed nothing
 or made it worse: an abc delay target of 1, 3 or 8 ns (ABC_CLOCK_PERIOD_IN_PS), -noshare, and the
@@ -38,13 +39,30 @@ flow's arithmetic swapping (SWAP_ARITH_OPERATORS with OPENROAD_HIERARCHICAL), wh
 -10.4 ns against -3.3 ns. The timing repair of the flow resizes and buffers the cone but can't
 change its depth.
 
+## Fix in the RTL
+
+Attempt 4 moves the sign to the registers. hasten_sign_runs, hasten_dlf, hasten_lock_detect and
+hasten_seq compute every sign-dependent event and next state for both values of the sign from
+registered state, and pd_sign selects between the two at the flops. The cycle behaviour is the same.
+`python3 tests/test_logic.py bench` gave identical output on e709c0a and on ee156c6 (cases = 47,
+failures = 0, listed_misses = 0, cal_fail_cases = 9, lock_glitches = 0, tie_pp_worst_ps = 31.3,
+step_relock_worst_cycles = 162, step_band_searches = 0), and `python3 tests/test_logic.py reset`
+gave unknown_outputs = 0 on both.
+
+On the synthesis netlist alone (`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk synth`, then
+OpenSTA at slow with ideal clocks) the worst clk_ref slack went from -2.45 ns (pd_sign to
+u_dlf.fine[5]) to +0.48 ns. The deepest falling-edge path left runs from the rising-edge field
+GAIN_TRK through the TRACK entry and the sequencer's next state into u_dlf.ki_log, at +0.54 ns.
+
+The whole flow on ee156c6 meets setup on every loop filter endpoint. It still misses by 0.141 ns at
+the slow corner, now on the register read port. The falling-edge integrator, state and status flops
+reach reg_rdata through the read multiplexer in the half cycle before the rising edge, less the
+6 ns output delay and about 1.3 ns of propagated clock latency at the launching flop. In the same
+run flow_violations is 0, hold_slack is 0.111 ns (fast corner) and the fast corner's setup slack is
+2.589 ns.
+
 ## What remains
 
-The fix lies in the RTL, which the flow can't reach. The sign can select between results computed
-from registered state for both of its values, so that pd_sign drives only the last multiplexer of
-fine, integrator, kp_log and ki_log. The rising-edge register fields and the monitor verdict that
-reach the loop filter in the same half cycle need a register stage or a full cycle. Until then the row
-setup_slack stays unmet with the best figure, -1.136 ns at the slow corner from attempt 3, while
-flow_violations (0) and hold_slack (0.103 ns, at the fast corner) are met in the same run. The run
-of ce9a9f8, whose flow files differ only in the script's printing and its check of cell areas, gave
-the same figures.
+The read path needs the falling-edge values that reg_rdata shows to be taken into rising-edge
+copies, or the read multiplexer to be shortened, so that only a register and the port buffer sit in
+the half cycle. Until then the row setup_slack stays unmet with -0.141 ns at the slow corner.
