@@ -148,6 +148,22 @@ module hasten_regs (
     end
   end
 
+  // The codes are sampled on the rising edge before they reach the read multiplexer. They change on
+  // the falling edge, and through the multiplexer they had half a cycle to the bus, which missed
+  // setup at the slow corner. A read of CODES shows them half a cycle late.
+  logic [4:0]  band_seen;
+  logic [7:0]  integer_part_seen;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      band_seen         <= 5'd0;
+      integer_part_seen <= 8'd0;
+    end else begin
+      band_seen         <= band;
+      integer_part_seen <= integer_part;
+    end
+  end
+
   // reads
   always_comb begin
     case (reg_addr)
@@ -155,7 +171,7 @@ module hasten_regs (
       ADDR_GAIN_ACQ:  reg_rdata = gain_acq;
       ADDR_GAIN_TRK:  reg_rdata = {8'd0, gain_trk};
       ADDR_GEAR:      reg_rdata = gear;
-      ADDR_CODES:     reg_rdata = {3'd0, integer_part, band};
+      ADDR_CODES:     reg_rdata = {3'd0, integer_part_seen, band_seen};
       ADDR_MON_COUNT: reg_rdata = {3'd0, mon_valid, mon_count};
       ADDR_MON_THR:   reg_rdata = {8'd0, mon_thr};
       ADDR_STATUS:    reg_rdata = {1'b0, track_refused, thr_refused, gear_refused, gain_refused, nsel_refused,
