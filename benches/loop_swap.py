@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import band_table  # noqa: E402
 import loop  # noqa: E402
 import loop_behavioural as bench  # noqa: E402
 import loopdeck  # noqa: E402
@@ -40,14 +41,14 @@ def transistor_codes(folder, header, netlist, n):
     env = {"header": str(header), "netlist": str(netlist), "root": str(folder), "vdd": bench.VDD,
            "folder": str(folder)}
     before = os.times()
-    coarse = loop.table_frequencies(env, [(band, 128) for band in range(32)], "table_bands")
+    coarse = band_table.table_frequencies(env, [(band, 128) for band in range(32)], "table_bands")
     band = loop.choose_band(coarse)
-    points = loop.table_frequencies(env, [(band, code) for code in loop.FINE_POINTS], "table_fine")
-    fine = loop.choose_fine(loop.FINE_POINTS, points)
+    points = band_table.table_frequencies(env, [(band, code) for code in band_table.FINE_POINTS], "table_fine")
+    fine = loop.choose_fine(band_table.FINE_POINTS, points)
     after = os.times()
     cpu = after.children_user + after.children_system - before.children_user - before.children_system
     print(f"band table: band {band} at fine 128 runs at {coarse[band] / 1e6:.1f} MHz; fine "
-          + ", ".join(f"{code} {frequency / 1e6:.1f}" for code, frequency in zip(loop.FINE_POINTS, points))
+          + ", ".join(f"{code} {frequency / 1e6:.1f}" for code, frequency in zip(band_table.FINE_POINTS, points))
           + f" MHz; {cpu / 60:.3g} CPU minutes")
     return band, fine
 
@@ -100,7 +101,7 @@ def main():
         band, fine = bench.preset_codes(arguments.n)
 
     common = dict(analog=groups, header=header, netlist=netlist, root=folder, n=arguments.n, band=band, fine=fine,
-                  cosim=library, dco_osdi=osdi, ic=loop.RING_START if "oscillator" in groups else None)
+                  cosim=library, dco_osdi=osdi, ic=band_table.RING_START if "oscillator" in groups else None)
     result = bench.lock_from_phase_error(folder, common, arguments.phase_error_ps, arguments.cycles)
     on = " and ".join(group for group in loopdeck.GROUPS if group in groups) or "no block"
     description = f"{on} on transistors, tt, N = {arguments.n}, preset band {band} fine {fine}"
@@ -110,7 +111,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (bench.BenchError, loop.BenchError, measure.MeasureError, spicerun.SimulationError, loopdeck.DeckError,
-            OSError, RuntimeError, subprocess.CalledProcessError) as error:
+    except (bench.BenchError, loop.BenchError, band_table.BandTableError, measure.MeasureError,
+            spicerun.SimulationError, loopdeck.DeckError, OSError, RuntimeError, subprocess.CalledProcessError) as error:
         print(f"loop_swap: {error}", file=sys.stderr)
         sys.exit(1)

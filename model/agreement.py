@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import loop  # noqa: E402
+import loop_figures  # noqa: E402
 import loopdeck  # noqa: E402
 import spicerun  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -31,23 +32,6 @@ COMPARED_CYCLES = 100
 
 class AgreementError(Exception):
     """Model and transistor runs can't be compared."""
-
-
-def locked_integrator(times, integrator, start, end):
-    """Time average of the integrator over [start, end], in LSB."""
-    times = np.asarray(times, dtype=float)
-    integrator = np.asarray(integrator, dtype=float)
-    if times.shape != integrator.shape or times.size < 2:
-        raise AgreementError("the integrator needs one value a time point")
-    if not np.all(np.isfinite(integrator)):
-        raise AgreementError("the integrator holds a value that is not a number")
-    if not times[0] <= start < end <= times[-1] * (1 + 1e-9):
-        raise AgreementError("the lock window lies outside the run")
-    inside = (times > start) & (times < end)
-    grid = np.concatenate([[start], times[inside], [min(end, times[-1])]])
-    values = np.interp(grid, times, integrator)
-    # the recorded integrator holds its value between logic updates, so take the left value of each step
-    return float(np.sum(values[:-1] * np.diff(grid)) / (grid[-1] - grid[0]))
 
 
 def settle_cycles(errors, half_width, window=LOCKED_CYCLES):
@@ -185,9 +169,9 @@ def single_pass(path):
              "cosim": str(folder / "cosim" / "hasten_ctrl_cosim.so"),
              "osdi": str(folder / "cosim" / "dco_behavioural.osdi")}
     data, t_first, shift = loop.loop_run(env, inputs["band"], inputs["fine"], tag=request["tag"], model=model)
-    result = loop.settling(data, env["vdd"], t_first, shift, check_step=False)
+    result = loop_figures.settling(data, env["vdd"], t_first, shift, check_step=False)
     keep = {name: result[name] for name in ("lock_cycles", "integrator", "start_error", "locked", "errors", "early")}
-    keep["bands"] = loop.visited_bands(data, env["vdd"])
+    keep["bands"] = loop_figures.visited_bands(data, env["vdd"])
     (folder / f"{request['tag']}_result.json").write_text(json.dumps(keep))
     return 0
 
@@ -205,10 +189,7 @@ def compare(inputs):
         raise AgreementError(f"the model was built as {library} and {osdi}, not where the passes look")
     target = inputs["integrator"]
 
-    # The detector bench drives div from a kit buffer, while in the loop div678 drives it, and the
-    # edge moves the decision point by up to 18 ps. The model's detector therefore decides where the
-    # transistor run's does, read from its signs over the locked window.
-    detector = dict(inputs["detector"], detector_offset=locked_decision(inputs))
+    detector = dict(inputs["detector"])
     offset = first_offset(card, band, weights, target, loop.F_TARGET)
     result = None
     history = []
@@ -240,10 +221,15 @@ def main(arguments):
     offset, detector, result = compare(inputs)
     target = inputs["integrator"]
     print(f"model_offset = {offset:.6g}  (model, set so its locked integrator matches the transistor run's)")
-    print(f"model_detector_offset_ps = {detector['detector_offset'] * 1e12:.4g}  (transistors, phase error where "
-          f"the sign changes over the locked window; {inputs['detector']['detector_offset'] * 1e12:.4g} from "
-          "the detector bench)")
-    print(f"model_decision_ps = {locked_decision(result) * 1e12:.4g}  (model, the same reading of its own run)")
+    print(f"model_detector_offset_ps = {detector['detector_offset'] * 1e12:.4g}  (schematic, detector bench with "
+          "div2 and div678 driving div as in the analog top)")
+    # Both readings below are diagnostics, so one that can't be read leaves a line on stderr only.
+    for name, run, source in (("transistor_decision_ps", inputs, "transistors"), ("model_decision_ps", result, "model")):
+        try:
+            print(f"{name} = {locked_decision(run) * 1e12:.4g}  ({source}, diagnostic only: phase error where the "
+                  "sign changes over the locked window)")
+        except AgreementError as error:
+            print(f"agreement: no {name}: {error}", file=sys.stderr)
     print(f"model_locked_integrator = {result['integrator']:.4f}  (model, mean over the lock window)")
     print(f"transistor_locked_integrator = {target:.4f}  (transistors, mean over the lock window)")
     print(f"model_lock_cycles = {result['lock_cycles']:.4g}  (model, cycles from the stepped edge to lock)")

@@ -13,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import band_table  # noqa: E402
 import fit  # noqa: E402
 import loop  # noqa: E402
 import loopdeck  # noqa: E402
@@ -45,7 +46,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (model.ModelError, fit.FitError, loop.BenchError, MeasureError, SimulationError, OSError,
-            RuntimeError) as error:
+    except (model.ModelError, band_table.BandTableError, fit.FitError, loop.BenchError, MeasureError,
+            SimulationError, OSError, RuntimeError) as error:
         print(f"coldstart: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,6 @@
 """Model parameters from the corner's own block simulations: fine DAC bit weights and the detector."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -9,26 +10,38 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import band_table  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 
 FINE_BITS = 8
 FINE_CODES = 2 ** FINE_BITS - 1
 
-# detector run: one skew of the divided clock a reference cycle, alternating in sign
-DETECTOR_PERIOD = 10e-9
+# Detector run. The divided clock comes from div2 and div678 at N = 16 with the analog top's wire
+# loads, clocked from a kit buffer, and the reference through the kit buffer that drives the top's
+# ref pin. The counter has no reset, so a short first run finds its phase and the reference's
+# buffer delay, and the second places one reference edge a cycle at the skews, alternating in sign.
+DETECTOR_PERIOD = 20e-9
 DETECTOR_FIRST_EDGE = 10e-9
-# The wire load delays div at the pins by about 48 ps at tt, so the skews at the sources are
-# centred 40 ps early and reach 80 ps either way, in 2 ps steps.
-DETECTOR_SKEWS_PS = tuple(-40.0 + sign * 2.0 * step for step in range(1, 41) for sign in (-1, 1))
+DETECTOR_DIVIDE = 16
+DETECTOR_LEAD_CYCLES = 4
+# The skews at the pins are centred 20 ps early, near the decision point of the run at tt, and reach
+# 40 ps either way in 2 ps steps.
+DETECTOR_SKEWS_PS = (-20.0,) + tuple(-20.0 + sign * 2.0 * step for step in range(1, 21) for sign in (-1, 1))
 DETECTOR_SOURCE_EDGE = 100e-12
-DETECTOR_STEP = 5e-12
+# Steps of 5 ps over the whole run cost 8 CPU minutes at tt with 80 skews, so the run takes 25 ps steps and
+# a marker source puts a breakpoint every 2.5 ps over DETECTOR_MARKER_SPAN after each reference edge
+# at the source, where the sampler decides.
+DETECTOR_STEP = 25e-12
+DETECTOR_MARKER_STEP = 2.5e-12
+DETECTOR_MARKER_SPAN = 400e-12
 # skews this far from the decision point set the latency, and the readings must reach them
 DETECTOR_LARGE_PS = 5.0
 # a window wider than this means the readings do not split at one point
 DETECTOR_WINDOW_MAX_PS = 10.0
-# wire load of the analog top on div
-DIVIDED_WIRE = "12f"
+# a skew at the pins this far from its planned value means the counter's phase moved
+DETECTOR_PLACEMENT_PS = 20.0
+DETECTOR_PERIOD_TOLERANCE = 2e-12
 
 # The behavioural detector's flop and output bridge add 11 ps and half of a 50 ps edge,
 # so its retiming delay is the measured latency less these.
@@ -164,25 +177,68 @@ def clock_pwl(name, node, rises, period, vdd, high_fraction=0.5):
     return f"{name} {node} 0 pwl(\n+ {body})"
 
 
-def detector_deck(env, wrdata, skews_ps=DETECTOR_SKEWS_PS):
-    """bbpd with the reference and the divided clock through kit buffers, and the analog top's wire
-    load on div, which moves the decision point by tens of ps."""
+def top_wire(root, name):
+    """Capacitance of one estimated wire load of the analog top (cw_div and so on), as written there."""
+    path = Path(root) / "circuits" / "hasten_analog.spice"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise FitError(f"{path}: {error}") from None
+    for line in lines:
+        words = line.split()
+        if words[:1] == [name]:
+            if len(words) != 4:
+                raise FitError(f"{path}: {name} is not a two-pin capacitor")
+            return words[3]
+    raise FitError(f"{path} has no {name}")
+
+
+def lead_edges(lead=DETECTOR_LEAD_CYCLES, period=DETECTOR_PERIOD, first=DETECTOR_FIRST_EDGE):
+    """The reference's rising edges at the sources before the skewed ones."""
+    return first + period * np.arange(lead)
+
+
+def marker_pwl(reference):
+    """A source that alternates between 0 and 1 V every DETECTOR_MARKER_STEP over
+    DETECTOR_MARKER_SPAN from each reference edge, for its breakpoints alone."""
+    steps = int(round(DETECTOR_MARKER_SPAN / DETECTOR_MARKER_STEP))
+    points = ["0 0"]
+    for rise in reference:
+        points += [f"{rise + index * DETECTOR_MARKER_STEP:.7e} {index % 2}" for index in range(steps + 1)]
+    body = "\n+ ".join(" ".join(points[index:index + 8]) for index in range(0, len(points), 8))
+    return [f"vmarker marker 0 pwl(\n+ {body})", "cmarker marker 0 1f"]
+
+
+def detector_deck(env, wrdata, reference, t_stop):
+    """bbpd as in the analog top, its reference source rising at each time of reference."""
     vdd = env["vdd"]
-    reference, divided = skewed_edges(skews_ps)
-    t_stop = reference[-1] + DETECTOR_PERIOD
+    tap = DETECTOR_PERIOD / DETECTOR_DIVIDE
+    edge = DETECTOR_SOURCE_EDGE
     lines = [
         "hasten-lock detector window and latency for the loop model",
         f".include {env['header']}",
         f".include {env['netlist']}",
         f"vdd vdd 0 {vdd:g}",
+        "* the DCO tap from a kit buffer, into div2 and div678 at modulus 8",
+        f"vtap tapsrc 0 pulse(0 {vdd:g} {tap / 4:.6e} {edge:g} {edge:g} {tap / 2 - edge:.6e} {tap:.6e})",
+        "xbtap tapsrc 0 0 vdd vdd outp sky130_fd_sc_hd__buf_2",
+        f"cw_outp outp 0 {top_wire(env['root'], 'cw_outp')}",
+        "xdiv2 vdd 0 outp q qb div2",
+        f"cw_q q 0 {top_wire(env['root'], 'cw_q')}",
+        "vs0 s0src 0 0",
+        f"vs1 s1src 0 {vdd:g}",
+        "xbs0 s0src 0 0 vdd vdd s0 sky130_fd_sc_hd__buf_2",
+        "xbs1 s1src 0 0 vdd vdd s1 sky130_fd_sc_hd__buf_2",
+        "xdiv678 vdd 0 q s0 s1 div div678",
+        f"cw_div div 0 {top_wire(env['root'], 'cw_div')}",
+        "* the reference through the kit buffer of the loop's ref pin",
         clock_pwl("vrefsrc", "refsrc", reference, DETECTOR_PERIOD, vdd),
-        clock_pwl("vdivsrc", "divsrc", divided, DETECTOR_PERIOD, vdd, high_fraction=0.4),
         "xbref refsrc 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
-        "xbdiv divsrc 0 0 vdd vdd div sky130_fd_sc_hd__buf_2",
-        f"cw_div div 0 {DIVIDED_WIRE}",
         "xdut vdd 0 ref div sign bbpd",
         "* the logic's input buffer",
         "xload sign 0 0 vdd vdd sign_b sky130_fd_sc_hd__buf_2",
+        "* fine steps where the sampler decides",
+        *marker_pwl(reference),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -193,24 +249,65 @@ def detector_deck(env, wrdata, skews_ps=DETECTOR_SKEWS_PS):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", t_stop
+    return "\n".join(lines) + "\n"
 
 
-def detector_readings(times, ref, div, sign, vdd, count, period=DETECTOR_PERIOD):
+def pin_edge(edges, t_source, period=DETECTOR_PERIOD):
+    """The buffered edge that follows the source's edge at t_source, within a quarter period."""
+    edges = np.asarray(edges, dtype=float)
+    after = edges[(edges >= t_source) & (edges < t_source + period / 4)]
+    if after.size != 1:
+        raise FitError(f"{after.size} reference edges at the pin within a quarter period of the source's "
+                       f"edge at {t_source * 1e9:.3f} ns")
+    return float(after[0])
+
+
+def detector_timing(times, ref, div, vdd, sources, period=DETECTOR_PERIOD):
+    """The reference buffer's delay, source to pin, and the divided clock's last rising edge, from
+    the first run. The divided clock must keep the reference's period over its last three edges."""
+    level = vdd / 2
+    ref_edges = measure.crossings(times, ref, level, "rise")
+    delays = [pin_edge(ref_edges, source, period) - source for source in sources]
+    div_edges = measure.crossings(times, div, level, "rise")
+    if div_edges.size < 3:
+        raise FitError(f"the divided clock has {div_edges.size} rising edges in the first run")
+    periods = np.diff(div_edges[-3:])
+    if np.any(np.abs(periods - period) > DETECTOR_PERIOD_TOLERANCE):
+        raise FitError("the divided clock's last periods are " + ", ".join(f"{value * 1e9:.4f}" for value in periods)
+                       + f" ns, not {period * 1e9:g} ns")
+    return float(np.mean(delays)), float(div_edges[-1])
+
+
+def reference_plan(delay, divided, skews_ps=DETECTOR_SKEWS_PS, lead=DETECTOR_LEAD_CYCLES,
+                   period=DETECTOR_PERIOD, first=DETECTOR_FIRST_EDGE):
+    """Source edges of the skewed reference, one a cycle after the lead edges: each reference edge
+    reaches the pin skews_ps[i] before the divided clock's first edge from its own cycle's start on,
+    with the divided clock's edges a whole number of periods from divided."""
+    sources = []
+    for index, skew in enumerate(skews_ps):
+        start = first + (lead + index) * period
+        edge = divided + math.ceil((start - divided) / period - 1e-9) * period
+        sources.append(edge - skew * 1e-12 - delay)
+    every = np.concatenate([lead_edges(lead, period, first), sources])
+    if np.any(np.diff(every) < period / 2 + 2 * DETECTOR_SOURCE_EDGE):
+        raise FitError("the planned reference edges come closer than its high phase")
+    return np.array(sources)
+
+
+def detector_readings(times, ref, div, sign, vdd, sources, period=DETECTOR_PERIOD):
     """Skew at the pins (divided clock minus reference), sign read just before the next edge, and
-    the delay from the reference edge to the sign's crossing, for each of count reference edges.
-    The delay is None where the sign did not change at that edge."""
+    the delay from the reference edge to the sign's crossing, for the reference edge that follows
+    each source edge. The delay is None where the sign did not change at that edge."""
     level = vdd / 2
     ref_edges = measure.crossings(times, ref, level, "rise")
     div_edges = measure.crossings(times, div, level, "rise")
-    if ref_edges.size < count or div_edges.size < count:
-        raise FitError(f"the detector run has {ref_edges.size} reference and {div_edges.size} divided "
-                       f"edges, not {count}")
+    if div_edges.size == 0:
+        raise FitError("the detector run has no divided edge")
     sign_edges = np.sort(np.concatenate([measure.crossings(times, sign, level, "rise"),
                                          measure.crossings(times, sign, level, "fall")]))
     rows = []
-    for index in range(count):
-        t_ref = ref_edges[index]
+    for index, source in enumerate(sources):
+        t_ref = pin_edge(ref_edges, source, period)
         t_read = t_ref + 0.9 * period
         if t_read > times[-1]:
             raise FitError("the detector run ends before its last sign can be read")
@@ -219,10 +316,20 @@ def detector_readings(times, ref, div, sign, vdd, count, period=DETECTOR_PERIOD)
             raise FitError(f"the sign sits between the rails ({value:.2f} V) after edge {index}")
         moved = sign_edges[(sign_edges > t_ref) & (sign_edges < t_ref + 0.9 * period)]
         delay = float(moved[-1] - t_ref) if moved.size else None
+        divided = div_edges[np.argmin(np.abs(div_edges - t_ref))]
         # the sign is high when the divided clock is early
-        rows.append((float(div_edges[index] - t_ref), value < level, delay))
+        rows.append((float(divided - t_ref), value < level, delay))
     return rows
 
+
+def placed_skews(rows, skews_ps, tolerance_ps=DETECTOR_PLACEMENT_PS):
+    """The rows, once each skew at the pins lies within tolerance_ps of its planned value."""
+    if len(rows) != len(skews_ps):
+        raise FitError(f"{len(rows)} readings for {len(skews_ps)} skews")
+    for row, skew in zip(rows, skews_ps):
+        if not abs(row[0] * 1e12 - skew) <= tolerance_ps:
+            raise FitError(f"a skew planned at {skew:g} ps reached the pins at {row[0] * 1e12:.1f} ps")
+    return rows
 
 def detector_window(rows, large_ps=DETECTOR_LARGE_PS):
     """Decision point, window and latency from (skew, late, delay) rows.
@@ -252,20 +359,141 @@ def detector_window(rows, large_ps=DETECTOR_LARGE_PS):
     return {"offset": offset, "window": right - left, "latency": max(delays)}
 
 
-def detector_parameters(env):
-    """Decision point, window and latency of the detector's schematic at the corner."""
+def detector_run(env, tag, reference, t_stop):
     folder = env["folder"]
-    deck = os.path.join(folder, "fit_detector.sp")
-    wave = os.path.join(folder, "fit_detector.txt")
-    text, t_stop = detector_deck(env, wave)
+    deck = os.path.join(folder, f"{tag}.sp")
+    wave = os.path.join(folder, f"{tag}.txt")
     with open(deck, "w") as handle:
-        handle.write(text)
-    spicerun.run(deck, os.path.join(folder, "fit_detector.log"), timeout_s=600)
+        handle.write(detector_deck(env, wave, reference, t_stop))
+    spicerun.run(deck, os.path.join(folder, f"{tag}.log"), timeout_s=900)
     data = measure.read_wrdata(wave)
     spicerun.check_span(data, t_stop, wave)
-    rows = detector_readings(data["time"], data["v(ref)"], data["v(div)"], data["v(sign)"], env["vdd"],
-                             len(DETECTOR_SKEWS_PS))
-    return detector_window(rows)
+    return data
+
+
+def detector_parameters(env):
+    """Decision point, window and latency of the detector's schematic at the corner."""
+    vdd = env["vdd"]
+    lead = lead_edges(DETECTOR_LEAD_CYCLES + 2)
+    data = detector_run(env, "fit_detector_phase", lead, lead[-1] + DETECTOR_PERIOD)
+    delay, divided = detector_timing(data["time"], data["v(ref)"], data["v(div)"], vdd, lead)
+
+    sources = reference_plan(delay, divided)
+    data = detector_run(env, "fit_detector", np.concatenate([lead_edges(), sources]), sources[-1] + DETECTOR_PERIOD)
+    rows = detector_readings(data["time"], data["v(ref)"], data["v(div)"], data["v(sign)"], vdd, sources)
+    return detector_window(placed_skews(rows, DETECTOR_SKEWS_PS))
+
+
+# Fine path lag for the loop model. The model's DCO takes a new fine code at the analog top's pins
+# and follows it with a first-order lag, while the transistor path adds the input buffer, the DAC's
+# settling into vtune and the ring's response. A run from the settled band 0 state at fine 128 steps
+# the code down by 64 and back, as the ACQUIRE ladder does, and reads each step from the straight
+# lines that the DCO's phase follows before the step and once it has settled: where the two lines
+# cross, less the step time, is the lag that leaves the same phase behind.
+# A window starts LAG_SETTLE after its step, five times the longest lag that the bench accepts, so
+# that a first-order lag has left less than 1 % of the step.
+LAG_CODES = (128, 64, 128)
+LAG_STEPS = (10e-9, 38e-9)
+LAG_SETTLE = 15e-9
+LAG_STOP = 65e-9
+LAG_GUARD = 0.5e-9
+# the fit of a window may leave no edge further than this from its line, in cycles
+LAG_RESIDUAL = 0.01
+# the held code's frequency may move by no more than this share of the step between its two windows
+LAG_DRIFT = 0.05
+LAG_MIN_EDGES = 6
+
+
+def lag_windows(steps=LAG_STEPS, settle=LAG_SETTLE, stop=LAG_STOP, guard=LAG_GUARD):
+    """The settled window before the first step, and one after each step."""
+    starts = [guard] + [step + settle for step in steps]
+    ends = [step - guard for step in steps] + [stop]
+    if any(end <= start for start, end in zip(starts, ends)):
+        raise FitError("a lag window has no room between its step and the next")
+    return list(zip(starts, ends))
+
+
+def phase_line(edges, start, end):
+    """Frequency in Hz and phase at t = 0 in cycles of the line through the rising edges inside
+    [start, end], counting each edge one cycle on."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= end)]
+    if inside.size < LAG_MIN_EDGES:
+        raise FitError(f"{inside.size} edges between {start * 1e9:.3g} and {end * 1e9:.3g} ns, "
+                         f"not the {LAG_MIN_EDGES} that a phase line needs")
+    count = np.flatnonzero(edges >= start)[0] + np.arange(inside.size)
+    frequency, phase = np.polyfit(inside, count, 1)
+    residual = np.max(np.abs(count - (frequency * inside + phase)))
+    if residual > LAG_RESIDUAL:
+        raise FitError(f"the phase leaves its line by {residual:.3g} cycles between "
+                         f"{start * 1e9:.3g} and {end * 1e9:.3g} ns")
+    return float(frequency), float(phase)
+
+
+def step_lags(edges, steps=LAG_STEPS, settle=LAG_SETTLE, stop=LAG_STOP):
+    """Lag of the DCO's phase behind each code step, from the rising edges of its output."""
+    lines = [phase_line(edges, start, end) for start, end in lag_windows(steps, settle, stop)]
+    first, last = lines[0][0], lines[-1][0]
+    lags = []
+    for step, before, after in zip(steps, lines, lines[1:]):
+        change = after[0] - before[0]
+        if abs(change) < 1e-3 * before[0]:
+            raise FitError(f"the code step at {step * 1e9:.3g} ns moved the frequency by {change:.4g} Hz")
+        if abs(last - first) > LAG_DRIFT * abs(change):
+            raise FitError(f"the held code's frequency moved {last - first:.4g} Hz between its windows")
+        # the lines cross where the phase that the old frequency would have reached meets the new one
+        crossing = (before[1] - after[1]) / change
+        lag = crossing - step
+        if not 0 < lag <= settle / 5:
+            raise FitError(f"a lag of {lag * 1e9:.3g} ns at the step at {step * 1e9:.3g} ns lies outside "
+                             f"0 to {settle / 5 * 1e9:.3g} ns, the longest that the windows leave settled")
+        lags.append(lag)
+    return lags
+
+
+def lag_deck(env, snapshot, wave):
+    vdd = env["vdd"]
+    changes = list(zip((0.0,) + LAG_STEPS, LAG_CODES))
+    lines = band_table.table_top(env, ["* every node from the end of the band 0 run"]
+                      + [f".ic v({node})={value:.9g}" for node, value in sorted(snapshot.items())])
+    lines += [*band_table.code_pwl("band", 5, [(0.0, 0)], vdd), *band_table.code_pwl("fine", 8, changes, vdd),
+              f"tran {band_table.TABLE_STEP:.4g} {LAG_STOP:.6g} 0 {band_table.TABLE_STEP:.4g} uic",
+              f"wrdata {wave} v(clk_out)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fine_path_lag(env, tag="fine_lag"):
+    """Lags of the steps to the faster and back to the slower code, in s, with the bank settled."""
+    folder = env["folder"]
+    wave = os.path.join(folder, f"{tag}.txt")
+    if os.path.exists(wave):
+        os.remove(wave)
+    deck = os.path.join(folder, f"{tag}.sp")
+    with open(deck, "w") as handle:
+        handle.write(lag_deck(env, band_table.table_snapshot(env, "table_bands"), wave))
+    spicerun.run(deck, os.path.join(folder, f"{tag}.log"), timeout_s=1200)
+    data = measure.read_wrdata(wave)
+    spicerun.check_span(data, LAG_STOP, wave)
+    return step_lags(measure.crossings(data["time"], data["v(clk_out)"], env["vdd"] / 2, "rise"))
+
+
+def print_lag(lags, corner):
+    source = (f"(schematic, analog top from its pins, fine {LAG_CODES[0]} to {LAG_CODES[1]} and back "
+              f"in band 0, {corner})")
+    print(f"fine_lag_fast_ns = {lags[0] * 1e9:.4g}  {source}")
+    print(f"fine_lag_slow_ns = {lags[1] * 1e9:.4g}  {source}")
+    print(f"fine_lag_ns = {np.mean(lags) * 1e9:.4g}  (the model's first-order lag, mean of the two)")
+    return float(np.mean(lags))
+
+
+def start_block_fits(env, pool):
+    """Start the fine DAC sweep, the detector run and the fine path lag on pool, once the band 0
+    snapshot that the lag starts from is there. Returns a function that waits for the three and
+    gives the DAC's bit weights, the detector's parameters and the lags."""
+    band_table.table_snapshot(env, "table_bands")
+    futures = (pool.submit(dac_weights, env), pool.submit(detector_parameters, env),
+               pool.submit(fine_path_lag, env))
+    return lambda: tuple(future.result() for future in futures)
 
 
 def card_parameters(weights, detector, lag):

@@ -402,13 +402,13 @@ def band_tables(env, targets=()):
     corner = env["corner"]
     table = band_table.BandTable(env)
     band, *held = table.nearest([loop.F_TARGET, *targets])
-    fine_frequencies = loop.table_frequencies(env, [(band, code) for code in loop.FINE_POINTS], "table_fine")
-    gain, nonlinearity = fine_parameters(loop.FINE_POINTS, fine_frequencies)
-    for code, frequency in zip(loop.FINE_POINTS, fine_frequencies):
+    fine_frequencies = band_table.table_frequencies(env, [(band, code) for code in band_table.FINE_POINTS], "table_fine")
+    gain, nonlinearity = fine_parameters(band_table.FINE_POINTS, fine_frequencies)
+    for code, frequency in zip(band_table.FINE_POINTS, fine_frequencies):
         print(f"fine_{code}_mhz = {frequency / 1e6:.6g}  (schematic, fine table at band {band}, {corner})")
     print(f"kfine_mhz_per_lsb = {gain / 1e6:.6g}  (schematic, fine table at band {band}, end points)")
     print(f"fine_nonlinearity_lsb = {nonlinearity:.4g}  (schematic, fine table at band {band}, "
-          f"{len(loop.FINE_POINTS)} codes against their end-point line)")
+          f"{len(band_table.FINE_POINTS)} codes against their end-point line)")
     return table, band, fine_frequencies, held
 
 
@@ -416,7 +416,7 @@ def measured_blocks(env, targets=()):
     """Band and fine tables (band_tables), with the fine DAC's bit weights, the detector's
     parameters and the fine path's lags measured beside them."""
     with ThreadPoolExecutor(max_workers=3) as pool:
-        fits = loop.start_block_fits(env, pool)
+        fits = fit.start_block_fits(env, pool)
         table, band, fine_frequencies, held = band_tables(env, targets)
         weights, detector, lags = fits()
     return table, band, fine_frequencies, held, weights, detector, lags
@@ -437,16 +437,16 @@ class Fitted:
 
     def refresh(self):
         """Write the table's bands into the card, once more of them are measured."""
-        self.card.update(dco_card(self.table.full(), self.band, loop.FINE_POINTS, self.fine_frequencies))
+        self.card.update(dco_card(self.table.full(), self.band, band_table.FINE_POINTS, self.fine_frequencies))
 
 
 def fitted_card(env, targets=()):
     """The corner's measurements (measured_blocks), printed, and the model built from them (Fitted)."""
     table, band, fine_frequencies, held, weights, detector, lags = measured_blocks(env, targets)
     cpu = measurement_cpu_seconds(spicerun.RUN_CPU_SECONDS)
-    card = dco_card(table.full(), band, loop.FINE_POINTS, fine_frequencies)
+    card = dco_card(table.full(), band, band_table.FINE_POINTS, fine_frequencies)
     fit.print_parameters(weights, detector, env["corner"])
-    lag = loop.print_lag(lags, env["corner"])
+    lag = fit.print_lag(lags, env["corner"])
     oscillator, stand_in = fit.card_parameters(weights, detector, lag)
     card.update(oscillator)
     return Fitted(card, stand_in, table, band, fine_frequencies, held, cpu)
@@ -822,6 +822,7 @@ def finish(bench, started, errors, parts):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ModelError, fit.FitError, loop.BenchError, MeasureError, SimulationError, OSError, RuntimeError) as error:
+    except (ModelError, band_table.BandTableError, fit.FitError, loop.BenchError, MeasureError, SimulationError,
+            OSError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

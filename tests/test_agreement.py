@@ -10,35 +10,6 @@ BINARY = [1, 2, 4, 8, 16, 32, 64, 128]
 CARD = {"f_lo_3": 900e6, "f_hi_3": 700e6}
 
 
-# locked integrator
-def test_locked_integrator_known_answer():
-    times = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    integrator = np.array([10.0, 10.0, 12.0, 12.0, 12.0])
-    # 10 over [0, 2), 12 over [2, 4]
-    assert agreement.locked_integrator(times, integrator, 0.0, 4.0) == pytest.approx(11.0)
-    assert agreement.locked_integrator(times, integrator, 1.0, 3.0) == pytest.approx(11.0)
-    assert agreement.locked_integrator(times, integrator, 2.0, 4.0) == pytest.approx(12.0)
-
-
-def test_locked_integrator_weights_time_not_points():
-    # many points while it sits at 10, few at 14: the time average is 12
-    times = np.concatenate([np.linspace(0, 1, 101), [1.5, 2.0]])
-    integrator = np.concatenate([np.full(100, 10.0), [14.0, 14.0, 14.0]])
-    assert agreement.locked_integrator(times, integrator, 0.0, 2.0) == pytest.approx(12.0, abs=1e-9)
-
-
-def test_locked_integrator_rejects_bad_input():
-    times = np.array([0.0, 1.0, 2.0])
-    with pytest.raises(agreement.AgreementError):
-        agreement.locked_integrator(times, np.array([1.0, 2.0]), 0.0, 2.0)
-    with pytest.raises(agreement.AgreementError):
-        agreement.locked_integrator(times, np.array([1.0, np.nan, 2.0]), 0.0, 2.0)
-    with pytest.raises(agreement.AgreementError):
-        agreement.locked_integrator(times, np.array([1.0, 1.0, 2.0]), 0.5, 3.0)
-    with pytest.raises(agreement.AgreementError):
-        agreement.locked_integrator(times, np.array([1.0, 1.0, 2.0]), 1.5, 1.0)
-
-
 # settling error
 def test_settle_error_is_a_share_of_the_transistor_figure():
     assert agreement.settle_error_pct(120, 100) == pytest.approx(20.0)

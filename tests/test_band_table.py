@@ -12,7 +12,7 @@ def falling(band):
 
 
 class Stub:
-    """Stands in for loop.table_frequencies and keeps each table it was asked for."""
+    """Stands in for band_table.table_frequencies and keeps each table it was asked for."""
 
     def __init__(self, frequency_of, count=None):
         self.frequency_of = frequency_of

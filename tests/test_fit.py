@@ -107,10 +107,15 @@ def detector_waves(skews_ps, decision_ps, latency, vdd=1.8):
     return times, square(times, reference, period, vdd), square(times, divided, period, vdd), sign
 
 
+def sources_of(skews_ps, delay=0.13e-9):
+    """Source edges that reach the pins of detector_waves after the reference buffer's delay."""
+    return fit.skewed_edges(skews_ps)[0] - delay
+
+
 def test_detector_readings_known_answer():
     skews = [-4, 4, -6, 6, -8, 8]
     times, ref, div, sign = detector_waves(skews, 0.0, 1.5e-9)
-    rows = fit.detector_readings(times, ref, div, sign, 1.8, len(skews))
+    rows = fit.detector_readings(times, ref, div, sign, 1.8, sources_of(skews))
     assert [row[0] * 1e12 for row in rows] == pytest.approx(skews, abs=0.01)
     assert [row[1] for row in rows] == [False, True, False, True, False, True]
     assert [row[2] for row in rows] == pytest.approx([1.5e-9] * 6, abs=2e-12)
@@ -120,14 +125,14 @@ def test_detector_readings_reject_a_short_run():
     skews = [-4, 4, -6, 6]
     times, ref, div, sign = detector_waves(skews, 0.0, 1.5e-9)
     with pytest.raises(fit.FitError):
-        fit.detector_readings(times, ref, div, sign, 1.8, len(skews) + 1)
+        fit.detector_readings(times, ref, div, sign, 1.8, sources_of(skews + [8]))
 
 
 def test_detector_readings_reject_a_sign_between_the_rails():
     skews = [-4, 4, -6, 6]
     times, ref, div, sign = detector_waves(skews, 0.0, 1.5e-9)
     with pytest.raises(fit.FitError):
-        fit.detector_readings(times, ref, div, 0.5 * sign + 0.45, 1.8, len(skews))
+        fit.detector_readings(times, ref, div, 0.5 * sign + 0.45, 1.8, sources_of(skews))
 
 
 # 1 ps steps to 40 ps either way, alternating in sign
@@ -186,10 +191,98 @@ def test_detector_window_rejects_one_sided_readings():
         fit.detector_window(rows_for(0.0)[:3])
 
 
-def test_product_skews_straddle_the_wire_loaded_decision_point():
-    # the sources are centred 40 ps early, and div arrives about 48 ps late at the pins
-    pins = np.array(fit.DETECTOR_SKEWS_PS) + 48
-    assert pins.min() < -23 - 2 * fit.DETECTOR_LARGE_PS and pins.max() > -23 + 2 * fit.DETECTOR_LARGE_PS
+@pytest.mark.parametrize("decision_ps", [-30.3, -18.8, 2.3])
+def test_product_skews_reach_past_each_corner_decision_point(decision_ps):
+    # the kit-buffer bench's ss figure, this bench's tt figure and the transistor loop's ff reading
+    skews = np.array(fit.DETECTOR_SKEWS_PS)
+    assert skews.min() < decision_ps - 2 * fit.DETECTOR_LARGE_PS
+    assert skews.max() > decision_ps + 2 * fit.DETECTOR_LARGE_PS
+    assert np.all(np.diff(np.sort(skews)) == pytest.approx(2.0))
+
+
+def test_reference_plan_places_each_skew_before_the_divided_edge():
+    skews = [-24.0, -16.0, -26.0]
+    divided, delay = 13.7e-9, 0.15e-9
+    sources = fit.reference_plan(delay, divided, skews)
+    period = fit.DETECTOR_PERIOD
+    for index, (source, skew) in enumerate(zip(sources, skews)):
+        start = fit.DETECTOR_FIRST_EDGE + (fit.DETECTOR_LEAD_CYCLES + index) * period
+        # the divided edge from the cycle's start on, skew after the reference at the pin
+        edge = divided + 4 * period + index * period
+        assert edge >= start
+        assert edge - (source + delay) == pytest.approx(skew * 1e-12, abs=1e-16)
+
+
+def test_reference_plan_keeps_the_edges_apart():
+    # a divided edge just after a lead edge would put the first skewed edge a cycle on, not on top of it
+    sources = fit.reference_plan(0.15e-9, fit.DETECTOR_FIRST_EDGE + 0.01e-9, [-20.0, 20.0])
+    assert sources[0] > fit.lead_edges()[-1] + fit.DETECTOR_PERIOD / 2
+    with pytest.raises(fit.FitError):
+        fit.reference_plan(15e-9, 13.7e-9, [-20.0, 20.0])
+
+
+def test_detector_timing_known_answer():
+    period = fit.DETECTOR_PERIOD
+    sources = fit.lead_edges(6)
+    times = np.arange(0, sources[-1] + period, 1e-12)
+    ref = square(times, sources + 0.14e-9, period, 1.8)
+    divided = 3.3e-9 + period * np.arange(7)
+    delay, last = fit.detector_timing(times, ref, square(times, divided, period, 1.8), 1.8, sources)
+    assert delay == pytest.approx(0.14e-9, abs=1e-12)
+    assert last == pytest.approx(divided[-1], abs=1e-12)
+
+
+def test_detector_timing_rejects_a_divided_clock_off_the_period():
+    period = fit.DETECTOR_PERIOD
+    sources = fit.lead_edges(6)
+    times = np.arange(0, sources[-1] + period, 1e-12)
+    ref = square(times, sources + 0.14e-9, period, 1.8)
+    # a counter at divide-by-7 in the last cycles
+    divided = 3.3e-9 + period * np.arange(7) * np.where(np.arange(7) > 4, 7 / 8, 1)
+    with pytest.raises(fit.FitError):
+        fit.detector_timing(times, ref, square(times, divided, period, 1.8), 1.8, sources)
+    with pytest.raises(fit.FitError):
+        fit.detector_timing(times, np.zeros_like(times), square(times, 3.3e-9 + period * np.arange(7), period, 1.8),
+                            1.8, sources)
+
+
+def test_placed_skews_refuse_a_moved_counter():
+    rows = [(-22e-12, False, 1.7e-9), (-18e-12, True, 1.7e-9)]
+    assert fit.placed_skews(rows, [-22.0, -18.0]) == rows
+    # a skew 2.5 ns off, as from a counter whose phase moved by a tap period
+    with pytest.raises(fit.FitError):
+        fit.placed_skews([(2.478e-9, True, 1.7e-9), rows[1]], [-22.0, -18.0])
+    with pytest.raises(fit.FitError):
+        fit.placed_skews(rows, [-22.0])
+
+
+def test_top_wire_reads_the_analog_top(tmp_path):
+    root = fit.ROOT
+    assert fit.top_wire(root, "cw_div") == "12f"
+    assert fit.top_wire(root, "cw_q") == "6f"
+    with pytest.raises(fit.FitError):
+        fit.top_wire(root, "cw_none")
+    with pytest.raises(fit.FitError):
+        fit.top_wire(tmp_path, "cw_div")
+
+
+def test_detector_deck_drives_div_from_the_counter():
+    env = {"vdd": 1.8, "header": "h.spice", "netlist": "n.spice", "root": str(fit.ROOT)}
+    text = fit.detector_deck(env, "det.txt", fit.lead_edges(), 100e-9)
+    assert "xdiv678 vdd 0 q s0 s1 div div678" in text and "cw_div div 0 12f" in text
+    assert "xbref refsrc 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2" in text
+    assert "xdut vdd 0 ref div sign bbpd" in text
+    assert "xbdiv" not in text
+
+
+def test_marker_breakpoints_follow_each_edge():
+    line = fit.marker_pwl([10e-9, 30e-9])[0]
+    points = line.replace("\n+", " ").split("pwl(")[1].rstrip(")").split()
+    times = np.array([float(value) for value in points[0::2]])
+    steps = int(round(fit.DETECTOR_MARKER_SPAN / fit.DETECTOR_MARKER_STEP)) + 1
+    assert times.size == 1 + 2 * steps
+    assert times[1] == pytest.approx(10e-9) and times[steps + 1] == pytest.approx(30e-9)
+    assert np.diff(times[1:steps + 1]) == pytest.approx(fit.DETECTOR_MARKER_STEP, rel=1e-3)
 
 
 def test_card_parameters():

@@ -3,7 +3,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import band_table
+import fit
 import loop
+import loop_figures
 import measure
 from measure import MeasureError
 
@@ -28,23 +31,23 @@ def test_visited_bands_read_the_bus_where_every_bit_is_clear():
     vdd = 1.8
     codes = [0, 16, 16, 8, 12, 13]
     data = {f"v(band{bit})": np.array([vdd * ((code >> bit) & 1) for code in codes]) for bit in range(5)}
-    assert loop.visited_bands(data, vdd) == [0, 8, 12, 13, 16]
+    assert loop_figures.visited_bands(data, vdd) == [0, 8, 12, 13, 16]
     # a point caught mid-edge reads no band
     data["v(band2)"] = np.append(data["v(band2)"], 0.9)
     for bit in (0, 1, 3, 4):
         data[f"v(band{bit})"] = np.append(data[f"v(band{bit})"], vdd * ((13 >> bit) & 1))
-    assert loop.visited_bands(data, vdd) == [0, 8, 12, 13, 16]
+    assert loop_figures.visited_bands(data, vdd) == [0, 8, 12, 13, 16]
 
 
 def test_visited_bands_fail_where_no_point_is_clear_of_mid_supply():
     data = {f"v(band{bit})": np.full(4, 0.9) for bit in range(5)}
-    with pytest.raises(loop.BenchError):
-        loop.visited_bands(data, 1.8)
+    with pytest.raises(MeasureError):
+        loop_figures.visited_bands(data, 1.8)
 
 
 def test_visited_bands_fail_without_the_bus():
     with pytest.raises(KeyError):
-        loop.visited_bands({"v(band0)": np.zeros(3)}, 1.8)
+        loop_figures.visited_bands({"v(band0)": np.zeros(3)}, 1.8)
 
 
 def test_choose_band_either_order():
@@ -125,20 +128,94 @@ def test_acquire_edge_fails_without_bias_settle_or_off_the_falling_edge():
 def test_lock_window_held_and_dropped():
     times = np.arange(0.0, 4e-6, 1e-9)
     lock = times >= 2e-6
-    start, end, held, t_lock = loop.lock_window(times, lock, 1e-6, times[-1])
+    start, end, held, t_lock = loop_figures.lock_window(times, lock, 1e-6, times[-1])
     assert (start, held) == (pytest.approx(2e-6), True)
-    assert end == pytest.approx(2e-6 + loop.WINDOW_CYCLES * T)
+    assert end == pytest.approx(2e-6 + loop_figures.WINDOW_CYCLES * T)
     dropped = lock & ~((times > 2.5e-6) & (times < 2.6e-6))
-    assert loop.lock_window(times, dropped, 1e-6, times[-1])[2] is False
+    assert loop_figures.lock_window(times, dropped, 1e-6, times[-1])[2] is False
 
 
 def test_lock_window_without_lock_or_cut_short():
     times = np.arange(0.0, 4e-6, 1e-9)
-    start, end, held, t_lock = loop.lock_window(times, np.zeros_like(times, dtype=bool), 1e-6, times[-1])
+    start, end, held, t_lock = loop_figures.lock_window(times, np.zeros_like(times, dtype=bool), 1e-6, times[-1])
     assert (held, t_lock) == (False, None)
-    assert end - start == pytest.approx(loop.WINDOW_CYCLES * T)
+    assert end - start == pytest.approx(loop_figures.WINDOW_CYCLES * T)
     late = times >= 3.5e-6
-    assert loop.lock_window(times, late, 1e-6, times[-1])[2] is False
+    assert loop_figures.lock_window(times, late, 1e-6, times[-1])[2] is False
+
+
+# reference edges of the TIE window with lock high
+def lock_run(lock_of_time, cycles=100):
+    """A run with the reference rising every T from 10 ns and the lock output of lock_of_time."""
+    times = np.arange(0.0, 10e-9 + cycles * T, 0.1e-9)
+    phase = (times - 10e-9) % T
+    ref = np.where((times >= 10e-9) & (phase < T / 2), 1.8, 0.0)
+    return {"time": times, "v(ref)": ref, "lock": np.where(lock_of_time(times), 1.0, 0.0)}
+
+
+# lock rises after the falling edge of cycle 20, as the sequencer moves it
+T_LOCK = 10e-9 + 20.5 * T + 0.3e-9
+
+
+def test_tie_cycles_counts_every_edge_with_lock_high():
+    data = lock_run(lambda t: t >= T_LOCK)
+    end = T_LOCK + loop_figures.WINDOW_CYCLES * T
+    assert loop_figures.tie_cycles(data, 1.8, T_LOCK, end) == 60
+
+
+def test_tie_cycles_leave_out_the_edges_where_lock_fell():
+    # lock low from the falling edge of cycle 40 to that of cycle 45: five rising edges read it low
+    low_from, low_to = 10e-9 + 40.5 * T + 0.3e-9, 10e-9 + 45.5 * T + 0.3e-9
+    data = lock_run(lambda t: (t >= T_LOCK) & ~((t >= low_from) & (t < low_to)))
+    end = T_LOCK + loop_figures.WINDOW_CYCLES * T
+    assert loop_figures.tie_cycles(data, 1.8, T_LOCK, end) == 55
+
+
+def test_tie_cycles_of_a_window_past_the_run_or_without_lock():
+    data = lock_run(lambda t: t >= T_LOCK, cycles=50)
+    assert loop_figures.tie_cycles(data, 1.8, T_LOCK, T_LOCK + loop_figures.WINDOW_CYCLES * T) == 29
+    data = lock_run(lambda t: t < 0)
+    assert loop_figures.tie_cycles(data, 1.8, T_LOCK, T_LOCK + loop_figures.WINDOW_CYCLES * T) == 0
+
+
+def test_tie_cycles_fail_without_the_lock_trace():
+    data = lock_run(lambda t: t >= T_LOCK)
+    del data["lock"]
+    with pytest.raises(MeasureError):
+        loop_figures.tie_cycles(data, 1.8, T_LOCK, T_LOCK + loop_figures.WINDOW_CYCLES * T)
+    data = lock_run(lambda t: t >= T_LOCK)
+    data["lock"] = data["lock"][:-5]
+    with pytest.raises(MeasureError):
+        loop_figures.tie_cycles(data, 1.8, T_LOCK, T_LOCK + loop_figures.WINDOW_CYCLES * T)
+
+
+# locked integrator
+def test_locked_integrator_known_answer():
+    times = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    integrator = np.array([10.0, 10.0, 12.0, 12.0, 12.0])
+    # 10 over [0, 2), 12 over [2, 4]
+    assert loop_figures.locked_integrator(times, integrator, 0.0, 4.0) == pytest.approx(11.0)
+    assert loop_figures.locked_integrator(times, integrator, 1.0, 3.0) == pytest.approx(11.0)
+    assert loop_figures.locked_integrator(times, integrator, 2.0, 4.0) == pytest.approx(12.0)
+
+
+def test_locked_integrator_weights_time_not_points():
+    # many points while it sits at 10, few at 14: the time average is 12
+    times = np.concatenate([np.linspace(0, 1, 101), [1.5, 2.0]])
+    integrator = np.concatenate([np.full(100, 10.0), [14.0, 14.0, 14.0]])
+    assert loop_figures.locked_integrator(times, integrator, 0.0, 2.0) == pytest.approx(12.0, abs=1e-9)
+
+
+def test_locked_integrator_rejects_bad_input():
+    times = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(MeasureError):
+        loop_figures.locked_integrator(times, np.array([1.0, 2.0]), 0.0, 2.0)
+    with pytest.raises(MeasureError):
+        loop_figures.locked_integrator(times, np.array([1.0, np.nan, 2.0]), 0.0, 2.0)
+    with pytest.raises(MeasureError):
+        loop_figures.locked_integrator(times, np.array([1.0, 1.0, 2.0]), 0.5, 3.0)
+    with pytest.raises(MeasureError):
+        loop_figures.locked_integrator(times, np.array([1.0, 1.0, 2.0]), 1.5, 1.0)
 
 
 def square(edges, duration, step=2e-12, width=5e-9):
@@ -166,10 +243,10 @@ def test_phase_errors_need_edges():
 
 def test_widest_step_inside_the_window():
     times = np.array([0.0, 1e-12, 3e-12, 4e-12, 10e-12, 11e-12])
-    assert loop.widest_step(times, 0.0, 4e-12) == pytest.approx(2e-12)
-    assert loop.widest_step(times, 3e-12, 11e-12) == pytest.approx(6e-12)
-    with pytest.raises(loop.BenchError):
-        loop.widest_step(times, 20e-12, 30e-12)
+    assert loop_figures.widest_step(times, 0.0, 4e-12) == pytest.approx(2e-12)
+    assert loop_figures.widest_step(times, 3e-12, 11e-12) == pytest.approx(6e-12)
+    with pytest.raises(MeasureError):
+        loop_figures.widest_step(times, 20e-12, 30e-12)
 
 
 def test_pause_lines_are_not_failures():
@@ -212,17 +289,17 @@ def test_behavioural_top_needs_one_instance():
 # the step at the detector's reference input
 def test_detector_reference_edge_follows_the_source_edge():
     edges = 10e-9 + 0.13e-9 + T * np.arange(40)
-    assert loop.detector_reference_edge(edges, 10e-9 + 5 * T) == pytest.approx(10.13e-9 + 5 * T)
+    assert loop_figures.detector_reference_edge(edges, 10e-9 + 5 * T) == pytest.approx(10.13e-9 + 5 * T)
     # an edge before the source's one is not its buffered edge
-    with pytest.raises(loop.BenchError):
-        loop.detector_reference_edge(edges, 10.2e-9 + 5 * T)
+    with pytest.raises(MeasureError):
+        loop_figures.detector_reference_edge(edges, 10.2e-9 + 5 * T)
 
 
 def test_detector_reference_edge_missing_fails():
-    with pytest.raises(loop.BenchError):
-        loop.detector_reference_edge(np.array([]), 100e-9)
-    with pytest.raises(loop.BenchError):
-        loop.detector_reference_edge(np.array([50e-9]), 10e-9)
+    with pytest.raises(MeasureError):
+        loop_figures.detector_reference_edge(np.array([]), 100e-9)
+    with pytest.raises(MeasureError):
+        loop_figures.detector_reference_edge(np.array([50e-9]), 10e-9)
 
 
 @pytest.mark.parametrize("delay", [0.13e-9, 0.21e-9])
@@ -233,7 +310,7 @@ def test_buffer_delay_known_answer(delay):
 
 def test_buffer_delay_needs_the_buffered_edge():
     edges = loop.loopdeck.FIRST_EDGE + 0.13e-9 + T * np.arange(20)
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(MeasureError):
         loop.buffer_delay(edges, 700.5e-9)
 
 
@@ -250,11 +327,11 @@ def test_shift_against_the_detector_edge_gives_300_ps_there(delay):
 
 
 def test_placed_step_within_10_ps_either_way():
-    assert loop.placed_step(309e-12) == pytest.approx(309e-12)
-    assert loop.placed_step(291e-12) == pytest.approx(291e-12)
+    assert loop_figures.placed_step(309e-12) == pytest.approx(309e-12)
+    assert loop_figures.placed_step(291e-12) == pytest.approx(291e-12)
     for error in (311e-12, 289e-12, 170e-12, -300e-12, 600e-12, float("nan")):
-        with pytest.raises(loop.BenchError):
-            loop.placed_step(error)
+        with pytest.raises(MeasureError):
+            loop_figures.placed_step(error)
 
 
 def test_start_error_read_at_the_detector():
@@ -263,70 +340,70 @@ def test_start_error_read_at_the_detector():
     _, div = square([750.43e-9, 770.43e-9, 790.43e-9], 800e-9, step=1e-12)
     data = {"time": t, "v(ref)": ref, "v(xana.div)": div}
     edges = loop.measure.crossings(t, ref, 0.9, "rise")
-    t_detector = loop.detector_reference_edge(edges, 770e-9)
-    assert loop.placed_step(loop.phase_error(data, 1.8, t_detector)) == pytest.approx(300e-12, abs=2e-12)
+    t_detector = loop_figures.detector_reference_edge(edges, 770e-9)
+    assert loop_figures.placed_step(loop_figures.phase_error(data, 1.8, t_detector)) == pytest.approx(300e-12, abs=2e-12)
     # the divided clock early by as much is refused, not read as its size
     _, early = square([749.83e-9, 769.83e-9, 789.83e-9], 800e-9, step=1e-12)
-    with pytest.raises(loop.BenchError):
-        loop.placed_step(loop.phase_error({**data, "v(xana.div)": early}, 1.8, t_detector))
+    with pytest.raises(MeasureError):
+        loop_figures.placed_step(loop_figures.phase_error({**data, "v(xana.div)": early}, 1.8, t_detector))
 
 
 # band table runs from the settled band 0 state
 def test_table_runs_group_one_band_and_time_its_windows():
-    runs = loop.table_runs([(0, 128), (6, 0), (6, 64), (6, 255)])
+    runs = band_table.table_runs([(0, 128), (6, 0), (6, 64), (6, 255)])
     assert [band for band, _, _ in runs] == [0, 6]
     (fine, start, end, group), = runs[0][1]
-    assert (fine, start, group) == (128, pytest.approx(loop.TABLE_START_PERIODS * loop.slow_period(0)), 4)
-    assert end - start == pytest.approx(loop.TABLE_WINDOW_PERIODS * loop.slow_period(0))
+    assert (fine, start, group) == (128, pytest.approx(band_table.TABLE_START_PERIODS * band_table.slow_period(0)), 4)
+    assert end - start == pytest.approx(band_table.TABLE_WINDOW_PERIODS * band_table.slow_period(0))
     slots = runs[1][1]
     assert [(fine, group) for fine, _, _, group in slots] == [(0, 4), (64, 4), (255, 4)]
     # a fine code other than the starting state's waits for the DAC, as does each further code
-    assert slots[0][1] == pytest.approx(loop.TABLE_FINE_SETTLE)
-    assert slots[1][1] - slots[0][2] == pytest.approx(loop.TABLE_FINE_SETTLE)
+    assert slots[0][1] == pytest.approx(band_table.TABLE_FINE_SETTLE)
+    assert slots[1][1] - slots[0][2] == pytest.approx(band_table.TABLE_FINE_SETTLE)
     assert runs[1][2] == pytest.approx(slots[-1][2])
-    assert slots[0][2] - slots[0][1] == pytest.approx(loop.TABLE_FINE_WINDOW_PERIODS * loop.slow_period(6))
+    assert slots[0][2] - slots[0][1] == pytest.approx(band_table.TABLE_FINE_WINDOW_PERIODS * band_table.slow_period(6))
 
 
 def test_table_runs_keep_a_band_that_returns_apart():
-    assert [band for band, _, _ in loop.table_runs([(3, 128), (4, 128), (3, 128)])] == [3, 4, 3]
+    assert [band for band, _, _ in band_table.table_runs([(3, 128), (4, 128), (3, 128)])] == [3, 4, 3]
 
 
 def test_table_parts_split_at_run_boundaries_in_order():
-    settings = [(band, 128) for band in range(32)] + [(6, code) for code in loop.FINE_POINTS]
-    parts = loop.table_parts(settings, 4)
+    settings = [(band, 128) for band in range(32)] + [(6, code) for code in band_table.FINE_POINTS]
+    parts = band_table.table_parts(settings, 4)
     assert len(parts) == 4
     assert [setting for part in parts for setting in part] == settings
     # the fine codes of band 6 form one run, so they stay in one part
     assert sum((6, 0) in part for part in parts) == 1
-    assert parts[-1][-len(loop.FINE_POINTS):] == [(6, code) for code in loop.FINE_POINTS]
+    assert parts[-1][-len(band_table.FINE_POINTS):] == [(6, code) for code in band_table.FINE_POINTS]
     # parts of nearly equal simulated time: none more than twice another
-    times = [sum(t_stop for _, _, t_stop in loop.table_runs(part)) for part in parts]
+    times = [sum(t_stop for _, _, t_stop in band_table.table_runs(part)) for part in parts]
     assert max(times) < 2 * min(times)
 
 
 def test_table_parts_never_split_a_run_and_take_no_more_parts_than_runs():
-    fine_run = [(6, code) for code in loop.FINE_POINTS]
-    assert loop.table_parts(fine_run, 4) == [fine_run]
-    assert loop.table_parts([(3, 128), (4, 128)], 8) == [[(3, 128)], [(4, 128)]]
-    assert loop.table_parts([(3, 128), (4, 128)], 1) == [[(3, 128), (4, 128)]]
+    fine_run = [(6, code) for code in band_table.FINE_POINTS]
+    assert band_table.table_parts(fine_run, 4) == [fine_run]
+    assert band_table.table_parts([(3, 128), (4, 128)], 8) == [[(3, 128)], [(4, 128)]]
+    assert band_table.table_parts([(3, 128), (4, 128)], 1) == [[(3, 128), (4, 128)]]
 
 
 def test_table_parts_refuse_no_job_or_no_setting():
-    with pytest.raises(loop.BenchError):
-        loop.table_parts([(3, 128)], 0)
-    with pytest.raises(loop.BenchError):
-        loop.table_parts([], 4)
+    with pytest.raises(band_table.BandTableError):
+        band_table.table_parts([(3, 128)], 0)
+    with pytest.raises(band_table.BandTableError):
+        band_table.table_parts([], 4)
 
 
 def test_slow_period_lies_above_the_bands():
     # band 0 at ss runs at about 900 MHz and band 31 at about 270 MHz (doc/dco.md)
-    assert 1 / loop.slow_period(0) < 900e6
-    assert 1 / loop.slow_period(31) < 270e6
-    assert loop.slow_period(31) > loop.slow_period(30) > loop.slow_period(0)
+    assert 1 / band_table.slow_period(0) < 900e6
+    assert 1 / band_table.slow_period(31) < 270e6
+    assert band_table.slow_period(31) > band_table.slow_period(30) > band_table.slow_period(0)
 
 
 def test_code_pwl_steps_each_bit():
-    lines = loop.code_pwl("fine", 2, [(0.0, 1), (10e-9, 2), (20e-9, 2)], 1.8)
+    lines = band_table.code_pwl("fine", 2, [(0.0, 1), (10e-9, 2), (20e-9, 2)], 1.8)
     assert lines[0] == "alter @vfine0[pwl] = [ 0 1.8 9.95e-09 1.8 1.005e-08 0 ]"
     assert lines[1] == "alter @vfine1[pwl] = [ 0 0 9.95e-09 0 1.005e-08 1.8 ]"
 
@@ -410,27 +487,27 @@ def alternating_clock(periods, start=0.0, step=1e-12):
 def test_paired_frequency_known_answer_and_whole_pairs():
     # periods alternate 1.20 and 1.30 ns: a pair is 2.5 ns, 800 MHz
     t, v = alternating_clock([1.2e-9, 1.3e-9])
-    assert loop.paired_frequency(t, v, 0.9, 0.0, 9e-9) == pytest.approx(800e6, rel=1e-3)
+    assert band_table.paired_frequency(t, v, 0.9, 0.0, 9e-9) == pytest.approx(800e6, rel=1e-3)
     # a window of three periods would read 1/1.233 ns; it is cut to the first pair
-    assert loop.paired_frequency(t, v, 0.9, 0.0, 3.75e-9) == pytest.approx(800e6, rel=1e-3)
+    assert band_table.paired_frequency(t, v, 0.9, 0.0, 3.75e-9) == pytest.approx(800e6, rel=1e-3)
 
 
 def test_paired_frequency_in_fours():
     # four periods of 1.2, 1.3, 1.2, 1.5 ns: 5.2 ns for four
     t, v = alternating_clock([1.2e-9, 1.3e-9, 1.2e-9, 1.5e-9])
-    assert loop.paired_frequency(t, v, 0.9, 0.0, 11e-9, group=4) == pytest.approx(4 / 5.2e-9, rel=1e-3)
-    assert loop.paired_frequency(t, v, 0.9, 0.0, 11e-9, group=2) != pytest.approx(4 / 5.2e-9, rel=1e-3)
+    assert band_table.paired_frequency(t, v, 0.9, 0.0, 11e-9, group=4) == pytest.approx(4 / 5.2e-9, rel=1e-3)
+    assert band_table.paired_frequency(t, v, 0.9, 0.0, 11e-9, group=2) != pytest.approx(4 / 5.2e-9, rel=1e-3)
 
 
 def test_paired_frequency_needs_whole_groups():
     t, v = alternating_clock([1.2e-9, 1.3e-9])
     with pytest.raises(MeasureError):
-        loop.paired_frequency(t, v, 0.9, 0.0, 2.4e-9)
+        band_table.paired_frequency(t, v, 0.9, 0.0, 2.4e-9)
     with pytest.raises(MeasureError):
-        loop.paired_frequency(t, v, 0.9, 0.0, 4.9e-9, group=4)
+        band_table.paired_frequency(t, v, 0.9, 0.0, 4.9e-9, group=4)
 
 
-def lagged_edges(codes_hz, steps, lags, stop=loop.LAG_STOP, dt=1e-12, drift=0.0):
+def lagged_edges(codes_hz, steps, lags, stop=fit.LAG_STOP, dt=1e-12, drift=0.0):
     """Rising edges of an oscillator whose frequency follows each step with its own first-order lag,
     and moves by drift (Hz a second) between the two steps."""
     t = np.arange(0.0, stop, dt)
@@ -449,62 +526,62 @@ def lagged_edges(codes_hz, steps, lags, stop=loop.LAG_STOP, dt=1e-12, drift=0.0)
 @pytest.mark.parametrize("codes_hz", [(1.30e9, 1.33e9, 1.30e9), (1.33e9, 1.30e9, 1.33e9)])
 def test_step_lags_known_answer_in_either_direction(codes_hz):
     # unequal lags, so a swapped pair or a lag read from the wrong window shows
-    edges = lagged_edges(codes_hz, loop.LAG_STEPS, (1.0e-9, 2.0e-9))
-    lags = loop.step_lags(edges)
+    edges = lagged_edges(codes_hz, fit.LAG_STEPS, (1.0e-9, 2.0e-9))
+    lags = fit.step_lags(edges)
     assert lags[0] == pytest.approx(1.0e-9, abs=0.03e-9)
     assert lags[1] == pytest.approx(2.0e-9, abs=0.03e-9)
 
 
 def test_step_lags_of_a_pure_delay():
     # a frequency step 0.7 ns late and with no lag leaves 0.7 ns of phase behind
-    edges = lagged_edges((1.30e9, 1.33e9, 1.30e9), [step + 0.7e-9 for step in loop.LAG_STEPS], (1e-13, 1e-13))
-    assert loop.step_lags(edges) == pytest.approx([0.7e-9, 0.7e-9], abs=0.02e-9)
+    edges = lagged_edges((1.30e9, 1.33e9, 1.30e9), [step + 0.7e-9 for step in fit.LAG_STEPS], (1e-13, 1e-13))
+    assert fit.step_lags(edges) == pytest.approx([0.7e-9, 0.7e-9], abs=0.02e-9)
 
 
 def test_step_lags_reject_an_unsettled_window_and_drift():
     # a lag of 8 ns has not settled 15 ns after the step, and its estimate lies past the bound
-    with pytest.raises(loop.BenchError, match="lies outside"):
-        loop.step_lags(lagged_edges((1.30e9, 1.33e9, 1.30e9), loop.LAG_STEPS, (8e-9, 1e-9)))
+    with pytest.raises(fit.FitError, match="lies outside"):
+        fit.step_lags(lagged_edges((1.30e9, 1.33e9, 1.30e9), fit.LAG_STEPS, (8e-9, 1e-9)))
     # a slow tail: the frequency still climbs 0.6 MHz a ns after the first step
-    with pytest.raises(loop.BenchError, match="lies outside|leaves its line"):
-        loop.step_lags(lagged_edges((1.30e9, 1.33e9, 1.30e9), loop.LAG_STEPS, (1e-9, 1e-9), drift=0.6e15))
+    with pytest.raises(fit.FitError, match="lies outside|leaves its line"):
+        fit.step_lags(lagged_edges((1.30e9, 1.33e9, 1.30e9), fit.LAG_STEPS, (1e-9, 1e-9), drift=0.6e15))
     # a missing edge puts a whole cycle into one window's line
-    edges = lagged_edges((1.30e9, 1.33e9, 1.30e9), loop.LAG_STEPS, (1e-9, 1e-9))
-    with pytest.raises(loop.BenchError, match="leaves its line"):
-        loop.step_lags(np.delete(edges, np.flatnonzero(edges > 30e-9)[0]))
+    edges = lagged_edges((1.30e9, 1.33e9, 1.30e9), fit.LAG_STEPS, (1e-9, 1e-9))
+    with pytest.raises(fit.FitError, match="leaves its line"):
+        fit.step_lags(np.delete(edges, np.flatnonzero(edges > 30e-9)[0]))
     # the held code back at a different frequency
-    with pytest.raises(loop.BenchError, match="moved"):
-        loop.step_lags(lagged_edges((1.30e9, 1.33e9, 1.31e9), loop.LAG_STEPS, (1e-9, 1e-9)))
+    with pytest.raises(fit.FitError, match="moved"):
+        fit.step_lags(lagged_edges((1.30e9, 1.33e9, 1.31e9), fit.LAG_STEPS, (1e-9, 1e-9)))
 
 
 def test_step_lags_reject_a_step_that_does_not_move_or_a_short_run():
-    with pytest.raises(loop.BenchError, match="moved the frequency"):
-        loop.step_lags(lagged_edges((1.30e9, 1.30e9, 1.30e9), loop.LAG_STEPS, (1e-9, 1e-9)))
-    edges = lagged_edges((1.30e9, 1.33e9, 1.30e9), loop.LAG_STEPS, (1e-9, 1e-9))
-    with pytest.raises(loop.BenchError, match="edges between"):
-        loop.step_lags(edges[edges < 40e-9])
-    with pytest.raises(loop.BenchError):
-        loop.step_lags([])
+    with pytest.raises(fit.FitError, match="moved the frequency"):
+        fit.step_lags(lagged_edges((1.30e9, 1.30e9, 1.30e9), fit.LAG_STEPS, (1e-9, 1e-9)))
+    edges = lagged_edges((1.30e9, 1.33e9, 1.30e9), fit.LAG_STEPS, (1e-9, 1e-9))
+    with pytest.raises(fit.FitError, match="edges between"):
+        fit.step_lags(edges[edges < 40e-9])
+    with pytest.raises(fit.FitError):
+        fit.step_lags([])
 
 
 def test_lag_windows_leave_the_settling_out():
-    windows = loop.lag_windows()
-    assert windows[0][1] < loop.LAG_STEPS[0] < loop.LAG_STEPS[0] + loop.LAG_SETTLE == windows[1][0]
-    assert windows[-1][1] == loop.LAG_STOP
-    with pytest.raises(loop.BenchError):
-        loop.lag_windows(steps=(10e-9, 20e-9))
+    windows = fit.lag_windows()
+    assert windows[0][1] < fit.LAG_STEPS[0] < fit.LAG_STEPS[0] + fit.LAG_SETTLE == windows[1][0]
+    assert windows[-1][1] == fit.LAG_STOP
+    with pytest.raises(fit.FitError):
+        fit.lag_windows(steps=(10e-9, 20e-9))
 
 
 def test_lag_deck_steps_the_fine_code_from_the_settled_band_0_state():
     env = {"vdd": 1.8, "header": "h.spice", "netlist": "n.spice", "root": "/r"}
-    text = loop.lag_deck(env, {"xana.xdco.ring0p": 1.0, "xana.vtune": 0.61}, "lag.txt")
+    text = fit.lag_deck(env, {"xana.xdco.ring0p": 1.0, "xana.vtune": 0.61}, "lag.txt")
     assert ".ic v(xana.vtune)=0.61" in text and ".ic v(xana.xdco.ring0p)=1" in text
     # fine 128 -> 64 at 10 ns -> 128 at 38 ns: bits 6 and 7 move, each at both steps
     assert "alter @vfine7[pwl] = [ 0 1.8 9.95e-09 1.8 1.005e-08 0 3.795e-08 0 3.805e-08 1.8 ]" in text
     assert "alter @vfine6[pwl] = [ 0 0 9.95e-09 0 1.005e-08 1.8 3.795e-08 1.8 3.805e-08 0 ]" in text
     assert "alter @vfine0[pwl] = [ 0 0 ]" in text
     assert all(f"alter @vband{bit}[pwl] = [ 0 0 ]" in text for bit in range(5))
-    assert f"tran {loop.TABLE_STEP:.4g} {loop.LAG_STOP:.6g} 0 {loop.TABLE_STEP:.4g} uic" in text
+    assert f"tran {band_table.TABLE_STEP:.4g} {fit.LAG_STOP:.6g} 0 {band_table.TABLE_STEP:.4g} uic" in text
     assert "wrdata lag.txt v(clk_out)" in text
 
 
@@ -523,7 +600,7 @@ def stub_table_run(frequency_of):
                 t_stop = float(words[2])
             elif words[:1] == ["wrdata"]:
                 t = np.arange(0.0, t_stop + 1e-12, 2e-12)
-                (_, slots, _), = loop.table_runs(settings)
+                (_, slots, _), = band_table.table_runs(settings)
                 starts = [start for _, start, _, _ in slots]
                 frequency = np.array([frequency_of(*settings[max(0, np.searchsorted(starts, time, "right") - 1)])
                                       for time in t])
@@ -538,7 +615,7 @@ def stub_table_run(frequency_of):
 @pytest.fixture
 def table_env(tmp_path, monkeypatch):
     """A run folder whose table decks the stub runs, from an empty band 0 snapshot."""
-    monkeypatch.setattr(loop, "table_snapshot", lambda env, tag: {})
+    monkeypatch.setattr(band_table, "table_snapshot", lambda env, tag: {})
     return {"folder": str(tmp_path), "vdd": 1.8, "header": "h.spice", "netlist": "n.spice", "root": str(tmp_path)}
 
 
@@ -548,17 +625,17 @@ def test_table_frequencies_keep_the_settings_order_across_parts(table_env, monke
     frequency_of = lambda band, fine: 1.2e9 - 20e6 * band  # noqa: E731
     monkeypatch.setattr(loop.spicerun, "run", stub_table_run(frequency_of))
     bands = list(range(12))[::-1] if descending else list(range(12))
-    frequencies = loop.table_frequencies(table_env, [(band, 128) for band in bands], "order", jobs=4)
+    frequencies = band_table.table_frequencies(table_env, [(band, 128) for band in bands], "order", jobs=4)
     assert len(list(Path(table_env["folder"]).glob("order_part*.sp"))) == 4
     assert frequencies == pytest.approx([frequency_of(band, 128) for band in bands], rel=1e-4)
 
 
-@pytest.mark.parametrize("codes", [loop.FINE_POINTS, loop.FINE_POINTS[::-1]])
+@pytest.mark.parametrize("codes", [band_table.FINE_POINTS, band_table.FINE_POINTS[::-1]])
 def test_table_frequencies_keep_the_fine_codes_order_in_one_run(table_env, monkeypatch, codes):
     # the fine codes of one band share a transient, each read in its own window
     frequency_of = lambda band, fine: 900e6 - 1e6 * fine  # noqa: E731
     monkeypatch.setattr(loop.spicerun, "run", stub_table_run(frequency_of))
-    frequencies = loop.table_frequencies(table_env, [(6, code) for code in codes], "fine", jobs=4)
+    frequencies = band_table.table_frequencies(table_env, [(6, code) for code in codes], "fine", jobs=4)
     assert frequencies == pytest.approx([frequency_of(6, code) for code in codes], rel=1e-3)
 
 
@@ -568,7 +645,7 @@ def test_table_frequencies_fail_on_a_missing_waveform(table_env, monkeypatch):
         return 1.0
     monkeypatch.setattr(loop.spicerun, "run", run)
     with pytest.raises(MeasureError):
-        loop.table_frequencies(table_env, [(band, 128) for band in range(4)], "missing", jobs=2)
+        band_table.table_frequencies(table_env, [(band, 128) for band in range(4)], "missing", jobs=2)
 
 
 def test_cpu_time_splits_this_process_from_its_children():
