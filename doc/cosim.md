@@ -92,14 +92,14 @@ The table below was made with the earlier behavioural top, whose divide-by-2 flo
 python3 benches/loop_swap.py --transistors dividers,detector
 ```
 
-This runs the two passes of the behavioural run on a mixed top, with the named groups on transistors (`none` and `all` are accepted too), and prints the same lines. The header is the kit's tt section at 1.8 V and 27 C, as signoff writes it, and the netlist holds the kit buffer and the leaf cells. The schematics the run reads (the leaf cells of the mix, hasten_analog and, with the oscillator, dco_core) are copied into the run folder first, so that every pass reads the same ones while the blocks are still being edited, and are printed with the start of their SHA-1. The preset codes come from the model's tuning law while the oscillator is behavioural. With the oscillator on transistors they come from the band table of benches/loop.py, run on the transistor analog top (every band at fine 128, then five fine codes in the chosen band), and `--codes BAND FINE` skips the table. The ring then starts from the small differential offset that benches/loop.py sets on ring0p and ring0n. The runs go to build/loop_swap/ unless `--folder` is given. The results, one group at a time, are in the note on the swap runs.
+This runs the two passes of the behavioural run on a mixed top, with the named groups on transistors (`none` and `all` are accepted too), and prints the same lines. The header is the kit's tt section at 1.8 V and 27 C, as signoff writes it, and the netlist holds the kit buffer and the leaf cells. The schematics the run reads (the leaf cells of the mix, hasten_analog and, with the oscillator, dco_core) are copied into the run folder first, so that every pass reads the same ones while the blocks are still being edited, and are printed with the start of their SHA-1. The preset codes come from the model's tuning law while the oscillator is behavioural. With the oscillator on transistors they come from the band table of benches/band_table.py, run on the transistor analog top (every band at fine 128, then five fine codes in the chosen band), and `--codes BAND FINE` skips the table. The ring then starts from the small differential offset that benches/band_table.py sets on ring0p and ring0n (`RING_START`). The runs go to build/loop_swap/ unless `--folder` is given. The results, one group at a time, are in the note on the swap runs.
 
 ## Transistor loop bench
 
-The bench loop (`python3 benches/loop.py`, run by `signoff sim signoff/hasten.toml loop --corner C` or `make loop` at tt) puts every leaf block on transistors around the co-simulated RTL. It first measures a band table on the analog top through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the bands at fine 128 that a bisection needs to find the band nearest 800 MHz, band 0 and that band's neighbours, then five fine codes in that band) and interpolates the preset fine code for 800 MHz. The model's passes record the band bus, and a pass that reads a band that was not measured fails the comparison. Each band runs in a transient of its own from the last time point of a 60 ns run of band 0, so that no bottom plate of the bank is read while it settles from a band change (doc/notes/band-table-settling.md), and the bench prints the table's CPU minutes as table_cpu_minutes. The loop itself is one transistor pass from those preset codes at N = 16.
+The bench loop (`python3 benches/loop.py`, run by `signoff sim signoff/hasten.toml loop --corner C` or `make loop` at tt) puts every leaf block on transistors around the co-simulated RTL. It first measures a band table on the analog top through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the bands at fine 128 that a bisection needs to find the band nearest 800 MHz, band 0 and that band's neighbours, then five fine codes in that band) and interpolates the preset fine code for 800 MHz. The model's passes record the band bus, and a pass that reads a band that was not measured fails the comparison. Each band runs in a transient of its own from the last time point of a 60 ns run of band 0, so that no bottom plate of the bank is read while it settles from a band change (doc/notes/band-table-settling.md), and the bench prints the table's CPU minutes as table_cpu_minutes. The loop itself is one transistor pass from those preset codes at N = 16. benches/band_table.py holds the table decks, benches/loop.py the run, and benches/loop_figures.py the figures read from its waveforms.
 
 That pass runs ngspice as a shared library (benches/ngshared.py) so that it can pause, alter a source and resume. The reference is a PULSE source, and the logic starts as in the other decks: reset, CODES, then CTRL with preset and a BIAS_SETTLE of 32 cycles. The run first pauses two and a half cycles before the first reference edge that ACQUIRE samples. There it checks from the recorded state when BIAS_SETTLE began, measures the delay of the kit buffer that drives the detector's reference input from the last reference edge, predicts the divided clock's edge nearest the buffered reference edge from its last four periods, and works out the shift of the reference (within half a period) that leaves the divided clock 300 ps late at the detector's inputs. The buffer takes about 130 ps at tt and 200 ps at ss, which a step set at the source would lose. The shift is made in two halves, one in each of the two low phases before the edge, by altering the PULSE delay while the run is paused, so no reference edge is cut short. The second half is corrected with a fresh prediction at its own pause, because the DCO can still be drifting slightly.
 
-A breakpoint on the recorded lock then pauses the run where lock first rises. The TIE window starts there and lasts 60 reference cycles, and the run ends with it. locked is 1 only if lock stays high through the whole window. The bench prints the figures of the rows (locked, tie_pp_ps, tie_cycles, power_mw) and lock_cycles, the start phase error at the detector's inputs (start_phase_error_ps, and the bench fails if it is more than 10 ps from 300 ps), the preset codes, the final integrator and the locked integrator (its time average over the window), the simulated time and the CPU minutes of the transistor part. Before the transistor pass it measures the fine DAC's bit weights and the detector's decision point and latency, and after it runs the loop model from the same codes and step and prints settle_error_pct (the model page describes both). A run that never locks ends 250 cycles after the step, and its TIE is taken over the last 60 cycles, where one can be found. While it runs, the bench writes the simulated time, the sequencer's state, lock and the fine code every 0.2 us of simulated time to progress.txt in its run folder, read from ngspice's status callback, and `make loop` shows that file until signoff prints the figures.
+A breakpoint on the recorded lock then pauses the run where lock first rises. The TIE window starts there and lasts 60 reference cycles, and the run ends with it. locked is 1 only if lock stays high through the whole window. tie_cycles counts the rising reference edges at the detector inside the window at which the logic's lock output was high (`loop_figures.tie_cycles`). The sequencer moves lock on the falling edge, so each rising edge reads it settled. A window that lock leaves for five edges gives 55, and one cut short by the end of the run counts only the edges it holds. The bench prints the figures of the rows (locked, tie_pp_ps, tie_cycles, power_mw) and lock_cycles, the start phase error at the detector's inputs (start_phase_error_ps, and the bench fails if it is more than 10 ps from 300 ps), the preset codes, the final integrator and the locked integrator (its time average over the window), the simulated time and the CPU minutes of the transistor part. Before the transistor pass it measures the fine DAC's bit weights and the detector's decision point and latency, and after it runs the loop model from the same codes and step and prints settle_error_pct (the model page describes both). A run that never locks ends 250 cycles after the step, and its TIE is taken over the last 60 cycles, where one can be found. While it runs, the bench writes the simulated time, the sequencer's state, lock and the fine code every 0.2 us of simulated time to progress.txt in its run folder, read from ngspice's status callback, and `make loop` shows that file until signoff prints the figures.
 
 The whole pass takes 50 steps a DCO cycle. `make loop-steps` runs the tt bench and then the same run with a marker that holds 200 steps a DCO cycle from the first sample of ACQUIRE on, so the two are the same run up to that edge. The finer run takes its step from there rather than from lock, because the time step moves the ring's frequency by about 0.1 % (a few LSB), which a locked loop sees as a frequency step and loses lock over.

@@ -6,12 +6,12 @@ The loop model is the closed loop of doc/cosim.md with the behavioural analog to
 
 | Parameter | Source |
 |---|---|
-| Frequency of each band at fine 128 that a run reads | band table of benches/loop.py (`table_frequencies`) on the schematic analog top, each band from the settled state of a band 0 run (doc/notes/band-table-settling.md), measured on demand (below) |
+| Frequency of each band at fine 128 that a run reads | band table of benches/band_table.py (`table_frequencies`) on the schematic analog top, each band from the settled state of a band 0 run (doc/notes/band-table-settling.md), measured on demand (below) |
 | Fine curve of the band nearest 800 MHz | the same code at fine 0, 64, 128, 192 and 255 in that band |
 | Fine gain | line through the inner three fine codes, printed as kfine_model_mhz_per_lsb, beside the end-point gain kfine_mhz_per_lsb |
 | Fine nonlinearity | largest departure of the five fine codes from their end-point line, in LSB (fine_nonlinearity_lsb) |
 | Fine bit weights (fine_weight_0 to fine_weight_7) | DC sweep of fine_dac over all 256 codes, with its bias and the DCO core as load (`fit.dac_weights`) |
-| Detector decision point and latency | transient of bbpd with 40 skews of the divided clock (`fit.detector_parameters`) |
+| Detector decision point and latency | transient of bbpd with div2 and div678 driving div as in the analog top, at 41 skews of the reference (`fit.detector_parameters`) |
 | Dividers, prescaler | exact, from the oscillator's phase (the div and prescaler benches count no wrong period or edge) |
 
 We reuse the loop bench's slot length, because shorter slots leave too few edges in the slowest bands at ss.
@@ -26,11 +26,13 @@ At tt (`signoff sim signoff/hasten.toml model --corner tt` on the code of commit
 
 ### Fine DAC and detector
 
-model/fit.py measures both at the bench's own corner, and the bench prints each figure with its source. Both runs together take well under a CPU minute.
+model/fit.py measures both at the bench's own corner, and the bench prints each figure with its source. The DAC sweep takes well under a CPU minute and the two detector runs about two.
 
 The DAC deck drives the eight code bits through kit buffers from one behavioural source that a DC sweep steps through every code, and loads vtune with the DCO core and its 15 fF wire. The bit weights are the least-squares fit of vtune over the 256 codes to an offset plus one weight a bit, in end-point LSB and scaled to add up to 255, so the model keeps its end points. The DAC has 15 unary cells of 16 LSB and four binary bits, so the upper four weights stand for the unary array only on average. dco_behavioural.va adds up the bits with these weights (binary by default), and `fit.carry_steps` gives the step at each major carry. The largest departure is printed as fine_carry_dnl_lsb.
 
-The detector deck drives ref and div through kit buffers, as the bbpd block bench does, and adds the analog top's 12 fF wire load on div, with one skew of the divided clock a 10 ns cycle. The load delays div at the pins by about 48 ps at tt, so the skews at the sources are centred 40 ps early and run 2, 4 and so on up to 80 ps either way, alternating in sign. The skew that counts is the one measured between the pins. The sign is read just before the next edge (it is high when the divided clock is early). The decision point is the middle of the span from the latest skew read as early to the earliest one read as late, and that span is printed as the window. With a clean detector it is the 2 ps between two tested skews, an upper bound. The latency is the longest delay from the reference edge to the sign's crossing among skews at least 5 ps from the decision point, and the skews must reach that far on both sides.
+The detector deck drives bbpd as the analog top does. A kit buffer clocks div2 at 800 MHz through the top's 9 fF tap wire, div2 drives div678 through its 6 fF wire, div678 divides by 8 (s1 and s0 through kit buffers, as at N = 16) and drives div through the top's 12 fF wire, and the reference comes from a source with 100 ps edges through the kit buffer that drives the loop deck's ref pin. The wire loads are read from circuits/hasten_analog.spice. The sign drives the logic's input buffer. Since the counter has no reset, a first run of six reference cycles gives its phase (the last rising edge of div) and the reference buffer's delay. The second run repeats its first four cycles and then places one reference edge a 20 ns cycle so that it reaches the pin a set skew before div: -20 ps, then -20 ± 2, ± 4 and so on up to ± 40 ps, alternating in sign. The bench fails if a skew at the pins misses its planned value by more than 20 ps, which would mean that the counter's phase moved between the runs. Steps of 5 ps over the whole run cost 8 CPU minutes at tt, so the deck takes 25 ps steps with a marker source that puts a breakpoint every 2.5 ps over the 400 ps after each reference source edge. At tt that moved the decision point by 0.2 ps against uniform 5 ps steps (-18.8 against -19.0 ps with 80 skews).
+
+The skew that counts is the one measured between the pins. The sign is read just before the next edge (it is high when the divided clock is early). The decision point is the middle of the span from the latest skew read as early to the earliest one read as late, and that span is printed as the window. With a clean detector it is the 2 ps between two tested skews, an upper bound. The latency is the longest delay from the reference edge to the sign's crossing among skews at least 5 ps from the decision point, and the skews must reach that far on both sides.
 
 The behavioural detector takes both through parameters of hasten_analog_behavioural. A positive detector_offset delays the sense flop's clock and a negative one the divided clock, so the flop decides where the divided clock is detector_offset late. The retiming delay is the latency less the stand-in's own 36 ps (flop and output edge). The stand-in is a noiseless flop, so it has no window of its own, and the measured window is printed only. The defaults (no offset, 2 ns) are the earlier stand-in.
 
@@ -39,11 +41,11 @@ The behavioural detector takes both through parameters of hasten_analog_behaviou
 | fine_weight_0 to fine_weight_3 | 0.996, 1.991, 3.983, 7.967 |
 | fine_weight_4 to fine_weight_7 | 15.94, 31.91, 63.98, 128.23 |
 | fine_carry_dnl_lsb (carry into bit 7) | 0.47 |
-| detector_offset_ps | -22.8 |
-| detector_window_ps | 2.0 |
-| detector_latency_ns | 1.696 |
+| detector_offset_ps | -16.7 |
+| detector_window_ps | 2.09 |
+| detector_latency_ns | 1.697 |
 
-These come from the schematic at tt, printed by `signoff sim signoff/hasten.toml loop --corner tt --out /tmp/agree_loop_tt` (commit 58e066c). Without the wire load on div the decision point was -0.78 ps, near the block bench's figures in the note on the detector's sampling offset. The 12 fF moves it by 22 ps, and the transistor loop at tt held the divided clock 21.2 ps early on average in lock, which is where the loaded figure puts it. ss and ff have not been run with these decks.
+These come from the schematic at tt, printed by `signoff sim signoff/hasten.toml loop --corner tt --out build/sim-loop-tt` on commit c45a946. The earlier deck, with div driven from a kit buffer and the 12 fF load, gave -22.8 ps, 2.0 ps and 1.696 ns at tt (commit 58e066c), and without the load -0.78 ps. In the locked transistor loop of the same run the sign changed at -21.6 ps. ss and ff have not been run with this deck.
 
 ## Agreement with the transistor loop
 
@@ -51,13 +53,13 @@ The bench loop compares the model with its own transistor run (`model/agreement.
 
 Where the target frequency falls between two fine codes sets how long the loop takes to settle, and a separately fitted model can't place it within 0.1 LSB. The model's oscillator offset is therefore searched until its locked integrator matches the transistor run's. The locked integrator of either run is the time average of the integrator, read through the co-simulated RTL, over the 60 cycles from the first rise of lock. The first pass takes its offset from the tuning law so that 800 MHz falls at the transistor run's locked integrator. In LOCK the integrator dithers by a few sixteenths of an LSB around a centre that moves with the offset in steps of about one LSB, so further passes halve the nearest bracket once two passes straddle the target, and before that step by the tuning law (at least one LSB where a pass did not move). The search stops within 0.1 LSB or after five passes, and the bench fails if the integrators still differ by more.
 
-The model's oscillator follows a new fine code with a first-order lag (`tau` of dco_behavioural.va), which each bench that fits the model measures on the schematic analog top at its corner: from the settled band 0 state at fine 128 the code steps to 64 and back, and each step's lag is where the lines of the output's phase before the step and after it has settled cross, less the step time (`loop.fine_path_lag`, printed as fine_lag_fast_ns, fine_lag_slow_ns and their mean fine_lag_ns). Without it the model took a code step up to 2 ns early, and its phase after each large step was 20 to 45 ps off the transistors' (doc/notes/model-fine-lag.md).
+The model's oscillator follows a new fine code with a first-order lag (`tau` of dco_behavioural.va), which each bench that fits the model measures on the schematic analog top at its corner: from the settled band 0 state at fine 128 the code steps to 64 and back, and each step's lag is where the lines of the output's phase before the step and after it has settled cross, less the step time (`fit.fine_path_lag`, printed as fine_lag_fast_ns, fine_lag_slow_ns and their mean fine_lag_ns). Without it the model took a code step up to 2 ns early, and its phase after each large step was 20 to 45 ps off the transistors' (doc/notes/model-fine-lag.md).
 
-The model's detector decides at the phase error where the transistor run's sign changes over its locked window (`agreement.locked_decision`, printed as model_detector_offset_ps beside the detector bench's figure, and model_decision_ps for the model's own run). The detector bench drives div from a kit buffer and the loop from div678, which puts the loop's decision point 1 to 18 ps later (-21.6, -17.2 and +2.3 ps at tt, ss and ff in the cc11d3f run, against -22.8, -30.3 and -15.2). The loop bench moves its pulse reference by altering it in the paused run, and the behavioural detector's marker, ten pulse trains of the reference's period with corners 4 ps apart over 160 ps, is altered with it, so the model's decision is resolved to a few ps after the step as before it.
+The model's detector takes its decision point, like its latency, from the detector bench above, which drives div from div678 as the analog top does (printed as model_detector_offset_ps). Until commit c45a946 the bench drove div from a kit buffer, 1 to 18 ps off the loop, and the model took the decision point from the transistor run's own signs over its locked window instead, which fitted the comparison partly to the run it judges (doc/notes/detector-fit-counter-drive.md). The phase error at which the sign changes over the locked window (`agreement.locked_decision`) is now printed for either run as a diagnostic only (transistor_decision_ps and model_decision_ps). The loop bench moves its pulse reference by altering it in the paused run, and the behavioural detector's marker, ten pulse trains of the reference's period with corners 4 ps apart over 160 ps, is altered with it, so the model's decision is resolved to a few ps after the step as before it.
 
 Settling is read from the phase error at every reference edge, at the detector's inputs (the divided clock's nearest rising edge less the reference's, both at half the supply), from the stepped edge on (R25). A run's settle cycles are the cycles from that edge until the error stays for good within the transistor run's TIE (peak to peak, twice its half-width) of the run's own median over the last 60 edges, which are its lock window. settle_error_pct is the difference of the model's and the transistors' settle cycles as a share of the transistor figure. The bench also prints settle_rms_ps, the rms difference of the two error trajectories over the first 100 cycles, the first pass's settle cycles before the offset search (first_pass_settle_cycles), both locked integrators, both lock_cycles, the offset and each pass's integrator. The first rise of lock moves in steps of a 32-cycle window, so it is printed but is not the settling figure.
 
-Applied to the waveforms of the clean-clone CI run of commit cc11d3f (schematic), with model passes rerun with the lag, the moving marker and the transistor run's decision point, this gives 24 transistor against 38 model cycles at tt (58.3 %), 18 against 22 at ss (22.2 %) and 57 against 57 at ff (0 %); settle_rms_ps 20.7, 23.9 and 17.8 (25.3, 25.4 and 36.0 before). The runs agree within 5 ps for nine cycles after the step at tt and then read one sign differently, which moves the settle cycles by a dozen. The clean-clone CI run of commit 72e87e3 printed the same settle_error_pct (58.33, 22.22 and 0) with settle_rms_ps 20.71, 23.85 and 17.69. model_agreement is missed at tt and ss, and since it was met in earlier runs CI fails on it (doc/notes/model-fine-lag.md).
+Applied to the waveforms of the clean-clone CI run of commit cc11d3f (schematic), with model passes rerun with the lag, the moving marker and the transistor run's decision point, this gives 24 transistor against 38 model cycles at tt (58.3 %), 18 against 22 at ss (22.2 %) and 57 against 57 at ff (0 %); settle_rms_ps 20.7, 23.9 and 17.8 (25.3, 25.4 and 36.0 before). The runs agree within 5 ps for nine cycles after the step at tt and then read one sign differently, which moves the settle cycles by a dozen. The clean-clone CI run of commit 72e87e3 printed the same settle_error_pct (58.33, 22.22 and 0) with settle_rms_ps 20.71, 23.85 and 17.69. model_agreement is missed at tt and ss, and since it was met in earlier runs CI fails on it (doc/notes/model-fine-lag.md). With the decision point from the detector bench driven as in the analog top, `signoff sim signoff/hasten.toml loop --corner tt --out build/sim-loop-tt` on commit c45a946 gave 24 transistor against 25 model cycles at tt (settle_error_pct 4.17, settle_rms_ps 21.55, the locked integrator matched on the first pass), so model_agreement is met at tt. ss and ff have not been run with that deck. The whole bench took 39.5 CPU minutes (tables 3.7, transistor run 29.7, fits beside it 3.6, model 2.5) and 35.8 minutes wall.
 
 | Figure at tt | Transistors | Model |
 |---|---|---|
@@ -138,7 +140,7 @@ A bang-bang loop is nonlinear, so its transfer depends on the amplitude. At 20 p
 
 ## Results
 
-The tt and ss figures below come from the clean-clone CI run of commit 657d992 (`signoff run signoff/hasten.toml` inside `.ci/run`, 2026-12-22), the model fitted to the schematic at each corner. The ff column comes from the same run. An earlier `MODEL_JOBS=2 signoff sim signoff/hasten.toml model --corner C` of the same model code at each corner gave the same figures to the last digit.
+The detector rows below come from the earlier deck, with div driven from a kit buffer, and the model bench has not been run with the deck that drives div from div678 (-16.7 ps at tt in the loop bench of commit c45a946). The tt and ss figures below come from the clean-clone CI run of commit 657d992 (`signoff run signoff/hasten.toml` inside `.ci/run`, 2026-12-22), the model fitted to the schematic at each corner. The ff column comes from the same run. An earlier `MODEL_JOBS=2 signoff sim signoff/hasten.toml model --corner C` of the same model code at each corner gave the same figures to the last digit.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -170,7 +172,7 @@ The cold start spends about 8.7 us in the band search (six counts of 4 + 64 cycl
 
 At ff the model used to lose lock under the modulation because lock came after it had started (see the note on the ff modulation). With the modulation from edge 260, the loop holds lock through all four tones at every corner.
 
-The bench prints the CPU minutes of each part beside cpu_minutes. At tt (`MODEL_JOBS=1 signoff sim signoff/hasten.toml model --corner tt`, commit c2c36e3) it took 21.1 CPU minutes: 8.2 for the band and fine tables, 1.1 for the fine DAC and detector fits, 7.2 for the model runs, of which the relocks (9 runs of 78 us) took 2.7 and the two runs to FAIL with the stuck oscillator (114 us each) 1.7, and 4.5 for the phase-noise estimate. The runs that hold the output still take steps of up to 2 ns since that commit, which cut their time points by 12 % and left every figure at tt unchanged. The model, coldstart and loop benches now run their measurements side by side. The band table's runs go to four decks at once (`loop.table_parts` splits them at run boundaries into parts of nearly equal simulated time), and the fine DAC sweep, the detector run and the fine path lag run beside the tables (`model.measured_blocks`), or in the loop bench beside the transistor loop, since only the model passes need them. Each deck is the one it was, so the figures do not move: `signoff sim signoff/hasten.toml coldstart --corner ff` gave the same band table, fits and cold_lock_us = 12.06 before and after, in 12.8 and 8.2 minutes wall (commit f68ab7d beside two loop benches and a coldstart of a patched copy; the change beside a loop and a model bench, with more runs at once on the same eight cores, where its CPU time rose from 13.0 to 18.4 minutes). The CPU time of each part is now taken from its runs' own times. The model and coldstart benches ran at niceness 10 in commits 2271b8c and bc54367, so that the transistor loop would keep its cores; the spec stage took as long as without it, and at that priority a deck's wall time is no longer bounded by its work, so the benches run at the normal priority again (doc/notes/ci-table-decks.md). In the clean-clone CI run of commit 2271b8c the fault stage took 800 s against about 1500 s in the run before, while the spec stage took as long as before (3894 s) and the benches' CPU time rose by about a third, since the extra decks slow every run on cores that the other benches already fill (doc/notes/ci-table-decks.md). The bench is still about twice the 10 CPU minutes it aims at. The note on the model bench's CPU time gives both runs part by part and the changes that were tried and not taken.
+The bench prints the CPU minutes of each part beside cpu_minutes. At tt (`MODEL_JOBS=1 signoff sim signoff/hasten.toml model --corner tt`, commit c2c36e3) it took 21.1 CPU minutes: 8.2 for the band and fine tables, 1.1 for the fine DAC and detector fits, 7.2 for the model runs, of which the relocks (9 runs of 78 us) took 2.7 and the two runs to FAIL with the stuck oscillator (114 us each) 1.7, and 4.5 for the phase-noise estimate. The runs that hold the output still take steps of up to 2 ns since that commit, which cut their time points by 12 % and left every figure at tt unchanged. The model, coldstart and loop benches now run their measurements side by side. The band table's runs go to four decks at once (`band_table.table_parts` splits them at run boundaries into parts of nearly equal simulated time), and the fine DAC sweep, the detector run and the fine path lag run beside the tables (`model.measured_blocks`), or in the loop bench beside the transistor loop, since only the model passes need them. Each deck is the one it was, so the figures do not move: `signoff sim signoff/hasten.toml coldstart --corner ff` gave the same band table, fits and cold_lock_us = 12.06 before and after, in 12.8 and 8.2 minutes wall (commit f68ab7d beside two loop benches and a coldstart of a patched copy; the change beside a loop and a model bench, with more runs at once on the same eight cores, where its CPU time rose from 13.0 to 18.4 minutes). The CPU time of each part is now taken from its runs' own times. The model and coldstart benches ran at niceness 10 in commits 2271b8c and bc54367, so that the transistor loop would keep its cores; the spec stage took as long as without it, and at that priority a deck's wall time is no longer bounded by its work, so the benches run at the normal priority again (doc/notes/ci-table-decks.md). In the clean-clone CI run of commit 2271b8c the fault stage took 800 s against about 1500 s in the run before, while the spec stage took as long as before (3894 s) and the benches' CPU time rose by about a third, since the extra decks slow every run on cores that the other benches already fill (doc/notes/ci-table-decks.md). The bench is still about twice the 10 CPU minutes it aims at. The note on the model bench's CPU time gives both runs part by part and the changes that were tried and not taken.
 
 ## Planted fault
 
