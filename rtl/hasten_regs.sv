@@ -1,4 +1,5 @@
-// Register block on the rising reference edge, with reads combinational from the address. A write
+// Register block on the rising reference edge. Reads are combinational from the address, and show the
+// live values as sampled on the last rising edge. A write
 // with an illegal field changes nothing and sets that register's refused bit in STATUS, which the
 // next legal write to the same register clears. The settle count alone is refused on its own, as
 // before, so the rest of a CTRL write with a short count still takes effect.
@@ -148,19 +149,46 @@ module hasten_regs (
     end
   end
 
-  // The codes are sampled on the rising edge before they reach the read multiplexer. They change on
-  // the falling edge, and through the multiplexer they had half a cycle to the bus, which missed
-  // setup at the slow corner. A read of CODES shows them half a cycle late.
+  // Live values are sampled on the rising edge before they reach the read multiplexer. Most of them
+  // change on the falling edge, and through the multiplexer they had half a cycle to the bus, which
+  // missed setup at the slow corner. A read shows the values of the last rising edge.
   logic [4:0]  band_seen;
+  logic [2:0]  state_seen;
+  logic        lock_seen;
+  logic        loss_sticky_seen;
+  logic        freq_fault_seen;
+  logic        cal_fail_seen;
+  logic        ref_lost_seen;
+  logic        restarted_seen;
   logic [7:0]  integer_part_seen;
+  logic [11:0] mon_count_seen;
+  logic        mon_valid_seen;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       band_seen         <= 5'd0;
+      state_seen        <= 3'd0;
+      lock_seen         <= 1'b0;
+      loss_sticky_seen  <= 1'b0;
+      freq_fault_seen   <= 1'b0;
+      cal_fail_seen     <= 1'b0;
+      ref_lost_seen     <= 1'b0;
+      restarted_seen    <= 1'b0;
       integer_part_seen <= 8'd0;
+      mon_count_seen    <= 12'd0;
+      mon_valid_seen    <= 1'b0;
     end else begin
       band_seen         <= band;
+      state_seen        <= state;
+      lock_seen         <= lock;
+      loss_sticky_seen  <= loss_sticky;
+      freq_fault_seen   <= freq_fault;
+      cal_fail_seen     <= cal_fail;
+      ref_lost_seen     <= ref_lost;
+      restarted_seen    <= restarted;
       integer_part_seen <= integer_part;
+      mon_count_seen    <= mon_count;
+      mon_valid_seen    <= mon_valid;
     end
   end
 
@@ -172,11 +200,11 @@ module hasten_regs (
       ADDR_GAIN_TRK:  reg_rdata = {8'd0, gain_trk};
       ADDR_GEAR:      reg_rdata = gear;
       ADDR_CODES:     reg_rdata = {3'd0, integer_part_seen, band_seen};
-      ADDR_MON_COUNT: reg_rdata = {3'd0, mon_valid, mon_count};
+      ADDR_MON_COUNT: reg_rdata = {3'd0, mon_valid_seen, mon_count_seen};
       ADDR_MON_THR:   reg_rdata = {8'd0, mon_thr};
       ADDR_STATUS:    reg_rdata = {1'b0, track_refused, thr_refused, gear_refused, gain_refused, nsel_refused,
-                                   restarted, settle_refused, ref_lost, cal_fail, freq_fault, loss_sticky,
-                                   lock, state};
+                                   restarted_seen, settle_refused, ref_lost_seen, cal_fail_seen, freq_fault_seen,
+                                   loss_sticky_seen, lock_seen, state_seen};
       default:        reg_rdata = 16'd0;
     endcase
   end

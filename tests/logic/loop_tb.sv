@@ -230,15 +230,29 @@ module loop_tb;
     #1 reg_we = 1'b0;
   endtask
 
+  // A read returns the live values that the register block samples on the next rising edge, so it
+  // waits for that edge unless an earlier read already did in this cycle. The sign of that cycle is
+  // still due, and the next play sets it without waiting for another edge.
+  realtime read_edge = -100.0;
+
   task automatic reg_read(input logic [2:0] addr, output logic [15:0] data);
     reg_addr = addr;
+    if ($realtime - read_edge >= 2.0) begin
+      @(posedge clk_ref);
+      read_edge = $realtime;
+    end
     #0.5 data = reg_rdata;
   endtask
 
   // one sign for the next falling edge, valid 3 ns after the rising one
   task automatic play(input logic value);
-    @(posedge clk_ref);
-    #3 pattern_sign = value;
+    if ($realtime - read_edge < 3.0)
+      #(read_edge + 3.0 - $realtime);
+    else begin
+      @(posedge clk_ref);
+      #3;
+    end
+    pattern_sign = value;
   endtask
 
   // runs of two end in a sign change every second cycle, which shifts a gear at every change

@@ -15,7 +15,7 @@ The RTL is in rtl/: hasten_ctrl (top), hasten_reset_sync, hasten_regs (rising ed
 | reg_addr | in | 3 | register address |
 | reg_wdata | in | 16 | write data |
 | reg_we | in | 1 | write strobe, taken on the rising edge |
-| reg_rdata | out | 16 | read data, combinational from reg_addr |
+| reg_rdata | out | 16 | read data, combinational from reg_addr, with the live values as sampled on the last rising edge |
 | band | out | 5 | coarse code (higher is slower) |
 | fine | out | 8 | fine code (higher is slower) |
 | nsel | out | 2 | divider select, 00, 01 and 10 for N = 12, 14 and 16 |
@@ -25,7 +25,7 @@ The RTL is in rtl/: hasten_ctrl (top), hasten_reset_sync, hasten_regs (rising ed
 | cal_fail | out | 1 | the sequencer is in FAIL |
 | ref_lost | out | 1 | 32 fmon cycles without a reference edge, held until four reference edges have been seen again |
 
-Every output except reg_rdata comes from a flop. Lock has its own flop, cleared at once by the registered ref_lost and released through a clk_ref reset synchroniser, because the sequencer's clock is the reference that has stopped. ref_lost is held until the watchdog has seen four reference edges again, which is at least three clk_ref periods, and the same loss reaches the sequencer as a toggle that it acts on within three falling edges of the return. So the sequencer has left LOCK, with sticky loss set, before lock can be released (three edges before it in the behavioural loop), and a pulse of ref_lost shorter than a clk_ref period can no longer clear lock without the sequencer seeing it (R20). The co-simulation wrapper reads three more signals through the hierarchy of hasten_ctrl: `state` (3 bits), `integrator` (16 bits, 8.8) and `sign_sampled` (the sign registered on the falling edge).
+Every output except reg_rdata comes from a flop. The live values that a read shows (band, floor(I), state and status, the monitor's count) are sampled on the rising edge first, because most of them change on the falling edge and would otherwise reach the bus in half a cycle (doc/notes/flow-slow-corner-setup.md). Lock has its own flop, cleared at once by the registered ref_lost and released through a clk_ref reset synchroniser, because the sequencer's clock is the reference that has stopped. ref_lost is held until the watchdog has seen four reference edges again, which is at least three clk_ref periods, and the same loss reaches the sequencer as a toggle that it acts on within three falling edges of the return. So the sequencer has left LOCK, with sticky loss set, before lock can be released (three edges before it in the behavioural loop), and a pulse of ref_lost shorter than a clk_ref period can no longer clear lock without the sequencer seeing it (R20). The co-simulation wrapper reads three more signals through the hierarchy of hasten_ctrl: `state` (3 bits), `integrator` (16 bits, 8.8) and `sign_sampled` (the sign registered on the falling edge).
 
 ## Registers
 

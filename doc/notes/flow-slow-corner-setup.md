@@ -61,8 +61,19 @@ reach reg_rdata through the read multiplexer in the half cycle before the rising
 run flow_violations is 0, hold_slack is 0.111 ns (fast corner) and the fast corner's setup slack is
 2.589 ns.
 
-## What remains
+Attempt 5 took the codes alone (band and floor(I)) into rising-edge copies before the read
+multiplexer. `signoff sim signoff/hasten.toml flow` on 09e6f6b still missed by 0.082 ns at the
+slow corner, now from the monitor's falling-edge valid flag (u_monitor.last_valid) through the
+multiplexer to reg_rdata[12], so every falling-edge value that a read shows has the same half cycle.
 
-The read path needs the falling-edge values that reg_rdata shows to be taken into rising-edge
-copies, or the read multiplexer to be shortened, so that only a register and the port buffer sit in
-the half cycle. Until then the row setup_slack stays unmet with -0.141 ns at the slow corner.
+Attempt 6 samples every live value that a read shows (band, floor(I), state, lock, sticky loss,
+freq_fault, cal_fail, ref_lost, restarted and the monitor's count and valid flag) on the rising edge
+in hasten_regs, so only flops of the rising edge feed the read multiplexer. A read now shows the
+values of the last rising edge. The loop testbench's register read waits for that edge, as a bus
+synchronous to clk_ref does, and a sign due in the same cycle is still set 3 ns after it. The logic
+bench's figures are unchanged (cases = 47, failures = 0, cal_fail_cases = 9, lock_glitches = 0,
+preset_lock_worst_cycles = 121, step_relock_worst_cycles = 162, step_band_searches = 0), and a few
+relock cases whose sign sequence holds a read now lock one cycle earlier or later
+(r5_relock_clamp 73 to 80 cycles). The co-simulated loop reads the integrator and state through
+the hierarchy, so the transistor loop is not affected. The flow figures of this attempt are in the
+control logic section of the datasheet.
