@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all deps cosim test pytest signoff flow loop loop-steps loop-behavioural crossings-settle crossings-settle-ss-cold crossings-settle-ff-hot crossings-settle-ff-cold crossings crossings-dco-ss-cold crossings-dco-ff-hot crossings-dco-ff-rc-high crossings-dco-ss-rc-low crossings-dac-ss-cold crossings-dac-ff-hot crossings-dac-ff-rc-high crossings-dac-ss-rc-low crossings-bias-ss-cold crossings-bias-ff-hot crossings-bias-ff-rc-high crossings-bias-ss-rc-low crossings-bbpd-ss-cold crossings-bbpd-ff-hot crossings-bbpd-ff-rc-high crossings-bbpd-ss-rc-low crossings-div-ss-cold crossings-div-ff-hot crossings-div-ff-rc-high crossings-div-ss-rc-low crossings-prescaler-ss-cold crossings-prescaler-ff-hot crossings-prescaler-ff-rc-high crossings-prescaler-ss-rc-low crossings-outbuf-ss-cold crossings-outbuf-ff-hot crossings-outbuf-ff-rc-high crossings-outbuf-ss-rc-low plots clean
+.PHONY: all deps cosim test pytest signoff layout layout-png flow loop loop-steps loop-behavioural crossings-settle crossings-settle-ss-cold crossings-settle-ff-hot crossings-settle-ff-cold crossings crossings-dco-ss-cold crossings-dco-ff-hot crossings-dco-ff-rc-high crossings-dco-ss-rc-low crossings-dac-ss-cold crossings-dac-ff-hot crossings-dac-ff-rc-high crossings-dac-ss-rc-low crossings-bias-ss-cold crossings-bias-ff-hot crossings-bias-ff-rc-high crossings-bias-ss-rc-low crossings-bbpd-ss-cold crossings-bbpd-ff-hot crossings-bbpd-ff-rc-high crossings-bbpd-ss-rc-low crossings-div-ss-cold crossings-div-ff-hot crossings-div-ff-rc-high crossings-div-ss-rc-low crossings-prescaler-ss-cold crossings-prescaler-ff-hot crossings-prescaler-ff-rc-high crossings-prescaler-ss-rc-low crossings-outbuf-ss-cold crossings-outbuf-ff-hot crossings-outbuf-ff-rc-high crossings-outbuf-ss-rc-low plots clean
 
 all: cosim
 
@@ -31,6 +31,27 @@ signoff: all deps
 test: all deps
 	$(PYTHON) -m pytest -q
 	signoff run signoff/hasten.toml
+
+# DCO core layout from its Magic script, and the schematic that LVS holds it to: dco_core as in
+# circuits/ without the estimated wire loads, since the drawn wiring stands in their place
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout: $(BUILD)/layout/dco_core.gds $(BUILD)/layout/dco_core_drawn.spice
+
+$(BUILD)/layout/dco_core.gds: layout/dco_core.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/dco_core.tcl < /dev/null > $(@D)/magic.log 2>&1
+	@if grep -q 'Error' $(@D)/magic.log || ! test -s $@; then tail -n 20 $(@D)/magic.log; rm -f $@; exit 1; fi
+
+$(BUILD)/layout/dco_core_drawn.spice: circuits/dco_core.spice
+	mkdir -p $(@D)
+	{ echo '* dco_core as drawn: circuits/dco_core.spice less its estimated wire loads (cw_*)'; \
+	  sed '/^cw_/d' $<; } > $@
+
+# the committed picture of the layout, drawn from the built GDS
+layout-png: layout
+	$(KLAYOUT_PYTHON) doc/plots/layout_png.py $(BUILD)/layout/dco_core.gds doc/dco_core_layout.png
 
 # the logic through the kit's stock OpenROAD flow, into build/flow
 flow:
