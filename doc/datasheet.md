@@ -48,6 +48,18 @@ command that made its figures.
 | Detector | 0.1 mW, window 10 ps | 0.022 mW, window 1 ps (3 ps at ff), sign valid 1.74 ns after ref (2.47 ns at ss) |
 | Output buffer | 1.5 mW, duty 45 to 55 %, edges 120 ps | 0.84 mW, duty 50.6 %, 68 ps edges (88 ps at ss) |
 
+## DCO core layout
+
+The DCO core (dco_core) is drawn in Magic, as dco.md describes under Layout. These figures are from
+the extracted layout, from `signoff run signoff/dco_core.toml -j 2` on commit 50c6c85. Every other
+analog figure on this page still comes from the schematic with estimated wire loads.
+
+| Figure | Value |
+|---|---|
+| Area | 9798.6 um2 (140.2 x 69.9 um) |
+| Wiring capacitance of every net | 1212.5 fF, of which 85.6 to 86.0 fF on each ring node |
+| Top band, band 0 with vtune at 0.6 V, core alone | 1197 MHz at tt, 924.7 MHz at ss, 1490 MHz at ff |
+
 ## Closed loop
 
 In the same run the whole loop on transistors, with the logic co-simulated, locked at N = 16 from

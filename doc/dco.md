@@ -125,9 +125,64 @@ benches/dco.sp holds the bench's circuit. Each band code reaches the core throug
 
 A bottom plate that a band change turns off starts at ground and needs about 60 ns at ss to reach the node's mean within 0.1 LSB, so the bench reads no band after another in one transient (doc/notes/band-table-settling.md). At each fine end it first holds band 0, with every plate off, for 60 ns. The ring is started there by a small differential offset in .ic, because a noiseless simulation can hold its symmetric operating point for up to 250 ns, and the 40 bottom plates start at 0.9 V, which keeps the operating point clear of the ties' model trouble. Every band then runs in a transient of its own from that run's last time point (uic), with its code from t = 0. The plates that it turns on reach ground through their switches within tens of ps, and the others start settled. A band runs for one period of a slow estimate (780 MHz at band 0, 9.5 % slower a band, below every corner at both fine ends) and is measured over the next 2.6, with the time step of a fiftieth of its group's fastest period at ff (12, 18 and 26 ps for bands 0 to 7, 8 to 17 and 18 to 31). benches/dco_post.py reads the 64 waveform files, takes the rising and falling crossings of outp - outn in each window (at least 5, or it fails), and the bench prints f_low_mhz, f_high_mhz, overlap_pct (benches/measure.py's band_overlap_pct over 600 to 800 MHz) and dco_power_mw. `make crossings` reruns it with the kit's res and cap set against the process through benches/rescap_crossing.py --command. A run took 7.13, 6.82 and 8.18 CPU minutes at tt, ss and ff on a shared machine, against about 7.5 at ff for the deck before.
 
+## Layout
+
+layout/dco_core.tcl draws dco_core in Magic, with the kit's device generators for the native tail
+devices and the plate ties, and `make layout` builds build/layout/dco_core.gds from it.
+doc/dco_core_layout.png shows the result (`make layout-png` draws it from the GDS).
+
+The four stages sit in one row at a pitch of 33.3 um, each with the two inverters that serve as its
+taps or dummies. An m2 bus of eight ring tracks runs the whole length of the row between the nmos
+and pmos devices. The tracks carry ring0p to ring3p and then ring0n to ring3n, so neighbouring
+tracks are 45 degrees apart, and vtune below and a vss shield above give the two outer tracks a
+neighbour on each side as well. Every device terminal on a ring node reaches the bus through an m1
+column that crosses all the tracks and drops a via on its own, so every node sees the same wiring.
+The banks of the p nodes lie below the row and those of the n nodes above it, each fed by an m4 stub
+from its track to a bar that joins the top plates.
+
+Each bank has one m3 bottom plate a bit, with its MIM units in columns of up to four. The switches
+and the bottom ends of the plate ties sit under the plates' m3 tracks, and the ties run up under the
+MIMs. A tie is drawn as straight res_xhigh_po segments in series, since the generator draws a
+segment straight, and LVS adds them up (bit 0's 82.4 um is eight segments of 10.3 um). Every bank
+row starts at the same height and each plate's edge steps out by 0.06 um on every other row, which
+keeps Magic's full DRC from crashing (doc/notes/dco-core-layout.md).
+
+LVS holds the layout to build/layout/dco_core_drawn.spice, which `make layout` writes from
+circuits/dco_core.spice without its estimated wire loads, because an ideal capacitor can't be drawn.
+dco_stage and cap_bank are used as they are. circuits/dco_core.spice keeps the wire loads for the
+benches of the analog top until they take the extracted core.
+
+The core bench (benches/core.sp) runs dco_core alone in band 0, every bit low through a kit buffer,
+with vtune held at 0.6 V through 3.2 kOhm of res_high_po. outp and outn are loaded as in the analog
+top, by div2 with div678 at N = 16, the prescaler, the output buffer into its 200 fF spine and 9 fF
+of wire each. The bench reads f_high_mhz from 16 periods of outp - outn after 15 ns, at 12 ps steps.
+
+The figures below are from the extracted layout, from `signoff run signoff/dco_core.toml -j 2` on
+commit 50c6c85. That run passed DRC in the kit's KLayout deck and Magic's full rules, LVS, the core
+bench at every corner and the planted layout fault, and took 2.9 minutes wall and 4.3 CPU minutes.
+The split of each ring node's wiring is read from build/extracted/dco_core.spice, which `signoff
+extract signoff/dco_core.toml dco_core` wrote on the same commit.
+
+| Figure | Value |
+|---|---|
+| Area (dco_core.area_um2) | 9798.6 um2, 140.2 x 69.9 um |
+| Wiring capacitance of every net (dco_core.wiring_fF) | 1212.5 fF |
+| Wiring on each ring node | 85.6 to 86.0 fF, of which 31.1 fF to its own bank's bottom plates, 19.8 to 27.6 fF to the other ring nodes, 14.2 to 21.9 fF to vss and 1.6 to 9.2 fF to vtune |
+| Wiring on vtune, outp and outn | 46.8, 7.1 and 3.6 fF |
+| Wiring on each band line | 54 to 74 fF |
+| f_high_mhz at tt, ss and ff (core_range_high, at least 800 MHz) | 1197, 924.7 and 1490 MHz |
+
+The estimated 68 fF a node stood for 0.6 of the bare speed. The drawn core's top band at ss
+(924.7 MHz) lies close to the 927.5 MHz that the DCO bench gave the schematic with those loads,
+although each node carries 86 fF of wiring. A third of it couples the node to its own bottom
+plates, which sit in series with the off switches in band 0, and the drawn drain junctions are
+smaller than the schematic's single-finger ones. Note that Magic counts the m4 strap over each
+column of MIMs against the m3 plate under it, about 1 fF a unit in parallel with the unit's own
+13.5 fF. No band but the top one has been run on the extracted core yet.
+
 ## Open points
 
 - The fine range at 800 MHz is 7.5 to 11.2 % depending on the corner, against the 13 % of the frequency plan, so one LSB is 0.22 to 0.34 MHz rather than 0.41 MHz. A wider NM3/NM4 would add vtune capacitance, which the DAC's time constant cannot take.
 - The least overlap at ss is 31.8 % with the plates settled, under the 40 % aimed for, and above the specification's 30 %.
-- These are schematic figures. The top band at ss (928 MHz) falls below 880 MHz if the extracted core runs at less than about 0.57 of its bare speed, and below 800 MHz at about 0.52.
+- The band table, overlap and power are schematic figures with wire loads. The drawn core has only been run in its top band, on the core bench (see Layout). Its vtune carries 46.8 fF of wiring against the 6 fF estimate, which the fine DAC's time constant has not yet seen.
 - The ties doubled the DCO bench's run time (2.7 times for the core alone), which the transistor loop will feel (R13).
