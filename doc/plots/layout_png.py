@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Draws the DCO core's GDS to a PNG with the kit's layer colours; the PNG is generated, not edited."""
+"""Draws the DCO core's GDS to a PNG in the kit's layer colours.
+
+doc/dco_core_layout.png is made by this script (make layout-png) and is never edited by hand.
+"""
 
 import os
 import sys
