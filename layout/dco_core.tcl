@@ -114,8 +114,9 @@ set pitch_x 33.3
 set bus_lo 6.6
 set bus_hi 15.0
 proc track_y {index} { return [expr {7.65 + 0.9 * $index}] }
-set vtune_y 6.75
-set shield_y 14.85
+set vtune_y 6.0
+set shield_lo_y 6.75
+set shield_hi_y 14.85
 set pmos_yr 19.0
 set stage_top 19.9
 
@@ -338,7 +339,8 @@ proc up_y {y} { return [expr {$::bank_up + $y}] }
 proc down_y {y} { return [expr {$::bank_lo_y - $y}] }
 
 # Ring bus: tracks 0 to 7 carry ring0p to ring3p and then ring0n to ring3n, so that neighbours are
-# 45 degrees apart. vtune below and a vss shield above give the outer tracks neighbours too.
+# 45 degrees apart. A vss shield on each side gives the outer tracks neighbours too, and keeps the
+# ring off vtune, which runs under the lower shield.
 set width [expr {4 * $pitch_x}]
 set names {ring0p ring1p ring2p ring3p ring0n ring1n ring2n ring3n}
 for {set i 0} {$i < 8} {incr i} {
@@ -347,7 +349,7 @@ for {set i 0} {$i < 8} {incr i} {
     lay m2 0.2 [expr {$y - 0.15}] [expr {$width - 0.2}] [expr {$y + 0.15}]
 }
 lay m2 -0.6 [expr {$vtune_y - 0.15}] [expr {$width - 0.2}] [expr {$vtune_y + 0.15}]
-lay m2 -6.0 [expr {$shield_y - 0.15}] [expr {$width - 0.2}] [expr {$shield_y + 0.15}]
+foreach y [list $shield_lo_y $shield_hi_y] { lay m2 -6.0 [expr {$y - 0.15}] [expr {$width - 0.2}] [expr {$y + 0.15}] }
 
 # each stage's columns onto their tracks
 set inputs {{ring3n ring3p} {ring0p ring0n} {ring1p ring1n} {ring2p ring2n}}
@@ -383,15 +385,15 @@ for {set k 0} {$k < 4} {incr k} {
 
 # taps of stage 3 to the outputs, on m3 to the right edge
 set xo [expr {3 * $pitch_x + 1.29}]
-via1 $xo 4.2
-lay m2 [expr {$xo - 0.16}] 4.03 [expr {$xo + 0.16}] 4.85
-via2 $xo 4.65
-lay m3 [expr {$xo - 0.2}] 4.45 [expr {$width + 1.0}] 4.85
+via1 $xo 3.9
+lay m2 [expr {$xo - 0.16}] 3.73 [expr {$xo + 0.16}] 4.55
+via2 $xo 4.35
+lay m3 [expr {$xo - 0.2}] 4.15 [expr {$width + 1.0}] 4.55
 set xo [expr {4 * $pitch_x - 1.29}]
-via1 $xo 5.4
-lay m2 [expr {$xo - 0.16}] 5.23 [expr {$xo + 0.16}] 6.05
-via2 $xo 5.85
-lay m3 [expr {$xo - 0.2}] 5.65 [expr {$width + 1.0}] 6.05
+via1 $xo 4.8
+lay m2 [expr {$xo - 0.16}] 4.63 [expr {$xo + 0.16}] 5.45
+via2 $xo 5.25
+lay m3 [expr {$xo - 0.2}] 5.05 [expr {$width + 1.0}] 5.45
 
 # supplies and band lines at the left edge
 lay m2 -6.0 [down_y 0.305] -5.5 [up_y 0.305]
@@ -424,8 +426,8 @@ for {set bit 0} {$bit < 5} {incr bit} {
     set xs [expr {-1.2 - 0.7 * $bit}]
     pin b$bit metal3 [expr {$xs - 0.2}] 9.0 [expr {$xs + 0.2}] 9.5
 }
-pin outp metal3 [expr {$width + 0.5}] 4.45 [expr {$width + 1.0}] 4.85
-pin outn metal3 [expr {$width + 0.5}] 5.65 [expr {$width + 1.0}] 6.05
+pin outp metal3 [expr {$width + 0.5}] 4.15 [expr {$width + 1.0}] 4.55
+pin outn metal3 [expr {$width + 0.5}] 5.05 [expr {$width + 1.0}] 5.45
 
 select top cell
 gds write $out/dco_core.gds
