@@ -51,14 +51,14 @@ command that made its figures.
 ## DCO core layout
 
 The DCO core (dco_core) is drawn in Magic, as dco.md describes under Layout. These figures are from
-the extracted layout, from `signoff run signoff/dco_core.toml -j 2` on commit 50c6c85. Every other
+the extracted layout, from `signoff run signoff/dco_core.toml -j 2` on commit 8dae64b. Every other
 analog figure on this page still comes from the schematic with estimated wire loads.
 
 | Figure | Value |
 |---|---|
 | Area | 9798.6 um2 (140.2 x 69.9 um) |
-| Wiring capacitance of every net | 1212.5 fF, of which 85.6 to 86.0 fF on each ring node |
-| Top band, band 0 with vtune at 0.6 V, core alone | 1197 MHz at tt, 924.7 MHz at ss, 1490 MHz at ff |
+| Wiring capacitance of every net | 1223.8 fF, of which 85.8 to 86.2 fF on each ring node |
+| Top band, band 0 with vtune at 0.6 V, core alone | 1196 MHz at tt, 923.3 MHz at ss, 1488 MHz at ff |
 
 ## Closed loop
 

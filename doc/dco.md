@@ -134,9 +134,10 @@ doc/dco_core_layout.png shows the result (`make layout-png` draws it from the GD
 The four stages sit in one row at a pitch of 33.3 um, each with the two inverters that serve as its
 taps or dummies. An m2 bus of eight ring tracks runs the whole length of the row between the nmos
 and pmos devices. The tracks carry ring0p to ring3p and then ring0n to ring3n, so neighbouring
-tracks are 45 degrees apart, and vtune below and a vss shield above give the two outer tracks a
-neighbour on each side as well. Every device terminal on a ring node reaches the bus through an m1
-column that crosses all the tracks and drops a via on its own, so every node sees the same wiring.
+tracks are 45 degrees apart. A vss shield beside each outer track gives it a second neighbour, and
+vtune runs under the lower shield, so that every ring node couples onto vtune alike. Every device
+terminal on a ring node reaches the bus through an m1 column that crosses all the tracks and drops a
+via on its node's track, so every node sees the same wiring.
 The banks of the p nodes lie below the row and those of the n nodes above it, each fed by an m4 stub
 from its track to a bar that joins the top plates.
 
@@ -158,22 +159,22 @@ top, by div2 with div678 at N = 16, the prescaler, the output buffer into its 20
 of wire each. The bench reads f_high_mhz from 16 periods of outp - outn after 15 ns, at 12 ps steps.
 
 The figures below are from the extracted layout, from `signoff run signoff/dco_core.toml -j 2` on
-commit 50c6c85. That run passed DRC in the kit's KLayout deck and Magic's full rules, LVS, the core
-bench at every corner and the planted layout fault, and took 2.9 minutes wall and 4.3 CPU minutes.
+commit 8dae64b. That run passed DRC in the kit's KLayout deck and Magic's full rules, LVS, the core
+bench at every corner and the planted layout fault, and took 2.2 minutes wall and 3.3 CPU minutes.
 The split of each ring node's wiring is read from build/extracted/dco_core.spice, which `signoff
 extract signoff/dco_core.toml dco_core` wrote on the same commit.
 
 | Figure | Value |
 |---|---|
 | Area (dco_core.area_um2) | 9798.6 um2, 140.2 x 69.9 um |
-| Wiring capacitance of every net (dco_core.wiring_fF) | 1212.5 fF |
-| Wiring on each ring node | 85.6 to 86.0 fF, of which 31.1 fF to its own bank's bottom plates, 19.8 to 27.6 fF to the other ring nodes, 14.2 to 21.9 fF to vss and 1.6 to 9.2 fF to vtune |
-| Wiring on vtune, outp and outn | 46.8, 7.1 and 3.6 fF |
+| Wiring capacitance of every net (dco_core.wiring_fF) | 1223.8 fF |
+| Wiring on each ring node | 85.8 to 86.2 fF, of which 31.1 fF to its own bank's bottom plates, 19.8 to 27.6 fF to the other ring nodes, 14.5 to 22.9 fF to vss and 1.4 to 1.6 fF to vtune |
+| Wiring on vtune, outp and outn | 46.6, 7.2 and 3.7 fF |
 | Wiring on each band line | 54 to 74 fF |
-| f_high_mhz at tt, ss and ff (core_range_high, at least 800 MHz) | 1197, 924.7 and 1490 MHz |
+| f_high_mhz at tt, ss and ff (core_range_high, at least 800 MHz) | 1196, 923.3 and 1488 MHz |
 
 The estimated 68 fF a node stood for 0.6 of the bare speed. The drawn core's top band at ss
-(924.7 MHz) lies close to the 927.5 MHz that the DCO bench gave the schematic with those loads,
+(923.3 MHz) lies close to the 927.5 MHz that the DCO bench gave the schematic with those loads,
 although each node carries 86 fF of wiring. A third of it couples the node to its own bottom
 plates, which sit in series with the off switches in band 0, and the drawn drain junctions are
 smaller than the schematic's single-finger ones. Note that Magic counts the m4 strap over each
@@ -184,5 +185,5 @@ column of MIMs against the m3 plate under it, about 1 fF a unit in parallel with
 
 - The fine range at 800 MHz is 7.5 to 11.2 % depending on the corner, against the 13 % of the frequency plan, so one LSB is 0.22 to 0.34 MHz rather than 0.41 MHz. A wider NM3/NM4 would add vtune capacitance, which the DAC's time constant cannot take.
 - The least overlap at ss is 31.8 % with the plates settled, under the 40 % aimed for, and above the specification's 30 %.
-- The band table, overlap and power are schematic figures with wire loads. The drawn core has only been run in its top band, on the core bench (see Layout). Its vtune carries 46.8 fF of wiring against the 6 fF estimate, which the fine DAC's time constant has not yet seen.
+- The band table, overlap and power are schematic figures with wire loads. The drawn core has only been run in its top band, on the core bench (see Layout). Its vtune carries 46.6 fF of wiring against the 6 fF estimate, which the fine DAC's time constant has not yet seen.
 - The ties doubled the DCO bench's run time (2.7 times for the core alone), which the transistor loop will feel (R13).

@@ -1,8 +1,8 @@
 # A lost via cut and a crash in Magic's MIM check in the DCO core layout
 
 The drawn core met core_range_high (at least 800 MHz) at every corner from its first extraction,
-with 926.3 MHz at ss then and 924.7 MHz after the changes below, so neither the ring wiring nor the
-sizes needed mending. Two faults
+with 926.3 MHz at ss then and 923.3 MHz in the final layout of 8dae64b, so neither the ring wiring
+nor the sizes needed mending. Two faults
 of the drawing itself took longer to find, and both passed a check before they were caught.
 
 ## A rail via without a cut
