@@ -416,3 +416,80 @@ LOCK. The project row lock_glitches holds it at 0.
      - The bound is judged on the edge that would assert lock (R19).
      - Case r19_recentre_bound: of the 24 starts, 11 re-centre once and the rest lock in place,
        all within 113 cycles.
+
+Findings of the review of the landed lock repairs and the cost of CI
+--------------------------------------------------------------------
+
+A review of the landed lock repairs reran the logic cases of the earlier reviews with an edge log
+of lock, sticky loss and the sequencer's states, wrote cases aimed at the relock rules, and tallied
+CI's cost by bench. It found a relock rule that suits a returning reference but not a frequency
+step (R37), two rows judged under an easier condition than they state (R38, R39), an agreement
+figure partly fitted to what it judges (R40), and a CI run close to its limit (R41).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R37
+     - Locked at 6.8 ps per LSB, a target step of 1 LSB drops lock by a run of 16, and the relock
+       with I held through its ladder slips cycles until the acquisition timeout: LOCK 3110 cycles
+       after the loss, through the band search. Steps of 1 to 24 LSB of either sign at 5.0, 6.8
+       and 9.0 ps per LSB gave 82 to 3145 cycles, 34 of 144 through the band search (the cases
+       below on the RTL of e90ac65).
+     - Lock lost for 13 to 80 us after a supply or load step
+     - Only a reference that returns in LOCK holds I through the relock ladder. After a loss by a
+       run or by freq_fault, I runs from the first sign change, and a run of 16 after that change,
+       with floor(I) plus and minus Kp both in range, enters the preset ladder (Kp = 32, Ki = 2)
+       from the held codes. Entering the preset ladder on every such loss was tried and broke the
+       phase-jump relock cases (``doc/notes/logic-relock-frequency-step.md``).
+     - Cases r37_relock_rule, r37_step_relock and r37_step_large, and the project rows
+       step_relock_cycles and step_band_searches: 150 steps relock in 79 to 162 cycles against
+       1000, with no band search (``python3 tests/test_logic.py bench`` on 31607e5).
+   * - R38
+     - tracking_bandwidth is printed as met from one 20 ps tone on a noiseless loop. A noiseless
+       model of the TRACK and LOCK rules gives 2.9, 6.0, 10.7 and 16.5 MHz at 20, 10, 5 and 2 ps
+       peak (6.8 ps per LSB, peak gain 1.98 at 2 ps).
+     - A binding row reads met under its easiest condition
+     - None in the design yet. The row stays printed at 20 ps, the README's status column says
+       "judged at 20 ps only", and ``signoff/pending`` lists tracking_bandwidth_amplitudes with
+       these figures until the row is judged at four amplitudes with the loop's own jitter (R26).
+     - Not covered yet: the pending entry tracking_bandwidth_amplitudes.
+   * - R39
+     - tie_window printed the constant 60 whenever the run lasted past the window's end, whether
+       or not lock stayed high through it.
+     - A row that cannot fail on its own
+     - tie_cycles counts the reference edges of the window at which the co-simulated logic's lock
+       output was high.
+     - Loop bench (``benches/loop_figures.py``) and its tests with a lock trace high throughout
+       (60), one that falls for 5 edges (55) and a missing trace (fails).
+       ``signoff sim signoff/hasten.toml loop --corner tt`` on c45a946 counted 60 lock-high edges
+       from the recorded lock output. No run yet has lock falling inside its window, so the row has
+       been seen to pass only.
+   * - R40
+     - The loop bench's agreement passes took the model's decision point from the transistor run's
+       own locked signs, so the comparison was partly fitted to what it judges.
+     - The agreement figure is partly circular
+     - The decision point comes from the detector bench with div2 and div678 driving the
+       detector's divided-clock input as in the analog top. The transistor run's reading is printed
+       beside it as a diagnostic only.
+     - Loop bench. ``signoff sim signoff/hasten.toml loop`` gave a decision point of -16.7, -21.4
+       and -11.8 ps at tt, ss and ff (the transistor runs read -21.6, -17.2 and +2.3 ps), and
+       settle_error_pct 4.17 at tt on c45a946 (25 model against 24 transistor cycles), 22.22 at ss
+       (22 against 18) and 3.51 at ff (59 against 57) on 153cff9. model_agreement stays in
+       ``signoff/pending`` for ss.
+   * - R41
+     - The transistor loop took 37.2, 33.9 and 47.0 CPU minutes at tt, ss and ff in a clean-clone
+       run, each over the 30 minutes a corner past which the specification's two-run form serves,
+       and the ff loop bench set the run's critical path. The extracted core and the flow were
+       still to come.
+     - CI may pass its 120-minute refusal
+     - CI stays under 90 minutes wall on 8 cores, with its wall and CPU minutes recorded at every
+       landing. Where the extracted core pushes it past, the loop bench takes the two-run form at
+       each corner whose transistor run passes 30 CPU minutes, and the full transistor run stays a
+       make target with recorded results.
+     - Clean-clone CI runs, recorded in the README. RESULT_R41

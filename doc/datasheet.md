@@ -65,21 +65,24 @@ OpenROAD flow, in the next section.
 The control logic (hasten_ctrl) goes through the kit's stock OpenROAD flow on sky130hd by
 `python3 flow/run.py`, with clk_ref at 20 ns, clk_mon at 8 ns and a 5 % derate, timed at ss (100 C,
 1.60 V) and ff (-40 C, 1.95 V) with the extracted parasitics of the routed block. The figures below
-are from `signoff sim signoff/hasten.toml flow --out build/sim-flow` on ee156c6 (RTL through the
-flow), which took 10.3 minutes wall and 46 CPU minutes.
+are from `signoff sim signoff/hasten.toml flow --out build/sim-flow2` on 153cff9 (RTL through the
+flow), which took 9.4 minutes wall beside two loop benches and 31.7 CPU minutes by the flow's own
+logs.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack | -0.141 ns | 2.589 ns |
-| Worst hold slack | 0.313 ns | 0.111 ns |
-| Power | 3.49 mW | 5.04 mW |
+| Worst setup slack | 0.442 ns | 2.685 ns |
+| Worst hold slack | 0.269 ns | 0.094 ns |
+| Power | 3.72 mW | 5.37 mW |
 
-The routed block has no DRC, antenna or unrouted-net violation. It holds 3400 cells (taps and
-fillers left out) in 29,975 um2. The loop filter meets setup at both corners. Setup misses at the
-slow corner on the half-cycle path from the falling-edge integrator through the read multiplexer to
-reg_rdata, so the setup_slack row is not met (doc/notes/flow-slow-corner-setup.md).
+The routed block has no DRC, antenna or unrouted-net violation. It holds 3483 cells (taps and
+fillers left out) in 31,401 um2. Setup is met at both corners: the worst path at each ends at the
+output band[4] with its output delay, and the worst hold path at the reset pin of a flop of the
+register block's integer-part sample, so the three flow rows are met. Setup had missed at the slow
+corner on the half-cycle paths from falling-edge flops to the read port until every live value that
+a read shows was sampled on the rising edge (doc/notes/flow-slow-corner-setup.md, attempts 4 to 6).
 The power is OpenSTA's vectorless estimate with its default switching activities, not a simulated
-workload, and about 30 % of it is the clock network. It lies well above the 0.5 mW that the plan
+workload, and 27 % of it is the clock network at either corner. It lies well above the 0.5 mW that the plan
 budgeted for the logic.
 
 ## Loop model

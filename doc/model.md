@@ -59,7 +59,7 @@ The model's detector takes its decision point, like its latency, from the detect
 
 Settling is read from the phase error at every reference edge, at the detector's inputs (the divided clock's nearest rising edge less the reference's, both at half the supply), from the stepped edge on (R25). A run's settle cycles are the cycles from that edge until the error stays for good within the transistor run's TIE (peak to peak, twice its half-width) of the run's own median over the last 60 edges, which are its lock window. settle_error_pct is the difference of the model's and the transistors' settle cycles as a share of the transistor figure. The bench also prints settle_rms_ps, the rms difference of the two error trajectories over the first 100 cycles, the first pass's settle cycles before the offset search (first_pass_settle_cycles), both locked integrators, both lock_cycles, the offset and each pass's integrator. The first rise of lock moves in steps of a 32-cycle window, so it is printed but is not the settling figure.
 
-Applied to the waveforms of the clean-clone CI run of commit cc11d3f (schematic), with model passes rerun with the lag, the moving marker and the transistor run's decision point, this gives 24 transistor against 38 model cycles at tt (58.3 %), 18 against 22 at ss (22.2 %) and 57 against 57 at ff (0 %); settle_rms_ps 20.7, 23.9 and 17.8 (25.3, 25.4 and 36.0 before). The runs agree within 5 ps for nine cycles after the step at tt and then read one sign differently, which moves the settle cycles by a dozen. The clean-clone CI run of commit 72e87e3 printed the same settle_error_pct (58.33, 22.22 and 0) with settle_rms_ps 20.71, 23.85 and 17.69. model_agreement is missed at tt and ss, and since it was met in earlier runs CI fails on it (doc/notes/model-fine-lag.md). With the decision point from the detector bench driven as in the analog top, `signoff sim signoff/hasten.toml loop --corner tt --out build/sim-loop-tt` on commit c45a946 gave 24 transistor against 25 model cycles at tt (settle_error_pct 4.17, settle_rms_ps 21.55, the locked integrator matched on the first pass), so model_agreement is met at tt. ss and ff have not been run with that deck. The whole bench took 39.5 CPU minutes (tables 3.7, transistor run 29.7, fits beside it 3.6, model 2.5) and 35.8 minutes wall.
+Applied to the waveforms of the clean-clone CI run of commit cc11d3f (schematic), with model passes rerun with the lag, the moving marker and the transistor run's decision point, this gives 24 transistor against 38 model cycles at tt (58.3 %), 18 against 22 at ss (22.2 %) and 57 against 57 at ff (0 %); settle_rms_ps 20.7, 23.9 and 17.8 (25.3, 25.4 and 36.0 before). The runs agree within 5 ps for nine cycles after the step at tt and then read one sign differently, which moves the settle cycles by a dozen. The clean-clone CI run of commit 72e87e3 printed the same settle_error_pct (58.33, 22.22 and 0) with settle_rms_ps 20.71, 23.85 and 17.69. model_agreement is missed at tt and ss, and since it was met in earlier runs CI fails on it (doc/notes/model-fine-lag.md). With the decision point from the detector bench driven as in the analog top, `signoff sim signoff/hasten.toml loop --corner tt --out build/sim-loop-tt` on commit c45a946 gave 24 transistor against 25 model cycles at tt (settle_error_pct 4.17, settle_rms_ps 21.55, the locked integrator matched on the first pass), so model_agreement is met at tt. The same bench at ss and ff on 153cff9 gave 18 against 22 cycles at ss (22.22 %, still missed) and 57 against 59 at ff (3.51 %). The whole bench took 39.5 CPU minutes (tables 3.7, transistor run 29.7, fits beside it 3.6, model 2.5) and 35.8 minutes wall.
 
 | Figure at tt | Transistors | Model |
 |---|---|---|

@@ -46,6 +46,11 @@ latency 1.697 ns). The transistor run locked as before (band 6, fine 129, lock_c
 locked integrator 129.908), and its own reading was transistor_decision_ps = -21.57, 4.9 ps from
 the bench's. The model matched the locked integrator on its first pass (129.944, offset -1.58e-4)
 and settled in 25 cycles against the transistors' 24, so settle_error_pct = 4.17 (model_decision_ps
--16.22, settle_rms_ps 21.55). model_agreement is met at tt. ss and ff have not been run with this
-deck, and their last figures (22.2 % and 0 %) came from passes that took the transistor run's
-decision point.
+-16.22, settle_rms_ps 21.55). model_agreement is met at tt.
+
+The same command at ss and ff on 153cff9 (`--corner ss --out build/sim-loop-ss` and `--corner ff
+--out build/sim-loop-ff`) gave detector_offset_ps = -21.4 and -11.8, against transistor readings of
+-17.22 and +2.345. At ss the model settled in 22 cycles against 18 (settle_error_pct 22.22,
+settle_rms_ps 24.7), so model_agreement is still missed there and stays in signoff/pending. At ff
+it settled in 59 against 57 (3.51 %, settle_rms_ps 22.86). The benches took 27.5 and 41.7 CPU
+minutes, of which the transistor runs were 21.6 and 32.2.

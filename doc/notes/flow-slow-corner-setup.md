@@ -77,3 +77,7 @@ relock cases whose sign sequence holds a read now lock one cycle earlier or late
 (r5_relock_clamp 73 to 80 cycles). The co-simulated loop reads the integrator and state through
 the hierarchy, so the transistor loop is not affected. The flow figures of this attempt are in the
 control logic section of the datasheet.
+
+`signoff sim signoff/hasten.toml flow --out build/sim-flow2` on 153cff9 met all three flow rows:
+violations 0, setup slack 0.442 ns at the slow corner and 2.685 ns at the fast one (both on the
+output band[4]), hold slack 0.094 ns at the fast corner. The setup_slack row left signoff/pending.
