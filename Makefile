@@ -25,11 +25,13 @@ $(BUILD)/cosim/hasten_ctrl_cosim.so: $(RTL) model/dco_behavioural.va benches/loo
 pytest: deps
 	$(PYTHON) -m pytest -q
 
-signoff: all deps
+signoff: all deps layout
+	signoff run signoff/dco_core.toml
 	signoff run signoff/hasten.toml
 
-test: all deps
+test: all deps layout
 	$(PYTHON) -m pytest -q
+	signoff run signoff/dco_core.toml
 	signoff run signoff/hasten.toml
 
 # DCO core layout from its Magic script, and the schematic that LVS holds it to: dco_core as in
