@@ -492,4 +492,7 @@ figure partly fitted to what it judges (R40), and a CI run close to its limit (R
        landing. Where the extracted core pushes it past, the loop bench takes the two-run form at
        each corner whose transistor run passes 30 CPU minutes, and the full transistor run stays a
        make target with recorded results.
-     - Clean-clone CI runs, recorded in the README. RESULT_R41
+     - Clean-clone CI runs, recorded in the README. The run of 0819e9d on 8 cores with an empty
+       HOME took 70 minutes wall and 338.2 CPU minutes, the flow bench included, and the loop
+       bench's transistor runs took 30.5, 28.1 and 37.2 CPU minutes at tt, ss and ff. The two-run
+       form is not needed while the whole run stays under 90 minutes.

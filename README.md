@@ -18,19 +18,15 @@ reference, and SystemVerilog logic at 50 MHz closes the loop.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (nothing is drawn or extracted
-yet). `signoff run signoff/hasten.toml` made them inside `.ci/run`, in a clean clone of commit 5887270,
-on 2026-12-24. That run ended SIGNOFF OPEN with exit 0, with two kinds of row left open. One is
-model_agreement, missed at tt and ss: it stands in signoff/pending after three recorded attempts
-(doc/notes/model-fine-lag.md). The others are the three flow rows, which are not built. Its
-spec/values.csv equals that of the clean-clone run of 7db540b line by line, as that one equalled
-the runs of 3ee2760 and e889cfa, although since 05de700 the benches measure only the bands their
-runs read (doc/notes/band-tables-on-demand.md). The run of 2271b8c on 2026-12-23 gave the same value
-for every row in the table below.
-The loop rows come from the whole loop on transistors with the RTL co-simulated, the model rows
-from the loop model fitted at each corner to that corner's own block simulations (doc/model.md).
-Random jitter and phase noise are estimates from .noise and the impulse sensitivity function
-(doc/phase_noise.md). Rows whose part is not built show "not built".
+Every figure below is from the schematic with estimated wire loads, except the logic's, which come
+from its RTL and its flow. `signoff run signoff/hasten.toml` made them inside `.ci/run`, in a clean
+clone of commit 0819e9d on 2026-12-25 with an empty HOME. That run ended SIGNOFF OPEN with exit 0,
+43 of 44 spec items met. The one left open is model_agreement, missed at ss: it stands in
+signoff/pending after three recorded attempts (doc/notes/model-fine-lag.md,
+doc/notes/detector-fit-counter-drive.md). The loop rows come from the whole loop on transistors with
+the RTL co-simulated, the model rows from the loop model fitted at each corner to that corner's own
+block simulations (doc/model.md). Random jitter and phase noise are estimates from .noise and the
+impulse sensitivity function (doc/phase_noise.md).
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -43,67 +39,72 @@ Random jitter and phase noise are estimates from .noise and the impulse sensitiv
 | lock_typical (loop.locked) | 1 | 1 | | | schematic, RTL co-simulated | met |
 | lock_all_corners (loop.locked) | 1 | 1 | 1 | 1 | schematic, RTL co-simulated | met |
 | limit_cycle_tie (loop.tie_pp_ps) | at most 50 ps | 19.6 | 31.6 | 25.5 | schematic, RTL co-simulated | met |
-| tie_window (loop.tie_cycles) | at least 60 | 60 | 60 | 60 | schematic, RTL co-simulated | met |
+| tie_window (loop.tie_cycles, lock-high reference edges) | at least 60 | 60 | 60 | 60 | schematic, RTL co-simulated | met |
 | power (loop.power_mw) | at most 14 mW | 8.33 | | | schematic, in lock | met |
-| model_agreement (loop.settle_error_pct) | at most 20 % | 58.3 | 22.2 | 0.0 | model against schematic | missed at tt and ss, pending after three attempts |
-| cold_lock (model.cold_lock_us) | at most 20 us | 11.5 | 11.48 | 12.06 | model | met |
-| cold_lock_stretch (model.cold_lock_us) | at most 12 us | 11.5 | 11.48 | 12.06 | model | stretch, missed at ff |
-| cold_lock_short (coldstart.cold_lock_us) | at most 20 us | 11.5 | 11.48 | 12.06 | model | met |
-| relock (model.relock_us) | at most 2 us | 1.51 | 1.51 | 1.75 | model | met |
-| tracking_bandwidth (model.bandwidth_mhz, 20 ps peak) | at most 5 MHz | 2.73 | 3.06 | 2.11 | model | judged at 20 ps only |
-| random_jitter (model.rj_ps, at ss) | at most 15 ps | | 3.51 | | model, estimate | met |
+| model_agreement (loop.settle_error_pct) | at most 20 % | 4.17 | 22.2 | 3.51 | model against schematic | missed at ss, pending after three attempts |
+| cold_lock (model.cold_lock_us) | at most 20 us | 11.5 | 11.5 | 12.06 | model | met |
+| cold_lock_stretch (model.cold_lock_us) | at most 12 us | 11.5 | 11.5 | 12.06 | model | stretch, missed at ff |
+| cold_lock_short (coldstart.cold_lock_us) | at most 20 us | 11.5 | 11.5 | 12.06 | model | met |
+| relock (model.relock_us) | at most 2 us | 1.53 | 1.51 | 1.75 | model | met |
+| tracking_bandwidth (model.bandwidth_mhz, 20 ps peak) | at most 5 MHz | 2.68 | 3.20 | 2.52 | model | judged at 20 ps only |
+| random_jitter (model.rj_ps, at ss) | at most 15 ps | | 3.25 | | model, estimate | met |
 | phase_noise_stretch (model.pn_1mhz_dbc, at tt) | at most -88 dBc/Hz | -98.5 | | | model, estimate | stretch, met |
 | monitor_error (model.monitor_error_pct) | at most 0.1 % | 0 | 0 | 0 | model | met |
 | monitor_flag (model.flag_windows) | at most 2 | 1 | 1 | 1 | model | met |
 | monitor_false_flags (model.false_flags) | 0 | 0 | 0 | 0 | model | met |
 | logic_bench_failures (logic.failures) | 0 | 0 | | | RTL | met |
-| logic_bench_cases (logic.cases) | at least 8 | 44 | | | RTL | met |
+| logic_bench_cases (logic.cases) | at least 8 | 47 | | | RTL | met |
 | calibration_failure_case (logic.cal_fail_cases) | at least 1 | 9 | | | RTL | met |
 | preset_lock_cycles (logic bench, behavioural loop) | at most 200 | 121 | | | RTL | met |
+| step_relock_cycles (logic bench, behavioural loop) | at most 1000 | 162 | | | RTL | met |
+| step_band_searches (logic bench, behavioural loop) | 0 | 0 | | | RTL | met |
 | lock_glitches (logic bench, behavioural loop) | 0 | 0 | | | RTL | met |
 | reset_unknowns (reset.unknown_outputs) | 0 | 0 | | | RTL | met |
-| flow_violations, setup_slack, hold_slack | | | | | flow | not built |
+| flow_violations (flow.violations) | 0 | 0 | | | RTL through the flow | met |
+| setup_slack (flow.setup_slack_ns, worst of slow and fast) | at least 0 ns | 0.442 | | | RTL through the flow | met |
+| hold_slack (flow.hold_slack_ns, worst of slow and fast) | at least 0 ns | 0.094 | | | RTL through the flow | met |
 
 The loop starts from the preset codes that its own band table gives (band 6 and fine 129 at tt,
-band 1 and 172 at ss, band 15 and 144 at ff) with the divided clock 299.4, 301.3 and 298.9 ps late
-at the detector's inputs, and locks 65.5, 59.5 and 99.5 reference cycles after the step. The
-60-cycle TIE window starts where lock rises. The bench then runs the loop model from the same codes
-and step, with the fine path's lag that it measures at the corner (1.67, 2.24 and 1.42 ns), the
-transistor run's decision point and the oscillator offset until its locked integrator matches the
-transistor run's (129.94 against 129.91 at tt, 170.97 against 171.01 at ss, 129.94 against 129.89
-at ff). Settled to within the transistor run's TIE of its locked phase, the model takes 38, 22 and
-57 cycles against 24, 18 and 57 on transistors, with an rms difference of 20.7, 23.9 and 17.7 ps
-over the first 100 cycles; the two runs part at tt after nine cycles on one reading of the sign
-(doc/notes/model-fine-lag.md). In the run of 5887270 the bench took 53.3, 45.7 and 65.5 CPU minutes
-at tt, ss and ff: the transistor run alone 39.3, 33.4 and 47.1, the band and fine tables 7.9, 6.0
-and 10.9 (7, 6 and 6 bands), the block fits beside the transistor run 3.6, 3.5 and 5.0, and the
-model passes 2.6, 2.8 and 2.5. It takes 50 steps a DCO cycle throughout; runs at 200 steps a cycle
-from ACQUIRE on (`make loop-steps` and its ss and ff runs, outside CI, commit cc11d3f) gave 19.4,
-30.6 and 21.4 ps of TIE against 20.3, 31.6 and 24.5 at 50 steps; the ff gap stands in signoff/pending (doc/notes/loop-bench-single-pass.md). The project's own
-rows on the detector, divider, prescaler, output buffer, bias and settle benches were met at every
-corner in the same run (doc/clock_path.md, doc/dac_bias.md). On the settle bench the DCO is within
-one fine LSB of its final frequency 0.24, 0.30 and 0.20 us after bias enable at tt, ss and ff, well
-inside the 0.64 us of BIAS_SETTLE. doc/dco_tuning_tt.png shows the DCO's bands at tt,
-doc/lock_tt.png the lock transient at tt and doc/plots/phase_noise_ss.png the DCO's phase noise by
-source at ss (doc/plots/).
+band 1 and 172 at ss, band 15 and 144 at ff) with the divided clock about 300 ps late at the
+detector's inputs, and locks 65.5, 59.5 and 99.5 reference cycles after the step. The 60-cycle TIE
+window starts where lock rises, and tie_window counts the reference edges in it at which the
+co-simulated logic's lock output was high. The bench then runs the loop model from the same codes
+and step. The model takes the fine path's lag that the bench measures at the corner, and the
+detector's decision point from the detector bench driven by div2 and div678 as in the analog top
+(-16.7, -21.4 and -11.8 ps; the transistor runs' own readings, -21.6, -17.2 and +2.3 ps, are
+printed only as a diagnostic). Settled to within the transistor run's TIE of its locked phase, the
+model takes 25, 22 and 59 cycles against 24, 18 and 57 on transistors, with an rms difference of
+21.6, 24.7 and 22.9 ps over the first 100 cycles. In this run the loop bench took 39.3, 35.7 and
+49.4 CPU minutes at tt, ss and ff: the transistor run alone 30.5, 28.1 and 37.2, the band and fine
+tables 3.9, 3.0 and 5.5, the block fits beside the transistor run 3.4, 3.0 and 4.7, and the model
+passes 1.6, 1.6 and 1.9. It takes 50 steps a DCO cycle throughout; runs at 200 steps a cycle from
+ACQUIRE on (`make loop-steps` and its ss and ff runs, outside CI, commit cc11d3f) gave 19.4, 30.6
+and 21.4 ps of TIE against 20.3, 31.6 and 24.5 at 50 steps, and the ff gap stands in
+signoff/pending (doc/notes/loop-bench-single-pass.md). The project's own rows on the detector,
+divider, prescaler, output buffer, bias and settle benches were met at every corner in the same run
+(doc/clock_path.md, doc/dac_bias.md). On the settle bench the DCO is within one fine LSB of its
+final frequency 0.24, 0.30 and 0.20 us after bias enable at tt, ss and ff, well inside the 0.64 us
+of BIAS_SETTLE. doc/dco_tuning_tt.png shows the DCO's bands at tt, doc/lock_tt.png the lock
+transient at tt and doc/plots/phase_noise_ss.png the DCO's phase noise by source at ss
+(doc/plots/).
 
-The model bench (model/model.py) took 27.5, 24.6 and 30.5 CPU minutes at tt, ss and ff in that
-run, over the 10 it aims at (its tables 7.9, 5.5 and 11.1, on 12, 10 and 16 bands), the cold-start
-bench 9.9, 7.4 and 14.2, and the DCO bench, which still measures every band, 15.0, 14.2 and 17.9.
-The whole `.ci/run` of 5887270 took 87 minutes wall on eight cores, and the script reported 416.6
-CPU minutes: the spec stage 4278 s, the three faults 711 s, pytest 216 s (438 tests). The tables
-of the loop, model and cold-start benches took 68.8 CPU minutes against 121.5 in the run of
-7db540b (76 minutes wall, 429.0 CPU minutes), and the bank fault's three reruns of the cold-start
-bench 31.2 against 62.5 in that of 3ee2760. The same three transistor runs took a quarter longer than in
-the 7db540b run (119.8 against 96.5 CPU minutes), so host load sets much of the total. Neither the 80 minutes wall aimed at on eight
-cores nor the 200 CPU minutes that a two-core machine would need was met (signoff/pending,
-ci_cpu_budget). An earlier clean-clone run of 05de700 failed in its fault stage (81 minutes wall,
-368.7 CPU minutes), where the cold-start bench under the bank fault stopped at tt and ss; the fix is
-in doc/notes/band-tables-on-demand.md. Three planted faults are run by the sign-off: a prescaler stage clocked from the
-wrong phase (prescaler bench), cap-bank bit 4's switch gate tied off (cold_lock_short on the
-cold-start bench) and a band search that keeps a trial bit on a low count (logic bench). The block benches were also run once at
-four corner crossings outside CI (`make crossings`), and every block met its rows there
-(doc/crossings.md).
+The logic bench closes the RTL around a behavioural loop. After a step of the target frequency in
+LOCK (1 to 24 LSB and 1.2 % of either sign at 5.0, 6.8 and 9.0 ps per LSB) the loop was back in
+LOCK within 162 reference cycles, with no band search (doc/notes/logic-relock-frequency-step.md).
+The logic's flow (`make flow`, doc/datasheet.md) routed 3483 cells in 31,401 um2 with no violation
+and met setup by 0.442 ns at the slow corner and hold by 0.094 ns at the fast one.
+
+The model bench (model/model.py) took 17.8, 16.1 and 24.0 CPU minutes at tt, ss and ff in that run,
+over the 10 it aims at, the cold-start bench 9.2, 7.6 and 13.3, and the DCO bench 9.1, 8.4 and
+10.4. The whole `.ci/run` of 0819e9d took 70 minutes wall on eight cores, and the script reported
+338.2 CPU minutes: the spec stage 3601 s, the three faults 445 s, pytest 151 s (493 tests). The run
+of 5887270 had taken 87 minutes and 416.6 CPU minutes on a busier host. Neither the 80 minutes
+wall aimed at on eight cores nor the 200 CPU minutes that a two-core machine would need is met
+(signoff/pending, ci_cpu_budget). Three planted faults are run by the sign-off: a prescaler stage
+clocked from the wrong phase (prescaler bench), cap-bank bit 4's switch gate tied off
+(cold_lock_short on the cold-start bench) and a band search that keeps a trial bit on a low count
+(logic bench). The block benches were also run once at four corner crossings outside CI (`make
+crossings`), and every block met its rows there (doc/crossings.md).
 
 ## Sign-off
 
