@@ -106,6 +106,19 @@ clocked from the wrong phase (prescaler bench), cap-bank bit 4's switch gate tie
 (logic bench). The block benches were also run once at four corner crossings outside CI (`make
 crossings`), and every block met its rows there (doc/crossings.md).
 
+## DCO core layout
+
+The DCO core with its bank is drawn in Magic by layout/dco_core.tcl (`make layout`) and signed off on
+its own by `signoff run signoff/dco_core.toml`: DRC in the kit's KLayout deck and Magic's full rules,
+LVS against circuits/dco_core.spice less its estimated wire loads, and core_range_high on the
+extracted netlist. On commit 8dae64b (`signoff run signoff/dco_core.toml -j 2`) the core measured
+9798.6 um2 with 1223.8 fF of wiring, 86 fF of it on each ring node, and its top band ran at 1196,
+923.3 and 1488 MHz at tt, ss and ff against at least 800 (doc/dco.md, doc/dco_core_layout.png). A
+planted fault that leaves the bank switches' gates off their band lines is caught by LVS. The
+benches of signoff/hasten.toml still simulate the schematic core with estimated wire loads, so every
+figure in the table above is a schematic figure; the switch to the extracted core stands in
+signoff/pending (dco_core_layout).
+
 ## Sign-off
 
 The project is judged by `signoff`, a tool the project needs and does not contain (it is installed on
@@ -113,19 +126,20 @@ the machine image at /usr/local/bin/signoff). `signoff run signoff/hasten.toml` 
 the configuration at the typical, slow and fast corners and holds each figure to the
 specification's rows in signoff/hasten.limits.toml. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row not
-met yet, with its figure or reason, and every part of the specification not built yet.
+met yet, with its figure or reason, and every part of the specification not built yet. CI runs signoff/dco_core.toml first and then signoff/hasten.toml, and
+fails unless each ends in SIGNOFF PASS or SIGNOFF OPEN.
 
 ## Use
 
 Two commands do the set-up and the work on a fresh machine that has the EDA tools of the image
-(ngspice 45 with its shared library libngspice, Verilator, Icarus Verilog, OpenVAF, Yosys and signoff):
+(ngspice 45 with its shared library libngspice, Verilator, Icarus Verilog, OpenVAF, Yosys, Magic, Netgen, KLayout and signoff):
 
 | Command | What it does |
 |---|---|
 | `make loop` | installs the Python packages of requirements.txt, builds the co-simulated logic and runs the closed loop on transistors at the typical corner, printing lock, TIE and power, then a last line naming every row not met and whether signoff/pending lists it; it fails only for a row that is not measured or a miss that is not listed |
-| `make test` | what CI runs: the same set-up, pytest, then `signoff run signoff/hasten.toml` whole |
+| `make test` | what CI runs: the same set-up, the DCO core's layout, pytest, then `signoff run signoff/dco_core.toml` and `signoff run signoff/hasten.toml` whole |
 
-Other targets: `make flow` runs the logic through the kit's stock OpenROAD flow into build/flow and
+Other targets: `make layout` draws the DCO core into build/layout, `make layout-png` redraws doc/dco_core_layout.png from it, `make flow` runs the logic through the kit's stock OpenROAD flow into build/flow and
 prints violations, both slacks, cells, area and power, `make loop-behavioural` closes the same loop around behavioural analog blocks,
 `make loop-steps` repeats the tt loop with 200 steps a DCO cycle from ACQUIRE on,
 `make plots` redraws the PNGs in doc/ from the last runs, and `.ci/run` checks the machine's tools
@@ -137,6 +151,7 @@ with pip first.
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the analog top hasten_analog |
+| layout/ | the Magic script that draws the DCO core |
 | benches/ | one plain ngspice deck a block, their post scripts, the transistor loop bench, its deck generator and the measurement helpers |
 | rtl/ | the control logic in SystemVerilog and its d_cosim wrapper |
 | model/ | the loop model: the Verilog-A oscillator, the behavioural blocks and the model's scripts |
