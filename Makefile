@@ -34,22 +34,16 @@ test: all deps layout
 	signoff run signoff/dco_core.toml
 	signoff run signoff/hasten.toml
 
-# DCO core layout from its Magic script, and the schematic that LVS holds it to: dco_core as in
-# circuits/ without the estimated wire loads, since the drawn wiring stands in their place
+# DCO core layout from its Magic script
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-layout: $(BUILD)/layout/dco_core.gds $(BUILD)/layout/dco_core_drawn.spice
+layout: $(BUILD)/layout/dco_core.gds
 
 $(BUILD)/layout/dco_core.gds: layout/dco_core.tcl
 	mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/dco_core.tcl < /dev/null > $(@D)/magic.log 2>&1
 	@if grep -q 'Error' $(@D)/magic.log || ! test -s $@; then tail -n 20 $(@D)/magic.log; rm -f $@; exit 1; fi
-
-$(BUILD)/layout/dco_core_drawn.spice: circuits/dco_core.spice
-	mkdir -p $(@D)
-	{ echo '* dco_core as drawn: circuits/dco_core.spice less its estimated wire loads (cw_*)'; \
-	  sed '/^cw_/d' $<; } > $@
 
 # the committed picture of the layout, drawn from the built GDS
 layout-png: layout

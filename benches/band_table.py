@@ -3,7 +3,9 @@ measured only where a bench needs them."""
 
 import math
 import os
+import re
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import measure
 import spicerun
@@ -49,12 +51,27 @@ TABLE_HANG_S = 3600
 # A small differential offset starts the ring at once from its symmetric operating point. The
 # bank's bottom plates start at mid-supply, since from an unguided operating point a plate's tie can
 # settle far above the rails, where the kit's res_xhigh_po model has a negative resistance.
-RING_START = {"xana.xdco.ring0p": 1.0, "xana.xdco.ring0n": 0.8}
-RING_START.update({f"xana.xdco.xbank_ring{stage}{side}.bot{bit}": 0.9
-                   for stage in range(4) for side in "pn" for bit in range(5)})
+# The extracted core is flat, so there a plate is xbank_ring0p_bot0 where the schematic has
+# xbank_ring0p.bot0.
+def ring_start(netlist, prefix="xana.xdco."):
+    """Start voltages of the ring and the bank's plates, named as the netlist names the plates."""
+    try:
+        text = Path(netlist).read_text().lower()
+    except OSError as error:
+        raise BandTableError(f"the netlist that holds dco_core can't be read: {error}") from None
+    if re.search(r"^\.subckt\s+cap_bank\s", text, re.M):
+        separator = "."
+    elif re.search(r"^\.subckt\s+dco_core\s", text, re.M) and "xbank_ring0p_bot0" in text:
+        separator = "_"
+    else:
+        raise BandTableError(f"{netlist} holds neither the bank's schematic nor a flat dco_core with its plates")
+    start = {f"{prefix}ring0p": 1.0, f"{prefix}ring0n": 0.8}
+    start.update({f"{prefix}xbank_ring{stage}{side}{separator}bot{bit}": 0.9
+                  for stage in range(4) for side in "pn" for bit in range(5)})
+    return start
 
 # levels above the leaf cells, included by the decks
-LEVELS = ("dco_core", "hasten_analog")
+LEVELS = ("hasten_analog",)
 
 
 class BandTableError(Exception):
@@ -149,7 +166,7 @@ def snapshot_deck(env, raw):
     """Band 0 at SNAPSHOT_FINE for TABLE_SETTLE, keeping only its last time points in raw."""
     vdd = env["vdd"]
     lines = table_top(env, ["* a small differential offset starts the ring at once, and the bank's plates start at mid-supply",
-                            *(f".ic v({node})={value:g}" for node, value in RING_START.items())])
+                            *(f".ic v({node})={value:g}" for node, value in ring_start(env["netlist"]).items())])
     lines += [*code_pwl("band", 5, [(0.0, 0)], vdd), *code_pwl("fine", 8, [(0.0, SNAPSHOT_FINE)], vdd),
               f"tran {TABLE_STEP:.4g} {TABLE_SETTLE:.6g} {TABLE_SETTLE - 4 * TABLE_STEP:.6g} {TABLE_STEP:.4g}",
               f"write {raw}", ".endc", ".end"]
@@ -201,7 +218,7 @@ def table_snapshot(env, tag):
         spicerun.run(deck, os.path.join(folder, f"{tag}_snapshot.log"), timeout_s=1200)
         snapshot = spicerun.read_last_point(raw)
         os.remove(raw)
-        if any(node.lower() not in snapshot for node in RING_START):
+        if any(node.lower() not in snapshot for node in ring_start(env["netlist"])):
             raise BandTableError(f"{tag}: the band 0 run left no voltage of the ring or the bank's plates")
         _SNAPSHOTS[key] = snapshot
     return _SNAPSHOTS[key]

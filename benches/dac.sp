@@ -1,7 +1,5 @@
 hasten-lock fine DAC: transfer, linearity, power and tail-gate time constant
 
-.include $ROOT/circuits/dco_core.spice
-
 * supplies, the DAC on its own source for its power
 vdd vdd 0 {vdd}
 vdd_dac vdd_dac 0 {vdd}

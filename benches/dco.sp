@@ -1,8 +1,6 @@
 hasten-lock DCO: band table at both fine ends, with the next stages as load
 * The circuit of the DCO bench. benches/dco_bench.py adds the header, the starting state and the runs.
 
-.include $ROOT/circuits/dco_core.spice
-
 * supplies, the DCO on its own source for its power
 vdd vdd 0 {vdd}
 vdco vdco 0 {vdd}

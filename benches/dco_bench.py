@@ -6,6 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import band_table  # noqa: E402
 import dco_post  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
@@ -34,9 +35,8 @@ CODE_EDGE = 100e-12
 # A small differential offset starts the ring at once. The bank's 40 bottom plates start at
 # mid-supply, since left to the operating point a plate's tie could settle far above the rails,
 # where the kit's res_xhigh_po model has a negative resistance (doc/notes/xhigh-po-operating-point.md).
-START = {"xdco.ring0p": 1.0, "xdco.ring0n": 0.8}
-START.update({f"xdco.xbank_ring{stage}{side}.bot{bit}": 0.9
-              for stage in range(4) for side in "pn" for bit in range(5)})
+def start_voltages(env):
+    return band_table.ring_start(env["netlist"], prefix="xdco.")
 COLUMNS = ("v(outp) v(outn) v(vtune) v(band_in0) v(band_in1) v(band_in2) v(band_in3) v(band_in4) "
            "v(fine_in) v(window) i(vdco)")
 
@@ -97,7 +97,7 @@ def snapshot_deck(env, fine, raw):
     """Band 0 at a fine end for SETTLE, keeping its last time points in raw."""
     control = code_alters(0, fine, env["vdd"])
     control += [f"tran {step(0):.4g} {SETTLE:.6g} {SETTLE - 4 * step(0):.6g} {step(0):.4g}", f"write {raw}"]
-    return deck(env, [f".ic v({node})={value:g}" for node, value in START.items()], control)
+    return deck(env, [f".ic v({node})={value:g}" for node, value in start_voltages(env).items()], control)
 
 
 def bands_deck(env, fine, snapshot, waves):
@@ -131,7 +131,7 @@ def main():
         run(env, f"dco_settle_{fine}", snapshot_deck(env, fine, raw))
         snapshot = spicerun.read_last_point(raw)
         os.remove(raw)
-        if any(node not in snapshot for node in START):
+        if any(node not in snapshot for node in start_voltages(env)):
             raise BenchError(f"the band 0 run at code {fine} left no voltage of the ring or the bank's plates")
         waves = [os.path.join(folder, f"dco_wave_{fine}_{band:02d}.txt") for band in range(dco_post.BANDS)]
         run(env, f"dco_bands_{fine}", bands_deck(env, fine, snapshot, waves))
@@ -147,6 +147,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasureError, SimulationError, OSError) as error:
+    except (BenchError, band_table.BandTableError, measure.MeasureError, SimulationError, OSError) as error:
         print(f"dco_bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -246,7 +246,7 @@ def loop_run(env, band, fine, tag="loop", window_steps=STEPS_PER_CYCLE, model=No
     t_stop = t_expected + (LOCK_CYCLES_MAX + WINDOW_CYCLES + 2) * T_REF
     step = T_REF / N / STEPS_PER_CYCLE
     if model is None:
-        options = {"analog": "transistor", "ic": band_table.RING_START}
+        options = {"analog": "transistor", "ic": band_table.ring_start(env["netlist"])}
     else:
         options = {"analog": "behavioural", "dco": model["dco"], "cosim": model["cosim"],
                    "dco_osdi": model["osdi"]}

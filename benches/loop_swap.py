@@ -56,7 +56,7 @@ def transistor_codes(folder, header, netlist, n):
 def copy_schematics(leaves, folder):
     """Copy the schematics a run reads into folder/circuits, so that every pass reads the same ones.
     Returns each with the start of its SHA-1, to tie the figures to them."""
-    names = list(leaves) + ["hasten_analog"] + (["dco_core"] if "dco_stage" in leaves else [])
+    names = list(leaves) + ["hasten_analog"]
     circuits = folder / "circuits"
     circuits.mkdir(exist_ok=True)
     marks = []
@@ -88,6 +88,9 @@ def main():
     # the band table runs the whole transistor top, so it needs every leaf cell
     measured = "oscillator" in groups and not arguments.codes
     leaves = ALL_LEAVES if measured else loopdeck.leaf_cells(groups)
+    # outside signoff the core is its schematic, which needs its stage and bank
+    if "dco_core" in leaves:
+        leaves = [part for leaf in leaves for part in (("dco_stage", "cap_bank", leaf) if leaf == "dco_core" else (leaf,))]
     missing = [leaf for leaf in leaves if not (ROOT / "circuits" / f"{leaf}.spice").is_file()]
     if missing:
         raise bench.BenchError(f"no schematic yet for {', '.join(missing)}")
@@ -101,7 +104,7 @@ def main():
         band, fine = bench.preset_codes(arguments.n)
 
     common = dict(analog=groups, header=header, netlist=netlist, root=folder, n=arguments.n, band=band, fine=fine,
-                  cosim=library, dco_osdi=osdi, ic=band_table.RING_START if "oscillator" in groups else None)
+                  cosim=library, dco_osdi=osdi, ic=band_table.ring_start(netlist) if "oscillator" in groups else None)
     result = bench.lock_from_phase_error(folder, common, arguments.phase_error_ps, arguments.cycles)
     on = " and ".join(group for group in loopdeck.GROUPS if group in groups) or "no block"
     description = f"{on} on transistors, tt, N = {arguments.n}, preset band {band} fine {fine}"

@@ -66,7 +66,7 @@ GROUPS = {
     "detector": ("bbpd",),
     "prescaler": ("prescaler",),
     "outbuf": ("outbuf",),
-    "oscillator": ("bias", "fine_dac", "dco_stage", "cap_bank"),
+    "oscillator": ("bias", "fine_dac", "dco_core"),
 }
 # the analog top's instances by block, with each block's ports
 BLOCK_GROUPS = {"bias": "oscillator", "fine_dac": "oscillator", "dco_core": "oscillator",
@@ -390,7 +390,7 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
               ref_step_at=None, ref_step_ps=0.0, t_stop=4e-6, max_step_settle=25e-12,
               max_step_window=None, t_window=None, vdd=None, wrdata=None, root=ROOT,
               cosim=COSIM_LIBRARY, dco_osdi=DCO_OSDI, dco=None, preset=True, extra_writes=(),
-              step_marker="sine", ic=None, save=(), levels=("dco_core", "hasten_analog"), settle_cycles=32,
+              step_marker="sine", ic=None, save=(), levels=("hasten_analog",), settle_cycles=32,
               reference="pwl", control=True, klu=False, drivers=True, reference_edges=None,
               detector_offsets=None, record_monitor=False):
     """The text of a closed-loop deck; write_loop_deck describes the options."""
@@ -634,8 +634,8 @@ def write_loop_deck(path, **options):
     wrdata            file for time, v(ref), v(clk_out), v(sign), v(xana.div), i(vdd), state, lock,
                       integrator and fine, then the vectors named in save
     levels            blocks above the leaf cells that a transistor deck includes from root/circuits
-                      (dco_core leaves the list once its layout is a listed cell); a mixed deck
-                      includes dco_core from it when the oscillator is on transistors
+                      (dco_core is a leaf cell, drawn, and comes with the netlist); a mixed deck
+                      includes dco_core from it when it is listed and the oscillator is on transistors
     reference         "pwl" (edges from ref_step_at on moved by ref_step_ps) or "pulse" (a plain
                       PULSE train, reference_pulse, whose delay a paused run alters)
     control           False leaves the .control section out, for a run driven through libngspice

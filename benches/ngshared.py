@@ -6,7 +6,8 @@ import re
 
 import numpy as np
 
-from spicerun import FATAL, SimulationError
+import spicerun
+from spicerun import SimulationError
 
 # what ngspice prints when a run stops at a breakpoint of `stop when`
 PAUSE = re.compile(r"condition met: stop|pause requested|^\s*(tran )?simulation interrupted\s*$", re.IGNORECASE)
@@ -28,10 +29,12 @@ _SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctype
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
 
-def fatal_line(line):
-    """True for a log line that voids a run; the lines of a requested pause are not."""
-    text = re.sub(r"^(stdout|stderr) ", "", line)
-    return bool(FATAL.search(text)) and not PAUSE.search(text)
+def fatal_lines(lines):
+    """The first line of a command's output that voids the run, or None. The lines of a requested
+    pause don't, and a singular first operating point that gmin stepping resolves passes, as in
+    spicerun.fatal_line."""
+    texts = [re.sub(r"^(stdout|stderr) ", "", line) for line in lines]
+    return spicerun.fatal_line([text for text in texts if not PAUSE.search(text)])
 
 
 class Ngspice:
@@ -85,9 +88,9 @@ class Ngspice:
             raise SimulationError(f"ngspice exited with {self._exited} during: {text[:80]}")
         if self._status_error is not None:
             raise SimulationError(f"the progress report failed during {text[:60]}: {self._status_error}")
-        for line in self._new:
-            if fatal_line(line):
-                raise SimulationError(f"{text[:60]}: {line.strip()[:120]}")
+        line = fatal_lines(self._new)
+        if line is not None:
+            raise SimulationError(f"{text[:60]}: {line[:120]}")
 
     def stop_when(self, condition):
         """Set a breakpoint and return its number, for delete(); `delete all` would drop the saves too."""

@@ -1,7 +1,5 @@
 hasten-lock fine-path settling: bias enable to vtune and the DCO frequency within one LSB
 
-.include $ROOT/circuits/dco_core.spice
-
 * supplies
 vdd vdd 0 {vdd}
 

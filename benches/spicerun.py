@@ -19,6 +19,27 @@ FATAL = re.compile(
 )
 
 
+# A singular matrix in the first operating-point iteration is what ngspice's gmin stepping is for:
+# the series nodes of a drawn resistor start with no DC path of their own. It passes only when the
+# stepping that follows it completes, within the next few lines.
+OPERATING_POINT_SINGULAR = re.compile(r"^warning: singular matrix:", re.IGNORECASE)
+STEPPING_DONE = re.compile(r"^note: (dynamic gmin|gmin|source) stepping completed", re.IGNORECASE)
+STEPPING_LINES = 4
+
+
+def fatal_line(lines):
+    """The first line of an ngspice log that voids the run, or None."""
+    lines = [line.strip() for line in lines]
+    for index, line in enumerate(lines):
+        if not FATAL.search(line):
+            continue
+        if OPERATING_POINT_SINGULAR.search(line) and any(
+                STEPPING_DONE.search(later) for later in lines[index + 1:index + 1 + STEPPING_LINES]):
+            continue
+        return line
+    return None
+
+
 class SimulationError(Exception):
     """An ngspice run failed or left an incomplete result."""
 
@@ -73,9 +94,9 @@ def run(deck, log, timeout_s):
     if code != 0:
         raise SimulationError(f"{deck}: ngspice exited with {code}, see {log}")
     with open(log, errors="replace") as handle:
-        for line in handle:
-            if FATAL.search(line):
-                raise SimulationError(f"{deck}: {line.strip()[:120]} (see {log})")
+        line = fatal_line(handle.readlines())
+    if line is not None:
+        raise SimulationError(f"{deck}: {line[:120]} (see {log})")
     return seconds
 
 

@@ -59,23 +59,4 @@ xdummy_ring2n_n dummy_ring2n ring2n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 a
 * equal to a tap
 xdummy_ring2n_p dummy_ring2n ring2n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* estimated wire loads
-* 450 um of met1 and met2 on each ring node (68 fF), which slows the ring to 0.6 of its bare speed,
-* the middle of what an extracted ring loses
-cw_ring0p ring0p vss 68f
-cw_ring0n ring0n vss 68f
-cw_ring1p ring1p vss 68f
-cw_ring1n ring1n vss 68f
-cw_ring2p ring2p vss 68f
-cw_ring2n ring2n vss 68f
-cw_ring3p ring3p vss 68f
-cw_ring3n ring3n vss 68f
-* 40 um of met2 along the four tail gate rows
-cw_vtune vtune vss 6f
-* 100 um of met1 from each band input to its eight switches
-cw_b0 b0 vss 15f
-cw_b1 b1 vss 15f
-cw_b2 b2 vss 15f
-cw_b3 b3 vss 15f
-cw_b4 b4 vss 15f
 .ends dco_core

@@ -99,7 +99,6 @@ def dac_deck(env, wrdata):
         "hasten-lock fine DAC transfer for the loop model",
         f".include {env['header']}",
         f".include {env['netlist']}",
-        f".include {env['root']}/circuits/dco_core.spice",
         f"vdd vdd 0 {vdd:g}",
         f"venable enable_in 0 {vdd:g}",
         "xenable enable_in 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2",

@@ -16,6 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
+import spicerun  # noqa: E402
 from spicerun import SimulationError  # noqa: E402
 
 OFFSETS = np.array([1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 2.5e7, 1e8])
@@ -262,7 +263,8 @@ def tuning_dbc(kvco_hz_per_v, vtune_v2, offsets):
 # decks
 
 def flatten_core(path):
-    """dco_core's body at the top level, so that a kick reaches a ring node."""
+    """dco_core's body at the top level, so that a kick reaches a ring node, and the separator of
+    its inner names: "." in the schematic, "_" in the flat extracted core."""
     with open(path) as handle:
         lines = handle.read().splitlines()
     body, inside = [], False
@@ -278,7 +280,9 @@ def flatten_core(path):
             body.append(re.sub(r"(?<=\s)vss(?=\s|$)", "0", line))
     if not body:
         raise MeasureError(f"{path}: no dco_core subcircuit")
-    return "\n".join(body)
+    text = "\n".join(body)
+    separator = "_" if re.search(r"\bxbank_ring0p_bot0\b", text) else "."
+    return text, separator
 
 
 def code_sources(band, fine, vdd):
@@ -294,10 +298,10 @@ def code_sources(band, fine, vdd):
     return "\n".join(lines)
 
 
-def plate_ics():
+def plate_ics(separator):
     nodes = [f"ring{s}{p}" for s in range(4) for p in "pn"]
     return "\n".join(
-        ".ic " + " ".join(f"v(xbank_{node}.bot{b})=0.9" for b in range(5)) for node in nodes
+        ".ic " + " ".join(f"v(xbank_{node}{separator}bot{b})=0.9" for b in range(5)) for node in nodes
     )
 
 
@@ -310,6 +314,8 @@ def oscillator_deck(header, netlist, band, fine, vdd, period, kicks, charges, st
         points += [f"{t:.6e} 0", f"{t + KICK_WIDTH / 2:.6e} {peak:.6e}", f"{t + KICK_WIDTH:.6e} 0"]
     vtune_step_at = stop - VTUNE_SETTLE_S - VTUNE_WINDOW_S if len(kicks) else 2 * stop
     step = tmax = period / steps
+    core, separator = flatten_core(netlist)
+    latch = f"xstage0{separator}latn"
     return f"""phase-noise ISF run of the DCO core
 .include {header}
 .include {netlist}
@@ -323,7 +329,7 @@ xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 ibias vtune fine_dac
 cw_vtune_top vtune 0 15f
 
 * core, flattened
-{flatten_core(os.path.join(ROOT, "circuits", "dco_core.spice"))}
+{core}
 
 * next stages as their input capacitance, as in the settle bench
 cw_outp outp 0 9f
@@ -336,16 +342,16 @@ ikick 0 ring0n pwl({' '.join(points)})
 itune 0 vtune pwl(0 0 {vtune_step_at:.6e} 0 {vtune_step_at + 0.1e-9:.6e} {VTUNE_STEP_A})
 
 .ic v(ring0p)=1.0 v(ring0n)=0.8
-{plate_ics()}
+{plate_ics(separator)}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option klu
-save ring0p ring0n ring2n ring3n vtune xstage0.latn
+save ring0p ring0n ring2n ring3n vtune {latch}
 tran {step:.4e} {stop:.4e} 0 {tmax:.4e}
-wrdata isf_wave.txt v(ring0p) v(ring0n) v(ring2n) v(ring3n) v(vtune) v(xstage0.latn)
+wrdata isf_wave.txt v(ring0p) v(ring0n) v(ring2n) v(ring3n) v(vtune) v({latch})
 .endc
 .end
 """
@@ -439,10 +445,9 @@ def run_ngspice(deck_text, folder, name, timeout_s=SIM_TIMEOUT_S):
     text = open(log, errors="replace").read()
     if result.returncode != 0:
         raise SimulationError(f"{deck}: ngspice exited with {result.returncode}, see {log}")
-    bad = re.search(r"(^|\s)error\b.*|timestep too small.*|singular matrix.*|aborted.*|unknown subckt.*",
-                    text, re.IGNORECASE | re.MULTILINE)
-    if bad:
-        raise SimulationError(f"{deck}: {bad.group(0).strip()[:120]} (see {log})")
+    bad = spicerun.fatal_line(text.splitlines())
+    if bad is not None:
+        raise SimulationError(f"{deck}: {bad[:120]} (see {log})")
     return text
 
 

@@ -144,3 +144,34 @@ def test_falling_needs_every_later_band_slower(order):
     swapped = BandTable({}, frequencies=Stub(lambda band: values[10 - band]))
     swapped.measure(list(order))
     assert not swapped.falling()
+
+
+# start voltages named as the netlist names the bank's plates
+SCHEMATIC_NETLIST = ".subckt cap_bank node vss b0 b1 b2 b3 b4\n.ends cap_bank\n.subckt dco_core vdd vss\n.ends dco_core\n"
+FLAT_NETLIST = ".subckt dco_core vdd vss vtune\nX2 ring1p xbank_ring0p_bot0 sky130_fd_pr__cap_mim_m3_1 l=2.45 w=2.45\n.ends\n"
+
+
+def test_ring_start_schematic_names(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(SCHEMATIC_NETLIST)
+    start = band_table.ring_start(path)
+    assert start["xana.xdco.ring0p"] == 1.0 and start["xana.xdco.ring0n"] == 0.8
+    assert start["xana.xdco.xbank_ring3n.bot4"] == 0.9
+    assert len(start) == 2 + 8 * 5
+
+
+def test_ring_start_flat_names(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(FLAT_NETLIST)
+    start = band_table.ring_start(path, prefix="xdco.")
+    assert "xdco.xbank_ring0p_bot0" in start and "xdco.xbank_ring2p_bot3" in start
+    assert not any("." in name[len("xdco."):] for name in start)
+
+
+def test_ring_start_without_the_core_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt bias vdd vss en ibias\n.ends bias\n")
+    with pytest.raises(BandTableError):
+        band_table.ring_start(path)
+    with pytest.raises(BandTableError):
+        band_table.ring_start(tmp_path / "missing.spice")

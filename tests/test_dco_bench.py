@@ -35,12 +35,15 @@ def test_code_alters_hold_the_codes_and_mark_the_window():
     assert dco_bench.code_alters(0, 0, 1.8)[-1] == "alter @vwindow[pwl] = [ 0 0 ]"
 
 
-def test_snapshot_deck_starts_the_ring_and_every_plate():
-    text = dco_bench.snapshot_deck(ENV, 0, "/run/snap.raw")
-    assert text.count(".ic v(xdco.xbank_ring") == 40
+def test_snapshot_deck_starts_the_ring_and_every_plate(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dco_core vdd vss\nX1 ring0p xbank_ring0p_bot0 sky130_fd_pr__cap_mim_m3_1 l=2.45 w=2.45\n.ends\n")
+    env = dict(ENV, netlist=str(netlist))
+    text = dco_bench.snapshot_deck(env, 0, "/run/snap.raw")
+    assert text.count(".ic v(xdco.xbank_ring") == 40 and ".ic v(xdco.xbank_ring3n_bot4)=0.9" in text
     assert ".ic v(xdco.ring0p)=1" in text
     assert "write /run/snap.raw" in text and " uic" not in text
-    assert "$ROOT" not in text and text.index(".include /kit/header.spice") < text.index(".include /run/cells.spice")
+    assert "$ROOT" not in text and text.index(".include /kit/header.spice") < text.index(f".include {netlist}")
 
 
 def test_bands_deck_runs_every_band_from_the_snapshot():

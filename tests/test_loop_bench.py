@@ -252,11 +252,15 @@ def test_widest_step_inside_the_window():
 def test_pause_lines_are_not_failures():
     import ngshared
 
-    assert not ngshared.fatal_line("stderr tran simulation interrupted")
-    assert not ngshared.fatal_line("stdout doAnalyses: pause requested")
-    assert ngshared.fatal_line("stderr Error: unknown subckt: x1 a b foo")
-    assert ngshared.fatal_line("stderr Simulation interrupted due to error!")
-    assert ngshared.fatal_line("stdout doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+    assert ngshared.fatal_lines(["stderr tran simulation interrupted"]) is None
+    assert ngshared.fatal_lines(["stdout doAnalyses: pause requested"]) is None
+    assert ngshared.fatal_lines(["stderr Error: unknown subckt: x1 a b foo"]) is not None
+    assert ngshared.fatal_lines(["stderr Simulation interrupted due to error!"]) is not None
+    assert ngshared.fatal_lines(["stdout doAnalyses: TRAN:  Timestep too small; time = 1e-9"]) is not None
+    assert ngshared.fatal_lines(["stderr Warning: singular matrix:  check node xana.xdco.net_1",
+                                 "stdout Note: Starting dynamic gmin stepping",
+                                 "stdout Note: Dynamic gmin stepping completed"]) is None
+    assert ngshared.fatal_lines(["stderr Warning: singular matrix:  check node xana.xdco.net_1"]) is not None
 
 
 def test_last_part_keeps_the_pause_in_a_low_phase():

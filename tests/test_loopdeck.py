@@ -48,9 +48,9 @@ def test_transistor_deck_instantiates_the_analog_top():
     text = deck(analog="transistor", header="/h/header.spice", netlist="/h/cells.spice", root="/project")
     assert ".include /h/header.spice" in text and ".include /h/cells.spice" in text
     includes = re.findall(r"^\.include /project/circuits/(\w+)\.spice$", text, re.M)
-    assert includes == ["dco_core", "hasten_analog"]
-    drawn = deck(analog="transistor", root="/project", levels=("hasten_analog",))
-    assert ".include /project/circuits/dco_core.spice" not in drawn
+    assert includes == ["hasten_analog"]
+    schematic = deck(analog="transistor", root="/project", levels=("dco_core", "hasten_analog"))
+    assert ".include /project/circuits/dco_core.spice" in schematic
     top = re.search(r"^xana (.*)\n\+ (.*)$", text, re.M)
     pins = (top[1] + " " + top[2]).split()
     assert pins[-1] == "hasten_analog"
@@ -139,7 +139,7 @@ def test_mixed_top_keeps_the_buffers_wire_loads_and_probe(groups):
     assert "v(xana.div)" in next(line for line in text.splitlines() if line.startswith("wrdata"))
     assert ("vdetector_marker" in text) == (not {"dividers", "detector"} <= groups)
     assert ("pre_osdi" in text) == ("oscillator" not in groups)
-    assert (f".include {ROOT}/circuits/dco_core.spice" in text) == ("oscillator" in groups)
+    assert f".include {ROOT}/circuits/dco_core.spice" not in text
     assert f".include {ROOT}/circuits/hasten_analog.spice" not in text
 
 
@@ -188,7 +188,7 @@ def test_leaf_cells_of_a_mix():
     assert loopdeck.leaf_cells({"detector", "dividers"}) == ["div2", "div678", "bbpd"]
     assert loopdeck.leaf_cells("behavioural") == [] and loopdeck.leaf_cells(set()) == []
     assert loopdeck.leaf_cells("transistor") == ["div2", "div678", "bbpd", "prescaler", "outbuf", "bias",
-                                                 "fine_dac", "dco_stage", "cap_bank"]
+                                                 "fine_dac", "dco_core"]
 
 
 # the stand-ins in ngspice, with ideal sources

@@ -367,3 +367,24 @@ def test_read_transfer_garbled_fails(tmp_path, text):
         phase_noise.read_transfer(str(path))
     with pytest.raises(MeasureError):
         phase_noise.read_transfer(str(tmp_path / "missing.csv"))
+
+
+# the core's body at the top level, from the schematic or the flat extracted netlist
+def test_flatten_core_schematic_and_flat(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt dco_core vdd vss vtune\nxstage0 vdd vss ring3n ring3p dco_stage\n.ends dco_core\n")
+    body, separator = phase_noise.flatten_core(str(schematic))
+    assert separator == "." and body == "xstage0 vdd 0 ring3n ring3p dco_stage"
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt dco_core vdd vss vtune\nX3 ring0n xbank_ring0p_bot0 sky130_fd_pr__cap_mim_m3_1 l=2.45 w=2.45\n"
+                    "C1 ring0p vss 1.2f\n.ends\n")
+    body, separator = phase_noise.flatten_core(str(flat))
+    assert separator == "_" and "C1 ring0p 0 1.2f" in body
+    assert "v(xbank_ring0p_bot0)=0.9" in phase_noise.plate_ics(separator)
+
+
+def test_flatten_core_without_the_core_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt bias vdd vss\n.ends bias\n")
+    with pytest.raises(MeasureError):
+        phase_noise.flatten_core(str(path))

@@ -38,3 +38,18 @@ def test_run_keeps_the_cpu_of_each_deck_and_fails_a_bad_one(tmp_path, monkeypatc
     bad.write_text("broken\nx1 a 0 nothing_here\n.control\nset num_threads=1\nop\n.endc\n.end\n")
     with pytest.raises(spicerun.SimulationError):
         spicerun.run(str(bad), str(tmp_path / "broken.log"), 60)
+
+
+# a singular first operating point passes only when the stepping after it completes
+def test_fatal_line_lets_a_resolved_singular_operating_point_pass():
+    resolved = ["Warning: singular matrix:  check node xdco.net_1\n", "\n",
+                "Note: Starting dynamic gmin stepping\n", "Note: Dynamic gmin stepping completed\n"]
+    assert spicerun.fatal_line(resolved) is None
+    failed = ["Warning: singular matrix:  check node xdco.net_1\n", "Note: Starting dynamic gmin stepping\n",
+              "Warning: Dynamic gmin stepping failed\n", "Note: Starting true gmin stepping\n"]
+    assert spicerun.fatal_line(failed).startswith("Warning: singular matrix")
+    late = ["Warning: singular matrix:  check node a\n", "x\n", "x\n", "x\n", "x\n",
+            "Note: Dynamic gmin stepping completed\n"]
+    assert spicerun.fatal_line(late) is not None
+    assert spicerun.fatal_line(["doAnalyses: TRAN:  Timestep too small\n"]) is not None
+    assert spicerun.fatal_line(["Error: no such vector v(x)\n"]) is not None

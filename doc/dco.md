@@ -148,10 +148,9 @@ segment straight, and LVS adds them up (bit 0's 82.4 um is eight segments of 10.
 row starts at the same height and each plate's edge steps out by 0.06 um on every other row, which
 keeps Magic's full DRC from crashing (doc/notes/dco-core-layout.md).
 
-LVS holds the layout to build/layout/dco_core_drawn.spice, which `make layout` writes from
-circuits/dco_core.spice without its estimated wire loads, because an ideal capacitor can't be drawn.
-dco_stage and cap_bank are used as they are. circuits/dco_core.spice keeps the wire loads for the
-benches of the analog top until they take the extracted core.
+LVS holds the layout to circuits/dco_core.spice with dco_stage and cap_bank. The schematic no
+longer carries estimated wire loads, since every bench of the analog top now simulates the
+extracted core, whose wiring Magic gives.
 
 The core bench (benches/core.sp) runs dco_core alone in band 0, every bit low through a kit buffer,
 with vtune held at 0.6 V through 3.2 kOhm of res_high_po. outp and outn are loaded as in the analog
