@@ -1,0 +1,34 @@
+# The extracted core in the benches of the analog top
+
+## What was tried
+
+On branch extracted (75a41cc), dco_core became a leaf cell of signoff/hasten.toml with its layout,
+its estimated wire loads left the schematic, and every deck and bench script stopped including
+circuits/dco_core.spice. The start voltages of the bank's plates follow the netlist's names
+(xbank_ring0p.bot0 in the schematic, xbank_ring0p_bot0 in the flat extracted core). Three benches
+were then started at ss with `signoff sim signoff/hasten.toml BENCH --corner ss`, beside a CI run
+that kept the machine loaded (load average 15 to 18 on eight cores).
+
+## What was seen
+
+- The first operating point of every deck with the extracted core hits a singular matrix at a node
+  between two series segments of a plate tie, which ngspice resolves by dynamic gmin stepping. The
+  project's log check voided such runs, so it now passes a singular matrix only when the stepping
+  that follows it completes (`spicerun.fatal_line`, tested in tests/test_spicerun.py).
+- DCO bench: it ran past its 30 minutes and was stopped. The waveforms it had written at the fast
+  fine end, read with dco_post.settings, give band 0 at 928.5 MHz (927.5 MHz on the schematic with
+  its wire loads in the clean-clone CI run of 0819e9d), band 1 at 857.1 MHz and band 28 at
+  265.8 MHz. The slow fine end was not reached, so range_low and band_overlap were not measured.
+- DAC bench: the transient after the DC sweep found no third rising edge on outp, so tail_rc was
+  not measured (`Error: measure ring_a when(WHEN) : out of interval`). The cause was not found.
+- Loop bench: the transistor run simulated 0.41 us of 7.01 us in 20.5 CPU minutes after its tables,
+  about three and a half times the schematic's rate, so the whole run would take well over the 30 CPU
+  minutes past which the specification's two-run form serves. It was stopped.
+
+## Where this leaves the switch
+
+The flat extracted netlist holds 272 MOS fingers, 144 tie segments and 1445 coupling capacitors,
+against 104 devices and 40 ties in the schematic, which explains most of the cost. Before the switch
+can land, the loop bench needs its two-run form at each corner, the DAC bench's failure needs its
+cause, and drawing each plate tie as one device would remove the series nodes that make the
+operating point singular.
