@@ -20,7 +20,13 @@ that kept the machine loaded (load average 15 to 18 on eight cores).
   its wire loads in the clean-clone CI run of 0819e9d), band 1 at 857.1 MHz and band 28 at
   265.8 MHz. The slow fine end was not reached, so range_low and band_overlap were not measured.
 - DAC bench: the transient after the DC sweep found no third rising edge on outp, so tail_rc was
-  not measured (`Error: measure ring_a when(WHEN) : out of interval`). The cause was not found.
+  not measured (`Error: measure ring_a when(WHEN) : out of interval`). A probe run of the same deck
+  (the transient alone, 12 ns) showed the ring stopped with ring3p at 2.62 V and ring1p at -0.19 V,
+  and one inner node of a plate tie at -267 V. The operating point that gmin stepping found put the
+  tie's series nodes, which no .ic reaches, where the kit's res_xhigh_po model has a negative
+  resistance (doc/notes/xhigh-po-operating-point.md), so accepting the resolved singular matrix is
+  not enough on its own. The same probe on the core bench of signoff/dco_core.toml at ss (clean-clone
+  CI run of 49020ac) found all 104 inner nodes between 0.16 and 1.68 V and no singular matrix.
 - Loop bench: the transistor run simulated 0.41 us of 7.01 us in 20.5 CPU minutes after its tables,
   about three and a half times the schematic's rate, so the whole run would take well over the 30 CPU
   minutes past which the specification's two-run form serves. It was stopped.
@@ -29,6 +35,6 @@ that kept the machine loaded (load average 15 to 18 on eight cores).
 
 The flat extracted netlist holds 272 MOS fingers, 144 tie segments and 1445 coupling capacitors,
 against 104 devices and 40 ties in the schematic, which explains most of the cost. Before the switch
-can land, the loop bench needs its two-run form at each corner, the DAC bench's failure needs its
-cause, and drawing each plate tie as one device would remove the series nodes that make the
-operating point singular.
+can land, each plate tie must be drawn as one device (or every inner node of a tie started at the
+node's mean), so that no operating point can leave a series node of a tie off the rails, and the loop
+bench needs its two-run form at each corner.
