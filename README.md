@@ -26,7 +26,8 @@ signoff/pending after three recorded attempts (doc/notes/model-fine-lag.md,
 doc/notes/detector-fit-counter-drive.md). The loop rows come from the whole loop on transistors with
 the RTL co-simulated, the model rows from the loop model fitted at each corner to that corner's own
 block simulations (doc/model.md). Random jitter and phase noise are estimates from .noise and the
-impulse sensitivity function (doc/phase_noise.md).
+impulse sensitivity function (doc/phase_noise.md). The clean-clone run of 49020ac, which adds the
+DCO core's own sign-off, gave the same values line by line.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -97,7 +98,10 @@ and met setup by 0.442 ns at the slow corner and hold by 0.094 ns at the fast on
 The model bench (model/model.py) took 17.8, 16.1 and 24.0 CPU minutes at tt, ss and ff in that run,
 over the 10 it aims at, the cold-start bench 9.2, 7.6 and 13.3, and the DCO bench 9.1, 8.4 and
 10.4. The whole `.ci/run` of 0819e9d took 70 minutes wall on eight cores, and the script reported
-338.2 CPU minutes: the spec stage 3601 s, the three faults 445 s, pytest 151 s (493 tests). The run
+338.2 CPU minutes: the spec stage 3601 s, the three faults 445 s, pytest 151 s (493 tests). The
+clean-clone run of 49020ac, which adds the DCO core's layout and its own sign-off (under two minutes),
+took 75 minutes wall and 337.3 CPU minutes, with scratch benches of the extracted core running
+beside it on the same machine. The run
 of 5887270 had taken 87 minutes and 416.6 CPU minutes on a busier host. Neither the 80 minutes
 wall aimed at on eight cores nor the 200 CPU minutes that a two-core machine would need is met
 (signoff/pending, ci_cpu_budget). Three planted faults are run by the sign-off: a prescaler stage
@@ -114,7 +118,9 @@ LVS against circuits/dco_core.spice less its estimated wire loads, and core_rang
 extracted netlist. On commit 8dae64b (`signoff run signoff/dco_core.toml -j 2`) the core measured
 9798.6 um2 with 1223.8 fF of wiring, 86 fF of it on each ring node, and its top band ran at 1196,
 923.3 and 1488 MHz at tt, ss and ff against at least 800 (doc/dco.md, doc/dco_core_layout.png). A
-planted fault that leaves the bank switches' gates off their band lines is caught by LVS. The
+planted fault that leaves the bank switches' gates off their band lines is caught by LVS. In the
+clean-clone CI run of 49020ac the configuration ended SIGNOFF PASS with the same three frequencies
+(1195.6, 923.3 and 1487.9 MHz) and area. The
 benches of signoff/hasten.toml still simulate the schematic core with estimated wire loads, so every
 figure in the table above is a schematic figure; the switch to the extracted core stands in
 signoff/pending (dco_core_layout).
