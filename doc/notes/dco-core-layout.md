@@ -59,3 +59,14 @@ stage pitch from 33.2 to 33.3 um. After the change the breakpoint on a list of s
 A first try that stepped the edge only halfway up still filled the list to eight (204 hits of the
 breakpoint), since the rows of unequal units, not yet level, put that many bands beside a
 half-height edge.
+
+## Series nodes of the plate ties
+
+Each plate tie is drawn as straight segments in series, so the extracted core has 104 inner tie
+nodes that no deck's .ic reaches. On the core bench that is harmless: a probe of its ss run from the
+clean-clone CI of 49020ac found every inner node between 0.16 and 1.68 V. A scratch run of the DAC
+bench with the extracted core in place of the schematic, at ss, was not: its DC sweep left the
+transient's operating point with one inner node at -267 V, where the kit's res_xhigh_po model has a
+negative resistance (doc/notes/xhigh-po-operating-point.md), and the ring stopped. Each tie must be
+drawn as one device, or every inner node started at its node's mean, before the benches of the
+analog top take the extracted core.
