@@ -32,16 +32,16 @@
 * bit 0
 * 1 x 0.84 um, one unit's width for each unit of the bit
 xsw0 bot0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* tie, W 0.35 L 82.4, 607 kOhm, one unit
-xtie0 bot0 node vss sky130_fd_pr__res_xhigh_po w=0.35 l=82.4
+* tie, W 0.35 L 82.43, 607 kOhm, one unit; drawn as a snake of 8 x 10.04 um
+xtie0 bot0 node vss sky130_fd_pr__res_xhigh_po w=0.35 l=82.43
 * unit MIM, 2.575 um to make up for the tie's substrate capacitance
 xcap0_0 node bot0 sky130_fd_pr__cap_mim_m3_1 w=2.575 l=2.575
 
 * bit 1
 * 2 x 0.84 um, one unit's width for each unit of the bit
 xsw1 bot1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* tie, W 0.35 L 41.2, 304 kOhm for two units
-xtie1 bot1 node vss sky130_fd_pr__res_xhigh_po w=0.35 l=41.2
+* tie, W 0.35 L 41.19, 304 kOhm for two units; drawn as a snake of 4 x 9.90 um
+xtie1 bot1 node vss sky130_fd_pr__res_xhigh_po w=0.35 l=41.19
 * unit MIM, 2.48 um to make up for the tie's substrate capacitance
 xcap1_0 node bot1 sky130_fd_pr__cap_mim_m3_1 w=2.48 l=2.48
 * unit MIM, 2.48 um to make up for the tie's substrate capacitance
@@ -50,8 +50,8 @@ xcap1_1 node bot1 sky130_fd_pr__cap_mim_m3_1 w=2.48 l=2.48
 * bit 2
 * 4 x 0.84 um, one unit's width for each unit of the bit
 xsw2 bot2 b2 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-* tie, W 0.35 L 20.6, 152 kOhm for four units
-xtie2 bot2 node vss sky130_fd_pr__res_xhigh_po w=0.35 l=20.6
+* tie, W 0.35 L 20.61, 152 kOhm for four units; drawn as a snake of 2 x 9.64 um
+xtie2 bot2 node vss sky130_fd_pr__res_xhigh_po w=0.35 l=20.61
 * unit MIM, 2.46 um to make up for the tie's substrate capacitance
 xcap2_0 node bot2 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
 * unit MIM, 2.46 um to make up for the tie's substrate capacitance
@@ -64,8 +64,8 @@ xcap2_3 node bot2 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
 * bit 3
 * 8 x 0.84 um, one unit's width for each unit of the bit
 xsw3 bot3 b3 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
-* tie, W 0.35 L 10.3, 76 kOhm for eight units
-xtie3 bot3 node vss sky130_fd_pr__res_xhigh_po w=0.35 l=10.3
+* tie, W 0.35 L 10.29, 76 kOhm for eight units; drawn as a snake of 2 x 4.48 um
+xtie3 bot3 node vss sky130_fd_pr__res_xhigh_po w=0.35 l=10.29
 * unit MIM
 xcap3_0 node bot3 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 * unit MIM
@@ -86,8 +86,9 @@ xcap3_7 node bot3 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 * bit 4
 * 16 x 0.84 um, one unit's width for each unit of the bit
 xsw4 bot4 b4 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
-* tie, W 0.69 L 12, 38 kOhm for sixteen units, wider so that it is not shorter than the others
-xtie4 bot4 node vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.0
+* tie, W 0.69 L 11.99, 38 kOhm for sixteen units, wider so that it is not shorter than the others;
+* drawn as a snake of 2 x 5.50 um
+xtie4 bot4 node vss sky130_fd_pr__res_xhigh_po w=0.69 l=11.99
 * unit MIM
 xcap4_0 node bot4 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 * unit MIM

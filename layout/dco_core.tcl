@@ -261,50 +261,41 @@ foreach {bit x0 nf wf drains} $switches {
 lay m1 0 0 $bank_w 0.305
 for {set bit 0} {$bit < 5} {incr bit} { lay m2 0 [expr {[b_y $bit] - 0.15}] $bank_w [expr {[b_y $bit] + 0.15}] }
 
-# Plate ties: straight res_xhigh_po segments in series, every chain with an even count so that
-# both its ends are at the bottom. Bit 0's 82.4 um tie is eight 10.3 um segments, bit 3's 10.3 um
-# two of 5.15 um and bit 4's 0.69 x 12 um two of 6 um, since the kit's generator draws a
-# segment straight and LVS adds up segments in series.
-set chains {4 0p69 6.0 {15.6 16.7}  3 0p35 5.15 {17.8 18.7}  2 0p35 10.3 {19.6 20.5}
-            1 0p35 10.3 {21.4 22.3 23.2 24.1}
-            0 0p35 10.3 {25.0 25.9 26.8 27.7 28.6 29.5 30.4 31.3}}
+# Plate ties: each one res_xhigh_po drawn by the kit's generator as a snake of an even count of
+# fingers, so that both its heads are at the bottom and the tie has no inner node (a node between
+# segments in series is one that no deck's .ic reaches, and an operating point can leave it off the
+# rails). The finger length makes Magic's extracted length, corners included, the schematic's:
+# bit 0 is 8 x 10.04 um (82.43 um), bit 1 4 x 9.90 (41.19), bit 2 2 x 9.64 (20.61), bit 3 2 x 4.48
+# (10.29) and bit 4 0.69 um wide, 2 x 5.50 (11.99). The snake leaves its heads without mcon or m1,
+# so they are drawn here as the straight generator draws them. x is the first finger's centre.
+set chains {4 0p69 0.69 5.50 2 15.6  3 0p35 0.35 4.48 2 17.9  2 0p35 0.35 9.64 2 19.7
+            1 0p35 0.35 9.90 4 21.5  0 0p35 0.35 10.04 8 25.1}
 set head_lo 1.0
-foreach {bit type len xs} $chains {
-    set half [expr {($len - 0.16) / 2.0}]
-    set y [expr {$head_lo + $half + 2.16}]
-    set hw [expr {$type eq "0p69" ? 0.295 : 0.125}]
-    set n 0
-    foreach x $xs {
-        gen tie${bit}_$n sky130_fd_pr__res_xhigh_po_$type $x $y l $len nx 1 guard 0
-        incr n
-    }
-    set top_lo [expr {$y + $half + 0.05}]
-    for {set i 0} {$i < $n - 1} {incr i} {
-        set a [lindex $xs $i]
-        set b [lindex $xs [expr {$i + 1}]]
-        if {$i % 2 == 0} {
-            lay m1 $a [expr {$top_lo + 0.3}] $b [expr {$top_lo + 0.6}]
-        } else {
-            lay m1 $a [expr {$head_lo + 0.1}] $b [expr {$head_lo + 0.4}]
-        }
+foreach {bit type w lf n x0} $chains {
+    set xl [expr {$x0 - $w / 2.0}]
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_$type tie$bit l $lf nx $n snake 1 guard 0
+    select cell tie$bit
+    lassign [box values] x1 y1 x2 y2
+    move e [expr {[um $xl] - $x1}]
+    if {$y1 < [um $head_lo]} { move n [expr {[um $head_lo] - $y1}] } else { move s [expr {$y1 - [um $head_lo]}] }
+    select clear
+    set x_end [grid [expr {$x0 + ($x2 - $x1) / 200.0 - $w}]]
+    foreach x [list $x0 $x_end] {
+        lay viali [expr {$x - 0.085}] [expr {$head_lo + 0.095}] [expr {$x + 0.085}] [expr {$head_lo + 2.065}]
+        lay m1 [expr {$x - 0.125}] [expr {$head_lo + 0.03}] [expr {$x + 0.125}] [expr {$head_lo + 2.135}]
     }
 
     # node end: stack up to the m4 bar
-    set x [lindex $xs 0]
+    set x $x0
     via1 $x 1.9
     lay m2 [expr {$x - 0.16}] 1.75 [expr {$x + 0.16}] 2.6
     via2 $x 2.4
     lay m3 [expr {$x - 0.2}] 2.2 [expr {$x + 0.2}] 3.02
     via3 $x 2.8
 
-    # bottom-plate end: a short chain's column steps clear of its own top head
-    set x [lindex $xs end]
-    if {$len < 10} {
-        set xc [expr {$x + $hw + 0.3}]
-        lay m1 [expr {$x - 0.1}] 2.5 [expr {$xc + 0.115}] 2.8
-        set x $xc
-    }
-    set tie_drop($bit) [list $x 2.5]
+    # bottom-plate end: the last finger's head, whose column rises over the snake
+    set tie_drop($bit) [list $x_end 2.5]
 }
 
 # drops from each bit's m3 track to its switch drain and tie end

@@ -41,8 +41,8 @@ Every tie has about 600 kOhm for each unit of its bit, so each bit has the same 
 | unit MIM, bits 3 and 4 | cap_mim_m3_1 | 2.45 x 2.45 | sets the range at ss and ff |
 | unit MIM, bits 0, 1, 2 | cap_mim_m3_1 | 2.575, 2.48, 2.46 square | makes up for the tie's substrate capacitance on the plate |
 | switch, bit b | nfet_01v8 | 0.84 x 2^b / 0.15 | Ron*C under 30 ps, junction a twentieth of the unit |
-| tie, bits 0 to 3 | res_xhigh_po | W 0.35, L 82.4, 41.2, 20.6, 10.3 | 607, 304, 152, 76 kOhm at tt, about 600 kOhm a unit |
-| tie, bit 4 | res_xhigh_po | W 0.69, L 12 | 38 kOhm, wider so that it is no shorter than bit 3's, since a short tie reaches the model's negative region at a lower voltage |
+| tie, bits 0 to 3 | res_xhigh_po | W 0.35, L 82.43, 41.19, 20.61, 10.29 | 607, 304, 152, 76 kOhm at tt, about 600 kOhm a unit |
+| tie, bit 4 | res_xhigh_po | W 0.69, L 11.99 | 38 kOhm, wider so that it is no shorter than bit 3's, since a short tie reaches the model's negative region at a lower voltage |
 
 The kit's res_xhigh_po model has a voltage coefficient that turns the resistance negative far outside the rails, about 90 V across bit 4's tie. A transient's operating point found such a point in three of the first runs, with a plate at 150 V and a ring node held below ground, so every deck that runs the core starts the 40 plates at 0.9 V with .ic (doc/notes/xhigh-po-operating-point.md).
 
@@ -143,8 +143,11 @@ from its track to a bar that joins the top plates.
 
 Each bank has one m3 bottom plate a bit, with its MIM units in columns of up to four. The switches
 and the bottom ends of the plate ties sit under the plates' m3 tracks, and the ties run up under the
-MIMs. A tie is drawn as straight res_xhigh_po segments in series, since the generator draws a
-segment straight, and LVS adds them up (bit 0's 82.4 um is eight segments of 10.3 um). Every bank
+MIMs. Each tie is one res_xhigh_po, drawn by the kit's generator as a snake with an even count of
+fingers, so both heads are at the bottom and the tie has no inner node (bit 0's 82.43 um is eight
+fingers of 10.04 um, corners included as Magic extracts them). An earlier drawing of straight
+segments in series left 104 inner nodes that no deck's .ic reached (doc/notes/dco-core-layout.md).
+Every bank
 row starts at the same height and each plate's edge steps out by 0.06 um on every other row, which
 keeps Magic's full DRC from crashing (doc/notes/dco-core-layout.md).
 

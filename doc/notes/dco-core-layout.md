@@ -70,3 +70,13 @@ transient's operating point with one inner node at -267 V, where the kit's res_x
 negative resistance (doc/notes/xhigh-po-operating-point.md), and the ring stopped. Each tie must be
 drawn as one device, or every inner node started at its node's mean, before the benches of the
 analog top take the extracted core.
+
+Fix: each tie is now one device, the kit generator's res_xhigh_po in its snake form with 8, 4, 2, 2
+and 2 fingers for bits 0 to 4. Magic extracts a snake as one resistor whose length counts the
+corners, so the finger lengths (10.04, 9.90, 9.64, 4.48 and 5.50 um) were chosen by extracting a
+sweep of them, and the schematic takes the extracted lengths (82.43, 41.19, 20.61, 10.29 and 11.99
+um, within 0.1 % of the earlier 82.4, 41.2, 20.6, 10.3 and 12). The snake generator draws its heads
+without mcon or m1, which the script adds. The extracted core then has 40 tie devices and no inner
+tie node. `signoff run signoff/dco_core.toml` on the change: SIGNOFF PASS (DRC in both decks, LVS,
+core_range_high 1198.1, 923.6 and 1493.9 MHz at tt, ss and ff on the extracted layout, the layout
+fault caught), wiring 1133.4 fF, area unchanged at 9798.6 um2.
