@@ -8,6 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import band_table  # noqa: E402
 import dco_post  # noqa: E402
+import fold  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import SimulationError  # noqa: E402
@@ -50,7 +51,12 @@ def environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
-    return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+    # the drawn core's parallel fingers folded, the same circuit at about a third of the cost
+    try:
+        netlist = fold.folded_netlist(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
+    except fold.FoldError as error:
+        raise BenchError(str(error)) from None
+    return {"header": os.environ["SIGNOFF_HEADER"], "netlist": netlist,
             "folder": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"])}
 
 

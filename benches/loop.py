@@ -17,6 +17,7 @@ sys.path.insert(1, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 
 import band_table  # noqa: E402
 import fit  # noqa: E402
+import fold  # noqa: E402
 import loop_figures  # noqa: E402
 import loopdeck  # noqa: E402
 import measure  # noqa: E402
@@ -95,9 +96,14 @@ def environment():
     if missing:
         raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    # the drawn core's parallel fingers folded, the same circuit at about a third of the cost
+    try:
+        netlist = fold.folded_netlist(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
+    except fold.FoldError as error:
+        raise BenchError(str(error)) from None
     return {
         "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "netlist": netlist,
         "folder": os.environ["SIGNOFF_DIR"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "corner": os.environ["SIGNOFF_CORNER"],

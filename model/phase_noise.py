@@ -14,6 +14,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import fold  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 import spicerun  # noqa: E402
@@ -774,12 +775,13 @@ def main(argv=None):
     folder = os.path.join(os.path.abspath(folder), "phase_noise")
     os.makedirs(folder, exist_ok=True)
     try:
+        netlist = fold.folded_netlist(netlist, folder)
         transfer = read_transfer(arguments.transfer) if arguments.transfer else None
         band, fine = setting_near(header, netlist, folder, vdd)
         result = estimate(header, netlist, folder, band, fine, vdd, corner)
         write_record(result, folder)
         print_figures(result, transfer)
-    except (MeasureError, SimulationError) as failure:
+    except (MeasureError, SimulationError, fold.FoldError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
     return 0
