@@ -40,18 +40,18 @@ cw_div div 0 12f
 * clock spine, 200 fF of MIM
 xspine clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-* A small differential offset starts the ring at once, and the 40 bottom plates start near the
-* nodes' mean, since left to the operating point a plate's tie can settle where the kit's
-* res_xhigh_po model turns negative.
+* A small differential offset starts the ring at once. The 40 bottom plates, named as the drawn
+* core's labels name them in the extracted netlist, start near the nodes' mean, since left to the
+* operating point a tie can settle where the kit's res_xhigh_po model turns negative.
 .ic v(xdco.ring0p)=1.0 v(xdco.ring0n)=0.8
-.ic v(xdco.xbank_ring0p.bot0)=0.9 v(xdco.xbank_ring0p.bot1)=0.9 v(xdco.xbank_ring0p.bot2)=0.9 v(xdco.xbank_ring0p.bot3)=0.9 v(xdco.xbank_ring0p.bot4)=0.9
-+ v(xdco.xbank_ring0n.bot0)=0.9 v(xdco.xbank_ring0n.bot1)=0.9 v(xdco.xbank_ring0n.bot2)=0.9 v(xdco.xbank_ring0n.bot3)=0.9 v(xdco.xbank_ring0n.bot4)=0.9
-+ v(xdco.xbank_ring1p.bot0)=0.9 v(xdco.xbank_ring1p.bot1)=0.9 v(xdco.xbank_ring1p.bot2)=0.9 v(xdco.xbank_ring1p.bot3)=0.9 v(xdco.xbank_ring1p.bot4)=0.9
-+ v(xdco.xbank_ring1n.bot0)=0.9 v(xdco.xbank_ring1n.bot1)=0.9 v(xdco.xbank_ring1n.bot2)=0.9 v(xdco.xbank_ring1n.bot3)=0.9 v(xdco.xbank_ring1n.bot4)=0.9
-+ v(xdco.xbank_ring2p.bot0)=0.9 v(xdco.xbank_ring2p.bot1)=0.9 v(xdco.xbank_ring2p.bot2)=0.9 v(xdco.xbank_ring2p.bot3)=0.9 v(xdco.xbank_ring2p.bot4)=0.9
-+ v(xdco.xbank_ring2n.bot0)=0.9 v(xdco.xbank_ring2n.bot1)=0.9 v(xdco.xbank_ring2n.bot2)=0.9 v(xdco.xbank_ring2n.bot3)=0.9 v(xdco.xbank_ring2n.bot4)=0.9
-+ v(xdco.xbank_ring3p.bot0)=0.9 v(xdco.xbank_ring3p.bot1)=0.9 v(xdco.xbank_ring3p.bot2)=0.9 v(xdco.xbank_ring3p.bot3)=0.9 v(xdco.xbank_ring3p.bot4)=0.9
-+ v(xdco.xbank_ring3n.bot0)=0.9 v(xdco.xbank_ring3n.bot1)=0.9 v(xdco.xbank_ring3n.bot2)=0.9 v(xdco.xbank_ring3n.bot3)=0.9 v(xdco.xbank_ring3n.bot4)=0.9
+.ic v(xdco.xbank_ring0p_bot0)=0.9 v(xdco.xbank_ring0p_bot1)=0.9 v(xdco.xbank_ring0p_bot2)=0.9 v(xdco.xbank_ring0p_bot3)=0.9 v(xdco.xbank_ring0p_bot4)=0.9
++ v(xdco.xbank_ring0n_bot0)=0.9 v(xdco.xbank_ring0n_bot1)=0.9 v(xdco.xbank_ring0n_bot2)=0.9 v(xdco.xbank_ring0n_bot3)=0.9 v(xdco.xbank_ring0n_bot4)=0.9
++ v(xdco.xbank_ring1p_bot0)=0.9 v(xdco.xbank_ring1p_bot1)=0.9 v(xdco.xbank_ring1p_bot2)=0.9 v(xdco.xbank_ring1p_bot3)=0.9 v(xdco.xbank_ring1p_bot4)=0.9
++ v(xdco.xbank_ring1n_bot0)=0.9 v(xdco.xbank_ring1n_bot1)=0.9 v(xdco.xbank_ring1n_bot2)=0.9 v(xdco.xbank_ring1n_bot3)=0.9 v(xdco.xbank_ring1n_bot4)=0.9
++ v(xdco.xbank_ring2p_bot0)=0.9 v(xdco.xbank_ring2p_bot1)=0.9 v(xdco.xbank_ring2p_bot2)=0.9 v(xdco.xbank_ring2p_bot3)=0.9 v(xdco.xbank_ring2p_bot4)=0.9
++ v(xdco.xbank_ring2n_bot0)=0.9 v(xdco.xbank_ring2n_bot1)=0.9 v(xdco.xbank_ring2n_bot2)=0.9 v(xdco.xbank_ring2n_bot3)=0.9 v(xdco.xbank_ring2n_bot4)=0.9
++ v(xdco.xbank_ring3p_bot0)=0.9 v(xdco.xbank_ring3p_bot1)=0.9 v(xdco.xbank_ring3p_bot2)=0.9 v(xdco.xbank_ring3p_bot3)=0.9 v(xdco.xbank_ring3p_bot4)=0.9
++ v(xdco.xbank_ring3n_bot0)=0.9 v(xdco.xbank_ring3n_bot1)=0.9 v(xdco.xbank_ring3n_bot2)=0.9 v(xdco.xbank_ring3n_bot3)=0.9 v(xdco.xbank_ring3n_bot4)=0.9
 
 .control
 set num_threads=1

@@ -34,32 +34,32 @@
 xsw0 bot0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * tie, W 0.35 L 82.43, 607 kOhm, one unit; drawn as a snake of 8 x 10.04 um
 xtie0 bot0 node vss sky130_fd_pr__res_xhigh_po w=0.35 l=82.43
-* unit MIM, 2.575 um to make up for the tie's substrate capacitance
-xcap0_0 node bot0 sky130_fd_pr__cap_mim_m3_1 w=2.575 l=2.575
+* unit MIM, 2.575 x 2.93 um to make up for its plate's wiring and the tie's substrate capacitance
+xcap0_0 node bot0 sky130_fd_pr__cap_mim_m3_1 w=2.575 l=2.93
 
 * bit 1
 * 2 x 0.84 um, one unit's width for each unit of the bit
 xsw1 bot1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * tie, W 0.35 L 41.19, 304 kOhm for two units; drawn as a snake of 4 x 9.90 um
 xtie1 bot1 node vss sky130_fd_pr__res_xhigh_po w=0.35 l=41.19
-* unit MIM, 2.48 um to make up for the tie's substrate capacitance
-xcap1_0 node bot1 sky130_fd_pr__cap_mim_m3_1 w=2.48 l=2.48
-* unit MIM, 2.48 um to make up for the tie's substrate capacitance
-xcap1_1 node bot1 sky130_fd_pr__cap_mim_m3_1 w=2.48 l=2.48
+* unit MIM, 2.48 x 2.615 um to make up for its plate's wiring and the tie's substrate capacitance
+xcap1_0 node bot1 sky130_fd_pr__cap_mim_m3_1 w=2.48 l=2.615
+* unit MIM, 2.48 x 2.615 um to make up for its plate's wiring and the tie's substrate capacitance
+xcap1_1 node bot1 sky130_fd_pr__cap_mim_m3_1 w=2.48 l=2.615
 
 * bit 2
 * 4 x 0.84 um, one unit's width for each unit of the bit
 xsw2 bot2 b2 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * tie, W 0.35 L 20.61, 152 kOhm for four units; drawn as a snake of 2 x 9.64 um
 xtie2 bot2 node vss sky130_fd_pr__res_xhigh_po w=0.35 l=20.61
-* unit MIM, 2.46 um to make up for the tie's substrate capacitance
-xcap2_0 node bot2 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
-* unit MIM, 2.46 um to make up for the tie's substrate capacitance
-xcap2_1 node bot2 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
-* unit MIM, 2.46 um to make up for the tie's substrate capacitance
-xcap2_2 node bot2 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
-* unit MIM, 2.46 um to make up for the tie's substrate capacitance
-xcap2_3 node bot2 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
+* unit MIM, 2.46 x 2.49 um to make up for its plate's wiring and the tie's substrate capacitance
+xcap2_0 node bot2 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.49
+* unit MIM, 2.46 x 2.49 um to make up for its plate's wiring and the tie's substrate capacitance
+xcap2_1 node bot2 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.49
+* unit MIM, 2.46 x 2.49 um to make up for its plate's wiring and the tie's substrate capacitance
+xcap2_2 node bot2 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.49
+* unit MIM, 2.46 x 2.49 um to make up for its plate's wiring and the tie's substrate capacitance
+xcap2_3 node bot2 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.49
 
 * bit 3
 * 8 x 0.84 um, one unit's width for each unit of the bit

@@ -210,13 +210,17 @@ proc b_y {bit} { return [expr {3.95 + 0.6 * $bit}] }
 set node_lo 2.1
 set node_hi 3.1
 
-# bit: size, columns, rows, sheet left edge
-set sheets {4 2.45 4 4 0.76  3 2.45 2 4 14.62  2 2.46 1 4 21.9  1 2.48 1 2 25.9  0 2.575 1 1 29.92}
-set row_pitch [expr {2.575 + 0.84}]
-foreach {bit size ncol nrow sx} $sheets {
+# bit: unit width and height, columns, rows, sheet left edge. Bits 0, 1 and 2 have taller units,
+# since a sheet's width is held by the plate spacing to its neighbours.
+set sheets {4 2.45 2.45 4 4 0.76  3 2.45 2.45 2 4 14.62  2 2.46 2.49 1 4 21.9
+            1 2.48 2.615 1 2 25.9  0 2.575 2.93 1 1 29.92}
+set row_pitch 3.415
+foreach {bit size height ncol nrow sx} $sheets {
     set cx0 [expr {$sx + 0.14}]
     set sx1 [expr {$cx0 + $ncol * $size + ($ncol - 1) * 0.84 + 0.14}]
-    set top [expr {$cap_y + ($nrow - 1) * $row_pitch + $size}]
+    # a unit taller than the row pitch allows moves its upper rows up, inside the same sheet rows
+    set unit_pitch [expr {max($row_pitch, $height + 0.84)}]
+    set top [expr {$cap_y + ($nrow - 1) * $unit_pitch + $height}]
 
     # Every bank row starts at the same height, and the sheet's edge steps out by 0.06 um on
     # every other row. Magic's capm.11 check keeps a list of eight spans along a straight m3
@@ -233,9 +237,9 @@ foreach {bit size ncol nrow sx} $sheets {
     for {set c 0} {$c < $ncol} {incr c} {
         set x [expr {$cx0 + $c * ($size + 0.84)}]
         for {set r 0} {$r < $nrow} {incr r} {
-            set y [expr {$cap_y + $r * $row_pitch}]
-            lay mimcap $x $y [expr {$x + $size}] [expr {$y + $size}]
-            lay mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $size - 0.2}] [expr {$y + $size - 0.2}]
+            set y [expr {$cap_y + $r * $unit_pitch}]
+            lay mimcap $x $y [expr {$x + $size}] [expr {$y + $height}]
+            lay mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $size - 0.2}] [expr {$y + $height - 0.2}]
         }
         lay m4 [expr {$x + 0.19}] [expr {$cap_y + 0.19}] [expr {$x + $size - 0.19}] [expr {$top - 0.19}]
         set xm [grid [expr {$x + $size / 2.0}]]
