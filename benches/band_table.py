@@ -373,7 +373,7 @@ class BandTable:
 
     def print_rows(self, corner):
         for band in sorted(self.measured):
-            print(f"band_{band}_mhz = {self.measured[band] / 1e6:.6g}  (schematic, band table at fine 128, {corner})")
+            print(f"band_{band}_mhz = {self.measured[band] / 1e6:.6g}  (extracted core, band table at fine 128, {corner})")
         print(f"bands_measured = {len(self.measured)}  (of {BANDS}, in {self.rounds} tables)")
 
 

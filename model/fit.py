@@ -477,7 +477,7 @@ def fine_path_lag(env, tag="fine_lag"):
 
 
 def print_lag(lags, corner):
-    source = (f"(schematic, analog top from its pins, fine {LAG_CODES[0]} to {LAG_CODES[1]} and back "
+    source = (f"(analog top from its pins, extracted core, fine {LAG_CODES[0]} to {LAG_CODES[1]} and back "
               f"in band 0, {corner})")
     print(f"fine_lag_fast_ns = {lags[0] * 1e9:.4g}  {source}")
     print(f"fine_lag_slow_ns = {lags[1] * 1e9:.4g}  {source}")

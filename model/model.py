@@ -405,9 +405,9 @@ def band_tables(env, targets=()):
     fine_frequencies = band_table.table_frequencies(env, [(band, code) for code in band_table.FINE_POINTS], "table_fine")
     gain, nonlinearity = fine_parameters(band_table.FINE_POINTS, fine_frequencies)
     for code, frequency in zip(band_table.FINE_POINTS, fine_frequencies):
-        print(f"fine_{code}_mhz = {frequency / 1e6:.6g}  (schematic, fine table at band {band}, {corner})")
-    print(f"kfine_mhz_per_lsb = {gain / 1e6:.6g}  (schematic, fine table at band {band}, end points)")
-    print(f"fine_nonlinearity_lsb = {nonlinearity:.4g}  (schematic, fine table at band {band}, "
+        print(f"fine_{code}_mhz = {frequency / 1e6:.6g}  (extracted core, fine table at band {band}, {corner})")
+    print(f"kfine_mhz_per_lsb = {gain / 1e6:.6g}  (extracted core, fine table at band {band}, end points)")
+    print(f"fine_nonlinearity_lsb = {nonlinearity:.4g}  (extracted core, fine table at band {band}, "
           f"{len(band_table.FINE_POINTS)} codes against their end-point line)")
     return table, band, fine_frequencies, held
 
@@ -653,7 +653,7 @@ def main():
 
     # its preset codes
     local = (card[f"f_lo_{band}"] - card[f"f_hi_{band}"]) / FINE_CODES
-    print(f"kfine_model_mhz_per_lsb = {local / 1e6:.6g}  (schematic, fine table at band {band}, "
+    print(f"kfine_model_mhz_per_lsb = {local / 1e6:.6g}  (extracted core, fine table at band {band}, "
           "line through the inner codes)")
     fine = preset_fine(card, band, N / T_REF)
     print(f"preset_band = {band}")

@@ -21,7 +21,7 @@ import spicerun  # noqa: E402
 from spicerun import SimulationError  # noqa: E402
 
 OFFSETS = np.array([1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 2.5e7, 1e8])
-LABEL = "estimate from .noise and the ISF (schematic)"
+LABEL = "estimate from .noise and the ISF (waveforms and ISF of the extracted core, device noise at the stage schematic's sizes)"
 
 # ISF run
 KICKS = 20

@@ -34,12 +34,12 @@ The switch of each bit is 0.84 um wide for each of its units (0.84 to 13.44 um, 
 
 An off bit's bottom plate carries the ring swing through its MIM, so it needs a DC level of its own. Each plate is tied to its ring node by a res_xhigh_po resistor, and the plate then sits at the node's mean, about 0.93 V, and swings from about 0.1 to 1.65 V at ss. No junction is forward-biased and no gate oxide sees more than the supply. Before the ties the plate floated. Its level was set by leakage against rectification at the switch's drain, which was forward-biased by 0.4 V at each low peak, and it crept for microseconds with the frequency following it (doc/notes/dco-bank-drift.md).
 
-Every tie has about 600 kOhm for each unit of its bit, so each bit has the same time constant and loses the same share of its step through its tie while on. The tie must be large against a unit's 20 kOhm at 600 MHz, or an on bit's tie loads the node, and small enough that a plate that a band change turns off, starting at ground, reaches the node's mean within 100 ns. The two bounds are about 200 and 800 kOhm a unit, and cap_bank.spice gives the reasoning. At 600 kOhm the time constant is 6 to 12 ns over the corners, and a scratch run of dco_core at ss (bit 4 turned off at 400 MHz) had the plate within 2 mV of its final mean 60 ns after the change. For the first few cycles after a turn-off the plate still dips below ground at the low peaks, until the tie has lifted it. Half of each tie's substrate capacitance sits on its bottom plate, 1.3 fF for bit 0's 82 um tie and a few tenths of a fF a unit for the others, which weakens the small bits in the off state. Their MIMs are slightly larger to make up for it.
+Every tie has about 600 kOhm for each unit of its bit, so each bit has the same time constant and loses the same share of its step through its tie while on. The tie must be large against a unit's 20 kOhm at 600 MHz, or an on bit's tie loads the node, and small enough that a plate that a band change turns off, starting at ground, reaches the node's mean within 100 ns. The two bounds are about 200 and 800 kOhm a unit, and cap_bank.spice gives the reasoning. At 600 kOhm the time constant is 6 to 12 ns over the corners, and a scratch run of dco_core at ss (bit 4 turned off at 400 MHz) had the plate within 2 mV of its final mean 60 ns after the change. For the first few cycles after a turn-off the plate still dips below ground at the low peaks, until the tie has lifted it. Half of each tie's substrate capacitance sits on its bottom plate, 1.3 fF for bit 0's 82 um tie and a few tenths of a fF a unit for the others, and each plate's drawn track, tab and switch drop add about the same wiring whatever the bit's unit count. Both sit in series with the MIM while the bit is off and weaken the small bits, so bits 0, 1 and 2 have larger units. Their sizes come from the DCO bench on the extracted core, which at first gave bits 0 and 1 only 0.88 and 0.95 of a unit's step and the least overlap 27.9 % at tt (doc/notes/extracted-band-weights.md).
 
 | Device | Type | Size (um) | Reason |
 |---|---|---|---|
 | unit MIM, bits 3 and 4 | cap_mim_m3_1 | 2.45 x 2.45 | sets the range at ss and ff |
-| unit MIM, bits 0, 1, 2 | cap_mim_m3_1 | 2.575, 2.48, 2.46 square | makes up for the tie's substrate capacitance on the plate |
+| unit MIM, bits 0, 1, 2 | cap_mim_m3_1 | 2.575 x 2.93, 2.48 x 2.615, 2.46 x 2.49 | makes up for the plate's wiring and the tie's substrate capacitance; taller, since the plate spacings hold each sheet's width |
 | switch, bit b | nfet_01v8 | 0.84 x 2^b / 0.15 | Ron*C under 30 ps, junction a twentieth of the unit |
 | tie, bits 0 to 3 | res_xhigh_po | W 0.35, L 82.43, 41.19, 20.61, 10.29 | 607, 304, 152, 76 kOhm at tt, about 600 kOhm a unit |
 | tie, bit 4 | res_xhigh_po | W 0.69, L 11.99 | 38 kOhm, wider so that it is no shorter than bit 3's, since a short tie reaches the model's negative region at a lower voltage |
@@ -50,7 +50,7 @@ The kit's res_xhigh_po model has a voltage coefficient that turns the resistance
 
 dco_core holds the four stages, the eight banks and the taps. outp comes from an inverter on ring3n and outn from one on ring3p (n 2 um, p 4 um, L 0.15). Each drives the divider or the prescaler, the output buffer and 60 um of wire with 20 to 80 % edges of 55 to 70 ps at tt. The same inverter sits on the six other ring nodes with its output open, so every node carries the same load. The band bits reach the eight banks unbuffered, since they change only during the band search.
 
-Every ring node carries an estimated wire load of 68 fF (450 um of met1 and met2). It slows the ring to 0.60 of its bare speed at band 0 (1210 MHz against 2016 MHz at tt, vtune 0.6 V, in a scratch run of the core alone), the middle of the 0.45 to 0.8 that an extracted ring shows. vtune carries 6 fF (40 um) inside the core and each band line 15 fF (100 um).
+Before the core was drawn, every ring node carried an estimated wire load of 68 fF (450 um of met1 and met2) in the schematic; the drawn core gives 85.5 to 85.9 fF (see Layout), and the schematic no longer carries the estimate. It slowed the ring to 0.60 of its bare speed at band 0 (1210 MHz against 2016 MHz at tt, vtune 0.6 V, in a scratch run of the core alone), the middle of the 0.45 to 0.8 that an extracted ring shows. vtune carries 6 fF (40 um) inside the core and each band line 15 fF (100 um).
 
 ## vtune load
 
@@ -104,6 +104,27 @@ build/sim_dco_C` on commit f624a02 gave, against the same command on a74204b:
 
 Every row is still met. The least overlap at ss fell by about a point, which is the optimism of
 reading bands while a plate turned off by the band change still settled.
+
+## On the extracted core
+
+Every bench of the analog top now simulates the extracted core (signoff's netlist with capacitance,
+its parallel fingers folded by benches/fold.py for the Python benches). `signoff sim
+signoff/hasten.toml dco --corner C --out build/sim-dco3-C` on the extracted branch after the bank's
+last resize (commit 0ebe515) gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| f_high_mhz (range_high, at least 800) | 1194 | 927.7 | 1482 |
+| f_low_mhz (range_low, at most 600) | 339.8 | 239.4 | 467.8 |
+| overlap_pct (band_overlap, at least 30) | 43.07 | 33.3 | 55.01 |
+| dco_power_mw | 6.52 | 4.604 | 8.601 |
+| CPU minutes (three corners at once beside other runs) | 7.8 | 7.26 | 8.79 |
+
+Every row is met. Against the schematic with its estimated loads, the bottom band is 6 to 12 % lower
+and the top band at ff 6 % lower; the top band at ss, which binds, is unchanged within 0.2 MHz. The
+least overlap at ss is 1.5 points above the schematic's, since the small bits now carry their
+measured plate wiring (doc/notes/extracted-band-weights.md). The clean-clone CI run's figures are in
+the README.
 
 ## Tuning curve
 
@@ -160,32 +181,33 @@ with vtune held at 0.6 V through 3.2 kOhm of res_high_po. outp and outn are load
 top, by div2 with div678 at N = 16, the prescaler, the output buffer into its 200 fF spine and 9 fF
 of wire each. The bench reads f_high_mhz from 16 periods of outp - outn after 15 ns, at 12 ps steps.
 
-The figures below are from the extracted layout, from `signoff run signoff/dco_core.toml -j 2` on
-commit 8dae64b. That run passed DRC in the kit's KLayout deck and Magic's full rules, LVS, the core
-bench at every corner and the planted layout fault, and took 2.2 minutes wall and 3.3 CPU minutes.
-The split of each ring node's wiring is read from build/extracted/dco_core.spice, which `signoff
-extract signoff/dco_core.toml dco_core` wrote on the same commit.
+The figures below are from the extracted layout, from `signoff run signoff/dco_core.toml` on the
+extracted branch with the bank's last resize (commit 0ebe515): DRC in the kit's KLayout deck and
+Magic's full rules, LVS, the core bench at every corner and the planted layout fault all passed. The
+split of each ring node's wiring is read from build/extracted/dco_core.spice, which `signoff extract
+signoff/dco_core.toml dco_core` wrote on the same tree.
 
 | Figure | Value |
 |---|---|
-| Area (dco_core.area_um2) | 9798.6 um2, 140.2 x 69.9 um |
-| Wiring capacitance of every net (dco_core.wiring_fF) | 1223.8 fF |
-| Wiring on each ring node | 85.8 to 86.2 fF, of which 31.1 fF to its own bank's bottom plates, 19.8 to 27.6 fF to the other ring nodes, 14.5 to 22.9 fF to vss and 1.4 to 1.6 fF to vtune |
+| Area (dco_core.area_um2) | 9807.0 um2, 140.2 x 69.9 um |
+| Wiring capacitance of every net (dco_core.wiring_fF) | 1134.9 fF |
+| Wiring on each ring node | 85.5 to 85.9 fF, of which 31.2 fF to its own bank's bottom plates, 19.8 to 27.7 fF to the other ring nodes, 15.0 to 23.4 fF to vss and 1.4 to 1.6 fF to vtune |
 | Wiring on vtune, outp and outn | 46.6, 7.2 and 3.7 fF |
 | Wiring on each band line | 54 to 74 fF |
-| f_high_mhz at tt, ss and ff (core_range_high, at least 800 MHz) | 1196, 923.3 and 1488 MHz |
+| f_high_mhz at tt, ss and ff (core_range_high, at least 800 MHz) | 1196.8, 922.7 and 1492.2 MHz |
 
 The estimated 68 fF a node stood for 0.6 of the bare speed. The drawn core's top band at ss
-(923.3 MHz) lies close to the 927.5 MHz that the DCO bench gave the schematic with those loads,
-although each node carries 86 fF of wiring. A third of it couples the node to its own bottom
-plates, which sit in series with the off switches in band 0, and the drawn drain junctions are
-smaller than the schematic's single-finger ones. Note that Magic counts the m4 strap over each
-column of MIMs against the m3 plate under it, about 1 fF a unit in parallel with the unit's own
-13.5 fF. No band but the top one has been run on the extracted core yet.
+(922.7 MHz on the core bench, 927.7 MHz on the DCO bench with the bias block and DAC) lies close to
+the 927.5 MHz that the DCO bench gave the schematic with those loads, although each node carries
+86 fF of wiring. A third of it couples the node to its own bottom plates, which sit in series with
+the off switches in band 0, and the drawn drain junctions are smaller than the schematic's
+single-finger ones. Note that Magic counts the m4 strap over each column of MIMs against the m3
+plate under it, about 1 fF a unit in parallel with the unit's own 13.5 fF. The wiring total fell
+from 1223.8 fF when the ties became single snakes, which need no m1 links or heads between segments.
 
 ## Open points
 
 - The fine range at 800 MHz is 7.5 to 11.2 % depending on the corner, against the 13 % of the frequency plan, so one LSB is 0.22 to 0.34 MHz rather than 0.41 MHz. A wider NM3/NM4 would add vtune capacitance, which the DAC's time constant cannot take.
-- The least overlap at ss is 31.8 % with the plates settled, under the 40 % aimed for, and above the specification's 30 %.
-- The band table, overlap and power are schematic figures with wire loads. The drawn core has only been run in its top band, on the core bench (see Layout). Its vtune carries 46.6 fF of wiring against the 6 fF estimate, which the fine DAC's time constant has not yet seen.
+- The least overlap at ss is 33.3 % on the extracted core, under the 40 % aimed for, and above the specification's 30 %.
+- vtune carries 46.6 fF of wiring in the drawn core against the 6 fF estimate; tail_rc on the extracted core is 1.16 ns at tt and 1.30 ns at ss (`signoff sim signoff/hasten.toml dac --corner C` on 0ebe515), within the 1.6 ns limit.
 - The ties doubled the DCO bench's run time (2.7 times for the core alone), which the transistor loop will feel (R13).

@@ -38,3 +38,26 @@ against 104 devices and 40 ties in the schematic, which explains most of the cos
 can land, each plate tie must be drawn as one device (or every inner node of a tie started at the
 node's mean), so that no operating point can leave a series node of a tie off the rails, and the loop
 bench needs its two-run form at each corner.
+
+## What was done
+
+- Each plate tie is one snake resistor (doc/notes/dco-core-layout.md), so the extracted core has no
+  inner tie node. The singular first operating point was not seen again in the runs below; the
+  check that passes a resolved one stays.
+- The decks' start voltages name the flat core's plates (xdco.xbank_ring0p_bot0); the dotted names
+  they had named no node of the extracted core, which ngspice took without a word.
+- benches/fold.py folds the extracted core's parallel fingers and MIM units into one instance each
+  with m and mult, the same equations: 520 instances into 136. On the core bench at tt it gave the
+  same f_high_mhz to the last digit printed (1198.12 MHz) in 11.2 CPU seconds against 18.2
+  unfolded. Dropping every extracted wiring capacitor instead (a probe, not a design) cost 12.4 s,
+  so the fingers, not the wiring, had made the extracted core slow. The Python benches (loop, model,
+  cold start, DCO, phase noise) fold the netlist that signoff gives them; the deck benches simulate
+  it as it is.
+- The loop bench at tt on the extracted, folded core (`signoff sim signoff/hasten.toml loop --corner
+  tt`, before the bank's units were resized): locked, tie_pp_ps 18.93, power 8.18 mW, lock in 62.5
+  cycles, model_agreement 3.57 %, transistor run 26.6 CPU minutes for 3.22 us simulated, 33.8 CPU
+  minutes in all. That is about the schematic's cost (the clean-clone run of 0819e9d took 30.5 at
+  tt under load), so the single transistor run stays, and the two-run form is not needed while the
+  whole CI stays under 90 minutes.
+- The band overlap missed on the extracted core until bits 0 to 2 took larger units
+  (doc/notes/extracted-band-weights.md).
