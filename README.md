@@ -114,16 +114,15 @@ crossings`), and every block met its rows there (doc/crossings.md).
 
 The DCO core with its bank is drawn in Magic by layout/dco_core.tcl (`make layout`) and signed off on
 its own by `signoff run signoff/dco_core.toml`: DRC in the kit's KLayout deck and Magic's full rules,
-LVS against circuits/dco_core.spice less its estimated wire loads, and core_range_high on the
-extracted netlist. On commit 8dae64b (`signoff run signoff/dco_core.toml -j 2`) the core measured
-9798.6 um2 with 1223.8 fF of wiring, 86 fF of it on each ring node, and its top band ran at 1196,
-923.3 and 1488 MHz at tt, ss and ff against at least 800 (doc/dco.md, doc/dco_core_layout.png). A
-planted fault that leaves the bank switches' gates off their band lines is caught by LVS. In the
-clean-clone CI run of 49020ac the configuration ended SIGNOFF PASS with the same three frequencies
-(1195.6, 923.3 and 1487.9 MHz) and area. The
-benches of signoff/hasten.toml still simulate the schematic core with estimated wire loads, so every
-figure in the table above is a schematic figure; the switch to the extracted core stands in
-signoff/pending (dco_core_layout).
+LVS against circuits/dco_core.spice with dco_stage and cap_bank, and core_range_high on the
+extracted netlist (doc/dco.md, doc/dco_core_layout.png). A planted fault that leaves the bank
+switches' gates off their band lines is caught by LVS. Every bench of signoff/hasten.toml simulates
+the extracted core too: dco_core is a leaf cell there with its layout, and signoff extracts it with
+capacitance. The Python benches fold its parallel fingers and MIM units into one instance each with
+m, the same circuit at about the schematic's cost (benches/fold.py). Each plate tie is one snake
+resistor, so no tie has an inner node that a start voltage would miss, and bits 0 to 2 have larger
+units that make up for their plates' drawn wiring, without which the least band overlap fell to
+27.9 % at tt (doc/notes/extracted-band-weights.md).
 
 ## Sign-off
 

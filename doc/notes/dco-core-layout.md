@@ -80,3 +80,8 @@ without mcon or m1, which the script adds. The extracted core then has 40 tie de
 tie node. `signoff run signoff/dco_core.toml` on the change: SIGNOFF PASS (DRC in both decks, LVS,
 core_range_high 1198.1, 923.6 and 1493.9 MHz at tt, ss and ff on the extracted layout, the layout
 fault caught), wiring 1133.4 fF, area unchanged at 9798.6 um2.
+
+Bank units resized (doc/notes/extracted-band-weights.md): bits 0, 1 and 2 have taller units
+(2.575 x 2.93, 2.48 x 2.615 and 2.46 x 2.49 um) and bit 1's second unit sits 0.04 um above the
+other bits' second row. Magic's full DRC script that `signoff run signoff/dco_core.toml` wrote on
+that layout, run again 20 times by hand, finished all 20 with no error and no crash.
