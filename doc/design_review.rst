@@ -495,4 +495,7 @@ figure partly fitted to what it judges (R40), and a CI run close to its limit (R
      - Clean-clone CI runs, recorded in the README. The run of 0819e9d on 8 cores with an empty
        HOME took 70 minutes wall and 338.2 CPU minutes, the flow bench included, and the loop
        bench's transistor runs took 30.5, 28.1 and 37.2 CPU minutes at tt, ss and ff. The two-run
-       form is not needed while the whole run stays under 90 minutes.
+       form is not needed while the whole run stays under 90 minutes. The run of c7beb48, the
+       first with the extracted core in every bench (its parallel fingers folded by
+       benches/fold.py), took 61 minutes wall and 314.0 CPU minutes, and the transistor runs 27.0,
+       25.5 and 34.9 CPU minutes, so the single transistor run still stands.

@@ -18,38 +18,44 @@ reference, and SystemVerilog logic at 50 MHz closes the loop.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, except the logic's, which come
-from its RTL and its flow. `signoff run signoff/hasten.toml` made them inside `.ci/run`, in a clean
-clone of commit 0819e9d on 2026-12-25 with an empty HOME. That run ended SIGNOFF OPEN with exit 0,
-43 of 44 spec items met. The one left open is model_agreement, missed at ss: it stands in
-signoff/pending after three recorded attempts (doc/notes/model-fine-lag.md,
-doc/notes/detector-fit-counter-drive.md). The loop rows come from the whole loop on transistors with
-the RTL co-simulated, the model rows from the loop model fitted at each corner to that corner's own
-block simulations (doc/model.md). Random jitter and phase noise are estimates from .noise and the
-impulse sensitivity function (doc/phase_noise.md). The clean-clone run of 49020ac, which adds the
-DCO core's own sign-off, gave the same values line by line.
+Every analog figure below comes from benches in which the DCO core is its extracted layout (Magic,
+capacitance only) and the other analog blocks are their schematics, with the wire loads of the
+analog top between them; the logic's figures come from its RTL and its flow. `signoff run
+signoff/hasten.toml` made them inside `.ci/run`, in a clean clone of commit c7beb48 on 2026-12-25
+with an empty HOME. signoff's values.csv names every row's netlist "schematic", while its notes on
+the same run list the extracted dco_core apart from the blocks "simulated from the SPICE netlist,
+with no layout extracted"; the Source column below says which. That run ended SIGNOFF FAIL, 43 of
+44 spec items met and 3 of 3 faults caught: model_agreement, which had missed at ss on the schematic
+core and had been taken out of signoff/pending after scratch runs on the extracted core met it at ss
+and ff, missed at tt. It stands in signoff/pending again after its three recorded attempts
+(doc/notes/model-fine-lag.md, doc/notes/detector-fit-counter-drive.md). The clean-clone run of
+c130c00, whose only change is signoff/pending, is the landing run (its figures are in the closing
+lines of this section). The loop rows come from the whole loop on transistors with the RTL
+co-simulated, the model rows from the loop model fitted at each corner to that corner's own block
+simulations (doc/model.md). Random jitter and phase noise are estimates from .noise and the impulse
+sensitivity function (doc/phase_noise.md).
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| range_low (dco.f_low_mhz) | at most 600 MHz | 360.5 | 256.0 | 530.0 | schematic | met |
-| range_high (dco.f_high_mhz) | at least 800 MHz | 1189 | 927.5 | 1582 | schematic | met |
-| band_overlap (dco.overlap_pct) | at least 30 % | 46.0 | 31.8 | 58.3 | schematic | met |
-| tail_rc (dac.tau_ns) | at most 1.6 ns | 1.07 | 1.28 | 0.94 | schematic | met |
+| range_low (dco.f_low_mhz) | at most 600 MHz | 339.8 | 239.4 | 467.8 | extracted core | met |
+| range_high (dco.f_high_mhz) | at least 800 MHz | 1194 | 927.7 | 1482 | extracted core | met |
+| band_overlap (dco.overlap_pct) | at least 30 % | 43.07 | 33.3 | 55.01 | extracted core | met |
+| tail_rc (dac.tau_ns) | at most 1.6 ns | 1.16 | 1.30 | 1.08 | DAC schematic into the extracted core | met |
 | fine_dac_dnl (dac.dnl_lsb, worst of 8 samples at tt) | at most 0.5 LSB | 0.23 | | | schematic | met |
 | prescaler (prescaler.miscounts) | 0 edges | 0 | 0 | 0 | schematic | met |
-| lock_typical (loop.locked) | 1 | 1 | | | schematic, RTL co-simulated | met |
-| lock_all_corners (loop.locked) | 1 | 1 | 1 | 1 | schematic, RTL co-simulated | met |
-| limit_cycle_tie (loop.tie_pp_ps) | at most 50 ps | 19.6 | 31.6 | 25.5 | schematic, RTL co-simulated | met |
-| tie_window (loop.tie_cycles, lock-high reference edges) | at least 60 | 60 | 60 | 60 | schematic, RTL co-simulated | met |
-| power (loop.power_mw) | at most 14 mW | 8.33 | | | schematic, in lock | met |
-| model_agreement (loop.settle_error_pct) | at most 20 % | 4.17 | 22.2 | 3.51 | model against schematic | missed at ss, pending after three attempts |
-| cold_lock (model.cold_lock_us) | at most 20 us | 11.5 | 11.5 | 12.06 | model | met |
-| cold_lock_stretch (model.cold_lock_us) | at most 12 us | 11.5 | 11.5 | 12.06 | model | stretch, missed at ff |
-| cold_lock_short (coldstart.cold_lock_us) | at most 20 us | 11.5 | 11.5 | 12.06 | model | met |
-| relock (model.relock_us) | at most 2 us | 1.53 | 1.51 | 1.75 | model | met |
-| tracking_bandwidth (model.bandwidth_mhz, 20 ps peak) | at most 5 MHz | 2.68 | 3.20 | 2.52 | model | judged at 20 ps only |
-| random_jitter (model.rj_ps, at ss) | at most 15 ps | | 3.25 | | model, estimate | met |
-| phase_noise_stretch (model.pn_1mhz_dbc, at tt) | at most -88 dBc/Hz | -98.5 | | | model, estimate | stretch, met |
+| lock_typical (loop.locked) | 1 | 1 | | | extracted core, RTL co-simulated | met |
+| lock_all_corners (loop.locked) | 1 | 1 | 1 | 1 | extracted core, RTL co-simulated | met |
+| limit_cycle_tie (loop.tie_pp_ps) | at most 50 ps | 27.6 | 35.4 | 24.4 | extracted core, RTL co-simulated | met |
+| tie_window (loop.tie_cycles, lock-high reference edges) | at least 60 | 60 | 60 | 60 | extracted core, RTL co-simulated | met |
+| power (loop.power_mw) | at most 14 mW | 8.22 | | | extracted core, in lock | met |
+| model_agreement (loop.settle_error_pct) | at most 20 % | 25.9 | 15.0 | 0 | model against transistors | missed at tt, pending after three attempts |
+| cold_lock (model.cold_lock_us) | at most 20 us | 11.7 | 11.64 | 11.74 | model | met |
+| cold_lock_stretch (model.cold_lock_us) | at most 12 us | 11.7 | 11.64 | 11.74 | model | stretch, met |
+| cold_lock_short (coldstart.cold_lock_us) | at most 20 us | 11.7 | 11.64 | 11.74 | model | met |
+| relock (model.relock_us) | at most 2 us | 1.55 | 1.49 | 1.61 | model | met |
+| tracking_bandwidth (model.bandwidth_mhz, 20 ps peak) | at most 5 MHz | 3.72 | 3.67 | 3.21 | model | judged at 20 ps only |
+| random_jitter (model.rj_ps, at ss) | at most 15 ps | | 3.38 | | model, estimate | met |
+| phase_noise_stretch (model.pn_1mhz_dbc, at tt) | at most -88 dBc/Hz | -96.6 | | | model, estimate | stretch, met |
 | monitor_error (model.monitor_error_pct) | at most 0.1 % | 0 | 0 | 0 | model | met |
 | monitor_flag (model.flag_windows) | at most 2 | 1 | 1 | 1 | model | met |
 | monitor_false_flags (model.false_flags) | 0 | 0 | 0 | 0 | model | met |
@@ -65,29 +71,36 @@ DCO core's own sign-off, gave the same values line by line.
 | setup_slack (flow.setup_slack_ns, worst of slow and fast) | at least 0 ns | 0.442 | | | RTL through the flow | met |
 | hold_slack (flow.hold_slack_ns, worst of slow and fast) | at least 0 ns | 0.094 | | | RTL through the flow | met |
 
-The loop starts from the preset codes that its own band table gives (band 6 and fine 129 at tt,
-band 1 and 172 at ss, band 15 and 144 at ff) with the divided clock about 300 ps late at the
-detector's inputs, and locks 65.5, 59.5 and 99.5 reference cycles after the step. The 60-cycle TIE
+The loop starts from the preset codes that its own band table gives (band 5 and fine 151 at tt,
+band 1 and 120 at ss, band 12 and 88 at ff) with the divided clock about 300 ps late at the
+detector's inputs, and locks 62.5, 63.5 and 96.5 reference cycles after the step. The 60-cycle TIE
 window starts where lock rises, and tie_window counts the reference edges in it at which the
 co-simulated logic's lock output was high. The bench then runs the loop model from the same codes
 and step. The model takes the fine path's lag that the bench measures at the corner, and the
 detector's decision point from the detector bench driven by div2 and div678 as in the analog top
-(-16.7, -21.4 and -11.8 ps; the transistor runs' own readings, -21.6, -17.2 and +2.3 ps, are
-printed only as a diagnostic). Settled to within the transistor run's TIE of its locked phase, the
-model takes 25, 22 and 59 cycles against 24, 18 and 57 on transistors, with an rms difference of
-21.6, 24.7 and 22.9 ps over the first 100 cycles. In this run the loop bench took 39.3, 35.7 and
-49.4 CPU minutes at tt, ss and ff: the transistor run alone 30.5, 28.1 and 37.2, the band and fine
-tables 3.9, 3.0 and 5.5, the block fits beside the transistor run 3.4, 3.0 and 4.7, and the model
-passes 1.6, 1.6 and 1.9. It takes 50 steps a DCO cycle throughout; runs at 200 steps a cycle from
-ACQUIRE on (`make loop-steps` and its ss and ff runs, outside CI, commit cc11d3f) gave 19.4, 30.6
-and 21.4 ps of TIE against 20.3, 31.6 and 24.5 at 50 steps, and the ff gap stands in
-signoff/pending (doc/notes/loop-bench-single-pass.md). The project's own rows on the detector,
-divider, prescaler, output buffer, bias and settle benches were met at every corner in the same run
-(doc/clock_path.md, doc/dac_bias.md). On the settle bench the DCO is within one fine LSB of its
-final frequency 0.24, 0.30 and 0.20 us after bias enable at tt, ss and ff, well inside the 0.64 us
-of BIAS_SETTLE. doc/dco_tuning_tt.png shows the DCO's bands at tt, doc/lock_tt.png the lock
-transient at tt and doc/plots/phase_noise_ss.png the DCO's phase noise by source at ss
-(doc/plots/).
+(-16.7, -21.4 and -11.8 ps). Settled to within the transistor run's TIE of its locked phase, the
+model takes 20, 17 and 53 cycles against 27, 20 and 53 on transistors, with an rms difference of
+25.2, 36.9 and 34.4 ps over the first 100 cycles. In this run the loop bench took 34.5, 32.4 and
+45.6 CPU minutes at tt, ss and ff: the transistor run alone 27.0, 25.5 and 34.9, the band and fine
+tables 2.8, 2.6 and 4.8, the block fits beside the transistor run 3.1, 2.8 and 4.2, and the model
+passes 1.6, 1.5 and 1.6. The extracted core costs about what the schematic did because the Python
+benches fold its parallel fingers and MIM units into one instance each (benches/fold.py; unfolded,
+a scratch loop ran about 3.5 times slower). It takes 50 steps a DCO cycle throughout; the runs at
+200 steps a cycle from ACQUIRE on (`make loop-steps` and its ss and ff runs, outside CI, commit
+cc11d3f, schematic core) gave 19.4, 30.6 and 21.4 ps of TIE against 20.3, 31.6 and 24.5 at 50
+steps, and the ff gap stands in signoff/pending (doc/notes/loop-bench-single-pass.md); they have
+not been repeated on the extracted core. The fine gain near 800 MHz on the extracted core is 0.313,
+0.383 and 0.253 MHz per LSB at tt, ss and ff (model bench, end points of the preset band), 7.8, 9.6
+and 6.3 ps of reference phase per LSB and cycle, inside the 5 to 10 ps per LSB for which the
+logic's gains were set and its bench runs (doc/logic.md), so the gains stand. The project's own
+rows on the detector, divider, prescaler, output buffer, bias and settle benches were met at every
+corner in the same run (doc/clock_path.md, doc/dac_bias.md). On the settle bench the DCO is within
+one fine LSB of its final frequency 0.24, 0.30 and 0.20 us after bias enable at tt, ss and ff, well
+inside the 0.64 us of BIAS_SETTLE, at codes read on the schematic core that now run at 768, 777
+and 712 MHz (signoff/pending, settle_codes_extracted). doc/dco_tuning_tt.png shows the DCO's bands at tt,
+doc/lock_tt.png the lock transient at tt and doc/plots/phase_noise_ss.png the DCO's phase noise by
+source at ss (doc/plots/); these plots were drawn from runs on the schematic core and have not been
+redrawn.
 
 The logic bench closes the RTL around a behavioural loop. After a step of the target frequency in
 LOCK (1 to 24 LSB and 1.2 % of either sign at 5.0, 6.8 and 9.0 ps per LSB) the loop was back in
@@ -95,20 +108,20 @@ LOCK within 162 reference cycles, with no band search (doc/notes/logic-relock-fr
 The logic's flow (`make flow`, doc/datasheet.md) routed 3483 cells in 31,401 um2 with no violation
 and met setup by 0.442 ns at the slow corner and hold by 0.094 ns at the fast one.
 
-The model bench (model/model.py) took 17.8, 16.1 and 24.0 CPU minutes at tt, ss and ff in that run,
-over the 10 it aims at, the cold-start bench 9.2, 7.6 and 13.3, and the DCO bench 9.1, 8.4 and
-10.4. The whole `.ci/run` of 0819e9d took 70 minutes wall on eight cores, and the script reported
-338.2 CPU minutes: the spec stage 3601 s, the three faults 445 s, pytest 151 s (493 tests). The
-clean-clone run of 49020ac, which adds the DCO core's layout and its own sign-off (under two minutes),
-took 75 minutes wall and 337.3 CPU minutes, with scratch benches of the extracted core running
-beside it on the same machine. The run
-of 5887270 had taken 87 minutes and 416.6 CPU minutes on a busier host. Neither the 80 minutes
-wall aimed at on eight cores nor the 200 CPU minutes that a two-core machine would need is met
-(signoff/pending, ci_cpu_budget). Three planted faults are run by the sign-off: a prescaler stage
-clocked from the wrong phase (prescaler bench), cap-bank bit 4's switch gate tied off
-(cold_lock_short on the cold-start bench) and a band search that keeps a trial bit on a low count
-(logic bench). The block benches were also run once at four corner crossings outside CI (`make
-crossings`), and every block met its rows there (doc/crossings.md).
+The model bench (model/model.py) took 15.4, 14.5 and 19.7 CPU minutes at tt, ss and ff in that run,
+over the 10 it aims at, the cold-start bench 8.6, 7.5 and 9.9, and the DCO bench 7.6, 7.1 and 8.5.
+The whole `.ci/run` of c7beb48 took 61 minutes wall on eight cores, and the script reported 314.0
+CPU minutes (`make test` 60 minutes wall): the hasten spec stage 3060 s, its three faults 428 s,
+pytest 134 s (513 tests). Earlier clean-clone runs on the schematic core took 70 minutes and 338.2
+CPU minutes (0819e9d) and 87 minutes and 416.6 CPU minutes on a busier host (5887270). The 80
+minutes wall aimed at on eight cores is met in this run; the 200 CPU minutes that a two-core machine
+would need is not (signoff/pending, ci_cpu_budget). Three planted faults are run by the IP's
+sign-off: a prescaler stage clocked from the wrong phase (prescaler bench), cap-bank bit 4's switch
+gates tied to vss in its schematic and its drawn layout alike (cold_lock_short on the cold-start
+bench, 23.9 us at ff in a scratch run with the fault) and a band search that keeps a trial bit on a
+low count (logic bench). The block benches were run once at four corner crossings outside CI (`make
+crossings`) on the schematic core, and every block met its rows there (doc/crossings.md); they have
+not been repeated on the extracted core.
 
 ## DCO core layout
 

@@ -88,11 +88,14 @@ start-up changes kept the count at 226 transistors, and the bias block gained on
 The transistor loop starts from preset codes once BIAS_SETTLE ends, and BIAS_SETTLE is at least 32
 reference cycles (0.64 us), so the fine path must bring vtune, and the DCO with it, within one LSB
 of their final values before then at every corner. The settle bench (benches/settle.sp) runs the
-bias block, the fine DAC and dco_core with the analog top's wire loads, the taps loaded by 8 fF
+bias block, the fine DAC and dco_core (its extracted layout since c7beb48) with the analog top's
+wire loads, the taps loaded by 8 fF
 MIMs (the charge that the divider, prescaler and output buffer draw at 800 MHz), and bias_en and the
 codes through kit buffers. bias_en rises at 20 ns with the band and fine codes held at the setting
 nearest 800 MHz with a fine code near mid-range, read from the DCO bench at each corner (band 6 and
-fine 140 at tt, band 1 and 182 at ss, band 15 and 153 at ff). At 1.1 us the fine code steps up by
+fine 140 at tt, band 1 and 182 at ss, band 15 and 153 at ff). Those settings were read on the schematic core; on the extracted core they run at 768, 777.3 and
+711.6 MHz at tt, ss and ff (final_mhz in the clean-clone CI run of c7beb48), so the bench no longer
+sits nearest 800 MHz at ff, and signoff/pending lists it (settle_codes_extracted). At 1.1 us the fine code steps up by
 8, which gives the bench its own LSB in volts and in MHz.
 
 benches/settle_post.py takes the final values from the 0.3 us before the step. vtune is averaged

@@ -34,14 +34,15 @@ ports and its registers are described in logic.md.
 
 ## Block budgets and measured figures
 
-The figures are from the block benches, schematic with estimated wire loads, at tt unless a corner
-is named, all from the clean-clone sign-off run named in the README. Each block page names the
+The figures are from the block benches at tt unless a corner is named, all from the clean-clone
+sign-off run named in the README. The DCO core is its extracted layout in every bench; the other
+blocks are schematics with the analog top's wire loads. Each block page names the
 command that made its figures.
 
 | Block | Budget | Measured |
 |---|---|---|
-| DCO core | 7.5 mW | 6.6 mW near 800 MHz (4.9 at ss, 9.3 at ff), 361 MHz to 1.19 GHz at tt, least band overlap 45.5 % (32.7 % at ss), within one fine LSB of its final frequency 0.24 us after bias enable (0.30 us at ss) |
-| Fine DAC | 0.5 mW, DNL 0.25 LSB target | 0.72 mW, vtune 0.61 to 1.40 V, tau 1.07 ns (1.28 at ss), DNL 0.10 LSB nominal and 0.23 LSB worst of 8 mismatch samples, within one LSB 0.21 us after bias enable (0.27 us at ss) |
+| DCO core (extracted) | 7.5 mW | 6.5 mW near 800 MHz (4.6 at ss, 8.6 at ff), 340 MHz to 1.19 GHz at tt, least band overlap 43.1 % (33.3 % at ss), fine gain near 800 MHz 0.31 MHz per LSB (0.38 at ss, 0.25 at ff), within one fine LSB of its final frequency 0.24 us after bias enable (0.30 us at ss) |
+| Fine DAC | 0.5 mW, DNL 0.25 LSB target | 0.72 mW, vtune 0.61 to 1.40 V, tau 1.16 ns into the extracted core (1.30 at ss), DNL 0.10 LSB nominal and 0.23 LSB worst of 8 mismatch samples, within one LSB 0.21 us after bias enable (0.27 us at ss) |
 | Bias | 0.15 mW, settles within 0.5 us | 0.060 mW, ibias 41 uA, settles in 0.10 us (0.12 us at ss), 3.3 uA while disabled (the mirror bus hold) |
 | Dividers (div2 and div678) | 0.8 mW | 0.117 mW at 800 MHz, no wrong period from 300 MHz to 1.6 GHz at tt, ss and ff |
 | Prescaler | 0.6 mW | 0.047 mW at 800 MHz, no miscount from 300 MHz to 1.6 GHz at tt, ss and ff |
@@ -51,22 +52,24 @@ command that made its figures.
 ## DCO core layout
 
 The DCO core (dco_core) is drawn in Magic, as dco.md describes under Layout. These figures are from
-the extracted layout, from `signoff run signoff/dco_core.toml -j 2` on commit 8dae64b. Every other
-analog figure on this page still comes from the schematic with estimated wire loads.
+the extracted layout, from `signoff run signoff/dco_core.toml` inside the clean-clone CI run of
+c7beb48 (area, wiring and top band; SIGNOFF PASS) and from `signoff extract signoff/dco_core.toml
+dco_core` on the same layout (the split by net).
 
 | Figure | Value |
 |---|---|
-| Area | 9798.6 um2 (140.2 x 69.9 um) |
-| Wiring capacitance of every net | 1223.8 fF, of which 85.8 to 86.2 fF on each ring node |
-| Top band, band 0 with vtune at 0.6 V, core alone | 1196 MHz at tt, 923.3 MHz at ss, 1488 MHz at ff |
+| Area | 9807.0 um2 (140.2 x 69.9 um) |
+| Wiring capacitance of every net | 1134.9 fF, of which 85.5 to 85.9 fF on each ring node and 46.6 fF on vtune |
+| Top band, band 0 with vtune at 0.6 V, core alone | 1196.8 MHz at tt, 922.7 MHz at ss, 1492.2 MHz at ff |
 
 ## Closed loop
 
-In the same run the whole loop on transistors, with the logic co-simulated, locked at N = 16 from
-preset codes with a 300 ps phase error at tt, ss and ff, 63.5, 58.5 and 100.5 reference cycles after
-the step. Over the 60 cycles after lock the peak-to-peak TIE was 20.3, 31.6 and 24.2 ps and the
-analog supply drew 8.33 mW at tt (6.35 and 11.49 mW at ss and ff), the 200 fF spine included. These
-are noiseless runs, so the TIE is the limit cycle alone and no random jitter.
+In the same run the whole loop on transistors, the DCO core extracted and the logic co-simulated,
+locked at N = 16 from preset codes with a 300 ps phase error at tt, ss and ff, 62.5, 63.5 and 96.5
+reference cycles after the step. Over the 60 cycles after lock the peak-to-peak TIE was 27.6, 35.4
+and 24.4 ps and the analog supply drew 8.22 mW at tt (6.31 and 10.92 mW at ss and ff), the 200 fF
+spine included.
+These are noiseless runs, so the TIE is the limit cycle alone and no random jitter.
 
 The power row (loop.power_mw) covers the analog top alone: every analog block, the output buffer
 and its 200 fF spine. The control logic's supply is not in it. The logic's own figure comes from its

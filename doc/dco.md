@@ -123,8 +123,8 @@ last resize (commit 0ebe515) gave:
 Every row is met. Against the schematic with its estimated loads, the bottom band is 6 to 12 % lower
 and the top band at ff 6 % lower; the top band at ss, which binds, is unchanged within 0.2 MHz. The
 least overlap at ss is 1.5 points above the schematic's, since the small bits now carry their
-measured plate wiring (doc/notes/extracted-band-weights.md). The clean-clone CI run's figures are in
-the README.
+measured plate wiring (doc/notes/extracted-band-weights.md). The clean-clone CI run of c7beb48 gave the
+same figures (README).
 
 ## Tuning curve
 
