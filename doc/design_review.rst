@@ -498,4 +498,5 @@ figure partly fitted to what it judges (R40), and a CI run close to its limit (R
        form is not needed while the whole run stays under 90 minutes. The run of c7beb48, the
        first with the extracted core in every bench (its parallel fingers folded by
        benches/fold.py), took 61 minutes wall and 314.0 CPU minutes, and the transistor runs 27.0,
-       25.5 and 34.9 CPU minutes, so the single transistor run still stands.
+       25.5 and 34.9 CPU minutes; the run of c130c00 took 60 minutes and 319.8 CPU minutes. The
+       single transistor run still stands.

@@ -29,8 +29,10 @@ with no layout extracted"; the Source column below says which. That run ended SI
 core and had been taken out of signoff/pending after scratch runs on the extracted core met it at ss
 and ff, missed at tt. It stands in signoff/pending again after its three recorded attempts
 (doc/notes/model-fine-lag.md, doc/notes/detector-fit-counter-drive.md). The clean-clone run of
-c130c00, whose only change is signoff/pending, is the landing run (its figures are in the closing
-lines of this section). The loop rows come from the whole loop on transistors with the RTL
+c130c00, whose only change is signoff/pending, is the landing run: SIGNOFF PASS for
+signoff/dco_core.toml, SIGNOFF OPEN with exit 0 for signoff/hasten.toml (43 of 44, model_agreement
+open), 3 of 3 faults, values.csv equal line by line to the run of c7beb48, 60 minutes wall and 319.8
+CPU minutes by the script's count (spec stage 3001 s, faults 424 s, pytest 137 s, 513 tests). The loop rows come from the whole loop on transistors with the RTL
 co-simulated, the model rows from the loop model fitted at each corner to that corner's own block
 simulations (doc/model.md). Random jitter and phase noise are estimates from .noise and the impulse
 sensitivity function (doc/phase_noise.md).

@@ -61,3 +61,14 @@ bench needs its two-run form at each corner.
   whole CI stays under 90 minutes.
 - The band overlap missed on the extracted core until bits 0 to 2 took larger units
   (doc/notes/extracted-band-weights.md).
+
+## In the clean-clone CI runs
+
+The run of c7beb48 (empty HOME, 8 cores) took 61 minutes wall and 314.0 CPU minutes. Every range,
+overlap and lock row was met at every corner on the extracted core, and the three faults were
+caught. model_agreement, met at ss and ff in the scratch runs, missed at tt (model 20 against
+transistors 27 settle cycles, 25.93 %); the scratch loop at tt that had met it (3.57 %) ran before
+the bank's units were resized, which moved the preset codes from band 5 and fine 176 to band 5 and
+fine 151. The row went back to signoff/pending with its three attempts on record
+(doc/notes/model-fine-lag.md). The settle bench's codes, read on the schematic core, run at 768,
+777.3 and 711.6 MHz on the extracted core, which signoff/pending lists (settle_codes_extracted).
