@@ -8,7 +8,8 @@ same W and L are one device drawn k times: ngspice's m=k on one of them gives th
 and mult=k keeps the kit's mismatch scaling. Drain and source areas and perimeters are linear in the
 junction model, so the folded instance takes their mean over the fingers, each finger's pair swapped
 where its drain and source are. The extracted wiring capacitors and every other element stay as they
-are. The loop and the DCO bench simulate the folded netlist, which costs about a third as much.
+are. The Python benches simulate the folded netlist: on the core bench at tt it gave the same
+frequency in 11.2 CPU seconds against 18.2 (doc/notes/extracted-core-in-benches.md).
 """
 
 import re

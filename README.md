@@ -87,7 +87,7 @@ model takes 20, 17 and 53 cycles against 27, 20 and 53 on transistors, with an r
 tables 2.8, 2.6 and 4.8, the block fits beside the transistor run 3.1, 2.8 and 4.2, and the model
 passes 1.6, 1.5 and 1.6. The extracted core costs about what the schematic did because the Python
 benches fold its parallel fingers and MIM units into one instance each (benches/fold.py; unfolded,
-a scratch loop ran about 3.5 times slower). It takes 50 steps a DCO cycle throughout; the runs at
+a scratch loop at ss ran about 3.5 times slower, doc/notes/extracted-core-in-benches.md). It takes 50 steps a DCO cycle throughout; the runs at
 200 steps a cycle from ACQUIRE on (`make loop-steps` and its ss and ff runs, outside CI, commit
 cc11d3f, schematic core) gave 19.4, 30.6 and 21.4 ps of TIE against 20.3, 31.6 and 24.5 at 50
 steps, and the ff gap stands in signoff/pending (doc/notes/loop-bench-single-pass.md); they have

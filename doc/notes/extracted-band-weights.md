@@ -9,7 +9,8 @@ worst pair was band 7 to 8, the carry into bit 3, then 15 to 16 (32.6 %) and 19 
 
 ## Cause
 
-A least-squares fit of 1/f over the 32 bands at each fine end (its residual 0.4 %) gives each bit's
+A least-squares fit of 1/f over the 32 bands at each fine end (benches/bank_weights.py, with its
+known-answer tests in tests/test_bank_weights.py; residual 0.4 %) gives each bit's
 step per unit, relative to bit 3: 0.878, 0.945, 0.985, 1 and 1.004 for bits 0 to 4. Each bit's
 bottom plate carries the same track, tab and switch drop whatever its unit count, so the plate's
 wiring to ground, which sits in series with the MIM when the bit is off, takes the largest share
@@ -32,3 +33,8 @@ the largest step sets the least overlap.
    signoff/dco_core.toml`). DCO bench (`signoff sim signoff/hasten.toml dco --corner C`, extracted
    core): overlap 43.07, 33.3 and 55.01 % at tt, ss and ff; range 339.8 to 1194, 239.4 to 927.7 and
    467.8 to 1482 MHz. The fit gives 0.997 to 1.015 for bits 0 to 2 at every corner run. Met.
+
+`python3 benches/bank_weights.py RUN_FOLDER 1.71` on the ss DCO bench folder of the clean-clone CI
+run of c7beb48 gives 1.002, 0.999, 0.998, 1 and 1.004 at fine 0 and 1.008, 1.000, 0.999, 1 and
+1.004 at fine 255 (residual 0.41 and 0.39 %). The figures of the attempts above came from the same
+fit, run by hand before the script was committed.
