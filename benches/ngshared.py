@@ -30,9 +30,8 @@ _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_boo
 
 
 def fatal_lines(lines):
-    """The first line of a command's output that voids the run, or None. The lines of a requested
-    pause don't, and a singular first operating point that gmin stepping resolves passes, as in
-    spicerun.fatal_line."""
+    """The first line of a command's output that voids the run, or None; the lines of a requested
+    pause don't."""
     texts = [re.sub(r"^(stdout|stderr) ", "", line) for line in lines]
     return spicerun.fatal_line([text for text in texts if not PAUSE.search(text)])
 

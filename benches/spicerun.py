@@ -19,24 +19,11 @@ FATAL = re.compile(
 )
 
 
-# A singular matrix in the first operating-point iteration is what ngspice's gmin stepping is for:
-# the series nodes of a drawn resistor start with no DC path of their own. It passes only when the
-# stepping that follows it completes, within the next few lines.
-OPERATING_POINT_SINGULAR = re.compile(r"^warning: singular matrix:", re.IGNORECASE)
-STEPPING_DONE = re.compile(r"^note: (dynamic gmin|gmin|source) stepping completed", re.IGNORECASE)
-STEPPING_LINES = 4
-
-
 def fatal_line(lines):
     """The first line of an ngspice log that voids the run, or None."""
-    lines = [line.strip() for line in lines]
-    for index, line in enumerate(lines):
-        if not FATAL.search(line):
-            continue
-        if OPERATING_POINT_SINGULAR.search(line) and any(
-                STEPPING_DONE.search(later) for later in lines[index + 1:index + 1 + STEPPING_LINES]):
-            continue
-        return line
+    for line in lines:
+        if FATAL.search(line):
+            return line.strip()
     return None
 
 

@@ -259,7 +259,7 @@ def test_pause_lines_are_not_failures():
     assert ngshared.fatal_lines(["stdout doAnalyses: TRAN:  Timestep too small; time = 1e-9"]) is not None
     assert ngshared.fatal_lines(["stderr Warning: singular matrix:  check node xana.xdco.net_1",
                                  "stdout Note: Starting dynamic gmin stepping",
-                                 "stdout Note: Dynamic gmin stepping completed"]) is None
+                                 "stdout Note: Dynamic gmin stepping completed"]) is not None
     assert ngshared.fatal_lines(["stderr Warning: singular matrix:  check node xana.xdco.net_1"]) is not None
 
 

@@ -40,16 +40,11 @@ def test_run_keeps_the_cpu_of_each_deck_and_fails_a_bad_one(tmp_path, monkeypatc
         spicerun.run(str(bad), str(tmp_path / "broken.log"), 60)
 
 
-# a singular first operating point passes only when the stepping after it completes
-def test_fatal_line_lets_a_resolved_singular_operating_point_pass():
+# every fatal line voids the run, a singular operating point among them, however it was resolved
+def test_fatal_line_voids_any_singular_matrix():
     resolved = ["Warning: singular matrix:  check node xdco.net_1\n", "\n",
                 "Note: Starting dynamic gmin stepping\n", "Note: Dynamic gmin stepping completed\n"]
-    assert spicerun.fatal_line(resolved) is None
-    failed = ["Warning: singular matrix:  check node xdco.net_1\n", "Note: Starting dynamic gmin stepping\n",
-              "Warning: Dynamic gmin stepping failed\n", "Note: Starting true gmin stepping\n"]
-    assert spicerun.fatal_line(failed).startswith("Warning: singular matrix")
-    late = ["Warning: singular matrix:  check node a\n", "x\n", "x\n", "x\n", "x\n",
-            "Note: Dynamic gmin stepping completed\n"]
-    assert spicerun.fatal_line(late) is not None
+    assert spicerun.fatal_line(resolved).startswith("Warning: singular matrix")
     assert spicerun.fatal_line(["doAnalyses: TRAN:  Timestep too small\n"]) is not None
     assert spicerun.fatal_line(["Error: no such vector v(x)\n"]) is not None
+    assert spicerun.fatal_line(["Note: Dynamic gmin stepping completed\n", "time = 1e-9\n"]) is None

@@ -42,8 +42,9 @@ bench needs its two-run form at each corner.
 ## What was done
 
 - Each plate tie is one snake resistor (doc/notes/dco-core-layout.md), so the extracted core has no
-  inner tie node. The singular first operating point was not seen again in the runs below; the
-  check that passes a resolved one stays.
+  inner tie node. The singular first operating point was not seen again in the runs below, nor in
+  the logs of the clean-clone CI runs of c7beb48 and c130c00, so the log check that had let a
+  resolved one pass is strict again: any singular matrix voids a run.
 - The decks' start voltages name the flat core's plates (xdco.xbank_ring0p_bot0); the dotted names
   they had named no node of the extracted core, which ngspice took without a word.
 - benches/fold.py folds the extracted core's parallel fingers and MIM units into one instance each
