@@ -32,7 +32,7 @@ and ff, missed at tt. It stands in signoff/pending again after its three recorde
 c130c00, whose only change is signoff/pending, is the landing run: SIGNOFF PASS for
 signoff/dco_core.toml, SIGNOFF OPEN with exit 0 for signoff/hasten.toml (43 of 44, model_agreement
 open), 3 of 3 faults, values.csv equal line by line to the run of c7beb48, 60 minutes wall and 319.8
-CPU minutes by the script's count (spec stage 3001 s, faults 424 s, pytest 137 s, 513 tests). The loop rows come from the whole loop on transistors with the RTL
+CPU minutes by the script's count (spec stage 3001 s, faults 424 s, pytest 137 s, 513 tests). The clean-clone run of a299219, whose changes after c130c00 are the bank-fit script, the strict ngspice log check and their tests, gave the same verdicts and, to the table's precision, the same figures in every row of the table below but fine_dac_dnl, 0.218 against 0.23 LSB (pytest 521 passed) in 66.7 minutes wall and 327.5 CPU minutes by /usr/bin/time (spec stage 3364 s, faults 454 s, pytest 140 s), with other runs sharing the machine in its second half. The loop rows come from the whole loop on transistors with the RTL
 co-simulated, the model rows from the loop model fitted at each corner to that corner's own block
 simulations (doc/model.md). Random jitter and phase noise are estimates from .noise and the impulse
 sensitivity function (doc/phase_noise.md).
