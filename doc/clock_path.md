@@ -123,4 +123,5 @@ columns are the crossings, run with `--corner ss --at temp=-40` and
 The window is resolved only to the tested skews (0.5, 1, 2, 3, 5, 7 and 10 ps). The detector's
 decision point also moves by 1 to 2 ps with the previous cycle's decision, because the node between
 the evaluate devices is recharged only through the data device, and the bench includes that effect.
-No mismatch run has been made, so the offset from device mismatch is not in these figures.
+These figures have no device mismatch. The bbpd_mismatch bench measures the decision point and
+window of 12 mismatch samples at tt (doc/notes/detector-mismatch.md).
