@@ -37,7 +37,7 @@ the nominal decision point lies within 1 ps of zero.
 ## Results
 
 From the schematic, `signoff sim signoff/hasten.toml bbpd_mismatch --corner tt --samples 12 -j 2
---out build/mm-bbpd` at commit ebe789e. The command took 126.8 CPU seconds (user time, 66 s wall
+--out build/mm-bbpd` at commit ebe789e (the files of 7386474). The command took 126.8 CPU seconds (user time, 66 s wall
 at -j 2), about 10.6 s a sample.
 
 | Figure | Min | Max | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
