@@ -32,7 +32,7 @@ and ff, missed at tt. It stands in signoff/pending again after its three recorde
 c130c00, whose only change is signoff/pending, is the landing run: SIGNOFF PASS for
 signoff/dco_core.toml, SIGNOFF OPEN with exit 0 for signoff/hasten.toml (43 of 44, model_agreement
 open), 3 of 3 faults, values.csv equal line by line to the run of c7beb48, 60 minutes wall and 319.8
-CPU minutes by the script's count (spec stage 3001 s, faults 424 s, pytest 137 s, 513 tests). The clean-clone run of a299219, whose changes after c130c00 are the bank-fit script, the strict ngspice log check and their tests, gave the same verdicts and, to the table's precision, the same figures in every row of the table below but fine_dac_dnl, 0.218 against 0.23 LSB (pytest 521 passed) in 66.7 minutes wall and 327.5 CPU minutes by /usr/bin/time (spec stage 3364 s, faults 454 s, pytest 140 s), with other runs sharing the machine in its second half. The loop rows come from the whole loop on transistors with the RTL
+CPU minutes by the script's count (spec stage 3001 s, faults 424 s, pytest 137 s, 513 tests). The clean-clone run of a299219, whose changes after c130c00 are the bank-fit script, the strict ngspice log check and their tests, gave the same verdicts and, to the table's precision, the same figures in every row of the table below but fine_dac_dnl, 0.218 against 0.23 LSB (pytest 521 passed) in 66.7 minutes wall and 327.5 CPU minutes by /usr/bin/time (spec stage 3364 s, faults 454 s, pytest 140 s), with other runs sharing the machine in its second half. The clean-clone run of d2cc9f4, which adds the detector's mismatch bench and its two rows, gave SIGNOFF PASS for signoff/dco_core.toml and SIGNOFF OPEN with exit 0 for signoff/hasten.toml (44 of 46 spec items, model_agreement and detector_mismatch_offset open), 3 of 3 faults, and the same figures as the run of a299219 in every row of the table below, in 79.7 minutes wall and 404.3 CPU minutes by /usr/bin/time (spec stage 3789 s, faults 742 s, pytest 190 s with 540 passed) on a host where the same benches ran slower than the day before. The loop rows come from the whole loop on transistors with the RTL
 co-simulated, the model rows from the loop model fitted at each corner to that corner's own block
 simulations (doc/model.md). Random jitter and phase noise are estimates from .noise and the impulse
 sensitivity function (doc/phase_noise.md).
@@ -45,6 +45,8 @@ sensitivity function (doc/phase_noise.md).
 | tail_rc (dac.tau_ns) | at most 1.6 ns | 1.16 | 1.30 | 1.08 | DAC schematic into the extracted core | met |
 | fine_dac_dnl (dac.dnl_lsb, worst of 8 samples at tt) | at most 0.5 LSB | 0.23 | | | schematic | met |
 | prescaler (prescaler.miscounts) | 0 edges | 0 | 0 | 0 | schematic | met |
+| detector_mismatch_window (bbpd_mismatch.window_ps, every one of 12 samples at tt) | at most 10 ps | 1.01 | | | schematic | met |
+| detector_mismatch_offset (bbpd_mismatch.offset_ps, mean and 3 sigma of 12 samples at tt) | -10 to 10 ps | -21.0 and 16.97 | | | schematic | missed, pending |
 | lock_typical (loop.locked) | 1 | 1 | | | extracted core, RTL co-simulated | met |
 | lock_all_corners (loop.locked) | 1 | 1 | 1 | 1 | extracted core, RTL co-simulated | met |
 | limit_cycle_tie (loop.tie_pp_ps) | at most 50 ps | 27.6 | 35.4 | 24.4 | extracted core, RTL co-simulated | met |

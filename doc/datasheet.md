@@ -46,7 +46,7 @@ command that made its figures.
 | Bias | 0.15 mW, settles within 0.5 us | 0.060 mW, ibias 41 uA, settles in 0.10 us (0.12 us at ss), 3.3 uA while disabled (the mirror bus hold) |
 | Dividers (div2 and div678) | 0.8 mW | 0.117 mW at 800 MHz, no wrong period from 300 MHz to 1.6 GHz at tt, ss and ff |
 | Prescaler | 0.6 mW | 0.047 mW at 800 MHz, no miscount from 300 MHz to 1.6 GHz at tt, ss and ff |
-| Detector | 0.1 mW, window 10 ps | 0.022 mW, window 1 ps (3 ps at ff), sign valid 1.74 ns after ref (2.47 ns at ss) |
+| Detector | 0.1 mW, window 10 ps | 0.022 mW, window 1 ps (3 ps at ff), sign valid 1.74 ns after ref (2.47 ns at ss); over 12 mismatch samples at tt a window of 0.47 to 1.01 ps about each sample's own decision point, which lies between -12.8 and +8.3 ps (sigma 6.3 ps, so mean and 3 sigma reach -21.0 ps against the project's 10 ps bar) |
 | Output buffer | 1.5 mW, duty 45 to 55 %, edges 120 ps | 0.84 mW, duty 50.6 %, 68 ps edges (88 ps at ss) |
 
 ## DCO core layout
