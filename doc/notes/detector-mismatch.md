@@ -38,7 +38,9 @@ the nominal decision point lies within 1 ps of zero.
 
 From the schematic, `signoff sim signoff/hasten.toml bbpd_mismatch --corner tt --samples 12 -j 2
 --out build/mm-bbpd` at commit ebe789e (the files of 7386474). The command took 126.8 CPU seconds (user time, 66 s wall
-at -j 2), about 10.6 s a sample.
+at -j 2), about 10.6 s a sample. The clean-clone CI run of d2cc9f4 (`signoff run
+signoff/hasten.toml` inside `.ci/run`) gave the same extremes, 0.47 to 1.01 ps of window and mean and 3 sigma
+of -21.0 and 16.97 ps of offset.
 
 | Figure | Min | Max | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
 |---|---|---|---|---|---|---|
