@@ -77,7 +77,9 @@ Findings of the first review
        after every cold start.
      - Risks the monitor rows and cold lock
      - Windows start on entry to TRACK. The second review (case M1 below) changed the rule again.
-     - Nothing yet. The monitor is not built.
+     - rtl/hasten_monitor.sv runs windows only in ACQUIRE, TRACK and LOCK (the rule of S1
+       below), so no window spans BIAS_SETTLE or the band search. No bench yet checks the flag
+       through the first windows after a cold start.
    * - R7
      - The MIM spread compresses the bank at the fast corner, an extracted ring runs slower than
        its schematic, and the ring's own power was underestimated.
@@ -143,11 +145,12 @@ plan as written. Nothing was simulated in that reading. The labels below are the
      - Blocks monitor_flag
      - Windows run through ACQUIRE, TRACK and LOCK and are discarded only when they overlap a band
        search or ref_lost. The flag is tested with the whole sequencer and a stuck tune node.
-     - Logic-bench case s1_stuck_fine (fine code stuck 1.2 % off, both signs, flagged at cycles 922
-       and 944, and 0.8 % off never flagged in eight windows). The 0.8 % runs were once flagged,
-       because re-centring moved the band of a loop that tracked nothing. Re-centring in TRACK now
-       waits for a passing lock window (``doc/notes/monitor-false-flag-0p8.md``). The model's
-       monitor rows are not measured yet.
+     - Logic-bench case s1_stuck_fine (fine code stuck 1.2 % off in lock, both signs, flagged
+       1886 (slow) and 880 (fast) cycles after the onset on the RTL of 9390b61, and 0.8 % off
+       never flagged in eight windows). The 0.8 % runs were once flagged, because re-centring moved the band of a
+       loop that tracked nothing. Re-centring in TRACK now waits for a passing lock window
+       (``doc/notes/monitor-false-flag-0p8.md``). The model's flag_up and flag_down runs, with the
+       deviation present from the first window, flag it in one window at tt, ss and ff (README).
    * - S2
      - The reference stops while in LOCK. The sequencer and lock detector run on the stopped
        clk_ref, so lock keeps its 1 until the reference returns, or for ever. A relock bench timed

@@ -41,7 +41,7 @@ sensitivity function (doc/phase_noise.md).
 |---|---|---|---|---|---|---|
 | range_low (dco.f_low_mhz) | at most 600 MHz | 339.8 | 239.4 | 467.8 | extracted core | met |
 | range_high (dco.f_high_mhz) | at least 800 MHz | 1194 | 927.7 | 1482 | extracted core | met |
-| band_overlap (dco.overlap_pct) | at least 30 % | 43.07 | 33.3 | 55.01 | extracted core | met |
+| band_overlap (dco.overlap_pct, least overlap of adjacent bands reaching into 600 to 800 MHz, as a share of the smaller of the two bands' fine ranges) | at least 30 % | 43.07 | 33.3 | 55.01 | extracted core | met |
 | tail_rc (dac.tau_ns) | at most 1.6 ns | 1.16 | 1.30 | 1.08 | DAC schematic into the extracted core | met |
 | fine_dac_dnl (dac.dnl_lsb, worst of 8 samples at tt) | at most 0.5 LSB | 0.23 | | | schematic | met |
 | prescaler (prescaler.miscounts) | 0 edges | 0 | 0 | 0 | schematic | met |

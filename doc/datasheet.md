@@ -41,7 +41,7 @@ command that made its figures.
 
 | Block | Budget | Measured |
 |---|---|---|
-| DCO core (extracted) | 7.5 mW | 6.5 mW near 800 MHz (4.6 at ss, 8.6 at ff), 340 MHz to 1.19 GHz at tt, least band overlap 43.1 % (33.3 % at ss), fine gain near 800 MHz 0.31 MHz per LSB (0.38 at ss, 0.25 at ff), within one fine LSB of its final frequency 0.24 us after bias enable (0.30 us at ss) |
+| DCO core (extracted) | 7.5 mW | 6.5 mW near 800 MHz (4.6 at ss, 8.6 at ff), 340 MHz to 1.19 GHz at tt, least band overlap 43.1 % (33.3 % at ss) as a share of the smaller fine range of each pair, fine gain near 800 MHz 0.31 MHz per LSB (0.38 at ss, 0.25 at ff), within one fine LSB of its final frequency 0.24 us after bias enable (0.30 us at ss) |
 | Fine DAC | 0.5 mW, DNL 0.25 LSB target | 0.72 mW, vtune 0.61 to 1.40 V, tau 1.16 ns into the extracted core (1.30 at ss), DNL 0.10 LSB nominal and 0.23 LSB worst of 8 mismatch samples, within one LSB 0.21 us after bias enable (0.27 us at ss) |
 | Bias | 0.15 mW, settles within 0.5 us | 0.060 mW, ibias 41 uA, settles in 0.10 us (0.12 us at ss), 3.3 uA while disabled (the mirror bus hold) |
 | Dividers (div2 and div678) | 0.8 mW | 0.117 mW at 800 MHz, no wrong period from 300 MHz to 1.6 GHz at tt, ss and ff |
@@ -111,10 +111,17 @@ run it gave these figures at tt, ss and ff.
 | Cold start to lock, worst of N = 12, 14, 16 | 11.7 us | 11.6 us | 12.3 us |
 | Relock after a 2 us dropout, worst of 144 cases | 1.47 us | 1.99 us | 1.65 us |
 | Jitter-transfer bandwidth at 20 ps peak | 2.5 MHz | 3.9 MHz | 2.7 MHz |
-| Monitor count error, no trim | 0 % | 0 % | 0 % |
-| Windows to flag a 1.2 % deviation | 1 | 1 | 1 |
+| Monitor count error, no trim, windows in lock on target | 0 % | 0 % | 0 % |
+| Windows to flag a 1.2 % deviation present from a window's start | 1 | 1 | 1 |
 | DCO phase noise at 1 MHz (estimate) | -98.5 dBc/Hz | -94.1 dBc/Hz | -100.1 dBc/Hz |
 | Random jitter, 10 kHz to 25 MHz (estimate) | 2.0 ps | 3.4 ps | 1.7 ps |
+
+The model's monitor windows ran in lock with the DCO on its target, where the count is exact. With
+the DCO off its target by a fraction of an edge, the count is within one edge of 128N (0.065 % at
+N = 12), the bound that the window's synchroniser sets. In the model's flag runs the deviation is
+present from the first window. A deviation that starts inside a window can leave that window under
+the threshold, and freq_fault then rises at the end of the first whole window after the onset, within
+two windows of it.
 
 The phase noise and random jitter are estimates from .noise at the cycle's bias points and the
 impulse sensitivity function, shaped by the model's measured jitter transfer (phase_noise.md). The

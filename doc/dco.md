@@ -144,7 +144,7 @@ Scratch runs of dco_core alone, with vtune from an ideal source in 0.1 V steps a
 
 benches/dco.sp holds the bench's circuit. Each band code reaches the core through a kit buffer from a PWL source, and outp and outn load the divider, prescaler and output buffer as in the analog top. The bias block and the fine DAC drive vtune, with all eight code bits switched together between codes 0 and 255 through kit buffers. benches/dco_bench.py, a command bench, adds the header and runs it.
 
-A bottom plate that a band change turns off starts at ground and needs about 60 ns at ss to reach the node's mean within 0.1 LSB, so the bench reads no band after another in one transient (doc/notes/band-table-settling.md). At each fine end it first holds band 0, with every plate off, for 60 ns. The ring is started there by a small differential offset in .ic, because a noiseless simulation can hold its symmetric operating point for up to 250 ns, and the 40 bottom plates start at 0.9 V, which keeps the operating point clear of the ties' model trouble. Every band then runs in a transient of its own from that run's last time point (uic), with its code from t = 0. The plates that it turns on reach ground through their switches within tens of ps, and the others start settled. A band runs for one period of a slow estimate (780 MHz at band 0, 9.5 % slower a band, below every corner at both fine ends) and is measured over the next 2.6, with the time step of a fiftieth of its group's fastest period at ff (12, 18 and 26 ps for bands 0 to 7, 8 to 17 and 18 to 31). benches/dco_post.py reads the 64 waveform files, takes the rising and falling crossings of outp - outn in each window (at least 5, or it fails), and the bench prints f_low_mhz, f_high_mhz, overlap_pct (benches/measure.py's band_overlap_pct over 600 to 800 MHz) and dco_power_mw. `make crossings` reruns it with the kit's res and cap set against the process through benches/rescap_crossing.py --command. A run took 7.13, 6.82 and 8.18 CPU minutes at tt, ss and ff on a shared machine, against about 7.5 at ff for the deck before.
+A bottom plate that a band change turns off starts at ground and needs about 60 ns at ss to reach the node's mean within 0.1 LSB, so the bench reads no band after another in one transient (doc/notes/band-table-settling.md). At each fine end it first holds band 0, with every plate off, for 60 ns. The ring is started there by a small differential offset in .ic, because a noiseless simulation can hold its symmetric operating point for up to 250 ns, and the 40 bottom plates start at 0.9 V, which keeps the operating point clear of the ties' model trouble. Every band then runs in a transient of its own from that run's last time point (uic), with its code from t = 0. The plates that it turns on reach ground through their switches within tens of ps, and the others start settled. A band runs for one period of a slow estimate (780 MHz at band 0, 9.5 % slower a band, below every corner at both fine ends) and is measured over the next 2.6, with the time step of a fiftieth of its group's fastest period at ff (12, 18 and 26 ps for bands 0 to 7, 8 to 17 and 18 to 31). benches/dco_post.py reads the 64 waveform files, takes the rising and falling crossings of outp - outn in each window (at least 5, or it fails), and the bench prints f_low_mhz, f_high_mhz, overlap_pct (benches/measure.py's band_overlap_pct, the least overlap of adjacent bands that both reach into 600 to 800 MHz, as a share of the smaller of the two bands' fine ranges, with a gap inside that range counted as a negative overlap) and dco_power_mw. `make crossings` reruns it with the kit's res and cap set against the process through benches/rescap_crossing.py --command. A run took 7.13, 6.82 and 8.18 CPU minutes at tt, ss and ff on a shared machine, against about 7.5 at ff for the deck before.
 
 ## Layout
 
@@ -208,6 +208,6 @@ from 1223.8 fF when the ties became single snakes, which need no m1 links or hea
 ## Open points
 
 - The fine range at 800 MHz is 7.5 to 11.2 % depending on the corner, against the 13 % of the frequency plan, so one LSB is 0.22 to 0.34 MHz rather than 0.41 MHz. A wider NM3/NM4 would add vtune capacitance, which the DAC's time constant cannot take.
-- The least overlap at ss is 33.3 % on the extracted core, under the 40 % aimed for, and above the specification's 30 %.
+- The least overlap at ss is 33.3 % on the extracted core, under the 40 % aimed for, and above the specification's 30 %. Taken as a share of the larger of the two fine ranges instead, the same band table gives 28.4 % (bands 3 and 4, which span 616.0 to 679.7 and 658.5 to 733.0 MHz and overlap by 21.2 MHz) and 29.4 % (bands 1 and 2), under 30 % (`signoff sim signoff/hasten.toml dco --corner ss` on 9390b61 with the extracted core, band table read with benches/dco_post.py).
 - vtune carries 46.6 fF of wiring in the drawn core against the 6 fF estimate; tail_rc on the extracted core is 1.16 ns at tt and 1.30 ns at ss (`signoff sim signoff/hasten.toml dac --corner C` on 0ebe515), within the 1.6 ns limit.
 - The ties doubled the DCO bench's run time (2.7 times for the core alone), which the transistor loop will feel (R13).
