@@ -61,7 +61,7 @@ sensitivity function (doc/phase_noise.md).
 | random_jitter (model.rj_ps, at ss) | at most 15 ps | | 3.38 | | model, estimate | met |
 | phase_noise_stretch (model.pn_1mhz_dbc, at tt) | at most -88 dBc/Hz | -96.6 | | | model, estimate | stretch, met |
 | monitor_error (model.monitor_error_pct) | at most 0.1 % | 0 | 0 | 0 | model | met |
-| monitor_flag (model.flag_windows) | at most 2 | 1 | 1 | 1 | model | met |
+| monitor_flag (model.flag_windows, 1.2 % present from the first window) | at most 2 | 1 | 1 | 1 | model | met with the onset at a window's start only |
 | monitor_false_flags (model.false_flags) | 0 | 0 | 0 | 0 | model | met |
 | logic_bench_failures (logic.failures) | 0 | 0 | | | RTL | met |
 | logic_bench_cases (logic.cases) | at least 8 | 47 | | | RTL | met |
