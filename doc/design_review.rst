@@ -146,9 +146,9 @@ plan as written. Nothing was simulated in that reading. The labels below are the
      - Windows run through ACQUIRE, TRACK and LOCK and are discarded only when they overlap a band
        search or ref_lost. The flag is tested with the whole sequencer and a stuck tune node.
      - Logic-bench case s1_stuck_fine (fine code stuck 1.2 % off in lock, both signs, flagged
-       1886 (slow) and 880 (fast) cycles after the onset on the RTL of 9390b61, and 0.8 % off
-       never flagged in eight windows). The 0.8 % runs were once flagged, because re-centring moved the band of a
-       loop that tracked nothing. Re-centring in TRACK now waits for a passing lock window
+       within two windows, figures in ``doc/monitor.md``, and 0.8 % off never flagged in eight
+       windows). The 0.8 % runs were once flagged, because re-centring moved the band of a loop
+       that tracked nothing. Re-centring in TRACK now waits for a passing lock window
        (``doc/notes/monitor-false-flag-0p8.md``). The model's flag_up and flag_down runs, with the
        deviation present from the first window, flag it in one window at tt, ss and ff (README).
    * - S2

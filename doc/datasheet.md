@@ -103,8 +103,10 @@ budgeted for the logic.
 ## Loop model
 
 The loop model (model.md) co-simulates the same RTL with a Verilog-A oscillator fitted at each corner
-to that corner's band and fine tables, fine DAC bit weights and detector decision point. In the same
-run it gave these figures at tt, ss and ff.
+to that corner's band and fine tables, fine DAC bit weights and detector decision point. The figures
+below come from the clean-clone CI run of commit 657d992, with the model fitted to the schematic
+blocks at each corner (model.md, Results). The README's table holds the model rows of the later run
+on the extracted core.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -116,12 +118,10 @@ run it gave these figures at tt, ss and ff.
 | DCO phase noise at 1 MHz (estimate) | -98.5 dBc/Hz | -94.1 dBc/Hz | -100.1 dBc/Hz |
 | Random jitter, 10 kHz to 25 MHz (estimate) | 2.0 ps | 3.4 ps | 1.7 ps |
 
-The model's monitor windows ran in lock with the DCO on its target, where the count is exact. With
-the DCO off its target by a fraction of an edge, the count is within one edge of 128N (0.065 % at
-N = 12), the bound that the window's synchroniser sets. In the model's flag runs the deviation is
-present from the first window. A deviation that starts inside a window can leave that window under
-the threshold, and freq_fault then rises at the end of the first whole window after the onset, within
-two windows of it.
+The model's monitor windows ran in lock with the DCO on its target, where the count is exact, and in
+its flag runs the deviation is present from the first window. Off target the count is within one
+edge of 128N (0.065 % at N = 12), a bound of the design that no run measures, and a deviation that
+starts inside a window is flagged within two windows, as the logic bench shows (monitor.md).
 
 The phase noise and random jitter are estimates from .noise at the cycle's bias points and the
 impulse sensitivity function, shaped by the model's measured jitter transfer (phase_noise.md). The

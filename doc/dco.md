@@ -208,6 +208,6 @@ from 1223.8 fF when the ties became single snakes, which need no m1 links or hea
 ## Open points
 
 - The fine range at 800 MHz is 7.5 to 11.2 % depending on the corner, against the 13 % of the frequency plan, so one LSB is 0.22 to 0.34 MHz rather than 0.41 MHz. A wider NM3/NM4 would add vtune capacitance, which the DAC's time constant cannot take.
-- The least overlap at ss is 33.3 % on the extracted core, under the 40 % aimed for, and above the specification's 30 %. Taken as a share of the larger of the two fine ranges instead, the same band table gives 28.4 % (bands 3 and 4, which span 616.0 to 679.7 and 658.5 to 733.0 MHz and overlap by 21.2 MHz) and 29.4 % (bands 1 and 2), under 30 % (`signoff sim signoff/hasten.toml dco --corner ss` on 9390b61 with the extracted core, band table read with benches/dco_post.py).
+- The least overlap at ss is 33.3 % on the extracted core, under the 40 % aimed for, and above the specification's 30 %. Taken as a share of the larger of the two fine ranges instead, the same band table gives 28.4 % (bands 3 and 4 span 658.5 to 733.0 and 616.0 to 679.7 MHz, so 21.2 MHz of overlap over 74.5 MHz, against 63.7 MHz for the smaller range) and 29.4 % (bands 1 and 2 span 754.1 to 853.2 and 699.4 to 783.3 MHz, 29.1 MHz over 99.1 MHz), under 30 % (`signoff sim signoff/hasten.toml dco --corner ss` on 9390b61 with the extracted core, band table read with benches/dco_post.py).
 - vtune carries 46.6 fF of wiring in the drawn core against the 6 fF estimate; tail_rc on the extracted core is 1.16 ns at tt and 1.30 ns at ss (`signoff sim signoff/hasten.toml dac --corner C` on 0ebe515), within the 1.6 ns limit.
 - The ties doubled the DCO bench's run time (2.7 times for the core alone), which the transistor loop will feel (R13).
