@@ -59,7 +59,7 @@ flow:
 # signoff/pending does not list or a row that was not measured.
 LOOP_RUN := $(BUILD)/signoff/hasten.sim.loop
 LOOP_PROGRESS := $(LOOP_RUN)/spec/loop/tt/progress.txt
-loop: all deps
+loop: all deps layout
 	rm -f $(LOOP_PROGRESS)
 	@tail -F -s 5 $(LOOP_PROGRESS) 2>/dev/null & follower=$$!; \
 	signoff sim signoff/hasten.toml loop --corner tt --out $(LOOP_RUN) | tee $(BUILD)/loop_tt.txt; \
@@ -70,7 +70,7 @@ loop: all deps
 # same run with 200 steps a DCO cycle from the first sample of ACQUIRE on, the same run until then. signoff sim
 # exits non-zero while a row it prints is unmeasured, so its figures line is checked instead.
 LOOP_STEPS := $(abspath $(BUILD)/loop-steps)
-loop-steps: all deps
+loop-steps: all deps layout
 	rm -rf $(LOOP_STEPS) && mkdir -p $(LOOP_STEPS)/fine
 	signoff sim signoff/hasten.toml loop --corner tt --out $(LOOP_STEPS)/sim | tee $(LOOP_STEPS)/fifty.txt
 	grep -q '^loop tt: locked=' $(LOOP_STEPS)/fifty.txt
@@ -86,13 +86,13 @@ CROSSINGS := $(BUILD)/crossings
 
 crossings-settle: crossings-settle-ss-cold crossings-settle-ff-hot crossings-settle-ff-cold
 
-crossings-settle-ss-cold:
+crossings-settle-ss-cold: layout
 	signoff sim signoff/hasten.toml settle --corner ss --at temp=-40 --at vdd=1.71 --at band=1 --at fine=175 --out $(CROSSINGS)/settle_ss_cold
 
-crossings-settle-ff-hot:
+crossings-settle-ff-hot: layout
 	signoff sim signoff/hasten.toml settle --corner ff --at temp=125 --at vdd=1.71 --at band=8 --at fine=133 --out $(CROSSINGS)/settle_ff_hot
 
-crossings-settle-ff-cold:
+crossings-settle-ff-cold: layout
 	signoff sim signoff/hasten.toml settle --corner ff --at temp=-40 --at vdd=1.89 --at band=15 --at fine=153 --out $(CROSSINGS)/settle_ff_cold
 
 # Block benches at the four corner crossings, outside CI. The two with the kit's res and cap against
@@ -100,10 +100,10 @@ crossings-settle-ff-cold:
 # netlist it was given), with the header rewritten.
 crossings: crossings-settle crossings-dco-ss-cold crossings-dco-ff-hot crossings-dco-ff-rc-high crossings-dco-ss-rc-low crossings-dac-ss-cold crossings-dac-ff-hot crossings-dac-ff-rc-high crossings-dac-ss-rc-low crossings-bias-ss-cold crossings-bias-ff-hot crossings-bias-ff-rc-high crossings-bias-ss-rc-low crossings-bbpd-ss-cold crossings-bbpd-ff-hot crossings-bbpd-ff-rc-high crossings-bbpd-ss-rc-low crossings-div-ss-cold crossings-div-ff-hot crossings-div-ff-rc-high crossings-div-ss-rc-low crossings-prescaler-ss-cold crossings-prescaler-ff-hot crossings-prescaler-ff-rc-high crossings-prescaler-ss-rc-low crossings-outbuf-ss-cold crossings-outbuf-ff-hot crossings-outbuf-ff-rc-high crossings-outbuf-ss-rc-low
 
-crossings-dco-ss-cold:
+crossings-dco-ss-cold: layout
 	signoff sim signoff/hasten.toml dco --corner ss --at temp=-40 --at vdd=1.71 --out $(CROSSINGS)/dco_ss_cold
 
-crossings-dco-ff-hot:
+crossings-dco-ff-hot: layout
 	signoff sim signoff/hasten.toml dco --corner ff --at temp=125 --at vdd=1.71 --out $(CROSSINGS)/dco_ff_hot
 
 crossings-dco-ff-rc-high: crossings-dco-ff-hot
@@ -112,10 +112,10 @@ crossings-dco-ff-rc-high: crossings-dco-ff-hot
 crossings-dco-ss-rc-low: crossings-dco-ss-cold
 	$(PYTHON) benches/rescap_crossing.py $(CROSSINGS)/dco_ss_cold/spec/dco/ss_temp_-40.0_vdd_1.71 $(CROSSINGS)/dco_ss_rc_low --process ss --rescap low --temp 125 --vdd 1.71 --command benches/dco_bench.py
 
-crossings-dac-ss-cold:
+crossings-dac-ss-cold: layout
 	signoff sim signoff/hasten.toml dac --corner ss --at temp=-40 --at vdd=1.71 --samples 0 --out $(CROSSINGS)/dac_ss_cold
 
-crossings-dac-ff-hot:
+crossings-dac-ff-hot: layout
 	signoff sim signoff/hasten.toml dac --corner ff --at temp=125 --at vdd=1.71 --samples 0 --out $(CROSSINGS)/dac_ff_hot
 
 crossings-dac-ff-rc-high: crossings-dac-ff-hot

@@ -158,7 +158,7 @@ Two commands do the set-up and the work on a fresh machine that has the EDA tool
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages of requirements.txt, builds the co-simulated logic and runs the closed loop on transistors at the typical corner, printing lock, TIE and power, then a last line naming every row not met and whether signoff/pending lists it; it fails only for a row that is not measured or a miss that is not listed |
+| `make loop` | installs the Python packages of requirements.txt, builds the co-simulated logic and the DCO core's layout and runs the closed loop on transistors at the typical corner, printing lock, TIE and power, then a last line naming every row not met and whether signoff/pending lists it; it fails only for a row that is not measured or a miss that is not listed |
 | `make test` | what CI runs: the same set-up, the DCO core's layout, pytest, then `signoff run signoff/dco_core.toml` and `signoff run signoff/hasten.toml` whole |
 
 Other targets: `make layout` draws the DCO core into build/layout, `make layout-png` redraws doc/dco_core_layout.png from it, `make flow` runs the logic through the kit's stock OpenROAD flow into build/flow and
