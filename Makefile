@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all deps cosim test pytest signoff layout layout-png flow loop loop-steps loop-behavioural crossings-settle crossings-settle-ss-cold crossings-settle-ff-hot crossings-settle-ff-cold crossings crossings-dco-ss-cold crossings-dco-ff-hot crossings-dco-ff-rc-high crossings-dco-ss-rc-low crossings-dac-ss-cold crossings-dac-ff-hot crossings-dac-ff-rc-high crossings-dac-ss-rc-low crossings-bias-ss-cold crossings-bias-ff-hot crossings-bias-ff-rc-high crossings-bias-ss-rc-low crossings-bbpd-ss-cold crossings-bbpd-ff-hot crossings-bbpd-ff-rc-high crossings-bbpd-ss-rc-low crossings-div-ss-cold crossings-div-ff-hot crossings-div-ff-rc-high crossings-div-ss-rc-low crossings-prescaler-ss-cold crossings-prescaler-ff-hot crossings-prescaler-ff-rc-high crossings-prescaler-ss-rc-low crossings-outbuf-ss-cold crossings-outbuf-ff-hot crossings-outbuf-ff-rc-high crossings-outbuf-ss-rc-low plots clean
+.PHONY: all deps cosim test pytest signoff layout layout-png flow loop loop-whole loop-steps loop-behavioural crossings-settle crossings-settle-ss-cold crossings-settle-ff-hot crossings-settle-ff-cold crossings crossings-dco-ss-cold crossings-dco-ff-hot crossings-dco-ff-rc-high crossings-dco-ss-rc-low crossings-dac-ss-cold crossings-dac-ff-hot crossings-dac-ff-rc-high crossings-dac-ss-rc-low crossings-bias-ss-cold crossings-bias-ff-hot crossings-bias-ff-rc-high crossings-bias-ss-rc-low crossings-bbpd-ss-cold crossings-bbpd-ff-hot crossings-bbpd-ff-rc-high crossings-bbpd-ss-rc-low crossings-div-ss-cold crossings-div-ff-hot crossings-div-ff-rc-high crossings-div-ss-rc-low crossings-prescaler-ss-cold crossings-prescaler-ff-hot crossings-prescaler-ff-rc-high crossings-prescaler-ss-rc-low crossings-outbuf-ss-cold crossings-outbuf-ff-hot crossings-outbuf-ff-rc-high crossings-outbuf-ss-rc-low plots clean
 
 all: cosim
 
@@ -53,7 +53,7 @@ layout-png: layout
 flow:
 	$(PYTHON) flow/run.py
 
-# Closed loop on transistors at the typical corner. signoff prints the bench's output only when it
+# The loop bench at the typical corner, in the two runs that CI makes. signoff prints the bench's output only when it
 # ends, so the bench's progress file is followed meanwhile. signoff sim exits non-zero on any missed
 # row, so the last line names the rows missed instead, and the target fails only for a miss that
 # signoff/pending does not list or a row that was not measured.
@@ -66,17 +66,28 @@ loop: all deps layout
 	sleep 1; kill $$follower
 	@$(PYTHON) benches/rows_missed.py $(BUILD)/loop_tt.txt
 
-# The transistor loop at tt twice: the bench as signoff runs it (50 steps a DCO cycle), then the
-# same run with 200 steps a DCO cycle from the first sample of ACQUIRE on, the same run until then. signoff sim
-# exits non-zero while a row it prints is unmeasured, so its figures line is checked instead.
+# The whole loop on transistors at tt, from the preset codes and the 300 ps step to the end of the
+# TIE window, for which the bench's two runs stand in. It takes the header and netlist of the bench's
+# own run at tt, so make loop runs first.
+LOOP_WHOLE := $(abspath $(BUILD)/loop-whole)
+LOOP_CELLS := $(abspath $(LOOP_RUN))/spec/loop/tt
+loop-whole: loop
+	rm -rf $(LOOP_WHOLE) && mkdir -p $(LOOP_WHOLE)
+	set -o pipefail; SIGNOFF_HEADER=$(LOOP_CELLS)/header.spice SIGNOFF_NETLIST=$(LOOP_CELLS)/cells.spice \
+	SIGNOFF_DIR=$(LOOP_WHOLE) SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --whole \
+	| tee $(BUILD)/loop_whole_tt.txt
+
+# The whole transistor loop at tt twice: 50 steps a DCO cycle as in make loop-whole, then 200 steps a
+# DCO cycle from the first sample of ACQUIRE on, the same run until then.
 LOOP_STEPS := $(abspath $(BUILD)/loop-steps)
-loop-steps: all deps layout
-	rm -rf $(LOOP_STEPS) && mkdir -p $(LOOP_STEPS)/fine
-	signoff sim signoff/hasten.toml loop --corner tt --out $(LOOP_STEPS)/sim | tee $(LOOP_STEPS)/fifty.txt
-	grep -q '^loop tt: locked=' $(LOOP_STEPS)/fifty.txt
-	set -o pipefail; SIGNOFF_HEADER=$(LOOP_STEPS)/sim/spec/loop/tt/header.spice \
-	SIGNOFF_NETLIST=$(LOOP_STEPS)/sim/spec/loop/tt/cells.spice SIGNOFF_DIR=$(LOOP_STEPS)/fine \
-	SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --window-steps 200 | tee $(LOOP_STEPS)/two_hundred.txt
+loop-steps: loop
+	rm -rf $(LOOP_STEPS) && mkdir -p $(LOOP_STEPS)/fifty $(LOOP_STEPS)/fine
+	set -o pipefail; SIGNOFF_HEADER=$(LOOP_CELLS)/header.spice SIGNOFF_NETLIST=$(LOOP_CELLS)/cells.spice \
+	SIGNOFF_DIR=$(LOOP_STEPS)/fifty SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --whole \
+	| tee $(LOOP_STEPS)/fifty.txt
+	set -o pipefail; SIGNOFF_HEADER=$(LOOP_CELLS)/header.spice SIGNOFF_NETLIST=$(LOOP_CELLS)/cells.spice \
+	SIGNOFF_DIR=$(LOOP_STEPS)/fine SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --whole \
+	--window-steps 200 | tee $(LOOP_STEPS)/two_hundred.txt
 
 loop-behavioural: all deps
 	$(PYTHON) model/loop_behavioural.py

@@ -42,11 +42,6 @@ CODE_EDGE = 100e-12
 # already fill it raises the CPU time of every run (doc/notes/ci-table-decks.md). A fine table is
 # one run and stays one deck.
 TABLE_JOBS = 4
-# A table deck runs a fixed set of transients and ends; this wall-clock bound only stops a hung
-# ngspice. One deck of the whole band table, run at a lowered priority beside the loop benches, took
-# more than 1200 s at ff in the clean-clone CI run of bc54367, so the bound leaves room for a busy
-# machine.
-TABLE_HANG_S = 3600
 
 # A small differential offset starts the ring at once from its symmetric operating point. The
 # bank's bottom plates start at mid-supply, since from an unguided operating point a plate's tie can
@@ -215,7 +210,7 @@ def table_snapshot(env, tag):
         deck = os.path.join(folder, f"{tag}_snapshot.sp")
         with open(deck, "w") as handle:
             handle.write(snapshot_deck(env, raw))
-        spicerun.run(deck, os.path.join(folder, f"{tag}_snapshot.log"), timeout_s=1200)
+        spicerun.run(deck, os.path.join(folder, f"{tag}_snapshot.log"), timeout_s=None)
         snapshot = spicerun.read_last_point(raw)
         os.remove(raw)
         if any(node.lower() not in snapshot for node in ring_start(env["netlist"])):
@@ -262,7 +257,7 @@ def table_frequencies(env, settings, tag, jobs=TABLE_JOBS):
         text, runs = table_deck(env, part, waves, snapshot)
         with open(deck, "w") as handle:
             handle.write(text)
-        spicerun.run(deck, os.path.join(folder, f"{tag}_part{index}.log"), timeout_s=TABLE_HANG_S)
+        spicerun.run(deck, os.path.join(folder, f"{tag}_part{index}.log"), timeout_s=None)
         level = env["vdd"] / 2
         frequencies = []
         for wave, (band, slots, t_stop) in zip(waves, runs):

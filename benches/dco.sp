@@ -47,6 +47,3 @@ cw_outp outp 0 9f
 cw_outn outn 0 9f
 * clock spine, 200 fF of MIM
 xspine clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-
-* measuring window, high where the post script measures
-vwindow window 0 pwl(0 0)

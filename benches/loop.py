@@ -48,6 +48,17 @@ BIAS_SETTLE = 1
 PERIOD_EDGES = 4
 
 
+# The two-run form: the settling from the preset codes runs on the loop model, and the transistor
+# run starts in lock. Its logic reaches LOCK on fast clocks of its own and takes the deck's from the
+# low phase before edge 5, the reference is moved so that the divided clock meets it at edge
+# CLOSE_EDGE, and the detector's sign drives the logic from there for the window.
+HANDOVER = loopdeck.HANDOVER
+CLOSE_EDGE = 9
+FIRST_CYCLES = 10
+# a decision counts once its phase error lies this far from the detector's decision point, the
+# resolution window that the detector rows allow
+DECISION_MARGIN = 10e-12
+
 # progress lines, in the run folder, while the transistor run goes on
 PROGRESS_FILE = "progress.txt"
 PROGRESS_INTERVAL = 0.2e-6
@@ -339,6 +350,146 @@ def loop_run(env, band, fine, tag="loop", window_steps=STEPS_PER_CYCLE, model=No
     return data, t_first, shift
 
 
+def in_lock_deck(env, band, fine, tag, t_stop, wave=None):
+    """The transistor deck of the run started in lock, with its logic built for the codes. With wave
+    it is a batch deck that writes its waveforms there, else a deck for a paused run."""
+    folder = env["folder"]
+    library = loopdeck.build_locked(os.path.join(folder, f"{tag}_cosim"), band, fine, N)
+    deck = os.path.join(folder, f"{tag}.sp")
+    loopdeck.write_loop_deck(
+        deck, header=env["header"], netlist=env["netlist"], root=env["root"], analog="transistor",
+        n=N, band=band, fine=fine, t_stop=t_stop, max_step_settle=T_REF / N / STEPS_PER_CYCLE, vdd=env["vdd"],
+        reference="pulse", control=wave is not None, wrdata=wave, klu=True,
+        ic=band_table.ring_start(env["netlist"]), cosim=library, closing=True, bias_held=True)
+    return deck
+
+
+def start_spice(env, tag, deck, t_stop, progress=True):
+    status = Progress(env, tag, t_stop) if progress else None
+    spice = ngshared.Ngspice(os.path.join(env["folder"], f"{tag}.log"), status=status)
+    for command in ["set num_threads=1", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
+                    f"source {deck}", "option numdgt=12", "save " + " ".join(loopdeck.saved_vectors())]:
+        spice.command(command)
+    if status is not None:
+        status.spice = spice
+    return spice
+
+
+def plan_time():
+    """The pause before the reference is moved, two and a half cycles before CLOSE_EDGE."""
+    return loopdeck.FIRST_EDGE + (CLOSE_EDGE - SHIFT_PARTS - 0.5) * T_REF
+
+
+def probe_frequency(env, band, fine, tag="in_lock_probe"):
+    """The DCO's frequency at the codes held through the start of the run started in lock, from the
+    divided clock's last periods before the reference would be moved. It runs as a batch ngspice of its
+    own, since libngspice keeps the first logic library it loads for the rest of the process."""
+    t_plan = plan_time()
+    wave = os.path.join(env["folder"], f"{tag}.txt")
+    deck = in_lock_deck(env, band, fine, tag, t_plan, wave)
+    seconds = spicerun.run(deck, os.path.join(env["folder"], f"{tag}.log"), timeout_s=None)
+    data = measure.read_wrdata(wave)
+    spicerun.check_span(data, t_plan, wave)
+    edges = measure.crossings(data["time"], data["v(xana.div)"], env["vdd"] / 2, "rise")
+    if edges.size < PERIOD_EDGES + 1:
+        raise BenchError(f"the divided clock has {edges.size} rising edges in the probe, too few")
+    return N / float(np.mean(np.diff(edges[-PERIOD_EDGES - 1:]))), seconds
+
+
+def corrected_fine(codes, frequencies, fine, measured):
+    """The fine code for the target once the table's curve is scaled to the frequency measured at fine."""
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    at_fine = np.interp(fine, codes, frequencies)
+    return choose_fine(codes, frequencies * measured / at_fine)
+
+
+def in_lock_run(env, band, fine, decision, tag="in_lock"):
+    """Transistors from the logic in LOCK at the given codes: the reference is moved so that the divided
+    clock meets it at the detector's decision point (decision, divided clock minus reference) at edge
+    CLOSE_EDGE, where the detector's sign closes the loop, and the run ends WINDOW_CYCLES + 1 cycles
+    later."""
+    vdd = env["vdd"]
+    t_first = loopdeck.FIRST_EDGE + CLOSE_EDGE * T_REF
+    t_stop = t_first + (WINDOW_CYCLES + 1) * T_REF
+    deck = in_lock_deck(env, band, fine, tag, t_stop)
+    wave = os.path.join(env["folder"], f"{tag}.txt")
+    spice = start_spice(env, tag, deck, t_stop)
+    try:
+        step = T_REF / N / STEPS_PER_CYCLE
+        t_plan = plan_time()
+        spice.stop_when(f"time = {t_plan:.9e}")
+        spice.command(f"tran {step:.6g} {t_stop:.9e} 0 {step:.6g}")
+        times = reached(spice, t_plan)
+        delay = buffer_delay(measure.crossings(times, spice.vector("v(ref)"), vdd / 2, "rise"), times[-1])
+        t_detector = t_first + delay
+        edges = measure.crossings(times, spice.vector("v(xana.div)"), vdd / 2, "rise")
+        shift = reference_shift(t_detector, divided_edge_near(edges, t_detector), phase_error=decision)
+
+        # the reference moves in parts, each in a low phase, the last from the divided clock predicted again
+        plan = shift_plan(t_first, shift)
+        applied = 0.0
+        for index, (pause, total) in enumerate(plan):
+            spice.stop_when(f"time = {pause:.9e}")
+            spice.command("resume")
+            times = reached(spice, pause)
+            if index == len(plan) - 1:
+                edges = measure.crossings(times, spice.vector("v(xana.div)"), vdd / 2, "rise")
+                total = last_part(t_first, pause, applied,
+                                  reference_shift(t_detector, divided_edge_near(edges, t_detector),
+                                                  phase_error=decision))
+                shift = total
+            spice.command(f"alter @vref[pulse] = [ {loopdeck.reference_pulse(total, vdd)[6:-1]} ]")
+            applied = total
+        card = loopdeck.closing_pulse(t_first + shift - T_REF / 4, vdd)
+        spice.command(f"alter @vclosing[pulse] = [ {card[6:-1]} ]")
+
+        spice.stop_when(f"time = {t_stop:.9e}")
+        spice.command("resume")
+        reached(spice, t_stop)
+        for command in loopdeck.recorded_lets() + [loopdeck.wrdata_command(wave)]:
+            spice.command(command)
+    finally:
+        spice.close()
+    return measure.read_wrdata(wave), t_first, shift
+
+
+def first_cycles(data, vdd, t_close, decision, cycles=FIRST_CYCLES):
+    """Count and correction over the first cycles after the loop closes at the detector's edge t_close:
+    the output edges in each divided period, and for each edge whose phase error lies more than
+    DECISION_MARGIN from the detector's decision point, whether the fine code set on the next falling edge lies on the side of the integrator that
+    shrinks the error (a late divided clock needs a faster DCO, which is a lower fine code)."""
+    times = np.asarray(data["time"], dtype=float)
+    divided = measure.crossings(times, data["v(xana.div)"], vdd / 2, "rise")
+    output = measure.crossings(times, data["v(clk_out)"], vdd / 2, "rise")
+    divided = divided[divided >= t_close - T_REF / 2][:cycles + 1]
+    if divided.size < cycles + 1:
+        raise BenchError(f"{divided.size} divided edges after the loop closed, fewer than {cycles + 1}")
+    counts = [int(np.count_nonzero((output >= start) & (output < end))) for start, end in zip(divided[:-1], divided[1:])]
+    refs, errors = measure.phase_errors(data, vdd)
+    chosen = (refs >= t_close - T_REF / 4)
+    refs, errors = refs[chosen][:cycles], errors[chosen][:cycles]
+    if refs.size < cycles:
+        raise BenchError(f"{refs.size} phase errors after the loop closed, fewer than {cycles}")
+    fine = loopdeck.read_fine(data)
+    integrator = loopdeck.read_integrator(data)
+    wrong, late, early = 0, 0, 0
+    for t_ref, error in zip(refs, errors):
+        error -= decision
+        if abs(error) <= DECISION_MARGIN:
+            continue
+        index = min(np.searchsorted(times, t_ref + 0.75 * T_REF), times.size - 1)
+        side = fine[index] - integrator[index]
+        if error > 0:
+            late += 1
+            wrong += int(not side < 0)
+        else:
+            early += 1
+            wrong += int(not side > 0)
+    return {"counts": counts, "count_errors": sum(count != N for count in counts),
+            "correction_errors": wrong, "late_decisions": late, "early_decisions": early}
+
+
 def reached(spice, t_pause):
     """The time vector, after checking that the run got to t_pause."""
     times = spice.vector("time")
@@ -379,19 +530,8 @@ def cpu_seconds():
     return own_cpu_seconds() + spicerun.children_cpu_seconds()
 
 
-def main(arguments):
-    window_steps = STEPS_PER_CYCLE
-    if arguments[:1] == ["--window-steps"] and len(arguments) == 2 and arguments[1].isdigit():
-        window_steps = int(arguments[1])
-    elif arguments:
-        raise BenchError("usage: loop.py [--window-steps N]")
-    started = time.monotonic()
-    env = environment()
-    vdd = env["vdd"]
-    progress = os.path.join(env["folder"], PROGRESS_FILE)
-    if os.path.exists(progress):
-        os.remove(progress)
-
+def preset_tables(env):
+    """Band table to the band nearest the target and its neighbours, and the fine table in that band."""
     report(env, f"loop {env['corner']}: band table at fine 128, by bisection to the band nearest {F_TARGET / 1e6:g} MHz")
     before = cpu_seconds()
     bands = band_table.BandTable(env)
@@ -405,6 +545,14 @@ def main(arguments):
     fine = choose_fine(band_table.FINE_POINTS, points)
     table_minutes = (cpu_seconds() - before) / 60
     report(env, f"loop {env['corner']}: preset band {band}, fine {fine}, tables took {table_minutes:.2f} CPU min")
+    return bands, band, fine, points, table_minutes
+
+
+def whole_run(env, window_steps):
+    """The whole loop on transistors from the preset codes and the phase step, then the model from the
+    same codes compared on its settling."""
+    vdd = env["vdd"]
+    bands, band, fine, points, table_minutes = preset_tables(env)
 
     # The model's block fits are needed only once the transistor run is done, so they run beside it.
     report(env, f"loop {env['corner']}: transistor loop from the preset codes, the model's block fits beside it")
@@ -445,6 +593,114 @@ def main(arguments):
     run["tie_pp"] = figures["tie_pp_ps"] * 1e-12
     report(env, f"loop {env['corner']}: transistor run done, locked {figures['locked']}; the model from the same codes")
     model_comparison(env, band, fine, points, bands, weights, detector, lag, run)
+
+
+def two_runs(env):
+    """The transistor run started in lock, with the model's block fits beside it, then the settling run
+    from the preset codes and the phase step on the model fitted to them. locked needs both: the
+    settling run reaching and holding lock, and the transistor run holding it through its window with
+    N output edges in each divided period and every clear decision corrected the right way, with at
+    least one such decision in the first FIRST_CYCLES cycles and decisions of both signs in the window."""
+    vdd = env["vdd"]
+    bands, band, fine, points, table_minutes = preset_tables(env)
+
+    report(env, f"loop {env['corner']}: probe of the codes held at the start, the model's block fits beside it")
+    children_before = spicerun.children_cpu_seconds()
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        fits = fit.start_block_fits(env, pool)
+        measured, probe_seconds = probe_frequency(env, band, fine)
+        start_fine = corrected_fine(band_table.FINE_POINTS, points, fine, measured)
+        report(env, f"loop {env['corner']}: {measured / 1e6:.2f} MHz at fine {fine}, so the run in lock starts at "
+                    f"fine {start_fine}")
+        weights, detector, lags = fits()
+    fits_minutes = (spicerun.children_cpu_seconds() - children_before - probe_seconds) / 60
+    fit.print_parameters(weights, detector, env["corner"])
+    lag = fit.print_lag(lags, env["corner"])
+    _, stand_in = fit.card_parameters(weights, detector, lag)
+
+    # the loop closes with the divided clock at the detector bench's decision point
+    decision = stand_in["detector_offset"]
+    report(env, f"loop {env['corner']}: the run in lock, closing at {decision * 1e12:.1f} ps")
+    own_before = own_cpu_seconds()
+    data, t_first, shift = in_lock_run(env, band, start_fine, decision)
+    transistor_minutes = (own_cpu_seconds() - own_before) / 60
+
+    # the window from the edge where the loop closed
+    times = data["time"]
+    t_close = loop_figures.detector_reference_edge(measure.crossings(times, data["v(ref)"], vdd / 2, "rise"),
+                                                   t_first + shift)
+    # the window holds the WINDOW_CYCLES reference edges from the closing one, each in the middle of its cycle
+    start, end = t_close - T_REF / 2, t_close + (WINDOW_CYCLES - 0.5) * T_REF
+    lock = loopdeck.read_lock(data)
+    after = (times >= HANDOVER + T_REF / 2) & (times <= end)
+    held = bool(np.all(lock[after])) and times[-1] >= end * (1 - 1e-9)
+    run = {"start": start, "end": end, "locked": held, "t_lock": None,
+           "integrator": loop_figures.locked_integrator(times, loopdeck.read_integrator(data), start, end)
+           if held else None}
+    figures = loop_figures.transistor_figures(data, vdd, run)
+    held_figure = figures.pop("locked")
+    first = first_cycles(data, vdd, t_close, decision)
+    window = first_cycles(data, vdd, t_close, decision, WINDOW_CYCLES)
+    figures.update({
+        "in_lock_held": held_figure,
+        "in_lock_first_count_errors": first["count_errors"],
+        "in_lock_first_correction_errors": first["correction_errors"],
+        "in_lock_first_decisions": first["late_decisions"] + first["early_decisions"],
+        "in_lock_count_errors": window["count_errors"],
+        "in_lock_correction_errors": window["correction_errors"],
+        "in_lock_late_decisions": window["late_decisions"],
+        "in_lock_early_decisions": window["early_decisions"],
+        "in_lock_close_error_ps": loop_figures.phase_error(data, vdd, t_close) * 1e12,
+        "preset_band": band,
+        "preset_fine": fine,
+        "probe_frequency_mhz": measured / 1e6,
+        "in_lock_fine": start_fine,
+        "table_cpu_minutes": table_minutes,
+        "sim_time_us": times[-1] * 1e6,
+        "probe_cpu_minutes": probe_seconds / 60,
+        "transistor_cpu_minutes": transistor_minutes,
+        "fits_cpu_minutes": fits_minutes,
+    })
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"in_lock_counts = {' '.join(str(count) for count in first['counts'])}  (output edges in each of the "
+          f"first {FIRST_CYCLES} divided periods after the loop closed)")
+    if not held or "tie_pp_ps" not in figures:
+        raise BenchError("the transistor run started in lock did not hold it, so the model has nothing to match")
+
+    # the settling run, on the model offset to the locked integrator of the run above
+    report(env, f"loop {env['corner']}: run in lock done; the settling run on the model from the preset codes")
+    settling = os.path.join(env["folder"], "settling.json")
+    if os.path.exists(settling):
+        os.remove(settling)
+    run.update({"tie_pp": figures["tie_pp_ps"] * 1e-12, "lock_cycles": None, "errors": None, "early": None})
+    model_comparison(env, band, fine, points, bands, weights, detector, lag, run)
+    with open(settling) as handle:
+        settled = json.load(handle)
+    shown = (first["count_errors"] == 0 and first["correction_errors"] == 0
+             and first["late_decisions"] + first["early_decisions"] > 0
+             and window["count_errors"] == 0 and window["correction_errors"] == 0
+             and window["late_decisions"] > 0 and window["early_decisions"] > 0)
+    print(f"locked = {int(settled['locked'] and held and shown)}")
+
+
+def main(arguments):
+    window_steps = STEPS_PER_CYCLE
+    whole = arguments[:1] == ["--whole"]
+    rest = arguments[1:] if whole else arguments
+    if whole and rest[:1] == ["--window-steps"] and len(rest) == 2 and rest[1].isdigit():
+        window_steps = int(rest[1])
+    elif rest:
+        raise BenchError("usage: loop.py [--whole [--window-steps N]]")
+    started = time.monotonic()
+    env = environment()
+    progress = os.path.join(env["folder"], PROGRESS_FILE)
+    if os.path.exists(progress):
+        os.remove(progress)
+    if whole:
+        whole_run(env, window_steps)
+    else:
+        two_runs(env)
     report(env, f"loop {env['corner']}: done")
     print(f"cpu_minutes = {cpu_seconds() / 60:.6g}")
     print(f"wall_minutes = {(time.monotonic() - started) / 60:.6g}")

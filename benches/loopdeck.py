@@ -31,6 +31,12 @@ ADDR_CODES = 4
 SETTLE_UNIT = 8
 SETTLE_UNITS = range(4, 64)
 
+# The logic started in lock reaches LOCK in about 95 cycles of a 420 ps reference, with fmon at N / 8
+# of its cycles, and takes the deck's clocks in the low phase before reference edge 5.
+FAST_REF = 420e-12
+FAST_CYCLES = 240
+HANDOVER = 105e-9
+
 # register port timing, in reference edges
 RESET_RELEASE_EDGE = 1
 FIRST_WRITE_EDGE = 4
@@ -102,9 +108,12 @@ class DeckError(ValueError):
 
 
 # input and output vectors of hasten_ctrl_cosim, LSB first
-def logic_inputs():
+def logic_inputs(closing=False):
+    """closing adds the inputs of the logic started in lock: the loop's closing (din[24]), its fast
+    reference and fmon (din[25] and din[26]) and the handover to the deck's clocks (din[27])."""
     return (["clk_ref", "rst_n", "pd_sign", "clk_mon", "reg_we"]
-            + [f"reg_addr{bit}" for bit in range(3)] + [f"reg_wdata{bit}" for bit in range(16)])
+            + [f"reg_addr{bit}" for bit in range(3)] + [f"reg_wdata{bit}" for bit in range(16)]
+            + (["closing", "fast_ref", "fast_mon", "handover"] if closing else []))
 
 
 def logic_outputs():
@@ -386,13 +395,29 @@ def reference_pulse(shift, vdd_text):
     return f"pulse(0 {vdd_text} {delay:.9e} {SOURCE_EDGE:g} {SOURCE_EDGE:g} {width:.9e} {T_REF:g})"
 
 
+def fast_clock_lines(n):
+    """The fast reference and fmon as raised cosines that start and end low, FAST_CYCLES reference
+    periods long. Unlike PWL corners, they set no breakpoints, which cost the analog top several
+    short steps each."""
+    stop = FAST_CYCLES * FAST_REF
+    lines = []
+    for name, period in (("fast_ref", FAST_REF), ("fast_mon", 8 * FAST_REF / n)):
+        lines.append(f"b{name} {name} 0 v = time < {stop:.9e} ? {{vdd}} * (0.5 - 0.5 * cos(2 * pi * time / {period:.9e})) : 0")
+    return lines
+
+
+def closing_pulse(t_close, vdd_text):
+    """The closing input as a PULSE card that rises at t_close and stays high."""
+    return f"pulse(0 {vdd_text} {t_close - SOURCE_EDGE / 2:.9e} {SOURCE_EDGE:g} {SOURCE_EDGE:g} 1 2)"
+
+
 def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fine=128,
               ref_step_at=None, ref_step_ps=0.0, t_stop=4e-6, max_step_settle=25e-12,
               max_step_window=None, t_window=None, vdd=None, wrdata=None, root=ROOT,
               cosim=COSIM_LIBRARY, dco_osdi=DCO_OSDI, dco=None, preset=True, extra_writes=(),
               step_marker="sine", ic=None, save=(), levels=("hasten_analog",), settle_cycles=32,
               reference="pwl", control=True, klu=False, drivers=True, reference_edges=None,
-              detector_offsets=None, record_monitor=False):
+              detector_offsets=None, record_monitor=False, closing=False, bias_held=False):
     """The text of a closed-loop deck; write_loop_deck describes the options."""
     options = dict(locals())
     options["extra_writes"] = list(extra_writes)
@@ -465,7 +490,7 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
         lines += ["xref_buf ref_src 0 0 vdd_drv vdd_drv ref sky130_fd_sc_hd__buf_2"]
 
     # register port: reset, then each write held from one falling edge to the next
-    ctrl = 1 | (int(preset) << 1) | (DIVIDER_SELECT[n] << 2) | (settle_cycles // SETTLE_UNIT << 8)
+    ctrl = ctrl_value(n, preset, settle_cycles)
     writes = list(extra_writes) + [(ADDR_CODES, band | fine << 5), (ADDR_CTRL, ctrl)]
     port = {name: [] for name in ["rst_n", "reg_we"] + [f"reg_addr{bit}" for bit in range(3)]
             + [f"reg_wdata{bit}" for bit in range(16)]}
@@ -492,9 +517,21 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
     inputs = {"clk_ref": "ref", "pd_sign": "sign_in", "clk_mon": "fmon_in"}
     if not drivers:
         inputs.update(pd_sign="sign", clk_mon="fmon")
-    analog_inputs = [inputs.get(name, name) for name in logic_inputs()]
-    digital_in = [f"{name}_d" for name in logic_inputs()]
+    driven = {name: f"{name}_src" if drivers else name for name in LOGIC_OUTPUTS}
+    if bias_held:
+        if not drivers:
+            raise DeckError("a held bias enable is driven through the kit buffer of the logic's outputs")
+        driven["bias_en"] = "bias_en_logic"
+    analog_inputs = [inputs.get(name, name) for name in logic_inputs(closing)]
+    digital_in = [f"{name}_d" for name in logic_inputs(closing)]
     digital_out = [f"{name}_q" for name in logic_outputs()]
+    if closing:
+        # low until a paused run alters its delay
+        lines += ["", "* closes the loop of the logic started in lock",
+                  f"vclosing closing 0 {closing_pulse(2 * t_stop, '{vdd}')}",
+                  "* its fast clocks, which stop low before the handover to the deck's clocks"]
+        lines += fast_clock_lines(n)
+        lines.append(f"vhandover handover 0 {closing_pulse(HANDOVER, '{vdd}')}")
     lines += ["", "* control logic, co-simulated; XSPICE sees each vector MSB first",
               f"alogic_in [{' '.join(analog_inputs)}] [{' '.join(digital_in)}] logic_in",
               f"alogic [{' '.join(reversed(digital_in))}]",
@@ -503,7 +540,12 @@ def loop_deck(analog="behavioural", header=None, netlist=None, n=16, band=16, fi
               ".model logic_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
               ".model logic_out dac_bridge (out_low=0 out_high={vdd} t_rise=100e-12 t_fall=100e-12)",
               f"alogic_out [{' '.join(f'{name}_q' for name in LOGIC_OUTPUTS)}]",
-              f"+ [{' '.join(f'{name}_src' if drivers else name for name in LOGIC_OUTPUTS)}] logic_out"]
+              f"+ [{' '.join(driven[name] for name in LOGIC_OUTPUTS)}] logic_out"]
+    if bias_held:
+        # The bias has been on since long before lock, so it is on at the operating point too, where
+        # the logic's outputs are all still low.
+        lines += ["vbias_held bias_en_src 0 {vdd}",
+                  "xload_bias_en bias_en_logic 0 0 vdd_drv vdd_drv bias_en_unused sky130_fd_sc_hd__buf_2"]
     if drivers:
         lines += ["", "* the logic's outputs through kit buffers"]
         for name in LOGIC_OUTPUTS:
@@ -641,6 +683,9 @@ def write_loop_deck(path, **options):
     control           False leaves the .control section out, for a run driven through libngspice
                       (saved_vectors, recorded_lets and wrdata_command give its commands)
     klu               use the KLU solver in the transient
+    closing           give the logic the input that closes the loop of hasten_ctrl_cosim_locked,
+                      low until a paused run alters vclosing to closing_pulse
+    bias_held         drive the bias block's enable buffer from the supply instead of the logic
     root, cosim, dco_osdi, dco, preset, extra_writes, ic
                       project root, d_cosim library, oscillator model and its parameters, CTRL.preset,
                       (address, value) writes made before CODES, and .ic node voltages
@@ -692,8 +737,9 @@ def _ngspice_sources():
     raise FileNotFoundError("vlnggen's verilator_shim.cpp was not found beside ngspice")
 
 
-def build_cosim(top, sources, folder):
-    """Build TOP.so for d_cosim from SystemVerilog sources with `ngspice vlnggen`, in folder."""
+def build_cosim(top, sources, folder, arguments=()):
+    """Build TOP.so for d_cosim from SystemVerilog sources with `ngspice vlnggen`, in folder, with
+    Verilator's arguments before the sources."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -716,7 +762,7 @@ def build_cosim(top, sources, folder):
             shutil.rmtree(stale)
         elif stale.exists():
             stale.unlink()
-    command = ["ngspice", "vlnggen", "--", "-Wno-fatal", "--top-module", top, *map(str, sources)]
+    command = ["ngspice", "vlnggen", "--", "-Wno-fatal", *arguments, "--top-module", top, *map(str, sources)]
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     log = folder / f"{top}.vlnggen.log"
     with open(log, "w") as handle:
@@ -746,6 +792,24 @@ def build(folder=BUILD, rtl=ROOT / "rtl"):
     if done.returncode != 0 or not osdi.is_file():
         raise RuntimeError(f"OpenVAF did not compile the DCO model, see {log}")
     return library, osdi
+
+
+LOCKED_WRAPPER = ROOT / "benches" / "hasten_ctrl_cosim_locked.sv"
+
+
+def ctrl_value(n, preset=True, settle_cycles=32):
+    """CTRL as the loop deck writes it: enable, preset, the divider setting and the settle count."""
+    return 1 | (int(preset) << 1) | (DIVIDER_SELECT[n] << 2) | (settle_cycles // SETTLE_UNIT << 8)
+
+
+def build_locked(folder, band, fine, n, rtl=ROOT / "rtl"):
+    """Build the logic that reaches LOCK from the preset codes on the deck's fast clocks and then runs
+    on its reference and fmon; the codes and N are fixed when it is built."""
+    if not (0 <= band <= 31 and 0 <= fine <= 255 and n in DIVIDER_SELECT):
+        raise DeckError(f"no locked logic for band {band}, fine {fine}, N = {n}")
+    sources = [LOCKED_WRAPPER] + [path for path in sorted(Path(rtl).glob("*.sv")) if path.name != "hasten_ctrl_cosim.sv"]
+    arguments = [f"-GCODES={band | fine << 5}", f"-GCTRL={ctrl_value(n)}"]
+    return build_cosim("hasten_ctrl_cosim_locked", sources, folder, arguments)
 
 
 if __name__ == "__main__":

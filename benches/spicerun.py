@@ -43,8 +43,14 @@ def children_cpu_seconds():
 
 
 def wait_with_usage(process, timeout_s):
-    """Exit code and CPU seconds of one child. Runs on parallel threads can't be told apart by
-    RUSAGE_CHILDREN, so each child is reaped with wait4, which gives its own usage."""
+    """Exit code and CPU seconds of one child, or (None, None) once it runs past timeout_s wall
+    seconds. Runs on parallel threads can't be told apart by RUSAGE_CHILDREN, so each child is
+    reaped with wait4, which gives its own usage. With timeout_s None the child is waited for
+    without a bound."""
+    if timeout_s is None:
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        return process.returncode, usage.ru_utime + usage.ru_stime
     deadline = time.monotonic() + timeout_s
     while True:
         pid, status, usage = os.wait4(process.pid, os.WNOHANG)
@@ -62,7 +68,9 @@ def wait_with_usage(process, timeout_s):
 
 def run(deck, log, timeout_s):
     """Run ngspice in batch mode on a deck and fail on any error line of its log. Returns the
-    run's CPU seconds, which RUN_CPU_SECONDS also adds up under the deck's name."""
+    run's CPU seconds, which RUN_CPU_SECONDS also adds up under the deck's name. A run past
+    timeout_s wall seconds fails. With timeout_s None the run has no bound of its own, and the
+    bench's bound stops a hang."""
     folder = os.path.dirname(os.path.abspath(deck))
     with open(log, "w") as handle:
         process = subprocess.Popen(

@@ -219,6 +219,8 @@ def main(arguments):
         raise AgreementError("usage: agreement.py INPUTS.json")
     inputs = json.loads(Path(arguments[0]).read_text())
     offset, detector, result = compare(inputs)
+    if inputs.get("errors") is None:
+        return settling_report(inputs, offset, result)
     target = inputs["integrator"]
     print(f"model_offset = {offset:.6g}  (model, set so its locked integrator matches the transistor run's)")
     print(f"model_detector_offset_ps = {detector['detector_offset'] * 1e12:.4g}  (schematic, detector bench with "
@@ -249,6 +251,23 @@ def main(arguments):
     print(f"settle_error_pct = {settle_error_pct(model_settle, transistor_settle):.4g}  "
           "(settling cycles, model against transistors)")
     print(f"model_cpu_minutes = {cpu_seconds() / 60:.3g}  (build and every model pass)")
+    return 0
+
+
+def settling_report(inputs, offset, result):
+    """The settling run of the two-run form: the model from the preset codes and the phase step, offset to
+    the locked integrator of the transistor run started in lock. Its lock goes to settling.json."""
+    difference = abs(result["integrator"] - inputs["integrator"])
+    if difference > INTEGRATOR_TOLERANCE:
+        raise AgreementError(f"the locked integrators differ by {difference:.3f} LSB after {OFFSET_RUNS} passes")
+    print(f"settling_offset = {offset:.6g}  (model, set so its locked integrator matches the run started in lock)")
+    print(f"settling_locked_integrator = {result['integrator']:.4f}  (model, mean over the lock window)")
+    print(f"settling_lock_cycles = {result['lock_cycles']:.4g}  (model, cycles from the stepped edge to lock)")
+    print(f"settling_start_phase_error_ps = {result['start_error'] * 1e12:.4g}  (model)")
+    print(f"model_cpu_minutes = {cpu_seconds() / 60:.3g}  (build and every model pass)")
+    folder = Path(inputs["env"]["folder"])
+    (folder / "settling.json").write_text(json.dumps({"locked": bool(result["locked"]),
+                                                      "lock_cycles": result["lock_cycles"]}))
     return 0
 
 

@@ -136,7 +136,7 @@ def dac_weights(env):
     wave = os.path.join(folder, "fit_dac.txt")
     with open(deck, "w") as handle:
         handle.write(dac_deck(env, wave))
-    spicerun.run(deck, os.path.join(folder, "fit_dac.log"), timeout_s=600)
+    spicerun.run(deck, os.path.join(folder, "fit_dac.log"), timeout_s=None)
     codes, levels = read_sweep(wave)
     if codes.size != FINE_CODES + 1:
         raise FitError(f"the DAC sweep gave {codes.size} codes, not {FINE_CODES + 1}")
@@ -364,7 +364,7 @@ def detector_run(env, tag, reference, t_stop):
     wave = os.path.join(folder, f"{tag}.txt")
     with open(deck, "w") as handle:
         handle.write(detector_deck(env, wave, reference, t_stop))
-    spicerun.run(deck, os.path.join(folder, f"{tag}.log"), timeout_s=900)
+    spicerun.run(deck, os.path.join(folder, f"{tag}.log"), timeout_s=None)
     data = measure.read_wrdata(wave)
     spicerun.check_span(data, t_stop, wave)
     return data
@@ -470,7 +470,7 @@ def fine_path_lag(env, tag="fine_lag"):
     deck = os.path.join(folder, f"{tag}.sp")
     with open(deck, "w") as handle:
         handle.write(lag_deck(env, band_table.table_snapshot(env, "table_bands"), wave))
-    spicerun.run(deck, os.path.join(folder, f"{tag}.log"), timeout_s=1200)
+    spicerun.run(deck, os.path.join(folder, f"{tag}.log"), timeout_s=None)
     data = measure.read_wrdata(wave)
     spicerun.check_span(data, LAG_STOP, wave)
     return step_lags(measure.crossings(data["time"], data["v(clk_out)"], env["vdd"] / 2, "rise"))

@@ -389,7 +389,7 @@ def run_case(env, folder, built, tag, card, n, band, fine, t_stop, dco=None, pre
         preset=preset, settle_cycles=SETTLE_CYCLES, drivers=False, reference_edges=reference_edges,
         detector_offsets=tuple(offset + centre for offset in marker), record_monitor=True, max_step_settle=max_step)
     deck.write_text(loop.behavioural_top(text, detector) if detector else text)
-    spicerun.run(str(deck), str(folder / f"{tag}.log"), timeout_s=3600)
+    spicerun.run(str(deck), str(folder / f"{tag}.log"), timeout_s=None)
     data = measure.read_wrdata(str(wave))
     spicerun.check_span(data, t_stop, str(wave))
     return data
@@ -661,6 +661,10 @@ def main():
     built = loopdeck.build(folder / "cosim")
     mark = lap(cpu, "build", mark)
 
+    # phase noise and random jitter beside the runs (rows at ss and tt, printed at every corner)
+    estimate_pool = ThreadPoolExecutor(max_workers=1)
+    noise_figures = phase_noise.start_model_figures(env, folder, band, fine, estimate_pool)
+
     runs = plan(card, held, band, fine)
     results = run_measured(env, folder, built, fitted, runs)
     fitted.table.print_rows(env["corner"])
@@ -669,7 +673,6 @@ def main():
         cpu.update(group_cpu_seconds([tag for tag, _, _ in runs], spicerun.RUN_CPU_SECONDS))
     except ModelError as error:
         errors.append(str(error))
-    mark = spicerun.children_cpu_seconds()
     for tag, _, _ in runs:
         if isinstance(results[tag], Exception):
             errors.append(f"run {tag}: {results[tag]}")
@@ -799,12 +802,13 @@ def main():
     else:
         errors.append("no false_flags")
 
-    # phase noise and random jitter (rows at ss and tt, printed at every corner)
+    # phase noise and random jitter
     try:
-        phase_noise.model_figures(env, folder, band, fine)
+        noise_figures()
     except Exception as error:  # every failure of the estimate fails the bench, with its message
         errors.append(f"no phase-noise estimate: {error}")
-    lap(cpu, "phase_noise", mark)
+    estimate_pool.shutdown()
+    cpu["phase_noise"] = phase_noise.deck_cpu_seconds(spicerun.RUN_CPU_SECONDS)
     return finish("model", started, errors, cpu)
 
 

@@ -6,8 +6,6 @@ import json
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -41,7 +39,6 @@ VTUNE_STEP_A = 10e-6
 VTUNE_SETTLE_S = 8e-9
 VTUNE_WINDOW_S = 15e-9
 STEPS_PER_CYCLE = 200
-SIM_TIMEOUT_S = 900
 
 
 # integration
@@ -432,24 +429,14 @@ hprobe probe 0 vsense 1
 """
 
 
-def run_ngspice(deck_text, folder, name, timeout_s=SIM_TIMEOUT_S):
+def run_ngspice(deck_text, folder, name):
+    """Write the deck and run it with spicerun.run, which fails on any error line of its log.
+    The run has no wall-clock bound of its own. Its analysis ends at a fixed stop time, and the
+    bench's bound stops a hang."""
     deck = os.path.join(folder, name + ".sp")
-    log = os.path.join(folder, name + ".log")
     with open(deck, "w") as handle:
         handle.write(deck_text)
-    with open(log, "w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=timeout_s)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{deck}: ngspice ran past {timeout_s} s") from None
-    text = open(log, errors="replace").read()
-    if result.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exited with {result.returncode}, see {log}")
-    bad = spicerun.fatal_line(text.splitlines())
-    if bad is not None:
-        raise SimulationError(f"{deck}: {bad[:120]} (see {log})")
-    return text
+    return spicerun.run(deck, os.path.join(folder, name + ".log"), timeout_s=None)
 
 
 # device noise
@@ -705,11 +692,6 @@ def error_transfer(tones, transfer, f_low=1e4, f_high=25e6, points=400):
     return grid, (1 - 10 ** log_error).astype(complex)
 
 
-def children_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def at_1mhz(freqs, values):
     return float(np.interp(6, np.log10(freqs), values))
 
@@ -746,19 +728,33 @@ def print_figures(result, transfer=None):
         print(f"rj_ps = {rj:.3f}  ({source}, 10 kHz to 25 MHz under the model's jitter transfer)")
 
 
-def model_figures(env, folder, band, fine):
-    """Phase noise and random jitter at the model bench's corner and setting, shaped by the jitter
-    transfer that the same run wrote to transfer.csv."""
-    started = children_cpu_seconds()
+def start_model_figures(env, folder, band, fine, pool):
+    """Start the estimate at the model bench's corner and setting on pool, beside the bench's runs.
+    Returns a function that waits for it and prints phase noise and random jitter, shaped by the
+    jitter transfer that the same run wrote to transfer.csv in the meantime."""
     folder = str(folder)
-    transfer = read_transfer(os.path.join(folder, "transfer.csv"))
-    result = estimate(env["header"], env["netlist"], os.path.join(folder, "phase_noise"), band, fine,
-                      env["vdd"], env["corner"])
-    write_record(result, os.path.join(folder, "phase_noise"))
-    try:
-        print_figures(result, transfer)
-    finally:
-        print(f"phase_noise_cpu_minutes = {(children_cpu_seconds() - started) / 60:.3g}")
+    future = pool.submit(estimate, env["header"], env["netlist"], os.path.join(folder, "phase_noise"), band, fine,
+                         env["vdd"], env["corner"])
+
+    def figures():
+        try:
+            result = future.result()
+            write_record(result, os.path.join(folder, "phase_noise"))
+            print_figures(result, read_transfer(os.path.join(folder, "transfer.csv")))
+        finally:
+            print(f"phase_noise_cpu_minutes = {deck_cpu_seconds(spicerun.RUN_CPU_SECONDS) / 60:.3g}")
+
+    return figures
+
+
+# the estimate's decks, by their names in spicerun.RUN_CPU_SECONDS
+DECKS = re.compile(r"(isf|vtune_noise|search_band\d+|noise_\w+)$")
+
+
+def deck_cpu_seconds(seconds_by_run):
+    """CPU seconds of the estimate's own runs. It runs beside the bench's other runs, so the
+    children's total can't tell them apart."""
+    return sum(seconds for name, seconds in seconds_by_run.items() if DECKS.match(name))
 
 
 def main(argv=None):

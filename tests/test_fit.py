@@ -295,3 +295,24 @@ def test_card_parameters():
             fit.card_parameters([1] * 8, {"offset": 0.0, "window": 0.5e-12, "latency": 1.7e-9}, lag)
     assert stand_in["detector_offset"] == pytest.approx(-0.8e-12, abs=1e-16)
     assert stand_in["detector_latency"] == pytest.approx(1.7e-9 - fit.STAND_IN_PATH)
+
+
+# the fits' runs have no wall-clock bound of their own, and a failed run still fails the fit
+def test_fit_runs_have_no_time_bound_and_fail_with_the_run(tmp_path, monkeypatch):
+    bounds = []
+
+    def failing(deck, log, timeout_s):
+        bounds.append(timeout_s)
+        raise fit.spicerun.SimulationError(f"{deck}: ngspice exited with 1")
+
+    monkeypatch.setattr(fit.spicerun, "run", failing)
+    monkeypatch.setattr(fit, "dac_deck", lambda env, wave: "deck\n")
+    monkeypatch.setattr(fit, "detector_deck", lambda env, wave, reference, t_stop: "deck\n")
+    monkeypatch.setattr(fit, "lag_deck", lambda env, snapshot, wave: "deck\n")
+    monkeypatch.setattr(fit.band_table, "table_snapshot", lambda env, tag: {})
+    env = {"folder": str(tmp_path)}
+    for step in (lambda: fit.dac_weights(env), lambda: fit.detector_run(env, "fit_detector", [10e-9], 30e-9),
+                 lambda: fit.fine_path_lag(env)):
+        with pytest.raises(fit.spicerun.SimulationError):
+            step()
+    assert bounds == [None, None, None]

@@ -671,3 +671,67 @@ def test_cpu_time_splits_this_process_from_its_children():
     assert loop.own_cpu_seconds() - own > 0.3
     assert loop.spicerun.children_cpu_seconds() - children == pytest.approx(0.0, abs=1e-3)
     assert loop.cpu_seconds() == pytest.approx(loop.own_cpu_seconds() + loop.spicerun.children_cpu_seconds(), abs=0.05)
+
+
+# the run started in lock
+def test_corrected_fine_follows_the_measured_offset():
+    codes = [0, 64, 128, 192, 255]
+    frequencies = [844e6, 826e6, 808e6, 792e6, 776e6]
+    assert loop.corrected_fine(codes, frequencies, 160, 800e6) == 160
+    # 4 MHz fast at 160 moves the target 4 MHz down the curve, 16 codes at 0.25 MHz a code
+    assert loop.corrected_fine(codes, frequencies, 160, 804e6) == pytest.approx(176, abs=1)
+    assert loop.corrected_fine(codes, frequencies, 160, 796e6) == pytest.approx(144, abs=1)
+
+
+def in_lock_data(errors, sides, decision=0.0, drop=None, stop=260e-9):
+    """A run closed at the reference edge at 10 ns + 20 ns k for k = 0..: divided edges errors[k] after
+    them, 16 output edges a divided period, and fine minus integrator sides[k] from the next falling edge."""
+    refs = 10e-9 + T * np.arange(len(errors))
+    divided = refs + np.asarray(errors)
+    output = [start + (end - start) * index / 16 for start, end in zip(divided[:-1], divided[1:]) for index in range(16)]
+    if drop is not None:
+        del output[drop]
+    t, ref = square(refs, stop)
+    _, div = square(divided, stop)
+    _, clock = square(output, stop, width=0.5e-9)
+    integrator = np.full_like(t, 150.0)
+    fine = np.full_like(t, 150.0)
+    for edge, side in zip(refs, sides):
+        fine[t >= edge + T / 2] = 150.0 + side
+    return {"time": t, "v(ref)": ref, "v(xana.div)": div, "v(clk_out)": clock, "fine": fine,
+            "integrator": integrator}
+
+
+ERRORS = [30e-12, 25e-12, -30e-12, -20e-12, 5e-12, 40e-12, -40e-12, 15e-12, -15e-12, 30e-12, -30e-12, 20e-12]
+
+
+def test_first_cycles_counts_and_corrections():
+    # a late divided clock gets a lower fine code
+    sides = [-8 if error > 0 else 8 for error in ERRORS]
+    first = loop.first_cycles(in_lock_data(ERRORS, sides), 1.8, 10e-9, 0.0)
+    assert first["counts"] == [16] * 10
+    assert first["count_errors"] == 0 and first["correction_errors"] == 0
+    # 5 ps lies inside the margin, so 9 of the 10 decisions count
+    assert (first["late_decisions"], first["early_decisions"]) == (5, 4)
+
+
+def test_first_cycles_catch_a_swapped_correction_and_a_lost_edge():
+    sides = [8 if error > 0 else -8 for error in ERRORS]
+    assert loop.first_cycles(in_lock_data(ERRORS, sides), 1.8, 10e-9, 0.0)["correction_errors"] == 9
+    sides = [-8 if error > 0 else 8 for error in ERRORS]
+    first = loop.first_cycles(in_lock_data(ERRORS, sides, drop=40), 1.8, 10e-9, 0.0)
+    assert first["counts"][2] == 15 and first["count_errors"] == 1
+
+
+def test_first_cycles_judge_against_the_decision_point():
+    # with the decision point at -20 ps, 5 ps is late and -30, -20 and -15 ps lie inside the margin
+    sides = [-8 if error > -20e-12 else 8 for error in ERRORS]
+    first = loop.first_cycles(in_lock_data(ERRORS, sides), 1.8, 10e-9, -20e-12)
+    assert first["correction_errors"] == 0
+    assert (first["late_decisions"], first["early_decisions"]) == (6, 1)
+
+
+def test_first_cycles_need_ten_cycles_after_the_close():
+    errors = ERRORS[:8]
+    with pytest.raises(loop.BenchError):
+        loop.first_cycles(in_lock_data(errors, [0] * 8, stop=200e-9), 1.8, 10e-9, 0.0)

@@ -492,3 +492,72 @@ def test_pulse_reference_marker_covers_the_moved_edges():
     assert min(corners) == pytest.approx(loopdeck.FIRST_EDGE + 300e-12)
     assert max(corners) == pytest.approx(loopdeck.FIRST_EDGE + 300e-12 + 156e-12)
     assert "vdetector_marker detector_marker 0 pwl" not in text
+
+
+# the logic started in lock
+def test_closing_input_is_the_last_logic_input():
+    assert loopdeck.logic_inputs(closing=True) == loopdeck.logic_inputs() + ["closing", "fast_ref", "fast_mon", "handover"]
+    text = deck(closing=True, reference="pulse", control=False)
+    line = re.search(r"^alogic \[(.*?)\]", text, re.M)
+    assert line[1].split()[:4] == ["handover_d", "fast_mon_d", "fast_ref_d", "closing_d"]
+    assert len(line[1].split()) == 28
+    card = re.search(r"^vclosing closing 0 pulse\(0 \{vdd\} (\S+) ", text, re.M)
+    assert float(card[1]) == pytest.approx(4e-6 - 50e-12)
+
+
+def test_closing_pulse_rises_at_its_time_and_stays_high():
+    words = loopdeck.closing_pulse(190e-9, "1.8")[6:-1].split()
+    low, high, delay, rise = float(words[0]), float(words[1]), float(words[2]), float(words[3])
+    assert (low, high) == (0.0, 1.8)
+    assert delay + rise / 2 == pytest.approx(190e-9, abs=1e-15)
+    assert float(words[5]) >= 1.0
+
+
+def test_held_bias_drives_the_buffer_from_the_supply():
+    text = deck(bias_held=True, closing=True, reference="pulse", control=False)
+    assert re.search(r"^vbias_held bias_en_src 0 \{vdd\}$", text, re.M)
+    assert re.search(r"^xdrv_bias_en bias_en_src 0 0 vdd_drv vdd_drv bias_en sky130_fd_sc_hd__buf_2$", text, re.M)
+    outputs = re.search(r"^alogic_out .*\n\+ \[(.*?)\] logic_out$", text, re.M)[1].split()
+    assert outputs[-1] == "bias_en_logic" and "bias_en_src" not in outputs
+    assert re.search(r"^xload_bias_en bias_en_logic 0 0 vdd_drv vdd_drv \S+ sky130_fd_sc_hd__buf_2$", text, re.M)
+    assert "vbias_held" not in deck()
+    with pytest.raises(DeckError):
+        deck(bias_held=True, drivers=False)
+
+
+@pytest.mark.parametrize("n, select", [(12, 0b00), (14, 0b01), (16, 0b10)])
+def test_ctrl_value_fields(n, select):
+    assert loopdeck.ctrl_value(n) == 1 | 1 << 1 | select << 2 | 4 << 8
+    assert loopdeck.ctrl_value(n, preset=False, settle_cycles=80) == 1 | select << 2 | 10 << 8
+
+
+@pytest.mark.parametrize("band, fine, n", [(32, 100, 16), (5, 256, 16), (5, 151, 10), (-1, 151, 16)])
+def test_locked_logic_refuses_bad_codes(tmp_path, band, fine, n):
+    with pytest.raises(DeckError):
+        loopdeck.build_locked(tmp_path, band, fine, n)
+
+
+@pytest.mark.parametrize("n", [12, 14, 16])
+def test_fast_clocks_end_low_before_the_handover_with_fmon_at_n_over_8(n):
+    text = deck(closing=True, reference="pulse", control=False, n=n)
+    periods = {}
+    for name in ("fast_ref", "fast_mon"):
+        line = re.search(rf"^b{name} {name} 0 v = time < (\S+) \? \{{vdd\}} \* \(0\.5 - 0\.5 \* cos\(2 \* pi \* time / (\S+)\)\) : 0$",
+                         text, re.M)
+        stop, periods[name] = float(line[1]), float(line[2])
+        # whole periods, so the wave is low where it stops
+        assert stop / periods[name] == pytest.approx(round(stop / periods[name]), abs=1e-6)
+        assert stop < loopdeck.HANDOVER - loopdeck.FAST_REF
+    assert periods["fast_ref"] == pytest.approx(loopdeck.FAST_REF)
+    assert periods["fast_ref"] / periods["fast_mon"] == pytest.approx(n / 8)
+    assert re.search(r"^vhandover handover 0 pulse\(0 \{vdd\} 1\.04950", text, re.M)
+
+
+def test_locked_wrapper_reaches_and_holds_lock(tmp_path):
+    sources = [ROOT / "tests" / "cases" / "locked_wrapper_tb.sv", loopdeck.LOCKED_WRAPPER]
+    sources += [path for path in sorted((ROOT / "rtl").glob("*.sv")) if path.name != "hasten_ctrl_cosim.sv"]
+    image = tmp_path / "locked.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "locked_wrapper_tb", "-o", str(image)] + [str(path) for path in sources],
+                   check=True, capture_output=True)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
+    assert "FAIL" not in result.stdout and "PASS" in result.stdout

@@ -474,3 +474,19 @@ def test_oscillator_with_the_bank_stuck(tmp_path):
     prescaled = stuck_fmon(tmp_path, "f_lo_6=900e6 f_hi_6=700e6 f_lo_7=800e6 f_hi_7=600e6 full_rate=0 "
                                      "fine_stuck=50.5 band_stuck=7")
     assert prescaled == pytest.approx((800e6 - 200e6 * 50.5 / 255) / 8, rel=1e-4)
+
+
+# a model run has no wall-clock bound of its own, and a failed run still fails
+def test_run_case_has_no_time_bound_and_fails_with_the_run(tmp_path, monkeypatch):
+    bounds = []
+
+    def failing(deck, log, timeout_s):
+        bounds.append(timeout_s)
+        raise model.SimulationError(f"{deck}: ngspice exited with 1")
+
+    monkeypatch.setattr(model.spicerun, "run", failing)
+    monkeypatch.setattr(model.loopdeck, "loop_deck", lambda **options: "deck\n")
+    env = {"header": "h", "netlist": "n", "vdd": 1.8}
+    with pytest.raises(model.SimulationError):
+        model.run_case(env, tmp_path, ("library", "osdi"), "cold_12", {}, 12, 16, 128, 1e-6)
+    assert bounds == [None]

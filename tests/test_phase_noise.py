@@ -388,3 +388,75 @@ def test_flatten_core_without_the_core_fails(tmp_path):
     path.write_text(".subckt bias vdd vss\n.ends bias\n")
     with pytest.raises(MeasureError):
         phase_noise.flatten_core(str(path))
+
+
+# a run has no wall-clock bound, keeps its CPU time and still fails on an error line
+def test_run_ngspice_has_no_time_bound_and_fails_a_bad_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(phase_noise.spicerun, "RUN_CPU_SECONDS", {})
+    bounds = []
+    run = phase_noise.spicerun.run
+    monkeypatch.setattr(phase_noise.spicerun, "run",
+                        lambda deck, log, timeout_s: bounds.append(timeout_s) or run(deck, log, timeout_s))
+    seconds = phase_noise.run_ngspice("divider\nr1 a b 1k\nr2 b 0 1k\nv1 a 0 1\n.control\nset num_threads=1\nop\n"
+                                      "print v(b)\n.endc\n.end\n", str(tmp_path), "divider")
+    assert bounds == [None]
+    assert phase_noise.spicerun.RUN_CPU_SECONDS["divider"] == seconds
+    assert "v(b) = 5.000000e-01" in (tmp_path / "divider.log").read_text()
+    with pytest.raises(phase_noise.SimulationError):
+        phase_noise.run_ngspice("broken\nx1 a 0 nothing_here\n.control\nset num_threads=1\nop\n.endc\n.end\n",
+                                str(tmp_path), "broken")
+
+
+def test_deck_cpu_seconds_counts_the_estimates_decks_alone():
+    seconds = {"isf": 60.0, "search_band5": 6.0, "noise_input_nm1": 3.0, "noise_tuned_latch_pm3_nm3": 2.0,
+               "vtune_noise": 1.0, "table_bands0_part0": 100.0, "relock_12_16": 50.0, "fit_detector": 7.0,
+               "quiet_up": 9.0}
+    assert phase_noise.deck_cpu_seconds(seconds) == pytest.approx(72.0)
+    assert phase_noise.deck_cpu_seconds({}) == 0
+
+
+def canned_estimate(*arguments):
+    freqs = phase_noise.OFFSETS.copy()
+    total = free_running(freqs)
+    return {"freqs": freqs, "sources": {"ring thermal": total}, "total": total, "f0": F0,
+            "kvco_hz_per_v": -80e6, "isf_rms": 6e11, "isf_dc": -1.5e10, "linearity": 0.02,
+            "corner": "tt", "band": 5, "fine": 152}
+
+
+# the estimate runs on the pool and its figures wait for it and for the transfer of the same run
+def test_model_figures_wait_for_the_estimate_and_the_transfer(tmp_path, monkeypatch, capsys):
+    from concurrent.futures import ThreadPoolExecutor
+    monkeypatch.setattr(phase_noise, "estimate", canned_estimate)
+    monkeypatch.setattr(phase_noise.spicerun, "RUN_CPU_SECONDS", {"isf": 120.0, "relock_12_16": 600.0})
+    env = {"header": "h", "netlist": "n", "vdd": 1.8, "corner": "tt"}
+    (tmp_path / "phase_noise").mkdir()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        figures = phase_noise.start_model_figures(env, tmp_path, 5, 152, pool)
+        (tmp_path / "transfer.csv").write_text("tone_hz,magnitude,phase_deg\n1e6,0.9,-20\n1e7,0.1,-80\n")
+        figures()
+    printed = capsys.readouterr().out
+    assert "pn_1mhz_dbc = -88.00" in printed and "rj_ps = " in printed
+    assert "phase_noise_cpu_minutes = 2\n" in printed
+    assert (tmp_path / "phase_noise" / "phase_noise.json").is_file()
+
+
+def test_model_figures_fail_without_transfer_or_estimate(tmp_path, monkeypatch, capsys):
+    from concurrent.futures import ThreadPoolExecutor
+    env = {"header": "h", "netlist": "n", "vdd": 1.8, "corner": "tt"}
+    (tmp_path / "phase_noise").mkdir()
+    monkeypatch.setattr(phase_noise, "estimate", canned_estimate)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        figures = phase_noise.start_model_figures(env, tmp_path, 5, 152, pool)
+        with pytest.raises(MeasureError, match="transfer.csv: no such file"):
+            figures()
+
+    def failing(*arguments):
+        raise MeasureError("ring0n does not oscillate")
+
+    monkeypatch.setattr(phase_noise, "estimate", failing)
+    (tmp_path / "transfer.csv").write_text("tone_hz,magnitude,phase_deg\n1e6,0.9,-20\n1e7,0.1,-80\n")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        figures = phase_noise.start_model_figures(env, tmp_path, 5, 152, pool)
+        with pytest.raises(MeasureError, match="does not oscillate"):
+            figures()
+    assert "pn_1mhz_dbc" not in capsys.readouterr().out

@@ -24,6 +24,28 @@ def test_wait_with_usage_times_out_and_gives_the_exit_code():
     assert spicerun.wait_with_usage(failing, 30)[0] == 3
 
 
+def test_wait_with_usage_without_a_bound_waits_for_the_child():
+    busy = subprocess.Popen([sys.executable, "-c", "import time\nend = time.process_time() + 0.4\n"
+                             "while time.process_time() < end: pass\nraise SystemExit(4)"])
+    code, seconds = spicerun.wait_with_usage(busy, None)
+    assert code == 4 and busy.returncode == 4
+    assert 0.35 < seconds < 0.8
+
+
+def test_run_without_a_bound_runs_the_deck_and_still_fails_a_bad_one(tmp_path, monkeypatch):
+    monkeypatch.setattr(spicerun, "RUN_CPU_SECONDS", {})
+    deck = tmp_path / "divider.sp"
+    deck.write_text("divider\nr1 a b 1k\nr2 b 0 1k\nv1 a 0 1\n.control\nset num_threads=1\nop\n"
+                    "print v(b)\n.endc\n.end\n")
+    seconds = spicerun.run(str(deck), str(tmp_path / "divider.log"), None)
+    assert spicerun.RUN_CPU_SECONDS["divider"] == seconds and seconds >= 0
+    assert "v(b) = 5.000000e-01" in (tmp_path / "divider.log").read_text()
+    bad = tmp_path / "broken.sp"
+    bad.write_text("broken\nx1 a 0 nothing_here\n.control\nset num_threads=1\nop\n.endc\n.end\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.run(str(bad), str(tmp_path / "broken.log"), None)
+
+
 def test_run_keeps_the_cpu_of_each_deck_and_fails_a_bad_one(tmp_path, monkeypatch):
     monkeypatch.setattr(spicerun, "RUN_CPU_SECONDS", {})
     deck = tmp_path / "divider.sp"

@@ -96,10 +96,17 @@ This runs the two passes of the behavioural run on a mixed top, with the named g
 
 ## Transistor loop bench
 
-The bench loop (`python3 benches/loop.py`, run by `signoff sim signoff/hasten.toml loop --corner C` or `make loop` at tt) puts every leaf block on transistors around the co-simulated RTL. It first measures a band table on the analog top through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the bands at fine 128 that a bisection needs to find the band nearest 800 MHz, band 0 and that band's neighbours, then five fine codes in that band) and interpolates the preset fine code for 800 MHz. The model's passes record the band bus, and a pass that reads a band that was not measured fails the comparison. Each band runs in a transient of its own from the last time point of a 60 ns run of band 0, so that no bottom plate of the bank is read while it settles from a band change (doc/notes/band-table-settling.md), and the bench prints the table's CPU minutes as table_cpu_minutes. The loop itself is one transistor pass from those preset codes at N = 16. benches/band_table.py holds the table decks, benches/loop.py the run, and benches/loop_figures.py the figures read from its waveforms.
+The bench loop (`python3 benches/loop.py`, run by `signoff sim signoff/hasten.toml loop --corner C` or `make loop` at tt) puts every leaf block on transistors around the co-simulated RTL. It first measures a band table on the analog top through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the bands at fine 128 that a bisection needs to find the band nearest 800 MHz, band 0 and that band's neighbours, then five fine codes in that band) and interpolates the preset fine code for 800 MHz. Each band runs in a transient of its own from the last time point of a 60 ns run of band 0, so that no bottom plate of the bank is read while it settles from a band change (doc/notes/band-table-settling.md), and the bench prints the table's CPU minutes as table_cpu_minutes. benches/band_table.py holds the table decks, benches/loop.py the runs, and benches/loop_figures.py the figures read from their waveforms.
 
-That pass runs ngspice as a shared library (benches/ngshared.py) so that it can pause, alter a source and resume. The reference is a PULSE source, and the logic starts as in the other decks: reset, CODES, then CTRL with preset and a BIAS_SETTLE of 32 cycles. The run first pauses two and a half cycles before the first reference edge that ACQUIRE samples. There it checks from the recorded state when BIAS_SETTLE began, measures the delay of the kit buffer that drives the detector's reference input from the last reference edge, predicts the divided clock's edge nearest the buffered reference edge from its last four periods, and works out the shift of the reference (within half a period) that leaves the divided clock 300 ps late at the detector's inputs. The buffer takes about 130 ps at tt and 200 ps at ss, which a step set at the source would lose. The shift is made in two halves, one in each of the two low phases before the edge, by altering the PULSE delay while the run is paused, so no reference edge is cut short. The second half is corrected with a fresh prediction at its own pause, because the DCO can still be drifting slightly.
+The whole loop on transistors, from the preset codes and the 300 ps step through lock and the 60-cycle TIE window, takes about 160 reference cycles, which ran past 80 CPU minutes a corner on the hosts of late 2026 (doc/notes/loop-two-runs.md). The bench therefore makes the two runs that the specification allows in its place, and each figure it prints says which run made it.
 
-A breakpoint on the recorded lock then pauses the run where lock first rises. The TIE window starts there and lasts 60 reference cycles, and the run ends with it. locked is 1 only if lock stays high through the whole window. tie_cycles counts the rising reference edges at the detector inside the window at which the logic's lock output was high (`loop_figures.tie_cycles`). The sequencer moves lock on the falling edge, so each rising edge reads it settled. A window that lock leaves for five edges gives 55, and one cut short by the end of the run counts only the edges it holds. The bench prints the figures of the rows (locked, tie_pp_ps, tie_cycles, power_mw) and lock_cycles, the start phase error at the detector's inputs (start_phase_error_ps, and the bench fails if it is more than 10 ps from 300 ps), the preset codes, the final integrator and the locked integrator (its time average over the window), the simulated time and the CPU minutes of the transistor part. Before the transistor pass it measures the fine DAC's bit weights and the detector's decision point and latency, and after it runs the loop model from the same codes and step and prints settle_error_pct (the model page describes both). A run that never locks ends 250 cycles after the step, and its TIE is taken over the last 60 cycles, where one can be found. While it runs, the bench writes the simulated time, the sequencer's state, lock and the fine code every 0.2 us of simulated time to progress.txt in its run folder, read from ngspice's status callback, and `make loop` shows that file until signoff prints the figures.
+* The run started in lock is on transistors. Its logic is benches/hasten_ctrl_cosim_locked.sv, the RTL under a wrapper that runs it on fast clocks of the deck (a 420 ps reference and fmon at N/8 of it) until 105 ns. On them it is reset, gets the same CODES and CTRL writes as in the other decks and walks the preset ladder to LOCK on a sign pattern in runs of two, which leaves the integrator on the preset fine code. Until then the analog top sees the preset codes and bias_en high, and the bias block's enable buffer is driven from the supply, so that the bias is on at the operating point as it is in a loop that has been locked for a while. At 105 ns, in a low phase of the deck's reference, the logic takes the deck's reference and fmon and stays in LOCK on the sign pattern. The run pauses two and a half cycles before reference edge 9 and moves the reference in two halves as the whole run does (below), so that at edge 9 the divided clock sits at the detector's decision point that the detector bench gives (detector_offset_ps). From edge 9 on the detector's sign drives the logic for the 60-cycle window. The preset fine code comes from a short probe of the same deck before it, a batch run of its own up to that pause, which measures the DCO at the table's code and moves the code along the table's curve by the offset it finds. The block fits run beside the probe, and the run in lock waits for them because it needs the decision point.
+* The settling run is the loop model from the preset codes and the 300 ps step (model/agreement.py), on the behavioural oscillator and dividers fitted at the corner to its own block simulations, with the model's frequency offset set so that its locked integrator matches the transistor run's. It gives the lock and the cycles to lock.
 
-The whole pass takes 50 steps a DCO cycle. `make loop-steps` runs the tt bench and then the same run with a marker that holds 200 steps a DCO cycle from the first sample of ACQUIRE on, so the two are the same run up to that edge. The finer run takes its step from there rather than from lock, because the time step moves the ring's frequency by about 0.1 % (a few LSB), which a locked loop sees as a frequency step and loses lock over.
+locked is 1 only if the settling run reaches and holds lock and the transistor run holds lock from the handover to the end of its window, with N output edges in every divided period of the window and every clear decision corrected the right way, with at least one such decision in the first ten cycles and decisions of both signs over the window. A decision is clear where the phase error at the detector's inputs lies more than 10 ps from the detector's decision point, which the detector bench gives (detector_offset_ps), and it is corrected the right way where the fine code that the logic sets on the next falling edge lies on the side of the integrator that shrinks the error (a lower code where the divided clock was late, since the DCO is faster at lower codes). tie_pp_ps, tie_cycles and power_mw are read over the window of the transistor run, the 60 cycles about the reference edges from the one where the loop closed. The bench prints these with the counts of decisions and errors (in_lock_*), the phase error at the closing edge, the probe's frequency, both fine codes, the settling run's lock cycles (settling_lock_cycles), the simulated time and the CPU minutes. It does not print settle_error_pct, because the settling after the step is not run on transistors, so model_agreement is judged only by the whole run (`make loop-whole`).
+
+The whole run stays a make target (`make loop-whole`, `python3 benches/loop.py --whole` with signoff's environment). It is one transistor pass from the preset codes at N = 16, and it runs ngspice as a shared library (benches/ngshared.py) so that it can pause, alter a source and resume. The reference is a PULSE source, and the logic starts as in the other decks: reset, CODES, then CTRL with preset and a BIAS_SETTLE of 32 cycles. The run first pauses two and a half cycles before the first reference edge that ACQUIRE samples. There it checks from the recorded state when BIAS_SETTLE began, measures the delay of the kit buffer that drives the detector's reference input from the last reference edge, predicts the divided clock's edge nearest the buffered reference edge from its last four periods, and works out the shift of the reference (within half a period) that leaves the divided clock 300 ps late at the detector's inputs. The buffer takes about 130 ps at tt and 200 ps at ss, which a step set at the source would lose. The shift is made in two halves, one in each of the two low phases before the edge, by altering the PULSE delay while the run is paused, so no reference edge is cut short. The second half is corrected with a fresh prediction at its own pause, because the DCO can still be drifting slightly.
+
+In the whole run a breakpoint on the recorded lock then pauses the run where lock first rises. The TIE window starts there and lasts 60 reference cycles, and the run ends with it. locked is 1 only if lock stays high through the whole window. tie_cycles counts the rising reference edges at the detector inside the window at which the logic's lock output was high (`loop_figures.tie_cycles`). The sequencer moves lock on the falling edge, so each rising edge reads it settled. A window that lock leaves for five edges gives 55, and one cut short by the end of the run counts only the edges it holds. The whole run prints the figures of the rows (locked, tie_pp_ps, tie_cycles, power_mw) and lock_cycles, the start phase error at the detector's inputs (start_phase_error_ps, and the run fails if it is more than 10 ps from 300 ps), the preset codes, the final integrator and the locked integrator (its time average over the window), the simulated time and the CPU minutes of the transistor part. Beside the transistor pass it measures the fine DAC's bit weights and the detector's decision point and latency, and after it runs the loop model from the same codes and step and prints settle_error_pct (the model page describes both). The model's passes record the band bus, and a pass that reads a band that was not measured fails the comparison. A run that never locks ends 250 cycles after the step, and its TIE is taken over the last 60 cycles, where one can be found. While either form runs, the bench writes the simulated time, the sequencer's state, lock and the fine code every 0.2 us of simulated time to progress.txt in its run folder, read from ngspice's status callback, and `make loop` shows that file until signoff prints the figures.
+
+Both forms take 50 steps a DCO cycle. `make loop-steps` runs the whole run at tt and then the same run with a marker that holds 200 steps a DCO cycle from the first sample of ACQUIRE on, so the two are the same run up to that edge. The finer run takes its step from there rather than from lock, because the time step moves the ring's frequency by about 0.1 % (a few LSB), which a locked loop sees as a frequency step and loses lock over.

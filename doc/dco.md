@@ -144,7 +144,7 @@ Scratch runs of dco_core alone, with vtune from an ideal source in 0.1 V steps a
 
 benches/dco.sp holds the bench's circuit. Each band code reaches the core through a kit buffer from a PWL source, and outp and outn load the divider, prescaler and output buffer as in the analog top. The bias block and the fine DAC drive vtune, with all eight code bits switched together between codes 0 and 255 through kit buffers. benches/dco_bench.py, a command bench, adds the header and runs it.
 
-A bottom plate that a band change turns off starts at ground and needs about 60 ns at ss to reach the node's mean within 0.1 LSB, so the bench reads no band after another in one transient (doc/notes/band-table-settling.md). At each fine end it first holds band 0, with every plate off, for 60 ns. The ring is started there by a small differential offset in .ic, because a noiseless simulation can hold its symmetric operating point for up to 250 ns, and the 40 bottom plates start at 0.9 V, which keeps the operating point clear of the ties' model trouble. Every band then runs in a transient of its own from that run's last time point (uic), with its code from t = 0. The plates that it turns on reach ground through their switches within tens of ps, and the others start settled. A band runs for one period of a slow estimate (780 MHz at band 0, 9.5 % slower a band, below every corner at both fine ends) and is measured over the next 2.6, with the time step of a fiftieth of its group's fastest period at ff (12, 18 and 26 ps for bands 0 to 7, 8 to 17 and 18 to 31). benches/dco_post.py reads the 64 waveform files, takes the rising and falling crossings of outp - outn in each window (at least 5, or it fails), and the bench prints f_low_mhz, f_high_mhz, overlap_pct (benches/measure.py's band_overlap_pct, the least overlap of adjacent bands that both reach into 600 to 800 MHz, as a share of the smaller of the two bands' fine ranges, with a gap inside that range counted as a negative overlap) and dco_power_mw. `make crossings` reruns it with the kit's res and cap set against the process through benches/rescap_crossing.py --command. A run took 7.13, 6.82 and 8.18 CPU minutes at tt, ss and ff on a shared machine, against about 7.5 at ff for the deck before.
+A bottom plate that a band change turns off starts at ground and needs about 60 ns at ss to reach the node's mean within 0.1 LSB, so the bench reads no band after another in one transient (doc/notes/band-table-settling.md). At each fine end it first holds band 0, with every plate off, for 25 ns from the operating point, and reads band 0 over the last 5 ns. The ring is started there by a small differential offset in .ic, because a noiseless simulation can hold its symmetric operating point for up to 250 ns, and the 40 bottom plates start at 0.9 V, which keeps the operating point clear of the ties' model trouble. Every other band then runs in a transient of its own from that run's last time point (uic), with its code from t = 0. The plates that it turns on reach ground through their switches within tens of ps, and the others start settled. It runs for one period of a slow estimate of its frequency and is measured over the next 2.6, with the time step of a fiftieth of a fast estimate's period. At code 0 the estimates come from band 0 for bands 1 to 15 and from band 15 for the others, and at code 255 from the same band at code 0. A band that reads outside its estimates fails the bench (doc/notes/dco-bench-runtime.md). benches/dco_post.py reads the 64 waveform files, takes the rising and falling crossings of outp - outn in each window (at least 5, or it fails), and the bench prints f_low_mhz, f_high_mhz, overlap_pct (benches/measure.py's band_overlap_pct, the least overlap of adjacent bands that both reach into 600 to 800 MHz, as a share of the smaller of the two bands' fine ranges, with a gap inside that range counted as a negative overlap) and dco_power_mw. `make crossings` reruns it with the kit's res and cap set against the process through benches/rescap_crossing.py --command. A run took 9.34, 10.2 and 11.0 CPU minutes at tt, ss and ff beside other work, against 21.3, 17.0 and 21.0 for the bench before (doc/notes/dco-bench-runtime.md).
 
 ## Layout
 

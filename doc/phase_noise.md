@@ -1,6 +1,6 @@
 # DCO phase noise
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the DCO's phase noise and the loop's random jitter are estimates from simulated sensitivities and device noise, in the manner of Hajimiri's time-variant model. `model/phase_noise.py` runs the transistor core (dco_core with its stages and banks, the bias block and fine DAC driving vtune, the taps loaded as in the settle bench) at one band and fine code. The model bench calls it at the end of its run at every corner, with the band and preset fine code that it chose for 800 MHz, so the estimate and the jitter transfer come from the same run.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the DCO's phase noise and the loop's random jitter are estimates from simulated sensitivities and device noise, in the manner of Hajimiri's time-variant model. `model/phase_noise.py` runs the transistor core (dco_core with its stages and banks, the bias block and fine DAC driving vtune, the taps loaded as in the settle bench) at one band and fine code. The model bench starts it at every corner once it has chosen the band and preset fine code for 800 MHz, runs it beside its own runs, and prints its figures at the end, so the estimate and the jitter transfer come from the same run.
 
 ## Method
 

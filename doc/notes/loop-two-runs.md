@@ -1,0 +1,48 @@
+# Loop bench in two runs
+
+## What failed
+
+The CI run after commit 8dafeb6 did not finish within its 7200 s. A clean-clone `.ci/run` of the
+same commit on this project's 8-core host (empty HOME, `/usr/bin/time -v`) took 130.6 minutes wall
+and 740 CPU minutes and ended SIGNOFF FAIL on time bounds alone. In it the whole transistor loop
+took 80.5 and 74.2 CPU minutes at tt and ss (60.9 and 56.7 for the transistor pass, about 21 s a
+reference cycle), and at ff signoff stopped it at its 100 minutes, at 3.05 us simulated, after lock
+and before the end of the window. The same passes took 27.0, 25.5 and 34.9 CPU minutes in the
+clean-clone run of c7beb48, so the host ran them about three times slower.
+
+## Cause
+
+The whole run simulates about 160 reference cycles on transistors at every corner: the register
+writes and the 32 cycles of BIAS_SETTLE, 60 to 100 cycles from the 300 ps step to lock, and the
+60-cycle TIE window. Only the window gives the transistor rows their TIE and power. The loop bench
+at ff was the longest bench of the spec stage and set the run's wall time.
+
+## Fix
+
+The bench makes the specification's two runs in place of the whole run at every corner
+(doc/cosim.md gives both). The settling from the preset codes and the 300 ps step runs on the loop
+model fitted at the corner, and the transistor run starts in lock. Its logic is the RTL under a
+wrapper (benches/hasten_ctrl_cosim_locked.sv) that walks the preset ladder to LOCK on fast clocks of
+the deck in the first 101 ns, while the analog top already sees the preset codes and the bias is on
+from the operating point. The loop closes on the detector at reference edge 9 and runs the 60-cycle
+window from there, so the transistor run is 70 cycles.
+
+A first attempt timed the fast clocks with delays inside the wrapper (Verilator's --timing). In
+the loop deck the logic never left its held outputs, because those delays did not run under
+d_cosim there, so the transistor run at tt held its codes for 1.41 us and its detector gave the
+same sign at every edge while the phase drifted. The fast clocks are now PWL sources of the deck.
+A sign pattern that starts with two early signs left the integrator 2 LSB above the preset code at
+the handover, after the gear shifts of the ladder. Starting it one sign later leaves it on the code
+(tests/cases/locked_wrapper_tb.sv checks it).
+
+The probe that sets the start code first ran in the bench's own process, before the run in lock.
+libngspice kept the logic library of the probe for the rest of the process, so at ff the run
+started at the table's code 88 rather than the probe's 78 (797.25 MHz at 88), and with the DCO
+0.34 % slow the phase slipped about 65 ps a cycle from the closing edge until a run of equal signs
+dropped lock 16 cycles later. The probe is now a batch run of its own. At tt the loop first closed
+with the divided clock on the reference edge, about 18 ps late of the decision point, and the
+window's TIE of 37.8 ps held the approach from there (`signoff sim signoff/hasten.toml loop --corner
+tt`, working tree). It now closes at the detector bench's decision point.
+
+The whole run stays a make target (`make loop-whole`), and model_agreement, which compares the
+settling of the model with that of the transistors, is judged only there.
