@@ -2,6 +2,7 @@
 
 import ctypes
 import ctypes.util
+import os
 import re
 
 import numpy as np
@@ -27,6 +28,17 @@ class _VectorInfo(ctypes.Structure):
 _SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+def start_up_lines(folder):
+    """The commands of the .spiceinit in folder that a batch ngspice would read; none without one."""
+    if not folder:
+        return []
+    path = os.path.join(folder, ".spiceinit")
+    if not os.path.isfile(path):
+        return []
+    with open(path) as handle:
+        return [line.strip() for line in handle if line.strip() and not line.lstrip().startswith("*")]
 
 
 def fatal_lines(lines):
@@ -56,6 +68,11 @@ class Ngspice:
         self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self._lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self._lib.ngSpice_Init(*self._callbacks, None, None, None, None)
+
+        # libngspice reads no .spiceinit, so the one that signoff writes for batch runs (ngbehavior=hsa
+        # among others, which moves the ring's frequency by 0.3 % at ff) is run here line by line
+        for line in start_up_lines(os.environ.get("SPICE_USERINIT_DIR")):
+            self.command(line)
 
     def _on_char(self, text, ident, user):
         line = text.decode(errors="replace")

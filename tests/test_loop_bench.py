@@ -735,3 +735,12 @@ def test_first_cycles_need_ten_cycles_after_the_close():
     errors = ERRORS[:8]
     with pytest.raises(loop.BenchError):
         loop.first_cycles(in_lock_data(errors, [0] * 8, stop=200e-9), 1.8, 10e-9, 0.0)
+
+
+def test_start_up_lines_are_those_of_the_batch_runs(tmp_path):
+    import ngshared
+
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n\n* kit behaviour\nset ngbehavior=hsa\n")
+    assert ngshared.start_up_lines(str(tmp_path)) == ["set num_threads=1", "set ngbehavior=hsa"]
+    assert ngshared.start_up_lines(str(tmp_path / "none")) == []
+    assert ngshared.start_up_lines(None) == []

@@ -39,7 +39,13 @@ The probe that sets the start code first ran in the bench's own process, before 
 libngspice kept the logic library of the probe for the rest of the process, so at ff the run
 started at the table's code 88 rather than the probe's 78 (797.25 MHz at 88), and with the DCO
 0.34 % slow the phase slipped about 65 ps a cycle from the closing edge until a run of equal signs
-dropped lock 16 cycles later. The probe is now a batch run of its own. At tt the loop first closed
+dropped lock 16 cycles later. The probe is now a batch run of its own. That probe read 799.93 MHz at code 88 at ff, where the
+probe in the bench's process had read 797.25: libngspice reads no .spiceinit, so the runs in the
+bench's process had run without the start-up file that signoff writes for its batch runs
+(ngbehavior=hsa among others). benches/ngshared.py now runs that file's lines when it starts, so
+the run in lock, the whole run and the model's passes see what the batch decks see. The whole runs
+on record (README) were made without it, and at ff their lock code of 77 against the table's 88
+comes from this. At tt the loop first closed
 with the divided clock on the reference edge, about 18 ps late of the decision point, and the
 window's TIE of 37.8 ps held the approach from there (`signoff sim signoff/hasten.toml loop --corner
 tt`, working tree). It now closes at the detector bench's decision point.
