@@ -55,8 +55,8 @@ PERIOD_EDGES = 4
 HANDOVER = loopdeck.HANDOVER
 CLOSE_EDGE = 9
 FIRST_CYCLES = 10
-# a decision counts once its phase error lies this far from the detector's decision point, the
-# resolution window that the detector rows allow
+# a sign is judged against the phase error once the error lies this far from the detector bench's
+# decision point, the resolution window that the detector rows allow
 DECISION_MARGIN = 10e-12
 
 # progress lines, in the run folder, while the transistor run goes on
@@ -455,10 +455,12 @@ def in_lock_run(env, band, fine, decision, tag="in_lock"):
 
 
 def first_cycles(data, vdd, t_close, decision, cycles=FIRST_CYCLES):
-    """Count and correction over the first cycles after the loop closes at the detector's edge t_close:
-    the output edges in each divided period, and for each edge whose phase error lies more than
-    DECISION_MARGIN from the detector's decision point, whether the fine code set on the next falling edge lies on the side of the integrator that
-    shrinks the error (a late divided clock needs a faster DCO, which is a lower fine code)."""
+    """Count, signs and correction over the first cycles after the loop closes at the detector's edge
+    t_close: the output edges in each divided period; the detector's sign at each edge whose phase
+    error lies more than DECISION_MARGIN from the decision point, against that error; and at every
+    edge the fine code set on the next falling edge against the integrator. The logic sets
+    floor(I) + 1 after an early sign (a slower DCO) and floor(I) after a late one, so the code must
+    lie above I after an early sign and not above it after a late one."""
     times = np.asarray(data["time"], dtype=float)
     divided = measure.crossings(times, data["v(xana.div)"], vdd / 2, "rise")
     output = measure.crossings(times, data["v(clk_out)"], vdd / 2, "rise")
@@ -467,27 +469,23 @@ def first_cycles(data, vdd, t_close, decision, cycles=FIRST_CYCLES):
         raise BenchError(f"{divided.size} divided edges after the loop closed, fewer than {cycles + 1}")
     counts = [int(np.count_nonzero((output >= start) & (output < end))) for start, end in zip(divided[:-1], divided[1:])]
     refs, errors = measure.phase_errors(data, vdd)
-    chosen = (refs >= t_close - T_REF / 4)
-    refs, errors = refs[chosen][:cycles], errors[chosen][:cycles]
-    if refs.size < cycles:
-        raise BenchError(f"{refs.size} phase errors after the loop closed, fewer than {cycles}")
+    chosen = refs >= t_close - T_REF / 4
+    if np.count_nonzero(chosen) < cycles + 1:
+        raise BenchError(f"{np.count_nonzero(chosen)} reference edges after the loop closed, fewer than {cycles + 1}")
+    refs, errors = refs[chosen][:cycles + 1], errors[chosen][:cycles]
+    early = measure.edge_signs(data, vdd, refs)
     fine = loopdeck.read_fine(data)
     integrator = loopdeck.read_integrator(data)
-    wrong, late, early = 0, 0, 0
-    for t_ref, error in zip(refs, errors):
-        error -= decision
-        if abs(error) <= DECISION_MARGIN:
-            continue
+    sign_errors, correction_errors = 0, 0
+    for t_ref, error, is_early in zip(refs, errors, early):
+        if abs(error - decision) > DECISION_MARGIN:
+            sign_errors += int(is_early != (error < decision))
         index = min(np.searchsorted(times, t_ref + 0.75 * T_REF), times.size - 1)
         side = fine[index] - integrator[index]
-        if error > 0:
-            late += 1
-            wrong += int(not side < 0)
-        else:
-            early += 1
-            wrong += int(not side > 0)
+        correction_errors += int(not side > 0) if is_early else int(side > 0)
     return {"counts": counts, "count_errors": sum(count != N for count in counts),
-            "correction_errors": wrong, "late_decisions": late, "early_decisions": early}
+            "sign_errors": sign_errors, "correction_errors": correction_errors,
+            "late_decisions": int(np.count_nonzero(~early)), "early_decisions": int(np.count_nonzero(early))}
 
 
 def reached(spice, t_pause):
@@ -599,8 +597,8 @@ def two_runs(env):
     """The transistor run started in lock, with the model's block fits beside it, then the settling run
     from the preset codes and the phase step on the model fitted to them. locked needs both: the
     settling run reaching and holding lock, and the transistor run holding it through its window with
-    N output edges in each divided period and every clear decision corrected the right way, with at
-    least one such decision in the first FIRST_CYCLES cycles and decisions of both signs in the window."""
+    N output edges in each divided period, every clear sign of the detector right and every sign
+    corrected the right way, with signs of both kinds in the first FIRST_CYCLES cycles."""
     vdd = env["vdd"]
     bands, band, fine, points, table_minutes = preset_tables(env)
 
@@ -644,9 +642,10 @@ def two_runs(env):
     figures.update({
         "in_lock_held": held_figure,
         "in_lock_first_count_errors": first["count_errors"],
+        "in_lock_first_sign_errors": first["sign_errors"],
         "in_lock_first_correction_errors": first["correction_errors"],
-        "in_lock_first_decisions": first["late_decisions"] + first["early_decisions"],
         "in_lock_count_errors": window["count_errors"],
+        "in_lock_sign_errors": window["sign_errors"],
         "in_lock_correction_errors": window["correction_errors"],
         "in_lock_late_decisions": window["late_decisions"],
         "in_lock_early_decisions": window["early_decisions"],
@@ -677,10 +676,8 @@ def two_runs(env):
     model_comparison(env, band, fine, points, bands, weights, detector, lag, run)
     with open(settling) as handle:
         settled = json.load(handle)
-    shown = (first["count_errors"] == 0 and first["correction_errors"] == 0
-             and first["late_decisions"] + first["early_decisions"] > 0
-             and window["count_errors"] == 0 and window["correction_errors"] == 0
-             and window["late_decisions"] > 0 and window["early_decisions"] > 0)
+    shown = (window["count_errors"] == 0 and window["sign_errors"] == 0 and window["correction_errors"] == 0
+             and first["late_decisions"] > 0 and first["early_decisions"] > 0)
     print(f"locked = {int(settled['locked'] and held and shown)}")
 
 

@@ -683,9 +683,10 @@ def test_corrected_fine_follows_the_measured_offset():
     assert loop.corrected_fine(codes, frequencies, 160, 796e6) == pytest.approx(144, abs=1)
 
 
-def in_lock_data(errors, sides, decision=0.0, drop=None, stop=260e-9):
+def in_lock_data(errors, early, sides, drop=None, stop=260e-9):
     """A run closed at the reference edge at 10 ns + 20 ns k for k = 0..: divided edges errors[k] after
-    them, 16 output edges a divided period, and fine minus integrator sides[k] from the next falling edge."""
+    them, 16 output edges a divided period, the detector's sign high (early) from 2 ns after edge k
+    where early[k], and fine minus integrator sides[k] from the next falling edge."""
     refs = 10e-9 + T * np.arange(len(errors))
     divided = refs + np.asarray(errors)
     output = [start + (end - start) * index / 16 for start, end in zip(divided[:-1], divided[1:]) for index in range(16)]
@@ -694,47 +695,55 @@ def in_lock_data(errors, sides, decision=0.0, drop=None, stop=260e-9):
     t, ref = square(refs, stop)
     _, div = square(divided, stop)
     _, clock = square(output, stop, width=0.5e-9)
+    sign = np.zeros_like(t)
     integrator = np.full_like(t, 150.0)
     fine = np.full_like(t, 150.0)
-    for edge, side in zip(refs, sides):
+    for edge, is_early, side in zip(refs, early, sides):
+        sign[t >= edge + 2e-9] = 1.8 if is_early else 0.0
         fine[t >= edge + T / 2] = 150.0 + side
-    return {"time": t, "v(ref)": ref, "v(xana.div)": div, "v(clk_out)": clock, "fine": fine,
+    return {"time": t, "v(ref)": ref, "v(xana.div)": div, "v(clk_out)": clock, "v(sign)": sign, "fine": fine,
             "integrator": integrator}
 
 
 ERRORS = [30e-12, 25e-12, -30e-12, -20e-12, 5e-12, 40e-12, -40e-12, 15e-12, -15e-12, 30e-12, -30e-12, 20e-12]
+EARLY = [error < 0 for error in ERRORS]
+# the logic sets floor(I) + 1 after an early sign and floor(I) after a late one
+SIDES = [1.0 if early else 0.0 for early in EARLY]
 
 
-def test_first_cycles_counts_and_corrections():
-    # a late divided clock gets a lower fine code
-    sides = [-8 if error > 0 else 8 for error in ERRORS]
-    first = loop.first_cycles(in_lock_data(ERRORS, sides), 1.8, 10e-9, 0.0)
+def test_first_cycles_counts_signs_and_corrections():
+    first = loop.first_cycles(in_lock_data(ERRORS, EARLY, SIDES), 1.8, 10e-9, 0.0)
     assert first["counts"] == [16] * 10
-    assert first["count_errors"] == 0 and first["correction_errors"] == 0
-    # 5 ps lies inside the margin, so 9 of the 10 decisions count
-    assert (first["late_decisions"], first["early_decisions"]) == (5, 4)
+    assert (first["count_errors"], first["sign_errors"], first["correction_errors"]) == (0, 0, 0)
+    assert (first["late_decisions"], first["early_decisions"]) == (6, 4)
 
 
-def test_first_cycles_catch_a_swapped_correction_and_a_lost_edge():
-    sides = [8 if error > 0 else -8 for error in ERRORS]
-    assert loop.first_cycles(in_lock_data(ERRORS, sides), 1.8, 10e-9, 0.0)["correction_errors"] == 9
-    sides = [-8 if error > 0 else 8 for error in ERRORS]
-    first = loop.first_cycles(in_lock_data(ERRORS, sides, drop=40), 1.8, 10e-9, 0.0)
+def test_first_cycles_catch_a_swapped_correction_a_wrong_sign_and_a_lost_edge():
+    swapped = [0.0 if early else 1.0 for early in EARLY]
+    assert loop.first_cycles(in_lock_data(ERRORS, EARLY, swapped), 1.8, 10e-9, 0.0)["correction_errors"] == 10
+    # a late sign at -30 ps is wrong; at 5 ps, inside the margin, it is not judged
+    wrong = list(EARLY)
+    wrong[2], wrong[4] = False, True
+    sides = [1.0 if early else 0.0 for early in wrong]
+    first = loop.first_cycles(in_lock_data(ERRORS, wrong, sides), 1.8, 10e-9, 0.0)
+    assert (first["sign_errors"], first["correction_errors"]) == (1, 0)
+    first = loop.first_cycles(in_lock_data(ERRORS, EARLY, SIDES, drop=40), 1.8, 10e-9, 0.0)
     assert first["counts"][2] == 15 and first["count_errors"] == 1
 
 
-def test_first_cycles_judge_against_the_decision_point():
-    # with the decision point at -20 ps, 5 ps is late and -30, -20 and -15 ps lie inside the margin
-    sides = [-8 if error > -20e-12 else 8 for error in ERRORS]
-    first = loop.first_cycles(in_lock_data(ERRORS, sides), 1.8, 10e-9, -20e-12)
-    assert first["correction_errors"] == 0
-    assert (first["late_decisions"], first["early_decisions"]) == (6, 1)
+def test_first_cycles_judge_signs_against_the_decision_point():
+    # with the decision point at -20 ps the signs at -30 and -15 ps lie inside the margin
+    first = loop.first_cycles(in_lock_data(ERRORS, EARLY, SIDES), 1.8, 10e-9, -20e-12)
+    assert first["sign_errors"] == 0
+    # at -45 ps the early signs at -30, -20 and -15 ps are wrong, and -40 ps lies inside the margin
+    first = loop.first_cycles(in_lock_data(ERRORS, EARLY, SIDES), 1.8, 10e-9, -45e-12)
+    assert first["sign_errors"] == 3
 
 
 def test_first_cycles_need_ten_cycles_after_the_close():
     errors = ERRORS[:8]
     with pytest.raises(loop.BenchError):
-        loop.first_cycles(in_lock_data(errors, [0] * 8, stop=200e-9), 1.8, 10e-9, 0.0)
+        loop.first_cycles(in_lock_data(errors, EARLY[:8], SIDES[:8], stop=200e-9), 1.8, 10e-9, 0.0)
 
 
 def test_start_up_lines_are_those_of_the_batch_runs(tmp_path):

@@ -45,10 +45,20 @@ bench's process had run without the start-up file that signoff writes for its ba
 (ngbehavior=hsa among others). benches/ngshared.py now runs that file's lines when it starts, so
 the run in lock, the whole run and the model's passes see what the batch decks see. The whole runs
 on record (README) were made without it, and at ff their lock code of 77 against the table's 88
-comes from this. At tt the loop first closed
+fits the same offset. At tt the loop first closed
 with the divided clock on the reference edge, about 18 ps late of the decision point, and the
 window's TIE of 37.8 ps held the approach from there (`signoff sim signoff/hasten.toml loop --corner
 tt`, working tree). It now closes at the detector bench's decision point.
+
+In the clean-clone CI run of a63e462 every corner held lock through its window, but the bench gave
+locked = 0 at tt and ss. It then judged each correction by the phase error against the detector
+bench's decision point (-16.7 ps at tt, -21.4 ps at ss) with a 10 ps margin, while the loop
+centred on the detector's own point a few ps away. At tt no error passed the margin on the late
+side, so no late correction was seen, and at ss four corrections at errors just past the margin
+were counted wrong. The fine code also equals I after a late sign where I is a whole number, which
+the old rule called wrong. The bench now checks the correction against the detector's own sign and
+checks the sign against the error only where it is clear, and the same waveforms read that way
+give no error at tt and ss, with 30 late and 30 early signs at tt and 29 and 31 at ss.
 
 The whole run stays a make target (`make loop-whole`), and model_agreement, which compares the
 settling of the model with that of the transistors, is judged only there.
