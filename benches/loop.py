@@ -55,8 +55,8 @@ PERIOD_EDGES = 4
 HANDOVER = loopdeck.HANDOVER
 CLOSE_EDGE = 9
 FIRST_CYCLES = 10
-# a sign is judged against the phase error once the error lies this far from the detector bench's
-# decision point, the resolution window that the detector rows allow
+# a sign is judged against the phase error once the error lies this far from the decision point, the
+# resolution window that the detector rows allow
 DECISION_MARGIN = 10e-12
 
 # progress lines, in the run folder, while the transistor run goes on
@@ -457,7 +457,7 @@ def in_lock_run(env, band, fine, decision, tag="in_lock"):
 def first_cycles(data, vdd, t_close, decision, cycles=FIRST_CYCLES):
     """Count, signs and correction over the first cycles after the loop closes at the detector's edge
     t_close: the output edges in each divided period; the detector's sign at each edge whose phase
-    error lies more than DECISION_MARGIN from the decision point, against that error; and at every
+    error lies more than DECISION_MARGIN from the decision point (decision), against that error; and at every
     edge the fine code set on the next falling edge against the integrator. The logic sets
     floor(I) + 1 after an early sign (a slower DCO) and floor(I) after a late one, so the code must
     lie above I after an early sign and not above it after a late one."""
@@ -486,6 +486,22 @@ def first_cycles(data, vdd, t_close, decision, cycles=FIRST_CYCLES):
     return {"counts": counts, "count_errors": sum(count != N for count in counts),
             "sign_errors": sign_errors, "correction_errors": correction_errors,
             "late_decisions": int(np.count_nonzero(~early)), "early_decisions": int(np.count_nonzero(early))}
+
+
+def window_decision(data, vdd, t_close, cycles=WINDOW_CYCLES):
+    """The phase error at which the detector's signs split over the window from t_close, the split that
+    misreads the fewest signs."""
+    import agreement
+
+    refs, errors = measure.phase_errors(data, vdd)
+    chosen = refs >= t_close - T_REF / 4
+    if np.count_nonzero(chosen) < cycles + 1:
+        raise BenchError(f"{np.count_nonzero(chosen)} reference edges after the loop closed, fewer than {cycles + 1}")
+    refs, errors = refs[chosen][:cycles + 1], errors[chosen][:cycles]
+    try:
+        return agreement.decision_point(errors, measure.edge_signs(data, vdd, refs))
+    except agreement.AgreementError as error:
+        raise BenchError(f"no decision point in the window: {error}") from None
 
 
 def reached(spice, t_pause):
@@ -637,10 +653,14 @@ def two_runs(env):
            if held else None}
     figures = loop_figures.transistor_figures(data, vdd, run)
     held_figure = figures.pop("locked")
-    first = first_cycles(data, vdd, t_close, decision)
-    window = first_cycles(data, vdd, t_close, decision, WINDOW_CYCLES)
+    # The signs are judged about the point where this run's own detector splits them, which lay 15 ps
+    # from the detector bench's at ff in the clean-clone run of a63e462.
+    split = window_decision(data, vdd, t_close)
+    first = first_cycles(data, vdd, t_close, split)
+    window = first_cycles(data, vdd, t_close, split, WINDOW_CYCLES)
     figures.update({
         "in_lock_held": held_figure,
+        "in_lock_decision_ps": split * 1e12,
         "in_lock_first_count_errors": first["count_errors"],
         "in_lock_first_sign_errors": first["sign_errors"],
         "in_lock_first_correction_errors": first["correction_errors"],

@@ -740,6 +740,17 @@ def test_first_cycles_judge_signs_against_the_decision_point():
     assert first["sign_errors"] == 3
 
 
+def test_window_decision_splits_the_signs():
+    import sys
+    sys.path.insert(1, str(Path(__file__).resolve().parents[1] / "model"))
+    data = in_lock_data(ERRORS, EARLY, SIDES)
+    # every error under 0 reads early: the split lies midway between -15 and 5 ps
+    assert loop.window_decision(data, 1.8, 10e-9, cycles=10) == pytest.approx(-5e-12, abs=1.5e-12)
+    late = in_lock_data(ERRORS, [False] * len(ERRORS), SIDES)
+    with pytest.raises(loop.BenchError):
+        loop.window_decision(late, 1.8, 10e-9, cycles=10)
+
+
 def test_first_cycles_need_ten_cycles_after_the_close():
     errors = ERRORS[:8]
     with pytest.raises(loop.BenchError):

@@ -56,9 +56,13 @@ bench's decision point (-16.7 ps at tt, -21.4 ps at ss) with a 10 ps margin, whi
 centred on the detector's own point a few ps away. At tt no error passed the margin on the late
 side, so no late correction was seen, and at ss four corrections at errors just past the margin
 were counted wrong. The fine code also equals I after a late sign where I is a whole number, which
-the old rule called wrong. The bench now checks the correction against the detector's own sign and
-checks the sign against the error only where it is clear, and the same waveforms read that way
-give no error at tt and ss, with 30 late and 30 early signs at tt and 29 and 31 at ss.
+the old rule called wrong. The bench now checks the correction against the detector's own sign, and
+checks the sign against the error only where it lies more than 10 ps from the point at which the
+run's own signs split. At ff that point lay at 3.9 ps against the detector bench's -11.8 ps, where
+13 of the window's signs would have been called wrong, and at tt and ss at -21.0 and -19.9 ps.
+Read this way, the waveforms of that run give no count, sign or correction error at any corner,
+with 30 late and 30 early signs in the window at tt and ff and 29 and 31 at ss, and both kinds in
+the first ten cycles (5 and 5 at tt and ff, 4 and 6 at ss).
 
 The whole run stays a make target (`make loop-whole`), and model_agreement, which compares the
 settling of the model with that of the transistors, is judged only there.
