@@ -501,5 +501,12 @@ figure partly fitted to what it judges (R40), and a CI run close to its limit (R
        form is not needed while the whole run stays under 90 minutes. The run of c7beb48, the
        first with the extracted core in every bench (its parallel fingers folded by
        benches/fold.py), took 61 minutes wall and 314.0 CPU minutes, and the transistor runs 27.0,
-       25.5 and 34.9 CPU minutes; the run of c130c00 took 60 minutes and 319.8 CPU minutes. The
-       single transistor run still stands.
+       25.5 and 34.9 CPU minutes; the run of c130c00 took 60 minutes and 319.8 CPU minutes. On a
+       host about three times slower a thread, the clean-clone run of 8dafeb6 took 130.6 minutes
+       wall and 740 CPU minutes and its loop bench at ff passed 100 minutes, so since a1baf3e the
+       loop bench takes the two-run form at every corner (``doc/notes/loop-two-runs.md``).
+       Its first clean-clone run (a63e462, empty HOME, 8 cores) took 122 minutes wall and 692.7
+       CPU minutes: the hasten spec stage 5370 s with every bench finished, the faults 1544 s. It
+       ended SIGNOFF FAIL on lock_typical and lock_all_corners alone, from a rule of the run in
+       lock that 34241c0 mends. The loop bench at ff (86 minutes wall under a load of 10 to 20) and
+       the fault stage still keep the run over the 90 minutes aimed at.

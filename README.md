@@ -52,7 +52,7 @@ sensitivity function (doc/phase_noise.md).
 | limit_cycle_tie (loop.tie_pp_ps) | at most 50 ps | 27.6 | 35.4 | 24.4 | extracted core, RTL co-simulated | met |
 | tie_window (loop.tie_cycles, lock-high reference edges) | at least 60 | 60 | 60 | 60 | extracted core, RTL co-simulated | met |
 | power (loop.power_mw) | at most 14 mW | 8.22 | | | extracted core, in lock | met |
-| model_agreement (loop.settle_error_pct) | at most 20 % | 25.9 | 15.0 | 0 | model against transistors | missed at tt, pending after three attempts |
+| model_agreement (loop.settle_error_pct) | at most 20 % | 25.9 | 15.0 | 0 | model against transistors | missed at tt, pending after three attempts; not measured in CI since a1baf3e (two-run form) |
 | cold_lock (model.cold_lock_us) | at most 20 us | 11.7 | 11.64 | 11.74 | model | met |
 | cold_lock_stretch (model.cold_lock_us) | at most 12 us | 11.7 | 11.64 | 11.74 | model | stretch, met |
 | cold_lock_short (coldstart.cold_lock_us) | at most 20 us | 11.7 | 11.64 | 11.74 | model | met |
@@ -74,6 +74,22 @@ sensitivity function (doc/phase_noise.md).
 | flow_violations (flow.violations) | 0 | 0 | | | RTL through the flow | met |
 | setup_slack (flow.setup_slack_ns, worst of slow and fast) | at least 0 ns | 0.442 | | | RTL through the flow | met |
 | hold_slack (flow.hold_slack_ns, worst of slow and fast) | at least 0 ns | 0.094 | | | RTL through the flow | met |
+
+Since commit a1baf3e the loop bench makes the specification's two runs in place of the whole
+transistor run at every corner (doc/cosim.md, doc/notes/loop-two-runs.md): a transistor run started
+in lock, whose logic walks the preset ladder on fast clocks of the deck before its analog top's first
+cycles and whose loop closes on the detector at the detector bench's decision point for the 60-cycle
+window, and a settling run from the preset codes and the 300 ps step on the loop model fitted at the
+corner. In the clean-clone CI run of a63e462 the transistor run held lock through its window at
+tt, ss and ff, from fine 151, 120 and 88 (its probe read 800.01, 800.09 and 799.93 MHz there), with
+60 lock-high edges, a TIE of 27.3, 36.7 and 29.7 ps, and 8.22 mW at tt (6.31 and 10.92 mW at ss and
+ff), and the settling run locked 65.5, 67.5 and 64.5 cycles after the step. That run printed
+locked = 0 at every corner, because it judged each correction against the detector bench's
+decision point; read with the rule of 34241c0, its waveforms give no count, sign or correction
+error at any corner (doc/notes/loop-two-runs.md). The loop bench took 78.0, 72.5 and 86.0 minutes
+wall there (62.7, 57.3 and 76.3 CPU minutes, of which the run in lock 36.9, 32.8 and 41.7). model_agreement is not measured in CI since then, because the
+settling is not run on transistors there. The paragraph below and the loop rows of the table are
+the whole runs of c7beb48, which `make loop-whole` repeats at tt.
 
 The loop starts from the preset codes that its own band table gives (band 5 and fine 151 at tt,
 band 1 and 120 at ss, band 12 and 88 at ff) with the divided clock about 300 ps late at the
@@ -158,12 +174,12 @@ Two commands do the set-up and the work on a fresh machine that has the EDA tool
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages of requirements.txt, builds the co-simulated logic and the DCO core's layout and runs the closed loop on transistors at the typical corner, printing lock, TIE and power, then a last line naming every row not met and whether signoff/pending lists it; it fails only for a row that is not measured or a miss that is not listed |
+| `make loop` | installs the Python packages of requirements.txt, builds the co-simulated logic and the DCO core's layout and runs the loop bench at the typical corner as CI does (a transistor run started in lock and a settling run on the fitted model), printing lock, TIE and power, then a last line naming every row not met and whether signoff/pending lists it; it fails only for a row that is not measured or a miss that is not listed |
 | `make test` | what CI runs: the same set-up, the DCO core's layout, pytest, then `signoff run signoff/dco_core.toml` and `signoff run signoff/hasten.toml` whole |
 
 Other targets: `make layout` draws the DCO core into build/layout, `make layout-png` redraws doc/dco_core_layout.png from it, `make flow` runs the logic through the kit's stock OpenROAD flow into build/flow and
 prints violations, both slacks, cells, area and power, `make loop-behavioural` closes the same loop around behavioural analog blocks,
-`make loop-steps` repeats the tt loop with 200 steps a DCO cycle from ACQUIRE on,
+`make loop-whole` then runs the whole loop on transistors at tt from the preset codes and the 300 ps step, which gives model_agreement, and `make loop-steps` runs it twice, at 50 and at 200 steps a DCO cycle from ACQUIRE on,
 `make plots` redraws the PNGs in doc/ from the last runs, and `.ci/run` checks the machine's tools
 and runs `make test`. Every Python target installs requirements.txt (numpy, pytest and matplotlib)
 with pip first.

@@ -71,6 +71,12 @@ and 24.4 ps and the analog supply drew 8.22 mW at tt (6.31 and 10.92 mW at ss an
 spine included.
 These are noiseless runs, so the TIE is the limit cycle alone and no random jitter.
 
+Since a1baf3e CI makes the specification's two runs in place of that whole run (doc/cosim.md). In
+the clean-clone run of a63e462 the transistor run started in lock held lock through its 60-cycle
+window at tt, ss and ff with a peak-to-peak TIE of 27.3, 36.7 and 29.7 ps and 8.22 mW at tt (6.31
+and 10.92 mW at ss and ff), and the settling run on the fitted model locked 65.5, 67.5 and 64.5
+cycles after the step. The README gives what that run printed for lock.
+
 The power row (loop.power_mw) covers the analog top alone: every analog block, the output buffer
 and its 200 fF spine. The control logic's supply is not in it. The logic's own figure comes from its
 OpenROAD flow, in the next section.
