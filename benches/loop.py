@@ -391,9 +391,18 @@ def probe_frequency(env, band, fine, tag="in_lock_probe"):
     data = measure.read_wrdata(wave)
     spicerun.check_span(data, t_plan, wave)
     edges = measure.crossings(data["time"], data["v(xana.div)"], env["vdd"] / 2, "rise")
+    return divided_frequency(edges), seconds
+
+
+def divided_frequency(edges):
+    """The DCO's frequency, N over the mean of the divided clock's last PERIOD_EDGES periods."""
+    edges = np.asarray(edges, dtype=float)
     if edges.size < PERIOD_EDGES + 1:
         raise BenchError(f"the divided clock has {edges.size} rising edges in the probe, too few")
-    return N / float(np.mean(np.diff(edges[-PERIOD_EDGES - 1:]))), seconds
+    periods = np.diff(edges[-PERIOD_EDGES - 1:])
+    if not np.all(periods > 0):
+        raise BenchError("the divided clock's edges do not rise in time")
+    return N / float(np.mean(periods))
 
 
 def corrected_fine(codes, frequencies, fine, measured):

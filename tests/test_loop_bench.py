@@ -764,3 +764,14 @@ def test_start_up_lines_are_those_of_the_batch_runs(tmp_path):
     assert ngshared.start_up_lines(str(tmp_path)) == ["set num_threads=1", "set ngbehavior=hsa"]
     assert ngshared.start_up_lines(str(tmp_path / "none")) == []
     assert ngshared.start_up_lines(None) == []
+
+
+def test_divided_frequency_known_answer_from_the_last_periods():
+    # 20 ns periods after a slow start give 16 x 50 MHz; only the last four periods count
+    edges = [0.0, 25e-9, 45e-9, 65e-9, 85e-9, 105e-9]
+    assert loop.divided_frequency(edges) == pytest.approx(800e6)
+    assert loop.divided_frequency([0.0, 40e-9, 80e-9, 120e-9, 160e-9]) == pytest.approx(400e6)
+    with pytest.raises(loop.BenchError):
+        loop.divided_frequency(edges[:4])
+    with pytest.raises(loop.BenchError):
+        loop.divided_frequency(edges[::-1])

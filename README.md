@@ -80,10 +80,10 @@ transistor run at every corner (doc/cosim.md, doc/notes/loop-two-runs.md): a tra
 in lock, whose logic walks the preset ladder on fast clocks of the deck before its analog top's first
 cycles and whose loop closes on the detector at the detector bench's decision point for the 60-cycle
 window, and a settling run from the preset codes and the 300 ps step on the loop model fitted at the
-corner. In the clean-clone CI run of a63e462 the transistor run held lock through its window at
+corner. In the clean-clone CI run of a63e462 the transistor run (extracted core, the other blocks' schematics, the RTL co-simulated) held lock through its window at
 tt, ss and ff, from fine 151, 120 and 88 (its probe read 800.01, 800.09 and 799.93 MHz there), with
 60 lock-high edges, a TIE of 27.3, 36.7 and 29.7 ps, and 8.22 mW at tt (6.31 and 10.92 mW at ss and
-ff), and the settling run locked 65.5, 67.5 and 64.5 cycles after the step. That run printed
+ff), and the settling run (model) locked 65.5, 67.5 and 64.5 cycles after the step. That run printed
 locked = 0 at every corner, because it judged each correction against the detector bench's
 decision point; read with the rule of 34241c0, its waveforms give no count, sign or correction
 error at any corner (doc/notes/loop-two-runs.md). The loop bench took 78.0, 72.5 and 86.0 minutes
