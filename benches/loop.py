@@ -380,44 +380,23 @@ def plan_time():
     return loopdeck.FIRST_EDGE + (CLOSE_EDGE - SHIFT_PARTS - 0.5) * T_REF
 
 
-def probe_frequency(env, band, fine, tag="in_lock_probe"):
-    """The DCO's frequency at the codes held through the start of the run started in lock, from the
-    divided clock's last periods before the reference would be moved. It runs as a batch ngspice of its
-    own, since libngspice keeps the first logic library it loads for the rest of the process."""
-    t_plan = plan_time()
-    wave = os.path.join(env["folder"], f"{tag}.txt")
-    deck = in_lock_deck(env, band, fine, tag, t_plan, wave)
-    seconds = spicerun.run(deck, os.path.join(env["folder"], f"{tag}.log"), timeout_s=None)
-    data = measure.read_wrdata(wave)
-    spicerun.check_span(data, t_plan, wave)
-    edges = measure.crossings(data["time"], data["v(xana.div)"], env["vdd"] / 2, "rise")
-    return divided_frequency(edges), seconds
-
-
 def divided_frequency(edges):
     """The DCO's frequency, N over the mean of the divided clock's last PERIOD_EDGES periods."""
     edges = np.asarray(edges, dtype=float)
     if edges.size < PERIOD_EDGES + 1:
-        raise BenchError(f"the divided clock has {edges.size} rising edges in the probe, too few")
+        raise BenchError(f"the divided clock has {edges.size} rising edges before the first pause, too few")
     periods = np.diff(edges[-PERIOD_EDGES - 1:])
     if not np.all(periods > 0):
         raise BenchError("the divided clock's edges do not rise in time")
     return N / float(np.mean(periods))
 
 
-def corrected_fine(codes, frequencies, fine, measured):
-    """The fine code for the target once the table's curve is scaled to the frequency measured at fine."""
-    codes = np.asarray(codes, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    at_fine = np.interp(fine, codes, frequencies)
-    return choose_fine(codes, frequencies * measured / at_fine)
-
-
-def in_lock_run(env, band, fine, decision, tag="in_lock"):
-    """Transistors from the logic in LOCK at the given codes: the reference is moved so that the divided
-    clock meets it at the detector's decision point (decision, divided clock minus reference) at edge
-    CLOSE_EDGE, where the detector's sign closes the loop, and the run ends WINDOW_CYCLES + 1 cycles
-    later."""
+def in_lock_run(env, band, fine, decision_point, tag="in_lock"):
+    """Transistors from the logic in LOCK at the given codes: at the first pause the DCO's frequency is
+    read from the divided clock, and the reference is moved so that the divided clock meets it at the
+    detector's decision point (decision_point() gives it, divided clock minus reference) at edge
+    CLOSE_EDGE, where the detector's sign closes the loop. The run ends WINDOW_CYCLES + 1 cycles later.
+    Returns the waveforms, the closing edge, the reference's shift and the frequency at the pause."""
     vdd = env["vdd"]
     t_first = loopdeck.FIRST_EDGE + CLOSE_EDGE * T_REF
     t_stop = t_first + (WINDOW_CYCLES + 1) * T_REF
@@ -433,6 +412,10 @@ def in_lock_run(env, band, fine, decision, tag="in_lock"):
         delay = buffer_delay(measure.crossings(times, spice.vector("v(ref)"), vdd / 2, "rise"), times[-1])
         t_detector = t_first + delay
         edges = measure.crossings(times, spice.vector("v(xana.div)"), vdd / 2, "rise")
+        start_frequency = divided_frequency(edges)
+        decision = decision_point()
+        report(env, f"loop {env['corner']}: {start_frequency / 1e6:.2f} MHz at fine {fine}; the loop closes at "
+                    f"{decision * 1e12:.1f} ps")
         shift = reference_shift(t_detector, divided_edge_near(edges, t_detector), phase_error=decision)
 
         # the reference moves in parts, each in a low phase, the last from the divided clock predicted again
@@ -460,7 +443,7 @@ def in_lock_run(env, band, fine, decision, tag="in_lock"):
             spice.command(command)
     finally:
         spice.close()
-    return measure.read_wrdata(wave), t_first, shift
+    return measure.read_wrdata(wave), t_first, shift, start_frequency
 
 
 def first_cycles(data, vdd, t_close, decision, cycles=FIRST_CYCLES):
@@ -553,10 +536,20 @@ def cpu_seconds():
     return own_cpu_seconds() + spicerun.children_cpu_seconds()
 
 
+def table_cpu_seconds():
+    """CPU time of the finished table runs, whose decks are named table_, apart from the fits that may
+    run beside them."""
+    return sum(seconds for name, seconds in spicerun.RUN_CPU_SECONDS.items() if name.startswith("table_"))
+
+
+def fits_cpu_seconds():
+    """CPU time of every finished batch run that is not a table run: the block fits."""
+    return sum(seconds for name, seconds in spicerun.RUN_CPU_SECONDS.items() if not name.startswith("table_"))
+
+
 def preset_tables(env):
     """Band table to the band nearest the target and its neighbours, and the fine table in that band."""
     report(env, f"loop {env['corner']}: band table at fine 128, by bisection to the band nearest {F_TARGET / 1e6:g} MHz")
-    before = cpu_seconds()
     bands = band_table.BandTable(env)
     band, = bands.nearest([F_TARGET])
 
@@ -566,7 +559,7 @@ def preset_tables(env):
     report(env, f"loop {env['corner']}: fine table in band {band}")
     points = band_table.table_frequencies(env, [(band, code) for code in band_table.FINE_POINTS], "table_fine")
     fine = choose_fine(band_table.FINE_POINTS, points)
-    table_minutes = (cpu_seconds() - before) / 60
+    table_minutes = table_cpu_seconds() / 60
     report(env, f"loop {env['corner']}: preset band {band}, fine {fine}, tables took {table_minutes:.2f} CPU min")
     return bands, band, fine, points, table_minutes
 
@@ -619,34 +612,25 @@ def whole_run(env, window_steps):
 
 
 def two_runs(env):
-    """The transistor run started in lock, with the model's block fits beside it, then the settling run
-    from the preset codes and the phase step on the model fitted to them. locked needs both: the
+    """The transistor run started in lock, then the settling run from the preset codes and the phase
+    step on the model fitted to them. The model's block fits start first and run beside the tables and
+    the transistor run, which waits for the detector's fit at its first pause. locked needs both: the
     settling run reaching and holding lock, and the transistor run holding it through its window with
     N output edges in each divided period, every clear sign of the detector right and every sign
     corrected the right way, with signs of both kinds in the first FIRST_CYCLES cycles."""
     vdd = env["vdd"]
-    bands, band, fine, points, table_minutes = preset_tables(env)
-
-    report(env, f"loop {env['corner']}: probe of the codes held at the start, the model's block fits beside it")
-    children_before = spicerun.children_cpu_seconds()
     with ThreadPoolExecutor(max_workers=3) as pool:
         fits = fit.start_block_fits(env, pool)
-        measured, probe_seconds = probe_frequency(env, band, fine)
-        start_fine = corrected_fine(band_table.FINE_POINTS, points, fine, measured)
-        report(env, f"loop {env['corner']}: {measured / 1e6:.2f} MHz at fine {fine}, so the run in lock starts at "
-                    f"fine {start_fine}")
+        bands, band, fine, points, table_minutes = preset_tables(env)
+        # the loop closes with the divided clock at the decision point of the detector fit
+        report(env, f"loop {env['corner']}: the run in lock, the model's block fits beside it")
+        own_before = own_cpu_seconds()
+        data, t_first, shift, start_frequency = in_lock_run(env, band, fine, lambda: fits.detector()["offset"])
+        transistor_minutes = (own_cpu_seconds() - own_before) / 60
         weights, detector, lags = fits()
-    fits_minutes = (spicerun.children_cpu_seconds() - children_before - probe_seconds) / 60
+    fits_minutes = fits_cpu_seconds() / 60
     fit.print_parameters(weights, detector, env["corner"])
     lag = fit.print_lag(lags, env["corner"])
-    _, stand_in = fit.card_parameters(weights, detector, lag)
-
-    # the loop closes with the divided clock at the detector bench's decision point
-    decision = stand_in["detector_offset"]
-    report(env, f"loop {env['corner']}: the run in lock, closing at {decision * 1e12:.1f} ps")
-    own_before = own_cpu_seconds()
-    data, t_first, shift = in_lock_run(env, band, start_fine, decision)
-    transistor_minutes = (own_cpu_seconds() - own_before) / 60
 
     # the window from the edge where the loop closed
     times = data["time"]
@@ -681,11 +665,9 @@ def two_runs(env):
         "in_lock_close_error_ps": loop_figures.phase_error(data, vdd, t_close) * 1e12,
         "preset_band": band,
         "preset_fine": fine,
-        "probe_frequency_mhz": measured / 1e6,
-        "in_lock_fine": start_fine,
+        "start_frequency_mhz": start_frequency / 1e6,
         "table_cpu_minutes": table_minutes,
         "sim_time_us": times[-1] * 1e6,
-        "probe_cpu_minutes": probe_seconds / 60,
         "transistor_cpu_minutes": transistor_minutes,
         "fits_cpu_minutes": fits_minutes,
     })

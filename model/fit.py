@@ -485,14 +485,26 @@ def print_lag(lags, corner):
     return float(np.mean(lags))
 
 
+class BlockFits:
+    """The fine DAC sweep, the detector run and the fine path lag, started on a pool once the band 0
+    snapshot that the lag starts from is there. Called, it waits for the three and gives the DAC's bit
+    weights, the detector's parameters and the lags; detector() waits for the detector alone."""
+
+    def __init__(self, env, pool):
+        band_table.table_snapshot(env, "table_bands")
+        self._futures = (pool.submit(dac_weights, env), pool.submit(detector_parameters, env),
+                         pool.submit(fine_path_lag, env))
+
+    def detector(self):
+        return self._futures[1].result()
+
+    def __call__(self):
+        return tuple(future.result() for future in self._futures)
+
+
 def start_block_fits(env, pool):
-    """Start the fine DAC sweep, the detector run and the fine path lag on pool, once the band 0
-    snapshot that the lag starts from is there. Returns a function that waits for the three and
-    gives the DAC's bit weights, the detector's parameters and the lags."""
-    band_table.table_snapshot(env, "table_bands")
-    futures = (pool.submit(dac_weights, env), pool.submit(detector_parameters, env),
-               pool.submit(fine_path_lag, env))
-    return lambda: tuple(future.result() for future in futures)
+    """The three block fits, started on pool (BlockFits)."""
+    return BlockFits(env, pool)
 
 
 def card_parameters(weights, detector, lag):

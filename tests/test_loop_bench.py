@@ -674,15 +674,6 @@ def test_cpu_time_splits_this_process_from_its_children():
 
 
 # the run started in lock
-def test_corrected_fine_follows_the_measured_offset():
-    codes = [0, 64, 128, 192, 255]
-    frequencies = [844e6, 826e6, 808e6, 792e6, 776e6]
-    assert loop.corrected_fine(codes, frequencies, 160, 800e6) == 160
-    # 4 MHz fast at 160 moves the target 4 MHz down the curve, 16 codes at 0.25 MHz a code
-    assert loop.corrected_fine(codes, frequencies, 160, 804e6) == pytest.approx(176, abs=1)
-    assert loop.corrected_fine(codes, frequencies, 160, 796e6) == pytest.approx(144, abs=1)
-
-
 def in_lock_data(errors, early, sides, drop=None, stop=260e-9):
     """A run closed at the reference edge at 10 ns + 20 ns k for k = 0..: divided edges errors[k] after
     them, 16 output edges a divided period, the detector's sign high (early) from 2 ns after edge k

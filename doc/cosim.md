@@ -100,10 +100,10 @@ The bench loop (`python3 benches/loop.py`, run by `signoff sim signoff/hasten.to
 
 The whole loop on transistors, from the preset codes and the 300 ps step through lock and the 60-cycle TIE window, takes about 160 reference cycles, which ran past 80 CPU minutes a corner on the hosts of late 2026 (doc/notes/loop-two-runs.md). The bench therefore makes the two runs that the specification allows in its place, and each figure it prints says which run made it.
 
-* The run started in lock is on transistors. Its logic is benches/hasten_ctrl_cosim_locked.sv, the RTL under a wrapper that runs it on fast clocks of the deck (a 420 ps reference and fmon at N/8 of it) until 105 ns. On them it is reset, gets the same CODES and CTRL writes as in the other decks and walks the preset ladder to LOCK on a sign pattern in runs of two, which leaves the integrator on the preset fine code. Until then the analog top sees the preset codes and bias_en high, and the bias block's enable buffer is driven from the supply, so that the bias is on at the operating point as it is in a loop that has been locked for a while. At 105 ns, in a low phase of the deck's reference, the logic takes the deck's reference and fmon and stays in LOCK on the sign pattern. The run pauses two and a half cycles before reference edge 9 and moves the reference in two halves as the whole run does (below), so that at edge 9 the divided clock sits at the detector's decision point that the detector bench gives (detector_offset_ps). From edge 9 on the detector's sign drives the logic for the 60-cycle window. The preset fine code comes from a short probe of the same deck before it, a batch run of its own up to that pause, which measures the DCO at the table's code and moves the code along the table's curve by the offset it finds. The block fits run beside the probe, and the run in lock waits for them because it needs the decision point.
+* The run started in lock is on transistors. Its logic is benches/hasten_ctrl_cosim_locked.sv, the RTL under a wrapper that runs it on fast clocks of the deck (a 420 ps reference and fmon at N/8 of it) until 105 ns. On them it is reset, gets the same CODES and CTRL writes as in the other decks and walks the preset ladder to LOCK on a sign pattern in runs of two, which leaves the integrator on the preset fine code. Until then the analog top sees the preset codes and bias_en high, and the bias block's enable buffer is driven from the supply, so that the bias is on at the operating point as it is in a loop that has been locked for a while. At 105 ns, in a low phase of the deck's reference, the logic takes the deck's reference and fmon and stays in LOCK on the sign pattern. The run pauses two and a half cycles before reference edge 9 and moves the reference in two halves as the whole run does (below), so that at edge 9 the divided clock sits at the detector's decision point that the detector fit gives (detector_offset_ps). From edge 9 on the detector's sign drives the logic for the 60-cycle window. The run starts at the preset fine code of the table, and at that pause it prints the DCO's frequency there from the divided clock's last four periods (start_frequency_mhz). The block fits start before the tables and run beside them and the run in lock, which waits at its first pause for the detector fit alone.
 * The settling run is the loop model from the preset codes and the 300 ps step (model/agreement.py), on the behavioural oscillator and dividers fitted at the corner to its own block simulations, with the model's frequency offset set so that its locked integrator matches the transistor run's. It gives the lock and the cycles to lock.
 
-locked is 1 only if the settling run reaches and holds lock and the transistor run holds lock from the handover to the end of its window, with N output edges in every divided period of the window, every clear sign of the detector right, every sign corrected the right way, and signs of both kinds in the first ten cycles. A sign is clear where the phase error at the detector's inputs lies more than 10 ps from the point at which the run's own signs split over the window (the split that misreads the fewest, in_lock_decision_ps), and it is right where it calls the divided clock early exactly when the error lies below that point. That point lay within 5 ps of the detector bench's at tt and ss in the clean-clone run of a63e462 but 15.7 ps from it at ff (3.9 against -11.8 ps), so the bench's point is used only to aim the closing edge. A sign is corrected the right way where the fine code that the logic sets on the next falling edge lies above the integrator after an early sign and not above it after a late one, since in the tracking gear (Kp of 1) the logic sets floor(I) + 1 after an early sign (a slower DCO) and floor(I) after a late one. tie_pp_ps, tie_cycles and power_mw are read over the window of the transistor run, the 60 cycles about the reference edges from the one where the loop closed. The bench prints these with the counts of signs and errors (in_lock_*), the phase error at the closing edge, the probe's frequency, both fine codes, the settling run's lock cycles (settling_lock_cycles), the simulated time and the CPU minutes. It does not print settle_error_pct, because the settling after the step is not run on transistors, so model_agreement is judged only by the whole run (`make loop-whole`).
+locked is 1 only if the settling run reaches and holds lock and the transistor run holds lock from the handover to the end of its window, with N output edges in every divided period of the window, every clear sign of the detector right, every sign corrected the right way, and signs of both kinds in the first ten cycles. A sign is clear where the phase error at the detector's inputs lies more than 10 ps from the point at which the run's own signs split over the window (the split that misreads the fewest, in_lock_decision_ps), and it is right where it calls the divided clock early exactly when the error lies below that point. That point lay within 5 ps of the detector bench's at tt and ss in the clean-clone run of a63e462 but 15.7 ps from it at ff (3.9 against -11.8 ps), so the bench's point is used only to aim the closing edge. A sign is corrected the right way where the fine code that the logic sets on the next falling edge lies above the integrator after an early sign and not above it after a late one, since in the tracking gear (Kp of 1) the logic sets floor(I) + 1 after an early sign (a slower DCO) and floor(I) after a late one. tie_pp_ps, tie_cycles and power_mw are read over the window of the transistor run, the 60 cycles about the reference edges from the one where the loop closed. The bench prints these with the counts of signs and errors (in_lock_*), the phase error at the closing edge, the frequency at the first pause, the preset codes, the settling run's lock cycles (settling_lock_cycles), the simulated time and the CPU minutes. It does not print settle_error_pct, because the settling after the step is not run on transistors, so model_agreement is judged only by the whole run (`make loop-whole`).
 
 The whole run stays a make target (`make loop-whole`, `python3 benches/loop.py --whole` with signoff's environment). It is one transistor pass from the preset codes at N = 16, and it runs ngspice as a shared library (benches/ngshared.py) so that it can pause, alter a source and resume. The reference is a PULSE source, and the logic starts as in the other decks: reset, CODES, then CTRL with preset and a BIAS_SETTLE of 32 cycles. The run first pauses two and a half cycles before the first reference edge that ACQUIRE samples. There it checks from the recorded state when BIAS_SETTLE began, measures the delay of the kit buffer that drives the detector's reference input from the last reference edge, predicts the divided clock's edge nearest the buffered reference edge from its last four periods, and works out the shift of the reference (within half a period) that leaves the divided clock 300 ps late at the detector's inputs. The buffer takes about 130 ps at tt and 200 ps at ss, which a step set at the source would lose. The shift is made in two halves, one in each of the two low phases before the edge, by altering the PULSE delay while the run is paused, so no reference edge is cut short. The second half is corrected with a fresh prediction at its own pause, because the DCO can still be drifting slightly.
 
