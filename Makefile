@@ -2,6 +2,8 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 BUILD := build
+# pytest's workers (pytest-xdist); its longest tests are transistor benches of a few seconds to a minute
+PYTEST_JOBS ?= auto
 RTL := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all deps cosim test pytest signoff layout layout-png flow loop loop-whole loop-steps loop-behavioural crossings-settle crossings-settle-ss-cold crossings-settle-ff-hot crossings-settle-ff-cold crossings crossings-dco-ss-cold crossings-dco-ff-hot crossings-dco-ff-rc-high crossings-dco-ss-rc-low crossings-dac-ss-cold crossings-dac-ff-hot crossings-dac-ff-rc-high crossings-dac-ss-rc-low crossings-bias-ss-cold crossings-bias-ff-hot crossings-bias-ff-rc-high crossings-bias-ss-rc-low crossings-bbpd-ss-cold crossings-bbpd-ff-hot crossings-bbpd-ff-rc-high crossings-bbpd-ss-rc-low crossings-div-ss-cold crossings-div-ff-hot crossings-div-ff-rc-high crossings-div-ss-rc-low crossings-prescaler-ss-cold crossings-prescaler-ff-hot crossings-prescaler-ff-rc-high crossings-prescaler-ss-rc-low crossings-outbuf-ss-cold crossings-outbuf-ff-hot crossings-outbuf-ff-rc-high crossings-outbuf-ss-rc-low plots clean
@@ -23,14 +25,14 @@ $(BUILD)/cosim/hasten_ctrl_cosim.so: $(RTL) model/dco_behavioural.va benches/loo
 	$(PYTHON) benches/loopdeck.py build $(BUILD)/cosim
 
 pytest: deps
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(PYTEST_JOBS)
 
 signoff: all deps layout
 	signoff run signoff/dco_core.toml
 	signoff run signoff/hasten.toml
 
 test: all deps layout
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(PYTEST_JOBS)
 	signoff run signoff/dco_core.toml
 	signoff run signoff/hasten.toml
 

@@ -248,6 +248,32 @@ def behavioural_top(text, detector):
     return "\n".join(lines)
 
 
+def move_reference(spice, vdd, t_first, t_detector, shift, phase_error=PHASE_ERROR, markers=False):
+    """Move the paused run's reference edges by shift in parts (shift_plan), each in a low phase. The
+    DCO may still drift a little, so the last part is worked out again from the divided clock
+    predicted at its own pause, for phase_error at the detector's edge t_detector. With markers the
+    behavioural detector's marker moves with the reference. Returns the whole shift and the time
+    vector at the last pause."""
+    plan = shift_plan(t_first, shift)
+    applied = 0.0
+    for index, (pause, total) in enumerate(plan):
+        spice.stop_when(f"time = {pause:.9e}")
+        spice.command("resume")
+        times = reached(spice, pause)
+        if index == len(plan) - 1:
+            edges = measure.crossings(times, spice.vector("v(xana.div)"), vdd / 2, "rise")
+            total = last_part(t_first, pause, applied,
+                              reference_shift(t_detector, divided_edge_near(edges, t_detector),
+                                              phase_error=phase_error))
+            shift = total
+        spice.command(f"alter @vref[pulse] = [ {loopdeck.reference_pulse(total, vdd)[6:-1]} ]")
+        if markers:
+            for name, card in loopdeck.marker_pulses(total):
+                spice.command(f"alter @{name}[pulse] = [ {card[6:-1]} ]")
+        applied = total
+    return shift, times
+
+
 def loop_run(env, band, fine, tag="loop", window_steps=STEPS_PER_CYCLE, model=None):
     """One pass from the preset codes: pause before ACQUIRE, move the reference so the divided clock
     is PHASE_ERROR late, pause again at lock, and end WINDOW_CYCLES later. With more than
@@ -305,25 +331,7 @@ def loop_run(env, band, fine, tag="loop", window_steps=STEPS_PER_CYCLE, model=No
         edges = measure.crossings(times, spice.vector("v(xana.div)"), vdd / 2, "rise")
         shift = reference_shift(t_detector, divided_edge_near(edges, t_detector))
 
-        # Move the reference edges in parts, each in a low phase. The DCO may still drift a
-        # little, so the last part uses the divided clock predicted again at its own pause.
-        plan = shift_plan(t_first, shift)
-        applied = 0.0
-        for index, (pause, total) in enumerate(plan):
-            spice.stop_when(f"time = {pause:.9e}")
-            spice.command("resume")
-            times = reached(spice, pause)
-            if index == len(plan) - 1:
-                edges = measure.crossings(times, spice.vector("v(xana.div)"), vdd / 2, "rise")
-                shift = last_part(t_first, pause, applied,
-                                  reference_shift(t_detector, divided_edge_near(edges, t_detector)))
-                total = shift
-            spice.command(f"alter @vref[pulse] = [ {loopdeck.reference_pulse(total, vdd)[6:-1]} ]")
-            if model is not None:
-                # the behavioural detector's marker moves with the reference
-                for name, card in loopdeck.marker_pulses(total):
-                    spice.command(f"alter @{name}[pulse] = [ {card[6:-1]} ]")
-            applied = total
+        shift, times = move_reference(spice, vdd, t_first, t_detector, shift, markers=model is not None)
 
         # The time step moves the ring's frequency by about 0.1 % between 50 and 200 steps a cycle,
         # which a locked loop sees as a step of a few LSB. A finer run therefore takes its finer step
@@ -418,21 +426,7 @@ def in_lock_run(env, band, fine, decision_point, tag="in_lock"):
                     f"{decision * 1e12:.1f} ps")
         shift = reference_shift(t_detector, divided_edge_near(edges, t_detector), phase_error=decision)
 
-        # the reference moves in parts, each in a low phase, the last from the divided clock predicted again
-        plan = shift_plan(t_first, shift)
-        applied = 0.0
-        for index, (pause, total) in enumerate(plan):
-            spice.stop_when(f"time = {pause:.9e}")
-            spice.command("resume")
-            times = reached(spice, pause)
-            if index == len(plan) - 1:
-                edges = measure.crossings(times, spice.vector("v(xana.div)"), vdd / 2, "rise")
-                total = last_part(t_first, pause, applied,
-                                  reference_shift(t_detector, divided_edge_near(edges, t_detector),
-                                                  phase_error=decision))
-                shift = total
-            spice.command(f"alter @vref[pulse] = [ {loopdeck.reference_pulse(total, vdd)[6:-1]} ]")
-            applied = total
+        shift, _ = move_reference(spice, vdd, t_first, t_detector, shift, phase_error=decision)
         card = loopdeck.closing_pulse(t_first + shift - T_REF / 4, vdd)
         spice.command(f"alter @vclosing[pulse] = [ {card[6:-1]} ]")
 

@@ -486,14 +486,15 @@ def print_lag(lags, corner):
 
 
 class BlockFits:
-    """The fine DAC sweep, the detector run and the fine path lag, started on a pool once the band 0
-    snapshot that the lag starts from is there. Called, it waits for the three and gives the DAC's bit
-    weights, the detector's parameters and the lags; detector() waits for the detector alone."""
+    """The fine DAC sweep, the detector run and the fine path lag, started on a pool: the first two at
+    once, beside the band 0 snapshot that the tables and the lag start from, and the lag once that
+    snapshot is there. Called, it waits for the three and gives the DAC's bit weights, the detector's
+    parameters and the lags; detector() waits for the detector alone."""
 
     def __init__(self, env, pool):
+        weights, detector = pool.submit(dac_weights, env), pool.submit(detector_parameters, env)
         band_table.table_snapshot(env, "table_bands")
-        self._futures = (pool.submit(dac_weights, env), pool.submit(detector_parameters, env),
-                         pool.submit(fine_path_lag, env))
+        self._futures = (weights, detector, pool.submit(fine_path_lag, env))
 
     def detector(self):
         return self._futures[1].result()

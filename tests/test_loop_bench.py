@@ -766,3 +766,62 @@ def test_divided_frequency_known_answer_from_the_last_periods():
         loop.divided_frequency(edges[:4])
     with pytest.raises(loop.BenchError):
         loop.divided_frequency(edges[::-1])
+
+
+class PausedClock:
+    """A paused run as move_reference sees it: the divided clock, a square wave sampled every ps, has
+    the period `before` up to t_switch and `after` from there, so the last part must follow it."""
+
+    def __init__(self, first_rise, before, after):
+        self.first_rise, self.before, self.after = first_rise, before, after
+        self.pauses, self.alters, self.t_now, self.t_switch = [], [], None, None
+
+    def stop_when(self, condition):
+        self.pauses.append(float(condition.split("=")[1]))
+
+    def command(self, text):
+        if text == "resume":
+            self.t_now = self.pauses[-1]
+        elif text.startswith("alter"):
+            self.alters.append(text)
+
+    def rises(self):
+        edges, t = [], self.first_rise
+        while t < self.t_now:
+            edges.append(t)
+            t += self.before if self.t_switch is None or t < self.t_switch else self.after
+        return np.array(edges)
+
+    def vector(self, name):
+        times = np.append(np.arange(0.0, self.t_now, 1e-12), self.t_now)
+        if name == "time":
+            return times
+        phase = np.zeros_like(times)
+        for rise in self.rises():
+            phase[(times >= rise) & (times < rise + self.before / 2)] = 1.8
+        return phase
+
+
+def expected_shift(edges, t_detector, phase_error):
+    return loop.reference_shift(t_detector, loop.divided_edge_near(edges, t_detector), phase_error=phase_error)
+
+
+@pytest.mark.parametrize("markers", [False, True])
+def test_move_reference_corrects_its_last_part_from_the_divided_clock_at_that_pause(markers):
+    t_first = loop.loopdeck.FIRST_EDGE + 9 * loop.T_REF
+    t_detector = t_first + 150e-12
+    spice = PausedClock(first_rise=13.0e-9, before=loop.T_REF, after=loop.T_REF * 1.01)
+    spice.t_now = t_first - 3 * loop.T_REF
+    first = expected_shift(spice.rises(), t_detector, -15e-12)
+    spice.t_switch = spice.t_now
+    shift, times = loop.move_reference(spice, 1.8, t_first, t_detector, first, phase_error=-15e-12, markers=markers)
+    # two pauses, each in the middle of a common low phase, the last one cycle before t_first
+    assert [pause for pause, _ in loop.shift_plan(t_first, first)] == pytest.approx(spice.pauses, abs=1e-15)
+    assert times[-1] == pytest.approx(spice.pauses[-1], abs=1e-12)
+    # the last part follows the divided clock's new period; the first moved half of the first plan
+    assert shift == pytest.approx(expected_shift(spice.rises(), t_detector, -15e-12), abs=2e-12)
+    assert shift != pytest.approx(first, abs=5e-12)
+    reference = [text for text in spice.alters if text.startswith("alter @vref[pulse]")]
+    assert reference == [f"alter @vref[pulse] = [ {loop.loopdeck.reference_pulse(total, 1.8)[6:-1]} ]"
+                         for total in (first / 2, shift)]
+    assert (len(spice.alters) > 2) == markers

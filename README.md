@@ -175,13 +175,13 @@ Two commands do the set-up and the work on a fresh machine that has the EDA tool
 | Command | What it does |
 |---|---|
 | `make loop` | installs the Python packages of requirements.txt, builds the co-simulated logic and the DCO core's layout and runs the loop bench at the typical corner as CI does (a transistor run started in lock and a settling run on the fitted model), printing lock, TIE and power, then a last line naming every row not met and whether signoff/pending lists it; it fails only for a row that is not measured or a miss that is not listed |
-| `make test` | what CI runs: the same set-up, the DCO core's layout, pytest, then `signoff run signoff/dco_core.toml` and `signoff run signoff/hasten.toml` whole |
+| `make test` | what CI runs: the same set-up, the DCO core's layout, pytest (pytest-xdist, PYTEST_JOBS workers, all cores by default), then `signoff run signoff/dco_core.toml` and `signoff run signoff/hasten.toml` whole |
 
 Other targets: `make layout` draws the DCO core into build/layout, `make layout-png` redraws doc/dco_core_layout.png from it, `make flow` runs the logic through the kit's stock OpenROAD flow into build/flow and
 prints violations, both slacks, cells, area and power, `make loop-behavioural` closes the same loop around behavioural analog blocks,
 `make loop-whole` then runs the whole loop on transistors at tt from the preset codes and the 300 ps step, which gives model_agreement, and `make loop-steps` runs it twice, at 50 and at 200 steps a DCO cycle from ACQUIRE on,
 `make plots` redraws the PNGs in doc/ from the last runs, and `.ci/run` checks the machine's tools
-and runs `make test`. Every Python target installs requirements.txt (numpy, pytest and matplotlib)
+and runs `make test`. Every Python target installs requirements.txt (numpy, pytest, pytest-xdist and matplotlib)
 with pip first.
 
 ## Layout of the repository
