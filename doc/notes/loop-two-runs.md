@@ -66,3 +66,27 @@ the first ten cycles (5 and 5 at tt and ff, 4 and 6 at ss).
 
 The whole run stays a make target (`make loop-whole`), and model_agreement, which compares the
 settling of the model with that of the transistors, is judged only there.
+
+## The probe and the wait for the fits
+
+The CI run of 9295df9 on the CI machine did not finish within its 7200 s: the hasten spec stage took
+5568 s, and the loop bench at ff set it. In that form the bench measured its tables, then ran a
+batch probe of the run in lock up to its first pause beside the block fits, then waited for the fits,
+and only then started the run in lock, so the tables, the probe and the fits (19 to 30 minutes under
+load in the clean-clone run of a63e462) all lay before it. The probe had moved the start code by
+0 LSB at every corner once the in-process runs read the start-up file (800.01, 800.09 and
+799.93 MHz at the table's codes).
+
+The bench now starts the block fits before the tables. The DAC and detector fits run beside the band
+0 snapshot, the lag fit from the snapshot on, and the run in lock starts at the table's code as soon
+as the tables are done. At its first pause it reads the DCO's frequency from the divided clock's last
+four periods (start_frequency_mhz, the probe's measurement on the same deck) and waits for the
+detector fit alone, whose decision point it closes at, as before. The fits are collected after the
+run for the settling run. `signoff sim signoff/hasten.toml loop --corner tt` and `--corner ff` on
+f38c1a1 (two corners at once, with pytest and two faulted cold-start benches sharing the machine for
+the first 25 minutes) gave the same run in lock as before: start frequency 800.007 and 799.933 MHz at
+fine 151 and 88, TIE 27.32 and 29.73 ps, 60 lock-high edges, no count, sign or correction error, 30
+late and 30 early signs, split points -20.97 and +2.91 ps, power 8.218 mW at tt. The settling
+runs locked 65.51 and 64.51 cycles after the step, and both printed locked = 1. The bench took 45.9
+and 54.2 minutes wall (52.2 and 65.4 CPU minutes, the run in lock 33.6 and 37.8, the tables 6.89 and
+10.87, the fits 7.18 and 11.79); at ff the run in lock started 11 minutes after the bench.
