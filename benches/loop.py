@@ -7,6 +7,7 @@ import os
 import resource
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -58,6 +59,11 @@ FIRST_CYCLES = 10
 # a sign is judged against the phase error once the error lies this far from the decision point, the
 # resolution window that the detector rows allow
 DECISION_MARGIN = 10e-12
+
+# The run in lock is the longest serial part of each corner: one ngspice thread in this process, while
+# the other benches' runs fill every core. Its thread alone takes a nice value this much lower, so
+# that the scheduler favours it; the tables, the fits and the other benches keep theirs.
+IN_LOCK_NICE_STEP = 5
 
 # progress lines, in the run folder, while the transistor run goes on
 PROGRESS_FILE = "progress.txt"
@@ -358,6 +364,18 @@ def loop_run(env, band, fine, tag="loop", window_steps=STEPS_PER_CYCLE, model=No
     return data, t_first, shift
 
 
+def favour_this_thread(step=IN_LOCK_NICE_STEP):
+    """Lower the nice value of the calling thread alone by step (Linux keeps one for each thread, and
+    processes and threads started from it later take it on). Returns the nice value it then holds, or
+    None where the machine refuses a raised priority, which leaves the run as it was."""
+    thread = threading.get_native_id()
+    try:
+        os.setpriority(os.PRIO_PROCESS, thread, os.getpriority(os.PRIO_PROCESS, thread) - step)
+        return os.getpriority(os.PRIO_PROCESS, thread)
+    except OSError:
+        return None
+
+
 def in_lock_deck(env, band, fine, tag, t_stop, wave=None):
     """The transistor deck of the run started in lock, with its logic built for the codes. With wave
     it is a batch deck that writes its waveforms there, else a deck for a paused run."""
@@ -410,6 +428,9 @@ def in_lock_run(env, band, fine, decision_point, tag="in_lock"):
     t_stop = t_first + (WINDOW_CYCLES + 1) * T_REF
     deck = in_lock_deck(env, band, fine, tag, t_stop)
     wave = os.path.join(env["folder"], f"{tag}.txt")
+    nice = favour_this_thread()
+    report(env, f"loop {env['corner']}: the run in lock " + (f"at nice {nice}" if nice is not None else
+                                                               "at the inherited priority, since a raised one was refused"))
     spice = start_spice(env, tag, deck, t_stop)
     try:
         step = T_REF / N / STEPS_PER_CYCLE

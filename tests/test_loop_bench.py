@@ -825,3 +825,35 @@ def test_move_reference_corrects_its_last_part_from_the_divided_clock_at_that_pa
     assert reference == [f"alter @vref[pulse] = [ {loop.loopdeck.reference_pulse(total, 1.8)[6:-1]} ]"
                          for total in (first / 2, shift)]
     assert (len(spice.alters) > 2) == markers
+
+
+def test_favour_this_thread_lowers_the_nice_of_the_calling_thread_alone():
+    import os
+    import threading
+
+    seen = {}
+
+    def worker():
+        before = os.getpriority(os.PRIO_PROCESS, threading.get_native_id())
+        nice = loop.favour_this_thread(step=2)
+        seen["before"], seen["nice"] = before, nice
+        seen["after"] = os.getpriority(os.PRIO_PROCESS, threading.get_native_id())
+
+    main_before = os.getpriority(os.PRIO_PROCESS, threading.get_native_id())
+    thread = threading.Thread(target=worker)
+    thread.start()
+    thread.join()
+    assert os.getpriority(os.PRIO_PROCESS, threading.get_native_id()) == main_before
+    if seen["nice"] is None:
+        # refused (no right to raise a priority): the thread keeps its value
+        assert seen["after"] == seen["before"]
+    else:
+        assert seen["nice"] == seen["after"] == seen["before"] - 2
+
+
+def test_favour_this_thread_gives_none_where_the_machine_refuses(monkeypatch):
+    def refuse(*arguments):
+        raise PermissionError(1, "Operation not permitted")
+
+    monkeypatch.setattr(loop.os, "setpriority", refuse)
+    assert loop.favour_this_thread() is None
