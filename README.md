@@ -21,27 +21,25 @@ reference, and SystemVerilog logic at 50 MHz closes the loop.
 Every analog figure below comes from benches in which the DCO core is its extracted layout (Magic,
 capacitance only) and the other analog blocks are their schematics, with the wire loads of the
 analog top between them; the logic's figures come from its RTL and its flow. `signoff run
-signoff/hasten.toml` made them inside `.ci/run`, in a clean clone of commit c7beb48 on 2026-12-25
-with an empty HOME. signoff's values.csv names every row's netlist "schematic", while its notes on
-the same run list the extracted dco_core apart from the blocks "simulated from the SPICE netlist,
-with no layout extracted"; the Source column below says which. That run ended SIGNOFF FAIL, 43 of
-44 spec items met and 3 of 3 faults caught: model_agreement, which had missed at ss on the schematic
-core and had been taken out of signoff/pending after scratch runs on the extracted core met it at ss
-and ff, missed at tt. It stands in signoff/pending again after its three recorded attempts
-(doc/notes/model-fine-lag.md, doc/notes/detector-fit-counter-drive.md). The clean-clone run of
-c130c00, whose only change is signoff/pending, is the landing run: SIGNOFF PASS for
-signoff/dco_core.toml, SIGNOFF OPEN with exit 0 for signoff/hasten.toml (43 of 44, model_agreement
-open), 3 of 3 faults, values.csv equal line by line to the run of c7beb48, 60 minutes wall and 319.8
-CPU minutes by the script's count (spec stage 3001 s, faults 424 s, pytest 137 s, 513 tests). The clean-clone run of a299219, whose changes after c130c00 are the bank-fit script, the strict ngspice log check and their tests, gave the same verdicts and, to the table's precision, the same figures in every row of the table below but fine_dac_dnl, 0.218 against 0.23 LSB (pytest 521 passed) in 66.7 minutes wall and 327.5 CPU minutes by /usr/bin/time (spec stage 3364 s, faults 454 s, pytest 140 s), with other runs sharing the machine in its second half. The clean-clone run of d2cc9f4, which adds the detector's mismatch bench and its two rows, gave SIGNOFF PASS for signoff/dco_core.toml and SIGNOFF OPEN with exit 0 for signoff/hasten.toml (44 of 46 spec items, model_agreement and detector_mismatch_offset open), 3 of 3 faults, and the same figures as the run of a299219 in every row of the table below, in 79.7 minutes wall and 404.3 CPU minutes by /usr/bin/time (spec stage 3789 s, faults 742 s, pytest 190 s with 540 passed) on a host where the same benches ran slower than the day before. The loop rows come from the whole loop on transistors with the RTL
-co-simulated, the model rows from the loop model fitted at each corner to that corner's own block
-simulations (doc/model.md). Random jitter and phase noise are estimates from .noise and the impulse
-sensitivity function (doc/phase_noise.md).
+signoff/hasten.toml` made them inside `.ci/run`, in a clean clone of commit 5197e74 on 2026-12-27
+with an empty HOME on eight cores. That run gave SIGNOFF PASS for signoff/dco_core.toml and SIGNOFF
+OPEN with exit 0 for signoff/hasten.toml: 44 of 46 spec items met, model_agreement and
+detector_mismatch_offset open in signoff/pending, and 3 of 3 faults caught. It took 63.1 minutes
+wall and 385.1 CPU minutes by /usr/bin/time (spec stage 2822 s, faults 800 s, pytest 102 s with 577
+passed). signoff's values.csv names every row's netlist "schematic", while its notes on the same
+run list the extracted dco_core apart from the blocks "simulated from the SPICE netlist, with no
+layout extracted"; the Source column below says which. The loop rows come from the transistor run
+started in lock with the RTL co-simulated, and the settling from the loop model (the paragraph
+after the table); model_agreement, which only the whole transistor run gives, comes from the whole
+runs of c7beb48. The other model rows come from the loop model fitted at each corner to that
+corner's own block simulations (doc/model.md). Random jitter and phase noise are estimates from
+.noise and the impulse sensitivity function (doc/phase_noise.md).
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| range_low (dco.f_low_mhz) | at most 600 MHz | 339.8 | 239.4 | 467.8 | extracted core | met |
-| range_high (dco.f_high_mhz) | at least 800 MHz | 1194 | 927.7 | 1482 | extracted core | met |
-| band_overlap (dco.overlap_pct, least overlap of adjacent bands reaching into 600 to 800 MHz, as a share of the smaller of the two bands' fine ranges) | at least 30 % | 43.07 | 33.3 | 55.01 | extracted core | met |
+| range_low (dco.f_low_mhz) | at most 600 MHz | 339.2 | 239.1 | 467.1 | extracted core | met |
+| range_high (dco.f_high_mhz) | at least 800 MHz | 1195 | 927.5 | 1482 | extracted core | met |
+| band_overlap (dco.overlap_pct, least overlap of adjacent bands reaching into 600 to 800 MHz, as a share of the smaller of the two bands' fine ranges) | at least 30 % | 43.62 | 33.41 | 55.09 | extracted core | met |
 | tail_rc (dac.tau_ns) | at most 1.6 ns | 1.16 | 1.30 | 1.08 | DAC schematic into the extracted core | met |
 | fine_dac_dnl (dac.dnl_lsb, worst of 8 samples at tt) | at most 0.5 LSB | 0.23 | | | schematic | met |
 | prescaler (prescaler.miscounts) | 0 edges | 0 | 0 | 0 | schematic | met |
@@ -49,7 +47,7 @@ sensitivity function (doc/phase_noise.md).
 | detector_mismatch_offset (bbpd_mismatch.offset_ps, mean and 3 sigma of 12 samples at tt) | -10 to 10 ps | -21.0 and 16.97 | | | schematic | missed, pending |
 | lock_typical (loop.locked) | 1 | 1 | | | extracted core, RTL co-simulated | met |
 | lock_all_corners (loop.locked) | 1 | 1 | 1 | 1 | extracted core, RTL co-simulated | met |
-| limit_cycle_tie (loop.tie_pp_ps) | at most 50 ps | 27.6 | 35.4 | 24.4 | extracted core, RTL co-simulated | met |
+| limit_cycle_tie (loop.tie_pp_ps, run started in lock) | at most 50 ps | 27.3 | 36.7 | 29.7 | extracted core, RTL co-simulated | met |
 | tie_window (loop.tie_cycles, lock-high reference edges) | at least 60 | 60 | 60 | 60 | extracted core, RTL co-simulated | met |
 | power (loop.power_mw) | at most 14 mW | 8.22 | | | extracted core, in lock | met |
 | model_agreement (loop.settle_error_pct) | at most 20 % | 25.9 | 15.0 | 0 | model against transistors | missed at tt, pending after three attempts; not measured in CI since a1baf3e (two-run form) |
@@ -80,16 +78,19 @@ transistor run at every corner (doc/cosim.md, doc/notes/loop-two-runs.md): a tra
 in lock, whose logic walks the preset ladder on fast clocks of the deck before its analog top's first
 cycles and whose loop closes on the detector at the detector bench's decision point for the 60-cycle
 window, and a settling run from the preset codes and the 300 ps step on the loop model fitted at the
-corner. In the clean-clone CI run of a63e462 the transistor run (extracted core, the other blocks' schematics, the RTL co-simulated) held lock through its window at
-tt, ss and ff, from fine 151, 120 and 88 (its probe read 800.01, 800.09 and 799.93 MHz there), with
-60 lock-high edges, a TIE of 27.3, 36.7 and 29.7 ps, and 8.22 mW at tt (6.31 and 10.92 mW at ss and
-ff), and the settling run (model) locked 65.5, 67.5 and 64.5 cycles after the step. That run printed
-locked = 0 at every corner, because it judged each correction against the detector bench's
-decision point; read with the rule of 34241c0, its waveforms give no count, sign or correction
-error at any corner (doc/notes/loop-two-runs.md). The loop bench took 78.0, 72.5 and 86.0 minutes
-wall there (62.7, 57.3 and 76.3 CPU minutes, of which the run in lock 36.9, 32.8 and 41.7). model_agreement is not measured in CI since then, because the
-settling is not run on transistors there. The paragraph below and the loop rows of the table are
-the whole runs of c7beb48, which `make loop-whole` repeats at tt.
+corner. In the clean-clone CI run of 5197e74 the transistor run (extracted core, the other blocks'
+schematics, the RTL co-simulated) started at fine 151, 120 and 88 at tt, ss and ff, where the DCO
+ran at 800.01, 800.09 and 799.93 MHz at the run's first pause (start_frequency_mhz), and held lock
+through its window with 60 lock-high edges, 16 output edges in each of the first ten divided
+periods, no count, sign or correction error, 30, 29 and 30 late signs against 30, 31 and 30 early
+ones, a TIE of 27.3, 36.7 and 29.7 ps, and 8.22 mW at tt (6.31 and 10.92 mW at ss and ff). The
+settling run (model) locked 65.5, 67.5 and 64.5 cycles after the step, and the bench printed
+locked = 1 at every corner. The loop bench took 34.4, 32.2 and 43.7 minutes wall there (34.6, 32.5
+and 42.5 CPU minutes, of which the run in lock 23.4, 21.9 and 26.3, the band and fine tables 4.7,
+4.0 and 7.4 and the block fits 4.4, 4.3 and 6.8). model_agreement is not measured in CI since
+a1baf3e, because the settling is not run on transistors there. The paragraph below and the
+model_agreement row of the table are the whole runs of c7beb48, which `make loop-whole` repeats at
+tt.
 
 The loop starts from the preset codes that its own band table gives (band 5 and fine 151 at tt,
 band 1 and 120 at ss, band 12 and 88 at ff) with the divided clock about 300 ps late at the
@@ -128,17 +129,16 @@ LOCK within 162 reference cycles, with no band search (doc/notes/logic-relock-fr
 The logic's flow (`make flow`, doc/datasheet.md) routed 3483 cells in 31,401 um2 with no violation
 and met setup by 0.442 ns at the slow corner and hold by 0.094 ns at the fast one.
 
-The model bench (model/model.py) took 15.4, 14.5 and 19.7 CPU minutes at tt, ss and ff in that run,
-over the 10 it aims at, the cold-start bench 8.6, 7.5 and 9.9, and the DCO bench 7.6, 7.1 and 8.5.
-The whole `.ci/run` of c7beb48 took 61 minutes wall on eight cores, and the script reported 314.0
-CPU minutes (`make test` 60 minutes wall): the hasten spec stage 3060 s, its three faults 428 s,
-pytest 134 s (513 tests). Earlier clean-clone runs on the schematic core took 70 minutes and 338.2
-CPU minutes (0819e9d) and 87 minutes and 416.6 CPU minutes on a busier host (5887270). The 80
-minutes wall aimed at on eight cores is met in this run; the 200 CPU minutes that a two-core machine
-would need is not (signoff/pending, ci_cpu_budget). Three planted faults are run by the IP's
+The model bench (model/model.py) took 24.2, 21.6 and 30.3 CPU minutes at tt, ss and ff in the
+clean-clone run of 5197e74, over the 10 it aims at, the cold-start bench 9.8, 8.3 and 14.2, and the
+DCO bench 6.2, 6.0 and 7.0. The whole `.ci/run` took 63.1 minutes wall on eight cores and 385.1 CPU
+minutes (`make test` 63 minutes wall): the hasten spec stage 2822 s, its three faults 800 s, pytest
+102 s (577 tests on every core). The 90 minutes wall aimed at on eight cores is met in this run; the
+200 CPU minutes that a two-core machine would need is not (signoff/pending, ci_cpu_budget). Three planted faults are run by the IP's
 sign-off: a prescaler stage clocked from the wrong phase (prescaler bench), cap-bank bit 4's switch
 gates tied to vss in its schematic and its drawn layout alike (cold_lock_short on the cold-start
-bench, 23.9 us at ff in a scratch run with the fault) and a band search that keeps a trial bit on a
+bench, 23.88 us at ff with no lock at N = 12 within the run, against 11.58 and 11.56 us at ss and
+tt, in the fault stage of the clean-clone run of 5197e74) and a band search that keeps a trial bit on a
 low count (logic bench). The block benches were run once at four corner crossings outside CI (`make
 crossings`) on the schematic core, and every block met its rows there (doc/crossings.md); they have
 not been repeated on the extracted core.

@@ -41,7 +41,7 @@ command that made its figures.
 
 | Block | Budget | Measured |
 |---|---|---|
-| DCO core (extracted) | 7.5 mW | 6.5 mW near 800 MHz (4.6 at ss, 8.6 at ff), 340 MHz to 1.19 GHz at tt, least band overlap 43.1 % (33.3 % at ss) as a share of the smaller fine range of each pair, fine gain near 800 MHz 0.31 MHz per LSB (0.38 at ss, 0.25 at ff), within one fine LSB of its final frequency 0.24 us after bias enable (0.30 us at ss) |
+| DCO core (extracted) | 7.5 mW | 6.5 mW near 800 MHz (4.6 at ss, 8.6 at ff), 339 MHz to 1.20 GHz at tt, least band overlap 43.6 % (33.4 % at ss) as a share of the smaller fine range of each pair, fine gain near 800 MHz 0.31 MHz per LSB (0.38 at ss, 0.25 at ff), within one fine LSB of its final frequency 0.24 us after bias enable (0.30 us at ss) |
 | Fine DAC | 0.5 mW, DNL 0.25 LSB target | 0.72 mW, vtune 0.61 to 1.40 V, tau 1.16 ns into the extracted core (1.30 at ss), DNL 0.10 LSB nominal and 0.23 LSB worst of 8 mismatch samples, within one LSB 0.21 us after bias enable (0.27 us at ss) |
 | Bias | 0.15 mW, settles within 0.5 us | 0.060 mW, ibias 41 uA, settles in 0.10 us (0.12 us at ss), 3.3 uA while disabled (the mirror bus hold) |
 | Dividers (div2 and div678) | 0.8 mW | 0.117 mW at 800 MHz, no wrong period from 300 MHz to 1.6 GHz at tt, ss and ff |
@@ -72,10 +72,11 @@ spine included.
 These are noiseless runs, so the TIE is the limit cycle alone and no random jitter.
 
 Since a1baf3e CI makes the specification's two runs in place of that whole run (doc/cosim.md). In
-the clean-clone run of a63e462 the transistor run started in lock held lock through its 60-cycle
-window at tt, ss and ff with a peak-to-peak TIE of 27.3, 36.7 and 29.7 ps and 8.22 mW at tt (6.31
-and 10.92 mW at ss and ff), and the settling run on the fitted model locked 65.5, 67.5 and 64.5
-cycles after the step. The README gives what that run printed for lock.
+the clean-clone CI run of 5197e74 the transistor run started in lock held lock through its 60-cycle
+window at tt, ss and ff with no count, sign or correction error, a peak-to-peak TIE of 27.3, 36.7
+and 29.7 ps and 8.22 mW at tt (6.31 and 10.92 mW at ss and ff), and the settling run on the fitted
+model locked 65.5, 67.5 and 64.5 cycles after the step; the loop bench printed locked = 1 at every
+corner.
 
 The power row (loop.power_mw) covers the analog top alone: every analog block, the output buffer
 and its 200 fF spine. The control logic's supply is not in it. The logic's own figure comes from its

@@ -120,7 +120,10 @@ last resize (commit 0ebe515) gave:
 | dco_power_mw | 6.52 | 4.604 | 8.601 |
 | CPU minutes (three corners at once beside other runs) | 7.8 | 7.26 | 8.79 |
 
-Every row is met. Against the schematic with its estimated loads, the bottom band is 6 to 12 % lower
+Every row is met. The bench as it stands since a1baf3e, which runs fewer time points a band
+(doc/notes/dco-bench-runtime.md), gave 1195, 927.5 and 1482 MHz at the top, 339.2, 239.1 and 467.1
+MHz at the bottom, a least overlap of 43.62, 33.41 and 55.09 % and the same power at tt, ss and ff
+in the clean-clone CI run of 5197e74, in 6.2, 6.0 and 7.0 CPU minutes. Against the schematic with its estimated loads, the bottom band is 6 to 12 % lower
 and the top band at ff 6 % lower; the top band at ss, which binds, is unchanged within 0.2 MHz. The
 least overlap at ss is 1.5 points above the schematic's, since the small bits now carry their
 measured plate wiring (doc/notes/extracted-band-weights.md). The clean-clone CI run of c7beb48 gave the
@@ -208,6 +211,6 @@ from 1223.8 fF when the ties became single snakes, which need no m1 links or hea
 ## Open points
 
 - The fine range at 800 MHz is 7.5 to 11.2 % depending on the corner, against the 13 % of the frequency plan, so one LSB is 0.22 to 0.34 MHz rather than 0.41 MHz. A wider NM3/NM4 would add vtune capacitance, which the DAC's time constant cannot take.
-- The least overlap at ss is 33.3 % on the extracted core, under the 40 % aimed for, and above the specification's 30 %. Taken as a share of the larger of the two fine ranges instead, the same band table gives 28.4 % (bands 3 and 4 span 658.5 to 733.0 and 616.0 to 679.7 MHz, so 21.2 MHz of overlap over 74.5 MHz, against 63.7 MHz for the smaller range) and 29.4 % (bands 1 and 2 span 754.1 to 853.2 and 699.4 to 783.3 MHz, 29.1 MHz over 99.1 MHz), under 30 % (`signoff sim signoff/hasten.toml dco --corner ss` on 9390b61 with the extracted core, band table read with benches/dco_post.py).
+- The least overlap at ss is 33.4 % on the extracted core in the clean-clone CI run of 5197e74 (33.3 % on 9390b61, before the DCO bench was halved, doc/notes/dco-bench-runtime.md), under the 40 % aimed for, and above the specification's 30 %. Taken as a share of the larger of the two fine ranges instead, the band table of 9390b61 gives 28.4 % (bands 3 and 4 span 658.5 to 733.0 and 616.0 to 679.7 MHz, so 21.2 MHz of overlap over 74.5 MHz, against 63.7 MHz for the smaller range) and 29.4 % (bands 1 and 2 span 754.1 to 853.2 and 699.4 to 783.3 MHz, 29.1 MHz over 99.1 MHz), under 30 % (`signoff sim signoff/hasten.toml dco --corner ss` on 9390b61 with the extracted core, band table read with benches/dco_post.py).
 - vtune carries 46.6 fF of wiring in the drawn core against the 6 fF estimate; tail_rc on the extracted core is 1.16 ns at tt and 1.30 ns at ss (`signoff sim signoff/hasten.toml dac --corner C` on 0ebe515), within the 1.6 ns limit.
 - The ties doubled the DCO bench's run time (2.7 times for the core alone), which the transistor loop will feel (R13).
