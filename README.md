@@ -26,7 +26,9 @@ with an empty HOME on eight cores. That run gave SIGNOFF PASS for signoff/dco_co
 OPEN with exit 0 for signoff/hasten.toml: 44 of 46 spec items met, model_agreement and
 detector_mismatch_offset open in signoff/pending, and 3 of 3 faults caught. It took 63.1 minutes
 wall and 385.1 CPU minutes by /usr/bin/time (spec stage 2822 s, faults 800 s, pytest 102 s with 577
-passed). signoff's values.csv names every row's netlist "schematic", while its notes on the same
+passed). The clean-clone run of ef3aa40, which changes documents and signoff/pending's text alone,
+gave the same verdicts and the same value in every line of values.csv in 66.3 minutes wall and
+406.1 CPU minutes (spec stage 2898 s, faults 899 s, pytest 102 s). signoff's values.csv names every row's netlist "schematic", while its notes on the same
 run list the extracted dco_core apart from the blocks "simulated from the SPICE netlist, with no
 layout extracted"; the Source column below says which. The loop rows come from the transistor run
 started in lock with the RTL co-simulated, and the settling from the loop model (the paragraph
