@@ -508,7 +508,7 @@ figure partly fitted to what it judges (R40), and a CI run close to its limit (R
        Its first clean-clone run (a63e462, empty HOME, 8 cores) took 122 minutes wall and 692.7
        CPU minutes: the hasten spec stage 5370 s with every bench finished, the faults 1544 s. It
        ended SIGNOFF FAIL on lock_typical and lock_all_corners alone, from a rule of the run in
-       lock that 34241c0 mends. The CI run of 9295df9 passed its 7200 s (spec stage 5568 s). Since
+       lock that 34241c0 mends. The CI run of 9295df9 ran past its 7200 s (spec stage 5568 s). Since
        f38c1a1 the run in lock starts as soon as the tables are done, beside the block fits, and
        since 5197e74 its thread runs at a nice value 5 lower; that commit's clean-clone run took
        63.1 minutes wall and 385.1 CPU minutes (spec stage 2822 s, faults 800 s), under the 90.

@@ -28,8 +28,8 @@ detector_mismatch_offset open in signoff/pending, and 3 of 3 faults caught. It t
 wall and 385.1 CPU minutes by /usr/bin/time (spec stage 2822 s, faults 800 s, pytest 102 s with 577
 passed). The clean-clone run of ef3aa40, which changes documents and signoff/pending's text alone,
 gave the same verdicts and the same value in every line of values.csv in 66.3 minutes wall and
-406.1 CPU minutes (spec stage 2898 s, faults 899 s, pytest 102 s). signoff's values.csv names every row's netlist "schematic", while its notes on the same
-run list the extracted dco_core apart from the blocks "simulated from the SPICE netlist, with no
+406.1 CPU minutes (spec stage 2898 s, faults 899 s, pytest 102 s). signoff's values.csv names
+every row's netlist "schematic", while its notes on the same run list the extracted dco_core apart from the blocks "simulated from the SPICE netlist, with no
 layout extracted"; the Source column below says which. The loop rows come from the transistor run
 started in lock with the RTL co-simulated, and the settling from the loop model (the paragraph
 after the table); model_agreement, which only the whole transistor run gives, comes from the whole
@@ -133,10 +133,9 @@ and met setup by 0.442 ns at the slow corner and hold by 0.094 ns at the fast on
 
 The model bench (model/model.py) took 24.2, 21.6 and 30.3 CPU minutes at tt, ss and ff in the
 clean-clone run of 5197e74, over the 10 it aims at, the cold-start bench 9.8, 8.3 and 14.2, and the
-DCO bench 6.2, 6.0 and 7.0. The whole `.ci/run` took 63.1 minutes wall on eight cores and 385.1 CPU
-minutes (`make test` 63 minutes wall): the hasten spec stage 2822 s, its three faults 800 s, pytest
-102 s (577 tests on every core). The 90 minutes wall aimed at on eight cores is met in this run; the
-200 CPU minutes that a two-core machine would need is not (signoff/pending, ci_cpu_budget). Three planted faults are run by the IP's
+DCO bench 6.2, 6.0 and 7.0. The whole run's wall and CPU minutes (above) meet the 90 minutes wall
+aimed at on eight cores, but not the 200 CPU minutes that a two-core machine would need
+(signoff/pending, ci_cpu_budget). Three planted faults are run by the IP's
 sign-off: a prescaler stage clocked from the wrong phase (prescaler bench), cap-bank bit 4's switch
 gates tied to vss in its schematic and its drawn layout alike (cold_lock_short on the cold-start
 bench, 23.88 us at ff with no lock at N = 12 within the run, against 11.58 and 11.56 us at ss and

@@ -72,8 +72,8 @@ spine included.
 These are noiseless runs, so the TIE is the limit cycle alone and no random jitter.
 
 Since a1baf3e CI makes the specification's two runs in place of that whole run (doc/cosim.md). In
-the clean-clone CI run of 5197e74 the transistor run started in lock held lock through its 60-cycle
-window at tt, ss and ff with no count, sign or correction error, a peak-to-peak TIE of 27.3, 36.7
+the clean-clone CI run of 5197e74 the transistor run started in lock (extracted core, the other
+blocks' schematics, the RTL co-simulated) held lock through its 60-cycle window at tt, ss and ff with no count, sign or correction error, a peak-to-peak TIE of 27.3, 36.7
 and 29.7 ps and 8.22 mW at tt (6.31 and 10.92 mW at ss and ff), and the settling run on the fitted
 model locked 65.5, 67.5 and 64.5 cycles after the step; the loop bench printed locked = 1 at every
 corner.

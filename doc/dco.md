@@ -123,7 +123,8 @@ last resize (commit 0ebe515) gave:
 Every row is met. The bench as it stands since a1baf3e, which runs fewer time points a band
 (doc/notes/dco-bench-runtime.md), gave 1195, 927.5 and 1482 MHz at the top, 339.2, 239.1 and 467.1
 MHz at the bottom, a least overlap of 43.62, 33.41 and 55.09 % and the same power at tt, ss and ff
-in the clean-clone CI run of 5197e74, in 6.2, 6.0 and 7.0 CPU minutes. Against the schematic with its estimated loads, the bottom band is 6 to 12 % lower
+in the clean-clone CI run of 5197e74 (extracted core), in 6.2, 6.0 and 7.0 CPU minutes. Against
+the schematic with its estimated loads, the bottom band is 6 to 12 % lower
 and the top band at ff 6 % lower; the top band at ss, which binds, is unchanged within 0.2 MHz. The
 least overlap at ss is 1.5 points above the schematic's, since the small bits now carry their
 measured plate wiring (doc/notes/extracted-band-weights.md). The clean-clone CI run of c7beb48 gave the

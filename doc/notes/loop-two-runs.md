@@ -99,11 +99,12 @@ minute), so the other benches' ngspice runs stretched the longest serial part of
 Since 5197e74 the thread that runs the run in lock takes a nice value 5 lower than the bench's
 (`loop.favour_this_thread`), and the bench's progress file says which nice value it got, or that
 the machine refused. In the clean-clone CI run of 5197e74 every corner got nice -5, under a load
-average of 8.7 to 23 (read once a minute) while the runs in lock ran. They took 24.6, 23.1 and 27.2 minutes wall at tt,
-ss and ff (progress-file times) for 23.4, 21.9 and 26.3 CPU minutes, and the loop bench 34.4, 32.2
-and 43.7 minutes wall in all, against 78.0, 72.5 and 86.0 in the clean-clone run of a63e462. At
-tt and ff every frequency, lock, TIE, sign and power figure above came out as on f38c1a1; at ss the run started at 800.094 MHz and gave
-a TIE of 36.67 ps, a split point of -17.79 ps, 29 late and 31 early signs and no count, sign or
+average of 8.7 to 23 (read once a minute) while the runs in lock ran. They took 24.6, 23.1 and
+27.2 minutes wall at tt, ss and ff (progress-file times) for 23.4, 21.9 and 26.3 CPU minutes, and
+the loop bench 34.4, 32.2 and 43.7 minutes wall in all, against 78.0, 72.5 and 86.0 in the
+clean-clone run of a63e462. At tt and ff every frequency, lock, TIE, sign and power figure above
+came out as on f38c1a1 (extracted core, RTL co-simulated; settling on the model); at ss the run
+started at 800.094 MHz and gave a TIE of 36.67 ps, a split point of -17.79 ps, 29 late and 31 early signs and no count, sign or
 correction error, and the settling run locked 67.51 cycles after the step. At ff the bench's tables
 took 14.6 minutes wall for 7.4 CPU minutes, the longest part before the run in lock; the whole CI
 run took 63.1 minutes wall.
